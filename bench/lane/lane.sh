@@ -1,0 +1,165 @@
+#!/usr/bin/env bash
+# Lane bench: PRBS7 through the channel into the transistor lane
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+corner=${SIGNOFF_CORNER:?run through signoff sim or signoff run}
+vdd=${SIGNOFF_VDD:?}
+run=${SIGNOFF_DIR:?}
+meas=$root/build/meas
+channel=${LANE_CHANNEL:-18}
+LANE_SAVE=${LANE_SAVE:-}
+
+# bit plan
+ui=125e-12
+preamble=128
+compared=136
+total=$((preamble + compared + 16))
+start=0.5e-9
+
+for tool in prbs_pwl bit_check eye energy wave_stats votes; do
+  [ -x "$meas/$tool" ] || { echo "lane: $meas/$tool is missing, run make first" >&2; exit 1; }
+done
+
+codes=${LANE_CODES:-$root/bench/lane/codes_$corner.txt}
+if [ ! -f "$codes" ]; then
+  echo "lane: no codes for corner $corner ($codes); they come from the model, which is not built yet" >&2
+  exit 1
+fi
+cd "$run"
+echo "lane: corner $corner, channel ${channel} dB, codes $(basename "$codes")" >&2
+
+# read codes
+code() {
+  local value
+  value=$(awk -v key="$1" '$1 == key { print $2; found = 1 } END { if (!found) exit 1 }' "$codes") \
+    || { echo "lane: code $1 missing in $codes" >&2; exit 1; }
+  echo "$value"
+}
+
+# unsigned code into bit sources
+bits() {
+  local prefix=$1 value=$2 width=$3 i
+  if [ "$value" -lt 0 ] || [ "$value" -ge $((1 << width)) ]; then
+    echo "lane: code $prefix = $value does not fit $width bits" >&2; exit 1
+  fi
+  for ((i = 0; i < width; i++)); do
+    if (( (value >> i) & 1 )); then echo "Vc_$prefix$i $prefix$i 0 {vdd}"; else echo "Vc_$prefix$i $prefix$i 0 0"; fi
+  done
+}
+
+# signed code into magnitude bits and a sign bit
+signed_bits() {
+  local prefix=$1 value=$2 width=$3 magnitude sign=0
+  magnitude=$value
+  if [ "$value" -lt 0 ]; then magnitude=$((-value)); sign=1; fi
+  bits "$prefix" "$magnitude" "$width"
+  if [ "$sign" = 1 ]; then echo "Vc_$prefix$width $prefix$width 0 {vdd}"; else echo "Vc_$prefix$width $prefix$width 0 0"; fi
+}
+
+{
+  echo "* lane codes from $(basename "$codes")"
+  bits dw "$(code dt_weight)" 6
+  echo "Vc_dsgn dsgn 0 $( [ "$(code dt_sign)" = 1 ] && echo '{vdd}' || echo 0 )"
+  bits iw "$(code iir_weight)" 6
+  echo "Vc_isgn isgn 0 $( [ "$(code iir_sign)" = 1 ] && echo '{vdd}' || echo 0 )"
+  bits it "$(code iir_tau)" 4
+  signed_bits et "$(code trim_even)" 5
+  signed_bits ot "$(code trim_odd)" 5
+  signed_bits xt "$(code trim_edge90)" 5
+  signed_bits yt "$(code trim_edge270)" 5
+  signed_bits h "$(code err_threshold)" 6
+  bits b "$(code band)" 5
+  bits f "$(code fine)" 8
+} > codes.spice
+
+# source pattern
+"$meas/prbs_pwl" --pattern prbs7 --bits $total --rate 8e9 --edge 25e-12 --swing 0.8 \
+  --delay $start --names vtx_p,vtx_n --nodes tx_p,tx_n --out source.spice --bits-out sent.txt > pwl.log 2>&1 || { cat pwl.log >&2; exit 1; }
+
+# times
+t_gear=$(awk -v s=$start -v p=$preamble -v u=$ui 'BEGIN { printf "%.4e", s + p * u }')
+t_cmp=$(awk -v s=$start -v p=$preamble -v u=$ui 'BEGIN { printf "%.4e", s + p * u + 1.5e-9 }')
+t_stop=$(awk -v s=$start -v n=$((preamble + compared)) -v u=$ui 'BEGIN { printf "%.4e", s + n * u + 1.5e-9 }')
+
+cat > lane.sp <<DECK
+* rx lane with PRBS7 through the ${channel} dB channel
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $root/analog/rx_lane.sp
+.include $root/bench/channel/link.sp
+.include source.spice
+.include codes.spice
+
+* supplies
+Vdd_ip vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+Iref vbench iref 20u
+
+* far end
+Rtx_p tx_p src_p 50
+Rtx_n tx_n src_n 50
+Xlink src_p src_n pad_p pad_n link${channel}
+
+* reference clock
+Vref refsrc 0 PULSE(0 {vdd} 0.5n 30p 30p 1.97n 4n)
+Rref refsrc refclk 50
+
+* sequencing levels from the bench
+Vcal cal 0 0
+Vchg chg 0 0
+Ven en 0 PWL(0 0 0.3n 0 0.32n {vdd})
+Vgear gear 0 PWL(0 {vdd} ${t_gear} {vdd} $(awk -v t=$t_gear 'BEGIN { printf "%.4e", t + 20e-12 }') 0)
+
+Xlane pad_p pad_n iref refclk cal chg en gear
++ dw0 dw1 dw2 dw3 dw4 dw5 dsgn
++ iw0 iw1 iw2 iw3 iw4 iw5 isgn it0 it1 it2 it3
++ et0 et1 et2 et3 et4 et5 ot0 ot1 ot2 ot3 ot4 ot5
++ xt0 xt1 xt2 xt3 xt4 xt5 yt0 yt1 yt2 yt3 yt4 yt5
++ h0 h1 h2 h3 h4 h5 h6
++ b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
++ dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 errq clk1g clk500
++ vdd 0 rx_lane
+
+.options method=gear reltol=1e-3 gminsteps=0
+.control
+set num_threads=1
+save v(pad_p) v(pad_n) v(xlane.sum_p) v(xlane.sum_n) v(xlane.ck0) v(xlane.ck180)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk1g)
++ v(xlane.up0) v(xlane.dn0) v(xlane.up1) v(xlane.dn1) i(vdd_ip) $LANE_SAVE
+tran 1p ${t_stop} 0 3p
+rusage
+set wr_singlescale
+set wr_vecnames
+wrdata lane.txt v(pad_p) v(pad_n) v(xlane.sum_p) v(xlane.sum_n) v(xlane.ck0) v(xlane.ck180)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk1g)
++ v(xlane.up0) v(xlane.dn0) v(xlane.up1) v(xlane.dn1) i(vdd_ip) $LANE_SAVE
+.endc
+.end
+DECK
+
+# simulate
+printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
+echo "lane: simulating to $t_stop s" >&2
+ngspice -b lane.sp > ngspice.log 2>&1 || { echo "lane: ngspice failed" >&2; tail -30 ngspice.log >&2; exit 1; }
+if grep -q -i -E "aborted|timestep too small|singular matrix|error" ngspice.log; then
+  echo "lane: ngspice reported a failure" >&2; grep -i -E "aborted|too small|singular|error" ngspice.log | head >&2; exit 1
+fi
+[ -s lane.txt ] || { echo "lane: no waveform written" >&2; exit 1; }
+cpu=$(awk '/Total analysis time/ { value = $NF } END { print value }' ngspice.log)
+echo "lane: simulated $total bits" >&2
+echo "lane_bits_simulated = $total"
+[ -n "$cpu" ] && echo "lane_cpu_s = $cpu"
+
+# measure
+"$meas/bit_check" --wave lane.txt --clock 'v(clk1g)' --bus 'v(dout' --from "$t_cmp" --bits sent.txt --pattern prbs7 \
+  --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')"
+"$meas/eye" --wave lane.txt --pos 'v(xlane.sum_p)' --neg 'v(xlane.sum_n)' --clocks 'v(xlane.ck0),v(xlane.ck180)' \
+  --vth "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --from "$t_cmp" --to "$t_stop" --bits sent.txt --ui $ui --plot-data eye.txt
+"$meas/energy" --wave lane.txt --current 'i(vdd_ip)' --vdd "$vdd" --rate 8e9 --from "$t_cmp" --to "$t_stop"
+"$meas/wave_stats" --wave lane.txt --col 'v(pad_p)' --minus 'v(pad_n)' --from "$start" --to "$t_gear" --scale 1000 --name pad_diff_preamble_mv
+"$meas/votes" --wave lane.txt --cols 'v(xlane.up0),v(xlane.dn0),v(xlane.up1),v(xlane.dn1)' --from "$t_cmp" --to "$t_stop" --pulse 250e-12 \
+  --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')"

@@ -1,0 +1,79 @@
+# roadreach-retimer
+
+roadreach-retimer is the receive lane of a retimer for the host-facing electrical input of a pluggable optical module. It takes 8 Gb/s NRZ from the pads through a CTLE and a half-rate decision-feedback receiver, recovers the clock from the data, and delivers the samples through a 1:4 demultiplexer at 1 GHz. It is a pre-layout design on the ASAP7 predictive FinFET kit at 0.7 V.
+
+The first post-cursor is cancelled by two taps that share it: a discrete-time (DT) tap and an IIR tap, an RC-shaped feedback current with a tunable time constant. The training logic, when it lands, searches the share and the time constant for the tallest eye, so the IIR tail neither over- nor under-compensates across process and temperature.
+
+```
+pad_p/n ─ rx_term ─ ctle ─ summer ─┬─ slicer x4 (data 0/180, edge 90/270) ─┬─ demux ─ dout[15:0] at 1 GHz
+                                   │                                        ├─ dfe_sel ─ d ─┬─ dt_tap ──► summer
+                                   └─ err_slicer (ck_err, 1 in 4 of ck0)    │               └─ iir_tap ─► summer
+                                                                            └─ bbpd ─ cp ─ vco ─ clkbuf ─► slicer clocks
+                                                                                       idac ─┘    └─ clkdiv ─► 1 GHz, 500 MHz
+iref ─ bias ─► every tail
+```
+
+## Results
+
+RESULTS_TABLE
+
+## What is built
+
+Every block of the data and clock path is a hand-written transistor subcircuit in `analog/`, one block a file, with the reason for each size beside the device. `analog/rx_lane.sp` connects them. The kit tables that sized them are in `doc/tables.md`, and the agreed ports, levels and timing between blocks are in `doc/interfaces.md`.
+
+| Block | File | Function |
+|---|---|---|
+| bias | `analog/bias.sp` | CML tail bias from a replica of the load resistor, so every I·R drop holds over the resistor spread, and current sources copied from the 20 uA reference |
+| rx_term | `analog/rx_term.sp` | 50 ohm per side to a replica common mode, fast-charge switch, series isolation and calibration short of the CTLE inputs |
+| ctle | `analog/ctle.sp` | Passive low-frequency attenuation, then one source-degenerated CML stage |
+| summer | `analog/summer.sp` | Input pair into loads shared with both taps |
+| dt_tap | `analog/dt_tap.sp` | Signed 6-bit DT tap, unused current split equally into both loads |
+| iir_tap | `analog/iir_tap.sp` | d attenuated into an RC with a 4-bit switched C, then a signed 6-bit Gm tap |
+| slicer | `analog/slicer.sp` | StrongARM with return-to-zero outputs, SR latch and 6-bit signed trim |
+| err_slicer | `analog/err_slicer.sp` | StrongARM with a 7-bit signed threshold |
+| dfe_sel | `analog/dfe_sel.sp` | One SR latch on both data slicers' RZ outputs, giving d |
+| vco | `analog/vco.sp` | Four-stage differential ring at 4 GHz with 5-bit band capacitors |
+| idac | `analog/idac.sp` | 8-bit fine-tuning current DAC |
+| clkbuf | `analog/clkbuf.sp` | CMOS slicer clocks and the gated error-slicer clock |
+| clkdiv | `analog/clkdiv.sp` | Divide by 4 and 8, and the error slicer's enable |
+| bbpd | `analog/bbpd.sp` | Alexander votes, cast only where d[n-1] = d[n] != d[n+1] |
+| cp | `analog/cp.sp` | Proportional current steering with acquisition and tracking gears |
+| demux | `analog/demux.sp` | 1:4 of every sample stream and retiming of the error bit |
+
+The SystemVerilog training logic (`doc/logic.md`) and the C++ link model around it (`doc/model.md`) are not built yet. Until they are, the lane runs at tt only, with codes set by hand in `bench/lane/codes_tt.txt`, and without mismatch. `signoff/pending` lists every row and part that is not met or not built, with its reason.
+
+## Getting started
+
+You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ with C++17, Catch2 v3 (`libcatch2-dev`), FFTW3 (`libfftw3-dev`) and the `signoff` command. `.ci/run` installs the packages on a Debian machine.
+
+| Command | What it does |
+|---|---|
+| `make` | Builds the measurement tools in `build/meas/` |
+| `make test` | Runs the unit tests, the channel check, then `signoff run signoff/rx_lane.toml` whole. This is the test command that CI runs |
+| `make lane` | Runs the lane at tt and draws `doc/eye_tt.png` |
+| `make lane-no-taps` | Recorded run: the lane at tt with both tap weights at zero, into `doc/runs/lane_no_taps.txt` |
+| `make lane-cpu` | Recorded run: CPU seconds per simulated bit of the lane at tt, into `doc/runs/lane_cpu.txt` |
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine. `signoff run signoff/rx_lane.toml` runs the benches at every corner of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the lane is not signed off while any row stands there.
+
+The limits are an equal copy of the locked file in `signoff/rx_lane.limits.toml`. The lane bench is `bench/lane/lane.sh`. It writes a PRBS7 source with the project's own generator, runs the whole transistor deck through the 18 dB channel, and reads the bits from the demux outputs, aligned to the sent sequence by search. Eye height and width are measured at the summer output at the data sampling instants, and energy from the IP's own supply source.
+
+## Testbench conditions
+
+The far end is an 800 mVppd source into 100 ohm, 50 ohm a side, with 25 ps edges and 200 fF pads. It starts at zero differential, so the coupling capacitors hold no first-bit charge. The channels in `bench/channel/` are the project's own RLGC models of 6 dB and 18 dB at 4 GHz, with 100 nF coupling capacitors and 200 fF pads at both ends, at nominal values at every corner. No compliance with any standard is claimed. A 250 MHz reference clock reaches the IP through 50 ohm with 30 ps edges, and the 20 uA reference current comes from a separate bench supply, so the IP's supply source carries the IP's current alone.
+
+ngspice's devices are silent in transient, so a short run proves no low error rate. Every error count here gives the number of bits compared.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| `doc/interfaces.md` | Ports, levels and timing between the blocks |
+| `doc/tables.md` | gm/ID and delay tables of the kit |
+| `doc/design_review.rst` | Review findings, their fixes and the runs that cover them |
+| `doc/logic.md`, `doc/model.md` | Rules for the logic and the model |
+| `doc/notes/` | Design failures met on the way, with cause and fix |
+| `bench/channel/README.md` | The channels and their check |
+| `meas/README.md` | The measurement tools |

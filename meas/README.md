@@ -1,0 +1,124 @@
+# Measurement tools
+
+The tools in `meas/` turn the ngspice waveforms of the lane benches into the figures that the sign-off rows are judged on. Each tool reads one waveform table, prints its results on stdout as `name = number` lines and nothing else, and writes its progress on stderr. A missing file, a missing column, a short row or a cell that is not a number stops the tool with a message on stderr and a non-zero exit, so a bench never reads a figure from a broken run.
+
+The code is a small library in `lib/`, one executable per file in `tools/`, and Catch2 tests in `tests/`. The channel checks in `lib/channel*` and `tools/channel_check.cpp` are built the same way.
+
+## Building and testing
+
+You need g++ with C++17, Catch2 v3 (`libcatch2-dev`) and FFTW3 (`libfftw3-dev`).
+
+```
+make -C meas            # tools into build/meas/NAME, tests into build/meas/meas_tests
+make -C meas test       # runs the tests
+```
+
+Every `tools/NAME.cpp` becomes `build/meas/NAME`, and every `tests/*_test.cpp` goes into one test binary. The last line of `make -C meas test` on stdout is `meas: N passed, M failed`, counting test cases, and the target fails when M is not zero. You can move the output with `BUILD=DIR`, where a relative DIR is taken from `meas/`, so a top-level Makefile should pass an absolute path.
+
+The tests write their inputs to a temporary folder and remove it afterwards.
+
+## Waveform input
+
+The tools read tables written by `wrdata` after `set wr_singlescale` and `set wr_vecnames`. The first line holds the vector names and must start with `time`, and every later line holds one number per name. Columns are picked by name on the command line (for example `v(xdut.sum_p)` or `i(vdd_ip)`), and names match without regard to case. Time steps may be uneven, and values between rows are interpolated linearly. A table must have at least two rows, and time must never decrease.
+
+A threshold crossing is placed by linear interpolation between the two rows around it. A rising crossing is a step from below the threshold to at or above it.
+
+## Tools
+
+| Tool | Figures |
+|---|---|
+| `prbs_pwl` | `bits`, `source_end_s` |
+| `bit_check` | `errors`, `bits`, `align_offset`, `edge_ones_fraction` |
+| `eye` | `eye_height_mv`, `eye_width_ui`, `eye_samples`, `eye_center_offset_ui` |
+| `energy` | `energy_pj_per_bit`, `supply_current_ma` |
+| `wave_stats` | `NAME_mean`, `NAME_min`, `NAME_max` |
+| `votes` | `votes_up`, `votes_down`, `vote_balance` |
+
+Every option is written `--name value`. An unknown or repeated option is an error.
+
+### prbs_pwl
+
+`prbs_pwl` writes the far-end source of a bench as two PWL voltage sources and the list of sent bits.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--pattern` | `prbs7` | `prbs7` (x^7 + x^6 + 1) or `prbs31` (x^31 + x^28 + 1) |
+| `--bits` | required | Number of bits sent |
+| `--seed` | 1 | Nonzero start state of the LFSR |
+| `--rate` | 8e9 | Bit rate in b/s |
+| `--edge` | 25e-12 | 20 to 80 percent time in s |
+| `--swing` | 0.8 | Differential swing in Vppd into a matched 100 ohm load |
+| `--delay` | 1e-9 | Start of the first bit in s |
+| `--cm` | 0 | Common mode of both sides in V |
+| `--names` | `vtx_p,vtx_n` | Names of the two sources |
+| `--nodes` | `tx_p,tx_n` | Positive nodes of the two sources, the negative node being 0 |
+| `--out` | required | SPICE file for `.include` |
+| `--bits-out` | none | Sent bits, one 0 or 1 a line, first sent first |
+
+The LFSR shifts its feedback bit in and sends it, so seed 1 of PRBS7 starts with `0000011000010100`. Bit i starts at `delay + i/rate`, and each change of level is a linear ramp of `edge/0.6` from that boundary. Each side moves by `swing/2` around the common mode, so the open-circuit differential swing is twice `--swing`, as the 50 ohm source resistors halve it. A 1 makes `tx_p` positive. Both sides sit at the common mode until the delay, so the first ramp goes from zero differential to half the swing. Continuation lines start with `+` and stay under 200 characters. `source_end_s` is the end of the last bit.
+
+### bit_check
+
+`bit_check` rebuilds the received data from the demux outputs and compares it with the sent bits.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--wave` | required | Waveform table |
+| `--clock` | required | Column of `clk1g` |
+| `--bus` | | Prefix of the 16 outputs. `v(dout` reads `v(dout0)` to `v(dout15)` |
+| `--cols` | | The 16 output columns as a comma list, instead of `--bus` |
+| `--threshold` | 0.35 | Logic threshold of the clock and of the outputs in V |
+| `--sample-delay` | 0.5e-9 | Time after each rising clock crossing at which the outputs are read |
+| `--from` | 0 | Earliest read time of a compared word |
+| `--bits` | required | Sent bits from `prbs_pwl` |
+| `--pattern` | `prbs7` | Pattern whose period bounds the alignment search |
+
+The data bits of a word in time order are `dout0`, `dout4`, `dout1`, `dout5`, `dout2`, `dout6`, `dout3`, `dout7`. The received stream is compared with the sent bits at every offset within one pattern period, and the offset with the fewest errors is kept (the earliest among equals). The sent bits must repeat with the pattern period, which catches a wrong `--pattern` or bits file. `align_offset` is the index of the sent bit that matches the first compared bit.
+
+Note that the check never inverts the received data to find a better match. A lane that inverts the polarity is reported with about half of its bits in error. Fewer than 8 words after `--from` is an error.
+
+`edge_ones_fraction` is the share of ones among the edge samples `dout8` to `dout15` of the compared words.
+
+### eye
+
+`eye` measures the inner eye at the summer output at the data sampling instants.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--wave` | required | Waveform table |
+| `--pos`, `--neg` | required | Summer outputs. The signal is pos minus neg |
+| `--clocks` | required | `ck0` and `ck180` columns |
+| `--vth` | 0.35 | Clock threshold in V |
+| `--from`, `--to` | required | Window of sampling instants in s |
+| `--bits` | required | Sent bits |
+| `--ui` | 125e-12 | Unit interval in s |
+| `--steps` | 64 | Phase steps a UI in the width scan, even |
+| `--plot-data` | none | File of the folded waveform for `tools/plot_eye.py` |
+
+Each rising crossing of either clock inside the window is a sampling instant, and the instants of both clocks in time order are consecutive bits. The sign of the signal at each instant is aligned to the sent bits at the offset with the most agreement, which is full agreement for an error-free eye. Sign disagreements are reported on stderr.
+
+Eye height is the lowest sample of a 1 minus the highest sample of a 0, in mV, and is negative for a closed eye. For the width, every instant is moved by the same phase from -0.5 to +0.5 UI in steps of 1/steps UI, and the opening is measured again with the same bits. `eye_width_ui` is the span of phases around the nominal instant over which the opening stays above zero, with its ends interpolated between steps and clamped at plus or minus 0.5 UI. `eye_center_offset_ui` is the middle of that span, positive when the eye centre is later than the clock. A closed eye has zero width and zero centre offset. `eye_samples` is the number of instants. The waveform must extend half a UI beyond the first and the last instant.
+
+The plot data has the header `trace offset_ui diff_mv bit` and one UI of waveform either side of each instant.
+
+### energy
+
+`energy` takes the supply current of the IP from the bench source that feeds it (`--current`), with `--vdd`, `--rate` (default 8e9), `--from` and `--to`. The current is averaged over the window with the uneven time steps weighted, and `energy_pj_per_bit` is the magnitude of that mean times VDD over the bit rate. ngspice reports a source that delivers power as a negative current. A positive mean is accepted too, with a note on stderr, because the source may be written the other way round.
+
+### wave_stats
+
+`wave_stats` prints the time-weighted mean, the minimum and the maximum of `--col`, or of `--col` minus `--minus`, between `--from` and `--to`. The figures are named from `--name` and multiplied by `--scale` (default 1, and 1000 for mV).
+
+### votes
+
+`votes` counts the rising crossings of `--threshold` (default 0.35) inside `--from` and `--to` on each column of `--cols`, which come in up and down pairs (`up0,dn0,up1,dn1`). `vote_balance` is (up - down)/(up + down), and 0 when there are no votes. Votes on consecutive cycles merge into one longer pulse, so give `--pulse` with the `ck0` period (250e-12) to count each high interval as its length in pulses.
+
+## Eye plot
+
+`tools/plot_eye.py` draws the plot data of `eye` as a 600 by 400 PNG, with ones and zeros in two colours.
+
+```
+tools/plot_eye.py eye.dat --out eye_tt.png --title "18 dB channel, tt"
+```
+
+It runs on the system Python with Debian's `python3-matplotlib`.
