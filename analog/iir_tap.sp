@@ -1,0 +1,155 @@
+* IIR DFE tap
+
+.subckt iir_tap d db w0 w1 w2 w3 w4 w5 sgn t0 t1 t2 t3 sum_p sum_n vbn vdd vss
+
+* Invert sign
+Nsgn_n sgnb sgn vss vss nmos_lvt l=20n nfin=1       $ static
+Nsgn_p sgnb sgn vdd vdd pmos_lvt l=20n nfin=1
+
+* Swap d and db for negative weights
+Nmux_pn0 d sgnb gp vss nmos_lvt l=20n nfin=2        $ drives 4 fins, off the DFE loop
+Nmux_pp0 d sgn gp vdd pmos_lvt l=20n nfin=2
+Nmux_pn1 db sgn gp vss nmos_lvt l=20n nfin=2
+Nmux_pp1 db sgnb gp vdd pmos_lvt l=20n nfin=2
+Nmux_nn0 db sgnb gn vss nmos_lvt l=20n nfin=2
+Nmux_np0 db sgn gn vdd pmos_lvt l=20n nfin=2
+Nmux_nn1 d sgn gn vss nmos_lvt l=20n nfin=2
+Nmux_np1 d sgnb gn vdd pmos_lvt l=20n nfin=2
+
+* Filter steering stage
+Nftail ft vbn vss vss nmos_lvt l=20n nfin=4         $ 40 uA
+Nfstp f_n gp ft vss nmos_lvt l=20n nfin=4           $ full switch from CMOS d
+Nfstn f_p gn ft vss nmos_lvt l=20n nfin=4
+Rfp vdd f_p {5k*rscale}                             $ 0.2 V swing a side, Gm gates at 0.5 to 0.7 V
+Rfn vdd f_n {5k*rscale}
+
+* Filter capacitors
+* The fixed part and about 7 fF of Gm gate and wiring give 0.56 UI at t = 0. Each code step
+* adds 0.42 UI, and the switches stay under a tenth of the filter resistance.
+Cf0p f_p vss {8f*cscale}                            $ with Gm gates, 0.56 UI at tt
+Cf0n f_n vss {8f*cscale}
+Ctp0 f_p cbp0 {10.8f*cscale}                        $ 0.42 UI at 5 kohm
+Ntswp0 cbp0 t0 vss vss nmos_lvt l=20n nfin=2        $ 2 fins per 10 fF
+Ctn0 f_n cbn0 {10.8f*cscale}
+Ntswn0 cbn0 t0 vss vss nmos_lvt l=20n nfin=2
+Ctp1 f_p cbp1 {21.6f*cscale}
+Ntswp1 cbp1 t1 vss vss nmos_lvt l=20n nfin=4
+Ctn1 f_n cbn1 {21.6f*cscale}
+Ntswn1 cbn1 t1 vss vss nmos_lvt l=20n nfin=4
+Ctp2 f_p cbp2 {43.2f*cscale}
+Ntswp2 cbp2 t2 vss vss nmos_lvt l=20n nfin=8
+Ctn2 f_n cbn2 {43.2f*cscale}
+Ntswn2 cbn2 t2 vss vss nmos_lvt l=20n nfin=8
+Ctp3 f_p cbp3 {86.4f*cscale}
+Ntswp3 cbp3 t3 vss vss nmos_lvt l=20n nfin=16
+Ctn3 f_n cbn3 {86.4f*cscale}
+Ntswn3 cbn3 t3 vss vss nmos_lvt l=20n nfin=16
+
+* Degenerated Gm pair
+Ngmp sum_p f_p sp vss nmos_lvt l=20n nfin=144       $ 4.4 uA/fin at full weight, gm/ID 15
+Ngmn sum_n f_n sn vss nmos_lvt l=20n nfin=144
+Rdeg sp sn {360*rscale}                             $ gm*Rdeg/2 about 1.7, linear over 0.4 Vppd
+
+* Weight bits
+* Each side has its own binary tail. A clear bit dumps each side's current straight into that
+* side's load. The dump devices are narrower than the tails so that the tail drain sits near
+* 0.22 V in both paths, because channel-length modulation would otherwise move the summer
+* common mode with the weight.
+
+* Bit 0, 10 uA a side
+Nwinv_n0 wb0 w0 vss vss nmos_lvt l=20n nfin=1       $ static
+Nwinv_p0 wb0 w0 vdd vdd pmos_lvt l=20n nfin=1
+Ntailp0 tp0 vbn vss vss nmos_lvt l=20n nfin=1       $ 10 uA/fin from vbn
+Nselp0 sp w0 tp0 vss nmos_lvt l=20n nfin=2          $ twice the tail, 0.035 V drop
+Ndumpp0 sum_p wb0 tp0 vss nmos_lvt l=20n nfin=1     $ 18 uA/fin, Vgs 0.47 V
+Ntailn0 tn0 vbn vss vss nmos_lvt l=20n nfin=1
+Nseln0 sn w0 tn0 vss nmos_lvt l=20n nfin=2
+Ndumpn0 sum_n wb0 tn0 vss nmos_lvt l=20n nfin=1
+
+* Bit 1, 20 uA a side
+Nwinv_n1 wb1 w1 vss vss nmos_lvt l=20n nfin=1
+Nwinv_p1 wb1 w1 vdd vdd pmos_lvt l=20n nfin=1
+Ntailp1 tp1 vbn vss vss nmos_lvt l=20n nfin=2
+Nselp1 sp w1 tp1 vss nmos_lvt l=20n nfin=4
+Ndumpp1 sum_p wb1 tp1 vss nmos_lvt l=20n nfin=1
+Ntailn1 tn1 vbn vss vss nmos_lvt l=20n nfin=2
+Nseln1 sn w1 tn1 vss nmos_lvt l=20n nfin=4
+Ndumpn1 sum_n wb1 tn1 vss nmos_lvt l=20n nfin=1
+
+* Bit 2, 40 uA a side
+Nwinv_n2 wb2 w2 vss vss nmos_lvt l=20n nfin=1
+Nwinv_p2 wb2 w2 vdd vdd pmos_lvt l=20n nfin=1
+Ntailp2 tp2 vbn vss vss nmos_lvt l=20n nfin=4
+Nselp2 sp w2 tp2 vss nmos_lvt l=20n nfin=8
+Ndumpp2 sum_p wb2 tp2 vss nmos_lvt l=20n nfin=3
+Ntailn2 tn2 vbn vss vss nmos_lvt l=20n nfin=4
+Nseln2 sn w2 tn2 vss nmos_lvt l=20n nfin=8
+Ndumpn2 sum_n wb2 tn2 vss nmos_lvt l=20n nfin=3
+
+* Bit 3, 80 uA a side
+Nwinv_n3 wb3 w3 vss vss nmos_lvt l=20n nfin=1
+Nwinv_p3 wb3 w3 vdd vdd pmos_lvt l=20n nfin=1
+Ntailp3 tp3 vbn vss vss nmos_lvt l=20n nfin=8
+Nselp3 sp w3 tp3 vss nmos_lvt l=20n nfin=16
+Ndumpp3 sum_p wb3 tp3 vss nmos_lvt l=20n nfin=4
+Ntailn3 tn3 vbn vss vss nmos_lvt l=20n nfin=8
+Nseln3 sn w3 tn3 vss nmos_lvt l=20n nfin=16
+Ndumpn3 sum_n wb3 tn3 vss nmos_lvt l=20n nfin=4
+
+* Bit 4, 160 uA a side
+Nwinv_n4 wb4 w4 vss vss nmos_lvt l=20n nfin=1
+Nwinv_p4 wb4 w4 vdd vdd pmos_lvt l=20n nfin=1
+Ntailp4 tp4 vbn vss vss nmos_lvt l=20n nfin=16
+Nselp4 sp w4 tp4 vss nmos_lvt l=20n nfin=32
+Ndumpp4 sum_p wb4 tp4 vss nmos_lvt l=20n nfin=9
+Ntailn4 tn4 vbn vss vss nmos_lvt l=20n nfin=16
+Nseln4 sn w4 tn4 vss nmos_lvt l=20n nfin=32
+Ndumpn4 sum_n wb4 tn4 vss nmos_lvt l=20n nfin=9
+
+* Bit 5, 320 uA a side
+Nwinv_n5 wb5 w5 vss vss nmos_lvt l=20n nfin=1
+Nwinv_p5 wb5 w5 vdd vdd pmos_lvt l=20n nfin=1
+Ntailp5 tp5 vbn vss vss nmos_lvt l=20n nfin=32
+Nselp5 sp w5 tp5 vss nmos_lvt l=20n nfin=64
+Ndumpp5 sum_p wb5 tp5 vss nmos_lvt l=20n nfin=18
+Ntailn5 tn5 vbn vss vss nmos_lvt l=20n nfin=32
+Nseln5 sn w5 tn5 vss nmos_lvt l=20n nfin=64
+Ndumpn5 sum_n wb5 tn5 vss nmos_lvt l=20n nfin=18
+
+* Wire load
+Cw_sgnb sgnb vss {0.15f*cscale}
+Cw_gp gp vss {0.15f*cscale}
+Cw_gn gn vss {0.15f*cscale}
+Cw_ft ft vss {0.15f*cscale}
+Cw_f_p f_p vss {0.15f*cscale}
+Cw_f_n f_n vss {0.15f*cscale}
+Cw_sp sp vss {0.15f*cscale}
+Cw_sn sn vss {0.15f*cscale}
+Cw_cbp0 cbp0 vss {0.15f*cscale}
+Cw_cbp1 cbp1 vss {0.15f*cscale}
+Cw_cbp2 cbp2 vss {0.15f*cscale}
+Cw_cbp3 cbp3 vss {0.15f*cscale}
+Cw_cbn0 cbn0 vss {0.15f*cscale}
+Cw_cbn1 cbn1 vss {0.15f*cscale}
+Cw_cbn2 cbn2 vss {0.15f*cscale}
+Cw_cbn3 cbn3 vss {0.15f*cscale}
+Cw_wb0 wb0 vss {0.15f*cscale}
+Cw_wb1 wb1 vss {0.15f*cscale}
+Cw_wb2 wb2 vss {0.15f*cscale}
+Cw_wb3 wb3 vss {0.15f*cscale}
+Cw_wb4 wb4 vss {0.15f*cscale}
+Cw_wb5 wb5 vss {0.15f*cscale}
+Cw_tp0 tp0 vss {0.15f*cscale}
+Cw_tp1 tp1 vss {0.15f*cscale}
+Cw_tp2 tp2 vss {0.15f*cscale}
+Cw_tp3 tp3 vss {0.15f*cscale}
+Cw_tp4 tp4 vss {0.15f*cscale}
+Cw_tp5 tp5 vss {0.15f*cscale}
+Cw_tn0 tn0 vss {0.15f*cscale}
+Cw_tn1 tn1 vss {0.15f*cscale}
+Cw_tn2 tn2 vss {0.15f*cscale}
+Cw_tn3 tn3 vss {0.15f*cscale}
+Cw_tn4 tn4 vss {0.15f*cscale}
+Cw_tn5 tn5 vss {0.15f*cscale}
+
+.ends iir_tap
