@@ -1,0 +1,153 @@
+* Sample demultiplexer 1:4
+
+.subckt demux qe qx qo qy qerr ck0 ck90 ck180 ck270 clk1g
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 errq vdd vss
+
+* Static master-slave flop, rising edge of ck
+* The complement comes from the opposite clock phase, so no local inverter skews the pair.
+* 1-fin devices with a 2-fin output driver give 13 ps clock to q at tt and 16 ps at ss_cold.
+.subckt dmx_flop d ck ckb q qb vdd vss
+Nmtn d ckb m vss nmos_lvt l=20n nfin=1                 $ master passes while ck is low
+Nmtp d ck m vdd pmos_lvt l=20n nfin=1
+Nmin mb m vss vss nmos_lvt l=20n nfin=1
+Nmip mb m vdd vdd pmos_lvt l=20n nfin=1
+Nmrn mr mb vss vss nmos_lvt l=20n nfin=1
+Nmrp mr mb vdd vdd pmos_lvt l=20n nfin=1
+Nmfn mr ck m vss nmos_lvt l=20n nfin=1                 $ master holds while ck is high
+Nmfp mr ckb m vdd pmos_lvt l=20n nfin=1
+Nstn mb ck s vss nmos_lvt l=20n nfin=1                 $ slave passes while ck is high
+Nstp mb ckb s vdd pmos_lvt l=20n nfin=1
+Nqn q s vss vss nmos_lvt l=20n nfin=2                  $ 2 fins drive the next flop and wire
+Nqp q s vdd vdd pmos_lvt l=20n nfin=2
+Nqbn qb q vss vss nmos_lvt l=20n nfin=1
+Nqbp qb q vdd vdd pmos_lvt l=20n nfin=1
+Nsfn qb ckb s vss nmos_lvt l=20n nfin=1                $ slave holds while ck is low
+Nsfp qb ck s vdd pmos_lvt l=20n nfin=1
+Cw_m m vss {0.15f*cscale}
+Cw_mb mb vss {0.15f*cscale}
+Cw_mr mr vss {0.15f*cscale}
+Cw_s s vss {0.15f*cscale}
+.ends dmx_flop
+
+* retime each stream mid-window
+Xfea qe ck270 ck90 ea eab vdd vss dmx_flop
+Xfxa qx ck0 ck180 xa xab vdd vss dmx_flop
+Xfoa qo ck90 ck270 oa oab vdd vss dmx_flop
+Xfra qerr ck270 ck90 ra rab vdd vss dmx_flop
+
+* move odd data to ck0 on the way to ck180
+* A direct step from ck90 to ck180 would leave only 62.5 ps minus clock to q for set-up.
+Xfob oa ck0 ck180 ob obb vdd vss dmx_flop
+
+* shift even data on ck180
+Xfe0 ea ck180 ck0 e0 e0b vdd vss dmx_flop
+Xfe1 e0 ck180 ck0 e1 e1b vdd vss dmx_flop
+Xfe2 e1 ck180 ck0 e2 e2b vdd vss dmx_flop
+Xfe3 e2 ck180 ck0 e3 e3b vdd vss dmx_flop
+Xfe4 e3 ck180 ck0 e4 e4b vdd vss dmx_flop
+
+* shift first edge on ck180
+Xfx0 xa ck180 ck0 x0 x0b vdd vss dmx_flop
+Xfx1 x0 ck180 ck0 x1 x1b vdd vss dmx_flop
+Xfx2 x1 ck180 ck0 x2 x2b vdd vss dmx_flop
+Xfx3 x2 ck180 ck0 x3 x3b vdd vss dmx_flop
+Xfx4 x3 ck180 ck0 x4 x4b vdd vss dmx_flop
+
+* shift odd data on ck180
+* One stage shorter, because the odd bit arrives one ck180 cycle after the others.
+Xfo0 ob ck180 ck0 o0 o0b vdd vss dmx_flop
+Xfo1 o0 ck180 ck0 o1 o1b vdd vss dmx_flop
+Xfo2 o1 ck180 ck0 o2 o2b vdd vss dmx_flop
+Xfo3 o2 ck180 ck0 o3 o3b vdd vss dmx_flop
+
+* shift second edge on ck180
+Xfy0 qy ck180 ck0 y0 y0b vdd vss dmx_flop
+Xfy1 y0 ck180 ck0 y1 y1b vdd vss dmx_flop
+Xfy2 y1 ck180 ck0 y2 y2b vdd vss dmx_flop
+Xfy3 y2 ck180 ck0 y3 y3b vdd vss dmx_flop
+Xfy4 y3 ck180 ck0 y4 y4b vdd vss dmx_flop
+
+* move the error bit to ck180
+Xfr0 ra ck180 ck0 r0 r0b vdd vss dmx_flop
+
+* invert the word clock
+* Local complement is safe here, because the chains stay still for about 125 ps after each clk1g edge.
+Nckn clk1gb clk1g vss vss nmos_lvt l=20n nfin=2               $ 2 fins for 17 load flops
+Nckp clk1gb clk1g vdd vdd pmos_lvt l=20n nfin=2
+
+* load the word on clk1g, oldest bit in dout0
+* The chains change about 125 ps before and after each clk1g edge, so the load has
+* margin both ways for the divider's delay.
+Xfdout0 e4 clk1g clk1gb dout0 dout0b vdd vss dmx_flop
+Xfdout1 e3 clk1g clk1gb dout1 dout1b vdd vss dmx_flop
+Xfdout2 e2 clk1g clk1gb dout2 dout2b vdd vss dmx_flop
+Xfdout3 e1 clk1g clk1gb dout3 dout3b vdd vss dmx_flop
+Xfdout4 o3 clk1g clk1gb dout4 dout4b vdd vss dmx_flop
+Xfdout5 o2 clk1g clk1gb dout5 dout5b vdd vss dmx_flop
+Xfdout6 o1 clk1g clk1gb dout6 dout6b vdd vss dmx_flop
+Xfdout7 o0 clk1g clk1gb dout7 dout7b vdd vss dmx_flop
+Xfdout8 x4 clk1g clk1gb dout8 dout8b vdd vss dmx_flop
+Xfdout9 x3 clk1g clk1gb dout9 dout9b vdd vss dmx_flop
+Xfdout10 x2 clk1g clk1gb dout10 dout10b vdd vss dmx_flop
+Xfdout11 x1 clk1g clk1gb dout11 dout11b vdd vss dmx_flop
+Xfdout12 y4 clk1g clk1gb dout12 dout12b vdd vss dmx_flop
+Xfdout13 y3 clk1g clk1gb dout13 dout13b vdd vss dmx_flop
+Xfdout14 y2 clk1g clk1gb dout14 dout14b vdd vss dmx_flop
+Xfdout15 y1 clk1g clk1gb dout15 dout15b vdd vss dmx_flop
+Xferrq r0 clk1g clk1gb errq errqb vdd vss dmx_flop
+
+* wire load
+Cw_ea ea vss {0.15f*cscale}
+Cw_eab eab vss {0.15f*cscale}
+Cw_xa xa vss {0.15f*cscale}
+Cw_xab xab vss {0.15f*cscale}
+Cw_oa oa vss {0.15f*cscale}
+Cw_oab oab vss {0.15f*cscale}
+Cw_ra ra vss {0.15f*cscale}
+Cw_rab rab vss {0.15f*cscale}
+Cw_ob ob vss {0.15f*cscale}
+Cw_obb obb vss {0.15f*cscale}
+Cw_e0 e0 vss {0.15f*cscale}
+Cw_e0b e0b vss {0.15f*cscale}
+Cw_e1 e1 vss {0.15f*cscale}
+Cw_e1b e1b vss {0.15f*cscale}
+Cw_e2 e2 vss {0.15f*cscale}
+Cw_e2b e2b vss {0.15f*cscale}
+Cw_e3 e3 vss {0.15f*cscale}
+Cw_e3b e3b vss {0.15f*cscale}
+Cw_e4 e4 vss {0.15f*cscale}
+Cw_e4b e4b vss {0.15f*cscale}
+Cw_x0 x0 vss {0.15f*cscale}
+Cw_x0b x0b vss {0.15f*cscale}
+Cw_x1 x1 vss {0.15f*cscale}
+Cw_x1b x1b vss {0.15f*cscale}
+Cw_x2 x2 vss {0.15f*cscale}
+Cw_x2b x2b vss {0.15f*cscale}
+Cw_x3 x3 vss {0.15f*cscale}
+Cw_x3b x3b vss {0.15f*cscale}
+Cw_x4 x4 vss {0.15f*cscale}
+Cw_x4b x4b vss {0.15f*cscale}
+Cw_o0 o0 vss {0.15f*cscale}
+Cw_o0b o0b vss {0.15f*cscale}
+Cw_o1 o1 vss {0.15f*cscale}
+Cw_o1b o1b vss {0.15f*cscale}
+Cw_o2 o2 vss {0.15f*cscale}
+Cw_o2b o2b vss {0.15f*cscale}
+Cw_o3 o3 vss {0.15f*cscale}
+Cw_o3b o3b vss {0.15f*cscale}
+Cw_y0 y0 vss {0.15f*cscale}
+Cw_y0b y0b vss {0.15f*cscale}
+Cw_y1 y1 vss {0.15f*cscale}
+Cw_y1b y1b vss {0.15f*cscale}
+Cw_y2 y2 vss {0.15f*cscale}
+Cw_y2b y2b vss {0.15f*cscale}
+Cw_y3 y3 vss {0.15f*cscale}
+Cw_y3b y3b vss {0.15f*cscale}
+Cw_y4 y4 vss {0.15f*cscale}
+Cw_y4b y4b vss {0.15f*cscale}
+Cw_r0 r0 vss {0.15f*cscale}
+Cw_r0b r0b vss {0.15f*cscale}
+Cw_clk1gb clk1gb vss {0.15f*cscale}
+Cw_errqb errqb vss {0.15f*cscale}
+
+.ends demux
