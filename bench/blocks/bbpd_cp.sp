@@ -1,4 +1,5 @@
 Phase detector and charge pump testbench
+* Written by bbpd_cp_deck.py beside it, which holds the vote cases.
 
 .include header.spice
 .include cells.spice

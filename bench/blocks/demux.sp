@@ -1,4 +1,5 @@
 Demultiplexer testbench
+* Written by demux_deck.py beside it, which holds the pattern and the expected words.
 
 .include header.spice
 .include cells.spice
