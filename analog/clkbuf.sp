@@ -1,0 +1,101 @@
+* Slicer clock buffers
+
+.subckt clkbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 en_err ck0 ck90 ck180 ck270 ck_err vdd vss
+
+* Restore the ring phases to full swing, odd phases as dummies
+Ni0 a0 ph4 vss vss nmos_lvt l=20n nfin=2                $ ring high level is vring, about 0.53 V
+Npi0 a0 ph4 vdd vdd pmos_lvt l=20n nfin=2               $ equal fins skew the trip point low, duty 55%
+Ni1 a1 ph6 vss vss nmos_lvt l=20n nfin=2
+Npi1 a1 ph6 vdd vdd pmos_lvt l=20n nfin=2
+Ni2 a2 ph0 vss vss nmos_lvt l=20n nfin=2
+Npi2 a2 ph0 vdd vdd pmos_lvt l=20n nfin=2
+Ni3 a3 ph2 vss vss nmos_lvt l=20n nfin=2
+Npi3 a3 ph2 vdd vdd pmos_lvt l=20n nfin=2
+Nd1 d1 ph1 vss vss nmos_lvt l=20n nfin=2
+Npd1 d1 ph1 vdd vdd pmos_lvt l=20n nfin=2
+Nd3 d3 ph3 vss vss nmos_lvt l=20n nfin=2
+Npd3 d3 ph3 vdd vdd pmos_lvt l=20n nfin=2
+Nd5 d5 ph5 vss vss nmos_lvt l=20n nfin=2
+Npd5 d5 ph5 vdd vdd pmos_lvt l=20n nfin=2
+Nd7 d7 ph7 vss vss nmos_lvt l=20n nfin=2
+Npd7 d7 ph7 vdd vdd pmos_lvt l=20n nfin=2
+
+* Gate every path with a NAND, en_err on the ck_err copy of ck0
+* Each input inverter drives two NANDs (live and dummy) so that all four paths see the same load.
+Npn0a g0 a0 vdd vdd pmos_lvt l=20n nfin=2               $ drives the 14-fin output stage
+Npn0b g0 vdd vdd vdd pmos_lvt l=20n nfin=2
+Nn0a g0 a0 s0 vss nmos_lvt l=20n nfin=3                 $ 1.5x for the two-high stack
+Nn0b s0 vdd vss vss nmos_lvt l=20n nfin=3
+Npnea ge a0 vdd vdd pmos_lvt l=20n nfin=2
+Npneb ge en_err vdd vdd pmos_lvt l=20n nfin=2
+Nnea ge a0 se vss nmos_lvt l=20n nfin=3
+Nneb se en_err vss vss nmos_lvt l=20n nfin=3
+Npn1a g1 a1 vdd vdd pmos_lvt l=20n nfin=2
+Npn1b g1 vdd vdd vdd pmos_lvt l=20n nfin=2
+Nn1a g1 a1 s1 vss nmos_lvt l=20n nfin=3
+Nn1b s1 vdd vss vss nmos_lvt l=20n nfin=3
+Npn1xa gx1 a1 vdd vdd pmos_lvt l=20n nfin=2
+Npn1xb gx1 vss vdd vdd pmos_lvt l=20n nfin=2
+Nn1xa gx1 a1 s1x vss nmos_lvt l=20n nfin=3
+Nn1xb s1x vss vss vss nmos_lvt l=20n nfin=3
+Npn2a g2 a2 vdd vdd pmos_lvt l=20n nfin=2
+Npn2b g2 vdd vdd vdd pmos_lvt l=20n nfin=2
+Nn2a g2 a2 s2 vss nmos_lvt l=20n nfin=3
+Nn2b s2 vdd vss vss nmos_lvt l=20n nfin=3
+Npn2xa gx2 a2 vdd vdd pmos_lvt l=20n nfin=2
+Npn2xb gx2 vss vdd vdd pmos_lvt l=20n nfin=2
+Nn2xa gx2 a2 s2x vss nmos_lvt l=20n nfin=3
+Nn2xb s2x vss vss vss nmos_lvt l=20n nfin=3
+Npn3a g3 a3 vdd vdd pmos_lvt l=20n nfin=2
+Npn3b g3 vdd vdd vdd pmos_lvt l=20n nfin=2
+Nn3a g3 a3 s3 vss nmos_lvt l=20n nfin=3
+Nn3b s3 vdd vss vss nmos_lvt l=20n nfin=3
+Npn3xa gx3 a3 vdd vdd pmos_lvt l=20n nfin=2
+Npn3xb gx3 vss vdd vdd pmos_lvt l=20n nfin=2
+Nn3xa gx3 a3 s3x vss nmos_lvt l=20n nfin=3
+Nn3xb s3x vss vss vss nmos_lvt l=20n nfin=3
+
+* Drive 8 fF on each slicer clock
+No0 ck0 g0 vss vss nmos_lvt l=20n nfin=6                $ 16.8 ps rise, 17.4 ps fall into 8 fF
+Npo0 ck0 g0 vdd vdd pmos_lvt l=20n nfin=8
+No1 ck90 g1 vss vss nmos_lvt l=20n nfin=6
+Npo1 ck90 g1 vdd vdd pmos_lvt l=20n nfin=8
+No2 ck180 g2 vss vss nmos_lvt l=20n nfin=6
+Npo2 ck180 g2 vdd vdd pmos_lvt l=20n nfin=8
+No3 ck270 g3 vss vss nmos_lvt l=20n nfin=6
+Npo3 ck270 g3 vdd vdd pmos_lvt l=20n nfin=8
+
+* Drive 3 fF on ck_err with a 3/8 copy of the ck0 driver
+No_e ck_err ge vss vss nmos_lvt l=20n nfin=2            $ 0.7 ps from ck0 at the rising edge
+Npo_e ck_err ge vdd vdd pmos_lvt l=20n nfin=3
+Nl_e dl ge vss vss nmos_lvt l=20n nfin=4                $ dummy, makes the ge load equal to g0
+Npl_e dl ge vdd vdd pmos_lvt l=20n nfin=5
+
+* Wire load
+Cw_a0 a0 vss {0.15f*cscale}
+Cw_a1 a1 vss {0.15f*cscale}
+Cw_a2 a2 vss {0.15f*cscale}
+Cw_a3 a3 vss {0.15f*cscale}
+Cw_d1 d1 vss {0.15f*cscale}
+Cw_d3 d3 vss {0.15f*cscale}
+Cw_d5 d5 vss {0.15f*cscale}
+Cw_d7 d7 vss {0.15f*cscale}
+Cw_g0 g0 vss {0.15f*cscale}
+Cw_g1 g1 vss {0.15f*cscale}
+Cw_g2 g2 vss {0.15f*cscale}
+Cw_g3 g3 vss {0.15f*cscale}
+Cw_ge ge vss {0.15f*cscale}
+Cw_gx1 gx1 vss {0.15f*cscale}
+Cw_gx2 gx2 vss {0.15f*cscale}
+Cw_gx3 gx3 vss {0.15f*cscale}
+Cw_dl dl vss {0.15f*cscale}
+Cw_s0 s0 vss {0.15f*cscale}
+Cw_s1 s1 vss {0.15f*cscale}
+Cw_s2 s2 vss {0.15f*cscale}
+Cw_s3 s3 vss {0.15f*cscale}
+Cw_se se vss {0.15f*cscale}
+Cw_s1x s1x vss {0.15f*cscale}
+Cw_s2x s2x vss {0.15f*cscale}
+Cw_s3x s3x vss {0.15f*cscale}
+
+.ends clkbuf

@@ -1,0 +1,260 @@
+* Four-stage ring VCO
+
+.subckt vco en b0 b1 b2 b3 b4 ifine iprop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbc vdd vss
+
+* Invert enable and band code
+Nen enb en vss vss nmos_lvt l=20n nfin=1                $ static levels only
+Npen enb en vdd vdd pmos_lvt l=20n nfin=1
+Nbn0 bn0 b0 vss vss nmos_lvt l=20n nfin=1
+Npbn0 bn0 b0 vdd vdd pmos_lvt l=20n nfin=1
+Nbn1 bn1 b1 vss vss nmos_lvt l=20n nfin=1
+Npbn1 bn1 b1 vdd vdd pmos_lvt l=20n nfin=1
+Nbn2 bn2 b2 vss vss nmos_lvt l=20n nfin=1
+Npbn2 bn2 b2 vdd vdd pmos_lvt l=20n nfin=1
+Nbn3 bn3 b3 vss vss nmos_lvt l=20n nfin=1
+Npbn3 bn3 b3 vdd vdd pmos_lvt l=20n nfin=1
+Nbn4 bn4 b4 vss vss nmos_lvt l=20n nfin=1
+Npbn4 bn4 b4 vdd vdd pmos_lvt l=20n nfin=1
+
+* Mirror the base current from vbc into vring
+Nbase pbase vbc vss vss nmos_lvt l=20n nfin=17          $ 85 uA at 5 uA/fin
+Npbased pbase pbase vdd vdd pmos_lvt l=20n nfin=16      $ 5.3 uA/fin
+Npbaseo vring pbase vdd vdd pmos_lvt l=20n nfin=40      $ x2.5, 212 uA, sets 4.0 GHz at band 16
+
+* Mirror ifine and iprop with equal ratios
+Npfined ifine ifine vdd vdd pmos_lvt l=20n nfin=20      $ 1.5 uA/fin at 30 uA, node at 0.41 V
+Npfineo vring ifine vdd vdd pmos_lvt l=20n nfin=12      $ x0.6, 0.11 %/uA at tt
+Nppropd iprop iprop vdd vdd pmos_lvt l=20n nfin=20      $ same as the fine input
+Nppropo vring iprop vdd vdd pmos_lvt l=20n nfin=12
+
+* Decouple the ring supply
+Cring vring vss {100f*cscale}                           $ vring ripple 3 mV pk-pk at tt
+
+* Main stages
+* The crossing stages are a NOR (ph0) and a NAND (ph4) with en, so that en low holds ph0 low and ph4 at vring
+* without any device fighting another. The other stages carry the same devices, tied on or off, to stay matched.
+Nm0 ph5 ph0 nm0 vss nmos_lvt l=20n nfin=8               $ vring 0.53 V at 0.28 mA
+Nms0 nm0 vdd vss vss nmos_lvt l=20n nfin=16             $ 2x main, the stack moves vring from 0.49 to 0.53 V
+Npm0 ph5 ph0 pm0 vdd pmos_lvt l=20n nfin=12             $ PMOS gives 30 against 38 uA/fin for NMOS at 0.7 V
+Npms0 pm0 vss vring vdd pmos_lvt l=20n nfin=24
+Nmp0 ph5 vss vss vss nmos_lvt l=20n nfin=2              $ hold only, first ck0 edge 50 ps after en rises
+Npmp0 ph5 vdd vring vdd pmos_lvt l=20n nfin=2
+Nm4 ph1 ph4 nm4 vss nmos_lvt l=20n nfin=8
+Nms4 nm4 vdd vss vss nmos_lvt l=20n nfin=16
+Npm4 ph1 ph4 pm4 vdd pmos_lvt l=20n nfin=12
+Npms4 pm4 vss vring vdd pmos_lvt l=20n nfin=24
+Nmp4 ph1 vss vss vss nmos_lvt l=20n nfin=2
+Npmp4 ph1 vdd vring vdd pmos_lvt l=20n nfin=2
+Nm5 ph2 ph5 nm5 vss nmos_lvt l=20n nfin=8
+Nms5 nm5 vdd vss vss nmos_lvt l=20n nfin=16
+Npm5 ph2 ph5 pm5 vdd pmos_lvt l=20n nfin=12
+Npms5 pm5 vss vring vdd pmos_lvt l=20n nfin=24
+Nmp5 ph2 vss vss vss nmos_lvt l=20n nfin=2
+Npmp5 ph2 vdd vring vdd pmos_lvt l=20n nfin=2
+Nm1 ph6 ph1 nm1 vss nmos_lvt l=20n nfin=8
+Nms1 nm1 vdd vss vss nmos_lvt l=20n nfin=16
+Npm1 ph6 ph1 pm1 vdd pmos_lvt l=20n nfin=12
+Npms1 pm1 vss vring vdd pmos_lvt l=20n nfin=24
+Nmp1 ph6 vss vss vss nmos_lvt l=20n nfin=2
+Npmp1 ph6 vdd vring vdd pmos_lvt l=20n nfin=2
+Nm2 ph7 ph2 nm2 vss nmos_lvt l=20n nfin=8
+Nms2 nm2 vdd vss vss nmos_lvt l=20n nfin=16
+Npm2 ph7 ph2 pm2 vdd pmos_lvt l=20n nfin=12
+Npms2 pm2 vss vring vdd pmos_lvt l=20n nfin=24
+Nmp2 ph7 vss vss vss nmos_lvt l=20n nfin=2
+Npmp2 ph7 vdd vring vdd pmos_lvt l=20n nfin=2
+Nm6 ph3 ph6 nm6 vss nmos_lvt l=20n nfin=8
+Nms6 nm6 vdd vss vss nmos_lvt l=20n nfin=16
+Npm6 ph3 ph6 pm6 vdd pmos_lvt l=20n nfin=12
+Npms6 pm6 vss vring vdd pmos_lvt l=20n nfin=24
+Nmp6 ph3 vss vss vss nmos_lvt l=20n nfin=2
+Npmp6 ph3 vdd vring vdd pmos_lvt l=20n nfin=2
+Nm7 ph4 ph7 nm7 vss nmos_lvt l=20n nfin=8
+Nms7 nm7 en vss vss nmos_lvt l=20n nfin=16
+Npm7 ph4 ph7 pm7 vdd pmos_lvt l=20n nfin=12
+Npms7 pm7 vss vring vdd pmos_lvt l=20n nfin=24
+Nmp7 ph4 vss vss vss nmos_lvt l=20n nfin=2
+Npmp7 ph4 en vring vdd pmos_lvt l=20n nfin=2
+Nm3 ph0 ph3 nm3 vss nmos_lvt l=20n nfin=8
+Nms3 nm3 vdd vss vss nmos_lvt l=20n nfin=16
+Npm3 ph0 ph3 pm3 vdd pmos_lvt l=20n nfin=12
+Npms3 pm3 enb vring vdd pmos_lvt l=20n nfin=24
+Nmp3 ph0 enb vss vss nmos_lvt l=20n nfin=2
+Npmp3 ph0 vdd vring vdd pmos_lvt l=20n nfin=2
+
+* Couple each differential pair
+Nx0 ph4 ph0 vss vss nmos_lvt l=20n nfin=4               $ half the main stage, phase error 0.13 deg
+Npx0 ph4 ph0 vring vdd pmos_lvt l=20n nfin=6
+Nx4 ph0 ph4 vss vss nmos_lvt l=20n nfin=4
+Npx4 ph0 ph4 vring vdd pmos_lvt l=20n nfin=6
+Nx1 ph5 ph1 vss vss nmos_lvt l=20n nfin=4
+Npx1 ph5 ph1 vring vdd pmos_lvt l=20n nfin=6
+Nx5 ph1 ph5 vss vss nmos_lvt l=20n nfin=4
+Npx5 ph1 ph5 vring vdd pmos_lvt l=20n nfin=6
+Nx2 ph6 ph2 vss vss nmos_lvt l=20n nfin=4
+Npx2 ph6 ph2 vring vdd pmos_lvt l=20n nfin=6
+Nx6 ph2 ph6 vss vss nmos_lvt l=20n nfin=4
+Npx6 ph2 ph6 vring vdd pmos_lvt l=20n nfin=6
+Nx3 ph7 ph3 vss vss nmos_lvt l=20n nfin=4
+Npx3 ph7 ph3 vring vdd pmos_lvt l=20n nfin=6
+Nx7 ph3 ph7 vss vss nmos_lvt l=20n nfin=4
+Npx7 ph3 ph7 vring vdd pmos_lvt l=20n nfin=6
+
+* Load every phase with fixed and band capacitors
+* A band capacitor is switched in while its bit is low, so the frequency rises with the code.
+Cf0 ph0 vss {2.1f*cscale}                               $ with the device load, 4.0 GHz at band 16
+Cf1 ph1 vss {2.1f*cscale}
+Cf2 ph2 vss {2.1f*cscale}
+Cf3 ph3 vss {2.1f*cscale}
+Cf4 ph4 vss {2.1f*cscale}
+Cf5 ph5 vss {2.1f*cscale}
+Cf6 ph6 vss {2.1f*cscale}
+Cf7 ph7 vss {2.1f*cscale}
+Cb00 ph0 cb00 {0.365f*cscale}                           $ 0.365 fF, 0.22 fF with the off switch in series
+Nsw00 cb00 bn0 vss vss nmos_lvt l=20n nfin=1            $ switch RC under 3 ps
+Cb01 ph0 cb01 {0.612f*cscale}                           $ sized up against the off-switch residue
+Nsw01 cb01 bn1 vss vss nmos_lvt l=20n nfin=1
+Cb02 ph0 cb02 {1.12f*cscale}                            $ the same
+Nsw02 cb02 bn2 vss vss nmos_lvt l=20n nfin=2
+Cb03 ph0 cb03 {2.13f*cscale}                            $ the same
+Nsw03 cb03 bn3 vss vss nmos_lvt l=20n nfin=4
+Cb04 ph0 cb04 {4.14f*cscale}                            $ binary at the effective step
+Nsw04 cb04 bn4 vss vss nmos_lvt l=20n nfin=8
+Cb10 ph1 cb10 {0.365f*cscale}
+Nsw10 cb10 bn0 vss vss nmos_lvt l=20n nfin=1
+Cb11 ph1 cb11 {0.612f*cscale}
+Nsw11 cb11 bn1 vss vss nmos_lvt l=20n nfin=1
+Cb12 ph1 cb12 {1.12f*cscale}
+Nsw12 cb12 bn2 vss vss nmos_lvt l=20n nfin=2
+Cb13 ph1 cb13 {2.13f*cscale}
+Nsw13 cb13 bn3 vss vss nmos_lvt l=20n nfin=4
+Cb14 ph1 cb14 {4.14f*cscale}
+Nsw14 cb14 bn4 vss vss nmos_lvt l=20n nfin=8
+Cb20 ph2 cb20 {0.365f*cscale}
+Nsw20 cb20 bn0 vss vss nmos_lvt l=20n nfin=1
+Cb21 ph2 cb21 {0.612f*cscale}
+Nsw21 cb21 bn1 vss vss nmos_lvt l=20n nfin=1
+Cb22 ph2 cb22 {1.12f*cscale}
+Nsw22 cb22 bn2 vss vss nmos_lvt l=20n nfin=2
+Cb23 ph2 cb23 {2.13f*cscale}
+Nsw23 cb23 bn3 vss vss nmos_lvt l=20n nfin=4
+Cb24 ph2 cb24 {4.14f*cscale}
+Nsw24 cb24 bn4 vss vss nmos_lvt l=20n nfin=8
+Cb30 ph3 cb30 {0.365f*cscale}
+Nsw30 cb30 bn0 vss vss nmos_lvt l=20n nfin=1
+Cb31 ph3 cb31 {0.612f*cscale}
+Nsw31 cb31 bn1 vss vss nmos_lvt l=20n nfin=1
+Cb32 ph3 cb32 {1.12f*cscale}
+Nsw32 cb32 bn2 vss vss nmos_lvt l=20n nfin=2
+Cb33 ph3 cb33 {2.13f*cscale}
+Nsw33 cb33 bn3 vss vss nmos_lvt l=20n nfin=4
+Cb34 ph3 cb34 {4.14f*cscale}
+Nsw34 cb34 bn4 vss vss nmos_lvt l=20n nfin=8
+Cb40 ph4 cb40 {0.365f*cscale}
+Nsw40 cb40 bn0 vss vss nmos_lvt l=20n nfin=1
+Cb41 ph4 cb41 {0.612f*cscale}
+Nsw41 cb41 bn1 vss vss nmos_lvt l=20n nfin=1
+Cb42 ph4 cb42 {1.12f*cscale}
+Nsw42 cb42 bn2 vss vss nmos_lvt l=20n nfin=2
+Cb43 ph4 cb43 {2.13f*cscale}
+Nsw43 cb43 bn3 vss vss nmos_lvt l=20n nfin=4
+Cb44 ph4 cb44 {4.14f*cscale}
+Nsw44 cb44 bn4 vss vss nmos_lvt l=20n nfin=8
+Cb50 ph5 cb50 {0.365f*cscale}
+Nsw50 cb50 bn0 vss vss nmos_lvt l=20n nfin=1
+Cb51 ph5 cb51 {0.612f*cscale}
+Nsw51 cb51 bn1 vss vss nmos_lvt l=20n nfin=1
+Cb52 ph5 cb52 {1.12f*cscale}
+Nsw52 cb52 bn2 vss vss nmos_lvt l=20n nfin=2
+Cb53 ph5 cb53 {2.13f*cscale}
+Nsw53 cb53 bn3 vss vss nmos_lvt l=20n nfin=4
+Cb54 ph5 cb54 {4.14f*cscale}
+Nsw54 cb54 bn4 vss vss nmos_lvt l=20n nfin=8
+Cb60 ph6 cb60 {0.365f*cscale}
+Nsw60 cb60 bn0 vss vss nmos_lvt l=20n nfin=1
+Cb61 ph6 cb61 {0.612f*cscale}
+Nsw61 cb61 bn1 vss vss nmos_lvt l=20n nfin=1
+Cb62 ph6 cb62 {1.12f*cscale}
+Nsw62 cb62 bn2 vss vss nmos_lvt l=20n nfin=2
+Cb63 ph6 cb63 {2.13f*cscale}
+Nsw63 cb63 bn3 vss vss nmos_lvt l=20n nfin=4
+Cb64 ph6 cb64 {4.14f*cscale}
+Nsw64 cb64 bn4 vss vss nmos_lvt l=20n nfin=8
+Cb70 ph7 cb70 {0.365f*cscale}
+Nsw70 cb70 bn0 vss vss nmos_lvt l=20n nfin=1
+Cb71 ph7 cb71 {0.612f*cscale}
+Nsw71 cb71 bn1 vss vss nmos_lvt l=20n nfin=1
+Cb72 ph7 cb72 {1.12f*cscale}
+Nsw72 cb72 bn2 vss vss nmos_lvt l=20n nfin=2
+Cb73 ph7 cb73 {2.13f*cscale}
+Nsw73 cb73 bn3 vss vss nmos_lvt l=20n nfin=4
+Cb74 ph7 cb74 {4.14f*cscale}
+Nsw74 cb74 bn4 vss vss nmos_lvt l=20n nfin=8
+
+* Wire load
+Cw_enb enb vss {0.15f*cscale}
+Cw_bn0 bn0 vss {0.15f*cscale}
+Cw_bn1 bn1 vss {0.15f*cscale}
+Cw_bn2 bn2 vss {0.15f*cscale}
+Cw_bn3 bn3 vss {0.15f*cscale}
+Cw_bn4 bn4 vss {0.15f*cscale}
+Cw_pbase pbase vss {0.15f*cscale}
+Cw_vring vring vss {0.15f*cscale}
+Cw_nm0 nm0 vss {0.15f*cscale}
+Cw_nm1 nm1 vss {0.15f*cscale}
+Cw_nm2 nm2 vss {0.15f*cscale}
+Cw_nm3 nm3 vss {0.15f*cscale}
+Cw_nm4 nm4 vss {0.15f*cscale}
+Cw_nm5 nm5 vss {0.15f*cscale}
+Cw_nm6 nm6 vss {0.15f*cscale}
+Cw_nm7 nm7 vss {0.15f*cscale}
+Cw_pm0 pm0 vss {0.15f*cscale}
+Cw_pm1 pm1 vss {0.15f*cscale}
+Cw_pm2 pm2 vss {0.15f*cscale}
+Cw_pm3 pm3 vss {0.15f*cscale}
+Cw_pm4 pm4 vss {0.15f*cscale}
+Cw_pm5 pm5 vss {0.15f*cscale}
+Cw_pm6 pm6 vss {0.15f*cscale}
+Cw_pm7 pm7 vss {0.15f*cscale}
+Cw_cb00 cb00 vss {0.15f*cscale}
+Cw_cb01 cb01 vss {0.15f*cscale}
+Cw_cb02 cb02 vss {0.15f*cscale}
+Cw_cb03 cb03 vss {0.15f*cscale}
+Cw_cb04 cb04 vss {0.15f*cscale}
+Cw_cb10 cb10 vss {0.15f*cscale}
+Cw_cb11 cb11 vss {0.15f*cscale}
+Cw_cb12 cb12 vss {0.15f*cscale}
+Cw_cb13 cb13 vss {0.15f*cscale}
+Cw_cb14 cb14 vss {0.15f*cscale}
+Cw_cb20 cb20 vss {0.15f*cscale}
+Cw_cb21 cb21 vss {0.15f*cscale}
+Cw_cb22 cb22 vss {0.15f*cscale}
+Cw_cb23 cb23 vss {0.15f*cscale}
+Cw_cb24 cb24 vss {0.15f*cscale}
+Cw_cb30 cb30 vss {0.15f*cscale}
+Cw_cb31 cb31 vss {0.15f*cscale}
+Cw_cb32 cb32 vss {0.15f*cscale}
+Cw_cb33 cb33 vss {0.15f*cscale}
+Cw_cb34 cb34 vss {0.15f*cscale}
+Cw_cb40 cb40 vss {0.15f*cscale}
+Cw_cb41 cb41 vss {0.15f*cscale}
+Cw_cb42 cb42 vss {0.15f*cscale}
+Cw_cb43 cb43 vss {0.15f*cscale}
+Cw_cb44 cb44 vss {0.15f*cscale}
+Cw_cb50 cb50 vss {0.15f*cscale}
+Cw_cb51 cb51 vss {0.15f*cscale}
+Cw_cb52 cb52 vss {0.15f*cscale}
+Cw_cb53 cb53 vss {0.15f*cscale}
+Cw_cb54 cb54 vss {0.15f*cscale}
+Cw_cb60 cb60 vss {0.15f*cscale}
+Cw_cb61 cb61 vss {0.15f*cscale}
+Cw_cb62 cb62 vss {0.15f*cscale}
+Cw_cb63 cb63 vss {0.15f*cscale}
+Cw_cb64 cb64 vss {0.15f*cscale}
+Cw_cb70 cb70 vss {0.15f*cscale}
+Cw_cb71 cb71 vss {0.15f*cscale}
+Cw_cb72 cb72 vss {0.15f*cscale}
+Cw_cb73 cb73 vss {0.15f*cscale}
+Cw_cb74 cb74 vss {0.15f*cscale}
+
+.ends vco

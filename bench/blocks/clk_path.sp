@@ -1,0 +1,188 @@
+Clock path testbench
+.include header.spice
+.include cells.spice
+
+* separate supplies for the power split
+Vvco vvco 0 {vdd}
+Vbuf vbuf 0 {vdd}
+Vdiv vdiv 0 {vdd}
+Vaux vaux 0 {vdd}
+
+* vbc stand-in and proportional sink stand-in for the charge pump base
+Ic vaux vbc 5u
+Nref vbc vbc 0 0 nmos_lvt l=20n nfin=1
+Ncp iprop vbc 0 0 nmos_lvt l=20n nfin=4
+
+* band 16, fine code 63, within 0.04% of 4 GHz at tt
+Ven en 0 pwl(0 0 50p 0 65p {vdd})
+Vhi hi 0 {vdd}
+Xv en 0 0 0 0 hi ifine iprop p0 p1 p2 p3 p4 p5 p6 p7 vbc vvco 0 vco
+Xd hi hi hi hi hi hi 0 0 vbc ifine vvco 0 idac
+Xb p0 p1 p2 p3 p4 p5 p6 p7 en_err ck0 ck90 ck180 ck270 ck_err vbuf 0 clkbuf
+Xk ck0 clk1g clk500 en_err vdiv 0 clkdiv
+
+* wire on every net between blocks
+Cw0 p0 0 {0.15f*cscale}
+Cw1 p1 0 {0.15f*cscale}
+Cw2 p2 0 {0.15f*cscale}
+Cw3 p3 0 {0.15f*cscale}
+Cw4 p4 0 {0.15f*cscale}
+Cw5 p5 0 {0.15f*cscale}
+Cw6 p6 0 {0.15f*cscale}
+Cw7 p7 0 {0.15f*cscale}
+Cwf ifine 0 {0.15f*cscale}
+Cwp iprop 0 {0.15f*cscale}
+Cwe en_err 0 {0.15f*cscale}
+
+* slicer, flip-flop and demux loads
+Cl0 ck0 0 8f
+Cl1 ck90 0 8f
+Cl2 ck180 0 8f
+Cl3 ck270 0 8f
+Cle ck_err 0 3f
+Clg clk1g 0 20f
+Clh clk500 0 3f
+
+.option rshunt=1e9
+.tran 1p 7n
+.control
+run
+echo "progress: transient done"
+
+* thresholds from the corner supply
+meas tran vsup avg v(vbuf) from=1n to=2n
+let half = vsup/2
+let lo = vsup*0.2
+let hi = vsup*0.8
+
+* frequency and quadrature spacing
+meas tran t1 when v(ck0)=$&half rise=12
+meas tran t2 when v(ck0)=$&half rise=20
+let per = (t2-t1)/8
+let ck_ghz = 1e-9/per
+meas tran r0 when v(ck0)=$&half rise=16
+meas tran r90 when v(ck90)=$&half rise=16
+meas tran r180 when v(ck180)=$&half rise=16
+meas tran r270 when v(ck270)=$&half rise=16
+let q = per/4
+let s90 = r90 - r0
+let s180 = r180 - r0
+let s270 = r270 - r0
+if s90 < 0
+  let s90 = s90 + per
+end
+if s180 < 0
+  let s180 = s180 + per
+end
+if s270 < 0
+  let s270 = s270 + per
+end
+let skew = abs(s90 - q)
+if abs(s180 - 2*q) > skew
+  let skew = abs(s180 - 2*q)
+end
+if abs(s270 - 3*q) > skew
+  let skew = abs(s270 - 3*q)
+end
+let ck_skew_ps = skew*1e12
+
+* edges and duty cycle of ck0
+meas tran tr1 when v(ck0)=$&lo rise=16
+meas tran tr2 when v(ck0)=$&hi rise=16
+meas tran tf1 when v(ck0)=$&hi fall=16
+meas tran tf2 when v(ck0)=$&lo fall=16
+meas tran f0 when v(ck0)=$&half fall=16
+let ck_rise_ps = (tr2-tr1)*1e12
+let ck_fall_ps = (tf2-tf1)*1e12
+let ck_duty_pct = (f0-r0)/per*100
+meas tran tr1 when v(ck270)=$&lo rise=16
+meas tran tr2 when v(ck270)=$&hi rise=16
+let ck270_rise_ps = (tr2-tr1)*1e12
+
+* ck_err against the ck0 edge it copies
+meas tran e1 when v(ck_err)=$&half rise=3
+meas tran e2 when v(ck_err)=$&half rise=4
+meas tran ef when v(ck_err)=$&half fall=3
+let ck_err_period_cycles = (e2-e1)/per
+let td = e1 - 40p
+meas tran c0e when v(ck0)=$&half rise=1 td=$&td
+let td = ef - 40p
+meas tran c0f when v(ck0)=$&half fall=1 td=$&td
+let ck_err_skew_ps = (e1 - c0e)*1e12
+let ck_err_fall_skew_ps = (ef - c0f)*1e12
+
+* en_err against the rising edges of ck0
+meas tran enr when v(en_err)=$&half rise=3
+meas tran enf when v(en_err)=$&half fall=3
+let td = enr - per
+meas tran pr when v(ck0)=$&half rise=1 td=$&td
+meas tran nr when v(ck0)=$&half rise=1 td=$&enr
+let hold_r = enr - pr
+let setup_r = nr - enr
+let td = enf - per
+meas tran pr when v(ck0)=$&half rise=1 td=$&td
+meas tran nr when v(ck0)=$&half rise=1 td=$&enf
+let hold_f = enf - pr
+let setup_f = nr - enf
+let en_err_after_rise_ps = hold_r*1e12
+if hold_f < hold_r
+  let en_err_after_rise_ps = hold_f*1e12
+end
+let en_err_before_rise_ps = setup_r*1e12
+if setup_f < setup_r
+  let en_err_before_rise_ps = setup_f*1e12
+end
+let en_err_high_cycles = (enf - enr)/per
+if enf < enr
+  let en_err_high_cycles = (enf - enr)/per + 4
+end
+
+* divided clocks
+meas tran g1 when v(clk1g)=$&half rise=2
+meas tran g2 when v(clk1g)=$&half rise=4
+let clk1g_cycles = (g2-g1)/2/per
+meas tran gr1 when v(clk1g)=$&lo rise=3
+meas tran gr2 when v(clk1g)=$&hi rise=3
+let clk1g_rise_ps = (gr2-gr1)*1e12
+meas tran g3 when v(clk1g)=$&half rise=3
+let td = g3 - per
+meas tran cg when v(ck0)=$&half rise=1 td=$&td
+let clk1g_delay_ps = (g3 - cg)*1e12
+let td = e1 - per/2
+meas tran gz when v(clk1g)=$&half rise=1 td=$&td
+let ck_err_to_clk1g_ps = (gz - e1)*1e12
+meas tran h1 when v(clk500)=$&half rise=1
+meas tran h2 when v(clk500)=$&half rise=2
+let clk500_cycles = (h2-h1)/per
+
+* power split
+meas tran ivco avg i(vvco) from=3n to=7n
+meas tran ibuf avg i(vbuf) from=3n to=7n
+meas tran idiv avg i(vdiv) from=3n to=7n
+let vco_idac_mw = -ivco*vsup*1e3
+let clkbuf_mw = -ibuf*vsup*1e3
+let clkdiv_mw = -idiv*vsup*1e3
+
+* report
+echo "ck_ghz = $&ck_ghz"
+echo "ck_skew_ps = $&ck_skew_ps"
+echo "ck_rise_ps = $&ck_rise_ps"
+echo "ck_fall_ps = $&ck_fall_ps"
+echo "ck270_rise_ps = $&ck270_rise_ps"
+echo "ck_duty_pct = $&ck_duty_pct"
+echo "ck_err_skew_ps = $&ck_err_skew_ps"
+echo "ck_err_fall_skew_ps = $&ck_err_fall_skew_ps"
+echo "ck_err_period_cycles = $&ck_err_period_cycles"
+echo "en_err_after_rise_ps = $&en_err_after_rise_ps"
+echo "en_err_before_rise_ps = $&en_err_before_rise_ps"
+echo "en_err_high_cycles = $&en_err_high_cycles"
+echo "clk1g_cycles = $&clk1g_cycles"
+echo "clk1g_rise_ps = $&clk1g_rise_ps"
+echo "clk1g_delay_ps = $&clk1g_delay_ps"
+echo "ck_err_to_clk1g_ps = $&ck_err_to_clk1g_ps"
+echo "clk500_cycles = $&clk500_cycles"
+echo "vco_idac_mw = $&vco_idac_mw"
+echo "clkbuf_mw = $&clkbuf_mw"
+echo "clkdiv_mw = $&clkdiv_mw"
+.endc
+.end
