@@ -95,6 +95,13 @@ cat > lane.sp <<DECK
 Vdd_ip vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 Iref vbench iref 20u
+Cref iref 0 100f
+
+* next-stage load on every output, as the logic's flop inputs and wire
+$(for i in $(seq 0 15); do echo "Cld$i dout$i 0 1f"; done)
+Clderr errq 0 1f
+Cldclk1g clk1g 0 2f
+Cldclk500 clk500 0 2f
 
 * far end
 Rtx_p tx_p src_p 50
@@ -122,13 +129,16 @@ Xlane pad_p pad_n iref refclk cal chg en gear
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 errq clk1g clk500
 + vdd 0 rx_lane
 
-.options method=gear reltol=1e-3 gminsteps=0
+* Skip gmin stepping, which never converges here and costs minutes before source stepping
+* does. Every node also carries 1 Gohm to ground, because floating nodes inside off stacks
+* collapsed the time step.
+.options method=gear reltol=1e-3 gminsteps=0 rshunt=1e9
 .control
 set num_threads=1
 save v(pad_p) v(pad_n) v(xlane.sum_p) v(xlane.sum_n) v(xlane.ck0) v(xlane.ck180)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk1g)
-+ v(xlane.up0) v(xlane.dn0) v(xlane.up1) v(xlane.dn1) i(vdd_ip) $LANE_SAVE
++ v(xlane.up0) v(xlane.dn0) v(xlane.up1) v(xlane.dn1) i(vdd_ip) v(xlane.xctle.sp) v(xlane.xctle.sn) v(xlane.xsum.tail) $LANE_SAVE
 tran 1p ${t_stop} 0 3p
 rusage
 set wr_singlescale
@@ -136,7 +146,7 @@ set wr_vecnames
 wrdata lane.txt v(pad_p) v(pad_n) v(xlane.sum_p) v(xlane.sum_n) v(xlane.ck0) v(xlane.ck180)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk1g)
-+ v(xlane.up0) v(xlane.dn0) v(xlane.up1) v(xlane.dn1) i(vdd_ip) $LANE_SAVE
++ v(xlane.up0) v(xlane.dn0) v(xlane.up1) v(xlane.dn1) i(vdd_ip) v(xlane.xctle.sp) v(xlane.xctle.sn) v(xlane.xsum.tail) $LANE_SAVE
 .endc
 .end
 DECK
@@ -161,5 +171,12 @@ echo "lane_bits_simulated = $total"
   --vth "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --from "$t_cmp" --to "$t_stop" --bits sent.txt --ui $ui --plot-data eye.txt
 "$meas/energy" --wave lane.txt --current 'i(vdd_ip)' --vdd "$vdd" --rate 8e9 --from "$t_cmp" --to "$t_stop"
 "$meas/wave_stats" --wave lane.txt --col 'v(pad_p)' --minus 'v(pad_n)' --from "$start" --to "$t_gear" --scale 1000 --name pad_diff_preamble_mv
+"$meas/wave_stats" --wave lane.txt --col 'v(xlane.xctle.sp)' --from "$start" --to "$t_stop" --name ctle_tail_p_v
+"$meas/wave_stats" --wave lane.txt --col 'v(xlane.xctle.sn)' --from "$start" --to "$t_stop" --name ctle_tail_n_v
+"$meas/wave_stats" --wave lane.txt --col 'v(xlane.xsum.tail)' --from "$start" --to "$t_stop" --name summer_tail_v
+"$meas/wave_stats" --wave lane.txt --col 'v(xlane.sum_p)' --from "$t_cmp" --to "$t_stop" --scale 1000 --name sum_p_mv > sum_p.txt
+"$meas/wave_stats" --wave lane.txt --col 'v(xlane.sum_n)' --from "$t_cmp" --to "$t_stop" --scale 1000 --name sum_n_mv > sum_n.txt
+awk '$1 == "sum_p_mv_mean" { p = $3 } $1 == "sum_n_mv_mean" { n = $3 } END { if (p == "" || n == "") exit 1; printf "summer_cm_mv = %.1f\n", (p + n) / 2 }' sum_p.txt sum_n.txt \
+  || { echo "lane: summer common mode not measured" >&2; exit 1; }
 "$meas/votes" --wave lane.txt --cols 'v(xlane.up0),v(xlane.dn0),v(xlane.up1),v(xlane.dn1)' --from "$t_cmp" --to "$t_stop" --pulse 250e-12 \
   --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')"
