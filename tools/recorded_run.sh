@@ -26,7 +26,7 @@ for f in analog/*.sp; do [ "$f" = analog/rx_lane.sp ] || cat "$f"; done > "$run/
 # pick the codes
 codes=bench/lane/codes_tt.txt
 if [ "$kind" = no_taps ]; then
-  codes=$run/codes_no_taps.txt
+  codes=build/recorded/no_taps/codes_no_taps.txt
   awk '$1 == "dt_weight" || $1 == "iir_weight" { print $1, 0; next } { print }' bench/lane/codes_tt.txt > "$codes"
 elif [ "$kind" != cpu ]; then
   echo "recorded: unknown run $kind" >&2; exit 2
