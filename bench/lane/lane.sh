@@ -80,7 +80,10 @@ signed_bits() {
 # times
 t_gear=$(awk -v s=$start -v p=$preamble -v u=$ui 'BEGIN { printf "%.4e", s + p * u }')
 t_cmp=$(awk -v s=$start -v p=$preamble -v u=$ui 'BEGIN { printf "%.4e", s + p * u + 1.5e-9 }')
+# The summer sees a bit about 0.7 ns after the source sends it (18 dB channel and front end).
+t_eye_from=$(awk -v t=$t_gear 'BEGIN { printf "%.4e", t + 0.7e-9 }')
 t_stop=$(awk -v s=$start -v n=$((preamble + compared)) -v u=$ui 'BEGIN { printf "%.4e", s + n * u + 1.5e-9 }')
+t_eye_to=$(awk -v t=$t_stop 'BEGIN { printf "%.4e", t - 0.8e-9 }')
 
 cat > lane.sp <<DECK
 * rx lane with PRBS7 through the ${channel} dB channel
@@ -168,7 +171,7 @@ echo "lane_bits_simulated = $total"
 "$meas/bit_check" --wave lane.txt --clock 'v(clk1g)' --bus 'v(dout' --from "$t_cmp" --bits sent.txt --pattern prbs7 \
   --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')"
 "$meas/eye" --wave lane.txt --pos 'v(xlane.sum_p)' --neg 'v(xlane.sum_n)' --clocks 'v(xlane.ck0),v(xlane.ck180)' \
-  --vth "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --from "$t_cmp" --to "$t_stop" --bits sent.txt --ui $ui --plot-data eye.txt
+  --vth "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --from "$t_eye_from" --to "$t_eye_to" --bits sent.txt --ui $ui --plot-data eye.txt
 "$meas/energy" --wave lane.txt --current 'i(vdd_ip)' --vdd "$vdd" --rate 8e9 --from "$t_cmp" --to "$t_stop"
 "$meas/wave_stats" --wave lane.txt --col 'v(pad_p)' --minus 'v(pad_n)' --from "$start" --to "$t_gear" --scale 1000 --name pad_diff_preamble_mv
 "$meas/wave_stats" --wave lane.txt --col 'v(xlane.xctle.sp)' --from "$start" --to "$t_stop" --name ctle_tail_p_v
