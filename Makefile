@@ -27,7 +27,7 @@ signoff: meas
 lane: meas
 	$(SIGNOFF) sim signoff/rx_lane.toml lane --corner tt
 	$(PYTHON) tools/plot_eye.py $(BUILD)/signoff/rx_lane.sim.lane/spec/lane/tt/eye.txt \
-	  --out doc/eye_tt.png --title "Summer output, 18 dB channel, tt, schematic (make lane)"
+	  --out doc/eye_tt.png --title "18 dB channel, tt, schematic (make lane)"
 
 # recorded runs, not part of CI
 lane-no-taps: meas

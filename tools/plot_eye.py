@@ -8,6 +8,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 
 def read_traces(path):
@@ -63,6 +64,9 @@ def main():
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(args.out)
+
+    # reduce to a palette image to keep the committed PNG small
+    Image.open(args.out).convert("RGB").quantize(colors=64).save(args.out, optimize=True)
     print(f"plot_eye: wrote {args.out}", file=sys.stderr)
     return 0
 

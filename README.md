@@ -15,7 +15,33 @@ iref ─ bias ─► every tail
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no layout exists yet), without mismatch, with the codes of `bench/lane/codes_tt.txt` set by hand. The lane figures come from the lane bench at tt (`signoff sim signoff/rx_lane.toml lane --corner tt`, the same run that `signoff run` makes), which simulates 280 bits and compares 136 of them after a 128-bit preamble.
+
+| Figure | Limit of the specification | Value at tt | Run |
+|---|---|---|---|
+| PRBS7 errors through the 18 dB channel | 0 | 0 of 136 bits | lane bench |
+| Eye height at the summer output | 40 mVppd, at the slow corners | 169 mVppd | lane bench |
+| Eye width at the summer output | 0.35 UI, at the slow corners | 0.86 UI | lane bench |
+| Energy of the analog and clock path | 1.5 pJ/bit | 0.41 pJ/bit (4.69 mA) | lane bench |
+| Eye height and width with both taps at zero | none | 137 mVppd, 0.83 UI, 0 errors of 136 | `make lane-no-taps` |
+| CPU time of the lane | none | 4.7 s a simulated bit | `make lane-cpu` |
+
+![Summer-output eye at tt on the 18 dB channel](doc/eye_tt.png)
+
+At tt the CTLE alone already opens the eye on the 18 dB channel, so the two taps add 32 mVppd of height there. The lane also prints the mean pad differential over the preamble (8.7 mV), the lowest CTLE and summer tail voltages (0.137 V and 0.200 V), the summer common mode at the codes (474 mV) and the vote balance over the compared bits (10 up, 25 down). The other corners wait for codes from the model, and every row that is not met yet is listed in `signoff/pending`.
+
+The block testbenches in `bench/blocks/` gave these figures at tt (schematic, ideal bias stand-ins where the bench says so). They are design figures, not sign-off rows: the slicer, summer and vco sign-off benches are not built yet.
+
+| Figure | Value at tt | Testbench |
+|---|---|---|
+| DT tap reach at full scale | 73.9 mV | `summer_taps.sp` |
+| IIR tap DC reach at full scale | 78.8 mV | `summer_taps.sp` |
+| IIR time constant, codes 0 and 15 | 0.56 and 6.84 UI | `summer_taps.sp` |
+| Slicer trim range, positive and negative | 61.3 and 60.9 mV, 1.97 mV a step | `slicer.sp` |
+| Slicer clock to RZ output at 10 mV | 27.8 ps | `slicer.sp` |
+| VCO band 16, fine codes 62 to 64 | 3.9977 to 3.9992 GHz | `vco_fine.sp` |
+| Skew between `ck0` and `ck_err` | 0.65 ps rising | `clk_path.sp` |
+| CTLE main cursor and first post-cursor, 18 dB channel | 118 mV and 35 mV | `frontend.sp` |
 
 ## What is built
 
@@ -63,6 +89,8 @@ The limits are an equal copy of the locked file in `signoff/rx_lane.limits.toml`
 ## Testbench conditions
 
 The far end is an 800 mVppd source into 100 ohm, 50 ohm a side, with 25 ps edges and 200 fF pads. It starts at zero differential, so the coupling capacitors hold no first-bit charge. The channels in `bench/channel/` are the project's own RLGC models of 6 dB and 18 dB at 4 GHz, with 100 nF coupling capacitors and 200 fF pads at both ends, at nominal values at every corner. No compliance with any standard is claimed. A 250 MHz reference clock reaches the IP through 50 ohm with 30 ps edges, and the 20 uA reference current comes from a separate bench supply, so the IP's supply source carries the IP's current alone.
+
+The code bits, `cal`, `chg`, `en` and `gear` are DC levels or single steps from the bench, standing in for the logic's registers. The lane deck runs ngspice with `gminsteps=0` and `rshunt=1e9` (1 Gohm from every node to ground), for the reasons in `doc/notes/lane-operating-point.md` and `doc/notes/lane-timestep-collapse.md`.
 
 ngspice's devices are silent in transient, so a short run proves no low error rate. Every error count here gives the number of bits compared.
 
