@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit work, each time by reading the requirements and the plan and working concrete cases through them. Every case below held for the plan. Where the test that covers a finding comes with a part that is not built yet, the row names that part and the finding stays in ``signoff/pending`` until it lands.
+The plan was examined twice before circuit work, each time by reading the requirements and the plan and working concrete cases through them by hand, with nothing simulated. Each case below was then checked against the plan by reading it, and each held for the plan. Where the test that covers a finding comes with a part that is not built yet, the row names that part and the finding stays in ``signoff/pending`` until it lands.
 
 First review
 ------------
