@@ -149,5 +149,21 @@ Cw_r0 r0 vss {0.15f*cscale}
 Cw_r0b r0b vss {0.15f*cscale}
 Cw_clk1gb clk1gb vss {0.15f*cscale}
 Cw_errqb errqb vss {0.15f*cscale}
+Cw_dout0b dout0b vss {0.15f*cscale}
+Cw_dout1b dout1b vss {0.15f*cscale}
+Cw_dout2b dout2b vss {0.15f*cscale}
+Cw_dout3b dout3b vss {0.15f*cscale}
+Cw_dout4b dout4b vss {0.15f*cscale}
+Cw_dout5b dout5b vss {0.15f*cscale}
+Cw_dout6b dout6b vss {0.15f*cscale}
+Cw_dout7b dout7b vss {0.15f*cscale}
+Cw_dout8b dout8b vss {0.15f*cscale}
+Cw_dout9b dout9b vss {0.15f*cscale}
+Cw_dout10b dout10b vss {0.15f*cscale}
+Cw_dout11b dout11b vss {0.15f*cscale}
+Cw_dout12b dout12b vss {0.15f*cscale}
+Cw_dout13b dout13b vss {0.15f*cscale}
+Cw_dout14b dout14b vss {0.15f*cscale}
+Cw_dout15b dout15b vss {0.15f*cscale}
 
 .ends demux

@@ -98,4 +98,93 @@ Cw_up1 up1 vss {0.15f*cscale}
 Cw_dn1 dn1 vss {0.15f*cscale}
 Cw_clk1g clk1g vss {0.15f*cscale}
 Cw_refclk refclk vss {0.15f*cscale}
+
+* wire load on every port
+Cw_pad_p pad_p vss {0.15f*cscale}
+Cw_pad_n pad_n vss {0.15f*cscale}
+Cw_iref iref vss {0.15f*cscale}
+Cw_cal cal vss {0.15f*cscale}
+Cw_chg chg vss {0.15f*cscale}
+Cw_en en vss {0.15f*cscale}
+Cw_gear gear vss {0.15f*cscale}
+Cw_dw0 dw0 vss {0.15f*cscale}
+Cw_dw1 dw1 vss {0.15f*cscale}
+Cw_dw2 dw2 vss {0.15f*cscale}
+Cw_dw3 dw3 vss {0.15f*cscale}
+Cw_dw4 dw4 vss {0.15f*cscale}
+Cw_dw5 dw5 vss {0.15f*cscale}
+Cw_dsgn dsgn vss {0.15f*cscale}
+Cw_iw0 iw0 vss {0.15f*cscale}
+Cw_iw1 iw1 vss {0.15f*cscale}
+Cw_iw2 iw2 vss {0.15f*cscale}
+Cw_iw3 iw3 vss {0.15f*cscale}
+Cw_iw4 iw4 vss {0.15f*cscale}
+Cw_iw5 iw5 vss {0.15f*cscale}
+Cw_isgn isgn vss {0.15f*cscale}
+Cw_it0 it0 vss {0.15f*cscale}
+Cw_it1 it1 vss {0.15f*cscale}
+Cw_it2 it2 vss {0.15f*cscale}
+Cw_it3 it3 vss {0.15f*cscale}
+Cw_et0 et0 vss {0.15f*cscale}
+Cw_et1 et1 vss {0.15f*cscale}
+Cw_et2 et2 vss {0.15f*cscale}
+Cw_et3 et3 vss {0.15f*cscale}
+Cw_et4 et4 vss {0.15f*cscale}
+Cw_et5 et5 vss {0.15f*cscale}
+Cw_xt0 xt0 vss {0.15f*cscale}
+Cw_xt1 xt1 vss {0.15f*cscale}
+Cw_xt2 xt2 vss {0.15f*cscale}
+Cw_xt3 xt3 vss {0.15f*cscale}
+Cw_xt4 xt4 vss {0.15f*cscale}
+Cw_xt5 xt5 vss {0.15f*cscale}
+Cw_ot0 ot0 vss {0.15f*cscale}
+Cw_ot1 ot1 vss {0.15f*cscale}
+Cw_ot2 ot2 vss {0.15f*cscale}
+Cw_ot3 ot3 vss {0.15f*cscale}
+Cw_ot4 ot4 vss {0.15f*cscale}
+Cw_ot5 ot5 vss {0.15f*cscale}
+Cw_yt0 yt0 vss {0.15f*cscale}
+Cw_yt1 yt1 vss {0.15f*cscale}
+Cw_yt2 yt2 vss {0.15f*cscale}
+Cw_yt3 yt3 vss {0.15f*cscale}
+Cw_yt4 yt4 vss {0.15f*cscale}
+Cw_yt5 yt5 vss {0.15f*cscale}
+Cw_h0 h0 vss {0.15f*cscale}
+Cw_h1 h1 vss {0.15f*cscale}
+Cw_h2 h2 vss {0.15f*cscale}
+Cw_h3 h3 vss {0.15f*cscale}
+Cw_h4 h4 vss {0.15f*cscale}
+Cw_h5 h5 vss {0.15f*cscale}
+Cw_h6 h6 vss {0.15f*cscale}
+Cw_b0 b0 vss {0.15f*cscale}
+Cw_b1 b1 vss {0.15f*cscale}
+Cw_b2 b2 vss {0.15f*cscale}
+Cw_b3 b3 vss {0.15f*cscale}
+Cw_b4 b4 vss {0.15f*cscale}
+Cw_f0 f0 vss {0.15f*cscale}
+Cw_f1 f1 vss {0.15f*cscale}
+Cw_f2 f2 vss {0.15f*cscale}
+Cw_f3 f3 vss {0.15f*cscale}
+Cw_f4 f4 vss {0.15f*cscale}
+Cw_f5 f5 vss {0.15f*cscale}
+Cw_f6 f6 vss {0.15f*cscale}
+Cw_f7 f7 vss {0.15f*cscale}
+Cw_dout0 dout0 vss {0.15f*cscale}
+Cw_dout1 dout1 vss {0.15f*cscale}
+Cw_dout2 dout2 vss {0.15f*cscale}
+Cw_dout3 dout3 vss {0.15f*cscale}
+Cw_dout4 dout4 vss {0.15f*cscale}
+Cw_dout5 dout5 vss {0.15f*cscale}
+Cw_dout6 dout6 vss {0.15f*cscale}
+Cw_dout7 dout7 vss {0.15f*cscale}
+Cw_dout8 dout8 vss {0.15f*cscale}
+Cw_dout9 dout9 vss {0.15f*cscale}
+Cw_dout10 dout10 vss {0.15f*cscale}
+Cw_dout11 dout11 vss {0.15f*cscale}
+Cw_dout12 dout12 vss {0.15f*cscale}
+Cw_dout13 dout13 vss {0.15f*cscale}
+Cw_dout14 dout14 vss {0.15f*cscale}
+Cw_dout15 dout15 vss {0.15f*cscale}
+Cw_errq errq vss {0.15f*cscale}
+Cw_clk500 clk500 vss {0.15f*cscale}
 .ends rx_lane
