@@ -15,20 +15,20 @@ iref ─ bias ─► every tail
 
 ## Results
 
-All figures below are from the schematic (no layout exists yet), without mismatch, with the codes of `bench/lane/codes_tt.txt` set by hand. The lane figures come from the lane bench at tt (`signoff sim signoff/rx_lane.toml lane --corner tt`, the same run that `signoff run` makes), which simulates 280 bits and compares 136 of them after a 128-bit preamble.
+All figures below are from the schematic (no layout exists yet), without mismatch, with the codes of `bench/lane/codes_tt.txt` set by hand. The lane figures come from the lane bench at tt in the whole `signoff run` of `.ci/run` on commit 7592984, which simulates 280 bits and compares 136 of them after a 128-bit preamble. The two recorded runs were made on commit 6472e67, before 0.15 fF of wire load was added on every lane port.
 
 | Figure | Limit of the specification | Value at tt | Run |
 |---|---|---|---|
 | PRBS7 errors through the 18 dB channel | 0 | 0 of 136 bits | lane bench |
 | Eye height at the summer output | 40 mVppd, at the slow corners | 169 mVppd | lane bench |
-| Eye width at the summer output | 0.35 UI, at the slow corners | 0.86 UI | lane bench |
+| Eye width at the summer output | 0.35 UI, at the slow corners | 0.85 UI | lane bench |
 | Energy of the analog and clock path | 1.5 pJ/bit | 0.41 pJ/bit (4.69 mA) | lane bench |
 | Eye height and width with both taps at zero | none | 137 mVppd, 0.83 UI, 0 errors of 136 | `make lane-no-taps` |
 | CPU time of the lane | none | 4.7 s a simulated bit | `make lane-cpu` |
 
 ![Summer-output eye at tt on the 18 dB channel](doc/eye_tt.png)
 
-At tt the CTLE alone already opens the eye on the 18 dB channel, so the two taps add 32 mVppd of height there. The lane also prints the mean pad differential over the preamble (8.7 mV), the lowest CTLE and summer tail voltages (0.137 V and 0.200 V), the summer common mode at the codes (474 mV) and the vote balance over the compared bits (10 up, 25 down). The other corners wait for codes from the model, and every row that is not met yet is listed in `signoff/pending`.
+At tt the CTLE alone already opens the eye on the 18 dB channel, so the two taps added 32 mVppd of height there (169 against 137 mVppd on commit 6472e67). The lane also prints the mean pad differential over the preamble (8.7 mV), the lowest CTLE and summer tail voltages (0.137 V and 0.200 V), the summer common mode at the codes (474 mV) and the vote balance over the compared bits (9 up, 26 down). The other corners wait for codes from the model, and every row that is not met yet is listed in `signoff/pending`.
 
 The block testbenches in `bench/blocks/` gave these figures at tt (schematic, ideal bias stand-ins where the bench says so). They are design figures, not sign-off rows: the slicer, summer and vco sign-off benches are not built yet.
 
