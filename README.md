@@ -26,7 +26,7 @@ All figures below are from the schematic (no layout exists yet), without mismatc
 | Eye height and width with both taps at zero | none | 137 mVppd, 0.83 UI, 0 errors of 136 | `make lane-no-taps` |
 | CPU time of the lane | none | 4.7 s a simulated bit | `make lane-cpu` |
 
-![Summer-output eye at tt on the 18 dB channel](doc/eye_tt.png)
+![Summer-output eye at tt on the 18 dB channel, schematic, lane run on commit 6472e67](doc/eye_tt.png)
 
 At tt the CTLE alone already opens the eye on the 18 dB channel, so the two taps added 32 mVppd of height there (169 against 137 mVppd on commit 6472e67). The lane also prints the mean pad differential over the preamble (8.7 mV), the lowest CTLE and summer tail voltages (0.137 V and 0.200 V), the summer common mode at the codes (474 mV) and the vote balance over the compared bits (9 up, 26 down). The other corners wait for codes from the model, and every row that is not met yet is listed in `signoff/pending`.
 
