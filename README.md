@@ -88,7 +88,7 @@ The limits are an equal copy of the locked file in `signoff/rx_lane.limits.toml`
 
 ## Testbench conditions
 
-The far end is an 800 mVppd source into 100 ohm, 50 ohm a side, with 25 ps edges and 200 fF pads. It starts at zero differential, so the coupling capacitors hold no first-bit charge. The channels in `bench/channel/` are the project's own RLGC models of 6 dB and 18 dB at 4 GHz, with 100 nF coupling capacitors and 200 fF pads at both ends, at nominal values at every corner. No compliance with any standard is claimed. A 250 MHz reference clock reaches the IP through 50 ohm with 30 ps edges, and the 20 uA reference current comes from a separate bench supply, so the IP's supply source carries the IP's current alone.
+The far end is an 800 mVppd source into 100 ohm, 50 ohm a side, with 25 ps edges and 200 fF pads. It starts at zero differential, so the coupling capacitors hold no first-bit charge. The channels in `bench/channel/` are the project's own RLGC models of 6 dB and 18 dB at 4 GHz, with 100 nF coupling capacitors and 200 fF pads at both ends, at nominal values at every corner. No compliance with any standard is claimed. A 250 MHz reference clock reaches the IP's `refclk` port through 50 ohm with 30 ps edges, where it ends on wire load, because the logic it feeds is not in the transistor deck yet, and the 20 uA reference current comes from a separate bench supply, so the IP's supply source carries the IP's current alone.
 
 The code bits, `cal`, `chg`, `en` and `gear` are DC levels or single steps from the bench, standing in for the logic's registers. The lane deck runs ngspice with `gminsteps=0` and `rshunt=1e9` (1 Gohm from every node to ground), for the reasons in `doc/notes/lane-operating-point.md` and `doc/notes/lane-timestep-collapse.md`.
 
