@@ -1,12 +1,15 @@
 * StrongARM error slicer
 
-.subckt err_slicer in_p in_n clk q h0 h1 h2 h3 h4 h5 h6 vdd vss
+.subckt err_slicer in_p in_n clk q h0 h1 h2 h3 h4 h5 h6 vdd vss params: dvt=0
 
 * clocked tail and input pair
 * same core as the data slicer: 6-fin tail at 38 uA/fin, input pair at gm/ID 5 and 20 uA/fin
 Ntail tl clk vss vss nmos_lvt l=20n nfin=6
-Nin_p dip in_p tl vss nmos_lvt l=20n nfin=4
-Nin_n din in_n tl vss nmos_lvt l=20n nfin=4
+* dvt is the input-referred offset from the mismatch table. A positive delvtrand
+* lowers the trip point in this kit's model, so Nin_p takes -dvt/2 to make a
+* positive dvt raise the trip point of in_p - in_n.
+Nin_p dip in_p tl vss nmos_lvt l=20n nfin=4 delvtrand={-dvt/2}
+Nin_n din in_n tl vss nmos_lvt l=20n nfin=4 delvtrand={dvt/2}
 
 * threshold pair
 * as wide as the input pair, so 2.44 mV of gate difference a code moves the threshold

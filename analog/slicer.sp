@@ -1,14 +1,16 @@
 * StrongARM data slicer
 
-.subckt slicer in_p in_n clk rz_p rz_n q qb t0 t1 t2 t3 t4 t5 vdd vss
+.subckt slicer in_p in_n clk rz_p rz_n q qb t0 t1 t2 t3 t4 t5 vdd vss params: dvt=0
 
 * clocked tail and input pair
 * tail at 38 uA/fin with full gate drive, 6 fins for 28 ps clk to rz at 10 mV
 Ntail tl clk vss vss nmos_lvt l=20n nfin=6
 * input pair at gm/ID 5 and 20 uA/fin (Vgs 0.5 V), 0.12 fF measured input in reset
-* the per-seed delvtrand table sets the offset on Nin_p and Nin_n
-Nin_p dip in_p tl vss nmos_lvt l=20n nfin=4
-Nin_n din in_n tl vss nmos_lvt l=20n nfin=4
+* dvt is the input-referred offset from the mismatch table. A positive delvtrand
+* lowers the trip point in this kit's model, so Nin_p takes -dvt/2 to make a
+* positive dvt raise the trip point of in_p - in_n.
+Nin_p dip in_p tl vss nmos_lvt l=20n nfin=4 delvtrand={-dvt/2}
+Nin_n din in_n tl vss nmos_lvt l=20n nfin=4 delvtrand={dvt/2}
 
 * trim pair
 * 3 fins against 4, so the 2.95 mV of gate difference a code gives moves the trip point 1.97 mV

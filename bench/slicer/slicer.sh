@@ -1,0 +1,167 @@
+#!/usr/bin/env bash
+# Slicer bench: trim range and residual offset over the mismatch seeds
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+corner=${SIGNOFF_CORNER:?run through signoff sim or signoff run}
+vdd=${SIGNOFF_VDD:?}
+run=${SIGNOFF_DIR:?}
+meas=$root/build/meas
+table=$root/bench/mismatch/offsets.txt
+instance=${SLICER_INSTANCE:-xse}
+
+for tool in slicer_trim mismatch_params; do
+  [ -x "$meas/$tool" ] || { echo "slicer: $meas/$tool is missing, run make first" >&2; exit 1; }
+done
+[ -f "$table" ] || { echo "slicer: mismatch table $table is missing" >&2; exit 1; }
+grep -q "sigma 10 mV" "$table" || { echo "slicer: $table does not state a 10 mV sigma" >&2; exit 1; }
+cd "$run"
+echo "slicer: corner $corner, instance $instance, $(grep -c '^[0-9]' "$table") seeds" >&2
+printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
+
+# Instance line from the subcircuit's own port list, so a port added
+# before vdd vss fails loudly unless it is mapped here.
+instance_line() {
+  local name=$1 cell=$2 ports port net line=""
+  shift 2
+  ports=$(awk -v cell="$cell" '
+    tolower($1) == ".subckt" && $2 == cell { on = 1; for (i = 3; i <= NF; i++) { if ($i ~ /^params:/ || $i ~ /=/) { on = 0; break } printf "%s ", $i } next }
+    on && $1 == "+" { for (i = 2; i <= NF; i++) { if ($i ~ /^params:/ || $i ~ /=/) { on = 0; break } printf "%s ", $i } next }
+    { on = 0 }' "$SIGNOFF_NETLIST")
+  [ -n "$ports" ] || { echo "slicer: no subcircuit $cell in the netlist" >&2; exit 1; }
+  for port in $ports; do
+    net=""
+    for pair in "$@"; do
+      [ "${pair%%=*}" = "$port" ] && net=${pair#*=}
+    done
+    [ -n "$net" ] || { echo "slicer: port $port of $cell has no net in the bench" >&2; exit 1; }
+    line="$line $net"
+  done
+  echo "$name$line $cell"
+}
+
+# summer common mode in calibration and in run
+cat > cm.sp <<DECK
+* summer common mode, calibration and run
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+Iref vbench iref 20u
+Cref iref 0 100f
+
+* pads rest on the termination
+Cpad_p pad_p 0 200f
+Cpad_n pad_n 0 200f
+
+* calibration: switches on, taps at zero weight
+Vcal cal 0 {vdd}
+Vchg chg 0 0
+Vd d 0 {vdd}
+Vdb db 0 0
+$(for i in 0 1 2 3 4 5; do echo "Vdw$i dw$i 0 0"; echo "Viw$i iw$i 0 0"; done)
+Vdsgn dsgn 0 0
+Visgn isgn 0 0
+Vit0 it0 0 0
+Vit1 it1 0 {vdd}
+Vit2 it2 0 0
+Vit3 it3 0 0
+
+Xbias iref vbn vbc vdd 0 bias
+Xterm pad_p pad_n in_p in_n vcm cal chg vbn vdd 0 rx_term
+Xctle in_p in_n ctle_p ctle_n vbn vdd 0 ctle
+Xsum ctle_p ctle_n sum_p sum_n vbn vdd 0 summer
+Xdt d db dw0 dw1 dw2 dw3 dw4 dw5 dsgn sum_p sum_n vbn vdd 0 dt_tap
+Xiir d db iw0 iw1 iw2 iw3 iw4 iw5 isgn it0 it1 it2 it3 sum_p sum_n vbn vdd 0 iir_tap
+
+.options gminsteps=0 rshunt=1e9
+.control
+set num_threads=1
+op
+let cm_cal_mv = 500*(v(sum_p) + v(sum_n))
+print cm_cal_mv
+
+* run: switches off, both taps at full weight
+alter vcal dc=0
+$(for i in 0 1 2 3 4 5; do echo "alter vdw$i dc=$vdd"; echo "alter viw$i dc=$vdd"; done)
+op
+let cm_run_mv = 500*(v(sum_p) + v(sum_n))
+print cm_run_mv
+.endc
+.end
+DECK
+echo "slicer: summer common mode" >&2
+ngspice -b cm.sp > cm.log 2>&1 || { echo "slicer: ngspice failed on cm.sp" >&2; tail -20 cm.log >&2; exit 1; }
+if grep -q -i -E "aborted|timestep too small|singular matrix|error" cm.log; then
+  echo "slicer: ngspice reported a failure in cm.sp" >&2; grep -i -E "aborted|too small|singular|error" cm.log | head >&2; exit 1
+fi
+cm_cal_mv=$(awk '$1 == "cm_cal_mv" && $2 == "=" { print $3 }' cm.log)
+cm_run_mv=$(awk '$1 == "cm_run_mv" && $2 == "=" { print $3 }' cm.log)
+[ -n "$cm_cal_mv" ] && [ -n "$cm_run_mv" ] || { echo "slicer: summer common mode not measured" >&2; exit 1; }
+awk -v c="$cm_cal_mv" -v r="$cm_run_mv" 'BEGIN { printf "summer_cm_cal_mv = %.1f\nsummer_cm_run_mv = %.1f\n", c, r }'
+
+# slicer between the summer load and its next stages
+{
+  cat <<DECK
+* slicer trip point and trim
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.param dvt=0
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+
+* clock through an inverter pair, 15 ps edges
+Vck ckr 0 PULSE(0 {vdd} 20p 15p 15p 110p 250p)
+Npck1 ckm ckr vdd vdd pmos_lvt l=20n nfin=2
+Nck1 ckm ckr 0 0 nmos_lvt l=20n nfin=2
+Npck2 clk ckm vdd vdd pmos_lvt l=20n nfin=6
+Nck2 clk ckm 0 0 nmos_lvt l=20n nfin=4
+Cw_ckm ckm 0 {0.15f*cscale}
+Cw_clk clk 0 {0.15f*cscale}
+
+* summer output: its load resistor at its common mode
+Vip ip 0 0.5
+Vin in 0 0.5
+Rsp ip in_p {135*rscale}
+Rsn in in_n {135*rscale}
+Cw_in_p in_p 0 {0.15f*cscale}
+Cw_in_n in_n 0 {0.15f*cscale}
+
+* trim bits
+$(for i in 0 1 2 3 4 5; do echo "Vt$i t$i 0 0"; done)
+
+$(instance_line Xdut slicer in_p=in_p in_n=in_n clk=clk rz_p=rz_p rz_n=rz_n q=q qb=qb \
+    t0=t0 t1=t1 t2=t2 t3=t3 t4=t4 t5=t5 en=en vdd=vdd vss=0) dvt={dvt}
+
+* dfe_sel, with the other data slicer resting in reset
+Vrzo rzo 0 0
+$(instance_line Xsel dfe_sel rz_ep=rz_p rz_en=rz_n rz_op=rzo rz_on=rzo d=d db=db en=en vdd=vdd vss=0)
+Cd d 0 {4f*cscale}
+Cdb db 0 {4f*cscale}
+
+* bbpd and demux flop inputs on q, masters transparent
+Ngb q vdd mb 0 nmos_lvt l=20n nfin=1
+Npgb q 0 mb vdd pmos_lvt l=20n nfin=1
+Nib mbi mb 0 0 nmos_lvt l=20n nfin=1
+Npib mbi mb vdd vdd pmos_lvt l=20n nfin=1
+Ngd q vdd md 0 nmos_lvt l=20n nfin=1
+Npgd q 0 md vdd pmos_lvt l=20n nfin=1
+Nid mdi md 0 0 nmos_lvt l=20n nfin=1
+Npid mdi md vdd vdd pmos_lvt l=20n nfin=1
+
+* wire load
+$(for n in rz_p rz_n q qb d db mb mbi md mdi; do echo "Cw_$n $n 0 {0.15f*cscale}"; done)
+
+.options method=gear reltol=1e-4
+.end
+DECK
+} > slicer.sp
+
+# trim ends, then calibrate and measure every seed
+echo "slicer: trim search over the seeds" >&2
+"$meas/slicer_trim" --deck slicer.sp --table "$table" --instance "$instance" --vdd "$vdd" \
+  --cm-cal "$(awk -v c="$cm_cal_mv" 'BEGIN { print c / 1000 }')" --cm-run "$(awk -v r="$cm_run_mv" 'BEGIN { print r / 1000 }')" \
+  --log ngspice.log --seeds-out seeds.txt
+echo "mismatch_sigma_mv = 10"

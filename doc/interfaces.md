@@ -27,8 +27,8 @@ A block testbench can stand in for `bias` with `Iu vdd vbn {10u/rscale}` into a 
 | summer | `in_p in_n sum_p sum_n vbn` | Input pair into load resistors shared with both taps. Output common mode about 0.50 V. It drives four slicers and the error slicer |
 | dt_tap | `d db w0 w1 w2 w3 w4 w5 sgn sum_p sum_n vbn` | y = x - w·d with d = +1 when the last decision was 1. `sgn` = 1 negates w. Full scale 75 mV differential at `sum_p - sum_n`, 63 steps. The current of every unset bit is split equally into both loads |
 | iir_tap | `d db w0 w1 w2 w3 w4 w5 sgn t0 t1 t2 t3 sum_p sum_n vbn` | d drives a small current-steering stage whose RC load (switched C, code t) shapes the tail. A degenerated Gm pair adds it to the summer. DC reach 75 mV at full scale, tau 0.6 to 6.5 UI nominal over t = 0 to 15 |
-| slicer | `in_p in_n clk rz_p rz_n q qb t0 t1 t2 t3 t4 t5` | StrongARM, sampling at the rising edge of `clk`. `rz_p/rz_n` are low while `clk` is low, and one rises within 40 ps of the rising edge. `q` is an SR latch of the decision, 1 for `in_p > in_n`. Trim is sign and magnitude: `t4..t0` is the magnitude in 2 mV steps at tt and `t5` = 1 makes it negative. A trim of +k raises the trip point `in_p - in_n` by 2k mV |
-| err_slicer | `in_p in_n clk q h0 h1 h2 h3 h4 h5 h6` | Same StrongARM with a threshold DAC: `q` = 1 when `in_p - in_n` exceeds the threshold. `h5..h0` is the magnitude in 2 mV steps and `h6` = 1 makes it negative |
+| slicer | `in_p in_n clk rz_p rz_n q qb t0 t1 t2 t3 t4 t5`, `params: dvt=0` | StrongARM, sampling at the rising edge of `clk`. `rz_p/rz_n` are low while `clk` is low, and one rises within 40 ps of the rising edge. `q` is an SR latch of the decision, 1 for `in_p > in_n`. Trim is sign and magnitude: `t4..t0` is the magnitude in 2 mV steps at tt and `t5` = 1 makes it negative. A trim of +k raises the trip point `in_p - in_n` by 2k mV. `dvt` is the input-pair offset in volts from the mismatch table (`bench/mismatch/README.md`), and a positive `dvt` raises the trip point by `dvt` |
+| err_slicer | `in_p in_n clk q h0 h1 h2 h3 h4 h5 h6`, `params: dvt=0` | Same StrongARM with a threshold DAC: `q` = 1 when `in_p - in_n` exceeds the threshold. `h5..h0` is the magnitude in 2 mV steps and `h6` = 1 makes it negative. `dvt` is the input-pair offset, as in the slicer |
 | dfe_sel | `rz_ep rz_en rz_op rz_on d db` | One SR latch. Either data slicer's `rz_p` sets d, either's `rz_n` resets it, so d goes from d[n-1] to d[n] with no stale bit |
 
 ## Clock path
