@@ -19,8 +19,11 @@ bool spice_failure_line(const std::string& line)
     std::string lower;
     for (char c : line)
         lower += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    // A singular matrix during gmin stepping is only a warning, and a run that
-    // it stops says so in an error or abort line.
+    // Warnings and notes pass, since ngspice reports a failed gmin ramp or a
+    // singular matrix that a later method recovers from as a warning, and a
+    // run that really stops says so in an error or abort line.
+    if (lower.rfind("warning", 0) == 0 || lower.rfind("note", 0) == 0)
+        return false;
     static const char* const patterns[] = {"error", "aborted", "timestep too small", "no such vector",
                                            "not found", "cannot", "failed"};
     for (const char* pattern : patterns)

@@ -16,6 +16,8 @@ TEST_CASE("failure lines are told from warnings", "[spice]")
     CHECK(spice_failure_line("Error: no such vector q"));
     CHECK_FALSE(spice_failure_line("Warning: singular matrix:  check nodes npid#t and vdd#branch"));
     CHECK_FALSE(spice_failure_line("Note: Dynamic gmin stepping completed"));
+    CHECK_FALSE(spice_failure_line("Warning: Dynamic gmin stepping failed"));
+    CHECK(spice_failure_line("Transient op failed"));
     CHECK_FALSE(spice_failure_line("qend = 6.999990e-01"));
 }
 

@@ -23,14 +23,35 @@ const char* const tool = "slicer_trim";
 // and q is the held decision.
 class Bench {
 public:
-    Bench(SpicePipe& spice, double vdd, std::string tran) : spice_(spice), vdd_(vdd), tran_(std::move(tran)) {}
+    Bench(SpicePipe& spice, std::string deck, double vdd, std::string tran)
+        : spice_(spice), deck_(std::move(deck)), vdd_(vdd), tran_(std::move(tran))
+    {
+        spice_.run("source " + deck_);
+    }
 
     void offset(double dvt_mv)
     {
+        dvt_mv_ = dvt_mv;
         spice_.run("alterparam dvt=" + number_text(dvt_mv * 1e-3) + "\nreset");
     }
 
     bool decide(double cm, double input_mv, int code)
+    {
+        std::string commands = levels(cm, input_mv, code) + "tran " + tran_ + "\nlet qend = v(q)[length(v(q))-1]";
+        double q = spice_.value(commands, "qend");
+        ++decisions;
+        if (q > 0.1 * vdd_ && q < 0.9 * vdd_)
+            ++unsettled;
+        return q > 0.5 * vdd_;
+    }
+
+    void guess(int code, double cm);
+
+    int decisions = 0;
+    int unsettled = 0;
+
+private:
+    std::string levels(double cm, double input_mv, int code) const
     {
         std::ostringstream commands;
         commands << "alter vip dc=" << number_text(cm + 0.5e-3 * input_mv) << '\n';
@@ -39,33 +60,34 @@ public:
         for (int bit = 0; bit < 5; ++bit)
             commands << "alter vt" << bit << " dc=" << (((magnitude >> bit) & 1) ? vdd_ : 0.0) << '\n';
         commands << "alter vt5 dc=" << (code < 0 ? vdd_ : 0.0) << '\n';
-        commands << "tran " << tran_ << '\n';
-        commands << "let qend = v(q)[length(v(q))-1]";
-        double q = spice_.value(commands.str(), "qend");
-        ++decisions;
-        if (q > 0.1 * vdd_ && q < 0.9 * vdd_)
-            ++unsettled;
-        return q > 0.5 * vdd_;
+        return commands.str();
     }
 
-    int decisions = 0;
-    int unsettled = 0;
-
-private:
     SpicePipe& spice_;
+    std::string deck_;
     double vdd_;
     std::string tran_;
+    double dvt_mv_ = 0;
+    std::map<int, std::string> guesses_;
 };
 
-// Write the deck again with a .nodeset of every node from the end of one
-// settled cycle, clock low and both latches holding a 1. Every later operating
-// point then converges in a few Newton steps instead of a gmin ramp of about
-// 350, and the hold latches start from a defined state instead of their
-// metastable balance.
-std::string deck_with_guess(SpicePipe& spice, const std::string& deck, double cm)
+// Load the deck again with a .nodeset of every node from the end of one
+// settled cycle at this trim code, clock low and both latches holding a 1.
+// An operating point at that code then converges in about 10 Newton steps
+// instead of a gmin ramp of about 380, and the latches start every decision
+// from a defined state instead of their metastable balance.
+void Bench::guess(int code, double cm)
 {
+    auto found = guesses_.find(code);
+    if (found != guesses_.end()) {
+        spice_.run("source " + found->second);
+        offset(dvt_mv_);
+        return;
+    }
+
+    // names of every node
     std::vector<std::string> nodes;
-    for (const std::string& line : spice.run("op\nprint all")) {
+    for (const std::string& line : spice_.run(levels(cm, 100, code) + "op\nprint all")) {
         std::size_t equals = line.find(" = ");
         if (equals == std::string::npos || line.find(' ') < equals)
             continue;
@@ -74,15 +96,15 @@ std::string deck_with_guess(SpicePipe& spice, const std::string& deck, double cm
             nodes.push_back(name);
     }
     if (nodes.empty())
-        throw Error("the operating point of " + deck + " printed no node");
+        throw Error("the operating point of " + deck_ + " printed no node");
 
+    // settle one cycle and read the end
     std::ostringstream commands;
-    commands << "alter vip dc=" << number_text(cm + 0.01) << "\nalter vin dc=" << number_text(cm - 0.01) << '\n';
-    commands << "tran 2p 260p 0 4p";
+    commands << "tran 2p 260p 0 2p";
     for (const std::string& node : nodes)
         commands << "\nprint v(" << node << ")[length(time)-1]";
     std::map<std::string, double> last;
-    for (const std::string& line : spice.run(commands.str())) {
+    for (const std::string& line : spice_.run(commands.str())) {
         std::size_t equals = line.find(")[length(time)-1] = ");
         if (line.compare(0, 2, "v(") == 0 && equals != std::string::npos)
             last[line.substr(2, equals - 2)] = parse_number(line.substr(equals + 20), "settled " + line);
@@ -92,7 +114,7 @@ std::string deck_with_guess(SpicePipe& spice, const std::string& deck, double cm
                     + " nodes");
 
     // skip nodes that a source drives, since the search moves those
-    std::ifstream in(deck);
+    std::ifstream in(deck_);
     std::vector<std::string> lines;
     for (std::string line; std::getline(in, line);) {
         lines.push_back(line);
@@ -104,15 +126,22 @@ std::string deck_with_guess(SpicePipe& spice, const std::string& deck, double cm
     std::ostringstream out;
     for (const std::string& line : lines) {
         if (line == ".end") {
-            out << "* operating-point guess\n";
+            out << "* operating-point guess at trim code " << code << '\n';
             for (const auto& [node, value] : last)
                 out << ".nodeset v(" << node << ")=" << number_text(value) << '\n';
         }
         out << line << '\n';
     }
-    std::string path = deck + ".guess";
-    std::ofstream(path) << out.str();
-    return path;
+    std::string path = deck_ + ".code" + std::to_string(code);
+    std::ofstream file(path);
+    file << out.str();
+    if (!file)
+        throw Error("cannot write " + path);
+    file.close();
+
+    guesses_[code] = path;
+    spice_.run("source " + path);
+    offset(dvt_mv_);
 }
 
 struct TrimEnds {
@@ -122,7 +151,10 @@ struct TrimEnds {
 // trip points at codes 0 and both ends
 TrimEnds trim_ends(Bench& bench, double cm, int max_code, double resolution)
 {
-    auto at_code = [&](int code) { return [&bench, cm, code](double mv) { return bench.decide(cm, mv, code); }; };
+    auto at_code = [&](int code) {
+        bench.guess(code, cm);
+        return [&bench, cm, code](double mv) { return bench.decide(cm, mv, code); };
+    };
     double zero = find_trip(at_code(0), -4, 4, resolution).trip_mv;
     double top = find_trip(at_code(max_code), 40, 88, resolution).trip_mv;
     double bottom = find_trip(at_code(-max_code), -88, -40, resolution).trip_mv;
@@ -148,9 +180,7 @@ int main(int argc, char** argv)
         // Measure at the run common mode too, unless it is within a millivolt of calibration
         const bool two_modes = std::fabs(cm_run - cm_cal) > 1e-3;
         SpicePipe spice(options.text("ngspice", "ngspice"), options.text("log"));
-        spice.run("source " + options.text("deck"));
-        spice.run("source " + deck_with_guess(spice, options.text("deck"), cm_cal));
-        Bench bench(spice, vdd, options.text("tran", "2p 140p 0 4p"));
+        Bench bench(spice, options.text("deck"), vdd, options.text("tran", "2p 140p 0 2p"));
 
         // trim range without mismatch
         progress(tool, "trim ends at the calibration common mode " + number_text(cm_cal) + " V");
@@ -186,6 +216,7 @@ int main(int argc, char** argv)
             TrimResult trim = search_trim([&](int code) { return bench.decide(cm_cal, 0, code); }, max_code);
             if (trim.saturated)
                 ++saturated;
+            bench.guess(trim.code, cm_cal);
             auto at = [&](double cm) { return [&bench, cm, &trim](double mv) { return bench.decide(cm, mv, trim.code); }; };
             // The search leaves the trip point within a step above zero, and the
             // run common mode moves it little, so both windows start narrow.

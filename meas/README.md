@@ -122,3 +122,32 @@ tools/plot_eye.py eye.dat --out eye_tt.png --title "18 dB channel, tt"
 ```
 
 It runs on the system Python with Debian's `python3-matplotlib`.
+
+## Slicer and mismatch tools
+
+| Tool | Figures |
+|---|---|
+| `mismatch_table` | none; writes `bench/mismatch/offsets.txt` |
+| `mismatch_params` | none; prints the `.param` lines of one seed |
+| `slicer_trim` | `trim_positive_mv`, `trim_negative_mv`, `trim_lsb_mv`, `trip_code0_mv`, `residual_offset_mv`, `worst_seed` and their parts |
+
+The table and its reader are described in `bench/mismatch/README.md`.
+
+`slicer_trim` drives one ngspice session through a pipe (`ngspice -p`) and decides every step of its searches itself. The deck that it gets holds the circuit only. Its sources `vip` and `vin` drive the slicer inputs, `vt0` to `vt5` carry the trim bits, the parameter `dvt` sets the offset, and `q` is the held decision. Each decision is one transient from a fresh operating point, read from `q` at its end.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--deck` | required | ngspice deck with the circuit |
+| `--table` | required | Mismatch table |
+| `--instance` | `xse` | Column of the table that gives `dvt` |
+| `--vdd` | required | Supply in V, for the trim bits and the logic threshold of `q` |
+| `--cm-cal`, `--cm-run` | required | Summer common mode in calibration and in run, in V |
+| `--max-code` | 31 | Largest trim magnitude |
+| `--resolution` | 0.25 | Width in mV below which a trip-point search stops |
+| `--tran` | `2p 140p 0 2p` | Arguments of each decision's transient |
+| `--log` | required | Everything that ngspice printed |
+| `--seeds-out` | none | One row a seed: number, name, dvt, code and both trip points |
+
+The trim range is the shift of the trip point from code 0 to each end code without mismatch, and the LSB is the span between the end codes over 62. For each seed the trim is found as offset calibration finds it, by a binary search of the signed code at zero input towards 50% ones. A code whose decision is 1 at zero input has its trip point below zero, so the search moves up. The search ends on the lowest code whose decision is 0, so the trip point is left within about one step above zero. The trip point at that code is then bisected at the calibration common mode and, when the run common mode differs by more than 1 mV, at the run common mode as well. `residual_offset_mv` is the largest magnitude over the seeds and both common modes, and `worst_seed` is the number of its seed, whose name is printed on the line `worst seed: NAME`. A trim that ends on a rail is counted in `trim_saturated_seeds`, and a decision whose `q` ends between 10% and 90% of the supply is counted in `unsettled_decisions`.
+
+A bisection that ends on an edge of its window tests that edge, and moves the window by twice its width when the trip point lies outside, at most four times. Any line from ngspice that reports an error or an abort stops the tool.
