@@ -22,6 +22,8 @@ Rsn in in_n 135
 Cwp in_p vss {0.15f*cscale}
 Cwn in_n vss {0.15f*cscale}
 
+.param dvt_err=0
+
 * threshold code
 Vh0 h0 0 0
 Vh1 h1 0 0
@@ -31,7 +33,7 @@ Vh4 h4 0 0
 Vh5 h5 0 0
 Vh6 h6 0 0
 
-Xdut in_p in_n clk q h0 h1 h2 h3 h4 h5 h6 vdd vss err_slicer
+Xdut in_p in_n clk q h0 h1 h2 h3 h4 h5 h6 vdd vss err_slicer dvt={dvt_err}
 
 * demux input
 Cq q vss {2f*cscale}
@@ -134,5 +136,30 @@ let thr_code_m32_mv = thr[4]
 let thr_code_m63_mv = thr[5]
 let thr_step_mv = (thr[3] - thr[5])/126
 print thr_code0_mv thr_code16_mv thr_code32_mv thr_code63_mv thr_code_m32_mv thr_code_m63_mv thr_step_mv
+
+* threshold at code 0 with a +10 mV pair offset, which must rise by about 10 mV
+alterparam dvt_err=0.01
+reset
+let lo = -0.2
+let hi = 0.2
+let step = 0
+while step lt 14
+  let mid = (lo + hi)/2
+  let vp = vcm + mid/2
+  let vn = vcm - mid/2
+  alter vip dc = $&vp
+  alter vin dc = $&vn
+  tran 1p 1250p
+  let qend = v(q)[length(v(q))-1]
+  if qend gt vhalf
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let step = step + 1
+end
+setplot const
+let thr_code0_dvt10_mv = 1000*(lo + hi)/2
+print thr_code0_dvt10_mv
 .endc
 .end

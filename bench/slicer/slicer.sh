@@ -167,4 +167,5 @@ echo "slicer: trim search over the seeds" >&2
 echo "mismatch_sigma_mv = 10"
 
 # CPU of every simulation in this bench
-times | awk 'NR == 2 { total = 0; for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] } printf "bench_cpu_s = %.1f\n", total }'
+times > times.txt
+awk 'NR == 2 { total = 0; for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] } printf "bench_cpu_s = %.1f\n", total }' times.txt

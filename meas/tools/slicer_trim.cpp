@@ -191,7 +191,14 @@ int main(int argc, char** argv)
             progress(tool, "trim ends at the run common mode " + number_text(cm_run) + " V");
             run = trim_ends(bench, cm_run, max_code, resolution);
         }
+        // sign and scale of dvt, +10 mV at code 0
+        bench.offset(10);
+        bench.guess(0, cm_cal);
+        double shifted = find_trip([&](double mv) { return bench.decide(cm_cal, mv, 0); }, 6, 14, resolution).trip_mv;
+        bench.offset(0);
+
         print_figure("trip_code0_mv", cal.zero_mv);
+        print_figure("trip_per_dvt", (shifted - cal.zero_mv) / 10);
         print_figure("trim_positive_cal_mv", cal.positive_mv);
         print_figure("trim_negative_cal_mv", cal.negative_mv);
         print_figure("trim_lsb_mv", cal.lsb_mv);

@@ -129,7 +129,7 @@ It runs on the system Python with Debian's `python3-matplotlib`.
 |---|---|
 | `mismatch_table` | none; writes `bench/mismatch/offsets.txt` |
 | `mismatch_params` | none; prints the `.param` lines of one seed |
-| `slicer_trim` | `trim_positive_mv`, `trim_negative_mv`, `trim_lsb_mv`, `trip_code0_mv`, `residual_offset_mv`, `worst_seed` and their parts |
+| `slicer_trim` | `trim_positive_mv`, `trim_negative_mv`, `trim_lsb_mv`, `trip_code0_mv`, `trip_per_dvt`, `residual_offset_mv`, `worst_seed` and their parts |
 
 The table and its reader are described in `bench/mismatch/README.md`.
 
@@ -148,6 +148,6 @@ The table and its reader are described in `bench/mismatch/README.md`.
 | `--log` | required | Everything that ngspice printed |
 | `--seeds-out` | none | One row a seed: number, name, dvt, code and both trip points |
 
-The trim range is the shift of the trip point from code 0 to each end code without mismatch, and the LSB is the span between the end codes over 62. For each seed the trim is found as offset calibration finds it, by a binary search of the signed code at zero input towards 50% ones. A code whose decision is 1 at zero input has its trip point below zero, so the search moves up. The search ends on the lowest code whose decision is 0, so the trip point is left within about one step above zero. The trip point at that code is then bisected at the calibration common mode and, when the run common mode differs by more than 1 mV, at the run common mode as well. `residual_offset_mv` is the largest magnitude over the seeds and both common modes, and `worst_seed` is the number of its seed, whose name is printed on the line `worst seed: NAME`. A trim that ends on a rail is counted in `trim_saturated_seeds`, and a decision whose `q` ends between 10% and 90% of the supply is counted in `unsettled_decisions`.
+The trim range is the shift of the trip point from code 0 to each end code without mismatch, and the LSB is the span between the end codes over 62. `trip_per_dvt` is the shift of the trip point at code 0 for a `dvt` of +10 mV, divided by 10 mV, so it is +1 when the sign convention of the table holds. For each seed the trim is found as offset calibration finds it, by a binary search of the signed code at zero input towards 50% ones. A code whose decision is 1 at zero input has its trip point below zero, so the search moves up. The search ends on the lowest code whose decision is 0, so the trip point is left within about one step above zero. The trip point at that code is then bisected at the calibration common mode and, when the run common mode differs by more than 1 mV, at the run common mode as well. `residual_offset_mv` is the largest magnitude over the seeds and both common modes, and `worst_seed` is the number of its seed, whose name is printed on the line `worst seed: NAME`. A trim that ends on a rail is counted in `trim_saturated_seeds`, and a decision whose `q` ends between 10% and 90% of the supply is counted in `unsettled_decisions`.
 
 A bisection that ends on an edge of its window tests that edge, and moves the window by twice its width when the trip point lies outside, at most four times. Any line from ngspice that reports an error or an abort stops the tool.

@@ -2,4 +2,4 @@
 
 Each decision of the slicer bench is a short transient that starts from a fresh operating point. Every one of those operating points failed the direct Newton iteration and went through dynamic gmin stepping, about 380 iterations against about 180 for the transient itself, so the operating point took two thirds of the CPU time. Two 1-fin inverters alone need the same ramp from a zero start on this kit. The operating point also left the slicer's hold latch and `dfe_sel` at their metastable balance (0.337 V on both sides at tt).
 
-`slicer_trim` now runs one settled cycle at the start, with clock low and both latches holding a 1, and writes a `.nodeset` of every node that no source drives. An operating point at the same trim code then converges in about 10 iterations, and the latches start every decision from a defined state. Trim codes other than the one in the guess still need the gmin ramp, because the ladder nodes start far from their values.
+`slicer_trim` now runs one settled cycle at each trim code that a search stays on (code 0, both end codes and each seed's final code), with clock low and both latches holding a 1, and loads the deck again with a `.nodeset` of every node that no source drives. An operating point at that code then converges in about 10 iterations, and the latches start every decision from a defined state. The binary search of the trim still pays the gmin ramp at each new code, because the ladder nodes start far from their values.

@@ -1,0 +1,37 @@
+# Slicer testbench
+
+`slicer.sh` is the `slicer` bench of `signoff/rx_lane.toml`. It measures the trim range of the data slicer without mismatch, and the offset that remains after calibration for each of the 16 seeds of the mismatch table. It feeds the rows offset_residual, trim_range_positive and trim_range_negative of the specification at tt, ss_hot, ss_cold and ff_cold.
+
+```
+signoff sim signoff/rx_lane.toml slicer --corner tt
+```
+
+## Circuit
+
+The slicer is clocked at 4 GHz by an inverter pair from a pulse with 15 ps edges, and its inputs come from two sources through the summer's load resistors (135 ohm times `rscale`). Its `rz_p` and `rz_n` drive a `dfe_sel`, whose other inputs rest low as the odd slicer does between its pulses, and whose `d` and `db` carry the 4 fF of the tap inputs. `q` drives the master inputs of a bbpd flop and a demux flop, drawn as the same transmission gates and inverters held transparent. The instance lines are built from the `.subckt` port lists, so a port that the bench does not know stops it.
+
+The input common mode is the summer's own, taken from an operating point of bias, rx_term, ctle, summer and both taps at the corner. Calibration has the cal switches on and both tap weights at zero. Run has the switches off and both weights at full scale, which is the far end of the common-mode shift that the taps could cause. Where the two differ by more than 1 mV, every trip point is measured at both.
+
+## Method
+
+Each decision is one transient from an operating point, with one rising clock edge, read from `q` after 140 ps. `build/meas/slicer_trim` drives ngspice through a pipe and decides every step (`meas/README.md`).
+
+1. The trip points at trim codes 0, +31 and -31 without mismatch give the trim range and the LSB at each common mode. `trim_positive_mv` and `trim_negative_mv` are the smaller of the two common modes.
+2. The trip point at code 0 with dvt = +10 mV gives `trip_per_dvt`, which must be close to +1 for the table's sign convention to hold.
+3. For each seed, `dvt` takes the `xse` value of the table (10 mV sigma). The trim is found by a binary search of the signed code at zero input towards 50% ones at the calibration common mode, as offset calibration does it, and the trip point at that code is then bisected to 0.25 mV at both common modes.
+4. `residual_offset_mv` is the largest trip-point magnitude over the seeds and both common modes, and `worst_seed` its seed.
+
+## Results
+
+Schematic, commit of this page, `signoff sim signoff/rx_lane.toml slicer -j 2`. The CPU time is that of ngspice in `slicer_trim`, measured with every core of the machine busy.
+
+| Corner | Summer CM, cal and run | Trim range, + and - | LSB | Residual offset, worst seed | CPU |
+|---|---|---|---|---|---|
+| tt | 475.5 and 477.7 mV | 62.5 and 62.3 mV | 2.02 mV | 2.13 mV, yew | 119 s |
+| ss_hot | 452.9 and 453.3 mV | 58.8 and 58.5 mV | 1.89 mV | 2.38 mV, maple | 96 s |
+| ss_cold | 454.8 and 457.9 mV | 58.4 and 58.2 mV | 1.88 mV | 2.22 mV, maple | 126 s |
+| ff_cold | 501.2 and 503.6 mV | 65.3 and 65.1 mV | 2.10 mV | 2.38 mV, fir | 118 s |
+
+No seed saturated the trim and no decision ended unsettled. At ss_hot the two common modes are within 1 mV, so only the calibration common mode was measured there. The 16 `xse` offsets have an RMS of 11.7 mV. The search always ends on the lowest code whose decision is 0, so every residual is positive and below about one LSB plus the 0.25 mV resolution.
+
+Only `xse` is measured. The other slicers share its circuit, and their offsets in the table are equally within the trim range (the largest magnitude among `xse`, `xso`, `xsx` and `xsy` is 29.1 mV, pine on `xsx`).
