@@ -6,9 +6,9 @@
 * tail at 38 uA/fin with full gate drive, 6 fins for 28 ps clk to rz at 10 mV
 Ntail tl clk vss vss nmos_lvt l=20n nfin=6
 * input pair at gm/ID 5 and 20 uA/fin (Vgs 0.5 V), 0.12 fF measured input in reset
-* dvt is the input-referred offset from the mismatch table. A positive delvtrand
-* lowers the trip point in this kit's model, so Nin_p takes -dvt/2 to make a
-* positive dvt raise the trip point of in_p - in_n.
+* dvt is the input-referred offset from the mismatch table. In this kit's model a
+* positive delvtrand on Nin_p lowers the trip point, so Nin_p takes -dvt/2 and a
+* positive dvt raises the trip point of in_p - in_n (slicer bench, trip_per_dvt).
 Nin_p dip in_p tl vss nmos_lvt l=20n nfin=4 delvtrand={-dvt/2}
 Nin_n din in_n tl vss nmos_lvt l=20n nfin=4 delvtrand={dvt/2}
 
