@@ -102,6 +102,9 @@ cm_run_mv=$(awk '$1 == "cm_run_mv" && $2 == "=" { print $3 }' cm.log)
 awk -v c="$cm_cal_mv" -v r="$cm_run_mv" 'BEGIN { printf "summer_cm_cal_mv = %.1f\nsummer_cm_run_mv = %.1f\n", c, r }'
 
 # slicer between the summer load and its next stages
+dut=$(instance_line Xdut slicer in_p=in_p in_n=in_n clk=clk rz_p=rz_p rz_n=rz_n q=q qb=qb \
+  t0=t0 t1=t1 t2=t2 t3=t3 t4=t4 t5=t5 en=en vdd=vdd vss=0) || exit 1
+sel=$(instance_line Xsel dfe_sel rz_ep=rz_p rz_en=rz_n rz_op=rzo rz_on=rzo d=d db=db en=en vdd=vdd vss=0) || exit 1
 {
   cat <<DECK
 * slicer trip point and trim
@@ -132,12 +135,11 @@ Cw_in_n in_n 0 {0.15f*cscale}
 * trim bits
 $(for i in 0 1 2 3 4 5; do echo "Vt$i t$i 0 0"; done)
 
-$(instance_line Xdut slicer in_p=in_p in_n=in_n clk=clk rz_p=rz_p rz_n=rz_n q=q qb=qb \
-    t0=t0 t1=t1 t2=t2 t3=t3 t4=t4 t5=t5 en=en vdd=vdd vss=0) dvt={dvt}
+$dut dvt={dvt}
 
 * dfe_sel, with the other data slicer resting in reset
 Vrzo rzo 0 0
-$(instance_line Xsel dfe_sel rz_ep=rz_p rz_en=rz_n rz_op=rzo rz_on=rzo d=d db=db en=en vdd=vdd vss=0)
+$sel
 Cd d 0 {4f*cscale}
 Cdb db 0 {4f*cscale}
 

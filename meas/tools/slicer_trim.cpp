@@ -175,6 +175,8 @@ int main(int argc, char** argv)
         const double resolution = options.number("resolution", 0.25);
         const std::string instance = options.text("instance", "xse");
         MismatchTable table = load_mismatch(options.text("table"));
+
+        // fail early on an unknown instance
         table.offset_mv(table.seeds.front().name, instance);
 
         // Measure at the run common mode too, unless it is within a millivolt of calibration
@@ -191,6 +193,7 @@ int main(int argc, char** argv)
             progress(tool, "trim ends at the run common mode " + number_text(cm_run) + " V");
             run = trim_ends(bench, cm_run, max_code, resolution);
         }
+
         // sign and scale of dvt, +10 mV at code 0
         bench.offset(10);
         bench.guess(0, cm_cal);

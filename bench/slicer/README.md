@@ -23,15 +23,15 @@ Each decision is one transient from an operating point, with one rising clock ed
 
 ## Results
 
-Schematic, commit of this page, `signoff sim signoff/rx_lane.toml slicer -j 2`. The CPU time is that of ngspice in `slicer_trim`, measured with every core of the machine busy.
+These figures are from the schematic, in the run `signoff sim signoff/rx_lane.toml slicer -j 2` on commit 7e32420. The CPU time is that of every simulation in the bench (`bench_cpu_s`), measured while every core of the machine was busy.
 
-| Corner | Summer CM, cal and run | Trim range, + and - | LSB | Residual offset, worst seed | CPU |
-|---|---|---|---|---|---|
-| tt | 475.5 and 477.7 mV | 62.5 and 62.3 mV | 2.02 mV | 2.13 mV, yew | 119 s |
-| ss_hot | 452.9 and 453.3 mV | 58.8 and 58.5 mV | 1.89 mV | 2.38 mV, maple | 96 s |
-| ss_cold | 454.8 and 457.9 mV | 58.4 and 58.2 mV | 1.88 mV | 2.22 mV, maple | 126 s |
-| ff_cold | 501.2 and 503.6 mV | 65.3 and 65.1 mV | 2.10 mV | 2.38 mV, fir | 118 s |
+| Corner | Summer CM, cal and run | Trim range, + and - | LSB | Trip per dvt | Residual offset, worst seed | CPU |
+|---|---|---|---|---|---|---|
+| tt | 475.5 and 477.7 mV | 62.5 and 62.3 mV | 2.02 mV | 1.0 | 2.13 mV, yew | 109 s |
+| ss_hot | 452.9 and 453.3 mV | 58.8 and 58.5 mV | 1.89 mV | 1.0 | 2.38 mV, maple | 88 s |
+| ss_cold | 454.8 and 457.9 mV | 58.4 and 58.2 mV | 1.88 mV | 1.0 | 2.22 mV, maple | 116 s |
+| ff_cold | 501.2 and 503.6 mV | 65.3 and 65.1 mV | 2.10 mV | 1.0 | 2.38 mV, fir | 108 s |
 
-No seed saturated the trim and no decision ended unsettled. At ss_hot the two common modes are within 1 mV, so only the calibration common mode was measured there. The 16 `xse` offsets have an RMS of 11.7 mV. The search always ends on the lowest code whose decision is 0, so every residual is positive and below about one LSB plus the 0.25 mV resolution.
+No seed saturated the trim and no decision ended unsettled. At ss_hot the two common modes are within 1 mV, so only the calibration common mode was measured there. The 16 `xse` offsets have an RMS of 11.7 mV. The search always ends on the lowest code whose decision is 0, so every residual is positive, and none exceeds 1.3 LSB.
 
 Only `xse` is measured. The other slicers share its circuit, and their offsets in the table are equally within the trim range (the largest magnitude among `xse`, `xso`, `xsx` and `xsy` is 29.1 mV, pine on `xsx`).
