@@ -50,6 +50,22 @@ double MismatchTable::offset_mv(const std::string& seed_name, const std::string&
     throw Error("instance '" + instance + "' is not in the mismatch table");
 }
 
+const std::vector<std::string>& lane_seed_names()
+{
+    static const std::vector<std::string> names = {"alder", "birch", "cedar",  "elm",    "fir",    "hazel",
+                                                   "larch", "maple", "oak",    "pine",   "rowan",  "spruce",
+                                                   "teak",  "walnut", "willow", "yew"};
+    return names;
+}
+
+const std::vector<std::string>& lane_instances()
+{
+    static const std::vector<std::string> names = {"xctle", "xsum", "xdt", "xiir", "xse", "xso", "xsx", "xsy", "xerr"};
+    return names;
+}
+
+const char* const mismatch_generator = "meas/tools/mismatch_table.cpp (build/meas/mismatch_table)";
+
 // Seed n starts its own stream, so a row never depends on another
 MismatchTable generate_mismatch(const std::vector<std::string>& seed_names, const std::vector<std::string>& instances,
                                 double sigma_mv)

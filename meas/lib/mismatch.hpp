@@ -33,6 +33,11 @@ struct MismatchTable {
     double offset_mv(const std::string& seed_name, const std::string& instance) const;
 };
 
+// The lane's seeds and instances. Append only, so that rows in use keep their values.
+const std::vector<std::string>& lane_seed_names();
+const std::vector<std::string>& lane_instances();
+extern const char* const mismatch_generator;
+
 MismatchTable generate_mismatch(const std::vector<std::string>& seed_names, const std::vector<std::string>& instances,
                                 double sigma_mv);
 std::string format_mismatch(const MismatchTable& table, const std::string& generator, double sigma_mv);

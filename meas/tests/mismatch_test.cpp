@@ -5,6 +5,8 @@
 #include <catch2/catch_all.hpp>
 
 #include <cmath>
+#include <fstream>
+#include <sstream>
 #include <string>
 
 using namespace meas;
@@ -69,6 +71,19 @@ TEST_CASE("a written table reads back to 1 uV", "[mismatch]")
     for (std::size_t s = 0; s < 3; ++s)
         for (std::size_t i = 0; i < 2; ++i)
             CHECK(read.seeds[s].offsets_mv[i] == Approx(table.seeds[s].offsets_mv[i]).margin(0.0006));
+}
+
+TEST_CASE("the committed table is what the generator writes", "[mismatch]")
+{
+    std::string here = __FILE__;
+    std::string path = here.substr(0, here.find_last_of('/')) + "/../../bench/mismatch/offsets.txt";
+    std::ifstream file(path);
+    REQUIRE(file);
+    std::ostringstream committed;
+    committed << file.rdbuf();
+    MismatchTable table = generate_mismatch(lane_seed_names(), lane_instances(), 10);
+    CHECK(format_mismatch(table, mismatch_generator, 10) == committed.str());
+    CHECK(table.seed("1").name == "alder");
 }
 
 TEST_CASE("the reader finds a seed by name or number", "[mismatch]")

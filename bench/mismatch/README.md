@@ -16,7 +16,7 @@ The file is plain text. Lines that start with `#` are comments, and the first of
 
 Each value is a normal draw with a 10 mV sigma. Seed n seeds a splitmix64 generator with n, and the offsets are drawn in column order by the Box-Muller transform (cosine branch), so the table is the same on every machine. The 144 values have an RMS of 9.6 mV.
 
-To regenerate the table, run `build/meas/mismatch_table --out bench/mismatch/offsets.txt`. A new seed or instance must be added at the end of its list in `meas/tools/mismatch_table.cpp`, so that the values already in use stay the same.
+To regenerate the table, run `build/meas/mismatch_table --out bench/mismatch/offsets.txt`. A new seed or instance must be added at the end of its list in `meas/lib/mismatch.cpp`, so that the values already in use stay the same. A unit test regenerates the table and compares it with the committed file.
 
 ## Using a seed in a deck
 
