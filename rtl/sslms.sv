@@ -1,0 +1,111 @@
+// Sign-sign LMS of the first post-cursor and the error threshold
+module sslms #(
+  parameter int unsigned FracBits      = 8,
+  parameter int unsigned TapStepLog2   = 2,
+  parameter int unsigned ThrStepLog2   = 2
+) (
+  input  logic              clk_i,
+  input  logic              rst_ni,
+
+  input  logic              adapt_i,
+  input  logic [3:0]        share_i,
+  input  logic              thr_force_i,
+  input  logic signed [6:0] thr_force_code_i,
+  input  logic [1:0]        err_i,
+  input  logic [1:0]        err_data_i,
+  input  logic [1:0]        err_prev_i,
+
+  output logic [5:0]        dt_weight_o,
+  output logic              dt_sign_o,
+  output logic [5:0]        iir_weight_o,
+  output logic              iir_sign_o,
+  output logic [6:0]        err_thr_o
+);
+
+  localparam int unsigned AccBits = 7 + FracBits;
+  localparam logic signed [AccBits-1:0] AccMax = AccBits'(63 <<< FracBits);
+  localparam logic signed [AccBits-1:0] AccMin = -AccMax;
+  localparam logic signed [AccBits-1:0] TapStep = AccBits'(1 <<< TapStepLog2);
+  localparam logic signed [AccBits-1:0] ThrStep = AccBits'(1 <<< ThrStepLog2);
+
+  logic signed [AccBits-1:0] tap_q, tap_d;
+  logic signed [AccBits-1:0] thr_q, thr_d;
+  logic signed [6:0]         tap_code, thr_code;
+  logic [5:0]                tap_magnitude, iir_magnitude;
+  logic [8:0]                iir_product;
+  logic                      unused_bits;
+  logic [5:0]                dt_weight_d, iir_weight_d;
+  logic                      sign_d;
+  logic [6:0]                err_thr_d;
+
+  // Saturating add at the named limits
+  function automatic logic signed [AccBits-1:0] add_clamped(logic signed [AccBits-1:0] value,
+                                                            logic signed [AccBits-1:0] step);
+    logic signed [AccBits:0] sum;
+    sum = {value[AccBits-1], value} + {step[AccBits-1], step};
+    if (sum > {AccMax[AccBits-1], AccMax}) return AccMax;
+    if (sum < {AccMin[AccBits-1], AccMin}) return AccMin;
+    return sum[AccBits-1:0];
+  endfunction
+
+  // Rounded integer code of an accumulator
+  function automatic logic signed [6:0] to_code(logic signed [AccBits-1:0] value);
+    return 7'((value + AccBits'(1 <<< (FracBits - 1))) >>> FracBits);
+  endfunction
+
+  // Update on decisions of +1 only
+  always_comb begin
+    tap_d = tap_q;
+    thr_d = thr_q;
+    if (adapt_i) begin
+      for (int j = 0; j < 2; j++) begin
+        if (err_data_i[j]) begin
+          thr_d = add_clamped(thr_d, err_i[j] ? ThrStep : -ThrStep);
+          tap_d = add_clamped(tap_d, (err_i[j] == err_prev_i[j]) ? TapStep : -TapStep);
+        end
+      end
+    end
+  end
+
+  // Split the total between DT and IIR by the share in eighths
+  always_comb begin
+    tap_code      = to_code(tap_q);
+    thr_code      = thr_force_i ? thr_force_code_i : to_code(thr_q);
+    tap_magnitude = (tap_code < 0) ? 6'(-tap_code) : tap_code[5:0];
+    iir_product   = tap_magnitude * share_i + 9'd4;
+    iir_magnitude = iir_product[8:3];
+    iir_weight_d  = iir_magnitude;
+    dt_weight_d   = tap_magnitude - iir_magnitude;
+    sign_d        = (tap_code < 0);
+    err_thr_d     = (thr_code < 0) ? {1'b1, 6'(-thr_code)} : {1'b0, thr_code[5:0]};
+  end
+
+  assign unused_bits = ^iir_product[2:0];
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      tap_q        <= '0;
+      thr_q        <= '0;
+      dt_weight_o  <= '0;
+      dt_sign_o    <= 1'b0;
+      iir_weight_o <= '0;
+      iir_sign_o   <= 1'b0;
+      err_thr_o    <= '0;
+    end else begin
+      tap_q        <= tap_d;
+      thr_q        <= thr_d;
+      dt_weight_o  <= dt_weight_d;
+      dt_sign_o    <= sign_d;
+      iir_weight_o <= iir_weight_d;
+      iir_sign_o   <= sign_d;
+      err_thr_o    <= err_thr_d;
+    end
+  end
+
+`ifndef SYNTHESIS
+  always @(posedge clk_i) begin
+    ShareRange: assert (share_i <= 4'd8) else $error("share above 8 eighths");
+  end
+`endif
+
+endmodule
