@@ -84,13 +84,13 @@ package rx_pkg;
   function automatic int unsigned freq_acq_cycles(int unsigned start_cycles, int unsigned band_window,
                                                   int unsigned fine_window, int unsigned settle_cycles,
                                                   int unsigned band_moves);
-    return start_cycles + 7 * (band_window + settle_cycles)
-           + (band_moves + 1) * 8 * (fine_window + settle_cycles);
+    return start_cycles + 7 * (band_window + settle_cycles + 1)
+           + (band_moves + 1) * 8 * (fine_window + settle_cycles + 1);
   endfunction
 
   // Worst-case offset calibration, recovered-clock words
   function automatic int unsigned cal_words(int unsigned settle_words, int unsigned dwell_words);
-    return 3 * 6 * (settle_words + dwell_words);
+    return 3 * 6 * (settle_words + dwell_words) + 2;
   endfunction
 
   // Worst-case CDR lock, recovered-clock words

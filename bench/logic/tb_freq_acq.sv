@@ -1,0 +1,244 @@
+// Frequency acquisition testbench
+module tb_freq_acq #(
+  parameter bit Standalone = 1'b1
+);
+  import rx_pkg::*;
+
+  localparam int unsigned StartCycles      = 64;
+  localparam int unsigned BandWindowCycles = 256;
+  localparam int unsigned FineWindowCycles = 1024;
+  localparam int unsigned SettleCycles     = 32;
+  localparam int unsigned FineGuardCodes   = 8;
+  localparam int unsigned MaxBandMoves     = 2;
+  localparam int unsigned WorstCycles      = freq_acq_cycles(StartCycles, BandWindowCycles, FineWindowCycles,
+                                                             SettleCycles, MaxBandMoves);
+
+  logic        clk_ref = 1'b0;
+  logic        clk_rec = 1'b0;
+  logic        rst_n;
+  logic        req;
+  logic [15:0] rec_count_q, rec_gray_q, ref_gray;
+  logic [4:0]  band;
+  logic [7:0]  fine;
+  logic        done, fail;
+
+  // VCO model: band table, fine range and reference offset
+  real band_step;
+  real band_gap;
+  int  gap_band;
+  real weak_range;
+  int  weak_band;
+  real base_hz;
+  real ref_ppm;
+  real ref_half_ns;
+  real rec_half_ns;
+  int  start_band;
+  bit  holding;
+
+  int checks;
+  int failures;
+  bit bench_done;
+
+  function automatic real band_hz(int b);
+    real f;
+    f = base_hz;
+    for (int i = 0; i < b; i++) f = f * (1.0 + ((i == gap_band) ? band_gap : band_step));
+    return f;
+  endfunction
+
+  function automatic real vco_hz(int b, int c);
+    real range;
+    range = (b == weak_band) ? weak_range : 0.06;
+    return band_hz(b) * (1.0 + range * (real'(c) - 128.0) / 256.0);
+  endfunction
+
+  // Clocks, the recovered one from the model at VCO/8
+  always #(ref_half_ns) clk_ref = ~clk_ref;
+  always #(rec_half_ns) clk_rec = ~clk_rec;
+
+  always @(band or fine or holding) begin
+    rec_half_ns = 0.5e9 * 8.0 / vco_hz(holding ? start_band : int'(band), holding ? 128 : int'(fine));
+  end
+
+  // Count recovered cycles in Gray code
+  always_ff @(posedge clk_rec or negedge rst_n) begin
+    if (!rst_n) begin
+      rec_count_q <= '0;
+      rec_gray_q  <= '0;
+    end else begin
+      rec_count_q <= rec_count_q + 1'b1;
+      rec_gray_q  <= rec_count_q ^ (rec_count_q >> 1);
+    end
+  end
+
+  sync_2ff #(.Width(16)) u_sync (
+    .clk_i  (clk_ref),
+    .rst_ni (rst_n),
+    .d_i    (rec_gray_q),
+    .q_o    (ref_gray)
+  );
+
+  freq_acq #(
+    .StartCycles      (StartCycles),
+    .BandWindowCycles (BandWindowCycles),
+    .FineWindowCycles (FineWindowCycles),
+    .SettleCycles     (SettleCycles),
+    .FineGuardCodes   (FineGuardCodes),
+    .MaxBandMoves     (MaxBandMoves)
+  ) dut (
+    .clk_i            (clk_ref),
+    .rst_ni           (rst_n),
+    .req_i            (req),
+    .rec_count_gray_i (ref_gray),
+    .band_o           (band),
+    .fine_o           (fine),
+    .done_o           (done),
+    .fail_o           (fail)
+  );
+
+  task automatic check(string name, bit ok, string detail);
+    checks++;
+    if (!ok) failures++;
+    $display("freq_acq: %-44s %s  %s", name, ok ? "pass" : "FAIL", detail);
+  endtask
+
+  // Run one acquisition and return the reference cycles it took
+  task automatic acquire(output int cycles, output bit finished);
+    @(negedge clk_ref);
+    rst_n   = 1'b0;
+    req     = 1'b0;
+    holding = 1'b1;
+    repeat (4) @(negedge clk_ref);
+    rst_n = 1'b1;
+    repeat (200) @(negedge clk_ref);
+    holding = 1'b0;
+    req     = 1'b1;
+    cycles   = 0;
+    finished = 1'b0;
+    for (int i = 0; i < 2 * WorstCycles; i++) begin
+      @(negedge clk_ref);
+      cycles++;
+      if (done) begin
+        finished = 1'b1;
+        break;
+      end
+    end
+  endtask
+
+  // Place 4 GHz times the reference offset at a point of the band table
+  task automatic place(int target_band, real above_pct);
+    base_hz = 1.0;
+    base_hz = 4.0e9 * (1.0 + ref_ppm * 1e-6) / band_hz(target_band) / (1.0 + above_pct / 100.0);
+  endtask
+
+  task automatic normal_case(real step_pct, int start, real ppm, int target_band, real above_pct);
+    int    cycles;
+    bit    finished;
+    real   target, error_ppm, best_error;
+    int    nearest;
+    string name;
+    band_step   = step_pct / 100.0;
+    band_gap    = band_step;
+    gap_band    = -1;
+    weak_band   = -1;
+    weak_range  = 0.06;
+    ref_ppm     = ppm;
+    ref_half_ns = 2.0 / (1.0 + ppm * 1e-6);
+    start_band  = start;
+    place(target_band, above_pct);
+    acquire(cycles, finished);
+    target     = 4.0e9 * (1.0 + ppm * 1e-6);
+    error_ppm  = (vco_hz(band, fine) / target - 1.0) * 1e6;
+    nearest    = 0;
+    best_error = 1.0;
+    for (int b = 0; b < 32; b++) begin
+      if ((vco_hz(b, 128) / target - 1.0) ** 2 < best_error) begin
+        best_error = (vco_hz(b, 128) / target - 1.0) ** 2;
+        nearest    = b;
+      end
+    end
+    name = $sformatf("step %.1f%% start %0d %4.0f ppm band %0d", step_pct, start, ppm, target_band);
+    check({name, " ends"}, finished && !fail && cycles <= WorstCycles, $sformatf("%0d ref cycles of %0d worst", cycles, WorstCycles));
+    check({name, " nearer band"}, int'(band) == nearest, $sformatf("band %0d, nearest %0d", band, nearest));
+    check({name, " within 700 ppm"}, error_ppm < 700.0 && error_ppm > -700.0,
+          $sformatf("fine %0d, %.0f ppm", fine, error_ppm));
+  endtask
+
+  initial begin
+    bench_done  = 1'b0;
+    checks      = 0;
+    failures    = 0;
+    ref_half_ns = 2.0;
+    rec_half_ns = 1.0;
+    holding     = 1'b1;
+    start_band  = 0;
+    band_step   = 0.03;
+    band_gap    = 0.03;
+    gap_band    = -1;
+    weak_band   = -1;
+    weak_range  = 0.06;
+    ref_ppm     = 0.0;
+    base_hz     = 4.0e9 / band_hz(16);
+    rst_n       = 1'b0;
+    req         = 1'b0;
+    $display("freq_acq: worst case %0d reference cycles", WorstCycles);
+
+    // 4 GHz 0.3% past the midpoint between bands 15 and 16, and near each end
+    for (int s = 0; s < 2; s++) begin
+      for (int st = 0; st < 2; st++) begin
+        for (int p = 0; p < 2; p++) begin
+          real step_pct;
+          real ppm;
+          step_pct = s ? 3.6 : 3.0;
+          ppm      = p ? -200.0 : 200.0;
+          normal_case(step_pct, st ? 31 : 0, ppm, 15, step_pct / 2.0 + 0.3);
+          normal_case(step_pct, st ? 31 : 0, ppm, st ? 1 : 30, 0.4);
+        end
+      end
+    end
+
+    // Band 16 with a fine range of 3%, 4 GHz 1.45% above it: fine ends at a rail and the band moves
+    begin
+      int  cycles;
+      bit  finished;
+      real error_ppm;
+      band_step   = 0.036;
+      band_gap    = 0.036;
+      gap_band    = -1;
+      weak_band   = 16;
+      weak_range  = 0.03;
+      ref_ppm     = 0.0;
+      ref_half_ns = 2.0;
+      start_band  = 0;
+      place(16, 1.45);
+      acquire(cycles, finished);
+      error_ppm = (vco_hz(band, fine) / 4.0e9 - 1.0) * 1e6;
+      check("weak fine range moves the band", finished && !fail && band == 5'd17,
+            $sformatf("band %0d fine %0d, %.0f ppm, %0d cycles", band, fine, error_ppm, cycles));
+      check("weak fine range within 700 ppm", error_ppm < 700.0 && error_ppm > -700.0,
+            $sformatf("%.0f ppm", error_ppm));
+    end
+
+    // A 7% gap above band 16 with 4 GHz in its middle cannot be reached
+    begin
+      int cycles;
+      bit finished;
+      band_step   = 0.036;
+      band_gap    = 0.07;
+      gap_band    = 16;
+      weak_band   = -1;
+      ref_ppm     = 0.0;
+      ref_half_ns = 2.0;
+      start_band  = 31;
+      place(16, 3.4);
+      acquire(cycles, finished);
+      check("unreachable frequency flags a failure", finished && fail && cycles <= WorstCycles,
+            $sformatf("band %0d fine %0d, %0d cycles of %0d worst", band, fine, cycles, WorstCycles));
+    end
+
+    $display("freq_acq: checks = %0d, failed = %0d", checks, failures);
+    bench_done = 1'b1;
+    if (Standalone) $finish;
+  end
+
+endmodule
