@@ -42,9 +42,9 @@ module sslms #(
   function automatic logic signed [AccBits-1:0] add_clamped(logic signed [AccBits-1:0] value,
                                                             logic signed [AccBits-1:0] step);
     logic signed [AccBits:0] sum;
-    sum = {value[AccBits-1], value} + {step[AccBits-1], step};
-    if (sum > {AccMax[AccBits-1], AccMax}) return AccMax;
-    if (sum < {AccMin[AccBits-1], AccMin}) return AccMin;
+    sum = (AccBits+1)'(value) + (AccBits+1)'(step);
+    if (sum > (AccBits+1)'(AccMax)) return AccMax;
+    if (sum < (AccBits+1)'(AccMin)) return AccMin;
     return sum[AccBits-1:0];
   endfunction
 
