@@ -4,7 +4,7 @@ BUILD ?= build
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all meas test unit channel-check signoff lane lane-no-taps lane-cpu clean
+.PHONY: all meas test unit channel-check signoff lane lane-no-taps lane-cpu rtl-lint logic clean
 
 all: meas
 
@@ -35,6 +35,19 @@ lane-no-taps: meas
 
 lane-cpu: meas
 	bash tools/recorded_run.sh cpu
+
+# lint and synthesis of the training logic
+RTL := $(shell cat rtl/rtl.f)
+
+rtl-lint:
+	verilator --lint-only -Wall $(RTL) --top-module rx_ctrl
+	mkdir -p $(BUILD)/logic
+	yosys -q -l $(BUILD)/logic/synth.log -p "read_slang -D SYNTHESIS $(RTL) --top rx_ctrl; synth -top rx_ctrl; stat"
+	@grep -E '^ +[0-9]+ +cells$$' $(BUILD)/logic/synth.log | tail -1
+
+# reset test and module testbenches of the logic
+logic:
+	bash bench/logic/logic.sh
 
 clean:
 	rm -rf $(BUILD)

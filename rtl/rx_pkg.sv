@@ -84,7 +84,7 @@ package rx_pkg;
   function automatic int unsigned freq_acq_cycles(int unsigned start_cycles, int unsigned band_window,
                                                   int unsigned fine_window, int unsigned settle_cycles,
                                                   int unsigned band_moves);
-    return start_cycles + 7 * (band_window + settle_cycles + 1)
+    return start_cycles + 2 + 7 * (band_window + settle_cycles + 1)
            + (band_moves + 1) * 8 * (fine_window + settle_cycles + 1);
   endfunction
 
