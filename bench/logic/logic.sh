@@ -55,13 +55,14 @@ summary() {
 
 module_failures=0
 module_checks=0
-benches=(freq_acq offset_cal cdr_int seq prbs eq_search)
+benches=(freq_acq offset_cal cdr_int seq prbs eq_search rx_ctrl)
 
 # module testbenches in Verilator, one build
 echo "logic: module testbenches in Verilator" >&2
 if ! verilator --binary --timing --no-sched-zero-delay -Wno-lint -Wno-style -O1 --Mdir "$run/verilator" -o tb_all \
      $units "${rtl[@]}" bench/logic/tb_freq_acq.sv bench/logic/tb_offset_cal.sv bench/logic/tb_cdr_int.sv \
-     bench/logic/tb_seq.sv bench/logic/tb_prbs.sv bench/logic/tb_eq_search.sv bench/logic/tb_all.sv \
+     bench/logic/tb_seq.sv bench/logic/tb_prbs.sv bench/logic/tb_eq_search.sv bench/logic/tb_rx_ctrl.sv \
+     bench/logic/tb_all.sv \
      --top-module tb_all > "$run/verilator.build.log" 2>&1; then
   tail -40 "$run/verilator.build.log" >&2
   echo "logic: Verilator build failed" >&2
@@ -87,6 +88,7 @@ declare -A modules=(
   [seq]="rtl/seq.sv"
   [prbs]="rtl/prbs.sv"
   [eq_search]="rtl/sslms.sv rtl/eq_search.sv"
+  [rx_ctrl]="${rtl[*]:1}"
 )
 for name in "${benches[@]}"; do
   echo "logic: $name in Icarus" >&2
