@@ -155,8 +155,10 @@ module cdr_int #(
 
 `ifndef SYNTHESIS
   initial begin
-    GainRange: assert (GainAcqLog2 < FracBits && GainTrackLog2 < FracBits)
-      else $fatal(1, "integral gains must stay below one fine code a vote");
+    begin : GainRange
+      assert (GainAcqLog2 < FracBits && GainTrackLog2 < FracBits)
+        else $fatal(1, "integral gains must stay below one fine code a vote");
+    end
   end
 `endif
 

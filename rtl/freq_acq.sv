@@ -203,8 +203,12 @@ module freq_acq #(
 
 `ifndef SYNTHESIS
   initial begin
-    MovesRange: assert (MaxBandMoves <= 3) else $fatal(1, "MaxBandMoves must fit two bits");
-    GuardRange: assert (FineGuardCodes < 64) else $fatal(1, "FineGuardCodes too large");
+    begin : MovesRange
+      assert (MaxBandMoves <= 3) else $fatal(1, "MaxBandMoves must fit two bits");
+    end
+    begin : GuardRange
+      assert (FineGuardCodes < 64) else $fatal(1, "FineGuardCodes too large");
+    end
   end
 `endif
 

@@ -100,7 +100,9 @@ module prbs #(
 
 `ifndef SYNTHESIS
   initial begin
-    SyncRange: assert (SyncWords >= 2 && SyncWords <= 8) else $fatal(1, "SyncWords must be 2 to 8");
+    begin : SyncRange
+      assert (SyncWords >= 2 && SyncWords <= 8) else $fatal(1, "SyncWords must be 2 to 8");
+    end
   end
 `endif
 

@@ -104,7 +104,9 @@ module sslms #(
 
 `ifndef SYNTHESIS
   always @(posedge clk_i) begin
-    ShareRange: assert (share_i <= 4'd8) else $error("share above 8 eighths");
+    begin : ShareRange
+      assert (share_i <= 4'd8) else $error("share above 8 eighths");
+    end
   end
 `endif
 

@@ -85,7 +85,9 @@ module word_pack #(
 
 `ifndef SYNTHESIS
   initial begin
-    ErrSlotRange: assert (ErrSlot < 4) else $fatal(1, "ErrSlot must be 0 to 3");
+    begin : ErrSlotRange
+      assert (ErrSlot < 4) else $fatal(1, "ErrSlot must be 0 to 3");
+    end
   end
 `endif
 
