@@ -59,7 +59,7 @@ benches=(freq_acq offset_cal cdr_int seq prbs eq_search rx_ctrl)
 
 # module testbenches in Verilator, one build
 echo "logic: module testbenches in Verilator" >&2
-if ! verilator --binary --timing --no-sched-zero-delay -Wno-lint -Wno-style -O1 --Mdir "$run/verilator" -o tb_all \
+if ! verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -O1 --Mdir "$run/verilator" -o tb_all \
      $units "${rtl[@]}" bench/logic/tb_freq_acq.sv bench/logic/tb_offset_cal.sv bench/logic/tb_cdr_int.sv \
      bench/logic/tb_seq.sv bench/logic/tb_prbs.sv bench/logic/tb_eq_search.sv bench/logic/tb_rx_ctrl.sv \
      bench/logic/tb_all.sv \

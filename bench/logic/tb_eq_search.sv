@@ -257,12 +257,9 @@ module tb_eq_search #(
     lms_alone  = 1'b0;
     search_req = 1'b1;
     words      = -1;
-    for (int w = 0; w < int'(TimeoutWords); w++) begin
+    for (int w = 0; w < int'(TimeoutWords) && words < 0; w++) begin
       @(negedge clk);
-      if (done) begin
-        words = w;
-        break;
-      end
+      if (done) words = w;
     end
     check("search ends", words > 0, $sformatf("%0d words", words));
     check("search ends well inside its time-out", words > 0 && real'(words) <= 0.6 * real'(TimeoutWords),

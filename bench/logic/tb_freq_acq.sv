@@ -115,13 +115,10 @@ module tb_freq_acq #(
     req     = 1'b1;
     cycles   = 0;
     finished = 1'b0;
-    for (int i = 0; i < 2 * WorstCycles; i++) begin
+    for (int i = 0; i < 2 * WorstCycles && !finished; i++) begin
       @(negedge clk_ref);
       cycles++;
-      if (done) begin
-        finished = 1'b1;
-        break;
-      end
+      finished = done;
     end
   endtask
 

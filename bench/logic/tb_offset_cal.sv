@@ -125,13 +125,10 @@ module tb_offset_cal #(
     req    = 1'b1;
     words  = 0;
     ended  = 1'b0;
-    for (int i = 0; i < 2 * WorstWords; i++) begin
+    for (int i = 0; i < 2 * WorstWords && !ended; i++) begin
       @(negedge clk);
       words++;
-      if (done) begin
-        ended = 1'b1;
-        break;
-      end
+      ended = done;
     end
   endtask
 

@@ -130,12 +130,9 @@ module tb_seq #(
   // Wait for a state, bounded; return the cycles waited or -1
   task automatic wait_state(logic [2:0] wanted, int limit, output int cycles);
     cycles = -1;
-    for (int i = 0; i < limit; i++) begin
-      if (state == wanted) begin
-        cycles = i;
-        break;
-      end
-      @(negedge clk);
+    for (int i = 0; i < limit && cycles < 0; i++) begin
+      if (state == wanted) cycles = i;
+      else @(negedge clk);
     end
   endtask
 
@@ -178,14 +175,11 @@ module tb_seq #(
     chg_only_bias = 1'b1;
     cal_only_cal  = 1'b1;
     cycles        = -1;
-    for (int i = 0; i < 3000; i++) begin
+    for (int i = 0; i < 3000 && cycles < 0; i++) begin
       @(negedge clk);
       if (chg != (state == Bias)) chg_only_bias = 1'b0;
       if (cal != (state == Cal) || iir_hold != (state == Cal)) cal_only_cal = 1'b0;
-      if (state == Run) begin
-        cycles = i;
-        break;
-      end
+      if (state == Run) cycles = i;
     end
     check("bring-up reaches run", cycles > 0 && en && lock, $sformatf("%0d cycles", cycles));
     check("fast charge only in bias", chg_only_bias, "");

@@ -1,19 +1,138 @@
 # Training logic
 
-The logic is synthesisable SystemVerilog in `rtl/`. It is not built yet, so the transistor lane takes its codes from `bench/lane/codes_tt.txt`, set by hand. This page holds the rules that the modules must keep when they are written.
+The training logic is synthesisable SystemVerilog in `rtl/`, one module a file, with `rx_ctrl` as its top. It brings the lane up from power-on, trains the codes of every analog block, watches lock in run and reports through a register block. The C++ link model that will close its loops is not built yet, so the lane still runs on the codes of `bench/lane/codes_tt.txt`. What has been run on the logic so far is listed under Verification.
 
-The register block, the sequencer and its time-outs run on the 250 MHz reference clock, because they must act while the VCO is stopped or far off frequency. The data engines run on the recovered 500 MHz clock (VCO/8), and one stage at 1 GHz packs two demux words into each 16-bit word, first bit received in bit 0.
+The register block, the sequencer, its time-outs and frequency acquisition run on the 250 MHz reference (`clk_ref_i`), because they must act while the VCO is held or far off frequency. The data engines run on the recovered 500 MHz clock (`clk_rec_i`, VCO/8). One stage on the 1 GHz demux clock (`clk_1g_i`) registers each demux word, and the recovered-clock domain takes two of them at a time.
 
-| Module | Function and rules |
-|---|---|
-| rx_ctrl | Top, clock domains, code outputs to the analog ports |
-| seq | Bias and common-mode wait with frequency acquisition alongside, offset calibration, CDR lock, adaptation, run. Every state has a time-out set from its count with margin. In run, lock is monitored: the lock flag clears and acquisition restarts when qualified transitions are absent, or the fine code stays within a guard of a rail, for a set window |
-| freq_acq | Counts VCO/8 cycles in windows of reference cycles. Binary search of band, then the neighbouring band is counted and the nearer kept, then binary search of fine. A fine code that ends within a guard of a rail moves the band and searches again |
-| cdr_int | Digital BBPD on the demuxed bits, integral accumulator and first-order sigma-delta on the fine code, both clamped at the rails, and the CP gear switch after pull-in |
-| offset_cal | With the cal switches on, binary search of each slicer's trim towards 50% ones, at IIR weight zero and at full IIR weight of each sign with the IIR filter input held. The trim in use is interpolated from the IIR weight. A saturated trim is flagged |
-| sslms | Sign-sign LMS of the total first post-cursor and of the error threshold on the d = +1 samples |
-| eq_search | A coarse two-dimensional grid of share and tau, then a refinement around its best point, within the lock-time budget. Each point lets the LMS settle, freezes it, and bisects the error threshold in 7 dwells for the inner eye edge |
-| prbs | PRBS7 and PRBS31 generation and self-synchronising checking with an error counter |
-| regs | Control, status, code read-back and overrides, PRBS count, eye-margin result |
+| Module | Domain | Function |
+|---|---|---|
+| rx_ctrl | all | Top: domain resets, crossings, code multiplexers and a register on every code output |
+| seq | ref | Bias and common-mode wait with frequency acquisition alongside, offset calibration, CDR lock, adaptation, run with the lock monitor, and a time-out for every state |
+| freq_acq | ref | Counts VCO/8 cycles in windows of reference cycles, searches band and fine |
+| cdr_int | rec | Digital BBPD on the demuxed bits, integral accumulator and sigma-delta on the fine code, gear switch, lock detect |
+| offset_cal | rec | Binary search of each slicer's trim at three IIR weights, and the trim in use interpolated from the IIR weight |
+| sslms | rec | Sign-sign LMS of the total first post-cursor and of the error threshold, and the split between DT and IIR taps |
+| eq_search | rec | Share and tau search on a coarse grid with two refinements, threshold bisection for the inner eye edge |
+| prbs | rec | PRBS7 and PRBS31 generator and self-synchronising checker with an error counter |
+| regs | ref | Control, status, code read-back and overrides, PRBS error count, eye-margin result |
+| word_pack | 1g, rec | The 1 GHz stage and the time ordering of data, edge and error bits |
+| cdc_bus | two | Toggle-handshake crossing of a bus between two clocks |
+| sync_2ff | one | The two-flop synchroniser used by every crossing, and each domain's reset release |
+| rx_pkg | | Failure codes, the two bus structures and the worst-case counts behind the time-outs |
 
-The logic bench closes its loops around the model. It must hold cases with 3.0% and 3.6% band steps from bands 0 and 31 at plus and minus 200 ppm, a case where calibration cannot succeed, a case where the host stops sending in run (the lock flag must clear), a case with the fine code held at a rail, and a check that the search ends well inside its time-out.
+## Ports
+
+The ports are those agreed for `rx_ctrl` and are unchanged. Every code output is a flop with an asynchronous reset, so no output can glitch.
+
+| Port | Dir | Width | Domain | Reset | Meaning |
+|---|---|---|---|---|---|
+| clk_ref_i | in | 1 | | | 250 MHz reference |
+| rst_ref_ni | in | 1 | ref | | Power-on reset, active low, asserted asynchronously. The 1 GHz and recovered domains release it through their own synchronisers |
+| clk_1g_i | in | 1 | | | Demux clock |
+| dmx_i | in | 16 | 1g | | dout0..dout15 of the demux |
+| err_i | in | 1 | 1g | | errq, paired with the even data bit in slot `ErrSlot` |
+| clk_rec_i | in | 1 | | | Recovered 500 MHz clock |
+| word_o | out | 16 | rec | 0 | Two demux words of data, first bit received in bit 0, or the PRBS generator |
+| lock_o | out | 1 | ref | 0 | Lock flag, set in run only |
+| reg_addr_i, reg_wdata_i, reg_we_i | in | 6, 16, 1 | ref | | Register write on `clk_ref_i` when `reg_we_i` |
+| reg_rdata_o | out | 16 | ref | | Read data, combinational from `reg_addr_i` |
+| en_o | out | 1 | ref | 0 | VCO run and release of the state-holding cells |
+| chg_o | out | 1 | ref | 0 | rx_term fast charge, high in the bias state |
+| cal_o | out | 1 | ref | 0 | Calibration short, high during offset calibration |
+| iir_hold_o | out | 1 | ref | 0 | Holds the IIR filter input during offset calibration (no analog port yet) |
+| gear_o | out | 1 | rec | 1 | CP acquisition gear (1) or tracking gear (0) |
+| band_o | out | 5 | ref | 16 | VCO band |
+| fine_o | out | 8 | rec | 128 | Fine DAC code |
+| dt_weight_o, dt_sign_o | out | 6, 1 | rec | 0 | DT tap magnitude and sign |
+| iir_weight_o, iir_sign_o, iir_tau_o | out | 6, 1, 4 | rec | 0, 0, 8 | IIR tap magnitude, sign and tau code |
+| trim_even_o, trim_odd_o, trim_edge90_o, trim_edge270_o | out | 6 each | ref | 0 | Slicer trims, bits 4..0 magnitude, bit 5 negative |
+| err_thr_o | out | 7 | rec | 0 | Error threshold, bits 5..0 magnitude, bit 6 negative |
+
+The slot of the error bit is the parameter `ErrSlot` of `rx_ctrl`, 0 to 3, and means that errq pairs with the even data bit on dout(`ErrSlot`). The default is 2 (dout2). The demux decides this slot, so you must set the parameter to match it when the demux's slot is fixed.
+
+## Bring-up
+
+After reset the lane starts by itself, because the enable bit of CTRL resets to 1. Each state below drives the analog controls shown, and leaves on its condition or fails at its time-out. A failure writes its code to FAIL, holds for 256 reference cycles (1 us) with every engine released, counts a restart and starts again from bias. Every time-out is twice the state's worst-case count, computed in `rx_pkg` from the same parameters that set the counts.
+
+| State | Controls | Leaves when | Time-out | Failure codes |
+|---|---|---|---|---|
+| Off | all low | the host sets enable | none, the host holds it | |
+| Bias | en, chg | the common-mode wait (10000 cycles, 40 us) is over and frequency acquisition is done | 54914 cycles (220 us) | 1 time-out, 2 frequency out of reach |
+| Cal | en, cal, iir_hold | offset calibration is done | 2306 cycles (9.2 us) | 3 time-out, 4 trim saturated |
+| Lock | en | the CDR declares lock | 1536 cycles (6.1 us) | 5 time-out |
+| Adapt | en | the share and tau search is done | 43380 cycles (174 us) | 6 time-out |
+| Run | en, lock | never, unless the monitor trips | lock monitor | 7 no transitions, 8 fine code at a rail |
+| Fail | en | after 1 us | | |
+
+The lock monitor in run counts the qualified transitions that the digital BBPD sees. Lock is lost when a window of 1024 reference cycles (4.1 us) holds fewer than 16 of them, or when the fine code stays within 8 codes of either rail for a whole window. This catches a lane with no input, whose slicers can toggle 1010 by themselves, because such a pattern has no transition where d[n-1] = d[n]. Clearing bit 1 of CTRL turns the monitor off, which you need when you override the fine code to a rail on purpose.
+
+Note that the bias state's time-out is longer than the lock-time budget of 200 us, because it covers the worst case with two band moves. A healthy lane never reaches it.
+
+## Engines
+
+**Frequency acquisition.** With fine at 128, a binary search of the band counts recovered-clock cycles over 256 reference cycles and clears each trial bit whose count is above the target (twice the window). The band found and the band above are then counted again and the nearer kept. A binary search of fine follows with 1024-cycle windows. A fine code that ends within 8 codes of a rail moves the band one step towards it and searches fine again, at most twice. A band at the end of its range, or a third move, ends in failure code 2. The recovered-clock count crosses to the reference in Gray code. A normal acquisition takes 10544 reference cycles (42 us).
+
+**CDR integral path.** Each recovered-clock word gives 16 edges. An edge votes only where d[n-1] = d[n] != d[n+1], as in the analog `bbpd`, and votes up when the edge sample equals the new bit. The integral accumulator holds the fine code with 14 fractional bits and adds the net vote count times 2^-8 of a code in the acquisition gear and 2^-10 in the tracking gear. It is clamped at 0 and 255 with all fractional bits set, and a first-order sigma-delta on the top six fractional bits dithers the fine code, never past 255. The CP gear switches to tracking 512 words (1 us) after the CDR is enabled. Lock is declared on the first 256-word window in the tracking gear with at least 32 votes and an up-down imbalance of at most a quarter of them. Before the CDR is enabled, the fine code is the one frequency acquisition found.
+
+**Offset calibration.** With the cal switches on and the DT weight at zero, each slicer's trim is searched in 6 steps. Each step settles for 64 words and counts ones over 64 words (512 samples a slicer), and the trial bit is kept while more than half are ones. This runs three times: at IIR weight 0, at +63 and at -63, with the IIR input held. A trim that ends at either end of its range sets its flag in CALSAT, and any flag ends calibration in failure code 4. After calibration the trim in use is interpolated between the zero-weight trim and the full-weight trim of the sign in use, in proportion to the IIR weight in use. The scale by 1/63 is done as 65/4096 with rounding, which is exact over the trim range.
+
+**LMS and search.** On every error sample whose data bit is 1, the threshold moves up when errq is 1 and down when it is 0, and the total first post-cursor weight moves by the sign of errq times the previous bit. Both accumulators step 1/64 of a code and saturate at plus and minus 63. The total weight is split between the taps by the share in eighths: the IIR tap takes share/8 of it, rounded, and the DT tap the rest, both with the sign of the total. The search sets each point, lets the LMS adapt (8192 words at the first point, 1024 after), freezes it, and bisects the threshold in 7 dwells of 64 words for the highest threshold that no +1 sample falls below. It visits a coarse grid of shares 1, 4 and 7 by tau codes 1, 5, 9 and 13, then the eight points around the best at share plus or minus 1 and tau plus or minus 2, then tau plus or minus 1 around the new best, skipping points off the grid. It ends at the best point with the LMS adapting for 1024 more words, and keeps adapting in run while bit 2 of CTRL is set. The whole search takes 41831 words (84 us).
+
+**PRBS.** The generator and checker use x^7 + x^6 + 1 or x^31 + x^28 + 1, 16 bits a word, first bit in bit 0. The checker predicts each bit from the received bits until 4 words in a row match, then runs its own register, so every bit error is counted once. A word with 4 or more errors drops it back to seeking.
+
+A normal bring-up at the default parameters takes about 132 us on these counts: 42 us of bias, 4.6 us of calibration, 1.5 us to lock and 84 us of adaptation. This is a sum of module-bench durations, not a closed-loop run.
+
+## Crossings
+
+Commands and overrides go to the recovered domain, and results and codes come back, each as one packed structure (`down_t`, `up_t` in `rx_pkg`) through a `cdc_bus`. The source holds a snapshot and toggles a request, and the destination takes the snapshot on the synchronised toggle and returns it as the acknowledge, so a new snapshot follows about every 20 ns. Every engine echoes its request in the returned structure, and the sequencer accepts a done flag only beside the echo of its own request. The trims are computed in the recovered domain and registered on the reference clock, so calibration waits 64 words after each trim change.
+
+`clk_1g_i` and `clk_rec_i` come from one divider and are aligned, so the pair register between them is a synchronous path, not a crossing.
+
+## Registers
+
+Addresses not listed read 0. Writes to read-only addresses are ignored.
+
+| Address | Name | Access | Bits |
+|---|---|---|---|
+| 0x00 | CTRL | rw, resets to 0x0017 | 0 enable, 1 lock monitor, 2 adapt in run, 3 PRBS31 (0 is PRBS7), 4 PRBS check, 5 PRBS generator on `word_o` |
+| 0x01 | CMD | write 1 to act | 0 restart from bias, 1 clear the failure code, 2 clear the PRBS error count |
+| 0x02 | STATUS | ro | 0 lock, 3..1 state (0 off, 1 bias, 2 cal, 3 lock, 4 adapt, 5 run, 6 fail), 4 failure code set, 5 frequency out of reach and 6 trim saturated (both only while their state lasts, FAIL keeps the code), 7 CDR locked, 8 gear, 9 PRBS synchronised, 10 calibration done, 11 search done |
+| 0x03 | FAIL | ro | 3..0 last failure code, 6..4 the state it came from |
+| 0x04 | RESTARTS | ro | Restarts since reset, saturating |
+| 0x05 | BANDFINE | ro | 4..0 band, 15..8 fine, as at the ports |
+| 0x06 | DT | ro | 5..0 weight, 6 sign |
+| 0x07 | IIR | ro | 5..0 weight, 6 sign, 11..8 tau |
+| 0x08 | ERRTHR | ro | 6..0 threshold |
+| 0x09 | TRIMDATA | ro | 5..0 even, 13..8 odd |
+| 0x0a | TRIMEDGE | ro | 5..0 edge90, 13..8 edge270 |
+| 0x0b | CALSAT | ro | Saturated trims: bit 4p+s for pass p (0 zero weight, 1 +63, 2 -63) and slicer s (even, odd, edge90, edge270) |
+| 0x0c | PRBSERR | ro | PRBS errors, saturating at 65535 |
+| 0x0d | EYEMARGIN | ro | 6..0 inner eye edge found by the search at the chosen point (threshold code, 2 mV steps), 11..8 share, 15..12 tau |
+| 0x10 | OVREN | rw, 0 | Overrides: 0 band, 1 fine, 2 DT, 3 IIR, 4 trims, 5 threshold, 6 gear |
+| 0x11 | OVRBAND | rw, 0x8010 | 4..0 band, 15..8 fine |
+| 0x12 | OVRDT | rw, 0 | 5..0 weight, 6 sign |
+| 0x13 | OVRIIR | rw, 0x0800 | 5..0 weight, 6 sign, 11..8 tau |
+| 0x14 | OVRTRIMD | rw, 0 | 5..0 even, 13..8 odd |
+| 0x15 | OVRTRIME | rw, 0 | 5..0 edge90, 13..8 edge270 |
+| 0x16 | OVRTHR | rw, 0 | 6..0 threshold, 8 gear |
+
+EYEMARGIN holds only the search's own result. The eye-margin monitor that sweeps the threshold in run is later work and is not built.
+
+## Verification
+
+`make rtl-lint` runs Verilator 5.046 lint with `-Wall` over `rtl/`, which is clean with no waiver, and Yosys 0.69 (`read_slang`, then `synth -top rx_ctrl`), which maps `rx_ctrl` to 7561 generic cells, 1348 of them flops. `make logic` runs `bench/logic/logic.sh`, which is also the `logic` bench of `signoff/rx_lane.toml`. It lints, runs the reset test in Icarus, builds every module testbench into one Verilator binary, runs each again in Icarus, and prints `unknown_outputs` and `module_failures`. A tool or build that fails, or a testbench that prints no summary, makes it exit non-zero. It takes about 2 CPU minutes.
+
+| Testbench | Checks | Stimulus |
+|---|---|---|
+| `tb_reset` | Every output bit of `rx_ctrl`, `reg_rdata_o` at all 64 addresses, sampled on every recovered-clock edge from reset through 12 us of bias | Clocks running, demux words from an LFSR |
+| `tb_freq_acq` | 51: band steps of 3.0% and 3.6%, VCO starting in band 0 or 31, reference at plus and minus 200 ppm, 4 GHz 0.3% past the midpoint of bands 15 and 16 and near either end, each ending on the nearer band within 700 ppm inside the worst count. A band with half the fine range moves to the next band. A 7% band gap ends in a flagged failure inside the worst count | Counter model of the VCO |
+| `tb_offset_cal` | 17: trims within 3 mV at zero weight, residual within 3.5 mV at IIR weights 0, 21, 42 and 63 of each sign with a 9 mV IIR pair offset, offsets of -75 and +80 mV flagged as saturated on exactly those slicers, both inside the worst count | Slicer model with 1 mV noise and 20 words of code latency |
+| `tb_cdr_int` | 13: gear switch at 512 words, lock, mean fine code within 0.35 of the offset and phase held at plus and minus 200 ppm, clamp of code and accumulator at both rails, no vote on 1010, every transition voted on 0011 | Bang-bang phase model with the CP steps of each gear |
+| `tb_seq` | 27: bring-up to run, chg and cal only in their states, every time-out at its count with its code and a restart, lock cleared and acquisition restarted when votes stop in run and when fine is held at a rail, a short visit to a rail tolerated, relock, clear and disable | Engine model with set delays |
+| `tb_prbs` | 9: both generators against a serial model, PRBS7 period, checker sync, 37 and 53 injected errors counted exactly, clear, loss and regain of sync | Serial PRBS model |
+| `tb_eq_search` | 8: LMS on the DT tap alone, threshold on the +1 level, clamp at 63, search inside 60% of its time-out, chosen point within 4 mV of the best of the whole 9 by 16 grid, measured edge against the model | Channel of 100 mV with a 30 mV first post-cursor and a 12 mV tail of 2 UI |
+| `tb_rx_ctrl` | 15: register reset values, every override at the ports and in read-back, release, PRBS7 through the demux bit order, injected errors in PRBSERR, generator on `word_o` | Register writes, PRBS7 in demux order |
+
+The run of `signoff sim signoff/rx_lane.toml logic --corner tt` on commit 1e2f4b3 printed `unknown_outputs = 0` and `module_failures = 0` over 280 checks. All are module-level runs of the logic, with no analog model around it.
+
+The closed-loop bench around the C++ model is not built, because the model is not. Until it is, the bench prints no `failures` figure and the `logic_bench` row stays pending. That bench must hold the cases of the module benches again in closed loop: 3.0% and 3.6% band steps from bands 0 and 31 at plus and minus 200 ppm, calibration that cannot succeed, the host that stops sending in run, the fine code held at a rail, and the search ending inside its time-out. The bring-up time of about 132 us above is likewise a sum of module durations and no lock-time figure. The flow through OpenROAD is not built either, so no timing of the recovered-clock domain at the fastest band has been checked.
