@@ -133,6 +133,6 @@ EYEMARGIN holds only the search's own result. The eye-margin monitor that sweeps
 | `tb_eq_search` | 8: LMS on the DT tap alone, threshold on the +1 level, clamp at 63, search inside 60% of its time-out, chosen point within 4 mV of the best of the whole 9 by 16 grid, measured edge against the model | Channel of 100 mV with a 30 mV first post-cursor and a 12 mV tail of 2 UI |
 | `tb_rx_ctrl` | 15: register reset values, every override at the ports and in read-back, release, PRBS7 through the demux bit order, injected errors in PRBSERR, generator on `word_o` | Register writes, PRBS7 in demux order |
 
-The run of `signoff sim signoff/rx_lane.toml logic --corner tt` on commit 1e2f4b3 printed `unknown_outputs = 0` and `module_failures = 0` over 280 checks. All are module-level runs of the logic, with no analog model around it.
+The run of `signoff sim signoff/rx_lane.toml logic --corner tt` on commit 1a528ec printed `unknown_outputs = 0` and `module_failures = 0` over 280 checks. All are module-level runs of the logic, with no analog model around it.
 
 The closed-loop bench around the C++ model is not built, because the model is not. Until it is, the bench prints no `failures` figure and the `logic_bench` row stays pending. That bench must hold the cases of the module benches again in closed loop: 3.0% and 3.6% band steps from bands 0 and 31 at plus and minus 200 ppm, calibration that cannot succeed, the host that stops sending in run, the fine code held at a rail, and the search ending inside its time-out. The bring-up time of about 132 us above is likewise a sum of module durations and no lock-time figure. The flow through OpenROAD is not built either, so no timing of the recovered-clock domain at the fastest band has been checked.
