@@ -79,7 +79,7 @@ module cdr_int #(
                                                         : acc_q[AccBits-1 -: 8];
   end
 
-  // Switch gear after pull-in, then declare lock on a balanced window
+  // Switch gear, then declare lock
   always_comb begin
     gear_d         = gear_q;
     locked_d       = locked_q;

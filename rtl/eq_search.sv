@@ -46,7 +46,7 @@ module eq_search #(
   logic                 cand_valid;
   logic [3:0]           offset;
 
-  // Point of the grid: 3 shares by 4 taus, then 8 around the best, then tau on either side
+  // Map the point index onto the grid
   always_comb begin
     cand_share = '0;
     cand_tau   = '0;

@@ -44,7 +44,7 @@ module prbs #(
     end
   end
 
-  // Predict from received bits while seeking, from own state once locked
+  // Predict each bit and compare
   always_comb begin
     history_d = history_q;
     for (int i = 0; i < 16; i++) begin

@@ -86,9 +86,7 @@ module rx_ctrl
     .q_o    (rst_1g_n)
   );
 
-  //////////////////////////
-  // Reference domain     //
-  //////////////////////////
+  // Reference domain
 
   down_t       ref_down;
   up_t         ref_up;
@@ -271,9 +269,7 @@ module rx_ctrl
     end
   end
 
-  //////////////////////////
-  // Crossings            //
-  //////////////////////////
+  // Crossings
 
   down_t       rec_down;
   up_t         rec_up;
@@ -304,7 +300,7 @@ module rx_ctrl
     .dst_data_o (ref_up)
   );
 
-  // Count recovered-clock cycles in Gray code for the frequency counter
+  // Count recovered cycles in Gray code
   always_ff @(posedge clk_rec_i or negedge rst_rec_n) begin
     if (!rst_rec_n) begin
       rec_count_q      <= '0;
@@ -322,9 +318,7 @@ module rx_ctrl
     .q_o    (ref_rec_count_gray)
   );
 
-  //////////////////////////
-  // Recovered domain     //
-  //////////////////////////
+  // Recovered domain
 
   logic [15:0]     rec_data, rec_edge;
   logic [1:0]      rec_err, rec_err_data, rec_err_prev;

@@ -1,4 +1,4 @@
-// Sign-sign LMS of the first post-cursor and the error threshold
+// Sign-sign LMS
 module sslms #(
   parameter int unsigned FracBits      = 8,
   parameter int unsigned TapStepLog2   = 2,

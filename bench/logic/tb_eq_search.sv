@@ -112,7 +112,7 @@ module tb_eq_search #(
       real d;
       d = bits[k] ? 1.0 : -1.0;
       y = y + post_mv[k] * d;
-      y = y - (iir_s ? -1.0 : 1.0) * real'(iir_w) * TapStepMv * 63.0 / 63.0 * iir_cursor(k, int'(tau_code)) * d;
+      y = y - (iir_s ? -1.0 : 1.0) * real'(iir_w) * TapStepMv * iir_cursor(k, int'(tau_code)) * d;
       if (k == 1) y = y - (dt_s ? -1.0 : 1.0) * real'(dt_w) * TapStepMv * d;
     end
     return y;
