@@ -55,14 +55,14 @@ summary() {
 
 module_failures=0
 module_checks=0
-benches=(freq_acq offset_cal cdr_int seq prbs eq_search rx_ctrl)
+benches=(freq_acq offset_cal cdr_int seq prbs eq_search rx_ctrl bringup)
 
 # module testbenches in Verilator, one build
 echo "logic: module testbenches in Verilator" >&2
 if ! verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -O1 --Mdir "$run/verilator" -o tb_all \
      $units "${rtl[@]}" bench/logic/tb_freq_acq.sv bench/logic/tb_offset_cal.sv bench/logic/tb_cdr_int.sv \
      bench/logic/tb_seq.sv bench/logic/tb_prbs.sv bench/logic/tb_eq_search.sv bench/logic/tb_rx_ctrl.sv \
-     bench/logic/tb_all.sv \
+     bench/logic/tb_bringup.sv bench/logic/tb_all.sv \
      --top-module tb_all > "$run/verilator.build.log" 2>&1; then
   tail -40 "$run/verilator.build.log" >&2
   echo "logic: Verilator build failed" >&2
@@ -80,7 +80,8 @@ for name in "${benches[@]}"; do
   module_failures=$((module_failures + failed))
 done
 
-# the same testbenches in Icarus
+# the same testbenches in Icarus, except bringup, whose 600 us of rx_ctrl take minutes there
+icarus_benches=(freq_acq offset_cal cdr_int seq prbs eq_search rx_ctrl)
 declare -A modules=(
   [freq_acq]="rtl/sync_2ff.sv rtl/freq_acq.sv"
   [offset_cal]="rtl/offset_cal.sv"
@@ -90,7 +91,7 @@ declare -A modules=(
   [eq_search]="rtl/sslms.sv rtl/eq_search.sv"
   [rx_ctrl]="${rtl[*]:1}"
 )
-for name in "${benches[@]}"; do
+for name in "${icarus_benches[@]}"; do
   echo "logic: $name in Icarus" >&2
   # shellcheck disable=SC2086
   icarus_build "$name" $units rtl/rx_pkg.sv ${modules[$name]} "bench/logic/tb_$name.sv"
