@@ -134,6 +134,6 @@ EYEMARGIN holds only the search's own result. The eye-margin monitor that sweeps
 | `tb_rx_ctrl` | 15: register reset values, every override at the ports and in read-back, release, PRBS7 through the demux bit order, injected errors in PRBSERR, generator on `word_o` | Register writes, PRBS7 in demux order |
 | `tb_bringup` | 13: power-on to run at plus and minus 200 ppm inside 200 us with no failure, lock held and PRBS7 clean for 20 us, a quiet host clearing the lock flag and restarting acquisition, relock, and an edge slicer offset of -80 mV flagged in every pass | Behavioural VCO with 3.6% band steps driving both clocks, bang-bang phase model with bit slips, slicer trip points and trims, the channel of `tb_eq_search` at the error slicer |
 
-The run of `signoff sim signoff/rx_lane.toml logic --corner tt` on commit 1a528ec printed `unknown_outputs = 0` and `module_failures = 0` over 293 checks. In `tb_bringup` the lane locked in 133.2 us at +200 ppm and 134.2 us at -200 ppm, on band 14 with fine 193 and 191, and the quiet host cleared the lock flag after 4.6 us. These figures come from behavioural SystemVerilog blocks, not from the model or the schematic.
+The run of `signoff sim signoff/rx_lane.toml logic --corner tt` on commit d90cd28 printed `unknown_outputs = 0` and `module_failures = 0` over 293 checks. In `tb_bringup` the lane locked in 133.2 us at +200 ppm and 134.2 us at -200 ppm, on band 14 with fine 193 and 191, and the quiet host cleared the lock flag after 4.6 us. These figures come from behavioural SystemVerilog blocks, not from the model or the schematic.
 
 The closed-loop bench around the C++ model is not built, because the model is not. Until it is, the bench prints no `failures` figure and the `logic_bench` row stays pending. That bench must hold the cases of the module benches again in closed loop: 3.0% and 3.6% band steps from bands 0 and 31 at plus and minus 200 ppm, calibration that cannot succeed, the host that stops sending in run, the fine code held at a rail, and the search ending inside its time-out. The behavioural bring-up testbench covers only part of this, on an idealised lane, and its lock time is no figure of the specification's lock-time rows. The flow through OpenROAD is not built either, so no timing of the recovered-clock domain at the fastest band has been checked.
