@@ -26,7 +26,10 @@ icarus_build() {
     echo "logic: Icarus build of $out failed" >&2
     exit 1
   fi
+  local notes
+  notes=$(grep -c 'constant selects in always_\* processes' "$run/$out.build.log" || true)
   grep -v 'constant selects in always_\* processes' "$run/$out.build.log" >&2 || true
+  echo "logic: $out built in Icarus, $notes whole-vector sensitivity notes dropped" >&2
 }
 
 # lint

@@ -1,1 +1,2 @@
+// Time units of the testbenches
 `timescale 1ns / 1ps
