@@ -56,6 +56,7 @@ module eq_search #(
       cand_tau   = 6'sd1 + 6'sd4 * $signed({4'd0, point_q[1:0]});
     end else if (point_q < 5'(Coarse + Around)) begin
       offset     = 4'(point_q - 5'(Coarse));
+      // Skip the centre, already measured
       if (offset >= 4'd4) offset = offset + 1'b1;
       cand_share = $signed({2'd0, centre_share_q}) + 6'sd1 * ($signed({2'd0, offset}) / 6'sd3 - 6'sd1);
       cand_tau   = $signed({2'd0, centre_tau_q}) + 6'sd2 * ($signed({2'd0, offset}) % 6'sd3 - 6'sd1);
