@@ -48,7 +48,30 @@ Ntswn3 cbn3 t3 vss vss nmos_lvt l=20n nfin=16
 * Degenerated Gm pair
 Ngmp sum_p f_p sp vss nmos_lvt l=20n nfin=144       $ 4.4 uA/fin at full weight, gm/ID 15
 Ngmn sum_n f_n sn vss nmos_lvt l=20n nfin=144
-Rdeg sp sn {360*rscale}                             $ gm*Rdeg/2 about 1.7, linear over 0.4 Vppd
+
+* Degeneration switched with the weight
+* Each weight bit adds its own conductance between sp and sn, so tail current times
+* degeneration stays at 0.23 V and the pair keeps the same linear range at every weight.
+* With a fixed resistor a low weight clipped the filter swing into a delayed step.
+* Each switch sits between the halves of its resistor and scales with it, so the ratio holds.
+Rdp0 sp dg0a {11.34k*rscale}                        $ 22.7 kohm, 360 ohm times 63
+Ndg0 dg0a w0 dg0b vss nmos_lvt l=20n nfin=1         $ about 10% of its branch
+Rdn0 dg0b sn {11.34k*rscale}
+Rdp1 sp dg1a {5.67k*rscale}
+Ndg1 dg1a w1 dg1b vss nmos_lvt l=20n nfin=2
+Rdn1 dg1b sn {5.67k*rscale}
+Rdp2 sp dg2a {2.835k*rscale}
+Ndg2 dg2a w2 dg2b vss nmos_lvt l=20n nfin=4
+Rdn2 dg2b sn {2.835k*rscale}
+Rdp3 sp dg3a {1.4175k*rscale}
+Ndg3 dg3a w3 dg3b vss nmos_lvt l=20n nfin=8
+Rdn3 dg3b sn {1.4175k*rscale}
+Rdp4 sp dg4a {708.75*rscale}
+Ndg4 dg4a w4 dg4b vss nmos_lvt l=20n nfin=16
+Rdn4 dg4b sn {708.75*rscale}
+Rdp5 sp dg5a {354.375*rscale}
+Ndg5 dg5a w5 dg5b vss nmos_lvt l=20n nfin=32
+Rdn5 dg5b sn {354.375*rscale}
 
 * Weight bits
 * Each side has its own binary tail. A clear bit dumps each side's current straight into that
@@ -125,6 +148,18 @@ Cw_f_p f_p vss {0.15f*cscale}
 Cw_f_n f_n vss {0.15f*cscale}
 Cw_sp sp vss {0.15f*cscale}
 Cw_sn sn vss {0.15f*cscale}
+Cw_dg0a dg0a vss {0.15f*cscale}
+Cw_dg0b dg0b vss {0.15f*cscale}
+Cw_dg1a dg1a vss {0.15f*cscale}
+Cw_dg1b dg1b vss {0.15f*cscale}
+Cw_dg2a dg2a vss {0.15f*cscale}
+Cw_dg2b dg2b vss {0.15f*cscale}
+Cw_dg3a dg3a vss {0.15f*cscale}
+Cw_dg3b dg3b vss {0.15f*cscale}
+Cw_dg4a dg4a vss {0.15f*cscale}
+Cw_dg4b dg4b vss {0.15f*cscale}
+Cw_dg5a dg5a vss {0.15f*cscale}
+Cw_dg5b dg5b vss {0.15f*cscale}
 Cw_cbp0 cbp0 vss {0.15f*cscale}
 Cw_cbp1 cbp1 vss {0.15f*cscale}
 Cw_cbp2 cbp2 vss {0.15f*cscale}
