@@ -1,6 +1,6 @@
 * Input CTLE
 
-.subckt ctle in_p in_n out_p out_n vbn vdd vss
+.subckt ctle in_p in_n out_p out_n vbn vdd vss params: dvt=0
 
 * attenuate low frequencies
 Rsp in_p gp {6k*rscale}                            $ zero at 0.41 GHz with Csp
@@ -10,8 +10,11 @@ Csn in_n gn {65f*cscale}
 Rsh gp gn {9k*rscale}                              $ 0.43 (-7.4 dB) at low frequency
 
 * amplify with degeneration
-Ninp out_n gp sp vss nmos_lvt l=20n nfin=50      $ 5 uA/fin, gm/ID 14
-Ninn out_p gn sn vss nmos_lvt l=20n nfin=50
+* dvt is the pair offset referred to the input, positive like in_p above in_n.
+* A positive delvtrand lowers the threshold in these models, so Ninp takes +dvt/2.
+* At tt, dvt = 10 mV moved out_p - out_n by +12.0 mV in an op run.
+Ninp out_n gp sp vss nmos_lvt l=20n nfin=50 delvtrand={dvt/2}      $ 5 uA/fin, gm/ID 14
+Ninn out_p gn sn vss nmos_lvt l=20n nfin=50 delvtrand={-dvt/2}
 Rdeg sp sn {600*rscale}
 Cdeg sp sn {75f*cscale}                            $ zero at 3.5 GHz
 

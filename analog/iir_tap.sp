@@ -1,6 +1,6 @@
 * IIR DFE tap
 
-.subckt iir_tap d db w0 w1 w2 w3 w4 w5 sgn t0 t1 t2 t3 sum_p sum_n vbn vdd vss
+.subckt iir_tap d db w0 w1 w2 w3 w4 w5 sgn t0 t1 t2 t3 sum_p sum_n vbn vdd vss params: dvt=0
 
 * Invert sign
 Nsgn_n sgnb sgn vss vss nmos_lvt l=20n nfin=1       $ static
@@ -46,8 +46,11 @@ Ctn3 f_n cbn3 {86.4f*cscale}
 Ntswn3 cbn3 t3 vss vss nmos_lvt l=20n nfin=16
 
 * Degenerated Gm pair
-Ngmp sum_p f_p sp vss nmos_lvt l=20n nfin=144       $ 4.4 uA/fin at full weight, gm/ID 15
-Ngmn sum_n f_n sn vss nmos_lvt l=20n nfin=144
+* A positive dvt raises sum_p - sum_n, as a positive summer input would. A positive
+* delvtrand lowers the threshold in these models, so Ngmn takes +dvt/2. At tt and full
+* weight, dvt = 10 mV moved sum_p - sum_n by +3.3 mV in an op run.
+Ngmp sum_p f_p sp vss nmos_lvt l=20n nfin=144 delvtrand={-dvt/2}       $ 4.4 uA/fin at full weight, gm/ID 15
+Ngmn sum_n f_n sn vss nmos_lvt l=20n nfin=144 delvtrand={dvt/2}
 
 * Degeneration switched with the weight
 * Each weight bit adds its own conductance between sp and sn, so tail current times

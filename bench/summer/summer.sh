@@ -156,7 +156,6 @@ destroy all
 alter @vramp[pulse] = [ 0 0 0.2n 3n 3n 10n 40n ]
 
 $(iir_runs)
-rusage totalcputime
 .endc
 .end
 DECK
@@ -164,12 +163,19 @@ DECK
 # simulate
 printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
 echo "summer: simulating" >&2
-ngspice -b summer.sp > ngspice.log 2>&1 || { echo "summer: ngspice failed" >&2; tail -30 ngspice.log >&2; exit 1; }
-if grep -q -i -E "aborted|timestep too small|singular matrix|error|no such vector|not found" ngspice.log; then
+TIMEFORMAT='%U %S'
+{ time ngspice -b summer.sp > ngspice.log 2>&1; } 2> cpu.txt \
+  || { echo "summer: ngspice failed" >&2; tail -30 ngspice.log >&2; exit 1; }
+if grep -q -i -E "aborted|timestep too small|error|no such vector|not found|stepping failed|iteration limit" ngspice.log; then
   echo "summer: ngspice reported a failure" >&2
-  grep -i -E "aborted|too small|singular|error|no such vector|not found" ngspice.log | head >&2
+  grep -i -E "aborted|too small|error|no such vector|not found|stepping failed|iteration limit" ngspice.log | head >&2
   exit 1
 fi
+
+# A singular first Newton step counts only when gmin stepping does not complete after it.
+awk '/singular matrix/ { open = 1 } /gmin stepping completed/ { open = 0 }
+     /No\. of Data Rows/ && open { exit 1 } END { if (open) exit 1 }' ngspice.log \
+  || { echo "summer: singular matrix without a completed gmin stepping" >&2; exit 1; }
 
 # operating-point figures
 ops="summer_cm_zero_v summer_supply_zero_ma summer_tail_v summer_cm_full_d0_v summer_cm_full_d1_v summer_supply_full_ma"
@@ -220,6 +226,6 @@ awk '
     print "iir_tap_mv = " reach
   }' iir.txt || { echo "summer: IIR figures incomplete" >&2; exit 1; }
 
-cpu=$(awk '/^[Tt]otal (analysis|cpu) time/ { value = $NF } END { print value }' ngspice.log)
-[ -n "$cpu" ] && echo "summer_cpu_s = $cpu"
+awk 'NF == 2 { printf "summer_cpu_s = %.1f\n", $1 + $2; found = 1 } END { if (!found) exit 1 }' cpu.txt \
+  || { echo "summer: no CPU time recorded" >&2; exit 1; }
 echo "summer: done" >&2
