@@ -185,8 +185,15 @@ for name in $ops; do
   [[ $value =~ ^-?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || { echo "summer: $name is not a number ($value)" >&2; exit 1; }
   echo "$name = $value"
 done
-awk '$1 == "summer_cm_zero_v" { z = $3 } $1 ~ /^summer_cm_full_d[01]_v$/ { d = 1000 * ($3 - z); if (d < 0) d = -d; if (d > w) w = d }
-     END { printf "summer_cm_shift_mv = %.3f\n", w }' <(grep -E '^summer_cm_(zero|full_d[01])_v = ' ngspice.log)
+grep -E '^summer_cm_(zero|full_d[01])_v = ' ngspice.log | awk '
+  $1 == "summer_cm_zero_v" { zero = $3 }
+  { low = (NR == 1 || $3 < low) ? $3 : low; high = (NR == 1 || $3 > high) ? $3 : high }
+  END {
+    if (NR != 3) exit 1
+    printf "summer_cm_min_v = %.5f\nsummer_cm_max_v = %.5f\n", low, high
+    shift = 1000 * (high - zero); other = 1000 * (zero - low)
+    printf "summer_cm_shift_mv = %.3f\n", (other > shift ? other : shift)
+  }' || { echo "summer: common-mode figures incomplete" >&2; exit 1; }
 
 # measure
 for file in dt_step.txt ramp.txt; do

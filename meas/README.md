@@ -33,6 +33,8 @@ A threshold crossing is placed by linear interpolation between the two rows arou
 | `energy` | `energy_pj_per_bit`, `supply_current_ma` |
 | `wave_stats` | `NAME_mean`, `NAME_min`, `NAME_max` |
 | `votes` | `votes_up`, `votes_down`, `vote_balance` |
+| `tap_step` | `NAME_reach_mv`, `NAME_tau_ui`, `NAME_fit_err_pct` or `NAME_settle_ps` |
+| `summer_gain` | `NAME`, `NAME_offset_mv` |
 
 Every option is written `--name value`. An unknown or repeated option is an error.
 
@@ -112,6 +114,18 @@ The plot data has the header `trace offset_ui diff_mv bit` and one UI of wavefor
 ### votes
 
 `votes` counts the rising crossings of `--threshold` (default 0.35) inside `--from` and `--to` on each column of `--cols`, which come in up and down pairs (`up0,dn0,up1,dn1`). `vote_balance` is (up - down)/(up + down), and 0 when there are no votes. Votes on consecutive cycles merge into one longer pulse, so give `--pulse` with the `ck0` period (250e-12) to count each high interval as its length in pulses.
+
+### tap_step
+
+`tap_step` measures one tap step at the summer output. The signal is `--pos` minus `--neg`, and the step starts at the first crossing of `--vth` by the column `--d` between `--from` and `--to`. The start level is the mean over `--before` (default 50e-12 s) ahead of that edge, up to a fifth of it before the edge.
+
+With `--shape exponential` the tool fits v(t) = final + (start - final) exp(-(t - edge)/tau) with the edge and the start held, from `--skip` UI (default 0.5) after the edge to `--to`. `NAME_fit_err_pct` is the largest misfit over that window as a share of the step, so a clipped or delayed tail shows as a large error. With `--shape step` the final level is the mean over the last `--before` of the window, and `NAME_settle_ps` is the time from the edge to 90% of the step.
+
+`NAME_reach_mv` is half the step in mV, positive when a rising d moves the output down, which is a positive weight in y = x - w·d. `--ui` (default 125e-12) sets the unit of `NAME_tau_ui`. A window without a d edge, a step under 1 uV or a tau at the end of the search range is an error.
+
+### summer_gain
+
+`summer_gain` fits a line to the summer output (`--out-pos` minus `--out-neg`) against its input (`--in-pos` minus `--in-neg`) over the samples between `--from` and `--to` whose input lies within `--limit` V of zero. The input must sweep past half the limit on both sides. `NAME` (default `summer_gain`) is the slope and `NAME_offset_mv` the output at zero input.
 
 ## Eye plot
 

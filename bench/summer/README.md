@@ -1,0 +1,21 @@
+# Summer bench
+
+The summer bench runs the summer with both taps at one corner and prints the figures of the tap rows. It is the sign-off bench `summer` in `signoff/rx_lane.toml`, so you run it with `signoff sim signoff/rx_lane.toml summer --corner tt`, after `make` has built the tools in `build/meas/`.
+
+The deck instantiates `bias`, `rx_term`, `ctle`, `summer`, `dt_tap` and `iir_tap` as the lane does, with the real bias and front end, so the summer sees the CTLE's common mode and impedance. The taps are driven by d and db from inverters of the size of the `dfe_sel` outputs, with real edges. The summer is loaded by the input pairs of four slicers and the error slicer in reset, and every joining net carries 0.15 fF of wire load. A differential source of 50 ohm a side at the pads sweeps the summer input for the gain and rests at zero for the tap steps.
+
+| Figure | Meaning |
+|---|---|
+| `summer_cm_zero_v` | Summer common mode with both taps at zero |
+| `summer_cm_full_d0_v`, `summer_cm_full_d1_v` | The same with both taps at full scale, d low and high |
+| `summer_cm_min_v`, `summer_cm_max_v`, `summer_cm_shift_mv` | Lowest and highest of those, and the largest move from zero weight |
+| `summer_gain` | Small-signal slope from the CTLE output to the summer output, within 25 mV of zero |
+| `dt_tap_mv`, `dt_settle_ps` | DT tap at full scale, half its step, and the time from d to 90% of the step |
+| `iir_tN_wW_reach_mv`, `_tau_ui`, `_fit_err_pct` | IIR tap at tau code N (0, 15) and weight W (8, 31, 63), fitted from half a UI after d |
+| `tau_min_ui` | Longest tau at code 0 over the three weights |
+| `tau_max_ui` | Shortest tau at code 15 over the three weights |
+| `iir_tap_mv` | Smaller full-weight reach of the two end codes |
+| `iir_fit_err_pct` | Largest fit error of the six IIR cases |
+| `summer_cpu_s` | CPU seconds of the ngspice run |
+
+The script stops with a non-zero exit when ngspice fails, reports an error or an abort, leaves a singular matrix that gmin stepping does not resolve, or when a figure or a waveform file is missing. The run takes about 60 to 90 CPU seconds a corner.
