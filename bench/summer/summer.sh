@@ -47,6 +47,7 @@ cat > summer.sp <<DECK
 
 * supplies and bias
 Vdd vdd 0 {vdd}
+Vsum vsum 0 {vdd}
 Vbench vbench 0 {vdd}
 Vdrive vdrive 0 {vdd}
 Iref vbench iref 20u
@@ -82,9 +83,10 @@ Vdsg dsg 0 0
 Visg isg 0 0
 
 * blocks under test, named as in the lane
-Xsum ctle_p ctle_n sum_p sum_n vbn vdd 0 summer
-Xdt d db dw0 dw1 dw2 dw3 dw4 dw5 dsg sum_p sum_n vbn vdd 0 dt_tap
-Xiir d db iw0 iw1 iw2 iw3 iw4 iw5 isg t0 t1 t2 t3 sum_p sum_n vbn vdd 0 iir_tap
+* on their own supply, so its current is theirs alone
+Xsum ctle_p ctle_n sum_p sum_n vbn vsum 0 summer
+Xdt d db dw0 dw1 dw2 dw3 dw4 dw5 dsg sum_p sum_n vbn vsum 0 dt_tap
+Xiir d db iw0 iw1 iw2 iw3 iw4 iw5 isg t0 t1 t2 t3 sum_p sum_n vbn vsum 0 iir_tap
 
 * slicer inputs in reset, four slicers and the error slicer
 $(for s in e x o y r; do
@@ -113,7 +115,7 @@ alter @vramp[pulse] = [ 0 0 0.2n 3n 3n 10n 40n ]
 * common mode with both taps at zero
 op
 let cm_zero = (v(sum_p) + v(sum_n))/2
-let supply_zero = -1000*i(vdd)
+let supply_zero = -1000*i(vsum)
 echo "summer_cm_zero_v = \$&cm_zero"
 echo "summer_supply_zero_ma = \$&supply_zero"
 echo "summer_tail_v = \$&v(xsum.tail)"
@@ -130,7 +132,7 @@ alter @vxa[pulse] = [ 0 \$vh 200p 10p 10p 20n 40n ]
 alter @vxb[pulse] = [ \$vh 0 200p 10p 10p 20n 40n ]
 op
 let cm_full_d1 = (v(sum_p) + v(sum_n))/2
-let supply_full = -1000*i(vdd)
+let supply_full = -1000*i(vsum)
 echo "summer_cm_full_d1_v = \$&cm_full_d1"
 echo "d_at_full_d1_v = \$&v(d)"
 echo "summer_supply_full_ma = \$&supply_full"
