@@ -19,4 +19,4 @@ The deck instantiates `bias`, `rx_term`, `ctle`, `summer`, `dt_tap` and `iir_tap
 | `summer_supply_zero_ma`, `summer_supply_full_ma` | Supply current of the summer and both taps, at zero and full scale |
 | `summer_cpu_s` | CPU seconds of the ngspice run |
 
-The script stops with a non-zero exit when ngspice fails, reports an error or an abort, leaves a singular matrix that gmin stepping does not resolve, or when a figure or a waveform file is missing. The run takes about 60 to 90 CPU seconds a corner.
+The script stops with a non-zero exit when ngspice fails, reports an error or an abort, leaves a singular matrix that gmin stepping does not resolve, or when a figure or a waveform file is missing. One corner takes about 81 to 87 CPU seconds (schematic, `signoff sim signoff/rx_lane.toml summer -j 1`).
