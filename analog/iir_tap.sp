@@ -58,7 +58,7 @@ Ngmn sum_n f_n sn vss nmos_lvt l=20n nfin=144 delvtrand={dvt/2}
 * With a fixed resistor a low weight clipped the filter swing into a delayed step.
 * Each switch sits between the halves of its resistor and scales with it, so the ratio holds.
 Rdp0 sp dg0a {11.34k*rscale}                        $ 22.7 kohm, 360 ohm times 63
-Ndg0 dg0a w0 dg0b vss nmos_lvt l=20n nfin=1         $ about 10% of its branch
+Ndg0 dg0a w0 dg0b vss nmos_lvt l=20n nfin=1         $ fins binary like the resistors
 Rdn0 dg0b sn {11.34k*rscale}
 Rdp1 sp dg1a {5.67k*rscale}
 Ndg1 dg1a w1 dg1b vss nmos_lvt l=20n nfin=2
