@@ -1,0 +1,130 @@
+#!/usr/bin/env bash
+# Link-model parameters from transistor decks
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+corner=${SIGNOFF_CORNER:?run through signoff sim, signoff run or bench/model/model.sh}
+run=${SIGNOFF_DIR:?}
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
+out=${MODEL_PARAMS:-$run/model_params}
+decks=$root/bench/model
+
+command -v ngspice > /dev/null || { echo "characterize: ngspice is not on the path" >&2; exit 1; }
+[ -n "${PDK_ROOT:-}" ] || { echo "characterize: PDK_ROOT is not set" >&2; exit 1; }
+for file in "$header" "$netlist"; do
+  [ -f "$file" ] || { echo "characterize: $file is missing" >&2; exit 1; }
+done
+rm -rf "$out"
+mkdir -p "$out"
+echo "characterize: corner $corner into $out" >&2
+
+# one folder a deck
+prepare() {
+  local folder=$run/characterize/$1
+  rm -rf "$folder"
+  mkdir -p "$folder"
+  echo ".include $header" > "$folder/header.spice"
+  echo ".include $netlist" > "$folder/cells.spice"
+  printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > "$folder/.spiceinit"
+  echo "$folder"
+}
+
+# simulate in the background, CPU seconds into cpu.txt
+start_deck() {
+  local folder=$1 deck=$2
+  (
+    cd "$folder"
+    TIMEFORMAT='%U %S'
+    { time ngspice -b "$deck" > ngspice.log 2>&1; } 2> cpu.txt
+  ) &
+}
+
+# fail on an aborted run, an ngspice error or a failed measure
+check_deck() {
+  local folder=$1 name=$2
+  shift 2
+  if grep -q -i -E "aborted|timestep too small|singular matrix|error|failed" "$folder/ngspice.log"; then
+    echo "characterize: $name failed" >&2
+    grep -i -E "aborted|too small|singular|error|failed" "$folder/ngspice.log" | head -5 >&2
+    exit 1
+  fi
+  for figure in "$@"; do
+    grep -q -E "^$figure = " "$folder/ngspice.log" || { echo "characterize: $name printed no $figure" >&2; exit 1; }
+  done
+  echo "characterize: $name done in $(awk '{ printf "%.0f", $1 + $2 }' "$folder/cpu.txt") CPU s" >&2
+}
+
+# front-end channels
+channel() {
+  printf '.include %s\n.subckt channel src_p src_n pad_p pad_n\nXlink src_p src_n pad_p pad_n link%s\n.ends\n' \
+    "$root/bench/channel/link.sp" "$1" > "$2/channel.spice"
+}
+
+# simulate, two decks at a time
+long=$(prepare frontend_18)
+channel 18 "$long"
+taps=$(prepare taps)
+start_deck "$long" "$decks/frontend.sp"
+start_deck "$taps" "$decks/taps.sp"
+wait
+check_deck "$long" "front end on the 18 dB channel" step_origin_s rest_mv final_mv
+iir_figures=$(for code in $(seq 0 15); do echo "iir_full_mv_t$code"; done)
+# shellcheck disable=SC2086
+check_deck "$taps" "tap responses" tap_baseline_s d_edge_s dt_full_mv $iir_figures
+
+short=$(prepare frontend_6)
+channel 6 "$short"
+clock=$(prepare clock)
+start_deck "$short" "$decks/frontend.sp"
+start_deck "$clock" "$decks/clock.sp"
+wait
+check_deck "$short" "front end on the 6 dB channel" step_origin_s rest_mv final_mv
+state_figures=$(for state in $(seq 0 12); do echo "state_ghz_$state"; done)
+# shellcheck disable=SC2086
+check_deck "$clock" "clock path" $state_figures ck_err_skew_ps
+
+decision=$(prepare decision)
+start_deck "$decision" "$decks/decision.sp"
+wait
+check_deck "$decision" "decision delay" clock_to_d_rise_odd_ps clock_to_d_rise_even_ps \
+  clock_to_d_fall_even_ps clock_to_d_fall_odd_ps
+
+# gather responses and figures
+figures() { grep -E '^[a-z0-9_]+ = [-+0-9.eE]+$' "$1/ngspice.log"; }
+cp "$long/step.txt" "$out/frontend_18.txt"
+cp "$short/step.txt" "$out/frontend_6.txt"
+cp "$taps/zero.txt" "$taps/dt.txt" "$taps"/iir_t*.txt "$out/"
+{
+  figures "$long" | grep -v '^step_origin_s' | sed 's/^/frontend_18_/'
+  figures "$short" | grep -v '^step_origin_s' | sed 's/^/frontend_6_/'
+  figures "$long" | grep '^step_origin_s'
+  figures "$taps" | sed 's/^rest_mv/taps_rest_mv/'
+  figures "$decision"
+  figures "$clock" | grep -v '^state_ghz_'
+} > "$out/figures.txt"
+
+# VCO table and charge-pump steps from the clock states
+awk '
+  $1 ~ /^state_ghz_/ { split($1, part, "_"); ghz[part[3]] = $3 }
+  END {
+    fine[0] = 0; fine[1] = 64; fine[2] = 128; fine[3] = 192; fine[4] = 255
+    for (s = 0; s <= 4; s++) printf "16 %d %.6e\n", fine[s], ghz[s] * 1e9
+    printf "15 128 %.6e\n17 128 %.6e\n", ghz[5] * 1e9, ghz[6] * 1e9
+  }' <(figures "$clock") > "$out/vco_table.txt"
+figures "$clock" | awk '
+  $1 ~ /^state_ghz_/ { split($1, part, "_"); ghz[part[3]] = $3 }
+  END {
+    printf "cp_acquisition_up_hz = %.6e\n", (ghz[8] - ghz[7]) * 1e9
+    printf "cp_acquisition_down_hz = %.6e\n", (ghz[9] - ghz[7]) * 1e9
+    printf "cp_tracking_up_hz = %.6e\n", (ghz[10] - ghz[12]) * 1e9
+    printf "cp_tracking_down_hz = %.6e\n", (ghz[11] - ghz[12]) * 1e9
+    printf "vco_gear_base_shift_hz = %.6e\n", (ghz[7] - ghz[12]) * 1e9
+  }' >> "$out/figures.txt"
+
+# report
+cpu=$(cat "$run"/characterize/*/cpu.txt | awk '{ total += $1 + $2 } END { printf "%.1f", total }')
+echo "characterize: parameters written, $cpu CPU s in all" >&2
+grep -E '^(frontend_18_(final|peak)_mv|frontend_6_(final|peak)_mv|dt_full_mv|d_edge_s|ck_err_skew_ps|cp_[a-z_]+_hz) = ' \
+  "$out/figures.txt"
+echo "model_characterize_cpu_s = $cpu"

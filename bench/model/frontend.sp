@@ -1,0 +1,78 @@
+Front-end step response for the link model
+.include header.spice
+.include cells.spice
+.include channel.spice
+
+* supplies
+Vdd_ip vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+Iref vbench iref 20u
+Cref iref 0 100f
+Vlow low 0 0
+Vhigh high 0 {vdd}
+
+* far end, one unit step from zero differential
+* A unit is the 800 mVppd source at its high level, as prbs_pwl writes it.
+Vtx_p tx_p 0 PWL(0 0 100p 0 141.67p 0.4)
+Vtx_n tx_n 0 PWL(0 0 100p 0 141.67p -0.4)
+Rtx_p tx_p src_p 50
+Rtx_n tx_n src_n 50
+Xlink src_p src_n pad_p pad_n channel
+
+* front end and summer as in the lane
+Xbias iref vbn vbc vdd 0 bias
+Xterm pad_p pad_n in_p in_n vcm low low vbn vdd 0 rx_term
+Xctle in_p in_n ctle_p ctle_n vbn vdd 0 ctle
+Xsum ctle_p ctle_n sum_p sum_n vbn vdd 0 summer
+
+* both taps at zero weight with d held
+Xdt low high low low low low low low low sum_p sum_n vbn vdd 0 dt_tap
+Xiir low high low low low low low low low low low low low sum_p sum_n vbn vdd 0 iir_tap
+
+* slicer load
+* Four slicers and the error slicer at 1.5 fF a side each. Held StrongARMs in their place
+* cost five times the CPU time for the same response within 0.5%.
+Cslp sum_p 0 7.5f
+Csln sum_n 0 7.5f
+
+* wire load on joining nets
+Cw_vbn vbn 0 {0.15f*cscale}
+Cw_vbc vbc 0 {0.15f*cscale}
+Cw_in_p in_p 0 {0.15f*cscale}
+Cw_in_n in_n 0 {0.15f*cscale}
+Cw_vcm vcm 0 {0.15f*cscale}
+Cw_ctle_p ctle_p 0 {0.15f*cscale}
+Cw_ctle_n ctle_n 0 {0.15f*cscale}
+Cw_sum_p sum_p 0 {0.15f*cscale}
+Cw_sum_n sum_n 0 {0.15f*cscale}
+Cw_pad_p pad_p 0 {0.15f*cscale}
+Cw_pad_n pad_n 0 {0.15f*cscale}
+
+* Use the lane's options, so the model is fitted to the same numerics.
+.options method=gear reltol=1e-3 gminsteps=0 rshunt=1e9
+.control
+set num_threads=1
+save v(sum_p) v(sum_n) v(xctle.sp) v(xctle.sn)
+tran 1p 6.1n 0 2p
+echo "progress: front-end transient done"
+linearize v(sum_p) v(sum_n) v(xctle.sp) v(xctle.sn)
+let step = v(sum_p) - v(sum_n)
+meas tran rest find step at=99p
+meas tran final avg step from=5.9n to=6.1n
+meas tran peak max step from=100p to=6.1n
+meas tran tail_min_p min v(xctle.sp) from=100p to=6.1n
+meas tran tail_min_n min v(xctle.sn) from=100p to=6.1n
+let rest_mv = rest*1e3
+let final_mv = (final - rest)*1e3
+let peak_mv = (peak - rest)*1e3
+echo "step_origin_s = 100e-12"
+echo "rest_mv = $&rest_mv"
+echo "final_mv = $&final_mv"
+echo "peak_mv = $&peak_mv"
+echo "ctle_tail_min_p_v = $&tail_min_p"
+echo "ctle_tail_min_n_v = $&tail_min_n"
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt step
+.endc
+.end

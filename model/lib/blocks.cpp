@@ -1,0 +1,247 @@
+// Lane blocks
+#include "blocks.hpp"
+
+#include "error.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+#include <string>
+
+namespace model {
+
+Summer::Summer(Femtoseconds step_femtoseconds, Femtoseconds span_femtoseconds, double rest_volts)
+    : node_(step_femtoseconds, span_femtoseconds), rest_volts_(rest_volts)
+{
+}
+
+double Summer::step(Femtoseconds time)
+{
+    return rest_volts_ + node_.value(time);
+}
+
+FrontEnd::FrontEnd(Response step_volts) : step_volts_(std::move(step_volts)) {}
+
+void FrontEnd::step(int level, Femtoseconds start, Summer& summer)
+{
+    if (level != 1 && level != -1 && level != 0)
+        throw Error("a source level is -1, 0 or +1");
+    summer.node().add(step_volts_, static_cast<double>(level - level_), start);
+    level_ = level;
+}
+
+namespace {
+
+// Rising and falling d move the summer by the same response with opposite signs
+void feed_back(int& d, int decision, Femtoseconds clock_time, const Response& response, const TapResponses& responses,
+               Summer& summer)
+{
+    int level = decision ? 1 : -1;
+    if (level == d)
+        return;
+    Femtoseconds delay = level > d ? responses.clock_to_d_rise : responses.clock_to_d_fall;
+    summer.node().add(response, 0.5 * (level - d), clock_time + delay);
+    d = level;
+}
+
+void check_weight(int signed_weight, int full_code)
+{
+    if (signed_weight < -full_code || signed_weight > full_code)
+        throw Error("tap weight " + std::to_string(signed_weight) + " is outside +-" + std::to_string(full_code));
+}
+
+}  // namespace
+
+DtTap::DtTap(const TapResponses& responses) : responses_(responses)
+{
+    set_code(0);
+}
+
+void DtTap::set_code(int signed_weight)
+{
+    check_weight(signed_weight, responses_.full_code);
+    double share = static_cast<double>(signed_weight) / responses_.full_code;
+    Response full_part = weighted_sum(responses_.dt_full, 1.0, responses_.zero_weight, -1.0);
+    response_ = weighted_sum(responses_.zero_weight, 1.0, full_part, share);
+}
+
+void DtTap::step(int decision, Femtoseconds clock_time, Summer& summer)
+{
+    feed_back(d_, decision, clock_time, response_, responses_, summer);
+}
+
+IirTap::IirTap(const TapResponses& responses) : responses_(responses)
+{
+    set_code(0, 0);
+}
+
+void IirTap::set_code(int signed_weight, int tau_code)
+{
+    check_weight(signed_weight, responses_.full_code);
+    if (tau_code < 0 || tau_code >= static_cast<int>(responses_.iir_full.size()))
+        throw Error("IIR tau code " + std::to_string(tau_code) + " has no response");
+    double share = static_cast<double>(signed_weight) / responses_.full_code;
+    response_ = weighted_sum(responses_.iir_full[static_cast<std::size_t>(tau_code)], share, responses_.zero_weight,
+                             -share);
+}
+
+void IirTap::step(int decision, Femtoseconds clock_time, Summer& summer)
+{
+    feed_back(d_, decision, clock_time, response_, responses_, summer);
+}
+
+Slicer::Slicer(double noise_volts_rms, std::uint64_t seed) : noise_volts_rms_(noise_volts_rms), generator_(seed)
+{
+    if (noise_volts_rms < 0)
+        throw Error("slicer noise must not be negative");
+}
+
+int Slicer::step(double input_volts)
+{
+    double noise = noise_volts_rms_ > 0 ? noise_volts_rms_ * normal_(generator_) : 0.0;
+    return input_volts + noise > trip_volts_ ? 1 : 0;
+}
+
+ErrorSlicer::ErrorSlicer(Femtoseconds skew, double noise_volts_rms, std::uint64_t seed)
+    : skew_(skew), slicer_(noise_volts_rms, seed)
+{
+}
+
+int Bbpd::step(int previous_data, int data, int edge, int next_data) const
+{
+    if (previous_data != data || data == next_data)
+        return 0;
+    return edge == next_data ? 1 : -1;
+}
+
+double ChargePump::step(int first_vote, int second_vote) const
+{
+    double hertz = 0.0;
+    for (int vote : {first_vote, second_vote}) {
+        if (vote > 0)
+            hertz += acquisition_ ? steps_.acquisition_up_hertz : steps_.tracking_up_hertz;
+        else if (vote < 0)
+            hertz += acquisition_ ? steps_.acquisition_down_hertz : steps_.tracking_down_hertz;
+    }
+    return hertz;
+}
+
+VcoTable::VcoTable(std::vector<VcoPoint> points) : points_(std::move(points))
+{
+    if (points_.empty())
+        throw Error("the VCO table is empty");
+    for (const auto& point : points_)
+        if (!(point.hertz > 0))
+            throw Error("the VCO table holds a frequency that is not positive");
+}
+
+double VcoTable::hertz(int band, int fine) const
+{
+    if (fine < 0 || fine > 255)
+        throw Error("fine code " + std::to_string(fine) + " is outside 0 to 255");
+
+    // Collect fine points of each band
+    std::map<int, std::map<int, double>> bands;
+    for (const auto& point : points_)
+        bands[point.band][point.fine] = point.hertz;
+    auto found = bands.find(band);
+    if (found == bands.end())
+        throw Error("band " + std::to_string(band) + " is not in the VCO table");
+
+    // Interpolate along fine, in this band or in the band with the most fine points
+    auto profile = std::max_element(bands.begin(), bands.end(),
+                                    [](const auto& a, const auto& b) { return a.second.size() < b.second.size(); });
+    const auto& curve = found->second.size() >= 2 ? found->second : profile->second;
+    if (curve.size() < 2)
+        throw Error("the VCO table needs one band with two fine codes");
+    auto upper = curve.lower_bound(fine);
+    if (upper == curve.begin())
+        ++upper;
+    if (upper == curve.end())
+        --upper;
+    auto lower = std::prev(upper);
+    double fraction = static_cast<double>(fine - lower->first) / (upper->first - lower->first);
+    double value = lower->second + fraction * (upper->second - lower->second);
+    if (&curve == &found->second)
+        return value;
+
+    // Scale the shape of the profile band to this band's own point
+    const auto& own = found->second;
+    int anchor = own.begin()->first;
+    double profile_at_anchor = hertz(profile->first, anchor);
+    return value * own.begin()->second / profile_at_anchor;
+}
+
+void Vco::set_code(int band, int fine)
+{
+    hertz_ = table_.hertz(band, fine);
+}
+
+Femtoseconds Vco::step(double extra_hertz)
+{
+    double frequency = hertz_ + extra_hertz;
+    if (!(frequency > 0))
+        throw Error("the VCO frequency fell to zero");
+    residual_femtoseconds_ += static_cast<double>(femtoseconds_per_second) / frequency;
+    auto whole = static_cast<Femtoseconds>(std::floor(residual_femtoseconds_));
+    residual_femtoseconds_ -= static_cast<double>(whole);
+    return whole;
+}
+
+JitterSource::JitterSource(double random_seconds_rms, double sinusoid_seconds_peak, double sinusoid_hertz,
+                           std::uint64_t seed)
+    : random_seconds_rms_(random_seconds_rms),
+      sinusoid_seconds_peak_(sinusoid_seconds_peak),
+      sinusoid_hertz_(sinusoid_hertz),
+      generator_(seed)
+{
+    if (random_seconds_rms < 0 || sinusoid_seconds_peak < 0 || sinusoid_hertz < 0)
+        throw Error("jitter amplitudes and frequency must not be negative");
+}
+
+JitterSample JitterSource::step(Femtoseconds time)
+{
+    JitterSample sample{0, 0};
+    if (random_seconds_rms_ > 0)
+        sample.random = to_femtoseconds(random_seconds_rms_ * normal_(generator_));
+    if (sinusoid_seconds_peak_ > 0) {
+        constexpr double two_pi = 6.283185307179586476925286766559;
+        sample.deterministic =
+            to_femtoseconds(sinusoid_seconds_peak_ * std::sin(two_pi * sinusoid_hertz_ * to_seconds(time)));
+    }
+    return sample;
+}
+
+DividerLevels Divider::step()
+{
+    DividerLevels levels;
+    levels.clk_1g = count_ % 4 < 2;
+    levels.clk_rec = count_ < 4;
+    levels.error_enable = count_ % 4 == 0;
+    count_ = (count_ + 1) % 8;
+    return levels;
+}
+
+std::uint16_t demux_word(const std::array<SampleSet, 4>& slots)
+{
+    std::uint16_t word = 0;
+    for (int i = 0; i < 4; ++i) {
+        const auto& slot = slots[static_cast<std::size_t>(i)];
+        word |= static_cast<std::uint16_t>((slot.even & 1) << i);
+        word |= static_cast<std::uint16_t>((slot.odd & 1) << (4 + i));
+        word |= static_cast<std::uint16_t>((slot.edge_after_even & 1) << (8 + i));
+        word |= static_cast<std::uint16_t>((slot.edge_after_odd & 1) << (12 + i));
+    }
+    return word;
+}
+
+std::optional<std::uint16_t> Demux::step(const SampleSet& samples)
+{
+    slots_[static_cast<std::size_t>(filled_)] = samples;
+    if (++filled_ < 4)
+        return std::nullopt;
+    filled_ = 0;
+    return demux_word(slots_);
+}
+
+}  // namespace model

@@ -1,0 +1,14 @@
+// Model errors
+#pragma once
+
+#include <stdexcept>
+#include <string>
+
+namespace model {
+
+class Error : public std::runtime_error {
+public:
+    explicit Error(const std::string& message) : std::runtime_error(message) {}
+};
+
+}  // namespace model

@@ -1,0 +1,279 @@
+// Bit-by-bit link
+#include "link.hpp"
+
+#include "error.hpp"
+
+#include "../../meas/lib/align.hpp"
+#include "../../meas/lib/eye.hpp"
+#include "../../meas/lib/prbs.hpp"
+#include "../../meas/lib/wave.hpp"
+
+#include <algorithm>
+#include <ctime>
+#include <limits>
+
+namespace model {
+
+namespace {
+
+Femtoseconds longest_response(const LinkParameters& parameters)
+{
+    Femtoseconds longest = 0;
+    for (const auto& [loss, response] : parameters.front_end)
+        longest = std::max(longest, response.length_femtoseconds());
+    longest = std::max(longest, parameters.taps.zero_weight.length_femtoseconds());
+    longest = std::max(longest, parameters.taps.dt_full.length_femtoseconds());
+    for (const auto& response : parameters.taps.iir_full)
+        longest = std::max(longest, response.length_femtoseconds());
+    return longest;
+}
+
+const Response& front_end_of(const LinkParameters& parameters, int loss)
+{
+    auto found = parameters.front_end.find(loss);
+    if (found == parameters.front_end.end())
+        throw Error("no front-end response for the " + std::to_string(loss) + " dB channel");
+    return found->second;
+}
+
+double rest_of(const LinkParameters& parameters, int loss)
+{
+    auto found = parameters.front_end_rest_volts.find(loss);
+    if (found == parameters.front_end_rest_volts.end())
+        throw Error("no resting summer offset for the " + std::to_string(loss) + " dB channel");
+    return found->second;
+}
+
+}  // namespace
+
+Link::Link(const LinkParameters& parameters, const Codes& codes, const SlicerOffsets& offsets,
+           const LinkSettings& settings)
+    : parameters_(parameters),
+      offsets_(offsets),
+      settings_(settings),
+      vco_table_(parameters.vco_points),
+      summer_(front_end_of(parameters, settings.channel_loss_db).step_femtoseconds,
+              longest_response(parameters) + to_femtoseconds(4e-9),
+              rest_of(parameters, settings.channel_loss_db)),
+      front_end_(front_end_of(parameters, settings.channel_loss_db)),
+      dt_tap_(parameters.taps),
+      iir_tap_(parameters.taps),
+      even_slicer_(settings.slicer_noise_volts_rms, settings.seed * 16 + 1),
+      edge90_slicer_(settings.slicer_noise_volts_rms, settings.seed * 16 + 2),
+      odd_slicer_(settings.slicer_noise_volts_rms, settings.seed * 16 + 3),
+      edge270_slicer_(settings.slicer_noise_volts_rms, settings.seed * 16 + 4),
+      error_slicer_(parameters.error_clock_skew, settings.slicer_noise_volts_rms, settings.seed * 16 + 5),
+      pump_(parameters.pump),
+      vco_(vco_table_),
+      jitter_(settings.random_jitter_ui_rms * settings.ui_seconds,
+              0.5 * settings.sinusoidal_jitter_uipp * settings.ui_seconds, settings.sinusoidal_jitter_hertz,
+              settings.seed * 16 + 6)
+{
+    if (settings.compared_bits < 8 || settings.eye_bits < 8)
+        throw Error("a run must compare at least 8 bits");
+    apply(codes);
+}
+
+void Link::apply(const Codes& codes)
+{
+    dt_tap_.set_code(codes.dt_weight);
+    iir_tap_.set_code(codes.iir_weight, codes.iir_tau);
+    even_slicer_.set_trip(offsets_.even_volts + codes.trim_even * offsets_.trim_step_volts);
+    odd_slicer_.set_trip(offsets_.odd_volts + codes.trim_odd * offsets_.trim_step_volts);
+    edge90_slicer_.set_trip(offsets_.edge90_volts + codes.trim_edge90 * offsets_.trim_step_volts);
+    edge270_slicer_.set_trip(offsets_.edge270_volts + codes.trim_edge270 * offsets_.trim_step_volts);
+    error_slicer_.set_threshold(offsets_.error_volts + codes.err_threshold * offsets_.threshold_step_volts);
+    vco_.set_code(codes.band, codes.fine);
+}
+
+void Link::evaluate_logic()
+{
+    evaluate_(ports_);
+
+    // Apply the codes and controls it drives
+    LaneControls controls = controls_from_ports(ports_);
+    if (controls.calibrating)
+        throw Error("the logic asserted cal_o, and calibration is not modelled yet");
+    if (controls.iir_hold)
+        throw Error("the logic asserted iir_hold_o, and the IIR hold has no analog port yet");
+    apply(codes_from_ports(ports_));
+    acquisition_gear_ = controls.acquisition_gear;
+    vco_enabled_ = controls.vco_enabled;
+}
+
+LinkResult Link::run()
+{
+    std::clock_t cpu_start = std::clock();
+    const Femtoseconds ui = to_femtoseconds(settings_.ui_seconds);
+    const Femtoseconds step = front_end_.step_response().step_femtoseconds;
+
+    // Plan the bits and windows as the lane bench does
+    const std::size_t total_bits = settings_.preamble_bits + settings_.compared_bits + settings_.tail_bits;
+    const std::vector<int> sent = meas::prbs_bits(meas::pattern_by_name(settings_.pattern), 1, total_bits);
+    const Femtoseconds source_start = to_femtoseconds(settings_.source_start_seconds);
+    const Femtoseconds gear_time = source_start + static_cast<Femtoseconds>(settings_.preamble_bits) * ui;
+    const Femtoseconds stop_time = source_start +
+                                   static_cast<Femtoseconds>(settings_.preamble_bits + settings_.compared_bits) * ui +
+                                   to_femtoseconds(1.5e-9);
+    const Femtoseconds eye_from = gear_time + to_femtoseconds(0.7e-9);
+    const Femtoseconds eye_to = stop_time - to_femtoseconds(0.8e-9);
+    const Femtoseconds record_to = std::min(eye_to, eye_from + static_cast<Femtoseconds>(settings_.eye_bits) * ui);
+    const Femtoseconds record_from = (eye_from - ui) / step * step;
+
+    std::size_t next_bit = 0;
+    Femtoseconds next_record = record_from;
+    std::vector<double> trace_time, trace_volts;
+    std::vector<double> instant_time, instant_volts;
+    std::vector<int> decisions;
+
+    // Read the summer in time order, sending bits and recording the eye window on the way
+    auto sample = [&](Femtoseconds time) {
+        while (next_bit < total_bits &&
+               source_start + static_cast<Femtoseconds>(next_bit) * ui <= time) {
+            front_end_.step(sent[next_bit] ? 1 : -1, source_start + static_cast<Femtoseconds>(next_bit) * ui,
+                            summer_);
+            ++next_bit;
+        }
+        for (; next_record <= time && next_record <= record_to + ui; next_record += step) {
+            trace_time.push_back(to_seconds(next_record));
+            trace_volts.push_back(summer_.step(next_record));
+        }
+        return summer_.step(time);
+    };
+    auto keep_data = [&](Femtoseconds time, double volts, int decision) {
+        if (time < eye_from || time > eye_to)
+            return;
+        instant_time.push_back(to_seconds(time));
+        instant_volts.push_back(volts);
+        decisions.push_back(decision);
+    };
+
+    LinkResult result;
+    const Femtoseconds reference_half_period = to_femtoseconds(0.5 / settings_.reference_hertz);
+    Femtoseconds next_reference = 0;
+    Femtoseconds vco_time = to_femtoseconds(settings_.vco_start_seconds);
+    SampleSet previous;
+    bool have_previous = false;
+    bool clk_1g = false;
+    bool clk_rec = false;
+    double pump_hertz = 0;
+    std::uint16_t last_word = 0;
+    int last_error = 0;
+
+    // Step reference edges and VCO periods in time order
+    const std::size_t bound = 2 * total_bits + static_cast<std::size_t>(stop_time / reference_half_period) + 64;
+    for (std::size_t iteration = 0; iteration < bound; ++iteration) {
+        if (vco_time >= stop_time && next_reference >= stop_time)
+            break;
+
+        // Reference clock
+        if (!vco_enabled_ || next_reference <= vco_time) {
+            if (evaluate_) {
+                ports_.clk_ref_i = !ports_.clk_ref_i;
+                ports_.rst_ref_ni = true;
+                evaluate_logic();
+                if (!vco_enabled_)
+                    vco_time = next_reference + reference_half_period;
+            }
+            next_reference += reference_half_period;
+            continue;
+        }
+        pump_.set_gear(evaluate_ ? acquisition_gear_ : vco_time < gear_time);
+
+        // Four slicer clocks of one VCO period
+        const Femtoseconds period = vco_.step(pump_hertz);
+        std::array<Femtoseconds, 4> clock{};
+        for (int k = 0; k < 4; ++k) {
+            Femtoseconds nominal = vco_time + k * period / 4;
+            clock[static_cast<std::size_t>(k)] = nominal + jitter_.step(nominal).total();
+        }
+        const DividerLevels levels = divider_.step();
+
+        // Even data, with the error slicer on its enabled cycles
+        SampleSet samples;
+        double even_volts = sample(clock[0]);
+        samples.even = even_slicer_.step(even_volts);
+        keep_data(clock[0], even_volts, samples.even);
+        dt_tap_.step(samples.even, clock[0], summer_);
+        iir_tap_.step(samples.even, clock[0], summer_);
+        if (levels.error_enable)
+            last_error = error_slicer_.step(sample(clock[0] + std::max<Femtoseconds>(error_slicer_.skew(), 0)));
+        int second_vote = have_previous ? bbpd_.step(previous.even, previous.odd, previous.edge_after_odd,
+                                                     samples.even)
+                                        : 0;
+
+        // Edge, odd data, edge
+        samples.edge_after_even = edge90_slicer_.step(sample(clock[1]));
+        double odd_volts = sample(clock[2]);
+        samples.odd = odd_slicer_.step(odd_volts);
+        keep_data(clock[2], odd_volts, samples.odd);
+        dt_tap_.step(samples.odd, clock[2], summer_);
+        iir_tap_.step(samples.odd, clock[2], summer_);
+        int first_vote = have_previous ? bbpd_.step(previous.odd, samples.even, samples.edge_after_even, samples.odd)
+                                       : 0;
+        samples.edge_after_odd = edge270_slicer_.step(sample(clock[3]));
+
+        // Phase detector into the charge pump for the next period
+        for (int vote : {first_vote, second_vote}) {
+            if (vote > 0 && vco_time > eye_from && vco_time < eye_to)
+                ++result.votes_up;
+            if (vote < 0 && vco_time > eye_from && vco_time < eye_to)
+                ++result.votes_down;
+        }
+        pump_hertz = pump_.step(first_vote, second_vote);
+
+        // Demux word and divided clocks into the logic
+        if (auto word = demux_.step(samples))
+            last_word = *word;
+        if (evaluate_ && (levels.clk_1g != clk_1g || levels.clk_rec != clk_rec)) {
+            if (levels.clk_1g && !clk_1g) {
+                ports_.dmx_i = last_word;
+                ports_.err_i = last_error != 0;
+            }
+            ports_.clk_1g_i = levels.clk_1g;
+            ports_.clk_rec_i = levels.clk_rec;
+            evaluate_logic();
+        }
+        clk_1g = levels.clk_1g;
+        clk_rec = levels.clk_rec;
+
+        previous = samples;
+        have_previous = true;
+        vco_time += period;
+    }
+    if (vco_time < stop_time && vco_enabled_)
+        throw Error("the run ended on its iteration bound before the stop time");
+    result.cpu_seconds = static_cast<double>(std::clock() - cpu_start) / CLOCKS_PER_SEC;
+    result.bits_simulated = total_bits;
+    result.vco_hertz = vco_.hertz();
+
+    // Compare decisions with the sent bits
+    if (decisions.size() < 8)
+        throw Error("fewer than 8 data decisions fell in the compared window");
+    std::size_t period_bits = static_cast<std::size_t>(meas::pattern_by_name(settings_.pattern).period());
+    std::vector<int> head(decisions.begin(), decisions.begin() + static_cast<long>(std::min(decisions.size(), period_bits)));
+    meas::Alignment alignment = meas::best_alignment(head, sent, period_bits + 1);
+    result.align_offset = alignment.offset;
+    result.bits_compared = decisions.size();
+    result.errors = meas::count_errors(decisions, sent, alignment.offset);
+
+    // Opening at the data instants over every compared bit
+    std::vector<int> expected(sent.begin() + static_cast<long>(alignment.offset),
+                              sent.begin() + static_cast<long>(alignment.offset + decisions.size()));
+    result.eye_height_all_volts = meas::eye_opening(instant_volts, expected);
+
+    // Eye with the measurement tools' definition over the recorded window
+    std::vector<double> eye_instants;
+    for (double time : instant_time)
+        if (time <= to_seconds(record_to))
+            eye_instants.push_back(time);
+    meas::Trace trace{"summer", trace_time, trace_volts};
+    meas::EyeResult eye = meas::measure_eye(trace, eye_instants, sent, settings_.ui_seconds, 64);
+    result.eye_height_volts = eye.height;
+    result.eye_width_ui = eye.width_ui;
+    result.eye_center_ui = eye.center_ui;
+    result.eye_samples = eye.samples;
+    return result;
+}
+
+}  // namespace model

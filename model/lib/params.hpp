@@ -1,0 +1,26 @@
+// Parameters from the block simulations
+#pragma once
+
+#include "blocks.hpp"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace model {
+
+struct LinkParameters {
+    std::map<std::string, double> figures;
+    std::map<int, Response> front_end;
+    std::map<int, double> front_end_rest_volts;
+    TapResponses taps;
+    std::vector<VcoPoint> vco_points;
+    PumpSteps pump;
+    Femtoseconds error_clock_skew = 0;
+};
+
+std::map<std::string, double> read_figures(const std::string& path);
+std::vector<VcoPoint> read_vco_table(const std::string& path);
+LinkParameters load_parameters(const std::string& folder, Femtoseconds grid_femtoseconds);
+
+}  // namespace model
