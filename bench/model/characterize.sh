@@ -11,6 +11,7 @@ out=${MODEL_PARAMS:-$run/model_params}
 decks=$root/bench/model
 
 command -v ngspice > /dev/null || { echo "characterize: ngspice is not on the path" >&2; exit 1; }
+[ -x "$root/build/meas/prbs_pwl" ] || { echo "characterize: build/meas/prbs_pwl is missing, run make first" >&2; exit 1; }
 [ -n "${PDK_ROOT:-}" ] || { echo "characterize: PDK_ROOT is not set" >&2; exit 1; }
 for file in "$header" "$netlist"; do
   [ -f "$file" ] || { echo "characterize: $file is missing" >&2; exit 1; }
@@ -55,10 +56,13 @@ check_deck() {
   echo "characterize: $name done in $(awk '{ printf "%.0f", $1 + $2 }' "$folder/cpu.txt") CPU s" >&2
 }
 
-# front-end channels
+# front-end channel and PRBS31 excitation, with a fixed seed
 channel() {
   printf '.include %s\n.subckt channel src_p src_n pad_p pad_n\nXlink src_p src_n pad_p pad_n link%s\n.ends\n' \
     "$root/bench/channel/link.sp" "$1" > "$2/channel.spice"
+  "$root/build/meas/prbs_pwl" --pattern prbs31 --seed 1234567 --bits 80 --rate 8e9 --edge 25e-12 --swing 0.8 \
+    --delay 100e-12 --names vtx_p,vtx_n --nodes tx_p,tx_n --out "$2/source.spice" --bits-out "$2/bits.txt" \
+    > "$2/prbs_pwl.log" 2>&1 || { cat "$2/prbs_pwl.log" >&2; exit 1; }
 }
 
 # simulate, two decks at a time
@@ -68,7 +72,7 @@ taps=$(prepare taps)
 start_deck "$long" "$decks/frontend.sp"
 start_deck "$taps" "$decks/taps.sp"
 wait
-check_deck "$long" "front end on the 18 dB channel" step_origin_s rest_mv final_mv
+check_deck "$long" "front end on the 18 dB channel" first_bit_s ui_s rest_mv swing_mvpp
 iir_figures=$(for code in $(seq 0 15); do echo "iir_full_mv_t$code"; done)
 # shellcheck disable=SC2086
 check_deck "$taps" "tap responses" tap_baseline_s d_edge_s dt_full_mv $iir_figures
@@ -79,7 +83,7 @@ clock=$(prepare clock)
 start_deck "$short" "$decks/frontend.sp"
 start_deck "$clock" "$decks/clock.sp"
 wait
-check_deck "$short" "front end on the 6 dB channel" step_origin_s rest_mv final_mv
+check_deck "$short" "front end on the 6 dB channel" first_bit_s ui_s rest_mv swing_mvpp
 state_figures=$(for state in $(seq 0 12); do echo "state_ghz_$state"; done)
 # shellcheck disable=SC2086
 check_deck "$clock" "clock path" $state_figures ck_err_skew_ps
@@ -92,13 +96,14 @@ check_deck "$decision" "decision delay" clock_to_d_rise_odd_ps clock_to_d_rise_e
 
 # gather responses and figures
 figures() { grep -E '^[a-z0-9_]+ = [-+0-9.eE]+$' "$1/ngspice.log"; }
-cp "$long/step.txt" "$out/frontend_18.txt"
-cp "$short/step.txt" "$out/frontend_6.txt"
+cp "$long/response.txt" "$out/frontend_18.txt"
+cp "$short/response.txt" "$out/frontend_6.txt"
+cp "$long/bits.txt" "$out/frontend_bits.txt"
 cp "$taps/zero.txt" "$taps/dt.txt" "$taps"/iir_t*.txt "$out/"
 {
-  figures "$long" | grep -v '^step_origin_s' | sed 's/^/frontend_18_/'
-  figures "$short" | grep -v '^step_origin_s' | sed 's/^/frontend_6_/'
-  figures "$long" | grep '^step_origin_s'
+  figures "$long" | grep -v -E '^(first_bit_s|ui_s)' | sed 's/^/frontend_18_/'
+  figures "$short" | grep -v -E '^(first_bit_s|ui_s)' | sed 's/^/frontend_6_/'
+  figures "$long" | grep -E '^(first_bit_s|ui_s)'
   figures "$taps" | sed 's/^rest_mv/taps_rest_mv/'
   figures "$decision"
   figures "$clock" | grep -v '^state_ghz_'
@@ -125,6 +130,6 @@ figures "$clock" | awk '
 # report
 cpu=$(cat "$run"/characterize/*/cpu.txt | awk '{ total += $1 + $2 } END { printf "%.1f", total }')
 echo "characterize: parameters written, $cpu CPU s in all" >&2
-grep -E '^(frontend_18_(final|peak)_mv|frontend_6_(final|peak)_mv|dt_full_mv|d_edge_s|ck_err_skew_ps|cp_[a-z_]+_hz) = ' \
+grep -E '^(frontend_(18|6)_swing_mvpp|dt_full_mv|d_edge_s|ck_err_skew_ps|cp_[a-z_]+_hz) = ' \
   "$out/figures.txt"
 echo "model_characterize_cpu_s = $cpu"

@@ -1,4 +1,4 @@
-Front-end step response for the link model
+Front-end response to PRBS31 for the link model
 .include header.spice
 .include cells.spice
 .include channel.spice
@@ -11,10 +11,10 @@ Cref iref 0 100f
 Vlow low 0 0
 Vhigh high 0 {vdd}
 
-* far end, one unit step from zero differential
-* A unit is the 800 mVppd source at its high level, as prbs_pwl writes it.
-Vtx_p tx_p 0 PWL(0 0 100p 0 141.67p 0.4)
-Vtx_n tx_n 0 PWL(0 0 100p 0 141.67p -0.4)
+* far end, 80 bits of PRBS31 at 800 mVppd from 100 ps, written by prbs_pwl
+* The model fits its pulse response to this record, so the response holds the large-signal
+* slowing of the CTLE and summer that a small step misses (20% of eye height at tt).
+.include source.spice
 Rtx_p tx_p src_p 50
 Rtx_n tx_n src_n 50
 Xlink src_p src_n pad_p pad_n channel
@@ -53,26 +53,25 @@ Cw_pad_n pad_n 0 {0.15f*cscale}
 .control
 set num_threads=1
 save v(sum_p) v(sum_n) v(xctle.sp) v(xctle.sn)
-tran 1p 6.1n 0 2p
+tran 1p 10.6n 0 2p
 echo "progress: front-end transient done"
 linearize v(sum_p) v(sum_n) v(xctle.sp) v(xctle.sn)
-let step = v(sum_p) - v(sum_n)
-meas tran rest find step at=99p
-meas tran final avg step from=5.9n to=6.1n
-meas tran peak max step from=100p to=6.1n
-meas tran tail_min_p min v(xctle.sp) from=100p to=6.1n
-meas tran tail_min_n min v(xctle.sn) from=100p to=6.1n
+let summer = v(sum_p) - v(sum_n)
+meas tran rest find summer at=99p
+meas tran high max summer from=1n to=10.6n
+meas tran low min summer from=1n to=10.6n
+meas tran tail_min_p min v(xctle.sp) from=100p to=10.6n
+meas tran tail_min_n min v(xctle.sn) from=100p to=10.6n
 let rest_mv = rest*1e3
-let final_mv = (final - rest)*1e3
-let peak_mv = (peak - rest)*1e3
-echo "step_origin_s = 100e-12"
+let swing_mvpp = (high - low)*1e3
+echo "first_bit_s = 100e-12"
+echo "ui_s = 125e-12"
 echo "rest_mv = $&rest_mv"
-echo "final_mv = $&final_mv"
-echo "peak_mv = $&peak_mv"
+echo "swing_mvpp = $&swing_mvpp"
 echo "ctle_tail_min_p_v = $&tail_min_p"
 echo "ctle_tail_min_n_v = $&tail_min_n"
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt step
+wrdata response.txt summer
 .endc
 .end

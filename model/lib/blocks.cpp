@@ -20,14 +20,17 @@ double Summer::step(Femtoseconds time)
     return rest_volts_ + node_.value(time);
 }
 
-FrontEnd::FrontEnd(Response step_volts) : step_volts_(std::move(step_volts)) {}
+FrontEnd::FrontEnd(Response pulse_volts) : pulse_volts_(std::move(pulse_volts))
+{
+    if (!pulse_volts_.volts.empty() && std::abs(pulse_volts_.final_volts()) > 1e-6)
+        throw Error("a front-end pulse must end at zero");
+}
 
 void FrontEnd::step(int level, Femtoseconds start, Summer& summer)
 {
     if (level != 1 && level != -1 && level != 0)
         throw Error("a source level is -1, 0 or +1");
-    summer.node().add(step_volts_, static_cast<double>(level - level_), start);
-    level_ = level;
+    summer.node().add(pulse_volts_, static_cast<double>(level), start);
 }
 
 namespace {

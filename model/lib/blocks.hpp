@@ -25,17 +25,16 @@ private:
     double rest_volts_;
 };
 
-// Pads to summer output, as the superposed step response of each source level change
+// Pads to summer output, as the superposed pulse response of each source bit
 class FrontEnd {
 public:
-    explicit FrontEnd(Response step_volts);
+    explicit FrontEnd(Response pulse_volts);
 
     void step(int level, Femtoseconds start, Summer& summer);
-    const Response& step_response() const { return step_volts_; }
+    const Response& pulse() const { return pulse_volts_; }
 
 private:
-    Response step_volts_;
-    int level_ = 0;
+    Response pulse_volts_;
 };
 
 // Tap responses to a rise of d (-1 to +1) from its 50% crossing

@@ -105,7 +105,7 @@ LinkResult Link::run()
 {
     std::clock_t cpu_start = std::clock();
     const Femtoseconds ui = to_femtoseconds(settings_.ui_seconds);
-    const Femtoseconds step = front_end_.step_response().step_femtoseconds;
+    const Femtoseconds step = front_end_.pulse().step_femtoseconds;
 
     // Plan the bits and windows as the lane bench does
     const std::size_t total_bits = settings_.preamble_bits + settings_.compared_bits + settings_.tail_bits;
@@ -128,10 +128,9 @@ LinkResult Link::run()
 
     // Read the summer in time order, sending bits and recording the eye window on the way
     auto sample = [&](Femtoseconds time) {
-        while (next_bit < total_bits &&
-               source_start + static_cast<Femtoseconds>(next_bit) * ui <= time) {
-            front_end_.step(sent[next_bit] ? 1 : -1, source_start + static_cast<Femtoseconds>(next_bit) * ui,
-                            summer_);
+        while (source_start + static_cast<Femtoseconds>(next_bit) * ui <= time) {
+            int bit = sent[std::min(next_bit, total_bits - 1)];
+            front_end_.step(bit ? 1 : -1, source_start + static_cast<Femtoseconds>(next_bit) * ui, summer_);
             ++next_bit;
         }
         for (; next_record <= time && next_record <= record_to + ui; next_record += step) {
@@ -166,11 +165,11 @@ LinkResult Link::run()
         if (vco_time >= stop_time && next_reference >= stop_time)
             break;
 
-        // Reference clock
+        // Reference clock, with reset held over its first two cycles
         if (!vco_enabled_ || next_reference <= vco_time) {
             if (evaluate_) {
                 ports_.clk_ref_i = !ports_.clk_ref_i;
-                ports_.rst_ref_ni = true;
+                ports_.rst_ref_ni = next_reference >= 4 * reference_half_period;
                 evaluate_logic();
                 if (!vco_enabled_)
                     vco_time = next_reference + reference_half_period;

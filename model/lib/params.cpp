@@ -3,6 +3,7 @@
 
 #include "error.hpp"
 
+#include "../../meas/lib/prbs.hpp"
 #include "../../meas/lib/wave.hpp"
 
 #include <fstream>
@@ -93,13 +94,19 @@ LinkParameters load_parameters(const std::string& folder, Femtoseconds grid)
     parameters.figures = read_figures(folder + "/figures.txt");
     const auto& figures = parameters.figures;
 
-    // Front end on both channels
-    double step_origin = figure(figures, "step_origin_s");
+    // Front-end pulse fitted to the PRBS31 excitation on both channels
+    double first_bit = figure(figures, "first_bit_s");
+    std::vector<int> levels;
+    for (int bit : meas::read_bits(folder + "/frontend_bits.txt"))
+        levels.push_back(bit ? 1 : -1);
     for (int loss : {18, 6}) {
         std::string name = "frontend_" + std::to_string(loss);
-        parameters.front_end[loss] =
-            load_response(folder + "/" + name + ".txt", "step", step_origin, step_origin, grid);
-        parameters.front_end_rest_volts[loss] = figure(figures, name + "_rest_mv") * 1e-3;
+        meas::Trace trace = meas::Wave::load(folder + "/" + name + ".txt").trace("summer");
+        PulseFit fit = fit_pulse(trace.time, trace.value, levels, first_bit, to_femtoseconds(figure(figures, "ui_s")), grid,
+                                 front_end_cursors);
+        parameters.front_end[loss] = fit.pulse;
+        parameters.front_end_rest_volts[loss] = fit.intercept_volts;
+        parameters.front_end_fit_residual_volts[loss] = fit.residual_volts_rms;
     }
 
     // Taps from the d edge

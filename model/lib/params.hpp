@@ -13,6 +13,7 @@ struct LinkParameters {
     std::map<std::string, double> figures;
     std::map<int, Response> front_end;
     std::map<int, double> front_end_rest_volts;
+    std::map<int, double> front_end_fit_residual_volts;
     TapResponses taps;
     std::vector<VcoPoint> vco_points;
     PumpSteps pump;
@@ -21,6 +22,8 @@ struct LinkParameters {
 
 std::map<std::string, double> read_figures(const std::string& path);
 std::vector<VcoPoint> read_vco_table(const std::string& path);
+constexpr int front_end_cursors = 32;
+
 LinkParameters load_parameters(const std::string& folder, Femtoseconds grid_femtoseconds);
 
 }  // namespace model

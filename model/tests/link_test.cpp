@@ -27,7 +27,8 @@ Response exponential_step(double final_volts, Femtoseconds delay, Femtoseconds t
 LinkParameters known_link(Femtoseconds front_end_tau)
 {
     LinkParameters parameters;
-    parameters.front_end[18] = exponential_step(0.15, 500000, front_end_tau, 4000000);
+    parameters.front_end[18] = pulse_from_step(exponential_step(0.15, 500000, front_end_tau, 4000000), 125000);
+    parameters.front_end[18].volts.back() = 0.0;
     parameters.front_end_rest_volts[18] = 0.0;
     parameters.taps.zero_weight = exponential_step(0.0, 0, 10000, 200000);
     parameters.taps.dt_full = exponential_step(-0.16, 0, 10000, 200000);

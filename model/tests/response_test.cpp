@@ -112,3 +112,49 @@ TEST_CASE("superposed steps add and hold their final values")
     CHECK_THROWS_AS(node.value(500000), Error);
     CHECK_THROWS_AS(node.add(step, 1.0, 100000), Error);
 }
+
+TEST_CASE("the step is the running sum of the pulse")
+{
+    Response step = exponential_step(0.2, 300000, 40000, 2000000);
+    Response back = step_from_pulse(pulse_from_step(step, ui), ui);
+    for (Femtoseconds time : {0L, 310000L, 420000L, 1500000L, 1990000L})
+        CHECK(back.at(time) == Approx(step.at(time)).margin(1e-12));
+}
+
+TEST_CASE("a pulse fit recovers a known linear response")
+{
+    // Pulse with a main cursor of 0.1 V and a post-cursor of 0.03 V, on a 5 ps grid
+    const Femtoseconds fine = 5000;
+    Response pulse;
+    pulse.step_femtoseconds = fine;
+    for (Femtoseconds time = 0; time <= 4 * ui; time += fine)
+        pulse.volts.push_back(time < ui ? 0.1 * time / ui : time < 2 * ui ? 0.1 - 0.07 * (time - ui) / ui
+                                                                         : 0.03 * (4 * ui - time) / (2 * ui));
+    std::vector<int> levels;
+    std::uint32_t state = 0x5a5a5a5a;
+    for (int k = 0; k < 60; ++k) {
+        state = state * 1664525u + 1013904223u;
+        levels.push_back(state >> 31 ? 1 : -1);
+    }
+
+    // Superpose every bit, with a 2 mV offset, from 100 ps
+    std::vector<double> time, volts;
+    for (Femtoseconds t = 0; t < 70 * ui; t += fine) {
+        double value = 0.002;
+        for (long bit = 0; bit * ui + 100000 <= t; ++bit)
+            value += levels[static_cast<std::size_t>(std::min(bit, 59L))] * pulse.at(t - 100000 - bit * ui);
+        time.push_back(to_seconds(t));
+        volts.push_back(value);
+    }
+    PulseFit fit = fit_pulse(time, volts, levels, 100e-12, ui, fine, 6);
+    CHECK(fit.intercept_volts == Approx(0.002).margin(1e-9));
+    CHECK(fit.residual_volts_rms < 1e-9);
+    for (Femtoseconds t : {0L, 60000L, 125000L, 200000L, 300000L, 450000L, 700000L})
+        CHECK(fit.pulse.at(t) == Approx(pulse.at(t)).margin(1e-9));
+    CHECK(fit.pulse.final_volts() == 0.0);
+
+    // Too short a record, or a level that is not +-1, fails
+    CHECK_THROWS_AS(fit_pulse(time, volts, levels, 100e-12, ui, fine, 40), Error);
+    levels[3] = 0;
+    CHECK_THROWS_AS(fit_pulse(time, volts, levels, 100e-12, ui, fine, 6), Error);
+}

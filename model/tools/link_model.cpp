@@ -19,8 +19,7 @@ void print_parameters(const LinkParameters& parameters, const Codes& codes, cons
     const Femtoseconds ui = to_femtoseconds(settings.ui_seconds);
 
     // Front-end pulse cursors at the peak
-    for (const auto& [loss, step] : parameters.front_end) {
-        Response pulse = pulse_from_step(step, ui);
+    for (const auto& [loss, pulse] : parameters.front_end) {
         Femtoseconds peak = 0;
         for (Femtoseconds time = 0; time < pulse.length_femtoseconds(); time += pulse.step_femtoseconds)
             if (pulse.at(time) > pulse.at(peak))
@@ -31,7 +30,8 @@ void print_parameters(const LinkParameters& parameters, const Codes& codes, cons
         meas::print_figure(prefix + "main_cursor_mv", values[0] * 1e3);
         meas::print_figure(prefix + "post_cursor_1_mv", values[1] * 1e3);
         meas::print_figure(prefix + "post_cursor_1_of_main", taps[0]);
-        meas::print_figure(prefix + "dc_gain", dc_gain(pulse, peak % ui, ui));
+        meas::print_figure(prefix + "pulse_sum_mv", dc_gain(pulse, peak % ui, ui) * 1e3);
+        meas::print_figure(prefix + "fit_residual_mv_rms", parameters.front_end_fit_residual_volts.at(loss) * 1e3);
     }
 
     // IIR pulse response until 1% of its sum remains, at data and edge instants
