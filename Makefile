@@ -4,12 +4,19 @@ BUILD ?= build
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all meas test unit channel-check signoff lane lane-no-taps lane-cpu clean
+.PHONY: all meas model model-test test unit channel-check signoff lane lane-no-taps lane-cpu clean
 
-all: meas
+all: meas model
 
 meas:
 	$(MAKE) -C meas BUILD=$(abspath $(BUILD))
+
+# link model and its unit tests
+model: meas
+	$(MAKE) -C model BUILD=$(abspath $(BUILD))
+
+model-test: model
+	$(MAKE) -C model BUILD=$(abspath $(BUILD)) test
 
 # unit tests, channel check, then the whole sign-off run
 test: unit channel-check signoff
