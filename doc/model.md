@@ -38,7 +38,7 @@ A front-end response taken from a small step overstates the eye, because the CTL
 
 The IIR response is kept as a waveform, so the model evaluates it at data and edge instants alike. `link_model` prints, for every tau code, the number of cursors after which less than 1% of the pulse's sum remains, and fails when that point falls in the last fifth of the record.
 
-At tt the characterisation costs 183 CPU seconds (front end 35 and 22, taps 66, clock 52, decision delay 8) on a machine shared by eight jobs.
+At tt the characterisation costs about 200 CPU seconds on a machine shared by eight jobs: 42 and 27 for the front end on the two channels, 70 for the taps, 56 for the clock path and 7 for the decision delay in the recorded run. It took between 183 and 214 CPU seconds in three runs.
 
 ### Slicer trip points
 
@@ -79,11 +79,13 @@ Both lane runs are schematic, at tt, through the 18 dB channel with 136 compared
 | `codes_tt.txt` | 169.1 mVppd | 168.5 mVppd | 0.3% | 0.86 UI | 0.84 UI | 0 and 0 of 136 |
 | both taps at zero | 136.7 mVppd | 157.4 mVppd | 15.1% | 0.83 UI | 0.87 UI | 0 and 0 of 136 |
 
-Both meet the 20% of the specification's `model_agreement` row. The larger error with both taps at zero is the pattern-dependent part of the front end, which is larger when no tap cancels the first post-cursor. The lane bench does not yet run the model, so `lane.eye_model_error_pct` is still not printed.
+Both meet the 20% of the specification's `model_agreement` row. The model's VCO runs 625 ppm slow at band 16, fine 74, and its phase detector voted 21 up and 13 down over the compared bits, where the lane voted 10 up and 25 down, so the lane's ring ran faster than the model's table at these codes. The larger error with both taps at zero is the pattern-dependent part of the front end, which is larger when no tap cancels the first post-cursor. The lane bench does not yet run the model, so `lane.eye_model_error_pct` is still not printed.
 
 ## Speed
 
-The model simulates about 12 000 bits a CPU second, against 4.7 CPU seconds a bit for the transistor lane (`doc/runs/model_open_loop.txt` names the run, the commit and the command).
+A run of 100 144 bits took 9.9 CPU seconds, or about 10 000 bits a CPU second, against 4.7 CPU seconds a bit for the transistor lane, so the model is about 47 000 times faster. The characterisation is not included. `doc/runs/model_open_loop.txt` names the run, the commit and the command.
+
+The same long run with 1 mV rms of slicer noise and 0.01 UI rms of random jitter on every slicer clock had no error in 99 999 compared bits, with 153.7 mVppd of opening at the sampling instants over all of them (162.1 mVppd without noise and jitter). This is a model estimate and proves no low error rate.
 
 ## Interface to the logic
 
