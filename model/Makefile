@@ -20,15 +20,13 @@ LIBRARY := $(OUT)/libmodel.a
 
 MAKEFLAGS += --no-print-directory
 
-.PHONY: all test clean meas
+.PHONY: all test clean
 
 all: $(TOOLS) $(TEST_BINARY)
 
 # The eye, PRBS and wave readers are the measurement tools' own.
-meas:
+$(MEAS_LIBRARY):
 	$(MAKE) -C ../meas BUILD=$(abspath $(BUILD))
-
-$(MEAS_LIBRARY): meas
 
 $(LIBRARY): $(LIB_OBJECTS)
 	@mkdir -p $(@D)

@@ -188,15 +188,18 @@ LinkResult Link::run()
         }
         const DividerLevels levels = divider_.step();
 
-        // Even data, with the error slicer on its enabled cycles
+        // Even data, with the error slicer on ck_err in its enabled cycles
+        const Femtoseconds error_time = clock[0] + error_slicer_.skew();
+        if (levels.error_enable && error_time < clock[0])
+            last_error = error_slicer_.step(sample(error_time));
         SampleSet samples;
         double even_volts = sample(clock[0]);
         samples.even = even_slicer_.step(even_volts);
         keep_data(clock[0], even_volts, samples.even);
         dt_tap_.step(samples.even, clock[0], summer_);
         iir_tap_.step(samples.even, clock[0], summer_);
-        if (levels.error_enable)
-            last_error = error_slicer_.step(sample(clock[0] + std::max<Femtoseconds>(error_slicer_.skew(), 0)));
+        if (levels.error_enable && error_time >= clock[0])
+            last_error = error_slicer_.step(sample(error_time));
         int second_vote = have_previous ? bbpd_.step(previous.even, previous.odd, previous.edge_after_odd,
                                                      samples.even)
                                         : 0;

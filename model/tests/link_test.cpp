@@ -90,3 +90,38 @@ TEST_CASE("a run with too few compared bits or a missing channel fails")
     settings.channel_loss_db = 6;
     CHECK_THROWS_AS(Link(parameters, Codes{}, SlicerOffsets{}, settings), Error);
 }
+
+TEST_CASE("the logic gets the reference, 1 GHz and recovered clocks in time order")
+{
+    LinkParameters parameters = known_link(20000);
+    Link link(parameters, Codes{}, SlicerOffsets{}, LinkSettings{});
+
+    // Probe that counts rising edges and holds the codes of a running lane
+    int reference_rises = 0, rises_1g = 0, rises_rec = 0, resets = 0;
+    bool reference = false, clock_1g = false, clock_rec = false;
+    std::uint16_t last_word = 0;
+    link.connect_logic([&](RxCtrlPorts& ports) {
+        reference_rises += ports.clk_ref_i && !reference;
+        rises_1g += ports.clk_1g_i && !clock_1g;
+        rises_rec += ports.clk_rec_i && !clock_rec;
+        resets += ports.clk_ref_i && !reference && !ports.rst_ref_ni;
+        if (ports.clk_1g_i && !clock_1g)
+            last_word = ports.dmx_i;
+        reference = ports.clk_ref_i;
+        clock_1g = ports.clk_1g_i;
+        clock_rec = ports.clk_rec_i;
+        ports.en_o = true;
+        ports.gear_o = true;
+        ports.band_o = 16;
+        ports.fine_o = 100;
+    });
+    LinkResult result = link.run();
+
+    // The run lasts 0.5 ns + 264 UI + 1.5 ns = 35 ns from time zero, and the VCO starts at 0.32 ns
+    CHECK(reference_rises == 9);
+    CHECK(resets == 2);
+    CHECK(rises_1g == Approx(34.7).margin(1.0));
+    CHECK(rises_rec == Approx(17.3).margin(1.0));
+    CHECK(last_word != 0);
+    CHECK(result.bits_compared >= 127);
+}
