@@ -84,7 +84,7 @@ start_deck "$short" "$decks/frontend.sp"
 start_deck "$clock" "$decks/clock.sp"
 wait
 check_deck "$short" "front end on the 6 dB channel" first_bit_s ui_s rest_mv swing_mvpp
-state_figures=$(for state in $(seq 0 12); do echo "state_ghz_$state"; done)
+state_figures=$(for state in $(seq 0 14); do echo "state_ghz_$state"; done)
 # shellcheck disable=SC2086
 check_deck "$clock" "clock path" $state_figures ck_err_skew_ps
 
@@ -110,26 +110,28 @@ cp "$taps/zero.txt" "$taps/dt.txt" "$taps"/iir_t*.txt "$out/"
 } > "$out/figures.txt"
 
 # VCO table and charge-pump steps from the clock states
-awk '
+figures "$clock" | awk '
   $1 ~ /^state_ghz_/ { split($1, part, "_"); ghz[part[3]] = $3 }
   END {
     fine[0] = 0; fine[1] = 64; fine[2] = 128; fine[3] = 192; fine[4] = 255
     for (s = 0; s <= 4; s++) printf "16 %d %.6e\n", fine[s], ghz[s] * 1e9
-    printf "15 128 %.6e\n17 128 %.6e\n", ghz[5] * 1e9, ghz[6] * 1e9
-  }' <(figures "$clock") > "$out/vco_table.txt"
+    band[5] = 0; band[6] = 8; band[7] = 24; band[8] = 31
+    for (s = 5; s <= 8; s++) printf "%d 128 %.6e\n", band[s], ghz[s] * 1e9
+  }' > "$out/vco_table.txt"
 figures "$clock" | awk '
   $1 ~ /^state_ghz_/ { split($1, part, "_"); ghz[part[3]] = $3 }
   END {
-    printf "cp_acquisition_up_hz = %.6e\n", (ghz[8] - ghz[7]) * 1e9
-    printf "cp_acquisition_down_hz = %.6e\n", (ghz[9] - ghz[7]) * 1e9
-    printf "cp_tracking_up_hz = %.6e\n", (ghz[10] - ghz[12]) * 1e9
-    printf "cp_tracking_down_hz = %.6e\n", (ghz[11] - ghz[12]) * 1e9
-    printf "vco_gear_base_shift_hz = %.6e\n", (ghz[7] - ghz[12]) * 1e9
+    printf "cp_acquisition_up_hz = %.6e\n", (ghz[10] - ghz[9]) * 1e9
+    printf "cp_acquisition_down_hz = %.6e\n", (ghz[11] - ghz[9]) * 1e9
+    printf "cp_tracking_up_hz = %.6e\n", (ghz[12] - ghz[14]) * 1e9
+    printf "cp_tracking_down_hz = %.6e\n", (ghz[13] - ghz[14]) * 1e9
+    printf "vco_gear_base_shift_hz = %.6e\n", (ghz[9] - ghz[14]) * 1e9
+    printf "vco_band_0_ghz = %.6f\nvco_band_31_ghz = %.6f\n", ghz[5], ghz[8]
   }' >> "$out/figures.txt"
 
 # report
 cpu=$(cat "$run"/characterize/*/cpu.txt | awk '{ total += $1 + $2 } END { printf "%.1f", total }')
 echo "characterize: parameters written, $cpu CPU s in all" >&2
-grep -E '^(frontend_(18|6)_swing_mvpp|dt_full_mv|d_edge_s|ck_err_skew_ps|cp_[a-z_]+_hz) = ' \
+grep -E '^(frontend_(18|6)_swing_mvpp|dt_full_mv|d_edge_s|ck_err_skew_ps|cp_[a-z_]+_hz|vco_band_[0-9]+_ghz) = ' \
   "$out/figures.txt"
 echo "model_characterize_cpu_s = $cpu"

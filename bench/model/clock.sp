@@ -12,14 +12,14 @@ Ven en 0 PWL(0 0 0.3n 0 0.32n {vdd})
 * code plan, bits change 10 ps before each state
 * state 0 from 0.4 ns for 2 ns, every later state 1.5 ns
 * states 0-4: band 16 at fine 0, 64, 128, 192, 255, tracking gear, no vote
-* states 5-6: bands 15 and 17 at fine 128
-* states 7-9: band 16 fine 128, acquisition gear, no vote, up0, dn0
-* states 10-12: band 16 fine 128, tracking gear, up0, dn0, no vote
-Vb0 b0 0 PWL(0 0 8.39n 0 8.40n {vdd} 11.39n {vdd} 11.40n 0)
-Vb1 b1 0 PWL(0 0 8.39n 0 8.40n {vdd} 9.89n {vdd} 9.90n 0)
-Vb2 b2 0 PWL(0 0 8.39n 0 8.40n {vdd} 9.89n {vdd} 9.90n 0)
-Vb3 b3 0 PWL(0 0 8.39n 0 8.40n {vdd} 9.89n {vdd} 9.90n 0)
-Vb4 b4 0 PWL(0 {vdd} 8.39n {vdd} 8.40n 0 9.89n 0 9.90n {vdd})
+* states 5-8: bands 0, 8, 24 and 31 at fine 128
+* states 9-11: band 16 fine 128, acquisition gear, no vote, up0, dn0
+* states 12-14: band 16 fine 128, tracking gear, up0, dn0, no vote
+Vb0 b0 0 PWL(0 0 12.89n 0 12.90n {vdd} 14.39n {vdd} 14.40n 0)
+Vb1 b1 0 PWL(0 0 12.89n 0 12.90n {vdd} 14.39n {vdd} 14.40n 0)
+Vb2 b2 0 PWL(0 0 12.89n 0 12.90n {vdd} 14.39n {vdd} 14.40n 0)
+Vb3 b3 0 PWL(0 0 9.89n 0 9.90n {vdd} 14.39n {vdd} 14.40n 0)
+Vb4 b4 0 PWL(0 {vdd} 8.39n {vdd} 8.40n 0 11.39n 0 11.40n {vdd})
 Vc0 c0 0 PWL(0 0 6.89n 0 6.90n {vdd} 8.39n {vdd} 8.40n 0)
 Vc1 c1 0 PWL(0 0 6.89n 0 6.90n {vdd} 8.39n {vdd} 8.40n 0)
 Vc2 c2 0 PWL(0 0 6.89n 0 6.90n {vdd} 8.39n {vdd} 8.40n 0)
@@ -28,9 +28,9 @@ Vc4 c4 0 PWL(0 0 6.89n 0 6.90n {vdd} 8.39n {vdd} 8.40n 0)
 Vc5 c5 0 PWL(0 0 6.89n 0 6.90n {vdd} 8.39n {vdd} 8.40n 0)
 Vc6 c6 0 PWL(0 0 2.39n 0 2.40n {vdd} 3.89n {vdd} 3.90n 0 5.39n 0 5.40n {vdd} 8.39n {vdd} 8.40n 0)
 Vc7 c7 0 PWL(0 0 3.89n 0 3.90n {vdd})
-Vgear gear 0 PWL(0 0 11.39n 0 11.40n {vdd} 15.89n {vdd} 15.90n 0)
-Vup0 up0 0 PWL(0 0 12.89n 0 12.90n {vdd} 14.39n {vdd} 14.40n 0 15.89n 0 15.90n {vdd} 17.39n {vdd} 17.40n 0)
-Vdn0 dn0 0 PWL(0 0 14.39n 0 14.40n {vdd} 15.89n {vdd} 15.90n 0 17.39n 0 17.40n {vdd} 18.89n {vdd} 18.90n 0)
+Vgear gear 0 PWL(0 0 14.39n 0 14.40n {vdd} 18.89n {vdd} 18.90n 0)
+Vup0 up0 0 PWL(0 0 15.89n 0 15.90n {vdd} 17.39n {vdd} 17.40n 0 18.89n 0 18.90n {vdd} 20.39n {vdd} 20.40n 0)
+Vdn0 dn0 0 PWL(0 0 17.39n 0 17.40n {vdd} 18.89n {vdd} 18.90n 0 20.39n 0 20.40n {vdd} 21.89n {vdd} 21.90n 0)
 Vlow low 0 0
 
 * clock generation as in the lane
@@ -78,12 +78,12 @@ Cw_en_err en_err 0 {0.15f*cscale}
 .control
 set num_threads=1
 save v(ck0) v(ck_err) v(vdd)
-tran 1p 20.7n 0 3p
+tran 1p 23.7n 0 3p
 echo "progress: clock transient done"
 let vmid = v(vdd)/2
 
 * three ck0 periods at the end of every state, after the ring supply has settled
-foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12
+foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let td = 1.6e-9 + $state*1.5e-9
   meas tran ta when v(ck0)=vmid rise=1 td=$&td
   meas tran tb when v(ck0)=vmid rise=4 td=$&td

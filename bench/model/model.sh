@@ -10,13 +10,15 @@ channel=${MODEL_CHANNEL:-18}
 
 [ -x "$model" ] || { echo "model: $model is missing, run make first" >&2; exit 1; }
 codes=${MODEL_CODES:-$root/bench/lane/codes_$corner.txt}
-if [ ! -f "$codes" ]; then
-  echo "model: no codes for corner $corner ($codes); closed-loop training needs the logic, which is not connected yet" >&2
-  exit 1
-fi
 
 # characterize
 bash "$root/bench/model/characterize.sh"
+
+# The corner still fails without codes, because only the logic on the model can train them.
+if [ ! -f "$codes" ]; then
+  echo "model: no codes for corner $corner ($codes), so the open-loop run cannot start" >&2
+  exit 1
+fi
 
 # Slicer trip points come from the mismatch bench when it exists, and are zero until then.
 offsets=()

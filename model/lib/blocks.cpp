@@ -142,37 +142,60 @@ double VcoTable::hertz(int band, int fine) const
 {
     if (fine < 0 || fine > 255)
         throw Error("fine code " + std::to_string(fine) + " is outside 0 to 255");
+    if (band < 0 || band > 31)
+        throw Error("band " + std::to_string(band) + " is outside 0 to 31");
 
     // Collect fine points of each band
     std::map<int, std::map<int, double>> bands;
     for (const auto& point : points_)
         bands[point.band][point.fine] = point.hertz;
-    auto found = bands.find(band);
-    if (found == bands.end())
-        throw Error("band " + std::to_string(band) + " is not in the VCO table");
-
-    // Interpolate along fine, in this band or in the band with the most fine points
     auto profile = std::max_element(bands.begin(), bands.end(),
                                     [](const auto& a, const auto& b) { return a.second.size() < b.second.size(); });
-    const auto& curve = found->second.size() >= 2 ? found->second : profile->second;
-    if (curve.size() < 2)
+    if (profile->second.size() < 2)
         throw Error("the VCO table needs one band with two fine codes");
-    auto upper = curve.lower_bound(fine);
-    if (upper == curve.begin())
-        ++upper;
-    if (upper == curve.end())
-        --upper;
-    auto lower = std::prev(upper);
-    double fraction = static_cast<double>(fine - lower->first) / (upper->first - lower->first);
-    double value = lower->second + fraction * (upper->second - lower->second);
-    if (&curve == &found->second)
-        return value;
 
-    // Scale the shape of the profile band to this band's own point
-    const auto& own = found->second;
-    int anchor = own.begin()->first;
-    double profile_at_anchor = hertz(profile->first, anchor);
-    return value * own.begin()->second / profile_at_anchor;
+    // Interpolate along fine in one band
+    auto along_fine = [fine](const std::map<int, double>& curve) {
+        auto upper = curve.lower_bound(fine);
+        if (upper == curve.begin())
+            ++upper;
+        if (upper == curve.end())
+            --upper;
+        auto lower = std::prev(upper);
+        double fraction = static_cast<double>(fine - lower->first) / (upper->first - lower->first);
+        return lower->second + fraction * (upper->second - lower->second);
+    };
+    auto found = bands.find(band);
+    if (found != bands.end() && found->second.size() >= 2)
+        return along_fine(found->second);
+
+    // Take the band's own point at the profile's anchor, or interpolate the period between bands
+    const int anchor = 128;
+    if (!profile->second.count(anchor))
+        throw Error("the VCO table's profile band has no point at fine 128");
+    double anchor_hertz = 0;
+    if (found != bands.end() && found->second.count(anchor)) {
+        anchor_hertz = found->second.at(anchor);
+    } else {
+        const std::pair<const int, std::map<int, double>>* below = nullptr;
+        const std::pair<const int, std::map<int, double>>* above = nullptr;
+        for (const auto& entry : bands) {
+            if (!entry.second.count(anchor))
+                continue;
+            if (entry.first < band)
+                below = &entry;
+            else if (entry.first > band && !above)
+                above = &entry;
+        }
+        if (!below || !above)
+            throw Error("band " + std::to_string(band) + " lies outside the bands of the VCO table");
+        double fraction = static_cast<double>(band - below->first) / (above->first - below->first);
+        double period = 1 / below->second.at(anchor) + fraction * (1 / above->second.at(anchor) - 1 / below->second.at(anchor));
+        anchor_hertz = 1 / period;
+    }
+
+    // Scale the profile band's fine shape to that point
+    return along_fine(profile->second) * anchor_hertz / profile->second.at(anchor);
 }
 
 void Vco::set_code(int band, int fine)

@@ -86,13 +86,22 @@ TEST_CASE("the charge pump steps by gear and vote")
 
 TEST_CASE("the VCO table interpolates fine codes and scales other bands")
 {
-    VcoTable table({{16, 0, 3.9e9}, {16, 128, 4.0e9}, {16, 255, 4.1e9}, {17, 128, 4.12e9}});
+    VcoTable table({{16, 0, 3.9e9}, {16, 128, 4.0e9}, {16, 255, 4.1e9}, {8, 128, 3.6e9}, {24, 128, 4.5e9}});
     CHECK(table.hertz(16, 64) == Approx(3.95e9));
     CHECK(table.hertz(16, 128) == Approx(4.0e9));
-    CHECK(table.hertz(17, 128) == Approx(4.12e9));
-    CHECK(table.hertz(17, 0) == Approx(3.9e9 * 4.12 / 4.0));
+    CHECK(table.hertz(24, 128) == Approx(4.5e9));
+    CHECK(table.hertz(24, 0) == Approx(3.9e9 * 4.5 / 4.0));
+
+    // Between measured bands the period is interpolated, which lands below the mean frequency
+    double period = 0.5 / 3.6e9 + 0.5 / 4.0e9;
+    CHECK(table.hertz(12, 128) == Approx(1 / period));
+    CHECK(table.hertz(20, 128) < 0.5 * (4.0e9 + 4.5e9));
+    CHECK(table.hertz(20, 128) > 4.0e9);
+
     CHECK_THROWS_AS(table.hertz(3, 128), Error);
+    CHECK_THROWS_AS(table.hertz(30, 128), Error);
     CHECK_THROWS_AS(table.hertz(16, 256), Error);
+    CHECK_THROWS_AS(table.hertz(32, 128), Error);
     CHECK_THROWS_AS(VcoTable({}), Error);
 }
 

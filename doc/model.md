@@ -42,7 +42,7 @@ At tt the characterisation costs about 200 CPU seconds on a machine shared by ei
 
 ### Slicer trip points
 
-The model reads trip points at zero trim from `MODEL_OFFSETS` (for `bench/model/model.sh`) or `--offsets`, one `key value` line each in mV: `even_mv`, `odd_mv`, `edge90_mv`, `edge270_mv`, `error_mv`, `trim_step_mv` and `threshold_step_mv`. The mismatch bench is not built yet, so every run so far had zero offsets, 2 mV trim steps and 2 mV threshold steps, and prints `slicer_offsets_measured = 0`. A trim of +k raises a slicer's trip point by k trim steps.
+You give the trip points at zero trim in `MODEL_OFFSETS` (for `bench/model/model.sh`) or with `--offsets`, one `key value` line each in mV: `even_mv`, `odd_mv`, `edge90_mv`, `edge270_mv`, `error_mv`, `trim_step_mv` and `threshold_step_mv`. The mismatch bench is not built yet, so every run so far had zero offsets, 2 mV trim steps and 2 mV threshold steps, and prints `slicer_offsets_measured = 0`. A trim of +k raises a slicer's trip point by k trim steps.
 
 ## Running it
 
@@ -51,7 +51,13 @@ make model model-test
 bash bench/model/recorded.sh
 ```
 
-`make model` builds `build/model/link_model` and `make model-test` runs the Catch2 tests. `bench/model/recorded.sh` characterises tt from the schematic, runs the model and writes `doc/runs/model_open_loop.txt`. As a sign-off bench, `signoff sim signoff/rx_lane.toml model --corner tt` runs `bench/model/model.sh`, which characterises the corner and runs the model open loop with `bench/lane/codes_CORNER.txt`. Only tt has a codes file.
+`make model` builds `build/model/link_model`, and `make model-test` runs the Catch2 tests, whose last line is `model: N passed, M failed`. `bench/model/recorded.sh` characterises tt from the schematic, runs the model four times and writes `doc/runs/model_open_loop.txt`. To run the sign-off bench at one corner, use `signoff sim signoff/rx_lane.toml model --corner tt`. It runs `bench/model/model.sh`, which characterises the corner and then runs the model open loop with `bench/lane/codes_CORNER.txt`. Only tt has a codes file, so at every other corner the bench characterises and then fails. The rows of the bench (lock time, frequency hold, jitter tolerance and BER margin) need the closed loop and are reported as not measured.
+
+You can also run the model on a parameter folder of your own:
+
+```
+build/model/link_model --params build/recorded/model/model_params --codes bench/lane/codes_tt.txt
+```
 
 `link_model` takes these options:
 
