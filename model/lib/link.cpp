@@ -165,7 +165,7 @@ LinkResult Link::run()
         if (vco_time >= stop_time && next_reference >= stop_time)
             break;
 
-        // Reference clock, with reset held over its first two cycles
+        // Step the reference clock, holding reset over its first two cycles
         if (!vco_enabled_ || next_reference <= vco_time) {
             if (evaluate_) {
                 ports_.clk_ref_i = !ports_.clk_ref_i;
@@ -179,7 +179,7 @@ LinkResult Link::run()
         }
         pump_.set_gear(evaluate_ ? acquisition_gear_ : vco_time < gear_time);
 
-        // Four slicer clocks of one VCO period
+        // Place the four slicer clocks of one VCO period
         const Femtoseconds period = vco_.step(pump_hertz);
         std::array<Femtoseconds, 4> clock{};
         for (int k = 0; k < 4; ++k) {
@@ -188,7 +188,7 @@ LinkResult Link::run()
         }
         const DividerLevels levels = divider_.step();
 
-        // Even data, with the error slicer on ck_err in its enabled cycles
+        // Sample even data, and the error slicer on ck_err in its enabled cycles
         const Femtoseconds error_time = clock[0] + error_slicer_.skew();
         if (levels.error_enable && error_time < clock[0])
             last_error = error_slicer_.step(sample(error_time));
@@ -204,7 +204,7 @@ LinkResult Link::run()
                                                      samples.even)
                                         : 0;
 
-        // Edge, odd data, edge
+        // Sample edge, odd data and edge
         samples.edge_after_even = edge90_slicer_.step(sample(clock[1]));
         double odd_volts = sample(clock[2]);
         samples.odd = odd_slicer_.step(odd_volts);
@@ -215,7 +215,7 @@ LinkResult Link::run()
                                        : 0;
         samples.edge_after_odd = edge270_slicer_.step(sample(clock[3]));
 
-        // Phase detector into the charge pump for the next period
+        // Vote and pump for the next period
         for (int vote : {first_vote, second_vote}) {
             if (vote > 0 && vco_time > eye_from && vco_time < eye_to)
                 ++result.votes_up;
@@ -224,7 +224,7 @@ LinkResult Link::run()
         }
         pump_hertz = pump_.step(first_vote, second_vote);
 
-        // Demux word and divided clocks into the logic
+        // Hand the demux word and divided clocks to the logic
         if (auto word = demux_.step(samples))
             last_word = *word;
         if (evaluate_ && (levels.clk_1g != clk_1g || levels.clk_rec != clk_rec)) {
@@ -259,12 +259,12 @@ LinkResult Link::run()
     result.bits_compared = decisions.size();
     result.errors = meas::count_errors(decisions, sent, alignment.offset);
 
-    // Opening at the data instants over every compared bit
+    // Measure the opening over every compared bit
     std::vector<int> expected(sent.begin() + static_cast<long>(alignment.offset),
                               sent.begin() + static_cast<long>(alignment.offset + decisions.size()));
     result.eye_height_all_volts = meas::eye_opening(instant_volts, expected);
 
-    // Eye with the measurement tools' definition over the recorded window
+    // Measure the eye as meas does over the recorded window
     std::vector<double> eye_instants;
     for (double time : instant_time)
         if (time <= to_seconds(record_to))

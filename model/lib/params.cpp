@@ -94,7 +94,7 @@ LinkParameters load_parameters(const std::string& folder, Femtoseconds grid)
     parameters.figures = read_figures(folder + "/figures.txt");
     const auto& figures = parameters.figures;
 
-    // Front-end pulse fitted to the PRBS31 excitation on both channels
+    // Fit the front-end pulse to the PRBS31 run on both channels
     double first_bit = figure(figures, "first_bit_s");
     std::vector<int> levels;
     for (int bit : meas::read_bits(folder + "/frontend_bits.txt"))
@@ -109,7 +109,7 @@ LinkParameters load_parameters(const std::string& folder, Femtoseconds grid)
         parameters.front_end_fit_residual_volts[loss] = fit.residual_volts_rms;
     }
 
-    // Taps from the d edge
+    // Load the taps from the d edge
     double d_edge = figure(figures, "d_edge_s");
     double baseline = figure(figures, "tap_baseline_s");
     auto& taps = parameters.taps;
@@ -125,7 +125,7 @@ LinkParameters load_parameters(const std::string& folder, Femtoseconds grid)
     taps.clock_to_d_rise = to_femtoseconds(rise * 1e-12);
     taps.clock_to_d_fall = to_femtoseconds(fall * 1e-12);
 
-    // Clock path
+    // Load the clock path
     parameters.vco_points = read_vco_table(folder + "/vco_table.txt");
     parameters.pump.acquisition_up_hertz = figure(figures, "cp_acquisition_up_hz");
     parameters.pump.acquisition_down_hertz = figure(figures, "cp_acquisition_down_hz");

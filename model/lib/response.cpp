@@ -219,7 +219,7 @@ PulseFit fit_pulse(const std::vector<double>& time_seconds, const std::vector<do
     double squares = 0.0;
     long rows = 0;
     for (Femtoseconds phase = 0; phase < phases; ++phase) {
-        // Normal equations over every bit of the record at this phase
+        // Sum the normal equations over every bit at this phase
         std::vector<std::vector<double>> matrix(unknowns, std::vector<double>(unknowns, 0.0));
         std::vector<double> vector(unknowns, 0.0);
         std::vector<double> row(unknowns);
@@ -240,7 +240,7 @@ PulseFit fit_pulse(const std::vector<double>& time_seconds, const std::vector<do
             fit.pulse.volts[static_cast<std::size_t>(k * phases + phase)] = solution[static_cast<std::size_t>(k)];
         fit.intercept_volts += solution[unknowns - 1] / static_cast<double>(phases);
 
-        // Residual of the fit at this phase
+        // Add up the residual at this phase
         for (long bit = 0; bit < bits_in_record; ++bit) {
             double time = first_bit_seconds + bit * ui_seconds + to_seconds(phase * step_femtoseconds);
             double model = solution[unknowns - 1];

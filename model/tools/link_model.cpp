@@ -18,7 +18,7 @@ void print_parameters(const LinkParameters& parameters, const Codes& codes, cons
 {
     const Femtoseconds ui = to_femtoseconds(settings.ui_seconds);
 
-    // Front-end pulse cursors at the peak
+    // Print front-end cursors from the pulse peak
     for (const auto& [loss, pulse] : parameters.front_end) {
         Femtoseconds peak = 0;
         for (Femtoseconds time = 0; time < pulse.length_femtoseconds(); time += pulse.step_femtoseconds)
@@ -34,7 +34,7 @@ void print_parameters(const LinkParameters& parameters, const Codes& codes, cons
         meas::print_figure(prefix + "fit_residual_mv_rms", parameters.front_end_fit_residual_volts.at(loss) * 1e3);
     }
 
-    // IIR pulse response until 1% of its sum remains, at data and edge instants
+    // Print IIR cursors to 1% of the sum, at data and edge instants
     const auto& taps = parameters.taps;
     for (std::size_t code = 0; code < taps.iir_full.size(); ++code) {
         Response part = weighted_sum(taps.iir_full[code], 1.0, taps.zero_weight, -1.0);
@@ -49,7 +49,7 @@ void print_parameters(const LinkParameters& parameters, const Codes& codes, cons
         meas::print_figure(prefix + "sum_mv", from_clock.final_volts() * 1e3);
     }
 
-    // Clock path at the codes
+    // Print the clock path at the codes
     VcoTable table(parameters.vco_points);
     double hertz = table.hertz(codes.band, codes.fine);
     meas::print_figure("vco_ghz_at_codes", hertz * 1e-9);

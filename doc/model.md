@@ -27,8 +27,8 @@ Each block is one class with one stepping call: `FrontEnd`, `DtTap`, `IirTap`, `
 | DT tap response | `taps.sp` | `summer`, `dt_tap` and `iir_tap` on transistors, d stepped by the dfe_sel output devices, DT weight 0 and 63 |
 | IIR tap response | `taps.sp` | IIR weight 63 at every tau code, for six nominal time constants scaled by the corner's RC |
 | Clock to d delay | `decision.sp` | Both data slicers and `dfe_sel`, rising and falling d from each slicer at 100 mVppd |
-| Band and fine table | `clock.sp` | `vco`, `idac`, `cp`, `clkbuf` and `bias` in one transient: band 16 at fine 0, 64, 128, 192 and 255, bands 15 and 17 at fine 128 |
-| Charge-pump step in each gear | `clock.sp` | Band 16, fine 128, with up0 and dn0 held in each gear |
+| Band and fine table | `clock.sp` | `vco`, `idac`, `cp`, `clkbuf` and `bias` in one transient: band 16 at fine 0, 64, 128, 192 and 255, bands 0, 8, 24 and 31 at fine 128. Between measured bands the period is interpolated linearly in the band code, and every band takes band 16's shape along the fine code |
+| Charge-pump step in each gear | `clock.sp` | Band 16, fine 128, with up0 and dn0 held in each gear. The model uses these steps at every band |
 | `ck_err` skew | `clock.sp` | `ck_err` against `ck0` at the same edge |
 | Slicer trip points | none yet | Zero until the mismatch bench writes them (see below) |
 
@@ -36,9 +36,9 @@ The summer drives four slicers and the error slicer, which the decks load with 7
 
 A front-end response taken from a small step overstates the eye, because the CTLE and summer slow down on full PRBS transitions. Superposed steps gave 177 mVppd with both taps at zero, against 137 mVppd from the lane. The fitted pulse holds the average large-signal response. The pulse is fitted to PRBS31, so the PRBS7 run that it is compared with is not part of the fit. Its residual (4.4 mV rms on the 18 dB channel at tt) is the pattern-dependent part that no linear model holds.
 
-The IIR response is kept as a waveform, so the model evaluates it at data and edge instants alike. `link_model` prints, for every tau code, the number of cursors after which less than 1% of the pulse's sum remains, and fails when that point falls in the last fifth of the record.
+The IIR response is kept as a waveform, so the model evaluates it at data and edge instants alike. `link_model` prints, for every tau code, the number of cursors after which less than 1% of the pulse's sum remains, and fails when that point falls in the last fifth of the record. At tt that is 5 cursors at tau code 0 and 30 at code 15, and at ss_cold 3 and 43.
 
-At tt the characterisation costs about 200 CPU seconds on a machine shared by eight jobs: 42 and 27 for the front end on the two channels, 70 for the taps, 56 for the clock path and 7 for the decision delay in the recorded run. It took between 183 and 214 CPU seconds in three runs.
+At tt the characterisation took between 183 and 311 CPU seconds in four runs on a machine shared by eight jobs, because the CPU time of the same decks rose with the machine's load. In the recorded run it took 64 and 36 seconds for the front end on the two channels, 108 for the taps, 94 for the clock path and 9 for the decision delay. At ss_cold, where the IIR records are 44% longer, one run took 285 CPU seconds.
 
 ### Slicer trip points
 
@@ -82,16 +82,16 @@ Both lane runs are schematic, at tt, through the 18 dB channel with 136 compared
 
 | Codes | Lane eye height | Model eye height | Agreement | Lane eye width | Model eye width | Errors, lane and model |
 |---|---|---|---|---|---|---|
-| `codes_tt.txt` | 169.1 mVppd | 168.5 mVppd | 0.3% | 0.86 UI | 0.84 UI | 0 and 0 of 136 |
-| both taps at zero | 136.7 mVppd | 157.4 mVppd | 15.1% | 0.83 UI | 0.87 UI | 0 and 0 of 136 |
+| `codes_tt.txt` | 169.1 mVppd | 166.4 mVppd | 1.6% | 0.86 UI | 0.83 UI | 0 and 0 of 136 |
+| both taps at zero | 136.7 mVppd | 157.5 mVppd | 15.1% | 0.83 UI | 0.86 UI | 0 and 0 of 136 |
 
 Both meet the 20% of the specification's `model_agreement` row. The model's VCO runs 625 ppm slow at band 16, fine 74, and its phase detector voted 21 up and 13 down over the compared bits, where the lane voted 10 up and 25 down, so the lane's ring ran faster than the model's table at these codes. The larger error with both taps at zero is the pattern-dependent part of the front end, which is larger when no tap cancels the first post-cursor. The lane bench does not yet run the model, so `lane.eye_model_error_pct` is still not printed.
 
 ## Speed
 
-A run of 100 144 bits took 9.9 CPU seconds, or about 10 000 bits a CPU second, against 4.7 CPU seconds a bit for the transistor lane, so the model is about 47 000 times faster. The characterisation is not included. `doc/runs/model_open_loop.txt` names the run, the commit and the command.
+A run of 100 144 bits took 11.5 CPU seconds, or about 8 700 bits a CPU second, against 4.7 CPU seconds a bit for the transistor lane, so the model is about 40 000 times faster. The characterisation is not included. `doc/runs/model_open_loop.txt` names the run, the commit and the command.
 
-The same long run with 1 mV rms of slicer noise and 0.01 UI rms of random jitter on every slicer clock had no error in 99 999 compared bits, with 153.7 mVppd of opening at the sampling instants over all of them (162.1 mVppd without noise and jitter). This is a model estimate and proves no low error rate.
+The same long run with 1 mV rms of slicer noise and 0.01 UI rms of random jitter on every slicer clock had no error in 99 999 compared bits, with 152.3 mVppd of opening at the sampling instants over all of them (160.2 mVppd without noise and jitter). This is a model estimate and proves no low error rate.
 
 ## Interface to the logic
 

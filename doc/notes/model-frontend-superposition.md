@@ -10,4 +10,4 @@ A full transition swings the CTLE and summer twice as far as the unit step, and 
 
 ## Fix
 
-The front-end deck drives 80 bits of PRBS31 through the channel, and the model fits a 32-cursor pulse response at every 1 ps phase by least squares. The fitted pulse holds the average large-signal response, and PRBS31 keeps the fit apart from the PRBS7 bits it is compared on. The model then gave 168.5 and 157.4 mVppd against the lane's 169.1 and 136.7 mVppd. The fit residual (4.4 mV rms on the 18 dB channel at tt) is the pattern-dependent part that remains, and it is why the case with both taps at zero agrees to 15% only.
+The front-end deck drives 80 bits of PRBS31 through the channel, and the model fits a 32-cursor pulse response at every 1 ps phase by least squares. The fitted pulse holds the average large-signal response, and PRBS31 keeps the fit apart from the PRBS7 bits it is compared on. In the recorded run the model then gave 166.4 and 157.5 mVppd against the lane's 169.1 and 136.7 mVppd. The fit residual (4.4 mV rms on the 18 dB channel at tt) is the pattern-dependent part that remains, and most likely why the case with both taps at zero agrees to 15% only.
