@@ -48,6 +48,8 @@ if [ "$status" = 0 ]; then
   model_run no_taps --codes "$run/codes_no_taps.txt" --reference-eye-mv "$lane_no_taps_eye"
   model_run long --codes bench/lane/codes_tt.txt --compared 100000
   model_run noise --codes bench/lane/codes_tt.txt --compared 100000 --noise-mv 1.0 --rj-ui 0.01
+  model_run short_codes_tt --codes bench/lane/codes_tt.txt --channel 6
+  model_run short_no_taps --codes "$run/codes_no_taps.txt" --channel 6
 fi
 
 # record what the runs printed, failures too
@@ -57,7 +59,7 @@ pick() { awk -v key="$2" '$1 == key { print $3 }' "$run/$1.txt" 2>/dev/null; }
   echo "# parameters from bench/model/characterize.sh on the schematic at tt"
   echo "characterize_exit_status = $status"
   grep -E ' = ' "$run/characterize.txt" || echo "# no characterization figures"
-  for name in codes_tt no_taps long noise; do
+  for name in codes_tt no_taps long noise short_codes_tt short_no_taps; do
     [ -f "$run/$name.txt" ] || continue
     echo "# run $name"
     grep -E '^(slicer_|random_|sinusoidal_|model_|errors|bits|eye_|votes_|bits_per|vco_ghz|cp_step)' "$run/$name.txt" |
