@@ -38,7 +38,7 @@ A front-end response taken from a small step overstates the eye, because the CTL
 
 The IIR response is kept as a waveform, so the model evaluates it at data and edge instants alike. `link_model` prints, for every tau code, the number of cursors after which less than 1% of the pulse's sum remains, and fails when that point falls in the last fifth of the record. At tt that is 5 cursors at tau code 0 and 30 at code 15, and at ss_cold 3 and 43.
 
-At tt the characterisation took between 183 and 311 CPU seconds in four runs on a machine shared by eight jobs, because the CPU time of the same decks rose with the machine's load. In the recorded run it took 64 and 36 seconds for the front end on the two channels, 108 for the taps, 94 for the clock path and 9 for the decision delay. At ss_cold, where the IIR records are 44% longer, one run took 285 CPU seconds.
+At tt the characterisation took between 183 and 311 CPU seconds in five runs on a machine shared by eight jobs, because the CPU time of the same decks rose with the machine's load. In the recorded run it took 67 and 30 seconds for the front end on the two channels, 97 for the taps, 79 for the clock path and 9 for the decision delay, 282 in all. At ss_cold, where the IIR records are 44% longer, one run took 285 CPU seconds.
 
 ### Slicer trip points
 
@@ -87,9 +87,11 @@ Both lane runs are schematic, at tt, through the 18 dB channel with 136 compared
 
 Both meet the 20% of the specification's `model_agreement` row. The model's VCO runs 625 ppm slow at band 16, fine 74, and its phase detector voted 21 up and 13 down over the compared bits, where the lane voted 10 up and 25 down, so the lane's ring ran faster than the model's table at these codes. The larger error with both taps at zero is the pattern-dependent part of the front end, which is larger when no tap cancels the first post-cursor. The lane bench does not yet run the model, so `lane.eye_model_error_pct` is still not printed.
 
+On the 6 dB channel, where no lane run exists yet, the model gives 318.8 mVppd and 0.92 UI with both taps at zero, and 224.8 mVppd and 0.91 UI with the codes of `codes_tt.txt`, which were set for the 18 dB channel and over-cancel its small first post-cursor (model, tt, same recorded runs).
+
 ## Speed
 
-A run of 100 144 bits took 11.5 CPU seconds, or about 8 700 bits a CPU second, against 4.7 CPU seconds a bit for the transistor lane, so the model is about 40 000 times faster. The characterisation is not included. `doc/runs/model_open_loop.txt` names the run, the commit and the command.
+A run of 100 144 bits took 11.8 CPU seconds, or about 8 500 bits a CPU second, against 4.7 CPU seconds a bit for the transistor lane, so the model is about 40 000 times faster. The characterisation is not included. `doc/runs/model_open_loop.txt` names the run, the commit and the command.
 
 The same long run with 1 mV rms of slicer noise and 0.01 UI rms of random jitter on every slicer clock had no error in 99 999 compared bits, with 152.3 mVppd of opening at the sampling instants over all of them (160.2 mVppd without noise and jitter). This is a model estimate and proves no low error rate.
 
