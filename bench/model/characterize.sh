@@ -31,13 +31,15 @@ prepare() {
   echo "$folder"
 }
 
-# simulate in the background, CPU seconds into cpu.txt
+# simulate in the background, exit status and CPU seconds into files
 start_deck() {
   local folder=$1 deck=$2
   (
     cd "$folder"
     TIMEFORMAT='%U %S'
-    { time ngspice -b "$deck" > ngspice.log 2>&1; } 2> cpu.txt
+    status=0
+    { time ngspice -b "$deck" > ngspice.log 2>&1 || status=$?; } 2> cpu.txt
+    echo "$status" > status.txt
   ) &
 }
 
@@ -45,6 +47,11 @@ start_deck() {
 check_deck() {
   local folder=$1 name=$2
   shift 2
+  if [ "$(cat "$folder/status.txt" 2> /dev/null)" != 0 ]; then
+    echo "characterize: ngspice stopped on $name (exit $(cat "$folder/status.txt" 2> /dev/null || echo unknown))" >&2
+    tail -5 "$folder/ngspice.log" >&2
+    exit 1
+  fi
   if grep -q -i -E "aborted|timestep too small|singular matrix|error|failed" "$folder/ngspice.log"; then
     echo "characterize: $name failed" >&2
     grep -i -E "aborted|too small|singular|error|failed" "$folder/ngspice.log" | head -5 >&2
