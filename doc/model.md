@@ -38,7 +38,7 @@ A front-end response taken from a small step overstates the eye, because the CTL
 
 The IIR response is kept as a waveform, so the model evaluates it at data and edge instants alike. `link_model` prints, for every tau code, the number of cursors after which less than 1% of the pulse's sum remains, and fails when that point falls in the last fifth of the record. At tt that is 5 cursors at tau code 0 and 30 at code 15, and at ss_cold 3 and 43.
 
-At tt the characterisation took between 183 and 311 CPU seconds in five runs on a machine shared by eight jobs, because the CPU time of the same decks rose with the machine's load. In the recorded run it took 67 and 30 seconds for the front end on the two channels, 97 for the taps, 79 for the clock path and 9 for the decision delay, 282 in all. At ss_cold, where the IIR records are 44% longer, one run took 285 CPU seconds.
+At tt the characterisation took between 183 and 311 CPU seconds in six runs on a machine shared by eight jobs, because the CPU time of the same decks rose with the machine's load. In the recorded run it took 67 and 30 seconds for the front end on the two channels, 97 for the taps, 79 for the clock path and 9 for the decision delay, 282 in all. At ss_cold, where the IIR records are 44% longer, one run took 285 CPU seconds.
 
 ### Slicer trip points
 
