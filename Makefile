@@ -4,15 +4,22 @@ BUILD ?= build
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all meas test unit channel-check signoff lane lane-no-taps lane-cpu rtl-lint logic clean
+.PHONY: all meas model model-test test unit channel-check signoff lane lane-no-taps lane-cpu rtl-lint logic clean
 
-all: meas
+all: meas model
 
 meas:
 	$(MAKE) -C meas BUILD=$(abspath $(BUILD))
 
+# link model and its unit tests
+model: meas
+	$(MAKE) -C model BUILD=$(abspath $(BUILD))
+
+model-test: model
+	$(MAKE) -C model BUILD=$(abspath $(BUILD)) test
+
 # unit tests, channel check, then the whole sign-off run
-test: unit channel-check signoff
+test: unit model-test channel-check signoff
 
 unit: meas
 	$(MAKE) -C meas BUILD=$(abspath $(BUILD)) test
@@ -20,7 +27,7 @@ unit: meas
 channel-check: meas
 	bash bench/channel/check.sh
 
-signoff: meas
+signoff: meas model
 	$(SIGNOFF) run signoff/rx_lane.toml
 
 # lane at tt, with the eye picture

@@ -1,0 +1,144 @@
+#!/usr/bin/env bash
+# Link-model parameters from transistor decks
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+corner=${SIGNOFF_CORNER:?run through signoff sim, signoff run or bench/model/model.sh}
+run=${SIGNOFF_DIR:?}
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
+out=${MODEL_PARAMS:-$run/model_params}
+decks=$root/bench/model
+
+command -v ngspice > /dev/null || { echo "characterize: ngspice is not on the path" >&2; exit 1; }
+[ -x "$root/build/meas/prbs_pwl" ] || { echo "characterize: build/meas/prbs_pwl is missing, run make first" >&2; exit 1; }
+[ -n "${PDK_ROOT:-}" ] || { echo "characterize: PDK_ROOT is not set" >&2; exit 1; }
+for file in "$header" "$netlist"; do
+  [ -f "$file" ] || { echo "characterize: $file is missing" >&2; exit 1; }
+done
+rm -rf "$out"
+mkdir -p "$out"
+echo "characterize: corner $corner into $out" >&2
+
+# one folder a deck
+prepare() {
+  local folder=$run/characterize/$1
+  rm -rf "$folder"
+  mkdir -p "$folder"
+  echo ".include $header" > "$folder/header.spice"
+  echo ".include $netlist" > "$folder/cells.spice"
+  printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > "$folder/.spiceinit"
+  echo "$folder"
+}
+
+# simulate in the background, exit status and CPU seconds into files
+start_deck() {
+  local folder=$1 deck=$2
+  (
+    cd "$folder"
+    TIMEFORMAT='%U %S'
+    status=0
+    { time ngspice -b "$deck" > ngspice.log 2>&1 || status=$?; } 2> cpu.txt
+    echo "$status" > status.txt
+  ) &
+}
+
+# fail on an aborted run, an ngspice error or a failed measure
+check_deck() {
+  local folder=$1 name=$2
+  shift 2
+  if [ "$(cat "$folder/status.txt" 2> /dev/null)" != 0 ]; then
+    echo "characterize: ngspice stopped on $name (exit $(cat "$folder/status.txt" 2> /dev/null || echo unknown))" >&2
+    tail -5 "$folder/ngspice.log" >&2
+    exit 1
+  fi
+  if grep -q -i -E "aborted|timestep too small|singular matrix|error|failed" "$folder/ngspice.log"; then
+    echo "characterize: $name failed" >&2
+    grep -i -E "aborted|too small|singular|error|failed" "$folder/ngspice.log" | head -5 >&2
+    exit 1
+  fi
+  for figure in "$@"; do
+    grep -q -E "^$figure = " "$folder/ngspice.log" || { echo "characterize: $name printed no $figure" >&2; exit 1; }
+  done
+  echo "characterize: $name done in $(awk '{ printf "%.0f", $1 + $2 }' "$folder/cpu.txt") CPU s" >&2
+}
+
+# front-end channel and PRBS31 excitation, with a fixed seed
+channel() {
+  printf '.include %s\n.subckt channel src_p src_n pad_p pad_n\nXlink src_p src_n pad_p pad_n link%s\n.ends\n' \
+    "$root/bench/channel/link.sp" "$1" > "$2/channel.spice"
+  "$root/build/meas/prbs_pwl" --pattern prbs31 --seed 1234567 --bits 80 --rate 8e9 --edge 25e-12 --swing 0.8 \
+    --delay 100e-12 --names vtx_p,vtx_n --nodes tx_p,tx_n --out "$2/source.spice" --bits-out "$2/bits.txt" \
+    > "$2/prbs_pwl.log" 2>&1 || { cat "$2/prbs_pwl.log" >&2; exit 1; }
+}
+
+# simulate, two decks at a time
+long=$(prepare frontend_18)
+channel 18 "$long"
+taps=$(prepare taps)
+start_deck "$long" "$decks/frontend.sp"
+start_deck "$taps" "$decks/taps.sp"
+wait
+check_deck "$long" "front end on the 18 dB channel" first_bit_s ui_s rest_mv swing_mvpp
+iir_figures=$(for code in $(seq 0 15); do echo "iir_full_mv_t$code"; done)
+# shellcheck disable=SC2086
+check_deck "$taps" "tap responses" tap_baseline_s d_edge_s dt_full_mv $iir_figures
+
+short=$(prepare frontend_6)
+channel 6 "$short"
+clock=$(prepare clock)
+start_deck "$short" "$decks/frontend.sp"
+start_deck "$clock" "$decks/clock.sp"
+wait
+check_deck "$short" "front end on the 6 dB channel" first_bit_s ui_s rest_mv swing_mvpp
+state_figures=$(for state in $(seq 0 14); do echo "state_ghz_$state"; done)
+# shellcheck disable=SC2086
+check_deck "$clock" "clock path" $state_figures ck_err_skew_ps
+
+decision=$(prepare decision)
+start_deck "$decision" "$decks/decision.sp"
+wait
+check_deck "$decision" "decision delay" clock_to_d_rise_odd_ps clock_to_d_rise_even_ps \
+  clock_to_d_fall_even_ps clock_to_d_fall_odd_ps
+
+# gather responses and figures
+figures() { grep -E '^[a-z0-9_]+ = [-+0-9.eE]+$' "$1/ngspice.log"; }
+cp "$long/response.txt" "$out/frontend_18.txt"
+cp "$short/response.txt" "$out/frontend_6.txt"
+cp "$long/bits.txt" "$out/frontend_bits.txt"
+cp "$taps/zero.txt" "$taps/dt.txt" "$taps"/iir_t*.txt "$out/"
+{
+  figures "$long" | grep -v -E '^(first_bit_s|ui_s)' | sed 's/^/frontend_18_/'
+  figures "$short" | grep -v -E '^(first_bit_s|ui_s)' | sed 's/^/frontend_6_/'
+  figures "$long" | grep -E '^(first_bit_s|ui_s)'
+  figures "$taps" | sed 's/^rest_mv/taps_rest_mv/'
+  figures "$decision"
+  figures "$clock" | grep -v '^state_ghz_'
+} > "$out/figures.txt"
+
+# VCO table and charge-pump steps from the clock states
+figures "$clock" | awk '
+  $1 ~ /^state_ghz_/ { split($1, part, "_"); ghz[part[3]] = $3 }
+  END {
+    fine[0] = 0; fine[1] = 64; fine[2] = 128; fine[3] = 192; fine[4] = 255
+    for (s = 0; s <= 4; s++) printf "16 %d %.6e\n", fine[s], ghz[s] * 1e9
+    band[5] = 0; band[6] = 8; band[7] = 24; band[8] = 31
+    for (s = 5; s <= 8; s++) printf "%d 128 %.6e\n", band[s], ghz[s] * 1e9
+  }' > "$out/vco_table.txt"
+figures "$clock" | awk '
+  $1 ~ /^state_ghz_/ { split($1, part, "_"); ghz[part[3]] = $3 }
+  END {
+    printf "cp_acquisition_up_hz = %.6e\n", (ghz[10] - ghz[9]) * 1e9
+    printf "cp_acquisition_down_hz = %.6e\n", (ghz[11] - ghz[9]) * 1e9
+    printf "cp_tracking_up_hz = %.6e\n", (ghz[12] - ghz[14]) * 1e9
+    printf "cp_tracking_down_hz = %.6e\n", (ghz[13] - ghz[14]) * 1e9
+    printf "vco_gear_base_shift_hz = %.6e\n", (ghz[9] - ghz[14]) * 1e9
+    printf "vco_band_0_ghz = %.6f\nvco_band_31_ghz = %.6f\n", ghz[5], ghz[8]
+  }' >> "$out/figures.txt"
+
+# report
+cpu=$(cat "$run"/characterize/*/cpu.txt | awk '{ total += $1 + $2 } END { printf "%.1f", total }')
+echo "characterize: parameters written, $cpu CPU s in all" >&2
+grep -E '^(frontend_(18|6)_swing_mvpp|dt_full_mv|d_edge_s|ck_err_skew_ps|cp_[a-z_]+_hz|vco_band_[0-9]+_ghz) = ' \
+  "$out/figures.txt"
+echo "model_characterize_cpu_s = $cpu"
