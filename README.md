@@ -86,6 +86,21 @@ The project needs `signoff`, the sign-off command installed on the machine. `sig
 
 The limits are an equal copy of the locked file in `signoff/rx_lane.limits.toml`. The lane bench is `bench/lane/lane.sh`. It writes a PRBS7 source with the project's own generator, runs the whole transistor deck through the 18 dB channel, and reads the bits from the demux outputs, aligned to the sent sequence by search. Eye height and width are measured at the summer output at the data sampling instants, and energy from the IP's own supply source.
 
+### Planted faults
+
+Each `[[fault]]` of `signoff/rx_lane.toml` is a patch in `tests/faults/` that the faults check of `signoff run` applies to a copy of the project. The check passes only if the row named by the fault goes from met to missed on that copy. A fault run simulates that row alone, at each of its corners.
+
+| Patch | Slip | Row | Clean | Patched |
+|---|---|---|---|---|
+| `freq_acq_farther_band.patch` | The band comparison in `freq_acq` is reversed, so the farther of the two counted bands is kept | logic_modules | 0 failures | 24 failures |
+| `slicer_trim_bits_crossed.patch` | Trim bits t3 and t4 are crossed at the slicer's code buffers | offset_residual | 2.13 mV at tt, 2.38 mV at ss_hot | 17.9 mV at tt, 15.9 mV at ss_hot and ss_cold, 2.38 mV at ff_cold |
+
+The figures come from `signoff sim signoff/rx_lane.toml logic` and `signoff sim signoff/rx_lane.toml slicer --corner NAME` on the design of commit a4eea7d, clean and on a copy with the patch applied, and the slicer figures are schematic. The clean slicer was run at tt and ss_hot only.
+
+The 24 logic failures are the 12 "nearer band" checks of `tb_freq_acq`, once in Verilator and once in Icarus. Every "within 700 ppm" check still passes, because the fine search makes up the band error. Under the crossed trim bits the worst seed is willow (-14.5 mV), whose calibration ends on code 8, which now weighs 16 steps. At ff_cold the larger step (2.11 mV) lets it end on code 7, so that corner stays met. The trim range rows stay met at every corner, because codes +31 and -31 set every bit.
+
+A fault run costs about 3 CPU minutes for the logic fault and about 10 for the slicer fault, whose four corners took 152, 123, 187 and 148 CPU seconds (tt, ss_hot, ss_cold, ff_cold).
+
 ## Testbench conditions
 
 The far end is an 800 mVppd source into 100 ohm, 50 ohm a side, with 25 ps edges and 200 fF pads. It starts at zero differential, so the coupling capacitors hold no first-bit charge. The channels in `bench/channel/` are the project's own RLGC models of 6 dB and 18 dB at 4 GHz, with 100 nF coupling capacitors and 200 fF pads at both ends, at nominal values at every corner. No compliance with any standard is claimed. A 250 MHz reference clock reaches the IP's `refclk` port through 50 ohm with 30 ps edges, where it ends on wire load, because the logic it feeds is not in the transistor deck yet, and the 20 uA reference current comes from a separate bench supply, so the IP's supply source carries the IP's current alone.
