@@ -3,16 +3,17 @@
 BUILD ?= build
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
+LANE_RUN := $(BUILD)/signoff/rx_lane.sim.lane
 
-.PHONY: all meas test unit channel-check signoff lane lane-no-taps lane-cpu clean
+.PHONY: all meas test unit channel-check plot-check signoff lane record lane-record lane-cpu lane-no-taps lane-step clean
 
 all: meas
 
 meas:
 	$(MAKE) -C meas BUILD=$(abspath $(BUILD))
 
-# unit tests, channel check, then the whole sign-off run
-test: unit channel-check signoff
+# unit tests, channel check and plot tools, then the whole sign-off run
+test: unit channel-check plot-check signoff
 
 unit: meas
 	$(MAKE) -C meas BUILD=$(abspath $(BUILD)) test
@@ -20,21 +21,42 @@ unit: meas
 channel-check: meas
 	bash bench/channel/check.sh
 
+plot-check:
+	bash tests/plot_check.sh $(PYTHON) $(BUILD)/plot-check
+
 signoff: meas
 	$(SIGNOFF) run signoff/rx_lane.toml
 
-# lane at tt, with the eye picture
+# Lane at tt with the eye picture. The picture is drawn even when a row is left
+# unmeasured, and the run's exit status is kept.
 lane: meas
-	$(SIGNOFF) sim signoff/rx_lane.toml lane --corner tt
-	$(PYTHON) tools/plot_eye.py $(BUILD)/signoff/rx_lane.sim.lane/spec/lane/tt/eye.txt \
-	  --out doc/eye_tt.png --title "18 dB channel, tt, schematic (make lane)"
+	status=0; $(SIGNOFF) sim signoff/rx_lane.toml lane --corner tt --out $(LANE_RUN) || status=$$?; \
+	$(PYTHON) tools/plot_eye.py $(LANE_RUN)/spec/lane/tt/eye.txt \
+	  --out doc/eye_tt.png --title "18 dB channel, tt, schematic (make lane)" || exit 1; \
+	exit $$status
 
-# recorded runs, not part of CI
+# recorded runs into doc/runs, not part of CI
+record: meas
+	@[ -n "$(BENCH)" ] && [ -n "$(CORNER)" ] || { echo "make record BENCH=name CORNER=name [LABEL=name]" >&2; exit 2; }
+	bash tools/record.sh $(BENCH) $(CORNER) $(LABEL)
+
+lane-record: meas
+	bash tools/record.sh lane tt
+
+# The lane record carries cpu_s and lane_bits_simulated
+lane-cpu: lane-record
+
 lane-no-taps: meas
-	bash tools/recorded_run.sh no_taps
+	@mkdir -p $(BUILD)/records
+	awk '$$1 == "dt_weight" || $$1 == "iir_weight" { print $$1, 0; next } { print }' \
+	  bench/lane/codes_tt.txt > $(BUILD)/records/codes_tt_no_taps.txt
+	LANE_CODES=$(abspath $(BUILD))/records/codes_tt_no_taps.txt bash tools/record.sh lane tt no_taps
 
-lane-cpu: meas
-	bash tools/recorded_run.sh cpu
+# Both steps run at once, in their own folders
+lane-step: meas
+	LANE_MAX_STEP=1.5p bash tools/record.sh lane tt step1p5 & fine=$$!; \
+	LANE_MAX_STEP=3p bash tools/record.sh lane tt step3p & coarse=$$!; \
+	status=0; wait $$fine || status=1; wait $$coarse || status=1; exit $$status
 
 clean:
 	rm -rf $(BUILD)

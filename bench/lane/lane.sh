@@ -8,6 +8,8 @@ vdd=${SIGNOFF_VDD:?}
 run=${SIGNOFF_DIR:?}
 meas=$root/build/meas
 channel=${LANE_CHANNEL:-18}
+max_step=${LANE_MAX_STEP:-3p}
+[[ $max_step =~ ^[0-9]+(\.[0-9]+)?[pf]$ ]] || { echo "lane: LANE_MAX_STEP '$max_step' is not a step such as 3p" >&2; exit 1; }
 LANE_SAVE=${LANE_SAVE:-}
 
 # bit plan
@@ -17,7 +19,7 @@ compared=136
 total=$((preamble + compared + 16))
 start=0.5e-9
 
-for tool in prbs_pwl bit_check eye energy wave_stats votes; do
+for tool in lane_codes prbs_pwl bit_check eye energy wave_stats votes; do
   [ -x "$meas/$tool" ] || { echo "lane: $meas/$tool is missing, run make first" >&2; exit 1; }
 done
 
@@ -27,51 +29,11 @@ if [ ! -f "$codes" ]; then
   exit 1
 fi
 cd "$run"
-echo "lane: corner $corner, channel ${channel} dB, codes $(basename "$codes")" >&2
+echo "lane: corner $corner, channel ${channel} dB, codes $(basename "$codes"), maximum step $max_step" >&2
 
-# read codes
-code() {
-  local value
-  value=$(awk -v key="$1" '$1 == key { print $2; found = 1 } END { if (!found) exit 1 }' "$codes") \
-    || { echo "lane: code $1 missing in $codes" >&2; exit 1; }
-  echo "$value"
-}
-
-# unsigned code into bit sources
-bits() {
-  local prefix=$1 value=$2 width=$3 i
-  if [ "$value" -lt 0 ] || [ "$value" -ge $((1 << width)) ]; then
-    echo "lane: code $prefix = $value does not fit $width bits" >&2; exit 1
-  fi
-  for ((i = 0; i < width; i++)); do
-    if (( (value >> i) & 1 )); then echo "Vc_$prefix$i $prefix$i 0 {vdd}"; else echo "Vc_$prefix$i $prefix$i 0 0"; fi
-  done
-}
-
-# signed code into magnitude bits and a sign bit
-signed_bits() {
-  local prefix=$1 value=$2 width=$3 magnitude sign=0
-  magnitude=$value
-  if [ "$value" -lt 0 ]; then magnitude=$((-value)); sign=1; fi
-  bits "$prefix" "$magnitude" "$width"
-  if [ "$sign" = 1 ]; then echo "Vc_$prefix$width $prefix$width 0 {vdd}"; else echo "Vc_$prefix$width $prefix$width 0 0"; fi
-}
-
-{
-  echo "* lane codes from $(basename "$codes")"
-  bits dw "$(code dt_weight)" 6
-  echo "Vc_dsgn dsgn 0 $( [ "$(code dt_sign)" = 1 ] && echo '{vdd}' || echo 0 )"
-  bits iw "$(code iir_weight)" 6
-  echo "Vc_isgn isgn 0 $( [ "$(code iir_sign)" = 1 ] && echo '{vdd}' || echo 0 )"
-  bits it "$(code iir_tau)" 4
-  signed_bits et "$(code trim_even)" 5
-  signed_bits ot "$(code trim_odd)" 5
-  signed_bits xt "$(code trim_edge90)" 5
-  signed_bits yt "$(code trim_edge270)" 5
-  signed_bits h "$(code err_threshold)" 6
-  bits b "$(code band)" 5
-  bits f "$(code fine)" 8
-} > codes.spice
+# code sources, read strictly
+"$meas/lane_codes" --codes "$codes" --out codes.spice > codes.txt || { echo "lane: bad code file $codes" >&2; exit 1; }
+cat codes.txt
 
 # source pattern
 "$meas/prbs_pwl" --pattern prbs7 --bits $total --rate 8e9 --edge 25e-12 --swing 0.8 \
@@ -80,10 +42,14 @@ signed_bits() {
 # times
 t_gear=$(awk -v s=$start -v p=$preamble -v u=$ui 'BEGIN { printf "%.4e", s + p * u }')
 t_cmp=$(awk -v s=$start -v p=$preamble -v u=$ui 'BEGIN { printf "%.4e", s + p * u + 1.5e-9 }')
-# The summer sees a bit about 0.7 ns after the source sends it (18 dB channel and front end).
-t_eye_from=$(awk -v t=$t_gear 'BEGIN { printf "%.4e", t + 0.7e-9 }')
 t_stop=$(awk -v s=$start -v n=$((preamble + compared)) -v u=$ui 'BEGIN { printf "%.4e", s + n * u + 1.5e-9 }')
-t_eye_to=$(awk -v t=$t_stop 'BEGIN { printf "%.4e", t - 0.8e-9 }')
+simulated=$(awk -v s=$start -v t=$t_stop -v u=$ui 'BEGIN { printf "%d", (t - s) / u + 1e-6 }')
+
+# The eye takes the compared bits out of this window, which must hold them once. The
+# summer sees a bit about 0.7 ns after the source sends it, and the demux about 2 ns
+# later still, so the window opens 1 ns before the gear change.
+t_eye_from=$(awk -v t=$t_gear 'BEGIN { printf "%.4e", t - 1e-9 }')
+t_eye_to=$(awk -v t=$t_stop -v u=$ui 'BEGIN { printf "%.4e", t - 2 * u }')
 
 cat > lane.sp <<DECK
 * rx lane with PRBS7 through the ${channel} dB channel
@@ -142,7 +108,7 @@ save v(pad_p) v(pad_n) v(xlane.sum_p) v(xlane.sum_n) v(xlane.ck0) v(xlane.ck180)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk1g)
 + v(xlane.up0) v(xlane.dn0) v(xlane.up1) v(xlane.dn1) i(vdd_ip) v(xlane.xctle.sp) v(xlane.xctle.sn) v(xlane.xsum.tail) $LANE_SAVE
-tran 1p ${t_stop} 0 3p
+tran 1p ${t_stop} 0 ${max_step}
 rusage
 set wr_singlescale
 set wr_vecnames
@@ -163,15 +129,22 @@ if grep -q -i -E "aborted|timestep too small|singular matrix|error" ngspice.log;
 fi
 [ -s lane.txt ] || { echo "lane: no waveform written" >&2; exit 1; }
 cpu=$(awk '/Total analysis time/ { value = $NF } END { print value }' ngspice.log)
-echo "lane: simulated $total bits" >&2
-echo "lane_bits_simulated = $total"
+echo "lane: simulated $simulated of the $total bits in the source" >&2
+echo "lane_bits_simulated = $simulated"
 [ -n "$cpu" ] && echo "lane_cpu_s = $cpu"
 
 # measure
 "$meas/bit_check" --wave lane.txt --clock 'v(clk1g)' --bus 'v(dout' --from "$t_cmp" --bits sent.txt --pattern prbs7 \
-  --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')"
+  --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" > bits.txt
+cat bits.txt
+first_bit=$(awk '$1 == "align_offset" { print $3 }' bits.txt)
+compared_bits=$(awk '$1 == "bits" { print $3 }' bits.txt)
+[ -n "$first_bit" ] && [ -n "$compared_bits" ] || { echo "lane: bit_check gave no alignment" >&2; exit 1; }
+
+# eye over the compared bits
 "$meas/eye" --wave lane.txt --pos 'v(xlane.sum_p)' --neg 'v(xlane.sum_n)' --clocks 'v(xlane.ck0),v(xlane.ck180)' \
-  --vth "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --from "$t_eye_from" --to "$t_eye_to" --bits sent.txt --ui $ui --plot-data eye.txt
+  --vth "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --from "$t_eye_from" --to "$t_eye_to" --bits sent.txt --ui $ui \
+  --pattern prbs7 --first-bit "$first_bit" --count "$compared_bits" --plot-data eye.txt
 "$meas/energy" --wave lane.txt --current 'i(vdd_ip)' --vdd "$vdd" --rate 8e9 --from "$t_cmp" --to "$t_stop"
 "$meas/wave_stats" --wave lane.txt --col 'v(pad_p)' --minus 'v(pad_n)' --from "$start" --to "$t_gear" --scale 1000 --name pad_diff_preamble_mv
 "$meas/wave_stats" --wave lane.txt --col 'v(xlane.xctle.sp)' --from "$start" --to "$t_stop" --name ctle_tail_p_v

@@ -62,6 +62,37 @@ double eye_opening(const std::vector<double>& values, const std::vector<int>& bi
     return lowest_one - highest_zero;
 }
 
+ComparedWindow compared_instants(const Trace& signal, const std::vector<double>& instants,
+                                 const std::vector<int>& sent, std::size_t period, std::size_t first_bit,
+                                 std::size_t count)
+{
+    if (period == 0 || count == 0)
+        throw Error("pattern period and compared bit count must be positive");
+    if (instants.size() < count)
+        throw Error("the eye window holds " + std::to_string(instants.size()) + " sampling instants, fewer than the " +
+                    std::to_string(count) + " compared bits");
+
+    // Align the whole window within one pattern period
+    Alignment alignment = best_alignment(decide(sample(signal, instants, 0.0)), sent, period);
+
+    // Find the one run that starts at the first compared bit
+    std::size_t start = (first_bit % period + period - alignment.offset % period) % period;
+    if (start + count > instants.size())
+        throw Error("the eye window does not hold the compared bits from sent bit " + std::to_string(first_bit) +
+                    " (they would start at instant " + std::to_string(start) + " of " +
+                    std::to_string(instants.size()) + ")");
+    if (start + period + count <= instants.size())
+        throw Error("the eye window holds the compared bits more than once, so narrow it");
+
+    ComparedWindow window;
+    window.instants.assign(instants.begin() + static_cast<long>(start),
+                           instants.begin() + static_cast<long>(start + count));
+    window.first_instant = start;
+    window.window_offset = alignment.offset;
+    window.window_errors = alignment.errors;
+    return window;
+}
+
 EyeResult measure_eye(const Trace& signal, const std::vector<double>& instants,
                       const std::vector<int>& sent, double ui, int steps)
 {

@@ -3,7 +3,7 @@
 
 #include "error.hpp"
 
-#include <cmath>
+#include <string>
 
 namespace meas {
 
@@ -13,10 +13,13 @@ SupplyResult supply_energy(const Trace& current, double vdd, double rate, double
         throw Error("supply voltage and bit rate must be positive");
 
     WindowStats stats = window_stats(current, from, to);
+    if (!(stats.mean < 0))
+        throw Error("mean current of " + current.name + " is " + std::to_string(stats.mean * 1e3) +
+                    " mA, but a source that delivers power has a negative current in ngspice");
+
     SupplyResult result;
-    result.current = std::fabs(stats.mean);
+    result.current = -stats.mean;
     result.energy_per_bit = result.current * vdd / rate;
-    result.delivering_negative = stats.mean <= 0;
     return result;
 }
 

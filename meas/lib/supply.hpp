@@ -8,12 +8,11 @@ namespace meas {
 struct SupplyResult {
     double current = 0;
     double energy_per_bit = 0;
-    bool delivering_negative = true;
 };
 
-// ngspice reports a source that delivers power as a negative current. The
-// magnitude of the window mean is used, so a source written either way round
-// gives the same figure.
+// ngspice gives a voltage source that delivers power a negative current, so
+// the window mean must be negative. A positive mean means a source written the
+// wrong way round or the wrong column, and is an error.
 SupplyResult supply_energy(const Trace& current, double vdd, double rate, double from, double to);
 
 }  // namespace meas

@@ -135,3 +135,36 @@ TEST_CASE("eye plot data folds one UI either side", "[eye]")
         ++rows;
     CHECK(rows == 4 * 17);
 }
+
+TEST_CASE("eye keeps the instants of the compared bits", "[eye]")
+{
+    // Window of sent bits 20 to 179 against a PRBS7 of 280 bits
+    auto sent = prbs_bits(pattern_by_name("prbs7"), 1, 280);
+    Trace signal = nrz(sent, 0);
+    auto window = instants(20, 160, 0);
+
+    ComparedWindow compared = compared_instants(signal, window, sent, 127, 25, 136);
+    REQUIRE(compared.instants.size() == 136);
+    CHECK(compared.first_instant == 5);
+    CHECK(compared.instants.front() == Approx(25.5 * ui));
+    CHECK(compared.window_errors == 0);
+
+    // Take the first bit modulo the pattern period
+    CHECK(compared_instants(signal, window, sent, 127, 25 + 127, 136).first_instant == 5);
+
+    EyeResult eye = measure_eye(signal, compared.instants, sent, ui, 64);
+    CHECK(eye.samples == 136);
+    CHECK(eye.offset == 25);
+}
+
+TEST_CASE("eye window must hold the compared bits exactly once", "[eye]")
+{
+    auto sent = prbs_bits(pattern_by_name("prbs7"), 1, 600);
+    Trace signal = nrz(sent, 0);
+
+    // Too late a start, too short a window, and a window that holds them twice
+    CHECK_THROWS_AS(compared_instants(signal, instants(30, 140, 0), sent, 127, 25, 136), Error);
+    CHECK_THROWS_AS(compared_instants(signal, instants(20, 100, 0), sent, 127, 25, 136), Error);
+    CHECK_THROWS_AS(compared_instants(signal, instants(20, 300, 0), sent, 127, 25, 136), Error);
+    CHECK_THROWS_AS(compared_instants(signal, instants(20, 160, 0), sent, 0, 25, 136), Error);
+}

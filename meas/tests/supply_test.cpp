@@ -16,12 +16,19 @@ TEST_CASE("energy per bit from a stepped supply current", "[energy]")
     SupplyResult result = supply_energy(drawn, 0.7, 8e9, 0, 3e-9);
     CHECK(result.current == Approx(10e-3 / 3));
     CHECK(result.energy_per_bit == Approx(10e-3 / 3 * 0.7 / 8e9));
-    CHECK(result.delivering_negative);
+}
 
-    Trace reversed{"i(vdd)", drawn.time, {2e-3, 2e-3, 4e-3, 4e-3}};
-    SupplyResult other = supply_energy(reversed, 0.7, 8e9, 0, 3e-9);
-    CHECK(other.energy_per_bit == Approx(result.energy_per_bit));
-    CHECK_FALSE(other.delivering_negative);
+TEST_CASE("energy rejects a supply current of the wrong sign", "[energy]")
+{
+    // A source that absorbs power is wired the wrong way round
+    Trace reversed{"i(vdd)", {0, 1e-9, 1e-9, 3e-9}, {2e-3, 2e-3, 4e-3, 4e-3}};
+    CHECK_THROWS_AS(supply_energy(reversed, 0.7, 8e9, 0, 3e-9), Error);
+
+    // Reject a mean of zero and a mean that only dips negative in part
+    Trace idle{"i(vdd)", {0, 1e-9}, {0, 0}};
+    CHECK_THROWS_AS(supply_energy(idle, 0.7, 8e9, 0, 1e-9), Error);
+    Trace mostly_positive{"i(vdd)", {0, 1e-9, 1e-9, 3e-9}, {-1e-3, -1e-3, 2e-3, 2e-3}};
+    CHECK_THROWS_AS(supply_energy(mostly_positive, 0.7, 8e9, 0, 3e-9), Error);
 }
 
 TEST_CASE("energy rejects a bad window or supply", "[energy]")

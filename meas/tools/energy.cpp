@@ -14,8 +14,7 @@ int main(int argc, char** argv)
         SupplyResult result = supply_energy(wave.trace(options.text("current")), options.number("vdd"),
                                             options.number("rate", 8e9), options.number("from"),
                                             options.number("to"));
-        if (!result.delivering_negative)
-            progress("energy", "mean supply current is positive, so the source is taken as written the other way round");
+        progress("energy", "mean delivered current " + number_text(result.current * 1e3) + " mA");
 
         print_figure("energy_pj_per_bit", result.energy_per_bit * 1e12);
         print_figure("supply_current_ma", result.current * 1e3);
