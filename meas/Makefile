@@ -32,6 +32,9 @@ $(OUT)/obj/%.o: %.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(FLAGS) -MMD -MP -c $< -o $@
 
+# Tool tests read their inputs from the project's test cases
+$(TEST_OBJECTS): FLAGS += -DMEAS_CASES='"$(abspath ../tests/cases)"'
+
 $(TOOLS): $(OUT)/%: $(OUT)/obj/tools/%.o $(LIBRARY)
 	$(CXX) $(FLAGS) $^ $(LDLIBS) -o $@
 
@@ -40,7 +43,7 @@ $(TEST_BINARY): $(TEST_OBJECTS) $(LIBRARY)
 
 # Count test cases from the XML report, so a crash that cuts the report short
 # still counts as one failure.
-test: $(TEST_BINARY)
+test: $(TEST_BINARY) $(TOOLS)
 	@report=$(OUT)/meas_tests.xml; \
 	$(TEST_BINARY) --durations yes --reporter console --reporter XML::out=$$report; status=$$?; \
 	passed=$$(grep -c '<OverallResult success="true"' $$report); \

@@ -1,0 +1,203 @@
+// Built tools on known cases
+#include "support.hpp"
+
+#include <catch2/catch_all.hpp>
+
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <sys/wait.h>
+#include <vector>
+
+using Catch::Approx;
+using meas::test::ScratchFolder;
+
+namespace {
+
+// Tools sit beside the test binary unless MEAS_TOOLS names another build
+std::string tool_path(const std::string& name)
+{
+    const char* folder = std::getenv("MEAS_TOOLS");
+    std::filesystem::path base =
+        folder ? std::filesystem::path(folder) : std::filesystem::read_symlink("/proc/self/exe").parent_path();
+    return (base / name).string();
+}
+
+std::string case_path(const std::string& name)
+{
+    return std::string(MEAS_CASES) + "/" + name;
+}
+
+std::string quoted(const std::string& text)
+{
+    std::string result = "'";
+    for (char c : text)
+        result += c == '\'' ? std::string("'\\''") : std::string(1, c);
+    return result + "'";
+}
+
+struct Run {
+    int status = -1;
+    std::map<std::string, double> figures;
+    std::vector<std::string> lines;
+};
+
+// Run one tool and read its name = number lines
+Run run_tool(const std::string& name, const std::vector<std::string>& arguments)
+{
+    std::string command = quoted(tool_path(name));
+    for (const auto& argument : arguments)
+        command += " " + quoted(argument);
+    command += " 2>/dev/null";
+
+    Run run;
+    FILE* pipe = popen(command.c_str(), "r");
+    REQUIRE(pipe != nullptr);
+    char buffer[512];
+    std::string output;
+    while (std::fgets(buffer, sizeof buffer, pipe))
+        output += buffer;
+    int status = pclose(pipe);
+    run.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+
+    std::istringstream lines(output);
+    std::string line;
+    while (std::getline(lines, line)) {
+        run.lines.push_back(line);
+        std::istringstream words(line);
+        std::string key, equals;
+        double value = 0;
+        if (words >> key >> equals >> value && equals == "=")
+            run.figures[key] = value;
+    }
+    return run;
+}
+
+std::string read_text(const std::string& path)
+{
+    std::ifstream in(path);
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+std::vector<std::string> eye_arguments(const std::string& first_bit, const std::string& count)
+{
+    return {"--wave", case_path("eye_wave.txt"), "--pos", "v(sum_p)", "--neg", "v(sum_n)", "--clocks",
+            "v(ck0),v(ck180)", "--from", "0.77e-9", "--to", "7.65e-9", "--bits", case_path("eye_sent.txt"),
+            "--first-bit", first_bit, "--count", count};
+}
+
+}  // namespace
+
+TEST_CASE("eye tool gives the known eye of the compared bits", "[tools][eye]")
+{
+    // Bits 8 to 47 hold a one at 70 mV and a zero at -60 mV, and the clocks
+    // lag the bit centres by 10 ps, so the eye ends 0.42 UI after them.
+    Run run = run_tool("eye", eye_arguments("8", "40"));
+    REQUIRE(run.status == 0);
+    CHECK(run.figures.at("eye_height_mv") == Approx(130).margin(0.01));
+    CHECK(run.figures.at("eye_width_ui") == Approx(0.92).margin(1e-4));
+    CHECK(run.figures.at("eye_center_offset_ui") == Approx(-0.04).margin(1e-4));
+    CHECK(run.figures.at("eye_samples") == 40);
+
+    // Widen to bits 4 to 59, which take in a zero at -10 mV
+    Run wide = run_tool("eye", eye_arguments("4", "56"));
+    REQUIRE(wide.status == 0);
+    CHECK(wide.figures.at("eye_height_mv") == Approx(80).margin(0.01));
+    CHECK(wide.figures.at("eye_samples") == 56);
+}
+
+TEST_CASE("eye tool writes plot data of the compared bits", "[tools][eye]")
+{
+    ScratchFolder scratch;
+    auto arguments = eye_arguments("8", "40");
+    arguments.insert(arguments.end(), {"--plot-data", scratch.path("eye.txt"), "--steps", "8"});
+    REQUIRE(run_tool("eye", arguments).status == 0);
+
+    std::istringstream lines(read_text(scratch.path("eye.txt")));
+    std::string header, row;
+    std::getline(lines, header);
+    CHECK(header == "trace offset_ui diff_mv bit");
+    std::size_t rows = 0;
+    while (std::getline(lines, row))
+        ++rows;
+    CHECK(rows == 40 * 17);
+}
+
+TEST_CASE("eye tool fails on a window without the compared bits", "[tools][eye]")
+{
+    CHECK(run_tool("eye", eye_arguments("2", "40")).status != 0);
+    CHECK(run_tool("eye", eye_arguments("8", "60")).status != 0);
+    auto swapped = eye_arguments("8", "40");
+    swapped[7] = "v(ck0),v(nothing)";
+    CHECK(run_tool("eye", swapped).status != 0);
+    auto missing = eye_arguments("8", "40");
+    missing[1] = case_path("no_such_wave.txt");
+    CHECK(run_tool("eye", missing).status != 0);
+}
+
+TEST_CASE("energy tool gives the known energy of a delivering supply", "[tools][energy]")
+{
+    // 2 mA for 1 ns and 4 mA for 2 ns, so 10/3 mA at 0.7 V and 8 Gb/s
+    Run run = run_tool("energy", {"--wave", case_path("supply_delivering.txt"), "--current", "i(vdd_ip)",
+                                  "--vdd", "0.7", "--rate", "8e9", "--from", "0", "--to", "3e-9"});
+    REQUIRE(run.status == 0);
+    CHECK(run.figures.at("supply_current_ma") == Approx(10.0 / 3).epsilon(1e-6));
+    CHECK(run.figures.at("energy_pj_per_bit") == Approx(10.0 / 3 * 0.7 / 8).epsilon(1e-6));
+}
+
+TEST_CASE("energy tool fails on a supply current of the wrong sign", "[tools][energy]")
+{
+    Run run = run_tool("energy", {"--wave", case_path("supply_wrong_sign.txt"), "--current", "i(vdd_ip)",
+                                  "--vdd", "0.7", "--from", "0", "--to", "3e-9"});
+    CHECK(run.status != 0);
+    CHECK(run.figures.empty());
+}
+
+TEST_CASE("lane_codes writes the bit sources of a good code file", "[tools][codes]")
+{
+    ScratchFolder scratch;
+    Run run = run_tool("lane_codes", {"--codes", case_path("codes_good.txt"), "--out", scratch.path("codes.spice")});
+    REQUIRE(run.status == 0);
+    CHECK(run.figures.at("code_dt_weight") == 37);
+    CHECK(run.figures.at("code_err_threshold") == -63);
+
+    std::string deck = read_text(scratch.path("codes.spice"));
+    std::vector<std::string> expected = {
+        // 37 is 100101, and the sign flag is set
+        "Vc_dw0 dw0 0 {vdd}", "Vc_dw1 dw1 0 0", "Vc_dw2 dw2 0 {vdd}", "Vc_dw5 dw5 0 {vdd}", "Vc_dsgn dsgn 0 {vdd}",
+        "Vc_iw0 iw0 0 0", "Vc_it3 it3 0 {vdd}",
+        // -5 is magnitude 00101 with the sign bit above it
+        "Vc_et0 et0 0 {vdd}", "Vc_et1 et1 0 0", "Vc_et2 et2 0 {vdd}", "Vc_et5 et5 0 {vdd}",
+        "Vc_ot4 ot4 0 {vdd}", "Vc_ot5 ot5 0 0", "Vc_xt5 xt5 0 {vdd}", "Vc_yt5 yt5 0 0",
+        "Vc_h5 h5 0 {vdd}", "Vc_h6 h6 0 {vdd}", "Vc_b4 b4 0 0", "Vc_f7 f7 0 {vdd}"};
+    for (const auto& line : expected) {
+        INFO(line);
+        CHECK(deck.find(line + "\n") != std::string::npos);
+    }
+
+    // One source for every bit: 6+1+6+1+4, four trims of 6, 7 and 5+8
+    std::size_t sources = 0;
+    std::istringstream lines(deck);
+    std::string line;
+    while (std::getline(lines, line))
+        sources += line.rfind("Vc_", 0) == 0;
+    CHECK(sources == 62);
+}
+
+TEST_CASE("lane_codes fails on a garbled code file and writes nothing", "[tools][codes]")
+{
+    auto name = GENERATE(as<std::string>{}, "missing_key", "repeated_key", "unknown_key", "not_integer",
+                         "decimal", "extra_value", "no_value", "out_of_range", "negative_unsigned",
+                         "signed_out_of_range", "flag_out_of_range", "empty", "no_such_file");
+    INFO(name);
+    ScratchFolder scratch;
+    Run run = run_tool("lane_codes",
+                       {"--codes", case_path("codes_" + name + ".txt"), "--out", scratch.path("codes.spice")});
+    CHECK(run.status != 0);
+    CHECK_FALSE(std::filesystem::exists(scratch.path("codes.spice")));
+}

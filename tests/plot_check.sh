@@ -1,0 +1,30 @@
+#!/usr/bin/env bash
+# Plot tools on small cases
+set -uo pipefail
+cd "$(dirname "$0")/.."
+python=${1:-/usr/bin/python3}
+out=${2:-build/plot-check}
+rm -rf "$out"
+mkdir -p "$out"
+failed=0
+
+# Pass only a run that exits 0 and leaves a PNG
+check() {
+  local name=$1 png=$2
+  shift 2
+  echo "plot-check: $name"
+  if ! "$python" "$@" > "$out/$name.log" 2>&1; then
+    echo "plot-check: $name failed" >&2; sed 's/^/  /' "$out/$name.log" >&2; failed=$((failed + 1)); return
+  fi
+  if [ ! -s "$png" ] || [ "$(head -c 4 "$png" | od -An -c | tr -d ' ')" != '211PNG' ]; then
+    echo "plot-check: $name wrote no PNG at $png" >&2; failed=$((failed + 1)); return
+  fi
+  echo "plot-check: $name wrote $(stat -c %s "$png") bytes"
+}
+
+check plot_eye "$out/eye.png" tools/plot_eye.py tests/cases/plot_eye.txt --out "$out/eye.png" --title "test case"
+check plot_channel "$out/channel.png" tools/plot_channel.py --short tests/cases/plot_s21_short.txt \
+  --long tests/cases/plot_s21_long.txt --output "$out/channel.png"
+
+if [ $failed -eq 0 ]; then echo "plot-check: pass"; else echo "plot-check: FAIL ($failed)"; fi
+exit $((failed > 0))
