@@ -19,7 +19,7 @@ unit: meas
 	$(MAKE) -C meas BUILD=$(abspath $(BUILD)) test
 
 channel-check: meas
-	bash bench/channel/check.sh
+	MEAS_DIR=$(abspath $(BUILD))/meas bash bench/channel/check.sh $(abspath $(BUILD))/channel
 
 plot-check:
 	bash tests/plot_check.sh $(PYTHON) $(BUILD)/plot-check

@@ -35,17 +35,27 @@ for item in "loss6_db 6.0 0.3" "loss18_db 18.0 0.5"; do
   [ "$verdict" = pass ] || status=1
 done
 
-# Build the check unless one is given
-check=${CHANNEL_CHECK:-$root/build/meas/channel_check}
-if [ ! -x "$check" ]; then
-  echo "channel: building channel_check"
-  make -C "$root/meas" BUILD="$root/build" "$root/build/meas/channel_check" > /dev/null
-  check=$root/build/meas/channel_check
+# Build the checks unless they are given
+meas=${MEAS_DIR:-$root/build/meas}
+check=${CHANNEL_CHECK:-$meas/channel_check}
+ladder=$meas/ladder_check
+if [ ! -x "$check" ] || [ ! -x "$ladder" ]; then
+  echo "channel: building the measurement tools"
+  make -C "$root/meas" BUILD="$(dirname "$meas")" > /dev/null
+  check=${CHANNEL_CHECK:-$meas/channel_check}
 fi
 
 for trace in trace6 trace18; do
   echo "channel: $trace"
   "$check" --s21 "s21_$trace.txt" --pulse "pulse_$trace.txt" || status=1
+done
+
+# Hold each ladder to a distributed line with the same Z and Y up to 12 GHz
+for item in "trace6 40" "trace18 120"; do
+  read -r trace sections <<< "$item"
+  echo "channel: $trace ladder against its line"
+  "$ladder" --deck "$root/bench/channel/$trace.sp" --section "${trace}_section" --sections "$sections" \
+    --up-to 12e9 --max-db 1 --max-deg 15 || status=1
 done
 
 if [ $status -eq 0 ]; then echo "channel: pass"; else echo "channel: FAIL"; fi

@@ -2,7 +2,9 @@
 
 The lane is tested through two board traces between the far-end source and the receiver pads. Each is an RLGC ladder of 5 ps sections, one ladder on each side of the pair, with 50 ohm per side (100 ohm differential) and no coupling between the sides. The short trace (`trace6`) has 40 sections and loses 6 dB at 4 GHz. The long trace (`trace18`) has 120 of the same sections and loses 18 dB.
 
-Each section contains a DC resistance, an external inductance, six parallel R-L branches in series and, in shunt, a capacitance with four series R-C branches. The R-L branches make the series resistance rise as the square root of frequency (skin effect) and the R-C branches make the shunt conductance rise with frequency (dielectric loss). The ladder cut-off, 1/(π · 5 ps) or about 64 GHz, is far above the 12 GHz that the lane uses. Only plain R, L and C are used, so `.ac` and transient runs see the same circuit.
+Each section contains a DC resistance, an external inductance, six parallel R-L branches in series and, in shunt, a capacitance with four series R-C branches. The R-L branches make the series resistance rise as the square root of frequency (skin effect) and the R-C branches make the shunt conductance rise with frequency (dielectric loss). Only plain R, L and C are used, so `.ac` and transient runs see the same circuit.
+
+A ladder of lumped sections stands for a distributed line only well below its cut-off, 1/(π · 5 ps) or about 64 GHz. Against a distributed line with the same series Z and shunt Y per section, `trace18` loses 0.04 dB more at 4 GHz, 0.24 dB at 8 GHz and 0.65 dB at 12 GHz, and its phase lags by 0.5, 3.8 and 12 degrees. At 20 GHz it is 2.4 dB and 53 degrees off. `trace6` is 0.26 dB and 3.9 degrees off at 12 GHz. The lane needs the channel up to about 12 GHz, so the traces are valid as lines up to 12 GHz within 1 dB and 15 degrees, which `check.sh` holds them to. Above that the figures belong to the ladder, not to a line.
 
 The section values come from `sections.py`. It fits the R-L branches to the square root of frequency from 0.3 to 25 GHz (within 0.7%), splits the loss at 4 GHz into 70% conductor and 30% dielectric, sets the external L and C for 50 ohm and 5 ps at 4 GHz, and scales the loss until 40 sections give 6.0 dB. The 120-section trace then gives 18.0 dB without further tuning. You must rerun it and copy its output into both trace files if you change the section.
 
@@ -46,7 +48,7 @@ Run the whole check from the repository top with `make channel-check`, or direct
 bash bench/channel/check.sh [RUNDIR]
 ```
 
-It runs `s21.sp` and `pulse.sp` with ngspice in `build/channel` (or `RUNDIR`) with one thread and reads both logs for errors, because an aborted run can exit with 0. It then holds the losses at 4 GHz to 6.0 ± 0.3 dB and 18.0 ± 0.5 dB and runs `build/meas/channel_check` on both traces, building it first if it is missing (`CHANNEL_CHECK` can name another build). The last line is `channel: pass` or `channel: FAIL`, and the script exits non-zero if any step fails. The run takes about one CPU minute.
+It runs `s21.sp` and `pulse.sp` with ngspice in `build/channel` (or `RUNDIR`) with one thread and reads both logs for errors, because an aborted run can exit with 0. It then holds the losses at 4 GHz to 6.0 ± 0.3 dB and 18.0 ± 0.5 dB, runs `channel_check` on both traces and holds each ladder to its distributed line with `ladder_check`. The tools come from `build/meas`, or from the folder in `MEAS_DIR`, and are built first if they are missing (`CHANNEL_CHECK` can name another `channel_check`). The last line is `channel: pass` or `channel: FAIL`, and the script exits non-zero if any step fails. The run takes about one CPU minute.
 
 `s21.sp` sweeps from 10 MHz to 40 GHz in 10 MHz steps, prints `loss6_db` and `loss18_db`, and writes S21 (frequency, real, imaginary) to `s21_trace6.txt` and `s21_trace18.txt`. `pulse.sp` drives both traces with a one-UI pulse (125 ps at 50%, 25 ps 20-80 edges, 0.8 V incident differential). A copy of the source drives a matched load with no trace, so the recorded input is the incident wave and S21 applies to it directly. It writes time, incident wave and output to `pulse_trace6.txt` and `pulse_trace18.txt`.
 
@@ -75,6 +77,31 @@ Results of the bench model in ngspice, 0.8 V incident pulse:
 | `trace18` | 0.2451 | 0.2451 | 0.796 | 0.005 |
 
 The tests in `meas/tests/channel_pulse_test.cpp` check an RC low-pass against its closed-form pulse response, the DC gain on a long pulse, that a negated or conjugated S21, a negated transient and a factor of 2 in either record are caught, and that missing or garbled files fail.
+
+## Ladder against the line
+
+`ladder_check` (`meas/tools/ladder_check.cpp`) reads the section subcircuit from a trace file and compares the cascade of its sections with a distributed line of the same length:
+
+```
+ladder_check --deck FILE --section NAME --sections N --up-to HZ --max-db DB --max-deg DEG [--impedance 50]
+```
+
+It solves the section by nodal analysis at each frequency, takes its series Z and shunt Y from the ABCD matrix, and forms S21 between `--impedance` ohm ends for the ladder (the section matrix to the power N) and for the line (propagation constant N·√(ZY), characteristic impedance √(Z/Y)). The section may hold only R, L and C. It prints the ladder's loss and its difference from the line every 4 GHz on stderr, and exits with 1 if the difference leaves `--max-db` or `--max-deg` below `--up-to`. The ladder losses it prints agree with the table above to 0.01 dB.
+
+| Output | Meaning |
+|---|---|
+| `ladder_error_db` | Ladder S21 over line S21 at `--up-to`, in dB |
+| `ladder_error_deg` | Phase of the same ratio, negative when the ladder lags |
+| `ladder_holds_ghz` | Highest frequency, in 0.1 GHz steps from DC, up to which both stay inside the bounds |
+
+Results from `make channel-check`, bounds of 1 dB and 15 degrees:
+
+| Trace | `ladder_error_db` at 12 GHz | `ladder_error_deg` at 12 GHz | `ladder_holds_ghz` |
+|---|---|---|---|
+| `trace6` | -0.26 | -3.9 | 19.0 |
+| `trace18` | -0.65 | -12.0 | 12.9 |
+
+`meas/tests/ladder_test.cpp` checks a series R and shunt C section against its closed-form matrix in both orientations, a matched lossless line and one L-section against their closed forms, and that missing or garbled sections fail.
 
 ## Plot
 
