@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
 LANE_RUN := $(BUILD)/signoff/rx_lane.sim.lane
 
-.PHONY: all meas test unit channel-check plot-check signoff lane record lane-record lane-cpu lane-no-taps lane-step clean
+.PHONY: all meas test unit channel-check plot-check signoff lane record channel-record lane-record lane-cpu lane-no-taps lane-step clean
 
 all: meas
 
@@ -39,6 +39,9 @@ lane: meas
 record: meas
 	@[ -n "$(BENCH)" ] && [ -n "$(CORNER)" ] || { echo "make record BENCH=name CORNER=name [LABEL=name]" >&2; exit 2; }
 	bash tools/record.sh $(BENCH) $(CORNER) $(LABEL)
+
+channel-record: meas
+	MEAS_DIR=$(abspath $(BUILD))/meas bash tools/record_check.sh channel_check bash bench/channel/check.sh
 
 lane-record: meas
 	bash tools/record.sh lane tt

@@ -70,15 +70,21 @@ The SystemVerilog training logic (`doc/logic.md`) and the C++ link model around 
 
 ## Getting started
 
-You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ with C++17, Catch2 v3 (`libcatch2-dev`), FFTW3 (`libfftw3-dev`) and the `signoff` command. `.ci/run` installs the packages on a Debian machine.
+You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ with C++17, Catch2 v3 (`libcatch2-dev`), FFTW3 (`libfftw3-dev`), the system Python with Debian's `python3-matplotlib` and `python3-pil` for the plots, and the `signoff` command. `.ci/run` installs the Debian packages and checks that the plot libraries import before anything runs.
 
 | Command | What it does |
 |---|---|
 | `make` | Builds the measurement tools in `build/meas/` |
-| `make test` | Runs the unit tests, the channel check, then `signoff run signoff/rx_lane.toml` whole. This is the test command that CI runs |
+| `make test` | Runs the unit and tool tests, the channel check and the plot check, then `signoff run signoff/rx_lane.toml` whole. This is the test command that CI runs |
+| `make plot-check` | Runs both plot tools once on the small cases in `tests/cases/` |
 | `make lane` | Runs the lane at tt and draws `doc/eye_tt.png` |
-| `make lane-no-taps` | Recorded run: the lane at tt with both tap weights at zero, into `doc/runs/lane_no_taps.txt` |
-| `make lane-cpu` | Recorded run: CPU seconds per simulated bit of the lane at tt, into `doc/runs/lane_cpu.txt` |
+| `make record BENCH=lane CORNER=tt [LABEL=name]` | Recorded run of one bench at one corner into `doc/runs/BENCH_CORNER[_LABEL].txt` |
+| `make lane-record` | Recorded run of the lane at tt. `make lane-cpu` is the same run, whose record gives the CPU seconds |
+| `make lane-no-taps` | Recorded run of the lane at tt with both tap weights at zero |
+| `make lane-step` | Recorded runs of the lane at tt with a maximum time step of 1.5 ps and 3 ps, both at once |
+| `make channel-record` | Recorded run of the channel check |
+
+Every figure in the documents names the record it comes from. A record holds the commit it ran on, the command, every `name = number` line that the bench printed, the exit status and the CPU seconds of the run (user plus system time of all its processes), and it is written when the run fails too. Note that `signoff sim` exits with 1 while any row of the bench is unmeasured, so a lane record shows exit status 1 until the lane prints `eye_model_error_pct`. Read the row lines at the end of the record to see which rows were met. The lane bench takes its codes from `LANE_CODES` and its maximum time step from `LANE_MAX_STEP` (default `3p`) when they are set, and the record lists both.
 
 ## Sign-off
 

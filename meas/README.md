@@ -15,7 +15,7 @@ make -C meas test       # runs the tests
 
 Every `tools/NAME.cpp` becomes `build/meas/NAME`, and every `tests/*_test.cpp` goes into one test binary. The last line of `make -C meas test` on stdout is `meas: N passed, M failed`, counting test cases, and the target fails when M is not zero. You can move the output with `BUILD=DIR`, where a relative DIR is taken from `meas/`, so a top-level Makefile should pass an absolute path.
 
-The tests write their inputs to a temporary folder and remove it afterwards.
+Most tests write their inputs to a temporary folder and remove it afterwards. The tool tests in `tests/tools_test.cpp` run the built tools as processes on the small tables in `tests/cases/` at the project root, whose answers are known by construction (see `tests/cases/README.md`), so `make -C meas test` builds the tools first. They take the tools from the folder of the test binary, or from the folder named by `MEAS_TOOLS`, which lets you run the same tests against another build of a tool.
 
 ## Waveform input
 
@@ -27,14 +27,34 @@ A threshold crossing is placed by linear interpolation between the two rows arou
 
 | Tool | Figures |
 |---|---|
+| `lane_codes` | `code_KEY` for every code |
 | `prbs_pwl` | `bits`, `source_end_s` |
 | `bit_check` | `errors`, `bits`, `align_offset`, `edge_ones_fraction` |
 | `eye` | `eye_height_mv`, `eye_width_ui`, `eye_samples`, `eye_center_offset_ui` |
 | `energy` | `energy_pj_per_bit`, `supply_current_ma` |
 | `wave_stats` | `NAME_mean`, `NAME_min`, `NAME_max` |
 | `votes` | `votes_up`, `votes_down`, `vote_balance` |
+| `ladder_check` | `ladder_error_db`, `ladder_error_deg`, `ladder_holds_ghz` (described in `bench/channel/README.md`) |
 
 Every option is written `--name value`. An unknown or repeated option is an error.
+
+### lane_codes
+
+`lane_codes --codes FILE --out FILE` turns a code file such as `bench/lane/codes_tt.txt` into the DC bit sources of the lane deck. A code file holds one `key value` line for each code below, in any order. Blank lines and lines that start with `#` are skipped. A missing, repeated or unknown key, a value that is not a plain whole number, a second value on a line and a value out of range all stop the tool before anything is written.
+
+| Key | Range | Bit sources |
+|---|---|---|
+| `dt_weight` | 0 to 63 | `dw0` to `dw5` |
+| `dt_sign` | 0 or 1 | `dsgn` |
+| `iir_weight` | 0 to 63 | `iw0` to `iw5` |
+| `iir_sign` | 0 or 1 | `isgn` |
+| `iir_tau` | 0 to 15 | `it0` to `it3` |
+| `trim_even`, `trim_odd`, `trim_edge90`, `trim_edge270` | -31 to 31 | `et`, `ot`, `xt`, `yt` 0 to 4, sign bit 5 |
+| `err_threshold` | -63 to 63 | `h0` to `h5`, sign bit `h6` |
+| `band` | 0 to 31 | `b0` to `b4` |
+| `fine` | 0 to 255 | `f0` to `f7` |
+
+A signed code is written as its magnitude with the sign bit set for a negative value. Each bit is a source `Vc_NODE NODE 0` at `{vdd}` or 0. The tool prints every code as `code_KEY`, so a run's record shows the codes it used.
 
 ### prbs_pwl
 
@@ -91,19 +111,22 @@ Note that the check never inverts the received data to find a better match. A la
 | `--vth` | 0.35 | Clock threshold in V |
 | `--from`, `--to` | required | Window of sampling instants in s |
 | `--bits` | required | Sent bits |
+| `--first-bit` | required | Sent bit of the first compared bit, `align_offset` of `bit_check` |
+| `--count` | required | Number of compared bits, `bits` of `bit_check` |
+| `--pattern` | `prbs7` | Pattern whose period bounds the alignment search |
 | `--ui` | 125e-12 | Unit interval in s |
 | `--steps` | 64 | Phase steps a UI in the width scan, even |
 | `--plot-data` | none | File of the folded waveform for `tools/plot_eye.py` |
 
-Each rising crossing of either clock inside the window is a sampling instant, and the instants of both clocks in time order are consecutive bits. The sign of the signal at each instant is aligned to the sent bits at the offset with the most agreement, which is full agreement for an error-free eye. Sign disagreements are reported on stderr.
+Each rising crossing of either clock inside the window is a sampling instant, and the instants of both clocks in time order are consecutive bits. The eye is measured over the bits that `bit_check` compared, not over the window. The signs of the signal at all instants of the window are aligned to the sent bits within one pattern period, and the run of `--count` instants that starts at the first compared bit is kept. The window must hold that run exactly once, or the tool stops. The kept instants are aligned again to the sent bits at the offset with the most agreement, which is full agreement for an error-free eye. Sign disagreements are reported on stderr.
 
-Eye height is the lowest sample of a 1 minus the highest sample of a 0, in mV, and is negative for a closed eye. For the width, every instant is moved by the same phase from -0.5 to +0.5 UI in steps of 1/steps UI, and the opening is measured again with the same bits. `eye_width_ui` is the span of phases around the nominal instant over which the opening stays above zero, with its ends interpolated between steps and clamped at plus or minus 0.5 UI. `eye_center_offset_ui` is the middle of that span, positive when the eye centre is later than the clock. A closed eye has zero width and zero centre offset. `eye_samples` is the number of instants. The waveform must extend half a UI beyond the first and the last instant.
+Eye height is the lowest sample of a 1 minus the highest sample of a 0, in mV, and is negative for a closed eye. For the width, every instant is moved by the same phase from -0.5 to +0.5 UI in steps of 1/steps UI, and the opening is measured again with the same bits. `eye_width_ui` is the span of phases around the nominal instant over which the opening stays above zero, with its ends interpolated between steps and clamped at plus or minus 0.5 UI. `eye_center_offset_ui` is the middle of that span, positive when the eye centre is later than the clock. A closed eye has zero width and zero centre offset. `eye_samples` is the number of kept instants, which equals `--count`. The waveform must extend half a UI beyond the first and the last instant.
 
 The plot data has the header `trace offset_ui diff_mv bit` and one UI of waveform either side of each instant.
 
 ### energy
 
-`energy` takes the supply current of the IP from the bench source that feeds it (`--current`), with `--vdd`, `--rate` (default 8e9), `--from` and `--to`. The current is averaged over the window with the uneven time steps weighted, and `energy_pj_per_bit` is the magnitude of that mean times VDD over the bit rate. ngspice reports a source that delivers power as a negative current. A positive mean is accepted too, with a note on stderr, because the source may be written the other way round.
+`energy` takes the supply current of the IP from the bench source that feeds it (`--current`), with `--vdd`, `--rate` (default 8e9), `--from` and `--to`. The current is averaged over the window with the uneven time steps weighted. ngspice gives a voltage source that delivers power a negative current, so the mean must be negative. `supply_current_ma` is the delivered current (minus the mean) and `energy_pj_per_bit` is that current times VDD over the bit rate. A mean of zero or above is an error, because it comes from a source written the wrong way round or from the wrong column.
 
 ### wave_stats
 
@@ -121,4 +144,4 @@ The plot data has the header `trace offset_ui diff_mv bit` and one UI of wavefor
 tools/plot_eye.py eye.dat --out eye_tt.png --title "18 dB channel, tt"
 ```
 
-It runs on the system Python with Debian's `python3-matplotlib`.
+It runs on the system Python with Debian's `python3-matplotlib` and `python3-pil`. `make plot-check` runs it and `tools/plot_channel.py` once on the small cases in `tests/cases/` and fails if either tool fails or writes no PNG.

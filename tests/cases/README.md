@@ -1,0 +1,45 @@
+# Test cases
+
+These small inputs are read by the tool tests in `meas/tests/tools_test.cpp` and by `tests/plot_check.sh`. Their answers follow from how they were built, so you can check them by hand.
+
+## Eye
+
+`eye_wave.txt` is a waveform table with the summer outputs (`v(sum_p)`, `v(sum_n)`, common mode 0.45 V) and the two data clocks (`v(ck0)`, `v(ck180)`, 0 to 0.7 V). `eye_sent.txt` holds the 64 sent bits, the first 64 of PRBS7 from seed 1.
+
+| Property | Value |
+|---|---|
+| Bit k | From 0.2 ns + k · 125 ps, flat at +100 mV for a 1 and -100 mV for a 0 |
+| Edges | Linear, 25 ps long, centred on the bit boundary |
+| Bit 18 (a 1 inside a run of ones) | +70 mV |
+| Bit 15 (a 0 inside a run of zeros) | -60 mV |
+| Bit 50 (a 0 inside a run of zeros) | -10 mV |
+| Clocks | `ck0` rises at the centres of even bits and `ck180` at those of odd bits, both 10 ps late, with 2 ps edges |
+
+With the window from 0.77 to 7.65 ns (bits 4 to 59), the compared bits 8 to 47 give an eye of 130 mV (70 + 60) and 0.92 UI, centred at -0.04 UI, because the clocks sit 10 ps after the bit centres and the edges reach zero 62.5 ps from them. Bits 4 to 59 take in bit 50, so the eye is 80 mV. `plot_eye.txt` is the plot data of bits 8 to 23 at 8 steps a UI.
+
+## Supply
+
+`supply_delivering.txt` holds `i(vdd_ip)` at -2 mA for 1 ns, then -4 mA for 2 ns, so the mean delivered current is 10/3 mA and the energy at 0.7 V and 8 Gb/s is 0.2917 pJ a bit. `supply_wrong_sign.txt` holds the same current with the opposite sign, which the energy tool must reject.
+
+## Codes
+
+`codes_good.txt` sets every lane code once, with signed codes of both signs and values at both ends of their ranges. Each other `codes_NAME.txt` is the same file with one fault, and `lane_codes` must reject it and write nothing.
+
+| File | Fault |
+|---|---|
+| `codes_missing_key.txt` | No `iir_tau` line |
+| `codes_repeated_key.txt` | A second `band` line |
+| `codes_unknown_key.txt` | A `ctle_boost` line |
+| `codes_not_integer.txt` | `fine 7x` |
+| `codes_decimal.txt` | `band 16.0` |
+| `codes_extra_value.txt` | `band 16 17` |
+| `codes_no_value.txt` | `dt_weight` without a value |
+| `codes_out_of_range.txt` | `dt_weight 64` |
+| `codes_negative_unsigned.txt` | `iir_weight -1` |
+| `codes_signed_out_of_range.txt` | `trim_odd -32` |
+| `codes_flag_out_of_range.txt` | `dt_sign 2` |
+| `codes_empty.txt` | No lines at all |
+
+## Channel plot
+
+`plot_s21_short.txt` and `plot_s21_long.txt` hold S21 from 10 MHz to 12 GHz in 1 GHz steps, with a loss of 3 dB and 9 dB times the square root of the frequency in GHz (6 and 18 dB at 4 GHz) and 200 and 600 ps of delay.
