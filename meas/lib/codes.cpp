@@ -137,7 +137,7 @@ void write_code_sources(std::ostream& out, const std::map<std::string, long>& co
             throw Error("code " + field.key + " is missing");
         long value = found->second;
 
-        // A flag is one node, a signed code adds a sign bit above the magnitude
+        // Write a flag as one node, and a signed code with its sign bit above the magnitude
         if (field.kind == CodeKind::Flag) {
             bit_source(out, field.prefix, value != 0);
             continue;

@@ -11,7 +11,7 @@ namespace meas {
 
 enum class CodeKind { Unsigned, Flag, Signed };
 
-// One register of the lane and the bit sources that stand in for it
+// Map a lane register to the bit sources that stand in for it
 struct CodeField {
     std::string key;
     std::string prefix;
@@ -24,7 +24,7 @@ struct CodeField {
 
 const std::vector<CodeField>& lane_code_fields();
 
-// Every known key exactly once, one whole number each, within its range
+// Demand every known key once, as one whole number within its range
 std::map<std::string, long> read_codes(std::istream& in, const std::string& source);
 std::map<std::string, long> load_codes(const std::string& path);
 

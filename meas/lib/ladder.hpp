@@ -18,7 +18,7 @@ struct Element {
     double value;
 };
 
-// R, L and C between the two ports of a subcircuit and ground (node 0)
+// Hold the R, L and C of a two-port subcircuit, ground being node 0
 struct Section {
     std::string name;
     std::string port_in;
@@ -37,10 +37,10 @@ Section load_section(const std::string& path, const std::string& name);
 Abcd section_abcd(const Section& section, double frequency);
 Abcd power(const Abcd& matrix, int count);
 
-// A line of count sections with the section's series Z (B) and shunt Y (C)
+// Build a line of count sections from the section's series Z (B) and shunt Y (C)
 Abcd distributed_line(const Abcd& section, int count);
 
-// Transmission between resistive source and load
+// Form S21 between a resistive source and load
 Complex s21(const Abcd& matrix, double impedance);
 
 struct Deviation {

@@ -17,7 +17,7 @@ using meas::test::ScratchFolder;
 
 namespace {
 
-// Tools sit beside the test binary unless MEAS_TOOLS names another build
+// Find the tools beside the test binary, or in MEAS_TOOLS
 std::string tool_path(const std::string& name)
 {
     const char* folder = std::getenv("MEAS_TOOLS");
