@@ -201,3 +201,42 @@ TEST_CASE("lane_codes fails on a garbled code file and writes nothing", "[tools]
     CHECK(run.status != 0);
     CHECK_FALSE(std::filesystem::exists(scratch.path("codes.spice")));
 }
+
+TEST_CASE("bit_check tool finds the known offset and error", "[tools][bit_check]")
+{
+    // Twelve words of sent bits 5 to 100, with bit 40 of them flipped and
+    // dout8 to dout10 high among the edge samples
+    std::vector<std::string> arguments = {"--wave", case_path("demux_wave.txt"), "--clock", "v(clk1g)", "--bus",
+                                          "v(dout", "--bits", case_path("demux_sent.txt"), "--pattern", "prbs7"};
+    Run run = run_tool("bit_check", arguments);
+    REQUIRE(run.status == 0);
+    CHECK(run.figures.at("errors") == 1);
+    CHECK(run.figures.at("bits") == 96);
+    CHECK(run.figures.at("align_offset") == 5);
+    CHECK(run.figures.at("edge_ones_fraction") == Approx(0.375));
+
+    // Start after the fourth word, so eight words remain
+    arguments.insert(arguments.end(), {"--from", "4.6e-9"});
+    Run late = run_tool("bit_check", arguments);
+    REQUIRE(late.status == 0);
+    CHECK(late.figures.at("bits") == 64);
+    CHECK(late.figures.at("align_offset") == 37);
+    CHECK(late.figures.at("errors") == 1);
+
+    // Fail on fewer than eight words
+    arguments.back() = "5.6e-9";
+    CHECK(run_tool("bit_check", arguments).status != 0);
+}
+
+TEST_CASE("wave_stats tool gives the known window figures", "[tools][wave_stats]")
+{
+    Run run = run_tool("wave_stats", {"--wave", case_path("supply_delivering.txt"), "--col", "i(vdd_ip)", "--from",
+                                      "0", "--to", "3e-9", "--scale", "1000", "--name", "supply_ma"});
+    REQUIRE(run.status == 0);
+    CHECK(run.figures.at("supply_ma_mean") == Approx(-10.0 / 3));
+    CHECK(run.figures.at("supply_ma_min") == Approx(-4));
+    CHECK(run.figures.at("supply_ma_max") == Approx(-2));
+    CHECK(run_tool("wave_stats", {"--wave", case_path("supply_delivering.txt"), "--col", "i(vdd)", "--from", "0",
+                                  "--to", "3e-9", "--name", "supply"})
+              .status != 0);
+}

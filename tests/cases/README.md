@@ -21,6 +21,10 @@ With the window from 0.77 to 7.65 ns (bits 4 to 59), the compared bits 8 to 47 g
 
 `supply_delivering.txt` holds `i(vdd_ip)` at -2 mA for 1 ns, then -4 mA for 2 ns, so the mean delivered current is 10/3 mA and the energy at 0.7 V and 8 Gb/s is 0.2917 pJ a bit. `supply_wrong_sign.txt` holds the same current with the opposite sign, which the energy tool must reject.
 
+## Demux words
+
+`demux_wave.txt` holds `v(clk1g)`, rising every 1 ns from 1 to 12 ns, and the 16 demux outputs `v(dout0)` to `v(dout15)` at 0 or 0.7 V, which change 50 to 60 ps after each rising edge. `demux_sent.txt` holds the first 160 bits of PRBS7 from seed 1. The twelve words carry sent bits 5 to 100 in the order of `bit_check`, with the 41st of them (sent bit 45) flipped, and `dout8` to `dout10` are high in every word. `bit_check` must find 1 error in 96 bits at offset 5 with an edge ones fraction of 0.375. From 4.6 ns on it reads 8 words, sent bits 37 to 100, with the same error.
+
 ## Codes
 
 `codes_good.txt` sets every lane code once, with signed codes of both signs and values at both ends of their ranges. Each other `codes_NAME.txt` is the same file with one fault, and `lane_codes` must reject it and write nothing.
