@@ -123,15 +123,22 @@ DECK
 # simulate
 printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
 echo "lane: simulating to $t_stop s" >&2
+times > times_before.txt
 ngspice -b lane.sp > ngspice.log 2>&1 || { echo "lane: ngspice failed" >&2; tail -30 ngspice.log >&2; exit 1; }
+times > times_after.txt
 if grep -q -i -E "aborted|timestep too small|singular matrix|error" ngspice.log; then
   echo "lane: ngspice reported a failure" >&2; grep -i -E "aborted|too small|singular|error" ngspice.log | head >&2; exit 1
 fi
 [ -s lane.txt ] || { echo "lane: no waveform written" >&2; exit 1; }
-cpu=$(awk '/Total analysis time/ { value = $NF } END { print value }' ngspice.log)
+# ngspice's analysis time is elapsed time, so CPU time comes from the shell
+analysis=$(awk '/Total analysis time/ { value = $NF } END { print value }' ngspice.log)
+cpu=$(awk 'function seconds(text, parts) { split(text, parts, "m"); return parts[1] * 60 + parts[2] }
+           FNR == 2 { total = seconds($1) + seconds($2); if (FILENAME ~ /after/) after = total; else before = total }
+           END { printf "%.1f", after - before }' times_before.txt times_after.txt)
 echo "lane: simulated $simulated of the $total bits in the source" >&2
 echo "lane_bits_simulated = $simulated"
-[ -n "$cpu" ] && echo "lane_cpu_s = $cpu"
+echo "lane_cpu_s = $cpu"
+[ -n "$analysis" ] && echo "lane_analysis_s = $analysis"
 
 # measure
 "$meas/bit_check" --wave lane.txt --clock 'v(clk1g)' --bus 'v(dout' --from "$t_cmp" --bits sent.txt --pattern prbs7 \
