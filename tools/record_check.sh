@@ -37,8 +37,8 @@ cpu=$(awk 'function seconds(text, parts) { split(text, parts, "m"); return parts
   echo "exit_status = $status"
   echo "cpu_s = $cpu"
   grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' "$out.log" || echo "# no figures printed"
-  echo "# last lines of the log"
-  grep -v -E '^[A-Za-z_][A-Za-z0-9_]* = ' "$out.log" | tail -8 | sed 's/^/# /'
+  echo "# log, without the figures"
+  grep -v -E '^[A-Za-z_][A-Za-z0-9_]* = ' "$out.log" | tail -200 | sed 's/^/# /'
 } > "$record"
 echo "record: wrote $record (exit status $status, $cpu CPU s)"
 exit $status

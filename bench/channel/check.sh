@@ -47,7 +47,7 @@ fi
 
 for trace in trace6 trace18; do
   echo "channel: $trace"
-  "$check" --s21 "s21_$trace.txt" --pulse "pulse_$trace.txt" || status=1
+  "$check" --s21 "s21_$trace.txt" --pulse "pulse_$trace.txt" | sed "s/^/${trace}_/" || status=1
 done
 
 # Hold each ladder to a distributed line with the same Z and Y up to 12 GHz
@@ -55,7 +55,7 @@ for item in "trace6 40" "trace18 120"; do
   read -r trace sections <<< "$item"
   echo "channel: $trace ladder against its line"
   "$ladder" --deck "$root/bench/channel/$trace.sp" --section "${trace}_section" --sections "$sections" \
-    --up-to 12e9 --max-db 1 --max-deg 15 || status=1
+    --up-to 12e9 --max-db 1 --max-deg 15 | sed "s/^/${trace}_/" || status=1
 done
 
 if [ $status -eq 0 ]; then echo "channel: pass"; else echo "channel: FAIL"; fi

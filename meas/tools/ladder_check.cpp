@@ -39,7 +39,7 @@ int main(int argc, char** argv)
             if (!broken && inside)
                 holds = frequency;
             broken = broken || !inside;
-            if (step % 40 == 0 || step == 10 || step == 20 || step == 120) {
+            if (step % 40 == 0 || step == 1 || step == 10 || step == 20 || step == 120) {
                 char line[112];
                 std::snprintf(line, sizeof line, "%5.1f GHz: ladder loss %6.2f dB, %+7.3f dB %+7.2f deg from the line",
                               frequency * 1e-9, d.ladder_loss_db, d.error_db, d.error_deg);

@@ -23,7 +23,7 @@ The links contain neither the source resistance nor the receiver termination. Th
 
 ## Loss
 
-Differential insertion loss of the traces between 100 ohm source and load, pads excluded, from `s21.sp`:
+Differential insertion loss of the traces between 100 ohm source and load, pads excluded, from `s21.sp`. The record `doc/runs/channel_check.txt` of `make channel-record` holds the losses at 4 GHz from `s21.sp` and, in its log, the ladder losses that `ladder_check` computes at every frequency below.
 
 | Frequency (GHz) | `trace6` (dB) | `trace18` (dB) |
 |---|---|---|
@@ -67,9 +67,9 @@ The incident wave is resampled on a grid whose period is the inverse of the S21 
 | `pulse_peak_time_ns` | Time of the transient peak |
 | `pulse_rms_error_pct` | rms difference over the window, % of the transient peak |
 
-The figures go to stdout and the progress to stderr. The tool exits with 1 when the error is above `--max-error-pct` or when an input is missing, garbled or unusable.
+The figures go to stdout and the progress to stderr. `check.sh` puts the trace name in front of each figure (`trace18_pulse_rms_error_pct`). The tool exits with 1 when the error is above `--max-error-pct` or when an input is missing, garbled or unusable.
 
-Results of the bench model in ngspice, 0.8 V incident pulse:
+Results of the bench model in ngspice, 0.8 V incident pulse, from the record `doc/runs/channel_check.txt` of `make channel-record`:
 
 | Trace | `pulse_peak_ac` (V) | `pulse_peak_tran` (V) | Peak time (ns) | `pulse_rms_error_pct` |
 |---|---|---|---|---|
@@ -94,7 +94,7 @@ It solves the section by nodal analysis at each frequency, takes its series Z an
 | `ladder_error_deg` | Phase of the same ratio, negative when the ladder lags |
 | `ladder_holds_ghz` | Highest frequency, in 0.1 GHz steps from DC, up to which both stay inside the bounds |
 
-Results from `make channel-check`, bounds of 1 dB and 15 degrees:
+Results with bounds of 1 dB and 15 degrees, from the same record:
 
 | Trace | `ladder_error_db` at 12 GHz | `ladder_error_deg` at 12 GHz | `ladder_holds_ghz` |
 |---|---|---|---|
