@@ -3,7 +3,6 @@
 BUILD ?= build
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
-LANE_RUN := $(BUILD)/signoff/rx_lane.sim.lane
 
 .PHONY: all meas test unit channel-check plot-check signoff lane record channel-record lane-record lane-cpu lane-no-taps lane-step clean
 
@@ -27,12 +26,12 @@ plot-check:
 signoff: meas
 	$(SIGNOFF) run signoff/rx_lane.toml
 
-# Lane at tt with the eye picture. The picture is drawn even when a row is left
-# unmeasured, and the run's exit status is kept.
+# Recorded lane run at tt, then the eye picture. The picture is drawn even when
+# signoff sim exits 1 for a row left unmeasured, and that status is kept.
 lane: meas
-	status=0; $(SIGNOFF) sim signoff/rx_lane.toml lane --corner tt --out $(LANE_RUN) || status=$$?; \
-	$(PYTHON) tools/plot_eye.py $(LANE_RUN)/spec/lane/tt/eye.txt \
-	  --out doc/eye_tt.png --title "18 dB channel, tt, schematic (make lane)" || exit 1; \
+	status=0; bash tools/record.sh lane tt || status=$$?; \
+	$(PYTHON) tools/plot_eye.py build/records/lane_tt/spec/lane/tt/eye.txt \
+	  --out doc/eye_tt.png --title "18 dB channel, tt, schematic, doc/runs/lane_tt.txt" || exit 1; \
 	exit $$status
 
 # recorded runs into doc/runs, not part of CI

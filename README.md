@@ -77,9 +77,9 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ with C++17, 
 | `make` | Builds the measurement tools in `build/meas/` |
 | `make test` | Runs the unit and tool tests, the channel check and the plot check, then `signoff run signoff/rx_lane.toml` whole. This is the test command that CI runs |
 | `make plot-check` | Runs both plot tools once on the small cases in `tests/cases/` |
-| `make lane` | Runs the lane at tt and draws `doc/eye_tt.png` |
+| `make lane` | Recorded run of the lane at tt into `doc/runs/lane_tt.txt`, then draws `doc/eye_tt.png` from it |
 | `make record BENCH=lane CORNER=tt [LABEL=name]` | Recorded run of one bench at one corner into `doc/runs/BENCH_CORNER[_LABEL].txt` |
-| `make lane-record` | Recorded run of the lane at tt. `make lane-cpu` is the same run, whose record gives the CPU seconds |
+| `make lane-record` | The same recorded run without the picture. `make lane-cpu` is this run, whose record gives the CPU seconds |
 | `make lane-no-taps` | Recorded run of the lane at tt with both tap weights at zero |
 | `make lane-step` | Recorded runs of the lane at tt with a maximum time step of 1.5 ps and 3 ps, both at once |
 | `make channel-record` | Recorded run of the channel check |
