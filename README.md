@@ -15,20 +15,31 @@ iref ─ bias ─► every tail
 
 ## Results
 
-All figures below are from the schematic (no layout exists yet), without mismatch, with the codes of `bench/lane/codes_tt.txt` set by hand. The lane figures come from the lane bench at tt in the whole `signoff run` of `.ci/run` on commit 7592984, which simulates 280 bits and compares 136 of them after a 128-bit preamble. The two recorded runs were made on commit 6472e67, before 0.15 fF of wire load was added on every lane port.
+All figures below are from the schematic (no layout exists yet), without mismatch, with the codes of `bench/lane/codes_tt.txt` set by hand. Each lane figure comes from a record in `doc/runs/`, which names the commit it ran on. The lane simulates 276 bits and compares 136 of them after a 128-bit preamble, and the eye is measured at the same 136 bits.
 
-| Figure | Limit of the specification | Value at tt | Run |
+| Figure | Limit of the specification | Value at tt | Record |
 |---|---|---|---|
-| PRBS7 errors through the 18 dB channel | 0 | 0 of 136 bits | lane bench |
-| Eye height at the summer output | 40 mVppd, at the slow corners | 169 mVppd | lane bench |
-| Eye width at the summer output | 0.35 UI, at the slow corners | 0.85 UI | lane bench |
-| Energy of the analog and clock path | 1.5 pJ/bit | 0.41 pJ/bit (4.69 mA) | lane bench |
-| Eye height and width with both taps at zero | none | 137 mVppd, 0.83 UI, 0 errors of 136 | `make lane-no-taps` |
-| CPU time of the lane | none | 4.7 s a simulated bit | `make lane-cpu` |
+| PRBS7 errors through the 18 dB channel | 0 | 0 of 136 bits | `lane_tt.txt` (`make lane`) |
+| Eye height at the summer output | 40 mVppd, at the slow corners | 169 mVppd | `lane_tt.txt` |
+| Eye width at the summer output | 0.35 UI, at the slow corners | 0.85 UI | `lane_tt.txt` |
+| Energy of the analog and clock path | 1.5 pJ/bit | 0.41 pJ/bit (4.69 mA) | `lane_tt.txt` |
+| Eye height and width with both taps at zero | none | 137 mVppd, 0.83 UI, 0 errors of 136 | `lane_tt_no_taps.txt` (`make lane-no-taps`) |
+| CPU time of the lane | none | 1554 s, 5.6 s a simulated bit | `lane_tt.txt` |
 
-![Summer-output eye at tt on the 18 dB channel, schematic, lane run on commit 6472e67](doc/eye_tt.png)
+![Summer-output eye at tt on the 18 dB channel, schematic, from doc/runs/lane_tt.txt](doc/eye_tt.png)
 
-At tt the CTLE alone already opens the eye on the 18 dB channel, so the two taps added 32 mVppd of height there (169 against 137 mVppd on commit 6472e67). The lane also prints the mean pad differential over the preamble (8.7 mV), the lowest CTLE and summer tail voltages (0.137 V and 0.200 V), the summer common mode at the codes (474 mV) and the vote balance over the compared bits (9 up, 26 down). The other corners wait for codes from the model, and every row that is not met yet is listed in `signoff/pending`.
+At tt the CTLE alone already opens the eye on the 18 dB channel, so the two taps add 32 mVppd of height there (169 against 137 mVppd). The lane also prints the mean pad differential over the preamble (8.7 mV), the lowest CTLE and summer tail voltages (0.137 V and 0.200 V), the summer common mode at the codes (474 mV) and the vote balance over the compared bits (9 up, 26 down). The other corners wait for codes from the model, and every row that is not met yet is listed in `signoff/pending`.
+
+The CPU time of the same deck varies with the load on the machine. The 3 ps run of `make lane-step` gave the same figures in 1259 CPU s.
+
+The lane deck runs with a maximum time step of 3 ps (`LANE_MAX_STEP`). `make lane-step` checks it against 1.5 ps at tt, in the records `lane_tt_step3p.txt` (commit 48125d8) and `lane_tt_step1p5.txt` (commit 26d46d1, which differs only in the bench's time-out and the CPU figure of the script). A first 1.5 ps run on commit 48125d8 stopped at the bench's old 40-minute time-out.
+
+| Maximum step | Errors | Eye height | Eye width | Eye centre | Votes up, down | CPU |
+|---|---|---|---|---|---|---|
+| 3 ps | 0 of 136 | 168.9 mVppd | 0.850 UI | -0.015 UI | 9, 26 | 1259 s |
+| 1.5 ps | 0 of 136 | 171.0 mVppd | 0.820 UI | +0.020 UI | 1, 34 | 2714 s |
+
+Halving the step moves the eye height by 2.1 mVppd (1.3%) and the width by 0.03 UI, and the energy by less than 0.1%. The recovered clock phase is not settled, however. The eye centre moves by 0.035 UI (4.4 ps) against the clock and the vote balance changes, so the 3 ps step holds the eye height and width to about 1% and 0.03 UI but the sampling phase only to about 4 ps. No run at a smaller step was made.
 
 The block testbenches in `bench/blocks/` gave these figures at tt (schematic, ideal bias stand-ins where the bench says so). They are design figures, not sign-off rows: the slicer, summer and vco sign-off benches are not built yet.
 
