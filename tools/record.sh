@@ -56,6 +56,6 @@ log=$out/spec/$bench/$corner/command.log
     echo "# last lines of the bench log"
     grep -v -E '^[A-Za-z_][A-Za-z0-9_]* = ' "$log" | tail -8 | sed 's/^/# /'
   fi
-} > "$record"
+} | sed "s|$PWD/||g" > "$record"
 echo "record: wrote $record (exit status $status, $cpu CPU s)"
 exit $status

@@ -39,6 +39,6 @@ cpu=$(awk 'function seconds(text, parts) { split(text, parts, "m"); return parts
   grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' "$out.log" || echo "# no figures printed"
   echo "# log, without the figures"
   grep -v -E '^[A-Za-z_][A-Za-z0-9_]* = ' "$out.log" | tail -200 | sed 's/^/# /'
-} > "$record"
+} | sed "s|$PWD/||g" > "$record"
 echo "record: wrote $record (exit status $status, $cpu CPU s)"
 exit $status
