@@ -4,7 +4,7 @@ BUILD ?= build
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all meas model model-test test unit channel-check signoff lane lane-no-taps lane-cpu rtl-lint logic clean
+.PHONY: all meas model model-test test unit channel-check plot-check signoff lane record channel-record lane-record lane-cpu lane-no-taps lane-step rtl-lint logic clean
 
 all: meas model
 
@@ -18,30 +18,54 @@ model: meas
 model-test: model
 	$(MAKE) -C model BUILD=$(abspath $(BUILD)) test
 
-# unit tests, channel check, then the whole sign-off run
-test: unit model-test channel-check signoff
+# unit tests, channel check and plot tools, then the whole sign-off run
+test: unit model-test channel-check plot-check signoff
 
 unit: meas
 	$(MAKE) -C meas BUILD=$(abspath $(BUILD)) test
 
 channel-check: meas
-	bash bench/channel/check.sh
+	MEAS_DIR=$(abspath $(BUILD))/meas bash bench/channel/check.sh $(abspath $(BUILD))/channel
+
+plot-check:
+	bash tests/plot_check.sh $(PYTHON) $(BUILD)/plot-check
 
 signoff: meas model
 	$(SIGNOFF) run signoff/rx_lane.toml
 
-# lane at tt, with the eye picture
+# Recorded lane run at tt, then the eye picture. The picture is drawn even when
+# signoff sim exits 1 for a row left unmeasured, and that status is kept.
 lane: meas
-	$(SIGNOFF) sim signoff/rx_lane.toml lane --corner tt
-	$(PYTHON) tools/plot_eye.py $(BUILD)/signoff/rx_lane.sim.lane/spec/lane/tt/eye.txt \
-	  --out doc/eye_tt.png --title "18 dB channel, tt, schematic (make lane)"
+	status=0; bash tools/record.sh lane tt || status=$$?; \
+	$(PYTHON) tools/plot_eye.py build/records/lane_tt/spec/lane/tt/eye.txt \
+	  --out doc/eye_tt.png --title "18 dB channel, tt, schematic, doc/runs/lane_tt.txt" || exit 1; \
+	exit $$status
 
-# recorded runs, not part of CI
+# recorded runs into doc/runs, not part of CI
+record: meas
+	@[ -n "$(BENCH)" ] && [ -n "$(CORNER)" ] || { echo "make record BENCH=name CORNER=name [LABEL=name]" >&2; exit 2; }
+	bash tools/record.sh $(BENCH) $(CORNER) $(LABEL)
+
+channel-record: meas
+	MEAS_DIR=$(abspath $(BUILD))/meas bash tools/record_check.sh channel_check bash bench/channel/check.sh
+
+lane-record: meas
+	bash tools/record.sh lane tt
+
+# The lane record carries cpu_s and lane_bits_simulated
+lane-cpu: lane-record
+
 lane-no-taps: meas
-	bash tools/recorded_run.sh no_taps
+	@mkdir -p $(BUILD)/records
+	awk '$$1 == "dt_weight" || $$1 == "iir_weight" { print $$1, 0; next } { print }' \
+	  bench/lane/codes_tt.txt > $(BUILD)/records/codes_tt_no_taps.txt
+	LANE_CODES=$(abspath $(BUILD))/records/codes_tt_no_taps.txt bash tools/record.sh lane tt no_taps
 
-lane-cpu: meas
-	bash tools/recorded_run.sh cpu
+# Both steps run at once, in their own folders
+lane-step: meas
+	LANE_MAX_STEP=1.5p bash tools/record.sh lane tt step1p5 & fine=$$!; \
+	LANE_MAX_STEP=3p bash tools/record.sh lane tt step3p & coarse=$$!; \
+	status=0; wait $$fine || status=1; wait $$coarse || status=1; exit $$status
 
 # lint and synthesis of the training logic
 RTL := $(shell cat rtl/rtl.f)
