@@ -1,31 +1,37 @@
 * Bang-bang phase detector
 
-.subckt bbpd qe qx qo qy ck0 ck90 ck180 ck270 up0 dn0 up1 dn1 vdd vss
+.subckt bbpd qe qx qo qy ck0 ck90 ck180 ck270 up0 dn0 up1 dn1 en vdd vss
 
 * Static master-slave flop, rising edge of ck
 * The complement comes from the opposite clock phase, so no local inverter skews the pair.
 * 1-fin devices with a 2-fin output driver give 13 ps clock to q at tt and 16 ps at ss_cold.
-.subckt pd_flop d ck ckb q qb vdd vss
+.subckt pd_flop d ck ckb q qb en enb vdd vss
 Nmtn d ckb m vss nmos_lvt l=20n nfin=1                 $ master passes while ck is low
 Nmtp d ck m vdd pmos_lvt l=20n nfin=1
 Nmin mb m vss vss nmos_lvt l=20n nfin=1
 Nmip mb m vdd vdd pmos_lvt l=20n nfin=1
-Nmrn mr mb vss vss nmos_lvt l=20n nfin=1
+Nmrn mr mb mrx vss nmos_lvt l=20n nfin=1                $ master keeper is a NAND with en, m = 1 while en is low
+Nmrne mrx en vss vss nmos_lvt l=20n nfin=1
 Nmrp mr mb vdd vdd pmos_lvt l=20n nfin=1
+Nmrpe mr en vdd vdd pmos_lvt l=20n nfin=1
 Nmfn mr ck m vss nmos_lvt l=20n nfin=1                 $ master holds while ck is high
 Nmfp mr ckb m vdd pmos_lvt l=20n nfin=1
 Nstn mb ck s vss nmos_lvt l=20n nfin=1                 $ slave passes while ck is high
 Nstp mb ckb s vdd pmos_lvt l=20n nfin=1
 Nqn q s vss vss nmos_lvt l=20n nfin=2                  $ 2 fins drive the next flop and wire
 Nqp q s vdd vdd pmos_lvt l=20n nfin=2
-Nqbn qb q vss vss nmos_lvt l=20n nfin=1
-Nqbp qb q vdd vdd pmos_lvt l=20n nfin=1
+Nqbn qb q vss vss nmos_lvt l=20n nfin=1                 $ slave keeper is a NOR with enb, s = 0 and q = 1 while en is low
+Nqbne qb enb vss vss nmos_lvt l=20n nfin=1
+Nqbp qb q qbx vdd pmos_lvt l=20n nfin=2                 $ 2-fin series pair rises like the 1-fin inverter into the vote gates
+Nqbpe qbx enb vdd vdd pmos_lvt l=20n nfin=2
 Nsfn qb ckb s vss nmos_lvt l=20n nfin=1                $ slave holds while ck is low
 Nsfp qb ck s vdd pmos_lvt l=20n nfin=1
 Cw_m m vss {0.15f*cscale}
 Cw_mb mb vss {0.15f*cscale}
 Cw_mr mr vss {0.15f*cscale}
 Cw_s s vss {0.15f*cscale}
+Cw_mrx mrx vss {0.15f*cscale}
+Cw_qbx qbx vss {0.15f*cscale}
 .ends pd_flop
 
 * Four-input NAND, first input nearest the output
@@ -52,20 +58,24 @@ Nnb s1 b vss vss nmos_lvt l=20n nfin=1
 Cw_s1 s1 vss {0.15f*cscale}
 .ends pd_nand2
 
+* invert en for the flop keepers
+Nenb enb en vss vss nmos_lvt l=20n nfin=1                  $ static, 12 keeper gates
+Npenb enb en vdd vdd pmos_lvt l=20n nfin=1
+
 * retime each sample mid-window
-Xfea qe ck270 ck90 ea eab vdd vss pd_flop
-Xfx qx ck0 ck180 x xb vdd vss pd_flop
-Xfo qo ck90 ck270 o ob vdd vss pd_flop
-Xfy qy ck180 ck0 y yb vdd vss pd_flop
+Xfea qe ck270 ck90 ea eab en enb vdd vss pd_flop
+Xfx qx ck0 ck180 x xb en enb vdd vss pd_flop
+Xfo qo ck90 ck270 o ob en enb vdd vss pd_flop
+Xfy qy ck180 ck0 y yb en enb vdd vss pd_flop
 
 * move even data to ck90
 * A direct step from ck270 to ck0 would leave only 62.5 ps minus clock to q for set-up.
-Xfeb ea ck90 ck270 e eb vdd vss pd_flop
+Xfeb ea ck90 ck270 e eb en enb vdd vss pd_flop
 
 * hold the previous bits on ck0
-Xfod o ck0 ck180 od odb vdd vss pd_flop
-Xfed e ck0 ck180 ed edb vdd vss pd_flop
-Xfyd y ck0 ck180 yd ydb vdd vss pd_flop
+Xfod o ck0 ck180 od odb en enb vdd vss pd_flop
+Xfed e ck0 ck180 ed edb en enb vdd vss pd_flop
+Xfyd y ck0 ck180 yd ydb en enb vdd vss pd_flop
 
 * Both votes need d[n-1] = d[n], so the DT tap's feedback is the same on both sides of the edge.
 
@@ -90,10 +100,10 @@ Xgd1b edb odb ydb e d1b vdd vss pd_nand4
 Xgd1 d1a d1b d1 vdd vss pd_nand2
 
 * register the votes on ck0, one period a vote
-Xfup0 u0 ck0 ck180 up0 upb0 vdd vss pd_flop
-Xfdn0 d0 ck0 ck180 dn0 dnb0 vdd vss pd_flop
-Xfup1 u1 ck0 ck180 up1 upb1 vdd vss pd_flop
-Xfdn1 d1 ck0 ck180 dn1 dnb1 vdd vss pd_flop
+Xfup0 u0 ck0 ck180 up0 upb0 en enb vdd vss pd_flop
+Xfdn0 d0 ck0 ck180 dn0 dnb0 en enb vdd vss pd_flop
+Xfup1 u1 ck0 ck180 up1 upb1 en enb vdd vss pd_flop
+Xfdn1 d1 ck0 ck180 dn1 dnb1 en enb vdd vss pd_flop
 
 * wire load
 Cw_ea ea vss {0.15f*cscale}
@@ -128,5 +138,6 @@ Cw_upb0 upb0 vss {0.15f*cscale}
 Cw_dnb0 dnb0 vss {0.15f*cscale}
 Cw_upb1 upb1 vss {0.15f*cscale}
 Cw_dnb1 dnb1 vss {0.15f*cscale}
+Cw_enb enb vss {0.15f*cscale}
 
 .ends bbpd

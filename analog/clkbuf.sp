@@ -1,6 +1,6 @@
 * Slicer clock buffers
 
-.subckt clkbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 en_err ck0 ck90 ck180 ck270 ck_err vdd vss
+.subckt clkbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 en_err ck0 ck90 ck180 ck270 ck_err en vdd vss
 
 * Restore the ring phases to full swing, odd phases as dummies
 Ni0 a0 ph4 vss vss nmos_lvt l=20n nfin=2                $ ring high level is vring, about 0.53 V
@@ -23,33 +23,33 @@ Npd7 d7 ph7 vdd vdd pmos_lvt l=20n nfin=2
 * Gate every path with a NAND, en_err on the ck_err copy of ck0
 * Each input inverter drives two NANDs (live and dummy) so that all four paths see the same load.
 Npn0a g0 a0 vdd vdd pmos_lvt l=20n nfin=2               $ drives the 14-fin output stage
-Npn0b g0 vdd vdd vdd pmos_lvt l=20n nfin=2
+Npn0b g0 en vdd vdd pmos_lvt l=20n nfin=2
 Nn0a g0 a0 s0 vss nmos_lvt l=20n nfin=3                 $ 1.5x for the two-high stack
-Nn0b s0 vdd vss vss nmos_lvt l=20n nfin=3
+Nn0b s0 en vss vss nmos_lvt l=20n nfin=3
 Npnea ge a0 vdd vdd pmos_lvt l=20n nfin=2
 Npneb ge en_err vdd vdd pmos_lvt l=20n nfin=2
 Nnea ge a0 se vss nmos_lvt l=20n nfin=3
 Nneb se en_err vss vss nmos_lvt l=20n nfin=3
 Npn1a g1 a1 vdd vdd pmos_lvt l=20n nfin=2
-Npn1b g1 vdd vdd vdd pmos_lvt l=20n nfin=2
+Npn1b g1 en vdd vdd pmos_lvt l=20n nfin=2
 Nn1a g1 a1 s1 vss nmos_lvt l=20n nfin=3
-Nn1b s1 vdd vss vss nmos_lvt l=20n nfin=3
+Nn1b s1 en vss vss nmos_lvt l=20n nfin=3
 Npn1xa gx1 a1 vdd vdd pmos_lvt l=20n nfin=2
 Npn1xb gx1 vss vdd vdd pmos_lvt l=20n nfin=2
 Nn1xa gx1 a1 s1x vss nmos_lvt l=20n nfin=3
 Nn1xb s1x vss vss vss nmos_lvt l=20n nfin=3
 Npn2a g2 a2 vdd vdd pmos_lvt l=20n nfin=2
-Npn2b g2 vdd vdd vdd pmos_lvt l=20n nfin=2
+Npn2b g2 en vdd vdd pmos_lvt l=20n nfin=2
 Nn2a g2 a2 s2 vss nmos_lvt l=20n nfin=3
-Nn2b s2 vdd vss vss nmos_lvt l=20n nfin=3
+Nn2b s2 en vss vss nmos_lvt l=20n nfin=3
 Npn2xa gx2 a2 vdd vdd pmos_lvt l=20n nfin=2
 Npn2xb gx2 vss vdd vdd pmos_lvt l=20n nfin=2
 Nn2xa gx2 a2 s2x vss nmos_lvt l=20n nfin=3
 Nn2xb s2x vss vss vss nmos_lvt l=20n nfin=3
 Npn3a g3 a3 vdd vdd pmos_lvt l=20n nfin=2
-Npn3b g3 vdd vdd vdd pmos_lvt l=20n nfin=2
+Npn3b g3 en vdd vdd pmos_lvt l=20n nfin=2
 Nn3a g3 a3 s3 vss nmos_lvt l=20n nfin=3
-Nn3b s3 vdd vss vss nmos_lvt l=20n nfin=3
+Nn3b s3 en vss vss nmos_lvt l=20n nfin=3
 Npn3xa gx3 a3 vdd vdd pmos_lvt l=20n nfin=2
 Npn3xb gx3 vss vdd vdd pmos_lvt l=20n nfin=2
 Nn3xa gx3 a3 s3x vss nmos_lvt l=20n nfin=3
@@ -70,6 +70,16 @@ No_e ck_err ge vss vss nmos_lvt l=20n nfin=2            $ 0.7 ps from ck0 at the
 Npo_e ck_err ge vdd vdd pmos_lvt l=20n nfin=3
 Nl_e dl ge vss vss nmos_lvt l=20n nfin=4                $ dummy, makes the ge load equal to g0
 Npl_e dl ge vdd vdd pmos_lvt l=20n nfin=5
+
+* Balance the clock loads
+* In the lane ck0 and ck180 carry about 135 fins of gate and ck90 and ck270 about 34, so each
+* edge clock gets 100 fins of dummy gate, and ck_err 40 fins on top of the error slicer's 10.
+Ndm1n vss ck90 vss vss nmos_lvt l=20n nfin=41
+Ndm1p vdd ck90 vdd vdd pmos_lvt l=20n nfin=41
+Ndm3n vss ck270 vss vss nmos_lvt l=20n nfin=41
+Ndm3p vdd ck270 vdd vdd pmos_lvt l=20n nfin=41
+Ndmen vss ck_err vss vss nmos_lvt l=20n nfin=12
+Ndmep vdd ck_err vdd vdd pmos_lvt l=20n nfin=12
 
 * Wire load
 Cw_a0 a0 vss {0.15f*cscale}

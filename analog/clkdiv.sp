@@ -1,6 +1,6 @@
 * Clock divider and error-clock enable
 
-.subckt clkdiv ck0 clk1g clk500 en_err vdd vss
+.subckt clkdiv ck0 clk1g clk500 en_err en vdd vss
 
 * Buffer both clock phases
 Nninb ckb ck0 vss vss nmos_lvt l=20n nfin=1             $ small, ck0 also clocks the slicers
@@ -27,10 +27,14 @@ Npala talp qa vdd vdd pmos_lvt l=20n nfin=1
 Npalb sa ckp talp vdd pmos_lvt l=20n nfin=1
 Nnalb sa ckb taln vss nmos_lvt l=20n nfin=1
 Nnala taln qa vss vss nmos_lvt l=20n nfin=1
-Nnam ma mba vss vss nmos_lvt l=20n nfin=1
+Nnam ma mba xma vss nmos_lvt l=20n nfin=1
+Nname xma en vss vss nmos_lvt l=20n nfin=1
 Npam ma mba vdd vdd pmos_lvt l=20n nfin=1
-Nnas qa sa vss vss nmos_lvt l=20n nfin=2
+Npame ma en vdd vdd pmos_lvt l=20n nfin=1
+Nnas qa sa xqa vss nmos_lvt l=20n nfin=2
+Nnase xqa en vss vss nmos_lvt l=20n nfin=2
 Npas qa sa vdd vdd pmos_lvt l=20n nfin=2
+Npase qa en vdd vdd pmos_lvt l=20n nfin=1
 Npbma tbmp qa vdd vdd pmos_lvt l=20n nfin=2
 Npbmb mbb ckp tbmp vdd pmos_lvt l=20n nfin=2
 Nnbmb mbb ckb tbmn vss nmos_lvt l=20n nfin=2
@@ -47,10 +51,14 @@ Npbla tblp qbn vdd vdd pmos_lvt l=20n nfin=1
 Npblb sb ckp tblp vdd pmos_lvt l=20n nfin=1
 Nnblb sb ckb tbln vss nmos_lvt l=20n nfin=1
 Nnbla tbln qbn vss vss nmos_lvt l=20n nfin=1
-Nnbm mb mbb vss vss nmos_lvt l=20n nfin=1
+Nnbm mb mbb xmb vss nmos_lvt l=20n nfin=1
+Nnbme xmb en vss vss nmos_lvt l=20n nfin=1
 Npbm mb mbb vdd vdd pmos_lvt l=20n nfin=1
-Nnbs qbn sb vss vss nmos_lvt l=20n nfin=2
+Npbme mb en vdd vdd pmos_lvt l=20n nfin=1
+Nnbs qbn sb xqbn vss nmos_lvt l=20n nfin=2
+Nnbse xqbn en vss vss nmos_lvt l=20n nfin=2
 Npbs qbn sb vdd vdd pmos_lvt l=20n nfin=2
+Npbse qbn en vdd vdd pmos_lvt l=20n nfin=1
 Nnqb qb qbn vss vss nmos_lvt l=20n nfin=2
 Npqb qb qbn vdd vdd pmos_lvt l=20n nfin=2
 
@@ -76,11 +84,15 @@ Npcsb sc g2 tcsp vdd pmos_lvt l=20n nfin=1
 Nncsb sc g1 tcsn vss nmos_lvt l=20n nfin=1
 Nncsa tcsn mbc vss vss nmos_lvt l=20n nfin=1
 Npcla tclp tq vdd vdd pmos_lvt l=20n nfin=1
+Npcle tclp en vdd vdd pmos_lvt l=20n nfin=1
 Npclb sc g1 tclp vdd pmos_lvt l=20n nfin=1
 Nnclb sc g2 tcln vss nmos_lvt l=20n nfin=1
-Nncla tcln tq vss vss nmos_lvt l=20n nfin=1
-Nncm mc mbc vss vss nmos_lvt l=20n nfin=1
+Nncla tcln tq xcl vss nmos_lvt l=20n nfin=1
+Nncle xcl en vss vss nmos_lvt l=20n nfin=1
+Nncm mc mbc xmc vss nmos_lvt l=20n nfin=1
+Nncme xmc en vss vss nmos_lvt l=20n nfin=1
 Npcm mc mbc vdd vdd pmos_lvt l=20n nfin=1
+Npcme mc en vdd vdd pmos_lvt l=20n nfin=1
 Nncs tq sc vss vss nmos_lvt l=20n nfin=1
 Npcs tq sc vdd vdd pmos_lvt l=20n nfin=1
 Nnh1 h1 tq vss vss nmos_lvt l=20n nfin=1
@@ -109,11 +121,15 @@ Npesb se ckp tesp vdd pmos_lvt l=20n nfin=1
 Nnesb se ckb tesn vss nmos_lvt l=20n nfin=1
 Nnesa tesn mbe vss vss nmos_lvt l=20n nfin=1
 Npela telp enr vdd vdd pmos_lvt l=20n nfin=1
+Npele telp en vdd vdd pmos_lvt l=20n nfin=1
 Npelb se ckb telp vdd pmos_lvt l=20n nfin=1
 Nnelb se ckp teln vss nmos_lvt l=20n nfin=1
-Nnela teln enr vss vss nmos_lvt l=20n nfin=1
-Nnem me mbe vss vss nmos_lvt l=20n nfin=1
+Nnela teln enr xel vss nmos_lvt l=20n nfin=1
+Nnele xel en vss vss nmos_lvt l=20n nfin=1
+Nnem me mbe xme vss nmos_lvt l=20n nfin=1
+Nneme xme en vss vss nmos_lvt l=20n nfin=1
 Npem me mbe vdd vdd pmos_lvt l=20n nfin=1
+Npeme me en vdd vdd pmos_lvt l=20n nfin=1
 Nnes enr se vss vss nmos_lvt l=20n nfin=1
 Npes enr se vdd vdd pmos_lvt l=20n nfin=1
 Nnk1 k1 enr vss vss nmos_lvt l=20n nfin=1
@@ -179,5 +195,13 @@ Cw_me me vss {0.15f*cscale}
 Cw_se se vss {0.15f*cscale}
 Cw_enr enr vss {0.15f*cscale}
 Cw_k1 k1 vss {0.15f*cscale}
+Cw_xma xma vss {0.15f*cscale}
+Cw_xmb xmb vss {0.15f*cscale}
+Cw_xmc xmc vss {0.15f*cscale}
+Cw_xme xme vss {0.15f*cscale}
+Cw_xqa xqa vss {0.15f*cscale}
+Cw_xqbn xqbn vss {0.15f*cscale}
+Cw_xcl xcl vss {0.15f*cscale}
+Cw_xel xel vss {0.15f*cscale}
 
 .ends clkdiv

@@ -1,74 +1,84 @@
 * Sample demultiplexer 1:4
 
 .subckt demux qe qx qo qy qerr ck0 ck90 ck180 ck270 clk1g
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 errq vdd vss
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 errq en vdd vss
 
 * Static master-slave flop, rising edge of ck
 * The complement comes from the opposite clock phase, so no local inverter skews the pair.
 * 1-fin devices with a 2-fin output driver give 13 ps clock to q at tt and 16 ps at ss_cold.
-.subckt dmx_flop d ck ckb q qb vdd vss
+.subckt dmx_flop d ck ckb q qb en enb vdd vss
 Nmtn d ckb m vss nmos_lvt l=20n nfin=1                 $ master passes while ck is low
 Nmtp d ck m vdd pmos_lvt l=20n nfin=1
 Nmin mb m vss vss nmos_lvt l=20n nfin=1
 Nmip mb m vdd vdd pmos_lvt l=20n nfin=1
-Nmrn mr mb vss vss nmos_lvt l=20n nfin=1
+Nmrn mr mb mrx vss nmos_lvt l=20n nfin=1                $ master keeper is a NAND with en, m = 1 while en is low
+Nmrne mrx en vss vss nmos_lvt l=20n nfin=1
 Nmrp mr mb vdd vdd pmos_lvt l=20n nfin=1
+Nmrpe mr en vdd vdd pmos_lvt l=20n nfin=1
 Nmfn mr ck m vss nmos_lvt l=20n nfin=1                 $ master holds while ck is high
 Nmfp mr ckb m vdd pmos_lvt l=20n nfin=1
 Nstn mb ck s vss nmos_lvt l=20n nfin=1                 $ slave passes while ck is high
 Nstp mb ckb s vdd pmos_lvt l=20n nfin=1
 Nqn q s vss vss nmos_lvt l=20n nfin=2                  $ 2 fins drive the next flop and wire
 Nqp q s vdd vdd pmos_lvt l=20n nfin=2
-Nqbn qb q vss vss nmos_lvt l=20n nfin=1
-Nqbp qb q vdd vdd pmos_lvt l=20n nfin=1
+Nqbn qb q vss vss nmos_lvt l=20n nfin=1                 $ slave keeper is a NOR with enb, s = 0 and q = 1 while en is low
+Nqbne qb enb vss vss nmos_lvt l=20n nfin=1
+Nqbp qb q qbx vdd pmos_lvt l=20n nfin=1
+Nqbpe qbx enb vdd vdd pmos_lvt l=20n nfin=1
 Nsfn qb ckb s vss nmos_lvt l=20n nfin=1                $ slave holds while ck is low
 Nsfp qb ck s vdd pmos_lvt l=20n nfin=1
 Cw_m m vss {0.15f*cscale}
 Cw_mb mb vss {0.15f*cscale}
 Cw_mr mr vss {0.15f*cscale}
 Cw_s s vss {0.15f*cscale}
+Cw_mrx mrx vss {0.15f*cscale}
+Cw_qbx qbx vss {0.15f*cscale}
 .ends dmx_flop
 
+* invert en for the flop keepers
+Nenb enb en vss vss nmos_lvt l=20n nfin=2                  $ static, 42 keeper gates
+Npenb enb en vdd vdd pmos_lvt l=20n nfin=2
+
 * retime each stream mid-window
-Xfea qe ck270 ck90 ea eab vdd vss dmx_flop
-Xfxa qx ck0 ck180 xa xab vdd vss dmx_flop
-Xfoa qo ck90 ck270 oa oab vdd vss dmx_flop
-Xfra qerr ck270 ck90 ra rab vdd vss dmx_flop
+Xfea qe ck270 ck90 ea eab en enb vdd vss dmx_flop
+Xfxa qx ck0 ck180 xa xab en enb vdd vss dmx_flop
+Xfoa qo ck90 ck270 oa oab en enb vdd vss dmx_flop
+Xfra qerr ck270 ck90 ra rab en enb vdd vss dmx_flop
 
 * move odd data to ck0 on the way to ck180
 * A direct step from ck90 to ck180 would leave only 62.5 ps minus clock to q for set-up.
-Xfob oa ck0 ck180 ob obb vdd vss dmx_flop
+Xfob oa ck0 ck180 ob obb en enb vdd vss dmx_flop
 
 * shift even data on ck180
-Xfe0 ea ck180 ck0 e0 e0b vdd vss dmx_flop
-Xfe1 e0 ck180 ck0 e1 e1b vdd vss dmx_flop
-Xfe2 e1 ck180 ck0 e2 e2b vdd vss dmx_flop
-Xfe3 e2 ck180 ck0 e3 e3b vdd vss dmx_flop
-Xfe4 e3 ck180 ck0 e4 e4b vdd vss dmx_flop
+Xfe0 ea ck180 ck0 e0 e0b en enb vdd vss dmx_flop
+Xfe1 e0 ck180 ck0 e1 e1b en enb vdd vss dmx_flop
+Xfe2 e1 ck180 ck0 e2 e2b en enb vdd vss dmx_flop
+Xfe3 e2 ck180 ck0 e3 e3b en enb vdd vss dmx_flop
+Xfe4 e3 ck180 ck0 e4 e4b en enb vdd vss dmx_flop
 
 * shift first edge on ck180
-Xfx0 xa ck180 ck0 x0 x0b vdd vss dmx_flop
-Xfx1 x0 ck180 ck0 x1 x1b vdd vss dmx_flop
-Xfx2 x1 ck180 ck0 x2 x2b vdd vss dmx_flop
-Xfx3 x2 ck180 ck0 x3 x3b vdd vss dmx_flop
-Xfx4 x3 ck180 ck0 x4 x4b vdd vss dmx_flop
+Xfx0 xa ck180 ck0 x0 x0b en enb vdd vss dmx_flop
+Xfx1 x0 ck180 ck0 x1 x1b en enb vdd vss dmx_flop
+Xfx2 x1 ck180 ck0 x2 x2b en enb vdd vss dmx_flop
+Xfx3 x2 ck180 ck0 x3 x3b en enb vdd vss dmx_flop
+Xfx4 x3 ck180 ck0 x4 x4b en enb vdd vss dmx_flop
 
 * shift odd data on ck180
 * One stage shorter, because the odd bit arrives one ck180 cycle after the others.
-Xfo0 ob ck180 ck0 o0 o0b vdd vss dmx_flop
-Xfo1 o0 ck180 ck0 o1 o1b vdd vss dmx_flop
-Xfo2 o1 ck180 ck0 o2 o2b vdd vss dmx_flop
-Xfo3 o2 ck180 ck0 o3 o3b vdd vss dmx_flop
+Xfo0 ob ck180 ck0 o0 o0b en enb vdd vss dmx_flop
+Xfo1 o0 ck180 ck0 o1 o1b en enb vdd vss dmx_flop
+Xfo2 o1 ck180 ck0 o2 o2b en enb vdd vss dmx_flop
+Xfo3 o2 ck180 ck0 o3 o3b en enb vdd vss dmx_flop
 
 * shift second edge on ck180
-Xfy0 qy ck180 ck0 y0 y0b vdd vss dmx_flop
-Xfy1 y0 ck180 ck0 y1 y1b vdd vss dmx_flop
-Xfy2 y1 ck180 ck0 y2 y2b vdd vss dmx_flop
-Xfy3 y2 ck180 ck0 y3 y3b vdd vss dmx_flop
-Xfy4 y3 ck180 ck0 y4 y4b vdd vss dmx_flop
+Xfy0 qy ck180 ck0 y0 y0b en enb vdd vss dmx_flop
+Xfy1 y0 ck180 ck0 y1 y1b en enb vdd vss dmx_flop
+Xfy2 y1 ck180 ck0 y2 y2b en enb vdd vss dmx_flop
+Xfy3 y2 ck180 ck0 y3 y3b en enb vdd vss dmx_flop
+Xfy4 y3 ck180 ck0 y4 y4b en enb vdd vss dmx_flop
 
 * move the error bit to ck180
-Xfr0 ra ck180 ck0 r0 r0b vdd vss dmx_flop
+Xfr0 ra ck180 ck0 r0 r0b en enb vdd vss dmx_flop
 
 * invert the word clock
 * Local complement is safe here, because the chains stay still for about 125 ps after each clk1g edge.
@@ -78,23 +88,23 @@ Nckp clk1gb clk1g vdd vdd pmos_lvt l=20n nfin=2
 * load the word on clk1g, oldest bit in dout0
 * The chains change about 125 ps before and after each clk1g edge, so the load has
 * margin both ways for the divider's delay.
-Xfdout0 e4 clk1g clk1gb dout0 dout0b vdd vss dmx_flop
-Xfdout1 e3 clk1g clk1gb dout1 dout1b vdd vss dmx_flop
-Xfdout2 e2 clk1g clk1gb dout2 dout2b vdd vss dmx_flop
-Xfdout3 e1 clk1g clk1gb dout3 dout3b vdd vss dmx_flop
-Xfdout4 o3 clk1g clk1gb dout4 dout4b vdd vss dmx_flop
-Xfdout5 o2 clk1g clk1gb dout5 dout5b vdd vss dmx_flop
-Xfdout6 o1 clk1g clk1gb dout6 dout6b vdd vss dmx_flop
-Xfdout7 o0 clk1g clk1gb dout7 dout7b vdd vss dmx_flop
-Xfdout8 x4 clk1g clk1gb dout8 dout8b vdd vss dmx_flop
-Xfdout9 x3 clk1g clk1gb dout9 dout9b vdd vss dmx_flop
-Xfdout10 x2 clk1g clk1gb dout10 dout10b vdd vss dmx_flop
-Xfdout11 x1 clk1g clk1gb dout11 dout11b vdd vss dmx_flop
-Xfdout12 y4 clk1g clk1gb dout12 dout12b vdd vss dmx_flop
-Xfdout13 y3 clk1g clk1gb dout13 dout13b vdd vss dmx_flop
-Xfdout14 y2 clk1g clk1gb dout14 dout14b vdd vss dmx_flop
-Xfdout15 y1 clk1g clk1gb dout15 dout15b vdd vss dmx_flop
-Xferrq r0 clk1g clk1gb errq errqb vdd vss dmx_flop
+Xfdout0 e4 clk1g clk1gb dout0 dout0b en enb vdd vss dmx_flop
+Xfdout1 e3 clk1g clk1gb dout1 dout1b en enb vdd vss dmx_flop
+Xfdout2 e2 clk1g clk1gb dout2 dout2b en enb vdd vss dmx_flop
+Xfdout3 e1 clk1g clk1gb dout3 dout3b en enb vdd vss dmx_flop
+Xfdout4 o3 clk1g clk1gb dout4 dout4b en enb vdd vss dmx_flop
+Xfdout5 o2 clk1g clk1gb dout5 dout5b en enb vdd vss dmx_flop
+Xfdout6 o1 clk1g clk1gb dout6 dout6b en enb vdd vss dmx_flop
+Xfdout7 o0 clk1g clk1gb dout7 dout7b en enb vdd vss dmx_flop
+Xfdout8 x4 clk1g clk1gb dout8 dout8b en enb vdd vss dmx_flop
+Xfdout9 x3 clk1g clk1gb dout9 dout9b en enb vdd vss dmx_flop
+Xfdout10 x2 clk1g clk1gb dout10 dout10b en enb vdd vss dmx_flop
+Xfdout11 x1 clk1g clk1gb dout11 dout11b en enb vdd vss dmx_flop
+Xfdout12 y4 clk1g clk1gb dout12 dout12b en enb vdd vss dmx_flop
+Xfdout13 y3 clk1g clk1gb dout13 dout13b en enb vdd vss dmx_flop
+Xfdout14 y2 clk1g clk1gb dout14 dout14b en enb vdd vss dmx_flop
+Xfdout15 y1 clk1g clk1gb dout15 dout15b en enb vdd vss dmx_flop
+Xferrq r0 clk1g clk1gb errq errqb en enb vdd vss dmx_flop
 
 * wire load
 Cw_ea ea vss {0.15f*cscale}
@@ -148,6 +158,7 @@ Cw_y4b y4b vss {0.15f*cscale}
 Cw_r0 r0 vss {0.15f*cscale}
 Cw_r0b r0b vss {0.15f*cscale}
 Cw_clk1gb clk1gb vss {0.15f*cscale}
+Cw_enb enb vss {0.15f*cscale}
 Cw_errqb errqb vss {0.15f*cscale}
 Cw_dout0b dout0b vss {0.15f*cscale}
 Cw_dout1b dout1b vss {0.15f*cscale}

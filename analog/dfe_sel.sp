@@ -1,6 +1,6 @@
 * DFE decision select latch
 
-.subckt dfe_sel rz_ep rz_en rz_op rz_on d db vdd vss
+.subckt dfe_sel rz_ep rz_en rz_op rz_on d db en vdd vss
 
 * merge the set and reset pulses of both slicers
 * 2 fins, only the falling edge is timed and it goes through one NMOS
@@ -28,8 +28,11 @@ Ndb_dno db rz_op vss vss nmos_lvt l=20n nfin=4
 
 * hold d between pulses
 * 1 fin, weak enough that every pulse overrides it without a fight
+* The d keeper is a NAND with en, so d = 1 while en is low, as both data slicers hold q = 1.
 Npk_d d db vdd vdd pmos_lvt l=20n nfin=1
-Nk_d d db vss vss nmos_lvt l=20n nfin=1
+Npk_den d en vdd vdd pmos_lvt l=20n nfin=1
+Nk_d d db kd vss nmos_lvt l=20n nfin=1
+Nk_den kd en vss vss nmos_lvt l=20n nfin=1
 Npk_db db d vdd vdd pmos_lvt l=20n nfin=1
 Nk_db db d vss vss nmos_lvt l=20n nfin=1
 
@@ -38,5 +41,6 @@ Cw_sx sx vss {0.15f*cscale}
 Cw_rx rx vss {0.15f*cscale}
 Cw_setb setb vss {0.15f*cscale}
 Cw_rstb rstb vss {0.15f*cscale}
+Cw_kd kd vss {0.15f*cscale}
 
 .ends dfe_sel

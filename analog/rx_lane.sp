@@ -25,27 +25,27 @@ Xdt d db dw0 dw1 dw2 dw3 dw4 dw5 dsgn sum_p sum_n vbn vdd vss dt_tap
 Xiir d db iw0 iw1 iw2 iw3 iw4 iw5 isgn it0 it1 it2 it3 sum_p sum_n vbn vdd vss iir_tap
 
 * data and edge slicers
-Xse sum_p sum_n ck0 rze_p rze_n qe qeb et0 et1 et2 et3 et4 et5 vdd vss slicer
-Xsx sum_p sum_n ck90 rzx_p rzx_n qx qxb xt0 xt1 xt2 xt3 xt4 xt5 vdd vss slicer
-Xso sum_p sum_n ck180 rzo_p rzo_n qo qob ot0 ot1 ot2 ot3 ot4 ot5 vdd vss slicer
-Xsy sum_p sum_n ck270 rzy_p rzy_n qy qyb yt0 yt1 yt2 yt3 yt4 yt5 vdd vss slicer
+Xse sum_p sum_n ck0 rze_p rze_n qe qeb et0 et1 et2 et3 et4 et5 en vdd vss slicer
+Xsx sum_p sum_n ck90 rzx_p rzx_n qx qxb xt0 xt1 xt2 xt3 xt4 xt5 en vdd vss slicer
+Xso sum_p sum_n ck180 rzo_p rzo_n qo qob ot0 ot1 ot2 ot3 ot4 ot5 en vdd vss slicer
+Xsy sum_p sum_n ck270 rzy_p rzy_n qy qyb yt0 yt1 yt2 yt3 yt4 yt5 en vdd vss slicer
 Xerr sum_p sum_n ck_err qerr h0 h1 h2 h3 h4 h5 h6 vdd vss err_slicer
-Xsel rze_p rze_n rzo_p rzo_n d db vdd vss dfe_sel
+Xsel rze_p rze_n rzo_p rzo_n d db en vdd vss dfe_sel
 
 * clock generation
 Xvco en b0 b1 b2 b3 b4 ifine iprop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbc vdd vss vco
 Xdac f0 f1 f2 f3 f4 f5 f6 f7 vbc ifine vdd vss idac
-Xbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 en_err ck0 ck90 ck180 ck270 ck_err vdd vss clkbuf
-Xdiv ck0 clk1g clk500 en_err vdd vss clkdiv
+Xbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 en_err ck0 ck90 ck180 ck270 ck_err en vdd vss clkbuf
+Xdiv ck0 clk1g clk500 en_err en vdd vss clkdiv
 
 * clock recovery
-Xpd qe qx qo qy ck0 ck90 ck180 ck270 up0 dn0 up1 dn1 vdd vss bbpd
+Xpd qe qx qo qy ck0 ck90 ck180 ck270 up0 dn0 up1 dn1 en vdd vss bbpd
 Xcp up0 dn0 up1 dn1 gear vbc iprop vdd vss cp
 
 * demultiplexer
 Xdmx qe qx qo qy qerr ck0 ck90 ck180 ck270 clk1g
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
-+ dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 errq vdd vss demux
++ dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 errq en vdd vss demux
 
 * wire load on every joining net
 Cw_vbn vbn vss {0.15f*cscale}

@@ -1,6 +1,6 @@
 * StrongARM data slicer
 
-.subckt slicer in_p in_n clk rz_p rz_n q qb t0 t1 t2 t3 t4 t5 vdd vss
+.subckt slicer in_p in_n clk rz_p rz_n q qb t0 t1 t2 t3 t4 t5 en vdd vss
 
 * clocked tail and input pair
 * tail at 38 uA/fin with full gate drive, 6 fins for 28 ps clk to rz at 10 mV
@@ -41,10 +41,13 @@ Nrz_n rz_n fn vss vss nmos_lvt l=20n nfin=2
 * The latch hangs on rz_p/rz_n and not on fp/fn, because its state-dependent gate load
 * on fp/fn showed up as a 10 mV offset that followed the previous bit.
 * 2-fin set and reset overpower the 1-fin keeper, 2-fin outputs for demux and bbpd
+* The ql keeper is a NAND with en, so q = 1 while en is low and the latch has one DC state.
 Nset qlb rz_p vss vss nmos_lvt l=20n nfin=2
 Nrst ql rz_n vss vss nmos_lvt l=20n nfin=2
 Nphq ql qlb vdd vdd pmos_lvt l=20n nfin=1
-Nhq ql qlb vss vss nmos_lvt l=20n nfin=1
+Nphqe ql en vdd vdd pmos_lvt l=20n nfin=1
+Nhq ql qlb hq vss nmos_lvt l=20n nfin=1
+Nhqe hq en vss vss nmos_lvt l=20n nfin=1
 Nphqb qlb ql vdd vdd pmos_lvt l=20n nfin=1
 Nhqb qlb ql vss vss nmos_lvt l=20n nfin=1
 Npq q qlb vdd vdd pmos_lvt l=20n nfin=2
@@ -174,6 +177,7 @@ Cw_fp fp vss {0.15f*cscale}
 Cw_fn fn vss {0.15f*cscale}
 Cw_ql ql vss {0.15f*cscale}
 Cw_qlb qlb vss {0.15f*cscale}
+Cw_hq hq vss {0.15f*cscale}
 Cw_gtp gtp vss {0.15f*cscale}
 Cw_gtn gtn vss {0.15f*cscale}
 Cw_s s vss {0.15f*cscale}

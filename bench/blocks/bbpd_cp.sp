@@ -109,7 +109,7 @@ Rqy qys qy 100
 Vgear gears 0 PWL(0 {vdd} 8.000n {vdd} 8.015n 0)
 Rgear gears gear 100
 
-Xbbpd qe qx qo qy ck0 ck90 ck180 ck270 up0 dn0 up1 dn1 vdd 0 bbpd
+Xbbpd qe qx qo qy ck0 ck90 ck180 ck270 up0 dn0 up1 dn1 en vdd 0 bbpd
 Xcp up0 dn0 up1 dn1 gear vbc iprop vdd 0 cp
 Vip iprop 0 0.4
 
@@ -119,8 +119,11 @@ Cwd0 dn0 0 0.15f
 Cwu1 up1 0 0.15f
 Cwd1 dn1 0 0.15f
 
-* start from zero, because the DC solution fails at ss_cold
-.tran 1p 14.80n 0 1p uic
+* hold every flop with en until 150 ps, before the first ck0 rise
+Ven ens 0 PWL(0 0 150p 0 165p {vdd})
+Ren ens en 100
+
+.tran 1p 14.80n 0 1p
 
 .control
 set noaskquit

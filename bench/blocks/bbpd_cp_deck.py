@@ -78,7 +78,7 @@ o += "Vqy qys 0 PWL(" + pwl(qy, t0 + 187.5 + 50 - 7.5) + ")\n"
 o += "Rqe qes qe 100\nRqx qxs qx 100\nRqo qos qo 100\nRqy qys qy 100\n\n"
 o += f"* gear drops to tracking between the two halves\n"
 o += f"Vgear gears 0 PWL(0 {{vdd}} {tgear:.3f}n {{vdd}} {tgear+0.015:.3f}n 0)\nRgear gears gear 100\n\n"
-o += """Xbbpd qe qx qo qy ck0 ck90 ck180 ck270 up0 dn0 up1 dn1 vdd 0 bbpd
+o += """Xbbpd qe qx qo qy ck0 ck90 ck180 ck270 up0 dn0 up1 dn1 en vdd 0 bbpd
 Xcp up0 dn0 up1 dn1 gear vbc iprop vdd 0 cp
 Vip iprop 0 0.4
 
@@ -89,8 +89,9 @@ Cwu1 up1 0 0.15f
 Cwd1 dn1 0 0.15f
 
 """
-o += "* start from zero, because the DC solution fails at ss_cold\n"
-o += f".tran 1p {tend:.2f}n 0 1p uic\n\n.control\nset noaskquit\nrun\n\n"
+o += "* hold every flop with en until 150 ps, before the first ck0 rise\n"
+o += "Ven ens 0 PWL(0 0 150p 0 165p {vdd})\nRen ens en 100\n\n"
+o += f".tran 1p {tend:.2f}n 0 1p\n\n.control\nset noaskquit\nrun\n\n"
 o += "* measure supply and one vote of 250 ps\nmeas tran vsup avg v(vdd)\nmeas tran idd avg i(Vdd) from=1.375n\nlet bbpd_cp_power_uw = -idd * vsup * 1e6\nlet pulse = vsup * 250p\n"
 for g in ("acq", "trk"):
     a, b, c, d = W[g]

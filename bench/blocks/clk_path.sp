@@ -8,18 +8,17 @@ Vbuf vbuf 0 {vdd}
 Vdiv vdiv 0 {vdd}
 Vaux vaux 0 {vdd}
 
-* vbc stand-in and proportional sink stand-in for the charge pump base
+* vbc stand-in
 Ic vaux vbc 5u
 Nref vbc vbc 0 0 nmos_lvt l=20n nfin=1
-Ncp iprop vbc 0 0 nmos_lvt l=20n nfin=4
 
 * band 16, fine code 63, within 0.04% of 4 GHz at tt
 Ven en 0 pwl(0 0 50p 0 65p {vdd})
 Vhi hi 0 {vdd}
 Xv en 0 0 0 0 hi ifine iprop p0 p1 p2 p3 p4 p5 p6 p7 vbc vvco 0 vco
 Xd hi hi hi hi hi hi 0 0 vbc ifine vvco 0 idac
-Xb p0 p1 p2 p3 p4 p5 p6 p7 en_err ck0 ck90 ck180 ck270 ck_err vbuf 0 clkbuf
-Xk ck0 clk1g clk500 en_err vdiv 0 clkdiv
+Xb p0 p1 p2 p3 p4 p5 p6 p7 en_err ck0 ck90 ck180 ck270 ck_err en vbuf 0 clkbuf
+Xk ck0 clk1g clk500 en_err en vdiv 0 clkdiv
 
 * wire on every net between blocks
 Cw0 p0 0 {0.15f*cscale}
@@ -33,18 +32,78 @@ Cw7 p7 0 {0.15f*cscale}
 Cwf ifine 0 {0.15f*cscale}
 Cwp iprop 0 {0.15f*cscale}
 Cwe en_err 0 {0.15f*cscale}
+Cwc0 ck0 0 {0.15f*cscale}
+Cwc1 ck90 0 {0.15f*cscale}
+Cwc2 ck180 0 {0.15f*cscale}
+Cwc3 ck270 0 {0.15f*cscale}
+Cwce ck_err 0 {0.15f*cscale}
+Cwg clk1g 0 {0.15f*cscale}
+Cwsp sum_p 0 {0.15f*cscale}
+Cwsn sum_n 0 {0.15f*cscale}
+Cwd d 0 {0.15f*cscale}
+Cwdb db 0 {0.15f*cscale}
+Cwze_p rze_p 0 {0.15f*cscale}
+Cwze_n rze_n 0 {0.15f*cscale}
+Cwzo_p rzo_p 0 {0.15f*cscale}
+Cwzo_n rzo_n 0 {0.15f*cscale}
+Cwzx_p rzx_p 0 {0.15f*cscale}
+Cwzx_n rzx_n 0 {0.15f*cscale}
+Cwzy_p rzy_p 0 {0.15f*cscale}
+Cwzy_n rzy_n 0 {0.15f*cscale}
+Cwqe qe 0 {0.15f*cscale}
+Cwqx qx 0 {0.15f*cscale}
+Cwqo qo 0 {0.15f*cscale}
+Cwqy qy 0 {0.15f*cscale}
+Cwqerr qerr 0 {0.15f*cscale}
+Cwu0 up0 0 {0.15f*cscale}
+Cwn0 dn0 0 {0.15f*cscale}
+Cwu1 up1 0 {0.15f*cscale}
+Cwn1 dn1 0 {0.15f*cscale}
 
-* slicer, flip-flop and demux loads
-Cl0 ck0 0 8f
-Cl1 ck90 0 8f
-Cl2 ck180 0 8f
-Cl3 ck270 0 8f
-Cle ck_err 0 3f
-Clg clk1g 0 20f
-Clh clk500 0 3f
+* summer stand-in, 100 mVppd toggling every 1 ns through the summer load impedance
+Vsp sps 0 PULSE(0.55 0.45 0.6n 25p 25p 975p 2n)
+Vsn sns 0 PULSE(0.45 0.55 0.6n 25p 25p 975p 2n)
+Rsp sps sum_p 135
+Rsn sns sum_n 135
+Vz tz 0 0
+Vgear gear 0 0
 
-.option rshunt=1e9
-.tran 1p 7n
+* every block that the lane hangs on the clocks, on its own supply
+Xse sum_p sum_n ck0 rze_p rze_n qe qeb tz tz tz tz tz tz en vaux 0 slicer
+Xsx sum_p sum_n ck90 rzx_p rzx_n qx qxb tz tz tz tz tz tz en vaux 0 slicer
+Xso sum_p sum_n ck180 rzo_p rzo_n qo qob tz tz tz tz tz tz en vaux 0 slicer
+Xsy sum_p sum_n ck270 rzy_p rzy_n qy qyb tz tz tz tz tz tz en vaux 0 slicer
+Xerr sum_p sum_n ck_err qerr tz tz tz tz tz tz tz vaux 0 err_slicer
+Xsel rze_p rze_n rzo_p rzo_n d db en vaux 0 dfe_sel
+Xpd qe qx qo qy ck0 ck90 ck180 ck270 up0 dn0 up1 dn1 en vaux 0 bbpd
+Xcp up0 dn0 up1 dn1 gear vbc iprop vaux 0 cp
+Xdmx qe qx qo qy qerr ck0 ck90 ck180 ck270 clk1g
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
++ dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 errq en vaux 0 demux
+
+* logic loads, as in the lane bench
+Cld0 dout0 0 1f
+Cld1 dout1 0 1f
+Cld2 dout2 0 1f
+Cld3 dout3 0 1f
+Cld4 dout4 0 1f
+Cld5 dout5 0 1f
+Cld6 dout6 0 1f
+Cld7 dout7 0 1f
+Cld8 dout8 0 1f
+Cld9 dout9 0 1f
+Cld10 dout10 0 1f
+Cld11 dout11 0 1f
+Cld12 dout12 0 1f
+Cld13 dout13 0 1f
+Cld14 dout14 0 1f
+Cld15 dout15 0 1f
+Clderr errq 0 1f
+Clg clk1g 0 2f
+Clh clk500 0 2f
+
+.option rshunt=1e9 gminsteps=0
+.tran 1p 7n 0 2p
 .control
 run
 echo "progress: transient done"
@@ -85,6 +144,9 @@ if abs(s270 - 3*q) > skew
   let skew = abs(s270 - 3*q)
 end
 let ck_skew_ps = skew*1e12
+let ck90_error_ps = (s90 - q)*1e12
+let ck180_error_ps = (s180 - 2*q)*1e12
+let ck270_error_ps = (s270 - 3*q)*1e12
 
 * edges and duty cycle of ck0
 meas tran tr1 when v(ck0)=$&lo rise=16
@@ -166,6 +228,9 @@ let clkdiv_mw = -idiv*vsup*1e3
 * report
 echo "ck_ghz = $&ck_ghz"
 echo "ck_skew_ps = $&ck_skew_ps"
+echo "ck90_error_ps = $&ck90_error_ps"
+echo "ck180_error_ps = $&ck180_error_ps"
+echo "ck270_error_ps = $&ck270_error_ps"
 echo "ck_rise_ps = $&ck_rise_ps"
 echo "ck_fall_ps = $&ck_fall_ps"
 echo "ck270_rise_ps = $&ck270_rise_ps"

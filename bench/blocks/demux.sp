@@ -107,9 +107,9 @@ Vqy qys 0 PWL(0 {vdd}
 + 9780.0p 0 9795.0p {vdd})
 * error decision once a word
 Vqerr qerrs 0 PWL(0 0
-+ 2592.5p 0 2607.5p {vdd}
-+ 7592.5p {vdd} 7607.5p 0
-+ 10592.5p 0 10607.5p {vdd})
++ 2342.5p 0 2357.5p {vdd}
++ 7342.5p {vdd} 7357.5p 0
++ 10342.5p 0 10357.5p {vdd})
 Rqe qes qe 100
 Rqx qxs qx 100
 Rqo qos qo 100
@@ -117,7 +117,7 @@ Rqy qys qy 100
 Rqerr qerrs qerr 100
 
 Xdemux qe qx qo qy qerr ck0 ck90 ck180 ck270 clk1g
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 errq vdd 0 demux
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 errq en vdd 0 demux
 
 * load each output with a flop input and wire
 Cl0 dout0 0 0.65f
@@ -138,8 +138,11 @@ Cl14 dout14 0 0.65f
 Cl15 dout15 0 0.65f
 Clerr errq 0 0.65f
 
-* start from zero, because the DC solution fails at ss_cold
-.tran 1p 9.40n 0 1p uic
+* hold every flop with en until 150 ps, before the first ck0 rise
+Ven ens 0 PWL(0 0 150p 0 165p {vdd})
+Ren ens en 100
+
+.tran 1p 9.40n 0 1p
 
 .control
 set noaskquit

@@ -18,11 +18,8 @@ def pwl(vals, t_first, period=250.0):
             pts.append(f"{t:.1f}p {a} {t + 15:.1f}p {b}")
     return "\n+ ".join(pts)
 qe, qo, qx, qy = d[0::2], d[1::2], e[0::2], e[1::2]
-# error slicer output changes 50 ps after the ck0 rise that follows each word clock edge
-tq_err = t0 + 250 + 50 - 7.5
-def err_at(t):
-    j = int((t - (tq_err + 7.5)) // 1000)
-    return err[max(j, 0)]
+# error slicer output changes 50 ps after the ck0 rise that raises each word clock
+tq_err = t0 + 50 - 7.5
 exp = {f"dout{k}": [] for k in range(16)}
 exp["errq"] = []
 for j in WORDS:
@@ -32,7 +29,8 @@ for j in WORDS:
         exp[f"dout{4 + i}"].append(d[2 * (b + i) + 1])
         exp[f"dout{8 + i}"].append(e[2 * (b + i)])
         exp[f"dout{12 + i}"].append(e[2 * (b + i) + 1])
-    exp["errq"].append(err_at(t0 + 1000 * j - 312.5))
+    # error decision from the same ck0 edge as the even bit in dout2
+    exp["errq"].append(err[j - 1])
 tend = (t0 + 1000 * (max(WORDS) + 1) + 100) / 1000
 o = """Demultiplexer testbench
 * Written by demux_deck.py beside it, which holds the pattern and the expected words.
@@ -65,13 +63,14 @@ o += "* error decision once a word\n"
 o += "Vqerr qerrs 0 PWL(" + pwl(err, tq_err, 1000.0) + ")\n"
 o += "Rqe qes qe 100\nRqx qxs qx 100\nRqo qos qo 100\nRqy qys qy 100\nRqerr qerrs qerr 100\n\n"
 outs = " ".join(f"dout{i}" for i in range(16))
-o += f"Xdemux qe qx qo qy qerr ck0 ck90 ck180 ck270 clk1g\n+ {outs} errq vdd 0 demux\n\n"
+o += f"Xdemux qe qx qo qy qerr ck0 ck90 ck180 ck270 clk1g\n+ {outs} errq en vdd 0 demux\n\n"
 o += "* load each output with a flop input and wire\n"
 for k in list(range(16)):
     o += f"Cl{k} dout{k} 0 0.65f\n"
 o += "Clerr errq 0 0.65f\n\n"
-o += "* start from zero, because the DC solution fails at ss_cold\n"
-o += f".tran 1p {tend:.2f}n 0 1p uic\n\n.control\nset noaskquit\nrun\nmeas tran vsup avg v(vdd)\nmeas tran idd avg i(Vdd) from=2n\n"
+o += "* hold every flop with en until 150 ps, before the first ck0 rise\n"
+o += "Ven ens 0 PWL(0 0 150p 0 165p {vdd})\nRen ens en 100\n\n"
+o += f".tran 1p {tend:.2f}n 0 1p\n\n.control\nset noaskquit\nrun\nmeas tran vsup avg v(vdd)\nmeas tran idd avg i(Vdd) from=2n\n"
 o += "linearize " + " ".join(f"v({n})" for n in exp) + "\nlet vth = tran1.vsup / 2\n\n"
 o += "* expected words " + f"{min(WORDS)} to {max(WORDS)}, one value a word\n"
 for n, v in exp.items():

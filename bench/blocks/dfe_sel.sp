@@ -39,9 +39,13 @@ Rsn in in_n 135
 * trim code 0
 Vz tz 0 0
 
-Xse in_p in_n ck0 rze_p rze_n qe qeb tz tz tz tz tz tz vdd vss slicer
-Xso in_p in_n ck180 rzo_p rzo_n qo qob tz tz tz tz tz tz vdd vss slicer
-Xsel rze_p rze_n rzo_p rzo_n d db vdd vss dfe_sel
+* release the latches before the first clock edge
+Ven ens 0 PWL(0 0 40p 0 55p {vdd})
+Ren ens en 100
+
+Xse in_p in_n ck0 rze_p rze_n qe qeb tz tz tz tz tz tz en vdd vss slicer
+Xso in_p in_n ck180 rzo_p rzo_n qo qob tz tz tz tz tz tz en vdd vss slicer
+Xsel rze_p rze_n rzo_p rzo_n d db en vdd vss dfe_sel
 
 * tap inputs on d and db, demux and phase detector on q
 Cd d vss {4f*cscale}

@@ -141,7 +141,8 @@ set num_threads=1
 save v(pad_p) v(pad_n) v(xlane.sum_p) v(xlane.sum_n) v(xlane.ck0) v(xlane.ck180)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk1g)
-+ v(xlane.up0) v(xlane.dn0) v(xlane.up1) v(xlane.dn1) i(vdd_ip) v(xlane.xctle.sp) v(xlane.xctle.sn) v(xlane.xsum.tail) $LANE_SAVE
++ v(xlane.up0) v(xlane.dn0) v(xlane.up1) v(xlane.dn1) i(vdd_ip) v(xlane.xctle.sp) v(xlane.xctle.sn) v(xlane.xsum.tail)
++ v(xlane.ck90) v(xlane.ck270) v(xlane.ck_err) $LANE_SAVE
 tran 1p ${t_stop} 0 3p
 rusage
 set wr_singlescale
@@ -149,7 +150,8 @@ set wr_vecnames
 wrdata lane.txt v(pad_p) v(pad_n) v(xlane.sum_p) v(xlane.sum_n) v(xlane.ck0) v(xlane.ck180)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk1g)
-+ v(xlane.up0) v(xlane.dn0) v(xlane.up1) v(xlane.dn1) i(vdd_ip) v(xlane.xctle.sp) v(xlane.xctle.sn) v(xlane.xsum.tail) $LANE_SAVE
++ v(xlane.up0) v(xlane.dn0) v(xlane.up1) v(xlane.dn1) i(vdd_ip) v(xlane.xctle.sp) v(xlane.xctle.sn) v(xlane.xsum.tail)
++ v(xlane.ck90) v(xlane.ck270) v(xlane.ck_err) $LANE_SAVE
 .endc
 .end
 DECK
@@ -181,5 +183,7 @@ echo "lane_bits_simulated = $total"
 "$meas/wave_stats" --wave lane.txt --col 'v(xlane.sum_n)' --from "$t_cmp" --to "$t_stop" --scale 1000 --name sum_n_mv > sum_n.txt
 awk '$1 == "sum_p_mv_mean" { p = $3 } $1 == "sum_n_mv_mean" { n = $3 } END { if (p == "" || n == "") exit 1; printf "summer_cm_mv = %.1f\n", (p + n) / 2 }' sum_p.txt sum_n.txt \
   || { echo "lane: summer common mode not measured" >&2; exit 1; }
+"$meas/clock_skew" --wave lane.txt --clocks 'v(xlane.ck0),v(xlane.ck90),v(xlane.ck180),v(xlane.ck270)' --err 'v(xlane.ck_err)' \
+  --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --from "$t_cmp" --to "$t_stop"
 "$meas/votes" --wave lane.txt --cols 'v(xlane.up0),v(xlane.dn0),v(xlane.up1),v(xlane.dn1)' --from "$t_cmp" --to "$t_stop" --pulse 250e-12 \
   --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')"
