@@ -105,7 +105,7 @@ Xfdn0 d0 ck0 ck180 dn0 dnb0 en enb vdd vss pd_flop
 Xfup1 u1 ck0 ck180 up1 upb1 en enb vdd vss pd_flop
 Xfdn1 d1 ck0 ck180 dn1 dnb1 en enb vdd vss pd_flop
 
-* wire load
+* add wire load
 Cw_ea ea vss {0.15f*cscale}
 Cw_eab eab vss {0.15f*cscale}
 Cw_x x vss {0.15f*cscale}

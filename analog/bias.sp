@@ -8,7 +8,7 @@ Rfc iref vbc {20k*rscale}
 Cvbc vbc vss {1p*cscale}
 
 * divide vdd for the drop reference
-Rtop vdd vref {16k*rscale}                      $ 0.2286 of vdd, 0.160 V at tt
+Rtop vdd vref {16k*rscale}                      $ vref 0.771 of vdd, 0.160 V below it at tt
 Rbot vref vss {54k*rscale}
 Cvref vref vss {0.5p*cscale}
 

@@ -2,7 +2,7 @@
 
 .subckt clkbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 en_err ck0 ck90 ck180 ck270 ck_err en vdd vss
 
-* Restore the ring phases to full swing, odd phases as dummies
+* restore the ring phases to full swing, odd phases as dummies
 Ni0 a0 ph4 vss vss nmos_lvt l=20n nfin=2                $ ring high level is vring, about 0.53 V
 Npi0 a0 ph4 vdd vdd pmos_lvt l=20n nfin=2               $ equal fins skew the trip point low, duty 55%
 Ni1 a1 ph6 vss vss nmos_lvt l=20n nfin=2
@@ -20,7 +20,9 @@ Npd5 d5 ph5 vdd vdd pmos_lvt l=20n nfin=2
 Nd7 d7 ph7 vss vss nmos_lvt l=20n nfin=2
 Npd7 d7 ph7 vdd vdd pmos_lvt l=20n nfin=2
 
-* Gate every path with a NAND, en_err on the ck_err copy of ck0
+* gate every path with a NAND, en on the slicer clocks and en_err on ck_err
+* en low holds all four clocks low, so every StrongARM precharges at DC and the DFE loop
+* through the odd slicer is open. Otherwise the loop has no latched DC solution.
 * Each input inverter drives two NANDs (live and dummy) so that all four paths see the same load.
 Npn0a g0 a0 vdd vdd pmos_lvt l=20n nfin=2               $ drives the 14-fin output stage
 Npn0b g0 en vdd vdd pmos_lvt l=20n nfin=2
@@ -55,8 +57,8 @@ Npn3xb gx3 vss vdd vdd pmos_lvt l=20n nfin=2
 Nn3xa gx3 a3 s3x vss nmos_lvt l=20n nfin=3
 Nn3xb s3x vss vss vss nmos_lvt l=20n nfin=3
 
-* Drive 8 fF on each slicer clock
-No0 ck0 g0 vss vss nmos_lvt l=20n nfin=6                $ 16.8 ps rise, 17.4 ps fall into 8 fF
+* drive the slicer clocks
+No0 ck0 g0 vss vss nmos_lvt l=20n nfin=6                $ 12.2 ps rise into the lane's ck0 load at tt
 Npo0 ck0 g0 vdd vdd pmos_lvt l=20n nfin=8
 No1 ck90 g1 vss vss nmos_lvt l=20n nfin=6
 Npo1 ck90 g1 vdd vdd pmos_lvt l=20n nfin=8
@@ -65,15 +67,16 @@ Npo2 ck180 g2 vdd vdd pmos_lvt l=20n nfin=8
 No3 ck270 g3 vss vss nmos_lvt l=20n nfin=6
 Npo3 ck270 g3 vdd vdd pmos_lvt l=20n nfin=8
 
-* Drive 3 fF on ck_err with a 3/8 copy of the ck0 driver
-No_e ck_err ge vss vss nmos_lvt l=20n nfin=2            $ 0.7 ps from ck0 at the rising edge
+* drive ck_err with a third of the ck0 driver
+No_e ck_err ge vss vss nmos_lvt l=20n nfin=2            $ 2 of 6 NMOS and 3 of 8 PMOS fins, 0.4 ps after ck0 at tt
 Npo_e ck_err ge vdd vdd pmos_lvt l=20n nfin=3
 Nl_e dl ge vss vss nmos_lvt l=20n nfin=4                $ dummy, makes the ge load equal to g0
 Npl_e dl ge vdd vdd pmos_lvt l=20n nfin=5
 
-* Balance the clock loads
-* In the lane ck0 and ck180 carry about 135 fins of gate and ck90 and ck270 about 34, so each
-* edge clock gets 100 fins of dummy gate, and ck_err 40 fins on top of the error slicer's 10.
+* balance the clock loads
+* The demux and phase detector hang about 100 more fins of gate on ck0 and ck180 than on
+* ck90 and ck270. 82 fins of dummy gate on each edge clock and 24 on ck_err bring the
+* quadrature error to 0.6 ps and ck_err to 0.4 ps after ck0 at tt, from 5.3 ps and -4.5 ps.
 Ndm1n vss ck90 vss vss nmos_lvt l=20n nfin=41
 Ndm1p vdd ck90 vdd vdd pmos_lvt l=20n nfin=41
 Ndm3n vss ck270 vss vss nmos_lvt l=20n nfin=41
@@ -81,7 +84,7 @@ Ndm3p vdd ck270 vdd vdd pmos_lvt l=20n nfin=41
 Ndmen vss ck_err vss vss nmos_lvt l=20n nfin=12
 Ndmep vdd ck_err vdd vdd pmos_lvt l=20n nfin=12
 
-* Wire load
+* add wire load
 Cw_a0 a0 vss {0.15f*cscale}
 Cw_a1 a1 vss {0.15f*cscale}
 Cw_a2 a2 vss {0.15f*cscale}

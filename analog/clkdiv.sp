@@ -2,16 +2,17 @@
 
 .subckt clkdiv ck0 clk1g clk500 en_err en vdd vss
 
-* Buffer both clock phases
+* buffer both clock phases
 Nninb ckb ck0 vss vss nmos_lvt l=20n nfin=1             $ small, ck0 also clocks the slicers
 Npinb ckb ck0 vdd vdd pmos_lvt l=20n nfin=2
 Nninp ckp ckb vss vss nmos_lvt l=20n nfin=2
 Npinp ckp ckb vdd vdd pmos_lvt l=20n nfin=3
 
-* Count ck0 in a two-stage Johnson counter
+* count ck0 in a two-stage Johnson counter
 * Static master-slave flip-flops are used because the dynamic TSPC nodes float at DC.
-* Every state of the counter is in its cycle, so it starts from any state.
-Npama tamp qb vdd vdd pmos_lvt l=20n nfin=2             $ ck0 to clk1g 67 ps at tt
+* Every state of the counter is in its cycle, so it starts from any state. While en is low,
+* qa, qbn and every master keeper output are NANDs forced high, so the divider has one DC state.
+Npama tamp qb vdd vdd pmos_lvt l=20n nfin=2             $ ck0 to clk1g 55 ps at tt
 Npamb mba ckp tamp vdd pmos_lvt l=20n nfin=2
 Nnamb mba ckb tamn vss nmos_lvt l=20n nfin=2
 Nnama tamn qb vss vss nmos_lvt l=20n nfin=2
@@ -62,15 +63,15 @@ Npbse qbn en vdd vdd pmos_lvt l=20n nfin=1
 Nnqb qb qbn vss vss nmos_lvt l=20n nfin=2
 Npqb qb qbn vdd vdd pmos_lvt l=20n nfin=2
 
-* Drive clk1g into 20 fF
+* drive clk1g into the demux
 Nng1 g1 qbn vss vss nmos_lvt l=20n nfin=2
 Npg1 g1 qbn vdd vdd pmos_lvt l=20n nfin=3
 Nng2 g2 g1 vss vss nmos_lvt l=20n nfin=3
 Npg2 g2 g1 vdd vdd pmos_lvt l=20n nfin=4
-Nng3 clk1g g2 vss vss nmos_lvt l=20n nfin=8             $ 28 ps rise into 20 fF
+Nng3 clk1g g2 vss vss nmos_lvt l=20n nfin=8             $ 8 ps rise into 17 flops at tt
 Npg3 clk1g g2 vdd vdd pmos_lvt l=20n nfin=11
 
-* Toggle on clk1g for clk500
+* toggle on clk1g for clk500
 Npcma tcmp tq vdd vdd pmos_lvt l=20n nfin=1
 Npcmb mbc g1 tcmp vdd pmos_lvt l=20n nfin=1
 Nncmb mbc g2 tcmn vss nmos_lvt l=20n nfin=1
@@ -100,13 +101,13 @@ Nph1 h1 tq vdd vdd pmos_lvt l=20n nfin=2
 Nnh2 clk500 h1 vss vss nmos_lvt l=20n nfin=2
 Nph2 clk500 h1 vdd vdd pmos_lvt l=20n nfin=3
 
-* Decode the cycle before qb rises
+* decode the cycle before qb rises
 Npd1 en_n qa vdd vdd pmos_lvt l=20n nfin=2              $ qa high and qb low
 Npd2 en_n qbn vdd vdd pmos_lvt l=20n nfin=2
 Nnd1 en_n qa sd vss nmos_lvt l=20n nfin=2
 Nnd2 sd qbn vss vss nmos_lvt l=20n nfin=2
 
-* Retime on the falling edge of ck0
+* retime on the falling edge of ck0
 * This keeps en_err stable while ck0 is high, so ck_err is never cut short. It changes about 60 ps after the falling edge.
 Npema temp en_n vdd vdd pmos_lvt l=20n nfin=1
 Npemb mbe ckb temp vdd pmos_lvt l=20n nfin=1
@@ -137,7 +138,7 @@ Npk1 k1 enr vdd vdd pmos_lvt l=20n nfin=2
 Nnk2 en_err k1 vss vss nmos_lvt l=20n nfin=2
 Npk2 en_err k1 vdd vdd pmos_lvt l=20n nfin=3
 
-* Wire load
+* add wire load
 Cw_ckb ckb vss {0.15f*cscale}
 Cw_ckp ckp vss {0.15f*cscale}
 Cw_tamp tamp vss {0.15f*cscale}

@@ -81,13 +81,14 @@ Xfy4 y3 ck180 ck0 y4 y4b en enb vdd vss dmx_flop
 Xfr0 ra ck180 ck0 r0 r0b en enb vdd vss dmx_flop
 
 * invert the word clock
-* Local complement is safe here, because the chains stay still for about 125 ps after each clk1g edge.
+* A local complement is safe here, because the chains shift about 80 ps after each clk1g edge at tt.
 Nckn clk1gb clk1g vss vss nmos_lvt l=20n nfin=2               $ 2 fins for 17 load flops
 Nckp clk1gb clk1g vdd vdd pmos_lvt l=20n nfin=2
 
 * load the word on clk1g, oldest bit in dout0
-* The chains change about 125 ps before and after each clk1g edge, so the load has
-* margin both ways for the divider's delay.
+* The chains shift on ck180, about 140 ps after the ck0 edge that raises clk1g, so the load has
+* about 80 ps of hold and 170 ps of set-up at tt. errq carries the error decision from that same
+* ck0 edge one word later, so it pairs with the even bit in dout2.
 Xfdout0 e4 clk1g clk1gb dout0 dout0b en enb vdd vss dmx_flop
 Xfdout1 e3 clk1g clk1gb dout1 dout1b en enb vdd vss dmx_flop
 Xfdout2 e2 clk1g clk1gb dout2 dout2b en enb vdd vss dmx_flop
@@ -106,7 +107,7 @@ Xfdout14 y2 clk1g clk1gb dout14 dout14b en enb vdd vss dmx_flop
 Xfdout15 y1 clk1g clk1gb dout15 dout15b en enb vdd vss dmx_flop
 Xferrq r0 clk1g clk1gb errq errqb en enb vdd vss dmx_flop
 
-* wire load
+* add wire load
 Cw_ea ea vss {0.15f*cscale}
 Cw_eab eab vss {0.15f*cscale}
 Cw_xa xa vss {0.15f*cscale}

@@ -36,7 +36,7 @@ Nk_den kd en vss vss nmos_lvt l=20n nfin=1
 Npk_db db d vdd vdd pmos_lvt l=20n nfin=1
 Nk_db db d vss vss nmos_lvt l=20n nfin=1
 
-* wire load
+* add wire load
 Cw_sx sx vss {0.15f*cscale}
 Cw_rx rx vss {0.15f*cscale}
 Cw_setb setb vss {0.15f*cscale}

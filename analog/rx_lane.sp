@@ -47,7 +47,7 @@ Xdmx qe qx qo qy qerr ck0 ck90 ck180 ck270 clk1g
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 errq en vdd vss demux
 
-* wire load on every joining net
+* add wire load on every joining net
 Cw_vbn vbn vss {0.15f*cscale}
 Cw_vbc vbc vss {0.15f*cscale}
 Cw_in_p in_p vss {0.15f*cscale}
@@ -99,7 +99,7 @@ Cw_dn1 dn1 vss {0.15f*cscale}
 Cw_clk1g clk1g vss {0.15f*cscale}
 Cw_refclk refclk vss {0.15f*cscale}
 
-* wire load on every port
+* add wire load on every port
 Cw_pad_p pad_p vss {0.15f*cscale}
 Cw_pad_n pad_n vss {0.15f*cscale}
 Cw_iref iref vss {0.15f*cscale}

@@ -123,6 +123,8 @@ Cwd1 dn1 0 0.15f
 Ven ens 0 PWL(0 0 150p 0 165p {vdd})
 Ren ens en 100
 
+* give every node 1 Gohm to ground, because the cold operating point finds no solution without it
+.options rshunt=1e9
 .tran 1p 14.80n 0 1p
 
 .control

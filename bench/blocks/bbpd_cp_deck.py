@@ -91,6 +91,7 @@ Cwd1 dn1 0 0.15f
 """
 o += "* hold every flop with en until 150 ps, before the first ck0 rise\n"
 o += "Ven ens 0 PWL(0 0 150p 0 165p {vdd})\nRen ens en 100\n\n"
+o += "* give every node 1 Gohm to ground, because the cold operating point finds no solution without it\n.options rshunt=1e9\n"
 o += f".tran 1p {tend:.2f}n 0 1p\n\n.control\nset noaskquit\nrun\n\n"
 o += "* measure supply and one vote of 250 ps\nmeas tran vsup avg v(vdd)\nmeas tran idd avg i(Vdd) from=1.375n\nlet bbpd_cp_power_uw = -idd * vsup * 1e6\nlet pulse = vsup * 250p\n"
 for g in ("acq", "trk"):

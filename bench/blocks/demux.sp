@@ -142,6 +142,8 @@ Clerr errq 0 0.65f
 Ven ens 0 PWL(0 0 150p 0 165p {vdd})
 Ren ens en 100
 
+* give every node 1 Gohm to ground, because the cold operating point finds no solution without it
+.options rshunt=1e9
 .tran 1p 9.40n 0 1p
 
 .control

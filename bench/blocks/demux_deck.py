@@ -70,6 +70,7 @@ for k in list(range(16)):
 o += "Clerr errq 0 0.65f\n\n"
 o += "* hold every flop with en until 150 ps, before the first ck0 rise\n"
 o += "Ven ens 0 PWL(0 0 150p 0 165p {vdd})\nRen ens en 100\n\n"
+o += "* give every node 1 Gohm to ground, because the cold operating point finds no solution without it\n.options rshunt=1e9\n"
 o += f".tran 1p {tend:.2f}n 0 1p\n\n.control\nset noaskquit\nrun\nmeas tran vsup avg v(vdd)\nmeas tran idd avg i(Vdd) from=2n\n"
 o += "linearize " + " ".join(f"v({n})" for n in exp) + "\nlet vth = tran1.vsup / 2\n\n"
 o += "* expected words " + f"{min(WORDS)} to {max(WORDS)}, one value a word\n"

@@ -13,10 +13,24 @@ Code bits arrive one port a bit at CMOS levels (0 or `vdd`) and are static durin
 | Net | Meaning at tt | Source |
 |---|---|---|
 | `vbn` | Gate of CML tails. Each fin of an `nmos_lvt` tail with 0.12 V or more across it sinks 10 uA/rscale, so every I·R drop holds over rscale | bias |
-| `vbc` | Gate of NMOS current sources copied from `iref`. Each fin of an `nmos_lvt` source sinks 5 uA at every corner | bias |
+| `vbc` | Gate of NMOS current sources copied from `iref`. Each fin of an `nmos_lvt` source sinks 5 uA at the diode's own Vds and 4.6 to 4.7 uA at 0.2 V at every corner | bias |
 | `iref` | 20 uA into the IP from the bench | bench |
 
+The loop has one DC state while `iref` flows. The `bias` bench starts it from a supply ramp and from the zero-current state (every tail off) and holds both results to the same `vbn`.
+
 A block testbench can stand in for `bias` with `Iu vdd vbn {10u/rscale}` into a diode-connected 1-fin `nmos_lvt`, and `Ic vdd vbc 5u` into another.
+
+## Enable
+
+`en` is low while the supply and bias come up and rises before the lane runs. While it is low every latch and flop holds one state, so the lane has exactly one DC operating point, and the VCO ring stands still. You must keep `en` low at the start of any deck that solves an operating point with these blocks.
+
+| Block | State while `en` is low |
+|---|---|
+| slicer | `q` = 1, `qb` = 0 |
+| dfe_sel | `d` = 1, `db` = 0 |
+| clkbuf | `ck0`, `ck90`, `ck180`, `ck270` and `ck_err` low, so every StrongARM precharges |
+| clkdiv | Counter outputs `qa` = `qbn` = 1, `en_err` = 0 |
+| bbpd, demux | Every flop `q` = 1 (master node high, slave node low) |
 
 ## Data path
 
@@ -27,9 +41,9 @@ A block testbench can stand in for `bias` with `Iu vdd vbn {10u/rscale}` into a 
 | summer | `in_p in_n sum_p sum_n vbn` | Input pair into load resistors shared with both taps. Output common mode about 0.50 V. It drives four slicers and the error slicer |
 | dt_tap | `d db w0 w1 w2 w3 w4 w5 sgn sum_p sum_n vbn` | y = x - w·d with d = +1 when the last decision was 1. `sgn` = 1 negates w. Full scale 75 mV differential at `sum_p - sum_n`, 63 steps. The current of every unset bit is split equally into both loads |
 | iir_tap | `d db w0 w1 w2 w3 w4 w5 sgn t0 t1 t2 t3 sum_p sum_n vbn` | d drives a small current-steering stage whose RC load (switched C, code t) shapes the tail. A degenerated Gm pair adds it to the summer. DC reach 75 mV at full scale, tau 0.6 to 6.5 UI nominal over t = 0 to 15 |
-| slicer | `in_p in_n clk rz_p rz_n q qb t0 t1 t2 t3 t4 t5` | StrongARM, sampling at the rising edge of `clk`. `rz_p/rz_n` are low while `clk` is low, and one rises within 40 ps of the rising edge. `q` is an SR latch of the decision, 1 for `in_p > in_n`. Trim is sign and magnitude: `t4..t0` is the magnitude in 2 mV steps at tt and `t5` = 1 makes it negative. A trim of +k raises the trip point `in_p - in_n` by 2k mV |
+| slicer | `in_p in_n clk rz_p rz_n q qb t0 t1 t2 t3 t4 t5 en` | StrongARM, sampling at the rising edge of `clk`. `rz_p/rz_n` are low while `clk` is low, and one rises within 40 ps of the rising edge. `q` is an SR latch of the decision, 1 for `in_p > in_n`. Trim is sign and magnitude: `t4..t0` is the magnitude in 2 mV steps at tt and `t5` = 1 makes it negative. A trim of +k raises the trip point `in_p - in_n` by 2k mV |
 | err_slicer | `in_p in_n clk q h0 h1 h2 h3 h4 h5 h6` | Same StrongARM with a threshold DAC: `q` = 1 when `in_p - in_n` exceeds the threshold. `h5..h0` is the magnitude in 2 mV steps and `h6` = 1 makes it negative |
-| dfe_sel | `rz_ep rz_en rz_op rz_on d db` | One SR latch. Either data slicer's `rz_p` sets d, either's `rz_n` resets it, so d goes from d[n-1] to d[n] with no stale bit |
+| dfe_sel | `rz_ep rz_en rz_op rz_on d db en` | One SR latch. Either data slicer's `rz_p` sets d, either's `rz_n` resets it, so d goes from d[n-1] to d[n] with no stale bit |
 
 ## Clock path
 
@@ -38,10 +52,10 @@ A block testbench can stand in for `bias` with `Iu vdd vbn {10u/rscale}` into a 
 | vco | `en b0 b1 b2 b3 b4 ifine iprop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbc` | Four-stage differential ring at 4 GHz, phase k at k·45 degrees. `en` low holds the ring in one state, and its rising edge starts it. Frequency rises with the band code and with the current sunk from `ifine` and from `iprop`. The fine range must cover half a band step plus the ring's drift over temperature and supply after lock, because no state changes the band in run |
 | idac | `c0 c1 c2 c3 c4 c5 c6 c7 vbc iout` | Sinks code times its LSB from `iout` (into `ifine`). The whole code range spans about 6% of the frequency |
 | cp | `up0 dn0 up1 dn1 gear vbc iprop` | Sinks a base current from `iprop`, plus one step for each asserted up and minus one for each asserted dn. `gear` = 1 (acquisition) moves about 1/64 UI a vote, and `gear` = 0 (tracking) about 1/256 UI |
-| clkbuf | `ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 en_err ck0 ck90 ck180 ck270 ck_err` | CMOS clocks from ph0, ph2, ph4 and ph6 with matched delay. The odd phases get dummy loads. `ck_err` is a matched copy of `ck0` that passes only cycles in which `en_err` is high |
-| clkdiv | `ck0 clk1g clk500 en_err` | `ck0` divided by 4 and by 8. `en_err` is high for one `ck0` cycle in four and stable around each rising edge of `ck0` |
-| bbpd | `qe qx qo qy ck0 ck90 ck180 ck270 up0 dn0 up1 dn1` | Alexander votes from the held decisions: `qe` even data (ck0), `qx` edge (ck90), `qo` odd data (ck180), `qy` edge (ck270). The pair up0/dn0 votes on the edge between an even and the next odd bit, and up1/dn1 on the edge between an odd and the next even bit. A vote is cast only where d[n-1] = d[n] != d[n+1]. up means the clock samples late and the VCO must speed up. Each vote is a pulse of one `ck0` period |
-| demux | `qe qx qo qy qerr ck0 ck90 ck180 ck270 clk1g dout0 ... dout15 errq` | 1:4 of each stream. `dout0..3` are even data bits in time order, `dout4..7` odd data bits with `dout(4+i)` received right after `dout(i)`, `dout8..11` the edges between `dout(i)` and `dout(4+i)`, `dout12..15` the edges after `dout(4+i)`. All outputs change within 150 ps after a rising edge of `clk1g` and are stable for the rest of its period |
+| clkbuf | `ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 en_err ck0 ck90 ck180 ck270 ck_err en` | CMOS clocks from ph0, ph2, ph4 and ph6 with matched delay into the lane's own loads, which clkbuf balances with dummy gates on `ck90`, `ck270` and `ck_err`. The odd phases get dummy loads. `ck_err` is a matched copy of `ck0` that passes only cycles in which `en_err` is high |
+| clkdiv | `ck0 clk1g clk500 en_err en` | `ck0` divided by 4 and by 8. `en_err` is high for one `ck0` cycle in four and stable around each rising edge of `ck0`. The `ck0` edge that `en_err` passes is the one that raises `clk1g` |
+| bbpd | `qe qx qo qy ck0 ck90 ck180 ck270 up0 dn0 up1 dn1 en` | Alexander votes from the held decisions: `qe` even data (ck0), `qx` edge (ck90), `qo` odd data (ck180), `qy` edge (ck270). The pair up0/dn0 votes on the edge between an even and the next odd bit, and up1/dn1 on the edge between an odd and the next even bit. A vote is cast only where d[n-1] = d[n] != d[n+1]. up means the clock samples late and the VCO must speed up. Each vote is a pulse of one `ck0` period |
+| demux | `qe qx qo qy qerr ck0 ck90 ck180 ck270 clk1g dout0 ... dout15 errq en` | 1:4 of each stream. `dout0..3` are even data bits in time order, `dout4..7` odd data bits with `dout(4+i)` received right after `dout(i)`, `dout8..11` the edges between `dout(i)` and `dout(4+i)`, `dout12..15` the edges after `dout(4+i)`. `errq` is the error decision taken on the same `ck0` edge as the even bit in `dout2` of the same word. All outputs change within 150 ps after a rising edge of `clk1g` and are stable for the rest of its period |
 
 ## Levels and timing at tt
 
