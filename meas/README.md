@@ -33,6 +33,7 @@ A threshold crossing is placed by linear interpolation between the two rows arou
 | `energy` | `energy_pj_per_bit`, `supply_current_ma` |
 | `wave_stats` | `NAME_mean`, `NAME_min`, `NAME_max` |
 | `votes` | `votes_up`, `votes_down`, `vote_balance` |
+| `clock_skew` | `quad_error_ps`, `ck90_error_ps`, `ck180_error_ps`, `ck270_error_ps`, `err_skew_ps` |
 
 Every option is written `--name value`. An unknown or repeated option is an error.
 
@@ -112,6 +113,10 @@ The plot data has the header `trace offset_ui diff_mv bit` and one UI of wavefor
 ### votes
 
 `votes` counts the rising crossings of `--threshold` (default 0.35) inside `--from` and `--to` on each column of `--cols`, which come in up and down pairs (`up0,dn0,up1,dn1`). `vote_balance` is (up - down)/(up + down), and 0 when there are no votes. Votes on consecutive cycles merge into one longer pulse, so give `--pulse` with the `ck0` period (250e-12) to count each high interval as its length in pulses.
+
+### clock_skew
+
+`clock_skew` measures the spacing of the four slicer clocks and the skew of the error-slicer clock. `--clocks` names the `ck0`, `ck90`, `ck180` and `ck270` columns in that order, and `--err` the `ck_err` column, with `--threshold` (default 0.35), `--from` and `--to`. The period is taken from the rising edges of `ck0` in the window, of which there must be at least three. For each later phase k, the first rising edge in each `ck0` period is found, and `ckK_error_ps` is the mean spacing minus k quarter periods, positive when the phase is late. A period with no edge of a phase is an error. `quad_error_ps` is the largest magnitude of the three. `err_skew_ps` is the mean delay of each rising edge of `ck_err` after the nearest `ck0` edge within a quarter period, negative when `ck_err` runs ahead, and a window with no such edge is an error.
 
 ## Eye plot
 
