@@ -75,14 +75,16 @@ Npl_e dl ge vdd vdd pmos_lvt l=20n nfin=5
 
 * balance the clock loads
 * The demux and phase detector hang about 100 more fins of gate on ck0 and ck180 than on
-* ck90 and ck270. 82 fins of dummy gate on each edge clock and 24 on ck_err bring the
-* quadrature error to 0.6 ps and ck_err to 0.4 ps after ck0 at tt, from 5.3 ps and -4.5 ps.
-Ndm1n vss ck90 vss vss nmos_lvt l=20n nfin=41
-Ndm1p vdd ck90 vdd vdd pmos_lvt l=20n nfin=41
-Ndm3n vss ck270 vss vss nmos_lvt l=20n nfin=41
-Ndm3p vdd ck270 vdd vdd pmos_lvt l=20n nfin=41
-Ndmen vss ck_err vss vss nmos_lvt l=20n nfin=12
-Ndmep vdd ck_err vdd vdd pmos_lvt l=20n nfin=12
+* ck90 and ck270. A 32/32 dummy inverter on each edge clock and a 10/10 one on ck_err bring
+* the quadrature error to 0.6 ps and ck_err to 0.04 ps ahead of ck0 at tt, from 5.3 ps and
+* 4.5 ps ahead. Inverters, not MOS capacitors, because a device with drain, source and bulk
+* on one rail left singular internal nodes in the lane.
+Ndm1n dk1 ck90 vss vss nmos_lvt l=20n nfin=32
+Ndm1p dk1 ck90 vdd vdd pmos_lvt l=20n nfin=32
+Ndm3n dk3 ck270 vss vss nmos_lvt l=20n nfin=32
+Ndm3p dk3 ck270 vdd vdd pmos_lvt l=20n nfin=32
+Ndmen dke ck_err vss vss nmos_lvt l=20n nfin=10
+Ndmep dke ck_err vdd vdd pmos_lvt l=20n nfin=10
 
 * add wire load
 Cw_a0 a0 vss {0.15f*cscale}
@@ -102,6 +104,9 @@ Cw_gx1 gx1 vss {0.15f*cscale}
 Cw_gx2 gx2 vss {0.15f*cscale}
 Cw_gx3 gx3 vss {0.15f*cscale}
 Cw_dl dl vss {0.15f*cscale}
+Cw_dk1 dk1 vss {0.15f*cscale}
+Cw_dk3 dk3 vss {0.15f*cscale}
+Cw_dke dke vss {0.15f*cscale}
 Cw_s0 s0 vss {0.15f*cscale}
 Cw_s1 s1 vss {0.15f*cscale}
 Cw_s2 s2 vss {0.15f*cscale}
