@@ -14,6 +14,8 @@ With `en` low the held VCO left `ck180` and `ck270` high, so the odd data slicer
 
 `en` now holds every latch and flop in one state (see the enable table in the block interfaces). clkbuf gates all four slicer clocks with `en`, so every StrongARM precharges at DC and the DFE loop is open. Each hold latch, the dfe_sel keeper and one node in each loop of every flop is a NAND (or NOR with the inverted enable) that `en` forces, so no loop has gain while `en` is low. The bias loop was checked for a zero-current state and has none while `iref` flows, so it has no start-up device.
 
-After the change, 3 ns of the lane deck (schematic, codes_tt) ran through its operating point and transient at tt, ss_hot and ss_cold with the 3 ps maximum step. At ff_cold the operating point converged, but the transient stopped at 1.28 ns with the time step collapsing during a `ck90` edge. With a 2 ps maximum step the same ff_cold deck ran the 3 ns. See the note on the ff_cold time step.
+With the change, the operating point of the lane deck (schematic, codes_tt) converged at all four corners with no singular-matrix warning, and 3 ns of the deck ran at ss_hot and ss_cold with the 3 ps maximum step. At ff_cold the transient stopped at 1.28 ns and 1.74 ns with the time step collapsing during a `ck90` edge, and ran the 3 ns with a 2 ps step (see the note on the ff_cold time step). The whole lane bench ran at tt.
 
 The error slicer's hold latch still has two states at DC, because err_slicer has no `en` port. The lane converged with it at all four corners, and it should get the same NAND keeper.
+
+The release of `en` is not clean. While the ring is held, the inputs of the `ck180` and `ck270` gates are high, so both clocks rise as soon as `en` does, before the ring moves, and the first `ck180` pulse is short (51 ps against about 165 ps at ss_cold, 3 ns lane deck, schematic). The slicers, dfe_sel and the first flops see that partial pulse once at every start, long before the preamble ends. A clock gate that takes `en` only while its own input is low would start every clock with a whole pulse. It is not built yet.
