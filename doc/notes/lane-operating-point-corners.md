@@ -14,7 +14,7 @@ With `en` low the held VCO left `ck180` and `ck270` high, so the odd data slicer
 
 `en` now holds every latch and flop in one state (see the enable table in the block interfaces). clkbuf gates all four slicer clocks with `en`, so every StrongARM precharges at DC and the DFE loop is open. Each hold latch, the dfe_sel keeper and one node in each loop of every flop is a NAND (or NOR with the inverted enable) that `en` forces, so no loop has gain while `en` is low. The bias loop was checked for a zero-current state and has none while `iref` flows, so it has no start-up device.
 
-With the change, the operating point of the lane deck (schematic, codes_tt) converged at all four corners with no singular-matrix warning, and 3 ns of the deck ran at ss_hot and ss_cold with the 3 ps maximum step. At ff_cold the transient stopped at 1.28 ns and 1.74 ns with the time step collapsing during a `ck90` edge, and ran the 3 ns with a 2 ps step (see the note on the ff_cold time step). The whole lane bench ran at tt.
+With the change, the operating point of the lane deck (schematic, codes_tt) converged at all four corners with no singular-matrix warning, and 3 ns of the deck ran at ss_hot and ss_cold with the 3 ps maximum step. At ff_cold the transient stopped at 1.28 ns and 1.74 ns with the time step collapsing during a `ck90` edge, and ran the 3 ns with a 2 ps step (see the note on the ff_cold time step). The whole lane bench at tt (schematic, `signoff sim` at commit c601340) compared 136 bits with 0 errors, with an eye of 171.8 mVppd and 0.866 UI and 0.414 pJ/bit. It reported 2145 s of analysis time against 1304 s in the earlier record, on a machine loaded well past its cores, and a first attempt on that machine hit the bench's 40-minute limit.
 
 The error slicer's hold latch still has two states at DC, because err_slicer has no `en` port. The lane converged with it at all four corners, and it should get the same NAND keeper.
 
