@@ -37,6 +37,7 @@ A threshold crossing is placed by linear interpolation between the two rows arou
 | `tap_step` | `NAME_reach_mv`, `NAME_tau_ui`, `NAME_fit_err_pct` or `NAME_settle_ps` |
 | `summer_gain` | `NAME`, `NAME_offset_mv` |
 | `ladder_check` | `ladder_error_db`, `ladder_error_deg`, `ladder_holds_ghz` (described in `bench/channel/README.md`) |
+| `clock_skew` | `quad_error_ps`, `ck90_error_ps`, `ck180_error_ps`, `ck270_error_ps`, `err_skew_ps` |
 
 Every option is written `--name value`. An unknown or repeated option is an error.
 
@@ -149,6 +150,9 @@ With `--shape exponential` the tool fits v(t) = final + (start - final) exp(-(t 
 ### summer_gain
 
 `summer_gain` fits a line to the summer output (`--out-pos` minus `--out-neg`) against its input (`--in-pos` minus `--in-neg`) over the samples between `--from` and `--to` whose input lies within `--limit` V of zero. The input must sweep past half the limit on both sides. `NAME` (default `summer_gain`) is the slope and `NAME_offset_mv` the output at zero input.
+### clock_skew
+
+`clock_skew` measures the spacing of the four slicer clocks and the skew of the error-slicer clock. `--clocks` names the `ck0`, `ck90`, `ck180` and `ck270` columns in that order, and `--err` the `ck_err` column, with `--threshold` (default 0.35), `--from` and `--to`. The period is taken from the rising edges of `ck0` in the window, of which there must be at least three. For each later phase k, the first rising edge in each `ck0` period is found, and `ckK_error_ps` is the mean spacing minus k quarter periods, positive when the phase is late. A period with no edge of a phase is an error. `quad_error_ps` is the largest magnitude of the three. `err_skew_ps` is the mean delay of each rising edge of `ck_err` after the nearest `ck0` edge within a quarter period, negative when `ck_err` runs ahead, and a window with no such edge is an error.
 
 ## Eye plot
 
