@@ -1,6 +1,6 @@
 * StrongARM error slicer
 
-.subckt err_slicer in_p in_n clk q h0 h1 h2 h3 h4 h5 h6 vdd vss params: dvt=0
+.subckt err_slicer in_p in_n clk q h0 h1 h2 h3 h4 h5 h6 en vdd vss params: dvt=0
 
 * clocked tail and input pair
 * same core as the data slicer: 6-fin tail at 38 uA/fin, input pair at gm/ID 5 and 20 uA/fin
@@ -39,8 +39,11 @@ Nrz_n rzn fn vss vss nmos_lvt l=20n nfin=1
 * hold the decision
 Nset qlb rzp vss vss nmos_lvt l=20n nfin=2
 Nrst ql rzn vss vss nmos_lvt l=20n nfin=2
+* The ql keeper is a NAND with en, so q = 1 while en is low and the latch has one DC state.
 Nphq ql qlb vdd vdd pmos_lvt l=20n nfin=1
-Nhq ql qlb vss vss nmos_lvt l=20n nfin=1
+Nphqe ql en vdd vdd pmos_lvt l=20n nfin=1
+Nhq ql qlb hq vss nmos_lvt l=20n nfin=1
+Nhqe hq en vss vss nmos_lvt l=20n nfin=1
 Nphqb qlb ql vdd vdd pmos_lvt l=20n nfin=1
 Nhqb qlb ql vss vss nmos_lvt l=20n nfin=1
 Npq q qlb vdd vdd pmos_lvt l=20n nfin=2
@@ -187,6 +190,7 @@ Cw_fn fn vss {0.15f*cscale}
 Cw_rzp rzp vss {0.15f*cscale}
 Cw_rzn rzn vss {0.15f*cscale}
 Cw_ql ql vss {0.15f*cscale}
+Cw_hq hq vss {0.15f*cscale}
 Cw_qlb qlb vss {0.15f*cscale}
 Cw_gtp gtp vss {0.15f*cscale}
 Cw_gtn gtn vss {0.15f*cscale}

@@ -29,7 +29,7 @@ Xse sum_p sum_n ck0 rze_p rze_n qe qeb et0 et1 et2 et3 et4 et5 en vdd vss slicer
 Xsx sum_p sum_n ck90 rzx_p rzx_n qx qxb xt0 xt1 xt2 xt3 xt4 xt5 en vdd vss slicer
 Xso sum_p sum_n ck180 rzo_p rzo_n qo qob ot0 ot1 ot2 ot3 ot4 ot5 en vdd vss slicer
 Xsy sum_p sum_n ck270 rzy_p rzy_n qy qyb yt0 yt1 yt2 yt3 yt4 yt5 en vdd vss slicer
-Xerr sum_p sum_n ck_err qerr h0 h1 h2 h3 h4 h5 h6 vdd vss err_slicer
+Xerr sum_p sum_n ck_err qerr h0 h1 h2 h3 h4 h5 h6 en vdd vss err_slicer
 Xsel rze_p rze_n rzo_p rzo_n d db en vdd vss dfe_sel
 
 * clock generation

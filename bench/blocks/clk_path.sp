@@ -73,7 +73,7 @@ Xse sum_p sum_n ck0 rze_p rze_n qe qeb tz tz tz tz tz tz en vaux 0 slicer
 Xsx sum_p sum_n ck90 rzx_p rzx_n qx qxb tz tz tz tz tz tz en vaux 0 slicer
 Xso sum_p sum_n ck180 rzo_p rzo_n qo qob tz tz tz tz tz tz en vaux 0 slicer
 Xsy sum_p sum_n ck270 rzy_p rzy_n qy qyb tz tz tz tz tz tz en vaux 0 slicer
-Xerr sum_p sum_n ck_err qerr tz tz tz tz tz tz tz vaux 0 err_slicer
+Xerr sum_p sum_n ck_err qerr tz tz tz tz tz tz tz en vaux 0 err_slicer
 Xsel rze_p rze_n rzo_p rzo_n d db en vaux 0 dfe_sel
 Xpd qe qx qo qy ck0 ck90 ck180 ck270 up0 dn0 up1 dn1 en vaux 0 bbpd
 Xcp up0 dn0 up1 dn1 gear vbc iprop vaux 0 cp

@@ -33,7 +33,7 @@ Vt3 t3 0 0
 Vt4 t4 0 0
 Vt5 t5 0 0
 
-Xdut in_p in_n clk rz_p rz_n q qb t0 t1 t2 t3 t4 t5 vdut vss slicer
+Xdut in_p in_n clk rz_p rz_n q qb t0 t1 t2 t3 t4 t5 vdut vdut vss slicer
 
 * load: a dfe_sel input and a few fF on each output
 Crzp rz_p vss {3f*cscale}

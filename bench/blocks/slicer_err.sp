@@ -33,7 +33,7 @@ Vh4 h4 0 0
 Vh5 h5 0 0
 Vh6 h6 0 0
 
-Xdut in_p in_n clk q h0 h1 h2 h3 h4 h5 h6 vdd vss err_slicer dvt={dvt_err}
+Xdut in_p in_n clk q h0 h1 h2 h3 h4 h5 h6 vdd vdd vss err_slicer dvt={dvt_err}
 
 * demux input
 Cq q vss {2f*cscale}

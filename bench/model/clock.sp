@@ -41,7 +41,7 @@ Xbias iref vbn vbc vdd 0 bias
 Xvco en b0 b1 b2 b3 b4 ifine iprop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbc vdd 0 vco
 Xdac c0 c1 c2 c3 c4 c5 c6 c7 vbc ifine vdd 0 idac
 Xcp up0 dn0 low low gear vbc iprop vdd 0 cp
-Xbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 en_err ck0 ck90 ck180 ck270 ck_err vdd 0 clkbuf
+Xbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 en_err ck0 ck90 ck180 ck270 ck_err en vdd 0 clkbuf
 
 * slicer, phase detector, demux and divider loads
 Cl0 ck0 0 8f

@@ -28,9 +28,9 @@ Rsp ip sum_p 135
 Rsn in sum_n 135
 
 * both data slicers into dfe_sel
-Xse sum_p sum_n ck0 rze_p rze_n qe qeb low low low low low low vdd 0 slicer
-Xso sum_p sum_n ck180 rzo_p rzo_n qo qob low low low low low low vdd 0 slicer
-Xsel rze_p rze_n rzo_p rzo_n d db vdd 0 dfe_sel
+Xse sum_p sum_n ck0 rze_p rze_n qe qeb low low low low low low vdd vdd 0 slicer
+Xso sum_p sum_n ck180 rzo_p rzo_n qo qob low low low low low low vdd vdd 0 slicer
+Xsel rze_p rze_n rzo_p rzo_n d db vdd vdd 0 dfe_sel
 
 * tap gates on d and db, demux and phase detector on q
 Cd d 0 {4f*cscale}
