@@ -19,17 +19,17 @@ First review
      - A clocked select switches to the even slicer's held output while it still holds d[n-2], so the taps push the summer about 56 mV at voted edges after 0110 and 1001 and the CDR sees a dead band.
      - Blocks eye width and PRBS
      - d comes from one SR latch (``dfe_sel``) set and reset by the RZ outputs of both data slicers, so it goes from d[n-1] to d[n] directly.
-     - ``bench/blocks/dfe_sel.sp`` at tt, and the lane's vote balance. The ss_cold bench split by d[n-2] waits for the slicer bench (pending ``bench_slicer``).
+     - ``bench/blocks/dfe_sel.sp`` at tt, and the lane's vote balance. The ss_cold bench split by d[n-2] is not built yet (pending ``review_r1_split_bench``).
    * - R2
      - Offsets drawn separately in each deck differ between slicer bench, model and lane, and a cal short at the summer input never sees the CTLE pair.
      - Blocks PRBS
      - One per-seed ``delvtrand`` table for every deck, trip points measured in the lane netlist, and cal switches in ``rx_term`` that isolate the CTLE gates and tie them to ``vcm``.
-     - The cal switches are in ``rx_term`` and its front-end bench. The table and the trip-point print wait for the model (pending ``mismatch``, ``model``).
+     - The cal switches are in ``rx_term`` and its front-end bench. The table is ``bench/mismatch/offsets.txt`` (16 seeds by instance name), which the slicer bench reads. The lane and the model do not read it yet (pending ``mismatch``).
    * - R3
      - Tails mirrored from a fixed reference into loads scaled by rscale give 48 mV of tap reach at ff_cold.
      - Blocks tap reach
      - Tail gates come from ``bias``, whose current is set by a replica of the load resistor, so every I·R drop holds over rscale. Taps are designed for 75 mV.
-     - ``bench/blocks/summer_taps.sp``. The four-corner summer bench is pending (``bench_summer``).
+     - Summer bench at all four corners: rows ``dt_tap_reach`` and ``iir_tap_reach``, and the common mode at zero and full tap weight (rows ``summer_cm_low`` and ``summer_cm_high``).
    * - R4
      - An operating point charges the coupling capacitors to the first bit, and a channel scaled with rscale changes its loss.
      - Blocks PRBS
@@ -39,12 +39,12 @@ First review
      - A full-swing d on the IIR filter node overdrives the Gm, so the tap becomes a delayed step with the wrong tau.
      - Degrades eye, blocks tau range
      - d is level-shifted and attenuated into the Gm's linear range before the RC, and tau is fitted at the summer output.
-     - ``bench/blocks/summer_taps.sp`` prints tau at both end codes. The fit error for every code at each corner waits for the summer bench (``bench_summer``).
+     - Summer bench at all four corners: tau and the exponential fit error at tau codes 0 and 15 and weights 8, 31 and 63 (row ``iir_fit_error``). Every tau code is swept only at tt, in ``bench/blocks/summer_taps.sp``.
    * - R6
      - A plain binary band search ends one band off and leaves the fine code at a rail, so the time-out restarts into the same choice.
      - Blocks lock
      - Count the neighbouring band and keep the nearer, move the band when fine ends near a rail, clamp the accumulators.
-     - Logic bench and model cases with 3.0% and 3.6% band steps (pending ``logic``, ``model``).
+     - ``tb_freq_acq`` in the logic bench (3.0% and 3.6% band steps, bands 0 and 31, plus and minus 200 ppm) and ``tb_cdr_int`` (clamps at both rails), row ``logic_modules``. The same cases on the model wait for the closed loop (pending ``rx_lane:spec:logic_bench``).
    * - R7
      - A 1 kOhm common-mode divider charging 200 nF settles in about 480 us after power-up.
      - Blocks lock in a real start
@@ -54,12 +54,12 @@ First review
      - Sweeping every threshold code at every tau takes 130 us at one share, and a time-out near 80 us fires on a healthy lane.
      - Blocks lock
      - A bisection of the threshold in 7 dwells, and time-outs set from the counts with margin.
-     - Model lock-time rows and a logic-bench check (pending ``logic``, ``model``).
+     - ``tb_eq_search`` ends at 48% of its time-out and ``tb_seq`` fires every time-out within one cycle of its count (row ``logic_modules``). The model's lock-time rows wait for the closed loop.
    * - R9
      - Taps add common-mode drop with weight, so slicers are trimmed at one common mode and run at another.
      - Degrades offset margin
      - Each tap always steers its full-scale current, splitting the unused part equally into both loads.
-     - ``bench/blocks/summer_taps.sp`` prints the summer common mode at zero and full weight, and the lane prints it at the codes.
+     - Summer bench rows ``summer_cm_low`` and ``summer_cm_high`` at every corner, and the slicer bench, which trims at the calibration common mode and measures the residual at the run common mode too. The lane prints the common mode at its codes.
    * - R10
      - 317 mVppd at the pad swings each CTLE source by about 0.1 V, so the low-side tail nearly cuts off at ss_cold.
      - Blocks PRBS and agreement
@@ -69,7 +69,7 @@ First review
      - A 1.5 mV trim step reaches only 37 mV at ff_cold.
      - Blocks trim range
      - 2 mV steps, about 62 mV at tt.
-     - ``bench/blocks/slicer.sp`` at tt. The four-corner slicer bench is pending (``bench_slicer``).
+     - Slicer bench at both end codes at every corner, rows ``trim_range_positive`` and ``trim_range_negative`` (58.2 mV or more).
    * - R12
      - The CI budget counted 20 of about 210 CPU minutes.
      - Degrades the CI aim
@@ -102,24 +102,144 @@ Second review
      - Calibration runs with the IIR weight at zero, so the IIR Gm pair's offset appears only once adaptation raises the weight, about 18 mV at the slicers for a 30 mV pair offset.
      - Blocks offset residual in run
      - Trim each slicer at zero and at full IIR weight of each sign with the IIR filter input held, and interpolate the trim from the weight in use.
-     - Pending ``review_s2_iir_offset`` until offset_cal and the slicer bench with an IIR tap exist.
+     - ``offset_cal`` trims at IIR weights 0, +63 and -63 with ``iir_hold_o`` high and interpolates, and ``tb_offset_cal`` holds the residual within 3.5 mV. The analog hold port of the IIR filter and a slicer bench with an IIR tap are not built yet (pending ``review_s2_iir_offset``).
    * - S3
      - Tau at a fixed share, then the share at that tau, can stop at a tau that over-compensates and leave about 30 mVppd of eye unused.
      - Degrades eye height
      - A coarse two-dimensional grid of share and tau, then a refinement around its best point, within the 200 us budget.
-     - Pending ``review_s3_search_grid`` until eq_search and the model exist, with a row that compares the result with the best setting.
+     - ``eq_search`` runs a coarse 3 by 4 grid, 8 points around its best and tau plus and minus 1. ``tb_eq_search`` ends at 96.5 mV against a grid best of 98.4 mV on a behavioural channel. The row against the best setting on the model waits for the closed loop (pending ``review_s3_search_grid``).
    * - S4
      - The error slicer clocked from the divider samples about 25 ps away from the data slicer, so the LMS settles about 10 mV off.
      - Degrades eye, misranks the search
      - ``err_slicer`` is clocked by ``ck_err``, a matched copy of the buffered ``ck0`` gated one cycle in four in ``clkbuf``. The remaining skew goes to the model.
-     - ``bench/blocks/clk_path.sp`` prints the skew between ``ck0`` and ``ck_err``. Passing it to the model is pending (``review_s4_skew_model``).
+     - ``bench/blocks/clk_path.sp`` with the real clock loads and the lane print the skew between ``ck0`` and ``ck_err`` (``err_skew_ps``). The model bench measures it in ``bench/model/clock.sp`` and its error slicer samples at ``ck0`` plus that skew.
    * - S5
      - With no input on the long channel and a positive tap, the slicers toggle 1010 by themselves, the BBPD casts no vote and the lock flag stays set.
      - Passes garbage as data
      - Monitor lock in run, and clear the flag and reacquire when qualified transitions are absent or the fine code sits at a rail for a set window.
-     - Pending ``review_s5_lock_monitor`` until seq, cdr_int and the logic bench exist.
+     - ``tb_seq`` and ``tb_cdr_int`` (row ``logic_modules``): a quiet host and a fine code held at a rail each clear the lock flag and restart acquisition.
    * - S6
      - The model takes the IIR response only at cursors 1 to 4, which at tau = 4 UI holds 63% of its DC value, and has none at the edge samples.
      - Model error hides over-compensation
      - Export the IIR pulse response against time for every tau code until its remaining sum is below 1%, and evaluate it at data and edge instants.
-     - Pending ``review_s6_iir_tail`` until the model exists.
+     - The model bench keeps the IIR response of every tau code until less than 1% of its sum remains, and fails otherwise, and reads it at data and edge instants.
+
+Review of the typical lane
+--------------------------
+
+The typical lane was read against its netlists and tried at the other corners with short runs. Each finding below was fixed at its cause or is listed in ``signoff/pending`` with its reason. Rows O1 to O6 come from a separate review of the enable change (T1), made from the specification, the plan and the netlists with about 40 short lane decks of its own. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - No operating point at ss_hot and ff_cold. With ``en`` low the held ring left ck180 high, so the odd data slicer evaluated at DC inside the inverting DFE loop (slicer, dfe_sel, taps, summer), whose only DC solution is the metastable point. Every hold latch and flop also sat at its midpoint.
+     - Blocks every corner but tt and ss_cold
+     - ``en`` holds the four slicer clocks low in ``clkbuf`` and gives every hold latch, the ``dfe_sel`` keeper and each flop loop one DC state. ``bias`` has no zero-current state while ``iref`` flows, so it needs no start-up device.
+     - An operating point of the lane deck at all four corners with no singular-matrix warning. Bench ``bias`` at every corner: rows ``bias_start``, ``bias_tail``, ``bias_vbc`` and ``bias_one_state``.
+   * - T2
+     - VCO_T2_CASE
+     - VCO_T2_SEV
+     - VCO_T2_FIX
+     - VCO_T2_COV
+   * - T3
+     - VCO_T3_CASE
+     - VCO_T3_SEV
+     - VCO_T3_FIX
+     - VCO_T3_COV
+   * - T4
+     - At ss_cold, tau code 2, weight 8 gave tau 1.57 UI with a 19.4% fit error and 19.4 mV, 1.8 times its linear share, against 1.92 UI and 3.5% at weight 63.
+     - Misleads the share and tau search
+     - The IIR Gm pair's degeneration is switched with the weight bits, so tail current times degeneration stays at 0.23 V at every weight.
+     - Summer bench row ``iir_fit_error`` (3% or less at weights 8, 31 and 63, tau codes 0 and 15, every corner; worst 2.47% at ss_hot).
+   * - T5
+     - ck0 and ck180 carried about 137 fins of gate, ck90 and ck270 about 34 and ck_err 10, so the quadrature error was 5.3 ps and ck_err ran 4.5 ps ahead of ck0.
+     - Degrades eye and misranks the search
+     - Dummy inverters on ck90, ck270 and ck_err balance the loads.
+     - ``bench/blocks/clk_path.sp`` with the real loads (0.60 ps and 0.04 ps at tt), and the lane's ``quad_error_ps`` and ``err_skew_ps``.
+   * - T6
+     - ``clkdiv`` fires ck_err on the ck0 edge that raises clk1g, so errq pairs with dout2, while ``demux_deck.py`` paired it with dout3.
+     - Misleads the LMS
+     - The slot is dout2, stated in ``doc/interfaces.md``. The demux bench and the logic (parameter ``ErrSlot``) use it.
+     - Demux bench at ss_cold, 0 errors with errq beside dout2.
+   * - T7
+     - Summer common mode 0.454 V at ss_cold, 4 mV inside the slicers' 0.45 to 0.55 V window, and summer gain 0.86 at ss_hot against 1.39 at ss_cold.
+     - Degrades slicer margin
+     - Summer tail cut from 120 to 86 fins, so the common mode spans 0.474 to 0.528 V. The gain spread (0.86 to 1.24) comes from gm/ID over temperature and is left, because degeneration cost ss_hot gain.
+     - Summer bench rows ``summer_cm_low`` and ``summer_cm_high``. ``summer_gain`` is printed at every corner for the model.
+   * - T8
+     - A missing ``dt_weight``, ``fine 7x`` or ``band 16 17`` set bits low and the lane exited 0, so a lost weight line could sign off.
+     - Hides a fault
+     - ``meas/tools/lane_codes`` reads every key once as a whole number in range and writes nothing on error. The lane prints each code.
+     - Twelve garbled inputs in ``tests/cases/codes_*.txt`` and a missing file, in the meas tests.
+   * - T9
+     - Copies of ``eye.cpp`` reading ``clocks[0]`` twice and of ``energy.cpp`` halving the energy passed all 38 tests, and ``supply.cpp`` took the absolute mean.
+     - Hides a fault
+     - The built tools are run as processes on known tables, and a supply mean of zero or above is an error.
+     - ``meas/tests/tools_test.cpp`` and the supply tests.
+   * - T10
+     - The eye window was set in time, so ``eye_samples`` was 136 or 135, and 280 bits were printed where 276 were sent.
+     - Degrades figures
+     - The eye keeps exactly the bits that ``bit_check`` compared, and the lane prints the bits sent.
+     - The eye tests, and ``eye_samples = 136`` with 276 bits in every lane record.
+   * - T11
+     - The README's lane figures named a CI run that no committed file holds.
+     - Blocks traceability
+     - ``tools/record.sh`` and ``make record``, ``lane-record``, ``lane-no-taps``, ``lane-step`` and ``channel-record`` write ``doc/runs/``.
+     - Every figure of the README names a file in ``doc/runs/``.
+   * - T12
+     - Nothing showed that a 3 ps maximum step is converged.
+     - Degrades confidence
+     - ``LANE_MAX_STEP`` and ``make lane-step``.
+     - ``doc/runs/lane_tt_step3p.txt`` and ``lane_tt_step1p5.txt``: eye height within about 1% and width within 0.03 UI, sampling phase within 4.4 ps.
+   * - T13
+     - The channel README said the ladder holds to its 64 GHz cut-off, but against a distributed line it is 0.64 dB and 12 degrees off at 12 GHz.
+     - Wrong claim
+     - ``ladder_check`` compares each ladder with a distributed line of the same Z and Y, and the README states the range that holds.
+     - ``bench/channel/check.sh`` (1 dB and 15 degrees up to 12 GHz), ``doc/runs/channel_check.txt``.
+   * - T14
+     - Comments disagreed with the numbers in ``bias.sp``, ``idac.sp``, ``cp.sp``, ``vco.sp``, ``clkbuf.sp`` and ``demux.sp``.
+     - Misleads a reader
+     - Each corrected, and step labels made lowercase and verb-first.
+     - None, a reading fix.
+   * - T15
+     - ``make lane`` ends in ``tools/plot_eye.py``, which fails on a fresh machine without matplotlib and PIL after the 22-minute run.
+     - Blocks the main command
+     - ``.ci/run`` installs ``python3-matplotlib`` and ``python3-pil``, and ``make test`` runs each plot tool on a small case.
+     - ``make plot-check`` in CI.
+   * - O1
+     - Dummy clock loads made of MOS devices with drain, source and bulk on one rail left singular nodes, so the lane's operating point failed at ff_cold.
+     - Blocks ss_cold and ff_cold
+     - Dummy inverters whose outputs sit on a wire capacitor.
+     - The lane operating point at four corners with no singular-matrix warning.
+   * - O2
+     - At ff_cold the lane transient stops with "timestep too small" during a ck90 edge with the 3 ps maximum step, and runs with 2 ps.
+     - Blocks the lane at ff_cold
+     - Not fixed. The edge that collapses the step is not found yet.
+     - Pending ``lane_ff_cold_step``.
+   * - O3
+     - When ``en`` rises, ck180 and ck270 rise before the ring moves, so the first pulse is 32 to 51 ps against about 100 to 165 ps, and one crossed corner aborts.
+     - Degrades start-up
+     - Not fixed. Each live clock NAND needs a clock gate that takes ``en`` only while its input is low.
+     - Pending ``clock_start_runt``.
+   * - O4
+     - Decks with the old port lists stop with "Too few parameters" once ``en`` is added.
+     - Breaks benches
+     - Every deck that instantiates the changed blocks was given the ``en`` port in the same merge.
+     - Every block bench and the model bench run after the merge.
+   * - O5
+     - The proposal counted devices only. The lane's transistor deck grew from about 22 to about 26 CPU minutes at tt.
+     - Degrades the CI aim
+     - None needed within the 60-minute time-out. A 2 ps step would add about 27% more.
+     - The lane record's ``cpu_s``.
+   * - O6
+     - ``err_slicer`` kept its two-state hold latch, so the lane still had one latch at its metastable point.
+     - Low
+     - The same NAND keeper with ``en`` as the slicers.
+     - The lane operating point.

@@ -6,6 +6,9 @@ Clock to d delay of the data slicers and dfe_sel for the link model
 Vdd_ip vdd 0 {vdd}
 Vlow low 0 0
 
+* enable released before the first clock edge, as the lane releases it
+Ven en 0 PWL(0 0 50p 0 65p {vdd})
+
 * 4 GHz clocks at 0 and 180 degrees through two-stage buffers
 Vck0 ckr0 0 PULSE(0 {vdd} 100p 20p 20p 105p 250p)
 Vck180 ckr180 0 PULSE(0 {vdd} 225p 20p 20p 105p 250p)
@@ -20,6 +23,7 @@ Nnb180 ck180 cka180 0 0 nmos_lvt l=20n nfin=4
 
 * bits 0001110001100 at 100 mVppd behind the summer load
 * d rises after ck180 edge 2 and ck0 edge 5, and falls after ck0 edge 4 and ck180 edge 6.
+* It also falls once at the first decision, from the 1 that en holds it at.
 Vip ip 0 PWL(0 0.45 422.5p 0.45 442.5p 0.55 797.5p 0.55 817.5p 0.45
 + 1047.5p 0.45 1067.5p 0.55 1422.5p 0.55 1442.5p 0.45)
 Vin in 0 PWL(0 0.55 422.5p 0.55 442.5p 0.45 797.5p 0.45 817.5p 0.55
@@ -28,9 +32,9 @@ Rsp ip sum_p 135
 Rsn in sum_n 135
 
 * both data slicers into dfe_sel
-Xse sum_p sum_n ck0 rze_p rze_n qe qeb low low low low low low vdd vdd 0 slicer
-Xso sum_p sum_n ck180 rzo_p rzo_n qo qob low low low low low low vdd vdd 0 slicer
-Xsel rze_p rze_n rzo_p rzo_n d db vdd vdd 0 dfe_sel
+Xse sum_p sum_n ck0 rze_p rze_n qe qeb low low low low low low en vdd 0 slicer
+Xso sum_p sum_n ck180 rzo_p rzo_n qo qob low low low low low low en vdd 0 slicer
+Xsel rze_p rze_n rzo_p rzo_n d db en vdd 0 dfe_sel
 
 * tap gates on d and db, demux and phase detector on q
 Cd d 0 {4f*cscale}
@@ -58,9 +62,9 @@ meas tran c0_4 when v(ck0)=vmid rise=4
 meas tran c0_5 when v(ck0)=vmid rise=5
 meas tran c180_6 when v(ck180)=vmid rise=6
 meas tran d_r1 when v(d)=vmid rise=1
-meas tran d_f1 when v(d)=vmid fall=1
+meas tran d_f1 when v(d)=vmid fall=2
 meas tran d_r2 when v(d)=vmid rise=2
-meas tran d_f2 when v(d)=vmid fall=2
+meas tran d_f2 when v(d)=vmid fall=3
 let rise_odd_ps = (d_r1 - c180_2)*1e12
 let rise_even_ps = (d_r2 - c0_5)*1e12
 let fall_even_ps = (d_f1 - c0_4)*1e12
