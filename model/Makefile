@@ -20,9 +20,42 @@ LIBRARY := $(OUT)/libmodel.a
 
 MAKEFLAGS += --no-print-directory
 
-.PHONY: all test clean
+# Verilated logic, with the error bit in the demux slot that the model samples it in
+ERR_SLOT := 2
+RTL := $(addprefix ../,$(shell cat ../rtl/rtl.f))
+VERILATED := $(OUT)/verilated
+VERILATED_LIBRARY := $(VERILATED)/Vrx_ctrl__ALL.a
+VERILATOR_ROOT := $(shell verilator --getenv VERILATOR_ROOT)
+LOOP_FLAGS := $(FLAGS) -DMODEL_ERR_SLOT=$(ERR_SLOT) -I$(VERILATED) -isystem $(VERILATOR_ROOT)/include \
+  -isystem $(VERILATOR_ROOT)/include/vltstd -Wno-unused-parameter
+LOOP_OBJECTS := $(OUT)/obj/loop/rx_ctrl_logic.o $(OUT)/obj/loop/watch.o $(OUT)/obj/loop/link_loop.o $(OUT)/obj/bench/closed_loop_bench.o
+LOOP_TOOLS := $(OUT)/link_loop $(OUT)/closed_loop_bench
 
-all: $(TOOLS) $(TEST_BINARY)
+.PHONY: all test loop clean
+
+all: $(TOOLS) $(TEST_BINARY) loop
+
+loop: $(LOOP_TOOLS)
+
+$(VERILATED_LIBRARY): $(RTL) Makefile
+	@mkdir -p $(VERILATED)
+	verilator --cc --build -j 2 --assert -O3 -Wno-fatal -Wno-lint -Wno-style -GErrSlot=$(ERR_SLOT) \
+	  -CFLAGS "-O2 -std=c++17" --top-module rx_ctrl --Mdir $(VERILATED) $(RTL) > $(VERILATED)/build.log 2>&1 \
+	  || { tail -20 $(VERILATED)/build.log; exit 1; }
+
+$(OUT)/obj/loop/%.o: loop/%.cpp $(VERILATED_LIBRARY)
+	@mkdir -p $(@D)
+	$(CXX) $(LOOP_FLAGS) -MMD -MP -c $< -o $@
+
+$(OUT)/obj/bench/%.o: ../bench/logic/%.cpp $(VERILATED_LIBRARY)
+	@mkdir -p $(@D)
+	$(CXX) $(LOOP_FLAGS) -MMD -MP -c $< -o $@
+
+$(OUT)/link_loop: $(OUT)/obj/loop/link_loop.o $(OUT)/obj/loop/rx_ctrl_logic.o $(OUT)/obj/loop/watch.o $(LIBRARY) $(MEAS_LIBRARY) $(VERILATED_LIBRARY)
+	$(CXX) $(FLAGS) $^ $(VERILATED)/libverilated.a -lfftw3 -lpthread -o $@
+
+$(OUT)/closed_loop_bench: $(OUT)/obj/bench/closed_loop_bench.o $(OUT)/obj/loop/rx_ctrl_logic.o $(OUT)/obj/loop/watch.o $(LIBRARY) $(MEAS_LIBRARY) $(VERILATED_LIBRARY)
+	$(CXX) $(FLAGS) $^ $(VERILATED)/libverilated.a -lfftw3 -lpthread -o $@
 
 # The eye, PRBS and wave readers are the measurement tools' own.
 $(MEAS_LIBRARY):
@@ -62,4 +95,4 @@ test: $(TEST_BINARY)
 clean:
 	rm -rf $(OUT)
 
--include $(patsubst %.o,%.d,$(LIB_OBJECTS) $(TOOL_OBJECTS) $(TEST_OBJECTS))
+-include $(patsubst %.o,%.d,$(LIB_OBJECTS) $(TOOL_OBJECTS) $(TEST_OBJECTS) $(LOOP_OBJECTS))

@@ -20,9 +20,9 @@ double Summer::step(Femtoseconds time)
     return rest_volts_ + node_.value(time);
 }
 
-FrontEnd::FrontEnd(Response pulse_volts) : pulse_volts_(std::move(pulse_volts))
+FrontEnd::FrontEnd(Response pulse_volts) : pulse_volts_(std::make_shared<const Response>(std::move(pulse_volts)))
 {
-    if (!pulse_volts_.volts.empty() && std::abs(pulse_volts_.final_volts()) > 1e-6)
+    if (!pulse_volts_->volts.empty() && std::abs(pulse_volts_->final_volts()) > 1e-6)
         throw Error("a front-end pulse must end at zero");
 }
 
@@ -36,8 +36,8 @@ void FrontEnd::step(int level, Femtoseconds start, Summer& summer)
 namespace {
 
 // Rising and falling d move the summer by the same response with opposite signs
-void feed_back(int& d, int decision, Femtoseconds clock_time, const Response& response, const TapResponses& responses,
-               Summer& summer)
+void feed_back(int& d, int decision, Femtoseconds clock_time, const std::shared_ptr<const Response>& response,
+               const TapResponses& responses, Summer& summer)
 {
     int level = decision ? 1 : -1;
     if (level == d)
@@ -63,9 +63,14 @@ DtTap::DtTap(const TapResponses& responses) : responses_(responses)
 void DtTap::set_code(int signed_weight)
 {
     check_weight(signed_weight, responses_.full_code);
+    if (signed_weight == weight_ && response_)
+        return;
+
+    // Build a new response, so that responses already on the node keep theirs
     double share = static_cast<double>(signed_weight) / responses_.full_code;
     Response full_part = weighted_sum(responses_.dt_full, 1.0, responses_.zero_weight, -1.0);
-    response_ = weighted_sum(responses_.zero_weight, 1.0, full_part, share);
+    response_ = std::make_shared<const Response>(weighted_sum(responses_.zero_weight, 1.0, full_part, share));
+    weight_ = signed_weight;
 }
 
 void DtTap::step(int decision, Femtoseconds clock_time, Summer& summer)
@@ -83,9 +88,13 @@ void IirTap::set_code(int signed_weight, int tau_code)
     check_weight(signed_weight, responses_.full_code);
     if (tau_code < 0 || tau_code >= static_cast<int>(responses_.iir_full.size()))
         throw Error("IIR tau code " + std::to_string(tau_code) + " has no response");
+    if (signed_weight == weight_ && tau_code == tau_code_ && response_)
+        return;
     double share = static_cast<double>(signed_weight) / responses_.full_code;
-    response_ = weighted_sum(responses_.iir_full[static_cast<std::size_t>(tau_code)], share, responses_.zero_weight,
-                             -share);
+    response_ = std::make_shared<const Response>(
+        weighted_sum(responses_.iir_full[static_cast<std::size_t>(tau_code)], share, responses_.zero_weight, -share));
+    weight_ = signed_weight;
+    tau_code_ = tau_code;
 }
 
 void IirTap::step(int decision, Femtoseconds clock_time, Summer& summer)
@@ -200,12 +209,27 @@ double VcoTable::hertz(int band, int fine) const
 
 void Vco::set_code(int band, int fine)
 {
-    hertz_ = table_.hertz(band, fine);
+    // Look each code up once, because the logic dithers the fine code every word
+    if (band < 0 || band > 31 || fine < 0 || fine > 255) {
+        hertz_ = table_.hertz(band, fine);
+        return;
+    }
+    double& cached = cached_hertz_[static_cast<std::size_t>(band * 256 + fine)];
+    if (cached == 0.0)
+        cached = table_.hertz(band, fine);
+    hertz_ = cached;
+}
+
+void Vco::set_drift(double fraction)
+{
+    if (!(fraction > -0.5 && fraction < 0.5))
+        throw Error("a VCO drift must stay within 50%");
+    drift_ = fraction;
 }
 
 Femtoseconds Vco::step(double extra_hertz)
 {
-    double frequency = hertz_ + extra_hertz;
+    double frequency = hertz() + extra_hertz;
     if (!(frequency > 0))
         throw Error("the VCO frequency fell to zero");
     residual_femtoseconds_ += static_cast<double>(femtoseconds_per_second) / frequency;
@@ -238,12 +262,18 @@ JitterSample JitterSource::step(Femtoseconds time)
     return sample;
 }
 
+Divider::Divider(int error_slot) : error_slot_(error_slot)
+{
+    if (error_slot < 0 || error_slot > 3)
+        throw Error("the error slot is 0 to 3");
+}
+
 DividerLevels Divider::step()
 {
     DividerLevels levels;
     levels.clk_1g = count_ % 4 < 2;
     levels.clk_rec = count_ < 4;
-    levels.error_enable = count_ % 4 == 0;
+    levels.error_enable = count_ % 4 == error_slot_;
     count_ = (count_ + 1) % 8;
     return levels;
 }

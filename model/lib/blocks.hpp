@@ -6,6 +6,7 @@
 
 #include <array>
 #include <cstdint>
+#include <memory>
 #include <optional>
 #include <random>
 #include <vector>
@@ -31,10 +32,10 @@ public:
     explicit FrontEnd(Response pulse_volts);
 
     void step(int level, Femtoseconds start, Summer& summer);
-    const Response& pulse() const { return pulse_volts_; }
+    const Response& pulse() const { return *pulse_volts_; }
 
 private:
-    Response pulse_volts_;
+    std::shared_ptr<const Response> pulse_volts_;
 };
 
 // Tap responses to a rise of d (-1 to +1) from its 50% crossing
@@ -54,11 +55,12 @@ public:
 
     void set_code(int signed_weight);
     void step(int decision, Femtoseconds clock_time, Summer& summer);
-    const Response& response() const { return response_; }
+    const Response& response() const { return *response_; }
 
 private:
     const TapResponses& responses_;
-    Response response_;
+    std::shared_ptr<const Response> response_;
+    int weight_ = 0;
     int d_ = -1;
 };
 
@@ -69,11 +71,13 @@ public:
 
     void set_code(int signed_weight, int tau_code);
     void step(int decision, Femtoseconds clock_time, Summer& summer);
-    const Response& response() const { return response_; }
+    const Response& response() const { return *response_; }
 
 private:
     const TapResponses& responses_;
-    Response response_;
+    std::shared_ptr<const Response> response_;
+    int weight_ = 0;
+    int tau_code_ = -1;
     int d_ = -1;
 };
 
@@ -157,12 +161,15 @@ public:
     explicit Vco(const VcoTable& table) : table_(table) {}
 
     void set_code(int band, int fine);
-    double hertz() const { return hertz_; }
+    void set_drift(double fraction);
+    double hertz() const { return hertz_ * (1.0 + drift_); }
     Femtoseconds step(double extra_hertz);
 
 private:
     const VcoTable& table_;
+    std::vector<double> cached_hertz_ = std::vector<double>(32 * 256, 0.0);
     double hertz_ = 0;
+    double drift_ = 0;
     double residual_femtoseconds_ = 0;
 };
 
@@ -196,9 +203,12 @@ struct DividerLevels {
 
 class Divider {
 public:
+    explicit Divider(int error_slot = 0);
+
     DividerLevels step();
 
 private:
+    int error_slot_;
     int count_ = 0;
 };
 

@@ -65,9 +65,12 @@ Link::Link(const LinkParameters& parameters, const Codes& codes, const SlicerOff
       error_slicer_(parameters.error_clock_skew, settings.slicer_noise_volts_rms, settings.seed * 16 + 5),
       pump_(parameters.pump),
       vco_(vco_table_),
+      divider_(settings.error_slot),
       jitter_(settings.random_jitter_ui_rms * settings.ui_seconds,
               0.5 * settings.sinusoidal_jitter_uipp * settings.ui_seconds, settings.sinusoidal_jitter_hertz,
-              settings.seed * 16 + 6)
+              settings.seed * 16 + 6),
+      pads_(front_end_of(parameters, settings.channel_loss_db).step_femtoseconds,
+            longest_response(parameters) + to_femtoseconds(4e-9), 0.0)
 {
     if (settings.compared_bits < 8 || settings.eye_bits < 8)
         throw Error("a run must compare at least 8 bits");
@@ -92,13 +95,12 @@ void Link::evaluate_logic()
 
     // Apply the codes and controls it drives
     LaneControls controls = controls_from_ports(ports_);
-    if (controls.calibrating)
-        throw Error("the logic asserted cal_o, and calibration is not modelled yet");
-    if (controls.iir_hold)
-        throw Error("the logic asserted iir_hold_o, and the IIR hold has no analog port yet");
     apply(codes_from_ports(ports_));
     acquisition_gear_ = controls.acquisition_gear;
     vco_enabled_ = controls.vco_enabled;
+    calibrating_ = controls.calibrating;
+    fast_charge_ = controls.fast_charge;
+    iir_hold_ = controls.iir_hold;
 }
 
 LinkResult Link::run()
@@ -275,6 +277,232 @@ LinkResult Link::run()
     result.eye_width_ui = eye.width_ui;
     result.eye_center_ui = eye.center_ui;
     result.eye_samples = eye.samples;
+    return result;
+}
+
+void Link::start_compare(double instant_offset_seconds)
+{
+    comparing_ = true;
+    compare_offset_ = to_femtoseconds(std::abs(instant_offset_seconds));
+    compared_decisions_.clear();
+    compared_volts_.clear();
+    compared_early_volts_.clear();
+    compared_late_volts_.clear();
+}
+
+void Link::set_sinusoidal_jitter(double uipp, double hertz)
+{
+    jitter_ = JitterSource(settings_.random_jitter_ui_rms * settings_.ui_seconds, 0.5 * uipp * settings_.ui_seconds,
+                           hertz, settings_.seed * 16 + 7);
+}
+
+CompareResult Link::compare_result() const
+{
+    CompareResult result;
+    const std::size_t period = static_cast<std::size_t>(meas::pattern_by_name(settings_.pattern).period());
+    if (compared_decisions_.size() < period)
+        throw Error("fewer decisions were compared than one pattern period");
+
+    // Align one period, then count every bit against the periodic pattern
+    const std::vector<int> pattern = meas::prbs_bits(meas::pattern_by_name(settings_.pattern), 1, period);
+    std::size_t best_offset = 0;
+    std::size_t best_errors = period + 1;
+    for (std::size_t offset = 0; offset < period; ++offset) {
+        std::size_t errors = 0;
+        for (std::size_t bit = 0; bit < period; ++bit)
+            errors += compared_decisions_[bit] != pattern[(offset + bit) % period];
+        if (errors < best_errors) {
+            best_errors = errors;
+            best_offset = offset;
+        }
+    }
+    std::vector<int> expected(compared_decisions_.size());
+    for (std::size_t bit = 0; bit < expected.size(); ++bit) {
+        expected[bit] = pattern[(best_offset + bit) % period];
+        result.errors += compared_decisions_[bit] != expected[bit];
+    }
+    result.bits = compared_decisions_.size();
+    result.opening_volts = meas::eye_opening(compared_volts_, expected);
+    if (compare_offset_ > 0) {
+        result.early_opening_volts = meas::eye_opening(compared_early_volts_, expected);
+        result.late_opening_volts = meas::eye_opening(compared_late_volts_, expected);
+    } else {
+        result.early_opening_volts = result.late_opening_volts = result.opening_volts;
+    }
+    return result;
+}
+
+LoopResult Link::run_loop(double stop_seconds, const LoopProbe& probe)
+{
+    if (!evaluate_)
+        throw Error("a closed-loop run needs the logic connected");
+    std::clock_t cpu_start = std::clock();
+    const Femtoseconds stop_time = to_femtoseconds(stop_seconds);
+    const double source_ui = static_cast<double>(to_femtoseconds(settings_.ui_seconds)) / (1.0 + settings_.data_ppm * 1e-6);
+    const Femtoseconds source_start = to_femtoseconds(settings_.source_start_seconds);
+    const Femtoseconds quiet_from =
+        settings_.quiet_from_seconds >= 0 ? to_femtoseconds(settings_.quiet_from_seconds) : stop_time + 1;
+    const Femtoseconds drift_from =
+        settings_.drift_from_seconds >= 0 ? to_femtoseconds(settings_.drift_from_seconds) : stop_time + 1;
+    const meas::Pattern& pattern = meas::pattern_by_name(settings_.pattern);
+    const std::vector<int> sent = meas::prbs_bits(pattern, 1, static_cast<std::size_t>(pattern.period()));
+    const double reference_half_seconds = 0.5 / settings_.reference_hertz;
+    const Femtoseconds reference_half_period = to_femtoseconds(reference_half_seconds);
+
+    // Start at supply-good, with the pads still at ground when the start-up is modelled
+    common_mode_volts_ = settings_.common_mode_start ? 0.0 : settings_.common_mode_volts;
+    vco_.set_code(settings_.start_band, 128);
+    std::size_t next_bit = 0;
+    auto bit_start = [&](std::size_t bit) {
+        return source_start + static_cast<Femtoseconds>(std::llround(static_cast<double>(bit) * source_ui));
+    };
+
+    // Read the summer in time order, with the front end gated by calibration and the common mode
+    auto sample = [&](Femtoseconds time) {
+        while (bit_start(next_bit) <= time) {
+            Femtoseconds start = bit_start(next_bit);
+            int level = start >= quiet_from ? 0 : (sent[next_bit % sent.size()] ? 1 : -1);
+            front_end_.step(level, start, pads_);
+            ++next_bit;
+        }
+        double gain = calibrating_ ? 0.0 : front_end_gain_;
+        return summer_.step(time) + gain * pads_.step(time);
+    };
+
+    LoopResult result;
+    Femtoseconds next_reference = 0;
+    Femtoseconds vco_time = to_femtoseconds(settings_.vco_start_seconds);
+    SampleSet previous;
+    bool have_previous = false;
+    bool clk_1g = false;
+    bool clk_rec = false;
+    bool drifted = false;
+    double pump_hertz = 0;
+    std::uint16_t last_word = 0;
+    int last_error = 0;
+
+    // Step reference edges and VCO periods in time order
+    const std::size_t bound = static_cast<std::size_t>(stop_time / reference_half_period) * 24 + 64;
+    std::size_t iteration = 0;
+    for (; iteration < bound; ++iteration) {
+        if (next_reference >= stop_time && (vco_time >= stop_time || !vco_enabled_))
+            break;
+
+        // Step the reference clock and the pad common mode, holding reset over two cycles
+        if (!vco_enabled_ || next_reference <= vco_time) {
+            double tau = fast_charge_ ? settings_.common_mode_fast_tau_seconds : settings_.common_mode_slow_tau_seconds;
+            common_mode_volts_ += (settings_.common_mode_volts - common_mode_volts_) *
+                                  (1.0 - std::exp(-reference_half_seconds / tau));
+            double short_volts = std::abs(settings_.common_mode_volts - common_mode_volts_);
+            front_end_gain_ = std::clamp((settings_.common_mode_no_gain_volts - short_volts) /
+                                             (settings_.common_mode_no_gain_volts - settings_.common_mode_full_gain_volts),
+                                         0.0, 1.0);
+            ports_.clk_ref_i = !ports_.clk_ref_i;
+            ports_.rst_ref_ni = next_reference >= 4 * reference_half_period;
+            evaluate_logic();
+            ++result.logic_evaluations;
+            if (ports_.clk_ref_i && probe && !probe(*this, ports_, to_seconds(next_reference)))
+                break;
+            if (!vco_enabled_)
+                vco_time = next_reference + reference_half_period;
+            next_reference += reference_half_period;
+            continue;
+        }
+        pump_.set_gear(acquisition_gear_);
+        if (!drifted && vco_time >= drift_from) {
+            vco_.set_drift(settings_.drift_fraction);
+            drifted = true;
+        }
+
+        // Place the four slicer clocks of one VCO period
+        const Femtoseconds period = vco_.step(pump_hertz);
+        std::array<Femtoseconds, 4> clock{};
+        for (int k = 0; k < 4; ++k) {
+            Femtoseconds nominal = vco_time + k * period / 4;
+            clock[static_cast<std::size_t>(k)] = nominal + jitter_.step(nominal).total();
+        }
+        const DividerLevels levels = divider_.step();
+
+        // Read a data instant, the offset instants around it while comparing, and the error
+        // slicer in its enabled cycles, all in time order
+        auto data_sample = [&](Femtoseconds time, Slicer& slicer, bool with_error) {
+            const bool offsets = comparing_ && compare_offset_ > 0;
+            std::array<std::pair<Femtoseconds, int>, 4> reads{};
+            std::size_t count = 0;
+            reads[count++] = {time, 0};
+            if (offsets) {
+                reads[count++] = {time - compare_offset_, 1};
+                reads[count++] = {time + compare_offset_, 2};
+            }
+            if (with_error)
+                reads[count++] = {time + error_slicer_.skew(), 3};
+            std::sort(reads.begin(), reads.begin() + static_cast<long>(count));
+            std::array<double, 4> volts{};
+            for (std::size_t k = 0; k < count; ++k)
+                volts[static_cast<std::size_t>(reads[k].second)] = sample(reads[k].first);
+
+            int decision = slicer.step(volts[0]);
+            if (with_error)
+                last_error = error_slicer_.step(volts[3]);
+            if (comparing_) {
+                compared_decisions_.push_back(decision);
+                compared_volts_.push_back(volts[0]);
+                if (offsets) {
+                    compared_early_volts_.push_back(volts[1]);
+                    compared_late_volts_.push_back(volts[2]);
+                }
+            }
+            return decision;
+        };
+
+        // Sample even data
+        SampleSet samples;
+        samples.even = data_sample(clock[0], even_slicer_, levels.error_enable);
+        dt_tap_.step(samples.even, clock[0], summer_);
+        if (!iir_hold_)
+            iir_tap_.step(samples.even, clock[0], summer_);
+        int second_vote = have_previous ? bbpd_.step(previous.even, previous.odd, previous.edge_after_odd,
+                                                     samples.even)
+                                        : 0;
+
+        // Sample edge, odd data and edge
+        samples.edge_after_even = edge90_slicer_.step(sample(clock[1]));
+        samples.odd = data_sample(clock[2], odd_slicer_, false);
+        dt_tap_.step(samples.odd, clock[2], summer_);
+        if (!iir_hold_)
+            iir_tap_.step(samples.odd, clock[2], summer_);
+        int first_vote = have_previous ? bbpd_.step(previous.odd, samples.even, samples.edge_after_even, samples.odd)
+                                       : 0;
+        samples.edge_after_odd = edge270_slicer_.step(sample(clock[3]));
+
+        // Pump for the next period
+        pump_hertz = pump_.step(first_vote, second_vote);
+
+        // Hand the demux word and divided clocks to the logic
+        if (auto word = demux_.step(samples))
+            last_word = *word;
+        if (levels.clk_1g != clk_1g || levels.clk_rec != clk_rec) {
+            if (levels.clk_1g && !clk_1g) {
+                ports_.dmx_i = last_word;
+                ports_.err_i = last_error != 0;
+            }
+            ports_.clk_1g_i = levels.clk_1g;
+            ports_.clk_rec_i = levels.clk_rec;
+            evaluate_logic();
+            ++result.logic_evaluations;
+        }
+        clk_1g = levels.clk_1g;
+        clk_rec = levels.clk_rec;
+
+        previous = samples;
+        have_previous = true;
+        vco_time += period;
+    }
+    if (iteration >= bound)
+        throw Error("the closed-loop run ended on its iteration bound");
+    result.cpu_seconds = static_cast<double>(std::clock() - cpu_start) / CLOCKS_PER_SEC;
+    result.simulated_seconds = to_seconds(std::max(next_reference, std::min(vco_time, stop_time)));
+    result.bits_sent = next_bit;
     return result;
 }
 

@@ -7,6 +7,7 @@
 #include "params.hpp"
 
 #include <cstdint>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -29,6 +30,20 @@ struct LinkSettings {
     double sinusoidal_jitter_uipp = 0;
     double sinusoidal_jitter_hertz = 0;
     std::uint64_t seed = 1;
+
+    // closed loop
+    int error_slot = 2;
+    double data_ppm = 0;
+    int start_band = 16;
+    double quiet_from_seconds = -1;
+    double drift_from_seconds = -1;
+    double drift_fraction = 0;
+    bool common_mode_start = true;
+    double common_mode_volts = 0.5;
+    double common_mode_slow_tau_seconds = 210e-6;
+    double common_mode_fast_tau_seconds = 4e-6;
+    double common_mode_full_gain_volts = 0.02;
+    double common_mode_no_gain_volts = 0.06;
 };
 
 struct LinkResult {
@@ -47,6 +62,27 @@ struct LinkResult {
     double vco_hertz = 0;
 };
 
+// Data decisions and their summer voltages over a compared stretch of a closed-loop run
+struct CompareResult {
+    std::size_t bits = 0;
+    std::size_t errors = 0;
+    double opening_volts = 0;
+    double early_opening_volts = 0;
+    double late_opening_volts = 0;
+};
+
+struct LoopResult {
+    double simulated_seconds = 0;
+    double cpu_seconds = 0;
+    std::size_t bits_sent = 0;
+    std::size_t logic_evaluations = 0;
+};
+
+class Link;
+
+// Called after every reference-clock evaluation; returning false ends the run
+using LoopProbe = std::function<bool(Link& link, const RxCtrlPorts& ports, double time_seconds)>;
+
 class Link {
 public:
     Link(const LinkParameters& parameters, const Codes& codes, const SlicerOffsets& offsets,
@@ -56,6 +92,15 @@ public:
     void connect_logic(LogicEvaluate evaluate) { evaluate_ = std::move(evaluate); }
 
     LinkResult run();
+
+    // Runs the lane with the logic from supply-good until the stop time or the probe ends it
+    LoopResult run_loop(double stop_seconds, const LoopProbe& probe);
+
+    // Compare data decisions from now on, and read the summer at offset instants too
+    void start_compare(double instant_offset_seconds = 0);
+    CompareResult compare_result() const;
+    void set_sinusoidal_jitter(double uipp, double hertz);
+    double front_end_gain() const { return front_end_gain_; }
 
 private:
     void apply(const Codes& codes);
@@ -86,6 +131,20 @@ private:
     RxCtrlPorts ports_;
     bool acquisition_gear_ = true;
     bool vco_enabled_ = true;
+    bool calibrating_ = false;
+    bool fast_charge_ = false;
+    bool iir_hold_ = false;
+
+    // closed loop
+    Summer pads_;
+    double common_mode_volts_ = 0;
+    double front_end_gain_ = 1;
+    bool comparing_ = false;
+    Femtoseconds compare_offset_ = 0;
+    std::vector<int> compared_decisions_;
+    std::vector<double> compared_volts_;
+    std::vector<double> compared_early_volts_;
+    std::vector<double> compared_late_volts_;
 };
 
 }  // namespace model

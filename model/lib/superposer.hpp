@@ -3,29 +3,34 @@
 
 #include "response.hpp"
 
-#include <map>
+#include <memory>
 #include <vector>
 
 namespace model {
 
-// Each added response is split into its final value, applied from its start, and the
-// decaying rest, kept in a ring of grid samples. Reads must come in time order.
+// Each added response is read at its own delay until it has ended, and its final value is then
+// held in one sum, so a read costs one lookup a live response. Reads must come in time order.
 class Superposer {
 public:
     Superposer(Femtoseconds step_femtoseconds, Femtoseconds span_femtoseconds);
 
+    void add(std::shared_ptr<const Response> response, double scale, Femtoseconds start);
     void add(const Response& response, double scale, Femtoseconds start);
     double value(Femtoseconds time);
 
 private:
-    double grid_value(Femtoseconds index) const;
-    void retire(Femtoseconds index);
+    struct Live {
+        std::shared_ptr<const Response> response;
+        double scale;
+        Femtoseconds start;
+        Femtoseconds end;
+    };
 
     Femtoseconds step_;
-    std::vector<double> ring_;
-    Femtoseconds first_live_ = 0;
+    Femtoseconds span_;
+    Femtoseconds read_time_ = 0;
     double settled_ = 0.0;
-    std::multimap<Femtoseconds, double> pending_;
+    std::vector<Live> live_;
 };
 
 }  // namespace model

@@ -1,0 +1,227 @@
+// Closed-loop logic bench on the link model
+#include "../../model/lib/error.hpp"
+#include "../../model/lib/link.hpp"
+#include "../../model/lib/synthetic.hpp"
+#include "../../model/loop/rx_ctrl_logic.hpp"
+#include "../../model/loop/watch.hpp"
+
+#include <cstdio>
+#include <cstdlib>
+#include <ctime>
+#include <string>
+
+using namespace model;
+
+namespace {
+
+// Time-outs of the shipped parameters, from the logic's own counts
+constexpr double bias_timeout_seconds = 54914 * 4e-9;
+constexpr double calibration_timeout_seconds = 2306 * 4e-9;
+constexpr double lock_timeout_seconds = 1536 * 4e-9;
+constexpr double adapt_timeout_seconds = 43380 * 4e-9;
+constexpr double monitor_window_seconds = 1024 * 4e-9;
+
+int checks = 0;
+int failures = 0;
+
+void check(bool pass, const std::string& what)
+{
+    ++checks;
+    if (!pass)
+        ++failures;
+    std::fprintf(stderr, "closed_loop: %s %s\n", pass ? "pass" : "FAIL", what.c_str());
+}
+
+std::string format(const char* pattern, double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, pattern, value);
+    return text;
+}
+
+struct Lane {
+    LinkParameters parameters;
+    LinkSettings settings;
+    SlicerOffsets offsets;
+    Codes codes;
+};
+
+Lane make_lane(const SyntheticLink& synthetic, double ppm, int start_band)
+{
+    Lane lane{synthetic_parameters(synthetic), {}, {}, {}};
+    lane.settings.channel_loss_db = 18;
+    lane.settings.data_ppm = ppm;
+    lane.settings.start_band = start_band;
+    lane.settings.error_slot = MODEL_ERR_SLOT;
+    lane.settings.slicer_noise_volts_rms = 1e-3;
+    lane.offsets.even_volts = 4e-3;
+    lane.offsets.odd_volts = -9e-3;
+    lane.offsets.edge90_volts = -12e-3;
+    lane.offsets.edge270_volts = 6e-3;
+    lane.offsets.error_volts = 3e-3;
+    lane.codes.band = start_band;
+    return lane;
+}
+
+// Band steps of 3.0% and 3.6%, the VCO starting at either end, the data at either offset
+void band_cases()
+{
+    for (double step : {0.030, 0.036})
+        for (int start : {0, 31})
+            for (double ppm : {200.0, -200.0}) {
+                if (std::getenv("CLOSED_LOOP_ONLY") && ppm > 0)
+                    continue;
+                SyntheticLink synthetic;
+                synthetic.band_step = step;
+                synthetic.target_band = start == 0 ? 29 : 2;
+                Lane lane = make_lane(synthetic, ppm, start);
+                RxCtrlLogic logic;
+                Watch watch(logic);
+                Link link(lane.parameters, lane.codes, lane.offsets, lane.settings);
+                link.connect_logic([&](RxCtrlPorts& ports) { logic.evaluate(ports); });
+                int band = -1, fine = -1;
+                link.run_loop(bias_timeout_seconds + 30e-6, [&](Link&, const RxCtrlPorts& ports, double seconds) {
+                    State before = watch.state();
+                    watch.step(ports, seconds);
+                    if (std::getenv("CLOSED_LOOP_TRACE") && watch.state() != before)
+                        std::fprintf(stderr, "  %.2f us state %d band %d fine %d\n", seconds * 1e6,
+                                     static_cast<int>(watch.state()), ports.band_o, ports.fine_o);
+                    band = ports.band_o;
+                    fine = ports.fine_o;
+                    return watch.state() != State::adapt && watch.failures().size() < 3;
+                });
+                std::string name = format("step %.1f%%", step * 100) + " start " + std::to_string(start) +
+                                   format(" %+.0f ppm", ppm);
+                double adapt = watch.entered(State::adapt);
+                check(watch.failures().empty() && adapt > 0,
+                      name + ": CDR lock with no failure" + format(" at %.1f us", adapt * 1e6) + ", band " +
+                          std::to_string(band) + " fine " + std::to_string(fine));
+                check(band == synthetic.target_band, name + ": nearer band " + std::to_string(synthetic.target_band));
+                check(fine > 8 && fine < 247, name + ": fine code clear of the rails");
+                check(adapt > 0 && watch.left(State::bias) < bias_timeout_seconds,
+                      name + ": frequency acquisition inside the bias time-out");
+            }
+}
+
+// An edge slicer beyond the trim range fails calibration, flagged and restarted
+void calibration_case()
+{
+    SyntheticLink synthetic;
+    Lane lane = make_lane(synthetic, 200, 16);
+    lane.offsets.edge90_volts = -80e-3;
+    RxCtrlLogic logic;
+    Watch watch(logic);
+    Link link(lane.parameters, lane.codes, lane.offsets, lane.settings);
+    link.connect_logic([&](RxCtrlPorts& ports) { logic.evaluate(ports); });
+    double first_cal = -1;
+    link.run_loop(2 * bias_timeout_seconds, [&](Link&, const RxCtrlPorts& ports, double seconds) {
+        watch.step(ports, seconds);
+        if (first_cal < 0 && watch.state() == State::calibration)
+            first_cal = seconds;
+        return watch.failures().size() < 2 && !ports.lock_o;
+    });
+    const auto& seen = watch.failures();
+    check(seen.size() == 2, "calibration beyond the trim: " + std::to_string(seen.size()) + " failures flagged");
+    bool saturated = !seen.empty();
+    for (const auto& failure : seen)
+        saturated = saturated && failure.code == 4 && failure.state == static_cast<int>(State::calibration);
+    check(saturated, "calibration beyond the trim: every failure is code 4 from calibration");
+    check(!seen.empty() && first_cal > 0 && seen.front().seconds - first_cal < calibration_timeout_seconds,
+          "calibration beyond the trim: flagged" +
+              format(" %.2f us", seen.empty() ? -1 : (seen.front().seconds - first_cal) * 1e6) + " after entry");
+    check(watch.lock_rise() < 0, "calibration beyond the trim: lock never set");
+}
+
+// A whole bring-up, then the fine code driven to a rail by drift, then a host that stops sending
+void run_case()
+{
+    SyntheticLink synthetic;
+    synthetic.band_step = 0.036;
+    synthetic.target_band = 14;
+    synthetic.above_band_fraction = 0.015;
+    Lane lane = make_lane(synthetic, -200, 0);
+    RxCtrlLogic logic;
+    Watch watch(logic);
+
+    // Bring up, then drift the ring 5% slow, beyond what fine can make up in its band
+    lane.settings.drift_from_seconds = 180e-6;
+    lane.settings.drift_fraction = -0.05;
+    lane.settings.quiet_from_seconds = 1;
+    Link link(lane.parameters, lane.codes, lane.offsets, lane.settings);
+    link.connect_logic([&](RxCtrlPorts& ports) { logic.evaluate(ports); });
+    double lock_time = -1, adapt_time = -1, rail_fail = -1, relock = -1;
+    int rail_fine = -1;
+    link.run_loop(600e-6, [&](Link&, const RxCtrlPorts& ports, double seconds) {
+        watch.step(ports, seconds);
+        if (lock_time < 0 && watch.lock_rise() > 0) {
+            lock_time = watch.lock_rise();
+            adapt_time = watch.left(State::adapt) - watch.entered(State::adapt);
+        }
+        if (rail_fail < 0 && !watch.failures().empty()) {
+            rail_fail = watch.failures().back().seconds;
+            rail_fine = ports.fine_o;
+        }
+        if (rail_fail > 0 && relock < 0 && ports.lock_o)
+            relock = seconds;
+        return relock < 0;
+    });
+    check(lock_time > 0 && lock_time < 200e-6, "bring-up: lock" + format(" at %.1f us", lock_time * 1e6));
+    check(adapt_time > 0 && adapt_time < 0.6 * adapt_timeout_seconds,
+          "bring-up: search" + format(" %.1f us", adapt_time * 1e6) +
+              format(" against a time-out of %.1f us", adapt_timeout_seconds * 1e6));
+    bool rail = !watch.failures().empty() && watch.failures().front().code == 8;
+    check(rail, "fine at a rail: lock monitor flags code 8" + format(" at %.1f us", rail_fail * 1e6) +
+                    ", fine " + std::to_string(rail_fine));
+    check(rail && rail_fail - 180e-6 < 200e-6, "fine at a rail: flagged within 200 us of the drift");
+    check(relock > 0 && relock - rail_fail < 200e-6,
+          "fine at a rail: relock" + format(" %.1f us after the failure", (relock - rail_fail) * 1e6));
+}
+
+// A host that stops sending clears the lock flag and restarts acquisition
+void quiet_case()
+{
+    SyntheticLink synthetic;
+    synthetic.band_step = 0.030;
+    Lane lane = make_lane(synthetic, 200, 31);
+    lane.settings.quiet_from_seconds = 170e-6;
+    RxCtrlLogic logic;
+    Watch watch(logic);
+    Link link(lane.parameters, lane.codes, lane.offsets, lane.settings);
+    link.connect_logic([&](RxCtrlPorts& ports) { logic.evaluate(ports); });
+    double restart = -1;
+    link.run_loop(260e-6, [&](Link&, const RxCtrlPorts& ports, double seconds) {
+        watch.step(ports, seconds);
+        if (seconds > 170e-6 && restart < 0 && watch.state() == State::bias)
+            restart = seconds;
+        return restart < 0;
+    });
+    check(watch.lock_rise() > 0 && watch.lock_rise() < 170e-6,
+          "quiet host: locked" + format(" at %.1f us before the host stops", watch.lock_rise() * 1e6));
+    double cleared = watch.lock_fall() - 170e-6;
+    check(watch.lock_fall() > 170e-6 && cleared < 2 * monitor_window_seconds + 1e-6,
+          "quiet host: lock flag cleared" + format(" %.2f us after the last bit", cleared * 1e6));
+    bool code7 = !watch.failures().empty() && watch.failures().back().code == 7;
+    check(code7, "quiet host: failure code 7, no transitions");
+    check(restart > 0, "quiet host: acquisition restarted" + format(" at %.1f us", restart * 1e6));
+}
+
+}  // namespace
+
+int main()
+{
+    std::clock_t start = std::clock();
+    try {
+        band_cases();
+        calibration_case();
+        quiet_case();
+        run_case();
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "closed_loop: %s\n", error.what());
+        return 1;
+    }
+    std::fprintf(stderr, "closed_loop: %d checks in %.1f CPU s\n", checks,
+                 static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC);
+    std::printf("closed_loop_checks = %d\n", checks);
+    std::printf("closed_loop_failures = %d\n", failures);
+    return 0;
+}

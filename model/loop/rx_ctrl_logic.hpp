@@ -1,0 +1,51 @@
+// Verilated rx_ctrl on the model's ports
+#pragma once
+
+#include "../lib/logic_port.hpp"
+
+#include <cstdint>
+#include <memory>
+
+class Vrx_ctrl;
+class VerilatedContext;
+
+namespace model {
+
+// Register addresses of the logic
+enum class Register : std::uint8_t {
+    control = 0x00,
+    command = 0x01,
+    status = 0x02,
+    failure = 0x03,
+    restarts = 0x04,
+    band_fine = 0x05,
+    dt = 0x06,
+    iir = 0x07,
+    threshold = 0x08,
+    calibration_saturated = 0x0b,
+    eye_margin = 0x0d,
+};
+
+// Sequencer states as STATUS reports them
+enum class State { off = 0, bias = 1, calibration = 2, lock = 3, adapt = 4, run = 5, fail = 6 };
+
+class RxCtrlLogic {
+public:
+    RxCtrlLogic();
+    ~RxCtrlLogic();
+
+    // Copies the inputs in, evaluates, and copies the outputs back
+    void evaluate(RxCtrlPorts& ports);
+    std::uint16_t read(Register address);
+
+    State state() { return static_cast<State>((read(Register::status) >> 1) & 0x7u); }
+    int failure_code() { return read(Register::failure) & 0xf; }
+    int failure_state() { return (read(Register::failure) >> 4) & 0x7; }
+    int restarts() { return read(Register::restarts); }
+
+private:
+    std::unique_ptr<VerilatedContext> context_;
+    std::unique_ptr<Vrx_ctrl> top_;
+};
+
+}  // namespace model
