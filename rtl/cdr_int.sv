@@ -149,7 +149,9 @@ module cdr_int #(
   end
 
   assign fine_o       = fine_q;
-  assign gear_o       = gear_q;
+  // Keep the tracking gear until the CDR is enabled, because the acquisition gear's pull on the VCO
+  // during frequency acquisition shifts the fine code that the count finds
+  assign gear_o       = gear_q && req_i;
   assign locked_o     = locked_q && req_i;
   assign vote_count_o = vote_count_q;
 

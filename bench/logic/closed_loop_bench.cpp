@@ -143,15 +143,15 @@ void run_case()
     RxCtrlLogic logic;
     Watch watch(logic);
 
-    // Bring up, then drift the ring 5% slow, beyond what fine can make up in its band
-    lane.settings.drift_from_seconds = 180e-6;
-    lane.settings.drift_fraction = -0.05;
-    lane.settings.quiet_from_seconds = 1;
+    // Bring up, then drift the ring 3% slow at 100 ppm/us, past the end of the fine range in its band
+    lane.settings.drift_from_seconds = 140e-6;
+    lane.settings.drift_fraction = -0.03;
+    lane.settings.drift_ramp_seconds = 300e-6;
     Link link(lane.parameters, lane.codes, lane.offsets, lane.settings);
     link.connect_logic([&](RxCtrlPorts& ports) { logic.evaluate(ports); });
     double lock_time = -1, adapt_time = -1, rail_fail = -1, relock = -1;
     int rail_fine = -1;
-    link.run_loop(600e-6, [&](Link&, const RxCtrlPorts& ports, double seconds) {
+    link.run_loop(500e-6, [&](Link&, const RxCtrlPorts& ports, double seconds) {
         watch.step(ports, seconds);
         if (lock_time < 0 && watch.lock_rise() > 0) {
             lock_time = watch.lock_rise();
@@ -161,7 +161,7 @@ void run_case()
             rail_fail = watch.failures().back().seconds;
             rail_fine = ports.fine_o;
         }
-        if (rail_fail > 0 && relock < 0 && ports.lock_o)
+        if (rail_fail > 0 && relock < 0 && watch.lock_fall() > 0 && ports.lock_o)
             relock = seconds;
         return relock < 0;
     });
@@ -172,7 +172,8 @@ void run_case()
     bool rail = !watch.failures().empty() && watch.failures().front().code == 8;
     check(rail, "fine at a rail: lock monitor flags code 8" + format(" at %.1f us", rail_fail * 1e6) +
                     ", fine " + std::to_string(rail_fine));
-    check(rail && rail_fail - 180e-6 < 200e-6, "fine at a rail: flagged within 200 us of the drift");
+    check(rail && rail_fine >= 247, "fine at a rail: flagged with fine within 8 codes of the rail");
+    check(watch.lock_fall() > 0 && watch.lock_fall() - rail_fail < 1e-6, "fine at a rail: lock flag cleared with the failure");
     check(relock > 0 && relock - rail_fail < 200e-6,
           "fine at a rail: relock" + format(" %.1f us after the failure", (relock - rail_fail) * 1e6));
 }

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Logic bench: reset test in Icarus, module testbenches in Verilator and Icarus
+# Logic bench: reset test in Icarus, module testbenches in Verilator and Icarus, closed loop on the model
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -10,6 +10,8 @@ cd "$root"
 for tool in iverilog vvp verilator; do
   command -v "$tool" > /dev/null || { echo "logic: $tool not found" >&2; exit 1; }
 done
+closed_loop=$root/build/model/closed_loop_bench
+[ -x "$closed_loop" ] || { echo "logic: $closed_loop is missing, run make first" >&2; exit 1; }
 
 mapfile -t rtl < rtl/rtl.f
 for file in "${rtl[@]}"; do
@@ -106,6 +108,19 @@ for name in "${icarus_benches[@]}"; do
   module_failures=$((module_failures + failed))
 done
 
-echo "logic: $module_checks module checks" >&2
+# closed loop of the Verilated rx_ctrl and the link model
+echo "logic: closed loop on the link model" >&2
+"$closed_loop" > "$run/closed_loop.log" 2> "$run/closed_loop.progress" \
+  || { cat "$run/closed_loop.progress" >&2; echo "logic: closed-loop bench crashed" >&2; exit 1; }
+cat "$run/closed_loop.progress" >&2
+read -r loop_checks loop_failures < <(awk '
+  /^closed_loop_checks = [0-9]+$/ { checks = $3; seen++ }
+  /^closed_loop_failures = [0-9]+$/ { failures = $3; seen++ }
+  END { if (seen != 2) exit 1; print checks, failures }' "$run/closed_loop.log") \
+  || { echo "logic: closed-loop bench printed no summary" >&2; exit 1; }
+
+echo "logic: $module_checks module checks, $loop_checks closed-loop checks" >&2
 echo "unknown_outputs = $unknown"
 echo "module_failures = $module_failures"
+echo "closed_loop_failures = $loop_failures"
+echo "failures = $((module_failures + loop_failures))"

@@ -163,7 +163,7 @@ module tb_rx_ctrl #(
     write(6'h10, 16'h0000);
     repeat (100) @(negedge clk_ref);
     check("released codes return to the engines", band == 5'd16 && fine == 8'd128 && dt_weight == '0
-          && trim_even == '0 && err_thr == '0 && gear, $sformatf("band %0d fine %0d", band, fine));
+          && trim_even == '0 && err_thr == '0 && !gear, $sformatf("band %0d fine %0d", band, fine));
 
     // Check the demux stream through the word path
     repeat (50) @(negedge clk_ref);

@@ -1,33 +1,40 @@
 #!/usr/bin/env bash
-# Model bench: parameters from transistor decks, then the open-loop link
+# Model bench: parameters from transistor decks, then the closed loop with the Verilated logic
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
 corner=${SIGNOFF_CORNER:?run through signoff sim or signoff run}
 run=${SIGNOFF_DIR:?}
-model=$root/build/model/link_model
-channel=${MODEL_CHANNEL:-18}
+loop=$root/build/model/link_loop
+params=$root/build/meas/mismatch_params
+seed=${MODEL_SEED:-alder}
 
-[ -x "$model" ] || { echo "model: $model is missing, run make first" >&2; exit 1; }
-codes=${MODEL_CODES:-$root/bench/lane/codes_$corner.txt}
+[ -x "$loop" ] || { echo "model: $loop is missing, run make first" >&2; exit 1; }
+[ -x "$params" ] || { echo "model: $params is missing, run make first" >&2; exit 1; }
 
 # characterize
 bash "$root/bench/model/characterize.sh"
 
-# The corner still fails without codes, because only the logic on the model can train them.
-if [ ! -f "$codes" ]; then
-  echo "model: no codes for corner $corner ($codes), so the open-loop run cannot start" >&2
-  exit 1
-fi
+# read the slicer offsets of the seed
+# The trim and threshold steps are the 2 mV of the slicer bench at tt, at every corner.
+echo "model: slicer offsets of mismatch seed $seed" >&2
+"$params" --table "$root/bench/mismatch/offsets.txt" --seed "$seed" --instances xse,xso,xsx,xsy,xerr \
+  > "$run/mismatch.param"
+awk -v out="$run/offsets.txt" '
+  BEGIN { key["xse"] = "even_mv"; key["xso"] = "odd_mv"; key["xsx"] = "edge90_mv"; key["xsy"] = "edge270_mv"; key["xerr"] = "error_mv" }
+  /^\.param dvt_/ {
+    split($2, pair, "="); name = substr(pair[1], 5)
+    if (!(name in key)) { print "model: unknown instance " name > "/dev/stderr"; exit 1 }
+    printf "%s %.4f\n", key[name], pair[2] * 1e3 > out; found++
+  }
+  END {
+    if (found != 5) { print "model: expected 5 slicer offsets, read " found > "/dev/stderr"; exit 1 }
+    print "trim_step_mv 2" > out; print "threshold_step_mv 2" > out
+  }
+' "$run/mismatch.param"
+cat "$run/offsets.txt" >&2
 
-# Slicer trip points come from the mismatch bench when it exists, and are zero until then.
-offsets=()
-if [ -n "${MODEL_OFFSETS:-}" ]; then
-  [ -f "$MODEL_OFFSETS" ] || { echo "model: $MODEL_OFFSETS is missing" >&2; exit 1; }
-  offsets=(--offsets "$MODEL_OFFSETS")
-fi
-
-# run open loop
-echo "model: open loop through the $channel dB channel with $(basename "$codes")" >&2
-"$model" --params "$run/model_params" --codes "$codes" --channel "$channel" "${offsets[@]}" \
-  ${MODEL_REFERENCE_EYE_MV:+--reference-eye-mv "$MODEL_REFERENCE_EYE_MV"}
+# run the closed loop
+echo "model: closed loop at $corner" >&2
+"$loop" --params "$run/model_params" --offsets "$run/offsets.txt" --corner "$corner" \
+  --codes-out "$run/codes_$corner.txt"

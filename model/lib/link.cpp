@@ -410,8 +410,9 @@ LoopResult Link::run_loop(double stop_seconds, const LoopProbe& probe)
         }
         pump_.set_gear(acquisition_gear_);
         if (!drifted && vco_time >= drift_from) {
-            vco_.set_drift(settings_.drift_fraction);
-            drifted = true;
+            double ramp = settings_.drift_ramp_seconds > 0 ? to_seconds(vco_time - drift_from) / settings_.drift_ramp_seconds : 1.0;
+            vco_.set_drift(settings_.drift_fraction * std::min(ramp, 1.0));
+            drifted = ramp >= 1.0;
         }
 
         // Place the four slicer clocks of one VCO period

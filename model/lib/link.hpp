@@ -38,6 +38,7 @@ struct LinkSettings {
     double quiet_from_seconds = -1;
     double drift_from_seconds = -1;
     double drift_fraction = 0;
+    double drift_ramp_seconds = 50e-6;
     bool common_mode_start = true;
     double common_mode_volts = 0.5;
     double common_mode_slow_tau_seconds = 210e-6;

@@ -1,10 +1,10 @@
 # Link model
 
-The model in `model/` is a bit-by-bit C++17 simulator of the lane. It sends PRBS bits through the front end, adds the DT and IIR tap feedback at the summer output, takes the slicer decisions at the instants of its own VCO, and closes the analog proportional clock path through the phase detector and charge pump. Every response and table it uses comes from transistor decks of the same corner (`bench/model/characterize.sh`). The training logic is not connected yet, so today the model runs open loop with the codes of a lane codes file.
+The model in `model/` is a bit-by-bit C++17 simulator of the lane. It sends PRBS bits through the front end, adds the DT and IIR tap feedback at the summer output, takes the slicer decisions at the instants of its own VCO, and closes the analog proportional clock path through the phase detector and charge pump. Every response and table it uses comes from transistor decks of the same corner (`bench/model/characterize.sh`). It runs in two ways. In closed loop (`link_loop`) the Verilated `rx_ctrl` trains every code from supply-good, and the model bench reports lock time, frequency-offset hold, jitter tolerance and margin from these runs. In open loop (`link_model`) the codes come from a lane codes file, as for the comparison with the transistor lane.
 
 ## How it steps
 
-Time is a whole number of femtoseconds, and every response lives on a 1 ps grid. The summer output is one node on which responses are superposed: each sent bit adds the front-end pulse response, and each change of d adds the DT and IIR tap responses from the clock edge that decided it. A response is split into its final value, held from its start, and the decaying rest, kept in a ring of grid samples, so a sample costs a lookup and a bit costs one pass over its responses.
+Time is a whole number of femtoseconds, and every response lives on a 1 ps grid. The summer output is one node on which responses are superposed: each sent bit adds the front-end pulse response, and each change of d adds the DT and IIR tap responses from the clock edge that decided it. Each response on the node is read at its own delay until it ends, and its final value is then folded into one held sum, so a sample costs one lookup a live response. In closed loop the front end has a node of its own, so calibration and the common-mode start-up can gate it.
 
 Each VCO period is stepped in signal order:
 
@@ -42,7 +42,7 @@ At tt the characterisation took between 183 and 311 CPU seconds in six runs on a
 
 ### Slicer trip points
 
-You give the trip points at zero trim in `MODEL_OFFSETS` (for `bench/model/model.sh`) or with `--offsets`, one `key value` line each in mV: `even_mv`, `odd_mv`, `edge90_mv`, `edge270_mv`, `error_mv`, `trim_step_mv` and `threshold_step_mv`. The mismatch bench is not built yet, so every run so far had zero offsets, 2 mV trim steps and 2 mV threshold steps, and prints `slicer_offsets_measured = 0`. A trim of +k raises a slicer's trip point by k trim steps.
+The trip points at zero trim are given with `--offsets`, one `key value` line each in mV: `even_mv`, `odd_mv`, `edge90_mv`, `edge270_mv`, `error_mv`, `trim_step_mv` and `threshold_step_mv`. A trim of +k raises a slicer's trip point by k trim steps. The model bench reads them from the mismatch table (`bench/mismatch/offsets.txt`) for seed 1 (alder), the lane's seed, with `build/meas/mismatch_params`, and takes the slicers' own columns (`xse`, `xso`, `xsx`, `xsy`, `xerr`). The trim and threshold steps are the 2 mV of the slicer bench at tt, at every corner. The CTLE and summer pair offsets of the table (-0.28 and -2.28 mV at alder) are not added, because the model has no measured gain from those pairs to the slicers, so the trims that the model finds cancel the slicers' own offsets only. Runs without `--offsets` have every trip point at zero and print `slicer_offsets_measured = 0`.
 
 ## Running it
 
@@ -51,12 +51,26 @@ make model model-test
 bash bench/model/recorded.sh
 ```
 
-`make model` builds `build/model/link_model`, and `make model-test` runs the Catch2 tests, whose last line is `model: N passed, M failed`. `bench/model/recorded.sh` characterises tt from the schematic, runs the model four times and writes `doc/runs/model_open_loop.txt`. To run the sign-off bench at one corner, use `signoff sim signoff/rx_lane.toml model --corner tt`. It runs `bench/model/model.sh`, which characterises the corner and then runs the model open loop with `bench/lane/codes_CORNER.txt`. Only tt has a codes file, so at every other corner the bench characterises and then fails. The rows of the bench (lock time, frequency hold, jitter tolerance and BER margin) need the closed loop and are reported as not measured.
+`make model` builds `build/model/link_model`, `build/model/link_loop` and the closed-loop logic bench, with `rx_ctrl` Verilated from `rtl/rtl.f` into `build/model/verilated`. `make model-test` runs the Catch2 tests, whose last line is `model: N passed, M failed`. `bench/model/recorded.sh` characterises tt from the schematic, runs the model open loop four times and writes `doc/runs/model_open_loop.txt`.
 
-You can also run the model on a parameter folder of your own:
+To run the sign-off bench at one corner, use `signoff sim signoff/rx_lane.toml model --corner tt`. It runs `bench/model/model.sh`, which characterises the corner, reads the slicer offsets of seed alder, and runs `link_loop`. The bench prints these figures (model, not schematic):
+
+| Figure | Meaning |
+|---|---|
+| `lock_time_long_us`, `lock_time_short_us` | Time from supply-good to the lock flag, which the logic sets only after adaptation, on the 18 dB and 6 dB channels. The worse of two runs, with the VCO starting in band 0 and in band 31 |
+| `ppm_held` | The smaller of the largest positive and the largest negative data-rate offset from the list 200, 400 ppm at which the lane locks and then holds lock with no error over 10 us |
+| `jtol_4mhz_uipp` | The largest sinusoidal jitter at 4 MHz from the list 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 UIpp with no error and no loss of lock, each step held for 10 us (40 periods) after the previous one, on the 18 dB channel after lock. It is applied to every slicer clock. The list ends at 0.8 UIpp, so that figure means at least 0.8 |
+| `margin_1e12_mv` | Half the inner opening at the data instants over 80 000 compared bits on the 18 dB channel after lock, read 7.03 sigma of random jitter before and after each instant, less 7.03 sigma of slicer noise |
+| `lock_<loss>db_band<b>_us`, `_restarts`, `_errors`, `_bits` | Each bring-up, with the restarts and the errors over 10 us after lock |
+| `held_plus_<p>ppm`, `held_minus_<p>ppm` | 1 where the lane locked and held at that offset |
+
+Every closed-loop run assumes 1 mV rms of noise at every slicer and 0.01 UI rms of random jitter on every slicer clock, with fixed seeds, and prints both. Note that `rx_ctrl` drives band 16 from reset, before the VCO is enabled, so the starting band only sets the ring's state before the logic's first code and the two runs of each channel are the same. The bench writes the codes that the logic found on the 18 dB channel, as they stood when the lock flag rose, to `codes_CORNER.txt` in `$SIGNOFF_DIR` in the format of `bench/lane/codes_tt.txt`, and prints them. The charge-pump gear is not in that format. At lock it is the tracking gear.
+
+You can also run the model on a parameter folder of your own, open or closed loop:
 
 ```
 build/model/link_model --params build/recorded/model/model_params --codes bench/lane/codes_tt.txt
+build/model/link_loop --params build/recorded/model/model_params --offsets offsets.txt --codes-out codes.txt
 ```
 
 `link_model` takes these options:
@@ -74,7 +88,9 @@ build/model/link_model --params build/recorded/model/model_params --codes bench/
 | `--seed` | 1 | Seed of every random source |
 | `--reference-eye-mv` | none | Eye height to compare with, for `eye_model_error_pct` |
 
-The run follows the lane bench: the source starts at 0.5 ns, the charge pump is in the acquisition gear for the 128-bit preamble and in the tracking gear after it, and the VCO starts at 0.32 ns. Eye height and width use the measurement tools' definition (`meas/lib/eye.cpp`) over the data instants of the lane's eye window, so `eye_height_mv` is the inner differential opening at the summer output at the data sampling instants over the compared bits. `eye_height_all_bits_mv` is the opening at the nominal instants over every compared bit of a long run. Errors are counted on the data decisions in the same window, aligned to the sent bits.
+`link_loop` takes `--params`, `--offsets`, `--corner` (the name in the codes file), `--codes-out`, `--noise-mv` (default 1) and `--rj-ui` (default 0.01).
+
+The open-loop run follows the lane bench: the source starts at 0.5 ns, the charge pump is in the acquisition gear for the 128-bit preamble and in the tracking gear after it, and the VCO starts at 0.32 ns. Eye height and width use the measurement tools' definition (`meas/lib/eye.cpp`) over the data instants of the lane's eye window, so `eye_height_mv` is the inner differential opening at the summer output at the data sampling instants over the compared bits. `eye_height_all_bits_mv` is the opening at the nominal instants over every compared bit of a long run. Errors are counted on the data decisions in the same window, aligned to the sent bits.
 
 ## Agreement with the transistor lane
 
@@ -95,25 +111,37 @@ A run of 100 144 bits took 11.8 CPU seconds, or about 8 500 bits a CPU second, a
 
 The same long run with 1 mV rms of slicer noise and 0.01 UI rms of random jitter on every slicer clock had no error in 99 999 compared bits, with 152.3 mVppd of opening at the sampling instants over all of them (160.2 mVppd without noise and jitter). This is a model estimate and proves no low error rate.
 
-## Interface to the logic
+## Closed loop
 
-`model/lib/logic_port.hpp` holds `RxCtrlPorts`, one member for every port of `rx_ctrl` with the same name. `Link::connect_logic` takes a function that copies these inputs into the Verilated top, evaluates it and copies its outputs back. No C++ stand-in for the logic exists, so open-loop runs leave it unconnected and use the codes file.
-
-When the logic is connected, the loop drives it as follows:
+`model/loop/rx_ctrl_logic.cpp` wraps the Verilated `rx_ctrl`, built with `ErrSlot` = 2 and its assertions on, and `Link::run_loop` steps it with the lane from supply-good. The clocks are driven as follows:
 
 | Clock | Source in the model | Order |
 |---|---|---|
 | `clk_ref_i` | 250 MHz from the model's own reference, from time zero | Each edge is stepped at its time, ahead of any VCO period that starts later. `rst_ref_ni` is held low over the first two reference cycles |
-| `clk_1g_i` | `ck0` divided by 4, high for two `ck0` periods | At the rising edge, `dmx_i` holds the last complete demux word (dout0 to dout15 as in `doc/interfaces.md`) and `err_i` the last error-slicer decision |
-| `clk_rec_i` | `ck0` divided by 8, rising with `clk_1g_i` | Rises and falls at `ck0` periods together with `clk_1g_i`, and both are set before one evaluation |
+| `clk_1g_i` | `ck0` divided by 4, high for two `ck0` periods (every 8 UI) | At the rising edge, `dmx_i` holds the last complete demux word (dout0 to dout15 as in `doc/interfaces.md`) and `err_i` the error-slicer decision taken with its even bit in slot `ErrSlot` (dout2) |
+| `clk_rec_i` | `ck0` divided by 8, rising with `clk_1g_i` (every 16 UI) | Rises and falls at `ck0` periods together with `clk_1g_i`, and both are set before one evaluation |
 
-After every evaluation the codes are decoded from the ports (sign and magnitude as in the port table) and applied at once: tap weights and tau, slicer trims, error threshold, band and fine code, and the charge-pump gear from `gear_o`. While `en_o` is low, the VCO stops and only the reference clock runs.
+After every evaluation the codes are decoded from the ports (sign and magnitude as in the port table) and applied at once: tap weights and tau, slicer trims, error threshold, band and fine code, and the charge-pump gear from `gear_o`. The analog controls act as follows:
+
+| Port | In the model |
+|---|---|
+| `en_o` | Low stops the VCO, so only the reference clock runs |
+| `chg_o` | The pad common mode starts at 0 V at supply-good and settles towards `vcm` (0.5 V) with a time constant of 4 us while `chg_o` is high and 210 us while it is low. The front end's gain is 1 while the common mode is within 20 mV of `vcm`, 0 beyond 60 mV, and linear between. The 4 us follows from the fast-charge path settling within 5 mV in 18 us at tt (`doc/notes/rx_term-charge-through-termination.md`), and the 210 us is the coupling network's own |
+| `cal_o` | The front end is cut from the summer, because `rx_term` isolates the CTLE gates from the pads and ties them to `vcm`. The slicers then see the resting summer voltage, the taps and their own trip points |
+| `iir_hold_o` | `iir_hold_o` has no analog port yet. The model holds the IIR filter input at its last d while it is high, so the IIR tap adds a fixed offset of its weight, which is what calibration at IIR weights of +63 and -63 expects |
+| `gear_o` | Charge-pump gear |
+
+A run can also stop the far end (the host that stops sending, after which the source sends zero differential), offset the data rate in ppm, and ramp the ring's frequency away from its table (a drift), each from a set time.
+
+The closed-loop logic bench (`bench/logic/closed_loop_bench.cpp`, run by `bench/logic/logic.sh`) uses the same loop on a lane made from stated equations (`model/lib/synthetic.cpp`) instead of transistor decks, because the logic bench runs at no corner. `doc/logic.md` lists its cases.
+
+## Interface to the logic
+
+`model/lib/logic_port.hpp` holds `RxCtrlPorts`, one member for every port of `rx_ctrl` with the same name. `Link::connect_logic` takes a function that copies these inputs into the Verilated top, evaluates it and copies its outputs back. Open-loop runs leave it unconnected and use the codes file.
 
 ## What is not built
 
-- The closed loop: lock time, frequency-offset hold and jitter tolerance need the Verilated `rx_ctrl`, so the rows `lock_time_long`, `lock_time_short`, `ppm_hold` and the stretch rows stay pending.
-- Calibration (`cal_o`) and the IIR hold (`iir_hold_o`). A run that sees either asserted stops with an error.
-- The start-up of the pad common mode. The model starts with the coupling network settled, so `chg_o` has no effect.
-- Slicer trip points from the mismatch table, and the estimated margin at 1e-12 BER.
-- Corners other than tt, which wait for their codes files.
+- The CTLE and summer offsets of the mismatch table are not in the model's trip points (see above).
+- The trim and threshold steps are 2 mV at every corner, where the slicer bench has measured them at tt only.
+- Sinusoidal jitter is applied to the slicer clocks, not to the sent data, and the tolerance list ends at 0.8 UIpp.
 - The 6 dB channel is characterised, but no transistor lane run on it exists to compare with.
