@@ -6,7 +6,6 @@
 #include "../../model/loop/watch.hpp"
 
 #include <cstdio>
-#include <cstdlib>
 #include <ctime>
 #include <string>
 
@@ -39,6 +38,20 @@ std::string format(const char* pattern, double value)
     return text;
 }
 
+// Step the watch and print every change of state
+void watch_step(Watch& watch, const RxCtrlPorts& ports, double seconds)
+{
+    State before = watch.state();
+    watch.step(ports, seconds);
+    if (watch.state() == before)
+        return;
+    std::fprintf(stderr, "closed_loop:   %.2f us state %d, band %d, fine %d", seconds * 1e6,
+                 static_cast<int>(watch.state()), ports.band_o, ports.fine_o);
+    if (watch.state() == State::fail)
+        std::fprintf(stderr, ", failure code %d", watch.failures().back().code);
+    std::fprintf(stderr, "\n");
+}
+
 struct Lane {
     LinkParameters parameters;
     LinkSettings settings;
@@ -69,8 +82,6 @@ void band_cases()
     for (double step : {0.030, 0.036})
         for (int start : {0, 31})
             for (double ppm : {200.0, -200.0}) {
-                if (std::getenv("CLOSED_LOOP_ONLY") && ppm > 0)
-                    continue;
                 SyntheticLink synthetic;
                 synthetic.band_step = step;
                 synthetic.target_band = start == 0 ? 29 : 2;
@@ -81,11 +92,7 @@ void band_cases()
                 link.connect_logic([&](RxCtrlPorts& ports) { logic.evaluate(ports); });
                 int band = -1, fine = -1;
                 link.run_loop(bias_timeout_seconds + 30e-6, [&](Link&, const RxCtrlPorts& ports, double seconds) {
-                    State before = watch.state();
-                    watch.step(ports, seconds);
-                    if (std::getenv("CLOSED_LOOP_TRACE") && watch.state() != before)
-                        std::fprintf(stderr, "  %.2f us state %d band %d fine %d\n", seconds * 1e6,
-                                     static_cast<int>(watch.state()), ports.band_o, ports.fine_o);
+                    watch_step(watch, ports, seconds);
                     band = ports.band_o;
                     fine = ports.fine_o;
                     return watch.state() != State::adapt && watch.failures().size() < 3;
@@ -115,7 +122,7 @@ void calibration_case()
     link.connect_logic([&](RxCtrlPorts& ports) { logic.evaluate(ports); });
     double first_cal = -1;
     link.run_loop(2 * bias_timeout_seconds, [&](Link&, const RxCtrlPorts& ports, double seconds) {
-        watch.step(ports, seconds);
+        watch_step(watch, ports, seconds);
         if (first_cal < 0 && watch.state() == State::calibration)
             first_cal = seconds;
         return watch.failures().size() < 2 && !ports.lock_o;
@@ -152,7 +159,7 @@ void run_case()
     double lock_time = -1, adapt_time = -1, rail_fail = -1, relock = -1;
     int rail_fine = -1;
     link.run_loop(500e-6, [&](Link&, const RxCtrlPorts& ports, double seconds) {
-        watch.step(ports, seconds);
+        watch_step(watch, ports, seconds);
         if (lock_time < 0 && watch.lock_rise() > 0) {
             lock_time = watch.lock_rise();
             adapt_time = watch.left(State::adapt) - watch.entered(State::adapt);
@@ -191,7 +198,7 @@ void quiet_case()
     link.connect_logic([&](RxCtrlPorts& ports) { logic.evaluate(ports); });
     double restart = -1;
     link.run_loop(260e-6, [&](Link&, const RxCtrlPorts& ports, double seconds) {
-        watch.step(ports, seconds);
+        watch_step(watch, ports, seconds);
         if (seconds > 170e-6 && restart < 0 && watch.state() == State::bias)
             restart = seconds;
         return restart < 0;
@@ -210,6 +217,7 @@ void quiet_case()
 
 int main()
 {
+    std::fprintf(stderr, "closed_loop: rx_ctrl on the link model, states 1 bias, 2 cal, 3 lock, 4 adapt, 5 run, 6 fail\n");
     std::clock_t start = std::clock();
     try {
         band_cases();
