@@ -11,7 +11,7 @@ all: meas model
 meas:
 	$(MAKE) -C meas BUILD=$(abspath $(BUILD))
 
-# link model and its unit tests
+# link model with the Verilated logic, and its unit tests
 model: meas
 	$(MAKE) -C model BUILD=$(abspath $(BUILD))
 
@@ -52,8 +52,8 @@ rtl-lint:
 	yosys -q -l $(BUILD)/logic/synth.log -p "read_slang -D SYNTHESIS $(RTL) --top rx_ctrl; synth -top rx_ctrl; stat"
 	@grep -E '^ +[0-9]+ +cells$$' $(BUILD)/logic/synth.log | tail -1
 
-# reset test and module testbenches of the logic
-logic:
+# reset test, module testbenches and the closed loop of the logic
+logic: model
 	bash bench/logic/logic.sh
 
 clean:

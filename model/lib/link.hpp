@@ -101,7 +101,6 @@ public:
     void start_compare(double instant_offset_seconds = 0);
     CompareResult compare_result() const;
     void set_sinusoidal_jitter(double uipp, double hertz);
-    double front_end_gain() const { return front_end_gain_; }
 
 private:
     void apply(const Codes& codes);

@@ -23,7 +23,6 @@ struct Bringup {
     int restarts = 0;
     bool held = false;
     Codes codes;
-    bool gear = true;
     CompareResult compared;
     double jitter_uipp = 0;
 };
@@ -62,7 +61,6 @@ Bringup bring_up(const LinkParameters& parameters, const SlicerOffsets& offsets,
                     return seconds < 200e-6;
                 result.lock_seconds = seconds;
                 result.codes = codes_from_ports(ports);
-                result.gear = ports.gear_o;
                 compare_from = seconds + 1e-6;
                 return true;
             }
@@ -105,7 +103,7 @@ Bringup bring_up(const LinkParameters& parameters, const SlicerOffsets& offsets,
     return result;
 }
 
-void write_codes(const std::string& path, const Codes& codes, bool gear, const std::string& corner)
+void write_codes(const std::string& path, const Codes& codes, const std::string& corner)
 {
     std::ofstream out(path);
     if (!out)
@@ -130,7 +128,6 @@ void write_codes(const std::string& path, const Codes& codes, bool gear, const s
     row("err_threshold", codes.err_threshold);
     row("band", codes.band);
     row("fine", codes.fine);
-    (void)gear;
 }
 
 }  // namespace
@@ -158,7 +155,6 @@ int main(int argc, char** argv)
 
         // Lock time on both channels from either end of the band range
         Codes long_codes;
-        bool long_gear = true;
         for (int loss : {18, 6}) {
             double worst = 0;
             for (int band : {0, 31}) {
@@ -183,7 +179,6 @@ int main(int argc, char** argv)
                 worst = std::max(worst, run.lock_seconds);
                 if (loss == 18 && band == 0) {
                     long_codes = run.codes;
-                    long_gear = run.gear;
                     meas::print_figure("jtol_4mhz_uipp", run.jitter_uipp);
                     double half = 0.5 * std::min(run.compared.early_opening_volts, run.compared.late_opening_volts);
                     meas::print_figure("margin_bits", static_cast<double>(run.compared.bits));
@@ -214,7 +209,7 @@ int main(int argc, char** argv)
 
         // Codes the logic found, in the lane's format
         if (options.has("codes-out")) {
-            write_codes(options.text("codes-out"), long_codes, long_gear, options.text("corner", "tt"));
+            write_codes(options.text("codes-out"), long_codes, options.text("corner", "tt"));
             std::ifstream in(options.text("codes-out"));
             std::string line;
             while (std::getline(in, line))

@@ -38,7 +38,6 @@ public:
     void evaluate(RxCtrlPorts& ports);
     std::uint16_t read(Register address);
 
-    State state() { return static_cast<State>((read(Register::status) >> 1) & 0x7u); }
     int failure_code() { return read(Register::failure) & 0xf; }
     int failure_state() { return (read(Register::failure) >> 4) & 0x7; }
     int restarts() { return read(Register::restarts); }

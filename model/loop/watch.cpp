@@ -24,13 +24,4 @@ void Watch::step(const RxCtrlPorts& ports, double seconds)
     state_ = now;
 }
 
-void Watch::clear()
-{
-    entered_.fill(-1);
-    left_.fill(-1);
-    lock_rise_ = -1;
-    lock_fall_ = -1;
-    failures_.clear();
-}
-
 }  // namespace model

@@ -29,9 +29,6 @@ public:
     bool locked() const { return locked_; }
     const std::vector<Failure>& failures() const { return failures_; }
 
-    // Forget what was seen, to watch a second bring-up
-    void clear();
-
 private:
     RxCtrlLogic& logic_;
     State state_ = State::off;

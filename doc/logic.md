@@ -1,6 +1,6 @@
 # Training logic
 
-The training logic is synthesisable SystemVerilog in `rtl/`, one module a file, with `rx_ctrl` as its top. It brings the lane up from power-on, trains the codes of every analog block, watches lock in run and reports through a register block. The C++ link model that will close its loops is not built yet, so the lane still runs on the codes of `bench/lane/codes_tt.txt`. What has been run on the logic so far is listed under Verification.
+The training logic is synthesisable SystemVerilog in `rtl/`, one module a file, with `rx_ctrl` as its top. It brings the lane up from power-on, trains the codes of every analog block, watches lock in run and reports through a register block. The C++ link model (`doc/model.md`) closes its loops around the Verilated `rx_ctrl`, and the codes that the logic finds there are written in the lane's codes format. What has been run on the logic so far is listed under Verification.
 
 The register block, the sequencer, its time-outs and frequency acquisition run on the 250 MHz reference (`clk_ref_i`), because they must act while the VCO is held or far off frequency. The data engines run on the recovered 500 MHz clock (`clk_rec_i`, VCO/8). One stage on the 1 GHz demux clock (`clk_1g_i`) registers each demux word, and the recovered-clock domain takes two of them at a time.
 
@@ -40,7 +40,7 @@ The ports are those agreed for `rx_ctrl` and are unchanged. Every code output is
 | chg_o | out | 1 | ref | 0 | rx_term fast charge, high in the bias state |
 | cal_o | out | 1 | ref | 0 | Calibration short, high during offset calibration |
 | iir_hold_o | out | 1 | ref | 0 | Holds the IIR filter input during offset calibration (no analog port yet) |
-| gear_o | out | 1 | rec | 1 | CP acquisition gear (1) or tracking gear (0) |
+| gear_o | out | 1 | rec | 1 | CP acquisition gear (1) or tracking gear (0). Tracking while the CDR is not enabled |
 | band_o | out | 5 | ref | 16 | VCO band |
 | fine_o | out | 8 | rec | 128 | Fine DAC code |
 | dt_weight_o, dt_sign_o | out | 6, 1 | rec | 0 | DT tap magnitude and sign |
@@ -72,7 +72,7 @@ Note that the bias state's time-out is longer than the lock-time budget of 200 u
 
 **Frequency acquisition.** With fine at 128, a binary search of the band counts recovered-clock cycles over 256 reference cycles and clears each trial bit whose count is above the target (twice the window). The band found and the band above are then counted again and the nearer kept. A binary search of fine follows with 1024-cycle windows. A fine code that ends within 8 codes of a rail moves the band one step towards it and searches fine again, at most twice. A band at the end of its range, or a third move, ends in failure code 2. The recovered-clock count crosses to the reference in Gray code. A normal acquisition takes 10544 reference cycles (42 us).
 
-**CDR integral path.** Each recovered-clock word gives 16 edges. An edge votes only where d[n-1] = d[n] != d[n+1], as in the analog `bbpd`, and votes up when the edge sample equals the new bit. The integral accumulator holds the fine code with 14 fractional bits and adds the net vote count times 2^-8 of a code in the acquisition gear and 2^-10 in the tracking gear. It is clamped at 0 and 255 with all fractional bits set, and a first-order sigma-delta on the top six fractional bits dithers the fine code, never past 255. The CP gear switches to tracking 512 words (1 us) after the CDR is enabled. Lock is declared on the first 256-word window in the tracking gear with at least 32 votes and an up-down imbalance of at most a quarter of them. Before the CDR is enabled, the fine code is the one frequency acquisition found.
+**CDR integral path.** Each recovered-clock word gives 16 edges. An edge votes only where d[n-1] = d[n] != d[n+1], as in the analog `bbpd`, and votes up when the edge sample equals the new bit. The integral accumulator holds the fine code with 14 fractional bits and adds the net vote count times 2^-8 of a code in the acquisition gear and 2^-10 in the tracking gear. It is clamped at 0 and 255 with all fractional bits set, and a first-order sigma-delta on the top six fractional bits dithers the fine code, never past 255. The CP is in the acquisition gear for the first 512 words (1 us) after the CDR is enabled and in the tracking gear at every other time, including frequency acquisition, because the acquisition gear's pull on the ring would shift the fine code that the count finds (`doc/notes/cdr-gear-during-acquisition.md`). Lock is declared on the first 256-word window in the tracking gear with at least 32 votes and an up-down imbalance of at most a quarter of them. Before the CDR is enabled, the fine code is the one frequency acquisition found.
 
 **Offset calibration.** With the cal switches on and the DT weight at zero, each slicer's trim is searched in 6 steps. Each step settles for 64 words and counts ones over 64 words (512 samples a slicer), and the trial bit is kept while more than half are ones. This runs three times: at IIR weight 0, at +63 and at -63, with the IIR input held. A trim that ends at either end of its range sets its flag in CALSAT, and any flag ends calibration in failure code 4. After calibration the trim in use is interpolated between the zero-weight trim and the full-weight trim of the sign in use, in proportion to the IIR weight in use. The scale by 1/63 is done as 65/4096 with rounding, which is exact over the trim range.
 
@@ -120,7 +120,7 @@ EYEMARGIN holds only the search's own result. The eye-margin monitor that sweeps
 
 ## Verification
 
-`make rtl-lint` runs Verilator 5.046 lint with `-Wall` over `rtl/`, which is clean with no waiver, and Yosys 0.69 (`read_slang`, then `synth -top rx_ctrl`), which maps `rx_ctrl` to 7561 generic cells, 1348 of them flops. `make logic` runs `bench/logic/logic.sh`, which is also the `logic` bench of `signoff/rx_lane.toml`. It lints, runs the reset test in Icarus, builds every testbench into one Verilator binary, runs each again in Icarus except `tb_bringup` (600 us of `rx_ctrl` take minutes there), and prints `unknown_outputs` and `module_failures`. A tool or build that fails, or a testbench that prints no summary, makes it exit non-zero. It takes about 2 CPU minutes.
+`make rtl-lint` runs Verilator 5.046 lint with `-Wall` over `rtl/`, which is clean with no waiver, and Yosys 0.69 (`read_slang`, then `synth -top rx_ctrl`), which maps `rx_ctrl` to 7561 generic cells, 1348 of them flops. `make logic` runs `bench/logic/logic.sh`, which is also the `logic` bench of `signoff/rx_lane.toml`. It lints, runs the reset test in Icarus, builds every testbench into one Verilator binary, runs each again in Icarus except `tb_bringup` (600 us of `rx_ctrl` take minutes there), then runs the closed-loop bench, and prints `unknown_outputs`, `module_failures`, `closed_loop_failures` and `failures`, the sum of the last two. A tool or build that fails, or a testbench that prints no summary, makes it exit non-zero. The closed-loop bench is built by `make model`, and the script stops when it is missing.
 
 | Testbench | Checks | Stimulus |
 |---|---|---|
@@ -136,4 +136,18 @@ EYEMARGIN holds only the search's own result. The eye-margin monitor that sweeps
 
 The run of `signoff sim signoff/rx_lane.toml logic --corner tt` on commit d90cd28 printed `unknown_outputs = 0` and `module_failures = 0` over 293 checks. In `tb_bringup` the lane locked in 133.2 us at +200 ppm and 134.2 us at -200 ppm, on band 14 with fine 193 and 191, and the quiet host cleared the lock flag after 4.6 us. These figures come from behavioural SystemVerilog blocks, not from the model or the schematic.
 
-The closed-loop bench around the C++ model is not built, because the model is not. Until it is, the bench prints no `failures` figure and the `logic_bench` row stays pending. That bench must hold the cases of the module benches again in closed loop: 3.0% and 3.6% band steps from bands 0 and 31 at plus and minus 200 ppm, calibration that cannot succeed, the host that stops sending in run, the fine code held at a rail, and the search ending inside its time-out. The behavioural bring-up testbench covers only part of this, on an idealised lane, and its lock time is no figure of the specification's lock-time rows. The flow through OpenROAD is not built either, so no timing of the recovered-clock domain at the fastest band has been checked.
+## Closed-loop bench
+
+`bench/logic/closed_loop_bench.cpp` runs the Verilated `rx_ctrl` (built with `ErrSlot` = 2 and its assertions on) inside the link model, from supply-good with the pad common mode at 0 V, on the shipped parameters and time-outs. The lane is made from stated equations (`model/lib/synthetic.cpp`), because the bench runs at no corner: a one-pole front end with a 100 mV main cursor and a 32 mV first post-cursor, taps that settle in 20 ps, an IIR tail per tau code, 32 bands in geometric steps with a 6% fine range, the charge-pump steps of the design (about 1/64 and 1/256 UI a vote), 1 mV rms of slicer noise and slicer trip points of +4, -9, -12, +6 and +3 mV. Every case has a fixed seed, and its limits are counts or times.
+
+| Case | Checks |
+|---|---|
+| Band steps of 3.0% and 3.6%, VCO starting in band 0 or 31 with 4 GHz 0.3% above band 29 or band 2, data at +200 and -200 ppm (8 runs) | Each reaches CDR lock (the adapt state) with no failure and inside the bias time-out, on the nearer band, with the fine code more than 8 codes from either rail. 32 checks |
+| Calibration that cannot succeed: edge90 trip point at -80 mV, beyond the trim range | Two failures flagged, both code 4 from calibration, the first within the calibration time-out of entering it, and lock never set |
+| Host that stops sending at 170 us, after lock with 3.0% band steps at +200 ppm | Lock flag cleared within two monitor windows, failure code 7, acquisition restarted in the bias state |
+| Whole bring-up at -200 ppm | Lock inside 200 us, and the search inside 60% of its 173.5 us time-out |
+| Fine code held at a rail: after lock the ring drifts 3% slow at 100 ppm/us | The lock monitor flags code 8 with fine within 8 codes of the rail, the lock flag clears at the failure, and the lane relocks within 200 us of it |
+
+Note that a step of the ring's frequency of 5% in one go does not drive the fine code to a rail. The bang-bang loop then slips cycles with its votes balanced, so the integral path does not move, the monitor still sees qualified transitions and the lock flag stays set. A drift as slow as the integral path can follow does reach the rail, which is what the case uses.
+
+The bench found one fault in the logic: at -200 ppm the frequency search ended about 16 codes off the ring's own code and every lock state timed out, because the charge pump stayed in the acquisition gear during the count. `doc/notes/cdr-gear-during-acquisition.md` gives the cause and the fix in `cdr_int`. The behavioural `tb_bringup` could not show it, because its phase model has no proportional pull on the VCO's count.
