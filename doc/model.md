@@ -30,7 +30,7 @@ Each block is one class with one stepping call: `FrontEnd`, `DtTap`, `IirTap`, `
 | Band and fine table | `clock.sp` | `vco`, `idac`, `cp`, `clkbuf` and `bias` in one transient: band 16 at fine 0, 64, 128, 192 and 255, bands 0, 8, 24 and 31 at fine 128. Between measured bands the period is interpolated linearly in the band code, and every band takes band 16's shape along the fine code |
 | Charge-pump step in each gear | `clock.sp` | Band 16, fine 128, with up0 and dn0 held in each gear. The model uses these steps at every band |
 | `ck_err` skew | `clock.sp` | `ck_err` against `ck0` at the same edge |
-| Slicer trip points | none yet | Zero until the mismatch bench writes them (see below) |
+| Slicer trip points | none | The slicers' own offsets of the mismatch table for seed alder (see below) |
 
 The summer drives four slicers and the error slicer, which the decks load with 7.5 fF a side. Held StrongARMs cost five times the CPU time for a DT response within 0.5% at tt. The clock deck keeps the lane's 3 ps maximum step, because the simulated ring frequency moves with the step size (0.14% between 1 ps and 2 ps at tt) and the model must run at the lane's frequency.
 
@@ -65,6 +65,25 @@ To run the sign-off bench at one corner, use `signoff sim signoff/rx_lane.toml m
 | `held_plus_<p>ppm`, `held_minus_<p>ppm` | 1 where the lane locked and held at that offset |
 
 Every closed-loop run assumes 1 mV rms of noise at every slicer and 0.01 UI rms of random jitter on every slicer clock, with fixed seeds, and prints both. Note that `rx_ctrl` drives band 16 from reset, before the VCO is enabled, so the starting band only sets the ring's state before the logic's first code and the two runs of each channel are the same. The bench writes the codes that the logic found on the 18 dB channel, as they stood when the lock flag rose, to `codes_CORNER.txt` in `$SIGNOFF_DIR` in the format of `bench/lane/codes_tt.txt`, and prints them. The charge-pump gear is not in that format. At lock it is the tracking gear.
+
+### Closed-loop results
+
+These are model figures, from parameters characterised on the schematic, with slicer offsets of seed alder. The tt run is `signoff sim signoff/rx_lane.toml model --corner tt` on commit 656a9a0.
+
+| Figure | Limit of the specification | tt |
+|---|---|---|
+| `lock_time_long_us` | 200 us | 125.5 |
+| `lock_time_short_us` | 200 us | 125.5 |
+| `ppm_held` | 200 ppm | 400, the end of the list |
+| `jtol_4mhz_uipp` (stretch) | 0.4 UIpp | 0.8, the end of the list |
+| `margin_1e12_mv` (stretch), estimate | 0 mV | 72.2 |
+| Errors over 80 000 bits after lock, every run | none | 0 |
+| Restarts in every run | none | 0 |
+| CPU time of the characterisation | | 401 s |
+
+At tt the bring-up on the 18 dB channel spent 42.2 us in bias with frequency acquisition alongside, 4.6 us in calibration, 4.2 us in the lock state and 74.5 us in the share and tau search, and the lock flag rose at 125.5 us on band 15 with fine 114. The 6 dB channel differed by 12 ns, because every state but lock runs for a fixed count. The codes found on the 18 dB channel were DT weight +12, IIR weight +2 at tau code 1, trims -3, +5, +5 and -4 (even, odd, edge90, edge270), error threshold 52, band 15 and fine 113. The trims are within one step of the values that cancel the alder offsets (+4.3, -10.6, -12.3 and +6.4 mV).
+
+The closed loop took about 40 CPU seconds of the bench, so the characterisation sets its CPU time. On a machine shared by eight jobs the bench took about 440 CPU seconds at tt, against the 5 minutes a corner planned for it.
 
 You can also run the model on a parameter folder of your own, open or closed loop:
 
