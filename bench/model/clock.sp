@@ -78,7 +78,7 @@ Cw_en_err en_err 0 {0.15f*cscale}
 .control
 set num_threads=1
 save v(ck0) v(ck_err) v(vdd)
-tran 1p 23.7n 0 3p
+tran 1p 24.6n 0 3p
 echo "progress: clock transient done"
 let vmid = v(vdd)/2
 

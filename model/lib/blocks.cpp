@@ -43,6 +43,7 @@ void feed_back(int& d, int decision, Femtoseconds clock_time, const std::shared_
     if (level == d)
         return;
     Femtoseconds delay = level > d ? responses.clock_to_d_rise : responses.clock_to_d_fall;
+    // After a hold, d leaves the mid level with half a full edge.
     summer.node().add(response, 0.5 * (level - d), clock_time + delay);
     d = level;
 }
@@ -100,6 +101,14 @@ void IirTap::set_code(int signed_weight, int tau_code)
 void IirTap::step(int decision, Femtoseconds clock_time, Summer& summer)
 {
     feed_back(d_, decision, clock_time, response_, responses_, summer);
+}
+
+void IirTap::hold(Femtoseconds clock_time, Summer& summer)
+{
+    if (d_ == 0)
+        return;
+    summer.node().add(response_, -0.5 * d_, clock_time + responses_.clock_to_d_rise);
+    d_ = 0;
 }
 
 Slicer::Slicer(double noise_volts_rms, std::uint64_t seed) : noise_volts_rms_(noise_volts_rms), generator_(seed)

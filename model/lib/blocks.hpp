@@ -56,6 +56,7 @@ public:
     void set_code(int signed_weight);
     void step(int decision, Femtoseconds clock_time, Summer& summer);
     const Response& response() const { return *response_; }
+    double held_volts() const { return 0.5 * d_ * response_->final_volts(); }
 
 private:
     const TapResponses& responses_;
@@ -71,7 +72,11 @@ public:
 
     void set_code(int signed_weight, int tau_code);
     void step(int decision, Femtoseconds clock_time, Summer& summer);
+
+    // Hold the filter input at its mid level, from one clock edge on
+    void hold(Femtoseconds clock_time, Summer& summer);
     const Response& response() const { return *response_; }
+    double held_volts() const { return 0.5 * d_ * response_->final_volts(); }
 
 private:
     const TapResponses& responses_;

@@ -77,10 +77,18 @@ Link::Link(const LinkParameters& parameters, const Codes& codes, const SlicerOff
     apply(codes);
 }
 
-void Link::apply(const Codes& codes)
+void Link::apply(const Codes& codes, Femtoseconds time)
 {
+    const double held_before = dt_tap_.held_volts() + iir_tap_.held_volts();
     dt_tap_.set_code(codes.dt_weight);
     iir_tap_.set_code(codes.iir_weight, codes.iir_tau);
+
+    // A weight changed while d is held moves the summer at once, which no d edge will undo
+    const double held_change = dt_tap_.held_volts() + iir_tap_.held_volts() - held_before;
+    if (time >= 0 && held_change != 0.0) {
+        Response step{front_end_.pulse().step_femtoseconds, {held_change}};
+        summer_.node().add(step, 1.0, std::max(time, summer_.node().read_time()));
+    }
     even_slicer_.set_trip(offsets_.even_volts + codes.trim_even * offsets_.trim_step_volts);
     odd_slicer_.set_trip(offsets_.odd_volts + codes.trim_odd * offsets_.trim_step_volts);
     edge90_slicer_.set_trip(offsets_.edge90_volts + codes.trim_edge90 * offsets_.trim_step_volts);
@@ -95,7 +103,7 @@ void Link::evaluate_logic()
 
     // Apply the codes and controls it drives
     LaneControls controls = controls_from_ports(ports_);
-    apply(codes_from_ports(ports_));
+    apply(codes_from_ports(ports_), logic_time_);
     acquisition_gear_ = controls.acquisition_gear;
     vco_enabled_ = controls.vco_enabled;
     calibrating_ = controls.calibrating;
@@ -399,6 +407,7 @@ LoopResult Link::run_loop(double stop_seconds, const LoopProbe& probe)
                                          0.0, 1.0);
             ports_.clk_ref_i = !ports_.clk_ref_i;
             ports_.rst_ref_ni = next_reference >= 4 * reference_half_period;
+            logic_time_ = next_reference;
             evaluate_logic();
             ++result.logic_evaluations;
             if (ports_.clk_ref_i && probe && !probe(*this, ports_, to_seconds(next_reference)))
@@ -460,7 +469,9 @@ LoopResult Link::run_loop(double stop_seconds, const LoopProbe& probe)
         SampleSet samples;
         samples.even = data_sample(clock[0], even_slicer_, levels.error_enable);
         dt_tap_.step(samples.even, clock[0], summer_);
-        if (!iir_hold_)
+        if (iir_hold_)
+            iir_tap_.hold(clock[0], summer_);
+        else
             iir_tap_.step(samples.even, clock[0], summer_);
         int second_vote = have_previous ? bbpd_.step(previous.even, previous.odd, previous.edge_after_odd,
                                                      samples.even)
@@ -489,6 +500,7 @@ LoopResult Link::run_loop(double stop_seconds, const LoopProbe& probe)
             }
             ports_.clk_1g_i = levels.clk_1g;
             ports_.clk_rec_i = levels.clk_rec;
+            logic_time_ = vco_time + period;
             evaluate_logic();
             ++result.logic_evaluations;
         }

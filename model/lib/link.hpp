@@ -103,7 +103,7 @@ public:
     void set_sinusoidal_jitter(double uipp, double hertz);
 
 private:
-    void apply(const Codes& codes);
+    void apply(const Codes& codes, Femtoseconds time = -1);
     void evaluate_logic();
 
     const LinkParameters& parameters_;
@@ -134,6 +134,7 @@ private:
     bool calibrating_ = false;
     bool fast_charge_ = false;
     bool iir_hold_ = false;
+    Femtoseconds logic_time_ = 0;
 
     // closed loop
     Summer pads_;

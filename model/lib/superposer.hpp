@@ -17,6 +17,7 @@ public:
     void add(std::shared_ptr<const Response> response, double scale, Femtoseconds start);
     void add(const Response& response, double scale, Femtoseconds start);
     double value(Femtoseconds time);
+    Femtoseconds read_time() const { return read_time_; }
 
 private:
     struct Live {

@@ -61,6 +61,13 @@ Bringup bring_up(const LinkParameters& parameters, const SlicerOffsets& offsets,
                     return seconds < 200e-6;
                 result.lock_seconds = seconds;
                 result.codes = codes_from_ports(ports);
+                char line[160];
+                const Codes& found = result.codes;
+                std::snprintf(line, sizeof line,
+                              "codes at lock: dt %d, iir %d tau %d, trims %d %d %d %d, threshold %d, band %d, fine %d",
+                              found.dt_weight, found.iir_weight, found.iir_tau, found.trim_even, found.trim_odd,
+                              found.trim_edge90, found.trim_edge270, found.err_threshold, found.band, found.fine);
+                meas::progress("link_loop", line);
                 compare_from = seconds + 1e-6;
                 return true;
             }

@@ -140,14 +140,14 @@ The same long run with 1 mV rms of slicer noise and 0.01 UI rms of random jitter
 | `clk_1g_i` | `ck0` divided by 4, high for two `ck0` periods (every 8 UI) | At the rising edge, `dmx_i` holds the last complete demux word (dout0 to dout15 as in `doc/interfaces.md`) and `err_i` the error-slicer decision taken with its even bit in slot `ErrSlot` (dout2) |
 | `clk_rec_i` | `ck0` divided by 8, rising with `clk_1g_i` (every 16 UI) | Rises and falls at `ck0` periods together with `clk_1g_i`, and both are set before one evaluation |
 
-After every evaluation the codes are decoded from the ports (sign and magnitude as in the port table) and applied at once: tap weights and tau, slicer trims, error threshold, band and fine code, and the charge-pump gear from `gear_o`. The analog controls act as follows:
+After every evaluation the codes are decoded from the ports (sign and magnitude as in the port table) and applied at once: tap weights and tau, slicer trims, error threshold, band and fine code, and the charge-pump gear from `gear_o`. A tap weight that changes while d is held moves the summer at once by the change of the held tap output (`doc/notes/model-tap-weight-held-d.md`). The analog controls act as follows:
 
 | Port | In the model |
 |---|---|
 | `en_o` | Low stops the VCO, so only the reference clock runs |
 | `chg_o` | The pad common mode starts at 0 V at supply-good and settles towards `vcm` (0.5 V) with a time constant of 4 us while `chg_o` is high and 210 us while it is low. The front end's gain is 1 while the common mode is within 20 mV of `vcm`, 0 beyond 60 mV, and linear between. The 4 us follows from the fast-charge path settling within 5 mV in 18 us at tt (`doc/notes/rx_term-charge-through-termination.md`), and the 210 us is the coupling network's own |
 | `cal_o` | The front end is cut from the summer, because `rx_term` isolates the CTLE gates from the pads and ties them to `vcm`. The slicers then see the resting summer voltage, the taps and their own trip points |
-| `iir_hold_o` | `iir_hold_o` has no analog port yet. The model holds the IIR filter input at its last d while it is high, so the IIR tap adds a fixed offset of its weight, which is what calibration at IIR weights of +63 and -63 expects |
+| `iir_hold_o` | `iir_hold_o` has no analog port yet. The model holds the IIR filter input at its mid level (zero differential) from the next `ck0` edge while it is high, so the IIR tap adds no signal at any weight, which is what calibration at IIR weights of +63 and -63 expects. The IIR pair's own offset is not modelled |
 | `gear_o` | Charge-pump gear |
 
 A run can also stop the far end (the host that stops sending, after which the source sends zero differential), offset the data rate in ppm, and ramp the ring's frequency away from its table (a drift), each from a set time.
