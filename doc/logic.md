@@ -150,6 +150,6 @@ The run of `signoff sim signoff/rx_lane.toml logic --corner tt` on commit d90cd2
 
 Note that a step of the ring's frequency of 5% in one go does not drive the fine code to a rail. The bang-bang loop then slips cycles with its votes balanced, so the integral path does not move, the monitor still sees qualified transitions and the lock flag stays set. A drift as slow as the integral path can follow does reach the rail, which is what the case uses.
 
-The run of `bash bench/logic/logic.sh` on commit 656a9a0 printed `unknown_outputs = 0`, `module_failures = 0` over 293 checks, `closed_loop_failures = 0` over 46 checks and `failures = 0`. It took 3 min 46 s of CPU on a machine shared by eight jobs, of which the closed loop took 33.5 s, so it is over the 3 CPU minutes planned for the bench. In that run every band case reached CDR lock between 49.5 and 50.5 us with the fine code between 140 and 143, calibration beyond the trim range was flagged 4.66 us after entering it, the quiet host cleared the lock flag 6.20 us after the last bit, and the whole bring-up locked at 134.2 us with the search taking 83.7 us. The drift reached the rail and was flagged at 275.9 us with fine 250, and the lane relocked 187.2 us later. These are figures of the logic on a model lane made from equations, not of the schematic.
+The run of `bash bench/logic/logic.sh` on commit 4f94465 printed `unknown_outputs = 0`, `module_failures = 0` over 293 checks, `closed_loop_failures = 0` over 46 checks and `failures = 0`. It took 2 min 21 s of CPU, of which the closed loop took 37.8 s. An earlier run on commit 656a9a0, with the same result, took 3 min 46 s on a busier machine, so the 3 CPU minutes planned for the bench hold only on a lightly loaded machine. In the run on 4f94465 every band case reached CDR lock between 49.5 and 50.5 us with the fine code between 140 and 143, calibration beyond the trim range was flagged 4.66 us after entering it, the quiet host cleared the lock flag 6.20 us after the last bit, and the whole bring-up locked at 125.0 us with the search taking 74.6 us. The drift reached the rail and was flagged at 275.8 us with fine 250, and the lane relocked 124.0 us later. These are figures of the logic on a model lane made from equations, not of the schematic.
 
 The bench found one fault in the logic: at -200 ppm the frequency search ended about 16 codes off the ring's own code and every lock state timed out, because the charge pump stayed in the acquisition gear during the count. `doc/notes/cdr-gear-during-acquisition.md` gives the cause and the fix in `cdr_int`. The behavioural `tb_bringup` could not show it, because its phase model has no proportional pull on the VCO's count.

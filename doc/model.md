@@ -68,22 +68,24 @@ Every closed-loop run assumes 1 mV rms of noise at every slicer and 0.01 UI rms 
 
 ### Closed-loop results
 
-These are model figures, from parameters characterised on the schematic, with slicer offsets of seed alder. The tt run is `signoff sim signoff/rx_lane.toml model --corner tt` on commit 656a9a0.
+These are model figures, from parameters characterised on the schematic, with slicer offsets of seed alder. Each corner is one run of `signoff sim signoff/rx_lane.toml model --corner CORNER` on commit 4f94465.
 
-| Figure | Limit of the specification | tt |
-|---|---|---|
-| `lock_time_long_us` | 200 us | 125.5 |
-| `lock_time_short_us` | 200 us | 125.5 |
-| `ppm_held` | 200 ppm | 400, the end of the list |
-| `jtol_4mhz_uipp` (stretch) | 0.4 UIpp | 0.8, the end of the list |
-| `margin_1e12_mv` (stretch), estimate | 0 mV | 72.2 |
-| Errors over 80 000 bits after lock, every run | none | 0 |
-| Restarts in every run | none | 0 |
-| CPU time of the characterisation | | 401 s |
+| Figure | Limit of the specification | tt | ss_cold |
+|---|---|---|---|
+| `lock_time_long_us` | 200 us | 125.5 | 158.8 |
+| `lock_time_short_us` | 200 us | 134.7 | 158.3 |
+| `ppm_held` | 200 ppm | 400, the end of the list | 400, the end of the list |
+| `jtol_4mhz_uipp` (stretch) | 0.4 UIpp | 0.8, the end of the list | 0.8, the end of the list |
+| `margin_1e12_mv` (stretch), estimate | 0 mV | 72.4 | 84.7 |
+| Errors over 80 000 bits after lock, every run | none | 0 | 0 |
+| Restarts in every run | none | 0 | 0 |
+| CPU time of the characterisation | | 387 s | 362 s |
 
-At tt the bring-up on the 18 dB channel spent 42.2 us in bias with frequency acquisition alongside, 4.6 us in calibration, 4.2 us in the lock state and 74.5 us in the share and tau search, and the lock flag rose at 125.5 us on band 15 with fine 114. The 6 dB channel differed by 12 ns, because every state but lock runs for a fixed count. The codes found on the 18 dB channel were DT weight +12, IIR weight +2 at tau code 1, trims -3, +5, +5 and -4 (even, odd, edge90, edge270), error threshold 52, band 15 and fine 113. The trims are within one step of the values that cancel the alder offsets (+4.3, -10.6, -12.3 and +6.4 mV).
+At tt the bring-up on the 18 dB channel spent 42.2 us in bias with frequency acquisition alongside, 4.6 us in calibration, 4.2 us in the lock state and 74.5 us in the share and tau search, and the lock flag rose at 125.5 us on band 15 with fine 114. On the 6 dB channel the search took 83.7 us, because its best point lay inside the grid and every refinement point was visited. The codes found on the 18 dB channel were DT weight +11, IIR weight +4 at tau code 1, trims -3, +5, +5 and -4 (even, odd, edge90, edge270), error threshold 47, band 15 and fine 114. The trims are within one step of the values that cancel the alder offsets (+4.3, -10.6, -12.3 and +6.4 mV). On the 6 dB channel the logic chose DT weight 0 and IIR weight -1 at tau code 9, with threshold 60.
 
-The closed loop took about 40 CPU seconds of the bench, so the characterisation sets its CPU time. On a machine shared by eight jobs the bench took about 440 CPU seconds at tt, against the 5 minutes a corner planned for it.
+At ss_cold the bias state took 76.0 us, because frequency acquisition moved the band after the fine search, and the lock flag rose at 158.8 us on the 18 dB channel and 158.3 us on the 6 dB channel, on band 24. The codes found on the 18 dB channel were DT weight +6, IIR weight +1 at tau code 1, trims -3, +5, +6 and -4, error threshold 53, band 24 and fine 33. Note that these figures at ss_cold hold only since the model fix in `doc/notes/model-tap-weight-held-d.md`. Before it, the 6 dB channel at ss_cold had 14 873 errors in 80 002 bits after the lock flag rose and the jitter sweep stopped at 0.4 UIpp.
+
+The closed loop took about 40 CPU seconds of the bench, so the characterisation sets its CPU time, and the bench takes about 430 CPU seconds a corner against the 5 minutes planned for it. The characterisation's CPU time rose with the machine's load in earlier runs (183 to 311 s at tt), so it is over the plan on a machine shared by eight jobs.
 
 You can also run the model on a parameter folder of your own, open or closed loop:
 
