@@ -83,7 +83,7 @@ These are model figures, from parameters characterised on the schematic, with sl
 
 At tt the bring-up on the 18 dB channel spent 42.2 us in bias with frequency acquisition alongside, 4.6 us in calibration, 4.2 us in the lock state and 74.5 us in the share and tau search, and the lock flag rose at 125.5 us on band 15 with fine 114. On the 6 dB channel the search took 83.7 us, because its best point lay inside the grid and every refinement point was visited. The codes found on the 18 dB channel were DT weight +11, IIR weight +4 at tau code 1, trims -3, +5, +5 and -4 (even, odd, edge90, edge270), error threshold 47, band 15 and fine 114. The trims are within one step of the values that cancel the alder offsets (+4.3, -10.6, -12.3 and +6.4 mV). On the 6 dB channel the logic chose DT weight 0 and IIR weight -1 at tau code 9, with threshold 60.
 
-At ss_cold the bias state took 76.0 us, because frequency acquisition moved the band after the fine search, and the lock flag rose at 158.8 us on the 18 dB channel and 158.3 us on the 6 dB channel, on band 24. The codes found on the 18 dB channel were DT weight +6, IIR weight +1 at tau code 1, trims -3, +5, +6 and -4, error threshold 53, band 24 and fine 33. Note that these figures at ss_cold hold only since the model fix in `doc/notes/model-tap-weight-held-d.md`. Before it, the 6 dB channel at ss_cold had 14 873 errors in 80 002 bits after the lock flag rose and the jitter sweep stopped at 0.4 UIpp.
+At ss_cold the bias state took 76.0 us, against 42.2 us at tt, and the lock flag rose at 158.8 us on the 18 dB channel and 158.3 us on the 6 dB channel, on band 24. The codes found on the 18 dB channel were DT weight +6, IIR weight +1 at tau code 1, trims -3, +5, +6 and -4, error threshold 53, band 24 and fine 33. Note that these figures at ss_cold hold only since the model fix in `doc/notes/model-tap-weight-held-d.md`. Before it, the 6 dB channel at ss_cold had 14 873 errors in 80 002 bits after the lock flag rose and the jitter sweep stopped at 0.4 UIpp.
 
 The closed loop took about 40 CPU seconds of the bench, so the characterisation sets its CPU time, and the bench takes about 430 CPU seconds a corner against the 5 minutes planned for it. The characterisation's CPU time rose with the machine's load in earlier runs (183 to 311 s at tt), so it is over the plan on a machine shared by eight jobs.
 
