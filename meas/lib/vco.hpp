@@ -1,0 +1,95 @@
+// VCO band tables
+#pragma once
+
+#include "wave.hpp"
+
+#include <string>
+#include <vector>
+
+namespace meas {
+
+// One code setting held between start and end
+struct CodeStep {
+    double start = 0;
+    double end = 0;
+    int band = 0;
+    int fine = 0;
+};
+
+struct TablePoint {
+    int band = 0;
+    int fine = 0;
+    double frequency = 0;
+};
+
+// Lines of "start end band fine", with # comments
+std::vector<CodeStep> read_steps(const std::string& path);
+std::vector<CodeStep> parse_steps(const std::string& text, const std::string& source);
+
+// Mean frequency over the whole periods between the first and last rising crossing
+double window_frequency(const Trace& clock, double threshold, double from, double to);
+
+// The first settle seconds of every step are skipped
+std::vector<TablePoint> measure_steps(const Trace& clock, double threshold, const std::vector<CodeStep>& steps,
+                                      double settle);
+
+// Frequency against band and fine code, with the lowest, middle and highest fine code in every band
+class BandTable {
+public:
+    BandTable(const std::vector<TablePoint>& points, int fine_low, int fine_mid, int fine_high);
+
+    static BandTable load(const std::string& path);
+    static BandTable parse(const std::string& text, const std::string& source);
+    void save(const std::string& path) const;
+
+    const std::vector<int>& bands() const { return bands_; }
+    bool has(int band) const;
+    double frequency(int band, int fine) const;
+    int fine_low() const { return fine_low_; }
+    int fine_mid() const { return fine_mid_; }
+    int fine_high() const { return fine_high_; }
+
+    // Band whose middle code lands nearest the target, which the middle codes must bracket
+    int nearest_band(double target) const;
+
+    // Fine code that gives the target in a band, linear between the three codes and beyond the ends
+    double fine_code_at(int band, double target) const;
+
+private:
+    int fine_low_;
+    int fine_mid_;
+    int fine_high_;
+    std::vector<int> bands_;
+    std::vector<double> low_;
+    std::vector<double> mid_;
+    std::vector<double> high_;
+
+    std::size_t index(int band) const;
+};
+
+struct BandFigures {
+    int nearest_band = 0;
+    double nearest_frequency = 0;
+    double band_error_pct = 0;
+    double overlap_pct = 0;
+    int overlap_band = 0;          // lower band of the pair with the least overlap
+    double fine_range_min_pct = 0;
+    double band_step_max_pct = 0;
+    double fine_over_step = 0;     // least fine range over the largest band step
+};
+
+BandFigures band_figures(const BandTable& table, double target);
+
+// Band chosen where lock is taken, then held where the ring has drifted
+struct DriftCase {
+    std::string name;
+    int band = 0;
+    double lock_code = 0;
+    double hold_code = 0;
+    double room_codes = 0;         // distance of the hold code from the nearer rail
+    double room_pct = 0;           // same, as a share of the target
+};
+
+DriftCase drift_case(const std::string& name, const BandTable& lock, const BandTable& hold, double target);
+
+}  // namespace meas

@@ -1,0 +1,214 @@
+// VCO band table tests
+#include "../lib/error.hpp"
+#include "../lib/vco.hpp"
+#include "support.hpp"
+
+#include <catch2/catch_all.hpp>
+
+#include <cmath>
+#include <filesystem>
+
+using namespace meas;
+using Catch::Approx;
+
+namespace {
+
+// Square wave with 2 ps edges whose frequency follows the pieces (start, frequency)
+Trace stepped_clock(const std::vector<std::pair<double, double>>& pieces, double end)
+{
+    Trace trace;
+    trace.name = "v(ck0)";
+    double t = 0;
+    double level = 0;
+    while (t < end) {
+        double frequency = pieces.front().second;
+        for (const auto& [from, f] : pieces)
+            if (t >= from)
+                frequency = f;
+        trace.time.push_back(t);
+        trace.value.push_back(level);
+        level = 0.7 - level;
+        trace.time.push_back(t + 2e-12);
+        trace.value.push_back(level);
+        t += 0.5 / frequency;
+    }
+    return trace;
+}
+
+std::vector<TablePoint> points_of(const std::vector<std::vector<double>>& rows)
+{
+    std::vector<TablePoint> points;
+    for (const auto& row : rows)
+        points.push_back({static_cast<int>(row[0]), static_cast<int>(row[1]), row[2]});
+    return points;
+}
+
+std::string case_file(const std::string& name)
+{
+    return (std::filesystem::path(__FILE__).parent_path() / "cases" / name).string();
+}
+
+}  // namespace
+
+TEST_CASE("vco frequency of a known clock", "[vco]")
+{
+    Trace clock = stepped_clock({{0, 4e9}}, 3e-9);
+    CHECK(window_frequency(clock, 0.35, 0.2e-9, 2.9e-9) == Approx(4e9).epsilon(1e-6));
+
+    Trace slow = stepped_clock({{0, 2.5e9}}, 3e-9);
+    CHECK(window_frequency(slow, 0.35, 0.1e-9, 2.9e-9) == Approx(2.5e9).epsilon(1e-6));
+    CHECK_THROWS_AS(window_frequency(slow, 0.35, 0.1e-9, 0.3e-9), Error);
+}
+
+TEST_CASE("vco steps are measured after their settling time", "[vco]")
+{
+    Trace clock = stepped_clock({{0, 3e9}, {2e-9, 5e9}}, 4e-9);
+    auto steps = parse_steps("0 2e-9 4 0\n2e-9 4e-9 5 0\n", "steps");
+    auto points = measure_steps(clock, 0.35, steps, 0.3e-9);
+    REQUIRE(points.size() == 2);
+    CHECK(points[0].band == 4);
+    CHECK(points[0].frequency == Approx(3e9).epsilon(1e-3));
+    CHECK(points[1].band == 5);
+    CHECK(points[1].frequency == Approx(5e9).epsilon(1e-3));
+
+    // A step no longer than its settling time
+    CHECK_THROWS_AS(measure_steps(clock, 0.35, steps, 2e-9), Error);
+}
+
+TEST_CASE("vco band figures of a known table", "[vco]")
+{
+    BandTable table = BandTable::load(case_file("vco_table.txt"));
+    REQUIRE(table.bands() == std::vector<int>{0, 1, 2, 3});
+
+    BandFigures figures = band_figures(table, 4e9);
+    CHECK(figures.nearest_band == 1);
+    CHECK(figures.nearest_frequency == Approx(4.1e9));
+    CHECK(figures.band_error_pct == Approx(2.5));
+
+    // Overlaps 2.5, 0.47 and 2.2 percent: the middle pair is the least
+    CHECK(figures.overlap_pct == Approx((4.30 - 4.28) / 4.30 * 100));
+    CHECK(figures.overlap_band == 1);
+    CHECK(figures.band_step_max_pct == Approx((4.10 - 3.80) / 3.80 * 100));
+    CHECK(figures.fine_range_min_pct == Approx(0.22 / 4.40 * 100));
+    CHECK(figures.fine_over_step == Approx((0.22 / 4.40) / (0.30 / 3.80)));
+
+    // Target at band 1 and 2
+    CHECK(band_figures(table, 4.12e9).nearest_band == 1);
+    CHECK(band_figures(table, 4.30e9).nearest_band == 2);
+}
+
+TEST_CASE("vco least overlap in either order", "[vco]")
+{
+    // Least overlap first, then last, each listed upward and downward
+    std::vector<std::vector<double>> first = {
+        {0, 0, 3.0e9}, {0, 1, 3.1e9}, {0, 2, 3.2e9},
+        {1, 0, 3.19e9}, {1, 1, 3.3e9}, {1, 2, 3.5e9},
+        {2, 0, 3.4e9}, {2, 1, 3.6e9}, {2, 2, 3.8e9}};
+    std::vector<std::vector<double>> last = {
+        {0, 0, 3.0e9}, {0, 1, 3.1e9}, {0, 2, 3.3e9},
+        {1, 0, 3.1e9}, {1, 1, 3.3e9}, {1, 2, 3.5e9},
+        {2, 0, 3.48e9}, {2, 1, 3.6e9}, {2, 2, 3.8e9}};
+    for (bool reversed : {false, true}) {
+        auto a = first;
+        auto b = last;
+        if (reversed) {
+            std::reverse(a.begin(), a.end());
+            std::reverse(b.begin(), b.end());
+        }
+        BandFigures at_first = band_figures(BandTable(points_of(a), 0, 1, 2), 3.3e9);
+        CHECK(at_first.overlap_band == 0);
+        CHECK(at_first.overlap_pct == Approx(0.01 / 3.2 * 100));
+        BandFigures at_last = band_figures(BandTable(points_of(b), 0, 1, 2), 3.3e9);
+        CHECK(at_last.overlap_band == 1);
+        CHECK(at_last.overlap_pct == Approx(0.02 / 3.5 * 100));
+    }
+
+    // A gap is a negative overlap
+    std::vector<std::vector<double>> gap = {
+        {0, 0, 3.0e9}, {0, 1, 3.1e9}, {0, 2, 3.2e9},
+        {1, 0, 3.3e9}, {1, 1, 3.4e9}, {1, 2, 3.5e9}};
+    CHECK(band_figures(BandTable(points_of(gap), 0, 1, 2), 3.2e9).overlap_pct == Approx(-0.1 / 3.2 * 100));
+}
+
+TEST_CASE("vco drift room with the band held", "[vco]")
+{
+    BandTable lock = BandTable::load(case_file("vco_table.txt"));
+
+    // Held 2% slower
+    std::vector<TablePoint> slower;
+    for (int band : lock.bands())
+        for (int fine : {0, 128, 255})
+            slower.push_back({band, fine, lock.frequency(band, fine) * 0.98});
+    BandTable hold(slower, 0, 128, 255);
+
+    // Lock near the top of band 0, which no longer reaches the target
+    DriftCase held = drift_case("cold to hot", lock, hold, 3.93e9);
+    CHECK(held.band == 0);
+    CHECK(held.lock_code == Approx(128 + 0.13 / 0.2 * 127));
+    double top = 4.0e9 * 0.98;
+    double middle_held = 3.8e9 * 0.98;
+    CHECK(held.hold_code == Approx(128 + (3.93e9 - middle_held) / (top - middle_held) * 127));
+    CHECK(held.room_codes == Approx(255 - held.hold_code));
+    CHECK(held.room_codes < 0);
+    CHECK(held.room_pct == Approx((top - 3.93e9) / 3.93e9 * 100));
+
+    // Lock at 4.1 GHz in band 1 keeps room both ways
+    DriftCase middle = drift_case("middle", lock, hold, 4.1e9);
+    CHECK(middle.band == 1);
+    CHECK(middle.lock_code == Approx(128));
+    CHECK(middle.room_codes > 0);
+    CHECK(middle.room_codes == Approx(255 - middle.hold_code));
+}
+
+TEST_CASE("vco inputs that are missing or garbled fail", "[vco]")
+{
+    test::ScratchFolder folder;
+
+    SECTION("missing files")
+    {
+        CHECK_THROWS_AS(read_steps(folder.path("absent.txt")), Error);
+        CHECK_THROWS_AS(BandTable::load(folder.path("absent.txt")), Error);
+    }
+    SECTION("garbled steps")
+    {
+        CHECK_THROWS_AS(parse_steps("", "s"), Error);
+        CHECK_THROWS_AS(parse_steps("0 1e-9 3\n", "s"), Error);
+        CHECK_THROWS_AS(parse_steps("0 1e-9 x 0\n", "s"), Error);
+        CHECK_THROWS_AS(parse_steps("0 1e-9 2.5 0\n", "s"), Error);
+        CHECK_THROWS_AS(parse_steps("1e-9 0 2 0\n", "s"), Error);
+        CHECK_THROWS_AS(parse_steps("0 2e-9 2 0\n1e-9 3e-9 3 0\n", "s"), Error);
+    }
+    SECTION("garbled tables")
+    {
+        CHECK_THROWS_AS(BandTable::parse("", "t"), Error);
+        CHECK_THROWS_AS(BandTable::parse("0 0 3e9\n", "t"), Error);
+        CHECK_THROWS_AS(BandTable::parse("fine_codes 0 128 255\n0 0 3e9\n0 128 3.1e9\n", "t"), Error);
+        CHECK_THROWS_AS(BandTable::parse("fine_codes 0 128 255\n0 0 3e9\n0 128 3.1e9\n0 255 abc\n", "t"),
+                        Error);
+        CHECK_THROWS_AS(BandTable::parse("fine_codes 0 128 255\n0 0 3e9\n0 0 3e9\n0 128 3.1e9\n0 255 3.2e9\n",
+                                         "t"),
+                        Error);
+        CHECK_THROWS_AS(BandTable::parse("fine_codes 0 128 255\n0 0 3e9\n0 64 3.1e9\n0 255 3.2e9\n", "t"),
+                        Error);
+        CHECK_THROWS_AS(BandTable::parse("fine_codes 0 128 255\n0 0 3e9\n0 128 -3.1e9\n0 255 3.2e9\n", "t"),
+                        Error);
+    }
+    SECTION("table that misses the target or has a hole")
+    {
+        BandTable table = BandTable::load(case_file("vco_table.txt"));
+        CHECK_THROWS_AS(band_figures(table, 3e9), Error);
+        CHECK_THROWS_AS(band_figures(table, 5e9), Error);
+        std::vector<std::vector<double>> hole = {
+            {0, 0, 3.0e9}, {0, 1, 3.1e9}, {0, 2, 3.2e9},
+            {2, 0, 3.1e9}, {2, 1, 3.2e9}, {2, 2, 3.3e9}};
+        CHECK_THROWS_AS(band_figures(BandTable(points_of(hole), 0, 1, 2), 3.15e9), Error);
+    }
+    SECTION("band held is missing")
+    {
+        BandTable lock = BandTable::load(case_file("vco_table.txt"));
+        BandTable hold(points_of({{2, 0, 4.2e9}, {2, 128, 4.3e9}, {2, 255, 4.4e9},
+                                  {3, 0, 4.4e9}, {3, 128, 4.5e9}, {3, 255, 4.6e9}}),
+                       0, 128, 255);
+        CHECK_THROWS_AS(drift_case("x", lock, hold, 4.0e9), Error);
+    }
+}

@@ -1,0 +1,52 @@
+// VCO band table
+#include "../lib/error.hpp"
+#include "../lib/options.hpp"
+#include "../lib/report.hpp"
+#include "../lib/vco.hpp"
+
+#include <cstdio>
+
+using namespace meas;
+
+int main(int argc, char** argv)
+{
+    return run_tool("vco_bands", [&] {
+        Options options(argc, argv, {"wave", "clock", "threshold", "steps", "settle", "target", "fine-codes",
+                                     "table-out"});
+
+        // Read steps and clock
+        auto steps = read_steps(options.text("steps"));
+        Wave wave = Wave::load(options.text("wave"));
+        Trace clock = wave.trace(options.text("clock"));
+        double target = options.number("target", 4e9);
+        auto codes = split_list(options.text("fine-codes", "0,128,255"));
+        if (codes.size() != 3)
+            throw Error("--fine-codes takes three codes, low, middle and high");
+
+        // Measure every step
+        auto points = measure_steps(clock, options.number("threshold"), steps, options.number("settle"));
+        for (const TablePoint& point : points) {
+            char line[80];
+            std::snprintf(line, sizeof line, "band %2d fine %3d  %.4f GHz", point.band, point.fine,
+                          point.frequency / 1e9);
+            progress("vco_bands", line);
+        }
+        BandTable table(points, static_cast<int>(parse_number(codes[0], "--fine-codes")),
+                        static_cast<int>(parse_number(codes[1], "--fine-codes")),
+                        static_cast<int>(parse_number(codes[2], "--fine-codes")));
+        if (options.has("table-out"))
+            table.save(options.text("table-out"));
+
+        // Figures over the whole table
+        BandFigures figures = band_figures(table, target);
+        progress("vco_bands", "least overlap between bands " + std::to_string(figures.overlap_band) + " and " +
+                                  std::to_string(figures.overlap_band + 1));
+        print_figure("band_error_pct", figures.band_error_pct);
+        print_figure("nearest_band", figures.nearest_band);
+        print_figure("nearest_band_ghz", figures.nearest_frequency / 1e9);
+        print_figure("overlap_pct", figures.overlap_pct);
+        print_figure("fine_range_min_pct", figures.fine_range_min_pct);
+        print_figure("band_step_max_pct", figures.band_step_max_pct);
+        print_figure("fine_over_step", figures.fine_over_step);
+    });
+}
