@@ -3,6 +3,7 @@
 
 #include "error.hpp"
 #include "options.hpp"
+#include "report.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -87,17 +88,27 @@ std::vector<CodeStep> read_steps(const std::string& path)
     return parse_steps(read_text(path), path);
 }
 
-double window_frequency(const Trace& clock, double threshold, double from, double to)
+double window_frequency(const std::vector<Trace>& clocks, double threshold, double from, double to)
 {
-    auto rises = rising_crossings(clock, threshold, from, to);
-    if (rises.size() < 2)
-        throw Error(clock.name + ": fewer than two rising crossings of " + std::to_string(threshold) +
-                    " V between " + std::to_string(from) + " and " + std::to_string(to) + " s");
-    return static_cast<double>(rises.size() - 1) / (rises.back() - rises.front());
+    if (clocks.empty())
+        throw Error("no clock to time");
+    double periods = 0;
+    double duration = 0;
+    for (const Trace& clock : clocks) {
+        auto rises = rising_crossings(clock, threshold, from, to);
+        if (rises.size() < 2)
+            continue;
+        periods += static_cast<double>(rises.size() - 1);
+        duration += rises.back() - rises.front();
+    }
+    if (periods == 0)
+        throw Error("no clock has two rising crossings of " + number_text(threshold) + " V between " +
+                    number_text(from) + " and " + number_text(to) + " s");
+    return periods / duration;
 }
 
-std::vector<TablePoint> measure_steps(const Trace& clock, double threshold, const std::vector<CodeStep>& steps,
-                                      double settle)
+std::vector<TablePoint> measure_steps(const std::vector<Trace>& clocks, double threshold,
+                                      const std::vector<CodeStep>& steps, double settle)
 {
     std::vector<TablePoint> points;
     for (const CodeStep& step : steps) {
@@ -106,7 +117,12 @@ std::vector<TablePoint> measure_steps(const Trace& clock, double threshold, cons
         TablePoint point;
         point.band = step.band;
         point.fine = step.fine;
-        point.frequency = window_frequency(clock, threshold, step.start + settle, step.end);
+        try {
+            point.frequency = window_frequency(clocks, threshold, step.start + settle, step.end);
+        } catch (const Error& error) {
+            throw Error("band " + std::to_string(step.band) + " fine " + std::to_string(step.fine) + ": " +
+                        error.what());
+        }
         points.push_back(point);
     }
     return points;

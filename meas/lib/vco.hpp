@@ -26,12 +26,14 @@ struct TablePoint {
 std::vector<CodeStep> read_steps(const std::string& path);
 std::vector<CodeStep> parse_steps(const std::string& text, const std::string& source);
 
-// Mean frequency over the whole periods between the first and last rising crossing
-double window_frequency(const Trace& clock, double threshold, double from, double to);
+// Mean frequency over the whole periods between the first and last rising crossing of each clock.
+// Each clock is timed against itself, so skew between them does not enter, and four phases a quarter
+// period apart give a whole period in any window longer than 1.25 periods.
+double window_frequency(const std::vector<Trace>& clocks, double threshold, double from, double to);
 
 // The first settle seconds of every step are skipped
-std::vector<TablePoint> measure_steps(const Trace& clock, double threshold, const std::vector<CodeStep>& steps,
-                                      double settle);
+std::vector<TablePoint> measure_steps(const std::vector<Trace>& clocks, double threshold,
+                                      const std::vector<CodeStep>& steps, double settle);
 
 // Frequency against band and fine code, with the lowest, middle and highest fine code in every band
 class BandTable {

@@ -14,11 +14,15 @@ using Catch::Approx;
 namespace {
 
 // Square wave with 2 ps edges whose frequency follows the pieces (start, frequency)
-Trace stepped_clock(const std::vector<std::pair<double, double>>& pieces, double end)
+Trace stepped_clock(const std::vector<std::pair<double, double>>& pieces, double end, double delay = 0)
 {
     Trace trace;
     trace.name = "v(ck0)";
-    double t = 0;
+    double t = delay;
+    if (delay > 0) {
+        trace.time.push_back(0);
+        trace.value.push_back(0);
+    }
     double level = 0;
     while (t < end) {
         double frequency = pieces.front().second;
@@ -53,18 +57,37 @@ std::string case_file(const std::string& name)
 TEST_CASE("vco frequency of a known clock", "[vco]")
 {
     Trace clock = stepped_clock({{0, 4e9}}, 3e-9);
-    CHECK(window_frequency(clock, 0.35, 0.2e-9, 2.9e-9) == Approx(4e9).epsilon(1e-6));
+    CHECK(window_frequency({clock}, 0.35, 0.2e-9, 2.9e-9) == Approx(4e9).epsilon(1e-6));
 
     Trace slow = stepped_clock({{0, 2.5e9}}, 3e-9);
-    CHECK(window_frequency(slow, 0.35, 0.1e-9, 2.9e-9) == Approx(2.5e9).epsilon(1e-6));
-    CHECK_THROWS_AS(window_frequency(slow, 0.35, 0.1e-9, 0.3e-9), Error);
+    CHECK(window_frequency({slow}, 0.35, 0.1e-9, 2.9e-9) == Approx(2.5e9).epsilon(1e-6));
+    CHECK_THROWS_AS(window_frequency({slow}, 0.35, 0.1e-9, 0.3e-9), Error);
+    CHECK_THROWS_AS(window_frequency({}, 0.35, 0.1e-9, 2.9e-9), Error);
+}
+
+TEST_CASE("vco four phases time a window of 1.3 periods", "[vco]")
+{
+    // Phases 1 ps off their quarter periods, as from a clock buffer with skew
+    double period = 0.25e-9;
+    std::vector<Trace> phases;
+    for (int k = 0; k < 4; ++k)
+        phases.push_back(stepped_clock({{0, 4e9}}, 3e-9, 0.01e-9 + k * period / 4 + (k == 2 ? 1e-12 : 0)));
+
+    // A window that holds no whole period of one phase
+    double from = 0.0115e-9;
+    double to = from + 1.3 * period;
+    CHECK_THROWS_AS(window_frequency({phases[0]}, 0.35, from, to), Error);
+    CHECK(window_frequency(phases, 0.35, from, to) == Approx(4e9).epsilon(1e-6));
+
+    // Two phases with a whole period, one of them skewed
+    CHECK(window_frequency(phases, 0.35, from, from + 1.6 * period) == Approx(4e9).epsilon(1e-6));
 }
 
 TEST_CASE("vco steps are measured after their settling time", "[vco]")
 {
     Trace clock = stepped_clock({{0, 3e9}, {2e-9, 5e9}}, 4e-9);
     auto steps = parse_steps("0 2e-9 4 0\n2e-9 4e-9 5 0\n", "steps");
-    auto points = measure_steps(clock, 0.35, steps, 0.3e-9);
+    auto points = measure_steps({clock}, 0.35, steps, 0.3e-9);
     REQUIRE(points.size() == 2);
     CHECK(points[0].band == 4);
     CHECK(points[0].frequency == Approx(3e9).epsilon(1e-3));
@@ -72,7 +95,7 @@ TEST_CASE("vco steps are measured after their settling time", "[vco]")
     CHECK(points[1].frequency == Approx(5e9).epsilon(1e-3));
 
     // A step no longer than its settling time
-    CHECK_THROWS_AS(measure_steps(clock, 0.35, steps, 2e-9), Error);
+    CHECK_THROWS_AS(measure_steps({clock}, 0.35, steps, 2e-9), Error);
 }
 
 TEST_CASE("vco band figures of a known table", "[vco]")

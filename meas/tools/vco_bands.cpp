@@ -11,20 +11,22 @@ using namespace meas;
 int main(int argc, char** argv)
 {
     return run_tool("vco_bands", [&] {
-        Options options(argc, argv, {"wave", "clock", "threshold", "steps", "settle", "target", "fine-codes",
-                                     "table-out"});
+        Options options(argc, argv, {"wave", "clocks", "threshold", "steps", "settle", "target", "fine-codes",
+                                     "table-out", "figures"});
 
         // Read steps and clock
         auto steps = read_steps(options.text("steps"));
         Wave wave = Wave::load(options.text("wave"));
-        Trace clock = wave.trace(options.text("clock"));
+        std::vector<Trace> clocks;
+        for (const std::string& name : split_list(options.text("clocks")))
+            clocks.push_back(wave.trace(name));
         double target = options.number("target", 4e9);
         auto codes = split_list(options.text("fine-codes", "0,128,255"));
         if (codes.size() != 3)
             throw Error("--fine-codes takes three codes, low, middle and high");
 
         // Measure every step
-        auto points = measure_steps(clock, options.number("threshold"), steps, options.number("settle"));
+        auto points = measure_steps(clocks, options.number("threshold"), steps, options.number("settle"));
         for (const TablePoint& point : points) {
             char line[80];
             std::snprintf(line, sizeof line, "band %2d fine %3d  %.4f GHz", point.band, point.fine,
@@ -38,6 +40,11 @@ int main(int argc, char** argv)
             table.save(options.text("table-out"));
 
         // Figures over the whole table
+        std::string wanted = options.text("figures", "yes");
+        if (wanted != "yes" && wanted != "no")
+            throw Error("--figures takes yes or no");
+        if (wanted == "no")
+            return;
         BandFigures figures = band_figures(table, target);
         progress("vco_bands", "least overlap between bands " + std::to_string(figures.overlap_band) + " and " +
                                   std::to_string(figures.overlap_band + 1));
