@@ -51,7 +51,7 @@ Nsrc6 s6 vlsb vss vss nmos_lvt l=20n nfin=64
 Nsw6 iout c6 s6 vss nmos_lvt l=20n nfin=4
 Ndump6 vdd cb6 s6 vss nmos_lvt l=20n nfin=4
 Nsrc7 s7 vlsb vss vss nmos_lvt l=20n nfin=128             $ 128 LSB
-Nsw7 iout c7 s7 vss nmos_lvt l=20n nfin=8                 $ 4.4 uA/fin in bits 4 to 7
+Nsw7 iout c7 s7 vss nmos_lvt l=20n nfin=8                 $ 3.8 uA/fin in bits 4 to 7
 Ndump7 vdd cb7 s7 vss nmos_lvt l=20n nfin=8
 
 * Wire load

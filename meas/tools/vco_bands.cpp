@@ -51,6 +51,7 @@ int main(int argc, char** argv)
         print_figure("band_error_pct", figures.band_error_pct);
         print_figure("nearest_band", figures.nearest_band);
         print_figure("nearest_band_ghz", figures.nearest_frequency / 1e9);
+        print_figure("nearest_band_fine_code", table.fine_code_at(figures.nearest_band, target));
         print_figure("overlap_pct", figures.overlap_pct);
         print_figure("fine_range_min_pct", figures.fine_range_min_pct);
         print_figure("band_step_max_pct", figures.band_step_max_pct);

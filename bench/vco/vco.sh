@@ -1,0 +1,236 @@
+#!/usr/bin/env bash
+# VCO bench: band table and drift after lock
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+corner=${SIGNOFF_CORNER:?run through signoff sim or signoff run}
+process=${SIGNOFF_PROCESS:?}
+vdd=${SIGNOFF_VDD:?}
+temp=${SIGNOFF_TEMP:?}
+run=${SIGNOFF_DIR:?}
+meas=$root/build/meas
+
+# code plan
+fine_codes=(0 128 255)
+lead=0.5e-9
+settle=0.1e-9
+# A step holds the settling time and 1.3 periods at the slowest temperature and supply of the
+# process, so each step has a whole period of one of the four clock phases.
+case $process in
+  ss) slow_band0=0.44e-9; slow_band31=0.25e-9 ;;
+  tt) slow_band0=0.36e-9; slow_band31=0.20e-9 ;;
+  ff) slow_band0=0.29e-9; slow_band31=0.19e-9 ;;
+  *) echo "vco: no step plan for process $process" >&2; exit 1 ;;
+esac
+edge=10e-12
+
+for tool in vco_bands vco_drift; do
+  [ -x "$meas/$tool" ] || { echo "vco: $meas/$tool is missing, run make first" >&2; exit 1; }
+done
+cd "$run"
+echo "vco: corner $corner ($process, $vdd V, $temp C)" >&2
+
+# header at another temperature and supply
+# The drift decks run outside the corner, so they take signoff's header with only .temp and vdd changed.
+header_at() {
+  local name=$1 at_temp=$2 at_vdd=$3
+  [ "$(grep -c '^\.temp ' "$SIGNOFF_HEADER")" = 1 ] && [ "$(grep -c '^\.param vdd=' "$SIGNOFF_HEADER")" = 1 ] \
+    || { echo "vco: header has no single .temp and .param vdd line" >&2; exit 1; }
+  sed -e "s/^\.temp .*/.temp $at_temp/" -e "s/^\.param vdd=.*/.param vdd=$at_vdd/" "$SIGNOFF_HEADER" > "$name"
+}
+
+# steps over bands, snaking so that each band step is small
+# A change of band bit 3 or 4 or of the fine code dips vring for about 0.4 ns, so the
+# measurement starts later there. The code changes are written to NAME.changes.
+write_steps() {
+  local out=$1 first=$2 last=$3
+  awk -v l=$lead -v settle=$settle -v p0=$slow_band0 -v p31=$slow_band31 -v first=$first -v last=$last \
+      -v codes="${fine_codes[*]}" -v changes="${out%.steps}.changes" '
+    BEGIN {
+      n = split(codes, fine, " ")
+      t = l
+      previous = -1
+      for (k = 1; k <= n; k++)
+        for (i = first; i <= last; i++) {
+          b = (k % 2 == 1) ? i : first + last - i
+          extra = 0
+          if (previous >= 0 && (int(b / 8) != int(previous / 8) || (i == first && k > 1)))
+            extra = 0.35e-9
+          else if (previous >= 0 && int(b / 4) != int(previous / 4))
+            extra = 0.1e-9
+          length_s = settle + 1.3 * (p0 + (p31 - p0) * b / 31)
+          printf "%.6e %d %d\n", t, b, fine[k] > changes
+          printf "%.6e %.6e %d %d\n", t + extra, t + extra + length_s, b, fine[k]
+          t += extra + length_s
+          previous = b
+        }
+    }' > "$out"
+}
+
+# code bits as sources with real edges into 1 kohm
+write_codes() {
+  local steps=$1 out=$2
+  awk -v edge=$edge '
+    function level(code, bit) { return int(code / 2 ^ bit) % 2 }
+    { start[NR] = $1; band[NR] = $2; fine[NR] = $3; n = NR }
+    END {
+      for (bit = 0; bit < 13; bit++) {
+        name = bit < 5 ? "b" bit : "c" (bit - 5)
+        code1 = bit < 5 ? band[1] : fine[1]
+        old = level(code1, bit < 5 ? bit : bit - 5)
+        line = sprintf("V%s %ss 0 PWL(0 %s", name, name, old ? "{vdd}" : "0")
+        for (k = 2; k <= n; k++) {
+          value = level(bit < 5 ? band[k] : fine[k], bit < 5 ? bit : bit - 5)
+          if (value != old) {
+            line = line sprintf("\n+ %.6e %s %.6e %s", start[k], old ? "{vdd}" : "0", start[k] + edge, value ? "{vdd}" : "0")
+            old = value
+          }
+        }
+        print line ")"
+        printf "R%s %ss %s 1k\n", name, name, name
+      }
+    }' "$steps" > "$out"
+}
+
+# deck of the vco as the lane drives and loads it
+write_deck() {
+  local name=$1 header=$2 stop
+  stop=$(awk 'END { printf "%.4e", $2 }' "$name.steps")
+  write_codes "$name.changes" "$name.codes"
+  cat > "$name.sp" <<DECK
+* vco band steps, $name
+.include $header
+.include $SIGNOFF_NETLIST
+.include $name.codes
+
+* supplies and the vbc stand-in of the bias block
+Vvco vvco 0 {vdd}
+Vaux vaux 0 {vdd}
+Iref vaux vbc 5u
+Nref vbc vbc 0 0 nmos_lvt l=20n nfin=1
+Cvbc vbc 0 {1p*cscale}
+
+* charge pump idle in the tracking gear, as after the preamble
+Vup0 up0 0 0
+Vdn0 dn0 0 0
+Vup1 up1 0 0
+Vdn1 dn1 0 0
+Vgear gear 0 0
+Xcp up0 dn0 up1 dn1 gear vbc iprop vvco 0 cp
+
+* ring, fine DAC and clock buffer with the slicer clock loads
+Ven en 0 PWL(0 0 50p 0 60p {vdd})
+Venerr en_err 0 0
+Xdac c0 c1 c2 c3 c4 c5 c6 c7 vbc ifine vvco 0 idac
+Xvco en b0 b1 b2 b3 b4 ifine iprop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbc vvco 0 vco
+Xbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 en_err ck0 ck90 ck180 ck270 ck_err vvco 0 clkbuf
+$(for n in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ifine iprop; do echo "Cw_$n $n 0 {0.15f*cscale}"; done)
+Cl_ck0 ck0 0 8f
+Cl_ck90 ck90 0 8f
+Cl_ck180 ck180 0 8f
+Cl_ck270 ck270 0 8f
+Cl_ck_err ck_err 0 3f
+
+.options method=gear reltol=1e-3 rshunt=1e9
+.control
+set num_threads=1
+save v(ck0) v(ck90) v(ck180) v(ck270)
+tran 1p $stop 0 3p
+rusage
+set wr_singlescale
+set wr_vecnames
+wrdata $name.txt v(ck0) v(ck90) v(ck180) v(ck270)
+.endc
+.end
+DECK
+}
+
+# run one deck and check its log
+simulate() {
+  local name=$1
+  local TIMEFORMAT='%U %S'
+  { time ngspice -b "$name.sp" > "$name.log" 2>&1; } 2> "$name.time" \
+    || { echo "vco: ngspice failed on $name" >&2; tail -20 "$name.log" >&2; exit 1; }
+  if grep -q -i -E "aborted|timestep too small|singular matrix|error" "$name.log"; then
+    echo "vco: ngspice reported a failure in $name" >&2; grep -i -E "aborted|too small|singular|error" "$name.log" | head >&2; exit 1
+  fi
+  [ -s "$name.txt" ] || { echo "vco: $name wrote no waveform" >&2; exit 1; }
+  awk '{ print $1 + $2 }' "$name.time" > "$name.cpu"
+  echo "vco: $name took $(cat "$name.cpu") CPU s" >&2
+}
+
+# measure one deck into a band table
+table() {
+  local name=$1
+  "$meas/vco_bands" --wave "$name.txt" --clocks 'v(ck0),v(ck90),v(ck180),v(ck270)' --threshold "$(awk -v v="$2" 'BEGIN { print v / 2 }')" \
+    --steps "$name.steps" --settle "$settle" --fine-codes 0,128,255 --table-out "$name.table" --figures "$3" > "$name.figures" \
+    2> "$name.progress" || { cat "$name.progress" >&2; exit 1; }
+}
+
+printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
+
+# band table at the corner
+write_steps bands.steps 0 31
+write_deck bands "$SIGNOFF_HEADER"
+echo "vco: stepping 32 bands at fine codes ${fine_codes[*]}" >&2
+simulate bands
+table bands "$vdd" yes
+cat bands.progress >&2
+cat bands.figures
+band=$(awk '$1 == "nearest_band" { print $3 }' bands.figures)
+[ -n "$band" ] || { echo "vco: no nearest band" >&2; exit 1; }
+
+# drift after lock
+# Lock is taken at this corner's temperature and held at the other extreme, at this corner's supply
+# and at the other end of the supply range. The decks away from the corner are written here, from
+# signoff's header with .temp and vdd changed. ss has a corner at each extreme, so each of them
+# covers lock at its own temperature, while ff_cold also covers lock at 125 C.
+case $temp in
+  -40) other_temp=125 ;;
+  125) other_temp=-40 ;;
+  *) other_temp= ;;
+esac
+cpu_total=$(cat bands.cpu)
+if [ -n "$other_temp" ]; then
+  other_vdd=$(awk -v v="$vdd" 'BEGIN { printf "%.3f", v < 0.7 ? 0.735 : 0.665 }')
+  reverse=$([ "$process" = ff ] && echo 1 || echo 0)
+  echo "vco: drift decks of this script at $other_temp C and at $other_vdd V" >&2
+  # Step the decks away from the corner as slowly as ss, whose period they may reach.
+  slow_band0=0.44e-9
+  slow_band31=0.25e-9
+  header_at far.header "$other_temp" "$vdd"
+  header_at supply.header "$temp" "$other_vdd"
+  header_at supply_far.header "$other_temp" "$other_vdd"
+
+  # band windows, three bands where the band is chosen there
+  around() { local b=$1 w=$2; echo $((b - w < 0 ? 0 : b - w)) $((b + w > 31 ? 31 : b + w)); }
+  write_steps far.steps $(around "$band" "$reverse")
+  write_deck far far.header
+  # A higher supply runs faster, so its 4 GHz band lies lower.
+  if awk -v a="$other_vdd" -v b="$vdd" 'BEGIN { exit !(a > b) }'; then
+    supply_first=$((band - 2 < 0 ? 0 : band - 2)); supply_last=$band
+  else
+    supply_first=$band; supply_last=$((band + 2 > 31 ? 31 : band + 2))
+  fi
+  write_steps supply.steps $supply_first $supply_last
+  write_deck supply supply.header
+  simulate far
+  simulate supply
+  table far "$vdd" $([ "$reverse" = 1 ] && echo yes || echo no)
+  table supply "$other_vdd" yes
+  supply_band=$(awk '$1 == "nearest_band" { print $3 }' supply.figures)
+  [ -n "$supply_band" ] || { echo "vco: no nearest band at $other_vdd V" >&2; exit 1; }
+  write_steps supply_far.steps $(around "$supply_band" "$reverse")
+  write_deck supply_far supply_far.header
+  simulate supply_far
+  table supply_far "$other_vdd" $([ "$reverse" = 1 ] && echo yes || echo no)
+  cat far.progress supply.progress supply_far.progress >&2
+
+  cases="lock_${temp}C_${vdd}V=bands.table:far.table,lock_${temp}C_${other_vdd}V=supply.table:supply_far.table"
+  if [ "$reverse" = 1 ]; then
+    cases="$cases,lock_${other_temp}C_${vdd}V=far.table:bands.table,lock_${other_temp}C_${other_vdd}V=supply_far.table:supply.table"
+  fi
+  "$meas/vco_drift" --target 4e9 --cases "$cases"
+  cpu_total=$(cat bands.cpu far.cpu supply.cpu supply_far.cpu | awk '{ s += $1 } END { print s }')
+fi
+echo "vco_cpu_s = $cpu_total"

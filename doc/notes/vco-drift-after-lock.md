@@ -1,0 +1,9 @@
+# VCO drift after lock
+
+No state changes the band in run, so a band chosen at one temperature extreme must still reach 4 GHz within the fine range at the other. The first ring lost 6.5% of its frequency from -40 to 125 C at tt and 10% at ss (band 16 and band 24 at fine code 128, schematic, short transient decks), against a fine range of 4.1 to 5.5%, so a lock taken cold could not hold hot.
+
+Part of the loss was the mirror in triode (see `vco-mirror-triode.md`), but the ring has its own temperature coefficient. Fed by an ideal constant current, it still lost 8.7% at tt and 10.2% at ss over the same range, while `vring` moved by less than 1 mV.
+
+The base current now has a part that rises with temperature. An `nmos_rvt` sink at the gate voltage of a 5 uA `nmos_lvt` sink carries 1.08, 1.40 and 1.82 uA a fin at -40, 25 and 125 C at tt (0.91 to 1.68 uA at ff, 1.28 to 1.97 uA at ss), so 16 rvt fins beside 20 lvt fins, each in a stack of two, cancel most of the ring's loss. The residue depends on the process. With the band held, the ss ring runs about 1.5% faster cold than hot, and the ff ring is compensated a little past zero.
+
+The fine range is sized for half a band step plus that residue. The vco bench chooses the band at one extreme with the fine code at mid-scale and prints `drift_room_codes`, the fine codes left to the nearer rail at the other extreme with the band held, at 0.665 and at 0.735 V. Lock at ss_hot keeps at least 60 codes of room at -40 C.
