@@ -17,9 +17,9 @@ settle=0.1e-9
 # A step holds the settling time and 1.3 periods at the slowest temperature and supply of the
 # process, so each step has a whole period of one of the four clock phases.
 case $process in
-  ss) slow_band0=0.44e-9; slow_band31=0.25e-9 ;;
-  tt) slow_band0=0.36e-9; slow_band31=0.20e-9 ;;
-  ff) slow_band0=0.29e-9; slow_band31=0.19e-9 ;;
+  ss) slow_band0=0.52e-9; slow_band31=0.28e-9 ;;
+  tt) slow_band0=0.42e-9; slow_band31=0.22e-9 ;;
+  ff) slow_band0=0.34e-9; slow_band31=0.20e-9 ;;
   *) echo "vco: no step plan for process $process" >&2; exit 1 ;;
 esac
 edge=10e-12
@@ -119,7 +119,7 @@ Vgear gear 0 0
 Xcp up0 dn0 up1 dn1 gear vbc iprop vvco 0 cp
 
 * ring, fine DAC and clock buffer with the slicer clock loads
-Ven en 0 PWL(0 0 50p 0 60p {vdd})
+Ven en 0 PWL(0 0 50p 0 70p {vdd})
 Venerr en_err 0 0
 Xdac c0 c1 c2 c3 c4 c5 c6 c7 vbc ifine vvco 0 idac
 Xvco en b0 b1 b2 b3 b4 ifine iprop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbc vvco 0 vco
@@ -151,8 +151,12 @@ simulate() {
   local TIMEFORMAT='%U %S'
   { time ngspice -b "$name.sp" > "$name.log" 2>&1; } 2> "$name.time" \
     || { echo "vco: ngspice failed on $name" >&2; tail -20 "$name.log" >&2; exit 1; }
-  if grep -q -i -E "aborted|timestep too small|singular matrix|error" "$name.log"; then
-    echo "vco: ngspice reported a failure in $name" >&2; grep -i -E "aborted|too small|singular|error" "$name.log" | head >&2; exit 1
+  if grep -q -i -E "aborted|timestep too small|error" "$name.log"; then
+    echo "vco: ngspice reported a failure in $name" >&2; grep -i -E "aborted|too small|error" "$name.log" | head >&2; exit 1
+  fi
+  # A singular matrix met in gmin stepping is only a warning when the stepping completes.
+  if grep -q -i "singular matrix" "$name.log" && ! grep -q "gmin stepping completed" "$name.log"; then
+    echo "vco: singular matrix in $name" >&2; exit 1
   fi
   [ -s "$name.txt" ] || { echo "vco: $name wrote no waveform" >&2; exit 1; }
   awk '{ print $1 + $2 }' "$name.time" > "$name.cpu"
@@ -196,8 +200,8 @@ if [ -n "$other_temp" ]; then
   reverse=$([ "$process" = ff ] && echo 1 || echo 0)
   echo "vco: drift decks of this script at $other_temp C and at $other_vdd V" >&2
   # Step the decks away from the corner as slowly as ss, whose period they may reach.
-  slow_band0=0.44e-9
-  slow_band31=0.25e-9
+  slow_band0=0.52e-9
+  slow_band31=0.28e-9
   header_at far.header "$other_temp" "$vdd"
   header_at supply.header "$temp" "$other_vdd"
   header_at supply_far.header "$other_temp" "$other_vdd"
@@ -206,12 +210,8 @@ if [ -n "$other_temp" ]; then
   around() { local b=$1 w=$2; echo $((b - w < 0 ? 0 : b - w)) $((b + w > 31 ? 31 : b + w)); }
   write_steps far.steps $(around "$band" "$reverse")
   write_deck far far.header
-  # A higher supply runs faster, so its 4 GHz band lies lower.
-  if awk -v a="$other_vdd" -v b="$vdd" 'BEGIN { exit !(a > b) }'; then
-    supply_first=$((band - 2 < 0 ? 0 : band - 2)); supply_last=$band
-  else
-    supply_first=$band; supply_last=$((band + 2 > 31 ? 31 : band + 2))
-  fi
+  supply_first=$((band - 2 < 0 ? 0 : band - 2))
+  supply_last=$((band + 2 > 31 ? 31 : band + 2))
   write_steps supply.steps $supply_first $supply_last
   write_deck supply supply.header
   simulate far

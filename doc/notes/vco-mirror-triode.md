@@ -4,6 +4,6 @@ At ss_hot a short deck of the first ring measured band 30 at fine code 255 at 4.
 
 The ring was too weak for its current. With an ideal 242 uA source in place of the mirror, `vring` settled at 0.61 V at ss, above any headroom a mirror could have at 0.665 V.
 
-The ring devices are now `slvt` and 1.5 times as wide, which brings `vring` to 0.41 V at tt and 0.43 to 0.44 V at ss. Every mirror and sink device is a stack of two 20 nm devices, which behaves like one device of twice the length and holds the copied current with about 0.2 V across it. The fixed and band capacitors were raised to bring the band table back around 4 GHz, and the fine mirror ratio went from 0.6 to 0.8.
+The ring devices are now `slvt` and 1.25 times as wide, which brings `vring` to about 0.47 V at ss, 125 C and leaves about 0.2 V for the mirror (see `vco-ring-swing-clkbuf.md` for the lower bound). Every mirror and sink device is a stack of two 20 nm devices, which behaves like one device of twice the length and holds the copied current with that headroom. The fixed and band capacitors were refit to bring the band table back around 4 GHz, and the fine mirror ratio went from 0.6 to 1.2.
 
-The vco bench now measures a least band overlap of 6.5% and a fine range of at least 7.9%, 2.6 times the largest band step, at ss_hot. The frequency still rises about 3% from 0.665 to 0.735 V at ss and 125 C. Most of that comes from the vbc sinks and the fine DAC, whose currents rise 6% and 11% over that step, while the ring alone, fed by an ideal current, moves 0.2%.
+RESULTS
