@@ -26,7 +26,7 @@ Nptat pbase vbc nps vss nmos_rvt l=20n nfin=18          $ 9, 11 and 15 uA at -40
 Nptat2 nps vbc vss vss nmos_rvt l=20n nfin=18
 
 * Mirror the base current into vring
-Npbd1 pbase pbase pbs vdd pmos_lvt l=20n nfin=40        $ subthreshold, about 0.8 uA/fin
+Npbd1 pbase pbase pbs vdd pmos_lvt l=20n nfin=40        $ 1.5 uA/fin, subthreshold
 Npbd2 pbs pbase vdd vdd pmos_lvt l=20n nfin=40
 Npbo1 vring pbase pbo vdd pmos_lvt l=20n nfin=120       $ x3, 180 uA at tt
 Npbo2 pbo pbase vdd vdd pmos_lvt l=20n nfin=120
@@ -38,7 +38,7 @@ Npfo1 vring ifine pfo vdd pmos_lvt l=20n nfin=48        $ x1.2, covers a band st
 Npfo2 pfo ifine vdd vdd pmos_lvt l=20n nfin=48
 Nppd1 iprop iprop pps vdd pmos_lvt l=20n nfin=40        $ same as the fine input
 Nppd2 pps iprop vdd vdd pmos_lvt l=20n nfin=40
-Nppo1 vring iprop ppo vdd pmos_lvt l=20n nfin=24        $ x0.6, the ratio the charge pump steps assume
+Nppo1 vring iprop ppo vdd pmos_lvt l=20n nfin=24        $ x0.6
 Nppo2 ppo iprop vdd vdd pmos_lvt l=20n nfin=24
 
 * Decouple the ring supply
@@ -116,7 +116,7 @@ Npx7 ph3 ph7 vring vdd pmos_slvt l=20n nfin=8
 
 * Load every phase with fixed and band capacitors
 * A band capacitor is switched in while its bit is low, so the frequency rises with the code.
-Cf0 ph0 vss {4.4f*cscale}                               $ with the device load, 4.0 GHz at band 17 (tt)
+Cf0 ph0 vss {4.4f*cscale}                               $ with the device load, 4.0 GHz at band 18 (tt)
 Cf1 ph1 vss {4.4f*cscale}
 Cf2 ph2 vss {4.4f*cscale}
 Cf3 ph3 vss {4.4f*cscale}

@@ -11,21 +11,21 @@ Nref vbc vbc 0 0 nmos_lvt l=20n nfin=1
 * charge pump idle current stand-in, 20 uA
 Ncp iprop vbc 0 0 nmos_lvt l=20n nfin=4
 
-* band 16, fine codes 62, 63 and 64 for 2 ns each from 0.4 ns
+* band 18, fine codes 130, 131 and 132 for 2 ns each from 0.4 ns
 Ven en 0 pwl(0 0 50p 0 65p {vdd})
 Vb0 b0 0 0
-Vb1 b1 0 0
+Vb1 b1 0 {vdd}
 Vb2 b2 0 0
 Vb3 b3 0 0
 Vb4 b4 0 {vdd}
 Vc0 c0 0 pwl(0 0 2.39n 0 2.40n {vdd} 4.39n {vdd} 4.40n 0)
 Vc1 c1 0 pwl(0 {vdd} 4.39n {vdd} 4.40n 0)
-Vc2 c2 0 pwl(0 {vdd} 4.39n {vdd} 4.40n 0)
-Vc3 c3 0 pwl(0 {vdd} 4.39n {vdd} 4.40n 0)
-Vc4 c4 0 pwl(0 {vdd} 4.39n {vdd} 4.40n 0)
-Vc5 c5 0 pwl(0 {vdd} 4.39n {vdd} 4.40n 0)
-Vc6 c6 0 pwl(0 0 4.39n 0 4.40n {vdd})
-Vc7 c7 0 pwl(0 0)
+Vc2 c2 0 pwl(0 0 4.39n 0 4.40n {vdd})
+Vc3 c3 0 0
+Vc4 c4 0 0
+Vc5 c5 0 0
+Vc6 c6 0 0
+Vc7 c7 0 {vdd}
 
 * ring, fine DAC and clock buffer load
 Xv en b0 b1 b2 b3 b4 ifine iprop p0 p1 p2 p3 p4 p5 p6 p7 vbc vvco 0 vco
