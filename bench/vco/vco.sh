@@ -40,8 +40,9 @@ header_at() {
 }
 
 # steps over bands, snaking so that each band step is small
-# A change of band bit 3 or 4 or of the fine code dips vring for about 0.4 ns, so the
-# measurement starts later there. The code changes are written to NAME.changes.
+# A change of band bit 3 or 4 dips vring for about 0.4 ns, and a change of the fine code
+# disturbs vlsb in the fine DAC, which recovers with a time constant of about 1.6 ns, so the
+# measurement starts later after both. The code changes are written to NAME.changes.
 write_steps() {
   local out=$1 first=$2 last=$3
   awk -v l=$lead -v settle=$settle -v p0=$slow_band0 -v p31=$slow_band31 -v first=$first -v last=$last \
@@ -54,7 +55,9 @@ write_steps() {
         for (i = first; i <= last; i++) {
           b = (k % 2 == 1) ? i : first + last - i
           extra = 0
-          if (previous >= 0 && (int(b / 8) != int(previous / 8) || (i == first && k > 1)))
+          if (i == first && k > 1)
+            extra = 3.5e-9
+          else if (previous >= 0 && int(b / 8) != int(previous / 8))
             extra = 0.35e-9
           else if (previous >= 0 && int(b / 4) != int(previous / 4))
             extra = 0.1e-9
@@ -197,7 +200,7 @@ esac
 cpu_total=$(cat bands.cpu)
 if [ -n "$other_temp" ]; then
   other_vdd=$(awk -v v="$vdd" 'BEGIN { printf "%.3f", v < 0.7 ? 0.735 : 0.665 }')
-  reverse=$([ "$process" = ff ] && echo 1 || echo 0)
+  window=$([ "$process" = ff ] && echo 2 || echo 0)
   echo "vco: drift decks of this script at $other_temp C and at $other_vdd V" >&2
   # Step the decks away from the corner as slowly as ss, whose period they may reach.
   slow_band0=0.52e-9
@@ -206,9 +209,9 @@ if [ -n "$other_temp" ]; then
   header_at supply.header "$temp" "$other_vdd"
   header_at supply_far.header "$other_temp" "$other_vdd"
 
-  # band windows, three bands where the band is chosen there
+  # band windows, five bands where the band is chosen there
   around() { local b=$1 w=$2; echo $((b - w < 0 ? 0 : b - w)) $((b + w > 31 ? 31 : b + w)); }
-  write_steps far.steps $(around "$band" "$reverse")
+  write_steps far.steps $(around "$band" "$window")
   write_deck far far.header
   supply_first=$((band - 2 < 0 ? 0 : band - 2))
   supply_last=$((band + 2 > 31 ? 31 : band + 2))
@@ -216,18 +219,18 @@ if [ -n "$other_temp" ]; then
   write_deck supply supply.header
   simulate far
   simulate supply
-  table far "$vdd" $([ "$reverse" = 1 ] && echo yes || echo no)
+  table far "$vdd" $([ "$window" != 0 ] && echo yes || echo no)
   table supply "$other_vdd" yes
   supply_band=$(awk '$1 == "nearest_band" { print $3 }' supply.figures)
   [ -n "$supply_band" ] || { echo "vco: no nearest band at $other_vdd V" >&2; exit 1; }
-  write_steps supply_far.steps $(around "$supply_band" "$reverse")
+  write_steps supply_far.steps $(around "$supply_band" "$window")
   write_deck supply_far supply_far.header
   simulate supply_far
-  table supply_far "$other_vdd" $([ "$reverse" = 1 ] && echo yes || echo no)
+  table supply_far "$other_vdd" $([ "$window" != 0 ] && echo yes || echo no)
   cat far.progress supply.progress supply_far.progress >&2
 
   cases="lock_${temp}C_${vdd}V=bands.table:far.table,lock_${temp}C_${other_vdd}V=supply.table:supply_far.table"
-  if [ "$reverse" = 1 ]; then
+  if [ "$window" != 0 ]; then
     cases="$cases,lock_${other_temp}C_${vdd}V=far.table:bands.table,lock_${other_temp}C_${other_vdd}V=supply_far.table:supply.table"
   fi
   "$meas/vco_drift" --target 4e9 --cases "$cases"
