@@ -243,11 +243,18 @@ double BandTable::frequency(int band, int fine) const
 
 int BandTable::nearest_band(double target) const
 {
-    auto [lowest, highest] = std::minmax_element(mid_.begin(), mid_.end());
-    if (target < *lowest || target > *highest)
-        throw Error("the middle fine codes span " + std::to_string(*lowest / 1e9) + " to " +
-                    std::to_string(*highest / 1e9) + " GHz, which misses the target " +
-                    std::to_string(target / 1e9) + " GHz");
+    // Beyond the end bands, the nearer end counts only within 0.4 of its step, because the
+    // next band outside the table could be nearer.
+    double low_reach = mid_.front();
+    double high_reach = mid_.back();
+    if (mid_.size() > 1) {
+        low_reach -= 0.4 * (mid_[1] - mid_[0]);
+        high_reach += 0.4 * (mid_.back() - mid_[mid_.size() - 2]);
+    }
+    if (target < low_reach || target > high_reach)
+        throw Error("the middle fine codes span " + number_text(mid_.front() / 1e9) + " to " +
+                    number_text(mid_.back() / 1e9) + " GHz, which misses the target " +
+                    number_text(target / 1e9) + " GHz");
     std::size_t best = 0;
     for (std::size_t i = 1; i < bands_.size(); ++i)
         if (std::fabs(mid_[i] - target) < std::fabs(mid_[best] - target))

@@ -52,6 +52,7 @@ public:
     int fine_high() const { return fine_high_; }
 
     // Band whose middle code lands nearest the target, which the middle codes must bracket
+    // or miss by less than 0.4 of the end step
     int nearest_band(double target) const;
 
     // Fine code that gives the target in a band, linear between the three codes and beyond the ends

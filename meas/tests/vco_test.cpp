@@ -115,6 +115,12 @@ TEST_CASE("vco band figures of a known table", "[vco]")
     CHECK(figures.fine_range_min_pct == Approx(0.22 / 4.40 * 100));
     CHECK(figures.fine_over_step == Approx((0.22 / 4.40) / (0.30 / 3.80)));
 
+    // Just beyond the end bands, and too far beyond
+    CHECK(band_figures(table, 3.75e9).nearest_band == 0);
+    CHECK(band_figures(table, 4.65e9).nearest_band == 3);
+    CHECK_THROWS_AS(band_figures(table, 3.65e9), Error);
+    CHECK_THROWS_AS(band_figures(table, 4.75e9), Error);
+
     // Target at band 1 and 2
     CHECK(band_figures(table, 4.12e9).nearest_band == 1);
     CHECK(band_figures(table, 4.30e9).nearest_band == 2);
