@@ -47,7 +47,7 @@ Cring vring vss {100f*cscale}
 * Main stages
 * The crossing stages are a NOR (ph0) and a NAND (ph4) with en, so that en low holds ph0 low and ph4 at vring
 * without any device fighting another. The other stages carry the same devices, tied on or off, to stay matched.
-Nm0 ph5 ph0 nm0 vss nmos_slvt l=20n nfin=10              $ slvt, vring near 0.45 V at 230 uA (tt)
+Nm0 ph5 ph0 nm0 vss nmos_slvt l=20n nfin=10              $ slvt, vring near 0.47 V at ss and 125 C
 Nms0 nm0 vdd vss vss nmos_slvt l=20n nfin=20             $ 2x main
 Npm0 ph5 ph0 pm0 vdd pmos_slvt l=20n nfin=15             $ PMOS gives 30 against 38 uA/fin for NMOS at 0.7 V
 Npms0 pm0 vss vring vdd pmos_slvt l=20n nfin=30

@@ -35,8 +35,8 @@ A block testbench can stand in for `bias` with `Iu vdd vbn {10u/rscale}` into a 
 
 | Block | Ports (before `vdd vss`) | Notes |
 |---|---|---|
-| vco | `en b0 b1 b2 b3 b4 ifine iprop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbc` | Four-stage differential ring at 4 GHz, phase k at k·45 degrees. `en` low holds the ring in one state, and its rising edge starts it. Frequency rises with the band code and with the current sunk from `ifine` and from `iprop`, which are the inputs of stacked PMOS mirrors and sit near 0.4 V. The ring current holds its frequency over temperature within about 3% at ss and ff, and the fine range covers a band step plus that drift, because no state changes the band in run. The ring phases swing from 0 to `vring`, about 0.41 V at tt |
-| idac | `c0 c1 c2 c3 c4 c5 c6 c7 vbc iout` | Sinks code times its LSB (0.236 uA at tt) from `iout` (into `ifine`). The whole code range spans 10 to 17% of the frequency over the corners, at least 2.8 times the largest band step |
+| vco | `en b0 b1 b2 b3 b4 ifine iprop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbc` | Four-stage differential ring at 4 GHz, phase k at k·45 degrees. `en` low holds the ring in one state, and its rising edge starts it. Frequency rises with the band code and with the current sunk from `ifine` and from `iprop`, which are the inputs of stacked PMOS mirrors and sit near 0.4 V. The ring current holds its frequency over temperature within about 3% at ss and ff, and the fine range covers a band step plus that drift, because no state changes the band in run. The ring phases swing from 0 to `vring`, near 0.47 V at ss and 125 C |
+| idac | `c0 c1 c2 c3 c4 c5 c6 c7 vbc iout` | Sinks code times its LSB (0.236 uA at tt) from `iout` (into `ifine`). The whole code range spans 11 to 20% of the frequency over the corners, at least 3.1 times the largest band step |
 | cp | `up0 dn0 up1 dn1 gear vbc iprop` | Sinks a base current from `iprop`, plus one step for each asserted up and minus one for each asserted dn. `gear` = 1 (acquisition) moves about 1/64 UI a vote, and `gear` = 0 (tracking) about 1/256 UI |
 | clkbuf | `ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 en_err ck0 ck90 ck180 ck270 ck_err` | CMOS clocks from ph0, ph2, ph4 and ph6 with matched delay. The odd phases get dummy loads. `ck_err` is a matched copy of `ck0` that passes only cycles in which `en_err` is high |
 | clkdiv | `ck0 clk1g clk500 en_err` | `ck0` divided by 4 and by 8. `en_err` is high for one `ck0` cycle in four and stable around each rising edge of `ck0` |

@@ -6,4 +6,4 @@ The ring was too weak for its current. With an ideal 242 uA source in place of t
 
 The ring devices are now `slvt` and 1.25 times as wide, which brings `vring` to about 0.47 V at ss, 125 C and leaves about 0.2 V for the mirror (see `vco-ring-swing-clkbuf.md` for the lower bound). Every mirror and sink device is a stack of two 20 nm devices, which behaves like one device of twice the length and holds the copied current with that headroom. The fixed and band capacitors were refit to bring the band table back around 4 GHz, and the fine mirror ratio went from 0.6 to 1.2.
 
-At ss_hot the vco bench now measures a least band overlap of 7.7% and a fine range of at least 9.9%, 2.8 times the largest band step of 3.5% (schematic, `signoff sim signoff/rx_lane.toml vco --corner ss_hot`). The frequency still rises 3.8% from 0.665 to 0.735 V at ss and 125 C (band 28, fine code 128, same run). Most of that comes from the vbc sinks and the fine DAC, whose currents rose 6% and 11% over that step in a short deck of an earlier ring, while the ring alone, fed by an ideal current, moved 0.2%.
+At ss_hot the vco bench now measures a least band overlap of 7.7% and a fine range of at least 10.9%, 3.1 times the largest band step of 3.5% (schematic, `signoff sim signoff/rx_lane.toml vco --corner ss_hot`). The frequency still rises 3.8% from 0.665 to 0.735 V at ss and 125 C (band 28, fine code 128, same run). Most of that comes from the vbc sinks and the fine DAC, whose currents rose 6% and 11% over that step in a short deck of an earlier ring, while the ring alone, fed by an ideal current, moved 0.2%.
