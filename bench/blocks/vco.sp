@@ -22,7 +22,7 @@ Vb4 b4 0 pwl(0 {vdd} 7.89n {vdd} 7.9n 0 9.39n 0 9.4n {vdd})
 
 * ring with its clock buffer load
 Xv en b0 b1 b2 b3 b4 ifine iprop p0 p1 p2 p3 p4 p5 p6 p7 vbc vdd 0 vco
-Xb p0 p1 p2 p3 p4 p5 p6 p7 vddb c0 c90 c180 c270 cerr vddb 0 clkbuf
+Xb p0 p1 p2 p3 p4 p5 p6 p7 vddb c0 c90 c180 c270 cerr en vddb 0 clkbuf
 Cw0 p0 0 {0.15f*cscale}
 Cw1 p1 0 {0.15f*cscale}
 Cw2 p2 0 {0.15f*cscale}
