@@ -1,4 +1,4 @@
-// ngspice session over a pipe
+// Interactive ngspice over a pipe
 #include "spice_pipe.hpp"
 
 #include "error.hpp"

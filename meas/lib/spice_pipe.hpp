@@ -1,4 +1,4 @@
-// ngspice session over a pipe
+// Interactive ngspice over a pipe
 #pragma once
 
 #include <cstdio>

@@ -41,7 +41,7 @@ TEST_CASE("energy rejects a bad window or supply", "[energy]")
 
 TEST_CASE("votes count rising edges of up and down pulses", "[votes]")
 {
-    // Pulse helper on a 10 ps grid
+    // Pulse on a 10 ps grid
     const std::size_t rows = 200;
     std::vector<double> time(rows);
     for (std::size_t i = 0; i < rows; ++i)

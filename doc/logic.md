@@ -48,7 +48,7 @@ The ports are those agreed for `rx_ctrl` and are unchanged. Every code output is
 | trim_even_o, trim_odd_o, trim_edge90_o, trim_edge270_o | out | 6 each | ref | 0 | Slicer trims, bits 4..0 magnitude, bit 5 negative |
 | err_thr_o | out | 7 | rec | 0 | Error threshold, bits 5..0 magnitude, bit 6 negative |
 
-The slot of the error bit is the parameter `ErrSlot` of `rx_ctrl`, 0 to 3, and means that errq pairs with the even data bit on dout(`ErrSlot`). The default is 2 (dout2). The demux decides this slot, so you must set the parameter to match it when the demux's slot is fixed.
+The slot of the error bit is the parameter `ErrSlot` of `rx_ctrl`, 0 to 3, and means that errq pairs with the even data bit on dout(`ErrSlot`). The default is 2 (dout2), which is the slot of the demux in `doc/interfaces.md`.
 
 ## Bring-up
 

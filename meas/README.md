@@ -174,7 +174,7 @@ It runs on the system Python with Debian's `python3-matplotlib` and `python3-pil
 
 The table and its reader are described in `bench/mismatch/README.md`.
 
-`slicer_trim` drives one ngspice session through a pipe (`ngspice -p`) and decides every step of its searches itself. The deck that it gets holds the circuit only. Its sources `vip` and `vin` drive the slicer inputs, `vt0` to `vt5` carry the trim bits, the parameter `dvt` sets the offset, and `q` is the held decision. Each decision is one transient from a fresh operating point, read from `q` at its end.
+`slicer_trim` drives one interactive ngspice process through a pipe (`ngspice -p`) and decides every step of its searches itself. The deck that it gets holds the circuit only. Its sources `vip` and `vin` drive the slicer inputs, `vt0` to `vt5` carry the trim bits, the parameter `dvt` sets the offset, and `q` is the held decision. Each decision is one transient from a fresh operating point, read from `q` at its end.
 
 | Option | Default | Meaning |
 |---|---|---|
