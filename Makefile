@@ -4,7 +4,7 @@ BUILD ?= build
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all meas test unit channel-check signoff lane lane-no-taps lane-cpu rtl-lint logic clean
+.PHONY: all meas test unit channel-check signoff lane lane-no-taps lane-cpu crossed rtl-lint logic clean
 
 all: meas
 
@@ -35,6 +35,10 @@ lane-no-taps: meas
 
 lane-cpu: meas
 	bash tools/recorded_run.sh cpu
+
+# block testbenches at the crossed corners, into doc/runs/crossed
+crossed: meas
+	bash bench/crossed/sweep.sh
 
 # lint and synthesis of the training logic
 RTL := $(shell cat rtl/rtl.f)
