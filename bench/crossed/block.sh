@@ -29,7 +29,8 @@ status=$?
 times > times.txt
 
 # Fail on any error, abort or failed measure
-bad=$(grep -v -E '^[[:space:]]*[A-Za-z_][A-Za-z0-9_]* = ' "$name.log" \
+# Skip figure lines and the echoed title, whose words may read as errors.
+bad=$(grep -v -E '^[[:space:]]*[A-Za-z_][A-Za-z0-9_]* = |^Circuit: ' "$name.log" \
   | grep -i -E 'error|abort|too small|fail|singular|no convergence|not found|undefined' \
   | grep -v -i -E '(gmin|source) stepping failed' | head -5)
 if [ "$status" != 0 ] || [ -n "$bad" ]; then
