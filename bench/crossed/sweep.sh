@@ -6,8 +6,6 @@ root=$PWD
 config=bench/crossed/crossed.toml
 records=doc/runs/crossed
 jobs=${CROSSED_JOBS:-3}
-commit=$(git rev-parse --short HEAD)
-[ -z "$(git status --porcelain -- analog bench meas)" ] || commit="$commit with uncommitted changes"
 
 # List benches and corners of the configuration
 section_names() {
@@ -25,11 +23,13 @@ run_bench() {
   rm -rf "$keep"
   mkdir -p "$keep"
   {
-    echo "# make crossed: bench $bench, schematic, commit $commit"
+    echo "# make crossed: bench $bench, schematic"
     echo "# started $(date -u +%Y-%m-%dT%H:%MZ)"
   } > "$record.part"
   for corner in $corners; do
     echo "crossed: $bench at $corner" >&2
+    commit=$(git rev-parse --short HEAD)
+    [ -z "$(git status --porcelain -- analog bench meas)" ] || commit="$commit with uncommitted changes"
     out=$keep/$corner.out
     /usr/bin/time -f "%U %S" -o "$keep/$corner.time" \
       signoff sim "$config" "$bench" --corner "$corner" -j 1 > "$out" 2>&1
@@ -39,6 +39,7 @@ run_bench() {
     {
       echo
       echo "## $corner: $(awk -v c="$corner" '/^\[\[/ { on = 0 } /^\[\[corner\]\]/ { on = 1 } on && $1 == "name" { hit = ($3 == "\"" c "\"") } on && hit && $1 != "name" && $2 == "=" { key = $1; sub(/^[a-z]+ = /, ""); gsub(/[\"{}]/, ""); printf "%s%s %s", sep, key, $0; sep = ", " }' "$config")"
+      echo "commit = $commit"
       echo "command = signoff sim $config $bench --corner $corner -j 1"
       echo "exit_status = $status"
       echo "cpu_s = $cpu"
@@ -47,7 +48,7 @@ run_bench() {
       else
         echo "no command log"
       fi
-      grep -E '^\| [a-z_]+ \|' "$keep/$corner.spec/table.md" 2>/dev/null | sed 's/^/row /'
+      grep -E '^row ' "$out"
       [ "$status" = 0 ] || { echo "# failed, last lines:"; tail -4 "$out" | sed 's/^/# /'; }
     } >> "$record.part"
   done
@@ -55,7 +56,7 @@ run_bench() {
   echo "crossed: $bench done" >&2
 }
 export -f run_bench
-export config records commit corners
+export config records corners
 
 # Run at most $jobs benches, so at most $jobs ngspice processes, at once
 begin=$(date +%s)
