@@ -29,8 +29,10 @@ status=$?
 times > times.txt
 
 # Fail on any error, abort or failed measure
-# Skip figure lines and the echoed title, whose words may read as errors.
-bad=$(grep -v -E '^[[:space:]]*[A-Za-z_][A-Za-z0-9_]* = |^Circuit: ' "$name.log" \
+# Skip figure lines and every echo of the title, whose words may read
+# as errors (error slicer).
+title=$(head -1 "$name.sp")
+bad=$(grep -v -E '^[[:space:]]*[A-Za-z_][A-Za-z0-9_]* = ' "$name.log" | grep -v -i -F "$title" \
   | grep -i -E 'error|abort|too small|fail|singular|no convergence|not found|undefined' \
   | grep -v -i -E '(gmin|source) stepping failed' | head -5)
 if [ "$status" != 0 ] || [ -n "$bad" ]; then
