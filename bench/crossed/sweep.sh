@@ -6,6 +6,7 @@ root=$PWD
 config=bench/crossed/crossed.toml
 records=doc/runs/crossed
 jobs=${CROSSED_JOBS:-3}
+corner_jobs=${CROSSED_CORNER_JOBS:-1}
 
 # List benches and corners of the configuration
 section_names() {
@@ -16,47 +17,48 @@ benches=${CROSSED_BENCHES:-$(section_names '[[bench]]')}
 [ -n "$corners" ] && [ -n "$benches" ] || { echo "crossed: no corners or benches in $config" >&2; exit 1; }
 mkdir -p "$records" build/crossed
 
-# One bench at every corner in turn, since each sim empties its own folder
+# One bench at every corner, in one sim, since each sim empties the
+# bench's folder
 run_bench() {
-  local bench=$1 corner out status cpu
+  local bench=$1 corner out status cpu commit figures
   local record=$records/$bench.txt keep=build/crossed/$bench
   rm -rf "$keep"
   mkdir -p "$keep"
+  commit=$(git rev-parse --short HEAD)
+  [ -z "$(git status --porcelain -- analog bench meas)" ] || commit="$commit with uncommitted changes"
+  echo "crossed: $bench at every corner, $corner_jobs at once, commit $commit" >&2
+  out=$keep/sim.out
+  /usr/bin/time -f "%U %S" -o "$keep/sim.time" \
+    signoff sim "$config" "$bench" -j "$corner_jobs" > "$out" 2>&1
+  status=$?
+  cpu=$(awk 'END { printf "%.1f", $1 + $2 }' "$keep/sim.time")
+  cp -r "build/signoff/crossed.sim.$bench/spec" "$keep/spec" 2>/dev/null
   {
-    echo "# make crossed: bench $bench, schematic"
-    echo "# started $(date -u +%Y-%m-%dT%H:%MZ)"
-  } > "$record.part"
-  for corner in $corners; do
-    echo "crossed: $bench at $corner" >&2
-    commit=$(git rev-parse --short HEAD)
-    [ -z "$(git status --porcelain -- analog bench meas)" ] || commit="$commit with uncommitted changes"
-    out=$keep/$corner.out
-    /usr/bin/time -f "%U %S" -o "$keep/$corner.time" \
-      signoff sim "$config" "$bench" --corner "$corner" -j 1 > "$out" 2>&1
-    status=$?
-    cpu=$(awk 'END { printf "%.1f", $1 + $2 }' "$keep/$corner.time")
-    cp -r "build/signoff/crossed.sim.$bench/spec" "$keep/$corner.spec" 2>/dev/null
-    {
+    echo "# make crossed: bench $bench, schematic, commit $commit"
+    echo "# started $(date -u -r "$keep/sim.time" +%Y-%m-%dT%H:%MZ)"
+    echo "command = signoff sim $config $bench -j $corner_jobs"
+    echo "exit_status = $status"
+    echo "cpu_s = $cpu"
+    for corner in $corners; do
       echo
       echo "## $corner: $(awk -v c="$corner" '/^\[\[/ { on = 0 } /^\[\[corner\]\]/ { on = 1 } on && $1 == "name" { hit = ($3 == "\"" c "\"") } on && hit && $1 != "name" && $2 == "=" { key = $1; sub(/^[a-z]+ = /, ""); gsub(/[\"{}]/, ""); printf "%s%s %s", sep, key, $0; sep = ", " }' "$config")"
-      echo "commit = $commit"
-      echo "command = signoff sim $config $bench --corner $corner -j 1"
-      echo "exit_status = $status"
-      echo "cpu_s = $cpu"
-      if [ -f "$keep/$corner.spec/$bench/$corner/command.log" ]; then
-        grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' "$keep/$corner.spec/$bench/$corner/command.log" || echo "no figures printed"
+      figures=$keep/spec/$bench/$corner/command.log
+      if grep -q -E "^$bench $corner: the command .* exited" "$out" || [ ! -f "$figures" ]; then
+        echo "corner_status = failed"
+        grep -E "^$bench $corner: " "$out" | sed 's/^/# /'
+        [ -f "$figures" ] && tail -4 "$figures" | sed 's/^/# /'
       else
-        echo "no command log"
+        echo "corner_status = ran"
       fi
-      grep -E '^row ' "$out"
-      [ "$status" = 0 ] || { echo "# failed, last lines:"; tail -4 "$out" | sed 's/^/# /'; }
-    } >> "$record.part"
-  done
-  mv "$record.part" "$record"
-  echo "crossed: $bench done" >&2
+      [ -f "$figures" ] && grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' "$figures"
+      grep -E "^row .* at $corner\$" "$out"
+    done
+    [ "$status" = 0 ] || { echo; echo "# sim output, last lines:"; tail -4 "$out" | sed 's/^/# /'; }
+  } > "$record"
+  echo "crossed: $bench done, exit $status" >&2
 }
 export -f run_bench
-export config records corners
+export config records corners corner_jobs
 
 # Run at most $jobs benches, so at most $jobs ngspice processes, at once
 begin=$(date +%s)
