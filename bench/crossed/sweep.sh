@@ -25,7 +25,7 @@ run_bench() {
   rm -rf "$keep"
   mkdir -p "$keep"
   commit=$(git rev-parse --short HEAD)
-  [ -z "$(git status --porcelain -- analog bench meas)" ] || commit="$commit with uncommitted changes"
+  [ -z "$(git status --porcelain --untracked-files=no -- analog bench meas)" ] || commit="$commit with uncommitted changes"
   echo "crossed: $bench at every corner, $corner_jobs at once, commit $commit" >&2
   out=$keep/sim.out
   /usr/bin/time -f "%U %S" -o "$keep/sim.time" \

@@ -1,0 +1,46 @@
+# Crossed corners
+
+The locked corners of `signoff/rx_lane.limits.toml` pair the slow process with the low supply and slow passives, and the fast process with the high supply and fast passives. The specification allows every other pairing too (0.7 V plus or minus 5%, -40 to 125 C, resistors and capacitors plus or minus 20%). `bench/crossed/crossed.toml` runs the block testbenches at four of those crossings. It sits outside `signoff/`, so CI never runs it, and its results are recorded runs in `doc/runs/crossed/`.
+
+## Corners
+
+| Corner | Process | Supply | Temperature | rscale, cscale | Why |
+|---|---|---|---|---|---|
+| `ss_cold_hv` | ss | 0.735 V | -40 C | 1.2 | Slow and cold devices at the high supply |
+| `ff_hot_lv` | ff | 0.665 V | 125 C | 0.8 | Fast and hot devices at the low supply |
+| `ss_rc_low` | ss | 0.665 V | -40 C | 0.8 | Slow devices against short RC products |
+| `ff_rc_high` | ff | 0.665 V | 125 C | 1.2 | Fast devices against long RC products |
+
+The last two set the passives against the transistors. In `ss_rc_low` the bias replica drives 1.25 times the tail current of nominal resistors through slow devices, so the tails and loads get the least headroom at the low supply and the high thresholds of -40 C. The IIR time constant is also at its shortest there, which is the far end for the longest tau setting. In `ff_rc_high` every RC product is 1.44 times nominal while the devices are fast, which is the far end for the shortest tau setting and for the settling of the DT tap inside the DFE loop. The low supply and 125 C give the switches of the tau bank their highest on-resistance among the fast conditions.
+
+## Benches
+
+Every block is run by its sign-off bench where one exists, and otherwise by its shortest testbench in `bench/blocks/`. `block.sh DECK` runs such a testbench under a signoff corner. It links `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` into a run folder as `header.spice` and `cells.spice`, runs ngspice with one thread, and fails on a non-zero exit or on any error, abort, failed measure or singular matrix in the log. It prints every `name = value` line of the log. The `[[bench]]` entries list every cell that the testbench instantiates, because the netlist holds only those.
+
+| Bench | Blocks | Source |
+|---|---|---|
+| `slicer` | slicer | `bench/slicer/slicer.sh` |
+| `slicer_err` | err_slicer | `bench/blocks/slicer_err.sp` |
+| `dfe_sel` | dfe_sel | `bench/blocks/dfe_sel.sp` |
+| `summer_taps` | summer, dt_tap, iir_tap | `bench/blocks/summer_taps.sp` |
+| `frontend` | rx_term, ctle | `bench/blocks/frontend.sp` |
+| `frontend_charge` | rx_term | `bench/blocks/frontend_charge.sp` |
+| `bias` | bias | `bench/blocks/bias.sp` |
+| `vco`, `vco_bands` | vco | `bench/blocks/vco.sp`, `bench/blocks/vco_bands.sp` |
+| `clk_idac` | idac | `bench/blocks/clk_idac.sp` |
+| `clk_path` | clkbuf, clkdiv | `bench/blocks/clk_path.sp` |
+| `cp_dc` | cp | `bench/blocks/cp_dc.sp` |
+| `bbpd_cp` | bbpd | `bench/blocks/bbpd_cp.sp` |
+| `demux` | demux | `bench/blocks/demux.sp` |
+
+The `[[spec]]` rows hold the crossed runs to the specification's limits, copied unchanged from `signoff/rx_lane.limits.toml`, wherever a bench prints the figure of a row.
+
+## Running
+
+```
+make crossed
+signoff sim bench/crossed/crossed.toml BENCH --corner ss_rc_low
+CROSSED_BENCHES="bias vco" make crossed
+```
+
+`make crossed` runs every bench at every crossing, at most three benches at once with one ngspice process each. Each bench runs its corners in turn, since every `signoff sim` of a bench empties that bench's folder. The record `doc/runs/crossed/BENCH.txt` gives, for each corner, the commit, the command, the exit status, the CPU seconds of the whole command, every figure and the verdict of each row. A failed run is recorded with the last lines of its output. The run folders are kept in `build/crossed/`.
