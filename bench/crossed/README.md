@@ -22,7 +22,7 @@ Every block is run by its sign-off bench where one exists, and otherwise by its 
 | `slicer` | slicer | `bench/slicer/slicer.sh` |
 | `slicer_err` | err_slicer | `bench/blocks/slicer_err.sp` |
 | `dfe_sel` | dfe_sel | `bench/blocks/dfe_sel.sp` |
-| `summer_taps` | summer, dt_tap, iir_tap | `bench/blocks/summer_taps.sp` |
+| `summer` | summer, dt_tap, iir_tap | `bench/summer/summer.sh` |
 | `frontend` | rx_term, ctle | `bench/blocks/frontend.sp` |
 | `frontend_charge` | rx_term | `bench/blocks/frontend_charge.sp` |
 | `bias` | bias | `bench/blocks/bias.sp` |
