@@ -39,6 +39,7 @@ run_bench() {
     echo "command = signoff sim $config $bench -j $corner_jobs"
     echo "exit_status = $status"
     echo "cpu_s = $cpu"
+    grep -E '^row ' "$out"
     for corner in $corners; do
       echo
       echo "## $corner: $(awk -v c="$corner" '/^\[\[/ { on = 0 } /^\[\[corner\]\]/ { on = 1 } on && $1 == "name" { hit = ($3 == "\"" c "\"") } on && hit && $1 != "name" && $2 == "=" { key = $1; sub(/^[a-z]+ = /, ""); gsub(/[\"{}]/, ""); printf "%s%s %s", sep, key, $0; sep = ", " }' "$config")"
@@ -51,7 +52,6 @@ run_bench() {
         echo "corner_status = ran"
       fi
       [ -f "$figures" ] && grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' "$figures"
-      grep -E "^row .* at $corner\$" "$out"
     done
     [ "$status" = 0 ] || { echo; echo "# sim output, last lines:"; tail -4 "$out" | sed 's/^/# /'; }
   } > "$record"
