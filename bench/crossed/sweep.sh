@@ -35,7 +35,7 @@ run_bench() {
   cp -r "build/signoff/crossed.sim.$bench/spec" "$keep/spec" 2>/dev/null
   {
     echo "# make crossed: bench $bench, schematic, commit $commit"
-    echo "# started $(date -u -r "$keep/sim.time" +%Y-%m-%dT%H:%MZ)"
+    echo "# finished $(date -u -r "$keep/sim.time" +%Y-%m-%dT%H:%MZ)"
     echo "command = signoff sim $config $bench -j $corner_jobs"
     echo "exit_status = $status"
     echo "cpu_s = $cpu"
