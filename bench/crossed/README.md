@@ -44,3 +44,20 @@ CROSSED_BENCHES="bias vco" make crossed
 ```
 
 `make crossed` runs every bench at every crossing, at most three benches at once with one ngspice process each. Each bench runs its corners in turn, since every `signoff sim` of a bench empties that bench's folder. The record `doc/runs/crossed/BENCH.txt` gives, for each corner, the commit, the command, the exit status, the CPU seconds of the whole command, every figure and the verdict of each row. A failed run is recorded with the last lines of its output. The run folders are kept in `build/crossed/`.
+
+## Results
+
+All figures are from the schematic, without layout, in the `make crossed` runs recorded in `doc/runs/crossed/`. Each record names its commit. The slicer, error slicer, charge pump, clock path, phase detector and demultiplexer ran before the summer, DT tap, IIR tap and CTLE changes of the summer work were merged, and the other benches after. Those changes touch none of the blocks of the earlier runs, except that the slicer bench takes its input common mode from the earlier summer and CTLE.
+
+| Block | Bench | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| slicer | `slicer` | Works. Trim +65.2/-64.9 mV, residual 1.97 mV | Works. 59.0/-58.7 mV, 2.38 mV | Works. 56.5/-56.3 mV, 2.13 mV | Works. 60.1/-59.8 mV, 2.22 mV |
+| err_slicer | `slicer_err` | Works. 2.11 mV a code, ±132.6 mV | Works. 1.85 mV, ±116.3 mV | Works. 1.78 mV, ±111.9 mV | Works. 1.88 mV, ±118.7 mV |
+| summer, dt_tap, iir_tap | `summer` | Works. DT 90.4 mV, IIR 90.0 mV, tau 0.67 to 9.75 UI | Misses the project's fit row: 6.56% at tau code 0, weight 8. DT 77.2 mV, IIR 71.8 mV, tau 0.41 to 4.32 UI | Works. DT 77.9 mV, IIR 103.0 mV, tau 0.36 to 4.31 UI | Misses the project's fit row: 3.49% at tau code 0, weight 8. DT 79.2 mV, IIR 66.3 mV, tau 0.66 to 9.66 UI |
+| rx_term, ctle | `frontend` | Works. Main cursor 309 mVppd, first post-cursor 43.8 mV | Works. 166 mVppd, 24.7 mV | Works. 180 mVppd, 27.3 mV | Works. 281 mVppd, 41.0 mV |
+| rx_term | `frontend_charge` | Works. Pads within 5 mV after 17.1 us | Stops. Pads held 10.2 mV below the target under `chg` | Works. 24.0 us | Stops. Pads held 20.3 mV below the target |
+| bias | `bias` | Works. 9.40 uA·rscale a fin at 0.12 V | Works. 8.76 | Works. 10.28 | Works. 8.95 |
+| cp | `cp_dc` | Works. 7.77 and 1.97 uA a vote | Works. 8.80 and 2.23 uA | Works. 7.29 and 1.85 uA | Works. 8.80 and 2.23 uA |
+| bbpd | `bbpd_cp` | Works. 4 up votes on late data, 4 down votes on early data, none on alternating data | Works | Works | Works |
+| clkbuf, clkdiv | `clk_path` | Works. Skew 0.19 ps, `ck_err` 0.62 ps | Works. 0.22 ps, 0.69 ps | Works. 0.21 ps, 0.74 ps | Works. 0.21 ps, 0.66 ps |
+| demux | `demux` | Works. No word error, outputs settle 32 ps after `clk1g` | Works. 28 ps | Works. 34 ps | Works. 29 ps |
