@@ -56,8 +56,35 @@ All figures are from the schematic, without layout, in the `make crossed` runs r
 | summer, dt_tap, iir_tap | `summer` | Works. DT 90.4 mV, IIR 90.0 mV, tau 0.67 to 9.75 UI | Misses the project's fit row: 6.56% at tau code 0, weight 8. DT 77.2 mV, IIR 71.8 mV, tau 0.41 to 4.32 UI | Works. DT 77.9 mV, IIR 103.0 mV, tau 0.36 to 4.31 UI | Misses the project's fit row: 3.49% at tau code 0, weight 8. DT 79.2 mV, IIR 66.3 mV, tau 0.66 to 9.66 UI |
 | rx_term, ctle | `frontend` | Works. Main cursor 309 mVppd, first post-cursor 43.8 mV | Works. 166 mVppd, 24.7 mV | Works. 180 mVppd, 27.3 mV | Works. 281 mVppd, 41.0 mV |
 | rx_term | `frontend_charge` | Works. Pads within 5 mV after 17.1 us | Stops. Pads held 10.2 mV below the target under `chg` | Works. 24.0 us | Stops. Pads held 20.3 mV below the target |
+| dfe_sel | `dfe_sel` | Works. No bit error, 17 of 17 transitions, `rz` to d 21.0 ps | Works. 15.7 ps | Works. 18.5 ps | Works. 18.9 ps |
+| vco | `vco` | Works. Bands 0 to 31 span 2.72 to 5.91 GHz | Works. 3.60 to 7.68 GHz | Works. 2.98 to 6.85 GHz | Works. 2.82 to 6.30 GHz |
 | bias | `bias` | Works. 9.40 uA·rscale a fin at 0.12 V | Works. 8.76 | Works. 10.28 | Works. 8.95 |
 | cp | `cp_dc` | Works. 7.77 and 1.97 uA a vote | Works. 8.80 and 2.23 uA | Works. 7.29 and 1.85 uA | Works. 8.80 and 2.23 uA |
 | bbpd | `bbpd_cp` | Works. 4 up votes on late data, 4 down votes on early data, none on alternating data | Works | Works | Works |
 | clkbuf, clkdiv | `clk_path` | Works. Skew 0.19 ps, `ck_err` 0.62 ps | Works. 0.22 ps, 0.69 ps | Works. 0.21 ps, 0.74 ps | Works. 0.21 ps, 0.66 ps |
 | demux | `demux` | Works. No word error, outputs settle 32 ps after `clk1g` | Works. 28 ps | Works. 34 ps | Works. 29 ps |
+
+The diagnostic `charge_op` bench (`bench/crossed/charge_op.sp`) takes the operating point of the fast-charge loop with `chg` high. Its record explains the two `frontend_charge` stops, which are described in `doc/notes/rx_term-charge-target-ff-hot.md`.
+
+Every row of the specification that these benches print holds at every crossing:
+
+| Row | Limit | Worst crossing | Value |
+|---|---|---|---|
+| offset_residual | at most 12 mV | ff_hot_lv | 2.38 mV |
+| trim_range_positive, trim_range_negative | at least 40 mV | ss_rc_low | 56.5 and 56.3 mV |
+| iir_tau_low | at most 1 UI | ss_cold_hv | 0.67 UI |
+| iir_tau_high | at least 4 UI | ss_rc_low | 4.31 UI |
+| dt_tap_reach | at least 60 mVd | ff_hot_lv | 77.2 mVd |
+| iir_tap_reach | at least 60 mVd | ff_rc_high | 66.3 mVd |
+
+The project's own summer rows hold except `iir_fit_error` (at most 3%). At tau code 0 the fit error is 6.56% at `ff_hot_lv` and 3.49% at `ff_rc_high`, worst at weight 8 and smaller at weights 31 and 63 (4.96% and 4.16% at `ff_hot_lv`), while at tau code 15 it stays below 1.3%. An error that falls with the weight points at a fixed disturbance against a small tap, such as the feedthrough of the d edges, which the shortest tail (0.38 UI at `ff_hot_lv`) has not left behind half a UI after d. The summer common mode stays within 0.462 to 0.530 V.
+
+Other figures that move most at the crossings:
+
+- The CTLE peaking follows its RC products. With the passives at 0.8 the peak moves to 26 to 27 GHz and the gain at 4 GHz falls to 0.8 to 1.5 dB, so the main cursor on the 18 dB channel is 166 mVppd at `ff_hot_lv` and 180 mVppd at `ss_rc_low`, against 309 mVppd at `ss_cold_hv`. The lowest CTLE tail voltage over the pulse is 0.126 V at `ss_rc_low`.
+- `tau_max_ui` keeps only 8% over its limit at `ss_rc_low` (4.31 UI) and `ff_hot_lv` (4.32 UI), where the tau capacitors are at 0.8.
+- The bias tail carries 8.76 uA·rscale a fin at 0.12 V at `ff_hot_lv`, 12% under the 10 uA of the interface, and reaches it only at a higher Vds.
+
+## CPU
+
+The sweep took about 6,000 CPU seconds (100 CPU minutes) in the records, on a machine with every core busy, where the slicer bench took 188 to 219 CPU seconds a corner against the 88 to 116 seconds of its own results. That is over the aim of 60 CPU minutes. The error slicer testbench alone took 1,529 seconds for four corners, because it bisects the threshold in 98 transients, and `vco_bands` takes about 16 minutes a corner. Aborted and repeated runs are not counted.
