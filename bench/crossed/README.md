@@ -58,6 +58,7 @@ All figures are from the schematic, without layout, in the `make crossed` runs r
 | rx_term | `frontend_charge` | Works. Pads within 5 mV after 17.1 us | Stops. Pads held 10.2 mV below the target under `chg` | Works. 24.0 us | Stops. Pads held 20.3 mV below the target |
 | dfe_sel | `dfe_sel` | Works. No bit error, 17 of 17 transitions, `rz` to d 21.0 ps | Works. 15.7 ps | Works. 18.5 ps | Works. 18.9 ps |
 | vco | `vco` | Works. Bands 0 to 31 span 2.72 to 5.91 GHz | Works. 3.60 to 7.68 GHz | Works. 2.98 to 6.85 GHz | Works. 2.82 to 6.30 GHz |
+| idac | `clk_idac` | Works. 0.214 uA LSB, DNL 1.66 LSB, smallest step 0.49 LSB | Works. 0.284 uA, 1.71 LSB, 0.50 LSB | Works. 0.194 uA, 0.43 LSB, 0.57 LSB | Works. 0.284 uA, 1.71 LSB, 0.50 LSB |
 | bias | `bias` | Works. 9.40 uA·rscale a fin at 0.12 V | Works. 8.76 | Works. 10.28 | Works. 8.95 |
 | cp | `cp_dc` | Works. 7.77 and 1.97 uA a vote | Works. 8.80 and 2.23 uA | Works. 7.29 and 1.85 uA | Works. 8.80 and 2.23 uA |
 | bbpd | `bbpd_cp` | Works. 4 up votes on late data, 4 down votes on early data, none on alternating data | Works | Works | Works |
@@ -83,6 +84,7 @@ Other figures that move most at the crossings:
 
 - The CTLE peaking follows its RC products. With the passives at 0.8 the peak moves to 26 to 27 GHz and the gain at 4 GHz falls to 0.8 to 1.5 dB, so the main cursor on the 18 dB channel is 166 mVppd at `ff_hot_lv` and 180 mVppd at `ss_rc_low`, against 309 mVppd at `ss_cold_hv`. The lowest CTLE tail voltage over the pulse is 0.126 V at `ss_rc_low`.
 - `tau_max_ui` keeps only 8% over its limit at `ss_rc_low` (4.31 UI) and `ff_hot_lv` (4.32 UI), where the tau capacitors are at 0.8.
+- The fine DAC stays monotonic, but its largest step is 2.7 LSB at `ss_cold_hv`, `ff_hot_lv` and `ff_rc_high` (DNL 1.66 to 1.71 LSB), against 1.4 LSB at `ss_rc_low`.
 - The bias tail carries 8.76 uA·rscale a fin at 0.12 V at `ff_hot_lv`, 12% under the 10 uA of the interface, and reaches it only at a higher Vds.
 
 ## CPU
