@@ -44,7 +44,8 @@ run_bench() {
       echo
       echo "## $corner: $(awk -v c="$corner" '/^\[\[/ { on = 0 } /^\[\[corner\]\]/ { on = 1 } on && $1 == "name" { hit = ($3 == "\"" c "\"") } on && hit && $1 != "name" && $2 == "=" { key = $1; sub(/^[a-z]+ = /, ""); gsub(/[\"{}]/, ""); printf "%s%s %s", sep, key, $0; sep = ", " }' "$config")"
       figures=$keep/spec/$bench/$corner/command.log
-      if grep -q -E "^$bench $corner: the command .* exited" "$out" || [ ! -f "$figures" ]; then
+      if grep -q -E "^$bench $corner: the command .* exited" "$out" || [ ! -f "$figures" ] \
+        || ! grep -q -E '^[A-Za-z_][A-Za-z0-9_]* = ' "$figures"; then
         echo "corner_status = failed"
         grep -E "^$bench $corner: " "$out" | sed 's/^/# /'
         [ -f "$figures" ] && tail -4 "$figures" | sed 's/^/# /'

@@ -67,7 +67,9 @@ All figures are from the schematic, without layout, in the `make crossed` runs r
 
 The diagnostic `charge_op` bench (`bench/crossed/charge_op.sp`) takes the operating point of the fast-charge loop with `chg` high. Its record explains the two `frontend_charge` stops, which are described in `doc/notes/rx_term-charge-target-ff-hot.md`.
 
-Every row of the specification that these benches print holds at every crossing:
+The band testbench `vco_bands`, which prints the figures of the rows vco_band_error and vco_band_overlap, gave no figure. At `ss_cold_hv` the bench's 15-minute limit stopped it at 103 of 115.6 ns on the busy machine, `ff_hot_lv` was stopped by hand to end the sweep, and the other two crossings were not run. The limit is now 30 minutes. The `vco` bench shows that bands 0 to 31 span 4 GHz at every crossing, but the band error and overlap at the crossings are not measured.
+
+Every other row of the specification that these benches print holds at every crossing:
 
 | Row | Limit | Worst crossing | Value |
 |---|---|---|---|
@@ -89,4 +91,4 @@ Other figures that move most at the crossings:
 
 ## CPU
 
-The sweep took about 6,000 CPU seconds (100 CPU minutes) in the records, on a machine with every core busy, where the slicer bench took 188 to 219 CPU seconds a corner against the 88 to 116 seconds of its own results. That is over the aim of 60 CPU minutes. The error slicer testbench alone took 1,529 seconds for four corners, because it bisects the threshold in 98 transients, and `vco_bands` takes about 16 minutes a corner. Aborted and repeated runs are not counted.
+The sweep took about 6,000 CPU seconds (100 CPU minutes) in the records, on a machine with every core busy, where the slicer bench took 188 to 219 CPU seconds a corner against the 88 to 116 seconds of its own results. That is over the aim of 60 CPU minutes. The error slicer testbench alone took 1,529 seconds for four corners, because it bisects the threshold in 98 transients, and `vco_bands` needs more than 15 minutes a corner. Aborted, stopped and repeated runs are not counted.
