@@ -47,7 +47,7 @@ CROSSED_BENCHES="bias vco" make crossed
 
 ## Results
 
-All figures are from the schematic, without layout, in the `make crossed` runs recorded in `doc/runs/crossed/`. Each record names its commit. The slicer, error slicer, charge pump, clock path, phase detector and demultiplexer ran before the summer, DT tap, IIR tap and CTLE changes of the summer work were merged, and the other benches after. Those changes touch none of the blocks of the earlier runs, except that the slicer bench takes its input common mode from the earlier summer and CTLE.
+All figures are from the schematic, without layout, in the `make crossed` runs recorded in `doc/runs/crossed/`. Each record names its commit. The records of `slicer_err` and `frontend_charge` add "with uncommitted changes", which were this guide and the sweep script, not a circuit or testbench. The slicer, error slicer, charge pump, clock path, phase detector and demultiplexer ran before the summer, DT tap, IIR tap and CTLE changes of the summer work were merged, and the other benches after. Those changes touch none of the blocks of the earlier runs, except that the slicer bench takes its input common mode from the earlier summer and CTLE.
 
 | Block | Bench | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
