@@ -32,6 +32,7 @@ Every block is run by its sign-off bench where one exists, and otherwise by its 
 | `cp_dc` | cp | `bench/blocks/cp_dc.sp` |
 | `bbpd_cp` | bbpd | `bench/blocks/bbpd_cp.sp` |
 | `demux` | demux | `bench/blocks/demux.sp` |
+| `charge_op` | rx_term | `bench/crossed/charge_op.sp`, an operating point of the fast-charge loop |
 
 The `[[spec]]` rows hold the crossed runs to the specification's limits, copied unchanged from `signoff/rx_lane.limits.toml`, wherever a bench prints the figure of a row.
 
