@@ -4,7 +4,7 @@ BUILD ?= build
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all meas model model-test test unit channel-check plot-check signoff lane record channel-record lane-record lane-cpu lane-no-taps lane-step rtl-lint logic clean
+.PHONY: all meas model model-test test unit channel-check plot-check signoff lane record channel-record lane-record lane-cpu lane-no-taps lane-step crossed rtl-lint logic clean
 
 all: meas model
 
@@ -66,6 +66,10 @@ lane-step: meas
 	LANE_MAX_STEP=1.5p bash tools/record.sh lane tt step1p5 & fine=$$!; \
 	LANE_MAX_STEP=3p bash tools/record.sh lane tt step3p & coarse=$$!; \
 	status=0; wait $$fine || status=1; wait $$coarse || status=1; exit $$status
+
+# block testbenches at the crossed corners, into doc/runs/crossed
+crossed: meas
+	bash bench/crossed/sweep.sh
 
 # lint and synthesis of the training logic
 RTL := $(shell cat rtl/rtl.f)
