@@ -26,7 +26,7 @@ Every block is run by its sign-off bench where one exists, and otherwise by its 
 | `frontend` | rx_term, ctle | `bench/blocks/frontend.sp` |
 | `frontend_charge` | rx_term | `bench/blocks/frontend_charge.sp` |
 | `bias` | bias | `bench/blocks/bias.sp` |
-| `vco`, `vco_bands` | vco | `bench/blocks/vco.sp`, `bench/blocks/vco_bands.sp` |
+| `vco`, `vco_bands` | vco | `bench/blocks/vco.sp`, `bench/vco/vco.sh` |
 | `clk_idac` | idac | `bench/blocks/clk_idac.sp` |
 | `clk_path` | clkbuf, clkdiv | `bench/blocks/clk_path.sp` |
 | `cp_dc` | cp | `bench/blocks/cp_dc.sp` |
@@ -68,7 +68,7 @@ All figures are from the schematic, without layout, in the `make crossed` runs r
 
 The diagnostic `charge_op` bench (`bench/crossed/charge_op.sp`) takes the operating point of the fast-charge loop with `chg` high. Its record explains the two `frontend_charge` stops, which are described in `doc/notes/rx_term-charge-target-ff-hot.md`.
 
-The band testbench `vco_bands`, which prints the figures of the rows vco_band_error and vco_band_overlap, gave no figure. At `ss_cold_hv` the bench's 15-minute limit stopped it at 103 of 115.6 ns on the busy machine, `ff_hot_lv` was stopped by hand to end the sweep, and the other two crossings were not run. The limit is now 30 minutes. The `vco` bench shows that bands 0 to 31 span 4 GHz at every crossing, but the band error and overlap at the crossings are not measured.
+The band testbench `vco_bands`, which prints the figures of the rows vco_band_error and vco_band_overlap, gave no figure. It ran `bench/blocks/vco_bands.sp`, which the sign-off bench `bench/vco/vco.sh` has since replaced, and `vco_bands` now runs that bench, which has not been run at the crossings yet. At `ss_cold_hv` the bench's 15-minute limit stopped it at 103 of 115.6 ns on the busy machine, `ff_hot_lv` was stopped by hand to end the sweep, and the other two crossings were not run. The limit is now 30 minutes. The `vco` bench shows that bands 0 to 31 span 4 GHz at every crossing, but the band error and overlap at the crossings are not measured.
 
 Every other row of the specification that these benches print holds at every crossing:
 
