@@ -71,10 +71,10 @@ Cw_ck270 ck270 0 {0.15f*cscale}
 Cw_ck_err ck_err 0 {0.15f*cscale}
 Cw_en_err en_err 0 {0.15f*cscale}
 
-* Keep the lane's options and its 3 ps maximum step, because the ring's simulated frequency
-* moves with the step (0.14% lower at 2 ps than at 1 ps, at tt) and the model must run at
-* the lane's frequency.
-.options method=gear reltol=1e-3 gminsteps=0 rshunt=1e9
+* Keep the lane's 3 ps maximum step, because the ring's simulated frequency moves with the
+* step (0.14% lower at 2 ps than at 1 ps, at tt) and the model must run at the lane's
+* frequency. Gmin stepping stays on: without it the operating point fails at ss_cold.
+.options method=gear reltol=1e-3 rshunt=1e9
 .control
 set num_threads=1
 save v(ck0) v(ck_err) v(vdd)
