@@ -97,7 +97,7 @@ Second review
      - The lane locks cold and warms to 125 C. With bands 3% apart and a fine range of plus or minus 3%, the nearer band can leave only 1.5% of fine range in one direction, less than the ring's drift over temperature, and no state changes the band in run.
      - Loses lock in the field
      - The fine range is sized for half a band step plus the drift over temperature and supply. The vco bench keeps the band chosen at one temperature extreme and requires 4 GHz at the other.
-     - Pending ``review_s1_vco_drift`` until the vco bench exists.
+     - Row ``vco_drift_room`` of bench ``vco`` at ss_hot, ss_cold and ff_cold (see T3).
    * - S2
      - Calibration runs with the IIR weight at zero, so the IIR Gm pair's offset appears only once adaptation raises the weight, about 18 mV at the slicers for a 30 mV pair offset.
      - Blocks offset residual in run
@@ -127,7 +127,7 @@ Second review
 Review of the typical lane
 --------------------------
 
-The typical lane was read against its netlists and tried at the other corners with short runs. Each finding below was fixed at its cause or is listed in ``signoff/pending`` with its reason. Rows O1 to O6 come from a separate review of the enable change (T1), made from the specification, the plan and the netlists with about 40 short lane decks of its own. Figures are from the schematic.
+The typical lane was read against its netlists and tried at the other corners with short runs. Each finding below was fixed at its cause or is listed in ``signoff/pending`` with its reason. Rows O1 to O6 come from a separate review of the enable change (T1), made from the specification, the plan and the netlists with about 40 short lane decks of its own. Rows V1 and V2 are notes of the same reviewer on the VCO, made on its netlist before its last two changes, since the VCO change added no block, port or clock and needed no review of its own. Figures are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -144,15 +144,15 @@ The typical lane was read against its netlists and tried at the other corners wi
      - ``en`` holds the four slicer clocks low in ``clkbuf`` and gives every hold latch, the ``dfe_sel`` keeper and each flop loop one DC state. ``bias`` has no zero-current state while ``iref`` flows, so it needs no start-up device.
      - An operating point of the lane deck at all four corners with no singular-matrix warning. Bench ``bias`` at every corner: rows ``bias_start``, ``bias_tail``, ``bias_vbc`` and ``bias_one_state``.
    * - T2
-     - VCO_T2_CASE
-     - VCO_T2_SEV
-     - VCO_T2_FIX
-     - VCO_T2_COV
+     - At ss_hot band 30 at fine 255 gave 4.690 GHz and band 31 at fine 0 gave 4.706 GHz, a gap of 0.34%. The ring's PMOS mirror had 0.12 to 0.14 V across it, so part of its current was lost in triode and the band table followed the supply.
+     - Blocks band overlap
+     - Every mirror and sink is a stack of two devices, the ring is slvt at 1.25 times the width for about 0.2 V of headroom, the fine mirror ratio is 1.2, and the capacitors are refit. The fine range is 3.1 to 6.8 times the largest band step.
+     - Bench ``vco`` at every corner: rows ``vco_band_error``, ``vco_band_overlap`` and ``vco_fine_over_step`` (1.3 or more).
    * - T3
-     - VCO_T3_CASE
-     - VCO_T3_SEV
-     - VCO_T3_FIX
-     - VCO_T3_COV
+     - The ring lost 6.5% (tt) to 10% (ss) of its frequency from -40 to 125 C, against a fine range of 4 to 5.5%, so lock taken at one extreme could not hold at the other (second review S1).
+     - Loses lock in the field
+     - An rvt base current that rises with temperature beside the lvt mirror, and a fine range of 11 to 20%. The ss ring still runs 4.1% faster at -40 C than at 125 C, and the ff ring 2.6% faster at 125 C. The frequency also rises 3.8% from 0.665 to 0.735 V at ss_hot.
+     - Row ``vco_drift_room`` at ss_hot, ss_cold and ff_cold: fine codes left with the band held from one temperature extreme to the other, at 0.665 and 0.735 V. A lock up to half a band step below mid-scale is not covered yet (pending ``vco_drift_worst_position``).
    * - T4
      - At ss_cold, tau code 2, weight 8 gave tau 1.57 UI with a 19.4% fit error and 19.4 mV, 1.8 times its linear share, against 1.92 UI and 3.5% at weight 63.
      - Misleads the share and tau search
@@ -243,3 +243,13 @@ The typical lane was read against its netlists and tried at the other corners wi
      - Low
      - The same NAND keeper with ``en`` as the slicers.
      - The lane operating point.
+   * - V1
+     - The lower ring swing (0.38 to 0.48 V) stretches the high phase of the slicer clocks: at ff, 0.735 V, 125 C the ck0 duty cycle is 67.5%, and d falls 66.6 ps after ck180 against 42.0 ps with the earlier ring.
+     - Degrades the DFE loop timing
+     - Not fixed. The ring phases need a trip point near their own mid-swing at the clock buffer's input.
+     - Pending ``vco_clock_duty``.
+   * - V2
+     - The drift room is measured only where 4 GHz happens to fall within its band. At ss, a lock up to half a band step below mid-scale would leave about 9 fine codes after cooling.
+     - Margin near the rail
+     - Not fixed. The bench should print the room for the worst position within a band.
+     - Pending ``vco_drift_worst_position``.

@@ -2,7 +2,7 @@
 
 roadreach-retimer is the receive lane of a retimer for the host-facing electrical input of a pluggable optical module. It takes 8 Gb/s NRZ from the pads through a CTLE and a half-rate decision-feedback receiver, recovers the clock from the data, and delivers the samples through a 1:4 demultiplexer at 1 GHz. It is a pre-layout design on the ASAP7 predictive FinFET kit at 0.7 V.
 
-The first post-cursor is cancelled by two taps that share it: a discrete-time (DT) tap and an IIR tap, an RC-shaped feedback current with a tunable time constant. The training logic, when it lands, searches the share and the time constant for the tallest eye, so the IIR tail neither over- nor under-compensates across process and temperature.
+The first post-cursor is cancelled by two taps that share it: a discrete-time (DT) tap and an IIR tap, an RC-shaped feedback current with a tunable time constant. The training logic searches the share and the time constant for the tallest eye, so the IIR tail neither over- nor under-compensates across process and temperature.
 
 ```
 pad_p/n ─ rx_term ─ ctle ─ summer ─┬─ slicer x4 (data 0/180, edge 90/270) ─┬─ demux ─ dout[15:0] at 1 GHz
@@ -15,44 +15,35 @@ iref ─ bias ─► every tail
 
 ## Results
 
-All figures below are from the schematic (no layout exists yet), without mismatch, with the codes of `bench/lane/codes_tt.txt` set by hand. Each lane figure comes from a record in `doc/runs/`, which names the commit it ran on. The lane simulates 276 bits and compares 136 of them after a 128-bit preamble, and the eye is measured at the same 136 bits.
+Every figure here is from the schematic (no layout exists yet) or from the link model, as each table says, and names its record in `doc/runs/`. A record holds the commit it ran on, the command, every figure that the bench printed and its CPU seconds. Where not stated otherwise, the block records ran on commit 61ae43f.
 
-| Figure | Limit of the specification | Value at tt | Record |
-|---|---|---|---|
-| PRBS7 errors through the 18 dB channel | 0 | 0 of 136 bits | `lane_tt.txt` (`make lane`) |
-| Eye height at the summer output | 40 mVppd, at the slow corners | 169 mVppd | `lane_tt.txt` |
-| Eye width at the summer output | 0.35 UI, at the slow corners | 0.85 UI | `lane_tt.txt` |
-| Energy of the analog and clock path | 1.5 pJ/bit | 0.41 pJ/bit (4.69 mA) | `lane_tt.txt` |
-| Eye height and width with both taps at zero | none | 137 mVppd, 0.83 UI, 0 errors of 136 | `lane_tt_no_taps.txt` (`make lane-no-taps`) |
-| CPU time of the lane | none | 1554 s, 5.6 s a simulated bit | `lane_tt.txt` |
+### Lane at tt
 
-![Summer-output eye at tt on the 18 dB channel, schematic, from doc/runs/lane_tt.txt](doc/eye_tt.png)
+The transistor lane runs at tt on codes set by hand in `bench/lane/codes_tt.txt`, and without mismatch. It simulates 276 bits through the 18 dB channel and compares 136 of them after a 128-bit preamble, and the eye is measured at the same 136 bits.
 
-At tt the CTLE alone already opens the eye on the 18 dB channel, so the two taps add 32 mVppd of height there (169 against 137 mVppd). The lane also prints the mean pad differential over the preamble (8.7 mV), the lowest CTLE and summer tail voltages (0.137 V and 0.200 V), the summer common mode at the codes (474 mV) and the vote balance over the compared bits (9 up, 26 down). The other corners wait for codes from the model, and every row that is not met yet is listed in `signoff/pending`.
+LANE_TABLE
 
-The CPU time of the same deck varies with the load on the machine. The 3 ps run of `make lane-step` gave the same figures in 1259 CPU s.
+![Summer-output eye at tt on the 18 dB channel, schematic](doc/eye_tt.png)
 
-The lane deck runs with a maximum time step of 3 ps (`LANE_MAX_STEP`). `make lane-step` checks it against 1.5 ps at tt, in the records `lane_tt_step3p.txt` (commit 48125d8) and `lane_tt_step1p5.txt` (commit 26d46d1, which differs only in the bench's time-out and the CPU figure of the script). A first 1.5 ps run on commit 48125d8 stopped at the bench's old 40-minute time-out.
+The picture is from `doc/runs/lane_tt.txt` (commit 26d46d1), before the enable, summer and VCO changes, and is not redrawn yet.
 
-| Maximum step | Errors | Eye height | Eye width | Eye centre | Votes up, down | CPU |
-|---|---|---|---|---|---|---|
-| 3 ps | 0 of 136 | 168.9 mVppd | 0.850 UI | -0.015 UI | 9, 26 | 1259 s |
-| 1.5 ps | 0 of 136 | 171.0 mVppd | 0.820 UI | +0.020 UI | 1, 34 | 2714 s |
+LANE_TEXT
 
-Halving the step moves the eye height by 2.1 mVppd (1.3%) and the width by 0.03 UI, and the energy by less than 0.1%. The recovered clock phase is not settled, however. The eye centre moves by 0.035 UI (4.4 ps) against the clock and the vote balance changes, so the 3 ps step holds the eye height and width to about 1% and 0.03 UI but the sampling phase only to about 4 ps. No run at a smaller step was made.
+### Blocks at every corner
 
-The block testbenches in `bench/blocks/` gave these figures at tt (schematic, ideal bias stand-ins where the bench says so). They are design figures, not sign-off rows: the slicer, summer and vco sign-off benches are not built yet.
+Schematic figures from the block benches, one record a bench and corner (`doc/runs/BENCH_CORNER.txt`).
 
-| Figure | Value at tt | Testbench |
-|---|---|---|
-| DT tap reach at full scale | 73.9 mV | `summer_taps.sp` |
-| IIR tap DC reach at full scale | 78.8 mV | `summer_taps.sp` |
-| IIR time constant, codes 0 and 15 | 0.56 and 6.84 UI | `summer_taps.sp` |
-| Slicer trim range, positive and negative | 61.3 and 60.9 mV, 1.97 mV a step | `slicer.sp` |
-| Slicer clock to RZ output at 10 mV | 27.8 ps | `slicer.sp` |
-| VCO band 16, fine codes 62 to 64 | 3.9977 to 3.9992 GHz | `vco_fine.sp` |
-| Skew between `ck0` and `ck_err` | 0.65 ps rising | `clk_path.sp` |
-| CTLE main cursor and first post-cursor, 18 dB channel | 118 mV and 35 mV | `frontend.sp` |
+BLOCK_TABLE
+
+The summer's gain spreads from 0.86 at ss_hot to 1.24 at ff_cold, because gm/ID moves with temperature. Degeneration narrowed it only to a ratio of 1.34 and cost gain at ss_hot, where the eye is smallest, so none was added, and the model takes the gain of each corner.
+
+### Model and logic
+
+The link model is characterised by transistor decks at each corner and then runs the Verilated logic in closed loop on the 18 dB and 6 dB channels (`doc/model.md`). Lock time is from supply-good until lock and adaptation are complete. Every closed-loop run assumes 1 mV rms of slicer noise and 0.01 UI rms of random jitter on the slicer clocks, and the margin at 1e-12 is an estimate from those assumptions over 80 000 bits. 400 ppm and 0.8 UIpp are the ends of the lists that the bench tries, so they mean at least that much.
+
+MODEL_TABLE
+
+The logic bench (`doc/runs/logic_tt.txt`) runs the Icarus reset test, the module testbenches in Verilator and Icarus, and the closed loop on a model made from stated equations. LOGIC_TEXT
 
 ## What is built
 
@@ -77,7 +68,7 @@ Every block of the data and clock path is a hand-written transistor subcircuit i
 | cp | `analog/cp.sp` | Proportional current steering with acquisition and tracking gears |
 | demux | `analog/demux.sp` | 1:4 of every sample stream and retiming of the error bit |
 
-The SystemVerilog training logic (`doc/logic.md`) and the C++ link model around it (`doc/model.md`) are not built yet. Until they are, the lane runs at tt only, with codes set by hand in `bench/lane/codes_tt.txt`, and without mismatch. `signoff/pending` lists every row and part that is not met or not built, with its reason.
+The training logic is SystemVerilog in `rtl/`, with `rx_ctrl` as its top (`doc/logic.md`). The C++ link model in `model/` runs it through Verilator in closed loop, with parameters from transistor decks of the same corner (`doc/model.md`). The mismatch table in `bench/mismatch/` gives 16 fixed seeds of input-pair offsets by lane instance name. The slicer bench and the model read it. The lane bench does not run the closed loop yet, so the transistor lane runs at tt only, on codes set by hand and without mismatch. `signoff/pending` lists every row and part that is not met or not built, with its reason.
 
 ## Getting started
 
@@ -85,8 +76,8 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ with C++17, 
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the measurement tools in `build/meas/` |
-| `make test` | Runs the unit and tool tests, the channel check and the plot check, then `signoff run signoff/rx_lane.toml` whole. This is the test command that CI runs |
+| `make` | Builds the measurement tools in `build/meas/` and the link model with the Verilated logic in `build/model/` |
+| `make test` | Runs the unit and tool tests of `meas/` and `model/`, the channel check and the plot check, then `signoff run signoff/rx_lane.toml` whole. This is the test command that CI runs |
 | `make plot-check` | Runs both plot tools once on the small cases in `tests/cases/` |
 | `make lane` | Recorded run of the lane at tt into `doc/runs/lane_tt.txt`, then draws `doc/eye_tt.png` from it |
 | `make record BENCH=lane CORNER=tt [LABEL=name]` | Recorded run of one bench at one corner into `doc/runs/BENCH_CORNER[_LABEL].txt` |
@@ -94,6 +85,9 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ with C++17, 
 | `make lane-no-taps` | Recorded run of the lane at tt with both tap weights at zero |
 | `make lane-step` | Recorded runs of the lane at tt with a maximum time step of 1.5 ps and 3 ps, both at once |
 | `make channel-record` | Recorded run of the channel check |
+| `make logic` | Reset test, module testbenches and closed-loop bench of the logic |
+| `make rtl-lint` | Verilator lint of `rtl/` and a Yosys synthesis with its cell count |
+| `make crossed` | Every block testbench at the four crossed corners of `bench/crossed/crossed.toml`, outside CI, into `doc/runs/crossed/` |
 
 Every figure in the documents names the record it comes from. A record holds the commit it ran on, the command, every `name = number` line that the bench printed, the exit status and the CPU seconds of the run (user plus system time of all its processes), and it is written when the run fails too. Note that `signoff sim` exits with 1 while any row of the bench is unmeasured, so a lane record shows exit status 1 until the lane prints `eye_model_error_pct`. Read the row lines at the end of the record to see which rows were met. The lane bench takes its codes from `LANE_CODES` and its maximum time step from `LANE_MAX_STEP` (default `3p`) when they are set, and the record lists both.
 
@@ -107,16 +101,12 @@ The limits are an equal copy of the locked file in `signoff/rx_lane.limits.toml`
 
 Each `[[fault]]` of `signoff/rx_lane.toml` is a patch in `tests/faults/` that the faults check of `signoff run` applies to a copy of the project. The check passes only if the row named by the fault goes from met to missed on that copy. A fault run simulates that row alone, at each of its corners.
 
-| Patch | Slip | Row | Clean | Patched |
-|---|---|---|---|---|
-| `freq_acq_farther_band.patch` | The band comparison in `freq_acq` is reversed, so the farther of the two counted bands is kept | logic_modules | 0 failures | 24 failures |
-| `slicer_trim_bits_crossed.patch` | Trim bits t3 and t4 are crossed at the slicer's code buffers | offset_residual | 2.13 mV at tt, 2.38 mV at ss_hot | 17.9 mV at tt, 15.9 mV at ss_hot and ss_cold, 2.38 mV at ff_cold |
+| Patch | Slip | Row |
+|---|---|---|
+| `freq_acq_farther_band.patch` | The band comparison in `freq_acq` is reversed, so the farther of the two counted bands is kept | logic_modules |
+| `slicer_trim_bits_crossed.patch` | Trim bits t3 and t4 are crossed at the slicer's code buffers | offset_residual |
 
-The figures come from `signoff sim signoff/rx_lane.toml logic` and `signoff sim signoff/rx_lane.toml slicer --corner NAME` on the design of commit a4eea7d, clean and on a copy with the patch applied, and the slicer figures are schematic. The clean slicer was run at tt and ss_hot only.
-
-The 24 logic failures are the 12 "nearer band" checks of `tb_freq_acq`, once in Verilator and once in Icarus. Every "within 700 ppm" check still passes, because the fine search makes up the band error. Under the crossed trim bits the worst seed is willow (-14.5 mV), whose calibration ends on code 8, which now weighs 16 steps. At ff_cold the larger step (2.11 mV) lets it end on code 7, so that corner stays met. The trim range rows stay met at every corner, because codes +31 and -31 set every bit.
-
-A fault run costs about 3 CPU minutes for the logic fault and about 10 for the slicer fault, whose four corners took 152, 123, 187 and 148 CPU seconds (tt, ss_hot, ss_cold, ff_cold).
+The faults check of `signoff run` reruns each row on the patched copy. The logic slip fails the nearer-band checks of `tb_freq_acq`, while every check of the final frequency error still passes, because the fine search makes up the band error. The crossed trim bits leave the trim range unchanged, because the end codes set every bit, and move the residual offset of the seeds whose calibration ends on codes 8 to 23. At ff_cold, where the trim step is largest, the worst seed ends below code 8, so that corner stays met and the fault is caught at the other corners.
 
 ## Testbench conditions
 
@@ -133,7 +123,10 @@ ngspice's devices are silent in transient, so a short run proves no low error ra
 | `doc/interfaces.md` | Ports, levels and timing between the blocks |
 | `doc/tables.md` | gm/ID and delay tables of the kit |
 | `doc/design_review.rst` | Review findings, their fixes and the runs that cover them |
-| `doc/logic.md`, `doc/model.md` | Rules for the logic and the model |
+| `doc/logic.md`, `doc/model.md` | The training logic and the link model |
 | `doc/notes/` | Design failures met on the way, with cause and fix |
 | `bench/channel/README.md` | The channels and their check |
 | `meas/README.md` | The measurement tools |
+| `bench/mismatch/README.md` | The mismatch table and its reader |
+| `bench/crossed/README.md` | The crossed corners and what they showed |
+| `doc/runs/` | Records of every figure in the documents |
