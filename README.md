@@ -33,7 +33,25 @@ LANE_TEXT
 
 Schematic figures from the block benches, one record a bench and corner (`doc/runs/BENCH_CORNER.txt`).
 
-BLOCK_TABLE
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Slicer trim range, positive (mV) | 40 or more | 62.5 | 58.4 | 58.4 | 64.6 |
+| Slicer trim range, negative (mV) | 40 or more | 62.3 | 58.2 | 58.2 | 64.3 |
+| Residual offset after trim, worst of 16 seeds (mV) | 12 or less | 2.12 | 2.12 | 2.22 | 2.38 |
+| IIR tau, code 0 (UI) | 1.0 or less | 0.49 | 0.65 | 0.69 | 0.36 |
+| IIR tau, code 15 (UI) | 4.0 or more | 6.78 | 9.66 | 9.77 | 4.38 |
+| DT tap at full scale (mVd) | 60 or more | 85.1 | 77.2 | 82.7 | 89.9 |
+| IIR tap at full scale (mVd) | 60 or more | 80.8 | 70.6 | 87.7 | 88.1 |
+| IIR fit error, worst (%) | 3 or less (project) | 1.69 | 2.47 | 2.43 | 1.05 |
+| Summer common mode, lowest (V) | 0.45 or more (project) | 0.499 | 0.474 | 0.476 | 0.526 |
+| Summer common mode, highest (V) | 0.55 or less (project) | 0.501 | 0.475 | 0.480 | 0.528 |
+| Summer gain | none | 1.07 | 0.86 | 1.19 | 1.24 |
+| Bias start-up (ns) | 1000 or less (project) | 200 | 346 | 254 | 140 |
+| Tail current a fin, times rscale (uA) | 9 to 11 (project) | 9.90 | 9.67 | 9.81 | 10.14 |
+
+The benches' CPU seconds a corner (tt, ss_hot, ss_cold, ff_cold) are slicer 174, 155, 167, 177; summer 95, 95, 90, 87; bias 4, 4, 4, 4. The slicer records ran while edits to the documents and the pending list were not yet committed, and the worst seeds were yew (tt), maple (ss_hot and ss_cold) and willow (ff_cold).
+
+VCO_TABLE
 
 The summer's gain spreads from 0.86 at ss_hot to 1.24 at ff_cold, because gm/ID moves with temperature. Degeneration narrowed it only to a ratio of 1.34 and cost gain at ss_hot, where the eye is smallest, so none was added, and the model takes the gain of each corner.
 
@@ -41,9 +59,21 @@ The summer's gain spreads from 0.86 at ss_hot to 1.24 at ff_cold, because gm/ID 
 
 The link model is characterised by transistor decks at each corner and then runs the Verilated logic in closed loop on the 18 dB and 6 dB channels (`doc/model.md`). Lock time is from supply-good until lock and adaptation are complete. Every closed-loop run assumes 1 mV rms of slicer noise and 0.01 UI rms of random jitter on the slicer clocks, and the margin at 1e-12 is an estimate from those assumptions over 80 000 bits. 400 ppm and 0.8 UIpp are the ends of the lists that the bench tries, so they mean at least that much.
 
-MODEL_TABLE
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Lock and adaptation, 18 dB channel (us) | 200 or less | 123.5 | 125.0 | 125.0 | no figure |
+| Lock and adaptation, 6 dB channel (us) | 200 or less | 132.7 | 125.0 | 134.2 | no figure |
+| Frequency offset held, either sign (ppm) | 200 or more | 400 | 400 | 400 | no figure |
+| Sinusoidal jitter tolerance at 4 MHz (UIpp) | 0.4 or more (stretch) | 0.8 | 0.8 | 0.8 | no figure |
+| Estimated margin at 1e-12, 18 dB channel (mV) | 0 or more (stretch) | 71.4 | 61.9 | 85.2 | no figure |
+| Bits compared after lock, every run | none | 80000 | 80000 | 80000 | |
+| CPU seconds of the bench | none | 422 | 433 | 461 | |
 
-The logic bench (`doc/runs/logic_tt.txt`) runs the Icarus reset test, the module testbenches in Verilator and Icarus, and the closed loop on a model made from stated equations. LOGIC_TEXT
+The records are `doc/runs/model_tt.txt` and `model_ss_cold.txt` (commit 61ae43f) and `model_ss_hot.txt` (commit 40bd497, whose circuits, model and decks differ from 61ae43f only in the clock deck's gmin stepping). Every closed-loop run had no bit error in its compared bits and no restart. At ff_cold the model's clock deck stops at 3.14 ns with a collapsed time step, the same failure as the lane's at that corner (`doc/runs/model_ff_cold.txt`), so the model gives no figure there and the rows stay in `signoff/pending`. Starting bands 0 and 31 give the same lock time, because `rx_ctrl` starts its band search from band 16 after every reset.
+
+At tt the logic found band 18, fine 134, DT weight 11, IIR weight 2 at tau code 1, trims -3, +5, +6 and -4, and error threshold 46 on the 18 dB channel, with the slicer offsets of mismatch seed alder. The transistor lane does not take these codes yet.
+
+The logic bench (`doc/runs/logic_tt.txt`) runs the Icarus reset test, the module testbenches in Verilator and Icarus, and the closed loop on a model made from stated equations. On commit 61ae43f it printed 0 unknown outputs after reset, 0 module failures and 0 closed-loop failures, in 222 CPU seconds. `make rtl-lint` maps the logic to about 7 600 generic cells, 1 348 of them flops, in Yosys.
 
 ## What is built
 
@@ -72,7 +102,7 @@ The training logic is SystemVerilog in `rtl/`, with `rx_ctrl` as its top (`doc/l
 
 ## Getting started
 
-You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ with C++17, Catch2 v3 (`libcatch2-dev`), FFTW3 (`libfftw3-dev`), the system Python with Debian's `python3-matplotlib` and `python3-pil` for the plots, and the `signoff` command. `.ci/run` installs the Debian packages and checks that the plot libraries import before anything runs.
+You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ with C++17, Catch2 v3 (`libcatch2-dev`), FFTW3 (`libfftw3-dev`), the system Python with Debian's `python3-matplotlib` and `python3-pil` for the plots, Verilator and Icarus Verilog for the logic and the model, Yosys for `make rtl-lint`, and the `signoff` command. `.ci/run` installs the Debian packages and checks that the plot libraries import before anything runs.
 
 | Command | What it does |
 |---|---|
