@@ -234,9 +234,9 @@ The typical lane was read against its netlists and tried at the other corners wi
      - Every deck that instantiates the changed blocks was given the ``en`` port in the same merge.
      - Every block bench and the model bench run after the merge.
    * - O5
-     - The proposal counted devices only. The lane's transistor deck grew from about 22 to about 26 CPU minutes at tt.
+     - The proposal counted devices only. The lane bench took 1831 CPU seconds at tt after the change (``doc/runs/lane_tt_fine127.txt``, a loaded machine), against 1259 to 1554 before it.
      - Degrades the CI aim
-     - None needed within the 60-minute time-out. A 2 ps step would add about 27% more.
+     - None needed within the lane bench's 60-minute time-out. A 2 ps step would add about 27% more.
      - The lane record's ``cpu_s``.
    * - O6
      - ``err_slicer`` kept its two-state hold latch, so the lane still had one latch at its metastable point.

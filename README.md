@@ -21,13 +21,31 @@ Every figure here is from the schematic (no layout exists yet) or from the link 
 
 The transistor lane runs at tt on codes set by hand in `bench/lane/codes_tt.txt`, and without mismatch. It simulates 276 bits through the 18 dB channel and compares 136 of them after a 128-bit preamble, and the eye is measured at the same 136 bits.
 
-LANE_TABLE
+| Figure | Limit of the specification | Value at tt | Record |
+|---|---|---|---|
+| PRBS7 errors through the 18 dB channel | 0 | 0 of 136 bits | `lane_tt_fine127.txt` |
+| Eye height at the summer output | 40 mVppd, at the slow corners | 133.4 mVppd | `lane_tt_fine127.txt` |
+| Eye width at the summer output | 0.35 UI, at the slow corners | 0.88 UI | `lane_tt_fine127.txt` |
+| Energy of the analog and clock path | 1.5 pJ/bit | 0.39 pJ/bit (4.42 mA) | `lane_tt_fine127.txt` |
+| Quadrature error of the slicer clocks, and ck_err against ck0 | none | 0.35 ps and -0.07 ps | `lane_tt_fine127.txt` |
+| CPU time of the lane bench | none | 1831 s on a loaded machine, 6.6 s a simulated bit | `lane_tt_fine127.txt` |
 
 ![Summer-output eye at tt on the 18 dB channel, schematic](doc/eye_tt.png)
 
-The picture is from `doc/runs/lane_tt.txt` (commit 26d46d1), before the enable, summer and VCO changes, and is not redrawn yet.
+The picture is drawn from the eye data of the same run.
 
-LANE_TEXT
+These figures come from `LANE_CODES=FILE tools/record.sh lane tt fine127`, where FILE was `bench/lane/codes_tt.txt` with the fine code set to 127, as it now is. The run was on commit 40bd497, and the analog netlists and the lane bench have not changed since. The same run at fine 130 and 133 (`lane_tt_fine130.txt`, `lane_tt_fine133.txt`) also had 0 errors of 136, with 134.9 and 135.9 mVppd, but its eye centre moved 0.06 and 0.10 UI off the sampling instant and every one of the 35 votes was down, so the lane's ring ran faster than its tracking gear could correct. At fine 127 the votes went both ways (25 up, 10 down) and the eye centre sat 0.005 UI from the sampling instant. The lane also prints the mean pad differential over the preamble (8.7 mV), the lowest CTLE and summer tail voltages (0.137 V and 0.219 V) and the summer common mode at the codes (498 mV).
+
+The eye is lower than the 169 mVppd of the earlier lane (`lane_tt.txt`, commit 26d46d1), because the summer's tail was cut for its common mode at ss_cold, which lowered its gain at tt from 1.22 to 1.07 (`doc/notes/summer-common-mode.md`). Both tap weights at zero gave 137 mVppd on that earlier lane (`lane_tt_no_taps.txt`), and no run with the taps at zero was made on this one.
+
+The lane deck runs with a maximum time step of 3 ps (`LANE_MAX_STEP`). `make lane-step` checked it against 1.5 ps at tt on the earlier lane, in the records `lane_tt_step3p.txt` (commit 48125d8) and `lane_tt_step1p5.txt` (commit 26d46d1).
+
+| Maximum step | Errors | Eye height | Eye width | Eye centre | Votes up, down | CPU |
+|---|---|---|---|---|---|---|
+| 3 ps | 0 of 136 | 168.9 mVppd | 0.850 UI | -0.015 UI | 9, 26 | 1259 s |
+| 1.5 ps | 0 of 136 | 171.0 mVppd | 0.820 UI | +0.020 UI | 1, 34 | 2714 s |
+
+Halving the step moves the eye height by 2.1 mVppd (1.3%) and the width by 0.03 UI. The recovered clock phase is not settled, however. The eye centre moves by 0.035 UI (4.4 ps) against the clock and the vote balance changes, so the 3 ps step holds the eye height and width to about 1% and 0.03 UI but the sampling phase only to about 4 ps. No run at a smaller step was made.
 
 ### Blocks at every corner
 
@@ -51,7 +69,16 @@ Schematic figures from the block benches, one record a bench and corner (`doc/ru
 
 The benches' CPU seconds a corner (tt, ss_hot, ss_cold, ff_cold) are slicer 174, 155, 167, 177; summer 95, 95, 90, 87; bias 4, 4, 4, 4. The slicer records ran while edits to the documents and the pending list were not yet committed, and the worst seeds were yew (tt), maple (ss_hot and ss_cold) and willow (ff_cold).
 
-VCO_TABLE
+| VCO figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Nearest band to 4 GHz, fine at mid-scale | none | 18, 3.995 GHz | 28, 3.990 GHz | 27, 4.009 GHz | 5, 4.024 GHz |
+| Band error (%) | 2 or less | 0.13 | 0.25 | 0.23 | 0.60 |
+| Least overlap of adjacent bands (%) | 0 or more | 11.9 | 7.7 | 10.1 | 15.8 |
+| Fine range over the largest band step | 1.3 or more (project) | 4.81 | 3.13 | 3.69 | 6.71 |
+| Fine codes left after the opposite temperature extreme | 0 or more (project) | not run | 59.5 | 25.5 | 70.1 |
+| CPU seconds of the bench | none | 245 | 371 | 394 | 413 |
+
+The VCO records are `doc/runs/vco_CORNER.txt`. Those at tt and ss_hot ran on commit 61ae43f while edits to the documents were not yet committed, and those at ss_cold and ff_cold on commit fbc9ffa, whose circuits are the same. The drift room is the least number of fine codes left when lock taken at one temperature extreme, with the band held, is carried to the other, at 0.665 and 0.735 V. The ss ring still runs 4.1% faster at -40 C than at 125 C, so ss_cold, where lock taken hot must hold cold, has the least room.
 
 The summer's gain spreads from 0.86 at ss_hot to 1.24 at ff_cold, because gm/ID moves with temperature. Degeneration narrowed it only to a ratio of 1.34 and cost gain at ss_hot, where the eye is smallest, so none was added, and the model takes the gain of each corner.
 
