@@ -78,7 +78,7 @@ The benches' CPU seconds a corner (tt, ss_hot, ss_cold, ff_cold) are slicer 174,
 | Fine codes left after the opposite temperature extreme | 0 or more (project) | not run | 59.5 | 25.5 | 70.1 |
 | CPU seconds of the bench | none | 245 | 371 | 394 | 413 |
 
-The VCO records are `doc/runs/vco_CORNER.txt`. Those at tt and ss_hot ran on commit 61ae43f while edits to the documents were not yet committed, and those at ss_cold and ff_cold on commit fbc9ffa, whose circuits are the same. The drift room is the least number of fine codes left when lock taken at one temperature extreme, with the band held, is carried to the other, at 0.665 and 0.735 V. The ss ring still runs 4.1% faster at -40 C than at 125 C, so ss_cold, where lock taken hot must hold cold, has the least room.
+The VCO records are `doc/runs/vco_CORNER.txt`. Those at tt and ss_hot ran on commit 61ae43f while edits to the documents were not yet committed, and those at ss_cold and ff_cold on commit fbc9ffa, whose circuits are the same. The drift room is the least number of fine codes left when lock taken at one temperature extreme, with the band held, is carried to the other, at 0.665 and 0.735 V. The ss ring still runs 4.1% faster at -40 C than at 125 C, and ss_cold has the least room.
 
 The summer's gain spreads from 0.86 at ss_hot to 1.24 at ff_cold, because gm/ID moves with temperature. Degeneration narrowed it only to a ratio of 1.34 and cost gain at ss_hot, where the eye is smallest, so none was added, and the model takes the gain of each corner.
 
