@@ -25,7 +25,7 @@ done
 
 codes=${LANE_CODES:-$root/bench/lane/codes_$corner.txt}
 if [ ! -f "$codes" ]; then
-  echo "lane: no codes for corner $corner ($codes); they come from the model, which is not built yet" >&2
+  echo "lane: no codes for corner $corner ($codes); they come from the closed loop of logic and model, which the lane bench does not run yet" >&2
   exit 1
 fi
 cd "$run"
