@@ -44,17 +44,17 @@ First review
      - A plain binary band search ends one band off and leaves the fine code at a rail, so the time-out restarts into the same choice.
      - Blocks lock
      - Count the neighbouring band and keep the nearer, move the band when fine ends near a rail, clamp the accumulators.
-     - ``tb_freq_acq`` in the logic bench (3.0% and 3.6% band steps, bands 0 and 31, plus and minus 200 ppm) and ``tb_cdr_int`` (clamps at both rails), row ``logic_modules``. The same cases on the model wait for the closed loop (pending ``rx_lane:spec:logic_bench``).
+     - ``tb_freq_acq`` in the logic bench (3.0% and 3.6% band steps, bands 0 and 31, plus and minus 200 ppm) and ``tb_cdr_int`` (clamps at both rails), row ``logic_modules``. The closed-loop logic bench runs the same band steps and ppm offsets on the model (row ``logic_bench``), and the model bench's lock-time rows run the shipped logic at every corner.
    * - R7
      - A 1 kOhm common-mode divider charging 200 nF settles in about 480 us after power-up.
      - Blocks lock in a real start
      - A fast-charge path (``chg``) in ``rx_term`` and a common-mode wait set from the slow corner's time constant.
-     - The ``chg`` switch is in ``rx_term``. The start-up run from zero charge and the model start-up case are pending (``model``).
+     - The ``chg`` switch is in ``rx_term``, and ``bench/blocks/frontend_charge.sp`` runs it from zero charge (at the crossed corners in ``doc/runs/crossed/frontend_charge.txt``, where it fails at ff and 125 C, pending ``rx_term_charge_ff_hot``). The model starts at supply-good with the pad common mode settling through ``chg_o``, and its lock-time rows include that wait.
    * - R8
      - Sweeping every threshold code at every tau takes 130 us at one share, and a time-out near 80 us fires on a healthy lane.
      - Blocks lock
      - A bisection of the threshold in 7 dwells, and time-outs set from the counts with margin.
-     - ``tb_eq_search`` ends at 48% of its time-out and ``tb_seq`` fires every time-out within one cycle of its count (row ``logic_modules``). The model's lock-time rows wait for the closed loop.
+     - ``tb_eq_search`` ends at 48% of its time-out and ``tb_seq`` fires every time-out within one cycle of its count (row ``logic_modules``). The closed-loop bench checks that the search ends inside 60% of its time-out, and the model's rows ``lock_time_long`` and ``lock_time_short`` run the shipped time-outs (123 to 134 us at tt, ss_hot and ss_cold, no figure at ff_cold).
    * - R9
      - Taps add common-mode drop with weight, so slicers are trimmed at one common mode and run at another.
      - Degrades offset margin
@@ -79,7 +79,7 @@ First review
      - 128 preamble bits give about 32 votes, so pull-in needs 1/64 UI a vote, too coarse for tracking.
      - Blocks PRBS
      - The CP has an acquisition gear and a tracking gear.
-     - The lane runs the preamble in the acquisition gear and prints the vote balance over the compared bits.
+     - The lane runs the preamble in the acquisition gear and prints the vote balance over the compared bits. ``tb_cdr_int`` checks the logic's gear switch, and the closed loop showed that the CP must stay in the tracking gear until the CDR is enabled (``doc/notes/cdr-gear-during-acquisition.md``).
 
 Second review
 -------------

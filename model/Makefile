@@ -5,7 +5,7 @@ OUT := $(BUILD)/model
 MEAS_LIBRARY := $(BUILD)/meas/libmeas.a
 CXX = g++
 FLAGS := -O2 -std=c++17 -Wall -Wextra
-TEST_FLAGS := -DMODEL_CASES=\"$(abspath tests/cases)\"
+TEST_FLAGS := -DMODEL_CASES=\"$(abspath ../tests/cases/model)\"
 CATCH_LIBS := /usr/lib/libCatch2Main.a /usr/lib/libCatch2.a
 
 LIB_SOURCES := $(wildcard lib/*.cpp)

@@ -16,8 +16,7 @@ namespace {
 
 std::string case_file(const std::string& name)
 {
-    std::string here = __FILE__;
-    return here.substr(0, here.find_last_of('/')) + "/cases/" + name;
+    return std::string(MEAS_CASES) + "/" + name;
 }
 
 }  // namespace

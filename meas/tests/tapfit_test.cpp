@@ -45,7 +45,7 @@ std::function<double(double)> exponential(double start, double final, double tau
 
 std::string case_file(const std::string& name)
 {
-    return (std::filesystem::path("tests") / "cases" / name).string();
+    return std::string(MEAS_CASES) + "/" + name;
 }
 
 }  // namespace

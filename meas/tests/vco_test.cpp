@@ -49,7 +49,7 @@ std::vector<TablePoint> points_of(const std::vector<std::vector<double>>& rows)
 
 std::string case_file(const std::string& name)
 {
-    return (std::filesystem::path(__FILE__).parent_path() / "cases" / name).string();
+    return std::string(MEAS_CASES) + "/" + name;
 }
 
 }  // namespace

@@ -47,3 +47,7 @@ With the window from 0.77 to 7.65 ns (bits 4 to 59), the compared bits 8 to 47 g
 ## Channel plot
 
 `plot_s21_short.txt` and `plot_s21_long.txt` hold S21 from 10 MHz to 12 GHz in 1 GHz steps, with a loss of 3 dB and 9 dB times the square root of the frequency in GHz (6 and 18 dB at 4 GHz) and 200 and 600 ps of delay.
+
+## Other tests
+
+`mismatch_*.txt`, `tap_*.txt` and `vco_table.txt` are read by the mismatch, tap-fit and VCO tests of `meas/tests/`, which state what each must give. The folder `model/` holds the codes, offsets and figures that the model's tests in `model/tests/` read, good and garbled.
