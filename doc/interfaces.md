@@ -45,13 +45,13 @@ A block testbench can stand in for `bias` with `Iu vdd vbn {10u/rscale}` into a 
 | err_slicer | `in_p in_n clk q h0 h1 h2 h3 h4 h5 h6`, `params: dvt=0` | Same StrongARM with a threshold DAC: `q` = 1 when `in_p - in_n` exceeds the threshold. `h5..h0` is the magnitude in 2 mV steps and `h6` = 1 makes it negative. `dvt` is the input-pair offset, as in the slicer |
 | dfe_sel | `rz_ep rz_en rz_op rz_on d db en` | One SR latch. Either data slicer's `rz_p` sets d, either's `rz_n` resets it, so d goes from d[n-1] to d[n] with no stale bit |
 
-The summer, dt_tap and iir_tap figures above are schematic figures from the summer bench (`bench/summer/summer.sh`) at the four corners, with the real bias, termination and CTLE in front. A lane top that passes no `dvt` leaves every pair without offset.
+The summer, dt_tap and iir_tap figures above are schematic figures from the summer bench (`bench/summer/summer.sh`) at the four corners, recorded in `doc/runs/summer_CORNER.txt`, with the real bias, termination and CTLE in front. A lane top that passes no `dvt` leaves every pair without offset.
 
 ## Clock path
 
 | Block | Ports (before `vdd vss`) | Notes |
 |---|---|---|
-| vco | `en b0 b1 b2 b3 b4 ifine iprop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbc` | Four-stage differential ring at 4 GHz, phase k at k·45 degrees. `en` low holds the ring in one state, and its rising edge starts it. Frequency rises with the band code and with the current sunk from `ifine` and from `iprop`, which are the inputs of stacked PMOS mirrors and sit near 0.4 V. The ring current holds its frequency over temperature within about 3% at ss and ff, and the fine range covers a band step plus that drift, because no state changes the band in run. The ring phases swing from 0 to `vring`, near 0.47 V at ss and 125 C |
+| vco | `en b0 b1 b2 b3 b4 ifine iprop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbc` | Four-stage differential ring at 4 GHz, phase k at k·45 degrees. `en` low holds the ring in one state, and its rising edge starts it. Frequency rises with the band code and with the current sunk from `ifine` and from `iprop`, which are the inputs of stacked PMOS mirrors and sit near 0.4 V. The ring current holds its frequency from -40 to 125 C within 4.1% at ss and 2.6% at ff (schematic, vco bench, `doc/runs/vco_CORNER.txt`), and the fine range covers a band step plus that drift, because no state changes the band in run. The ring phases swing from 0 to `vring`, near 0.47 V at ss and 125 C |
 | idac | `c0 c1 c2 c3 c4 c5 c6 c7 vbc iout` | Sinks code times its LSB (0.236 uA at tt) from `iout` (into `ifine`). The whole code range spans 11 to 20% of the frequency over the corners, at least 3.1 times the largest band step |
 | cp | `up0 dn0 up1 dn1 gear vbc iprop` | Sinks a base current from `iprop`, plus one step for each asserted up and minus one for each asserted dn. `gear` = 1 (acquisition) moves about 1/64 UI a vote, and `gear` = 0 (tracking) about 1/256 UI |
 | clkbuf | `ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 en_err ck0 ck90 ck180 ck270 ck_err en` | CMOS clocks from ph0, ph2, ph4 and ph6 with matched delay into the lane's own loads, which clkbuf balances with dummy gates on `ck90`, `ck270` and `ck_err`. The odd phases get dummy loads. `ck_err` is a matched copy of `ck0` that passes only cycles in which `en_err` is high |
