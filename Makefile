@@ -33,36 +33,40 @@ plot-check:
 signoff: meas model
 	$(SIGNOFF) run signoff/rx_lane.toml
 
-# Recorded lane run at tt, then the eye picture. The picture is drawn even when
-# signoff sim exits 1 for a row left unmeasured, and that status is kept.
-lane: meas
-	status=0; bash tools/record.sh lane tt || status=$$?; \
-	$(PYTHON) tools/plot_eye.py build/records/lane_tt/spec/lane/tt/eye.txt \
-	  --out doc/eye_tt.png --title "18 dB channel, tt, schematic, doc/runs/lane_tt.txt" || exit 1; \
-	exit $$status
+# Recorded lane runs at every corner, all at once, then the eye pictures. A picture is
+# drawn even when signoff sim exits 1 for a row missed, and that status is kept.
+CORNERS := tt ss_hot ss_cold ff_cold
+
+lane: meas model
+	status=0; pids=; for corner in $(CORNERS); do bash tools/record.sh lane $$corner & pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(CORNERS); do \
+	  $(PYTHON) tools/plot_eye.py build/records/lane_$$corner/spec/lane/$$corner/eye.txt \
+	    --out doc/eye_$$corner.png --title "18 dB channel, $$corner, schematic, doc/runs/lane_$$corner.txt" || status=1; \
+	done; exit $$status
 
 # recorded runs into doc/runs, not part of CI
-record: meas
+record: meas model
 	@[ -n "$(BENCH)" ] && [ -n "$(CORNER)" ] || { echo "make record BENCH=name CORNER=name [LABEL=name]" >&2; exit 2; }
 	bash tools/record.sh $(BENCH) $(CORNER) $(LABEL)
 
 channel-record: meas
 	MEAS_DIR=$(abspath $(BUILD))/meas bash tools/record_check.sh channel_check bash bench/channel/check.sh
 
-lane-record: meas
-	bash tools/record.sh lane tt
+lane-record: meas model
+	bash tools/record.sh lane $(or $(CORNER),tt)
 
 # The lane record carries cpu_s and lane_bits_simulated
 lane-cpu: lane-record
 
-lane-no-taps: meas
+lane-no-taps: meas model
 	@mkdir -p $(BUILD)/records
 	awk '$$1 == "dt_weight" || $$1 == "iir_weight" { print $$1, 0; next } { print }' \
 	  bench/lane/codes_tt.txt > $(BUILD)/records/codes_tt_no_taps.txt
 	LANE_CODES=$(abspath $(BUILD))/records/codes_tt_no_taps.txt bash tools/record.sh lane tt no_taps
 
 # Both steps run at once, in their own folders
-lane-step: meas
+lane-step: meas model
 	LANE_MAX_STEP=1.5p bash tools/record.sh lane tt step1p5 & fine=$$!; \
 	LANE_MAX_STEP=3p bash tools/record.sh lane tt step3p & coarse=$$!; \
 	status=0; wait $$fine || status=1; wait $$coarse || status=1; exit $$status

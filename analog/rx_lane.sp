@@ -11,25 +11,26 @@
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 errq clk1g clk500
 + vdd vss
++ params: dvt_xctle=0 dvt_xsum=0 dvt_xdt=0 dvt_xiir=0 dvt_xse=0 dvt_xso=0 dvt_xsx=0 dvt_xsy=0 dvt_xerr=0
 
 * bias
 Xbias iref vbn vbc vdd vss bias
 
 * front end
 Xterm pad_p pad_n in_p in_n vcm cal chg vbn vdd vss rx_term
-Xctle in_p in_n ctle_p ctle_n vbn vdd vss ctle
+Xctle in_p in_n ctle_p ctle_n vbn vdd vss ctle dvt={dvt_xctle}
 
 * summer and first post-cursor taps
-Xsum ctle_p ctle_n sum_p sum_n vbn vdd vss summer
-Xdt d db dw0 dw1 dw2 dw3 dw4 dw5 dsgn sum_p sum_n vbn vdd vss dt_tap
-Xiir d db iw0 iw1 iw2 iw3 iw4 iw5 isgn it0 it1 it2 it3 sum_p sum_n vbn vdd vss iir_tap
+Xsum ctle_p ctle_n sum_p sum_n vbn vdd vss summer dvt={dvt_xsum}
+Xdt d db dw0 dw1 dw2 dw3 dw4 dw5 dsgn sum_p sum_n vbn vdd vss dt_tap dvt={dvt_xdt}
+Xiir d db iw0 iw1 iw2 iw3 iw4 iw5 isgn it0 it1 it2 it3 sum_p sum_n vbn vdd vss iir_tap dvt={dvt_xiir}
 
 * data and edge slicers
-Xse sum_p sum_n ck0 rze_p rze_n qe qeb et0 et1 et2 et3 et4 et5 en vdd vss slicer
-Xsx sum_p sum_n ck90 rzx_p rzx_n qx qxb xt0 xt1 xt2 xt3 xt4 xt5 en vdd vss slicer
-Xso sum_p sum_n ck180 rzo_p rzo_n qo qob ot0 ot1 ot2 ot3 ot4 ot5 en vdd vss slicer
-Xsy sum_p sum_n ck270 rzy_p rzy_n qy qyb yt0 yt1 yt2 yt3 yt4 yt5 en vdd vss slicer
-Xerr sum_p sum_n ck_err qerr h0 h1 h2 h3 h4 h5 h6 en vdd vss err_slicer
+Xse sum_p sum_n ck0 rze_p rze_n qe qeb et0 et1 et2 et3 et4 et5 en vdd vss slicer dvt={dvt_xse}
+Xsx sum_p sum_n ck90 rzx_p rzx_n qx qxb xt0 xt1 xt2 xt3 xt4 xt5 en vdd vss slicer dvt={dvt_xsx}
+Xso sum_p sum_n ck180 rzo_p rzo_n qo qob ot0 ot1 ot2 ot3 ot4 ot5 en vdd vss slicer dvt={dvt_xso}
+Xsy sum_p sum_n ck270 rzy_p rzy_n qy qyb yt0 yt1 yt2 yt3 yt4 yt5 en vdd vss slicer dvt={dvt_xsy}
+Xerr sum_p sum_n ck_err qerr h0 h1 h2 h3 h4 h5 h6 en vdd vss err_slicer dvt={dvt_xerr}
 Xsel rze_p rze_n rzo_p rzo_n d db en vdd vss dfe_sel
 
 * clock generation

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Lane bench: PRBS7 through the channel into the transistor lane
+# Lane bench: codes from the closed loop, then PRBS7 through the channel into the transistor lane
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -11,29 +11,52 @@ channel=${LANE_CHANNEL:-18}
 max_step=${LANE_MAX_STEP:-3p}
 [[ $max_step =~ ^[0-9]+(\.[0-9]+)?[pf]$ ]] || { echo "lane: LANE_MAX_STEP '$max_step' is not a step such as 3p" >&2; exit 1; }
 LANE_SAVE=${LANE_SAVE:-}
+seed=${LANE_SEED:-alder}
 
 # bit plan
 ui=125e-12
-preamble=128
+preamble=64
 compared=136
 total=$((preamble + compared + 16))
 start=0.5e-9
 
-for tool in lane_codes prbs_pwl bit_check eye energy wave_stats votes; do
+for tool in lane_codes prbs_pwl bit_check eye energy wave_stats votes mismatch_params; do
   [ -x "$meas/$tool" ] || { echo "lane: $meas/$tool is missing, run make first" >&2; exit 1; }
 done
+model=$root/build/model/link_model
+[ -x "$model" ] || { echo "lane: $model is missing, run make first" >&2; exit 1; }
 
-codes=${LANE_CODES:-$root/bench/lane/codes_$corner.txt}
-if [ ! -f "$codes" ]; then
-  echo "lane: no codes for corner $corner ($codes); they come from the closed loop of logic and model, which the lane bench does not run yet" >&2
-  exit 1
+# Train the codes on the model of this corner; a codes file given in LANE_CODES overrides them
+echo "lane: training the codes on the model at $corner" >&2
+channels=18
+[ "$channel" = 18 ] || channels="18 $channel"
+CHARACTERIZE_CHANNELS=$channels bash "$root/bench/model/model.sh" codes > "$run/model.txt" || { echo "lane: the closed loop found no codes" >&2; exit 1; }
+cat "$run/model.txt"
+if [ -n "${LANE_CODES:-}" ]; then
+  codes=$LANE_CODES
+  [ -f "$codes" ] || { echo "lane: codes file $codes is missing" >&2; exit 1; }
+  echo "lane: codes from $codes, not from the closed loop" >&2
+  echo "lane_codes_from_model = 0"
+else
+  codes=$run/codes_$corner.txt
+  [ -f "$codes" ] || { echo "lane: the closed loop wrote no codes" >&2; exit 1; }
+  echo "lane_codes_from_model = 1"
+fi
+if [ "$channel" != 18 ] && [ -z "${LANE_CODES:-}" ]; then
+  echo "lane: note: the codes were trained on the 18 dB channel, not on the ${channel} dB one" >&2
 fi
 cd "$run"
-echo "lane: corner $corner, channel ${channel} dB, codes $(basename "$codes"), maximum step $max_step" >&2
+echo "lane: corner $corner, channel ${channel} dB, codes $(basename "$codes"), mismatch seed $seed, maximum step $max_step" >&2
 
 # code sources, read strictly
 "$meas/lane_codes" --codes "$codes" --out codes.spice > codes.txt || { echo "lane: bad code file $codes" >&2; exit 1; }
 cat codes.txt
+
+# input-pair offsets of the mismatch seed, by lane instance
+"$meas/mismatch_params" --table "$root/bench/mismatch/offsets.txt" --seed "$seed" \
+  --instances xctle,xsum,xdt,xiir,xse,xso,xsx,xsy,xerr > mismatch.param || { echo "lane: no offsets for seed $seed" >&2; exit 1; }
+[ "$(grep -c '^\.param dvt_' mismatch.param)" = 9 ] || { echo "lane: expected 9 offsets in mismatch.param" >&2; exit 1; }
+echo "lane_mismatch_seed = $(awk -v s="$seed" '$2 == s { print $1 }' "$root/bench/mismatch/offsets.txt")"
 
 # source pattern
 "$meas/prbs_pwl" --pattern prbs7 --bits $total --rate 8e9 --edge 25e-12 --swing 0.8 \
@@ -59,6 +82,7 @@ cat > lane.sp <<DECK
 .include $root/bench/channel/link.sp
 .include source.spice
 .include codes.spice
+.include mismatch.param
 
 * supplies
 Vdd_ip vdd 0 {vdd}
@@ -97,6 +121,8 @@ Xlane pad_p pad_n iref refclk cal chg en gear
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 errq clk1g clk500
 + vdd 0 rx_lane
++ dvt_xctle={dvt_xctle} dvt_xsum={dvt_xsum} dvt_xdt={dvt_xdt} dvt_xiir={dvt_xiir}
++ dvt_xse={dvt_xse} dvt_xso={dvt_xso} dvt_xsx={dvt_xsx} dvt_xsy={dvt_xsy} dvt_xerr={dvt_xerr}
 
 * Skip gmin stepping, which never converges here and costs minutes before source stepping
 * does. Every node also carries 1 Gohm to ground, because floating nodes inside off stacks
@@ -153,7 +179,8 @@ compared_bits=$(awk '$1 == "bits" { print $3 }' bits.txt)
 # eye over the compared bits
 "$meas/eye" --wave lane.txt --pos 'v(xlane.sum_p)' --neg 'v(xlane.sum_n)' --clocks 'v(xlane.ck0),v(xlane.ck180)' \
   --vth "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --from "$t_eye_from" --to "$t_eye_to" --bits sent.txt --ui $ui \
-  --pattern prbs7 --first-bit "$first_bit" --count "$compared_bits" --plot-data eye.txt
+  --pattern prbs7 --first-bit "$first_bit" --count "$compared_bits" --plot-data eye.txt > eye_figures.txt
+cat eye_figures.txt
 "$meas/energy" --wave lane.txt --current 'i(vdd_ip)' --vdd "$vdd" --rate 8e9 --from "$t_cmp" --to "$t_stop"
 "$meas/wave_stats" --wave lane.txt --col 'v(pad_p)' --minus 'v(pad_n)' --from "$start" --to "$t_gear" --scale 1000 --name pad_diff_preamble_mv
 "$meas/wave_stats" --wave lane.txt --col 'v(xlane.xctle.sp)' --from "$start" --to "$t_stop" --name ctle_tail_p_v
@@ -167,3 +194,12 @@ awk '$1 == "sum_p_mv_mean" { p = $3 } $1 == "sum_n_mv_mean" { n = $3 } END { if 
   --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --from "$t_cmp" --to "$t_stop"
 "$meas/votes" --wave lane.txt --cols 'v(xlane.up0),v(xlane.dn0),v(xlane.up1),v(xlane.dn1)' --from "$t_cmp" --to "$t_stop" --pulse 250e-12 \
   --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')"
+
+# model on the same bits and codes, against the lane's eye
+lane_eye=$(awk '$1 == "eye_height_mv" { print $3 }' eye_figures.txt)
+[ -n "$lane_eye" ] || { echo "lane: no eye height to compare the model with" >&2; exit 1; }
+"$model" --params "$run/model_params" --codes "$codes" --offsets "$run/offsets.txt" --channel "$channel" \
+  --preamble $preamble --compared $compared --reference-eye-mv "$lane_eye" > open_loop.txt 2> open_loop.log \
+  || { echo "lane: the open-loop model failed" >&2; tail -3 open_loop.log >&2; exit 1; }
+awk '$1 ~ /^(errors|bits|eye_height_mv|eye_width_ui|model_bits_simulated)$/ { print "model_" $0 } $1 == "eye_model_error_pct" { print }' open_loop.txt
+grep -q '^eye_model_error_pct = ' open_loop.txt || { echo "lane: the model printed no eye_model_error_pct" >&2; exit 1; }

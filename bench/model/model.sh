@@ -9,6 +9,14 @@ loop=$root/build/model/link_loop
 params=$root/build/meas/mismatch_params
 seed=${MODEL_SEED:-alder}
 
+# The lane bench asks for its codes only: the 18 dB channel, one bring-up from band 0
+runs=${1:-all}
+case $runs in
+  all) ;;
+  codes) export CHARACTERIZE_CHANNELS=${CHARACTERIZE_CHANNELS:-18} ;;
+  *) echo "model: the runs are all or codes, not $runs" >&2; exit 1 ;;
+esac
+
 [ -x "$loop" ] || { echo "model: $loop is missing, run make first" >&2; exit 1; }
 [ -x "$params" ] || { echo "model: $params is missing, run make first" >&2; exit 1; }
 
@@ -34,7 +42,79 @@ awk -v out="$run/offsets.txt" '
 ' "$run/mismatch.param"
 cat "$run/offsets.txt" >&2
 
+# Measure a band's fine curve around a fine code and add it to the VCO table
+refine_band() {
+  local band=$1 fine=$2 folder=$run/characterize/band_$1
+  local fines
+  : "${SIGNOFF_VDD:?}"
+  fines=$(awk -v f="$fine" 'BEGIN { for (d = -24; d <= 24; d += 24) { c = f + d; if (c < 0) c = 0; if (c > 255) c = 255; if (!(c in seen)) { seen[c] = 1; printf "%d ", c } } }')
+  rm -rf "$folder"
+  mkdir -p "$folder"
+  echo ".include $SIGNOFF_HEADER" > "$folder/header.spice"
+  echo ".include $SIGNOFF_NETLIST" > "$folder/cells.spice"
+  printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > "$folder/.spiceinit"
+  awk -v band="$band" 'BEGIN {
+    for (bit = 0; bit < 5; bit++) printf "Vb%d b%d 0 %s\n", bit, bit, (int(band / 2 ^ bit) % 2) ? "{vdd}" : "0"
+    for (bit = 0; bit < 8; bit++) printf "Vc%d c%d 0 0\n", bit, bit
+  }' > "$folder/codes.spice"
+  # one transient a fine code, each measured over four ck0 periods from 1.8 ns
+  awk -v fines="$fines" -v vdd="$SIGNOFF_VDD" 'BEGIN {
+    n = split(fines, code, " ")
+    for (s = 1; s <= n; s++) {
+      for (bit = 0; bit < 8; bit++) printf "alter vc%d dc = %s\n", bit, (int(code[s] / 2 ^ bit) % 2) ? vdd : 0
+      print "tran 1p 3.2n 0 3p"
+      print "let vmid = v(vdd)/2"
+      print "meas tran ta when v(ck0)=vmid rise=1 td=1.8n"
+      print "meas tran tb when v(ck0)=vmid rise=5 td=1.8n"
+      print "let ghz = 4/(tb - ta)/1e9"
+      printf "echo \"state_ghz_%d = $&ghz\"\n", s - 1
+    }
+  }' > "$folder/runs.txt"
+  sed -e "/^@RUNS@$/r $folder/runs.txt" -e "/^@RUNS@$/d" "$root/bench/model/band.sp" > "$folder/band.sp"
+  echo "model: measuring band $band at fine $fines" >&2
+  (cd "$folder" && TIMEFORMAT='%U %S' && { time ngspice -b band.sp > ngspice.log 2>&1; } 2> cpu.txt) ||
+    { echo "model: ngspice stopped on the band deck" >&2; tail -5 "$folder/ngspice.log" >&2; exit 1; }
+  if grep -q -i -E "aborted|timestep too small|singular matrix|error|failed" "$folder/ngspice.log"; then
+    echo "model: the band deck failed" >&2; grep -i -E "aborted|too small|singular|error|failed" "$folder/ngspice.log" | head -5 >&2; exit 1
+  fi
+  local index=0 code ghz
+  for code in $fines; do
+    ghz=$(awk -v key="state_ghz_$index" '$1 == key && $2 == "=" { print $3 }' "$folder/ngspice.log")
+    [[ $ghz =~ ^[0-9.eE+-]+$ ]] || { echo "model: the band deck printed no state_ghz_$index" >&2; exit 1; }
+    awk -v b="$band" -v c="$code" -v g="$ghz" 'BEGIN { printf "%d %d %.6e\n", b, c, g * 1e9 }' >> "$run/model_params/vco_table.txt"
+    echo "vco_band_${band}_fine_${code}_ghz = $ghz"
+    index=$((index + 1))
+  done
+  echo "model: band $band measured in $(awk '{ printf "%.0f", $1 + $2 }' "$folder/cpu.txt") CPU s" >&2
+}
+
 # run the closed loop
 echo "model: closed loop at $corner" >&2
-"$loop" --params "$run/model_params" --offsets "$run/offsets.txt" --corner "$corner" \
-  --codes-out "$run/codes_$corner.txt"
+if [ "$runs" = all ]; then
+  "$loop" --params "$run/model_params" --offsets "$run/offsets.txt" --corner "$corner" --runs all \
+    --codes-out "$run/codes_$corner.txt"
+  exit 0
+fi
+
+# For the lane, the band the logic chose is measured and the logic runs again, because
+# between the clock deck's bands the table is interpolated, which is 0.3% off at tt and
+# the lane's tracking gear holds only about 0.1%.
+refined=" "
+for pass in 1 2 3; do
+  "$loop" --params "$run/model_params" --offsets "$run/offsets.txt" --corner "$corner" --runs codes \
+    --codes-out "$run/codes_pass$pass.txt" > "$run/loop_pass$pass.txt"
+  band=$(awk '$1 == "band" { print $2 }' "$run/codes_pass$pass.txt")
+  fine=$(awk '$1 == "fine" { print $2 }' "$run/codes_pass$pass.txt")
+  [[ $band =~ ^[0-9]+$ && $fine =~ ^[0-9]+$ ]] || { echo "model: pass $pass wrote no band and fine code" >&2; exit 1; }
+  echo "model: pass $pass found band $band, fine $fine" >&2
+  if [[ $refined == *" $band "* ]]; then
+    cat "$run/loop_pass$pass.txt"
+    cp "$run/codes_pass$pass.txt" "$run/codes_$corner.txt"
+    echo "model_passes = $pass"
+    exit 0
+  fi
+  refine_band "$band" "$fine"
+  refined="$refined$band "
+done
+echo "model: the logic chose a band not yet measured in each of 3 passes" >&2
+exit 1

@@ -99,8 +99,11 @@ LinkParameters load_parameters(const std::string& folder, Femtoseconds grid)
     std::vector<int> levels;
     for (int bit : meas::read_bits(folder + "/frontend_bits.txt"))
         levels.push_back(bit ? 1 : -1);
+    // Take each channel that was characterised; a link on a missing one fails when it is built
     for (int loss : {18, 6}) {
         std::string name = "frontend_" + std::to_string(loss);
+        if (!std::ifstream(folder + "/" + name + ".txt"))
+            continue;
         meas::Trace trace = meas::Wave::load(folder + "/" + name + ".txt").trace("summer");
         PulseFit fit = fit_pulse(trace.time, trace.value, levels, first_bit, to_femtoseconds(figure(figures, "ui_s")), grid,
                                  front_end_cursors);
@@ -108,6 +111,8 @@ LinkParameters load_parameters(const std::string& folder, Femtoseconds grid)
         parameters.front_end_rest_volts[loss] = fit.intercept_volts;
         parameters.front_end_fit_residual_volts[loss] = fit.residual_volts_rms;
     }
+    if (parameters.front_end.empty())
+        throw Error(folder + ": no front-end response on either channel");
 
     // Load the taps from the d edge
     double d_edge = figure(figures, "d_edge_s");

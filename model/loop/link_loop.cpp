@@ -13,6 +13,7 @@
 #include <cstdio>
 #include <fstream>
 #include <string>
+#include <vector>
 
 using namespace model;
 
@@ -142,7 +143,12 @@ void write_codes(const std::string& path, const Codes& codes, const std::string&
 int main(int argc, char** argv)
 {
     return meas::run_tool("link_loop", [&] {
-        meas::Options options(argc, argv, {"params", "offsets", "corner", "codes-out", "noise-mv", "rj-ui", "ppm-list"});
+        meas::Options options(argc, argv, {"params", "offsets", "corner", "codes-out", "noise-mv", "rj-ui", "ppm-list", "runs"});
+        // The lane bench needs only the codes of one bring-up on the 18 dB channel
+        const std::string runs = options.text("runs", "all");
+        if (runs != "all" && runs != "codes")
+            throw Error("--runs must be all or codes, not " + runs);
+        const bool codes_only = runs == "codes";
 
         // Read inputs
         LinkParameters parameters = load_parameters(options.text("params"), 1000);
@@ -162,14 +168,16 @@ int main(int argc, char** argv)
 
         // Lock time on both channels from either end of the band range
         Codes long_codes;
-        for (int loss : {18, 6}) {
+        const std::vector<int> losses = codes_only ? std::vector<int>{18} : std::vector<int>{18, 6};
+        const std::vector<int> bands = codes_only ? std::vector<int>{0} : std::vector<int>{0, 31};
+        for (int loss : losses) {
             double worst = 0;
-            for (int band : {0, 31}) {
+            for (int band : bands) {
                 LinkSettings settings = base;
                 settings.channel_loss_db = loss;
                 settings.start_band = band;
                 std::vector<double> jitter;
-                if (loss == 18 && band == 0)
+                if (loss == 18 && band == 0 && !codes_only)
                     jitter = {0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8};
                 const double offset = loss == 18 && band == 0 ? 7.03 * random_jitter_ui * settings.ui_seconds : 0;
                 meas::progress("link_loop", "bring-up on the " + std::to_string(loss) + " dB channel from band " +
@@ -184,20 +192,24 @@ int main(int argc, char** argv)
                     throw Error("no lock within 200 us on the " + std::to_string(loss) + " dB channel from band " +
                                 std::to_string(band));
                 worst = std::max(worst, run.lock_seconds);
-                if (loss == 18 && band == 0) {
+                if (loss == 18 && band == 0)
                     long_codes = run.codes;
+                if (loss == 18 && band == 0 && !codes_only) {
                     meas::print_figure("jtol_4mhz_uipp", run.jitter_uipp);
                     double half = 0.5 * std::min(run.compared.early_opening_volts, run.compared.late_opening_volts);
                     meas::print_figure("margin_bits", static_cast<double>(run.compared.bits));
                     meas::print_figure("margin_1e12_mv", (half - 7.03 * noise_volts) * 1e3);
                 }
             }
-            meas::print_figure(loss == 18 ? "lock_time_long_us" : "lock_time_short_us", worst * 1e6);
+            if (!codes_only)
+                meas::print_figure(loss == 18 ? "lock_time_long_us" : "lock_time_short_us", worst * 1e6);
         }
 
         // Frequency offsets of both signs at which lock holds
         double held_positive = 0, held_negative = 0;
         for (int sign : {1, -1}) {
+            if (codes_only)
+                break;
             for (double ppm : {200.0, 400.0}) {
                 LinkSettings settings = base;
                 settings.data_ppm = sign * ppm;
@@ -212,7 +224,8 @@ int main(int argc, char** argv)
                 (sign > 0 ? held_positive : held_negative) = ppm;
             }
         }
-        meas::print_figure("ppm_held", std::min(held_positive, held_negative));
+        if (!codes_only)
+            meas::print_figure("ppm_held", std::min(held_positive, held_negative));
 
         // Codes the logic found, in the lane's format
         if (options.has("codes-out")) {
