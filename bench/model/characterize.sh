@@ -63,53 +63,80 @@ check_deck() {
   echo "characterize: $name done in $(awk '{ printf "%.0f", $1 + $2 }' "$folder/cpu.txt") CPU s" >&2
 }
 
-# front-end channel and PRBS31 excitation, with a fixed seed
+# front-end channel, maximum step and PRBS31 excitation, with a fixed seed
+# The 18 dB channel takes the lane's 3 ps step. The 6 dB channel keeps 2 ps, because its
+# edges hold the step down anyway and 3 ps moved its response 2.5 mV rms from 1 ps at tt.
 channel() {
-  printf '.include %s\n.subckt channel src_p src_n pad_p pad_n\nXlink src_p src_n pad_p pad_n link%s\n.ends\n' \
-    "$root/bench/channel/link.sp" "$1" > "$2/channel.spice"
+  local step=2e-12
+  [ "$1" = 18 ] && step=3e-12
+  printf '.include %s\n.subckt channel src_p src_n pad_p pad_n\nXlink src_p src_n pad_p pad_n link%s\n.ends\n.csparam front_end_max_step=%s\n' \
+    "$root/bench/channel/link.sp" "$1" "$step" > "$2/channel.spice"
   "$root/build/meas/prbs_pwl" --pattern prbs31 --seed 1234567 --bits 80 --rate 8e9 --edge 25e-12 --swing 0.8 \
     --delay 100e-12 --names vtx_p,vtx_n --nodes tx_p,tx_n --out "$2/source.spice" --bits-out "$2/bits.txt" \
     > "$2/prbs_pwl.log" 2>&1 || { cat "$2/prbs_pwl.log" >&2; exit 1; }
 }
 
-# simulate, two decks at a time
-long=$(prepare frontend_18)
-channel 18 "$long"
-taps=$(prepare taps)
-start_deck "$long" "$decks/frontend.sp"
-start_deck "$taps" "$decks/taps.sp"
-wait
-check_deck "$long" "front end on the 18 dB channel" first_bit_s ui_s rest_mv swing_mvpp
-iir_figures=$(for code in $(seq 0 15); do echo "iir_full_mv_t$code"; done)
-# shellcheck disable=SC2086
-check_deck "$taps" "tap responses" tap_baseline_s d_edge_s dt_full_mv $iir_figures
+# choose the front-end channels
+channels=${CHARACTERIZE_CHANNELS:-18 6}
+for loss in $channels; do
+  case $loss in
+    18 | 6) ;;
+    *) echo "characterize: CHARACTERIZE_CHANNELS holds $loss, expected 18 and 6 or 18 alone" >&2; exit 1 ;;
+  esac
+done
+case " $channels " in
+  *" 18 "*) ;;
+  *) echo "characterize: CHARACTERIZE_CHANNELS must hold 18, which the model always reads" >&2; exit 1 ;;
+esac
+echo "characterize: front end on the $(echo $channels | sed 's/ / and /g') dB channels" >&2
 
-short=$(prepare frontend_6)
-channel 6 "$short"
+# prepare one folder a deck, longest first
+decks_to_run=()
 clock=$(prepare clock)
-start_deck "$short" "$decks/frontend.sp"
-start_deck "$clock" "$decks/clock.sp"
-wait
-check_deck "$short" "front end on the 6 dB channel" first_bit_s ui_s rest_mv swing_mvpp
-state_figures=$(for state in $(seq 0 14); do echo "state_ghz_$state"; done)
-# shellcheck disable=SC2086
-check_deck "$clock" "clock path" $state_figures ck_err_skew_ps
-
+decks_to_run+=("$clock clock.sp")
+taps=$(prepare taps)
+decks_to_run+=("$taps taps.sp")
+for loss in $channels; do
+  folder=$(prepare "frontend_$loss")
+  channel "$loss" "$folder"
+  decks_to_run+=("$folder frontend.sp")
+done
 decision=$(prepare decision)
-start_deck "$decision" "$decks/decision.sp"
+decks_to_run+=("$decision decision.sp")
+
+# simulate, two decks at a time
+running=0
+for entry in "${decks_to_run[@]}"; do
+  if [ "$running" -ge 2 ]; then
+    wait -n
+    running=$((running - 1))
+  fi
+  start_deck "${entry%% *}" "$decks/${entry##* }"
+  running=$((running + 1))
+done
 wait
+
+# check every deck
+check_deck "$clock" "clock path" $(for state in $(seq 0 14); do echo "state_ghz_$state"; done) ck_err_skew_ps
+check_deck "$taps" "tap responses" tap_baseline_s d_edge_s dt_full_mv $(for code in $(seq 0 15); do echo "iir_full_mv_t$code"; done)
+for loss in $channels; do
+  check_deck "$run/characterize/frontend_$loss" "front end on the $loss dB channel" first_bit_s ui_s rest_mv swing_mvpp
+done
 check_deck "$decision" "decision delay" clock_to_d_rise_odd_ps clock_to_d_rise_even_ps \
   clock_to_d_fall_even_ps clock_to_d_fall_odd_ps
 
 # gather responses and figures
 figures() { grep -E '^[a-z0-9_]+ = [-+0-9.eE]+$' "$1/ngspice.log"; }
-cp "$long/response.txt" "$out/frontend_18.txt"
-cp "$short/response.txt" "$out/frontend_6.txt"
+long=$run/characterize/frontend_18
+for loss in $channels; do
+  cp "$run/characterize/frontend_$loss/response.txt" "$out/frontend_$loss.txt"
+done
 cp "$long/bits.txt" "$out/frontend_bits.txt"
 cp "$taps/zero.txt" "$taps/dt.txt" "$taps"/iir_t*.txt "$out/"
 {
-  figures "$long" | grep -v -E '^(first_bit_s|ui_s)' | sed 's/^/frontend_18_/'
-  figures "$short" | grep -v -E '^(first_bit_s|ui_s)' | sed 's/^/frontend_6_/'
+  for loss in $channels; do
+    figures "$run/characterize/frontend_$loss" | grep -v -E '^(first_bit_s|ui_s)' | sed "s/^/frontend_${loss}_/"
+  done
   figures "$long" | grep -E '^(first_bit_s|ui_s)'
   figures "$taps" | sed 's/^rest_mv/taps_rest_mv/'
   figures "$decision"

@@ -49,11 +49,13 @@ Cw_pad_p pad_p 0 {0.15f*cscale}
 Cw_pad_n pad_n 0 {0.15f*cscale}
 
 * Use the lane's options, so the model is fitted to the same numerics.
+* The maximum step comes from characterize.sh: 3 ps on the 18 dB channel, as in the lane,
+* and 2 ps on the 6 dB channel, whose sharper edges cost as much at 3 ps and move further.
 .options method=gear reltol=1e-3 gminsteps=0 rshunt=1e9
 .control
 set num_threads=1
 save v(sum_p) v(sum_n) v(xctle.sp) v(xctle.sn)
-tran 1p 10.6n 0 2p
+tran 1p 10.6n 0 $&front_end_max_step
 echo "progress: front-end transient done"
 linearize v(sum_p) v(sum_n) v(xctle.sp) v(xctle.sn)
 let summer = v(sum_p) - v(sum_n)

@@ -104,6 +104,8 @@ echo "progress: DT tap done"
 * IIR tap at full weight, every tau code
 * Each run lasts six nominal time constants scaled by the corner's RC, so that the
 * remaining sum of the pulse response falls well below 1% inside the record.
+* The runs take a 5 ps maximum step, which costs half the CPU time of 2 ps. Against 1 ps,
+* the response at tau codes 0 and 15 moves at most 1.1 mV near the d edge, 0.1 mV rms, at tt.
 alter viw dc=$vh
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let c = $code
@@ -136,7 +138,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let stop = 1.5e-9
   end
   set stop = "$&stop"
-  tran 1p $stop 0 2p
+  tran 1p $stop 0 5p
   linearize v(sum_p) v(sum_n)
   let response = v(sum_p) - v(sum_n)
   meas tran pre find response at=190p

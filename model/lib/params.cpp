@@ -6,6 +6,7 @@
 #include "../../meas/lib/prbs.hpp"
 #include "../../meas/lib/wave.hpp"
 
+#include <filesystem>
 #include <fstream>
 #include <sstream>
 
@@ -94,13 +95,16 @@ LinkParameters load_parameters(const std::string& folder, Femtoseconds grid)
     parameters.figures = read_figures(folder + "/figures.txt");
     const auto& figures = parameters.figures;
 
-    // Fit the front-end pulse to the PRBS31 run on both channels
+    // Fit the front-end pulse to the PRBS31 run on each characterised channel
+    // The 6 dB channel may be left out (CHARACTERIZE_CHANNELS=18), and a run on it then fails.
     double first_bit = figure(figures, "first_bit_s");
     std::vector<int> levels;
     for (int bit : meas::read_bits(folder + "/frontend_bits.txt"))
         levels.push_back(bit ? 1 : -1);
     for (int loss : {18, 6}) {
         std::string name = "frontend_" + std::to_string(loss);
+        if (loss != 18 && !std::filesystem::exists(folder + "/" + name + ".txt"))
+            continue;
         meas::Trace trace = meas::Wave::load(folder + "/" + name + ".txt").trace("summer");
         PulseFit fit = fit_pulse(trace.time, trace.value, levels, first_bit, to_femtoseconds(figure(figures, "ui_s")), grid,
                                  front_end_cursors);
