@@ -88,7 +88,7 @@ case " $channels " in
   *" 18 "*) ;;
   *) echo "characterize: CHARACTERIZE_CHANNELS must hold 18, which the model always reads" >&2; exit 1 ;;
 esac
-echo "characterize: front end on the $(echo $channels | sed 's/ / and /g') dB channels" >&2
+echo "characterize: front end on $(echo $channels | sed 's/ / and /g') dB" >&2
 
 # prepare one folder a deck, longest first
 decks_to_run=()
