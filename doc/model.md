@@ -38,7 +38,32 @@ A front-end response taken from a small step overstates the eye, because the CTL
 
 The IIR response is kept as a waveform, so the model evaluates it at data and edge instants alike. `link_model` prints, for every tau code, the number of cursors after which less than 1% of the pulse's sum remains, and fails when that point falls in the last fifth of the record. At tt that is 5 cursors at tau code 0 and 30 at code 15, and at ss_cold 3 and 43.
 
-At tt the characterisation took between 183 and 311 CPU seconds in six runs on a machine shared by eight jobs, because the CPU time of the same decks rose with the machine's load. In the recorded run it took 67 and 30 seconds for the front end on the two channels, 97 for the taps, 79 for the clock path and 9 for the decision delay, 282 in all. At ss_cold, where the IIR records are 44% longer, one run took 285 CPU seconds.
+The decks run two at a time from one queue, longest first. Set `CHARACTERIZE_CHANNELS=18` to characterise the front end on the 18 dB channel alone. The 6 dB deck is then skipped and its response and figures are left out of the folder, so `link_model` and `link_loop` stop with an error on a run on the 6 dB channel. The default, `18 6`, is what the model bench needs. Any other list stops the script.
+
+### CPU time
+
+The maximum time step of three decks was raised where a run against 1 ps showed that the responses hardly move. The clock deck keeps 3 ps (see above), and the 6 dB front end keeps 2 ps, because its sharp edges hold the step down, so 3 ps saved nothing and moved its response 2.5 mV rms from the 1 ps run, against 1.0 mV at 2 ps. The comparisons are one-off deck runs at tt in the deck folders of the run before (schematic).
+
+| Deck | Change | Against a 1 ps run, before and after | CPU s before | CPU s after |
+|---|---|---|---|---|
+| `frontend.sp`, 18 dB | 2 ps to 3 ps, the lane's step | 0.31 and 0.82 mV rms, 1.1 and 2.8 mV at most, against a fit residual of 4.5 mV rms | 62 | 45 |
+| `taps.sp`, IIR runs | 2 ps to 5 ps | tau codes 0 and 15: 0.04 and 0.11 mV rms, 0.4 and 1.1 mV at most, near the d edge | 102 | 57 |
+| `decision.sp` | 1 ps to 2 ps | every delay 0.16 to 0.21 ps longer | 14 | 9 |
+| `frontend.sp`, 6 dB | none | | 30 | 40 |
+| `clock.sp` | none | | 104 | 117 |
+
+The CPU columns are the runs `signoff sim signoff/rx_lane.toml model --corner tt` into `build/try/clean_tt` on commit 5d47d99 and into `build/try/cpu_tt` on commit dedbed1. Both ran on a machine shared by eight jobs, and the unchanged clock and 6 dB decks took 13 and 10 CPU s more in the second, so the load alone moves a deck's time by up to a third. Alone, the changed decks took 38, 57 and 9 CPU s.
+
+| Figure at tt (model, schematic) | Before | After |
+|---|---|---|
+| Characterisation, CPU s | 310.9 | 267.8 |
+| Whole bench, CPU s | not timed (422.5 in `doc/runs/model_tt.txt`) | 306.5 |
+| `lock_time_long_us`, `lock_time_short_us` | 123.476, 132.656 | 123.476, 132.656 |
+| `ppm_held`, `jtol_4mhz_uipp` | 400, 0.8 | 400, 0.8 |
+| `margin_1e12_mv` | 71.39 | 70.38 |
+| Codes at lock, 18 dB channel | DT +11, IIR +2 at tau 1, threshold 46, band 18, fine 134 | DT +12, IIR +2 at tau 1, threshold 47, band 18, fine 135 |
+
+At ss_cold the bench on commit dedbed1 (`build/try/cpu_ss_cold`) took 266.6 CPU s to characterise and 308.2 s in all, against 416.1 and 461.4 s in `doc/runs/model_ss_cold.txt`. It gave the same lock times as that record (125.016 and 134.164 us), 400 ppm, 0.8 UIpp and 85.18 mV of margin (85.16 mV in the record).
 
 ### Slicer trip points
 
@@ -85,7 +110,7 @@ At tt the bring-up on the 18 dB channel spent 42.2 us in bias with frequency acq
 
 At ss_cold the bias state took 76.0 us, against 42.2 us at tt, and the lock flag rose at 158.8 us on the 18 dB channel and 158.3 us on the 6 dB channel, on band 24. The codes found on the 18 dB channel were DT weight +6, IIR weight +1 at tau code 1, trims -3, +5, +6 and -4, error threshold 53, band 24 and fine 33. Note that these figures at ss_cold hold only since the model fix in `doc/notes/model-tap-weight-held-d.md`. Before it, the 6 dB channel at ss_cold had 14 873 errors in 80 002 bits after the lock flag rose and the jitter sweep stopped at 0.4 UIpp.
 
-The closed loop took about 40 CPU seconds of the bench, so the characterisation sets its CPU time, and the bench takes about 430 CPU seconds a corner against the 5 minutes planned for it. The characterisation's CPU time rose with the machine's load in earlier runs (183 to 311 s at tt), so it is over the plan on a machine shared by eight jobs.
+The closed loop took about 40 CPU seconds of the bench, so the characterisation sets its CPU time. With the steps of the CPU time section above, the bench took 306.5 CPU s at tt and 308.2 s at ss_cold on a machine shared by eight jobs, against the 5 minutes planned for it, and 430 s before them.
 
 You can also run the model on a parameter folder of your own, open or closed loop:
 
