@@ -1,0 +1,36 @@
+# Planted faults
+
+Each patch in this folder is a deliberate test bug and must never be applied to the design. The faults check of signoff applies it with `patch -p1` to a copy of the project, reruns the row that the `[[fault]]` entry names at every corner of that row, and expects the row to fail where it passes on the design.
+
+| Patch | Block | What it changes | Row it fails | Bench |
+|---|---|---|---|---|
+| `freq_acq_farther_band.patch` | `freq_acq` | Keeps the band whose count is farther from the target | `logic_modules` | logic |
+| `slicer_trim_bits_crossed.patch` | `slicer` | Trim bits t3 and t4 crossed at their code buffers | `offset_residual` | slicer |
+| `ctle_drains_crossed.patch` | `ctle` | Drains of the input pair crossed, so the CTLE inverts the data | `ppm_hold` | model |
+
+## CTLE drains crossed
+
+With the drains of `Ninp` and `Ninn` crossed, the front end hands the slicers the complement of every bit. Clock recovery, offset calibration and tap adaptation work on either polarity, so the lane locks as before, but no decision after lock matches the bit sent. `ppm_hold` requires no error over 10 us after lock at each offset, so it falls from 400 to 0 ppm. The lock-time rows pass, and the stretch rows `jitter_tolerance` and `ber_margin` fail too but gate nothing.
+
+These are model figures at tt from parameters characterised on the schematic, each from one run of `signoff sim signoff/rx_lane.toml model --corner tt` on commit 5d47d99, the faulted one on a copy of the project outside the repository with the patch applied.
+
+| Figure | Design (`build/try/clean_tt`) | With the patch (`build/try/ctle_tt` in the copy) |
+|---|---|---|
+| `lock_time_long_us`, `lock_time_short_us` | 123.476, 132.656 | 123.476, 123.464 |
+| Errors after lock, 18 dB channel | 0 of 80 000 | 39 688 of 80 000 |
+| `held_plus_200ppm`, `held_minus_200ppm` | 1, 1 | 0, 0 |
+| `ppm_held` (row `ppm_hold`, at least 200) | 400, met | 0, missed |
+| `jtol_4mhz_uipp`, `margin_1e12_mv` | 0.8, 71.4 | 0, -113.5 |
+| Characterisation, CPU s | 310.9 | 325.0 |
+
+The error count is close to half the bits rather than all of them, because the model aligns the decisions to the sent pattern before counting, and no alignment fits the complement of the pattern.
+
+Its entry for `signoff/rx_lane.toml`:
+
+```toml
+[[fault]]
+patch = "tests/faults/ctle_drains_crossed.patch"
+fails = "spec:ppm_hold"
+```
+
+Several other circuit faults were tried first and the model's rows absorbed them (`doc/notes/model-rows-absorb-faults.md`).
