@@ -88,6 +88,9 @@ case " $channels " in
   *" 18 "*) ;;
   *) echo "characterize: CHARACTERIZE_CHANNELS must hold 18, which the model always reads" >&2; exit 1 ;;
 esac
+if [ -n "$(printf '%s\n' $channels | sort | uniq -d)" ]; then
+  echo "characterize: CHARACTERIZE_CHANNELS names a channel twice" >&2; exit 1
+fi
 echo "characterize: front end on $(echo $channels | sed 's/ / and /g') dB" >&2
 
 # prepare one folder a deck, longest first
