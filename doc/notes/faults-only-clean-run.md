@@ -1,6 +1,6 @@
 # A faults-only run starts the whole specification
 
-`signoff run signoff/rx_lane.toml --only faults -j 2`, with the CTLE fault's entry added to the configuration, first started a clean run of the specification in the working tree (`--only =spec --items=` with no item named, one core) beside the faulted runs. Within five minutes it had started the lane bench at tt, which costs about 27 CPU minutes a corner, ahead of the lane at the other corners and every other bench. The run was stopped there. By then the faulted copy of the logic fault had failed its row, and the slicer fault had run its bench at three corners.
+`signoff run signoff/rx_lane.toml --only faults -j 2`, with the CTLE fault's entry added to the configuration, first started a clean run of the specification in the working tree (`--only =spec --items=` with no item named, one core) beside the faulted runs. Within five minutes it had started the lane bench at tt, which costs about 27 CPU minutes a corner, ahead of the lane at the other corners and every other bench. The run was stopped there. By then the faulted copy of the logic fault had failed its row, and the faulted copy of the slicer fault had finished its bench at ss_hot and was part way through tt.
 
 ## Cause
 
