@@ -32,6 +32,8 @@ prepare() {
 }
 
 # simulate in the background, exit status and CPU seconds into files
+started=()
+jobs_started=()
 start_deck() {
   local folder=$1 deck=$2
   (
@@ -41,6 +43,29 @@ start_deck() {
     { time ngspice -b "$deck" > ngspice.log 2>&1 || status=$?; } 2> cpu.txt
     echo "$status" > status.txt
   ) &
+  jobs_started+=("$!")
+  started+=("$folder")
+}
+
+# stop the decks still running once one has failed
+# A failed deck (the clock deck at ff_cold collapses its step early) would otherwise leave
+# the queue running the other decks for minutes, whose results are thrown away.
+stop_on_failure() {
+  local folder job
+  for folder in "${started[@]}"; do
+    [ -f "$folder/status.txt" ] || continue
+    if [ "$(cat "$folder/status.txt")" != 0 ] ||
+      grep -q -i -E "aborted|timestep too small|singular matrix" "$folder/ngspice.log"; then
+      for job in "${jobs_started[@]}"; do
+        pkill -TERM -P "$job" 2> /dev/null || true
+        kill "$job" 2> /dev/null || true
+      done
+      wait || true
+      echo "characterize: $(basename "$folder") failed, the other decks were stopped" >&2
+      check_deck "$folder" "$(basename "$folder")"
+      exit 1
+    fi
+  done
 }
 
 # fail on an aborted run, an ngspice error or a failed measure
@@ -111,13 +136,18 @@ decks_to_run+=("$decision decision.sp")
 running=0
 for entry in "${decks_to_run[@]}"; do
   if [ "$running" -ge 2 ]; then
-    wait -n
+    wait -n || true
     running=$((running - 1))
+    stop_on_failure
   fi
   start_deck "${entry%% *}" "$decks/${entry##* }"
   running=$((running + 1))
 done
-wait
+while [ "$running" -gt 0 ]; do
+  wait -n || true
+  running=$((running - 1))
+  stop_on_failure
+done
 
 # check every deck
 check_deck "$clock" "clock path" $(for state in $(seq 0 14); do echo "state_ghz_$state"; done) ck_err_skew_ps
