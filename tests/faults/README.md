@@ -25,6 +25,10 @@ These are model figures at tt from parameters characterised on the schematic, ea
 
 The error count is close to half the bits rather than all of them, because the model aligns the decisions to the sent pattern before counting, and no alignment fits the complement of the pattern.
 
+The faults check reruns `ppm_hold` in the faulted copy at each of the row's four corners, with `signoff run signoff/rx_lane.toml --only =spec --items=ppm_hold -j 1`. That command, run in a copy of commit d8cf84e with the patch applied, gave `ppm_held` = 0 at tt, ss_hot and ss_cold, with 39 683 to 39 687 errors after lock on the 18 dB channel, and no value at ff_cold, where the clock deck stops (pending row `lane_ff_cold_step`). It took 966 CPU s for the four corners, 547 s on one bench at a time. The characterisation took 222.8, 247.9 and 238.5 CPU s at tt, ss_hot and ss_cold, and the three closed loops and the run at ff_cold the remaining 257 s. In that run the other decks at ff_cold still ran to their end after the clock deck had stopped. Since commit d1163f0 the characterisation stops them, and the model bench at ff_cold took 28 CPU s (`build/try/ff_cold_stop`).
+
+Note that on the design, too, the model bench gives no figure at ff_cold, so the `ppm_hold` item stands as an error and not as a pass until the clock deck runs there. Until then the check may not count this fault as caught, although the row fails at every corner where it passes on the design.
+
 Its entry for `signoff/rx_lane.toml`:
 
 ```toml
