@@ -63,7 +63,9 @@ The CPU columns are the runs `signoff sim signoff/rx_lane.toml model --corner tt
 | `margin_1e12_mv` | 71.39 | 70.38 |
 | Codes at lock, 18 dB channel | DT +11, IIR +2 at tau 1, threshold 46, band 18, fine 134 | DT +12, IIR +2 at tau 1, threshold 47, band 18, fine 135 |
 
-At ss_cold the bench on commit dedbed1 (`build/try/cpu_ss_cold`) took 266.6 CPU s to characterise and 308.2 s in all, against 416.1 and 461.4 s in `doc/runs/model_ss_cold.txt`. It gave the same lock times as that record (125.016 and 134.164 us), 400 ppm, 0.8 UIpp and 85.18 mV of margin (85.16 mV in the record).
+At ss_cold the bench on commit dedbed1 (`build/try/cpu_ss_cold`) took 266.6 CPU s to characterise and 308.2 s in all, against 416.1 and 461.4 s in the record of commit 61ae43f. It gave the same lock times as that record (125.016 and 134.164 us), 400 ppm, 0.8 UIpp and 85.18 mV of margin (85.16 mV before).
+
+The records `doc/runs/model_tt.txt` and `doc/runs/model_ss_cold.txt` were then made with these decks on a machine loaded with 10 to 13 jobs on 8 cores. They took 322.1 and 352.7 CPU s (281.5 and 309.3 s to characterise), with the same figures as the runs above, and the clock deck alone took 124 CPU s at tt. Under such a load the bench is still over the 5 minutes planned for it, and the clock deck, which keeps the lane's 3 ps step, is its largest part.
 
 ### Slicer trip points
 
@@ -110,7 +112,7 @@ At tt the bring-up on the 18 dB channel spent 42.2 us in bias with frequency acq
 
 At ss_cold the bias state took 76.0 us, against 42.2 us at tt, and the lock flag rose at 158.8 us on the 18 dB channel and 158.3 us on the 6 dB channel, on band 24. The codes found on the 18 dB channel were DT weight +6, IIR weight +1 at tau code 1, trims -3, +5, +6 and -4, error threshold 53, band 24 and fine 33. Note that these figures at ss_cold hold only since the model fix in `doc/notes/model-tap-weight-held-d.md`. Before it, the 6 dB channel at ss_cold had 14 873 errors in 80 002 bits after the lock flag rose and the jitter sweep stopped at 0.4 UIpp.
 
-The closed loop took about 40 CPU seconds of the bench, so the characterisation sets its CPU time. With the steps of the CPU time section above, the bench took 306.5 CPU s at tt and 308.2 s at ss_cold on a machine shared by eight jobs, against the 5 minutes planned for it, and 430 s before them.
+The closed loop took about 40 CPU seconds of the bench, so the characterisation sets its CPU time. With the steps of the CPU time section above, the bench took 306.5 CPU s at tt and 308.2 s at ss_cold on a machine shared by eight jobs, against the 5 minutes planned for it and about 430 s before them, and 322.1 and 352.7 s in the records under a heavier load.
 
 You can also run the model on a parameter folder of your own, open or closed loop:
 
