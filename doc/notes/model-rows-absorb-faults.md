@@ -1,6 +1,6 @@
 # Circuit faults that the model's rows absorb
 
-A planted circuit fault must fail a row of the model bench without stopping it. Before one was chosen, likely circuit faults were tried as edits of one figure or response in the parameters of the model bench at tt (`build/try/clean_tt`, schematic), each followed by one `link_loop` run. Every run below locked on both channels within 133 us, held 400 ppm of either sign and had no error after lock.
+A planted circuit fault must fail a row of the model bench without stopping it. Before one was chosen, likely circuit faults were tried as edits of one figure or response in the parameters of the model bench at tt (`build/try/clean_tt`, schematic), each followed by one `link_loop` run. Every run below locked on both channels within 134 us, held 400 ppm of either sign and had no error after lock.
 
 | Edit of the parameters | Stands for | margin_1e12_mv |
 |---|---|---|
