@@ -102,8 +102,10 @@ alter vdw dc=0
 echo "progress: DT tap done"
 
 * IIR tap at full weight, every tau code
-* Each run lasts six nominal time constants scaled by the corner's RC, so that the
-* remaining sum of the pulse response falls well below 1% inside the record.
+* Each run lasts six nominal time constants scaled by the corner's RC, and 2.5 ns more,
+* because at ss_hot the tap's output creeps by about 0.5 mV per 100 ps for over a
+* nanosecond after the RC has settled, and the remaining sum must fall below 1% inside
+* the record at every code.
 * The runs take a 5 ps maximum step, which costs half the CPU time of 2 ps. Against 1 ps,
 * the response at tau codes 0 and 15 moves at most 1.1 mV near the d edge, 0.1 mV rms, at tt.
 alter viw dc=$vh
@@ -133,7 +135,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   else
     alter vt3 dc=0
   end
-  let stop = 0.5e-9 + 6*(0.56 + 0.42*c)*125e-12*$rcs
+  let stop = 3e-9 + 6*(0.56 + 0.42*c)*125e-12*$rcs
   if stop < 1.5e-9
     let stop = 1.5e-9
   end
