@@ -51,50 +51,50 @@ Nm0 ph5 ph0 nm0 vss nmos_slvt l=20n nfin=10              $ slvt, vring near 0.47
 Nms0 nm0 vdd vss vss nmos_slvt l=20n nfin=20             $ 2x main
 Npm0 ph5 ph0 pm0 vdd pmos_slvt l=20n nfin=15             $ PMOS gives 30 against 38 uA/fin for NMOS at 0.7 V
 Npms0 pm0 vss vring vdd pmos_slvt l=20n nfin=30
-Nmp0 ph5 vss vss vss nmos_lvt l=20n nfin=3               $ hold only, lvt for the lane operating point
-Npmp0 ph5 vdd vring vdd pmos_lvt l=20n nfin=3
+Nmp0 ph5 vss vss vss nmos_slvt l=20n nfin=3              $ hold only, slvt for the lane operating point at ss_cold
+Npmp0 ph5 vdd vring vdd pmos_slvt l=20n nfin=3
 Nm4 ph1 ph4 nm4 vss nmos_slvt l=20n nfin=10
 Nms4 nm4 vdd vss vss nmos_slvt l=20n nfin=20
 Npm4 ph1 ph4 pm4 vdd pmos_slvt l=20n nfin=15
 Npms4 pm4 vss vring vdd pmos_slvt l=20n nfin=30
-Nmp4 ph1 vss vss vss nmos_lvt l=20n nfin=3
-Npmp4 ph1 vdd vring vdd pmos_lvt l=20n nfin=3
+Nmp4 ph1 vss vss vss nmos_slvt l=20n nfin=3
+Npmp4 ph1 vdd vring vdd pmos_slvt l=20n nfin=3
 Nm5 ph2 ph5 nm5 vss nmos_slvt l=20n nfin=10
 Nms5 nm5 vdd vss vss nmos_slvt l=20n nfin=20
 Npm5 ph2 ph5 pm5 vdd pmos_slvt l=20n nfin=15
 Npms5 pm5 vss vring vdd pmos_slvt l=20n nfin=30
-Nmp5 ph2 vss vss vss nmos_lvt l=20n nfin=3
-Npmp5 ph2 vdd vring vdd pmos_lvt l=20n nfin=3
+Nmp5 ph2 vss vss vss nmos_slvt l=20n nfin=3
+Npmp5 ph2 vdd vring vdd pmos_slvt l=20n nfin=3
 Nm1 ph6 ph1 nm1 vss nmos_slvt l=20n nfin=10
 Nms1 nm1 vdd vss vss nmos_slvt l=20n nfin=20
 Npm1 ph6 ph1 pm1 vdd pmos_slvt l=20n nfin=15
 Npms1 pm1 vss vring vdd pmos_slvt l=20n nfin=30
-Nmp1 ph6 vss vss vss nmos_lvt l=20n nfin=3
-Npmp1 ph6 vdd vring vdd pmos_lvt l=20n nfin=3
+Nmp1 ph6 vss vss vss nmos_slvt l=20n nfin=3
+Npmp1 ph6 vdd vring vdd pmos_slvt l=20n nfin=3
 Nm2 ph7 ph2 nm2 vss nmos_slvt l=20n nfin=10
 Nms2 nm2 vdd vss vss nmos_slvt l=20n nfin=20
 Npm2 ph7 ph2 pm2 vdd pmos_slvt l=20n nfin=15
 Npms2 pm2 vss vring vdd pmos_slvt l=20n nfin=30
-Nmp2 ph7 vss vss vss nmos_lvt l=20n nfin=3
-Npmp2 ph7 vdd vring vdd pmos_lvt l=20n nfin=3
+Nmp2 ph7 vss vss vss nmos_slvt l=20n nfin=3
+Npmp2 ph7 vdd vring vdd pmos_slvt l=20n nfin=3
 Nm6 ph3 ph6 nm6 vss nmos_slvt l=20n nfin=10
 Nms6 nm6 vdd vss vss nmos_slvt l=20n nfin=20
 Npm6 ph3 ph6 pm6 vdd pmos_slvt l=20n nfin=15
 Npms6 pm6 vss vring vdd pmos_slvt l=20n nfin=30
-Nmp6 ph3 vss vss vss nmos_lvt l=20n nfin=3
-Npmp6 ph3 vdd vring vdd pmos_lvt l=20n nfin=3
+Nmp6 ph3 vss vss vss nmos_slvt l=20n nfin=3
+Npmp6 ph3 vdd vring vdd pmos_slvt l=20n nfin=3
 Nm7 ph4 ph7 nm7 vss nmos_slvt l=20n nfin=10
 Nms7 nm7 en vss vss nmos_slvt l=20n nfin=20
 Npm7 ph4 ph7 pm7 vdd pmos_slvt l=20n nfin=15
 Npms7 pm7 vss vring vdd pmos_slvt l=20n nfin=30
-Nmp7 ph4 vss vss vss nmos_lvt l=20n nfin=3
-Npmp7 ph4 en vring vdd pmos_lvt l=20n nfin=3
+Nmp7 ph4 vss vss vss nmos_slvt l=20n nfin=3
+Npmp7 ph4 en vring vdd pmos_slvt l=20n nfin=3
 Nm3 ph0 ph3 nm3 vss nmos_slvt l=20n nfin=10
 Nms3 nm3 vdd vss vss nmos_slvt l=20n nfin=20
 Npm3 ph0 ph3 pm3 vdd pmos_slvt l=20n nfin=15
 Npms3 pm3 enb vring vdd pmos_slvt l=20n nfin=30
-Nmp3 ph0 enb vss vss nmos_lvt l=20n nfin=3
-Npmp3 ph0 vdd vring vdd pmos_lvt l=20n nfin=3
+Nmp3 ph0 enb vss vss nmos_slvt l=20n nfin=3
+Npmp3 ph0 vdd vring vdd pmos_slvt l=20n nfin=3
 
 * Couple each differential pair
 Nx0 ph4 ph0 vss vss nmos_slvt l=20n nfin=5               $ half the main stage
