@@ -86,6 +86,15 @@ Ndm3p dk3 ck270 vdd vdd pmos_lvt l=20n nfin=32
 Ndmen dke ck_err vss vss nmos_lvt l=20n nfin=10
 Ndmep dke ck_err vdd vdd pmos_lvt l=20n nfin=10
 
+* load the dummy outputs
+* On wire load alone these outputs swung the supply in under 2 ps, and the lane and the model's
+* clock deck lost their time step on those edges at ff_cold. Each load slows its edge to about
+* 7 ps at ff_cold, as fast as the live gate outputs g0 to g3 and no faster.
+Cl_dl dl vss {2f*cscale}                                $ 4/5 fins
+Cl_dk1 dk1 vss {6f*cscale}                              $ 32/32 fins
+Cl_dk3 dk3 vss {6f*cscale}
+Cl_dke dke vss {2f*cscale}                              $ 10/10 fins
+
 * add wire load
 Cw_a0 a0 vss {0.15f*cscale}
 Cw_a1 a1 vss {0.15f*cscale}

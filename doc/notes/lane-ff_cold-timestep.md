@@ -2,8 +2,20 @@
 
 ## What was seen
 
-Once the lane found its operating point at ff_cold, two 3 ns runs of the lane deck (schematic, codes_tt, 3 ps maximum step) stopped at 1.28 ns and 1.74 ns with "Timestep too small ... trouble with node iref". In the first, the waveforms up to the stop showed a normal `ck90` rising edge with the edge slicer evaluating, every bias node steady and no node out of range. As in the note on the lane time step collapse, `iref` is the first node of the list, and the names of such failures have not pointed at the cause.
+Once the lane found its operating point at ff_cold, two 3 ns runs of the lane deck (schematic, codes_tt, 3 ps maximum step) stopped at 1.28 ns and 1.74 ns with "Timestep too small ... trouble with node iref". The waveforms up to the stop showed a normal `ck90` rising edge with the edge slicer evaluating, every bias node steady and no node out of range. With a 2 ps maximum step the same deck ran the 3 ns through. The model's clock deck (bias, vco, idac, cp and clkbuf) stopped the same way at 3.14 ns, so the model bench gave no figure at ff_cold. `iref` is only the first node of the list and did not point at the cause.
 
-## Workaround
+## Cause
 
-With a 2 ps maximum step the same ff_cold deck ran the 3 ns through. The lane bench keeps 3 ps, so a lane run at ff_cold will likely stop until its step is reduced there. The cause was not established.
+The dummy inverters that balance the clock loads in clkbuf (32/32 fins on `ck90` and `ck270`, 10/10 on `ck_err`, and 4/5 on `ge`) drove nothing but 0.12 fF of wire at ff_cold. Their outputs (`dk1`, `dk3`, `dke`, `dl`) swung more than 0.5 V within one time step, under 2 ps, while the live gate outputs and clocks take 7 to 20 ps. The failure was first seen with the commit that brought in these inverters (c601340). In the model's clock deck the last steps before the stop show `dl` falling 0.47 V in one step on a `ck0` falling edge, and in the lane the stop fell on a `ck90` edge, which switches `dk1`.
+
+## Fix
+
+Each dummy output carries a capacitor that slows its edge to about 7 ps at ff_cold, as fast as the live gate outputs `g0` to `g3`: 6 fF on `dk1` and `dk3`, and 2 fF on `dke` and `dl`, all scaled by `cscale`. They add about 31 uW at tt. The maximum step stays 3 ps and no solver option was changed.
+
+| Run (schematic, ff_cold, 3 ps) | Before | After |
+|---|---|---|
+| Model clock deck, 24.6 ns | stops at 3.14 ns | runs through |
+| Lane deck with the earlier VCO (commit c601340), codes_tt | stops at 0.62 ns | runs 3 ns and 8 ns |
+| Model bench (`signoff sim ... model --corner ff_cold`) | no figure | every row met, lock 133.7 us long, 124.5 us short |
+
+The lane deck with the present VCO finds no operating point at ff_cold (source stepping fails), with or without the capacitors, so its transient at ff_cold was run with the VCO of commit c601340. See the note on the lane operating point with the present VCO.

@@ -6,4 +6,4 @@ Cause: source stepping alone does not reach the operating point of the new ring 
 
 Fix: the clock deck keeps gmin stepping. A run of the same deck at ss_cold with it converged and gave the full band and fine table and a `ck_err` skew of 3.35 ps.
 
-Still open: at ff_cold the same deck stops at 3.14 ns with a collapsed time step, with or without gmin stepping. That is the ff_cold step collapse of the lane (pending `lane_ff_cold_step`), and the model bench at ff_cold stops there too.
+Later: at ff_cold the same deck stopped at 3.14 ns with a collapsed time step, with or without gmin stepping. That was the ff_cold step collapse of the lane, caused by unloaded dummy inverter outputs in clkbuf (see the note on the lane time step at ff_cold), and the deck runs through at ff_cold since they were loaded.

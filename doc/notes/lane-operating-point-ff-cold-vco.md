@@ -1,0 +1,22 @@
+# Lane operating point at ff_cold with the present VCO
+
+## What was seen
+
+The lane deck (schematic, codes_tt, the lane bench's options with `gminsteps=0`) finds no operating point at ff_cold. Source stepping fails, and the transient operating point then stops with "Timestep too small; initial timepoint: trouble with node iref". The same deck converges at tt in source stepping.
+
+| Variant of the lane deck at ff_cold | Operating point |
+|---|---|
+| Present netlist | fails |
+| With the dummy loads in clkbuf | fails |
+| With the VCO hold devices (`Nmp*`, `Npmp*`) in rvt | fails |
+| With the VCO of commit c601340 (lvt ring, before the slvt ring and stacked mirrors) | converges |
+
+The clock path alone (bias, vco, idac, cp and clkbuf, as in the model's clock deck) converges at ff_cold in source stepping with the present VCO, so the failure needs the rest of the lane as well.
+
+## Cause
+
+Not established. The VCO change is what the table points at. Its note on the slvt hold devices found the same symptom at tt, which lvt hold devices fixed there.
+
+## Workaround
+
+None in the lane bench. The ff_cold time step of the lane was checked on the VCO of commit c601340 (see the note on the lane time step at ff_cold), and the lane at ff_cold stays pending as `lane_ff_cold_op`.
