@@ -20,38 +20,95 @@ Npd5 d5 ph5 vdd vdd pmos_lvt l=20n nfin=2
 Nd7 d7 ph7 vss vss nmos_lvt l=20n nfin=2
 Npd7 d7 ph7 vdd vdd pmos_lvt l=20n nfin=2
 
-* gate every path with a NAND, en on the slicer clocks and en_err on ck_err
+* latch en for each slicer clock while its input is low
+* The held ring keeps a2 and a3 high, so a plain NAND with en would start ck180 and ck270 with a
+* short pulse. Each latch opens only while its own input is low, and a0 and a2 (ph4, ph0) and
+* a1 and a3 (ph6, ph2) are complements, so each latch is clocked by its own input and the opposite
+* one. Every a node carries the same two latch loads. The NOR forces e low while en is low, so the
+* latch has one DC state. The ring stops as soon as en falls, so no gate can keep the last pulse.
+Nenbn enb en vss vss nmos_lvt l=20n nfin=2               $ with 2-fin NOR PMOS, e0 is up 8 ps before a0 first rises at ff_cold
+Nenbp enb en vdd vdd pmos_lvt l=20n nfin=3
+
+* latch en on a0
+Ntin0 enb a2 x0 vss nmos_lvt l=20n nfin=1                $ open while a0 is low
+Ntip0 enb a0 x0 vdd pmos_lvt l=20n nfin=1
+Ntkn0 k0 a0 x0 vss nmos_lvt l=20n nfin=1                 $ hold while a0 is high
+Ntkp0 k0 a2 x0 vdd pmos_lvt l=20n nfin=1
+Nkn0 k0 e0 vss vss nmos_lvt l=20n nfin=1
+Nkp0 k0 e0 vdd vdd pmos_lvt l=20n nfin=1
+Nen0a e0 x0 vss vss nmos_lvt l=20n nfin=1                $ e0 = NOR(x0, enb)
+Nen0b e0 enb vss vss nmos_lvt l=20n nfin=1
+Nep0a t0 enb vdd vdd pmos_lvt l=20n nfin=2
+Nep0b e0 x0 t0 vdd pmos_lvt l=20n nfin=2
+
+* latch en on a1
+Ntin1 enb a3 x1 vss nmos_lvt l=20n nfin=1                $ open while a1 is low
+Ntip1 enb a1 x1 vdd pmos_lvt l=20n nfin=1
+Ntkn1 k1 a1 x1 vss nmos_lvt l=20n nfin=1                 $ hold while a1 is high
+Ntkp1 k1 a3 x1 vdd pmos_lvt l=20n nfin=1
+Nkn1 k1 e1 vss vss nmos_lvt l=20n nfin=1
+Nkp1 k1 e1 vdd vdd pmos_lvt l=20n nfin=1
+Nen1a e1 x1 vss vss nmos_lvt l=20n nfin=1                $ e1 = NOR(x1, enb)
+Nen1b e1 enb vss vss nmos_lvt l=20n nfin=1
+Nep1a t1 enb vdd vdd pmos_lvt l=20n nfin=2
+Nep1b e1 x1 t1 vdd pmos_lvt l=20n nfin=2
+
+* latch en on a2
+Ntin2 enb a0 x2 vss nmos_lvt l=20n nfin=1                $ open while a2 is low
+Ntip2 enb a2 x2 vdd pmos_lvt l=20n nfin=1
+Ntkn2 k2 a2 x2 vss nmos_lvt l=20n nfin=1                 $ hold while a2 is high
+Ntkp2 k2 a0 x2 vdd pmos_lvt l=20n nfin=1
+Nkn2 k2 e2 vss vss nmos_lvt l=20n nfin=1
+Nkp2 k2 e2 vdd vdd pmos_lvt l=20n nfin=1
+Nen2a e2 x2 vss vss nmos_lvt l=20n nfin=1                $ e2 = NOR(x2, enb)
+Nen2b e2 enb vss vss nmos_lvt l=20n nfin=1
+Nep2a t2 enb vdd vdd pmos_lvt l=20n nfin=2
+Nep2b e2 x2 t2 vdd pmos_lvt l=20n nfin=2
+
+* latch en on a3
+Ntin3 enb a1 x3 vss nmos_lvt l=20n nfin=1                $ open while a3 is low
+Ntip3 enb a3 x3 vdd pmos_lvt l=20n nfin=1
+Ntkn3 k3 a3 x3 vss nmos_lvt l=20n nfin=1                 $ hold while a3 is high
+Ntkp3 k3 a1 x3 vdd pmos_lvt l=20n nfin=1
+Nkn3 k3 e3 vss vss nmos_lvt l=20n nfin=1
+Nkp3 k3 e3 vdd vdd pmos_lvt l=20n nfin=1
+Nen3a e3 x3 vss vss nmos_lvt l=20n nfin=1                $ e3 = NOR(x3, enb)
+Nen3b e3 enb vss vss nmos_lvt l=20n nfin=1
+Nep3a t3 enb vdd vdd pmos_lvt l=20n nfin=2
+Nep3b e3 x3 t3 vdd pmos_lvt l=20n nfin=2
+
+* gate every path with a NAND, the latched en on the slicer clocks and en_err on ck_err
 * en low holds all four clocks low, so every StrongARM precharges at DC and the DFE loop
 * through the odd slicer is open. Otherwise the loop has no latched DC solution.
 * Each input inverter drives two NANDs (live and dummy) so that all four paths see the same load.
 Npn0a g0 a0 vdd vdd pmos_lvt l=20n nfin=2               $ drives the 14-fin output stage
-Npn0b g0 en vdd vdd pmos_lvt l=20n nfin=2
+Npn0b g0 e0 vdd vdd pmos_lvt l=20n nfin=2
 Nn0a g0 a0 s0 vss nmos_lvt l=20n nfin=3                 $ 1.5x for the two-high stack
-Nn0b s0 en vss vss nmos_lvt l=20n nfin=3
+Nn0b s0 e0 vss vss nmos_lvt l=20n nfin=3
 Npnea ge a0 vdd vdd pmos_lvt l=20n nfin=2
 Npneb ge en_err vdd vdd pmos_lvt l=20n nfin=2
 Nnea ge a0 se vss nmos_lvt l=20n nfin=3
 Nneb se en_err vss vss nmos_lvt l=20n nfin=3
 Npn1a g1 a1 vdd vdd pmos_lvt l=20n nfin=2
-Npn1b g1 en vdd vdd pmos_lvt l=20n nfin=2
+Npn1b g1 e1 vdd vdd pmos_lvt l=20n nfin=2
 Nn1a g1 a1 s1 vss nmos_lvt l=20n nfin=3
-Nn1b s1 en vss vss nmos_lvt l=20n nfin=3
+Nn1b s1 e1 vss vss nmos_lvt l=20n nfin=3
 Npn1xa gx1 a1 vdd vdd pmos_lvt l=20n nfin=2
 Npn1xb gx1 vss vdd vdd pmos_lvt l=20n nfin=2
 Nn1xa gx1 a1 s1x vss nmos_lvt l=20n nfin=3
 Nn1xb s1x vss vss vss nmos_lvt l=20n nfin=3
 Npn2a g2 a2 vdd vdd pmos_lvt l=20n nfin=2
-Npn2b g2 en vdd vdd pmos_lvt l=20n nfin=2
+Npn2b g2 e2 vdd vdd pmos_lvt l=20n nfin=2
 Nn2a g2 a2 s2 vss nmos_lvt l=20n nfin=3
-Nn2b s2 en vss vss nmos_lvt l=20n nfin=3
+Nn2b s2 e2 vss vss nmos_lvt l=20n nfin=3
 Npn2xa gx2 a2 vdd vdd pmos_lvt l=20n nfin=2
 Npn2xb gx2 vss vdd vdd pmos_lvt l=20n nfin=2
 Nn2xa gx2 a2 s2x vss nmos_lvt l=20n nfin=3
 Nn2xb s2x vss vss vss nmos_lvt l=20n nfin=3
 Npn3a g3 a3 vdd vdd pmos_lvt l=20n nfin=2
-Npn3b g3 en vdd vdd pmos_lvt l=20n nfin=2
+Npn3b g3 e3 vdd vdd pmos_lvt l=20n nfin=2
 Nn3a g3 a3 s3 vss nmos_lvt l=20n nfin=3
-Nn3b s3 en vss vss nmos_lvt l=20n nfin=3
+Nn3b s3 e3 vss vss nmos_lvt l=20n nfin=3
 Npn3xa gx3 a3 vdd vdd pmos_lvt l=20n nfin=2
 Npn3xb gx3 vss vdd vdd pmos_lvt l=20n nfin=2
 Nn3xa gx3 a3 s3x vss nmos_lvt l=20n nfin=3
@@ -124,5 +181,22 @@ Cw_se se vss {0.15f*cscale}
 Cw_s1x s1x vss {0.15f*cscale}
 Cw_s2x s2x vss {0.15f*cscale}
 Cw_s3x s3x vss {0.15f*cscale}
+Cw_enb enb vss {0.15f*cscale}
+Cw_x0 x0 vss {0.15f*cscale}
+Cw_k0 k0 vss {0.15f*cscale}
+Cw_e0 e0 vss {0.15f*cscale}
+Cw_t0 t0 vss {0.15f*cscale}
+Cw_x1 x1 vss {0.15f*cscale}
+Cw_k1 k1 vss {0.15f*cscale}
+Cw_e1 e1 vss {0.15f*cscale}
+Cw_t1 t1 vss {0.15f*cscale}
+Cw_x2 x2 vss {0.15f*cscale}
+Cw_k2 k2 vss {0.15f*cscale}
+Cw_e2 e2 vss {0.15f*cscale}
+Cw_t2 t2 vss {0.15f*cscale}
+Cw_x3 x3 vss {0.15f*cscale}
+Cw_k3 k3 vss {0.15f*cscale}
+Cw_e3 e3 vss {0.15f*cscale}
+Cw_t3 t3 vss {0.15f*cscale}
 
 .ends clkbuf

@@ -226,8 +226,8 @@ The typical lane was read against its netlists and tried at the other corners wi
    * - O3
      - When ``en`` rises, ck180 and ck270 rise before the ring moves, so the first pulse is 32 to 51 ps against about 100 to 165 ps, and one crossed corner aborts.
      - Degrades start-up
-     - Not fixed. Each live clock NAND needs a clock gate that takes ``en`` only while its input is low.
-     - Pending ``clock_start_runt``.
+     - Each live clock NAND takes ``en`` through its own latch, open only while the NAND's input is low and forced low while ``en`` is low. ck180 and ck270 now start on their first whole pulse.
+     - ``bench/blocks/clk_start.sp`` at tt and ff_cold, first pulses of ck180 and ck270 134.9 and 144.0 ps at tt and 104.3 and 116.1 ps at ff_cold, from 38.6 and 92.0 ps and 29.3 and 65.0 ps.
    * - O4
      - Decks with the old port lists stop with "Too few parameters" once ``en`` is added.
      - Breaks benches

@@ -54,7 +54,7 @@ The summer, dt_tap and iir_tap figures above are schematic figures from the summ
 | vco | `en b0 b1 b2 b3 b4 ifine iprop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbc` | Four-stage differential ring at 4 GHz, phase k at k·45 degrees. `en` low holds the ring in one state, and its rising edge starts it. Frequency rises with the band code and with the current sunk from `ifine` and from `iprop`, which are the inputs of stacked PMOS mirrors and sit near 0.4 V. The ring current holds its frequency from -40 to 125 C within 4.1% at ss and 2.6% at ff (schematic, vco bench, `doc/runs/vco_CORNER.txt`), and the fine range covers a band step plus that drift, because no state changes the band in run. The ring phases swing from 0 to `vring`, near 0.47 V at ss and 125 C |
 | idac | `c0 c1 c2 c3 c4 c5 c6 c7 vbc iout` | Sinks code times its LSB (0.236 uA at tt) from `iout` (into `ifine`). The whole code range spans 11 to 20% of the frequency over the corners, at least 3.1 times the largest band step |
 | cp | `up0 dn0 up1 dn1 gear vbc iprop` | Sinks a base current from `iprop`, plus one step for each asserted up and minus one for each asserted dn. `gear` = 1 (acquisition) moves about 1/64 UI a vote, and `gear` = 0 (tracking) about 1/256 UI |
-| clkbuf | `ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 en_err ck0 ck90 ck180 ck270 ck_err en` | CMOS clocks from ph0, ph2, ph4 and ph6 with matched delay into the lane's own loads, which clkbuf balances with dummy gates on `ck90`, `ck270` and `ck_err`. The odd phases get dummy loads. `ck_err` is a matched copy of `ck0` that passes only cycles in which `en_err` is high |
+| clkbuf | `ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 en_err ck0 ck90 ck180 ck270 ck_err en` | CMOS clocks from ph0, ph2, ph4 and ph6 with matched delay into the lane's own loads, which clkbuf balances with dummy gates on `ck90`, `ck270` and `ck_err`. The odd phases get dummy loads. `ck_err` is a matched copy of `ck0` that passes only cycles in which `en_err` is high. Each slicer clock takes `en` only while its input is low, so it starts with a whole pulse |
 | clkdiv | `ck0 clk1g clk500 en_err en` | `ck0` divided by 4 and by 8. `en_err` is high for one `ck0` cycle in four and stable around each rising edge of `ck0`. The `ck0` edge that `en_err` passes is the one that raises `clk1g` |
 | bbpd | `qe qx qo qy ck0 ck90 ck180 ck270 up0 dn0 up1 dn1 en` | Alexander votes from the held decisions: `qe` even data (ck0), `qx` edge (ck90), `qo` odd data (ck180), `qy` edge (ck270). The pair up0/dn0 votes on the edge between an even and the next odd bit, and up1/dn1 on the edge between an odd and the next even bit. A vote is cast only where d[n-1] = d[n] != d[n+1]. up means the clock samples late and the VCO must speed up. Each vote is a pulse of one `ck0` period |
 | demux | `qe qx qo qy qerr ck0 ck90 ck180 ck270 clk1g dout0 ... dout15 errq en` | 1:4 of each stream. `dout0..3` are even data bits in time order, `dout4..7` odd data bits with `dout(4+i)` received right after `dout(i)`, `dout8..11` the edges between `dout(i)` and `dout(4+i)`, `dout12..15` the edges after `dout(4+i)`. `errq` is the error decision taken on the same `ck0` edge as the even bit in `dout2` of the same word. All outputs change within 150 ps after a rising edge of `clk1g` and are stable for the rest of its period |

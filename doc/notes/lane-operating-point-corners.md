@@ -18,4 +18,4 @@ With the change, the operating point of the lane deck (schematic, codes_tt) conv
 
 The error slicer's hold latch still has two states at DC, because err_slicer has no `en` port. The lane converged with it at all four corners, and it should get the same NAND keeper.
 
-The release of `en` is not clean. While the ring is held, the inputs of the `ck180` and `ck270` gates are high, so both clocks rise as soon as `en` does, before the ring moves, and the first `ck180` pulse is short (51 ps against about 165 ps at ss_cold, 3 ns lane deck, schematic). The slicers, dfe_sel and the first flops see that partial pulse once at every start, long before the preamble ends. A clock gate that takes `en` only while its own input is low would start every clock with a whole pulse. It is not built yet.
+The release of `en` is not clean. While the ring is held, the inputs of the `ck180` and `ck270` gates are high, so both clocks rise as soon as `en` does, before the ring moves, and the first `ck180` pulse is short (51 ps against about 165 ps at ss_cold, 3 ns lane deck, schematic). The slicers, dfe_sel and the first flops see that partial pulse once at every start, long before the preamble ends. Each slicer clock gate now takes `en` only while its own input is low, so every clock starts with a whole pulse (see the note on the short first pulse of ck180 and ck270).
