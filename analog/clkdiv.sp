@@ -135,8 +135,8 @@ Nnes enr se vss vss nmos_lvt l=20n nfin=1
 Npes enr se vdd vdd pmos_lvt l=20n nfin=1
 Nnk1 k1 enr vss vss nmos_lvt l=20n nfin=1
 Npk1 k1 enr vdd vdd pmos_lvt l=20n nfin=2
-Nnk2 en_err k1 vss vss nmos_lvt l=20n nfin=2
-Npk2 en_err k1 vdd vdd pmos_lvt l=20n nfin=3
+Nnk2 en_err k1 vss vss nmos_lvt l=20n nfin=1            $ en_err drives one NAND input, and 2/3 fins gave a 3 ps edge that collapsed the lane's step at ff_cold
+Npk2 en_err k1 vdd vdd pmos_lvt l=20n nfin=1
 
 * add wire load
 Cw_ckb ckb vss {0.15f*cscale}
