@@ -6,10 +6,10 @@ The lane deck (schematic, codes_tt, the lane bench's options with `gminsteps=0`)
 
 | Variant of the lane deck at ff_cold | Operating point |
 |---|---|
-| Present netlist | fails |
-| With the dummy loads in clkbuf | fails |
-| With the VCO hold devices (`Nmp*`, `Npmp*`) in rvt | fails |
-| With the VCO of commit c601340 (lvt ring, before the slvt ring and stacked mirrors) | converges |
+| Netlist of commit 5d47d99 | fails |
+| Commit 5d47d99 with 1.5 to 4 fF on the clkbuf dummy outputs | fails |
+| Commit 7906bbc with the VCO hold devices (`Nmp*`, `Npmp*`) in rvt | fails |
+| Commit 7906bbc with the VCO of commit c601340 (lvt ring, before the slvt ring and stacked mirrors) | converges |
 
 The clock path alone (bias, vco, idac, cp and clkbuf, as in the model's clock deck) converges at ff_cold in source stepping with the present VCO, so the failure needs the rest of the lane as well.
 
