@@ -144,9 +144,9 @@ Ndmen dke ck_err vss vss nmos_lvt l=20n nfin=10
 Ndmep dke ck_err vdd vdd pmos_lvt l=20n nfin=10
 
 * load the dummy outputs
-* On wire load alone these outputs swung the supply in under 2 ps, and the lane and the model's
-* clock deck lost their time step on those edges at ff_cold. Each load slows its edge to about
-* 7 ps at ff_cold, as fast as the live gate outputs g0 to g3 and no faster.
+* On wire load alone these outputs switched in 1.5 to 2.5 ps (20-80%) at ff_cold, and the lane and
+* the model's clock deck lost their time step on those edges. With these loads they take 4 to 5 ps,
+* near the 6 to 8 ps of the live gate outputs g0 to g3.
 Cl_dl dl vss {2f*cscale}                                $ 4/5 fins
 Cl_dk1 dk1 vss {6f*cscale}                              $ 32/32 fins
 Cl_dk3 dk3 vss {6f*cscale}

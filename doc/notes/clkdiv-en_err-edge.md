@@ -6,7 +6,7 @@ With the clkbuf dummy outputs loaded, lane decks at ff_cold (schematic, VCO of c
 
 ## Cause
 
-The `en_err` driver in clkdiv had 2/3 fins for a load of one NAND input in clkbuf (2/3 fins of gate) and its wire. At ff_cold its 20-80% rise took 3.0 ps in a test deck of the driver and its load, equal to the maximum step, while the live clock gates take about 7 ps. The model's clock deck ties `en_err` to the supply, so only the lane sees this edge.
+The `en_err` driver in clkdiv had 2/3 fins for a load of one NAND input in clkbuf (2/3 fins of gate) and its wire. At ff_cold its 20-80% rise took 3.0 ps in a test deck of the driver and its load, equal to the maximum step, while the live clock gate outputs take 6 to 8 ps. The model's clock deck ties `en_err` to the supply, so only the lane sees this edge.
 
 ## Fix
 
@@ -16,3 +16,4 @@ The driver is 1/1 fins, which gives a 6.1 ps rise at ff_cold. `en_err` changes o
 |---|---|---|
 | codes_tt, fine 127 | stops at 0.963 ns | runs 8 ns |
 | fine 120 | stops at 6.53 ns | runs 8 ns |
+| fine 133 | not run | runs 8 ns |
