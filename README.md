@@ -72,13 +72,13 @@ The benches' CPU seconds a corner (tt, ss_hot, ss_cold, ff_cold) are slicer 174,
 | VCO figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Nearest band to 4 GHz, fine at mid-scale | none | 18, 3.995 GHz | 28, 3.990 GHz | 27, 4.009 GHz | 5, 4.024 GHz |
-| Band error (%) | 2 or less | 0.13 | 0.25 | 0.23 | 0.60 |
+| Band error (%) | 2 or less | 0.12 | 0.25 | 0.23 | 0.60 |
 | Least overlap of adjacent bands (%) | 0 or more | 11.9 | 7.7 | 10.1 | 15.8 |
-| Fine range over the largest band step | 1.3 or more (project) | 4.81 | 3.13 | 3.69 | 6.71 |
-| Fine codes left after the opposite temperature extreme | 0 or more (project) | not run | 59.5 | 25.5 | 70.1 |
-| CPU seconds of the bench | none | 245 | 371 | 394 | 413 |
+| Fine range over the largest band step | 1.3 or more (project) | 4.79 | 3.13 | 3.69 | 6.70 |
+| Fine codes left after the opposite temperature extreme | 0 or more (project) | not run | 59.5 | 25.5 | 70.4 |
+| CPU seconds of the bench | none | 262 | 371 | 394 | 604 |
 
-The VCO records are `doc/runs/vco_CORNER.txt`. Those at tt and ss_hot ran on commit 61ae43f while edits to the documents were not yet committed, and those at ss_cold and ff_cold on commit fbc9ffa, whose circuits are the same. The drift room is the least number of fine codes left when lock taken at one temperature extreme, with the band held, is carried to the other, at 0.665 and 0.735 V. The ss ring still runs 4.1% faster at -40 C than at 125 C, and ss_cold has the least room.
+The VCO records are `doc/runs/vco_CORNER.txt`. The one at tt ran on commit d46c647 and the one at ff_cold on commit aa46b5a, whose circuits are the same, with the loaded clkbuf dummies and the clock gate latches. Those at ss_hot (commit 61ae43f, with edits to the documents not yet committed) and ss_cold (commit fbc9ffa) ran before those two clkbuf changes. The drift room is the least number of fine codes left when lock taken at one temperature extreme, with the band held, is carried to the other, at 0.665 and 0.735 V. The ss ring still runs 4.1% faster at -40 C than at 125 C, and ss_cold has the least room.
 
 The summer's gain spreads from 0.86 at ss_hot to 1.24 at ff_cold, because gm/ID moves with temperature. Degeneration narrowed it only to a ratio of 1.34 and cost gain at ss_hot, where the eye is smallest, so none was added, and the model takes the gain of each corner.
 
@@ -88,15 +88,15 @@ The link model is characterised by transistor decks at each corner and then runs
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Lock and adaptation, 18 dB channel (us) | 200 or less | 123.5 | 125.0 | 125.0 | no figure |
-| Lock and adaptation, 6 dB channel (us) | 200 or less | 132.7 | 125.0 | 134.2 | no figure |
-| Frequency offset held, either sign (ppm) | 200 or more | 400 | 400 | 400 | no figure |
-| Sinusoidal jitter tolerance at 4 MHz (UIpp) | 0.4 or more (stretch) | 0.8 | 0.8 | 0.8 | no figure |
-| Estimated margin at 1e-12, 18 dB channel (mV) | 0 or more (stretch) | 71.4 | 61.9 | 85.2 | no figure |
-| Bits compared after lock, every run | none | 80000 | 80000 | 80000 | |
-| CPU seconds of the bench | none | 422 | 433 | 461 | |
+| Lock and adaptation, 18 dB channel (us) | 200 or less | 132.6 | 124.5 | 125.0 | 133.7 |
+| Lock and adaptation, 6 dB channel (us) | 200 or less | 132.6 | 125.0 | 134.2 | 133.7 |
+| Frequency offset held, either sign (ppm) | 200 or more | 400 | 400 | 400 | 400 |
+| Sinusoidal jitter tolerance at 4 MHz (UIpp) | 0.4 or more (stretch) | 0.8 | 0.8 | 0.8 | 0.8 |
+| Estimated margin at 1e-12, 18 dB channel (mV) | 0 or more (stretch) | 71.2 | 61.0 | 84.8 | 68.4 |
+| Bits compared after lock, every run | none | 80000 | 80000 | 80000 | 80000 |
+| CPU seconds of the bench | none | 436 | 402 | 397 | 377 |
 
-The records are `doc/runs/model_tt.txt` and `model_ss_cold.txt` (commit 61ae43f) and `model_ss_hot.txt` (commit 40bd497, whose circuits, model and decks differ from 61ae43f only in the clock deck's gmin stepping). Every closed-loop run had no bit error in its compared bits and no restart. At ff_cold the model's clock deck stops at 3.14 ns with a collapsed time step, the same failure as the lane's at that corner (`doc/runs/model_ff_cold.txt`), so the model gives no figure there and the rows stay in `signoff/pending`. Starting bands 0 and 31 give the same lock time, because `rx_ctrl` starts its band search from band 16 after every reset.
+The records are `doc/runs/model_CORNER.txt`, at tt and ff_cold on commit d46c647, at ss_hot on 8c477aa and at ss_cold on 8d86ac4, whose model decks and circuits are the same (the later commits change clkdiv, which no model deck holds, and documents). Every closed-loop run had no bit error in its compared bits and no restart. The model's clock deck ran at ff_cold once the clkbuf dummy outputs were loaded (see `doc/notes/lane-ff_cold-timestep.md`). Starting bands 0 and 31 give the same lock time, because `rx_ctrl` starts its band search from band 16 after every reset.
 
 At tt the logic found band 18, fine 134, DT weight 11, IIR weight 2 at tau code 1, trims -3, +5, +6 and -4, and error threshold 46 on the 18 dB channel, with the slicer offsets of mismatch seed alder. The transistor lane does not take these codes yet.
 
