@@ -16,6 +16,6 @@ Each dummy output carries a capacitor that slows its edge to 4 to 5 ps at ff_col
 |---|---|---|
 | Model clock deck, 24.6 ns | stops at 3.14 ns | runs through |
 | Lane deck with the earlier VCO (commit c601340), codes_tt | stops at 0.62 ns | runs 3 ns and 8 ns, but other codes stop on the `en_err` edge |
-| Model bench (`signoff sim ... model --corner ff_cold`) | no figure | every row met, lock 133.7 us long, 124.5 us short |
+| Model bench (`signoff sim ... model --corner ff_cold`) | no figure | every row met, lock in 133.7 us on both channels (`doc/runs/model_ff_cold.txt`) |
 
 Other lane decks at ff_cold still stopped on a second fast edge, that of `en_err` (see the note on the fast en_err edge). The lane deck with the present VCO finds no operating point at ff_cold (source stepping fails), with or without the capacitors, so its transient at ff_cold was run with the VCO of commit c601340. See the note on the lane operating point with the present VCO.
