@@ -19,3 +19,7 @@ Each dummy output carries a capacitor that slows its edge to 4 to 5 ps at ff_col
 | Model bench (`signoff sim ... model --corner ff_cold`) | no figure | every row met, lock in 133.7 us on both channels (`doc/runs/model_ff_cold.txt`) |
 
 Other lane decks at ff_cold still stopped on a second fast edge, that of `en_err` (see the note on the fast en_err edge). The lane deck with the present VCO finds no operating point at ff_cold (source stepping fails), with or without the capacitors, so its transient at ff_cold was run with the VCO of commit c601340. See the note on the lane operating point with the present VCO.
+
+## Effect on the clock balance
+
+The loaded dummies draw less Miller charge from the clocks they balance, so the balance moved. In the clock path testbench (`bench/blocks/clk_path.sp`, schematic, tt, the lane's loads, 2 ps step) the largest quadrature error went from 0.53 ps to 1.06 ps and `ck_err` from 0.04 ps to 1.13 ps ahead of `ck0`, with the clock gate latches and the smaller `en_err` driver also in. The `ck0` duty cycle went from 60.9% to 61.5% and clkbuf from 76 uW to 98 uW. The dummy sizes were not retuned for this.
