@@ -10,7 +10,7 @@ The dummy inverters that balance the clock loads in clkbuf (32/32 fins on `ck90`
 
 ## Fix
 
-Each dummy output carries a capacitor that slows its edge to 4 to 5 ps at ff_cold, near the live gate outputs: 6 fF on `dk1` and `dk3`, and 2 fF on `dke` and `dl`, all scaled by `cscale`. They add about 31 uW at tt. The maximum step stays 3 ps and no solver option was changed.
+Each dummy output carries a capacitor that slows its edge to 4 to 5 ps at ff_cold, near the live gate outputs: 6 fF on `dk1` and `dk3`, and 2 fF on `dke` and `dl`, all scaled by `cscale`. Together with the clock gate latches they raise clkbuf from 76 uW to 98 uW at tt. The maximum step stays 3 ps and no solver option was changed.
 
 | Run (schematic, ff_cold, 3 ps) | Before | After |
 |---|---|---|
