@@ -93,6 +93,10 @@ To run the sign-off bench at one corner, use `signoff sim signoff/rx_lane.toml m
 
 Every closed-loop run assumes 1 mV rms of noise at every slicer and 0.01 UI rms of random jitter on every slicer clock, with fixed seeds, and prints both. Note that `rx_ctrl` drives band 16 from reset, before the VCO is enabled, so the starting band only sets the ring's state before the logic's first code and the two runs of each channel are the same. The bench writes the codes that the logic found on the 18 dB channel, as they stood when the lock flag rose, to `codes_CORNER.txt` in `$SIGNOFF_DIR` in the format of `bench/lane/codes_tt.txt`, and prints them. The charge-pump gear is not in that format. At lock it is the tracking gear.
 
+### Codes for the transistor lane
+
+The lane bench runs the same script as `bash bench/model/model.sh codes` before its transistor deck. In that mode the characterisation takes the 18 dB front end only (`CHARACTERIZE_CHANNELS=18`), and `link_loop --runs codes` makes one bring-up from band 0 on the 18 dB channel with no jitter sweep and no frequency-offset runs. The band that the logic chose is then measured at its fine code and 24 codes either side with `bench/model/band.sp`, the points are added to the VCO table, and the logic runs again from reset on the corrected table. The transistor lane holds its fine code, so it needs the ring's frequency at that code to within the tracking gear's reach of about 0.1%, and the interpolation between the clock deck's bands is off by up to about 0.4% (`doc/notes/model-band-interpolation.md`). The bench prints `model_passes` and each measured point as `vco_band_B_fine_F_ghz`, and the codes of the last pass go to the lane. The model bench itself keeps the interpolated table.
+
 ### Closed-loop results
 
 These are model figures, from parameters characterised on the schematic, with slicer offsets of seed alder. Each corner is one run of `signoff sim signoff/rx_lane.toml model --corner CORNER` on commit 4f94465.
@@ -136,7 +140,7 @@ build/model/link_loop --params build/recorded/model/model_params --offsets offse
 | `--seed` | 1 | Seed of every random source |
 | `--reference-eye-mv` | none | Eye height to compare with, for `eye_model_error_pct` |
 
-`link_loop` takes `--params`, `--offsets`, `--corner` (the name in the codes file), `--codes-out`, `--noise-mv` (default 1) and `--rj-ui` (default 0.01).
+`link_loop` takes `--params`, `--offsets`, `--corner` (the name in the codes file), `--codes-out`, `--noise-mv` (default 1), `--rj-ui` (default 0.01) and `--runs` (`all`, the default, or `codes` for the lane's single bring-up).
 
 The open-loop run follows the lane bench: the source starts at 0.5 ns, the charge pump is in the acquisition gear for the 128-bit preamble and in the tracking gear after it, and the VCO starts at 0.32 ns. Eye height and width use the measurement tools' definition (`meas/lib/eye.cpp`) over the data instants of the lane's eye window, so `eye_height_mv` is the inner differential opening at the summer output at the data sampling instants over the compared bits. `eye_height_all_bits_mv` is the opening at the nominal instants over every compared bit of a long run. Errors are counted on the data decisions in the same window, aligned to the sent bits.
 
