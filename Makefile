@@ -42,7 +42,7 @@ lane: meas model
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for corner in $(CORNERS); do \
 	  $(PYTHON) tools/plot_eye.py build/records/lane_$$corner/spec/lane/$$corner/eye.txt \
-	    --out doc/eye_$$corner.png --title "18 dB channel, $$corner, schematic, doc/runs/lane_$$corner.txt" || status=1; \
+	    --out doc/eye_$$corner.png --title "$$corner, 18 dB channel, schematic, lane_$$corner.txt" || status=1; \
 	done; exit $$status
 
 # recorded runs into doc/runs, not part of CI

@@ -253,3 +253,38 @@ The typical lane was read against its netlists and tried at the other corners wi
      - Margin near the rail
      - Not fixed. The bench should print the room for the worst position within a band.
      - Pending ``vco_drift_worst_position``.
+
+Lane at every corner
+--------------------
+
+These findings came from the first lane runs at every corner on the codes of the closed loop, with mismatch seed alder. Figures are from the schematic unless a row says model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With the stacked-mirror VCO and ``lvt`` hold devices, the lane's operating point failed at ss_cold and ff_cold (source stepping gave up, every node at nan). The lane had not run at those corners since the VCO change, because it had no codes there. A deck of ``bias``, ``vco`` and ``idac`` alone failed in the same way.
+     - Blocks the lane at ss_cold and ff_cold
+     - The ring's hold devices are ``slvt``. The other flavour changes that converged moved the ring's frequency by up to 12% (``doc/notes/vco-slvt-hold-operating-point.md``).
+     - The lane bench at every corner, and the operating point of the whole lane at four corners in short decks.
+   * - L2
+     - The model interpolates the ring's period between the clock deck's bands, 0.35% off at band 18 at tt, so the lane's held fine code ran the ring 0.2% fast with every vote down, and the sampling instant drifted 0.3 UI over the compared bits (eye 104.5 mVppd against 169.9 mVppd in the model).
+     - Degrades the lane's eye, hides behind the model's own rows
+     - The lane bench measures the chosen band at its fine code and 24 codes either side and runs the logic again on the corrected table (``doc/notes/model-band-interpolation.md``).
+     - The lane's ``votes_up``, ``votes_down`` and ``eye_center_offset_ui`` at every corner, and ``model_agreement``.
+   * - L3
+     - At ss_hot the IIR tap's response creeps by about 0.5 mV every 100 ps for over a nanosecond after its RC has settled, so the model's 1% check stopped the eye comparison.
+     - Blocks the model comparison at ss_hot
+     - Every IIR record of the taps deck lasts 2.5 ns longer (``doc/notes/model-iir-slow-creep.md``). The node behind the creep was not found.
+     - The check of ``link_model`` in the lane bench at every corner.
+   * - L4
+     - The lane's 128-bit preamble was set before the lane ran on trained codes. At tt the ck0 phase against the data settled within 0.05 UI by bit 15 in the acquisition gear.
+     - CPU only
+     - The preamble is 64 bits, which saves about a fifth of the lane's CPU time.
+     - ``eye_center_offset_ui`` and the votes at every corner.

@@ -17,28 +17,38 @@ iref ─ bias ─► every tail
 
 Every figure here is from the schematic (no layout exists yet) or from the link model, as each table says, and names its record in `doc/runs/`. A record holds the commit it ran on, the command, every figure that the bench printed and its CPU seconds. Where not stated otherwise, the block records ran on commit 61ae43f.
 
-### Lane at tt
+### Lane at every corner
 
-The transistor lane runs at tt on codes set by hand in `bench/lane/codes_tt.txt`, and without mismatch. It simulates 276 bits through the 18 dB channel and compares 136 of them after a 128-bit preamble, and the eye is measured at the same 136 bits.
+The lane bench first trains the codes of its corner: it characterises the blocks on transistors, runs the Verilated logic in closed loop on the model from supply-good to lock on the 18 dB channel, with the slicer offsets of mismatch seed alder, and measures the chosen band around its fine code so that the held code runs the ring at the data rate (`doc/model.md`). The transistor lane then runs on those codes, with the input-pair offsets of seed alder on the CTLE, summer, both taps and all five slicers. It simulates 212 bits through the 18 dB channel and compares 136 of them after a 64-bit preamble in the acquisition gear, and the eye is measured at the same 136 bits. The open-loop model then runs the same bits on the same codes, and `eye_model_error_pct` compares its eye height with the lane's.
 
-| Figure | Limit of the specification | Value at tt | Record |
-|---|---|---|---|
-| PRBS7 errors through the 18 dB channel | 0 | 0 of 136 bits | `lane_tt_fine127.txt` |
-| Eye height at the summer output | 40 mVppd, at the slow corners | 133.4 mVppd | `lane_tt_fine127.txt` |
-| Eye width at the summer output | 0.35 UI, at the slow corners | 0.88 UI | `lane_tt_fine127.txt` |
-| Energy of the analog and clock path | 1.5 pJ/bit | 0.39 pJ/bit (4.42 mA) | `lane_tt_fine127.txt` |
-| Quadrature error of the slicer clocks, and ck_err against ck0 | none | 0.35 ps and -0.07 ps | `lane_tt_fine127.txt` |
-| CPU time of the lane bench | none | 1831 s on a loaded machine, 6.6 s a simulated bit | `lane_tt_fine127.txt` |
+| Figure | Limit of the specification | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| PRBS7 errors through the 18 dB channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | no figure |
+| Eye height at the summer output (mVppd) | 40, at the slow corners | 156.9 | 140.1 | 181.6 | no figure |
+| Eye width at the summer output (UI) | 0.35, at the slow corners | 0.87 | 0.86 | 0.82 | no figure |
+| Model's eye height on the same bits and codes (mVppd) | | 169.2 | 140.0 | 196.2 | no figure |
+| Model against lane, eye height (%) | 20 or less | 7.8 | 0.06 | 8.1 | no figure |
+| Energy of the analog and clock path (pJ/bit) | 1.5, at tt | 0.39 (4.47 mA) | 0.31 | 0.30 | no figure |
+| Eye centre from the sampling instant (UI) | none | -0.023 | -0.040 | -0.028 | |
+| Votes up and down over the compared bits | none | 22, 12 | 34, 0 | 23, 11 | |
+| Quadrature error, and ck_err against ck0 (ps) | none | 0.95, -1.15 | 1.35, -1.57 | 1.20, -1.41 | |
+| Summer common mode at the codes (mV) | none | 498 | 471 | 475 | |
+| Codes: band and fine | | 18, 128 | 28, 131 | 27, 118 | |
+| Codes: DT weight, IIR weight and tau | | +12, +2 at 1 | +11, +11 at 1 | +6, +1 at 9 | |
+| Codes: trims (even, odd, edge90, edge270) and error threshold | | -3, +5, +5, -4; 47 | -3, +5, +6, -4; 42 | -3, +5, +6, -4; 53 | |
+| CPU seconds of the bench (lane deck alone) | 1500 planned | 1581 (1295) | 1476 (1196) | 1718 (1370) | |
+
+The records are `doc/runs/lane_CORNER.txt`, from `make lane` on commit 3a0d92c, with the four corners and four VCO records running at once on 8 cores, so the CPU figures are those of a loaded machine. At ff_cold the lane's transient stopped at 2.30 ns with a collapsed time step (`doc/runs/lane_ff_cold.txt`), so that corner has no lane figure and its rows stay in `signoff/pending`. The closed loop took two passes at tt and ss_hot and three at ss_cold, where the first pass chose band 26 and the measured table moved the logic to band 27.
+
+At ss_hot every vote in the compared window was up, because the ring ran slightly slow at the held fine code, so the sampling instant drifted by about 0.04 UI over the compared bits. The eye stayed open and centred within 0.04 UI, with no error. In the acquisition gear the ck0 phase against the data settled within 0.05 UI by bit 15 at tt, which sized the 64-bit preamble.
 
 ![Summer-output eye at tt on the 18 dB channel, schematic](doc/eye_tt.png)
+![Summer-output eye at ss_hot on the 18 dB channel, schematic](doc/eye_ss_hot.png)
+![Summer-output eye at ss_cold on the 18 dB channel, schematic](doc/eye_ss_cold.png)
 
-The picture is drawn from the eye data of the same run.
+Each picture is drawn from the eye data of the record of its corner.
 
-These figures come from `LANE_CODES=FILE tools/record.sh lane tt fine127`, where FILE was `bench/lane/codes_tt.txt` with the fine code set to 127, as it now is. The run was on commit 40bd497, and the analog netlists and the lane bench have not changed since. The same run at fine 130 and 133 (`lane_tt_fine130.txt`, `lane_tt_fine133.txt`) also had 0 errors of 136, with 134.9 and 135.9 mVppd, but its eye centre moved 0.06 and 0.10 UI off the sampling instant and every one of the 35 votes was down, so the lane's ring ran faster than its tracking gear could correct. At fine 127 the votes went both ways (25 up, 10 down) and the eye centre sat 0.005 UI from the sampling instant. The lane also prints the mean pad differential over the preamble (8.7 mV), the lowest CTLE and summer tail voltages (0.137 V and 0.219 V) and the summer common mode at the codes (498 mV).
-
-The eye is lower than the 169 mVppd of the earlier lane (`lane_tt.txt`, commit 26d46d1), because the summer's tail was cut for its common mode at ss_cold, which lowered its gain at tt from 1.22 to 1.07 (`doc/notes/summer-common-mode.md`). Both tap weights at zero gave 137 mVppd on that earlier lane (`lane_tt_no_taps.txt`), and no run with the taps at zero was made on this one.
-
-The lane deck runs with a maximum time step of 3 ps (`LANE_MAX_STEP`). `make lane-step` checked it against 1.5 ps at tt on the earlier lane, in the records `lane_tt_step3p.txt` (commit 48125d8) and `lane_tt_step1p5.txt` (commit 26d46d1).
+The lane deck runs with a maximum time step of 3 ps (`LANE_MAX_STEP`). `make lane-step` checked it against 1.5 ps at tt on an earlier lane with codes set by hand and a 128-bit preamble, in the records `lane_tt_step3p.txt` (commit 48125d8) and `lane_tt_step1p5.txt` (commit 26d46d1).
 
 | Maximum step | Errors | Eye height | Eye width | Eye centre | Votes up, down | CPU |
 |---|---|---|---|---|---|---|
@@ -46,6 +56,8 @@ The lane deck runs with a maximum time step of 3 ps (`LANE_MAX_STEP`). `make lan
 | 1.5 ps | 0 of 136 | 171.0 mVppd | 0.820 UI | +0.020 UI | 1, 34 | 2714 s |
 
 Halving the step moves the eye height by 2.1 mVppd (1.3%) and the width by 0.03 UI. The recovered clock phase is not settled, however. The eye centre moves by 0.035 UI (4.4 ps) against the clock and the vote balance changes, so the 3 ps step holds the eye height and width to about 1% and 0.03 UI but the sampling phase only to about 4 ps. No run at a smaller step was made.
+
+The records `lane_tt_fine127.txt`, `lane_tt_fine130.txt`, `lane_tt_fine133.txt` and `lane_tt_no_taps.txt` are earlier lanes at tt on codes set by hand (`bench/lane/codes_tt.txt`), without mismatch and with a 128-bit preamble. They are kept as the history behind the fine-code and tap findings in `doc/notes/`.
 
 ### Blocks at every corner
 
@@ -71,14 +83,14 @@ The benches' CPU seconds a corner (tt, ss_hot, ss_cold, ff_cold) are slicer 174,
 
 | VCO figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Nearest band to 4 GHz, fine at mid-scale | none | 18, 3.995 GHz | 28, 3.990 GHz | 27, 4.009 GHz | 5, 4.024 GHz |
-| Band error (%) | 2 or less | 0.12 | 0.25 | 0.23 | 0.60 |
+| Nearest band to 4 GHz, fine at mid-scale | none | 18, 3.995 GHz | 28, 3.990 GHz | 27, 4.010 GHz | 5, 4.024 GHz |
+| Band error (%) | 2 or less | 0.13 | 0.25 | 0.24 | 0.60 |
 | Least overlap of adjacent bands (%) | 0 or more | 11.9 | 7.7 | 10.1 | 15.8 |
-| Fine range over the largest band step | 1.3 or more (project) | 4.79 | 3.13 | 3.69 | 6.70 |
-| Fine codes left after the opposite temperature extreme | 0 or more (project) | not run | 59.5 | 25.5 | 70.4 |
-| CPU seconds of the bench | none | 262 | 371 | 394 | 604 |
+| Fine range over the largest band step | 1.3 or more (project) | 4.79 | 3.15 | 3.68 | 6.68 |
+| Fine codes left after the opposite temperature extreme | 0 or more (project) | not run | 59.5 | 24.8 | 70.4 |
+| CPU seconds of the bench | 180 planned | 337 | 500 | 496 | 562 |
 
-The VCO records are `doc/runs/vco_CORNER.txt`. The one at tt ran on commit d46c647 and the one at ff_cold on commit aa46b5a, whose circuits are the same, with the loaded clkbuf dummies and the clock gate latches. Those at ss_hot (commit 61ae43f, with edits to the documents not yet committed) and ss_cold (commit fbc9ffa) ran before those two clkbuf changes. The drift room is the least number of fine codes left when lock taken at one temperature extreme, with the band held, is carried to the other, at 0.665 and 0.735 V. The ss ring still runs 4.1% faster at -40 C than at 125 C, and ss_cold has the least room.
+The VCO records are `doc/runs/vco_CORNER.txt`, all on commit 9774330 (the circuits of 3a0d92c), with the slvt hold devices, the loaded clkbuf dummies and the clock gate latches. They ran beside the four lane records on 8 cores, so their CPU figures are those of a loaded machine. The bench at tt exits 1 because it runs no drift deck there, so `vco_drift_room` has no value at tt, where the row does not apply. The drift room is the least number of fine codes left when lock taken at one temperature extreme, with the band held, is carried to the other, at 0.665 and 0.735 V. The ss ring still runs 4.1% faster at -40 C than at 125 C, and ss_cold has the least room.
 
 The summer's gain spreads from 0.86 at ss_hot to 1.24 at ff_cold, because gm/ID moves with temperature. Degeneration narrowed it only to a ratio of 1.34 and cost gain at ss_hot, where the eye is smallest, so none was added, and the model takes the gain of each corner.
 
@@ -88,17 +100,15 @@ The link model is characterised by transistor decks at each corner and then runs
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Lock and adaptation, 18 dB channel (us) | 200 or less | 132.6 | 124.5 | 125.0 | 133.7 |
-| Lock and adaptation, 6 dB channel (us) | 200 or less | 132.6 | 125.0 | 134.2 | 133.7 |
+| Lock and adaptation, 18 dB channel (us) | 200 or less | 123.5 | 125.0 | 134.2 | 124.5 |
+| Lock and adaptation, 6 dB channel (us) | 200 or less | 123.5 | 124.5 | 125.0 | 125.0 |
 | Frequency offset held, either sign (ppm) | 200 or more | 400 | 400 | 400 | 400 |
 | Sinusoidal jitter tolerance at 4 MHz (UIpp) | 0.4 or more (stretch) | 0.8 | 0.8 | 0.8 | 0.8 |
-| Estimated margin at 1e-12, 18 dB channel (mV) | 0 or more (stretch) | 71.2 | 61.0 | 84.8 | 68.4 |
+| Estimated margin at 1e-12, 18 dB channel (mV) | 0 or more (stretch) | 71.6 | 60.5 | 84.8 | 66.2 |
 | Bits compared after lock, every run | none | 80000 | 80000 | 80000 | 80000 |
-| CPU seconds of the bench | none | 436 | 402 | 397 | 377 |
+| CPU seconds of the bench | 300 planned | 302 | 299 | 348 | 330 |
 
-The records are `doc/runs/model_CORNER.txt`, at tt and ff_cold on commit d46c647, at ss_hot on 8c477aa and at ss_cold on 8d86ac4, whose model decks and circuits are the same (the later commits change clkdiv, which no model deck holds, and documents). Every closed-loop run had no bit error in its compared bits and no restart. The model's clock deck ran at ff_cold once the clkbuf dummy outputs were loaded (see `doc/notes/lane-ff_cold-timestep.md`). Starting bands 0 and 31 give the same lock time, because `rx_ctrl` starts its band search from band 16 after every reset.
-
-At tt the logic found band 18, fine 134, DT weight 11, IIR weight 2 at tau code 1, trims -3, +5, +6 and -4, and error threshold 46 on the 18 dB channel, with the slicer offsets of mismatch seed alder. The transistor lane does not take these codes yet.
+The records are `doc/runs/model_CORNER.txt`, all on commit 3a0d92c. Those at ss_cold and ff_cold were made while edits to `doc/model.md` were not yet committed, which no bench reads. Every closed-loop run had no bit error in its compared bits and no restart. Starting bands 0 and 31 give the same lock time, because `rx_ctrl` starts its band search from band 16 after every reset. The codes that the lane runs on come from the lane bench's own closed loop, in the table above.
 
 The logic bench (`doc/runs/logic_tt.txt`) runs the Icarus reset test, the module testbenches in Verilator and Icarus, and the closed loop on a model made from stated equations. On commit 61ae43f it printed 0 unknown outputs after reset, 0 module failures and 0 closed-loop failures, in 222 CPU seconds. `make rtl-lint` maps the logic to about 7 600 generic cells, 1 348 of them flops, in Yosys.
 
@@ -125,7 +135,7 @@ Every block of the data and clock path is a hand-written transistor subcircuit i
 | cp | `analog/cp.sp` | Proportional current steering with acquisition and tracking gears |
 | demux | `analog/demux.sp` | 1:4 of every sample stream and retiming of the error bit |
 
-The training logic is SystemVerilog in `rtl/`, with `rx_ctrl` as its top (`doc/logic.md`). The C++ link model in `model/` runs it through Verilator in closed loop, with parameters from transistor decks of the same corner (`doc/model.md`). The mismatch table in `bench/mismatch/` gives 16 fixed seeds of input-pair offsets by lane instance name. The slicer bench and the model read it. The lane bench does not run the closed loop yet, so the transistor lane runs at tt only, on codes set by hand and without mismatch. `signoff/pending` lists every row and part that is not met or not built, with its reason.
+The training logic is SystemVerilog in `rtl/`, with `rx_ctrl` as its top (`doc/logic.md`). The C++ link model in `model/` runs it through Verilator in closed loop, with parameters from transistor decks of the same corner (`doc/model.md`). The mismatch table in `bench/mismatch/` gives 16 fixed seeds of input-pair offsets by lane instance name. The slicer bench, the model and the lane read it, the last two at seed 1 (alder). The lane bench trains its codes on the model of its corner before it runs the transistor lane. `signoff/pending` lists every row and part that is not met or not built, with its reason.
 
 ## Getting started
 
@@ -136,17 +146,17 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ with C++17, 
 | `make` | Builds the measurement tools in `build/meas/` and the link model with the Verilated logic in `build/model/` |
 | `make test` | Runs the unit and tool tests of `meas/` and `model/`, the channel check and the plot check, then `signoff run signoff/rx_lane.toml` whole. This is the test command that CI runs |
 | `make plot-check` | Runs both plot tools once on the small cases in `tests/cases/` |
-| `make lane` | Recorded run of the lane at tt into `doc/runs/lane_tt.txt`, then draws `doc/eye_tt.png` from it |
+| `make lane` | Recorded runs of the lane at the four corners at once into `doc/runs/lane_CORNER.txt`, then draws `doc/eye_CORNER.png` from each |
 | `make record BENCH=lane CORNER=tt [LABEL=name]` | Recorded run of one bench at one corner into `doc/runs/BENCH_CORNER[_LABEL].txt` |
-| `make lane-record` | The same recorded run without the picture. `make lane-cpu` is this run, whose record gives the CPU seconds |
-| `make lane-no-taps` | Recorded run of the lane at tt with both tap weights at zero |
+| `make lane-record [CORNER=name]` | One recorded lane run (tt unless named) without the picture. `make lane-cpu` is this run at tt, whose record gives the CPU seconds |
+| `make lane-no-taps` | Recorded run of the lane at tt on the codes set by hand in `bench/lane/codes_tt.txt` with both tap weights at zero |
 | `make lane-step` | Recorded runs of the lane at tt with a maximum time step of 1.5 ps and 3 ps, both at once |
 | `make channel-record` | Recorded run of the channel check |
 | `make logic` | Reset test, module testbenches and closed-loop bench of the logic |
 | `make rtl-lint` | Verilator lint of `rtl/` and a Yosys synthesis with its cell count |
 | `make crossed` | Every block testbench at the four crossed corners of `bench/crossed/crossed.toml`, outside CI, into `doc/runs/crossed/` |
 
-Every figure in the documents names the record it comes from. A record holds the commit it ran on, the command, every `name = number` line that the bench printed, the exit status and the CPU seconds of the run (user plus system time of all its processes), and it is written when the run fails too. Note that `signoff sim` exits with 1 while any row of the bench is unmeasured, so a lane record shows exit status 1 until the lane prints `eye_model_error_pct`. Read the row lines at the end of the record to see which rows were met. The lane bench takes its codes from `LANE_CODES` and its maximum time step from `LANE_MAX_STEP` (default `3p`) when they are set, and the record lists both.
+Every figure in the documents names the record it comes from. A record holds the commit it ran on, the command, every `name = number` line that the bench printed, the exit status and the CPU seconds of the run (user plus system time of all its processes), and it is written when the run fails too. Note that `signoff sim` exits with 1 while any row of the bench is unmeasured or missed. Read the row lines at the end of the record to see which rows were met. The lane bench trains its own codes, and takes a codes file from `LANE_CODES` in their place, the mismatch seed from `LANE_SEED` (default alder) and its maximum time step from `LANE_MAX_STEP` (default `3p`) when they are set, and the record lists them.
 
 ## Sign-off
 
@@ -162,8 +172,9 @@ Each `[[fault]]` of `signoff/rx_lane.toml` is a patch in `tests/faults/` that th
 |---|---|---|
 | `freq_acq_farther_band.patch` | The band comparison in `freq_acq` is reversed, so the farther of the two counted bands is kept | logic_modules |
 | `slicer_trim_bits_crossed.patch` | Trim bits t3 and t4 are crossed at the slicer's code buffers | offset_residual |
+| `ctle_drains_crossed.patch` | The drains of the CTLE input pair are crossed, so the front end inverts the data | ppm_hold |
 
-The faults check of `signoff run` reruns each row on the patched copy. The logic slip fails the nearer-band checks of `tb_freq_acq`, while every check of the final frequency error still passes, because the fine search makes up the band error. The crossed trim bits leave the trim range unchanged, because the end codes set every bit, and move the residual offset of the seeds whose calibration ends on codes 8 to 23. At ff_cold, where the trim step is largest, the worst seed ends below code 8, so that corner stays met and the fault is caught at the other corners.
+The faults check of `signoff run` reruns each row on the patched copy. The logic slip fails the nearer-band checks of `tb_freq_acq`, while every check of the final frequency error still passes, because the fine search makes up the band error. The crossed trim bits leave the trim range unchanged, because the end codes set every bit, and move the residual offset of the seeds whose calibration ends on codes 8 to 23. At ff_cold, where the trim step is largest, the worst seed ends below code 8, so that corner stays met and the fault is caught at the other corners. The crossed CTLE drains leave lock, calibration and adaptation working, because none of them depends on the data's polarity, but every decision after lock is the complement of the bit sent, so the model's frequency-offset runs end in errors and `ppm_hold` falls from 400 to 0 ppm (`tests/faults/README.md`). That fault reruns the model bench at each of the four corners, about 300 CPU seconds each, over the 3 minutes a corner planned for a fault.
 
 ## Testbench conditions
 
