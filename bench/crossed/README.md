@@ -68,7 +68,7 @@ All figures are from the schematic, without layout, in the `make crossed` runs r
 
 The diagnostic `charge_op` bench (`bench/crossed/charge_op.sp`) takes the operating point of the fast-charge loop with `chg` high. Its record explains the two `frontend_charge` stops, which are described in `doc/notes/rx_term-charge-target-ff-hot.md`.
 
-The band testbench `vco_bands`, which prints the figures of the rows vco_band_error and vco_band_overlap, gave no figure. It ran `bench/blocks/vco_bands.sp`, which the sign-off bench `bench/vco/vco.sh` has since replaced, and `vco_bands` now runs that bench, which has not been run at the crossings yet. At `ss_cold_hv` the bench's 15-minute limit stopped it at 103 of 115.6 ns on the busy machine, `ff_hot_lv` was stopped by hand to end the sweep, and the other two crossings were not run. The limit is now 30 minutes. The `vco` bench shows that bands 0 to 31 span 4 GHz at every crossing, but the band error and overlap at the crossings are not measured.
+The band testbench `vco_bands` runs the sign-off bench `bench/vco/vco.sh` (record `doc/runs/crossed/vco_bands.txt`, commit b9bb630, the four crossings at once). At `ss_cold_hv`, `ff_hot_lv` and `ss_rc_low` every row holds: band error 0.98, 0.03 and 0.79% (at most 2%), least overlap 11.4, 12.6 and 10.2%, fine range over the largest band step 4.03, 5.66 and 4.42, and drift room 24.8, 70.4 and 37.4 codes. At `ff_rc_high` the ring runs, at 2.5 GHz at band 2 with fine 0, but the bench's 0.43 ns measurement window at each band holds less than two rising edges of the slowest bands, so the bench stops with no figure. That crossing is listed in `signoff/pending` (`crossed_vco_bands`).
 
 Every other row of the specification that these benches print holds at every crossing:
 
