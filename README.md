@@ -38,7 +38,7 @@ The lane bench first trains the codes of its corner: it characterises the blocks
 | Codes: trims (even, odd, edge90, edge270) and error threshold | | -3, +5, +5, -4; 47 | -3, +5, +6, -4; 42 | -3, +5, +6, -4; 53 | |
 | CPU seconds of the bench (lane deck alone) | 1500 planned | 1581 (1295) | 1476 (1196) | 1718 (1370) | |
 
-The records are `doc/runs/lane_CORNER.txt`, from `make lane` on commit 3a0d92c, with the four corners and four VCO records running at once on 8 cores, so the CPU figures are those of a loaded machine. At ff_cold the lane's transient stopped at 2.30 ns with a collapsed time step (`doc/runs/lane_ff_cold.txt`), so that corner has no lane figure and its rows stay in `signoff/pending`. The closed loop took two passes at tt and ss_hot and three at ss_cold, where the first pass chose band 26 and the measured table moved the logic to band 27.
+The records are `doc/runs/lane_CORNER.txt`, from `make lane` on commit 3a0d92c, with the four corners and four VCO records running at once on 8 cores, so the CPU figures are those of a loaded machine. At ff_cold the lane's transient stopped at 2.30 ns with a collapsed time step (`doc/runs/lane_ff_cold.txt`), so that corner has no lane figure and its rows stay in `signoff/pending`. Three attempts at the fast edges behind it are in `doc/attempts/lane_ff_cold_step.md`. The closed loop took two passes at tt and ss_hot and three at ss_cold, where the first pass chose band 26 and the measured table moved the logic to band 27.
 
 At ss_hot every vote in the compared window was up, because the ring ran slightly slow at the held fine code, so the sampling instant drifted by about 0.04 UI over the compared bits. The eye stayed open and centred within 0.04 UI, with no error. In the acquisition gear the ck0 phase against the data settled within 0.05 UI by bit 15 at tt, which sized the 64-bit preamble.
 
