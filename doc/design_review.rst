@@ -236,7 +236,7 @@ The typical lane was read against its netlists and tried at the other corners wi
    * - O5
      - The proposal counted devices only. The lane bench took 1831 CPU seconds at tt after the change (``doc/runs/lane_tt_fine127.txt``, a loaded machine), against 1259 to 1554 before it.
      - Degrades the CI aim
-     - None needed within the lane bench's 60-minute time-out. A 2 ps step would add about 27% more.
+     - None needed within the lane bench's time-out, 75 minutes since the model steps joined the bench. A 2 ps step would add about 27% more.
      - The lane record's ``cpu_s``.
    * - O6
      - ``err_slicer`` kept its two-state hold latch, so the lane still had one latch at its metastable point.

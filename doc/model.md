@@ -146,14 +146,17 @@ The open-loop run follows the lane bench: the source starts at 0.5 ns, the charg
 
 ## Agreement with the transistor lane
 
-Both lane runs are schematic, at tt, through the 18 dB channel with 136 compared bits. The model runs are from `doc/runs/model_open_loop.txt`, with no noise and no jitter, because ngspice's devices are silent in transient.
+The lane bench runs the open-loop model on the same 212 bits, codes and slicer offsets as its transistor lane, with no noise and no jitter, because ngspice's devices are silent in transient, and prints `eye_model_error_pct`, the model's eye height against the lane's. Both eyes are taken at the summer output over the same 136 compared bits.
 
-| Codes | Lane eye height | Model eye height | Agreement | Lane eye width | Model eye width | Errors, lane and model |
+| Corner | Lane eye height | Model eye height | Agreement | Lane eye width | Model eye width | Errors, lane and model |
 |---|---|---|---|---|---|---|
-| `codes_tt.txt` | 169.1 mVppd | 166.4 mVppd | 1.6% | 0.86 UI | 0.83 UI | 0 and 0 of 136 |
-| both taps at zero | 136.7 mVppd | 157.5 mVppd | 15.1% | 0.83 UI | 0.86 UI | 0 and 0 of 136 |
+| tt | 156.9 mVppd | 169.2 mVppd | 7.8% | 0.87 UI | 0.88 UI | 0 and 0 of 136 |
+| ss_hot | 140.1 mVppd | 140.0 mVppd | 0.06% | 0.86 UI | 0.87 UI | 0 and 0 of 136 |
+| ss_cold | 181.6 mVppd | 196.2 mVppd | 8.1% | 0.82 UI | 0.88 UI | 0 and 0 of 136 |
 
-Both meet the 20% of the specification's `model_agreement` row. The model's VCO runs 625 ppm slow at band 16, fine 74, and its phase detector voted 21 up and 13 down over the compared bits, where the lane voted 10 up and 25 down, so the lane's ring ran faster than the model's table at these codes. The larger error with both taps at zero is the pattern-dependent part of the front end, which is larger when no tap cancels the first post-cursor. The lane bench does not yet run the model, so `lane.eye_model_error_pct` is still not printed.
+The lane figures are schematic and the model figures model, both from the records `doc/runs/lane_CORNER.txt` (commit 3a0d92c). All three meet the 20% of the specification's `model_agreement` row. At ff_cold the lane's transient stops before the compared bits, so there is no comparison there. The model's eye is the taller at tt and ss_cold. Its front-end pulse is fitted to PRBS31 and leaves the pattern-dependent part out (4.4 mV rms at tt), and the lane carries the CTLE, summer and tap pair offsets of seed alder, which the model leaves out.
+
+Earlier comparisons at tt on codes set by hand, in `doc/runs/model_open_loop.txt`, gave 1.6% with `codes_tt.txt` and 15.1% with both taps at zero, on a lane whose summer has since changed.
 
 On the 6 dB channel, where no lane run exists yet, the model gives 318.8 mVppd and 0.92 UI with both taps at zero, and 224.8 mVppd and 0.91 UI with the codes of `codes_tt.txt`, which were set for the 18 dB channel and over-cancel its small first post-cursor (model, tt, same recorded runs).
 
