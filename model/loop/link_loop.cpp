@@ -233,7 +233,8 @@ int main(int argc, char** argv)
             std::ifstream in(options.text("codes-out"));
             std::string line;
             while (std::getline(in, line))
-                std::fprintf(stderr, "link_loop: %s\n", line.c_str());
+                if (!line.empty() && line[0] != '#')
+                    std::fprintf(stderr, "link_loop: %s\n", line.c_str());
         }
     });
 }
