@@ -133,7 +133,7 @@ build/model/link_loop --params build/recorded/model/model_params --offsets offse
 | `--codes` | required | Codes in the lane's format (`bench/lane/codes_tt.txt`) |
 | `--offsets` | none | Slicer trip points, as above |
 | `--channel` | 18 | Channel loss in dB, 18 or 6 |
-| `--preamble`, `--compared`, `--tail` | 128, 136, 16 | Bit plan, as the lane bench |
+| `--preamble`, `--compared`, `--tail` | 128, 136, 16 | Bit plan. The lane bench passes its own 64-bit preamble |
 | `--eye-bits` | 136 | Compared bits kept as a waveform for the eye width |
 | `--noise-mv` | 0 | Input-referred noise of every slicer, rms |
 | `--rj-ui`, `--sj-uipp`, `--sj-mhz` | 0 | Random jitter (rms) and sinusoidal jitter of every slicer clock |
@@ -142,7 +142,7 @@ build/model/link_loop --params build/recorded/model/model_params --offsets offse
 
 `link_loop` takes `--params`, `--offsets`, `--corner` (the name in the codes file), `--codes-out`, `--noise-mv` (default 1), `--rj-ui` (default 0.01) and `--runs` (`all`, the default, or `codes` for the lane's single bring-up).
 
-The open-loop run follows the lane bench: the source starts at 0.5 ns, the charge pump is in the acquisition gear for the 128-bit preamble and in the tracking gear after it, and the VCO starts at 0.32 ns. Eye height and width use the measurement tools' definition (`meas/lib/eye.cpp`) over the data instants of the lane's eye window, so `eye_height_mv` is the inner differential opening at the summer output at the data sampling instants over the compared bits. `eye_height_all_bits_mv` is the opening at the nominal instants over every compared bit of a long run. Errors are counted on the data decisions in the same window, aligned to the sent bits.
+The open-loop run follows the lane bench: the source starts at 0.5 ns, the charge pump is in the acquisition gear for the preamble (64 bits in the lane bench) and in the tracking gear after it, and the VCO starts at 0.32 ns. Eye height and width use the measurement tools' definition (`meas/lib/eye.cpp`) over the data instants of the lane's eye window, so `eye_height_mv` is the inner differential opening at the summer output at the data sampling instants over the compared bits. `eye_height_all_bits_mv` is the opening at the nominal instants over every compared bit of a long run. Errors are counted on the data decisions in the same window, aligned to the sent bits.
 
 ## Agreement with the transistor lane
 
