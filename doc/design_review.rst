@@ -222,7 +222,7 @@ The typical lane was read against its netlists and tried at the other corners wi
      - At ff_cold the lane transient stops with "timestep too small" during a ck90 edge with the 3 ps maximum step, and runs with 2 ps.
      - Blocks the lane at ff_cold
      - The dummy inverters that balance the clock loads drove only wire, so their outputs switched in 1.5 to 2.5 ps at ff_cold. Each output now carries a capacitor (6 fF on ``dk1`` and ``dk3``, 2 fF on ``dke`` and ``dl``, times cscale) that slows its edge to 4 to 5 ps, near the 6 to 8 ps of the live gate outputs. The ``en_err`` driver in clkdiv, 2/3 fins into one NAND input, gave a 3 ps edge and is now 1/1 fins (6 ps). The step stays 3 ps.
-     - The model bench at ff_cold, whose clock deck runs the 24.6 ns through with 3 ps, and 8 ns lane decks at ff_cold with 3 ps at fine codes 120, 127 and 133. Those lane decks ran with the VCO of commit c601340, because the lane with the present VCO finds no operating point at ff_cold (pending ``lane_ff_cold_op``).
+     - The model bench at ff_cold, whose clock deck runs the 24.6 ns through with 3 ps, and 8 ns lane decks at ff_cold with 3 ps at fine codes 120, 127 and 133. Those lane decks ran with the VCO of commit c601340, because the lane with the VCO of that time found no operating point at ff_cold (fixed by L1). The lane bench at ff_cold on the closed loop's codes then stopped at 2.302 ns on further fast edges (pending ``lane_ff_cold_step``, ``doc/attempts/lane_ff_cold_step.md``).
    * - O3
      - When ``en`` rises, ck180 and ck270 rise before the ring moves, so the first pulse is 32 to 51 ps against about 100 to 165 ps, and one crossed corner aborts.
      - Degrades start-up

@@ -23,6 +23,6 @@ The clock path alone (bias, vco, idac, cp and clkbuf, as in the model's clock de
 
 Not established. The table points at the slvt ring: either the cross-coupled pairs or the series devices in lvt let source stepping converge at ff_cold, while the inverting devices in lvt do not. The note on the slvt hold devices found the same symptom at tt, which lvt hold devices fixed there. Each of these changes moves the ring frequency, so none was made, and a flavour change would need the VCO bench and the band table again at every corner.
 
-## Workaround
+## Fix
 
-None in the lane bench. The ff_cold time step of the lane was checked on the VCO of commit c601340 (see the note on the lane time step at ff_cold), and the lane at ff_cold stays pending as `lane_ff_cold_op`.
+The same failure was then found at ss_cold. The ring's hold devices are now `slvt`, which leaves the ring's frequency where it was, and the whole lane's operating point converges in source stepping at all four corners (see the note on the slvt hold devices, review row L1). The lane bench at ff_cold now gets past its operating point and stops later in its transient, at 2.302 ns (`doc/attempts/lane_ff_cold_step.md`, pending `lane_ff_cold_step`).
