@@ -4,7 +4,7 @@ BUILD ?= build
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all meas model model-test test unit channel-check plot-check signoff lane record channel-record lane-record lane-cpu lane-no-taps lane-step crossed rtl-lint logic clean
+.PHONY: all meas model model-test test unit channel-check plot-check signoff lane record channel-record lane-record lane-cpu lane-no-taps lane-step wireload wireload-scan wireload-table crossed rtl-lint logic clean
 
 all: meas model
 
@@ -70,6 +70,27 @@ lane-step: meas model
 	LANE_MAX_STEP=1.5p bash tools/record.sh lane tt step1p5 & fine=$$!; \
 	LANE_MAX_STEP=3p bash tools/record.sh lane tt step3p & coarse=$$!; \
 	status=0; wait $$fine || status=1; wait $$coarse || status=1; exit $$status
+
+# Wire-load estimate of the summer and DT feedback nets (doc/wireload.md). The summer, dfe
+# and lane benches at every corner with WIRE_MULT = WIRE, all at once, recorded with LABEL;
+# an empty LABEL writes the plain records of the product, which carries WIRE = 2.
+WIRE ?= 2
+LABEL ?=
+wireload: meas model
+	status=0; pids=; for corner in $(CORNERS); do for bench in summer dfe lane; do \
+	  WIRE_MULT=$(WIRE) bash tools/record.sh $$bench $$corner $(LABEL) & pids="$$pids $$!"; done; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+
+# The tap-timing margin and the eye at 1 and 3 times the estimate at ss_hot, the corner with
+# the least of both; 2 times is the plain record
+wireload-scan: meas model
+	status=0; pids=; for wire in 1 3; do for bench in dfe lane; do \
+	  WIRE_MULT=$$wire bash tools/record.sh $$bench ss_hot wire$$wire & pids="$$pids $$!"; done; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+
+# the table and the plot from those records
+wireload-table:
+	$(PYTHON) tools/wireload_table.py --runs doc/runs --out doc/wireload.md --plot doc/wireload_ss_hot.png
 
 # block testbenches at the crossed corners, into doc/runs/crossed
 crossed: meas

@@ -1,6 +1,6 @@
 * DT DFE tap
 
-.subckt dt_tap d db w0 w1 w2 w3 w4 w5 sgn sum_p sum_n vbn vdd vss params: dvt=0
+.subckt dt_tap d db w0 w1 w2 w3 w4 w5 sgn sum_p sum_n vbn vdd vss params: dvt=0 wfb=2
 
 * Invert sign
 Nsgn_n sgnb sgn vss vss nmos_lvt l=20n nfin=1       $ static
@@ -92,32 +92,33 @@ Nsplp5 sum_p vdd dm5 vss nmos_lvt l=20n nfin=16 delvtrand={-dvt/2}
 Nspln5 sum_n vdd dm5 vss nmos_lvt l=20n nfin=16 delvtrand={dvt/2}
 
 * Wire load
-Cw_sgnb sgnb vss {0.15f*cscale}
-Cw_gp gp vss {0.15f*cscale}
-Cw_gn gn vss {0.15f*cscale}
-Cw_wb0 wb0 vss {0.15f*cscale}
-Cw_tl0 tl0 vss {0.15f*cscale}
-Cw_cs0 cs0 vss {0.15f*cscale}
-Cw_dm0 dm0 vss {0.15f*cscale}
-Cw_wb1 wb1 vss {0.15f*cscale}
-Cw_tl1 tl1 vss {0.15f*cscale}
-Cw_cs1 cs1 vss {0.15f*cscale}
-Cw_dm1 dm1 vss {0.15f*cscale}
-Cw_wb2 wb2 vss {0.15f*cscale}
-Cw_tl2 tl2 vss {0.15f*cscale}
-Cw_cs2 cs2 vss {0.15f*cscale}
-Cw_dm2 dm2 vss {0.15f*cscale}
-Cw_wb3 wb3 vss {0.15f*cscale}
-Cw_tl3 tl3 vss {0.15f*cscale}
-Cw_cs3 cs3 vss {0.15f*cscale}
-Cw_dm3 dm3 vss {0.15f*cscale}
-Cw_wb4 wb4 vss {0.15f*cscale}
-Cw_tl4 tl4 vss {0.15f*cscale}
-Cw_cs4 cs4 vss {0.15f*cscale}
-Cw_dm4 dm4 vss {0.15f*cscale}
-Cw_wb5 wb5 vss {0.15f*cscale}
-Cw_tl5 tl5 vss {0.15f*cscale}
-Cw_cs5 cs5 vss {0.15f*cscale}
-Cw_dm5 dm5 vss {0.15f*cscale}
+* Every local net of the DT tap carries wfb times 0.15 fF, 0.30 fF in the product (see rx_lane).
+Cw_sgnb sgnb vss {0.15f*cscale*wfb}
+Cw_gp gp vss {0.15f*cscale*wfb}
+Cw_gn gn vss {0.15f*cscale*wfb}
+Cw_wb0 wb0 vss {0.15f*cscale*wfb}
+Cw_tl0 tl0 vss {0.15f*cscale*wfb}
+Cw_cs0 cs0 vss {0.15f*cscale*wfb}
+Cw_dm0 dm0 vss {0.15f*cscale*wfb}
+Cw_wb1 wb1 vss {0.15f*cscale*wfb}
+Cw_tl1 tl1 vss {0.15f*cscale*wfb}
+Cw_cs1 cs1 vss {0.15f*cscale*wfb}
+Cw_dm1 dm1 vss {0.15f*cscale*wfb}
+Cw_wb2 wb2 vss {0.15f*cscale*wfb}
+Cw_tl2 tl2 vss {0.15f*cscale*wfb}
+Cw_cs2 cs2 vss {0.15f*cscale*wfb}
+Cw_dm2 dm2 vss {0.15f*cscale*wfb}
+Cw_wb3 wb3 vss {0.15f*cscale*wfb}
+Cw_tl3 tl3 vss {0.15f*cscale*wfb}
+Cw_cs3 cs3 vss {0.15f*cscale*wfb}
+Cw_dm3 dm3 vss {0.15f*cscale*wfb}
+Cw_wb4 wb4 vss {0.15f*cscale*wfb}
+Cw_tl4 tl4 vss {0.15f*cscale*wfb}
+Cw_cs4 cs4 vss {0.15f*cscale*wfb}
+Cw_dm4 dm4 vss {0.15f*cscale*wfb}
+Cw_wb5 wb5 vss {0.15f*cscale*wfb}
+Cw_tl5 tl5 vss {0.15f*cscale*wfb}
+Cw_cs5 cs5 vss {0.15f*cscale*wfb}
+Cw_dm5 dm5 vss {0.15f*cscale*wfb}
 
 .ends dt_tap

@@ -11,7 +11,7 @@
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 errq clk1g clk500
 + vdd vss
-+ params: dvt_xctle=0 dvt_xsum=0 dvt_xdt=0 dvt_xiir=0 dvt_xse=0 dvt_xso=0 dvt_xsx=0 dvt_xsy=0 dvt_xerr=0
++ params: dvt_xctle=0 dvt_xsum=0 dvt_xdt=0 dvt_xiir=0 dvt_xse=0 dvt_xso=0 dvt_xsx=0 dvt_xsy=0 dvt_xerr=0 wfb=2
 
 * bias
 Xbias iref vbn vbc vdd vss bias
@@ -21,8 +21,8 @@ Xterm pad_p pad_n in_p in_n vcm cal chg vbn vdd vss rx_term
 Xctle in_p in_n ctle_p ctle_n vbn vdd vss ctle dvt={dvt_xctle}
 
 * summer and first post-cursor taps
-Xsum ctle_p ctle_n sum_p sum_n vbn vdd vss summer dvt={dvt_xsum}
-Xdt d db dw0 dw1 dw2 dw3 dw4 dw5 dsgn sum_p sum_n vbn vdd vss dt_tap dvt={dvt_xdt}
+Xsum ctle_p ctle_n sum_p sum_n vbn vdd vss summer dvt={dvt_xsum} wfb={wfb}
+Xdt d db dw0 dw1 dw2 dw3 dw4 dw5 dsgn sum_p sum_n vbn vdd vss dt_tap dvt={dvt_xdt} wfb={wfb}
 Xiir d db iw0 iw1 iw2 iw3 iw4 iw5 isgn it0 it1 it2 it3 sum_p sum_n vbn vdd vss iir_tap dvt={dvt_xiir}
 
 * data and edge slicers
@@ -49,6 +49,10 @@ Xdmx qe qx qo qy qerr ck0 ck90 ck180 ck270 clk1g
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 errq en vdd vss demux
 
 * add wire load on every joining net
+* The joining nets of the summer and the DT feedback loop (sum_p, sum_n, the data slicers'
+* rz outputs, d and db) carry wfb times 0.15 fF, 0.30 fF in the product: they run the
+* length of the slicer row and back to the tap, so the pre-layout estimate doubles their
+* load. A bench may pass wfb = 1 or 3 to scan the estimate.
 Cw_vbn vbn vss {0.15f*cscale}
 Cw_vbc vbc vss {0.15f*cscale}
 Cw_in_p in_p vss {0.15f*cscale}
@@ -56,14 +60,14 @@ Cw_in_n in_n vss {0.15f*cscale}
 Cw_vcm vcm vss {0.15f*cscale}
 Cw_ctle_p ctle_p vss {0.15f*cscale}
 Cw_ctle_n ctle_n vss {0.15f*cscale}
-Cw_sum_p sum_p vss {0.15f*cscale}
-Cw_sum_n sum_n vss {0.15f*cscale}
-Cw_d d vss {0.15f*cscale}
-Cw_db db vss {0.15f*cscale}
-Cw_rze_p rze_p vss {0.15f*cscale}
-Cw_rze_n rze_n vss {0.15f*cscale}
-Cw_rzo_p rzo_p vss {0.15f*cscale}
-Cw_rzo_n rzo_n vss {0.15f*cscale}
+Cw_sum_p sum_p vss {0.15f*cscale*wfb}
+Cw_sum_n sum_n vss {0.15f*cscale*wfb}
+Cw_d d vss {0.15f*cscale*wfb}
+Cw_db db vss {0.15f*cscale*wfb}
+Cw_rze_p rze_p vss {0.15f*cscale*wfb}
+Cw_rze_n rze_n vss {0.15f*cscale*wfb}
+Cw_rzo_p rzo_p vss {0.15f*cscale*wfb}
+Cw_rzo_n rzo_n vss {0.15f*cscale*wfb}
 Cw_rzx_p rzx_p vss {0.15f*cscale}
 Cw_rzx_n rzx_n vss {0.15f*cscale}
 Cw_rzy_p rzy_p vss {0.15f*cscale}

@@ -1,6 +1,6 @@
 * Summer with shared tap loads
 
-.subckt summer in_p in_n sum_p sum_n vbn vdd vss params: dvt=0
+.subckt summer in_p in_n sum_p sum_n vbn vdd vss params: dvt=0 wfb=2
 
 * Loads shared with both taps
 Rlp vdd sum_p {135*rscale}                         $ 1.48 mA a side drops 0.20 V, CM 0.50 V at tt
@@ -19,6 +19,7 @@ Nin sum_p in_n tail vss nmos_lvt l=20n nfin=160 delvtrand={-dvt/2}
 Ntail tail vbn vss vss nmos_lvt l=20n nfin=86      $ 0.93 mA, 0.2 V across it
 
 * Wire load
-Cw_tail tail vss {0.15f*cscale}
+* Every local net of the summer carries wfb times 0.15 fF, 0.30 fF in the product (see rx_lane).
+Cw_tail tail vss {0.15f*cscale*wfb}
 
 .ends summer

@@ -12,6 +12,7 @@ max_step=${LANE_MAX_STEP:-3p}
 [[ $max_step =~ ^[0-9]+(\.[0-9]+)?[pf]$ ]] || { echo "lane: LANE_MAX_STEP '$max_step' is not a step such as 3p" >&2; exit 1; }
 LANE_SAVE=${LANE_SAVE:-}
 seed=${LANE_SEED:-alder}
+source "$root/bench/wire.sh"
 
 # bit plan
 ui=125e-12
@@ -46,7 +47,8 @@ if [ "$channel" != 18 ] && [ -z "${LANE_CODES:-}" ]; then
   echo "lane: note: the codes were trained on the 18 dB channel, not on the ${channel} dB one" >&2
 fi
 cd "$run"
-echo "lane: corner $corner, channel ${channel} dB, codes $(basename "$codes"), mismatch seed $seed, maximum step $max_step" >&2
+echo "lane: corner $corner, channel ${channel} dB, codes $(basename "$codes"), mismatch seed $seed, maximum step $max_step, wire-load multiplier $wire_mult" >&2
+echo "wire_mult = $wire_mult"
 
 # code sources, read strictly
 "$meas/lane_codes" --codes "$codes" --out codes.spice > codes.txt || { echo "lane: bad code file $codes" >&2; exit 1; }
@@ -83,6 +85,7 @@ cat > lane.sp <<DECK
 .include source.spice
 .include codes.spice
 .include mismatch.param
+.param wfb=$wire_mult
 
 * supplies
 Vdd_ip vdd 0 {vdd}
@@ -122,7 +125,7 @@ Xlane pad_p pad_n iref refclk cal chg en gear
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 errq clk1g clk500
 + vdd 0 rx_lane
 + dvt_xctle={dvt_xctle} dvt_xsum={dvt_xsum} dvt_xdt={dvt_xdt} dvt_xiir={dvt_xiir}
-+ dvt_xse={dvt_xse} dvt_xso={dvt_xso} dvt_xsx={dvt_xsx} dvt_xsy={dvt_xsy} dvt_xerr={dvt_xerr}
++ dvt_xse={dvt_xse} dvt_xso={dvt_xso} dvt_xsx={dvt_xsx} dvt_xsy={dvt_xsy} dvt_xerr={dvt_xerr} wfb={wfb}
 
 * Skip gmin stepping, which never converges here and costs minutes before source stepping
 * does. Every node also carries 1 Gohm to ground, because floating nodes inside off stacks

@@ -9,6 +9,7 @@ header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 out=${MODEL_PARAMS:-$run/model_params}
 decks=$root/bench/model
+source "$root/bench/wire.sh"
 
 command -v ngspice > /dev/null || { echo "characterize: ngspice is not on the path" >&2; exit 1; }
 [ -x "$root/build/meas/prbs_pwl" ] || { echo "characterize: build/meas/prbs_pwl is missing, run make first" >&2; exit 1; }
@@ -25,7 +26,7 @@ prepare() {
   local folder=$run/characterize/$1
   rm -rf "$folder"
   mkdir -p "$folder"
-  echo ".include $header" > "$folder/header.spice"
+  printf '.include %s\n.param wfb=%s\n' "$header" "$wire_mult" > "$folder/header.spice"
   echo ".include $netlist" > "$folder/cells.spice"
   printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > "$folder/.spiceinit"
   echo "$folder"

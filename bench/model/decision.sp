@@ -44,13 +44,15 @@ Cqeb qeb 0 {2f*cscale}
 Cqo qo 0 {2f*cscale}
 Cqob qob 0 {2f*cscale}
 
-* wire load on joining nets
+* wire load on joining nets, wfb times 0.15 fF on the summer and DT feedback nets as in the lane
 Cw_ck0 ck0 0 {0.15f*cscale}
 Cw_ck180 ck180 0 {0.15f*cscale}
-Cw_rze_p rze_p 0 {0.15f*cscale}
-Cw_rze_n rze_n 0 {0.15f*cscale}
-Cw_rzo_p rzo_p 0 {0.15f*cscale}
-Cw_rzo_n rzo_n 0 {0.15f*cscale}
+Cw_rze_p rze_p 0 {0.15f*cscale*wfb}
+Cw_rze_n rze_n 0 {0.15f*cscale*wfb}
+Cw_rzo_p rzo_p 0 {0.15f*cscale*wfb}
+Cw_rzo_n rzo_n 0 {0.15f*cscale*wfb}
+Cw_d d 0 {0.15f*cscale*wfb}
+Cw_db db 0 {0.15f*cscale*wfb}
 
 * A 2 ps maximum step moves every delay by less than 0.3 ps against 1 ps at tt, at two
 * thirds of the CPU time.

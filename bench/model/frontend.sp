@@ -23,10 +23,10 @@ Xlink src_p src_n pad_p pad_n channel
 Xbias iref vbn vbc vdd 0 bias
 Xterm pad_p pad_n in_p in_n vcm low low vbn vdd 0 rx_term
 Xctle in_p in_n ctle_p ctle_n vbn vdd 0 ctle
-Xsum ctle_p ctle_n sum_p sum_n vbn vdd 0 summer
+Xsum ctle_p ctle_n sum_p sum_n vbn vdd 0 summer wfb={wfb}
 
 * both taps at zero weight with d held
-Xdt low high low low low low low low low sum_p sum_n vbn vdd 0 dt_tap
+Xdt low high low low low low low low low sum_p sum_n vbn vdd 0 dt_tap wfb={wfb}
 Xiir low high low low low low low low low low low low low sum_p sum_n vbn vdd 0 iir_tap
 
 * slicer load
@@ -35,7 +35,7 @@ Xiir low high low low low low low low low low low low low sum_p sum_n vbn vdd 0 
 Cslp sum_p 0 7.5f
 Csln sum_n 0 7.5f
 
-* wire load on joining nets
+* wire load on joining nets, wfb times 0.15 fF on the summer and DT feedback nets as in the lane
 Cw_vbn vbn 0 {0.15f*cscale}
 Cw_vbc vbc 0 {0.15f*cscale}
 Cw_in_p in_p 0 {0.15f*cscale}
@@ -43,8 +43,8 @@ Cw_in_n in_n 0 {0.15f*cscale}
 Cw_vcm vcm 0 {0.15f*cscale}
 Cw_ctle_p ctle_p 0 {0.15f*cscale}
 Cw_ctle_n ctle_n 0 {0.15f*cscale}
-Cw_sum_p sum_p 0 {0.15f*cscale}
-Cw_sum_n sum_n 0 {0.15f*cscale}
+Cw_sum_p sum_p 0 {0.15f*cscale*wfb}
+Cw_sum_n sum_n 0 {0.15f*cscale*wfb}
 Cw_pad_p pad_p 0 {0.15f*cscale}
 Cw_pad_n pad_n 0 {0.15f*cscale}
 

@@ -37,8 +37,8 @@ Vrc rc 0 {rscale*cscale}
 
 * summer and taps as in the lane
 Xbias iref vbn vbc vdd 0 bias
-Xsum ctle_p ctle_n sum_p sum_n vbn vdd 0 summer
-Xdt d db dw dw dw dw dw dw low sum_p sum_n vbn vdd 0 dt_tap
+Xsum ctle_p ctle_n sum_p sum_n vbn vdd 0 summer wfb={wfb}
+Xdt d db dw dw dw dw dw dw low sum_p sum_n vbn vdd 0 dt_tap wfb={wfb}
 Xiir d db iw iw iw iw iw iw low t0 t1 t2 t3 sum_p sum_n vbn vdd 0 iir_tap
 
 * slicer load
@@ -47,15 +47,15 @@ Xiir d db iw iw iw iw iw iw low t0 t1 t2 t3 sum_p sum_n vbn vdd 0 iir_tap
 Cslp sum_p 0 7.5f
 Csln sum_n 0 7.5f
 
-* wire load on joining nets
+* wire load on joining nets, wfb times 0.15 fF on the summer and DT feedback nets as in the lane
 Cw_vbn vbn 0 {0.15f*cscale}
 Cw_vbc vbc 0 {0.15f*cscale}
 Cw_ctle_p ctle_p 0 {0.15f*cscale}
 Cw_ctle_n ctle_n 0 {0.15f*cscale}
-Cw_sum_p sum_p 0 {0.15f*cscale}
-Cw_sum_n sum_n 0 {0.15f*cscale}
-Cw_d d 0 {0.15f*cscale}
-Cw_db db 0 {0.15f*cscale}
+Cw_sum_p sum_p 0 {0.15f*cscale*wfb}
+Cw_sum_n sum_n 0 {0.15f*cscale*wfb}
+Cw_d d 0 {0.15f*cscale*wfb}
+Cw_db db 0 {0.15f*cscale*wfb}
 
 * Keep gmin stepping, which the lane skips, because without it the operating point after
 * an alter meets a singular matrix at vbc.

@@ -8,12 +8,14 @@ vdd=${SIGNOFF_VDD:?}
 run=${SIGNOFF_DIR:?}
 meas=$root/build/meas
 ui=125e-12
+source "$root/bench/wire.sh"
 
 for tool in tap_step summer_gain; do
   [ -x "$meas/$tool" ] || { echo "summer: $meas/$tool is missing, run make first" >&2; exit 1; }
 done
 cd "$run"
-echo "summer: corner $corner" >&2
+echo "summer: corner $corner, wire-load multiplier $wire_mult" >&2
+echo "wire_mult = $wire_mult"
 
 # IIR cases: tau code, weight and length of the transient
 iir_cases="0:8:1.6n 0:31:1.6n 0:63:1.6n 15:8:8.2n 15:31:8.2n 15:63:8.2n"
@@ -44,6 +46,7 @@ cat > summer.sp <<DECK
 * summer with DT and IIR taps at ${corner}
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.param wfb=$wire_mult
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -84,8 +87,8 @@ Visg isg 0 0
 
 * blocks under test, named as in the lane
 * on their own supply, so its current is theirs alone
-Xsum ctle_p ctle_n sum_p sum_n vbn vsum 0 summer
-Xdt d db dw0 dw1 dw2 dw3 dw4 dw5 dsg sum_p sum_n vbn vsum 0 dt_tap
+Xsum ctle_p ctle_n sum_p sum_n vbn vsum 0 summer wfb={wfb}
+Xdt d db dw0 dw1 dw2 dw3 dw4 dw5 dsg sum_p sum_n vbn vsum 0 dt_tap wfb={wfb}
 Xiir d db iw0 iw1 iw2 iw3 iw4 iw5 isg t0 t1 t2 t3 sum_p sum_n vbn vsum 0 iir_tap
 
 * slicer inputs in reset, four slicers and the error slicer
@@ -96,8 +99,9 @@ $(for s in e x o y r; do
   echo "Cw_ltl$s ltl$s 0 {0.15f*cscale}"
 done)
 
-* wire load on every joining net
-$(for n in vbn vbc vcm in_p in_n ctle_p ctle_n sum_p sum_n d db; do echo "Cw_$n $n 0 {0.15f*cscale}"; done)
+* wire load on every joining net, wfb times 0.15 fF on the summer and DT feedback nets as in the lane
+$(for n in vbn vbc vcm in_p in_n ctle_p ctle_n; do echo "Cw_$n $n 0 {0.15f*cscale}"; done)
+$(for n in sum_p sum_n d db; do echo "Cw_$n $n 0 {0.15f*cscale*wfb}"; done)
 
 .options method=gear
 .control
