@@ -17,14 +17,15 @@ Nrs2 rstb rz_on vss vss nmos_lvt l=20n nfin=2
 * Each output is pulled one way by the merged pulse and the other way by the raw rz of
 * the opposite polarity, so d and db both switch within one gate of rz and the
 * slow path through the keeper is avoided.
-* 6-fin pull-up at 30 uA/fin and 4-fin pull-downs at 38 uA/fin move 4 fF of tap
-* input, 18 ps worst rz to d at tt and 23 ps at ss_cold
-Npd_up d setb vdd vdd pmos_lvt l=20n nfin=6
-Nd_dne d rz_en vss vss nmos_lvt l=20n nfin=4
-Nd_dno d rz_on vss vss nmos_lvt l=20n nfin=4
-Npdb_up db rstb vdd vdd pmos_lvt l=20n nfin=6
-Ndb_dne db rz_ep vss vss nmos_lvt l=20n nfin=4
-Ndb_dno db rz_op vss vss nmos_lvt l=20n nfin=4
+* 10-fin pull-up and 5-fin pull-downs move 4 fF of tap input and the doubled wire of d.
+* With 6 and 4 fins, twice 0.15 fF on the feedback nets cost 2.8 ps of the DT step's time
+* to 98% at ss_hot; these sizes bring every corner back ahead of the 0.15 fF figure (dfe bench).
+Npd_up d setb vdd vdd pmos_lvt l=20n nfin=10
+Nd_dne d rz_en vss vss nmos_lvt l=20n nfin=5
+Nd_dno d rz_on vss vss nmos_lvt l=20n nfin=5
+Npdb_up db rstb vdd vdd pmos_lvt l=20n nfin=10
+Ndb_dne db rz_ep vss vss nmos_lvt l=20n nfin=5
+Ndb_dno db rz_op vss vss nmos_lvt l=20n nfin=5
 
 * hold d between pulses
 * 1 fin, weak enough that every pulse overrides it without a fight

@@ -18,13 +18,13 @@ Rsp ins_p in_p 680
 Rsn ins_n in_n 680
 
 * Latch output stand-in
-* d rises at 200 ps behind the same 6-fin pull-up and 4-fin pull-down as the SR latch output
+* d rises at 200 ps behind the same 10-fin pull-up and 5-fin pull-down as the SR latch output
 Vxa xa 0 pulse({vdd} 0 200p 10p 10p 20n 40n)
 Vxb xb 0 pulse(0 {vdd} 200p 10p 10p 20n 40n)
-Nda_n d xa 0 0 nmos_lvt l=20n nfin=4
-Nda_p d xa vddr vddr pmos_lvt l=20n nfin=6
-Ndb_n db xb 0 0 nmos_lvt l=20n nfin=4
-Ndb_p db xb vddr vddr pmos_lvt l=20n nfin=6
+Nda_n d xa 0 0 nmos_lvt l=20n nfin=5
+Nda_p d xa vddr vddr pmos_lvt l=20n nfin=10
+Ndb_n db xb 0 0 nmos_lvt l=20n nfin=5
+Ndb_p db xb vddr vddr pmos_lvt l=20n nfin=10
 
 * Codes
 Vdw0 dw0 0 0

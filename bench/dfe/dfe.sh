@@ -1,17 +1,5 @@
 #!/usr/bin/env bash
-# DFE loop bench: the DT tap's step at the summer against the half-rate timing budget
-#
-# Loop deck: summer, DT and IIR taps, both data slicers and dfe_sel, with the bias, as they
-# sit in the lane. The CTLE output stand-in steps from a 0 to a 1 just after an odd clock
-# edge, so the next even edge decides the first 1, d rises, and the DT tap at its end code
-# 63 steps the summer. The same deck at DT weight 0 makes the same decisions, and the
-# difference of the two summer outputs is the DT tap's step alone.
-#
-# Set-up deck: one data slicer into dfe_sel, with a fast step of its input at a swept time
-# before its clock edge. The set-up time is the latest step at which the slicer still
-# decides the new value with its clock-to-rz delay within 10% of that of a settled input.
-#
-# margin = 125 ps (the opposite slicer's edge) - set-up - time to 90% or 98% of the step
+# DFE loop bench: the DT tap's step at the summer against the half-rate budget
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)

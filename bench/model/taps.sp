@@ -19,10 +19,10 @@ Rcn ctle_cn ctle_n 680
 * d driver with the dfe_sel output devices, d rising at 200 ps
 Vxa xa 0 PWL(0 {vdd} 200p {vdd} 210p 0)
 Vxb xb 0 PWL(0 0 200p 0 210p {vdd})
-Nda_n d xa 0 0 nmos_lvt l=20n nfin=4
-Nda_p d xa vdrv vdrv pmos_lvt l=20n nfin=6
-Ndb_n db xb 0 0 nmos_lvt l=20n nfin=4
-Ndb_p db xb vdrv vdrv pmos_lvt l=20n nfin=6
+Nda_n d xa 0 0 nmos_lvt l=20n nfin=5
+Nda_p d xa vdrv vdrv pmos_lvt l=20n nfin=10
+Ndb_n db xb 0 0 nmos_lvt l=20n nfin=5
+Ndb_p db xb vdrv vdrv pmos_lvt l=20n nfin=10
 
 * weight codes, every bit of a tap on one source, and the tau code
 Vdw dw 0 0

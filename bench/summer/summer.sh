@@ -71,13 +71,13 @@ Vchg chg 0 0
 Xterm pad_p pad_n in_p in_n vcm cal chg vbn vdd 0 rx_term
 Xctle in_p in_n ctle_p ctle_n vbn vdd 0 ctle
 
-* latch output like dfe_sel, 6-fin pull-up and 4-fin pull-down
+* latch output like dfe_sel, 10-fin pull-up and 5-fin pull-down
 Vxa xa 0 pulse({vdd} 0 200p 10p 10p 20n 40n)
 Vxb xb 0 pulse(0 {vdd} 200p 10p 10p 20n 40n)
-Nda_n d xa 0 0 nmos_lvt l=20n nfin=4
-Nda_p d xa vdrive vdrive pmos_lvt l=20n nfin=6
-Ndb_n db xb 0 0 nmos_lvt l=20n nfin=4
-Ndb_p db xb vdrive vdrive pmos_lvt l=20n nfin=6
+Nda_n d xa 0 0 nmos_lvt l=20n nfin=5
+Nda_p d xa vdrive vdrive pmos_lvt l=20n nfin=10
+Ndb_n db xb 0 0 nmos_lvt l=20n nfin=5
+Ndb_p db xb vdrive vdrive pmos_lvt l=20n nfin=10
 
 * codes
 $(for i in 0 1 2 3 4 5; do echo "Vdw$i dw$i 0 0"; echo "Viw$i iw$i 0 0"; done)
