@@ -1,0 +1,321 @@
+# RX retimer lane datasheet
+
+The lane receives 8 Gb/s NRZ at its pads, equalises it, recovers the clock from the data and delivers 16-bit words at 500 MHz with the recovered clock, a lock flag and a register block. The front end is a 50 ohm termination and a one-stage CTLE into a current-mode summer. A discrete-time (DT) tap and an IIR tap, an RC-shaped feedback current with a tunable time constant, share the cancellation of the first post-cursor. Half-rate StrongARM slicers sample data at 0 and 180 degrees and edges at 90 and 270 degrees from a four-stage ring VCO at 4 GHz, which a bang-bang phase detector steers through a proportional charge pump. An error slicer samples on the even data phase once in four, and a 1:4 demultiplexer hands data, edge and error bits to the training logic at 1 GHz. The training logic (`rx_ctrl`) brings the lane up from power-on, trims the slicers, sets the band and fine code of the VCO, closes the CDR's integral path and searches the share between the two taps and the IIR time constant for the tallest eye. The analog part is a pre-layout schematic on the ASAP7 kit at 0.7 V, and the logic is synthesisable SystemVerilog.
+
+![Block diagram of the lane and its training logic](block_diagram.png)
+
+The analog lane is the subcircuit `rx_lane` in `analog/rx_lane.sp`, and the logic is the module `rx_ctrl` in `rtl/`. Dashed in the diagram, `rx_ctrl` is not part of the transistor deck. In the benches its codes and controls are DC levels, and the link model runs it in closed loop.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Data rate | 8 Gb/s NRZ |
+| Supply (`vdd`) | 0.7 V, 0.665 to 0.735 V |
+| Junction temperature | -40 to 125 C |
+| Reference clock | 250 MHz at `refclk` and `clk_ref_i` |
+| Reference current | 20 uA into `iref` |
+| Channels tested | The project's own 6 dB and 18 dB RLGC traces at 4 GHz, with 100 nF coupling capacitors and 200 fF pads at both ends |
+| Far end | 800 mVppd into 100 ohm, 25 ps edges |
+
+The corners are tt (0.700 V, 25 C), ss_hot (0.665 V, 125 C), ss_cold (0.665 V, -40 C) and ff_cold (0.735 V, -40 C). Every resistor and capacitor of the IP is scaled by 1.2 at both ss corners and by 0.8 at ff_cold. No compliance with any standard is claimed.
+
+## Ports
+
+### Analog lane
+
+`rx_lane` has one port a code bit, at CMOS levels (0 or `vdd`), with bit 0 the least significant. The last column names the `rx_ctrl` port that drives or receives each one.
+
+| Port | Direction | Width | Meaning | rx_ctrl port |
+|---|---|---|---|---|
+| `pad_p`, `pad_n` | in | 2 | Differential data from the coupling capacitors, terminated 50 ohm a side to the lane's own common mode (about 0.50 V at tt) | |
+| `iref` | in | 1 | 20 uA reference current into the IP | |
+| `refclk` | in | 1 | 250 MHz reference. In the transistor deck it ends on wire load, because the logic is not in the deck | `clk_ref_i` |
+| `cal` | in | 1 | High opens the series switches from the pads and ties the CTLE inputs to the common mode, for offset calibration | `cal_o` |
+| `chg` | in | 1 | High drives both pads to the common mode, so the coupling capacitors charge fast after power-on | `chg_o` |
+| `en` | in | 1 | Low holds every latch and flop in one state and stops the VCO. The rising edge starts the ring | `en_o` |
+| `gear` | in | 1 | Charge-pump gear: 1 acquisition (about 1/64 UI a vote), 0 tracking (about 1/256 UI a vote) | `gear_o` |
+| `dw0`..`dw5` | in | 6 | DT tap weight magnitude | `dt_weight_o` |
+| `dsgn` | in | 1 | DT tap sign, 1 negates the weight | `dt_sign_o` |
+| `iw0`..`iw5` | in | 6 | IIR tap weight magnitude | `iir_weight_o` |
+| `isgn` | in | 1 | IIR tap sign, 1 negates the weight | `iir_sign_o` |
+| `it0`..`it3` | in | 4 | IIR time constant code, 0 shortest to 15 longest | `iir_tau_o` |
+| `et0`..`et5` | in | 6 | Trim of the even data slicer (`ck0`). Bits 4..0 are the magnitude in steps of about 2 mV and bit 5 makes it negative | `trim_even_o` |
+| `ot0`..`ot5` | in | 6 | Trim of the odd data slicer (`ck180`), coded as `et` | `trim_odd_o` |
+| `xt0`..`xt5` | in | 6 | Trim of the edge slicer on `ck90`, coded as `et` | `trim_edge90_o` |
+| `yt0`..`yt5` | in | 6 | Trim of the edge slicer on `ck270`, coded as `et` | `trim_edge270_o` |
+| `h0`..`h6` | in | 7 | Error slicer threshold. Bits 5..0 are the magnitude in steps of about 2 mV and bit 6 makes it negative | `err_thr_o` |
+| `b0`..`b4` | in | 5 | VCO band. The frequency rises with the code | `band_o` |
+| `f0`..`f7` | in | 8 | Fine DAC code of the VCO. The frequency rises with the code | `fine_o` |
+| `dout0`..`dout15` | out | 16 | Demux word. `dout0..3` are even data bits in time order, `dout4..7` odd data bits with `dout(4+i)` received right after `dout(i)`, `dout8..11` the edges between `dout(i)` and `dout(4+i)`, `dout12..15` the edges after `dout(4+i)` | `dmx_i` |
+| `errq` | out | 1 | Error decision, taken on the same `ck0` edge as the even bit in `dout2` | `err_i` |
+| `clk1g` | out | 1 | 1 GHz demux clock (`ck0`/4). Every demux output changes within 150 ps after its rising edge | `clk_1g_i` |
+| `clk500` | out | 1 | Recovered 500 MHz clock (`ck0`/8), aligned with `clk1g` | `clk_rec_i` |
+| `vdd`, `vss` | supply | 2 | Supply and ground | |
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| `dvt_xctle`, `dvt_xsum`, `dvt_xdt`, `dvt_xiir`, `dvt_xse`, `dvt_xso`, `dvt_xsx`, `dvt_xsy`, `dvt_xerr` | 0 | Input-pair offset in volts of the CTLE, summer, both taps and the five slicers. The benches set them from the mismatch table |
+| `wfb` | 2 | Multiplier of the 0.15 fF wire load on the summer and DT feedback nets |
+
+### Training logic
+
+`rx_ctrl` runs on three clocks: the 250 MHz reference for the registers and the sequencer, the 1 GHz demux clock for one input stage, and the recovered 500 MHz clock for the data engines. Every code output is a flop with an asynchronous reset, so no output can glitch. The register port is on `clk_ref_i`.
+
+| Port | Direction | Width | Clock | Reset | Meaning |
+|---|---|---|---|---|---|
+| `clk_ref_i` | in | 1 | | | 250 MHz reference |
+| `rst_ref_ni` | in | 1 | ref | | Power-on reset, active low, asserted asynchronously. The other two domains release it through their own synchronisers |
+| `clk_1g_i` | in | 1 | | | Demux clock |
+| `dmx_i` | in | 16 | 1g | | `dout0`..`dout15` |
+| `err_i` | in | 1 | 1g | | `errq`, paired with the even data bit in slot `ErrSlot` |
+| `clk_rec_i` | in | 1 | | | Recovered 500 MHz clock |
+| `word_o` | out | 16 | rec | 0 | Two demux words of data, first bit received in bit 0, or the PRBS generator when CTRL bit 5 is set |
+| `lock_o` | out | 1 | ref | 0 | Lock flag, set in the run state only |
+| `reg_addr_i` | in | 6 | ref | | Register address |
+| `reg_wdata_i` | in | 16 | ref | | Write data |
+| `reg_we_i` | in | 1 | ref | | Write enable, sampled on `clk_ref_i` |
+| `reg_rdata_o` | out | 16 | ref | | Read data, combinational from `reg_addr_i` |
+| `en_o` | out | 1 | ref | 0 | VCO run and release of the state-holding cells |
+| `chg_o` | out | 1 | ref | 0 | Fast charge of the pads, high in the bias state |
+| `cal_o` | out | 1 | ref | 0 | Calibration short, high during offset calibration |
+| `iir_hold_o` | out | 1 | ref | 0 | Holds the IIR filter input during offset calibration. The analog lane has no port for it yet |
+| `gear_o` | out | 1 | rec | 1 | Charge-pump gear, 1 acquisition and 0 tracking |
+| `band_o` | out | 5 | ref | 16 | VCO band |
+| `fine_o` | out | 8 | rec | 128 | Fine DAC code |
+| `dt_weight_o`, `dt_sign_o` | out | 6, 1 | rec | 0 | DT tap magnitude and sign |
+| `iir_weight_o`, `iir_sign_o`, `iir_tau_o` | out | 6, 1, 4 | rec | 0, 0, 8 | IIR tap magnitude, sign and time constant code |
+| `trim_even_o`, `trim_odd_o`, `trim_edge90_o`, `trim_edge270_o` | out | 6 each | ref | 0 | Slicer trims, bits 4..0 magnitude, bit 5 negative |
+| `err_thr_o` | out | 7 | rec | 0 | Error threshold, bits 5..0 magnitude, bit 6 negative |
+
+The parameter `ErrSlot` (0 to 3, default 2) is the demux slot whose even data bit `errq` is paired with, and 2 matches the demux of `analog/rx_lane.sp`. The other parameters of `rx_ctrl` set the counts of the engines, and every time-out is computed from them. You should keep their defaults, on which every figure below was taken.
+
+## Registers
+
+The registers are 16 bits wide on the reference clock. Addresses not listed read 0, writes to read-only addresses are ignored, and bits not listed read 0. The reset column gives the value while `rst_ref_ni` is asserted. A read-only field follows the logic, so it changes as soon as the bring-up starts.
+
+| Address | Register | Bits | Field | Access | Reset | Meaning |
+|---|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 | enable | rw | 1 | Runs the bring-up. Clearing it returns the lane to the off state with every analog control low |
+| | | 1 | monitor | rw | 1 | Lock monitor in the run state |
+| | | 2 | adapt in run | rw | 1 | The LMS keeps adapting in the run state |
+| | | 3 | prbs31 | rw | 0 | PRBS31 (x^31 + x^28 + 1) when set, PRBS7 (x^7 + x^6 + 1) when clear |
+| | | 4 | prbs check | rw | 1 | PRBS checker on the received data |
+| | | 5 | prbs generator | rw | 0 | `word_o` carries the PRBS generator instead of the received data |
+| 0x01 | CMD | 0 | restart | write 1 | 0 | Returns to the bias state from any state but off |
+| | | 1 | clear failure | write 1 | 0 | Clears the failure code in FAIL. The state field of FAIL is kept |
+| | | 2 | clear errors | write 1 | 0 | Clears PRBSERR |
+| 0x02 | STATUS | 0 | lock | ro | 0 | Same as `lock_o` |
+| | | 3..1 | state | ro | 0 | 0 off, 1 bias, 2 cal, 3 lock, 4 adapt, 5 run, 6 fail |
+| | | 4 | failure | ro | 0 | The failure code in FAIL is not 0 |
+| | | 5 | frequency out of reach | ro | 0 | Frequency acquisition ended in failure, only while that state lasts |
+| | | 6 | trim saturated | ro | 0 | Offset calibration ended with a trim at a rail, only while that state lasts |
+| | | 7 | cdr locked | ro | 0 | The CDR has declared lock |
+| | | 8 | gear | ro | 1 | Charge-pump gear in use, 1 acquisition |
+| | | 9 | prbs synchronised | ro | 0 | The PRBS checker runs its own register |
+| | | 10 | calibration done | ro | 0 | Offset calibration is done |
+| | | 11 | search done | ro | 0 | The share and time constant search is done |
+| 0x03 | FAIL | 3..0 | code | ro | 0 | Last failure code (see below) |
+| | | 6..4 | state | ro | 0 | State that failed, coded as in STATUS |
+| 0x04 | RESTARTS | 15..0 | restarts | ro | 0 | Restarts after a failure since reset, saturating at 65535. A restart from CMD is not counted |
+| 0x05 | BANDFINE | 4..0 | band | ro | 16 | Band at `band_o` |
+| | | 15..8 | fine | ro | 128 | Fine code at `fine_o` |
+| 0x06 | DT | 5..0 | weight | ro | 0 | DT weight at the port |
+| | | 6 | sign | ro | 0 | DT sign at the port |
+| 0x07 | IIR | 5..0 | weight | ro | 0 | IIR weight at the port |
+| | | 6 | sign | ro | 0 | IIR sign at the port |
+| | | 11..8 | tau | ro | 8 | IIR time constant code at the port |
+| 0x08 | ERRTHR | 6..0 | threshold | ro | 0 | Error threshold at the port, bits 5..0 magnitude and bit 6 negative |
+| 0x09 | TRIMDATA | 5..0 | even | ro | 0 | Trim of the even data slicer at the port |
+| | | 13..8 | odd | ro | 0 | Trim of the odd data slicer at the port |
+| 0x0a | TRIMEDGE | 5..0 | edge90 | ro | 0 | Trim of the `ck90` edge slicer at the port |
+| | | 13..8 | edge270 | ro | 0 | Trim of the `ck270` edge slicer at the port |
+| 0x0b | CALSAT | 11..0 | saturated | ro | 0 | Bit 4p+s is set when slicer s (0 even, 1 odd, 2 edge90, 3 edge270) ended at a rail in pass p (0 at IIR weight 0, 1 at +63, 2 at -63) |
+| 0x0c | PRBSERR | 15..0 | errors | ro | 0 | PRBS bit errors, saturating at 65535 |
+| 0x0d | EYEMARGIN | 6..0 | edge | ro | 0 | Inner eye edge that the search found at the chosen point, a two's complement threshold code in steps of about 2 mV. It reads -63 (0x41) once the recovered clock runs and until the search has found an edge |
+| | | 11..8 | share | ro | 0 | Chosen share, in eighths of the total weight taken by the IIR tap |
+| | | 15..12 | tau | ro | 8 | Chosen IIR time constant code |
+| 0x10 | OVREN | 0 | band | rw | 0 | `band_o` from OVRBAND |
+| | | 1 | fine | rw | 0 | `fine_o` from OVRBAND |
+| | | 2 | dt | rw | 0 | DT weight and sign from OVRDT |
+| | | 3 | iir | rw | 0 | IIR weight, sign and time constant from OVRIIR |
+| | | 4 | trims | rw | 0 | All four trims from OVRTRIMD and OVRTRIME |
+| | | 5 | threshold | rw | 0 | Error threshold from OVRTHR |
+| | | 6 | gear | rw | 0 | Gear from OVRTHR |
+| 0x11 | OVRBAND | 4..0 | band | rw | 16 | Band override |
+| | | 15..8 | fine | rw | 128 | Fine override |
+| 0x12 | OVRDT | 5..0 | weight | rw | 0 | DT weight override |
+| | | 6 | sign | rw | 0 | DT sign override |
+| 0x13 | OVRIIR | 5..0 | weight | rw | 0 | IIR weight override |
+| | | 6 | sign | rw | 0 | IIR sign override |
+| | | 11..8 | tau | rw | 8 | IIR time constant override |
+| 0x14 | OVRTRIMD | 5..0 | even | rw | 0 | Even data trim override |
+| | | 13..8 | odd | rw | 0 | Odd data trim override |
+| 0x15 | OVRTRIME | 5..0 | edge90 | rw | 0 | `ck90` edge trim override |
+| | | 13..8 | edge270 | rw | 0 | `ck270` edge trim override |
+| 0x16 | OVRTHR | 6..0 | threshold | rw | 0 | Error threshold override, bits 5..0 magnitude and bit 6 negative |
+| | | 8 | gear | rw | 0 | Gear override |
+
+The register reset values are therefore CTRL 0x0017, STATUS 0x0100, BANDFINE 0x8010, IIR 0x0800, EYEMARGIN 0x8000, OVRBAND 0x8010, OVRIIR 0x0800 and 0 for every other register. An override reaches its port within about 20 ns of setting its OVREN bit, because the recovered-clock codes cross from the reference domain through a handshake. Clearing the bit returns the port to its engine.
+
+| Failure code | Meaning |
+|---|---|
+| 1 | Bias state time-out |
+| 2 | Frequency out of reach: a band at the end of its range, or a third band move |
+| 3 | Calibration time-out |
+| 4 | A trim saturated in calibration (see CALSAT) |
+| 5 | Lock state time-out |
+| 6 | Adaptation time-out |
+| 7 | No qualified transitions in run |
+| 8 | Fine code held within 8 codes of a rail in run |
+
+## Bring-up
+
+You must hold `en` low while the supply and the bias come up, so that the lane has one DC state and the ring stands still. `rx_ctrl` does this by itself, because `en_o` is low in reset and in the off state. Apply the supply, the 20 uA reference current and the 250 MHz reference, and release `rst_ref_ni`. The enable bit of CTRL resets to 1, so the lane then starts without any register write. The bias settles within a few hundred nanoseconds of the supply (see the bias table under Results), well inside the first state.
+
+Each state drives the analog controls shown and leaves on its condition, or fails at its time-out. The durations are those of a normal bring-up on the logic's counts at the default parameters, and every time-out is twice the state's worst-case count.
+
+| State | Controls high | Leaves when | Normal duration | Time-out | Failure codes |
+|---|---|---|---|---|---|
+| Off | none | CTRL enable is set | | none | |
+| Bias | `en`, `chg` | the common-mode wait of 40 us is over and frequency acquisition is done | 42 us | 220 us | 1, 2 |
+| Cal | `en`, `cal`, `iir_hold` | offset calibration is done | 4.6 us | 9.2 us | 3, 4 |
+| Lock | `en` | the CDR declares lock | 1.5 us | 6.1 us | 5 |
+| Adapt | `en` | the share and time constant search is done | 84 us | 174 us | 6 |
+| Run | `en`, lock | never, unless the lock monitor trips | | | 7, 8 |
+| Fail | `en` | 1 us has passed, then back to bias with RESTARTS counted | 1 us | | |
+
+In the bias state `chg` charges the coupling capacitors, and frequency acquisition searches the band with the fine code at 128, then the fine code, in windows of the reference clock. In calibration the trims are searched at IIR weights 0, +63 and -63, and the trim in use then follows the IIR weight. The CDR starts in the acquisition gear for 1 us and then tracks. The search visits 22 points of share and time constant at most, with the LMS adapting the total first post-cursor weight and the error threshold at each. The whole sequence takes about 132 us on these counts. The lock flag then rises, and the data on `word_o` can be used.
+
+In the closed loop of the link model, the lock flag rose between 123.472 and 134.176 us after supply-good at the four corners on both channels (model, `doc/runs/model_*.txt`, commit 3a0d92c, detailed under Results). The bias state's time-out of 220 us is longer than the 200 us lock budget because it covers two band moves, and a healthy lane does not reach it.
+
+In run the lock monitor counts the qualified transitions that the logic's own phase detector sees. When a window of 4.1 us holds fewer than 16 of them, or the fine code stays within 8 codes of a rail for a whole window, the lane fails with code 7 or 8, clears the lock flag and restarts from bias. You must clear CTRL bit 1 before you override the fine code to a rail on purpose.
+
+To check the link, leave the PRBS checker on (CTRL bit 4) with the far end sending PRBS7, and read PRBSERR after lock. Write CMD bit 2 to clear the count. To take the codes by hand, write the override registers first and then set their bits in OVREN.
+
+## Results
+
+Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
+
+### Lane on the schematic
+
+The lane bench trains its codes on the model of its corner, runs the whole transistor lane on those codes with the input-pair offsets of mismatch seed alder, and sends 212 bits of PRBS7 through the 18 dB channel. It compares 136 bits after a 64-bit preamble in the acquisition gear and measures the eye at the summer output at the data sampling instants over the same bits. The open-loop model then runs the same bits on the same codes with no noise and no jitter. No lane run on the 6 dB channel exists.
+
+| Corner | Errors (schematic) | Eye height (mVppd, schematic) | Eye width (UI, schematic) | Eye centre from the sampling instant (UI, schematic) | Votes up, down (schematic) | Energy (pJ/bit, schematic) | Supply current (mA, schematic) | Eye height (mVppd, model) | Errors (model) | Model against lane, eye height (%) | Record |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Limit | 0, over 127 bits or more | 40 or more at ss_hot and ss_cold | 0.35 or more at ss_hot and ss_cold | | | 1.5 or less at tt | | | | 20 or less | |
+| tt | 0 of 136 bits | 156.9 | 0.872 | -0.023 | 22, 12 | 0.391 | 4.47 | 169.2 | 0 of 136 bits | 7.8 | `doc/runs/lane_tt.txt`, 3a0d92c |
+| ss_hot | 0 of 136 bits | 140.1 | 0.861 | -0.040 | 34, 0 | 0.308 | 3.71 | 140.0 | 0 of 136 bits | 0.060 | `doc/runs/lane_ss_hot.txt`, 3a0d92c |
+| ss_cold | 0 of 136 bits | 181.6 | 0.817 | -0.028 | 23, 11 | 0.296 | 3.56 | 196.2 | 0 of 136 bits | 8.1 | `doc/runs/lane_ss_cold.txt`, 3a0d92c |
+| ff_cold | no figure | no figure | no figure | no figure | no figure | no figure | no figure | no figure | no figure | no figure | `doc/runs/lane_ff_cold.txt`, 3a0d92c |
+
+At ff_cold the closed loop trained its codes, but the record ends with exit status 1 and no lane figure. As `signoff/pending` gives it, the lane's transient stopped at 2.302 ns with a collapsed time step, before the compared bits. Each stop so far has been a node that switches in about 3 ps while the live gates take 6 to 8 ps. Loads that move the stop past 11 ns are known but not in the design, because the vote timing and the error slicer's offset have not been measured with them.
+
+The codes that each lane ran on were found by `rx_ctrl` in closed loop on the model of its corner, with 1 mV rms of slicer noise and 0.01 UI rms of random jitter, from one bring-up on the 18 dB channel starting in band 0. The band the logic chose was measured at its fine code and the loop rerun on the corrected table, so the passes column counts those runs.
+
+| Corner | Band | Fine | DT weight | IIR weight, tau code | Trims (even, odd, edge90, edge270) | Error threshold | Passes | Lock (us, model) | Errors after lock (model) | Record |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 18 | 128 | +12 | +2, 1 | -3, +5, +5, -4 | 47 | 2 | 122.964 | 0 of 80 000 bits | `doc/runs/lane_tt.txt`, 3a0d92c |
+| ss_hot | 28 | 131 | +11 | +11, 1 | -3, +5, +6, -4 | 42 | 2 | 124.504 | 0 of 80 000 bits | `doc/runs/lane_ss_hot.txt`, 3a0d92c |
+| ss_cold | 27 | 118 | +6 | +1, 9 | -3, +5, +6, -4 | 53 | 3 | 133.676 | 0 of 80 000 bits | `doc/runs/lane_ss_cold.txt`, 3a0d92c |
+| ff_cold | 4 | 138 | +11 | +6, 7 | -3, +4, +5, -4 | 46 | 3 | 133.156 | 0 of 80 000 bits | `doc/runs/lane_ff_cold.txt`, 3a0d92c |
+
+### Link model
+
+The model bench characterises the blocks on the schematic at its corner and then runs `rx_ctrl` in closed loop on the model, from supply-good, on the 18 dB and 6 dB channels, each from starting bands 0 and 31. Every run assumes the slicer noise and random jitter on every slicer clock given in the table. The margin at 1e-12 is an estimate from those assumptions. It is half the inner opening at the data instants over 80 000 bits after lock, read 7.03 sigma of jitter either side of each instant, less 7.03 sigma of noise. The offset and jitter lists of the bench end at 400 ppm and 0.8 UIpp, so those figures mean at least that much. A frequency offset counts as held, and a jitter step as tolerated, when the lane runs 10 us at it with no error and no loss of lock.
+
+| Corner | Lock, 18 dB (us, model) | Lock, 6 dB (us, model) | Offset held, either sign (ppm, model) | Jitter tolerance at 4 MHz (UIpp, model) | Estimated margin at 1e-12, 18 dB (mV, model) | Errors after lock (model) | Slicer noise assumed (mV rms) | Random jitter assumed (UI rms) | Record |
+|---|---|---|---|---|---|---|---|---|---|
+| Limit | 200 or less | 200 or less | 200 or more | 0.4 or more (stretch) | 0 or more (stretch) | | | | |
+| tt | 123.472 | 123.472 | 400 | 0.8 | 71.6 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_tt.txt`, 3a0d92c |
+| ss_hot | 125 | 124.5 | 400 | 0.8 | 60.5 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_hot.txt`, 3a0d92c |
+| ss_cold | 134.176 | 125.012 | 400 | 0.8 | 84.8 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_cold.txt`, 3a0d92c with uncommitted changes |
+| ff_cold | 124.496 | 125.004 | 400 | 0.8 | 66.2 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ff_cold.txt`, 3a0d92c with uncommitted changes |
+
+No bring-up had a restart, and the lock time was the same from bands 0 and 31 at every corner, because `rx_ctrl` drives band 16 from reset.
+
+### Slicer
+
+The slicer bench measures the trim range of the data slicer without mismatch, and the offset left after calibration for each of the 16 seeds of the mismatch table (10 mV sigma), at the calibration and run common modes of the summer. A decision counts as unsettled when `q` lies between 10% and 90% of the supply 140 ps after the clock edge.
+
+| Corner | Trim range, positive (mV, schematic) | Trim range, negative (mV, schematic) | Trim step (mV, schematic) | Residual offset, worst of 16 seeds (mV, schematic) | Worst seed | Seeds with a saturated trim | Unsettled decisions | Record |
+|---|---|---|---|---|---|---|---|---|
+| Limit | 40 or more | 40 or more | | 12 or less | | | | |
+| tt | 62.53 | 62.28 | 2.013 | 2.125 | yew | 0 | 0 of 255 | `doc/runs/slicer_tt.txt`, 61ae43f with uncommitted changes |
+| ss_hot | 58.41 | 58.16 | 1.880 | 2.125 | maple | 0 | 3 of 186 | `doc/runs/slicer_ss_hot.txt`, 61ae43f with uncommitted changes |
+| ss_cold | 58.41 | 58.16 | 1.880 | 2.219 | maple | 0 | 0 of 255 | `doc/runs/slicer_ss_cold.txt`, 61ae43f with uncommitted changes |
+| ff_cold | 64.59 | 64.34 | 2.086 | 2.375 | willow | 0 | 0 of 255 | `doc/runs/slicer_ff_cold.txt`, 61ae43f with uncommitted changes |
+
+The trim step is taken at the calibration common mode. At ss_hot the two common modes lie within 1 mV, so only the calibration common mode was measured there.
+
+### Summer and taps
+
+The summer bench drives the summer and both taps from the bias, termination and CTLE of the lane. The IIR time constant at code 0 is the longest of weights 8, 31 and 63, and at code 15 the shortest. The IIR tap's full scale is taken at code 0. The fit error compares the IIR tail with one exponential from half a UI after d, at codes 0 and 15 and weights 8, 31 and 63.
+
+| Corner | DT tap at full scale (mVd, schematic) | IIR tap at full scale (mVd, schematic) | IIR tau, code 0 (UI, schematic) | IIR tau, code 15 (UI, schematic) | IIR fit error, worst (%, schematic) | Summer common mode, lowest and highest (V, schematic) | Summer gain (schematic) | Record |
+|---|---|---|---|---|---|---|---|---|
+| Limit | 60 or more | 60 or more | 1.0 or less | 4.0 or more | 3 or less (project) | 0.45 to 0.55 (project) | | |
+| tt | 85.05 | 80.85 | 0.494 | 6.779 | 1.69 | 0.4987, 0.5010 | 1.067 | `doc/runs/summer_tt.txt`, 61ae43f |
+| ss_hot | 77.21 | 70.62 | 0.645 | 9.663 | 2.47 | 0.4743, 0.4749 | 0.864 | `doc/runs/summer_ss_hot.txt`, 61ae43f |
+| ss_cold | 82.70 | 87.71 | 0.693 | 9.767 | 2.43 | 0.4761, 0.4795 | 1.193 | `doc/runs/summer_ss_cold.txt`, 61ae43f |
+| ff_cold | 89.87 | 88.10 | 0.362 | 4.379 | 1.05 | 0.5257, 0.5282 | 1.241 | `doc/runs/summer_ff_cold.txt`, 61ae43f |
+
+### VCO
+
+The VCO bench runs the ring, fine DAC, charge pump and clock buffer at every band. Drift room is the least number of fine codes left when lock taken at one temperature extreme, with the band held, is carried to the other, at 0.665 and 0.735 V. Its row covers ss_hot, ss_cold and ff_cold, and the bench runs no drift deck at tt.
+
+| Corner | Nearest band to 4 GHz, fine at mid-scale | Its frequency (GHz, schematic) | Band error (%, schematic) | Least overlap of adjacent bands (%, schematic) | Least fine range (%, schematic) | Largest band step (%, schematic) | Fine range over band step (schematic) | Drift room (fine codes, schematic) | Record |
+|---|---|---|---|---|---|---|---|---|---|
+| Limit | | | 2 or less | 0 or more | | | 1.3 or more (project) | 0 or more (project) | |
+| tt | 18 | 3.995 | 0.127 | 11.9 | 15.4 | 3.22 | 4.79 | not run | `doc/runs/vco_tt.txt`, 9774330 |
+| ss_hot | 28 | 3.990 | 0.253 | 7.72 | 10.9 | 3.48 | 3.15 | 59.5 | `doc/runs/vco_ss_hot.txt`, 9774330 |
+| ss_cold | 27 | 4.010 | 0.238 | 10.1 | 13.5 | 3.66 | 3.68 | 24.8 | `doc/runs/vco_ss_cold.txt`, 9774330 |
+| ff_cold | 5 | 4.024 | 0.604 | 15.8 | 19.5 | 2.93 | 6.68 | 70.4 | `doc/runs/vco_ff_cold.txt`, 9774330 |
+
+The record at tt ends with exit status 1, because it prints no drift room.
+
+### Bias
+
+The bias bench starts the bias loop from a supply ramp and from the state with every tail off, and holds both to the same `vbn`.
+
+| Corner | Start-up (ns, schematic) | Tail current a fin times rscale (uA, schematic) | Tail current a fin (uA, schematic) | `vbc` current a fin (uA, schematic) | `vbn` after a ramp less `vbn` from zero current (mV, schematic) | Record |
+|---|---|---|---|---|---|---|
+| Limit | 1000 or less (project) | 9 to 11 (project) | | 4.5 to 5.5 (project) | -1 to 1 (project) | |
+| tt | 200.5 | 9.903 | 9.903 | 4.666 | 0.000 | `doc/runs/bias_tt.txt`, 61ae43f |
+| ss_hot | 345.5 | 9.671 | 8.059 | 4.622 | 0.000 | `doc/runs/bias_ss_hot.txt`, 61ae43f |
+| ss_cold | 254.5 | 9.815 | 8.179 | 4.637 | 0.000 | `doc/runs/bias_ss_cold.txt`, 61ae43f |
+| ff_cold | 140.5 | 10.14 | 12.68 | 4.673 | 0.000 | `doc/runs/bias_ff_cold.txt`, 61ae43f |
+
+### Training logic
+
+The logic bench runs the reset test in Icarus, the module testbenches in Verilator and Icarus, and the closed loop of `rx_ctrl` on a model lane made from stated equations. Its figures come from logic simulation at no transistor corner, and the sign-off tool files them under tt.
+
+| Corner | Unknown outputs after reset | Module testbench failures | Closed-loop failures | Record |
+|---|---|---|---|---|
+| Limit | 0 | 0 | 0 | |
+| tt | 0 | 0 | 0 | `doc/runs/logic_tt.txt`, 61ae43f |
+
+The record does not print the number of checks. The run on commit 4f94465 described in [Training logic, Verification](logic.md#verification) counted 293 module checks and 46 closed-loop checks.
+
+## Plots
+
+- [Channel loss](channel_loss.png) shows the differential insertion loss of the 6 dB and 18 dB traces between 100 ohm source and load, pads excluded, drawn by `tools/plot_channel.py` from the S21 that `bench/channel/s21.sp` simulates on the channel schematic. No record names the run that drew it, and the channel check record `doc/runs/channel_check.txt` (commit 99b1a27) gives 6.000 and 17.998 dB at 4 GHz on the same traces, which have not changed since.
+- [Eye at tt](eye_tt.png) shows the summer-output eye at tt on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_tt.txt` (commit 3a0d92c).
+- [Eye at ss_hot](eye_ss_hot.png) shows the summer-output eye at ss_hot on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_hot.txt` (commit 3a0d92c).
+- [Eye at ss_cold](eye_ss_cold.png) shows the summer-output eye at ss_cold on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_cold.txt` (commit 3a0d92c).
+
+No eye exists at ff_cold, where the lane's transient stops before the compared bits.
+
+## Not yet met
+
+- The lane at ff_cold has no figure for PRBS7 errors, bits compared or agreement with the model, because its transient stops at 2.302 ns with a collapsed time step.
+- The logic has not been through the implementation flow, so its clock period, derate, setup and hold slack and routing violations are not measured, and the flow bench is not built.
+- No block is drawn, so the layout fault and every extracted figure wait for a layout.
+- `iir_tap` has no analog hold input for `iir_hold_o`, and no slicer bench runs with an IIR tap, so calibration at full IIR weight has not been checked on the schematic.
+- The bench of both data slicers, `dfe_sel`, the taps and the summer at ss_cold on PRBS7, split by d[n-2], is not built.
+- No row compares the search's chosen share and time constant with the best setting on the model.
+- The ring's swing stretches the high phase of the slicer clocks (`ck0` duty 67.5% at ff, 0.735 V, 125 C), and no level shift at the clock buffer exists yet.
+- The VCO drift row covers only where 4 GHz falls in its band at each corner. A lock half a band step below mid-scale at ss would leave about 9 fine codes after cooling, and no bench prints that case.
+- At the crossed corners of ff, 125 C and 0.665 V, the fast-charge target sags 15 to 25 mV, so the pads settle 10 to 20 mV off, and the IIR tail's fit error is 6.56% with the passives at 0.8 and 3.49% with them at 1.2, against the project's 3%. With the passives at 1.2 the ring runs, but the VCO bench's window is too short for the slowest bands and prints no band figure.
+- The model, VCO, lane and logic benches and the model fault rerun take more CPU time than planned for them.
+- The eye-margin monitor that sweeps the error threshold in run is not built. EYEMARGIN holds only the search's own result.
