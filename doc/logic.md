@@ -98,16 +98,16 @@ Addresses not listed read 0. Writes to read-only addresses are ignored.
 | 0x01 | CMD | write 1 to act | 0 restart from bias, 1 clear the failure code, 2 clear the PRBS error count |
 | 0x02 | STATUS | ro | 0 lock, 3..1 state (0 off, 1 bias, 2 cal, 3 lock, 4 adapt, 5 run, 6 fail), 4 failure code set, 5 frequency out of reach and 6 trim saturated (both only while their state lasts, FAIL keeps the code), 7 CDR locked, 8 gear, 9 PRBS synchronised, 10 calibration done, 11 search done |
 | 0x03 | FAIL | ro | 3..0 last failure code, 6..4 the state it came from |
-| 0x04 | RESTARTS | ro | Restarts since reset, saturating |
+| 0x04 | RESTARTS | ro | Restarts after a failure, counted when the 256-cycle hold runs out, saturating at 65535. A restart written to CMD is not counted, and neither is a failure whose hold is cut short by CMD or by clearing enable |
 | 0x05 | BANDFINE | ro | 4..0 band, 15..8 fine, as at the ports |
 | 0x06 | DT | ro | 5..0 weight, 6 sign |
 | 0x07 | IIR | ro | 5..0 weight, 6 sign, 11..8 tau |
-| 0x08 | ERRTHR | ro | 6..0 threshold |
+| 0x08 | ERRTHR | ro | 6..0 threshold as at `err_thr_o`, sign and magnitude (5..0 magnitude, 6 negative) |
 | 0x09 | TRIMDATA | ro | 5..0 even, 13..8 odd |
 | 0x0a | TRIMEDGE | ro | 5..0 edge90, 13..8 edge270 |
 | 0x0b | CALSAT | ro | Saturated trims: bit 4p+s for pass p (0 zero weight, 1 +63, 2 -63) and slicer s (even, odd, edge90, edge270) |
 | 0x0c | PRBSERR | ro | PRBS errors, saturating at 65535 |
-| 0x0d | EYEMARGIN | ro | 6..0 inner eye edge found by the search at the chosen point (threshold code, 2 mV steps), 11..8 share, 15..12 tau |
+| 0x0d | EYEMARGIN | ro | 6..0 inner eye edge found by the search at the chosen point, a threshold code in two's complement (-63 to +63, 2 mV steps), 11..8 share, 15..12 tau |
 | 0x10 | OVREN | rw, 0 | Overrides: 0 band, 1 fine, 2 DT, 3 IIR, 4 trims, 5 threshold, 6 gear |
 | 0x11 | OVRBAND | rw, 0x8010 | 4..0 band, 15..8 fine |
 | 0x12 | OVRDT | rw, 0 | 5..0 weight, 6 sign |
@@ -116,7 +116,7 @@ Addresses not listed read 0. Writes to read-only addresses are ignored.
 | 0x15 | OVRTRIME | rw, 0 | 5..0 edge90, 13..8 edge270 |
 | 0x16 | OVRTHR | rw, 0 | 6..0 threshold, 8 gear |
 
-EYEMARGIN holds only the search's own result. The eye-margin monitor that sweeps the threshold in run is later work and is not built.
+Note that the edge in EYEMARGIN is two's complement while ERRTHR and OVRTHR are sign and magnitude, so an edge at -5 codes reads 0x7b and the same threshold in ERRTHR reads 0x45. After reset the register reads 0 until the recovered clock runs and the first result crosses to the reference domain, and the edge then reads -63 (0x41). It keeps -63 until the first point of the search has been bisected, returns to -63 at the start of every later search and otherwise holds the last result. A bisection that ends at -64 is reported as -63, so -63 also means that no edge was found above the bottom of the range. EYEMARGIN holds only the search's own result. The eye-margin monitor that sweeps the threshold in run is later work and is not built.
 
 ## Verification
 
