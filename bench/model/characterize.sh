@@ -33,6 +33,12 @@ prepare() {
 }
 
 # simulate in the background, exit status and CPU seconds into files
+# A singular first Newton step counts only when gmin stepping does not complete after it
+unresolved_singular() {
+  ! awk '/singular matrix/ { open = 1 } /gmin stepping completed/ { open = 0 }
+         /No\. of Data Rows/ && open { exit 1 } END { if (open) exit 1 }' "$1"
+}
+
 started=()
 jobs_started=()
 start_deck() {
@@ -56,7 +62,8 @@ stop_on_failure() {
   for folder in "${started[@]}"; do
     [ -f "$folder/status.txt" ] || continue
     if [ "$(cat "$folder/status.txt")" != 0 ] ||
-      grep -q -i -E "aborted|timestep too small|singular matrix" "$folder/ngspice.log"; then
+      grep -q -i -E "aborted|timestep too small" "$folder/ngspice.log" ||
+      unresolved_singular "$folder/ngspice.log"; then
       for job in "${jobs_started[@]}"; do
         pkill -TERM -P "$job" 2> /dev/null || true
         kill "$job" 2> /dev/null || true
@@ -78,9 +85,13 @@ check_deck() {
     tail -5 "$folder/ngspice.log" >&2
     exit 1
   fi
-  if grep -q -i -E "aborted|timestep too small|singular matrix|error|failed" "$folder/ngspice.log"; then
+  if grep -q -i -E "aborted|timestep too small|error|failed" "$folder/ngspice.log"; then
     echo "characterize: $name failed" >&2
-    grep -i -E "aborted|too small|singular|error|failed" "$folder/ngspice.log" | head -5 >&2
+    grep -i -E "aborted|too small|error|failed" "$folder/ngspice.log" | head -5 >&2
+    exit 1
+  fi
+  if unresolved_singular "$folder/ngspice.log"; then
+    echo "characterize: $name has a singular matrix without a completed gmin stepping" >&2
     exit 1
   fi
   for figure in "$@"; do
