@@ -288,3 +288,28 @@ These findings came from the first lane runs at every corner on the codes of the
      - CPU only
      - The preamble is 64 bits, which saves about a fifth of the lane's CPU time.
      - ``eye_center_offset_ui`` and the votes at every corner.
+
+Doubled wire loads
+------------------
+
+These findings came from doubling the wire load on the summer and DT feedback nets to 0.30 fF, the pre-layout estimate that the product now carries (``doc/wireload.md``). Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At ss_hot the DT tap's step at the summer reached 98% 2.8 ps later, and the margin to the odd slicer's edge less its set-up fell from 56.6 to 53.8 ps. The slicer's rz and the path from rz to ``d`` took most of it.
+     - Eats DFE timing margin
+     - The ``dfe_sel`` pull-ups are 10 fins and its pull-downs 5 (``doc/notes/dfe-wire-load-timing.md``). The margin is 59.4 ps at ss_hot.
+     - The dfe bench at every corner, row ``dfe_tap_margin`` (59 ps or more).
+   * - W2
+     - After the re-sizing, the tap deck of the model met a singular matrix in its first operating point at tt, which gmin stepping resolved, and the characterisation stopped on the warning.
+     - Blocks the model and lane at tt
+     - A deck fails only on a singular matrix that no completed gmin stepping follows (``doc/notes/model-taps-singular-first-step.md``).
+     - The model and lane benches at every corner.

@@ -93,7 +93,8 @@ def cell(record, figure, fmt):
         return "missing"
     value = record["figures"].get(figure)
     if value is None:
-        return f"no figure (exit {record['meta'].get('exit_status', '?').split()[0]})"
+        status = record["figures"].get("exit_status")
+        return "no figure" + (f" (exit {status:.0f})" if status is not None else "")
     return fmt.format(value)
 
 
@@ -154,6 +155,28 @@ def main():
         record = records[(step, "tt", "lane")]
         lines.append(f"| {step} | {cell(record, 'energy_pj_per_bit', '{:.4f}')} | "
                      f"{cell(record, 'supply_current_ma', '{:.3f}')} |")
+    lines.append("")
+
+    # The eye on the codes that the 0.15 fF step trained, so that only the circuit differs
+    lines += ["## Eye on the codes of the 0.15 fF step (lane, schematic)", "",
+              "Each step's lane trains its own codes, and the training can land a code or two apart. These runs hold "
+              "the codes that the 0.15 fF step trained (`LANE_CODES`), so that only the circuit differs.", "",
+              "| Corner | Step | height (mVppd) | width (UI) | errors | bits compared | Record |",
+              "|---|---|---|---|---|---|---|"]
+    for corner in ("tt", "ss_hot", "ss_cold"):
+        for step, label, multiplier in (
+                (STEPS[0][0], "before_wire1", 1),
+                (STEPS[1][0], "before_wire2_codes_before_wire1", 2),
+                (STEPS[2][0], "codes_before_wire1", 2)):
+            path = record_path(args.runs, "lane", corner, label)
+            if not os.path.isfile(path):
+                lines.append(f"| {corner} | {step} | not run | | | | |")
+                continue
+            record = load(args.runs, "lane", corner, label, multiplier, problems)
+            if record is not None and label != "before_wire1" and "codes" not in record["meta"]:
+                problems.append(f"{path} names no codes file")
+            values = " | ".join(cell(record, figure, fmt) for figure, _, fmt in GROUPS[0][2])
+            lines.append(f"| {corner} | {step} | {values} | {os.path.basename(path)} |")
     lines.append("")
 
     # Scan at 1, 2 and 3 times after re-sizing, at the corner with the least margin

@@ -15,7 +15,7 @@ iref ─ bias ─► every tail
 
 ## Results
 
-Every figure here is from the schematic (no layout exists yet) or from the link model, as each table says, and names its record in `doc/runs/`. A record holds the commit it ran on, the command, every figure that the bench printed and its CPU seconds. Where not stated otherwise, the block records ran on commit 61ae43f.
+Every figure here is from the schematic (no layout exists yet) or from the link model, as each table says, and names its record in `doc/runs/`. A record holds the commit it ran on, the command, every figure that the bench printed and its CPU seconds. The block records of the bias ran on commit 61ae43f, those of the summer, slicer and dfe benches on commit 1cab9e2, with the doubled wire loads and the re-sized `dfe_sel` of the product.
 
 ### Lane at every corner
 
@@ -24,23 +24,23 @@ The lane bench first trains the codes of its corner: it characterises the blocks
 | Figure | Limit of the specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | PRBS7 errors through the 18 dB channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | no figure |
-| Eye height at the summer output (mVppd) | 40, at the slow corners | 156.9 | 140.1 | 181.6 | no figure |
-| Eye width at the summer output (UI) | 0.35, at the slow corners | 0.87 | 0.86 | 0.82 | no figure |
-| Model's eye height on the same bits and codes (mVppd) | | 169.2 | 140.0 | 196.2 | no figure |
-| Model against lane, eye height (%) | 20 or less | 7.8 | 0.06 | 8.1 | no figure |
-| Energy of the analog and clock path (pJ/bit) | 1.5, at tt | 0.39 (4.47 mA) | 0.31 | 0.30 | no figure |
-| Eye centre from the sampling instant (UI) | none | -0.023 | -0.040 | -0.028 | |
-| Votes up and down over the compared bits | none | 22, 12 | 34, 0 | 23, 11 | |
-| Quadrature error, and ck_err against ck0 (ps) | none | 0.95, -1.15 | 1.35, -1.57 | 1.20, -1.41 | |
-| Summer common mode at the codes (mV) | none | 498 | 471 | 475 | |
-| Codes: band and fine | | 18, 128 | 28, 131 | 27, 118 | |
-| Codes: DT weight, IIR weight and tau | | +12, +2 at 1 | +11, +11 at 1 | +6, +1 at 9 | |
-| Codes: trims (even, odd, edge90, edge270) and error threshold | | -3, +5, +5, -4; 47 | -3, +5, +6, -4; 42 | -3, +5, +6, -4; 53 | |
-| CPU seconds of the bench (lane deck alone) | 1500 planned | 1581 (1295) | 1476 (1196) | 1718 (1370) | |
+| Eye height at the summer output (mVppd) | 40, at the slow corners | 154.7 | 139.7 | 182.4 | no figure |
+| Eye width at the summer output (UI) | 0.35, at the slow corners | 0.86 | 0.85 | 0.80 | no figure |
+| Model's eye height on the same bits and codes (mVppd) | | 167.5 | 142.3 | 196.0 | no figure |
+| Model against lane, eye height (%) | 20 or less | 8.3 | 1.9 | 7.5 | no figure |
+| Energy of the analog and clock path (pJ/bit) | 1.5, at tt | 0.39 (4.49 mA) | 0.31 | 0.30 | no figure |
+| Eye centre from the sampling instant (UI) | none | -0.024 | -0.005 | -0.005 | |
+| Votes up and down over the compared bits | none | 23, 11 | 22, 12 | 13, 22 | |
+| Quadrature error, and ck_err against ck0 (ps) | none | 0.95, -1.13 | 1.36, -1.57 | 1.21, -1.38 | |
+| Summer common mode at the codes (mV) | none | 498 | 473 | 474 | |
+| Codes: band and fine | | 18, 128 | 28, 132 | 27, 119 | 4, 137 |
+| Codes: DT weight, IIR weight and tau | | +12, +2 at 9 | +15, +2 at 1 | +6, +1 at 9 | +12, +2 at 5 |
+| Codes: trims (even, odd, edge90, edge270) and error threshold | | -3, +5, +5, -4; 46 | -3, +5, +6, -4; 42 | -3, +5, +6, -4; 53 | -3, +4, +5, -4; 46 |
+| CPU seconds of the bench (lane deck alone) | 1500 planned | 1523 (1236) | 1360 (1001) | 1559 (1138) | 943, to the stop |
 
-The records are `doc/runs/lane_CORNER.txt`, from `make lane` on commit 3a0d92c, with the four corners and four VCO records running at once on 8 cores, so the CPU figures are those of a loaded machine. At ff_cold the lane's transient stopped at 2.30 ns with a collapsed time step (`doc/runs/lane_ff_cold.txt`), so that corner has no lane figure and its rows stay in `signoff/pending`. Three attempts at the fast edges behind it are in `doc/attempts/lane_ff_cold_step.md`. The closed loop took two passes at tt and ss_hot and three at ss_cold, where the first pass chose band 26 and the measured table moved the logic to band 27.
+The records are `doc/runs/lane_CORNER.txt` on commit d2deeef, with the doubled wire loads and the re-sized `dfe_sel` of the product. They ran four to eight at once beside other lane records on 8 cores, so the CPU figures are those of a loaded machine. At ff_cold the lane's transient stopped at 10.32 ns with a collapsed time step ("trouble with node iref"), before the compared bits, so that corner has no lane figure and its rows stay in `signoff/pending`. With the single wire load, and with the doubled load before re-sizing, it stopped at 2.30 ns (`doc/runs/lane_ff_cold_before_wire1.txt` and `_before_wire2.txt`). The attempts at the fast edges behind it are in `doc/attempts/lane_ff_cold_step.md`. The closed loop took two passes at tt and ss_hot and three at ss_cold and ff_cold.
 
-At ss_hot every vote in the compared window was up, because the ring ran slightly slow at the held fine code, so the sampling instant drifted by about 0.04 UI over the compared bits. The eye stayed open and centred within 0.04 UI, with no error. In the acquisition gear the ck0 phase against the data settled within 0.05 UI by bit 15 at tt, which sized the 64-bit preamble.
+In the acquisition gear the ck0 phase against the data settled within 0.05 UI by bit 15 at tt, which sized the 64-bit preamble.
 
 ![Summer-output eye at tt on the 18 dB channel, schematic](doc/eye_tt.png)
 ![Summer-output eye at ss_hot on the 18 dB channel, schematic](doc/eye_ss_hot.png)
@@ -68,18 +68,23 @@ Schematic figures from the block benches, one record a bench and corner (`doc/ru
 | Slicer trim range, positive (mV) | 40 or more | 62.5 | 58.4 | 58.4 | 64.6 |
 | Slicer trim range, negative (mV) | 40 or more | 62.3 | 58.2 | 58.2 | 64.3 |
 | Residual offset after trim, worst of 16 seeds (mV) | 12 or less | 2.12 | 2.12 | 2.22 | 2.38 |
-| IIR tau, code 0 (UI) | 1.0 or less | 0.49 | 0.65 | 0.69 | 0.36 |
-| IIR tau, code 15 (UI) | 4.0 or more | 6.78 | 9.66 | 9.77 | 4.38 |
+| IIR tau, code 0 (UI) | 1.0 or less | 0.50 | 0.65 | 0.69 | 0.36 |
+| IIR tau, code 15 (UI) | 4.0 or more | 6.78 | 9.65 | 9.76 | 4.38 |
 | DT tap at full scale (mVd) | 60 or more | 85.1 | 77.2 | 82.7 | 89.9 |
-| IIR tap at full scale (mVd) | 60 or more | 80.8 | 70.6 | 87.7 | 88.1 |
-| IIR fit error, worst (%) | 3 or less (project) | 1.69 | 2.47 | 2.43 | 1.05 |
+| IIR tap at full scale (mVd) | 60 or more | 80.9 | 70.7 | 87.7 | 88.1 |
+| IIR fit error, worst (%) | 3 or less (project) | 1.77 | 2.62 | 2.52 | 1.03 |
+| DFE tap-timing margin to 98% (ps) | 59 or more (project) | 80.6 | 59.4 | 73.5 | 91.7 |
+| DFE tap-timing margin to 90% (ps) | none | 83.3 | 65.7 | 76.3 | 93.3 |
+| Data slicer set-up (ps) | none | 1 | 0 | 0 | 2 |
 | Summer common mode, lowest (V) | 0.45 or more (project) | 0.499 | 0.474 | 0.476 | 0.526 |
 | Summer common mode, highest (V) | 0.55 or less (project) | 0.501 | 0.475 | 0.480 | 0.528 |
 | Summer gain | none | 1.07 | 0.86 | 1.19 | 1.24 |
 | Bias start-up (ns) | 1000 or less (project) | 200 | 346 | 254 | 140 |
 | Tail current a fin, times rscale (uA) | 9 to 11 (project) | 9.90 | 9.67 | 9.81 | 10.14 |
 
-The benches' CPU seconds a corner (tt, ss_hot, ss_cold, ff_cold) are slicer 174, 155, 167, 177; summer 95, 95, 90, 87; bias 4, 4, 4, 4. The slicer records ran while edits to the documents and the pending list were not yet committed, and the worst seeds were yew (tt), maple (ss_hot and ss_cold) and willow (ff_cold).
+The benches' CPU seconds a corner (tt, ss_hot, ss_cold, ff_cold) are slicer 194, 155, 185, 188; summer 88, 90, 91, 89; dfe 83, 83, 85, 76; bias 4, 4, 4, 4, all on a machine loaded with the lane records. The worst slicer seeds were numbers 16 (tt), 8 (ss_hot and ss_cold) and 15 (ff_cold) of the mismatch table, and 3 of the 186 decisions at ss_hot ended unsettled.
+
+The dfe bench (`bench/dfe/README.md`) runs the summer, both taps, both data slicers and `dfe_sel` in a loop. From the even clock edge it times the DT tap's step at the summer, at its end code, to 90% and 98% of its value, and takes the data slicer's set-up time from a swept input step. The margin is the 125 ps to the odd slicer's edge less both. The project's row `dfe_tap_margin` holds the margin to 98% at the 59 ps that the re-sized design keeps at ss_hot.
 
 | VCO figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -94,21 +99,38 @@ The VCO records are `doc/runs/vco_CORNER.txt`, all on commit 9774330 (the circui
 
 The summer's gain spreads from 0.86 at ss_hot to 1.24 at ff_cold, because gm/ID moves with temperature. Degeneration narrowed it only to a ratio of 1.34 and cost gain at ss_hot, where the eye is smallest, so none was added, and the model takes the gain of each corner.
 
+### Wire loads of the summer and DT feedback nets
+
+No analog block is drawn yet, so every net carries a pre-layout wire estimate. The summer and DT feedback nets run the length of the slicer row and back to the taps, so they carry twice the 0.15 fF of every other net. These are every local net of `summer` and `dt_tap`, and `sum_p`, `sum_n`, the data slicers' rz outputs, `d` and `db` in `rx_lane`, set by the parameter `wfb` (2 in the product). The benches take `WIRE_MULT` to scan it. `make wireload WIRE=N LABEL=NAME` records the summer, dfe and lane benches at every corner, `make wireload-scan` records the dfe and lane benches at ss_hot at 1 and 3 times, and `make wireload-table` writes `doc/wireload.md` and the plot below from those records. Every figure here is from the schematic.
+
+| Corner | DFE margin to 98%, 0.15 fF / 0.30 fF / re-sized (ps) | Eye height, same steps (mVppd) | Eye width, same steps (UI) |
+|---|---|---|---|
+| tt | 79.2 / 77.6 / 80.6 | 157.9 / 156.8 / 154.7 | 0.883 / 0.877 / 0.862 |
+| ss_hot | 56.5 / 53.8 / 59.4 | 140.4 / 140.2 / 139.7 | 0.842 / 0.852 / 0.852 |
+| ss_cold | 71.7 / 69.3 / 73.5 | 186.8 / 182.9 / 182.4 | 0.827 / 0.824 / 0.804 |
+| ff_cold | 91.1 / 90.2 / 91.7 | no figure | no figure |
+
+The first two steps ran on commit 130b493 with `WIRE_MULT` 1 and 2, and the re-sized step on commit 1cab9e2 (dfe and summer) and d2deeef (lane). Each lane trained its own codes and compared 136 bits with no error. Doubling the load cost 2.8 ps of the DFE margin at ss_hot, most of it in the slicer's rz and in `dfe_sel`. With its pull-ups at 10 fins and its pull-downs at 5, `dfe_sel` brings the margin at every corner back above its 0.15 fF value (`doc/notes/dfe-wire-load-timing.md`), and the row `dfe_tap_margin` holds 59 ps. The DT and IIR reach and the IIR time constants at their end codes moved by less than 0.6%, and the energy at tt went from 0.392 to 0.393 pJ/bit.
+
+On codes that each run trained for itself, the eye after re-sizing came out up to 4.4 mVppd and 0.023 UI below its 0.15 fF value, because the closed loop landed on other tap codes. On the codes that the 0.15 fF run had trained (`LANE_CODES`), the re-sized lane is within 0.1 mVppd and 0.004 UI of the 0.15 fF lane at tt, ss_hot and ss_cold, which is below what the lane resolves (`doc/notes/wire-load-eye-retrained-codes.md`). At ff_cold the lane still has no figure. Its transient now stops at 10.32 ns instead of 2.30 ns.
+
+![Tap-timing margin and eye height against the wire-load multiplier at ss_hot, schematic](doc/wireload_ss_hot.png)
+
 ### Model and logic
 
 The link model is characterised by transistor decks at each corner and then runs the Verilated logic in closed loop on the 18 dB and 6 dB channels (`doc/model.md`). Lock time is from supply-good until lock and adaptation are complete. Every closed-loop run assumes 1 mV rms of slicer noise and 0.01 UI rms of random jitter on the slicer clocks, and the margin at 1e-12 is an estimate from those assumptions over 80 000 bits. 400 ppm and 0.8 UIpp are the ends of the lists that the bench tries, so they mean at least that much.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Lock and adaptation, 18 dB channel (us) | 200 or less | 123.5 | 125.0 | 134.2 | 124.5 |
-| Lock and adaptation, 6 dB channel (us) | 200 or less | 123.5 | 124.5 | 125.0 | 125.0 |
+| Lock and adaptation, 18 dB channel (us) | 200 or less | 123.5 | 125.0 | 134.2 | 133.7 |
+| Lock and adaptation, 6 dB channel (us) | 200 or less | 123.5 | 133.7 | 125.0 | 124.5 |
 | Frequency offset held, either sign (ppm) | 200 or more | 400 | 400 | 400 | 400 |
 | Sinusoidal jitter tolerance at 4 MHz (UIpp) | 0.4 or more (stretch) | 0.8 | 0.8 | 0.8 | 0.8 |
-| Estimated margin at 1e-12, 18 dB channel (mV) | 0 or more (stretch) | 71.6 | 60.5 | 84.8 | 66.2 |
+| Estimated margin at 1e-12, 18 dB channel (mV) | 0 or more (stretch) | 71.5 | 60.3 | 84.6 | 67.5 |
 | Bits compared after lock, every run | none | 80000 | 80000 | 80000 | 80000 |
-| CPU seconds of the bench | 300 planned | 302 | 299 | 348 | 330 |
+| CPU seconds of the bench | 300 planned | 290 | 371 | 377 | 368 |
 
-The records are `doc/runs/model_CORNER.txt`, all on commit 3a0d92c. Those at ss_cold and ff_cold were made while edits to `doc/model.md` were not yet committed, which no bench reads. Every closed-loop run had no bit error in its compared bits and no restart. Starting bands 0 and 31 give the same lock time, because `rx_ctrl` starts its band search from band 16 after every reset. The codes that the lane runs on come from the lane bench's own closed loop, in the table above.
+The records are `doc/runs/model_CORNER.txt`, all on commit d2deeef, with the doubled wire loads and the re-sized `dfe_sel`, on a machine loaded with the lane records. Every closed-loop run had no bit error in its compared bits and no restart. Starting bands 0 and 31 give the same lock time, because `rx_ctrl` starts its band search from band 16 after every reset. The codes that the lane runs on come from the lane bench's own closed loop, in the table above.
 
 The logic bench (`doc/runs/logic_tt.txt`) runs the Icarus reset test, the module testbenches in Verilator and Icarus, and the closed loop on a model made from stated equations. On commit 61ae43f it printed 0 unknown outputs after reset, 0 module failures and 0 closed-loop failures, in 222 CPU seconds. `make rtl-lint` maps the logic to about 7 600 generic cells, 1 348 of them flops, in Yosys.
 

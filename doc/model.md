@@ -65,7 +65,7 @@ The CPU columns are the runs `signoff sim signoff/rx_lane.toml model --corner tt
 
 At ss_cold the bench on commit dedbed1 (`build/try/cpu_ss_cold`) took 266.6 CPU s to characterise and 308.2 s in all, against 416.1 and 461.4 s in the record of commit 61ae43f. It gave the same lock times as that record (125.016 and 134.164 us), 400 ppm, 0.8 UIpp and 85.18 mV of margin (85.16 mV before).
 
-The records `doc/runs/model_tt.txt` and `doc/runs/model_ss_cold.txt` were then made with these decks on a machine loaded with 10 to 13 jobs on 8 cores. They took 322.1 and 352.7 CPU s (281.5 and 309.3 s to characterise), with the same figures as the runs above, and the clock deck alone took 124 CPU s at tt. Under such a load the bench is still over the 5 minutes planned for it, and the clock deck, which keeps the lane's 3 ps step, is its largest part.
+Records of the model bench made later with these decks, on a machine loaded with 10 to 13 jobs on 8 cores, took 301.5 and 348.3 CPU s at tt and ss_cold (commit 3a0d92c), and the clock deck alone took 124 CPU s at tt. Under such a load the bench is still over the 5 minutes planned for it, and the clock deck, which keeps the lane's 3 ps step, is its largest part.
 
 ### Slicer trip points
 
@@ -99,24 +99,26 @@ The lane bench runs the same script as `bash bench/model/model.sh codes` before 
 
 ### Closed-loop results
 
-These are model figures, from parameters characterised on the schematic, with slicer offsets of seed alder. Each corner is one run of `signoff sim signoff/rx_lane.toml model --corner CORNER` on commit 4f94465.
+These are model figures, from parameters characterised on the schematic, with slicer offsets of seed alder, 1 mV rms of slicer noise and 0.01 UI rms of random jitter. The records are `doc/runs/model_CORNER.txt`, one run of `signoff sim signoff/rx_lane.toml model --corner CORNER` each on commit d2deeef, with the doubled wire loads of the summer and DT feedback nets.
 
-| Figure | Limit of the specification | tt | ss_cold |
-|---|---|---|---|
-| `lock_time_long_us` | 200 us | 125.5 | 158.8 |
-| `lock_time_short_us` | 200 us | 134.7 | 158.3 |
-| `ppm_held` | 200 ppm | 400, the end of the list | 400, the end of the list |
-| `jtol_4mhz_uipp` (stretch) | 0.4 UIpp | 0.8, the end of the list | 0.8, the end of the list |
-| `margin_1e12_mv` (stretch), estimate | 0 mV | 72.4 | 84.7 |
-| Errors over 80 000 bits after lock, every run | none | 0 | 0 |
-| Restarts in every run | none | 0 | 0 |
-| CPU time of the characterisation | | 387 s | 362 s |
+| Figure | Limit of the specification | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| `lock_time_long_us` | 200 us | 123.5 | 125.0 | 134.2 | 133.7 |
+| `lock_time_short_us` | 200 us | 123.5 | 133.7 | 125.0 | 124.5 |
+| `ppm_held` | 200 ppm | 400, the end of the list | 400 | 400 | 400 |
+| `jtol_4mhz_uipp` (stretch) | 0.4 UIpp | 0.8, the end of the list | 0.8 | 0.8 | 0.8 |
+| `margin_1e12_mv` (stretch), estimate | 0 mV | 71.5 | 60.3 | 84.6 | 67.5 |
+| Errors over 80 000 bits after lock, every run | none | 0 | 0 | 0 | 0 |
+| Restarts in every run | none | 0 | 0 | 0 | 0 |
+| CPU time of the characterisation, and of the bench | | 257 s, 290 s | 329 s, 371 s | 336 s, 377 s | 329 s, 368 s |
+
+The CPU figures come from a machine loaded with the lane records. The paragraphs below describe a bring-up on commit 4f94465, before the VCO and wire-load changes, whose phases have kept their order and about their lengths.
 
 At tt the bring-up on the 18 dB channel spent 42.2 us in bias with frequency acquisition alongside, 4.6 us in calibration, 4.2 us in the lock state and 74.5 us in the share and tau search, and the lock flag rose at 125.5 us on band 15 with fine 114. On the 6 dB channel the search took 83.7 us, because its best point lay inside the grid and every refinement point was visited. The codes found on the 18 dB channel were DT weight +11, IIR weight +4 at tau code 1, trims -3, +5, +5 and -4 (even, odd, edge90, edge270), error threshold 47, band 15 and fine 114. The trims are within one step of the values that cancel the alder offsets (+4.3, -10.6, -12.3 and +6.4 mV). On the 6 dB channel the logic chose DT weight 0 and IIR weight -1 at tau code 9, with threshold 60.
 
 At ss_cold the bias state took 76.0 us, against 42.2 us at tt, and the lock flag rose at 158.8 us on the 18 dB channel and 158.3 us on the 6 dB channel, on band 24. The codes found on the 18 dB channel were DT weight +6, IIR weight +1 at tau code 1, trims -3, +5, +6 and -4, error threshold 53, band 24 and fine 33. Note that these figures at ss_cold hold only since the model fix in `doc/notes/model-tap-weight-held-d.md`. Before it, the 6 dB channel at ss_cold had 14 873 errors in 80 002 bits after the lock flag rose and the jitter sweep stopped at 0.4 UIpp.
 
-The closed loop took about 40 CPU seconds of the bench, so the characterisation sets its CPU time. With the steps of the CPU time section above, the bench took 306.5 CPU s at tt and 308.2 s at ss_cold on a machine shared by eight jobs, against the 5 minutes planned for it and about 430 s before them, and 322.1 and 352.7 s in the records under a heavier load.
+The closed loop took about 40 CPU seconds of the bench, so the characterisation sets its CPU time.
 
 You can also run the model on a parameter folder of your own, open or closed loop:
 
