@@ -219,6 +219,8 @@ def main():
                and records[(step, SCAN_CORNER, bench)]["figures"].get(name) is not None]
         if old:
             axis.plot([p[0] for p in old], [p[1] for p in old], "s--", mfc="none", label="before re-sizing")
+        if bench == "lane":
+            axis.set_title("each point on the codes its own run trained", fontsize=8)
         axis.set_xticks([1, 2, 3])
         axis.set_xlabel("wire-load multiplier (x 0.15 fF)")
         axis.set_ylabel(unit)
