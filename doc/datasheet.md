@@ -187,7 +187,7 @@ Each state drives the analog controls shown and leaves on its condition, or fail
 
 In the bias state `chg` charges the coupling capacitors, and frequency acquisition searches the band with the fine code at 128, then the fine code, in windows of the reference clock. In calibration the trims are searched at IIR weights 0, +63 and -63, and the trim in use then follows the IIR weight. The CDR starts in the acquisition gear for 1 us and then tracks. The search visits 22 points of share and time constant at most, with the LMS adapting the total first post-cursor weight and the error threshold at each. The whole sequence takes about 132 us on these counts. The lock flag then rises, and the data on `word_o` can be used.
 
-In the closed loop of the link model, the lock flag rose between 123.472 and 134.176 us after supply-good at the four corners on both channels (model, `doc/runs/model_*.txt`, commit 3a0d92c, detailed under Results). The bias state's time-out of 220 us is longer than the 200 us lock budget because it covers two band moves, and a healthy lane does not reach it.
+In the closed loop of the link model, the lock flag rose between 123.476 and 134.180 us after supply-good at the four corners on both channels (model, `doc/runs/model_*.txt`, commit d2deeef, detailed under Results). The bias state's time-out of 220 us is longer than the 200 us lock budget because it covers two band moves, and a healthy lane does not reach it.
 
 In run the lock monitor counts the qualified transitions that the logic's own phase detector sees. When a window of 4.1 us holds fewer than 16 of them, or the fine code stays within 8 codes of a rail for a whole window, the lane fails with code 7 or 8, clears the lock flag and restarts from bias. You must clear CTRL bit 1 before you override the fine code to a rail on purpose.
 
@@ -195,7 +195,7 @@ To check the link, leave the PRBS checker on (CTRL bit 4) with the far end sendi
 
 ## Results
 
-Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
+Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The lane, model, slicer, summer and dfe records ran on commits 1cab9e2 and d2deeef, with the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
 
 ### Lane on the schematic
 
@@ -204,21 +204,23 @@ The lane bench trains its codes on the model of its corner, runs the whole trans
 | Corner | Errors (schematic) | Eye height (mVppd, schematic) | Eye width (UI, schematic) | Eye centre from the sampling instant (UI, schematic) | Votes up, down (schematic) | Energy (pJ/bit, schematic) | Supply current (mA, schematic) | Eye height (mVppd, model) | Errors (model) | Model against lane, eye height (%) | Record |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | Limit | 0, over 127 bits or more | 40 or more at ss_hot and ss_cold | 0.35 or more at ss_hot and ss_cold | | | 1.5 or less at tt | | | | 20 or less | |
-| tt | 0 of 136 bits | 156.9 | 0.872 | -0.023 | 22, 12 | 0.391 | 4.47 | 169.2 | 0 of 136 bits | 7.8 | `doc/runs/lane_tt.txt`, 3a0d92c |
-| ss_hot | 0 of 136 bits | 140.1 | 0.861 | -0.040 | 34, 0 | 0.308 | 3.71 | 140.0 | 0 of 136 bits | 0.060 | `doc/runs/lane_ss_hot.txt`, 3a0d92c |
-| ss_cold | 0 of 136 bits | 181.6 | 0.817 | -0.028 | 23, 11 | 0.296 | 3.56 | 196.2 | 0 of 136 bits | 8.1 | `doc/runs/lane_ss_cold.txt`, 3a0d92c |
-| ff_cold | no figure | no figure | no figure | no figure | no figure | no figure | no figure | no figure | no figure | no figure | `doc/runs/lane_ff_cold.txt`, 3a0d92c |
+| tt | 0 of 136 bits | 154.7 | 0.862 | -0.024 | 23, 11 | 0.393 | 4.49 | 167.5 | 0 of 136 bits | 8.3 | `doc/runs/lane_tt.txt`, d2deeef |
+| ss_hot | 0 of 136 bits | 139.7 | 0.852 | -0.005 | 22, 12 | 0.307 | 3.70 | 142.3 | 0 of 137 bits | 1.9 | `doc/runs/lane_ss_hot.txt`, d2deeef |
+| ss_cold | 0 of 136 bits | 182.4 | 0.804 | -0.005 | 13, 22 | 0.297 | 3.57 | 196.0 | 0 of 137 bits | 7.5 | `doc/runs/lane_ss_cold.txt`, d2deeef |
+| ff_cold | no figure | no figure | no figure | no figure | no figure | no figure | no figure | no figure | no figure | no figure | `doc/runs/lane_ff_cold.txt`, d2deeef |
 
-At ff_cold the closed loop trained its codes, but the record ends with exit status 1 and no lane figure. As `signoff/pending` gives it, the lane's transient stopped at 2.302 ns with a collapsed time step, before the compared bits. Each stop so far has been a node that switches in about 3 ps while the live gates take 6 to 8 ps. Loads that move the stop past 11 ns are known but not in the design, because the vote timing and the error slicer's offset have not been measured with them.
+At ss_hot and ss_cold the model's records count 137 compared bits against the lane's 136.
+
+At ff_cold the closed loop trained its codes, but the record ends with exit status 1 and no lane figure. The bench log of the same run shows the lane's transient stopping at 10.32 ns with a collapsed time step (trouble with node `iref`), before the compared bits. With the single wire load, and with the doubled load before re-sizing, it had stopped at 2.30 ns (`doc/runs/lane_ff_cold_before_wire1.txt` and `doc/runs/lane_ff_cold_before_wire2.txt`, commit 130b493). Each stop so far has been a node that switches in about 3 ps while the live gates take 6 to 8 ps. Loads that moved the stop past 11 ns in short decks are known but not in the design, because the vote timing and the error slicer's offset have not been measured with them.
 
 The codes that each lane ran on were found by `rx_ctrl` in closed loop on the model of its corner, with 1 mV rms of slicer noise and 0.01 UI rms of random jitter, from one bring-up on the 18 dB channel starting in band 0. The band the logic chose was measured at its fine code and the loop rerun on the corrected table, so the passes column counts those runs.
 
 | Corner | Band | Fine | DT weight | IIR weight, tau code | Trims (even, odd, edge90, edge270) | Error threshold | Passes | Lock (us, model) | Errors after lock (model) | Record |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 18 | 128 | +12 | +2, 1 | -3, +5, +5, -4 | 47 | 2 | 122.964 | 0 of 80 000 bits | `doc/runs/lane_tt.txt`, 3a0d92c |
-| ss_hot | 28 | 131 | +11 | +11, 1 | -3, +5, +6, -4 | 42 | 2 | 124.504 | 0 of 80 000 bits | `doc/runs/lane_ss_hot.txt`, 3a0d92c |
-| ss_cold | 27 | 118 | +6 | +1, 9 | -3, +5, +6, -4 | 53 | 3 | 133.676 | 0 of 80 000 bits | `doc/runs/lane_ss_cold.txt`, 3a0d92c |
-| ff_cold | 4 | 138 | +11 | +6, 7 | -3, +4, +5, -4 | 46 | 3 | 133.156 | 0 of 80 000 bits | `doc/runs/lane_ff_cold.txt`, 3a0d92c |
+| tt | 18 | 128 | +12 | +2, 9 | -3, +5, +5, -4 | 46 | 2 | 132.132 | 0 of 80 000 bits | `doc/runs/lane_tt.txt`, d2deeef |
+| ss_hot | 28 | 132 | +15 | +2, 1 | -3, +5, +6, -4 | 42 | 2 | 125.016 | 0 of 80 000 bits | `doc/runs/lane_ss_hot.txt`, d2deeef |
+| ss_cold | 27 | 119 | +6 | +1, 9 | -3, +5, +6, -4 | 53 | 3 | 133.676 | 0 of 80 000 bits | `doc/runs/lane_ss_cold.txt`, d2deeef |
+| ff_cold | 4 | 137 | +12 | +2, 5 | -3, +4, +5, -4 | 46 | 3 | 133.144 | 0 of 80 000 bits | `doc/runs/lane_ff_cold.txt`, d2deeef |
 
 ### Link model
 
@@ -227,10 +229,10 @@ The model bench characterises the blocks on the schematic at its corner and then
 | Corner | Lock, 18 dB (us, model) | Lock, 6 dB (us, model) | Offset held, either sign (ppm, model) | Jitter tolerance at 4 MHz (UIpp, model) | Estimated margin at 1e-12, 18 dB (mV, model) | Errors after lock (model) | Slicer noise assumed (mV rms) | Random jitter assumed (UI rms) | Record |
 |---|---|---|---|---|---|---|---|---|---|
 | Limit | 200 or less | 200 or less | 200 or more | 0.4 or more (stretch) | 0 or more (stretch) | | | | |
-| tt | 123.472 | 123.472 | 400 | 0.8 | 71.6 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_tt.txt`, 3a0d92c |
-| ss_hot | 125 | 124.5 | 400 | 0.8 | 60.5 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_hot.txt`, 3a0d92c |
-| ss_cold | 134.176 | 125.012 | 400 | 0.8 | 84.8 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_cold.txt`, 3a0d92c with uncommitted changes |
-| ff_cold | 124.496 | 125.004 | 400 | 0.8 | 66.2 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ff_cold.txt`, 3a0d92c with uncommitted changes |
+| tt | 123.476 | 123.484 | 400 | 0.8 | 71.5 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_tt.txt`, d2deeef |
+| ss_hot | 125.024 | 133.668 | 400 | 0.8 | 60.3 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_hot.txt`, d2deeef |
+| ss_cold | 134.180 | 125.024 | 400 | 0.8 | 84.6 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_cold.txt`, d2deeef |
+| ff_cold | 133.664 | 124.488 | 400 | 0.8 | 67.5 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ff_cold.txt`, d2deeef |
 
 No bring-up had a restart, and the lock time was the same from bands 0 and 31 at every corner, because `rx_ctrl` drives band 16 from reset.
 
@@ -241,12 +243,12 @@ The slicer bench measures the trim range of the data slicer without mismatch, an
 | Corner | Trim range, positive (mV, schematic) | Trim range, negative (mV, schematic) | Trim step (mV, schematic) | Residual offset, worst of 16 seeds (mV, schematic) | Worst seed | Seeds with a saturated trim | Unsettled decisions | Record |
 |---|---|---|---|---|---|---|---|---|
 | Limit | 40 or more | 40 or more | | 12 or less | | | | |
-| tt | 62.53 | 62.28 | 2.013 | 2.125 | yew | 0 | 0 of 255 | `doc/runs/slicer_tt.txt`, 61ae43f with uncommitted changes |
-| ss_hot | 58.41 | 58.16 | 1.880 | 2.125 | maple | 0 | 3 of 186 | `doc/runs/slicer_ss_hot.txt`, 61ae43f with uncommitted changes |
-| ss_cold | 58.41 | 58.16 | 1.880 | 2.219 | maple | 0 | 0 of 255 | `doc/runs/slicer_ss_cold.txt`, 61ae43f with uncommitted changes |
-| ff_cold | 64.59 | 64.34 | 2.086 | 2.375 | willow | 0 | 0 of 255 | `doc/runs/slicer_ff_cold.txt`, 61ae43f with uncommitted changes |
+| tt | 62.53 | 62.28 | 2.013 | 2.125 | 16 (yew) | 0 | 0 of 255 | `doc/runs/slicer_tt.txt`, 1cab9e2 |
+| ss_hot | 58.41 | 58.16 | 1.880 | 2.125 | 8 (maple) | 0 | 3 of 186 | `doc/runs/slicer_ss_hot.txt`, 1cab9e2 |
+| ss_cold | 58.41 | 58.16 | 1.880 | 2.219 | 8 (maple) | 0 | 0 of 255 | `doc/runs/slicer_ss_cold.txt`, 1cab9e2 |
+| ff_cold | 64.59 | 64.34 | 2.086 | 2.375 | 15 (willow) | 0 | 0 of 255 | `doc/runs/slicer_ff_cold.txt`, 1cab9e2 |
 
-The trim step is taken at the calibration common mode. At ss_hot the two common modes lie within 1 mV, so only the calibration common mode was measured there.
+The worst seed is given by its number in the mismatch table (`bench/mismatch/offsets.txt`) and its name. The trim step is taken at the calibration common mode. At ss_hot the two common modes lie within 1 mV, so only the calibration common mode was measured there.
 
 ### Summer and taps
 
@@ -255,10 +257,24 @@ The summer bench drives the summer and both taps from the bias, termination and 
 | Corner | DT tap at full scale (mVd, schematic) | IIR tap at full scale (mVd, schematic) | IIR tau, code 0 (UI, schematic) | IIR tau, code 15 (UI, schematic) | IIR fit error, worst (%, schematic) | Summer common mode, lowest and highest (V, schematic) | Summer gain (schematic) | Record |
 |---|---|---|---|---|---|---|---|---|
 | Limit | 60 or more | 60 or more | 1.0 or less | 4.0 or more | 3 or less (project) | 0.45 to 0.55 (project) | | |
-| tt | 85.05 | 80.85 | 0.494 | 6.779 | 1.69 | 0.4987, 0.5010 | 1.067 | `doc/runs/summer_tt.txt`, 61ae43f |
-| ss_hot | 77.21 | 70.62 | 0.645 | 9.663 | 2.47 | 0.4743, 0.4749 | 0.864 | `doc/runs/summer_ss_hot.txt`, 61ae43f |
-| ss_cold | 82.70 | 87.71 | 0.693 | 9.767 | 2.43 | 0.4761, 0.4795 | 1.193 | `doc/runs/summer_ss_cold.txt`, 61ae43f |
-| ff_cold | 89.87 | 88.10 | 0.362 | 4.379 | 1.05 | 0.5257, 0.5282 | 1.241 | `doc/runs/summer_ff_cold.txt`, 61ae43f |
+| tt | 85.05 | 80.86 | 0.496 | 6.778 | 1.77 | 0.4987, 0.5010 | 1.067 | `doc/runs/summer_tt.txt`, 1cab9e2 |
+| ss_hot | 77.21 | 70.65 | 0.649 | 9.655 | 2.62 | 0.4743, 0.4749 | 0.864 | `doc/runs/summer_ss_hot.txt`, 1cab9e2 |
+| ss_cold | 82.70 | 87.72 | 0.694 | 9.760 | 2.52 | 0.4761, 0.4795 | 1.193 | `doc/runs/summer_ss_cold.txt`, 1cab9e2 |
+| ff_cold | 89.87 | 88.10 | 0.363 | 4.381 | 1.03 | 0.5257, 0.5282 | 1.241 | `doc/runs/summer_ff_cold.txt`, 1cab9e2 |
+
+### DFE loop timing
+
+The dfe bench closes the loop through the summer, both taps, both data slicers and `dfe_sel`, with the wire loads of `rx_lane`, the DT tap at its end code 63 and the IIR tap at weight 0. It times the DT tap's step at the summer output from the even clock edge to the last crossing of 90% and 98% of its value, taking the step as the difference from a run at DT weight 0, and finds the data slicer's set-up time, to 1 ps, from an input step swept against the clock edge. The margin is the 125 ps to the odd slicer's edge less the set-up time and the settling time.
+
+| Corner | DT step settled to 90% (ps, schematic) | DT step settled to 98% (ps, schematic) | Data slicer set-up (ps, schematic) | Margin to 90% (ps, schematic) | Margin to 98% (ps, schematic) | Clock edge to `d` (ps, schematic) | Record |
+|---|---|---|---|---|---|---|---|
+| Limit | | | | | 59 or more (project) | | |
+| tt | 40.73 | 43.43 | 1 | 83.27 | 80.57 | 30.58 | `doc/runs/dfe_tt.txt`, 1cab9e2 |
+| ss_hot | 59.31 | 65.65 | 0 | 65.69 | 59.35 | 44.37 | `doc/runs/dfe_ss_hot.txt`, 1cab9e2 |
+| ss_cold | 48.66 | 51.49 | 0 | 76.34 | 73.51 | 36.99 | `doc/runs/dfe_ss_cold.txt`, 1cab9e2 |
+| ff_cold | 29.65 | 31.29 | 2 | 93.35 | 91.71 | 22.06 | `doc/runs/dfe_ff_cold.txt`, 1cab9e2 |
+
+The project's row `dfe_tap_margin` is set at the margin to 98% that the re-sized `dfe_sel` keeps at ss_hot, so a change that slows the loop there fails it.
 
 ### VCO
 
@@ -297,18 +313,35 @@ The logic bench runs the reset test in Icarus, the module testbenches in Verilat
 
 The record does not print the number of checks. The run on commit 4f94465 described in [Training logic, Verification](logic.md#verification) counted 293 module checks and 46 closed-loop checks.
 
+### Wire loads
+
+No block is drawn yet, so every net carries a pre-layout wire load of 0.15 fF, scaled with the other capacitors of its corner. The summer and DT feedback nets run the length of the slicer row and back to the taps, so they carry twice that (parameter `wfb`, 2 in the product). They are every local net of `summer` and `dt_tap`, and `sum_p`, `sum_n`, the data slicers' rz outputs, `d` and `db` in `rx_lane`. The design was recorded in three steps: 0.15 fF on these nets, 0.30 fF before re-sizing, and 0.30 fF with the pull-ups of `dfe_sel` at 10 fins and its pull-downs at 5. In the table each cell gives the DFE margin to 98% in ps and the lane's eye height in mVppd, both schematic, with the lane on the codes that its own closed loop trained. The full set is in [Wire loads of the summer and DT feedback nets](wireload.md).
+
+| Step | tt | ss_hot | ss_cold | ff_cold | Records |
+|---|---|---|---|---|---|
+| 0.15 fF | 79.2, 157.9 | 56.5, 140.4 | 71.7, 186.8 | 91.1, no figure | `doc/runs/dfe_CORNER_before_wire1.txt` and `doc/runs/lane_CORNER_before_wire1.txt`, 130b493 |
+| 0.30 fF, before re-sizing | 77.6, 156.8 | 53.8, 140.2 | 69.3, 182.9 | 90.2, no figure | `doc/runs/dfe_CORNER_before_wire2.txt` and `doc/runs/lane_CORNER_before_wire2.txt`, 130b493 |
+| 0.30 fF, re-sized | 80.6, 154.7 | 59.4, 139.7 | 73.5, 182.4 | 91.7, no figure | `doc/runs/dfe_CORNER.txt`, 1cab9e2, and `doc/runs/lane_CORNER.txt`, d2deeef |
+
+Every lane in the table compared 136 bits with no error, and at ff_cold no step has a lane figure. The re-sizing brings the margin at every corner back above its 0.15 fF value. On its own codes the re-sized lane's eye came out up to 4.4 mVppd below the 0.15 fF lane, because the closed loop landed on other tap codes. On the codes that the 0.15 fF run trained, held fixed with `LANE_CODES`, the re-sized lane is within 0.1 mVppd and 0.004 UI of the 0.15 fF lane at tt, ss_hot and ss_cold (schematic, `doc/runs/lane_CORNER_codes_before_wire1.txt`, d2deeef, against `doc/runs/lane_CORNER_before_wire1.txt`, 130b493, 0 errors in 136 bits each). The eye lost on retrained codes therefore comes from the training, not from the circuit.
+
+![DFE margin to 98% and eye height against the wire-load multiplier at ss_hot, schematic](wireload_ss_hot.png)
+
+At ss_hot the re-sized design was also run at 1 and 3 times 0.15 fF. The margin to 98% was 61.5, 59.4 and 57.0 ps and the eye height 138.9, 139.7 and 138.2 mVppd at 1, 2 and 3 times (schematic, `doc/runs/dfe_ss_hot_wire1.txt` and `doc/runs/dfe_ss_hot_wire3.txt` on 1cab9e2, `doc/runs/lane_ss_hot_wire1.txt` and `doc/runs/lane_ss_hot_wire3.txt` on d2deeef, and the re-sized records of the table at 2 times).
+
 ## Plots
 
 - [Channel loss](channel_loss.png) shows the differential insertion loss of the 6 dB and 18 dB traces between 100 ohm source and load, pads excluded, drawn by `tools/plot_channel.py` from the S21 that `bench/channel/s21.sp` simulates on the channel schematic. No record names the run that drew it, and the channel check record `doc/runs/channel_check.txt` (commit 99b1a27) gives 6.000 and 17.998 dB at 4 GHz on the same traces, which have not changed since.
-- [Eye at tt](eye_tt.png) shows the summer-output eye at tt on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_tt.txt` (commit 3a0d92c).
-- [Eye at ss_hot](eye_ss_hot.png) shows the summer-output eye at ss_hot on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_hot.txt` (commit 3a0d92c).
-- [Eye at ss_cold](eye_ss_cold.png) shows the summer-output eye at ss_cold on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_cold.txt` (commit 3a0d92c).
+- [Eye at tt](eye_tt.png) shows the summer-output eye at tt on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_tt.txt` (commit d2deeef).
+- [Eye at ss_hot](eye_ss_hot.png) shows the summer-output eye at ss_hot on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_hot.txt` (commit d2deeef).
+- [Eye at ss_cold](eye_ss_cold.png) shows the summer-output eye at ss_cold on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_cold.txt` (commit d2deeef).
+- [Wire loads at ss_hot](wireload_ss_hot.png) shows the DFE margin to 98% and the eye height at ss_hot against the wire-load multiplier of the summer and DT feedback nets, re-sized and before re-sizing (schematic), drawn by `tools/wireload_table.py` (`make wireload-table`) from the dfe and lane records listed under Wire loads.
 
 No eye exists at ff_cold, where the lane's transient stops before the compared bits.
 
 ## Not yet met
 
-- The lane at ff_cold has no figure for PRBS7 errors, bits compared or agreement with the model, because its transient stops at 2.302 ns with a collapsed time step.
+- The lane at ff_cold has no figure for PRBS7 errors, bits compared or agreement with the model, because its transient stops at 10.32 ns with a collapsed time step.
 - The logic has not been through the implementation flow, so its clock period, derate, setup and hold slack and routing violations are not measured, and the flow bench is not built.
 - No block is drawn, so the layout fault and every extracted figure wait for a layout.
 - `iir_tap` has no analog hold input for `iir_hold_o`, and no slicer bench runs with an IIR tap, so calibration at full IIR weight has not been checked on the schematic.
