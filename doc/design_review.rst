@@ -304,7 +304,7 @@ These findings came from doubling the wire load on the summer and DT feedback ne
      - Fix
      - Covered by
    * - W1
-     - At ss_hot the DT tap's step at the summer reached 98% 2.8 ps later, and the margin to the odd slicer's edge less its set-up fell from 56.6 to 53.8 ps. The slicer's rz and the path from rz to ``d`` took most of it.
+     - At ss_hot the DT tap's step at the summer reached 98% 2.8 ps later, and the margin to the odd slicer's edge less its set-up fell from 56.55 to 53.76 ps. The slicer's rz and the path from rz to ``d`` took most of it.
      - Eats DFE timing margin
      - The ``dfe_sel`` pull-ups are 10 fins and its pull-downs 5 (``doc/notes/dfe-wire-load-timing.md``). The margin is 59.4 ps at ss_hot.
      - The dfe bench at every corner, row ``dfe_tap_margin`` (59 ps or more).

@@ -158,7 +158,11 @@ times > times_before.txt
 ngspice -b lane.sp > ngspice.log 2>&1 || { echo "lane: ngspice failed" >&2; tail -30 ngspice.log >&2; exit 1; }
 times > times_after.txt
 if grep -q -i -E "aborted|timestep too small|singular matrix|error" ngspice.log; then
-  echo "lane: ngspice reported a failure" >&2; grep -i -E "aborted|too small|singular|error" ngspice.log | head >&2; exit 1
+  echo "lane: ngspice reported a failure" >&2; grep -i -E "aborted|too small|singular|error" ngspice.log | head >&2
+  # name the stop on a line of its own, since the solver's line is long
+  stop=$(grep -o -E "Timestep too small; time = [0-9.eE+-]+" ngspice.log | head -1 | awk '{ print $NF }')
+  [ -z "$stop" ] || echo "lane: the transient stopped at $stop s, $(grep -o -E 'trouble with node "[^"]*"' ngspice.log | head -1)" >&2
+  exit 1
 fi
 [ -s lane.txt ] || { echo "lane: no waveform written" >&2; exit 1; }
 # ngspice's analysis time is elapsed time, so CPU time comes from the shell

@@ -1,6 +1,6 @@
 # DFE loop slowed by the doubled feedback wire
 
-With twice 0.15 fF on the summer and DT feedback nets, the DT tap's step at the summer reached 98% of its value 2.8 ps later at ss_hot, 71.2 ps after the even clock edge against 68.5 ps, and the margin to the opposite slicer's edge less its set-up fell from 56.6 to 53.8 ps (dfe bench, records `dfe_ss_hot_before_wire1.txt` and `dfe_ss_hot_before_wire2.txt`, commit 130b493). Of the 2.8 ps, 1.2 ps was the slicer's rz into its heavier net, 1.1 ps the path from rz to `d` in `dfe_sel`, and the rest the step itself.
+With twice 0.15 fF on the summer and DT feedback nets, the DT tap's step at the summer reached 98% of its value 2.8 ps later at ss_hot, 71.2 ps after the even clock edge against 68.5 ps, and the margin to the opposite slicer's edge less its set-up fell from 56.55 to 53.76 ps (dfe bench, records `dfe_ss_hot_before_wire1.txt` and `dfe_ss_hot_before_wire2.txt`, commit 130b493). Of the 2.8 ps, 1.2 ps was the slicer's rz into its heavier net, 1.1 ps the path from rz to `d` in `dfe_sel`, and the rest the step itself.
 
 Three re-sizings were tried at ss_hot with the doubled loads, each in a dfe bench run.
 
