@@ -25,7 +25,7 @@ Each of the eight vote NAND4 outputs (`u0a`, `u0b`, `d0a`, `d0b`, `u1a`, `u1b`, 
 | Same, 1 fF on the charge pump switch gates instead | stops at 2.302 ns | stops at 2.302 ns (195 CPU s) |
 | Lane deck, 27 ns, 1 fF times `cscale` (and 1.5 fF times `cscale`) | stops at 2.302 ns | passes 2.302 ns, stops at 5.305 ns (357 CPU s each) |
 
-The stop at 5.305 ns falls on a `ck0` rising edge together with `ck_err`, and has its own note.
+The stop at 5.305 ns falls on a `ck0` rising edge together with `ck_err`. See the note on the `dke` edge at ff_cold.
 
 ## Cost
 
