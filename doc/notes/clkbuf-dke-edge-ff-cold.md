@@ -33,6 +33,8 @@ The load on `dke` was kept, because `dke` is a dummy that drives nothing, so its
 | Lane deck, 27 ns, vote outputs loaded | stops at 5.305 ns (357 CPU s) | passes 8 ns, stops at 10.316 ns (663 CPU s) |
 | VCO bench (`signoff sim ... vco --corner ff_cold`) | not run | every row met: band error 0.60%, overlap 15.8%, fine over step 6.7, drift room 70.4 codes (562 CPU s) |
 
+In the clock path testbench (`bench/blocks/clk_path.sp`, schematic, tt, 386 CPU s each) the rising `ck_err` edge moved from 1.17 ps to 1.20 ps ahead of `ck0` and the falling one from 0.35 ps to 0.39 ps, and the quadrature errors, duty cycle and edge times did not change.
+
 The lane's operating point (the same deck with `op`) still converges in source stepping at tt (9.3 CPU s) and ss_cold (35.9 CPU s).
 
 ## Open
