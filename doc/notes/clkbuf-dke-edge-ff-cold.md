@@ -39,4 +39,4 @@ The lane's operating point (the same deck with `op`) still converges in source s
 
 ## Open
 
-The stop at 10.316 ns falls on the same kind of edge, a `ck0` rising edge together with `ck_err`, so the load on `dke` moved the stop rather than removing its cause. The error slicer's input pair drains and latch nodes at that edge are the next suspects. The lane deck was not run to its end (27 ns) at ff_cold.
+The stop at 10.316 ns falls on the same kind of edge, a `ck0` rising edge together with `ck_err`, so the load on `dke` moved the stop rather than removing its cause. The error slicer's input pair drains and latch nodes at that edge are the next suspects: with the `dke` load, either 0.3 fF on the error slicer's `fp` and `fn` or 0.5 fF on its `dip` and `din` let the deck run through 11 ns (3 ps, 568 CPU s each). Neither is in the netlist, because their effect on the error slicer's offset and speed has not been measured. The lane deck was not run to its end (27 ns) at ff_cold.
