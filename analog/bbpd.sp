@@ -100,17 +100,18 @@ Xgd1b edb odb ydb e d1b vdd vss pd_nand4
 Xgd1 d1a d1b d1 vdd vss pd_nand2
 
 * load the vote gate outputs
-* Three of the four inputs of a vote gate come from ck0 flops and can fall together. Three 1-fin
-* pull-ups then lifted the bare output in 1.6 to 2.2 ps (20-80%) at ff_cold, and the lane lost its
-* time step on such an edge of d1b. The load slows that edge and costs the 4-high pull-down delay.
-Cl_u0a u0a vss {1f*cscale}                              $ 3-input rise 1.6 to 3.9 ps at ff_cold, gate alone
-Cl_u0b u0b vss {1f*cscale}
-Cl_d0a d0a vss {1f*cscale}
-Cl_d0b d0b vss {1f*cscale}
-Cl_u1a u1a vss {1f*cscale}
-Cl_u1b u1b vss {1f*cscale}
-Cl_d1a d1a vss {1f*cscale}
-Cl_d1b d1b vss {1f*cscale}                              $ the edge that stopped the lane at 2.30 ns
+* Three of the four inputs of a vote gate come from ck0 flops and can fall together, and the
+* bare output then rose in 1.4 ps at ff_cold, where the lane lost its time step at 2.30 ns on d1b.
+* 0.3 fF is the least load tried that lets the lane run at ff_cold. It costs the 4-high pull-down,
+* and the vote nets settle 83 ps after ck90 at ss_cold instead of 62 ps, of 187 ps.
+Cl_u0a u0a vss {0.3f*cscale}                            $ 3-input rise 1.4 to 2.0 ps at ff_cold, gate alone
+Cl_u0b u0b vss {0.3f*cscale}
+Cl_d0a d0a vss {0.3f*cscale}
+Cl_d0b d0b vss {0.3f*cscale}
+Cl_u1a u1a vss {0.3f*cscale}
+Cl_u1b u1b vss {0.3f*cscale}
+Cl_d1a d1a vss {0.3f*cscale}
+Cl_d1b d1b vss {0.3f*cscale}
 
 * register the votes on ck0, one period a vote
 Xfup0 u0 ck0 ck180 up0 upb0 en enb vdd vss pd_flop

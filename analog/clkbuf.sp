@@ -150,7 +150,7 @@ Ndmep dke ck_err vdd vdd pmos_lvt l=20n nfin=10
 Cl_dl dl vss {2f*cscale}                                $ 4/5 fins
 Cl_dk1 dk1 vss {6f*cscale}                              $ 32/32 fins
 Cl_dk3 dk3 vss {6f*cscale}
-Cl_dke dke vss {4f*cscale}                              $ 10/10 fins, 2 fF gave 3.4 ps in the lane at ff_cold and lost its step at 5.31 ns
+Cl_dke dke vss {2f*cscale}                              $ 10/10 fins
 
 * add wire load
 Cw_a0 a0 vss {0.15f*cscale}

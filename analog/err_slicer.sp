@@ -187,6 +187,10 @@ Cw_dip dip vss {0.15f*cscale}
 Cw_din din vss {0.15f*cscale}
 Cw_fp fp vss {0.15f*cscale}
 Cw_fn fn vss {0.15f*cscale}
+* The lane at ff_cold lost its time step on ck0 edges that come with ck_err, where this
+* slicer evaluates. 0.3 fF on each latch output is the least load tried that lets it run.
+Cl_fp fp vss {0.3f*cscale}
+Cl_fn fn vss {0.3f*cscale}
 Cw_rzp rzp vss {0.15f*cscale}
 Cw_rzn rzn vss {0.15f*cscale}
 Cw_ql ql vss {0.15f*cscale}
