@@ -100,18 +100,19 @@ Xgd1b edb odb ydb e d1b vdd vss pd_nand4
 Xgd1 d1a d1b d1 vdd vss pd_nand2
 
 * load the vote gate outputs
-* Three of the four inputs of a vote gate come from ck0 flops and can fall together, and the
-* bare output then rose in 1.4 ps at ff_cold, where the lane lost its time step at 2.30 ns on d1b.
-* 0.3 fF is the least load tried that lets the lane run at ff_cold. It costs the 4-high pull-down,
-* and the vote nets settle 83 ps after ck90 at ss_cold instead of 62 ps, of 187 ps.
-Cl_u0a u0a vss {0.3f*cscale}                            $ 3-input rise 1.4 to 2.0 ps at ff_cold, gate alone
-Cl_u0b u0b vss {0.3f*cscale}
-Cl_d0a d0a vss {0.3f*cscale}
-Cl_d0b d0b vss {0.3f*cscale}
-Cl_u1a u1a vss {0.3f*cscale}
-Cl_u1b u1b vss {0.3f*cscale}
-Cl_d1a d1a vss {0.3f*cscale}
-Cl_d1b d1b vss {0.3f*cscale}
+* Three of the four inputs of a vote gate come from ck0 flops and can fall together. The bare
+* output then rose in 1.4 ps at ff_cold, and the lane lost its time step on such an edge of d1b
+* at 2.30 ns. 0.15 fF is the least load tried that lets the lane run through at ff_cold. It
+* slows that edge only to 1.7 ps (gate alone), so it works on the step sequence more than on the
+* edge rate, and it costs the 4-high pull-down.
+Cl_u0a u0a vss {0.15f*cscale}
+Cl_u0b u0b vss {0.15f*cscale}
+Cl_d0a d0a vss {0.15f*cscale}
+Cl_d0b d0b vss {0.15f*cscale}
+Cl_u1a u1a vss {0.15f*cscale}
+Cl_u1b u1b vss {0.15f*cscale}
+Cl_d1a d1a vss {0.15f*cscale}
+Cl_d1b d1b vss {0.15f*cscale}
 
 * register the votes on ck0, one period a vote
 Xfup0 u0 ck0 ck180 up0 upb0 en enb vdd vss pd_flop
