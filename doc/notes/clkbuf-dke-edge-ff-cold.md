@@ -26,7 +26,7 @@ The load on `dke` was kept, because `dke` is a dummy that drives nothing, so its
 
 ## Fix
 
-`Cl_dke` is 4 fF, scaled by `cscale`. The maximum step stays 3 ps and no solver option was changed.
+`Cl_dke` was 4 fF, scaled by `cscale`, and is 2 fF again. In attempt 4 of the ff_cold time step attempts, a load on the error slicer latch outputs let the lane run through at ff_cold with the 2 fF dummy, and 8 fF on `dke` stopped the lane at 6.312 ns (see the note on the larger ck_err dummy load). The rest of this section describes the 4 fF load as it was run. The maximum step stays 3 ps and no solver option was changed.
 
 | Run (schematic, ff_cold, 3 ps) | Before | After |
 |---|---|---|
