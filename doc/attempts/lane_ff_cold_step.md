@@ -32,7 +32,7 @@ Both stops fell where earlier ones had, B on a `ck0` edge shared with `ck_err` a
 
 The model trains other codes with the 2 fF dummy (fine 137, DT weight 12, IIR tau 5), so deck E is not the deck that the bench builds for that design. The bench was run with 0.3 fF on the vote outputs, the error slicer load and the 2 fF dummy (`build/try/lane_ff_e`) and ran through: 16 errors in 136 bits, eye height 158.5 mV, eye width 0.868 UI, 0.523 pJ a bit, model agreement 2.4% (1295 CPU s for the deck). Its deck with 0.15 fF on the vote outputs (`build/try/deck_H`) also ran through 27 ns (1291 CPU s).
 
-The design now has 0.15 fF on each vote gate output, 0.3 fF on each error slicer latch output and the 2 fF dummy of attempt 1. RECORD_LINE
+The design now has 0.15 fF on each vote gate output, 0.3 fF on each error slicer latch output and the 2 fF dummy of attempt 1. The record `doc/runs/lane_ff_cold.txt` (commit 02d42ef, 1666 CPU s, 1324 CPU s for the deck) ran through with the same codes as `lane_ff_e`. It gives 16 errors in 136 bits, eye height 158.5 mV, eye width 0.868 UI, 0.523 pJ a bit and a model agreement of 2.4%, so the rows `prbs7` and `prbs7_typical` are missed at ff_cold and the bench exits 1. Every other row of the bench is met there.
 
 Gate sizing was tried first, on the vote NAND4 alone at ff_cold with 6 ps input edges (`build/try/gate`). With `pmos_rvt` or `pmos_sram` pull-ups the 3-input rise stays at 1.35 ps and 1.38 ps (1.40 ps with `pmos_lvt`), because the edge follows the falling inputs, so no device change slows it without a load. A 2-fin pull-down stack with 1 fF gives 3.8 ps with a pull-down delay of 15.9 ps (12.9 ps bare, 28.5 ps with 1 fF on the 1-fin stack), but it doubles the NMOS load on the flops, and it was not run in the lane. Note that the loads act on the sequence of time steps more than on an edge rate, since 0.15 fF slows the gate alone only from 1.4 ps to 1.7 ps.
 
@@ -51,4 +51,4 @@ The votes, the charge pump steps and the error slicer offset do not change. The 
 
 ## Where it stands
 
-The lane runs through at ff_cold, so the step stop is removed, but it makes 16 errors in 136 bits there (every error a 0 read as 1, with the eye at the summer open by 158 mV), and the rows `prbs7` and `prbs7_typical` are missed at ff_cold. That failure has its own note. The loads of attempt 4 are in the design with their measured costs, which take at most 86 ps of the 187 ps of the vote path and 82 ps of the 187.5 ps of the error decision at ss_hot.
+The lane runs through at ff_cold, so the step stop is removed. It makes 16 errors in 136 bits there, every error a 0 read as 1, while the eye at the summer is open by 158 mV and the data slicers decide as the summer does, so the demux is where the errors arise. That failure has its own note. The loads of attempt 4 are in the design with their measured costs, which take at most 86 ps of the 187 ps of the vote path and 82 ps of the 187.5 ps of the error decision, both at ss_hot. The lane bench was not rerun at tt, ss_hot or ss_cold with these loads, and the lane's operating point with them was checked only at ff_cold.

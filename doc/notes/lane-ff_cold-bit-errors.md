@@ -2,13 +2,13 @@
 
 ## What was seen
 
-Once the lane ran through at ff_cold, it made 16 errors in 136 compared bits (schematic, 0.3 fF on the vote gate outputs, codes from the model with band 4 and fine 137, mismatch seed alder, `build/try/lane_ff_e`). The other rows of the bench were met there: eye height 158.5 mV, eye width 0.868 UI, 0.523 pJ a bit, and 2.4% between the eye of the model and that of the lane. The records at tt, ss_hot and ss_cold (commit 3a0d92c, before the doubled feedback wire loads) have no errors.
+Once the lane ran through at ff_cold, it made 16 errors in 136 compared bits (schematic, codes from the model with band 4 and fine 137, mismatch seed alder), in the record `doc/runs/lane_ff_cold.txt` (commit 02d42ef) and with 0.3 fF instead of 0.15 fF on the vote gate outputs alike (`build/try/lane_ff_e`). The other rows of the bench were met there: eye height 158.5 mV, eye width 0.868 UI, 0.523 pJ a bit, and 2.4% between the eye of the model and that of the lane. The records at tt, ss_hot and ss_cold (commit 3a0d92c, before the doubled feedback wire loads) have no errors.
 
 Every error is a sent 0 read as 1, in even and odd bits alike (7 and 9), and in each case the same slicer's decisions two bits before and after were 1. The decision on the summer output is therefore lost where it falls from 1 to 0, while the eye at the summer output, taken at the sampling clocks, is open by 158 mV.
 
 ## Cause
 
-Not found yet. The open eye points past the summer and the DFE taps, to what follows the sampling instant: the data slicers' return-to-zero outputs, dfe_sel or the demux at ff_cold. No block testbench of these has been run at ff_cold with the lane's clocks.
+Not found yet, but it lies in the demux. The recorded deck was rerun to 12.5 ns with the slicer outputs saved (`build/try/deck_Hdiag`, the same deck and codes). All 26 data decisions from 9 ns to 12.3 ns agreed with the sign of the summer output at their clock edge (83 to 110 mV), and `qe` and `qo` followed them. The demux takes these into the words, and at ff_cold it loses falling decisions. No demux testbench has been run at ff_cold.
 
 ## Fix
 
