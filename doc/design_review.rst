@@ -288,6 +288,11 @@ These findings came from the first lane runs at every corner on the codes of the
      - CPU only
      - The preamble is 64 bits, which saves about a fifth of the lane's CPU time.
      - ``eye_center_offset_ui`` and the votes at every corner.
+   * - L5
+     - At ff_cold the lane's transient stopped with a collapsed time step (2.30 ns, and 10.32 ns once the feedback wire loads doubled), on vote gate and error slicer latch edges of about 1.4 to 3 ps.
+     - Blocks every lane row at ff_cold
+     - 0.15 fF on each vote gate output of ``bbpd`` and 0.3 fF on each latch output of ``err_slicer`` (``doc/attempts/lane_ff_cold_step.md``, attempt 4). They take the vote path to 85.6 of 187 ps and the error decision to 82.0 of 187.5 ps at ss_hot. The lane then runs through at ff_cold with 16 errors in 136 bits, all a 0 read as 1, which arise after the data slicers (``doc/notes/lane-ff_cold-bit-errors.md``) and keep ``prbs7`` pending there.
+     - The lane bench at ff_cold.
 
 Doubled wire loads
 ------------------

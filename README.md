@@ -128,9 +128,9 @@ The link model is characterised by transistor decks at each corner and then runs
 | Sinusoidal jitter tolerance at 4 MHz (UIpp) | 0.4 or more (stretch) | 0.8 | 0.8 | 0.8 | 0.8 |
 | Estimated margin at 1e-12, 18 dB channel (mV) | 0 or more (stretch) | 71.5 | 60.3 | 84.6 | 67.5 |
 | Bits compared after lock, every run | none | 80000 | 80000 | 80000 | 80000 |
-| CPU seconds of the bench | 300 planned | 290 | 371 | 377 | 368 |
+| CPU seconds of the bench | 300 planned | 363 | 364 | 366 | 364 |
 
-The records are `doc/runs/model_CORNER.txt`, all on commit d2deeef, with the doubled wire loads and the re-sized `dfe_sel`, on a machine loaded with the lane records. Every closed-loop run had no bit error in its compared bits and no restart. Starting bands 0 and 31 give the same lock time, because `rx_ctrl` starts its band search from band 16 after every reset. The codes that the lane runs on come from the lane bench's own closed loop, in the table above.
+The records are `doc/runs/model_CORNER.txt`, all on commit 07499a8, the product with the doubled wire loads, the re-sized `dfe_sel` and the loads of the ff_cold attempt 4, on a machine loaded with the lane records. The same bench on commit d2deeef, before those loads, printed the same figures. Every closed-loop run had no bit error in its compared bits and no restart. Starting bands 0 and 31 give the same lock time, because `rx_ctrl` starts its band search from band 16 after every reset. The codes that the lane runs on come from the lane bench's own closed loop, in the table above.
 
 The logic bench (`doc/runs/logic_tt.txt`) runs the Icarus reset test, the module testbenches in Verilator and Icarus, and the closed loop on a model made from stated equations. On commit 61ae43f it printed 0 unknown outputs after reset, 0 module failures and 0 closed-loop failures, in 222 CPU seconds. `make rtl-lint` maps the logic to about 7 600 generic cells, 1 348 of them flops, in Yosys.
 

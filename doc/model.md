@@ -99,7 +99,7 @@ The lane bench runs the same script as `bash bench/model/model.sh codes` before 
 
 ### Closed-loop results
 
-These are model figures, from parameters characterised on the schematic, with slicer offsets of seed alder, 1 mV rms of slicer noise and 0.01 UI rms of random jitter. The records are `doc/runs/model_CORNER.txt`, one run of `signoff sim signoff/rx_lane.toml model --corner CORNER` each on commit d2deeef, with the doubled wire loads of the summer and DT feedback nets.
+These are model figures, from parameters characterised on the schematic, with slicer offsets of seed alder, 1 mV rms of slicer noise and 0.01 UI rms of random jitter. The records are `doc/runs/model_CORNER.txt`, one run of `signoff sim signoff/rx_lane.toml model --corner CORNER` each on commit 07499a8, with the doubled wire loads of the summer and DT feedback nets.
 
 | Figure | Limit of the specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -110,7 +110,7 @@ These are model figures, from parameters characterised on the schematic, with sl
 | `margin_1e12_mv` (stretch), estimate | 0 mV | 71.5 | 60.3 | 84.6 | 67.5 |
 | Errors over 80 000 bits after lock, every run | none | 0 | 0 | 0 | 0 |
 | Restarts in every run | none | 0 | 0 | 0 | 0 |
-| CPU time of the characterisation, and of the bench | | 257 s, 290 s | 329 s, 371 s | 336 s, 377 s | 329 s, 368 s |
+| CPU time of the characterisation, and of the bench | | 318 s, 363 s | 317 s, 364 s | 317 s, 366 s | 316 s, 364 s |
 
 The CPU figures come from a machine loaded with the lane records. The paragraphs below describe a bring-up on commit 4f94465, before the VCO and wire-load changes, whose phases have kept their order and about their lengths.
 
