@@ -23,28 +23,31 @@ The lane bench first trains the codes of its corner: it characterises the blocks
 
 | Figure | Limit of the specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| PRBS7 errors through the 18 dB channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | no figure |
-| Eye height at the summer output (mVppd) | 40, at the slow corners | 154.7 | 139.7 | 182.4 | no figure |
-| Eye width at the summer output (UI) | 0.35, at the slow corners | 0.86 | 0.85 | 0.80 | no figure |
-| Model's eye height on the same bits and codes (mVppd) | | 167.5 | 142.3 | 196.0 | no figure |
-| Model against lane, eye height (%) | 20 or less | 8.3 | 1.9 | 7.5 | no figure |
-| Energy of the analog and clock path (pJ/bit) | 1.5, at tt | 0.39 (4.49 mA) | 0.31 | 0.30 | no figure |
-| Eye centre from the sampling instant (UI) | none | -0.024 | -0.005 | -0.005 | |
-| Votes up and down over the compared bits | none | 23, 11 | 22, 12 | 13, 22 | |
-| Quadrature error, and ck_err against ck0 (ps) | none | 0.95, -1.13 | 1.36, -1.57 | 1.21, -1.38 | |
-| Summer common mode at the codes (mV) | none | 498 | 473 | 474 | |
+| PRBS7 errors through the 18 dB channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | 16 of 136 bits |
+| Eye height at the summer output (mVppd) | 40, at the slow corners | 154.7 | 139.7 | 182.4 | 158.5 |
+| Eye width at the summer output (UI) | 0.35, at the slow corners | 0.86 | 0.85 | 0.80 | 0.87 |
+| Model's eye height on the same bits and codes (mVppd) | | 167.5 | 142.3 | 196.0 | 162.3 |
+| Model against lane, eye height (%) | 20 or less | 8.3 | 1.9 | 7.5 | 2.4 |
+| Energy of the analog and clock path (pJ/bit) | 1.5, at tt | 0.39 (4.49 mA) | 0.31 | 0.30 | 0.52 |
+| Eye centre from the sampling instant (UI) | none | -0.024 | -0.005 | -0.005 | -0.027 |
+| Votes up and down over the compared bits | none | 23, 11 | 22, 12 | 13, 22 | 27, 8 |
+| Quadrature error, and ck_err against ck0 (ps) | none | 0.95, -1.13 | 1.36, -1.57 | 1.21, -1.38 | 0.59, -0.71 |
+| Summer common mode at the codes (mV) | none | 498 | 473 | 474 | 525 |
 | Codes: band and fine | | 18, 128 | 28, 132 | 27, 119 | 4, 137 |
 | Codes: DT weight, IIR weight and tau | | +12, +2 at 9 | +15, +2 at 1 | +6, +1 at 9 | +12, +2 at 5 |
 | Codes: trims (even, odd, edge90, edge270) and error threshold | | -3, +5, +5, -4; 46 | -3, +5, +6, -4; 42 | -3, +5, +6, -4; 53 | -3, +4, +5, -4; 46 |
-| CPU seconds of the bench (lane deck alone) | 1500 planned | 1523 (1236) | 1360 (1001) | 1559 (1138) | 943, to the stop |
+| CPU seconds of the bench (lane deck alone) | 1500 planned | 1689 (1333) | 1570 (1218) | 1869 (1444) | 1666 (1324) |
 
-The records are `doc/runs/lane_CORNER.txt` on commit d2deeef, with the doubled wire loads and the re-sized `dfe_sel` of the product. They ran four to eight at once beside other lane records on 8 cores, so the CPU figures are those of a loaded machine. At ff_cold the lane's transient stopped at 10.32 ns with a collapsed time step ("trouble with node iref"), before the compared bits, so that corner has no lane figure and its rows stay in `signoff/pending`. With the single wire load, and with the doubled load before re-sizing, it stopped at 2.30 ns (`doc/runs/lane_ff_cold_before_wire1.txt` and `_before_wire2.txt`). The attempts at the fast edges behind it are in `doc/attempts/lane_ff_cold_step.md`. The closed loop took two passes at tt and ss_hot and three at ss_cold and ff_cold.
+The records are `doc/runs/lane_CORNER.txt`, at tt, ss_hot and ss_cold on commit 07499a8 and at ff_cold on commit 02d42ef, whose circuits are the same: the doubled wire loads, the re-sized `dfe_sel`, and 0.15 fF on the vote gate outputs of `bbpd` and 0.3 fF on the latch outputs of `err_slicer`. The last two let the lane's transient run through at ff_cold, where it had stopped with a collapsed time step at 2.30 ns and, with the doubled wire loads alone, at 10.32 ns (`doc/attempts/lane_ff_cold_step.md`, attempt 4). The records at tt, ss_hot and ss_cold ran beside the CI run and others on 8 cores, so their CPU figures are those of a loaded machine, and the same lanes without the ff_cold loads (commit d2deeef) gave the same eye to 0.01 mVppd. The closed loop took two passes at tt and ss_hot and three at ss_cold and ff_cold.
+
+At ff_cold the lane makes 16 errors in 136 bits, every one a sent 0 read as 1, while the eye at the summer output is open by 158.5 mVppd and the data slicers decide as the summer does, so the errors arise after the slicers, in the demux, which no bench has run at ff_cold yet (`doc/notes/lane-ff_cold-bit-errors.md`). `prbs7` stays in `signoff/pending` for that corner.
 
 In the acquisition gear the ck0 phase against the data settled within 0.05 UI by bit 15 at tt, which sized the 64-bit preamble.
 
 ![Summer-output eye at tt on the 18 dB channel, schematic](doc/eye_tt.png)
 ![Summer-output eye at ss_hot on the 18 dB channel, schematic](doc/eye_ss_hot.png)
 ![Summer-output eye at ss_cold on the 18 dB channel, schematic](doc/eye_ss_cold.png)
+![Summer-output eye at ff_cold on the 18 dB channel, schematic](doc/eye_ff_cold.png)
 
 Each picture is drawn from the eye data of the record of its corner.
 
@@ -108,11 +111,11 @@ No analog block is drawn yet, so every net carries a pre-layout wire estimate. T
 | tt | 79.2 / 77.6 / 80.6 | 157.9 / 156.8 / 154.7 | 0.883 / 0.877 / 0.862 |
 | ss_hot | 56.5 / 53.8 / 59.4 | 140.4 / 140.2 / 139.7 | 0.842 / 0.852 / 0.852 |
 | ss_cold | 71.7 / 69.3 / 73.5 | 186.8 / 182.9 / 182.4 | 0.827 / 0.824 / 0.804 |
-| ff_cold | 91.1 / 90.2 / 91.7 | no figure | no figure |
+| ff_cold | 91.1 / 90.2 / 91.7 | no figure / no figure / 158.5 | no figure / no figure / 0.868 |
 
-The first two steps ran on commit 130b493 with `WIRE_MULT` 1 and 2, and the re-sized step on commit 1cab9e2 (dfe and summer) and d2deeef (lane). Each lane trained its own codes and compared 136 bits with no error. Doubling the load cost 2.8 ps of the DFE margin at ss_hot, most of it in the slicer's rz and in `dfe_sel`. With its pull-ups at 10 fins and its pull-downs at 5, `dfe_sel` brings the margin at every corner back above its 0.15 fF value (`doc/notes/dfe-wire-load-timing.md`), and the row `dfe_tap_margin` holds 59 ps. The DT and IIR reach and the IIR time constants at their end codes moved by less than 0.6%, and the energy at tt went from 0.392 to 0.393 pJ/bit.
+The first two steps ran on commit 130b493 with `WIRE_MULT` 1 and 2, and the re-sized step on commit 1cab9e2 (dfe and summer) and on the lane records above. Each lane trained its own codes and compared 136 bits, with no error except at ff_cold. Doubling the load cost 2.8 ps of the DFE margin at ss_hot, most of it in the slicer's rz and in `dfe_sel`. With its pull-ups at 10 fins and its pull-downs at 5, `dfe_sel` brings the margin at every corner back above its 0.15 fF value (`doc/notes/dfe-wire-load-timing.md`), and the row `dfe_tap_margin` holds 59 ps. The DT and IIR reach and the IIR time constants at their end codes moved by less than 0.6%, and the energy at tt went from 0.392 to 0.393 pJ/bit.
 
-On codes that each run trained for itself, the eye after re-sizing came out up to 4.4 mVppd and 0.023 UI below its 0.15 fF value, because the closed loop landed on other tap codes. On the codes that the 0.15 fF run had trained (`LANE_CODES`), the re-sized lane is within 0.1 mVppd and 0.004 UI of the 0.15 fF lane at tt, ss_hot and ss_cold, which is below what the lane resolves (`doc/notes/wire-load-eye-retrained-codes.md`). At ff_cold the lane still has no figure. Its transient now stops at 10.32 ns instead of 2.30 ns.
+On codes that each run trained for itself, the eye after re-sizing came out up to 4.4 mVppd and 0.023 UI below its 0.15 fF value, because the closed loop landed on other tap codes. On the codes that the 0.15 fF run had trained (`LANE_CODES`), the re-sized lane is within 0.1 mVppd and 0.004 UI of the 0.15 fF lane at tt, ss_hot and ss_cold, which is below what the lane resolves (`doc/notes/wire-load-eye-retrained-codes.md`). At ff_cold the lane ran through only with the loads of attempt 4, so only the re-sized step has a figure there.
 
 ![Tap-timing margin and eye height against the wire-load multiplier at ss_hot, schematic](doc/wireload_ss_hot.png)
 

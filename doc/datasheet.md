@@ -187,7 +187,7 @@ Each state drives the analog controls shown and leaves on its condition, or fail
 
 In the bias state `chg` charges the coupling capacitors, and frequency acquisition searches the band with the fine code at 128, then the fine code, in windows of the reference clock. In calibration the trims are searched at IIR weights 0, +63 and -63, and the trim in use then follows the IIR weight. The CDR starts in the acquisition gear for 1 us and then tracks. The search visits 22 points of share and time constant at most, with the LMS adapting the total first post-cursor weight and the error threshold at each. The whole sequence takes about 132 us on these counts. The lock flag then rises, and the data on `word_o` can be used.
 
-In the closed loop of the link model, the lock flag rose between 123.476 and 134.180 us after supply-good at the four corners on both channels (model, `doc/runs/model_*.txt`, commit d2deeef, detailed under Results). The bias state's time-out of 220 us is longer than the 200 us lock budget because it covers two band moves, and a healthy lane does not reach it.
+In the closed loop of the link model, the lock flag rose between 123.476 and 134.180 us after supply-good at the four corners on both channels (model, `doc/runs/model_*.txt`, commit 07499a8, detailed under Results). The bias state's time-out of 220 us is longer than the 200 us lock budget because it covers two band moves, and a healthy lane does not reach it.
 
 In run the lock monitor counts the qualified transitions that the logic's own phase detector sees. When a window of 4.1 us holds fewer than 16 of them, or the fine code stays within 8 codes of a rail for a whole window, the lane fails with code 7 or 8, clears the lock flag and restarts from bias. You must clear CTRL bit 1 before you override the fine code to a rail on purpose.
 
@@ -195,7 +195,7 @@ To check the link, leave the PRBS checker on (CTRL bit 4) with the far end sendi
 
 ## Results
 
-Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The lane, model, slicer, summer and dfe records ran on commits 1cab9e2 and d2deeef, with the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
+Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The slicer, summer and dfe records ran on commit 1cab9e2, and the lane and model records on commits 07499a8 and 02d42ef, with the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. The lane and model records also hold 0.15 fF on the vote gate outputs of `bbpd` and 0.3 fF on the latch outputs of `err_slicer`, which let the lane run through at ff_cold. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
 
 ### Lane on the schematic
 
@@ -204,23 +204,23 @@ The lane bench trains its codes on the model of its corner, runs the whole trans
 | Corner | Errors (schematic) | Eye height (mVppd, schematic) | Eye width (UI, schematic) | Eye centre from the sampling instant (UI, schematic) | Votes up, down (schematic) | Energy (pJ/bit, schematic) | Supply current (mA, schematic) | Eye height (mVppd, model) | Errors (model) | Model against lane, eye height (%) | Record |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | Limit | 0, over 127 bits or more | 40 or more at ss_hot and ss_cold | 0.35 or more at ss_hot and ss_cold | | | 1.5 or less at tt | | | | 20 or less | |
-| tt | 0 of 136 bits | 154.7 | 0.862 | -0.024 | 23, 11 | 0.393 | 4.49 | 167.5 | 0 of 136 bits | 8.3 | `doc/runs/lane_tt.txt`, d2deeef |
-| ss_hot | 0 of 136 bits | 139.7 | 0.852 | -0.005 | 22, 12 | 0.307 | 3.70 | 142.3 | 0 of 137 bits | 1.9 | `doc/runs/lane_ss_hot.txt`, d2deeef |
-| ss_cold | 0 of 136 bits | 182.4 | 0.804 | -0.005 | 13, 22 | 0.297 | 3.57 | 196.0 | 0 of 137 bits | 7.5 | `doc/runs/lane_ss_cold.txt`, d2deeef |
-| ff_cold | no figure | no figure | no figure | no figure | no figure | no figure | no figure | no figure | no figure | no figure | `doc/runs/lane_ff_cold.txt`, d2deeef |
+| tt | 0 of 136 bits | 154.7 | 0.862 | -0.024 | 23, 11 | 0.393 | 4.49 | 167.5 | 0 of 136 bits | 8.3 | `doc/runs/lane_tt.txt`, 07499a8 |
+| ss_hot | 0 of 136 bits | 139.7 | 0.852 | -0.005 | 22, 12 | 0.307 | 3.70 | 142.3 | 0 of 137 bits | 1.9 | `doc/runs/lane_ss_hot.txt`, 07499a8 |
+| ss_cold | 0 of 136 bits | 182.4 | 0.804 | -0.005 | 13, 22 | 0.297 | 3.58 | 196.0 | 0 of 137 bits | 7.5 | `doc/runs/lane_ss_cold.txt`, 07499a8 |
+| ff_cold | 16 of 136 bits | 158.5 | 0.868 | -0.027 | 27, 8 | 0.523 | 5.70 | 162.3 | 0 of 136 bits | 2.4 | `doc/runs/lane_ff_cold.txt`, 02d42ef |
 
 At ss_hot and ss_cold the model's records count 137 compared bits against the lane's 136.
 
-At ff_cold the closed loop trained its codes, but the record ends with exit status 1 and no lane figure. The bench log of the same run shows the lane's transient stopping at 10.32 ns with a collapsed time step (trouble with node `iref`), before the compared bits. With the single wire load, and with the doubled load before re-sizing, it had stopped at 2.30 ns (`doc/runs/lane_ff_cold_before_wire1.txt` and `doc/runs/lane_ff_cold_before_wire2.txt`, commit 130b493). Each stop so far has been a node that switches in about 3 ps while the live gates take 6 to 8 ps. Loads that moved the stop past 11 ns in short decks are known but not in the design, because the vote timing and the error slicer's offset have not been measured with them.
+At ff_cold the lane makes 16 errors in 136 bits, every one a sent 0 read as 1, so `prbs7` is missed there and the record ends with exit status 1. The eye at the summer output is open by 158.5 mVppd and the data slicers decide as the summer does, so the errors arise after the slicers, in the demux, which no bench has run at ff_cold yet. Before the loads on the vote gates and the error slicer latch, the lane's transient stopped at ff_cold with a collapsed time step, at 2.30 ns with the single wire load and at 10.32 ns with the doubled one (`doc/runs/lane_ff_cold_before_wire1.txt` and `_before_wire2.txt`, 130b493, and the attempts in `doc/attempts/lane_ff_cold_step.md`). Those loads take the vote path to 85.6 of its 187 ps and the error decision to 82.0 of its 187.5 ps at ss_hot.
 
 The codes that each lane ran on were found by `rx_ctrl` in closed loop on the model of its corner, with 1 mV rms of slicer noise and 0.01 UI rms of random jitter, from one bring-up on the 18 dB channel starting in band 0. The band the logic chose was measured at its fine code and the loop rerun on the corrected table, so the passes column counts those runs.
 
 | Corner | Band | Fine | DT weight | IIR weight, tau code | Trims (even, odd, edge90, edge270) | Error threshold | Passes | Lock (us, model) | Errors after lock (model) | Record |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 18 | 128 | +12 | +2, 9 | -3, +5, +5, -4 | 46 | 2 | 132.132 | 0 of 80 000 bits | `doc/runs/lane_tt.txt`, d2deeef |
-| ss_hot | 28 | 132 | +15 | +2, 1 | -3, +5, +6, -4 | 42 | 2 | 125.016 | 0 of 80 000 bits | `doc/runs/lane_ss_hot.txt`, d2deeef |
-| ss_cold | 27 | 119 | +6 | +1, 9 | -3, +5, +6, -4 | 53 | 3 | 133.676 | 0 of 80 000 bits | `doc/runs/lane_ss_cold.txt`, d2deeef |
-| ff_cold | 4 | 137 | +12 | +2, 5 | -3, +4, +5, -4 | 46 | 3 | 133.144 | 0 of 80 000 bits | `doc/runs/lane_ff_cold.txt`, d2deeef |
+| tt | 18 | 128 | +12 | +2, 9 | -3, +5, +5, -4 | 46 | 2 | 132.132 | 0 of 80 000 bits | `doc/runs/lane_tt.txt`, 07499a8 |
+| ss_hot | 28 | 132 | +15 | +2, 1 | -3, +5, +6, -4 | 42 | 2 | 125.016 | 0 of 80 000 bits | `doc/runs/lane_ss_hot.txt`, 07499a8 |
+| ss_cold | 27 | 119 | +6 | +1, 9 | -3, +5, +6, -4 | 53 | 3 | 133.676 | 0 of 80 000 bits | `doc/runs/lane_ss_cold.txt`, 07499a8 |
+| ff_cold | 4 | 137 | +12 | +2, 5 | -3, +4, +5, -4 | 46 | 3 | 133.144 | 0 of 80 000 bits | `doc/runs/lane_ff_cold.txt`, 02d42ef |
 
 ### Link model
 
@@ -229,10 +229,10 @@ The model bench characterises the blocks on the schematic at its corner and then
 | Corner | Lock, 18 dB (us, model) | Lock, 6 dB (us, model) | Offset held, either sign (ppm, model) | Jitter tolerance at 4 MHz (UIpp, model) | Estimated margin at 1e-12, 18 dB (mV, model) | Errors after lock (model) | Slicer noise assumed (mV rms) | Random jitter assumed (UI rms) | Record |
 |---|---|---|---|---|---|---|---|---|---|
 | Limit | 200 or less | 200 or less | 200 or more | 0.4 or more (stretch) | 0 or more (stretch) | | | | |
-| tt | 123.476 | 123.484 | 400 | 0.8 | 71.5 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_tt.txt`, d2deeef |
-| ss_hot | 125.024 | 133.668 | 400 | 0.8 | 60.3 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_hot.txt`, d2deeef |
-| ss_cold | 134.180 | 125.024 | 400 | 0.8 | 84.6 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_cold.txt`, d2deeef |
-| ff_cold | 133.664 | 124.488 | 400 | 0.8 | 67.5 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ff_cold.txt`, d2deeef |
+| tt | 123.476 | 123.484 | 400 | 0.8 | 71.5 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_tt.txt`, 07499a8 |
+| ss_hot | 125.024 | 133.668 | 400 | 0.8 | 60.3 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_hot.txt`, 07499a8 |
+| ss_cold | 134.180 | 125.024 | 400 | 0.8 | 84.6 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_cold.txt`, 07499a8 |
+| ff_cold | 133.664 | 124.488 | 400 | 0.8 | 67.5 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ff_cold.txt`, 07499a8 |
 
 No bring-up had a restart, and the lock time was the same from bands 0 and 31 at every corner, because `rx_ctrl` drives band 16 from reset.
 
@@ -321,9 +321,9 @@ No block is drawn yet, so every net carries a pre-layout wire load of 0.15 fF, s
 |---|---|---|---|---|---|
 | 0.15 fF | 79.2, 157.9 | 56.5, 140.4 | 71.7, 186.8 | 91.1, no figure | `doc/runs/dfe_CORNER_before_wire1.txt` and `doc/runs/lane_CORNER_before_wire1.txt`, 130b493 |
 | 0.30 fF, before re-sizing | 77.6, 156.8 | 53.8, 140.2 | 69.3, 182.9 | 90.2, no figure | `doc/runs/dfe_CORNER_before_wire2.txt` and `doc/runs/lane_CORNER_before_wire2.txt`, 130b493 |
-| 0.30 fF, re-sized | 80.6, 154.7 | 59.4, 139.7 | 73.5, 182.4 | 91.7, no figure | `doc/runs/dfe_CORNER.txt`, 1cab9e2, and `doc/runs/lane_CORNER.txt`, d2deeef |
+| 0.30 fF, re-sized | 80.6, 154.7 | 59.4, 139.7 | 73.5, 182.4 | 91.7, 158.5 | `doc/runs/dfe_CORNER.txt`, 1cab9e2, and `doc/runs/lane_CORNER.txt`, 07499a8 and 02d42ef |
 
-Every lane in the table compared 136 bits with no error, and at ff_cold no step has a lane figure. The re-sizing brings the margin at every corner back above its 0.15 fF value. On its own codes the re-sized lane's eye came out up to 4.4 mVppd below the 0.15 fF lane, because the closed loop landed on other tap codes. On the codes that the 0.15 fF run trained, held fixed with `LANE_CODES`, the re-sized lane is within 0.1 mVppd and 0.004 UI of the 0.15 fF lane at tt, ss_hot and ss_cold (schematic, `doc/runs/lane_CORNER_codes_before_wire1.txt`, d2deeef, against `doc/runs/lane_CORNER_before_wire1.txt`, 130b493, 0 errors in 136 bits each). The eye lost on retrained codes therefore comes from the training, not from the circuit.
+Every lane in the table compared 136 bits, with no error except 16 at ff_cold in the re-sized step. At ff_cold only the re-sized step has a lane figure, because only its records carry the loads that let the transient run through. The re-sizing brings the margin at every corner back above its 0.15 fF value. On its own codes the re-sized lane's eye came out up to 4.4 mVppd below the 0.15 fF lane, because the closed loop landed on other tap codes. On the codes that the 0.15 fF run trained, held fixed with `LANE_CODES`, the re-sized lane is within 0.1 mVppd and 0.004 UI of the 0.15 fF lane at tt, ss_hot and ss_cold (schematic, `doc/runs/lane_CORNER_codes_before_wire1.txt`, d2deeef, against `doc/runs/lane_CORNER_before_wire1.txt`, 130b493, 0 errors in 136 bits each). The eye lost on retrained codes therefore comes from the training, not from the circuit.
 
 ![DFE margin to 98% and eye height against the wire-load multiplier at ss_hot, schematic](wireload_ss_hot.png)
 
@@ -332,16 +332,16 @@ At ss_hot the re-sized design was also run at 1 and 3 times 0.15 fF. The margin 
 ## Plots
 
 - [Channel loss](channel_loss.png) shows the differential insertion loss of the 6 dB and 18 dB traces between 100 ohm source and load, pads excluded, drawn by `tools/plot_channel.py` from the S21 that `bench/channel/s21.sp` simulates on the channel schematic. No record names the run that drew it, and the channel check record `doc/runs/channel_check.txt` (commit 99b1a27) gives 6.000 and 17.998 dB at 4 GHz on the same traces, which have not changed since.
-- [Eye at tt](eye_tt.png) shows the summer-output eye at tt on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_tt.txt` (commit d2deeef).
-- [Eye at ss_hot](eye_ss_hot.png) shows the summer-output eye at ss_hot on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_hot.txt` (commit d2deeef).
-- [Eye at ss_cold](eye_ss_cold.png) shows the summer-output eye at ss_cold on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_cold.txt` (commit d2deeef).
+- [Eye at tt](eye_tt.png) shows the summer-output eye at tt on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_tt.txt` (commit 07499a8).
+- [Eye at ss_hot](eye_ss_hot.png) shows the summer-output eye at ss_hot on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_hot.txt` (commit 07499a8).
+- [Eye at ss_cold](eye_ss_cold.png) shows the summer-output eye at ss_cold on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_cold.txt` (commit 07499a8).
 - [Wire loads at ss_hot](wireload_ss_hot.png) shows the DFE margin to 98% and the eye height at ss_hot against the wire-load multiplier of the summer and DT feedback nets, re-sized and before re-sizing (schematic), drawn by `tools/wireload_table.py` (`make wireload-table`) from the dfe and lane records listed under Wire loads.
 
-No eye exists at ff_cold, where the lane's transient stops before the compared bits.
+- [Eye at ff_cold](eye_ff_cold.png) shows the summer-output eye at ff_cold on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ff_cold.txt` (commit 02d42ef). It is open, although the lane makes 16 errors in those bits after the slicers.
 
 ## Not yet met
 
-- The lane at ff_cold has no figure for PRBS7 errors, bits compared or agreement with the model, because its transient stops at 10.32 ns with a collapsed time step.
+- The lane at ff_cold makes 16 errors in 136 bits of PRBS7, every one a 0 read as 1, which arise in the demux after the data slicers.
 - The logic has not been through the implementation flow, so its clock period, derate, setup and hold slack and routing violations are not measured, and the flow bench is not built.
 - No block is drawn, so the layout fault and every extracted figure wait for a layout.
 - `iir_tap` has no analog hold input for `iir_hold_o`, and no slicer bench runs with an IIR tap, so calibration at full IIR weight has not been checked on the schematic.

@@ -152,11 +152,12 @@ The lane bench runs the open-loop model on the same 212 bits, codes and slicer o
 
 | Corner | Lane eye height | Model eye height | Agreement | Lane eye width | Model eye width | Errors, lane and model |
 |---|---|---|---|---|---|---|
-| tt | 156.9 mVppd | 169.2 mVppd | 7.8% | 0.87 UI | 0.88 UI | 0 and 0 of 136 |
-| ss_hot | 140.1 mVppd | 140.0 mVppd | 0.06% | 0.86 UI | 0.87 UI | 0 and 0 of 136 |
-| ss_cold | 181.6 mVppd | 196.2 mVppd | 8.1% | 0.82 UI | 0.88 UI | 0 and 0 of 136 |
+| tt | 154.7 mVppd | 167.5 mVppd | 8.3% | 0.86 UI | 0.87 UI | 0 of 136 and 0 of 136 |
+| ss_hot | 139.7 mVppd | 142.3 mVppd | 1.9% | 0.85 UI | 0.90 UI | 0 of 136 and 0 of 137 |
+| ss_cold | 182.4 mVppd | 196.0 mVppd | 7.5% | 0.80 UI | 0.88 UI | 0 of 136 and 0 of 137 |
+| ff_cold | 158.5 mVppd | 162.3 mVppd | 2.4% | 0.87 UI | 0.83 UI | 16 of 136 and 0 of 136 |
 
-The lane figures are schematic and the model figures model, both from the records `doc/runs/lane_CORNER.txt` (commit 3a0d92c). All three meet the 20% of the specification's `model_agreement` row. At ff_cold the lane's transient stops before the compared bits, so there is no comparison there. The model's eye is the taller at tt and ss_cold. Its front-end pulse is fitted to PRBS31 and leaves the pattern-dependent part out (4.4 mV rms at tt), and the lane carries the CTLE, summer and tap pair offsets of seed alder, which the model leaves out.
+The lane figures are schematic and the model figures model, both from the records `doc/runs/lane_CORNER.txt` (commit 07499a8, and 02d42ef at ff_cold, with the same circuits). All four meet the 20% of the specification's `model_agreement` row. The model's eye is the taller at every corner. Its front-end pulse is fitted to PRBS31 and leaves the pattern-dependent part out (4.4 mV rms at tt), and the lane carries the CTLE, summer and tap pair offsets of seed alder, which the model leaves out. The lane's 16 errors at ff_cold arise after the data slicers, in the demux, which the model does not hold (`doc/notes/lane-ff_cold-bit-errors.md`).
 
 Earlier comparisons at tt on codes set by hand, in `doc/runs/model_open_loop.txt`, gave 1.6% with `codes_tt.txt` and 15.1% with both taps at zero, on a lane whose summer has since changed.
 

@@ -8,7 +8,7 @@ Every local net of `summer` and `dt_tap`, and `sum_p`, `sum_n`, the data slicers
 |---|---|---|
 | 0.15 fF, before re-sizing | doc/runs/{lane,dfe,summer}_CORNER_before_wire1.txt | 130b4930e0fb |
 | 0.30 fF, before re-sizing | doc/runs/{lane,dfe,summer}_CORNER_before_wire2.txt | 130b4930e0fb |
-| 0.30 fF, re-sized | doc/runs/{lane,dfe,summer}_CORNER.txt | 1cab9e23c8bd, d2deeefd5125 |
+| 0.30 fF, re-sized | doc/runs/{lane,dfe,summer}_CORNER.txt | 02d42efd29ca, 07499a8c733f, 1cab9e23c8bd |
 
 ## Eye at the summer output (lane, schematic, PRBS7 on the closed loop's codes)
 
@@ -25,7 +25,7 @@ Every local net of `summer` and `dt_tap`, and `sum_p`, `sum_n`, the data slicers
 | ss_cold | 0.30 fF, re-sized | 182.4 | 0.804 | 0 | 136 |
 | ff_cold | 0.15 fF, before re-sizing | no figure (exit 1) | no figure (exit 1) | no figure (exit 1) | no figure (exit 1) |
 | ff_cold | 0.30 fF, before re-sizing | no figure (exit 1) | no figure (exit 1) | no figure (exit 1) | no figure (exit 1) |
-| ff_cold | 0.30 fF, re-sized | no figure (exit 1) | no figure (exit 1) | no figure (exit 1) | no figure (exit 1) |
+| ff_cold | 0.30 fF, re-sized | 158.5 | 0.868 | 16 | 136 |
 
 ## DFE tap timing (dfe bench, schematic, DT tap at code 63)
 
