@@ -113,7 +113,7 @@ No analog block is drawn yet, so every net carries a pre-layout wire estimate. T
 | ss_cold | 71.7 / 69.3 / 73.5 | 186.8 / 182.9 / 182.4 | 0.827 / 0.824 / 0.804 |
 | ff_cold | 91.1 / 90.2 / 91.7 | no figure / no figure / 158.5 | no figure / no figure / 0.868 |
 
-The first two steps ran on commit 130b493 with `WIRE_MULT` 1 and 2, and the re-sized step on commit 1cab9e2 (dfe and summer) and on the lane records above. Each lane trained its own codes and compared 136 bits, with no error except at ff_cold. Doubling the load cost 2.8 ps of the DFE margin at ss_hot, most of it in the slicer's rz and in `dfe_sel`. With its pull-ups at 10 fins and its pull-downs at 5, `dfe_sel` brings the margin at every corner back above its 0.15 fF value (`doc/notes/dfe-wire-load-timing.md`), and the row `dfe_tap_margin` holds 59 ps. The DT and IIR reach and the IIR time constants at their end codes moved by less than 0.6%, and the energy at tt went from 0.392 to 0.393 pJ/bit.
+The first two steps ran on commit 130b493 with `WIRE_MULT` 1 and 2, and the re-sized step on commit 1cab9e2 (dfe and summer) and on the lane records above. Each lane trained its own codes and compared 136 bits, with no error except at ff_cold. Doubling the load cost 2.8 ps of the DFE margin at ss_hot, most of it in the slicer's rz and in `dfe_sel`. With its pull-ups at 10 fins and its pull-downs at 5, `dfe_sel` brings the margin at every corner back above its 0.15 fF value (`doc/notes/dfe-wire-load-timing.md`), and the row `dfe_tap_margin` holds 59 ps. The DT and IIR reach and the IIR time constants at their end codes moved by 0.6% or less, and the energy at tt went from 0.392 to 0.393 pJ/bit.
 
 On codes that each run trained for itself, the eye after re-sizing came out up to 4.4 mVppd and 0.023 UI below its 0.15 fF value, because the closed loop landed on other tap codes. On the codes that the 0.15 fF run had trained (`LANE_CODES`), the re-sized lane is within 0.1 mVppd and 0.004 UI of the 0.15 fF lane at tt, ss_hot and ss_cold, which is below what the lane resolves (`doc/notes/wire-load-eye-retrained-codes.md`). At ff_cold the lane ran through only with the loads of attempt 4, so only the re-sized step has a figure there.
 
