@@ -188,7 +188,7 @@ Cw_din din vss {0.15f*cscale}
 Cw_fp fp vss {0.15f*cscale}
 Cw_fn fn vss {0.15f*cscale}
 * The lane at ff_cold lost its time step on ck0 edges that come with ck_err, where this
-* slicer evaluates. 0.3 fF on each latch output is the least load tried that lets it run.
+* slicer evaluates. With 0.3 fF on each latch output, the only size tried, it runs through.
 Cl_fp fp vss {0.3f*cscale}
 Cl_fn fn vss {0.3f*cscale}
 Cw_rzp rzp vss {0.15f*cscale}
