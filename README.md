@@ -171,6 +171,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ with C++17, 
 | `make` | Builds the measurement tools in `build/meas/` and the link model with the Verilated logic in `build/model/` |
 | `make test` | Runs the unit and tool tests of `meas/` and `model/`, the channel check and the plot check, then `signoff run signoff/rx_lane.toml` whole. This is the test command that CI runs |
 | `make plot-check` | Runs both plot tools once on the small cases in `tests/cases/` |
+| `make wire-check` | Checks that the benches refuse a `WIRE_MULT` that is not a positive number, and that the wire-load table lists missing records and records at the wrong multiplier and exits 1 |
 | `make lane` | Recorded runs of the lane at the four corners at once into `doc/runs/lane_CORNER.txt`, then draws `doc/eye_CORNER.png` from each |
 | `make record BENCH=lane CORNER=tt [LABEL=name]` | Recorded run of one bench at one corner into `doc/runs/BENCH_CORNER[_LABEL].txt` |
 | `make lane-record [CORNER=name]` | One recorded lane run (tt unless named) without the picture. `make lane-cpu` is this run at tt, whose record gives the CPU seconds |

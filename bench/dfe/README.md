@@ -12,7 +12,7 @@ signoff sim signoff/rx_lane.toml dfe --corner ss_hot
 
 The loop deck holds `bias`, `summer`, `dt_tap`, `iir_tap`, both data slicers and `dfe_sel`, wired as in `rx_lane`. The summer input comes from the CTLE output stand-in of the model's tap deck, 0.53 V behind 680 ohm. The two edge slicers and the error slicer load the summer with their input pairs held in reset, and `q` of each data slicer carries 2 fF of demux and phase-detector gates. The clocks at 0 and 180 degrees come from 20 ps pulse edges through two inverters, the second of the size of the clkbuf output stage, with 4 fF of other gates on each. The joining nets carry the same wire loads as in `rx_lane`.
 
-The DT tap is at its end code 63 with the sign that adds to the decision, and the IIR tap is at weight 0. The input steps from -70 to +70 mV a side, 20 ps after an odd clock edge, so the next even edge decides the first 1 on the summer's input less the tap, about 22 to 34 mVd, near the inner edge of the lane's eye. `d` then rises through the merged set pulse and the `dfe_sel` pull-up, the slower of its two paths, and the tap steps. The same deck at DT weight 0 gives the summer's response to the input alone, and the difference of the two runs is the tap's step.
+The DT tap is at its end code 63 with the sign that adds to the decision, and the IIR tap is at weight 0. The input steps from -70 to +70 mV a side, 20 ps after an odd clock edge, so the next even edge decides the first 1 on the summer's input less the tap, 22.4 to 33.7 mVd over the corners (`dfe_first_input_mv` in `doc/runs/dfe_CORNER.txt`, schematic), near the inner edge of the lane's eye. `d` then rises through the merged set pulse and the `dfe_sel` pull-up, the slower of its two paths, and the tap steps. The same deck at DT weight 0 gives the summer's response to the input alone, and the difference of the two runs is the tap's step.
 
 The set-up deck holds one data slicer into `dfe_sel`, with its input behind the summer's 135 ohm load. A 5 ps step from -50 to +50 mVd starts at a swept time before the clock edge, 2 ps apart from 30 ps and then the picosecond between. The set-up time is the latest start at which the slicer still decides the new value, with its clock-to-rz delay within 10% of the delay for an input settled 60 ps ahead.
 
