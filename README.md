@@ -169,7 +169,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ with C++17, 
 | Command | What it does |
 |---|---|
 | `make` | Builds the measurement tools in `build/meas/` and the link model with the Verilated logic in `build/model/` |
-| `make test` | Runs the unit and tool tests of `meas/` and `model/`, the channel check and the plot check, then `signoff run signoff/rx_lane.toml` whole. This is the test command that CI runs |
+| `make test` | Runs the unit and tool tests of `meas/` and `model/`, the channel check, the plot check and the wire check, then `signoff run signoff/rx_lane.toml` whole. This is the test command that CI runs |
 | `make plot-check` | Runs both plot tools once on the small cases in `tests/cases/` |
 | `make wire-check` | Checks that the benches refuse a `WIRE_MULT` that is not a positive number, and that the wire-load table lists missing records and records at the wrong multiplier and exits 1 |
 | `make lane` | Recorded runs of the lane at the four corners at once into `doc/runs/lane_CORNER.txt`, then draws `doc/eye_CORNER.png` from each |
