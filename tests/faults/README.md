@@ -1,12 +1,16 @@
 # Planted faults
 
-Each patch in this folder is a deliberate test bug and must never be applied to the design. The faults check of signoff applies it with `patch -p1` to a copy of the project, reruns the row that the `[[fault]]` entry names at every corner of that row, and expects the row to fail where it passes on the design.
+Each patch in this folder is a deliberate test bug and must never be applied to the design. The faults check of signoff applies it with `patch -p1` to a copy of the project, reruns the row that the `[[fault]]` entry names at every corner of that row, and expects the row to fail where it passes on the design. Each circuit fault names a project row at tt beside the locked row, so that its rerun costs one bench at one corner. The locked rows still hold every corner in the spec check.
 
 | Patch | Block | What it changes | Row it fails | Bench |
 |---|---|---|---|---|
 | `freq_acq_farther_band.patch` | `freq_acq` | Keeps the band whose count is farther from the target | `logic_modules` | logic |
-| `slicer_trim_bits_crossed.patch` | `slicer` | Trim bits t3 and t4 crossed at their code buffers | `offset_residual` | slicer |
-| `ctle_drains_crossed.patch` | `ctle` | Drains of the input pair crossed, so the CTLE inverts the data | `ppm_hold` | model |
+| `slicer_trim_bits_crossed.patch` | `slicer` | Trim bits t3 and t4 crossed at their code buffers | `offset_residual_tt` | slicer |
+| `ctle_drains_crossed.patch` | `ctle` | Drains of the input pair crossed, so the CTLE inverts the data | `ppm_hold_tt` | model |
+
+The faults run in the order of `signoff/rx_lane.toml`, longest first: the CTLE fault (the model bench at tt, about 300 to 365 CPU s), the logic fault (the logic bench, about 220 CPU s) and the trim fault (the slicer bench at tt, about 200 CPU s).
+
+Both circuit faults were run at tt on commit 4e14737 with `signoff sim signoff/rx_lane.toml BENCH --corner tt` in a copy of the project with the patch applied, outside the repository. The trim fault gave `residual_offset_mv` = 17.72 mV at seed 15 (row `offset_residual_tt`, at most 12, missed; 209 CPU s). The CTLE fault gave `ppm_held` = 0 with 39 688 errors in 80 000 bits after lock on the 18 dB channel (row `ppm_hold_tt`, at least 200, missed), while both lock-time rows were met.
 
 ## CTLE drains crossed
 
@@ -25,16 +29,14 @@ These are model figures at tt from parameters characterised on the schematic, ea
 
 The error count is close to half the bits rather than all of them, because the model aligns the decisions to the sent pattern before counting, and no alignment fits the complement of the pattern.
 
-The faults check reruns `ppm_hold` in the faulted copy at each of the row's four corners, with `signoff run signoff/rx_lane.toml --only =spec --items=ppm_hold -j 1`. That command, run in a copy of commit d8cf84e with the patch applied, gave `ppm_held` = 0 at tt, ss_hot and ss_cold, with 39 683 to 39 687 errors after lock on the 18 dB channel, and no value at ff_cold, where the clock deck stops (pending row `lane_ff_cold_step`). It took 966 CPU s for the four corners, 547 s on one bench at a time. The characterisation took 222.8, 247.9 and 238.5 CPU s at tt, ss_hot and ss_cold, and the three closed loops and the run at ff_cold the remaining 257 s. In that run the other decks at ff_cold still ran to their end after the clock deck had stopped. Since commit d1163f0 the characterisation stops them, and the model bench at ff_cold took 28 CPU s (`build/try/ff_cold_stop`).
-
-Note that on the design, too, the model bench gives no figure at ff_cold, so the `ppm_hold` item stands as an error and not as a pass until the clock deck runs there. Until then the check may not count this fault as caught, although the row fails at every corner where it passes on the design.
+Until commit 4e14737 this fault named the locked row `ppm_hold`, so the faults check reran the model bench at all four corners. In a copy of commit d8cf84e that took 966 CPU s, and `ppm_held` was 0 at tt, ss_hot and ss_cold. It now names `ppm_hold_tt` and reruns the model bench at tt alone.
 
 Its entry for `signoff/rx_lane.toml`:
 
 ```toml
 [[fault]]
 patch = "tests/faults/ctle_drains_crossed.patch"
-fails = "spec:ppm_hold"
+fails = "spec:ppm_hold_tt"
 ```
 
 Several other circuit faults were tried first and the model's rows absorbed them (`doc/notes/model-rows-absorb-faults.md`).
