@@ -2,23 +2,94 @@
 
 .subckt clkbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 en_err ck0 ck90 ck180 ck270 ck_err en vdd vss
 
-* restore the ring phases to full swing, odd phases as dummies
-Ni0 a0 ph4 vss vss nmos_lvt l=20n nfin=2                $ ring high level is vring, about 0.53 V
-Npi0 a0 ph4 vdd vdd pmos_lvt l=20n nfin=2               $ equal fins skew the trip point low, duty 55%
-Ni1 a1 ph6 vss vss nmos_lvt l=20n nfin=2
-Npi1 a1 ph6 vdd vdd pmos_lvt l=20n nfin=2
-Ni2 a2 ph0 vss vss nmos_lvt l=20n nfin=2
-Npi2 a2 ph0 vdd vdd pmos_lvt l=20n nfin=2
-Ni3 a3 ph2 vss vss nmos_lvt l=20n nfin=2
-Npi3 a3 ph2 vdd vdd pmos_lvt l=20n nfin=2
-Nd1 d1 ph1 vss vss nmos_lvt l=20n nfin=2
-Npd1 d1 ph1 vdd vdd pmos_lvt l=20n nfin=2
-Nd3 d3 ph3 vss vss nmos_lvt l=20n nfin=2
-Npd3 d3 ph3 vdd vdd pmos_lvt l=20n nfin=2
-Nd5 d5 ph5 vss vss nmos_lvt l=20n nfin=2
-Npd5 d5 ph5 vdd vdd pmos_lvt l=20n nfin=2
-Nd7 d7 ph7 vss vss nmos_lvt l=20n nfin=2
-Npd7 d7 ph7 vdd vdd pmos_lvt l=20n nfin=2
+* decide each edge on a complementary ring pair
+* bN falls when phN rises. The ring swings only from 0 to vring (0.38 to 0.48 V), so a plain
+* inverter trips near its top. Here each output edge is set by the rising edge of one phase of
+* the pair, and ph4(t) = ph0(t + T/2) then gives 50% duty at any trip level, as long as both
+* halves and their loads are matched. The pair crosses at 0.20 to 0.235 V, below the Vgs of an
+* NMOS pair and too low for a tail at 0.665 V, so the sources sit on vss.
+Nb0 b0 ph0 vss vss nmos_slvt l=20n nfin=6               $ slvt, 6 fins set b0 low with the ring 70 mV under its top at ff_cold
+Npu0 u0 ph0 vdd vdd pmos_lvt l=20n nfin=1               $ fades as ph0 rises, 20 mV lower trip than a load on vdd
+Npb0 b0 b4 u0 vdd pmos_lvt l=20n nfin=1                 $ weakest load that restores b0 within a quarter period at ss
+Nb4 b4 ph4 vss vss nmos_slvt l=20n nfin=6
+Npu4 u4 ph4 vdd vdd pmos_lvt l=20n nfin=1
+Npb4 b4 b0 u4 vdd pmos_lvt l=20n nfin=1
+Nb2 b2 ph2 vss vss nmos_slvt l=20n nfin=6
+Npu2 u2 ph2 vdd vdd pmos_lvt l=20n nfin=1
+Npb2 b2 b6 u2 vdd pmos_lvt l=20n nfin=1
+Nb6 b6 ph6 vss vss nmos_slvt l=20n nfin=6
+Npu6 u6 ph6 vdd vdd pmos_lvt l=20n nfin=1
+Npb6 b6 b2 u6 vdd pmos_lvt l=20n nfin=1
+
+* odd phases as dummies, so every ring phase carries the same load
+Nb1 b1 ph1 vss vss nmos_slvt l=20n nfin=6
+Npu1 u1 ph1 vdd vdd pmos_lvt l=20n nfin=1
+Npb1 b1 b5 u1 vdd pmos_lvt l=20n nfin=1
+Nb5 b5 ph5 vss vss nmos_slvt l=20n nfin=6
+Npu5 u5 ph5 vdd vdd pmos_lvt l=20n nfin=1
+Npb5 b5 b1 u5 vdd pmos_lvt l=20n nfin=1
+Nb3 b3 ph3 vss vss nmos_slvt l=20n nfin=6
+Npu3 u3 ph3 vdd vdd pmos_lvt l=20n nfin=1
+Npb3 b3 b7 u3 vdd pmos_lvt l=20n nfin=1
+Nb7 b7 ph7 vss vss nmos_slvt l=20n nfin=6
+Npu7 u7 ph7 vdd vdd pmos_lvt l=20n nfin=1
+Npb7 b7 b3 u7 vdd pmos_lvt l=20n nfin=1
+
+* restore to full swing
+* Each b node falls fast through its NMOS and rises slowly through the weak loads. An inverter
+* on b0 alone holds a0 high 3 to 4% too long, and one on inverted b4 holds it low as much too
+* long. a0 is driven by both, 3/3 fins from b0 and 2/2 from n4, so the two errors cancel to
+* within 0.7% from ss_hot to ff_cold.
+Nn0 n0 b0 vss vss nmos_lvt l=20n nfin=2                 $ 2/1 sets the weight of the second path on a2
+Npn0 n0 b0 vdd vdd pmos_lvt l=20n nfin=1
+Nn4 n4 b4 vss vss nmos_lvt l=20n nfin=2
+Npn4 n4 b4 vdd vdd pmos_lvt l=20n nfin=1
+Nn2 n2 b2 vss vss nmos_lvt l=20n nfin=2
+Npn2 n2 b2 vdd vdd pmos_lvt l=20n nfin=1
+Nn6 n6 b6 vss vss nmos_lvt l=20n nfin=2
+Npn6 n6 b6 vdd vdd pmos_lvt l=20n nfin=1
+Ni0 a0 b0 vss vss nmos_lvt l=20n nfin=3                 $ 3/3 against 2/2 from n4, duty 49.4 to 50.7% over the corners
+Npi0 a0 b0 vdd vdd pmos_lvt l=20n nfin=3
+Nj0 a0 n4 vss vss nmos_lvt l=20n nfin=2
+Npj0 a0 n4 vdd vdd pmos_lvt l=20n nfin=2
+Ni2 a2 b4 vss vss nmos_lvt l=20n nfin=3
+Npi2 a2 b4 vdd vdd pmos_lvt l=20n nfin=3
+Nj2 a2 n0 vss vss nmos_lvt l=20n nfin=2
+Npj2 a2 n0 vdd vdd pmos_lvt l=20n nfin=2
+Ni1 a1 b2 vss vss nmos_lvt l=20n nfin=3
+Npi1 a1 b2 vdd vdd pmos_lvt l=20n nfin=3
+Nj1 a1 n6 vss vss nmos_lvt l=20n nfin=2
+Npj1 a1 n6 vdd vdd pmos_lvt l=20n nfin=2
+Ni3 a3 b6 vss vss nmos_lvt l=20n nfin=3
+Npi3 a3 b6 vdd vdd pmos_lvt l=20n nfin=3
+Nj3 a3 n2 vss vss nmos_lvt l=20n nfin=2
+Npj3 a3 n2 vdd vdd pmos_lvt l=20n nfin=2
+
+* restore the dummy pairs the same way
+Nn1 n1 b1 vss vss nmos_lvt l=20n nfin=2
+Npn1 n1 b1 vdd vdd pmos_lvt l=20n nfin=1
+Nn5 n5 b5 vss vss nmos_lvt l=20n nfin=2
+Npn5 n5 b5 vdd vdd pmos_lvt l=20n nfin=1
+Nn3 n3 b3 vss vss nmos_lvt l=20n nfin=2
+Npn3 n3 b3 vdd vdd pmos_lvt l=20n nfin=1
+Nn7 n7 b7 vss vss nmos_lvt l=20n nfin=2
+Npn7 n7 b7 vdd vdd pmos_lvt l=20n nfin=1
+Nd1 d1 b1 vss vss nmos_lvt l=20n nfin=3
+Npd1 d1 b1 vdd vdd pmos_lvt l=20n nfin=3
+Nk1 d1 n5 vss vss nmos_lvt l=20n nfin=2
+Npk1 d1 n5 vdd vdd pmos_lvt l=20n nfin=2
+Nd5 d5 b5 vss vss nmos_lvt l=20n nfin=3
+Npd5 d5 b5 vdd vdd pmos_lvt l=20n nfin=3
+Nk5 d5 n1 vss vss nmos_lvt l=20n nfin=2
+Npk5 d5 n1 vdd vdd pmos_lvt l=20n nfin=2
+Nd3 d3 b3 vss vss nmos_lvt l=20n nfin=3
+Npd3 d3 b3 vdd vdd pmos_lvt l=20n nfin=3
+Nk3 d3 n7 vss vss nmos_lvt l=20n nfin=2
+Npk3 d3 n7 vdd vdd pmos_lvt l=20n nfin=2
+Nd7 d7 b7 vss vss nmos_lvt l=20n nfin=3
+Npd7 d7 b7 vdd vdd pmos_lvt l=20n nfin=3
+Nk7 d7 n3 vss vss nmos_lvt l=20n nfin=2
+Npk7 d7 n3 vdd vdd pmos_lvt l=20n nfin=2
 
 * latch en for each slicer clock while its input is low
 * The held ring keeps a2 and a3 high, so a plain NAND with en would start ck180 and ck270 with a
@@ -151,12 +222,40 @@ Cl_dl dl vss {2f*cscale}                                $ 4/5 fins
 Cl_dk1 dk1 vss {6f*cscale}                              $ 32/32 fins
 Cl_dk3 dk3 vss {6f*cscale}
 Cl_dke dke vss {2f*cscale}                              $ 10/10 fins
+Cl_d1 d1 vss {1f*cscale}                                $ about the latch and NAND gates on a1
+Cl_d3 d3 vss {1f*cscale}
+Cl_d5 d5 vss {1f*cscale}
+Cl_d7 d7 vss {1f*cscale}
 
 * add wire load
 Cw_a0 a0 vss {0.15f*cscale}
 Cw_a1 a1 vss {0.15f*cscale}
 Cw_a2 a2 vss {0.15f*cscale}
 Cw_a3 a3 vss {0.15f*cscale}
+Cw_b0 b0 vss {0.15f*cscale}
+Cw_b1 b1 vss {0.15f*cscale}
+Cw_b2 b2 vss {0.15f*cscale}
+Cw_b3 b3 vss {0.15f*cscale}
+Cw_b4 b4 vss {0.15f*cscale}
+Cw_b5 b5 vss {0.15f*cscale}
+Cw_b6 b6 vss {0.15f*cscale}
+Cw_b7 b7 vss {0.15f*cscale}
+Cw_u0 u0 vss {0.15f*cscale}
+Cw_u1 u1 vss {0.15f*cscale}
+Cw_u2 u2 vss {0.15f*cscale}
+Cw_u3 u3 vss {0.15f*cscale}
+Cw_u4 u4 vss {0.15f*cscale}
+Cw_u5 u5 vss {0.15f*cscale}
+Cw_u6 u6 vss {0.15f*cscale}
+Cw_u7 u7 vss {0.15f*cscale}
+Cw_n0 n0 vss {0.15f*cscale}
+Cw_n1 n1 vss {0.15f*cscale}
+Cw_n2 n2 vss {0.15f*cscale}
+Cw_n3 n3 vss {0.15f*cscale}
+Cw_n4 n4 vss {0.15f*cscale}
+Cw_n5 n5 vss {0.15f*cscale}
+Cw_n6 n6 vss {0.15f*cscale}
+Cw_n7 n7 vss {0.15f*cscale}
 Cw_d1 d1 vss {0.15f*cscale}
 Cw_d3 d3 vss {0.15f*cscale}
 Cw_d5 d5 vss {0.15f*cscale}

@@ -12,7 +12,7 @@ Vaux vaux 0 {vdd}
 Ic vaux vbc 5u
 Nref vbc vbc 0 0 nmos_lvt l=20n nfin=1
 
-* band 16, fine code 63, within 0.04% of 4 GHz at tt
+* band 16, fine code 63, 3.67 GHz at tt
 Ven en 0 pwl(0 0 50p 0 65p {vdd})
 Vhi hi 0 {vdd}
 Xv en 0 0 0 0 hi ifine iprop p0 p1 p2 p3 p4 p5 p6 p7 vbc vvco 0 vco
@@ -115,14 +115,14 @@ let lo = vsup*0.2
 let hi = vsup*0.8
 
 * frequency and quadrature spacing
-meas tran t1 when v(ck0)=$&half rise=12
-meas tran t2 when v(ck0)=$&half rise=20
+meas tran t1 when v(ck0)=$&half rise=10
+meas tran t2 when v(ck0)=$&half rise=18
 let per = (t2-t1)/8
 let ck_ghz = 1e-9/per
-meas tran r0 when v(ck0)=$&half rise=16
-meas tran r90 when v(ck90)=$&half rise=16
-meas tran r180 when v(ck180)=$&half rise=16
-meas tran r270 when v(ck270)=$&half rise=16
+meas tran r0 when v(ck0)=$&half rise=14
+meas tran r90 when v(ck90)=$&half rise=14
+meas tran r180 when v(ck180)=$&half rise=14
+meas tran r270 when v(ck270)=$&half rise=14
 let q = per/4
 let s90 = r90 - r0
 let s180 = r180 - r0
@@ -148,18 +148,79 @@ let ck90_error_ps = (s90 - q)*1e12
 let ck180_error_ps = (s180 - 2*q)*1e12
 let ck270_error_ps = (s270 - 3*q)*1e12
 
-* edges and duty cycle of ck0
-meas tran tr1 when v(ck0)=$&lo rise=16
-meas tran tr2 when v(ck0)=$&hi rise=16
-meas tran tf1 when v(ck0)=$&hi fall=16
-meas tran tf2 when v(ck0)=$&lo fall=16
-meas tran f0 when v(ck0)=$&half fall=16
+* edges of ck0 and ck270
+meas tran tr1 when v(ck0)=$&lo rise=14
+meas tran tr2 when v(ck0)=$&hi rise=14
+meas tran tf1 when v(ck0)=$&hi fall=14
+meas tran tf2 when v(ck0)=$&lo fall=14
 let ck_rise_ps = (tr2-tr1)*1e12
 let ck_fall_ps = (tf2-tf1)*1e12
-let ck_duty_pct = (f0-r0)/per*100
-meas tran tr1 when v(ck270)=$&lo rise=16
-meas tran tr2 when v(ck270)=$&hi rise=16
+meas tran tr1 when v(ck270)=$&lo rise=14
+meas tran tr2 when v(ck270)=$&hi rise=14
 let ck270_rise_ps = (tr2-tr1)*1e12
+
+* duty cycle of every slicer clock
+meas tran f0 when v(ck0)=$&half fall=1 td=$&r0
+meas tran f90 when v(ck90)=$&half fall=1 td=$&r90
+meas tran f180 when v(ck180)=$&half fall=1 td=$&r180
+meas tran f270 when v(ck270)=$&half fall=1 td=$&r270
+let ck0_duty_pct = (f0-r0)/per*100
+let ck90_duty_pct = (f90-r90)/per*100
+let ck180_duty_pct = (f180-r180)/per*100
+let ck270_duty_pct = (f270-r270)/per*100
+let duty = vector(4)
+let duty[0] = ck0_duty_pct
+let duty[1] = ck90_duty_pct
+let duty[2] = ck180_duty_pct
+let duty[3] = ck270_duty_pct
+let ck_duty_error_pct = vecmax(abs(duty - 50))
+
+* time a period that ck0 and ck180 are both high
+* The ck180 fall nearest the ck0 rise is looked for from a quarter period before it, and the ck180
+* rise from a quarter period after it, which holds for any duty from 25 to 75%.
+let td = r0 - per/4
+meas tran fb when v(ck180)=$&half fall=1 td=$&td
+let td = r0 + per/4
+meas tran rb when v(ck180)=$&half rise=1 td=$&td
+let overlap_rise = fb - r0
+if overlap_rise < 0
+  let overlap_rise = 0
+end
+let overlap_fall = f0 - rb
+if overlap_fall < 0
+  let overlap_fall = 0
+end
+let ck_overlap_ps = (overlap_rise + overlap_fall)*1e12
+
+* first-stage headroom
+* The ring level at which each first-stage output falls through VDD/2, on the rising edge of
+* its own phase, is taken against the lowest ring high level. b0, b4, b2 and b6 decide the
+* edges of ck0, ck180, ck90 and ck270.
+meas tran hb0 when v(xb.b0)=$&half fall=14
+meas tran hb4 when v(xb.b4)=$&half fall=14
+meas tran hb2 when v(xb.b2)=$&half fall=14
+meas tran hb6 when v(xb.b6)=$&half fall=14
+meas tran trip0 find v(p0) at=$&hb0
+meas tran trip4 find v(p4) at=$&hb4
+meas tran trip2 find v(p2) at=$&hb2
+meas tran trip6 find v(p6) at=$&hb6
+meas tran top0 max v(p0) from=3n to=7n
+meas tran top4 max v(p4) from=3n to=7n
+meas tran top2 max v(p2) from=3n to=7n
+meas tran top6 max v(p6) from=3n to=7n
+let trip = vector(4)
+let trip[0] = trip0
+let trip[1] = trip4
+let trip[2] = trip2
+let trip[3] = trip6
+let top = vector(4)
+let top[0] = top0
+let top[1] = top4
+let top[2] = top2
+let top[3] = top6
+let ring_high_mv = vecmin(top)*1e3
+let stage_trip_mv = vecmax(trip)*1e3
+let stage_headroom_mv = ring_high_mv - stage_trip_mv
 
 * ck_err against the ck0 edge it copies
 meas tran e1 when v(ck_err)=$&half rise=3
@@ -223,6 +284,7 @@ meas tran ibuf avg i(vbuf) from=3n to=7n
 meas tran idiv avg i(vdiv) from=3n to=7n
 let vco_idac_mw = -ivco*vsup*1e3
 let clkbuf_mw = -ibuf*vsup*1e3
+let clkbuf_ua = -ibuf*1e6
 let clkdiv_mw = -idiv*vsup*1e3
 
 * report
@@ -234,7 +296,15 @@ echo "ck270_error_ps = $&ck270_error_ps"
 echo "ck_rise_ps = $&ck_rise_ps"
 echo "ck_fall_ps = $&ck_fall_ps"
 echo "ck270_rise_ps = $&ck270_rise_ps"
-echo "ck_duty_pct = $&ck_duty_pct"
+echo "ck0_duty_pct = $&ck0_duty_pct"
+echo "ck90_duty_pct = $&ck90_duty_pct"
+echo "ck180_duty_pct = $&ck180_duty_pct"
+echo "ck270_duty_pct = $&ck270_duty_pct"
+echo "ck_duty_error_pct = $&ck_duty_error_pct"
+echo "ck_overlap_ps = $&ck_overlap_ps"
+echo "ring_high_mv = $&ring_high_mv"
+echo "stage_trip_mv = $&stage_trip_mv"
+echo "stage_headroom_mv = $&stage_headroom_mv"
 echo "ck_err_skew_ps = $&ck_err_skew_ps"
 echo "ck_err_fall_skew_ps = $&ck_err_fall_skew_ps"
 echo "ck_err_period_cycles = $&ck_err_period_cycles"
@@ -248,6 +318,7 @@ echo "ck_err_to_clk1g_ps = $&ck_err_to_clk1g_ps"
 echo "clk500_cycles = $&clk500_cycles"
 echo "vco_idac_mw = $&vco_idac_mw"
 echo "clkbuf_mw = $&clkbuf_mw"
+echo "clkbuf_ua = $&clkbuf_ua"
 echo "clkdiv_mw = $&clkdiv_mw"
 .endc
 .end
