@@ -99,6 +99,12 @@ wireload-table:
 crossed: meas
 	bash bench/crossed/sweep.sh
 
+# demux testbench at 50% and 67.5% clock duty at the locked corners, into doc/runs
+# DEMUX_LABEL names the records of a variant (old for the demux before its local complements)
+.PHONY: demux-duty
+demux-duty:
+	bash bench/demux/sweep.sh $(DEMUX_LABEL)
+
 # lint and synthesis of the training logic
 RTL := $(shell cat rtl/rtl.f)
 

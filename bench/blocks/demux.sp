@@ -8,6 +8,7 @@ Demultiplexer testbench
 Vdd vdd 0 {vdd}
 
 * four-phase clocks, first ck0 rise at 300 ps, starting in a consistent state, word clock 30 ps after every fourth
+* each phase high for 125 ps of 250 ps (50% duty)
 Vck0 ck0s 0 PULSE(0 {vdd} 292.5p 15p 15p 110p 250p)
 Vck90 ck90s 0 PULSE(0 {vdd} 355p 15p 15p 110p 250p)
 Vck180 ck180s 0 PULSE({vdd} 0 292.5p 15p 15p 110p 250p)
@@ -19,15 +20,17 @@ Rck180 ck180s ck180 100
 Rck270 ck270s ck270 100
 Rclk1g clk1gs clk1g 100
 
-* held slicer decisions from a fixed-seed random pattern, 50 ps after each sampling clock
+* held slicer decisions, a fixed-seed random pattern with isolated bits, 50 ps after each sampling clock
 Vqe qes 0 PWL(0 {vdd}
 + 842.5p {vdd} 857.5p 0
 + 1092.5p 0 1107.5p {vdd}
 + 1342.5p {vdd} 1357.5p 0
-+ 1842.5p 0 1857.5p {vdd}
-+ 2092.5p {vdd} 2107.5p 0
-+ 2342.5p 0 2357.5p {vdd}
++ 1592.5p 0 1607.5p {vdd}
++ 1842.5p {vdd} 1857.5p 0
++ 2092.5p 0 2107.5p {vdd}
 + 2592.5p {vdd} 2607.5p 0
++ 3092.5p 0 3107.5p {vdd}
++ 3342.5p {vdd} 3357.5p 0
 + 3592.5p 0 3607.5p {vdd}
 + 3842.5p {vdd} 3857.5p 0
 + 4092.5p 0 4107.5p {vdd}
@@ -55,11 +58,15 @@ Vqx qxs 0 PWL(0 {vdd}
 + 3155.0p {vdd} 3170.0p 0
 + 3405.0p 0 3420.0p {vdd}
 + 3905.0p {vdd} 3920.0p 0
-+ 4905.0p 0 4920.0p {vdd}
++ 4155.0p 0 4170.0p {vdd}
++ 4405.0p {vdd} 4420.0p 0
++ 4655.0p 0 4670.0p {vdd}
 + 5405.0p {vdd} 5420.0p 0
 + 5655.0p 0 5670.0p {vdd}
-+ 6155.0p {vdd} 6170.0p 0
-+ 6405.0p 0 6420.0p {vdd}
++ 5905.0p {vdd} 5920.0p 0
++ 6155.0p 0 6170.0p {vdd}
++ 6405.0p {vdd} 6420.0p 0
++ 6655.0p 0 6670.0p {vdd}
 + 6905.0p {vdd} 6920.0p 0
 + 7155.0p 0 7170.0p {vdd}
 + 7405.0p {vdd} 7420.0p 0
@@ -71,11 +78,17 @@ Vqx qxs 0 PWL(0 {vdd}
 Vqo qos 0 PWL(0 0
 + 1717.5p 0 1732.5p {vdd}
 + 1967.5p {vdd} 1982.5p 0
++ 2467.5p 0 2482.5p {vdd}
++ 2717.5p {vdd} 2732.5p 0
 + 2967.5p 0 2982.5p {vdd}
 + 3217.5p {vdd} 3232.5p 0
-+ 3717.5p 0 3732.5p {vdd}
++ 3467.5p 0 3482.5p {vdd}
 + 3967.5p {vdd} 3982.5p 0
-+ 5217.5p 0 5232.5p {vdd}
++ 4467.5p 0 4482.5p {vdd}
++ 4717.5p {vdd} 4732.5p 0
++ 4967.5p 0 4982.5p {vdd}
++ 5217.5p {vdd} 5232.5p 0
++ 5467.5p 0 5482.5p {vdd}
 + 6217.5p {vdd} 6232.5p 0
 + 6717.5p 0 6732.5p {vdd}
 + 7217.5p {vdd} 7232.5p 0
@@ -96,18 +109,24 @@ Vqy qys 0 PWL(0 {vdd}
 + 2530.0p {vdd} 2545.0p 0
 + 2780.0p 0 2795.0p {vdd}
 + 4030.0p {vdd} 4045.0p 0
-+ 5280.0p 0 5295.0p {vdd}
-+ 5530.0p {vdd} 5545.0p 0
-+ 5780.0p 0 5795.0p {vdd}
-+ 6030.0p {vdd} 6045.0p 0
-+ 6280.0p 0 6295.0p {vdd}
++ 5030.0p 0 5045.0p {vdd}
++ 5280.0p {vdd} 5295.0p 0
++ 5530.0p 0 5545.0p {vdd}
++ 5780.0p {vdd} 5795.0p 0
++ 6030.0p 0 6045.0p {vdd}
++ 6780.0p {vdd} 6795.0p 0
++ 7030.0p 0 7045.0p {vdd}
 + 7280.0p {vdd} 7295.0p 0
-+ 7780.0p 0 7795.0p {vdd}
-+ 8030.0p {vdd} 8045.0p 0
++ 7530.0p 0 7545.0p {vdd}
++ 7780.0p {vdd} 7795.0p 0
 + 9780.0p 0 9795.0p {vdd})
 * error decision once a word
 Vqerr qerrs 0 PWL(0 0
-+ 2342.5p 0 2357.5p {vdd}
++ 1342.5p 0 1357.5p {vdd}
++ 2342.5p {vdd} 2357.5p 0
++ 3342.5p 0 3357.5p {vdd}
++ 5342.5p {vdd} 5357.5p 0
++ 6342.5p 0 6357.5p {vdd}
 + 7342.5p {vdd} 7357.5p 0
 + 10342.5p 0 10357.5p {vdd})
 Rqe qes qe 100
@@ -155,23 +174,23 @@ linearize v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7
 let vth = tran1.vsup / 2
 
 * expected words 2 to 8, one value a word
-compose x_dout0 values 0 1 0 0 0 1 1
-compose x_dout1 values 1 0 0 1 0 0 1
+compose x_dout0 values 0 0 0 0 0 1 1
+compose x_dout1 values 1 1 1 1 0 0 1
 compose x_dout2 values 0 1 0 0 1 0 0
-compose x_dout3 values 0 0 1 1 1 1 0
-compose x_dout4 values 0 0 1 0 0 1 1
-compose x_dout5 values 0 0 0 0 1 0 0
-compose x_dout6 values 0 0 0 0 1 0 1
+compose x_dout3 values 1 0 1 1 1 1 0
+compose x_dout4 values 0 0 1 0 1 1 1
+compose x_dout5 values 0 0 0 0 0 0 0
+compose x_dout6 values 0 1 1 1 1 0 1
 compose x_dout7 values 1 0 1 0 1 1 1
-compose x_dout8 values 1 0 1 0 1 1 0
-compose x_dout9 values 0 1 0 0 1 0 1
-compose x_dout10 values 1 1 1 0 0 1 0
-compose x_dout11 values 0 0 1 0 1 1 0
-compose x_dout12 values 1 0 1 0 0 0 1
-compose x_dout13 values 0 1 1 0 1 1 0
-compose x_dout14 values 0 0 1 0 0 1 0
-compose x_dout15 values 1 1 1 0 1 1 1
-compose x_errq values 0 1 1 1 1 1 0
+compose x_dout8 values 1 0 1 0 1 0 0
+compose x_dout9 values 0 1 0 1 1 1 1
+compose x_dout10 values 1 1 1 0 0 0 0
+compose x_dout11 values 0 0 1 1 1 1 0
+compose x_dout12 values 1 0 1 0 1 1 1
+compose x_dout13 values 0 1 1 0 0 1 0
+compose x_dout14 values 0 0 1 0 1 1 1
+compose x_dout15 values 1 1 1 0 0 0 0
+compose x_errq values 1 0 1 1 0 1 0
 
 * check each output early and late in every word, and time its change
 let demux_errors = 0
@@ -211,6 +230,7 @@ foreach s dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dou
 end
 let demux_latest_change_ps = latest_ps
 let demux_power_uw = -tran1.idd * tran1.vsup * 1e6
-print demux_errors demux_latest_change_ps demux_power_uw
+let demux_duty_pct = 50
+print demux_errors demux_latest_change_ps demux_power_uw demux_duty_pct
 .endc
 .end

@@ -1,6 +1,15 @@
 # Demultiplexer testbench writer
-# python3 bench/blocks/demux_deck.py bench/blocks/demux.sp
-import random, sys
+# python3 bench/blocks/demux_deck.py [--duty PCT] bench/blocks/demux.sp
+import argparse, random, sys
+
+parser = argparse.ArgumentParser(description="write the demux testbench")
+parser.add_argument("deck", help="deck to write")
+parser.add_argument("--duty", type=float, default=50.0,
+                    help="high time of ck0, ck90, ck180 and ck270 in percent of 250 ps (default 50)")
+args = parser.parse_args()
+if not 20.0 <= args.duty <= 80.0:
+    sys.exit(f"demux_deck: duty {args.duty}% is outside 20 to 80%")
+
 rng = random.Random(7)
 t0 = 300.0
 WORDS = range(2, 9)
@@ -8,6 +17,35 @@ NK = 38                      # ck0 periods of stimulus
 d = [rng.randint(0, 1) for _ in range(2 * NK + 2)]
 e = [rng.randint(0, 1) for _ in range(2 * NK + 2)]
 err = [rng.randint(0, 1) for _ in range(NK // 4 + 2)]
+qe, qo, qx, qy = d[0::2], d[1::2], e[0::2], e[1::2]
+
+# Put isolated bits in every stream
+# A flop that is transparent for part of its cycle loses a 0 between two 1s, and a random
+# pattern can miss that case in some stream. Each stream gets 10101 and 01010 at its own place
+# among the compared bits, which are bits 2 to 29 of a sample stream and 1 to 7 of the error bit.
+for stream, place in ((qe, 3), (qo, 8), (qx, 13), (qy, 18)):
+    stream[place:place + 5] = [1, 0, 1, 0, 1]
+    stream[place + 5 + 2:place + 5 + 2 + 5] = [0, 1, 0, 1, 0]
+err[1:8] = [1, 0, 1, 1, 0, 1, 0]
+for name, stream, first, last in (("qe", qe, 2, 30), ("qo", qo, 2, 30), ("qx", qx, 2, 30),
+                                  ("qy", qy, 2, 30), ("qerr", err, 1, 8)):
+    text = "".join(str(bit) for bit in stream[first:last])
+    if "010" not in text or "101" not in text:
+        sys.exit(f"demux_deck: {name} has no isolated bit among its compared bits")
+d[0::2], d[1::2], e[0::2], e[1::2] = qe, qo, qx, qy
+
+# Clock edges
+# Every phase rises at its own quarter of the 250 ps period and stays high for the duty.
+# Above 50% ck0 and ck180, and ck90 and ck270, are both high for 2 x (high - 125 ps) a period.
+high = 2.5 * args.duty
+edge = 15.0
+
+def clock(first_rise, starts_high):
+    if starts_high:
+        fall = first_rise - 250 + high
+        return f"PULSE({{vdd}} 0 {fall - edge / 2:g}p {edge:g}p {edge:g}p {250 - high - edge:g}p 250p)"
+    return f"PULSE(0 {{vdd}} {first_rise - edge / 2:g}p {edge:g}p {edge:g}p {high - edge:g}p 250p)"
+
 def pwl(vals, t_first, period=250.0):
     pts = [f"0 {'{vdd}' if vals[0] else '0'}"]
     for k in range(1, len(vals)):
@@ -17,7 +55,6 @@ def pwl(vals, t_first, period=250.0):
             b = "{vdd}" if vals[k] else "0"
             pts.append(f"{t:.1f}p {a} {t + 15:.1f}p {b}")
     return "\n+ ".join(pts)
-qe, qo, qx, qy = d[0::2], d[1::2], e[0::2], e[1::2]
 # error slicer output changes 50 ps after the ck0 rise that raises each word clock
 tq_err = t0 + 50 - 7.5
 exp = {f"dout{k}": [] for k in range(16)}
@@ -32,28 +69,29 @@ for j in WORDS:
     # error decision from the same ck0 edge as the even bit in dout2
     exp["errq"].append(err[j - 1])
 tend = (t0 + 1000 * (max(WORDS) + 1) + 100) / 1000
-o = """Demultiplexer testbench
+o = f"""Demultiplexer testbench
 * Written by demux_deck.py beside it, which holds the pattern and the expected words.
 
 .include header.spice
 .include cells.spice
 
 * supply
-Vdd vdd 0 {vdd}
+Vdd vdd 0 {{vdd}}
 
 * four-phase clocks, first ck0 rise at 300 ps, starting in a consistent state, word clock 30 ps after every fourth
-Vck0 ck0s 0 PULSE(0 {vdd} 292.5p 15p 15p 110p 250p)
-Vck90 ck90s 0 PULSE(0 {vdd} 355p 15p 15p 110p 250p)
-Vck180 ck180s 0 PULSE({vdd} 0 292.5p 15p 15p 110p 250p)
-Vck270 ck270s 0 PULSE({vdd} 0 355p 15p 15p 110p 250p)
-Vclk1g clk1gs 0 PULSE(0 {vdd} 322.5p 15p 15p 485p 1000p)
+* each phase high for {high:g} ps of 250 ps ({args.duty:g}% duty)
+Vck0 ck0s 0 {clock(300.0, False)}
+Vck90 ck90s 0 {clock(362.5, False)}
+Vck180 ck180s 0 {clock(425.0, True)}
+Vck270 ck270s 0 {clock(487.5, True)}
+Vclk1g clk1gs 0 PULSE(0 {{vdd}} 322.5p 15p 15p 485p 1000p)
 Rck0 ck0s ck0 100
 Rck90 ck90s ck90 100
 Rck180 ck180s ck180 100
 Rck270 ck270s ck270 100
 Rclk1g clk1gs clk1g 100
 
-* held slicer decisions from a fixed-seed random pattern, 50 ps after each sampling clock
+* held slicer decisions, a fixed-seed random pattern with isolated bits, 50 ps after each sampling clock
 """
 o += "Vqe qes 0 PWL(" + pwl(qe, t0 + 50 - 7.5) + ")\n"
 o += "Vqx qxs 0 PWL(" + pwl(qx, t0 + 62.5 + 50 - 7.5) + ")\n"
@@ -115,8 +153,9 @@ foreach s {' '.join(exp)}
 end
 let demux_latest_change_ps = latest_ps
 let demux_power_uw = -tran1.idd * tran1.vsup * 1e6
-print demux_errors demux_latest_change_ps demux_power_uw
+let demux_duty_pct = {args.duty:g}
+print demux_errors demux_latest_change_ps demux_power_uw demux_duty_pct
 .endc
 .end
 """
-open(sys.argv[1], "w").write(o)
+open(args.deck, "w").write(o)

@@ -5,7 +5,11 @@ set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 deck=${1:?usage: block.sh DECK}
 : "${SIGNOFF_DIR:?run through signoff sim}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
-[ -f "$root/$deck" ] || { echo "block: no deck $deck" >&2; exit 1; }
+case $deck in
+  /*) source=$deck ;;
+  *) source=$root/$deck ;;
+esac
+[ -f "$source" ] || { echo "block: no deck $deck" >&2; exit 1; }
 name=$(basename "$deck" .sp)
 run=$SIGNOFF_DIR/$name
 echo "block: $name at ${SIGNOFF_CORNER:-unknown corner} in $run" >&2
@@ -20,7 +24,7 @@ printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
 
 # Point project includes at the root, since the decks reach them by
 # a relative path from a folder four levels down.
-sed -E 's#^(\.include[[:space:]]+)(\.\./)+bench/#\1'"$root"'/bench/#I' "$root/$deck" > "$name.sp"
+sed -E 's#^(\.include[[:space:]]+)(\.\./)+bench/#\1'"$root"'/bench/#I' "$source" > "$name.sp"
 
 # Run the deck
 echo "block: ngspice $name.sp" >&2
