@@ -4,9 +4,15 @@
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 errq en vdd vss
 
 * Static master-slave flop, rising edge of ck
-* The complement comes from the opposite clock phase, so no local inverter skews the pair.
-* 1-fin devices with a 2-fin output driver give 13 ps clock to q at tt and 16 ps at ss_cold.
-.subckt dmx_flop d ck ckb q qb en enb vdd vss
+* ckb comes from the flop's own inverter. A complement taken from the opposite VCO phase
+* leaves both clocks high for tens of ps while the duty is above 50%, and the flop is then
+* transparent. The local inverter overlaps ck and ckb for only 4 to 8 ps, less than the 10 ps
+* clock to q at ff_cold, so the next bit cannot race through, and the pass devices fight their
+* 1-fin keepers only that long.
+* 1-fin devices with a 2-fin output driver give 13 to 16 ps clock to q at tt and 16 to 20 ps at ss_cold.
+.subckt dmx_flop d ck q qb en enb vdd vss
+Nckn ckb ck vss vss nmos_lvt l=20n nfin=1               $ 1 fin for 4 gates, ckb 5.5 ps after ck at tt, 6.9 ps at ss_cold
+Nckp ckb ck vdd vdd pmos_lvt l=20n nfin=1
 Nmtn d ckb m vss nmos_lvt l=20n nfin=1                 $ master passes while ck is low
 Nmtp d ck m vdd pmos_lvt l=20n nfin=1
 Nmin mb m vss vss nmos_lvt l=20n nfin=1
@@ -27,6 +33,7 @@ Nqbp qb q qbx vdd pmos_lvt l=20n nfin=1
 Nqbpe qbx enb vdd vdd pmos_lvt l=20n nfin=1
 Nsfn qb ckb s vss nmos_lvt l=20n nfin=1                $ slave holds while ck is low
 Nsfp qb ck s vdd pmos_lvt l=20n nfin=1
+Cw_ckb ckb vss {0.15f*cscale}
 Cw_m m vss {0.15f*cscale}
 Cw_mb mb vss {0.15f*cscale}
 Cw_mr mr vss {0.15f*cscale}
@@ -40,74 +47,82 @@ Nenb enb en vss vss nmos_lvt l=20n nfin=2                  $ static, 42 keeper g
 Npenb enb en vdd vdd pmos_lvt l=20n nfin=2
 
 * retime each stream mid-window
-Xfea qe ck270 ck90 ea eab en enb vdd vss dmx_flop
-Xfxa qx ck0 ck180 xa xab en enb vdd vss dmx_flop
-Xfoa qo ck90 ck270 oa oab en enb vdd vss dmx_flop
-Xfra qerr ck270 ck90 ra rab en enb vdd vss dmx_flop
+Xfea qe ck270 ea eab en enb vdd vss dmx_flop
+Xfxa qx ck0 xa xab en enb vdd vss dmx_flop
+Xfoa qo ck90 oa oab en enb vdd vss dmx_flop
+Xfra qerr ck270 ra rab en enb vdd vss dmx_flop
 
 * move odd data to ck0 on the way to ck180
 * A direct step from ck90 to ck180 would leave only 62.5 ps minus clock to q for set-up.
-Xfob oa ck0 ck180 ob obb en enb vdd vss dmx_flop
+Xfob oa ck0 ob obb en enb vdd vss dmx_flop
 
 * shift even data on ck180
-Xfe0 ea ck180 ck0 e0 e0b en enb vdd vss dmx_flop
-Xfe1 e0 ck180 ck0 e1 e1b en enb vdd vss dmx_flop
-Xfe2 e1 ck180 ck0 e2 e2b en enb vdd vss dmx_flop
-Xfe3 e2 ck180 ck0 e3 e3b en enb vdd vss dmx_flop
-Xfe4 e3 ck180 ck0 e4 e4b en enb vdd vss dmx_flop
+Xfe0 ea ck180 e0 e0b en enb vdd vss dmx_flop
+Xfe1 e0 ck180 e1 e1b en enb vdd vss dmx_flop
+Xfe2 e1 ck180 e2 e2b en enb vdd vss dmx_flop
+Xfe3 e2 ck180 e3 e3b en enb vdd vss dmx_flop
+Xfe4 e3 ck180 e4 e4b en enb vdd vss dmx_flop
 
 * shift first edge on ck180
-Xfx0 xa ck180 ck0 x0 x0b en enb vdd vss dmx_flop
-Xfx1 x0 ck180 ck0 x1 x1b en enb vdd vss dmx_flop
-Xfx2 x1 ck180 ck0 x2 x2b en enb vdd vss dmx_flop
-Xfx3 x2 ck180 ck0 x3 x3b en enb vdd vss dmx_flop
-Xfx4 x3 ck180 ck0 x4 x4b en enb vdd vss dmx_flop
+Xfx0 xa ck180 x0 x0b en enb vdd vss dmx_flop
+Xfx1 x0 ck180 x1 x1b en enb vdd vss dmx_flop
+Xfx2 x1 ck180 x2 x2b en enb vdd vss dmx_flop
+Xfx3 x2 ck180 x3 x3b en enb vdd vss dmx_flop
+Xfx4 x3 ck180 x4 x4b en enb vdd vss dmx_flop
 
 * shift odd data on ck180
 * One stage shorter, because the odd bit arrives one ck180 cycle after the others.
-Xfo0 ob ck180 ck0 o0 o0b en enb vdd vss dmx_flop
-Xfo1 o0 ck180 ck0 o1 o1b en enb vdd vss dmx_flop
-Xfo2 o1 ck180 ck0 o2 o2b en enb vdd vss dmx_flop
-Xfo3 o2 ck180 ck0 o3 o3b en enb vdd vss dmx_flop
+Xfo0 ob ck180 o0 o0b en enb vdd vss dmx_flop
+Xfo1 o0 ck180 o1 o1b en enb vdd vss dmx_flop
+Xfo2 o1 ck180 o2 o2b en enb vdd vss dmx_flop
+Xfo3 o2 ck180 o3 o3b en enb vdd vss dmx_flop
 
 * shift second edge on ck180
-Xfy0 qy ck180 ck0 y0 y0b en enb vdd vss dmx_flop
-Xfy1 y0 ck180 ck0 y1 y1b en enb vdd vss dmx_flop
-Xfy2 y1 ck180 ck0 y2 y2b en enb vdd vss dmx_flop
-Xfy3 y2 ck180 ck0 y3 y3b en enb vdd vss dmx_flop
-Xfy4 y3 ck180 ck0 y4 y4b en enb vdd vss dmx_flop
+Xfy0 qy ck180 y0 y0b en enb vdd vss dmx_flop
+Xfy1 y0 ck180 y1 y1b en enb vdd vss dmx_flop
+Xfy2 y1 ck180 y2 y2b en enb vdd vss dmx_flop
+Xfy3 y2 ck180 y3 y3b en enb vdd vss dmx_flop
+Xfy4 y3 ck180 y4 y4b en enb vdd vss dmx_flop
 
 * move the error bit to ck180
-Xfr0 ra ck180 ck0 r0 r0b en enb vdd vss dmx_flop
-
-* invert the word clock
-* A local complement is safe here, because the chains shift about 80 ps after each clk1g edge at tt.
-Nckn clk1gb clk1g vss vss nmos_lvt l=20n nfin=2               $ 2 fins for 17 load flops
-Nckp clk1gb clk1g vdd vdd pmos_lvt l=20n nfin=2
+Xfr0 ra ck180 r0 r0b en enb vdd vss dmx_flop
 
 * load the word on clk1g, oldest bit in dout0
 * The chains shift on ck180, about 140 ps after the ck0 edge that raises clk1g, so the load has
 * about 80 ps of hold and 170 ps of set-up at tt. errq carries the error decision from that same
 * ck0 edge one word later, so it pairs with the even bit in dout2.
-Xfdout0 e4 clk1g clk1gb dout0 dout0b en enb vdd vss dmx_flop
-Xfdout1 e3 clk1g clk1gb dout1 dout1b en enb vdd vss dmx_flop
-Xfdout2 e2 clk1g clk1gb dout2 dout2b en enb vdd vss dmx_flop
-Xfdout3 e1 clk1g clk1gb dout3 dout3b en enb vdd vss dmx_flop
-Xfdout4 o3 clk1g clk1gb dout4 dout4b en enb vdd vss dmx_flop
-Xfdout5 o2 clk1g clk1gb dout5 dout5b en enb vdd vss dmx_flop
-Xfdout6 o1 clk1g clk1gb dout6 dout6b en enb vdd vss dmx_flop
-Xfdout7 o0 clk1g clk1gb dout7 dout7b en enb vdd vss dmx_flop
-Xfdout8 x4 clk1g clk1gb dout8 dout8b en enb vdd vss dmx_flop
-Xfdout9 x3 clk1g clk1gb dout9 dout9b en enb vdd vss dmx_flop
-Xfdout10 x2 clk1g clk1gb dout10 dout10b en enb vdd vss dmx_flop
-Xfdout11 x1 clk1g clk1gb dout11 dout11b en enb vdd vss dmx_flop
-Xfdout12 y4 clk1g clk1gb dout12 dout12b en enb vdd vss dmx_flop
-Xfdout13 y3 clk1g clk1gb dout13 dout13b en enb vdd vss dmx_flop
-Xfdout14 y2 clk1g clk1gb dout14 dout14b en enb vdd vss dmx_flop
-Xfdout15 y1 clk1g clk1gb dout15 dout15b en enb vdd vss dmx_flop
-Xferrq r0 clk1g clk1gb errq errqb en enb vdd vss dmx_flop
+Xfdout0 e4 clk1g dout0 dout0b en enb vdd vss dmx_flop
+Xfdout1 e3 clk1g dout1 dout1b en enb vdd vss dmx_flop
+Xfdout2 e2 clk1g dout2 dout2b en enb vdd vss dmx_flop
+Xfdout3 e1 clk1g dout3 dout3b en enb vdd vss dmx_flop
+Xfdout4 o3 clk1g dout4 dout4b en enb vdd vss dmx_flop
+Xfdout5 o2 clk1g dout5 dout5b en enb vdd vss dmx_flop
+Xfdout6 o1 clk1g dout6 dout6b en enb vdd vss dmx_flop
+Xfdout7 o0 clk1g dout7 dout7b en enb vdd vss dmx_flop
+Xfdout8 x4 clk1g dout8 dout8b en enb vdd vss dmx_flop
+Xfdout9 x3 clk1g dout9 dout9b en enb vdd vss dmx_flop
+Xfdout10 x2 clk1g dout10 dout10b en enb vdd vss dmx_flop
+Xfdout11 x1 clk1g dout11 dout11b en enb vdd vss dmx_flop
+Xfdout12 y4 clk1g dout12 dout12b en enb vdd vss dmx_flop
+Xfdout13 y3 clk1g dout13 dout13b en enb vdd vss dmx_flop
+Xfdout14 y2 clk1g dout14 dout14b en enb vdd vss dmx_flop
+Xfdout15 y1 clk1g dout15 dout15b en enb vdd vss dmx_flop
+Xferrq r0 clk1g errq errqb en enb vdd vss dmx_flop
+
+* balance the clock loads
+* Each flop loads only its own clock, 6 gate fins with its inverter. Gate fins on the clocks
+* before and after the local inverters, without the dummies below:
+*   ck0 88 to 12, ck180 88 to 120, ck90 12 to 6, ck270 12 to 12, clk1g 72 to 102.
+* The dummies bring ck0 to 120 and ck90 to 12, so each opposite pair carries equal demux load
+* again, as clkbuf expects. Inverters, not MOS capacitors, as in clkbuf.
+Ndk0n dk0 ck0 vss vss nmos_lvt l=20n nfin=54              $ 108 fins, the 18 flops more on ck180
+Ndk0p dk0 ck0 vdd vdd pmos_lvt l=20n nfin=54
+Ndk90n dk90 ck90 vss vss nmos_lvt l=20n nfin=3            $ 6 fins, the one flop more on ck270
+Ndk90p dk90 ck90 vdd vdd pmos_lvt l=20n nfin=3
 
 * add wire load
+Cw_dk0 dk0 vss {0.15f*cscale}
+Cw_dk90 dk90 vss {0.15f*cscale}
 Cw_ea ea vss {0.15f*cscale}
 Cw_eab eab vss {0.15f*cscale}
 Cw_xa xa vss {0.15f*cscale}
@@ -158,7 +173,6 @@ Cw_y4 y4 vss {0.15f*cscale}
 Cw_y4b y4b vss {0.15f*cscale}
 Cw_r0 r0 vss {0.15f*cscale}
 Cw_r0b r0b vss {0.15f*cscale}
-Cw_clk1gb clk1gb vss {0.15f*cscale}
 Cw_enb enb vss {0.15f*cscale}
 Cw_errqb errqb vss {0.15f*cscale}
 Cw_dout0b dout0b vss {0.15f*cscale}
