@@ -186,7 +186,7 @@ Nn3xa gx3 a3 s3x vss nmos_lvt l=20n nfin=3
 Nn3xb s3x vss vss vss nmos_lvt l=20n nfin=3
 
 * drive the slicer clocks
-No0 ck0 g0 vss vss nmos_lvt l=20n nfin=6                $ 12.2 ps rise into the lane's ck0 load at tt
+No0 ck0 g0 vss vss nmos_lvt l=20n nfin=6                $ 20.2 ps rise (20-80%) into the lane's ck0 load at tt
 Npo0 ck0 g0 vdd vdd pmos_lvt l=20n nfin=8
 No1 ck90 g1 vss vss nmos_lvt l=20n nfin=6
 Npo1 ck90 g1 vdd vdd pmos_lvt l=20n nfin=8
@@ -196,32 +196,37 @@ No3 ck270 g3 vss vss nmos_lvt l=20n nfin=6
 Npo3 ck270 g3 vdd vdd pmos_lvt l=20n nfin=8
 
 * drive ck_err with a third of the ck0 driver
-No_e ck_err ge vss vss nmos_lvt l=20n nfin=2            $ 2 of 6 NMOS and 3 of 8 PMOS fins, 0.4 ps after ck0 at tt
+No_e ck_err ge vss vss nmos_lvt l=20n nfin=2            $ 2 of 6 NMOS and 3 of 8 PMOS fins, for the error slicer alone
 Npo_e ck_err ge vdd vdd pmos_lvt l=20n nfin=3
 Nl_e dl ge vss vss nmos_lvt l=20n nfin=4                $ dummy, makes the ge load equal to g0
 Npl_e dl ge vdd vdd pmos_lvt l=20n nfin=5
 
 * balance the clock loads
-* The demux and phase detector hang about 100 more fins of gate on ck0 and ck180 than on
-* ck90 and ck270. A 32/32 dummy inverter on each edge clock and a 10/10 one on ck_err bring
-* the quadrature error to 0.6 ps and ck_err to 0.04 ps ahead of ck0 at tt, from 5.3 ps and
-* 4.5 ps ahead. Inverters, not MOS capacitors, because a device with drain, source and bulk
-* on one rail left singular internal nodes in the lane.
-Ndm1n dk1 ck90 vss vss nmos_lvt l=20n nfin=32
-Ndm1p dk1 ck90 vdd vdd pmos_lvt l=20n nfin=32
-Ndm3n dk3 ck270 vss vss nmos_lvt l=20n nfin=32
-Ndm3p dk3 ck270 vdd vdd pmos_lvt l=20n nfin=32
-Ndmen dke ck_err vss vss nmos_lvt l=20n nfin=10
-Ndmep dke ck_err vdd vdd pmos_lvt l=20n nfin=10
+* With every flop of the demux making its own complement, ck0 and ck180 each carry about 120
+* demux gate fins against 12 on ck90 and ck270, besides the phase detector and slicers. Equal
+* fins are not equal loads, because the demux dummy on ck0 is an inverter whose output swings
+* against its gate. These dummies were sized in the clock path testbench at tt with every block
+* that the lane hangs on the clocks: quadrature error 0.12 ps, ck180 0.12 ps early, ck_err
+* 1.1 ps ahead of ck0 on the rise and 0.9 ps behind on the fall. Inverters, not MOS capacitors,
+* because a device with drain, source and bulk on one rail left singular internal nodes in the lane.
+Ndm1n dk1 ck90 vss vss nmos_lvt l=20n nfin=68              $ +2.15 ps on ck90 for each 16/16
+Ndm1p dk1 ck90 vdd vdd pmos_lvt l=20n nfin=68
+Ndm3n dk3 ck270 vss vss nmos_lvt l=20n nfin=68
+Ndm3p dk3 ck270 vdd vdd pmos_lvt l=20n nfin=68
+Ndm2n dk2 ck180 vss vss nmos_lvt l=20n nfin=18             $ ck180 was 2.4 ps early without it
+Ndm2p dk2 ck180 vdd vdd pmos_lvt l=20n nfin=18
+Ndmen dke ck_err vss vss nmos_lvt l=20n nfin=22            $ splits the rise and fall skews
+Ndmep dke ck_err vdd vdd pmos_lvt l=20n nfin=22
 
 * load the dummy outputs
 * On wire load alone these outputs switched in 1.5 to 2.5 ps (20-80%) at ff_cold, and the lane and
 * the model's clock deck lost their time step on those edges. With these loads they take 4 to 5 ps,
-* near the 6 to 8 ps of the live gate outputs g0 to g3.
+* near the 6 to 8 ps of the live gate outputs g0 to g3. Each load scales with its dummy's fins.
 Cl_dl dl vss {2f*cscale}                                $ 4/5 fins
-Cl_dk1 dk1 vss {6f*cscale}                              $ 32/32 fins
-Cl_dk3 dk3 vss {6f*cscale}
-Cl_dke dke vss {2f*cscale}                              $ 10/10 fins
+Cl_dk1 dk1 vss {13f*cscale}
+Cl_dk3 dk3 vss {13f*cscale}
+Cl_dk2 dk2 vss {3.5f*cscale}
+Cl_dke dke vss {4.4f*cscale}
 Cl_d1 d1 vss {1f*cscale}                                $ about the latch and NAND gates on a1
 Cl_d3 d3 vss {1f*cscale}
 Cl_d5 d5 vss {1f*cscale}
@@ -271,6 +276,7 @@ Cw_gx3 gx3 vss {0.15f*cscale}
 Cw_dl dl vss {0.15f*cscale}
 Cw_dk1 dk1 vss {0.15f*cscale}
 Cw_dk3 dk3 vss {0.15f*cscale}
+Cw_dk2 dk2 vss {0.15f*cscale}
 Cw_dke dke vss {0.15f*cscale}
 Cw_s0 s0 vss {0.15f*cscale}
 Cw_s1 s1 vss {0.15f*cscale}

@@ -59,7 +59,7 @@ Cw_ck_err ck_err 0 {0.15f*cscale}
 .options method=gear reltol=1e-3 rshunt=1e9
 .control
 set num_threads=1
-save v(ck0) v(ck90) v(ck180) v(ck270) v(vdd)
+save v(ck0) v(ck90) v(ck180) v(ck270) v(vdd) v(xbuf.a0) v(xbuf.e0)
 tran 1p 2.5n 0 3p
 echo "progress: transient done"
 let vmid = v(vdd)/2
@@ -73,7 +73,15 @@ foreach ck ck0 ck90 ck180 ck270
   let first_ps = (f1 - r1)*1e12
   let fourth_ps = (f4 - r4)*1e12
   let start_ps = (r1 - 0.31n)*1e12
-  echo "$ck: first_pulse_ps = $&first_ps, fourth_pulse_ps = $&fourth_ps, first_rise_after_en_ps = $&start_ps"
+  echo "{$ck}_first_pulse_ps = $&first_ps"
+  echo "{$ck}_fourth_pulse_ps = $&fourth_ps"
+  echo "{$ck}_first_rise_after_en_ps = $&start_ps"
 end
+
+* latched en ahead of the first a0 rise
+meas tran ea0 when v(xbuf.e0)=vmid rise=1 td=0.3n
+meas tran ra0 when v(xbuf.a0)=vmid rise=1 td=0.3n
+let e0_lead_ps = (ra0 - ea0)*1e12
+echo "e0_lead_ps = $&e0_lead_ps"
 .endc
 .end
