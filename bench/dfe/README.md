@@ -1,6 +1,6 @@
 # DFE loop bench
 
-`dfe.sh` is the `dfe` bench of `signoff/rx_lane.toml`. It measures how long the DT tap's step takes to settle at the summer output after a data slicer's clock edge, against the 125 ps that the opposite slicer allows, less that slicer's set-up time. The row `dfe_tap_margin` of the project's configuration holds the margin to 98% at every corner.
+`dfe.sh` is the `dfe` bench of `signoff/rx_lane.toml`. It measures how long the DT tap's step takes to settle at the summer output after the even data slicer's clock edge, against the time to the odd slicer's next edge, less that slicer's set-up time. Both clocks come from the lane's own ring and clock buffer. The row `dfe_tap_margin` of the project's configuration holds the margin to 98% at every corner.
 
 ```
 signoff sim signoff/rx_lane.toml dfe --corner ss_hot
@@ -8,24 +8,45 @@ signoff sim signoff/rx_lane.toml dfe --corner ss_hot
 
 `WIRE_MULT` sets the wire-load multiplier of the summer and DT feedback nets (1, 2 or 3 times 0.15 fF, 2 by default, as in the product).
 
-## Circuit
+## Clocks
 
-The loop deck holds `bias`, `summer`, `dt_tap`, `iir_tap`, both data slicers and `dfe_sel`, wired as in `rx_lane`. The summer input comes from the CTLE output stand-in of the model's tap deck, 0.53 V behind 680 ohm. The two edge slicers and the error slicer load the summer with their input pairs held in reset, and `q` of each data slicer carries 2 fF of demux and phase-detector gates. The clocks at 0 and 180 degrees come from 20 ps pulse edges through two inverters, the second of the size of the clkbuf output stage, with 4 fF of other gates on each. The joining nets carry the same wire loads as in `rx_lane`.
+Every deck holds `bias`, `vco`, `idac`, `cp` and `clkbuf`, wired as in `rx_lane`. The ring runs at the band and fine codes that the lane trained at the corner, which `clock_codes.txt` lists. The bench stops when the corner has no line there. `vbc` comes from the bias block, the charge pump is idle in the tracking gear, and `en_err` is held high, so `ck_err` switches on every ck0 edge.
 
-The DT tap is at its end code 63 with the sign that adds to the decision, and the IIR tap is at weight 0. The input steps from -70 to +70 mV a side, 20 ps after an odd clock edge, so the next even edge decides the first 1 on the summer's input less the tap, 22.4 to 33.7 mVd over the corners (`dfe_first_input_mv` in `doc/runs/dfe_CORNER.txt`, schematic), near the inner edge of the lane's eye. `d` then rises through the merged set pulse and the `dfe_sel` pull-up, the slower of its two paths, and the tap steps. The same deck at DT weight 0 gives the summer's response to the input alone, and the difference of the two runs is the tap's step.
+The blocks that the decks leave out load the clocks as capacitors. Each value is the charge that the real blocks draw from their clock over a rise, divided by the supply, measured at tt on the schematic. The values are the same at every corner.
 
-The set-up deck holds one data slicer into `dfe_sel`, with its input behind the summer's 135 ohm load. A 5 ps step from -50 to +50 mVd starts at a swept time before the clock edge, 2 ps apart from 30 ps and then the picosecond between. The set-up time is the latest start at which the slicer still decides the new value, with its clock-to-rz delay within 10% of the delay for an input settled 60 ps ahead.
+| Clock | Blocks left out | Capacitance (fF) |
+|---|---|---|
+| `ck0` | demux, bbpd, clkdiv | 4.45 |
+| `ck180` | demux, bbpd | 4.30 |
+| `ck90`, `ck270` | demux, bbpd, edge slicer | 1.37 |
+| `ck_err` | err_slicer | 0.54 |
+| `ck0`, `ck180` | a data slicer that a deck leaves out | 0.54 |
+
+The bench times the fourth ck0 rise after `en`, about 0.8 ns into each deck. A short deck of the clock path alone finds that edge and the ck180 rise before it, and the other decks place their input steps by them. The loop deck measures the edges again and stops the bench when its edge is more than 2 ps from the clock deck's, or when the ring has not settled (the next period differs by 0.2% or more, or the next ck0 to ck180 spacing by 0.5 ps or more).
+
+## Loop and set-up
+
+The loop deck holds two copies of the loop on the same clocks, each with `summer`, `dt_tap`, `iir_tap`, both data slicers and `dfe_sel`. In the first the DT tap is at its end code 63 with the sign that adds to the decision, and in the second at weight 0. The IIR tap is at weight 0 in both. The second copy's two slicers take the place of 0.54 fF each on ck0 and ck180, so that the clocks carry the lane's load. The summer input comes from the CTLE output stand-in of the model's tap deck, 0.53 V behind 680 ohm. It steps from -70 to +70 mV a side 10 ps after the odd edge, so the even edge decides the first 1 on the summer's input less the tap, near the inner edge of the lane's eye. `d` then rises through the merged set pulse and the `dfe_sel` pull-up, the slower of its two paths, and the tap steps. The two edge slicers and the error slicer load each summer with their input pairs held in reset, and `q` of each data slicer carries 2 fF of demux and phase-detector gates. The tap's step is the difference of the two copies' summer outputs.
+
+The set-up deck holds one data slicer into `dfe_sel`, with its input behind the summer's 135 ohm load. A 5 ps step from -50 to +50 mVd starts a chosen time before the timed edge. The set-up time is the latest start at which the slicer still decides the new value with its clock-to-rz delay within 10% of the delay for an input settled 60 ps ahead. A bisection finds it to the picosecond between 30 and -20 ps ahead of the edge, in about six transients, and runs either end only when it reaches it.
 
 ## Figures
 
 | Figure | Meaning |
 |---|---|
-| `dfe_t90_ps`, `dfe_t98_ps` | From the even clock edge (50%) to the last crossing of 90% and 98% of the tap's step |
+| `dfe_band`, `dfe_fine` | Ring codes of the corner |
+| `dfe_half_rate_ps` | From the even ck0 edge (50%) to the next ck180 edge, the half-rate budget |
+| `dfe_half_period_ps` | Half the ck0 period that starts at the even edge |
+| `dfe_ck0_duty_pct` | Duty of that ck0 period |
+| `dfe_ck_overlap_ps` | Time that ck0 stays high after ck180 rises |
+| `dfe_t90_ps`, `dfe_t98_ps` | From the even edge to the last crossing of 90% and 98% of the tap's step |
 | `dfe_clock_to_rz_ps`, `dfe_clock_to_d_ps` | From the same edge to `rz_p` and to `d` at 50% |
 | `dfe_step_mv` | The tap's whole step, twice its reach |
 | `dfe_first_input_mv` | Summer output at the deciding edge |
 | `setup_ps` | Set-up time of the data slicer |
-| `margin90_ps`, `margin98_ps` | 125 ps less the set-up time and `dfe_t90_ps` or `dfe_t98_ps` |
-| `dfe_cpu_s` | CPU seconds of both ngspice runs |
+| `setup_transients` | Transients that the bisection ran |
+| `margin90_ps`, `margin98_ps` | `dfe_half_rate_ps` less the set-up time and `dfe_t90_ps` or `dfe_t98_ps` |
+| `margin98_at_125_ps` | The same to 98%, on a fixed 125 ps budget |
+| `dfe_cpu_s` | CPU seconds of every ngspice run of the bench |
 
-The bench stops with a non-zero exit when ngspice fails or reports an error, when a singular matrix is left without a completed gmin stepping, when a figure is missing, when `d` does not rise at the even edge, when the edges are not 125 ps apart, or when the sweep finds no set-up time between -20 and 30 ps.
+The bench stops with a non-zero exit when ngspice fails or reports an error, when a singular matrix is left without a completed gmin stepping, when a figure is missing, when `d` does not rise at the even edge, when ck180 follows ck0 by less than 100 ps or more than 150 ps, or when the bisection finds no set-up time between -20 and 30 ps.
