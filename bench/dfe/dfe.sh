@@ -380,15 +380,21 @@ check() {
   if [ "$status" != 0 ]; then
     echo "dfe: ngspice stopped on $log (exit $status)" >&2; tail -5 "$log" >&2; exit 1
   fi
-  if grep -q -i -E "aborted|timestep too small|error|failed|no such vector|not found|iteration limit" "$log"; then
+  # A failed gmin stepping is left to the check below, which needs a completed stepping after it.
+  if grep -v -i "gmin stepping failed" "$log" \
+      | grep -q -i -E "aborted|timestep too small|error|failed|no such vector|not found|iteration limit"; then
     echo "dfe: $log reports a failure" >&2
-    grep -i -E "aborted|too small|error|failed|no such vector|not found|iteration limit" "$log" | head -5 >&2
+    grep -v -i "gmin stepping failed" "$log" \
+      | grep -i -E "aborted|too small|error|failed|no such vector|not found|iteration limit" | head -5 >&2
     exit 1
   fi
-  # A singular first Newton step counts only when gmin stepping completes after it.
-  awk '/singular matrix/ { open = 1 } /gmin stepping completed/ { open = 0 }
+  # A singular first Newton step or a failed gmin stepping counts only when gmin or source
+  # stepping completes after it. With the ring held, the ss_hot decks find their operating
+  # point only by source stepping.
+  awk 'tolower($0) ~ /singular matrix|gmin stepping failed/ { open = 1 }
+       tolower($0) ~ /(gmin|source) stepping completed/ { open = 0 }
        /No\. of Data Rows/ && open { exit 1 } END { if (open) exit 1 }' "$log" \
-    || { echo "dfe: $log has a singular matrix without a completed gmin stepping" >&2; exit 1; }
+    || { echo "dfe: $log has a singular matrix or failed gmin stepping without a completed stepping" >&2; exit 1; }
   for figure in "$@"; do
     grep -q -E "^$figure = -?[0-9]" "$log" || { echo "dfe: $log printed no $figure" >&2; exit 1; }
   done
