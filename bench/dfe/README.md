@@ -49,4 +49,4 @@ The set-up deck holds one data slicer into `dfe_sel`, with its input behind the 
 | `margin98_at_125_ps` | The same to 98%, on a fixed 125 ps budget |
 | `dfe_cpu_s` | CPU seconds of every ngspice run of the bench |
 
-The bench stops with a non-zero exit when ngspice fails or reports an error, when a singular matrix is left without a completed gmin stepping, when a figure is missing, when `d` does not rise at the even edge, when ck180 follows ck0 by less than 100 ps or more than 150 ps, or when the bisection finds no set-up time between -20 and 30 ps.
+The bench stops with a non-zero exit when ngspice fails or reports an error, when a singular matrix or a failed gmin stepping is left without a completed gmin or source stepping, when a figure is missing, when `d` does not rise at the even edge, when ck180 follows ck0 by less than 100 ps or more than 150 ps, or when the bisection finds no set-up time between -20 and 30 ps.

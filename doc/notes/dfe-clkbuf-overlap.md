@@ -1,0 +1,20 @@
+# DFE margin lost to the overlapping clocks of the old clkbuf
+
+On clocks from the ring and the clkbuf that restores the ring phases with plain inverters, the DFE tap-timing margin to 98% fell by 10 to 30 ps from its value on the ideal 50% clocks of the earlier bench, and at ss_hot it fell below the 59 ps of the row `dfe_tap_margin`.
+
+| Corner | ck0 duty (%) | ck0 high after ck180 rises (ps) | ck0 to ck180 (ps) | To 98%, ideal / clkbuf (ps) | Margin 98%, ideal / clkbuf (ps) |
+|---|---|---|---|---|---|
+| tt | 61.3 | 28.9 | 123.9 | 43.4 / 59.7 | 80.6 / 63.2 |
+| ss_hot | 57.8 | 20.3 | 123.7 | 65.7 / 69.8 | 59.4 / 53.9 |
+| ss_cold | 58.0 | 20.5 | 123.7 | 51.5 / 59.9 | 73.5 / 63.8 |
+| ff_cold | 66.1 | 40.9 | 124.1 | 31.3 / 60.7 | 91.7 / 61.5 |
+
+The figures on clkbuf are from the dfe bench records `dfe_CORNER_clkbuf_old.txt` (commit 3a5b465, at ss_hot 52a81b6, schematic), the ideal figures from `dfe_CORNER.txt` (commit 1cab9e2). At ss_hot the first record stopped on its log check, because every operating point there came by source stepping after both gmin steppings failed. The check now accepts an operating point that source stepping completes, and the record was made again on commit 52a81b6, with the same figures.
+
+## Cause
+
+The odd slicer's rz output stays asserted while ck180 is high. With ck0 at 58 to 66% duty, ck180 stays high for about 20 to 41 ps after the even edge, so `dfe_sel` is set by the even slicer while the odd slicer still holds its reset side. At tt `d` reaches 0.2 V 30 ps after the edge and then stalls between 0.33 and 0.41 V until ck180 falls and the odd rz returns to zero, so the tap switches on about 15 ps late. The half-rate budget also shrinks by about 1 ps, because ck180 rises ahead of half the ck0 period.
+
+## Fix
+
+The clock buffer must hold every clock near 50% duty with no ck0 and ck180 overlap (design review row V2). The redesigned clkbuf is to be run on this bench at all four corners before the row can hold at ss_hot.
