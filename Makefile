@@ -114,3 +114,8 @@ logic: model
 
 clean:
 	rm -rf $(BUILD)
+
+# Clock bench once at ff, 0.735 V and 125 C, outside CI
+.PHONY: clock-hot
+clock-hot: meas
+	bash tools/record.sh --config bench/clock/hot.toml clock ff_hot

@@ -3,15 +3,21 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
+# A configuration other than signoff/rx_lane.toml runs a bench outside CI
+config=signoff/rx_lane.toml
+if [ "${1:-}" = --config ]; then
+  config=${2:-}
+  [ -f "$config" ] || { echo "record: configuration '$config' is missing" >&2; exit 2; }
+  shift 2
+fi
 bench=${1:-}
 corner=${2:-}
 label=${3:-}
 if [ -z "$bench" ] || [ -z "$corner" ] || [ $# -gt 3 ]; then
-  echo "usage: tools/record.sh BENCH CORNER [LABEL]" >&2; exit 2
+  echo "usage: tools/record.sh [--config FILE] BENCH CORNER [LABEL]" >&2; exit 2
 fi
 name=${bench}_${corner}${label:+_$label}
 [[ $name =~ ^[A-Za-z0-9_.-]+$ ]] || { echo "record: '$name' is not a plain file name" >&2; exit 2; }
-config=signoff/rx_lane.toml
 out=build/records/$name
 record=doc/runs/$name.txt
 command=(signoff sim "$config" "$bench" --corner "$corner")
@@ -21,7 +27,7 @@ commit=$(git rev-parse --short=12 HEAD 2> /dev/null || echo none)
 if [ -n "$(git status --porcelain --untracked-files=no -- . ':!doc/runs' 2> /dev/null)" ]; then
   commit="$commit with uncommitted changes"
 fi
-settings=$(env | grep -E '^(LANE_[A-Z_]+|WIRE_MULT)=' | grep -v '^LANE_CODES=' | sort | tr '\n' ' ' || true)
+settings=$(env | grep -E '^(LANE_[A-Z_]+|CLOCK_[A-Z_]+|WIRE_MULT)=' | grep -v '^LANE_CODES=' | sort | tr '\n' ' ' || true)
 codes=${LANE_CODES:+$(basename "$LANE_CODES")}
 
 mkdir -p "$out" doc/runs

@@ -22,4 +22,21 @@ struct ClockSkew {
 ClockSkew clock_skew(const Wave& wave, const std::vector<std::string>& clocks, const std::string& err,
                      double threshold, double from, double to);
 
+struct ClockDuty {
+    std::vector<double> duty;  // high time over period, one a clock
+    double duty_min = 0;
+    double duty_max = 0;
+    double overlap = 0;  // time a period that both clocks of the pair are high
+};
+
+// Duty from whole cycles in the window, rising edge to rising edge. The overlap is
+// taken over the cycles of the pair's first clock.
+ClockDuty clock_duty(const Wave& wave, const std::vector<std::string>& clocks,
+                     const std::vector<std::string>& pair, double threshold, double from, double to);
+
+// Headroom of a restoring stage: the lowest high level of any input in the window
+// less the highest input level at which an output crosses the threshold.
+double stage_headroom(const Wave& wave, const std::vector<std::string>& inputs,
+                      const std::vector<std::string>& outputs, double threshold, double from, double to);
+
 }  // namespace meas

@@ -6,6 +6,7 @@
 
 #include <catch2/catch_all.hpp>
 
+#include <algorithm>
 #include <cmath>
 
 using namespace meas;
@@ -95,4 +96,50 @@ TEST_CASE("clock skew rejects missing or garbled input", "[clock_skew]")
     meas::test::ScratchFolder folder;
     std::string garbled = folder.file("garbled.txt", "time v(ck0)\n0 0\n1e-12 x\n");
     CHECK_THROWS_AS(Wave::load(garbled), Error);
+}
+
+TEST_CASE("clock duty and overlap of known clocks", "[clock_skew]")
+{
+    std::vector<double> time;
+    for (int i = 0; i <= 6000; ++i)
+        time.push_back(i * 0.5e-12);
+    double first = 100e-12;
+    Wave wave = Wave::from_columns({"time", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)"},
+                                   {time, square(time, first, period, 150e-12), square(time, first + period / 4),
+                                    square(time, first + period / 2, period, 150e-12),
+                                    square(time, first + 3 * period / 4, period, 110e-12)});
+    ClockDuty duty = clock_duty(wave, names, {"v(ck0)", "v(ck180)"}, 0.35, 50e-12, 2.9e-9);
+    REQUIRE(duty.duty.size() == 4);
+    CHECK(duty.duty[0] == Approx(0.60).margin(1e-4));
+    CHECK(duty.duty[1] == Approx(0.50).margin(1e-4));
+    CHECK(duty.duty[2] == Approx(0.60).margin(1e-4));
+    CHECK(duty.duty[3] == Approx(0.44).margin(1e-4));
+    CHECK(duty.duty_min == Approx(0.44).margin(1e-4));
+    CHECK(duty.duty_max == Approx(0.60).margin(1e-4));
+
+    // Each clock high for 150 ps of 250, 125 ps apart: 2 x 25 ps together a period
+    CHECK(duty.overlap == Approx(50e-12).margin(0.1e-12));
+    ClockDuty even = clock_duty(clocks(0, 0, 0, 0), names, {"v(ck0)", "v(ck180)"}, 0.35, 50e-12, 2.9e-9);
+    CHECK(even.overlap == Approx(0).margin(0.1e-12));
+    CHECK(even.duty_min == Approx(0.5).margin(1e-4));
+}
+
+TEST_CASE("stage headroom of a known trip level", "[clock_skew]")
+{
+    // Input swings 0 to 0.45 V, output crosses 0.35 V as the input passes 0.32 V either way
+    std::vector<double> time, input, output;
+    for (int i = 0; i <= 6000; ++i) {
+        double t = i * 0.5e-12;
+        double level = 0.225 - 0.225 * std::cos(2 * M_PI * t / period);
+        time.push_back(t);
+        input.push_back(level);
+        output.push_back(std::clamp(0.35 - (level - 0.32) * 50, 0.0, 0.7));
+    }
+    Wave wave = Wave::from_columns({"time", "v(ph4)", "v(a0)"}, {time, input, output});
+    double headroom = stage_headroom(wave, {"v(ph4)"}, {"v(a0)"}, 0.35, 50e-12, 2.9e-9);
+    CHECK(headroom == Approx(0.45 - 0.32).margin(2e-3));
+
+    CHECK_THROWS_AS(stage_headroom(wave, {"v(ph4)", "v(ph6)"}, {"v(a0)"}, 0.35, 50e-12, 2.9e-9), Error);
+    CHECK_THROWS_AS(stage_headroom(wave, {"v(ph4)"}, {"v(a9)"}, 0.35, 50e-12, 2.9e-9), Error);
+    CHECK_THROWS_AS(clock_duty(wave, {"v(a0)"}, {"v(a0)"}, 0.35, 50e-12, 2.9e-9), Error);
 }

@@ -1,0 +1,242 @@
+#!/usr/bin/env bash
+# Clock-path bench: the real clocks into the demux and every clock load of the lane
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+corner=${SIGNOFF_CORNER:?run through signoff sim or signoff run}
+vdd=${SIGNOFF_VDD:?}
+run=${SIGNOFF_DIR:?}
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
+meas=$root/build/meas
+max_step=${CLOCK_MAX_STEP:-2p}
+[[ $max_step =~ ^[0-9]+(\.[0-9]+)?[pf]$ ]] || { echo "clock: CLOCK_MAX_STEP '$max_step' is not a step such as 2p" >&2; exit 1; }
+codes_file=${CLOCK_CODES:-$root/bench/clock/codes.txt}
+
+# word plan
+words=${CLOCK_WORDS:-14}
+startup_words=2
+min_isolated=2
+[[ $words =~ ^[0-9]+$ ]] && [ "$words" -gt $((startup_words + 8)) ] || { echo "clock: CLOCK_WORDS '$words' must be a count above $((startup_words + 8))" >&2; exit 1; }
+
+command -v ngspice > /dev/null || { echo "clock: ngspice is not on the path" >&2; exit 1; }
+[ -n "${PDK_ROOT:-}" ] || { echo "clock: PDK_ROOT is not set" >&2; exit 1; }
+for tool in clock_skew demux_check; do
+  [ -x "$meas/$tool" ] || { echo "clock: $meas/$tool is missing, run make first" >&2; exit 1; }
+done
+
+# VCO codes of this corner
+[ -f "$codes_file" ] || { echo "clock: codes file $codes_file is missing" >&2; exit 1; }
+read -r band fine < <(awk -v c="$corner" '$1 == c { print $2, $3; found++ } END { if (found != 1) exit 1 }' "$codes_file") \
+  || { echo "clock: $codes_file has no single line for corner $corner" >&2; exit 1; }
+[[ $band =~ ^[0-9]+$ ]] && [ "$band" -le 31 ] && [[ $fine =~ ^[0-9]+$ ]] && [ "$fine" -le 255 ] \
+  || { echo "clock: codes '$band $fine' for $corner are not a band of 0 to 31 and a fine code of 0 to 255" >&2; exit 1; }
+cd "$run"
+echo "clock: corner $corner, band $band, fine $fine, $words words, maximum step $max_step" >&2
+echo "clock_band = $band"
+echo "clock_fine = $fine"
+
+# times: en rises at 65 ps, and clk1g first rises about 1.2 ns later
+t_stop=$(awk -v w="$words" 'BEGIN { printf "%.4e", (w + 1.6) * 1e-9 }')
+t_clock=1.5e-9
+half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+
+code_sources() {
+  for bit in 0 1 2 3 4; do
+    echo "Vb$bit b$bit 0 $(( (band >> bit) & 1 ? 1 : 0 ))" | sed 's/ 1$/ {vdd}/'
+  done
+  for bit in 0 1 2 3 4 5 6 7; do
+    echo "Vf$bit f$bit 0 $(( (fine >> bit) & 1 ? 1 : 0 ))" | sed 's/ 1$/ {vdd}/'
+  done
+}
+
+cat > clock.sp <<DECK
+* Clock path into the demux at ${corner}, band ${band}, fine ${fine}
+.include $header
+.include $netlist
+
+* PRBS7 generator, x^7 + x^6 + 1, on one clock
+* The flops are the demux's static flop, q = 1 while en is low, with the complement clock made
+* locally. Flops 1, 2, 5 and 6 store the complement of their bit, so the state at en is
+* 1001100 (oldest first) and the stream opens with 1010101, isolated bits for the one-bit-a-word
+* error stream within its first words. The stream leaves q7, which stores its bit true.
+.subckt gen_flop d ck ckb q qb en enb vdd vss
+Nmtn d ckb m vss nmos_lvt l=20n nfin=1                 $ master passes while ck is low
+Nmtp d ck m vdd pmos_lvt l=20n nfin=1
+Nmin mb m vss vss nmos_lvt l=20n nfin=1
+Nmip mb m vdd vdd pmos_lvt l=20n nfin=1
+Nmrn mr mb mrx vss nmos_lvt l=20n nfin=1               $ master keeper is a NAND with en, m = 1 while en is low
+Nmrne mrx en vss vss nmos_lvt l=20n nfin=1
+Nmrp mr mb vdd vdd pmos_lvt l=20n nfin=1
+Nmrpe mr en vdd vdd pmos_lvt l=20n nfin=1
+Nmfn mr ck m vss nmos_lvt l=20n nfin=1                 $ master holds while ck is high
+Nmfp mr ckb m vdd pmos_lvt l=20n nfin=1
+Nstn mb ck s vss nmos_lvt l=20n nfin=1                 $ slave passes while ck is high
+Nstp mb ckb s vdd pmos_lvt l=20n nfin=1
+Nqn q s vss vss nmos_lvt l=20n nfin=2                  $ 2 fins drive the demux, bbpd and wire
+Nqp q s vdd vdd pmos_lvt l=20n nfin=2
+Nqbn qb q vss vss nmos_lvt l=20n nfin=1                $ slave keeper is a NOR with enb, q = 1 while en is low
+Nqbne qb enb vss vss nmos_lvt l=20n nfin=1
+Nqbp qb q qbx vdd pmos_lvt l=20n nfin=1
+Nqbpe qbx enb vdd vdd pmos_lvt l=20n nfin=1
+Nsfn qb ckb s vss nmos_lvt l=20n nfin=1                $ slave holds while ck is low
+Nsfp qb ck s vdd pmos_lvt l=20n nfin=1
+Cw_m m vss {0.15f*cscale}
+Cw_mb mb vss {0.15f*cscale}
+Cw_mr mr vss {0.15f*cscale}
+Cw_s s vss {0.15f*cscale}
+Cw_mrx mrx vss {0.15f*cscale}
+Cw_qbx qbx vss {0.15f*cscale}
+.ends gen_flop
+
+.subckt prbs_gen ck out en vdd vss
+* make both clock polarities locally
+Nckbn ckb ck vss vss nmos_lvt l=20n nfin=2             $ 2 fins for 14 one-fin gates
+Nckbp ckb ck vdd vdd pmos_lvt l=20n nfin=2
+Nckln ckl ckb vss vss nmos_lvt l=20n nfin=2            $ matches ckb, so the pair is one inverter apart
+Ncklp ckl ckb vdd vdd pmos_lvt l=20n nfin=2
+Nenbn enb en vss vss nmos_lvt l=20n nfin=1             $ static
+Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1
+
+* shift, taking the true or complement output as the next flop's polarity needs
+X1 fb ckl ckb q1 qb1 en enb vdd vss gen_flop
+X2 q1 ckl ckb q2 qb2 en enb vdd vss gen_flop
+X3 qb2 ckl ckb q3 qb3 en enb vdd vss gen_flop
+X4 q3 ckl ckb q4 qb4 en enb vdd vss gen_flop
+X5 qb4 ckl ckb q5 qb5 en enb vdd vss gen_flop
+X6 q5 ckl ckb q6 qb6 en enb vdd vss gen_flop
+X7 qb6 ckl ckb out qb7 en enb vdd vss gen_flop
+
+* feed back bit 6 xor bit 7, which is q6 xor q7 on the stored levels
+Nxp1 xa q6 vdd vdd pmos_lvt l=20n nfin=1               $ one period to settle, minimum size
+Nxp2 fb qb7 xa vdd pmos_lvt l=20n nfin=1
+Nxp3 xb qb6 vdd vdd pmos_lvt l=20n nfin=1
+Nxp4 fb out xb vdd pmos_lvt l=20n nfin=1
+Nxn1 fb q6 xc vss nmos_lvt l=20n nfin=1
+Nxn2 xc out vss vss nmos_lvt l=20n nfin=1
+Nxn3 fb qb6 xd vss nmos_lvt l=20n nfin=1
+Nxn4 xd qb7 vss vss nmos_lvt l=20n nfin=1
+
+* wire load
+Cw_ckb ckb vss {0.15f*cscale}
+Cw_ckl ckl vss {0.15f*cscale}
+Cw_enb enb vss {0.15f*cscale}
+Cw_fb fb vss {0.15f*cscale}
+Cw_xa xa vss {0.15f*cscale}
+Cw_xb xb vss {0.15f*cscale}
+Cw_xc xc vss {0.15f*cscale}
+Cw_xd xd vss {0.15f*cscale}
+$(for k in 1 2 3 4 5 6; do echo "Cw_q$k q$k vss {0.15f*cscale}"; done)
+$(for k in 1 2 3 4 5 6 7; do echo "Cw_qb$k qb$k vss {0.15f*cscale}"; done)
+.ends prbs_gen
+
+* supplies and bias, as in the lane
+Vdd_ip vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+Iref vbench iref 20u
+Cref iref 0 100f
+Xbias iref vbn vbc vdd 0 bias
+
+* en released before the ring starts, as in clk_path.sp
+Ven en 0 PWL(0 0 50p 0 65p {vdd})
+Vz tz 0 0
+Vgear gear 0 0
+
+* VCO codes of the corner
+$(code_sources)
+
+* clock path
+Xvco en b0 b1 b2 b3 b4 ifine iprop p0 p1 p2 p3 p4 p5 p6 p7 vbc vdd 0 vco
+Xdac f0 f1 f2 f3 f4 f5 f6 f7 vbc ifine vdd 0 idac
+Xbuf p0 p1 p2 p3 p4 p5 p6 p7 en_err ck0 ck90 ck180 ck270 ck_err en vdd 0 clkbuf
+Xdiv ck0 clk1g clk500 en_err en vdd 0 clkdiv
+
+* summer stand-in, 100 mVppd toggling every 1 ns through the summer load impedance
+Vsp sps 0 PULSE(0.55 0.45 0.6n 25p 25p 975p 2n)
+Vsn sns 0 PULSE(0.45 0.55 0.6n 25p 25p 975p 2n)
+Rsp sps sum_p 135
+Rsn sns sum_n 135
+
+* every block that the lane hangs on the clocks, slicer outputs left on wire load
+Xse sum_p sum_n ck0 rze_p rze_n sqe sqeb tz tz tz tz tz tz en vdd 0 slicer
+Xsx sum_p sum_n ck90 rzx_p rzx_n sqx sqxb tz tz tz tz tz tz en vdd 0 slicer
+Xso sum_p sum_n ck180 rzo_p rzo_n sqo sqob tz tz tz tz tz tz en vdd 0 slicer
+Xsy sum_p sum_n ck270 rzy_p rzy_n sqy sqyb tz tz tz tz tz tz en vdd 0 slicer
+Xerr sum_p sum_n ck_err sqerr tz tz tz tz tz tz tz en vdd 0 err_slicer
+Xsel rze_p rze_n rzo_p rzo_n d db en vdd 0 dfe_sel
+Xpd qe qx qo qy ck0 ck90 ck180 ck270 up0 dn0 up1 dn1 en vdd 0 bbpd
+Xcp up0 dn0 up1 dn1 gear vbc iprop vdd 0 cp
+
+* one generator a stream, on that stream's clock
+Xge ck0 qe en vdd 0 prbs_gen
+Xgx ck90 qx en vdd 0 prbs_gen
+Xgo ck180 qo en vdd 0 prbs_gen
+Xgy ck270 qy en vdd 0 prbs_gen
+Xgr ck_err qerr en vdd 0 prbs_gen
+
+Xdmx qe qx qo qy qerr ck0 ck90 ck180 ck270 clk1g
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
++ dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 errq en vdd 0 demux
+
+* next-stage load on every output, as in the lane bench
+$(for i in $(seq 0 15); do echo "Cld$i dout$i 0 1f"; done)
+Clderr errq 0 1f
+Cldclk1g clk1g 0 2f
+Cldclk500 clk500 0 2f
+
+* wire load on every joining net
+$(for n in vbn vbc ifine iprop p0 p1 p2 p3 p4 p5 p6 p7 en_err ck0 ck90 ck180 ck270 ck_err clk1g \
+           sum_p sum_n d db rze_p rze_n rzo_p rzo_n rzx_p rzx_n rzy_p rzy_n \
+           qe qx qo qy qerr sqe sqeb sqx sqxb sqo sqob sqy sqyb sqerr up0 dn0 up1 dn1; do
+  echo "Cw_$n $n 0 {0.15f*cscale}"
+done)
+
+* Skip gmin stepping, as the lane does; 1 Gohm on every node keeps off stacks from floating.
+.options klu method=gear reltol=1e-3 gminsteps=0 rshunt=1e9
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ck0) v(ck90) v(ck180) v(ck270) v(ck_err) v(clk1g) v(errq)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ v(p0) v(p2) v(p4) v(p6) v(xbuf.a0) v(xbuf.a1) v(xbuf.a2) v(xbuf.a3)
++ v(qe) v(qx) v(qo) v(qy) v(qerr) v(sqe) v(sqo)
+tran 1p ${t_stop} 0 ${max_step}
+wrdata clock.txt v(ck0) v(ck90) v(ck180) v(ck270) v(ck_err) v(clk1g) v(errq)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ v(p0) v(p2) v(p4) v(p6) v(xbuf.a0) v(xbuf.a1) v(xbuf.a2) v(xbuf.a3)
++ v(qe) v(qx) v(qo) v(qy) v(qerr) v(sqe) v(sqo)
+echo "progress: transient done"
+.endc
+.end
+DECK
+
+# simulate
+printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
+echo "clock: simulating to $t_stop s" >&2
+times > times_before.txt
+ngspice -b clock.sp > ngspice.log 2>&1 || { echo "clock: ngspice failed" >&2; tail -30 ngspice.log >&2; exit 1; }
+times > times_after.txt
+if grep -q -i -E "aborted|timestep too small|singular matrix|error|no such vector" ngspice.log; then
+  echo "clock: ngspice reported a failure" >&2; grep -i -E "aborted|too small|singular|error|no such vector" ngspice.log | head >&2
+  exit 1
+fi
+grep -q "progress: transient done" ngspice.log || { echo "clock: the transient did not finish" >&2; exit 1; }
+[ -s clock.txt ] || { echo "clock: no waveform written" >&2; exit 1; }
+cpu=$(awk 'function seconds(text, parts) { split(text, parts, "m"); return parts[1] * 60 + parts[2] }
+           FNR == 2 { total = seconds($1) + seconds($2); if (FILENAME ~ /after/) after = total; else before = total }
+           END { printf "%.1f", after - before }' times_before.txt times_after.txt)
+
+# measure, printing every figure before a failed check ends the bench
+status=0
+"$meas/clock_skew" --wave clock.txt --clocks 'v(ck0),v(ck90),v(ck180),v(ck270)' --err 'v(ck_err)' \
+  --threshold "$half" --from "$t_clock" --to "$t_stop" --overlap 'v(ck0),v(ck180)' \
+  --stage-in 'v(p4),v(p6),v(p0),v(p2)' --stage-out 'v(xbuf.a0),v(xbuf.a1),v(xbuf.a2),v(xbuf.a3)' > clock_figures.txt \
+  || status=1
+"$meas/demux_check" --wave clock.txt --clock 'v(clk1g)' --bus 'v(dout' --err 'v(errq)' --threshold "$half" \
+  --skip "$startup_words" --min-isolated "$min_isolated" > demux_figures.txt || status=1
+cat clock_figures.txt demux_figures.txt
+echo "clock_cpu_s = $cpu"
+exit $status
