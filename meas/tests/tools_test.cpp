@@ -240,3 +240,16 @@ TEST_CASE("wave_stats tool gives the known window figures", "[tools][wave_stats]
                                   "--to", "3e-9", "--name", "supply"})
               .status != 0);
 }
+
+TEST_CASE("demux_check tool fails on a missing line or file", "[tools][demux_check]")
+{
+    // The demux case has no errq column
+    std::vector<std::string> arguments = {"--wave", case_path("demux_wave.txt"), "--clock", "v(clk1g)", "--bus",
+                                          "v(dout", "--err", "v(errq)", "--skip", "2", "--min-isolated", "2"};
+    Run run = run_tool("demux_check", arguments);
+    CHECK(run.status != 0);
+    CHECK(run.figures.count("demux_errors") == 0);
+
+    arguments[1] = case_path("no_such_wave.txt");
+    CHECK(run_tool("demux_check", arguments).status != 0);
+}

@@ -1,0 +1,72 @@
+# Clock-path bench
+
+The clock bench runs the lane's clock path on transistors and feeds the demux from the clocks that path makes. One ngspice transient holds the real `bias`, `vco`, `idac`, `clkbuf`, `clkdiv` and `demux`, with every block that the lane hangs on the clocks as load: the four data and edge slicers, `err_slicer`, `dfe_sel`, `bbpd` and `cp`. Every joining net carries 0.15 fF times cscale of wire load, and the demux outputs carry the logic's 1 fF, as in the lane bench. The slicers see the summer stand-in of `bench/blocks/clk_path.sp`, and their q outputs are left on wire load alone.
+
+The VCO runs at the band and fine codes that the lane trained at the same corner, read from `bench/clock/codes.txt` (one line a corner). A corner without a line fails the bench. The charge pump stays in the tracking gear and takes its votes from the phase detector, so the frequency the bench ran at is printed as `clock_ghz`.
+
+## Stream generators
+
+Each demux input comes from its own PRBS7 generator (x^7 + x^6 + 1) of seven static flops and one XOR gate, clocked by that stream's clock:
+
+| Stream | Demux input | Clock | Demux outputs |
+|---|---|---|---|
+| even data | qe | ck0 | dout0 to dout3 |
+| odd data | qo | ck180 | dout4 to dout7 |
+| first edge | qx | ck90 | dout8 to dout11 |
+| second edge | qy | ck270 | dout12 to dout15 |
+| error | qerr | ck_err | errq |
+
+The generator is a local subcircuit of the deck, not a block of the IP. Its flop is the demux's static flop, which holds q = 1 while en is low, but each generator makes its complement clock locally from two inverters on its own clock input. Four of the seven flops store the complement of their bit, so every generator starts from the state 1001100 and opens with the alternating run 1010101 of PRBS7. The error stream carries one bit a word, and this run gives it isolated zeros and ones within its first words.
+
+A generator's output changes one inverter, a transmission gate and the 2-fin output inverter after its clock edge, which is about XX ps at tt. A StrongARM slicer with its SR latch takes about YY ps from the same edge (sqe against ck0 in the same run). The demux therefore sees each bit earlier after the clock edge than it does in the lane, which gives its first flop more set-up and less hold than the lane does. The generators also add 4 fins of gate to each clock, against the hundred or so that the lane's loads put on ck0.
+
+## Checks
+
+The demux words are read 0.5 ns after each rising edge of clk1g, one word an edge, with the oldest bit in the lowest index. Each stream is rebuilt from its four lines (errq gives one bit a word) after the first 2 start-up words. Each bit from the eighth on is checked against the XOR of the bits 6 and 7 before it in its own stream. A bit read wrong therefore fails up to three checks. The check is done by `build/meas/demux_check` (library `meas/lib/stream_check.cpp`).
+
+A stream stuck at 0 passes the feedback check, so every stream must also carry at least 2 isolated zeros and 2 isolated ones among its checked bits, or the bench fails.
+
+The clock figures come from the same transient, from 1.5 ns to the end, by `build/meas/clock_skew` with its duty, overlap and stage options. Every threshold is VDD/2.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| `clock_ghz` | GHz | ck0 frequency the bench ran at |
+| `duty_ck0_pct` to `duty_ck270_pct` | % | High time over period of each slicer clock |
+| `duty_min_pct`, `duty_max_pct` | % | Least and largest of the four |
+| `overlap_ps` | ps | Time in each period that ck0 and ck180 are both high |
+| `quad_error_ps` | ps | Largest error of ck90, ck180 and ck270 against quarter periods |
+| `err_skew_ps` | ps | ck_err rising edge minus the ck0 edge it copies |
+| `headroom_mv` | mV | Lowest ring high level at the clkbuf first stage less the highest ring input level at which a first-stage output (xbuf.a0 to a3) crosses VDD/2 |
+| `demux_errors` | checks | Failed checks over the five streams |
+| `demux_bits_checked` | bits | Bits checked over the five streams |
+| `demux_STREAM_isolated_zeros`, `_ones` | bits | Isolated bits checked in each stream |
+| `demux_isolated_zeros_min`, `demux_isolated_ones_min` | bits | Least of the five streams |
+| `clock_cpu_s` | s | CPU time of the ngspice run |
+
+## Rows
+
+| Row | Figure | Limit |
+|---|---|---|
+| `clock_duty_low` | `clock.duty_min_pct` | at least 47% |
+| `clock_duty_high` | `clock.duty_max_pct` | at most 53% |
+| `demux_errors` | `clock.demux_errors` | 0 |
+
+All three are held at every corner of `signoff/rx_lane.toml`.
+
+## Running
+
+Run one corner while you work:
+
+    signoff sim signoff/rx_lane.toml clock --corner tt --out build/try/clock_tt
+
+Record a run into `doc/runs/clock_CORNER.txt` with `bash tools/record.sh clock CORNER [LABEL]`. To run the bench once at ff, 0.735 V and 125 C, outside CI, use `make clock-hot`, which records `doc/runs/clock_ff_hot.txt` from `bench/clock/hot.toml`. The fine code of that corner is an estimate from the vco bench's drift figures, and the bench prints the frequency it reached.
+
+| Setting | Default | Effect |
+|---|---|---|
+| `CLOCK_WORDS` | 14 | Words simulated after the start |
+| `CLOCK_MAX_STEP` | 2p | Largest time step of the transient |
+| `CLOCK_CODES` | `bench/clock/codes.txt` | Codes file |
+
+## Budget
+
+The bench is meant to cost at most 3 CPU minutes a corner. Its cost is set by the word count, and the error stream sets that count, because it carries one bit a word and needs 7 bits of history before its first check.
