@@ -219,10 +219,14 @@ echo "clock: simulating to $t_stop s" >&2
 times > times_before.txt
 ngspice -b clock.sp > ngspice.log 2>&1 || { echo "clock: ngspice failed" >&2; tail -30 ngspice.log >&2; exit 1; }
 times > times_after.txt
-if grep -q -i -E "aborted|timestep too small|singular matrix|error|no such vector" ngspice.log; then
-  echo "clock: ngspice reported a failure" >&2; grep -i -E "aborted|too small|singular|error|no such vector" ngspice.log | head >&2
+if grep -q -i -E "aborted|timestep too small|error|no such vector" ngspice.log; then
+  echo "clock: ngspice reported a failure" >&2; grep -i -E "aborted|too small|error|no such vector" ngspice.log | head >&2
   exit 1
 fi
+# The operating point meets a singular matrix in bbpd on its first try, and source stepping
+# completes after it. A singular matrix counts only when no completed stepping follows it.
+awk '/singular matrix/ { open = 1 } /stepping completed/ { open = 0 } END { exit open }' ngspice.log \
+  || { echo "clock: ngspice has a singular matrix without a completed stepping after it" >&2; exit 1; }
 grep -q "progress: transient done" ngspice.log || { echo "clock: the transient did not finish" >&2; exit 1; }
 [ -s clock.txt ] || { echo "clock: no waveform written" >&2; exit 1; }
 cpu=$(awk 'function seconds(text, parts) { split(text, parts, "m"); return parts[1] * 60 + parts[2] }

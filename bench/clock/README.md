@@ -18,7 +18,7 @@ Each demux input comes from its own PRBS7 generator (x^7 + x^6 + 1) of seven sta
 
 The generator is a local subcircuit of the deck, not a block of the IP. Its flop is the demux's static flop, which holds q = 1 while en is low, but each generator makes its complement clock locally from two inverters on its own clock input. Four of the seven flops store the complement of their bit, so every generator starts from the state 1001100 and opens with the alternating run 1010101 of PRBS7. The error stream carries one bit a word, and this run gives it isolated zeros and ones within its first words.
 
-A generator's output changes one inverter, a transmission gate and the 2-fin output inverter after its clock edge, which is about XX ps at tt. A StrongARM slicer with its SR latch takes about YY ps from the same edge (sqe against ck0 in the same run). The demux therefore sees each bit earlier after the clock edge than it does in the lane, which gives its first flop more set-up and less hold than the lane does. The generators also add 4 fins of gate to each clock, against the hundred or so that the lane's loads put on ck0.
+A generator's output changes after one inverter, a transmission gate and the 2-fin output inverter, which is 29.8 ps after its clock edge at tt and 22.6 ps at ff_cold. A slicer with the stand-in's 100 mVppd input and its SR latch gives q 28.6 ps after the edge at tt and 21.1 ps at ff_cold (qe and sqe against ck0 in the runs below). The generator is about 1 ps slower on average but steadier, with a spread of 5 ps against the slicer's 9 ps. A slicer near the eye's edge is slower still, so the lane gives the demux's first flop more hold and less set-up than this bench does. The two inverters of each generator add 4 fins of gate to its clock, which is small against the slicers, demux and phase detector on that clock.
 
 ## Checks
 
@@ -69,4 +69,4 @@ Record a run into `doc/runs/clock_CORNER.txt` with `bash tools/record.sh clock C
 
 ## Budget
 
-The bench is meant to cost at most 3 CPU minutes a corner. Its cost is set by the word count, and the error stream sets that count, because it carries one bit a word and needs 7 bits of history before its first check.
+The bench is meant to cost at most 3 CPU minutes a corner, and it does not yet. Its cost is set by the word count, and the error stream sets that count, because it carries one bit a word and needs 7 bits of history before its first check. At 14 words (15.6 ns) and a 2 ps step the transient took 1060 CPU s at tt and 1124 CPU s at ff_cold beside five other workers on eight cores, about 70 CPU s a simulated ns. The same kind of load stretched `bench/blocks/clk_path.sp` from 14 to about 60 CPU s a ns, so an unloaded machine should take about a quarter of that. The time-out of the `[[bench]]` entry is 60 minutes of wall clock for this reason.
