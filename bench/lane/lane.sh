@@ -8,6 +8,10 @@ vdd=${SIGNOFF_VDD:?}
 run=${SIGNOFF_DIR:?}
 meas=$root/build/meas
 channel=${LANE_CHANNEL:-18}
+case $channel in
+  18 | 6) ;;
+  *) echo "lane: LANE_CHANNEL '$channel' is not 18 or 6" >&2; exit 1 ;;
+esac
 max_step=${LANE_MAX_STEP:-3p}
 [[ $max_step =~ ^[0-9]+(\.[0-9]+)?[pf]$ ]] || { echo "lane: LANE_MAX_STEP '$max_step' is not a step such as 3p" >&2; exit 1; }
 LANE_SAVE=${LANE_SAVE:-}
@@ -15,23 +19,28 @@ seed=${LANE_SEED:-alder}
 source "$root/bench/wire.sh"
 
 # bit plan
+# The 32-bit preamble is twice the bit by which the phase settled at tt (bit 15), and the
+# bench fails if the phase has not settled before the gear changes at any corner.
 ui=125e-12
-preamble=64
+preamble=${LANE_PREAMBLE:-32}
+[[ $preamble =~ ^[0-9]+$ ]] && [ "$preamble" -ge 16 ] || { echo "lane: LANE_PREAMBLE '$preamble' is not a bit count of 16 or more" >&2; exit 1; }
 compared=136
 total=$((preamble + compared + 16))
 start=0.5e-9
 
-for tool in lane_codes prbs_pwl bit_check eye energy wave_stats votes mismatch_params; do
+for tool in lane_codes prbs_pwl bit_check eye energy wave_stats votes mismatch_params phase_settle; do
   [ -x "$meas/$tool" ] || { echo "lane: $meas/$tool is missing, run make first" >&2; exit 1; }
 done
 model=$root/build/model/link_model
 [ -x "$model" ] || { echo "lane: $model is missing, run make first" >&2; exit 1; }
 
-# Train the codes on the model of this corner; a codes file given in LANE_CODES overrides them
-echo "lane: training the codes on the model at $corner" >&2
+# Train the codes on the model of this corner and channel; a codes file given in LANE_CODES overrides them
+# The model always reads the 18 dB front end, so the 6 dB one is characterised beside it.
+echo "lane: training the codes on the model at $corner, ${channel} dB channel" >&2
 channels=18
 [ "$channel" = 18 ] || channels="18 $channel"
-CHARACTERIZE_CHANNELS=$channels bash "$root/bench/model/model.sh" codes > "$run/model.txt" || { echo "lane: the closed loop found no codes" >&2; exit 1; }
+CHARACTERIZE_CHANNELS=$channels MODEL_CODES_CHANNEL=$channel bash "$root/bench/model/model.sh" codes > "$run/model.txt" \
+  || { echo "lane: the closed loop found no codes" >&2; exit 1; }
 cat "$run/model.txt"
 if [ -n "${LANE_CODES:-}" ]; then
   codes=$LANE_CODES
@@ -41,11 +50,12 @@ if [ -n "${LANE_CODES:-}" ]; then
 else
   codes=$run/codes_$corner.txt
   [ -f "$codes" ] || { echo "lane: the closed loop wrote no codes" >&2; exit 1; }
+  grep -q "^# Found by the logic on the link model, ${channel} dB channel" "$codes" \
+    || { echo "lane: the codes in $codes were not trained on the ${channel} dB channel" >&2; exit 1; }
   echo "lane_codes_from_model = 1"
 fi
-if [ "$channel" != 18 ] && [ -z "${LANE_CODES:-}" ]; then
-  echo "lane: note: the codes were trained on the 18 dB channel, not on the ${channel} dB one" >&2
-fi
+echo "lane_channel_db = $channel"
+echo "lane_preamble_bits = $preamble"
 cd "$run"
 echo "lane: corner $corner, channel ${channel} dB, codes $(basename "$codes"), mismatch seed $seed, maximum step $max_step, wire-load multiplier $wire_mult" >&2
 echo "wire_mult = $wire_mult"
@@ -129,8 +139,9 @@ Xlane pad_p pad_n iref refclk cal chg en gear
 
 * Skip gmin stepping, which never converges here and costs minutes before source stepping
 * does. Every node also carries 1 Gohm to ground, because floating nodes inside off stacks
-* collapsed the time step.
+* collapsed the time step. KLU solves the same time points as Sparse 1.3 in less CPU.
 .options method=gear reltol=1e-3 gminsteps=0 rshunt=1e9
+.options klu
 .control
 set num_threads=1
 save v(pad_p) v(pad_n) v(xlane.sum_p) v(xlane.sum_n) v(xlane.ck0) v(xlane.ck180)
@@ -202,6 +213,16 @@ awk '$1 == "sum_p_mv_mean" { p = $3 } $1 == "sum_n_mv_mean" { n = $3 } END { if 
 "$meas/votes" --wave lane.txt --cols 'v(xlane.up0),v(xlane.dn0),v(xlane.up1),v(xlane.dn1)' --from "$t_cmp" --to "$t_stop" --pulse 250e-12 \
   --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')"
 
+# Phase of the edge clocks against the data over the preamble
+# The bench fails here, after every other figure is printed, if the phase has not settled
+# before the gear change.
+phase_status=0
+"$meas/phase_settle" --wave lane.txt --pos 'v(xlane.sum_p)' --neg 'v(xlane.sum_n)' --edge-clocks 'v(xlane.ck90),v(xlane.ck270)' \
+  --bits sent.txt --start $start --ui $ui --from "$(awk -v s=$start 'BEGIN { printf "%.4e", s + 0.5e-9 }')" --to "$t_stop" \
+  --gear "$t_gear" --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --average 8 --tolerance 0.05 \
+  --trace-out phase.txt > phase_figures.txt || phase_status=1
+cat phase_figures.txt
+
 # model on the same bits and codes, against the lane's eye
 lane_eye=$(awk '$1 == "eye_height_mv" { print $3 }' eye_figures.txt)
 [ -n "$lane_eye" ] || { echo "lane: no eye height to compare the model with" >&2; exit 1; }
@@ -210,3 +231,7 @@ lane_eye=$(awk '$1 == "eye_height_mv" { print $3 }' eye_figures.txt)
   || { echo "lane: the open-loop model failed" >&2; tail -3 open_loop.log >&2; exit 1; }
 awk '$1 ~ /^(errors|bits|eye_height_mv|eye_width_ui|model_bits_simulated)$/ { print "model_" $0 } $1 == "eye_model_error_pct" { print }' open_loop.txt
 grep -q '^eye_model_error_pct = ' open_loop.txt || { echo "lane: the model printed no eye_model_error_pct" >&2; exit 1; }
+if [ "$phase_status" != 0 ]; then
+  echo "lane: FAILED, the sampling phase did not settle within 0.05 UI before the end of the $preamble-bit preamble (phase.txt)" >&2
+  exit 1
+fi

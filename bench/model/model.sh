@@ -9,13 +9,25 @@ loop=$root/build/model/link_loop
 params=$root/build/meas/mismatch_params
 seed=${MODEL_SEED:-alder}
 
-# The lane bench asks for its codes only: the 18 dB channel, one bring-up from band 0
+# The lane bench asks for its codes only: one bring-up from band 0 on the channel in
+# MODEL_CODES_CHANNEL, which CHARACTERIZE_CHANNELS must hold
 runs=${1:-all}
+codes_channel=${MODEL_CODES_CHANNEL:-18}
 case $runs in
   all) ;;
   codes) export CHARACTERIZE_CHANNELS=${CHARACTERIZE_CHANNELS:-18} ;;
   *) echo "model: the runs are all or codes, not $runs" >&2; exit 1 ;;
 esac
+case $codes_channel in
+  18 | 6) ;;
+  *) echo "model: MODEL_CODES_CHANNEL '$codes_channel' is not 18 or 6" >&2; exit 1 ;;
+esac
+if [ "$runs" = codes ]; then
+  case " $CHARACTERIZE_CHANNELS " in
+    *" $codes_channel "*) ;;
+    *) echo "model: codes on the $codes_channel dB channel need it in CHARACTERIZE_CHANNELS ($CHARACTERIZE_CHANNELS)" >&2; exit 1 ;;
+  esac
+fi
 
 [ -x "$loop" ] || { echo "model: $loop is missing, run make first" >&2; exit 1; }
 [ -x "$params" ] || { echo "model: $params is missing, run make first" >&2; exit 1; }
@@ -101,8 +113,9 @@ fi
 # the lane's tracking gear holds only about 0.1%.
 refined=" "
 for pass in 1 2 3; do
+  echo "model: pass $pass, bring-up on the $codes_channel dB channel" >&2
   "$loop" --params "$run/model_params" --offsets "$run/offsets.txt" --corner "$corner" --runs codes \
-    --codes-out "$run/codes_pass$pass.txt" > "$run/loop_pass$pass.txt"
+    --codes-channel "$codes_channel" --codes-out "$run/codes_pass$pass.txt" > "$run/loop_pass$pass.txt"
   band=$(awk '$1 == "band" { print $2 }' "$run/codes_pass$pass.txt")
   fine=$(awk '$1 == "fine" { print $2 }' "$run/codes_pass$pass.txt")
   [[ $band =~ ^[0-9]+$ && $fine =~ ^[0-9]+$ ]] || { echo "model: pass $pass wrote no band and fine code" >&2; exit 1; }

@@ -111,13 +111,13 @@ Bringup bring_up(const LinkParameters& parameters, const SlicerOffsets& offsets,
     return result;
 }
 
-void write_codes(const std::string& path, const Codes& codes, const std::string& corner)
+void write_codes(const std::string& path, const Codes& codes, const std::string& corner, int loss)
 {
     std::ofstream out(path);
     if (!out)
         throw Error("cannot write " + path);
     out << "# Lane codes at " << corner << "\n";
-    out << "# Found by the logic on the link model, 18 dB channel (bench/model/model.sh).\n";
+    out << "# Found by the logic on the link model, " << loss << " dB channel (bench/model/model.sh).\n";
     out << "# Trims and the error threshold are signed, in steps of the block's LSB.\n";
     auto row = [&](const char* name, int value) {
         char line[64];
@@ -143,12 +143,16 @@ void write_codes(const std::string& path, const Codes& codes, const std::string&
 int main(int argc, char** argv)
 {
     return meas::run_tool("link_loop", [&] {
-        meas::Options options(argc, argv, {"params", "offsets", "corner", "codes-out", "noise-mv", "rj-ui", "ppm-list", "runs"});
-        // The lane bench needs only the codes of one bring-up on the 18 dB channel
+        meas::Options options(argc, argv, {"params", "offsets", "corner", "codes-out", "noise-mv", "rj-ui", "ppm-list", "runs",
+                                             "codes-channel"});
+        // The lane bench needs only the codes of one bring-up, on the channel that it runs
         const std::string runs = options.text("runs", "all");
         if (runs != "all" && runs != "codes")
             throw Error("--runs must be all or codes, not " + runs);
         const bool codes_only = runs == "codes";
+        const int codes_loss = static_cast<int>(options.integer("codes-channel", 18));
+        if (codes_loss != 18 && codes_loss != 6)
+            throw Error("--codes-channel must be 18 or 6, not " + std::to_string(codes_loss));
 
         // Read inputs
         LinkParameters parameters = load_parameters(options.text("params"), 1000);
@@ -168,7 +172,7 @@ int main(int argc, char** argv)
 
         // Lock time on both channels from either end of the band range
         Codes long_codes;
-        const std::vector<int> losses = codes_only ? std::vector<int>{18} : std::vector<int>{18, 6};
+        const std::vector<int> losses = codes_only ? std::vector<int>{codes_loss} : std::vector<int>{18, 6};
         const std::vector<int> bands = codes_only ? std::vector<int>{0} : std::vector<int>{0, 31};
         for (int loss : losses) {
             double worst = 0;
@@ -192,7 +196,7 @@ int main(int argc, char** argv)
                     throw Error("no lock within 200 us on the " + std::to_string(loss) + " dB channel from band " +
                                 std::to_string(band));
                 worst = std::max(worst, run.lock_seconds);
-                if (loss == 18 && band == 0)
+                if (loss == codes_loss && band == 0)
                     long_codes = run.codes;
                 if (loss == 18 && band == 0 && !codes_only) {
                     meas::print_figure("jtol_4mhz_uipp", run.jitter_uipp);
@@ -229,7 +233,7 @@ int main(int argc, char** argv)
 
         // Codes the logic found, in the lane's format
         if (options.has("codes-out")) {
-            write_codes(options.text("codes-out"), long_codes, options.text("corner", "tt"));
+            write_codes(options.text("codes-out"), long_codes, options.text("corner", "tt"), codes_loss);
             std::ifstream in(options.text("codes-out"));
             std::string line;
             while (std::getline(in, line))
