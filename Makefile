@@ -4,7 +4,7 @@ BUILD ?= build
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all meas model model-test test unit channel-check plot-check signoff lane record channel-record lane-record lane-cpu lane-no-taps lane-step wireload wireload-scan wireload-table wire-check crossed rtl-lint logic clean
+.PHONY: all meas model model-test test unit channel-check plot-check signoff lane record channel-record lane-record lane-cpu lane-no-taps lane-step wireload wireload-scan wireload-table wire-check crossed rtl-lint logic clean lane-short
 
 all: meas model
 
@@ -73,6 +73,13 @@ lane-step: meas model
 	LANE_MAX_STEP=1.5p bash tools/record.sh lane tt step1p5 & fine=$$!; \
 	LANE_MAX_STEP=3p bash tools/record.sh lane tt step3p & coarse=$$!; \
 	status=0; wait $$fine || status=1; wait $$coarse || status=1; exit $$status
+
+# Lane on the 6 dB trace at tt and ss_hot, each training its codes on that trace, both at
+# once; not part of CI
+lane-short: meas model
+	LANE_CHANNEL=6 bash tools/record.sh lane tt short6db & typical=$$!; \
+	LANE_CHANNEL=6 bash tools/record.sh lane ss_hot short6db & slow=$$!; \
+	status=0; wait $$typical || status=1; wait $$slow || status=1; exit $$status
 
 # Wire-load estimate of the summer and DT feedback nets (doc/wireload.md). The summer, dfe
 # and lane benches at every corner with WIRE_MULT = WIRE, all at once, recorded with LABEL;

@@ -219,7 +219,7 @@ awk '$1 == "sum_p_mv_mean" { p = $3 } $1 == "sum_n_mv_mean" { n = $3 } END { if 
 phase_status=0
 "$meas/phase_settle" --wave lane.txt --pos 'v(xlane.sum_p)' --neg 'v(xlane.sum_n)' --edge-clocks 'v(xlane.ck90),v(xlane.ck270)' \
   --bits sent.txt --start $start --ui $ui --from "$(awk -v s=$start 'BEGIN { printf "%.4e", s + 0.5e-9 }')" --to "$t_stop" \
-  --gear "$t_gear" --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --average 8 --tolerance 0.05 \
+  --gear "$t_gear" --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --average 4 --tolerance 0.05 \
   --trace-out phase.txt > phase_figures.txt || phase_status=1
 cat phase_figures.txt
 

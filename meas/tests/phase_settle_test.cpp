@@ -93,6 +93,39 @@ PhaseSettings settings(std::size_t gear_bit = 40)
 
 const std::vector<std::string> clocks{"v(ck90)", "v(ck270)"};
 
+// Write a wave as wrdata does, one row a time point
+void write_wave(const std::string& path, const Wave& wave)
+{
+    std::ofstream out(path);
+    for (const auto& name : wave.names())
+        out << name << ' ';
+    out << '\n';
+    std::vector<Trace> traces;
+    for (std::size_t i = 1; i < wave.names().size(); ++i)
+        traces.push_back(wave.trace(wave.names()[i]));
+    char number[32];
+    for (std::size_t row = 0; row < wave.time().size(); ++row) {
+        std::snprintf(number, sizeof number, "%.9e", wave.time()[row]);
+        out << number;
+        for (const auto& trace : traces) {
+            std::snprintf(number, sizeof number, " %.9e", trace.value[row]);
+            out << number;
+        }
+        out << '\n';
+    }
+}
+
+// Run the built tool on a wave file and return its exit status
+int run_tool(const std::string& wave, const std::string& bits, const std::string& output)
+{
+    auto tool = (std::filesystem::read_symlink("/proc/self/exe").parent_path() / "phase_settle").string();
+    std::string command = tool + " --wave " + wave + " --pos 'v(sum_p)' --neg 'v(sum_n)' --edge-clocks " +
+                          "'v(ck90),v(ck270)' --bits " + bits + " --start 0.5e-9 --from 0.5e-9 --to 23.6e-9" +
+                          " --gear 5.5e-9 --average 4 2>/dev/null > " + output;
+    int status = std::system(command.c_str());
+    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
 // Bit of the fourth transition from a bit on, where a 4-transition mean first holds only later ones
 std::size_t fourth_transition_from(const std::vector<int>& sent, std::size_t bit)
 {
@@ -142,6 +175,25 @@ TEST_CASE("phase that drifts never settles", "[phase_settle]")
     CHECK_FALSE(result.settles_in_gear);
 }
 
+TEST_CASE("tool reports a settled phase and fails on one that never settles", "[phase_settle]")
+{
+    meas::test::ScratchFolder folder;
+    auto sent = sent_bits();
+    write_bits(folder.path("sent.txt"), sent);
+    write_wave(folder.path("settled.txt"), lane(sent, [](std::size_t k) { return k < 20 ? 0.3 : 0.02; }));
+    REQUIRE(run_tool(folder.path("settled.txt"), folder.path("sent.txt"), folder.path("settled.out")) == 0);
+    std::ifstream settled(folder.path("settled.out"));
+    std::string text((std::istreambuf_iterator<char>(settled)), std::istreambuf_iterator<char>());
+    CHECK(text.find("phase_settle_bit = " + std::to_string(fourth_transition_from(sent, 20)) + "\n") !=
+          std::string::npos);
+
+    write_wave(folder.path("drift.txt"), lane(sent, [](std::size_t k) { return -0.35 + 0.004 * static_cast<double>(k); }));
+    CHECK(run_tool(folder.path("drift.txt"), folder.path("sent.txt"), folder.path("drift.out")) == 1);
+    std::ifstream drift(folder.path("drift.out"));
+    std::string drift_text((std::istreambuf_iterator<char>(drift)), std::istreambuf_iterator<char>());
+    CHECK(drift_text.find("phase_settle_bit") == std::string::npos);
+}
+
 TEST_CASE("phase that settles after the gear change fails", "[phase_settle]")
 {
     auto sent = sent_bits();
@@ -168,13 +220,6 @@ TEST_CASE("phase rejects missing or garbled input", "[phase_settle]")
     meas::test::ScratchFolder folder;
     write_bits(folder.path("sent.txt"), sent);
     std::string garbled = folder.file("garbled.txt", "time v(sum_p) v(sum_n) v(ck90) v(ck270)\n0 0.5 0.5 0 x\n");
-    auto tool = (std::filesystem::read_symlink("/proc/self/exe").parent_path() / "phase_settle").string();
-    for (const std::string& path : {folder.path("missing.txt"), garbled}) {
-        std::string command = tool + " --wave " + path + " --pos 'v(sum_p)' --neg 'v(sum_n)' --edge-clocks " +
-                              "'v(ck90),v(ck270)' --bits " + folder.path("sent.txt") +
-                              " --start 0.5e-9 --from 0.5e-9 --to 24e-9 --gear 5.5e-9 2>/dev/null >/dev/null";
-        int status = std::system(command.c_str());
-        CHECK(WIFEXITED(status));
-        CHECK(WEXITSTATUS(status) == 1);
-    }
+    for (const std::string& path : {folder.path("missing.txt"), garbled})
+        CHECK(run_tool(path, folder.path("sent.txt"), folder.path("out.txt")) == 1);
 }
