@@ -75,11 +75,17 @@ lane-step: meas model
 	status=0; wait $$fine || status=1; wait $$coarse || status=1; exit $$status
 
 # Lane on the 6 dB trace at tt and ss_hot, each training its codes on that trace, both at
-# once; not part of CI
+# once, then their eye pictures; not part of CI
+SHORT_CORNERS := tt ss_hot
+
 lane-short: meas model
-	LANE_CHANNEL=6 bash tools/record.sh lane tt short6db & typical=$$!; \
-	LANE_CHANNEL=6 bash tools/record.sh lane ss_hot short6db & slow=$$!; \
-	status=0; wait $$typical || status=1; wait $$slow || status=1; exit $$status
+	status=0; pids=; for corner in $(SHORT_CORNERS); do \
+	  LANE_CHANNEL=6 bash tools/record.sh lane $$corner short6db & pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(SHORT_CORNERS); do \
+	  $(PYTHON) tools/plot_eye.py build/records/lane_$${corner}_short6db/spec/lane/$$corner/eye.txt \
+	    --out doc/eye_$${corner}_short6db.png --title "$$corner, 6 dB channel, schematic, lane_$${corner}_short6db.txt" || status=1; \
+	done; exit $$status
 
 # Wire-load estimate of the summer and DT feedback nets (doc/wireload.md). The summer, dfe
 # and lane benches at every corner with WIRE_MULT = WIRE, all at once, recorded with LABEL;
