@@ -176,6 +176,13 @@ if grep -q -i -E "aborted|timestep too small|singular matrix|error" ngspice.log;
   exit 1
 fi
 [ -s lane.txt ] || { echo "lane: no waveform written" >&2; exit 1; }
+# An ngspice built without KLU ignores the option and runs Sparse 1.3, slower than the budget
+if grep -q "Using KLU as Direct Linear Solver" ngspice.log; then
+  echo "lane_solver_klu = 1"
+else
+  echo "lane: note: ngspice ran without KLU, so lane_cpu_s is not that of the budget" >&2
+  echo "lane_solver_klu = 0"
+fi
 # ngspice's analysis time is elapsed time, so CPU time comes from the shell
 analysis=$(awk '/Total analysis time/ { value = $NF } END { print value }' ngspice.log)
 cpu=$(awk 'function seconds(text, parts) { split(text, parts, "m"); return parts[1] * 60 + parts[2] }
