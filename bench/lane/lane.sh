@@ -168,7 +168,13 @@ echo "lane: simulating to $t_stop s" >&2
 times > times_before.txt
 ngspice -b lane.sp > ngspice.log 2>&1 || { echo "lane: ngspice failed" >&2; tail -30 ngspice.log >&2; exit 1; }
 times > times_after.txt
-if grep -q -i -E "aborted|timestep too small|singular matrix|error" ngspice.log; then
+# With KLU the operating point's first Newton step can report a singular matrix that the
+# source stepping after it resolves. Such a warning passes, and any other fails the run.
+unresolved_singular() {
+  ! awk '/singular matrix/ { open = 1 } tolower($0) ~ /(gmin|source) stepping completed/ { open = 0 }
+         /Initial Transient Solution/ && open { exit 1 } END { if (open) exit 1 }' ngspice.log
+}
+if grep -q -i -E "aborted|timestep too small|error" ngspice.log || unresolved_singular; then
   echo "lane: ngspice reported a failure" >&2; grep -i -E "aborted|too small|singular|error" ngspice.log | head >&2
   # name the stop on a line of its own, since the solver's line is long
   stop=$(grep -o -E "Timestep too small; time = [0-9.eE+-]+" ngspice.log | head -1 | awk '{ print $NF }')
