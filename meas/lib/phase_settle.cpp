@@ -131,6 +131,10 @@ PhaseSettle phase_settle(const Wave& wave, const std::string& pos, const std::st
             continue;
         Transition transition;
         transition.bit = static_cast<std::size_t>(bit);
+        std::size_t first = transition.bit - 1;
+        while (first > 0 && sent[first - 1] == sent[first])
+            --first;
+        transition.run = std::min(transition.bit - first, pattern_classes);
         transition.time = crossings[i];
         transition.phase = nearest / settings.ui;
         result.transitions.push_back(transition);
@@ -138,16 +142,6 @@ PhaseSettle phase_settle(const Wave& wave, const std::string& pos, const std::st
     auto& list = result.transitions;
     if (list.size() < 2 * settings.average)
         throw Error("only " + std::to_string(list.size()) + " transitions have a clock edge near them");
-
-    // Running mean
-    double sum = 0;
-    for (std::size_t i = 0; i < list.size(); ++i) {
-        sum += list[i].phase;
-        if (i >= settings.average)
-            sum -= list[i - settings.average].phase;
-        list[i].averaged = i + 1 >= settings.average;
-        list[i].mean = sum / static_cast<double>(std::min(i + 1, settings.average));
-    }
 
     // Settled value after the gear change
     double span_sum = 0;
@@ -161,6 +155,34 @@ PhaseSettle phase_settle(const Wave& wave, const std::string& pos, const std::st
         throw Error("only " + std::to_string(span_count) + " transitions after the gear change, need " +
                     std::to_string(settings.average));
     result.settled = span_sum / static_cast<double>(span_count);
+
+    // Pattern jitter of each run length after the gear change, taken off every transition
+    // The crossing moves with the bits before it by more than the tolerance (about 0.09 UI
+    // between runs of 1 and 2 at tt on the 18 dB channel), so a short running mean of the
+    // raw phase follows the pattern rather than the clock.
+    std::vector<double> class_sum(pattern_classes + 1, 0);
+    std::vector<std::size_t> class_count(pattern_classes + 1, 0);
+    for (const auto& transition : list)
+        if (transition.time >= settings.gear_time) {
+            class_sum[transition.run] += transition.phase;
+            ++class_count[transition.run];
+        }
+    result.pattern_offset.assign(pattern_classes + 1, 0);
+    for (std::size_t run = 1; run <= pattern_classes; ++run)
+        if (class_count[run] > 0)
+            result.pattern_offset[run] = class_sum[run] / static_cast<double>(class_count[run]) - result.settled;
+    for (auto& transition : list)
+        transition.corrected = transition.phase - result.pattern_offset[transition.run];
+
+    // Running mean
+    double sum = 0;
+    for (std::size_t i = 0; i < list.size(); ++i) {
+        sum += list[i].corrected;
+        if (i >= settings.average)
+            sum -= list[i - settings.average].corrected;
+        list[i].averaged = i + 1 >= settings.average;
+        list[i].mean = sum / static_cast<double>(std::min(i + 1, settings.average));
+    }
 
     // Earliest transition after which the running mean stays in tolerance
     std::size_t first = list.size();

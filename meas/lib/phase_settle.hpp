@@ -8,6 +8,9 @@
 
 namespace meas {
 
+// Transitions are told apart by the run of equal bits before them, up to this length
+constexpr std::size_t pattern_classes = 4;
+
 struct PhaseSettings {
     double start = 0;          // source time of sent bit 0
     double ui = 125e-12;
@@ -25,9 +28,11 @@ struct PhaseSettings {
 // The phase is positive when the transition comes later than the clock edge.
 struct Transition {
     std::size_t bit = 0;       // the sent bit that begins at this transition
+    std::size_t run = 0;       // equal bits before it, at most pattern_classes
     double time = 0;
     double phase = 0;          // UI
-    double mean = 0;           // running mean up to here, UI
+    double corrected = 0;      // less the pattern jitter of its run, UI
+    double mean = 0;           // running mean of the corrected phase up to here, UI
     bool averaged = false;     // the running mean holds a full count
 };
 
@@ -38,6 +43,7 @@ struct PhaseSettle {
     double latency_ui = 0;          // source to summer output
     double gear_bit = 0;            // sent bit at the summer output when the gear changes
     double settled = 0;             // mean phase after the gear change, UI
+    std::vector<double> pattern_offset;  // mean phase of each run length after the gear change less settled, UI
     bool settles = false;           // the running mean ends in tolerance
     bool settles_in_gear = false;   // and enters it for good before the gear change
     std::size_t settle_bit = 0;     // first bit after which the running mean stays in tolerance

@@ -48,9 +48,10 @@ int main(int argc, char** argv)
             std::ofstream out(options.text("trace-out"));
             if (!out)
                 throw Error("cannot write " + options.text("trace-out"));
-            out << "# bit time_s phase_ui mean_ui\n";
+            out << "# bit run time_s phase_ui corrected_ui mean_ui\n";
             for (const auto& transition : result.transitions)
-                out << transition.bit << ' ' << number_text(transition.time) << ' ' << transition.phase << ' '
+                out << transition.bit << ' ' << transition.run << ' ' << number_text(transition.time) << ' '
+                    << transition.phase << ' ' << transition.corrected << ' '
                     << (transition.averaged ? number_text(transition.mean) : "nan") << '\n';
         }
 
@@ -58,6 +59,8 @@ int main(int argc, char** argv)
         print_figure("phase_latency_ui", result.latency_ui);
         print_figure("phase_gear_bit", result.gear_bit);
         print_figure("phase_settled_ui", result.settled);
+        for (std::size_t run = 1; run < result.pattern_offset.size(); ++run)
+            print_figure("phase_run" + std::to_string(run) + "_offset_ui", result.pattern_offset[run]);
         const Transition* end = last_before(result, settings.gear_time);
         if (end) {
             print_figure("phase_preamble_end_ui", end->mean);
