@@ -19,10 +19,14 @@ seed=${LANE_SEED:-alder}
 source "$root/bench/wire.sh"
 
 # bit plan
-# The 32-bit preamble is twice the bit by which the phase settled at tt (bit 15), and the
-# bench fails if the phase has not settled before the gear changes at any corner.
+# On the 18 dB channel at tt the phase settled by bit 12, 15 bits before a 32-bit preamble
+# ends at the summer. On the 6 dB channel at tt it started 0.2 UI off and was still 0.12 UI
+# off when a 32-bit preamble ended, so that channel keeps 64 bits. The bench fails at any
+# corner where the phase has not settled before the gear change.
 ui=125e-12
-preamble=${LANE_PREAMBLE:-32}
+default_preamble=32
+[ "$channel" = 18 ] || default_preamble=64
+preamble=${LANE_PREAMBLE:-$default_preamble}
 [[ $preamble =~ ^[0-9]+$ ]] && [ "$preamble" -ge 16 ] || { echo "lane: LANE_PREAMBLE '$preamble' is not a bit count of 16 or more" >&2; exit 1; }
 compared=136
 total=$((preamble + compared + 16))
