@@ -20,9 +20,9 @@ source "$root/bench/wire.sh"
 
 # bit plan
 # On the 18 dB channel at tt the phase settled by bit 12, 15 bits before a 32-bit preamble
-# ends at the summer. On the 6 dB channel at tt it started 0.2 UI off and was still 0.12 UI
-# off when a 32-bit preamble ended, so that channel keeps 64 bits. The bench fails at any
-# corner where the phase has not settled before the gear change.
+# ends at the summer. On the 6 dB channel at tt it started 0.2 UI off and ended a 32-bit
+# preamble 0.12 UI off and a 64-bit one 0.051 UI off, so that channel keeps 64 bits. The
+# bench fails at any corner where the phase has not settled before the gear change.
 ui=125e-12
 default_preamble=32
 [ "$channel" = 18 ] || default_preamble=64
