@@ -4,7 +4,7 @@ BUILD ?= build
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all meas model model-test test unit channel-check plot-check signoff lane record channel-record lane-record lane-cpu lane-no-taps lane-step wireload wireload-scan wireload-table wire-check crossed rtl-lint logic clean
+.PHONY: all meas model model-test test unit channel-check plot-check signoff lane record channel-record lane-record lane-cpu lane-no-taps lane-step wireload wireload-scan wireload-table wire-check crossed rtl-lint logic clean lane-short
 
 all: meas model
 
@@ -73,6 +73,19 @@ lane-step: meas model
 	LANE_MAX_STEP=1.5p bash tools/record.sh lane tt step1p5 & fine=$$!; \
 	LANE_MAX_STEP=3p bash tools/record.sh lane tt step3p & coarse=$$!; \
 	status=0; wait $$fine || status=1; wait $$coarse || status=1; exit $$status
+
+# Lane on the 6 dB trace at tt and ss_hot, each training its codes on that trace, both at
+# once, then their eye pictures; not part of CI
+SHORT_CORNERS := tt ss_hot
+
+lane-short: meas model
+	status=0; pids=; for corner in $(SHORT_CORNERS); do \
+	  LANE_CHANNEL=6 bash tools/record.sh lane $$corner short6db & pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(SHORT_CORNERS); do \
+	  $(PYTHON) tools/plot_eye.py build/records/lane_$${corner}_short6db/spec/lane/$$corner/eye.txt \
+	    --out doc/eye_$${corner}_short6db.png --title "$$corner, 6 dB channel, schematic, lane_$${corner}_short6db.txt" || status=1; \
+	done; exit $$status
 
 # Wire-load estimate of the summer and DT feedback nets (doc/wireload.md). The summer, dfe
 # and lane benches at every corner with WIRE_MULT = WIRE, all at once, recorded with LABEL;
