@@ -97,7 +97,7 @@ Npk7 d7 n3 vdd vdd pmos_lvt l=20n nfin=2
 * a1 and a3 (ph6, ph2) are complements, so each latch is clocked by its own input and the opposite
 * one. Every a node carries the same two latch loads. The NOR forces e low while en is low, so the
 * latch has one DC state. The ring stops as soon as en falls, so no gate can keep the last pulse.
-Nenbn enb en vss vss nmos_lvt l=20n nfin=2               $ with 2-fin NOR PMOS, e0 is up 8 ps before a0 first rises at ff_cold
+Nenbn enb en vss vss nmos_lvt l=20n nfin=2               $ with 2-fin NOR PMOS, e0 is up 14 ps before a0 first rises at ff_cold
 Nenbp enb en vdd vdd pmos_lvt l=20n nfin=3
 
 * latch en on a0
