@@ -9,8 +9,8 @@
 * halves and their loads are matched. The pair crosses at 0.20 to 0.235 V, below the Vgs of an
 * NMOS pair and too low for a tail at 0.665 V, so the sources sit on vss.
 Nb0 b0 ph0 vss vss nmos_slvt l=20n nfin=6               $ slvt, 6 fins set b0 low with the ring 70 mV under its top at ff_cold
-Npu0 u0 ph0 vdd vdd pmos_lvt l=20n nfin=1               $ fades as ph0 rises, 20 mV lower trip than a load on vdd
-Npb0 b0 b4 u0 vdd pmos_lvt l=20n nfin=1                 $ weakest load that restores b0 within a quarter period at ss
+Npu0 u0 ph0 vdd vdd pmos_lvt l=20n nfin=1               $ fades as ph0 rises, about 30 mV lower trip at tt than a load on vdd
+Npb0 b0 b4 u0 vdd pmos_lvt l=20n nfin=1                 $ smallest device, so the NMOS wins early
 Nb4 b4 ph4 vss vss nmos_slvt l=20n nfin=6
 Npu4 u4 ph4 vdd vdd pmos_lvt l=20n nfin=1
 Npb4 b4 b0 u4 vdd pmos_lvt l=20n nfin=1
@@ -37,9 +37,9 @@ Npb7 b7 b3 u7 vdd pmos_lvt l=20n nfin=1
 
 * restore to full swing
 * Each b node falls fast through its NMOS and rises slowly through the weak loads. An inverter
-* on b0 alone holds a0 high 3 to 4% too long, and one on inverted b4 holds it low as much too
-* long. a0 is driven by both, 3/3 fins from b0 and 2/2 from n4, so the two errors cancel to
-* within 0.7% from ss_hot to ff_cold.
+* on b0 alone holds a0 high about 6% of a period too long, and one on inverted b4 errs the
+* other way. a0 is driven by both, 3/3 fins from b0 and 2/2 from n4, so the two errors cancel
+* to within 1% at every corner.
 Nn0 n0 b0 vss vss nmos_lvt l=20n nfin=2                 $ 2/1 sets the weight of the second path on a2
 Npn0 n0 b0 vdd vdd pmos_lvt l=20n nfin=1
 Nn4 n4 b4 vss vss nmos_lvt l=20n nfin=2
@@ -48,7 +48,7 @@ Nn2 n2 b2 vss vss nmos_lvt l=20n nfin=2
 Npn2 n2 b2 vdd vdd pmos_lvt l=20n nfin=1
 Nn6 n6 b6 vss vss nmos_lvt l=20n nfin=2
 Npn6 n6 b6 vdd vdd pmos_lvt l=20n nfin=1
-Ni0 a0 b0 vss vss nmos_lvt l=20n nfin=3                 $ 3/3 against 2/2 from n4, duty 49.4 to 50.7% over the corners
+Ni0 a0 b0 vss vss nmos_lvt l=20n nfin=3                 $ 3/3 against 2/2 from n4, duty 49.5 to 51.0% over the corners
 Npi0 a0 b0 vdd vdd pmos_lvt l=20n nfin=3
 Nj0 a0 n4 vss vss nmos_lvt l=20n nfin=2
 Npj0 a0 n4 vdd vdd pmos_lvt l=20n nfin=2

@@ -4,7 +4,7 @@
 
 clkbuf decides every slicer clock edge on a complementary ring pair, `ph0`/`ph4` for `ck0` and `ck180` and `ph2`/`ph6` for `ck90` and `ck270`. Each pair drives an NMOS pair (6 fins, slvt) whose sources sit on `vss`, loaded by cross-coupled PMOS devices. Each load is in series with a 1-fin PMOS gated by the pair's own phase, which weakens the load as the phase rises. Node `bN` falls when `phN` rises, so each clock edge is set by the rising edge of one phase, and `ph4(t) = ph0(t + T/2)` makes the two halves of the period equal whatever the trip level. The odd pairs (`ph1`/`ph5`, `ph3`/`ph7`) carry the same circuit as dummies, so every ring phase sees the same load.
 
-Each `b` node falls fast through its NMOS and rises slowly through the weak loads. An inverter on `b0` alone would hold `a0` high 3 to 4% of a period too long, and an inverter on inverted `b4` would hold it low by about as much. `a0` is therefore driven by both, 3/3 fins from `b0` and 2/2 fins from `n4` (inverted `b4`), and the two errors cancel. The nodes `a0` to `a3` keep their polarity and feed the `en` latches, the NAND gates and the output drivers as before.
+Each `b` node falls fast through its NMOS and rises slowly through the weak loads. In a smaller deck of vco, idac, cp and clkbuf with inverter loads on the clocks, an inverter on `b0` alone held the clocks high about 6% of a period too long, and an inverter on inverted `b4` errs the other way. `a0` is therefore driven by both, 3/3 fins from `b0` and 2/2 fins from `n4` (inverted `b4`), and the two errors cancel. The nodes `a0` to `a3` keep their polarity and feed the `en` latches, the NAND gates and the output drivers as before.
 
 While `en` is low the ring holds `ph0` low and `ph4` at `vring`, so `b4` is low, `b0` is high, `a2` and `a3` are high and every clock is low. The clock gates, `en` latches, `ck_err` driver and dummy loads are unchanged apart from the dummy sizes below.
 
@@ -18,7 +18,7 @@ An inverter on a swing that stops 0.03 to 0.13 V above its trip point switches l
 
 ## Fix
 
-The first stage above. Its headroom is the lowest ring high level minus the highest ring level at which a `b` node falls through VDD/2, over the four live nodes on the rising edge of their own phase. The NMOS width sets that level, since the `b` node must fall while the ring is still rising. 4 fins left 63 mV at ff_cold and 6 fins leave 73 mV.
+The first stage above. Its headroom is the lowest ring high level minus the highest ring level at which a `b` node falls through VDD/2, over the four live nodes on the rising edge of their own phase. The NMOS width sets that level, since the `b` node must fall while the ring is still rising. In the smaller deck 4 fins left 63 mV at ff_cold and 6 fins 72 mV. The series PMOS lowers the trip level by about 30 mV at tt.
 
 The demux now makes every flop's complement clock from its own clock, so `ck0` and `ck180` carry about 120 demux gate fins each against 12 on `ck90` and `ck270`. The dummies were sized again in the clock path testbench at tt against the loads of the lane (four slicers, error slicer, dfe_sel, bbpd, cp and the demux of the `demux` branch with its own dummies):
 
