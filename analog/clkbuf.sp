@@ -151,7 +151,7 @@ Nep3b e3 x3 t3 vdd pmos_lvt l=20n nfin=2
 * gate every path with a NAND, the latched en on the slicer clocks and en_err on ck_err
 * en low holds all four clocks low, so every StrongARM precharges at DC and the DFE loop
 * through the odd slicer is open. Otherwise the loop has no latched DC solution.
-* Each input inverter drives two NANDs (live and dummy) so that all four paths see the same load.
+* Each a node drives two NANDs (live and dummy) so that all four paths see the same load.
 Npn0a g0 a0 vdd vdd pmos_lvt l=20n nfin=2               $ drives the 14-fin output stage
 Npn0b g0 e0 vdd vdd pmos_lvt l=20n nfin=2
 Nn0a g0 a0 s0 vss nmos_lvt l=20n nfin=3                 $ 1.5x for the two-high stack
