@@ -12,7 +12,7 @@ Vaux vaux 0 {vdd}
 Ic vaux vbc 5u
 Nref vbc vbc 0 0 nmos_lvt l=20n nfin=1
 
-* band 16, fine code 63, 3.67 GHz at tt
+* band 16, fine code 63, 3.64 GHz at tt
 Ven en 0 pwl(0 0 50p 0 65p {vdd})
 Vhi hi 0 {vdd}
 Xv en 0 0 0 0 hi ifine iprop p0 p1 p2 p3 p4 p5 p6 p7 vbc vvco 0 vco
