@@ -31,11 +31,18 @@ times > times_before.txt
 # tt the spacing to ck180 and the duty are within 0.1 ps and 0.01% of their final values.
 even_rise=4
 
+# set-up search: slicers under test in each round, besides the settled one, and the first
+# round's leads (ps)
+# The first round sits on the set-up times found so far (0 to 2 ps at every corner), so that
+# a set-up time from -1 to 4 ps takes two rounds. Any other in the range takes four.
+setup_tests=3
+setup_first_leads=(-2 1 4)
+
 # clock loads that the decks hold as capacitors (fF)
 # Each is the charge that the real blocks draw from their clock over a rise, divided by the
 # supply, with the blocks driven at tt (bench/blocks/clock_loads.sp, schematic). They are gate
 # charge, so they stay fixed over the corners and do not follow cscale.
-declare -A load_other=([ck0]=4.45 [ck180]=4.30 [ck90]=0.83 [ck270]=0.83)
+declare -A load_other=([ck0]=8.15 [ck180]=6.31 [ck90]=0.98 [ck270]=0.91)
 load_slicer=0.54
 load_err=0.54
 
@@ -90,7 +97,7 @@ Vlow low 0 0
 Xbias iref vbn vbc vdd 0 bias
 Cw_vbn vbn 0 {0.15f*cscale}
 Cw_vbc vbc 0 {0.15f*cscale}
-Ven en 0 PWL(0 0 50p 0 65p {vdd})
+Ven en 0 PWL(0 0 10p 0 25p {vdd})
 SUP
 }
 
@@ -114,7 +121,7 @@ $(clocks ck0=0 ck180=0)
 .options klu method=gear reltol=1e-4 rshunt=1e9
 .control
 set num_threads=1
-tran 1p 0.95n 0 1p
+tran 1p 0.91n 0 1p
 let vmid = v(vdd)[0]/2
 meas tran tedge when v(ck0)=vmid rise=$even_rise
 let t_look = tedge - 200e-12
@@ -256,8 +263,13 @@ DECK
 }
 
 # Set-up deck
+# Slot 0 holds a data slicer whose input settles 60 ps ahead of the edge, and slots 1 and up
+# hold one slicer each with its step at a lead under test. Every round of the search runs
+# the same deck, so that the clock edge stays where the first round measured it.
 setup_deck() {
-  local t_edge=$1 t_stop=$2
+  local t_stop=$1
+  shift
+  local slot=0 t_in
   cat <<DECK
 * Data slicer set-up time at ${corner}
 .include $header
@@ -266,111 +278,124 @@ setup_deck() {
 
 $(supplies)
 
-$(clocks ck0=1)
+$(clocks ck0=$((setup_tests + 1)))
 
-* input behind the summer's 135 ohm load, -50 to +50 mVd in 5 ps, 0.5 V common mode
-* The control block moves the step's time.
-Vip ip 0 PULSE(0.475 0.525 10n 5p 5p 10n 20n)
-Vin in 0 PULSE(0.525 0.475 10n 5p 5p 10n 20n)
-Rsp ip sum_p 135
-Rsn in sum_n 135
+DECK
+  for t_in in "$@"; do
+    cat <<SLOT
+* slot $slot, input behind the summer's 135 ohm load, -50 to +50 mVd in 5 ps from $t_in s
+* The odd slicer's place is held, so dfe_sel follows the even slicer alone.
+Vip$slot ip$slot 0 PULSE(0.475 0.525 $t_in 5p 5p 10n 20n)
+Vin$slot in$slot 0 PULSE(0.525 0.475 $t_in 5p 5p 10n 20n)
+Rsp$slot ip$slot sum_p$slot 135
+Rsn$slot in$slot sum_n$slot 135
+Xse$slot sum_p$slot sum_n$slot ck0 rze_p$slot rze_n$slot qe$slot qeb$slot low low low low low low en vdd 0 slicer
+Xsel$slot rze_p$slot rze_n$slot low low d$slot db$slot en vdd 0 dfe_sel
+Cd$slot d$slot 0 {4f*cscale}
+Cdb$slot db$slot 0 {4f*cscale}
+Cqe$slot qe$slot 0 {2f*cscale}
+Cqeb$slot qeb$slot 0 {2f*cscale}
+$(for n in sum_p sum_n d db rze_p rze_n; do echo "Cw_$n$slot $n$slot 0 {0.15f*cscale*wfb}"; done)
 
-* the odd slicer's place is held, so dfe_sel follows the even slicer alone
-Xse sum_p sum_n ck0 rze_p rze_n qe qeb low low low low low low en vdd 0 slicer
-Xsel rze_p rze_n low low d db en vdd 0 dfe_sel
-Cd d 0 {4f*cscale}
-Cdb db 0 {4f*cscale}
-Cqe qe 0 {2f*cscale}
-Cqeb qeb 0 {2f*cscale}
-$(for n in sum_p sum_n d db rze_p rze_n; do echo "Cw_$n $n 0 {0.15f*cscale*wfb}"; done)
-
+SLOT
+    slot=$((slot + 1))
+  done
+  cat <<DECK
 .options klu method=gear reltol=1e-4 rshunt=1e9
 .control
 set num_threads=1
-
-* settled input: the step 60 ps before the edge
-let tin = $t_edge - 60e-12
-alter @vip[pulse] = [ 0.475 0.525 \$&tin 5p 5p 10n 20n ]
-alter @vin[pulse] = [ 0.525 0.475 \$&tin 5p 5p 10n 20n ]
 tran 1p $t_stop 0 1p
-let vmid = v(vdd)/2
-let vmid_v = vmid[0]
+let vmid_v = v(vdd)[0]/2
 set vmid_s = "\$&vmid_v"
-meas tran tedge when v(ck0)=\$vmid_s rise=1 td=$(awk -v t="$t_edge" 'BEGIN { printf "%.4e", t - 40e-12 }')
-meas tran trz_ref when v(rze_p)=\$vmid_s rise=1 td=tedge
-let ref_ps = (trz_ref - tedge)*1e12
-set tedge_s = "\$&tedge"
-set ref_s = "\$&ref_ps"
-echo "setup_reference_clock_to_rz_ps = \$&ref_ps"
-* a run need not go past the latest delay that still counts
-let t_end = tedge + 1.1*ref_ps*1e-12 + 10e-12
-set stop_s = "\$&t_end"
-destroy all
-
-* Bisect the latest start at which the slicer decides the new value with its clock-to-rz delay
-* within 10% of the settled one, between 30 and -20 ps before the edge in whole picoseconds.
-* Either end is run only when the bisection reaches it: a miss at 30 ps or a pass at -20 ps
-* leaves no set-up time in the range.
-let pass = 30
-let miss = -20
-let pass_known = 0
-let miss_known = 0
-let setup = 99
-let runs = 0
-while runs lt 12
-  if pass - miss gt 1
-    let lead = floor((pass + miss)/2)
-  else
-    if pass_known eq 0
-      let lead = pass
-    else
-      if miss_known eq 0
-        let lead = miss
-      else
-        let setup = pass
-        break
-      end
-    end
-  end
-  let tin = \$tedge_s - lead*1e-12
-  alter @vip[pulse] = [ 0.475 0.525 \$&tin 5p 5p 10n 20n ]
-  alter @vin[pulse] = [ 0.525 0.475 \$&tin 5p 5p 10n 20n ]
-  tran 1p \$stop_s 0 1p
-  let rzmax = maximum(v(rze_p))
-  set ok_s = 0
-  let dly = 0
-  if rzmax gt \$vmid_s
-    meas tran trz when v(rze_p)=\$vmid_s rise=1 td=\$tedge_s
-    let dly = (trz - \$tedge_s)*1e12
-    if dly le 1.1*\$ref_s
-      set ok_s = 1
-    end
-  end
-  echo "setup bisection: step \$&lead ps before the edge, within 10% \$ok_s, clock to rz \$&dly ps"
-  * the vectors of the run go, the loop's own live in the constant plot
-  destroy all
-  let runs = runs + 1
-  if \$ok_s eq 1
-    if lead eq miss
-      let setup = miss
-      break
-    end
-    let pass = lead
-    let pass_known = 1
-  else
-    if lead eq pass
-      let setup = 99
-      break
-    end
-    let miss = lead
-    let miss_known = 1
-  end
+let vmid = \$vmid_s
+let t_look = ${setup_edge_guess} - 40e-12
+meas tran tedge when v(ck0)=vmid rise=1 td=t_look
+echo "setup_edge_s = \$&tedge"
+DECK
+  # A slot whose rz_p never rises decided the old value, which counts as a miss.
+  for ((slot = 0; slot < $#; slot++)); do
+    cat <<SLOT
+let rzmax$slot = maximum(v(rze_p$slot))
+let delay$slot = -1
+if rzmax$slot gt vmid
+  meas tran trz$slot when v(rze_p$slot)=vmid rise=1 td=tedge
+  let delay$slot = (trz$slot - tedge)*1e12
 end
-echo "setup_transients = \$&runs"
-echo "setup_ps = \$&setup"
+echo "setup_slot${slot}_clock_to_rz_ps = \$&delay$slot"
+SLOT
+  done
+  cat <<DECK
+echo "progress: set-up round done"
 .endc
 .end
 DECK
+}
+
+# Set-up search
+# Each round tests setup_tests leads at once and cuts the candidates lo to hi into
+# setup_tests + 1 parts. hi = 31 stands for no pass up to 30 ps. Leads count from the first round's own edge. That round is placed by the
+# clock deck's edge, so its leads are a fraction of a picosecond off the whole picosecond: a
+# pass at lead a puts the set-up time at or below ceil(a), a miss above floor(a).
+setup_search() {
+  local lo=-20 hi=31 round=0 t_base=$1 t_stop=$2 n j lead t_in reference line slot
+  local -a leads times
+  while [ "$lo" -lt "$hi" ]; do
+    round=$((round + 1))
+    [ "$round" -le 6 ] || { echo "dfe: the set-up search did not close after 6 rounds" >&2; return 1; }
+    n=$((hi - lo + 1))
+    leads=()
+    [ "$round" = 1 ] && leads=("${setup_first_leads[@]}")
+    for ((j = ${#leads[@]} + 1; j <= setup_tests; j++)); do
+      lead=$((lo + (j * n + setup_tests) / (setup_tests + 1) - 1))
+      if [ "$j" -lt "$n" ] && [ "$lead" -lt "$hi" ]; then leads+=("$lead"); else leads+=(60); fi
+    done
+    times=("$(awk -v t="$t_base" 'BEGIN { printf "%.6e", t - 60e-12 }')")
+    for lead in "${leads[@]}"; do
+      times+=("$(awk -v t="$t_base" -v l="$lead" 'BEGIN { printf "%.6e", t - l*1e-12 }')")
+    done
+    setup_deck "$t_stop" "${times[@]}" > "setup$round.sp"
+    echo "dfe: set-up round $round, leads ${leads[*]} ps, set-up between $lo and $hi ps" >&2
+    local status=0
+    ngspice -b "setup$round.sp" > "setup$round.log" 2>&1 || status=$?
+    local figures=(setup_edge_s)
+    for ((slot = 0; slot <= setup_tests; slot++)); do figures+=("setup_slot${slot}_clock_to_rz_ps"); done
+    check "setup$round.log" "$status" "${figures[@]}" || return 1
+    local edge
+    edge=$(value setup_edge_s "setup$round.log")
+    [ "$round" = 1 ] && t_base=$edge
+    reference=$(value setup_slot0_clock_to_rz_ps "setup$round.log")
+    awk -v r="$reference" 'BEGIN { exit !(r > 0) }' \
+      || { echo "dfe: the settled slicer of set-up round $round did not decide the new value" >&2; return 1; }
+    if [ "$round" = 1 ]; then
+      echo "setup_reference_clock_to_rz_ps = $reference"
+      t_stop=$(awk -v t="$edge" -v r="$reference" 'BEGIN { printf "%.6e", t + 1.1*r*1e-12 + 10e-12 }')
+      reference_first=$reference
+    fi
+    # narrow lo and hi from every test slot
+    line=$(awk -v edge="$t_base" -v own="$edge" -v r="$reference_first" -v lo="$lo" -v hi="$hi" -v list="${times[*]}" \
+      -v round="$round" '
+      function ceil(x) { return x == int(x) ? x : (x > 0 ? int(x) + 1 : int(x)) }
+      function floor(x) { return x == int(x) ? x : (x > 0 ? int(x) : int(x) - 1) }
+      { delay[substr($1, 11, index($1, "_clock") - 11)] = $3 }
+      END {
+        count = split(list, t, " ")
+        for (slot = 1; slot < count; slot++) {
+          a = sprintf("%.2f", (edge - t[slot + 1])*1e12) + 0
+          if (a > 45) continue
+          ok = delay[slot] > 0 && delay[slot] <= 1.1*r
+          printf "setup round %d: step %.2f ps before the edge (%.3f ps before its own), within 10%% %d, clock to rz %.2f ps\n",
+            round, a, (own - t[slot + 1])*1e12, ok, delay[slot] > "/dev/stderr"
+          if (ok && ceil(a) < hi) hi = ceil(a)
+          if (!ok && floor(a) + 1 > lo) lo = floor(a) + 1
+        }
+        print lo, hi
+      }' <(grep -E "^setup_slot[0-9]+_clock_to_rz_ps = " "setup$round.log"))
+    read -r lo hi <<< "$line"
+    [ "$lo" -le "$hi" ] || { echo "dfe: set-up round $round passed at a shorter lead than it missed" >&2; return 1; }
+  done
+  echo "setup_transients = $round"
+  echo "setup_ps = $lo"
+  echo "progress: set-up search done"
 }
 
 # check a log
@@ -401,24 +426,33 @@ check() {
 }
 value() { awk -v n="$1" '$1 == n && $2 == "=" { print $3 }' "${@:2}"; }
 
+# CPU seconds of the children of a shell, from the output of times
+cpu_seconds() {
+  awk 'function seconds(text, parts) { split(text, parts, "m"); return parts[1] * 60 + parts[2] }
+       FNR == 2 { total = seconds($1) + seconds($2); if (FILENAME ~ /before/) before = total; else after = total }
+       END { printf "%.1f", after - before }' "$@"
+}
+
 # run the clock deck
 echo "dfe: finding the clock edges" >&2
 status_clock=0
-ngspice -b clock.sp > clock.log 2>&1 || status_clock=$?
+(ngspice -b clock.sp > clock.log 2>&1; status=$?; times > clock.times; exit $status) || status_clock=$?
 check clock.log "$status_clock" clock_edge_s clock_odd_before_s
 t_edge=$(value clock_edge_s clock.log)
 t_odd=$(value clock_odd_before_s clock.log)
+setup_edge_guess=$t_edge
 
-# write and run the loop and set-up decks, one thread each
+# run the loop deck beside the set-up search, one thread each
 t_step=$(awk -v t="$t_odd" 'BEGIN { printf "%.4e", t + 10e-12 }')
 loop_deck "$t_edge" "$t_step" "$(awk -v t="$t_edge" 'BEGIN { printf "%.4e", t + 630e-12 }')" > loop.sp
-setup_deck "$t_edge" "$(awk -v t="$t_edge" 'BEGIN { printf "%.4e", t + 90e-12 }')" > setup.sp
-echo "dfe: timing the loop and bisecting the set-up time" >&2
+echo "dfe: timing the loop and searching the set-up time" >&2
 status_loop=0
 status_setup=0
-{ ngspice -b loop.sp > loop.log 2>&1 || status_loop=$?; echo "$status_loop" > loop.status; } &
+{ (ngspice -b loop.sp > loop.log 2>&1; status=$?; times > loop.times; exit $status) || status_loop=$?
+  echo "$status_loop" > loop.status; } &
 loop_job=$!
-ngspice -b setup.sp > setup.log 2>&1 || status_setup=$?
+(setup_search "$t_edge" "$(awk -v t="$t_edge" 'BEGIN { printf "%.6e", t + 90e-12 }')" > setup.txt
+ status=$?; times > setup.times; exit $status) || status_setup=$?
 wait $loop_job || true
 status_loop=$(cat loop.status 2> /dev/null || echo "no status")
 times > times_after.txt
@@ -426,16 +460,19 @@ times > times_after.txt
 check loop.log "$status_loop" dfe_t90_ps dfe_t98_ps dfe_clock_to_rz_ps dfe_clock_to_d_ps dfe_clock_to_d_zero_ps \
   dfe_half_rate_ps dfe_half_period_ps dfe_ck0_duty_pct dfe_ck_overlap_ps dfe_edge_offset_ps dfe_period_change_pct \
   dfe_half_rate_change_ps dfe_step_mv dfe_first_input_mv
-check setup.log "$status_setup" setup_reference_clock_to_rz_ps setup_transients setup_ps
+[ "$status_setup" = 0 ] || { echo "dfe: the set-up search stopped (exit $status_setup)" >&2; exit 1; }
+for figure in setup_reference_clock_to_rz_ps setup_transients setup_ps; do
+  grep -q -E "^$figure = -?[0-9]" setup.txt || { echo "dfe: the set-up search gave no $figure" >&2; exit 1; }
+done
 for file in loop_full.txt loop_step.txt; do
   [ -s "$file" ] || { echo "dfe: $file is missing" >&2; exit 1; }
 done
 
 # report and judge the figures
-grep -E "^(dfe_[a-z0-9_]+|setup_[a-z_]+) = " loop.log setup.log -h
-setup=$(value setup_ps setup.log)
-# A set-up of 99 means that the slicer missed even 30 ps ahead, -20 that it never missed.
-awk -v s="$setup" 'BEGIN { exit !(s < 40 && s > -20) }' || { echo "dfe: no set-up time found between -20 and 30 ps (setup_ps = $setup)" >&2; exit 1; }
+grep -E "^(dfe_[a-z0-9_]+|setup_[a-z_]+) = " loop.log setup.txt -h
+setup=$(value setup_ps setup.txt)
+# A set-up of 31 means that the slicer missed even 30 ps ahead, -20 that it never missed.
+awk -v s="$setup" 'BEGIN { exit !(s < 31 && s > -20) }' || { echo "dfe: no set-up time found between -20 and 30 ps (setup_ps = $setup)" >&2; exit 1; }
 t90=$(value dfe_t90_ps loop.log)
 t98=$(value dfe_t98_ps loop.log)
 d_ps=$(value dfe_clock_to_d_ps loop.log)
@@ -460,7 +497,7 @@ awk -v t90="$t90" -v t98="$t98" -v s="$setup" -v h="$half_rate" 'BEGIN {
   printf "margin90_ps = %.2f\nmargin98_ps = %.2f\nmargin98_at_125_ps = %.2f\n", h - s - t90, h - s - t98, 125 - s - t98 }'
 
 # CPU of every ngspice run, from the shell
-cpu=$(awk 'function seconds(text, parts) { split(text, parts, "m"); return parts[1] * 60 + parts[2] }
-           FNR == 2 { total = seconds($1) + seconds($2); if (FILENAME ~ /after/) after = total; else before = total }
-           END { printf "%.1f", after - before }' times_before.txt times_after.txt)
-echo "dfe_cpu_s = $cpu"
+echo "dfe_cpu_clock_s = $(cpu_seconds /dev/null clock.times)"
+echo "dfe_cpu_loop_s = $(cpu_seconds /dev/null loop.times)"
+echo "dfe_cpu_setup_s = $(cpu_seconds /dev/null setup.times)"
+echo "dfe_cpu_s = $(cpu_seconds times_before.txt times_after.txt)"
