@@ -33,8 +33,8 @@ even_rise=4
 
 # set-up search: slicers under test in each round, besides the settled one, and the first
 # round's leads (ps)
-# The first round sits on the set-up times found so far (0 to 2 ps at every corner), so that
-# a set-up time from -1 to 4 ps takes two rounds. Any other in the range takes four.
+# The first round sits on the set-up times found so far (-1 to 2 ps over the corners), so
+# that a set-up time from -1 to 3 ps takes two rounds. Any other in the range takes up to four.
 setup_tests=3
 setup_first_leads=(-2 1 4)
 

@@ -31,7 +31,7 @@ The loop deck holds two copies of the loop on the same clocks, each with `summer
 
 The set-up deck holds four data slicers on `ck0`, each into its own `dfe_sel` and with its input behind the summer's 135 ohm load. Each input steps by 5 ps from -50 to +50 mVd at its own time before the timed edge. The first slicer's step comes 60 ps ahead, and its clock-to-rz delay is the settled reference. The set-up time is the latest start at which a slicer still decides the new value with its clock-to-rz delay within 10% of that reference.
 
-A k-ary search finds the set-up time to the picosecond between 30 and -20 ps ahead of the edge. Each round is one transient of the same deck with three leads under test. The first round tests 4, 1 and -2 ps, around the set-up times found so far (0 to 2 ps at every corner), and every later round cuts the remaining leads into four equal parts. A set-up time from -1 to 4 ps then takes two rounds, and any other in the range takes four. The first round is placed by the clock deck's edge, so its leads come out a fraction of a picosecond off the whole picosecond of its own edge. A pass at such a lead counts for the next whole picosecond, and a miss for the one below it. The later rounds are placed on the first round's edge. Like the bisection that it replaced, the search takes a pass at one lead to mean a pass at every longer lead. At tt it gives the same set-up time as that bisection, with the same clock-to-rz delays at 1 and 0 ps to 0.02 ps.
+A k-ary search finds the set-up time to the picosecond between 30 and -20 ps ahead of the edge. Each round is one transient of the same deck with three leads under test. The first round tests 4, 1 and -2 ps, around the set-up times found so far (-1 to 2 ps over the corners), and every later round cuts the remaining leads into four equal parts. A set-up time near those leads (from -1 to 3 ps at any corner so far) then takes two rounds, and any other in the range takes up to four. The first round is placed by the clock deck's edge, so its leads come out a fraction of a picosecond off the whole picosecond of its own edge. A pass at such a lead counts for the next whole picosecond, and a miss for the one below it. The later rounds are placed on the first round's edge. Like the bisection that it replaced, the search takes a pass at one lead to mean a pass at every longer lead. At tt it gives the same set-up time as that bisection (1 ps), with clock-to-rz delays within 0.1 ps of the bisection's at the same leads.
 
 ## Figures
 

@@ -15,4 +15,4 @@ Every slicer still draws 0.54 fF. `ck0` carries more than `ck180` because the de
 
 With the old values the dfe bench at tt measured the half-rate budget 1.7 ps longer than half the ck0 period (127.68 against 126.01 ps) and showed ck0 falling 1.5 ps before ck180 rose. With the measured values it gives 125.43 ps against 126.01 ps and 1.27 ps of overlap, which agrees with the clock path testbench, where ck180 is 0.12 ps early with every real block on the clocks. The margin to 98% falls by about 2 ps. The loop's own settling moved by 0.1 ps, and the set-up time stayed at 1 ps.
 
-The runs were `signoff sim signoff/rx_lane.toml dfe --corner tt` on commit 1ed6e2d with the old values (margin 81.91 ps) and on the bench with the new values (see `doc/runs/dfe_tt.txt`).
+The figures with the old values are from `signoff sim signoff/rx_lane.toml dfe --corner tt` on commit 1ed6e2d (margin 81.91 ps, not recorded), and those with the new values from the record `dfe_tt.txt` (commit c41aa34, margin 79.77 ps).
