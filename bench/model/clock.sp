@@ -75,6 +75,7 @@ Cw_en_err en_err 0 {0.15f*cscale}
 * step (0.14% lower at 2 ps than at 1 ps, at tt) and the model must run at the lane's
 * frequency. Gmin stepping stays on: without it the operating point fails at ss_cold.
 .options method=gear reltol=1e-3 rshunt=1e9
+.options klu
 .control
 set num_threads=1
 save v(ck0) v(ck_err) v(vdd)

@@ -57,6 +57,7 @@ Cw_db db 0 {0.15f*cscale*wfb}
 * A 2 ps maximum step moves every delay by less than 0.3 ps against 1 ps at tt, at two
 * thirds of the CPU time.
 .options method=gear reltol=1e-3 gminsteps=0 rshunt=1e9
+.options klu
 .control
 set num_threads=1
 tran 1p 1.8n 0 2p

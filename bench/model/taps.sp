@@ -60,6 +60,7 @@ Cw_db db 0 {0.15f*cscale*wfb}
 * Keep gmin stepping, which the lane skips, because without it the operating point after
 * an alter meets a singular matrix at vbc.
 .options method=gear reltol=1e-3 rshunt=1e9
+.options klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -39,66 +39,78 @@ header_at() {
   sed -e "s/^\.temp .*/.temp $at_temp/" -e "s/^\.param vdd=.*/.param vdd=$at_vdd/" "$SIGNOFF_HEADER" > "$name"
 }
 
-# steps over bands, snaking so that each band step is small
-# A change of band bit 3 or 4 dips vring for about 0.4 ns, and a change of the fine code
-# disturbs vlsb in the fine DAC, which recovers with a time constant of about 1.6 ns, so the
-# measurement starts later after both. The code changes are written to NAME.changes.
+# steps over bands for one fine code
+# A change of band bit 3 or 4 dips vring for about 0.4 ns, so the measurement starts later
+# after one. Every fine code runs as its own transient from t = 0 with the same steps, because
+# a fine code step disturbs vlsb in the fine DAC, which recovers with a time constant of about
+# 1.6 ns. The band changes are written to NAME.changes.
 write_steps() {
-  local out=$1 first=$2 last=$3
+  local name=$1 first=$2 last=$3 code
   awk -v l=$lead -v settle=$settle -v p0=$slow_band0 -v p31=$slow_band31 -v first=$first -v last=$last \
-      -v codes="${fine_codes[*]}" -v changes="${out%.steps}.changes" '
+      -v changes="$name.changes" '
     BEGIN {
-      n = split(codes, fine, " ")
       t = l
-      previous = -1
-      for (k = 1; k <= n; k++)
-        for (i = first; i <= last; i++) {
-          b = (k % 2 == 1) ? i : first + last - i
-          extra = 0
-          if (i == first && k > 1)
-            extra = 3.5e-9
-          else if (previous >= 0 && int(b / 8) != int(previous / 8))
-            extra = 0.35e-9
-          else if (previous >= 0 && int(b / 4) != int(previous / 4))
-            extra = 0.1e-9
-          length_s = settle + 1.3 * (p0 + (p31 - p0) * b / 31)
-          printf "%.6e %d %d\n", t, b, fine[k] > changes
-          printf "%.6e %.6e %d %d\n", t + extra, t + extra + length_s, b, fine[k]
-          t += extra + length_s
-          previous = b
-        }
-    }' > "$out"
+      for (b = first; b <= last; b++) {
+        extra = 0
+        if (b > first && int(b / 8) != int((b - 1) / 8))
+          extra = 0.35e-9
+        else if (b > first && int(b / 4) != int((b - 1) / 4))
+          extra = 0.1e-9
+        length_s = settle + 1.3 * (p0 + (p31 - p0) * b / 31)
+        printf "%.6e %d\n", t, b > changes
+        printf "%.6e %.6e %d\n", t + extra, t + extra + length_s, b
+        t += extra + length_s
+      }
+    }' > "$name.plan"
+  for code in "${fine_codes[@]}"; do
+    awk -v code="$code" '{ print $0, code }' "$name.plan" > "$name.f$code.steps"
+  done
 }
 
-# code bits as sources with real edges into 1 kohm
+# band bits as sources with real edges into 1 kohm, fine bits held
 write_codes() {
-  local steps=$1 out=$2
-  awk -v edge=$edge '
+  local changes=$1 out=$2
+  awk -v edge=$edge -v fine="${fine_codes[0]}" '
     function level(code, bit) { return int(code / 2 ^ bit) % 2 }
-    { start[NR] = $1; band[NR] = $2; fine[NR] = $3; n = NR }
+    { start[NR] = $1; band[NR] = $2; n = NR }
     END {
-      for (bit = 0; bit < 13; bit++) {
-        name = bit < 5 ? "b" bit : "c" (bit - 5)
-        code1 = bit < 5 ? band[1] : fine[1]
-        old = level(code1, bit < 5 ? bit : bit - 5)
-        line = sprintf("V%s %ss 0 PWL(0 %s", name, name, old ? "{vdd}" : "0")
+      for (bit = 0; bit < 5; bit++) {
+        old = level(band[1], bit)
+        line = sprintf("Vb%d b%ds 0 PWL(0 %s", bit, bit, old ? "{vdd}" : "0")
         for (k = 2; k <= n; k++) {
-          value = level(bit < 5 ? band[k] : fine[k], bit < 5 ? bit : bit - 5)
+          value = level(band[k], bit)
           if (value != old) {
             line = line sprintf("\n+ %.6e %s %.6e %s", start[k], old ? "{vdd}" : "0", start[k] + edge, value ? "{vdd}" : "0")
             old = value
           }
         }
         print line ")"
-        printf "R%s %ss %s 1k\n", name, name, name
+        printf "Rb%d b%ds b%d 1k\n", bit, bit, bit
       }
-    }' "$steps" > "$out"
+      for (bit = 0; bit < 8; bit++) {
+        printf "Vc%d c%ds 0 %s\n", bit, bit, level(fine, bit) ? "{vdd}" : "0"
+        printf "Rc%d c%ds c%d 1k\n", bit, bit, bit
+      }
+    }' "$changes" > "$out"
+}
+
+# one transient a fine code, each from its own operating point
+write_runs() {
+  local name=$1 deck_vdd=$2 stop=$3
+  awk -v name="$name" -v vdd="$deck_vdd" -v stop="$stop" -v codes="${fine_codes[*]}" 'BEGIN {
+    n = split(codes, code, " ")
+    for (k = 1; k <= n; k++) {
+      for (bit = 0; bit < 8; bit++) printf "alter vc%d dc = %s\n", bit, (int(code[k] / 2 ^ bit) % 2) ? vdd : 0
+      printf "tran 1p %s 0 3p\n", stop
+      printf "wrdata %s.f%d.txt v(ck0) v(ck90) v(ck180) v(ck270)\n", name, code[k]
+    }
+  }'
 }
 
 # deck of the vco as the lane drives and loads it
 write_deck() {
-  local name=$1 header=$2 stop
-  stop=$(awk 'END { printf "%.4e", $2 }' "$name.steps")
+  local name=$1 header=$2 deck_vdd=$3 stop
+  stop=$(awk 'END { printf "%.4e", $2 }' "$name.plan")
   write_codes "$name.changes" "$name.codes"
   cat > "$name.sp" <<DECK
 * vco band steps, $name
@@ -135,14 +147,14 @@ Cl_ck270 ck270 0 8f
 Cl_ck_err ck_err 0 3f
 
 .options method=gear reltol=1e-3 rshunt=1e9
+.options klu
 .control
 set num_threads=1
-save v(ck0) v(ck90) v(ck180) v(ck270)
-tran 1p $stop 0 3p
-rusage
 set wr_singlescale
 set wr_vecnames
-wrdata $name.txt v(ck0) v(ck90) v(ck180) v(ck270)
+save v(ck0) v(ck90) v(ck180) v(ck270)
+$(write_runs "$name" "$deck_vdd" "$stop")
+rusage
 .endc
 .end
 DECK
@@ -161,7 +173,10 @@ simulate() {
   if grep -q -i "singular matrix" "$name.log" && ! grep -q "gmin stepping completed" "$name.log"; then
     echo "vco: singular matrix in $name" >&2; exit 1
   fi
-  [ -s "$name.txt" ] || { echo "vco: $name wrote no waveform" >&2; exit 1; }
+  local code
+  for code in "${fine_codes[@]}"; do
+    [ -s "$name.f$code.txt" ] || { echo "vco: $name wrote no waveform at fine code $code" >&2; exit 1; }
+  done
   awk '{ print $1 + $2 }' "$name.time" > "$name.cpu"
   echo "vco: $name took $(cat "$name.cpu") CPU s" >&2
 }
@@ -169,16 +184,19 @@ simulate() {
 # measure one deck into a band table
 table() {
   local name=$1
-  "$meas/vco_bands" --wave "$name.txt" --clocks 'v(ck0),v(ck90),v(ck180),v(ck270)' --threshold "$(awk -v v="$2" 'BEGIN { print v / 2 }')" \
-    --steps "$name.steps" --settle "$settle" --fine-codes 0,128,255 --table-out "$name.table" --figures "$3" > "$name.figures" \
+  local waves steps
+  waves=$(printf "$name.f%s.txt," "${fine_codes[@]}")
+  steps=$(printf "$name.f%s.steps," "${fine_codes[@]}")
+  "$meas/vco_bands" --wave "${waves%,}" --clocks 'v(ck0),v(ck90),v(ck180),v(ck270)' --threshold "$(awk -v v="$2" 'BEGIN { print v / 2 }')" \
+    --steps "${steps%,}" --settle "$settle" --fine-codes "$(IFS=,; echo "${fine_codes[*]}")" --table-out "$name.table" --figures "$3" > "$name.figures" \
     2> "$name.progress" || { cat "$name.progress" >&2; exit 1; }
 }
 
 printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
 
 # band table at the corner
-write_steps bands.steps 0 31
-write_deck bands "$SIGNOFF_HEADER"
+write_steps bands 0 31
+write_deck bands "$SIGNOFF_HEADER" "$vdd"
 echo "vco: stepping 32 bands at fine codes ${fine_codes[*]}" >&2
 simulate bands
 table bands "$vdd" yes
@@ -211,20 +229,20 @@ if [ -n "$other_temp" ]; then
 
   # band windows, five bands where the band is chosen there
   around() { local b=$1 w=$2; echo $((b - w < 0 ? 0 : b - w)) $((b + w > 31 ? 31 : b + w)); }
-  write_steps far.steps $(around "$band" "$window")
-  write_deck far far.header
+  write_steps far $(around "$band" "$window")
+  write_deck far far.header "$vdd"
   supply_first=$((band - 2 < 0 ? 0 : band - 2))
   supply_last=$((band + 2 > 31 ? 31 : band + 2))
-  write_steps supply.steps $supply_first $supply_last
-  write_deck supply supply.header
+  write_steps supply $supply_first $supply_last
+  write_deck supply supply.header "$other_vdd"
   simulate far
   simulate supply
   table far "$vdd" $([ "$window" != 0 ] && echo yes || echo no)
   table supply "$other_vdd" yes
   supply_band=$(awk '$1 == "nearest_band" { print $3 }' supply.figures)
   [ -n "$supply_band" ] || { echo "vco: no nearest band at $other_vdd V" >&2; exit 1; }
-  write_steps supply_far.steps $(around "$supply_band" "$window")
-  write_deck supply_far supply_far.header
+  write_steps supply_far $(around "$supply_band" "$window")
+  write_deck supply_far supply_far.header "$other_vdd"
   simulate supply_far
   table supply_far "$other_vdd" $([ "$window" != 0 ] && echo yes || echo no)
   cat far.progress supply.progress supply_far.progress >&2

@@ -240,3 +240,61 @@ TEST_CASE("wave_stats tool gives the known window figures", "[tools][wave_stats]
                                   "--to", "3e-9", "--name", "supply"})
               .status != 0);
 }
+
+namespace {
+
+// Clock of v(ck0) with 2 ps edges whose frequency follows the steps (start, frequency) from t = 0
+std::string clock_wave(const std::vector<std::pair<double, double>>& pieces, double end)
+{
+    std::ostringstream text;
+    text << "time v(ck0)\n";
+    double t = 0;
+    double level = 0;
+    while (t < end) {
+        double frequency = pieces.front().second;
+        for (const auto& [from, f] : pieces)
+            if (t >= from)
+                frequency = f;
+        text << t << ' ' << level << '\n';
+        level = 0.7 - level;
+        text << t + 2e-12 << ' ' << level << '\n';
+        t += 0.5 / frequency;
+    }
+    return text.str();
+}
+
+}  // namespace
+
+TEST_CASE("vco_bands joins one wave a fine code into one table", "[tools][vco]")
+{
+    // Bands 0 and 1 from 0 and 2 ns in every wave, each wave at its own fine code
+    ScratchFolder folder;
+    std::map<int, std::pair<double, double>> ghz = {{0, {3.8, 4.1}}, {128, {3.9, 4.2}}, {255, {4.0, 4.3}}};
+    std::string waves, steps;
+    for (const auto& [code, pair] : ghz) {
+        std::string name = "f" + std::to_string(code);
+        waves += (waves.empty() ? "" : ",") +
+                 folder.file(name + ".txt", clock_wave({{0, pair.first * 1e9}, {2e-9, pair.second * 1e9}}, 4e-9));
+        steps += (steps.empty() ? "" : ",") +
+                 folder.file(name + ".steps", "0 2e-9 0 " + std::to_string(code) + "\n2e-9 4e-9 1 " +
+                                                  std::to_string(code) + "\n");
+    }
+    std::vector<std::string> arguments = {"--wave", waves, "--clocks", "v(ck0)", "--threshold", "0.35", "--steps",
+                                          steps, "--settle", "0.3e-9", "--table-out", folder.path("table.txt")};
+    Run run = run_tool("vco_bands", arguments);
+    REQUIRE(run.status == 0);
+    CHECK(run.figures.at("nearest_band") == 0);
+    CHECK(run.figures.at("nearest_band_ghz") == Approx(3.9).epsilon(1e-3));
+    CHECK(run.figures.at("overlap_pct") == Approx((4.0 - 4.1) / 4.0 * 100).epsilon(1e-2));
+    std::string table = read_text(folder.path("table.txt"));
+    CHECK(table.find("0 255 4.0") != std::string::npos);
+    CHECK(table.find("1 0 4.1") != std::string::npos);
+
+    // One steps file short of the waves
+    arguments[7] = steps.substr(0, steps.rfind(','));
+    CHECK(run_tool("vco_bands", arguments).status != 0);
+
+    // A wave whose steps name a fine code outside the table
+    arguments[7] = steps.substr(0, steps.rfind(',')) + "," + folder.file("bad.steps", "0 2e-9 0 64\n2e-9 4e-9 1 64\n");
+    CHECK(run_tool("vco_bands", arguments).status != 0);
+}

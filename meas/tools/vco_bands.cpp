@@ -14,19 +14,29 @@ int main(int argc, char** argv)
         Options options(argc, argv, {"wave", "clocks", "threshold", "steps", "settle", "target", "fine-codes",
                                      "table-out", "figures"});
 
-        // Read steps and clock
-        auto steps = read_steps(options.text("steps"));
-        Wave wave = Wave::load(options.text("wave"));
-        std::vector<Trace> clocks;
-        for (const std::string& name : split_list(options.text("clocks")))
-            clocks.push_back(wave.trace(name));
+        // Pair the waves with their steps
+        auto waves = split_list(options.text("wave"));
+        auto step_files = split_list(options.text("steps"));
+        if (waves.size() != step_files.size())
+            throw Error("--wave names " + std::to_string(waves.size()) + " files and --steps " +
+                        std::to_string(step_files.size()) + ", one steps file a wave is needed");
+        auto clock_names = split_list(options.text("clocks"));
         double target = options.number("target", 4e9);
         auto codes = split_list(options.text("fine-codes", "0,128,255"));
         if (codes.size() != 3)
             throw Error("--fine-codes takes three codes, low, middle and high");
 
-        // Measure every step
-        auto points = measure_steps(clocks, options.number("threshold"), steps, options.number("settle"));
+        // Measure every step of every wave
+        std::vector<TablePoint> points;
+        for (std::size_t i = 0; i < waves.size(); ++i) {
+            auto steps = read_steps(step_files[i]);
+            Wave wave = Wave::load(waves[i]);
+            std::vector<Trace> clocks;
+            for (const std::string& name : clock_names)
+                clocks.push_back(wave.trace(name));
+            auto measured = measure_steps(clocks, options.number("threshold"), steps, options.number("settle"));
+            points.insert(points.end(), measured.begin(), measured.end());
+        }
         for (const TablePoint& point : points) {
             char line[80];
             std::snprintf(line, sizeof line, "band %2d fine %3d  %.4f GHz", point.band, point.fine,
