@@ -12,7 +12,9 @@ meas=$root/build/meas
 
 # code plan
 fine_codes=(0 128 255)
-lead=0.5e-9
+# The first step of each transient starts 1 ns in, because the ring runs 0.2 to 0.4% fast
+# for about a nanosecond after en rises (0.18% at band 28 and 0.27% at band 0 from 0.6 ns, at tt).
+lead=1e-9
 settle=0.1e-9
 # A step holds the settling time and 1.3 periods at the slowest temperature and supply of the
 # process, so each step has a whole period of one of the four clock phases.
