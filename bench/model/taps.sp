@@ -109,6 +109,7 @@ echo "progress: DT tap done"
 * the record at every code.
 * The runs take a 5 ps maximum step, which costs half the CPU time of 2 ps. Against 1 ps,
 * the response at tau codes 0 and 15 moves at most 1.1 mV near the d edge, 0.1 mV rms, at tt.
+* A 10 ps step moves it as far again from 5 ps (1.08 mV near the d edge at tau code 0, at tt).
 alter viw dc=$vh
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let c = $code
