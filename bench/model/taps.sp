@@ -58,9 +58,9 @@ Cw_d d 0 {0.15f*cscale*wfb}
 Cw_db db 0 {0.15f*cscale*wfb}
 
 * Keep gmin stepping, which the lane skips, because without it the operating point after
-* an alter meets a singular matrix at vbc.
+* an alter meets a singular matrix at vbc. Keep the default solver too, because with KLU
+* gmin stepping fails at tt and only source stepping finds the operating point.
 .options method=gear reltol=1e-3 rshunt=1e9
-.options klu
 .control
 set num_threads=1
 set wr_singlescale
