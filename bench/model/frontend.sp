@@ -48,11 +48,11 @@ Cw_sum_n sum_n 0 {0.15f*cscale*wfb}
 Cw_pad_p pad_p 0 {0.15f*cscale}
 Cw_pad_n pad_n 0 {0.15f*cscale}
 
-* Use the lane's options, so the model is fitted to the same numerics.
+* Use the lane's options, so the model is fitted to the same numerics. Keep the default
+* solver, because with KLU the first Newton step at ff_cold is singular (n.xiir.nmux_np1#t).
 * The maximum step comes from characterize.sh: 3 ps on the 18 dB channel, as in the lane,
 * and 2 ps on the 6 dB channel, whose sharper edges cost as much at 3 ps and move further.
 .options method=gear reltol=1e-3 gminsteps=0 rshunt=1e9
-.options klu
 .control
 set num_threads=1
 save v(sum_p) v(sum_n) v(xctle.sp) v(xctle.sn)
