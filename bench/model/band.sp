@@ -57,7 +57,6 @@ Cw_en_err en_err 0 {0.15f*cscale}
 * t = 0 as in the lane, because after a code step the fine DAC takes over 2 ns to settle
 * within 0.1%.
 .options method=gear reltol=1e-3 rshunt=1e9
-.options klu
 .control
 set num_threads=1
 save v(ck0) v(vdd)

@@ -74,8 +74,9 @@ Cw_en_err en_err 0 {0.15f*cscale}
 * Keep the lane's 3 ps maximum step, because the ring's simulated frequency moves with the
 * step (0.14% lower at 2 ps than at 1 ps, at tt) and the model must run at the lane's
 * frequency. Gmin stepping stays on: without it the operating point fails at ss_cold.
+* The default solver stays too, because KLU moved band 16 at fine 192 by 10 kHz at tt,
+* which moved the model's BER margin by 0.33 mV, and saved no CPU time.
 .options method=gear reltol=1e-3 rshunt=1e9
-.options klu
 .control
 set num_threads=1
 save v(ck0) v(ck_err) v(vdd)
