@@ -127,7 +127,7 @@ Second review
 Review of the typical lane
 --------------------------
 
-The typical lane was read against its netlists and tried at the other corners with short runs. Each finding below was fixed at its cause or is listed in ``signoff/pending`` with its reason. Rows O1 to O6 come from a separate review of the enable change (T1), made from the specification, the plan and the netlists with about 40 short lane decks of its own. Rows V1 and V2 are notes of the same reviewer on the VCO, made on its netlist before its last two changes, since the VCO change added no block, port or clock and needed no review of its own. Figures are from the schematic.
+The typical lane was read against its netlists and tried at the other corners with short runs. Each finding below was fixed at its cause or is listed in ``signoff/pending`` with its reason. Rows O1 to O6 come from a separate review of the enable change (T1), made from the specification, the plan and the netlists with about 40 short lane decks of its own. Rows K1 and K2 are notes of the same reviewer on the VCO, made on its netlist before its last two changes, since the VCO change added no block, port or clock and needed no review of its own. Figures are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -243,12 +243,12 @@ The typical lane was read against its netlists and tried at the other corners wi
      - Low
      - The same NAND keeper with ``en`` as the slicers.
      - The lane operating point.
-   * - V1
+   * - K1
      - The lower ring swing (0.38 to 0.48 V) stretches the high phase of the slicer clocks: at ff, 0.735 V, 125 C the ck0 duty cycle is 67.5%, and d falls 66.6 ps after ck180 against 42.0 ps with the earlier ring.
      - Degrades the DFE loop timing
-     - Not fixed. The ring phases need a trip point near their own mid-swing at the clock buffer's input.
-     - Pending ``vco_clock_duty``.
-   * - V2
+     - Fixed later by the tail-free first stage of ``clkbuf`` (row V2 of the review of the lane at every corner).
+     - The clock bench's duty rows at every corner.
+   * - K2
      - The drift room is measured only where 4 GHz happens to fall within its band. At ss, a lock up to half a band step below mid-scale would leave about 9 fine codes after cooling.
      - Margin near the rail
      - Not fixed. The bench should print the room for the worst position within a band.
@@ -318,3 +318,48 @@ These findings came from doubling the wire load on the summer and DT feedback ne
      - Blocks the model and lane at tt
      - A deck fails only on a singular matrix that no completed gmin stepping follows (``doc/notes/model-taps-singular-first-step.md``).
      - The model and lane benches at every corner.
+
+Review of the lane at every corner
+----------------------------------
+
+The lane, its logic and its model were read and partly rerun once all four corners had run with the doubled wire loads. Each finding was shown with a short deck, a closed-loop run on the model or arithmetic on the committed records. Rows V1, V2 and V10 to V13 are fixed here. Rows V3 to V9 and V14 concern the error slicer, calibration, the lock flag, the lock time, the model's parameters and the flow, and stay open until those parts are built. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Every ``dmx_flop`` took its complement clock from the opposite VCO phase. At ff_cold the buffered clocks ran at 65.5% duty, ``ck0`` and ``ck180`` were both high for about 38 ps after each ``ck180`` rise, and a ``ck180`` shift flop overwrote a 0 between two 1s. The lane made 16 errors in 136 bits at ff_cold, every one a 0 read as 1. The demux deck drove ideal complementary clocks and could not see it.
+     - Blocks ``prbs7`` at ff_cold
+     - Every flop of the demux, retimers and word flops included, makes its complement clock with its own 1-fin inverter. Dummy inverters keep the demux loads on ``ck0`` and ``ck180``, and on ``ck90`` and ``ck270``, equal (``doc/notes/demux-opposite-phase-complement.md``).
+     - ``make demux-duty``: the demux deck at 50% and 67.5% duty at the four corners with isolated zeros and ones in every stream (``doc/runs/demux_*_duty*.txt``, 0 errors; the old demux failed 48 reads at ff_cold, 67.5%). The clock bench in CI (row ``demux_errors``) and the lane at ff_cold (0 errors in 136 bits, ``doc/runs/lane_ff_cold.txt``).
+   * - V2
+     - The first inverter of each clock tripped near 0.35 V while the ring swings from 0 to 0.38 to 0.48 V, so ``ck0`` ran at about 60% duty at tt and 65.5% at ff_cold, with ``ck0`` and ``ck180`` overlapping. No bench drove the slicers or the DFE loop with the buffer's own clocks.
+     - Degrades the DFE loop timing and slicer precharge at every corner
+     - ``clkbuf`` decides each edge on a complementary ring pair with a tail-free stage (slvt NMOS pair on ``vss``, cross-coupled weak PMOS loads), then restores to full swing, so each edge is set by the rising edge of one phase and the ring's half-period symmetry gives 50% duty (``doc/notes/clkbuf-mid-swing.md``).
+     - The clock bench in CI at every corner (rows ``clock_duty_low`` and ``clock_duty_high``, 50 ± 3%), the clock path deck at five corners including ff, 0.735 V, 125 C (49.45 to 50.95%), and the dfe bench, which now runs on clocks from ``clkbuf`` (row ``dfe_tap_margin``).
+   * - V10
+     - CI took 13 814 CPU s, and a clean clone pinned to two cores took 6 650 s of the 120-minute limit before the clock bench, the error-slicer sweep and the flow were added.
+     - Blocks landing on a two-core machine
+     - KLU in the lane, vco, dfe and clock decks, a 32-bit lane preamble sized from the phase's settling bit, one transient a fine code in the vco bench, a k-ary set-up search in the dfe bench, and each circuit fault aimed at one corner beside its locked row.
+     - ``.ci/run``'s CPU line and the pending row ``ci_cpu``.
+   * - V11
+     - With ``prbs7`` pending for ff_cold, a new error at another corner showed as open, not as a failure.
+     - Degrades CI as a guard
+     - ``prbs7`` is met at the four corners after V1 and V2, and leaves the pending list.
+     - Row ``prbs7`` at every corner in CI.
+   * - V12
+     - The plan's own bench caps at four corners added up to more than its 9 000 CPU s budget.
+     - Blocks landing on two cores
+     - The budget is 11 000 CPU s, with the clock bench and the error slicer counted.
+     - ``.ci/run``'s CPU line (pending ``ci_cpu`` while it is over).
+   * - V13
+     - A crossing-based clock stage with a tail has no headroom: the pair crosses at 0.20 to 0.235 V, below an NMOS pair's Vgs, and a PMOS pair leaves 87 mV for its tail at ss_cold, 0.665 V.
+     - Blocks the duty row at the slow corners
+     - The first stage has no tail stack (V2).
+     - The clock bench's ``headroom_mv`` at every corner, and the clock path deck (73 mV at ff_cold, 104 mV at ff, 0.735 V, 125 C, 113 mV at tt).

@@ -233,8 +233,15 @@ if [ -n "$other_temp" ]; then
   around() { local b=$1 w=$2; echo $((b - w < 0 ? 0 : b - w)) $((b + w > 31 ? 31 : b + w)); }
   write_steps far $(around "$band" "$window")
   write_deck far far.header "$vdd"
-  supply_first=$((band - 2 < 0 ? 0 : band - 2))
-  supply_last=$((band + 2 > 31 ? 31 : band + 2))
+  # The supply deck's five bands lie on the side that the other supply moves the ring to,
+  # because at ff_cold the band that lands on 4 GHz at 0.665 V is three bands above the corner's.
+  if awk -v a="$other_vdd" -v b="$vdd" 'BEGIN { exit !(a < b) }'; then
+    supply_first=$band
+    supply_last=$((band + 4 > 31 ? 31 : band + 4))
+  else
+    supply_first=$((band - 4 < 0 ? 0 : band - 4))
+    supply_last=$band
+  fi
   write_steps supply $supply_first $supply_last
   write_deck supply supply.header "$other_vdd"
   simulate far
