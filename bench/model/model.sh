@@ -86,7 +86,12 @@ refine_band() {
   echo "model: measuring band $band at fine $fines" >&2
   (cd "$folder" && TIMEFORMAT='%U %S' && { time ngspice -b band.sp > ngspice.log 2>&1; } 2> cpu.txt) ||
     { echo "model: ngspice stopped on the band deck" >&2; tail -5 "$folder/ngspice.log" >&2; exit 1; }
-  if grep -q -i -E "aborted|timestep too small|singular matrix|error|failed" "$folder/ngspice.log"; then
+  # A gmin stepping that fails is only a note when source stepping then completes the
+  # operating point, as it does for the band deck at ff_cold with the cross-coupled clkbuf stage.
+  if grep -v -i -E '(gmin|source) stepping (failed|completed)' "$folder/ngspice.log" \
+       | grep -q -i -E "aborted|timestep too small|singular matrix|error|failed" \
+     || ! awk 'tolower($0) ~ /stepping failed/ { open = 1 } tolower($0) ~ /stepping completed/ { open = 0 }
+               /No\. of Data Rows/ && open { exit 1 } END { if (open) exit 1 }' "$folder/ngspice.log"; then
     echo "model: the band deck failed" >&2; grep -i -E "aborted|too small|singular|error|failed" "$folder/ngspice.log" | head -5 >&2; exit 1
   fi
   local index=0 code ghz
