@@ -8,8 +8,8 @@ Every error is a sent 0 read as 1, in even and odd bits alike (7 and 9), and in 
 
 ## Cause
 
-Not found yet, but it lies in the demux. The recorded deck was rerun to 12.5 ns with the slicer outputs saved (`build/try/deck_Hdiag`, the same deck and codes). All 26 data decisions from 9 ns to 12.3 ns agreed with the sign of the summer output at their clock edge (83 to 110 mV), and `qe` and `qo` followed them. The demux takes these into the words, and at ff_cold it loses falling decisions. No demux testbench has been run at ff_cold.
+The demux flops took their complement clocks from the opposite VCO phase, and at ff_cold the phases overlap (`doc/notes/demux-opposite-phase-complement.md`). Before that was found, the search went as follows. The recorded deck was rerun to 12.5 ns with the slicer outputs saved (`build/try/deck_Hdiag`, the same deck and codes). All 26 data decisions from 9 ns to 12.3 ns agreed with the sign of the summer output at their clock edge (83 to 110 mV), and `qe` and `qo` followed them. The demux takes these into the words, and at ff_cold it loses falling decisions. At that time no demux testbench had run at ff_cold.
 
 ## Fix
 
-None yet. The rows `prbs7` and `prbs7_typical` are missed at ff_cold.
+Every demux flop makes its complement clock locally (`doc/notes/demux-opposite-phase-complement.md`). The lane has not been rerun at ff_cold on that demux, so the rows `prbs7` and `prbs7_typical` stay missed there until it is.
