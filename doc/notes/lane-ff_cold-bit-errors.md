@@ -12,4 +12,4 @@ The demux flops took their complement clocks from the opposite VCO phase, and at
 
 ## Fix
 
-Every demux flop makes its complement clock locally (`doc/notes/demux-opposite-phase-complement.md`). The lane has not been rerun at ff_cold on that demux, so the rows `prbs7` and `prbs7_typical` stay missed there until it is.
+Every demux flop makes its complement clock locally (`doc/notes/demux-opposite-phase-complement.md`), and `clkbuf` now decides each edge at the ring pair's crossing with a tail-free stage, which brings the duty back to about 50% (`doc/notes/clkbuf-mid-swing.md`). On those circuits the lane made no error in 136 bits at ff_cold (`doc/runs/lane_ff_cold.txt`, commit 720e2de).
