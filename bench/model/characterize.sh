@@ -12,6 +12,7 @@ decks=$root/bench/model
 source "$root/bench/wire.sh"
 
 command -v ngspice > /dev/null || { echo "characterize: ngspice is not on the path" >&2; exit 1; }
+command -v flock > /dev/null || { echo "characterize: flock is not on the path" >&2; exit 1; }
 [ -x "$root/build/meas/prbs_pwl" ] || { echo "characterize: build/meas/prbs_pwl is missing, run make first" >&2; exit 1; }
 [ -n "${PDK_ROOT:-}" ] || { echo "characterize: PDK_ROOT is not set" >&2; exit 1; }
 for file in "$header" "$netlist"; do
@@ -39,15 +40,50 @@ unresolved_singular() {
          /No\. of Data Rows/ && open { exit 1 } END { if (open) exit 1 }' "$1"
 }
 
+# Key a deck by everything it reads, with the run folder's paths taken out
+deck_key() {
+  local folder=$1 deck=$2 file
+  {
+    cat "$deck"
+    for file in "$folder"/*.spice "$folder/.spiceinit"; do
+      echo "== $(basename "$file")"
+      sed -e "s|$header|HEADER|g" -e "s|$netlist|NETLIST|g" "$file"
+    done
+    echo "== header"; cat "$header"
+    echo "== netlist"; sed 1d "$netlist"
+    echo "== channel"; cat "$root/bench/channel/link.sp"
+  } | sha256sum | cut -c1-24
+}
+
+# The lane bench and the model bench characterise the same corner with the same decks, so
+# the first to start a deck runs it and the other waits on its lock and copies the results.
+# Only a deck that ngspice ended with status 0 is shared, and its log is checked again here.
+shared=$root/build/characterize_shared
+mkdir -p "$shared"
 started=()
 jobs_started=()
 start_deck() {
-  local folder=$1 deck=$2
+  local folder=$1 deck=$2 key
+  key=$(deck_key "$folder" "$deck")
   (
     cd "$folder"
+    exec 9> "$shared/$key.lock"
+    flock 9
+    if [ -f "$shared/$key/status.txt" ]; then
+      cp -n -r "$shared/$key/." .
+      echo "0 0" > cpu.txt
+      echo "$key" > shared.txt
+      exit 0
+    fi
     TIMEFORMAT='%U %S'
     status=0
     { time ngspice -b "$deck" > ngspice.log 2>&1 || status=$?; } 2> cpu.txt
+    if [ "$status" = 0 ]; then
+      rm -rf "$shared/$key.part"
+      cp -r . "$shared/$key.part"
+      echo "$status" > "$shared/$key.part/status.txt"
+      mv "$shared/$key.part" "$shared/$key"
+    fi
     echo "$status" > status.txt
   ) &
   jobs_started+=("$!")
@@ -97,7 +133,11 @@ check_deck() {
   for figure in "$@"; do
     grep -q -E "^$figure = " "$folder/ngspice.log" || { echo "characterize: $name printed no $figure" >&2; exit 1; }
   done
-  echo "characterize: $name done in $(awk '{ printf "%.0f", $1 + $2 }' "$folder/cpu.txt") CPU s" >&2
+  if [ -f "$folder/shared.txt" ]; then
+    echo "characterize: $name taken from the run of the same deck in build/characterize_shared/$(cat "$folder/shared.txt")" >&2
+  else
+    echo "characterize: $name done in $(awk '{ printf "%.0f", $1 + $2 }' "$folder/cpu.txt") CPU s" >&2
+  fi
 }
 
 # front-end channel, maximum step and PRBS31 excitation, with a fixed seed
@@ -214,3 +254,4 @@ echo "characterize: parameters written, $cpu CPU s in all" >&2
 grep -E '^(frontend_(18|6)_swing_mvpp|dt_full_mv|d_edge_s|ck_err_skew_ps|cp_[a-z_]+_hz|vco_band_[0-9]+_ghz) = ' \
   "$out/figures.txt"
 echo "model_characterize_cpu_s = $cpu"
+echo "model_characterize_shared_decks = $(find "$run/characterize" -mindepth 2 -maxdepth 2 -name shared.txt | wc -l)"

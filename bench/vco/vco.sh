@@ -250,7 +250,11 @@ if [ -n "$other_temp" ]; then
   table supply "$other_vdd" yes
   supply_band=$(awk '$1 == "nearest_band" { print $3 }' supply.figures)
   [ -n "$supply_band" ] || { echo "vco: no nearest band at $other_vdd V" >&2; exit 1; }
-  write_steps supply_far $(around "$supply_band" "$window")
+  # The temperature and supply shifts add, so the last window is centred on the far band
+  # moved by the supply's shift (at ff_cold, 125 C takes one band less and 0.665 V three more).
+  far_band=$(awk '$1 == "nearest_band" { print $3 }' far.figures)
+  [ -n "$far_band" ] || far_band=$band
+  write_steps supply_far $(around $((far_band + supply_band - band)) "$window")
   write_deck supply_far supply_far.header "$other_vdd"
   simulate supply_far
   table supply_far "$other_vdd" $([ "$window" != 0 ] && echo yes || echo no)
