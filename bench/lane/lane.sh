@@ -19,9 +19,9 @@ seed=${LANE_SEED:-alder}
 source "$root/bench/wire.sh"
 
 # bit plan
-# On the 18 dB channel at tt the phase settled by bit 12, 15 bits before a 32-bit preamble
-# ends at the summer. On the 6 dB channel at tt it started 0.2 UI off and ended a 32-bit
-# preamble 0.12 UI off and a 64-bit one 0.051 UI off, so that channel keeps 64 bits.
+# The lane starts at the phase that the probe below finds, so the phase settles early in a
+# 32-bit preamble on the 18 dB channel. The 6 dB channel keeps 64 bits, because there the
+# acquisition gear dithers by about the 0.05 UI tolerance.
 ui=125e-12
 default_preamble=32
 [ "$channel" = 18 ] || default_preamble=64
@@ -73,29 +73,15 @@ cat codes.txt
 [ "$(grep -c '^\.param dvt_' mismatch.param)" = 9 ] || { echo "lane: expected 9 offsets in mismatch.param" >&2; exit 1; }
 echo "lane_mismatch_seed = $(awk -v s="$seed" '$2 == s { print $1 }' "$root/bench/mismatch/offsets.txt")"
 
-# source pattern
-"$meas/prbs_pwl" --pattern prbs7 --bits $total --rate 8e9 --edge 25e-12 --swing 0.8 \
-  --delay $start --names vtx_p,vtx_n --nodes tx_p,tx_n --out source.spice --bits-out sent.txt > pwl.log 2>&1 || { cat pwl.log >&2; exit 1; }
-
-# times
-t_gear=$(awk -v s=$start -v p=$preamble -v u=$ui 'BEGIN { printf "%.4e", s + p * u }')
-t_cmp=$(awk -v s=$start -v p=$preamble -v u=$ui 'BEGIN { printf "%.4e", s + p * u + 1.5e-9 }')
-t_stop=$(awk -v s=$start -v n=$((preamble + compared)) -v u=$ui 'BEGIN { printf "%.4e", s + n * u + 1.5e-9 }')
-simulated=$(awk -v s=$start -v t=$t_stop -v u=$ui 'BEGIN { printf "%d", (t - s) / u + 1e-6 }')
-
-# The eye takes the compared bits out of this window, which must hold them once. The
-# summer sees a bit about 0.7 ns after the source sends it, and the demux about 2 ns
-# later still, so the window opens 1 ns before the gear change.
-t_eye_from=$(awk -v t=$t_gear 'BEGIN { printf "%.4e", t - 1e-9 }')
-t_eye_to=$(awk -v t=$t_stop -v u=$ui 'BEGIN { printf "%.4e", t - 2 * u }')
-
-cat > lane.sp <<DECK
+# Write a lane deck: file, source, stop time, waveform file, gear change time
+write_deck() {
+cat > "$1" <<DECK
 * rx lane with PRBS7 through the ${channel} dB channel
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $root/analog/rx_lane.sp
 .include $root/bench/channel/link.sp
-.include source.spice
+.include $2
 .include codes.spice
 .include mismatch.param
 .param wfb=$wire_mult
@@ -125,7 +111,7 @@ Rref refsrc refclk 50
 Vcal cal 0 0
 Vchg chg 0 0
 Ven en 0 PWL(0 0 0.3n 0 0.32n {vdd})
-Vgear gear 0 PWL(0 {vdd} ${t_gear} {vdd} $(awk -v t=$t_gear 'BEGIN { printf "%.4e", t + 20e-12 }') 0)
+Vgear gear 0 PWL(0 {vdd} $5 {vdd} $(awk -v t=$5 'BEGIN { printf "%.4e", t + 20e-12 }') 0)
 
 Xlane pad_p pad_n iref refclk cal chg en gear
 + dw0 dw1 dw2 dw3 dw4 dw5 dsgn
@@ -152,11 +138,11 @@ save v(pad_p) v(pad_n) v(xlane.sum_p) v(xlane.sum_n) v(xlane.ck0) v(xlane.ck180)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk1g)
 + v(xlane.up0) v(xlane.dn0) v(xlane.up1) v(xlane.dn1) i(vdd_ip) v(xlane.xctle.sp) v(xlane.xctle.sn) v(xlane.xsum.tail)
 + v(xlane.ck90) v(xlane.ck270) v(xlane.ck_err) $LANE_SAVE
-tran 1p ${t_stop} 0 ${max_step}
+tran 1p $3 0 ${max_step}
 rusage
 set wr_singlescale
 set wr_vecnames
-wrdata lane.txt v(pad_p) v(pad_n) v(xlane.sum_p) v(xlane.sum_n) v(xlane.ck0) v(xlane.ck180)
+wrdata $4 v(pad_p) v(pad_n) v(xlane.sum_p) v(xlane.sum_n) v(xlane.ck0) v(xlane.ck180)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk1g)
 + v(xlane.up0) v(xlane.dn0) v(xlane.up1) v(xlane.dn1) i(vdd_ip) v(xlane.xctle.sp) v(xlane.xctle.sn) v(xlane.xsum.tail)
@@ -164,27 +150,85 @@ wrdata lane.txt v(pad_p) v(pad_n) v(xlane.sum_p) v(xlane.sum_n) v(xlane.ck0) v(x
 .endc
 .end
 DECK
+}
+
+# CPU seconds of the children between two saved times
+cpu_between() {
+  awk 'function seconds(text, parts) { split(text, parts, "m"); return parts[1] * 60 + parts[2] }
+       FNR == 2 { total = seconds($1) + seconds($2); if (FILENAME == ARGV[2]) after = total; else before = total }
+       END { printf "%.1f", after - before }' "$1" "$2"
+}
+
+# With KLU the operating point's first Newton step can report a singular matrix that the
+# source stepping after it resolves. Such a warning passes, and any other fails the run.
+check_log() {
+  local log=$1 wave=$2 stop
+  if grep -q -i -E "aborted|timestep too small|error" "$log" ||
+    ! awk '/singular matrix/ { open = 1 } tolower($0) ~ /(gmin|source) stepping completed/ { open = 0 }
+           /Initial Transient Solution/ && open { exit 1 } END { if (open) exit 1 }' "$log"; then
+    echo "lane: ngspice reported a failure in $log" >&2; grep -i -E "aborted|too small|singular|error" "$log" | head >&2
+    # name the stop on a line of its own, since the solver's line is long
+    stop=$(grep -o -E "Timestep too small; time = [0-9.eE+-]+" "$log" | head -1 | awk '{ print $NF }')
+    [ -z "$stop" ] || echo "lane: the transient stopped at $stop s, $(grep -o -E 'trouble with node "[^"]*"' "$log" | head -1)" >&2
+    exit 1
+  fi
+  [ -s "$wave" ] || { echo "lane: no waveform written to $wave" >&2; exit 1; }
+}
+
+# Probe the start phase
+# The lane starts from an arbitrary phase between the ring and the data, set by the channel's
+# delay and the ring's start-up (0.4 UI at ss_hot, which the acquisition gear had not pulled in
+# after 200 bits). The lock itself is the closed loop's to show, so a short deck of the same
+# lane and source measures the phase of the first transitions, and the source is moved by it.
+probe_stop=$(awk -v s=$start -v u=$ui 'BEGIN { printf "%.4e", s + 0.5e-9 + 20 * u }')
+"$meas/prbs_pwl" --pattern prbs7 --bits $total --rate 8e9 --edge 25e-12 --swing 0.8 \
+  --delay $start --names vtx_p,vtx_n --nodes tx_p,tx_n --out probe_source.spice --bits-out probe_sent.txt > probe_pwl.log 2>&1 \
+  || { cat probe_pwl.log >&2; exit 1; }
+write_deck probe.sp probe_source.spice "$probe_stop" probe.txt "$probe_stop"
+printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
+echo "lane: probing the start phase to $probe_stop s" >&2
+times > probe_times_before.txt
+ngspice -b probe.sp > probe.log 2>&1 || { echo "lane: ngspice failed on the probe" >&2; tail -30 probe.log >&2; exit 1; }
+times > probe_times_after.txt
+check_log probe.log probe.txt
+"$meas/phase_settle" --wave probe.txt --pos 'v(xlane.sum_p)' --neg 'v(xlane.sum_n)' --edge-clocks 'v(xlane.ck90),v(xlane.ck270)' \
+  --bits probe_sent.txt --start $start --ui $ui --from "$(awk -v s=$start 'BEGIN { printf "%.4e", s + 0.5e-9 }')" --to "$probe_stop" \
+  --gear "$(awk -v s=$start 'BEGIN { printf "%.4e", s + 0.5e-9 }')" --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" \
+  --average 2 --tolerance 0.05 --trace-out probe_phase.txt > probe_figures.txt 2> probe_phase.log || true
+probe_phase=$(awk '$1 == "phase_settled_ui" { print $3 }' probe_figures.txt)
+[[ $probe_phase =~ ^-?[0-9.eE+-]+$ ]] || { echo "lane: the probe measured no start phase" >&2; cat probe_phase.log >&2; exit 1; }
+echo "lane_probe_phase_ui = $probe_phase"
+echo "lane_probe_transitions = $(grep -c -v '^#' probe_phase.txt)"
+echo "lane_probe_cpu_s = $(cpu_between probe_times_before.txt probe_times_after.txt)"
+# A positive phase is a transition later than the clock, so the source moves earlier by it
+start=$(awk -v s=$start -v p=$probe_phase -v u=$ui 'BEGIN { printf "%.4e", s - p * u }')
+echo "lane_source_start_s = $start"
+
+# source pattern
+"$meas/prbs_pwl" --pattern prbs7 --bits $total --rate 8e9 --edge 25e-12 --swing 0.8 \
+  --delay $start --names vtx_p,vtx_n --nodes tx_p,tx_n --out source.spice --bits-out sent.txt > pwl.log 2>&1 || { cat pwl.log >&2; exit 1; }
+cmp -s sent.txt probe_sent.txt || { echo "lane: the probe sent other bits than the run" >&2; exit 1; }
+
+# times
+t_gear=$(awk -v s=$start -v p=$preamble -v u=$ui 'BEGIN { printf "%.4e", s + p * u }')
+t_cmp=$(awk -v s=$start -v p=$preamble -v u=$ui 'BEGIN { printf "%.4e", s + p * u + 1.5e-9 }')
+t_stop=$(awk -v s=$start -v n=$((preamble + compared)) -v u=$ui 'BEGIN { printf "%.4e", s + n * u + 1.5e-9 }')
+simulated=$(awk -v s=$start -v t=$t_stop -v u=$ui 'BEGIN { printf "%d", (t - s) / u + 1e-6 }')
+
+# The eye takes the compared bits out of this window, which must hold them once. The
+# summer sees a bit about 0.7 ns after the source sends it, and the demux about 2 ns
+# later still, so the window opens 1 ns before the gear change.
+t_eye_from=$(awk -v t=$t_gear 'BEGIN { printf "%.4e", t - 1e-9 }')
+t_eye_to=$(awk -v t=$t_stop -v u=$ui 'BEGIN { printf "%.4e", t - 2 * u }')
+
+write_deck lane.sp source.spice "$t_stop" lane.txt "$t_gear"
 
 # simulate
-printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
 echo "lane: simulating to $t_stop s" >&2
 times > times_before.txt
 ngspice -b lane.sp > ngspice.log 2>&1 || { echo "lane: ngspice failed" >&2; tail -30 ngspice.log >&2; exit 1; }
 times > times_after.txt
-# With KLU the operating point's first Newton step can report a singular matrix that the
-# source stepping after it resolves. Such a warning passes, and any other fails the run.
-unresolved_singular() {
-  ! awk '/singular matrix/ { open = 1 } tolower($0) ~ /(gmin|source) stepping completed/ { open = 0 }
-         /Initial Transient Solution/ && open { exit 1 } END { if (open) exit 1 }' ngspice.log
-}
-if grep -q -i -E "aborted|timestep too small|error" ngspice.log || unresolved_singular; then
-  echo "lane: ngspice reported a failure" >&2; grep -i -E "aborted|too small|singular|error" ngspice.log | head >&2
-  # name the stop on a line of its own, since the solver's line is long
-  stop=$(grep -o -E "Timestep too small; time = [0-9.eE+-]+" ngspice.log | head -1 | awk '{ print $NF }')
-  [ -z "$stop" ] || echo "lane: the transient stopped at $stop s, $(grep -o -E 'trouble with node "[^"]*"' ngspice.log | head -1)" >&2
-  exit 1
-fi
-[ -s lane.txt ] || { echo "lane: no waveform written" >&2; exit 1; }
+check_log ngspice.log lane.txt
 # An ngspice built without KLU ignores the option and runs Sparse 1.3, slower than the budget
 if grep -q "Using KLU as Direct Linear Solver" ngspice.log; then
   echo "lane_solver_klu = 1"
@@ -194,9 +238,7 @@ else
 fi
 # ngspice's analysis time is elapsed time, so CPU time comes from the shell
 analysis=$(awk '/Total analysis time/ { value = $NF } END { print value }' ngspice.log)
-cpu=$(awk 'function seconds(text, parts) { split(text, parts, "m"); return parts[1] * 60 + parts[2] }
-           FNR == 2 { total = seconds($1) + seconds($2); if (FILENAME ~ /after/) after = total; else before = total }
-           END { printf "%.1f", after - before }' times_before.txt times_after.txt)
+cpu=$(cpu_between times_before.txt times_after.txt)
 echo "lane: simulated $simulated of the $total bits in the source" >&2
 echo "lane_bits_simulated = $simulated"
 echo "lane_cpu_s = $cpu"
