@@ -10,4 +10,4 @@ The supply deck steps five bands centred on the band chosen at the corner. The n
 
 ## Fix
 
-None yet. The supply deck must cover the band that the low supply needs, for example by stepping from the corner's band upward when the supply is lower, or by running a second window when the nearest band sits at the edge of the first. The band figures at ff_cold were measured (`doc/runs/vco_ff_cold.txt`).
+The supply deck now steps the five bands on the side that the other supply moves the ring to: from the corner's band upward when the other supply is lower, downward when it is higher. At ff_cold it then found band 8 at -40 C and 0.665 V, but the last deck, at 125 C and 0.665 V, stepped bands 6 to 10 around that band and missed 4 GHz again, because 125 C moves the ring one band the other way (`doc/runs/vco_ff_cold_far_window.txt`). The temperature and supply shifts add, so the last window is centred on the far deck's band moved by the supply's shift. The bench then ran through at ff_cold with 77.1 fine codes of drift room in band 8 (`doc/runs/vco_ff_cold.txt`, commit 358a7dd, 581.9 CPU s on a loaded machine). The ss corners step a single band in their last deck and are not changed by it.
