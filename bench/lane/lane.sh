@@ -193,7 +193,7 @@ times > probe_times_after.txt
 check_log probe.log probe.txt
 "$meas/phase_settle" --wave probe.txt --pos 'v(xlane.sum_p)' --neg 'v(xlane.sum_n)' --edge-clocks 'v(xlane.ck90),v(xlane.ck270)' \
   --bits probe_sent.txt --start $start --ui $ui --from "$(awk -v s=$start 'BEGIN { printf "%.4e", s + 0.5e-9 }')" --to "$probe_stop" \
-  --gear "$(awk -v s=$start 'BEGIN { printf "%.4e", s + 0.5e-9 }')" --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" \
+  --gear "$(awk -v s=$start 'BEGIN { printf "%.4e", s + 0.501e-9 }')" --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" \
   --average 2 --tolerance 0.05 --trace-out probe_phase.txt > probe_figures.txt 2> probe_phase.log || true
 probe_phase=$(awk '$1 == "phase_settled_ui" { print $3 }' probe_figures.txt)
 [[ $probe_phase =~ ^-?[0-9.eE+-]+$ ]] || { echo "lane: the probe measured no start phase" >&2; cat probe_phase.log >&2; exit 1; }
