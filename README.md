@@ -76,29 +76,32 @@ Schematic figures from the block benches, one record a bench and corner (`doc/ru
 | DT tap at full scale (mVd) | 60 or more | 85.1 | 77.2 | 82.7 | 89.9 |
 | IIR tap at full scale (mVd) | 60 or more | 80.9 | 70.7 | 87.7 | 88.1 |
 | IIR fit error, worst (%) | 3 or less (project) | 1.77 | 2.62 | 2.52 | 1.03 |
-| DFE tap-timing margin to 98% (ps) | 59 or more (project) | 80.6 | 59.4 | 73.5 | 91.7 |
-| DFE tap-timing margin to 90% (ps) | none | 83.3 | 65.7 | 76.3 | 93.3 |
-| Data slicer set-up (ps) | none | 1 | 0 | 0 | 2 |
+| DFE tap-timing margin to 98% (ps) | 59 or more (project) | 79.8 | 60.3 | 73.4 | 90.4 |
+| DFE tap-timing margin to 90% (ps) | none | 82.5 | 64.9 | 76.2 | 92.3 |
+| Data slicer set-up (ps) | none | 1 | 1 | -1 | 2 |
+| ck0 duty at the dfe loop (%) | none | 50.3 | 49.6 | 49.8 | 50.7 |
 | Summer common mode, lowest (V) | 0.45 or more (project) | 0.499 | 0.474 | 0.476 | 0.526 |
 | Summer common mode, highest (V) | 0.55 or less (project) | 0.501 | 0.475 | 0.480 | 0.528 |
 | Summer gain | none | 1.07 | 0.86 | 1.19 | 1.24 |
 | Bias start-up (ns) | 1000 or less (project) | 200 | 346 | 254 | 140 |
 | Tail current a fin, times rscale (uA) | 9 to 11 (project) | 9.90 | 9.67 | 9.81 | 10.14 |
 
-The benches' CPU seconds a corner (tt, ss_hot, ss_cold, ff_cold) are slicer 194, 155, 185, 188; summer 88, 90, 91, 89; dfe 83, 83, 85, 76; bias 4, 4, 4, 4, all on a machine loaded with the lane records. The worst slicer seeds were numbers 16 (tt), 8 (ss_hot and ss_cold) and 15 (ff_cold) of the mismatch table, and 3 of the 186 decisions at ss_hot ended unsettled.
+The benches' CPU seconds a corner (tt, ss_hot, ss_cold, ff_cold) are slicer 194, 155, 185, 188; summer 88, 90, 91, 89; dfe 200, 196, 140, 139; bias 4, 4, 4, 4, all on a machine loaded with other records. The slicer, summer and bias records are those of commits 1cab9e2 and 61ae43f, whose blocks have not changed since. The dfe records (`doc/runs/dfe_CORNER.txt`, commit c41aa34) run on the real `vco`, `clkbuf` and `clkdiv` at the codes that the lane trained before the clock repair (band and fine 18/128, 28/132, 27/119 and 4/137), with the clock loads measured on the lane (`doc/notes/dfe-clock-loads-demux.md`). The worst slicer seeds were numbers 16 (tt), 8 (ss_hot and ss_cold) and 15 (ff_cold) of the mismatch table, and 3 of the 186 decisions at ss_hot ended unsettled.
 
-The dfe bench (`bench/dfe/README.md`) runs the summer, both taps, both data slicers and `dfe_sel` in a loop. From the even clock edge it times the DT tap's step at the summer, at its end code, to 90% and 98% of its value, and takes the data slicer's set-up time from a swept input step. The margin is the 125 ps to the odd slicer's edge less both. The project's row `dfe_tap_margin` holds the margin to 98% at the 59 ps that the re-sized design keeps at ss_hot.
+The dfe bench (`bench/dfe/README.md`) runs the summer, both taps, both data slicers and `dfe_sel` in a loop, clocked by `clkbuf` from the ring. From the even clock edge it times the DT tap's step at the summer, at its end code, to 90% and 98% of its value, and takes the data slicer's set-up time from a swept input step. The margin is the 125 ps to the odd slicer's edge less both. The project's row `dfe_tap_margin` holds the margin to 98% at the 59 ps that the re-sized design keeps at ss_hot.
 
 | VCO figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Nearest band to 4 GHz, fine at mid-scale | none | 18, 3.995 GHz | 28, 3.990 GHz | 27, 4.010 GHz | 5, 4.024 GHz |
-| Band error (%) | 2 or less | 0.13 | 0.25 | 0.24 | 0.60 |
+| Nearest band to 4 GHz, fine at mid-scale | none | 19, 4.039 GHz | 29, 4.056 GHz | 27, 3.973 GHz | 5, 3.986 GHz |
+| Band error (%) | 2 or less | 0.97 | 1.41 | 0.66 | 0.36 |
 | Least overlap of adjacent bands (%) | 0 or more | 11.9 | 7.7 | 10.1 | 15.8 |
-| Fine range over the largest band step | 1.3 or more (project) | 4.79 | 3.15 | 3.68 | 6.68 |
-| Fine codes left after the opposite temperature extreme | 0 or more (project) | not run | 59.5 | 24.8 | 70.4 |
-| CPU seconds of the bench | 180 planned | 337 | 500 | 496 | 562 |
+| Fine range over the largest band step | 1.3 or more (project) | 5.03 | 3.36 | 4.05 | 6.94 |
+| Fine codes left after the opposite temperature extreme | 0 or more (project) | not run | 34.8 | 1.7 | 77.1 |
+| CPU seconds of the bench | 180 planned | 303 | 491 | 510 | 582 |
 
-The VCO records are `doc/runs/vco_CORNER.txt`, all on commit 9774330 (the circuits of 3a0d92c), with the slvt hold devices, the loaded clkbuf dummies and the clock gate latches. They ran beside the four lane records on 8 cores, so their CPU figures are those of a loaded machine. The bench at tt exits 1 because it runs no drift deck there, so `vco_drift_room` has no value at tt, where the row does not apply. The drift room is the least number of fine codes left when lock taken at one temperature extreme, with the band held, is carried to the other, at 0.665 and 0.735 V. The ss ring still runs 4.1% faster at -40 C than at 125 C, and ss_cold has the least room.
+The VCO records are `doc/runs/vco_CORNER.txt`, with the tail-free `clkbuf` and the demux with local complements: tt on commit 609a2b6, ss_hot and ss_cold on commit f4c5676 and ff_cold on commit 358a7dd, whose circuits are the same. The later commits changed only the windows of the drift decks, after the ff_cold run had stopped where its windows missed 4 GHz (`doc/notes/vco-supply-window-ff-cold.md`). Each fine code of a band runs as its own transient from t = 0. The runs shared 8 cores with lane and model records, so their CPU figures are those of a loaded machine. The bench at tt exits 1 because it runs no drift deck there, so `vco_drift_room` has no value at tt, where the row does not apply. The drift room is the least number of fine codes left when lock taken at one temperature extreme, with the band held, is carried to the other, at 0.665 and 0.735 V. The new clock buffer loads the ring more, and ss_cold keeps only 1.7 codes, for a lock at -40 C and 0.665 V in band 27 that needs fine code 253.3 at 125 C (`doc/notes/vco-drift-after-lock.md`). The row is met, but a lock lower in its band would not hold, which stays on the pending list as `vco_drift_worst_position`.
+
+Every demux flop makes its complement clock with its own inverter, so an overlap of `ck0` and `ck180` no longer opens two flops of a chain at once (`doc/notes/demux-opposite-phase-complement.md`). `make demux-duty` drives the demux testbench (`bench/blocks/demux_deck.py`) at 50% and at 67.5% clock duty with a pattern that holds isolated zeros and ones in every stream, outside CI. On commit 889e97b every run read every word right, 0 failed reads at both duties and all four corners (`doc/runs/demux_CORNER_duty50.txt` and `_duty67p5.txt`, 334 to 433 CPU s each). The demux before the change (commit dc30ce4) failed 48 reads at ff_cold and 67.5% and none at 50% (`doc/runs/demux_ff_cold_duty*_old.txt`). In CI the demux runs in the clock bench, on the clocks of the real ring and `clkbuf`.
 
 The summer's gain spreads from 0.86 at ss_hot to 1.24 at ff_cold, because gm/ID moves with temperature. Degeneration narrowed it only to a ratio of 1.34 and cost gain at ss_hot, where the eye is smallest, so none was added, and the model takes the gain of each corner.
 
@@ -125,15 +128,15 @@ The link model is characterised by transistor decks at each corner and then runs
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Lock and adaptation, 18 dB channel (us) | 200 or less | 123.5 | 125.0 | 134.2 | 133.7 |
-| Lock and adaptation, 6 dB channel (us) | 200 or less | 123.5 | 133.7 | 125.0 | 124.5 |
+| Lock and adaptation, 18 dB channel (us) | 200 or less | 123.5 | 124.0 | 125.0 | 133.1 |
+| Lock and adaptation, 6 dB channel (us) | 200 or less | 132.6 | 124.0 | 125.0 | 133.2 |
 | Frequency offset held, either sign (ppm) | 200 or more | 400 | 400 | 400 | 400 |
 | Sinusoidal jitter tolerance at 4 MHz (UIpp) | 0.4 or more (stretch) | 0.8 | 0.8 | 0.8 | 0.8 |
-| Estimated margin at 1e-12, 18 dB channel (mV) | 0 or more (stretch) | 71.5 | 60.3 | 84.6 | 67.5 |
+| Estimated margin at 1e-12, 18 dB channel (mV) | 0 or more (stretch) | 71.0 | 61.2 | 85.5 | 68.0 |
 | Bits compared after lock, every run | none | 80000 | 80000 | 80000 | 80000 |
-| CPU seconds of the bench | 300 planned | 363 | 364 | 366 | 364 |
+| CPU seconds of the bench, and of its characterisation | 300 planned | 89 (42) | 370 (323) | 97 (43) | 378 (327) |
 
-The records are `doc/runs/model_CORNER.txt`, all on commit 07499a8, the product with the doubled wire loads, the re-sized `dfe_sel` and the loads of the ff_cold attempt 4, on a machine loaded with the lane records. The same bench on commit d2deeef, before those loads, printed the same figures. Every closed-loop run had no bit error in its compared bits and no restart. Starting bands 0 and 31 give the same lock time, because `rx_ctrl` starts its band search from band 16 after every reset. The codes that the lane runs on come from the lane bench's own closed loop, in the table above.
+The records are `doc/runs/model_CORNER.txt`, all on commit 9a8db08, the product with the tail-free `clkbuf` and the demux with local complements. They ran at the same time as the lane records, and the two benches share the four characterisation decks that both need (`doc/model.md`). At tt and ss_cold the lane bench ran those decks and the model bench copied them, so its CPU figure there holds only the 6 dB front end and the closed loop. At ss_hot and ff_cold it ran them itself, and its 370 and 378 CPU s are the bench's cost alone, on a machine loaded with 8 to 12 jobs. Every closed-loop run had no bit error in its compared bits and no restart. Starting bands 0 and 31 give the same lock time, because `rx_ctrl` starts its band search from band 16 after every reset. The codes that the lane runs on come from the lane bench's own closed loop, in the table above.
 
 The logic bench (`doc/runs/logic_tt.txt`) runs the Icarus reset test, the module testbenches in Verilator and Icarus, and the closed loop on a model made from stated equations. On commit 61ae43f it printed 0 unknown outputs after reset, 0 module failures and 0 closed-loop failures, in 222 CPU seconds. `make rtl-lint` maps the logic to about 7 600 generic cells, 1 348 of them flops, in Yosys.
 
@@ -177,6 +180,9 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ with C++17, 
 | `make lane-record [CORNER=name]` | One recorded lane run (tt unless named) without the picture. `make lane-cpu` is this run at tt, whose record gives the CPU seconds |
 | `make lane-no-taps` | Recorded run of the lane at tt on the codes set by hand in `bench/lane/codes_tt.txt` with both tap weights at zero |
 | `make lane-step` | Recorded runs of the lane at tt with a maximum time step of 1.5 ps and 3 ps, both at once |
+| `make lane-short` | Recorded runs of the lane on the 6 dB channel at tt and ss_hot, each training its codes on that channel, then their eye pictures |
+| `make demux-duty` | The demux testbench at 50% and 67.5% clock duty at the four corners, with isolated zeros and ones in every stream, into `doc/runs/demux_CORNER_dutyD.txt` |
+| `make clock-hot` | The clock bench once at ff, 0.735 V and 125 C, into `doc/runs/clock_ff_hot.txt` |
 | `make channel-record` | Recorded run of the channel check |
 | `make logic` | Reset test, module testbenches and closed-loop bench of the logic |
 | `make rtl-lint` | Verilator lint of `rtl/` and a Yosys synthesis with its cell count |
@@ -192,15 +198,15 @@ The project needs `signoff`, the sign-off command installed on the machine. `sig
 
 ### Planted faults
 
-Each `[[fault]]` of `signoff/rx_lane.toml` is a patch in `tests/faults/` that the faults check of `signoff run` applies to a copy of the project. The check passes only if the row named by the fault goes from met to missed on that copy. A fault run simulates that row alone, at each of its corners.
+Each `[[fault]]` of `signoff/rx_lane.toml` is a patch in `tests/faults/` that the faults check of `signoff run` applies to a copy of the project. The check passes only if the row named by the fault goes from met to missed on that copy. A fault run simulates that row alone, at each of its corners, so each circuit fault names a project row at tt beside the locked row, and the faults are listed longest first because they start only when the spec check ends.
 
 | Patch | Slip | Row |
 |---|---|---|
 | `freq_acq_farther_band.patch` | The band comparison in `freq_acq` is reversed, so the farther of the two counted bands is kept | logic_modules |
-| `slicer_trim_bits_crossed.patch` | Trim bits t3 and t4 are crossed at the slicer's code buffers | offset_residual |
-| `ctle_drains_crossed.patch` | The drains of the CTLE input pair are crossed, so the front end inverts the data | ppm_hold |
+| `slicer_trim_bits_crossed.patch` | Trim bits t3 and t4 are crossed at the slicer's code buffers | offset_residual_tt |
+| `ctle_drains_crossed.patch` | The drains of the CTLE input pair are crossed, so the front end inverts the data | ppm_hold_tt |
 
-The faults check of `signoff run` reruns each row on the patched copy. The logic slip fails the nearer-band checks of `tb_freq_acq`, while every check of the final frequency error still passes, because the fine search makes up the band error. The crossed trim bits leave the trim range unchanged, because the end codes set every bit, and move the residual offset of the seeds whose calibration ends on codes 8 to 23. At ff_cold, where the trim step is largest, the worst seed ends below code 8, so that corner stays met and the fault is caught at the other corners. The crossed CTLE drains leave lock, calibration and adaptation working, because none of them depends on the data's polarity, but every decision after lock is the complement of the bit sent, so the model's frequency-offset runs end in errors and `ppm_hold` falls from 400 to 0 ppm (`tests/faults/README.md`). That fault reruns the model bench at each of the four corners, about 300 CPU seconds each, over the 3 minutes a corner planned for a fault.
+The logic slip fails the nearer-band checks of `tb_freq_acq`, while every check of the final frequency error still passes, because the fine search makes up the band error. The crossed trim bits leave the trim range unchanged, because the end codes set every bit, and move the residual offset of the seeds whose calibration ends on codes 8 to 23, to 17.72 mV at seed 15 at tt against the row's 12 mV. The crossed CTLE drains leave lock, calibration and adaptation working, because none of them depends on the data's polarity, but every decision after lock is the complement of the bit sent, so the model's frequency-offset runs end in errors and `ppm_held` falls from 400 to 0 ppm at tt. Both circuit faults were run at tt on commit 4e14737 in a copy of the project (`tests/faults/README.md`). The CTLE fault reruns the model bench at tt, about 370 CPU s when it characterises the corner itself, the logic fault the logic bench (about 220 CPU s) and the trim fault the slicer bench at tt (about 200 CPU s).
 
 ## Testbench conditions
 

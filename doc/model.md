@@ -40,6 +40,8 @@ The IIR response is kept as a waveform, so the model evaluates it at data and ed
 
 The decks run two at a time from one queue, longest first. Set `CHARACTERIZE_CHANNELS=18` to characterise the front end on the 18 dB channel alone. The 6 dB deck is then skipped and its response and figures are left out of the folder, so `link_model` and `link_loop` stop with an error on a run on the 6 dB channel. The default, `18 6`, is what the model bench needs. Any other list stops the script.
 
+The lane bench and the model bench characterise each corner with the same four decks (clock, taps, 18 dB front end, decision). Each deck is keyed by the text of the deck, of its input files with the run folder's paths taken out, of the corner's header and of the netlist, and the first bench to start a deck runs it under a lock in `build/characterize_shared/KEY`. The other bench waits on that lock and copies the finished folder, and its own checks then read the copied log as they would their own. Only a run that ngspice ended with status 0 is shared. A deck taken this way counts 0 CPU s in `model_characterize_cpu_s`, and `model_characterize_shared_decks` gives how many were taken. `make clean` removes the folder, and a changed netlist or deck gives a new key.
+
 ### CPU time
 
 The maximum time step of three decks was raised where a run against 1 ps showed that the responses hardly move. The clock deck keeps 3 ps (see above), and the 6 dB front end keeps 2 ps, because its sharp edges hold the step down, so 3 ps saved nothing and moved its response 2.5 mV rms from the 1 ps run, against 1.0 mV at 2 ps. The comparisons are one-off deck runs at tt in the deck folders of the run before (schematic).
