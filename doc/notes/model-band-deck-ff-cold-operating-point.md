@@ -6,7 +6,7 @@ The first lane run at ff_cold on the tail-free `clkbuf` stopped before its trans
 
 ## Cause
 
-The deck holds the ring, `idac` and `clkbuf` alone. The failure came with the new first stage of `clkbuf`, an NMOS pair with cross-coupled PMOS loads, which is regenerative, and the same deck had reached its operating point by gmin stepping with the earlier stage. Why gmin stepping fails there at ff_cold was not traced further. Source stepping reaches an operating point from which the ring starts and runs at the frequencies that the clock deck gives.
+The deck holds the ring, `idac` and `clkbuf` alone. The failure came with the new first stage of `clkbuf`, an NMOS pair with cross-coupled PMOS loads, which is regenerative, and the same deck had reached its operating point by gmin stepping with the earlier stage. Why gmin stepping fails there at ff_cold was not traced further. From the operating point that source stepping reaches, the ring starts and the deck prints every frequency.
 
 ## Fix
 
