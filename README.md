@@ -88,7 +88,7 @@ Schematic figures from the block benches, one record a bench and corner (`doc/ru
 | Bias start-up (ns) | 1000 or less (project) | 200 | 346 | 254 | 140 |
 | Tail current a fin, times rscale (uA) | 9 to 11 (project) | 9.90 | 9.67 | 9.81 | 10.14 |
 
-The benches' CPU seconds a corner (tt, ss_hot, ss_cold, ff_cold) are slicer 194, 155, 185, 188; summer 88, 90, 91, 89; dfe 200, 196, 140, 139; bias 4, 4, 4, 4, all on a machine loaded with other records. The slicer, summer and bias records are those of commits 1cab9e2 and 61ae43f, whose blocks have not changed since. The dfe records (`doc/runs/dfe_CORNER.txt`, commit c41aa34) run on the real `vco`, `clkbuf` and `clkdiv` at the codes that the lane trained before the clock repair (band and fine 18/128, 28/132, 27/119 and 4/137), with the clock loads measured on the lane (`doc/notes/dfe-clock-loads-demux.md`). The worst slicer seeds were numbers 16 (tt), 8 (ss_hot and ss_cold) and 15 (ff_cold) of the mismatch table, and 3 of the 186 decisions at ss_hot ended unsettled.
+The benches' CPU seconds a corner (tt, ss_hot, ss_cold, ff_cold) are slicer 194, 155, 185, 188; summer 88, 90, 91, 89; dfe 200, 196, 140, 139; bias 4, 4, 4, 4, all on a machine loaded with other records. The slicer, summer and bias records are those of commits 1cab9e2 and 61ae43f, whose blocks have not changed since. The dfe records (`doc/runs/dfe_CORNER.txt`, commit c41aa34) run on the real `vco`, `idac`, `cp` and `clkbuf`, with `clkdiv` as a measured load, at the codes that the lane trained before the clock repair (band and fine 18/128, 28/132, 27/119 and 4/137), with the clock loads measured on the lane (`doc/notes/dfe-clock-loads-demux.md`). The worst slicer seeds were numbers 16 (tt), 8 (ss_hot and ss_cold) and 15 (ff_cold) of the mismatch table, and 3 of the 186 decisions at ss_hot ended unsettled.
 
 The dfe bench (`bench/dfe/README.md`) runs the summer, both taps, both data slicers and `dfe_sel` in a loop, clocked by `clkbuf` from the ring. From the even clock edge it times the DT tap's step at the summer, at its end code, to 90% and 98% of its value, and takes the data slicer's set-up time from a swept input step. The margin is the 125 ps to the odd slicer's edge less both. The project's row `dfe_tap_margin` holds the margin to 98% at the 59 ps that the re-sized design keeps at ss_hot.
 

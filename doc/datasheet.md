@@ -187,7 +187,7 @@ Each state drives the analog controls shown and leaves on its condition, or fail
 
 In the bias state `chg` charges the coupling capacitors, and frequency acquisition searches the band with the fine code at 128, then the fine code, in windows of the reference clock. In calibration the trims are searched at IIR weights 0, +63 and -63, and the trim in use then follows the IIR weight. The CDR starts in the acquisition gear for 1 us and then tracks. The search visits 22 points of share and time constant at most, with the LMS adapting the total first post-cursor weight and the error threshold at each. The whole sequence takes about 132 us on these counts. The lock flag then rises, and the data on `word_o` can be used.
 
-In the closed loop of the link model, the lock flag rose between 123.476 and 134.180 us after supply-good at the four corners on both channels (model, `doc/runs/model_*.txt`, commit 07499a8, detailed under Results). The bias state's time-out of 220 us is longer than the 200 us lock budget because it covers two band moves, and a healthy lane does not reach it.
+In the closed loop of the link model, the lock flag rose between 123.468 and 133.152 us after supply-good at the four corners on both channels (model, `doc/runs/model_*.txt`, commit 9a8db08, detailed under Results). The bias state's time-out of 220 us is longer than the 200 us lock budget because it covers two band moves, and a healthy lane does not reach it.
 
 In run the lock monitor counts the qualified transitions that the logic's own phase detector sees. When a window of 4.1 us holds fewer than 16 of them, or the fine code stays within 8 codes of a rail for a whole window, the lane fails with code 7 or 8, clears the lock flag and restarts from bias. You must clear CTRL bit 1 before you override the fine code to a rail on purpose.
 
@@ -195,32 +195,46 @@ To check the link, leave the PRBS checker on (CTRL bit 4) with the far end sendi
 
 ## Results
 
-Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The slicer, summer and dfe records ran on commit 1cab9e2, and the lane and model records on commits 07499a8 and 02d42ef, with the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. The lane and model records also hold 0.15 fF on the vote gate outputs of `bbpd` and 0.3 fF on the latch outputs of `err_slicer`, which let the lane run through at ff_cold. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
+Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The lane records ran on commit 420b939 and the model records on commit 9a8db08, on the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. The dfe records ran on commit c41aa34 and the VCO records on commits 609a2b6, f4c5676 and 358a7dd, with the same clock buffer and demux, and the demux records ran on commit 889e97b. The slicer and summer records ran on commit 1cab9e2 and the bias and logic records on commit 61ae43f, and the slicer, summer and bias have not changed since. The summer, dfe, lane and model records carry the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. The lane and model records also hold 0.15 fF on the vote gate outputs of `bbpd` and 0.3 fF on the latch outputs of `err_slicer`, which let the lane run through at ff_cold. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
 
 ### Lane on the schematic
 
-The lane bench trains its codes on the model of its corner, runs the whole transistor lane on those codes with the input-pair offsets of mismatch seed alder, and sends 212 bits of PRBS7 through the 18 dB channel. It compares 136 bits after a 64-bit preamble in the acquisition gear and measures the eye at the summer output at the data sampling instants over the same bits. The open-loop model then runs the same bits on the same codes with no noise and no jitter. No lane run on the 6 dB channel exists.
+The lane bench trains its codes on the model of its corner and runs the whole transistor lane on those codes, with the input-pair offsets of mismatch seed alder on the CTLE, summer, both taps and all five slicers. A short probe deck of the same lane and source first measures the phase between the ring and the first transitions at the summer, and the source of the full run is moved by that phase, so the run starts close to the phase that the loop locks at. The full run sends 180 bits of PRBS7 through the 18 dB channel (179 at ss_hot and ss_cold), compares 136 of them after a 32-bit preamble in the acquisition gear, and measures the eye at the summer output at the data sampling instants over the same bits. The open-loop model then runs the same bits on the same codes with no noise and no jitter.
 
-| Corner | Errors (schematic) | Eye height (mVppd, schematic) | Eye width (UI, schematic) | Eye centre from the sampling instant (UI, schematic) | Votes up, down (schematic) | Energy (pJ/bit, schematic) | Supply current (mA, schematic) | Eye height (mVppd, model) | Errors (model) | Model against lane, eye height (%) | Record |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| Limit | 0, over 127 bits or more | 40 or more at ss_hot and ss_cold | 0.35 or more at ss_hot and ss_cold | | | 1.5 or less at tt | | | | 20 or less | |
-| tt | 0 of 136 bits | 154.7 | 0.862 | -0.024 | 23, 11 | 0.393 | 4.49 | 167.5 | 0 of 136 bits | 8.3 | `doc/runs/lane_tt.txt`, 07499a8 |
-| ss_hot | 0 of 136 bits | 139.7 | 0.852 | -0.005 | 22, 12 | 0.307 | 3.70 | 142.3 | 0 of 137 bits | 1.9 | `doc/runs/lane_ss_hot.txt`, 07499a8 |
-| ss_cold | 0 of 136 bits | 182.4 | 0.804 | -0.005 | 13, 22 | 0.297 | 3.58 | 196.0 | 0 of 137 bits | 7.5 | `doc/runs/lane_ss_cold.txt`, 07499a8 |
-| ff_cold | 16 of 136 bits | 158.5 | 0.868 | -0.027 | 27, 8 | 0.523 | 5.70 | 162.3 | 0 of 136 bits | 2.4 | `doc/runs/lane_ff_cold.txt`, 02d42ef |
+| Corner | Errors (schematic) | Eye height (mVppd, schematic) | Eye width (UI, schematic) | Eye centre from the sampling instant (UI, schematic) | Start phase found by the probe (UI, schematic) | Votes up, down (schematic) | Energy (pJ/bit, schematic) | Supply current (mA, schematic) | Eye height (mVppd, model) | Errors (model) | Model against lane, eye height (%) | Record |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Limit | 0, over 127 bits or more | 40 or more at ss_hot and ss_cold | 0.35 or more at ss_hot and ss_cold | | | | 1.5 or less at tt | | | | 20 or less | |
+| tt | 0 of 136 bits | 153.9 | 0.828 | -0.033 | -0.158 | 18, 16 | 0.410 | 4.69 | 168.1 | 0 of 136 bits | 9.3 | `doc/runs/lane_tt.txt`, 420b939 |
+| ss_hot | 0 of 136 bits | 138.1 | 0.854 | +0.011 | +0.372 | 18, 16 | 0.331 | 3.99 | 148.9 | 0 of 136 bits | 7.8 | `doc/runs/lane_ss_hot.txt`, 420b939 |
+| ss_cold | 0 of 136 bits | 183.8 | 0.807 | -0.009 | -0.272 | 19, 15 | 0.315 | 3.79 | 196.6 | 0 of 137 bits | 7.0 | `doc/runs/lane_ss_cold.txt`, 420b939 |
+| ff_cold | 0 of 136 bits | 161.6 | 0.854 | -0.018 | -0.004 | 16, 18 | 0.536 | 5.84 | 170.8 | 0 of 136 bits | 5.7 | `doc/runs/lane_ff_cold.txt`, 420b939 |
 
-At ss_hot and ss_cold the model's records count 137 compared bits against the lane's 136.
+At ss_cold the model's record counts 137 compared bits against the lane's 136.
 
-At ff_cold the lane makes 16 errors in 136 bits, every one a sent 0 read as 1, so `prbs7` is missed there and the record ends with exit status 1. The eye at the summer output is open by 158.5 mVppd and the data slicers decide as the summer does, so the errors arise after the slicers, in the demux, which no bench has run at ff_cold yet. Before the loads on the vote gates and the error slicer latch, the lane's transient stopped at ff_cold with a collapsed time step, at 2.30 ns with the single wire load and at 10.32 ns with the doubled one (`doc/runs/lane_ff_cold_before_wire1.txt` and `_before_wire2.txt`, 130b493, and the attempts in `doc/attempts/lane_ff_cold_step.md`). Those loads take the vote path to 85.6 of its 187 ps and the error decision to 82.0 of its 187.5 ps at ss_hot.
+The 16 errors in 136 bits that the lane made at ff_cold on commit 02d42ef were fixed by demux flops that make their complement clocks from their own clocks, so that an overlap of `ck0` and `ck180` no longer turns on the master and slave of one flop at once, and by a `clkbuf` that restores the slicer clocks at mid-swing and brings their duty back to about 50% ([Demux flops clocked by overlapping phases](notes/demux-opposite-phase-complement.md), [Slicer clocks restored at mid-swing](notes/clkbuf-mid-swing.md)).
 
-The codes that each lane ran on were found by `rx_ctrl` in closed loop on the model of its corner, with 1 mV rms of slicer noise and 0.01 UI rms of random jitter, from one bring-up on the 18 dB channel starting in band 0. The band the logic chose was measured at its fine code and the loop rerun on the corrected table, so the passes column counts those runs.
+The probe is there because the start phase between the ring and the data is an accident of the bench, set by the channel's delay against the ring's start-up, while the lock from any phase is shown by the closed loop on the model ([Start phase of the lane at ss_hot](notes/lane-start-phase.md)). The runs without the probe are kept. In them the lane at ss_hot started 0.4 UI from its lock phase, and the acquisition gear pulled that in at about 0.003 UI a bit. With a 32-bit preamble it made 0 errors in 128 bits but opened only 68.3 mVppd, and `model_agreement` was missed at 117.8% (schematic, `doc/runs/lane_ss_hot_p32.txt`, f24fa1d). With a 64-bit preamble it made 0 errors in 128 bits, opened 107.7 mVppd and missed at 37.4% (schematic, `doc/runs/lane_ss_hot_p64.txt`, 2527bb0). The 64-bit runs at tt, ss_cold and ff_cold made 0 errors in 136 bits each (schematic, `doc/runs/lane_CORNER_p64.txt`, 2527bb0).
+
+The codes that each lane ran on were found by `rx_ctrl` in closed loop on the model of its corner, with 1 mV rms of slicer noise and 0.01 UI rms of random jitter, from one bring-up on the 18 dB channel starting in band 0. The band the logic chose was measured around its fine code and the loop rerun on the corrected table, so the passes column counts those runs.
 
 | Corner | Band | Fine | DT weight | IIR weight, tau code | Trims (even, odd, edge90, edge270) | Error threshold | Passes | Lock (us, model) | Errors after lock (model) | Record |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 18 | 128 | +12 | +2, 9 | -3, +5, +5, -4 | 46 | 2 | 132.132 | 0 of 80 000 bits | `doc/runs/lane_tt.txt`, 07499a8 |
-| ss_hot | 28 | 132 | +15 | +2, 1 | -3, +5, +6, -4 | 42 | 2 | 125.016 | 0 of 80 000 bits | `doc/runs/lane_ss_hot.txt`, 07499a8 |
-| ss_cold | 27 | 119 | +6 | +1, 9 | -3, +5, +6, -4 | 53 | 3 | 133.676 | 0 of 80 000 bits | `doc/runs/lane_ss_cold.txt`, 07499a8 |
-| ff_cold | 4 | 137 | +12 | +2, 5 | -3, +4, +5, -4 | 46 | 3 | 133.144 | 0 of 80 000 bits | `doc/runs/lane_ff_cold.txt`, 02d42ef |
+| tt | 19 | 113 | +11 | +2, 1 | -3, +5, +6, -4 | 46 | 2 | 122.972 | 0 of 80 000 bits | `doc/runs/lane_tt.txt`, 420b939 |
+| ss_hot | 28 | 161 | +10 | +11, 1 | -3, +5, +6, -4 | 42 | 3 | 123.484 | 0 of 80 000 bits | `doc/runs/lane_ss_hot.txt`, 420b939 |
+| ss_cold | 27 | 140 | +6 | +1, 1 | -3, +5, +6, -4 | 53 | 3 | 124.508 | 0 of 80 000 bits | `doc/runs/lane_ss_cold.txt`, 420b939 |
+| ff_cold | 5 | 133 | +8 | +9, 5 | -3, +4, +5, -4 | 46 | 2 | 133.148 | 0 of 80 000 bits | `doc/runs/lane_ff_cold.txt`, 420b939 |
+
+### Lane on the 6 dB channel
+
+`make lane-short` runs the lane at tt and ss_hot on the 6 dB channel, each corner training its own codes on that channel. The records below ran on commit f24fa1d, before the start-phase probe existed, so they have no probe and use a 64-bit preamble, with 212 bits simulated and 136 compared. The 6 dB channel keeps the longer preamble because the lane starts further from its lock phase there ([Phase not settled at the end of a 32-bit preamble on the 6 dB channel](notes/lane-phase-6db-preamble.md)).
+
+| Corner | Errors (schematic) | Eye height (mVppd, schematic) | Eye width (UI, schematic) | Eye centre from the sampling instant (UI, schematic) | Votes up, down (schematic) | Eye height (mVppd, model) | Errors (model) | Model against lane, eye height (%) | Band, fine | DT weight | IIR weight, tau code | Lock, 6 dB (us, model) | Record |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Limit | 0, over 127 bits or more | 40 or more at ss_hot | 0.35 or more at ss_hot | | | | | 20 or less | | | | 200 or less | |
+| tt | 0 of 136 bits | 241.2 | 0.737 | -0.078 | 34, 0 | 246.1 | 0 of 136 bits | 2.0 | 19, 113 | 0 | -1, 5 | 132.136 | `doc/runs/lane_tt_short6db.txt`, f24fa1d |
+| ss_hot | 0 of 136 bits | 226.6 | 0.870 | +0.056 | 13, 20 | 232.4 | 0 of 136 bits | 2.5 | 28, 161 | 0 | 0, 1 | 123.484 | `doc/runs/lane_ss_hot_short6db.txt`, f24fa1d |
+
+The closed loop that trained each corner's codes made no error in 80 000 bits after lock. At tt the phase of the edge clocks was still 0.15 UI from its settled value when the preamble ended, and all 34 votes in the compared bits were up.
 
 ### Link model
 
@@ -229,10 +243,10 @@ The model bench characterises the blocks on the schematic at its corner and then
 | Corner | Lock, 18 dB (us, model) | Lock, 6 dB (us, model) | Offset held, either sign (ppm, model) | Jitter tolerance at 4 MHz (UIpp, model) | Estimated margin at 1e-12, 18 dB (mV, model) | Errors after lock (model) | Slicer noise assumed (mV rms) | Random jitter assumed (UI rms) | Record |
 |---|---|---|---|---|---|---|---|---|---|
 | Limit | 200 or less | 200 or less | 200 or more | 0.4 or more (stretch) | 0 or more (stretch) | | | | |
-| tt | 123.476 | 123.484 | 400 | 0.8 | 71.5 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_tt.txt`, 07499a8 |
-| ss_hot | 125.024 | 133.668 | 400 | 0.8 | 60.3 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_hot.txt`, 07499a8 |
-| ss_cold | 134.180 | 125.024 | 400 | 0.8 | 84.6 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_cold.txt`, 07499a8 |
-| ff_cold | 133.664 | 124.488 | 400 | 0.8 | 67.5 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ff_cold.txt`, 07499a8 |
+| tt | 123.468 | 132.648 | 400 | 0.8 | 71.0 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_tt.txt`, 9a8db08 |
+| ss_hot | 124.000 | 123.996 | 400 | 0.8 | 61.2 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_hot.txt`, 9a8db08 |
+| ss_cold | 125.012 | 125.012 | 400 | 0.8 | 85.5 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_cold.txt`, 9a8db08 |
+| ff_cold | 133.144 | 133.152 | 400 | 0.8 | 68.0 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ff_cold.txt`, 9a8db08 |
 
 No bring-up had a restart, and the lock time was the same from bands 0 and 31 at every corner, because `rx_ctrl` drives band 16 from reset.
 
@@ -264,17 +278,17 @@ The summer bench drives the summer and both taps from the bias, termination and 
 
 ### DFE loop timing
 
-The dfe bench closes the loop through the summer, both taps, both data slicers and `dfe_sel`, with the wire loads of `rx_lane`, the DT tap at its end code 63 and the IIR tap at weight 0. It times the DT tap's step at the summer output from the even clock edge to the last crossing of 90% and 98% of its value, taking the step as the difference from a run at DT weight 0, and finds the data slicer's set-up time, to 1 ps, from an input step swept against the clock edge. The margin is the 125 ps to the odd slicer's edge less the set-up time and the settling time.
+The dfe bench closes the loop through the summer, both taps, both data slicers and `dfe_sel`, with the wire loads of `rx_lane`, the DT tap at its end code 63 and the IIR tap at weight 0. Its clocks come from the real `vco`, `idac`, `cp` and `clkbuf` with the bias block, at the band and fine codes in the table, which the lane trained before the clock repair. The demux, `bbpd`, `clkdiv` and the slicers that the decks leave out load the clocks as capacitors, measured at tt on the schematic. The bench times the DT tap's step at the summer output from the even `ck0` edge to the last crossing of 90% and 98% of its value, taking the step as the difference from a run at DT weight 0, and finds the data slicer's set-up time, to 1 ps, from an input step swept against the clock edge. The margin is the time from the even `ck0` edge to the next `ck180` edge less the set-up time and the settling time. A negative set-up time means that the input can still change that long after the edge.
 
-| Corner | DT step settled to 90% (ps, schematic) | DT step settled to 98% (ps, schematic) | Data slicer set-up (ps, schematic) | Margin to 90% (ps, schematic) | Margin to 98% (ps, schematic) | Clock edge to `d` (ps, schematic) | Record |
-|---|---|---|---|---|---|---|---|
-| Limit | | | | | 59 or more (project) | | |
-| tt | 40.73 | 43.43 | 1 | 83.27 | 80.57 | 30.58 | `doc/runs/dfe_tt.txt`, 1cab9e2 |
-| ss_hot | 59.31 | 65.65 | 0 | 65.69 | 59.35 | 44.37 | `doc/runs/dfe_ss_hot.txt`, 1cab9e2 |
-| ss_cold | 48.66 | 51.49 | 0 | 76.34 | 73.51 | 36.99 | `doc/runs/dfe_ss_cold.txt`, 1cab9e2 |
-| ff_cold | 29.65 | 31.29 | 2 | 93.35 | 91.71 | 22.06 | `doc/runs/dfe_ff_cold.txt`, 1cab9e2 |
+| Corner | Ring band, fine | Even `ck0` edge to next `ck180` edge (ps, schematic) | `ck0` duty (%, schematic) | DT step settled to 90% (ps, schematic) | DT step settled to 98% (ps, schematic) | Data slicer set-up (ps, schematic) | Margin to 90% (ps, schematic) | Margin to 98% (ps, schematic) | Clock edge to `d` (ps, schematic) | Record |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Limit | | | | | | | | 59 or more (project) | | |
+| tt | 18, 128 | 125.43 | 50.27 | 41.97 | 44.66 | 1 | 82.46 | 79.77 | 30.87 | `doc/runs/dfe_tt.txt`, c41aa34 |
+| ss_hot | 28, 132 | 124.93 | 49.56 | 59.05 | 63.66 | 1 | 64.88 | 60.28 | 44.80 | `doc/runs/dfe_ss_hot.txt`, c41aa34 |
+| ss_cold | 27, 119 | 124.81 | 49.81 | 49.60 | 52.43 | -1 | 76.21 | 73.38 | 37.89 | `doc/runs/dfe_ss_cold.txt`, c41aa34 |
+| ff_cold | 4, 137 | 125.92 | 50.74 | 31.67 | 33.49 | 2 | 92.25 | 90.43 | 22.28 | `doc/runs/dfe_ff_cold.txt`, c41aa34 |
 
-The project's row `dfe_tap_margin` is set at the margin to 98% that the re-sized `dfe_sel` keeps at ss_hot, so a change that slows the loop there fails it.
+The project's row `dfe_tap_margin` holds the margin to 98% at 59 ps, about what the re-sized `dfe_sel` keeps at ss_hot, so a change that slows the loop there fails it.
 
 ### VCO
 
@@ -283,12 +297,38 @@ The VCO bench runs the ring, fine DAC, charge pump and clock buffer at every ban
 | Corner | Nearest band to 4 GHz, fine at mid-scale | Its frequency (GHz, schematic) | Band error (%, schematic) | Least overlap of adjacent bands (%, schematic) | Least fine range (%, schematic) | Largest band step (%, schematic) | Fine range over band step (schematic) | Drift room (fine codes, schematic) | Record |
 |---|---|---|---|---|---|---|---|---|---|
 | Limit | | | 2 or less | 0 or more | | | 1.3 or more (project) | 0 or more (project) | |
-| tt | 18 | 3.995 | 0.127 | 11.9 | 15.4 | 3.22 | 4.79 | not run | `doc/runs/vco_tt.txt`, 9774330 |
-| ss_hot | 28 | 3.990 | 0.253 | 7.72 | 10.9 | 3.48 | 3.15 | 59.5 | `doc/runs/vco_ss_hot.txt`, 9774330 |
-| ss_cold | 27 | 4.010 | 0.238 | 10.1 | 13.5 | 3.66 | 3.68 | 24.8 | `doc/runs/vco_ss_cold.txt`, 9774330 |
-| ff_cold | 5 | 4.024 | 0.604 | 15.8 | 19.5 | 2.93 | 6.68 | 70.4 | `doc/runs/vco_ff_cold.txt`, 9774330 |
+| tt | 19 | 4.039 | 0.972 | 11.9 | 15.3 | 3.05 | 5.03 | not run | `doc/runs/vco_tt.txt`, 609a2b6 |
+| ss_hot | 29 | 4.056 | 1.405 | 7.70 | 10.9 | 3.23 | 3.36 | 34.8 | `doc/runs/vco_ss_hot.txt`, f4c5676 |
+| ss_cold | 27 | 3.973 | 0.663 | 10.1 | 13.7 | 3.38 | 4.05 | 1.7 | `doc/runs/vco_ss_cold.txt`, f4c5676 |
+| ff_cold | 5 | 3.986 | 0.359 | 15.8 | 19.5 | 2.82 | 6.94 | 77.1 | `doc/runs/vco_ff_cold.txt`, 358a7dd |
 
-The record at tt ends with exit status 1, because it prints no drift room.
+The three commits carry the same circuits. The later ones changed only the windows of the drift decks, which at ff_cold had missed 4 GHz once the new clock buffer loaded the ring ([Supply deck of the vco bench misses 4 GHz at ff_cold](notes/vco-supply-window-ff-cold.md)). The record at tt ends with exit status 1, because it prints no drift room.
+
+The drift room at ss_cold is thin. A lock at -40 C and 0.665 V in band 27 at fine code 141 needs fine code 253.3 at 125 C, which leaves 1.7 codes to the top of the fine range ([VCO drift after lock](notes/vco-drift-after-lock.md)). The row is met, but it covers only the position in the band where 4 GHz falls at each corner. A lock elsewhere in the band can leave less room, and no bench prints the worst position yet (pending as `vco_drift_worst_position`).
+
+### Demux
+
+The demux testbench drives `demux` alone from ideal clocks at 50% and at 67.5% duty. At 67.5%, the duty that the old clock buffer reached at ff, 0.735 V and 125 C, `ck0` and `ck180` are both high for 2 x 43.75 ps a period. The pattern holds isolated zeros and ones (010 and 101) in every sample stream and in the error bit, and each output bit of seven words is read early and late in its word, 238 reads in all. `make demux-duty` runs it at the four corners, outside CI.
+
+| Corner | Duty (%) | Failed reads (schematic) | Latest output change after `clk1g` (ps, schematic) | Power (uW, schematic) | Record |
+|---|---|---|---|---|---|
+| Limit | | 0 (project) | | | |
+| tt | 50 | 0 of 238 | 20 | 67.4 | `doc/runs/demux_tt_duty50.txt`, 889e97b |
+| tt | 67.5 | 0 of 238 | 20 | 67.4 | `doc/runs/demux_tt_duty67p5.txt`, 889e97b |
+| ss_hot | 50 | 0 of 238 | 27 | 65.5 | `doc/runs/demux_ss_hot_duty50.txt`, 889e97b |
+| ss_hot | 67.5 | 0 of 238 | 27 | 65.6 | `doc/runs/demux_ss_hot_duty67p5.txt`, 889e97b |
+| ss_cold | 50 | 0 of 238 | 25 | 58.4 | `doc/runs/demux_ss_cold_duty50.txt`, 889e97b |
+| ss_cold | 67.5 | 0 of 238 | 25 | 58.5 | `doc/runs/demux_ss_cold_duty67p5.txt`, 889e97b |
+| ff_cold | 50 | 0 of 238 | 16 | 74.3 | `doc/runs/demux_ff_cold_duty50.txt`, 889e97b |
+| ff_cold | 67.5 | 0 of 238 | 16 | 74.4 | `doc/runs/demux_ff_cold_duty67p5.txt`, 889e97b |
+| ff_cold, old demux | 50 | 0 of 238 | 23 | 45.2 | `doc/runs/demux_ff_cold_duty50_old.txt`, dc30ce4 |
+| ff_cold, old demux | 67.5 | 48 of 238 | 23 | 67.9 | `doc/runs/demux_ff_cold_duty67p5_old.txt`, dc30ce4 |
+
+The old demux, whose flops took their complement clocks from the opposite phase, fails at ff_cold only when the clocks overlap, and it was not run at the other corners. The new one draws more power because of its 42 local inverters and the dummies that balance their load on the clocks.
+
+### Clock path
+
+The figures of the clock path are to come from the clock bench records `doc/runs/clock_CORNER.txt` and are not given here yet.
 
 ### Bias
 
@@ -323,6 +363,8 @@ No block is drawn yet, so every net carries a pre-layout wire load of 0.15 fF, s
 | 0.30 fF, before re-sizing | 77.6, 156.8 | 53.8, 140.2 | 69.3, 182.9 | 90.2, no figure | `doc/runs/dfe_CORNER_before_wire2.txt` and `doc/runs/lane_CORNER_before_wire2.txt`, 130b493 |
 | 0.30 fF, re-sized | 80.6, 154.7 | 59.4, 139.7 | 73.5, 182.4 | 91.7, 158.5 | `doc/runs/dfe_CORNER.txt`, 1cab9e2, and `doc/runs/lane_CORNER.txt`, 07499a8 and 02d42ef |
 
+The dfe and lane records of the re-sized step have since been run again on the repaired clock path, so its figures are those of the versions of `doc/runs/dfe_CORNER.txt` and `doc/runs/lane_CORNER.txt` that ran on the commits named, which the project's history keeps.
+
 Every lane in the table compared 136 bits, with no error except 16 at ff_cold in the re-sized step. At ff_cold only the re-sized step has a lane figure, because only its records carry the loads that let the transient run through. The re-sizing brings the margin at every corner back above its 0.15 fF value. On its own codes the re-sized lane's eye came out up to 4.4 mVppd below the 0.15 fF lane, because the closed loop landed on other tap codes. On the codes that the 0.15 fF run trained, held fixed with `LANE_CODES`, the re-sized lane is within 0.1 mVppd and 0.004 UI of the 0.15 fF lane at tt, ss_hot and ss_cold (schematic, `doc/runs/lane_CORNER_codes_before_wire1.txt`, d2deeef, against `doc/runs/lane_CORNER_before_wire1.txt`, 130b493, 0 errors in 136 bits each). The eye lost on retrained codes therefore comes from the training, not from the circuit.
 
 ![DFE margin to 98% and eye height against the wire-load multiplier at ss_hot, schematic](wireload_ss_hot.png)
@@ -332,23 +374,22 @@ At ss_hot the re-sized design was also run at 1 and 3 times 0.15 fF. The margin 
 ## Plots
 
 - [Channel loss](channel_loss.png) shows the differential insertion loss of the 6 dB and 18 dB traces between 100 ohm source and load, pads excluded, drawn by `tools/plot_channel.py` from the S21 that `bench/channel/s21.sp` simulates on the channel schematic. No record names the run that drew it, and the channel check record `doc/runs/channel_check.txt` (commit 99b1a27) gives 6.000 and 17.998 dB at 4 GHz on the same traces, which have not changed since.
-- [Eye at tt](eye_tt.png) shows the summer-output eye at tt on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_tt.txt` (commit 07499a8).
-- [Eye at ss_hot](eye_ss_hot.png) shows the summer-output eye at ss_hot on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_hot.txt` (commit 07499a8).
-- [Eye at ss_cold](eye_ss_cold.png) shows the summer-output eye at ss_cold on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_cold.txt` (commit 07499a8).
+- [Eye at tt](eye_tt.png) shows the summer-output eye at tt on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_tt.txt` (commit 420b939).
+- [Eye at ss_hot](eye_ss_hot.png) shows the summer-output eye at ss_hot on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_hot.txt` (commit 420b939).
+- [Eye at ss_cold](eye_ss_cold.png) shows the summer-output eye at ss_cold on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_cold.txt` (commit 420b939).
+- [Eye at ff_cold](eye_ff_cold.png) shows the summer-output eye at ff_cold on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ff_cold.txt` (commit 420b939).
+- [Eye at tt, 6 dB](eye_tt_short6db.png) shows the summer-output eye at tt on the 6 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_tt_short6db.txt` (commit f24fa1d).
+- [Eye at ss_hot, 6 dB](eye_ss_hot_short6db.png) shows the summer-output eye at ss_hot on the 6 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_hot_short6db.txt` (commit f24fa1d).
 - [Wire loads at ss_hot](wireload_ss_hot.png) shows the DFE margin to 98% and the eye height at ss_hot against the wire-load multiplier of the summer and DT feedback nets, re-sized and before re-sizing (schematic), drawn by `tools/wireload_table.py` (`make wireload-table`) from the dfe and lane records listed under Wire loads.
-
-- [Eye at ff_cold](eye_ff_cold.png) shows the summer-output eye at ff_cold on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ff_cold.txt` (commit 02d42ef). It is open, although the lane makes 16 errors in those bits after the slicers.
 
 ## Not yet met
 
-- The lane at ff_cold makes 16 errors in 136 bits of PRBS7, every one a 0 read as 1, which arise in the demux after the data slicers.
 - The logic has not been through the implementation flow, so its clock period, derate, setup and hold slack and routing violations are not measured, and the flow bench is not built.
 - No block is drawn, so the layout fault and every extracted figure wait for a layout.
 - `iir_tap` has no analog hold input for `iir_hold_o`, and no slicer bench runs with an IIR tap, so calibration at full IIR weight has not been checked on the schematic.
 - The bench of both data slicers, `dfe_sel`, the taps and the summer at ss_cold on PRBS7, split by d[n-2], is not built.
 - No row compares the search's chosen share and time constant with the best setting on the model.
-- The ring's swing stretches the high phase of the slicer clocks (`ck0` duty 67.5% at ff, 0.735 V, 125 C), and no level shift at the clock buffer exists yet.
-- The VCO drift row covers only where 4 GHz falls in its band at each corner. A lock half a band step below mid-scale at ss would leave about 9 fine codes after cooling, and no bench prints that case.
+- The VCO drift row covers only the position in the band where 4 GHz falls at each corner. At ss_cold that position leaves only 1.7 fine codes after heating (schematic, `doc/runs/vco_ss_cold.txt`, f4c5676), and no bench prints the room at the worst position in the band yet.
 - At the crossed corners of ff, 125 C and 0.665 V, the fast-charge target sags 15 to 25 mV, so the pads settle 10 to 20 mV off, and the IIR tail's fit error is 6.56% with the passives at 0.8 and 3.49% with them at 1.2, against the project's 3%. With the passives at 1.2 the ring runs, but the VCO bench's window is too short for the slowest bands and prints no band figure.
-- The model, VCO, lane and logic benches and the model fault rerun take more CPU time than planned for them.
+- The lane, model, VCO and logic benches, the dfe bench at tt, the clock bench and the model fault rerun take more CPU time than planned for them. Their figures are on the sign-off pending list (`signoff/pending`).
 - The eye-margin monitor that sweeps the error threshold in run is not built. EYEMARGIN holds only the search's own result.
