@@ -53,6 +53,20 @@ The repair of the clocks cost energy. On commit 07499a8, before it, the lane at 
 
 Each picture is drawn from the eye data of the record of its corner.
 
+One trained design serves both host traces. `make lane-short` runs the lane on the 6 dB channel at tt and ss_hot, outside CI, each corner training its codes on that channel, with the probe and a 64-bit preamble. On commit 9861a51 both made no error in 136 compared bits (schematic, `doc/runs/lane_tt_short6db.txt` and `lane_ss_hot_short6db.txt`).
+
+| Figure, 6 dB channel | tt | ss_hot |
+|---|---|---|
+| PRBS7 errors | 0 of 136 bits | 0 of 136 bits |
+| Eye height, lane and model (mVppd) | 241.9, 246.1 | 226.6, 232.4 |
+| Eye width (UI) | 0.88 | 0.87 |
+| Start phase found by the probe (UI) | -0.448 | +0.148 |
+| Votes up and down | 14, 20 | 14, 19 |
+| Codes: DT weight, IIR weight and tau | 0, -1 at 5 | 0, 0 at 1 |
+| CPU seconds of the bench | 1266 | 1315 |
+
+![Summer-output eye at tt on the 6 dB channel, schematic](doc/eye_tt_short6db.png)
+
 The lane deck runs with a maximum time step of 3 ps (`LANE_MAX_STEP`). `make lane-step` checked it against 1.5 ps at tt on an earlier lane with codes set by hand and a 128-bit preamble, in the records `lane_tt_step3p.txt` (commit 48125d8) and `lane_tt_step1p5.txt` (commit 26d46d1).
 
 | Maximum step | Errors | Eye height | Eye width | Eye centre | Votes up, down | CPU |

@@ -226,15 +226,15 @@ The codes that each lane ran on were found by `rx_ctrl` in closed loop on the mo
 
 ### Lane on the 6 dB channel
 
-`make lane-short` runs the lane at tt and ss_hot on the 6 dB channel, each corner training its own codes on that channel. The records below ran on commit f24fa1d, before the start-phase probe existed, so they have no probe and use a 64-bit preamble, with 212 bits simulated and 136 compared. The 6 dB channel keeps the longer preamble because the lane starts further from its lock phase there ([Phase not settled at the end of a 32-bit preamble on the 6 dB channel](notes/lane-phase-6db-preamble.md)).
+`make lane-short` runs the lane at tt and ss_hot on the 6 dB channel, each corner training its own codes on that channel. The records below ran on commit 9861a51, with the start-phase probe and a 64-bit preamble, with 211 and 212 bits simulated and 136 compared. The 6 dB channel keeps the longer preamble because its acquisition gear dithers by about the 0.05 UI tolerance ([Phase not settled at the end of a 32-bit preamble on the 6 dB channel](notes/lane-phase-6db-preamble.md)).
 
-| Corner | Errors (schematic) | Eye height (mVppd, schematic) | Eye width (UI, schematic) | Eye centre from the sampling instant (UI, schematic) | Votes up, down (schematic) | Eye height (mVppd, model) | Errors (model) | Model against lane, eye height (%) | Band, fine | DT weight | IIR weight, tau code | Lock, 6 dB (us, model) | Record |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Limit | 0, over 127 bits or more | 40 or more at ss_hot | 0.35 or more at ss_hot | | | | | 20 or less | | | | 200 or less | |
-| tt | 0 of 136 bits | 241.2 | 0.737 | -0.078 | 34, 0 | 246.1 | 0 of 136 bits | 2.0 | 19, 113 | 0 | -1, 5 | 132.136 | `doc/runs/lane_tt_short6db.txt`, f24fa1d |
-| ss_hot | 0 of 136 bits | 226.6 | 0.870 | +0.056 | 13, 20 | 232.4 | 0 of 136 bits | 2.5 | 28, 161 | 0 | 0, 1 | 123.484 | `doc/runs/lane_ss_hot_short6db.txt`, f24fa1d |
+| Corner | Errors (schematic) | Eye height (mVppd, schematic) | Eye width (UI, schematic) | Eye centre from the sampling instant (UI, schematic) | Start phase found by the probe (UI, schematic) | Votes up, down (schematic) | Eye height (mVppd, model) | Errors (model) | Model against lane, eye height (%) | Band, fine | DT weight | IIR weight, tau code | Lock, 6 dB (us, model) | Record |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Limit | 0, over 127 bits or more | 40 or more at ss_hot | 0.35 or more at ss_hot | | | | | | 20 or less | | | | 200 or less | |
+| tt | 0 of 136 bits | 241.9 | 0.879 | +0.046 | -0.448 | 14, 20 | 246.1 | 0 of 136 bits | 1.7 | 19, 113 | 0 | -1, 5 | 132.136 | `doc/runs/lane_tt_short6db.txt`, 9861a51 |
+| ss_hot | 0 of 136 bits | 226.6 | 0.869 | +0.053 | +0.148 | 14, 19 | 232.4 | 0 of 136 bits | 2.5 | 28, 161 | 0 | 0, 1 | 123.484 | `doc/runs/lane_ss_hot_short6db.txt`, 9861a51 |
 
-The closed loop that trained each corner's codes made no error in 80 000 bits after lock. At tt the phase of the edge clocks was still 0.15 UI from its settled value when the preamble ended, and all 34 votes in the compared bits were up.
+The closed loop that trained each corner's codes made no error in 80 000 bits after lock. The phase settled within 0.05 UI by bit 12 at both corners. The runs of commit f24fa1d, without the probe, also made no error in 136 bits (241.2 and 226.6 mVppd), but at tt the phase was still 0.15 UI from its settled value when the preamble ended, with all 34 votes up. Those records are in the history of `doc/runs/lane_tt_short6db.txt`.
 
 ### Link model
 
@@ -378,8 +378,8 @@ At ss_hot the re-sized design was also run at 1 and 3 times 0.15 fF. The margin 
 - [Eye at ss_hot](eye_ss_hot.png) shows the summer-output eye at ss_hot on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_hot.txt` (commit 420b939).
 - [Eye at ss_cold](eye_ss_cold.png) shows the summer-output eye at ss_cold on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_cold.txt` (commit 420b939).
 - [Eye at ff_cold](eye_ff_cold.png) shows the summer-output eye at ff_cold on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ff_cold.txt` (commit 420b939).
-- [Eye at tt, 6 dB](eye_tt_short6db.png) shows the summer-output eye at tt on the 6 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_tt_short6db.txt` (commit f24fa1d).
-- [Eye at ss_hot, 6 dB](eye_ss_hot_short6db.png) shows the summer-output eye at ss_hot on the 6 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_hot_short6db.txt` (commit f24fa1d).
+- [Eye at tt, 6 dB](eye_tt_short6db.png) shows the summer-output eye at tt on the 6 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_tt_short6db.txt` (commit 9861a51).
+- [Eye at ss_hot, 6 dB](eye_ss_hot_short6db.png) shows the summer-output eye at ss_hot on the 6 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_hot_short6db.txt` (commit 9861a51).
 - [Wire loads at ss_hot](wireload_ss_hot.png) shows the DFE margin to 98% and the eye height at ss_hot against the wire-load multiplier of the summer and DT feedback nets, re-sized and before re-sizing (schematic), drawn by `tools/wireload_table.py` (`make wireload-table`) from the dfe and lane records listed under Wire loads.
 
 ## Not yet met

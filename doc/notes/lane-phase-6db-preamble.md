@@ -7,3 +7,5 @@ The phase started 0.2 UI from its settled value, where on the 18 dB channel at t
 The 6 dB channel now keeps a 64-bit preamble by default, and the 18 dB channel takes 32. The 18 dB setting holds only where the lane starts close to its lock phase, so every corner's record must show `phase_settle_bit` before the gear change, which the bench enforces.
 
 With 64 bits (commit be305b4) the 6 dB lane at tt again made no error in 136 bits (eye 240.5 mVppd), and the phase came within 0.05 UI of its settled value by bit 37. It then wandered in the acquisition gear up to 0.059 UI above that value between bits 53 and 63, and it ended the preamble 0.051 UI off, so the bench still failed (settling bit 63, gear change at bit 62). After the gear change the running mean stayed within 0.044 UI. The dither of the acquisition gear on this channel is about as large as the 0.05 UI tolerance, so a longer preamble alone does not make the gate safe there. The gate was left at 0.05 UI.
+
+The lane bench now starts its source at the phase that a short probe deck measures (`lane-start-phase.md`). With it and the 64-bit preamble, the 6 dB lane settled by bit 12 at tt and at ss_hot, with no error in 136 bits at either (`doc/runs/lane_tt_short6db.txt` and `lane_ss_hot_short6db.txt`, commit 9861a51). The 6 dB channel keeps 64 bits for the dither described above.
