@@ -42,7 +42,7 @@ The lane bench first trains the codes of its corner: it characterises the blocks
 
 The records are `doc/runs/lane_CORNER.txt`, all on commit 420b939, the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. The four ran at once beside the model records and other runs on 8 cores. Each took its four characterisation decks from the model bench of the same corner, which ran them at the same time (`doc/model.md`), so the bench's own figure leaves out about 290 to 330 CPU s that a lane run alone spends on them (`model_characterize_cpu_s` in `doc/runs/model_ss_hot.txt` and `model_ff_cold.txt`). The closed loop took two passes at tt and ff_cold and three at ss_hot and ss_cold.
 
-Before the probe, the lane at ss_hot started 0.4 UI from its lock phase and the acquisition gear pulled that in at about 0.003 UI a bit. With a 32-bit preamble it made no error but opened only 68.3 mVppd, and `model_agreement` was missed at 117.8% (`doc/runs/lane_ss_hot_p32.txt`). With 64 bits it opened 107.7 mVppd and missed at 37.4% (`doc/runs/lane_ss_hot_p64.txt`). The 64-bit runs at the other corners are kept as `doc/runs/lane_CORNER_p64.txt`.
+Before the probe, the lane at ss_hot started 0.4 UI from its lock phase and the acquisition gear pulled that in at about 0.003 UI a bit. With a 32-bit preamble it made no error in its 128 compared bits but opened only 68.3 mVppd, and `model_agreement` was missed at 117.8% (`doc/runs/lane_ss_hot_p32.txt`). With 64 bits it opened 107.7 mVppd and missed at 37.4% (`doc/runs/lane_ss_hot_p64.txt`). The 64-bit runs at the other corners are kept as `doc/runs/lane_CORNER_p64.txt`.
 
 The repair of the clocks cost energy. On commit 07499a8, before it, the lane at tt drew 0.393 pJ/bit (`doc/runs/lane_tt_before_clkbuf.txt`), and on commit 420b939 it draws 0.410 pJ/bit. Most of the difference is `clkbuf`, whose new first stage draws 0.232 mW at tt against 0.098 mW before (`doc/notes/clkbuf-mid-swing.md`).
 

@@ -137,7 +137,7 @@ build/model/link_loop --params build/recorded/model/model_params --offsets offse
 | `--codes` | required | Codes in the lane's format (`bench/lane/codes_tt.txt`) |
 | `--offsets` | none | Slicer trip points, as above |
 | `--channel` | 18 | Channel loss in dB, 18 or 6 |
-| `--preamble`, `--compared`, `--tail` | 128, 136, 16 | Bit plan. The lane bench passes its own 64-bit preamble |
+| `--preamble`, `--compared`, `--tail` | 128, 136, 16 | Bit plan. The lane bench passes its own preamble, 32 bits on the 18 dB channel and 64 on the 6 dB one |
 | `--eye-bits` | 136 | Compared bits kept as a waveform for the eye width |
 | `--noise-mv` | 0 | Input-referred noise of every slicer, rms |
 | `--rj-ui`, `--sj-uipp`, `--sj-mhz` | 0 | Random jitter (rms) and sinusoidal jitter of every slicer clock |
@@ -146,24 +146,24 @@ build/model/link_loop --params build/recorded/model/model_params --offsets offse
 
 `link_loop` takes `--params`, `--offsets`, `--corner` (the name in the codes file), `--codes-out`, `--noise-mv` (default 1), `--rj-ui` (default 0.01) and `--runs` (`all`, the default, or `codes` for the lane's single bring-up).
 
-The open-loop run follows the lane bench: the source starts at 0.5 ns, the charge pump is in the acquisition gear for the preamble (64 bits in the lane bench) and in the tracking gear after it, and the VCO starts at 0.32 ns. Eye height and width use the measurement tools' definition (`meas/lib/eye.cpp`) over the data instants of the lane's eye window, so `eye_height_mv` is the inner differential opening at the summer output at the data sampling instants over the compared bits. `eye_height_all_bits_mv` is the opening at the nominal instants over every compared bit of a long run. Errors are counted on the data decisions in the same window, aligned to the sent bits.
+The open-loop run follows the lane bench: the source starts at 0.5 ns, the charge pump is in the acquisition gear for the preamble (32 bits in the lane bench on the 18 dB channel) and in the tracking gear after it, and the VCO starts at 0.32 ns. Eye height and width use the measurement tools' definition (`meas/lib/eye.cpp`) over the data instants of the lane's eye window, so `eye_height_mv` is the inner differential opening at the summer output at the data sampling instants over the compared bits. `eye_height_all_bits_mv` is the opening at the nominal instants over every compared bit of a long run. Errors are counted on the data decisions in the same window, aligned to the sent bits.
 
 ## Agreement with the transistor lane
 
-The lane bench runs the open-loop model on the same 212 bits, codes and slicer offsets as its transistor lane, with no noise and no jitter, because ngspice's devices are silent in transient, and prints `eye_model_error_pct`, the model's eye height against the lane's. Both eyes are taken at the summer output over the same 136 compared bits.
+The lane bench runs the open-loop model on the same bits, codes and slicer offsets as its transistor lane, with no noise and no jitter, because ngspice's devices are silent in transient, and prints `eye_model_error_pct`, the model's eye height against the lane's. Both eyes are taken at the summer output over the same 136 compared bits.
 
 | Corner | Lane eye height | Model eye height | Agreement | Lane eye width | Model eye width | Errors, lane and model |
 |---|---|---|---|---|---|---|
-| tt | 154.7 mVppd | 167.5 mVppd | 8.3% | 0.86 UI | 0.87 UI | 0 of 136 and 0 of 136 |
-| ss_hot | 139.7 mVppd | 142.3 mVppd | 1.9% | 0.85 UI | 0.90 UI | 0 of 136 and 0 of 137 |
-| ss_cold | 182.4 mVppd | 196.0 mVppd | 7.5% | 0.80 UI | 0.88 UI | 0 of 136 and 0 of 137 |
-| ff_cold | 158.5 mVppd | 162.3 mVppd | 2.4% | 0.87 UI | 0.83 UI | 16 of 136 and 0 of 136 |
+| tt | 153.9 mVppd | 168.1 mVppd | 9.3% | 0.83 UI | 0.87 UI | 0 of 136 and 0 of 136 |
+| ss_hot | 138.1 mVppd | 148.9 mVppd | 7.8% | 0.85 UI | 0.92 UI | 0 of 136 and 0 of 136 |
+| ss_cold | 183.8 mVppd | 196.6 mVppd | 7.0% | 0.81 UI | 0.88 UI | 0 of 136 and 0 of 137 |
+| ff_cold | 161.6 mVppd | 170.8 mVppd | 5.7% | 0.85 UI | 0.88 UI | 0 of 136 and 0 of 136 |
 
-The lane figures are schematic and the model figures model, both from the records `doc/runs/lane_CORNER.txt` (commit 07499a8, and 02d42ef at ff_cold, with the same circuits). All four meet the 20% of the specification's `model_agreement` row. The model's eye is the taller at every corner. Its front-end pulse is fitted to PRBS31 and leaves the pattern-dependent part out (4.4 mV rms at tt), and the lane carries the CTLE, summer and tap pair offsets of seed alder, which the model leaves out. The lane's 16 errors at ff_cold arise after the data slicers, in the demux, which the model does not hold (`doc/notes/lane-ff_cold-bit-errors.md`).
+The lane figures are schematic and the model figures model, both from the records `doc/runs/lane_CORNER.txt` (commit 420b939, with the start-phase probe of the lane bench). All four meet the 20% of the specification's `model_agreement` row. The model's eye is the taller at every corner. Its front-end pulse is fitted to PRBS31 and leaves the pattern-dependent part out (4.4 mV rms at tt), and the lane carries the CTLE, summer and tap pair offsets of seed alder, which the model leaves out. Before the probe, the lane at ss_hot started 0.4 UI from its lock phase and had not pulled it in by the end of the compared bits, and the agreement there was 117.8% with a 32-bit preamble and 37.4% with a 64-bit one (`doc/notes/lane-start-phase.md`).
 
 Earlier comparisons at tt on codes set by hand, in `doc/runs/model_open_loop.txt`, gave 1.6% with `codes_tt.txt` and 15.1% with both taps at zero, on a lane whose summer has since changed.
 
-On the 6 dB channel, where no lane run exists yet, the model gives 318.8 mVppd and 0.92 UI with both taps at zero, and 224.8 mVppd and 0.91 UI with the codes of `codes_tt.txt`, which were set for the 18 dB channel and over-cancel its small first post-cursor (model, tt, same recorded runs).
+On the 6 dB channel the lane records `doc/runs/lane_tt_short6db.txt` and `lane_ss_hot_short6db.txt` (commit 9861a51) agree with the model within 1.7% and 2.5%. With codes not trained there, the model gives 318.8 mVppd and 0.92 UI with both taps at zero, and 224.8 mVppd and 0.91 UI with the codes of `codes_tt.txt`, which were set for the 18 dB channel and over-cancel its small first post-cursor (model, tt, same recorded runs).
 
 ## Speed
 
