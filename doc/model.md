@@ -101,20 +101,20 @@ The lane bench runs the same script as `bash bench/model/model.sh codes` before 
 
 ### Closed-loop results
 
-These are model figures, from parameters characterised on the schematic, with slicer offsets of seed alder, 1 mV rms of slicer noise and 0.01 UI rms of random jitter. The records are `doc/runs/model_CORNER.txt`, one run of `signoff sim signoff/rx_lane.toml model --corner CORNER` each on commit 07499a8, with the doubled wire loads of the summer and DT feedback nets.
+These are model figures, from parameters characterised on the schematic, with slicer offsets of seed alder, 1 mV rms of slicer noise and 0.01 UI rms of random jitter. The records are `doc/runs/model_CORNER.txt`, one run of `signoff sim signoff/rx_lane.toml model --corner CORNER` each on commit 9a8db08, with the tail-free `clkbuf` and the demux with local complements.
 
 | Figure | Limit of the specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| `lock_time_long_us` | 200 us | 123.5 | 125.0 | 134.2 | 133.7 |
-| `lock_time_short_us` | 200 us | 123.5 | 133.7 | 125.0 | 124.5 |
+| `lock_time_long_us` | 200 us | 123.5 | 124.0 | 125.0 | 133.1 |
+| `lock_time_short_us` | 200 us | 132.6 | 124.0 | 125.0 | 133.2 |
 | `ppm_held` | 200 ppm | 400, the end of the list | 400 | 400 | 400 |
 | `jtol_4mhz_uipp` (stretch) | 0.4 UIpp | 0.8, the end of the list | 0.8 | 0.8 | 0.8 |
-| `margin_1e12_mv` (stretch), estimate | 0 mV | 71.5 | 60.3 | 84.6 | 67.5 |
+| `margin_1e12_mv` (stretch), estimate | 0 mV | 71.0 | 61.2 | 85.5 | 68.0 |
 | Errors over 80 000 bits after lock, every run | none | 0 | 0 | 0 | 0 |
 | Restarts in every run | none | 0 | 0 | 0 | 0 |
-| CPU time of the characterisation, and of the bench | | 318 s, 363 s | 317 s, 364 s | 317 s, 366 s | 316 s, 364 s |
+| CPU time of the characterisation, and of the bench | | 42 s, 89 s | 323 s, 370 s | 43 s, 97 s | 327 s, 378 s |
 
-The CPU figures come from a machine loaded with the lane records. The paragraphs below describe a bring-up on commit 4f94465, before the VCO and wire-load changes, whose phases have kept their order and about their lengths.
+The CPU figures come from a machine loaded with the lane records. At tt and ss_cold the four decks that the lane bench shares were taken from its run, so only the 6 dB front end was simulated there. The paragraphs below describe a bring-up on commit 4f94465, before the VCO and wire-load changes, whose phases have kept their order and about their lengths.
 
 At tt the bring-up on the 18 dB channel spent 42.2 us in bias with frequency acquisition alongside, 4.6 us in calibration, 4.2 us in the lock state and 74.5 us in the share and tau search, and the lock flag rose at 125.5 us on band 15 with fine 114. On the 6 dB channel the search took 83.7 us, because its best point lay inside the grid and every refinement point was visited. The codes found on the 18 dB channel were DT weight +11, IIR weight +4 at tau code 1, trims -3, +5, +5 and -4 (even, odd, edge90, edge270), error threshold 47, band 15 and fine 114. The trims are within one step of the values that cancel the alder offsets (+4.3, -10.6, -12.3 and +6.4 mV). On the 6 dB channel the logic chose DT weight 0 and IIR weight -1 at tau code 9, with threshold 60.
 
