@@ -119,6 +119,22 @@ The VCO records are `doc/runs/vco_CORNER.txt`, with the tail-free `clkbuf` and t
 
 Every demux flop makes its complement clock with its own inverter, so an overlap of `ck0` and `ck180` no longer opens two flops of a chain at once (`doc/notes/demux-opposite-phase-complement.md`). `make demux-duty` drives the demux testbench (`bench/blocks/demux_deck.py`) at 50% and at 67.5% clock duty with a pattern that holds isolated zeros and ones in every stream, outside CI. On commit 889e97b every run read every word right, 0 failed reads at both duties and all four corners (`doc/runs/demux_CORNER_duty50.txt` and `_duty67p5.txt`, 334 to 433 CPU s each). The demux before the change (commit dc30ce4) failed 48 reads at ff_cold and 67.5% and none at 50% (`doc/runs/demux_ff_cold_duty*_old.txt`). In CI the demux runs in the clock bench, on the clocks of the real ring and `clkbuf`.
 
+The clock bench (`bench/clock/README.md`) runs the real `bias`, `vco`, `idac`, `clkbuf`, `clkdiv` and `demux` at the band and fine codes that the lane trained at its corner, and checks five PRBS7 streams through the demux, each launched on its own real clock. The other clock loads of the lane (slicers, `err_slicer`, `dfe_sel`, `bbpd` and `cp`) stand as the loads measured on the full deck at each corner, and the streams come from XSPICE digital generators with a launch delay calibrated to the slicer's. At tt and ff_cold that deck is within 0.11 points of duty, 0.46 ps of overlap and 0.14 ps of quadrature error of the full deck with every load block on transistors (`doc/runs/clock_CORNER_full.txt`, commit f826c83), at a quarter of its CPU time.
+
+| Clock figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff, 0.735 V, 125 C |
+|---|---|---|---|---|---|---|
+| Band, fine | | 19, 113 | 28, 161 | 27, 140 | 5, 133 | 5, 101 (estimate) |
+| Clock (GHz) | none | 4.002 | 3.999 | 3.998 | 3.999 | 4.008 |
+| Duty of ck0, ck90, ck180, ck270, least and largest (%) | 47 to 53 (project) | 50.12, 50.38 | 49.40, 49.65 | 49.61, 49.78 | 50.57, 50.84 | 50.68, 50.93 |
+| ck0 and ck180 both high, a period (ps) | none | 1.24 | 0 | 0.005 | 3.53 | 4.00 |
+| Quadrature error (ps) | none | 0.52 | 0.71 | 0.32 | 0.49 | 0.46 |
+| ck_err against ck0 (ps) | none | -0.56 | -0.68 | -0.32 | -0.49 | -0.41 |
+| First-stage headroom (mV) | none | 116.5 | 168.6 | 118.2 | 88.7 | 120.0 |
+| Demux errors over the five streams | 0 (project) | 0 of 169 bits | 0 of 169 bits | 0 of 169 bits | 0 of 169 bits | 0 of 169 bits |
+| CPU seconds of the bench | 180 planned | 256 | 296 | 299 | 324 | 328 |
+
+The records are `doc/runs/clock_CORNER.txt` (tt and ff_cold on commit 73fe7c6, the others on d417e49, with the same deck), and `make clock-hot` wrote `doc/runs/clock_ff_hot.txt` at ff, 0.735 V and 125 C, outside CI, on a fine code estimated from the VCO bench (`doc/notes/clock-hot-fine-estimate.md`). Before the repair, `ck0` ran at 67.5% duty there, and the duty is now 50.7 to 50.9%. The DFE loop timing has not been run at that corner.
+
 The summer's gain spreads from 0.86 at ss_hot to 1.24 at ff_cold, because gm/ID moves with temperature. Degeneration narrowed it only to a ratio of 1.34 and cost gain at ss_hot, where the eye is smallest, so none was added, and the model takes the gain of each corner.
 
 ### Wire loads of the summer and DT feedback nets
