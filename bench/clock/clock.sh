@@ -9,15 +9,19 @@ run=${SIGNOFF_DIR:?}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 meas=$root/build/meas
-max_step=${CLOCK_MAX_STEP:-2p}
-[[ $max_step =~ ^[0-9]+(\.[0-9]+)?[pf]$ ]] || { echo "clock: CLOCK_MAX_STEP '$max_step' is not a step such as 2p" >&2; exit 1; }
+# A 4 ps step collapsed at 1.64 ns at tt, on a singular matrix in a generator flop
+max_step=${CLOCK_MAX_STEP:-3p}
+[[ $max_step =~ ^[0-9]+(\.[0-9]+)?[pf]$ ]] || { echo "clock: CLOCK_MAX_STEP '$max_step' is not a step such as 3p" >&2; exit 1; }
 codes_file=${CLOCK_CODES:-$root/bench/clock/codes.txt}
 
 # word plan
-words=${CLOCK_WORDS:-14}
+# The error stream carries one bit a word and needs 7 bits of history, and its generator
+# opens with 1010101 just after that history, so 12 checked words give it 2 isolated zeros
+# and ones with a bit to spare either way.
+words=${CLOCK_WORDS:-12}
 startup_words=2
 min_isolated=2
-[[ $words =~ ^[0-9]+$ ]] && [ "$words" -gt $((startup_words + 8)) ] || { echo "clock: CLOCK_WORDS '$words' must be a count above $((startup_words + 8))" >&2; exit 1; }
+[[ $words =~ ^[0-9]+$ ]] && [ "$words" -ge 9 ] || { echo "clock: CLOCK_WORDS '$words' must be a count of 9 or more" >&2; exit 1; }
 
 command -v ngspice > /dev/null || { echo "clock: ngspice is not on the path" >&2; exit 1; }
 [ -n "${PDK_ROOT:-}" ] || { echo "clock: PDK_ROOT is not set" >&2; exit 1; }
@@ -32,12 +36,15 @@ read -r band fine < <(awk -v c="$corner" '$1 == c { print $2, $3; found++ } END 
 [[ $band =~ ^[0-9]+$ ]] && [ "$band" -le 31 ] && [[ $fine =~ ^[0-9]+$ ]] && [ "$fine" -le 255 ] \
   || { echo "clock: codes '$band $fine' for $corner are not a band of 0 to 31 and a fine code of 0 to 255" >&2; exit 1; }
 cd "$run"
-echo "clock: corner $corner, band $band, fine $fine, $words words, maximum step $max_step" >&2
+echo "clock: corner $corner, band $band, fine $fine, $words checked words, maximum step $max_step" >&2
 echo "clock_band = $band"
 echo "clock_fine = $fine"
 
-# times: en rises at 65 ps, and clk1g first rises about 1.2 ns later
-t_stop=$(awk -v w="$words" 'BEGIN { printf "%.4e", (w + 1.6) * 1e-9 }')
+# times
+# clk1g rises once at about 0.14 ns, as en releases the divider, and then every 4 ck0
+# periods from about 1.07 ns. The last word is read 0.5 ns after its edge, which is
+# 13.83 ns for 12 checked words with the ring 2% slow.
+t_stop=$(awk -v w="$words" 'BEGIN { printf "%.4e", (w + 2) * 1e-9 }')
 t_clock=1.5e-9
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
@@ -200,13 +207,13 @@ set wr_vecnames
 save v(ck0) v(ck90) v(ck180) v(ck270) v(ck_err) v(clk1g) v(errq)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-+ v(p0) v(p2) v(p4) v(p6) v(xbuf.a0) v(xbuf.a1) v(xbuf.a2) v(xbuf.a3)
++ v(p0) v(p2) v(p4) v(p6) v(xbuf.b0) v(xbuf.b4) v(xbuf.b2) v(xbuf.b6)
 + v(qe) v(qx) v(qo) v(qy) v(qerr) v(sqe) v(sqo)
 tran 1p ${t_stop} 0 ${max_step}
 wrdata clock.txt v(ck0) v(ck90) v(ck180) v(ck270) v(ck_err) v(clk1g) v(errq)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-+ v(p0) v(p2) v(p4) v(p6) v(xbuf.a0) v(xbuf.a1) v(xbuf.a2) v(xbuf.a3)
++ v(p0) v(p2) v(p4) v(p6) v(xbuf.b0) v(xbuf.b4) v(xbuf.b2) v(xbuf.b6)
 + v(qe) v(qx) v(qo) v(qy) v(qerr) v(sqe) v(sqo)
 echo "progress: transient done"
 .endc
@@ -235,9 +242,12 @@ cpu=$(awk 'function seconds(text, parts) { split(text, parts, "m"); return parts
 
 # measure, printing every figure before a failed check ends the bench
 status=0
+# The first stage is judged on the falling edge of each b node, which its own phase makes.
+# The rising edge comes from the cross-coupled load and the opposite phase.
 "$meas/clock_skew" --wave clock.txt --clocks 'v(ck0),v(ck90),v(ck180),v(ck270)' --err 'v(ck_err)' \
   --threshold "$half" --from "$t_clock" --to "$t_stop" --overlap 'v(ck0),v(ck180)' \
-  --stage-in 'v(p4),v(p6),v(p0),v(p2)' --stage-out 'v(xbuf.a0),v(xbuf.a1),v(xbuf.a2),v(xbuf.a3)' > clock_figures.txt \
+  --stage-in 'v(p0),v(p4),v(p2),v(p6)' --stage-out 'v(xbuf.b0),v(xbuf.b4),v(xbuf.b2),v(xbuf.b6)' \
+  --stage-edge fall > clock_figures.txt \
   || status=1
 "$meas/demux_check" --wave clock.txt --clock 'v(clk1g)' --bus 'v(dout' --err 'v(errq)' --threshold "$half" \
   --skip "$startup_words" --min-isolated "$min_isolated" > demux_figures.txt || status=1

@@ -148,7 +148,8 @@ ClockDuty clock_duty(const Wave& wave, const std::vector<std::string>& clocks,
 }
 
 double stage_headroom(const Wave& wave, const std::vector<std::string>& inputs,
-                      const std::vector<std::string>& outputs, double threshold, double from, double to)
+                      const std::vector<std::string>& outputs, double threshold, double from, double to,
+                      StageEdges edges)
 {
     if (inputs.empty() || inputs.size() != outputs.size())
         throw Error("the stage needs one input column for each output column, got " +
@@ -167,8 +168,9 @@ double stage_headroom(const Wave& wave, const std::vector<std::string>& inputs,
             throw Error(outputs[k] + " crosses the threshold fewer than twice each way in the window");
 
         // Input level at every output edge
-        for (double t : rises)
-            highest_trip = std::max(highest_trip, input.at(t));
+        if (edges == StageEdges::both)
+            for (double t : rises)
+                highest_trip = std::max(highest_trip, input.at(t));
         for (double t : falls)
             highest_trip = std::max(highest_trip, input.at(t));
 

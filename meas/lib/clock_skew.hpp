@@ -34,9 +34,15 @@ struct ClockDuty {
 ClockDuty clock_duty(const Wave& wave, const std::vector<std::string>& clocks,
                      const std::vector<std::string>& pair, double threshold, double from, double to);
 
+// Output edges at which a stage's trip level is taken
+enum class StageEdges { both, falling };
+
 // Headroom of a restoring stage: the lowest high level of any input in the window
-// less the highest input level at which an output crosses the threshold.
+// less the highest input level at which an output crosses the threshold. With
+// falling edges only, an output that another input pulls up (a cross-coupled
+// stage) is judged on the edge that its own input makes.
 double stage_headroom(const Wave& wave, const std::vector<std::string>& inputs,
-                      const std::vector<std::string>& outputs, double threshold, double from, double to);
+                      const std::vector<std::string>& outputs, double threshold, double from, double to,
+                      StageEdges edges = StageEdges::both);
 
 }  // namespace meas

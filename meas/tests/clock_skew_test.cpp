@@ -143,3 +143,27 @@ TEST_CASE("stage headroom of a known trip level", "[clock_skew]")
     CHECK_THROWS_AS(stage_headroom(wave, {"v(ph4)"}, {"v(a9)"}, 0.35, 50e-12, 2.9e-9), Error);
     CHECK_THROWS_AS(clock_duty(wave, {"v(a0)"}, {"v(a0)"}, 0.35, 50e-12, 2.9e-9), Error);
 }
+
+TEST_CASE("stage headroom on the falling output edge alone", "[clock_skew]")
+{
+    // Output falls as the input rises through 0.25 V and is pulled up again as it falls through 0.40 V
+    std::vector<double> time, input, output;
+    double level_out = 0.7;
+    for (int i = 0; i <= 6000; ++i) {
+        double t = i * 0.5e-12;
+        double level = 0.225 - 0.225 * std::cos(2 * M_PI * t / period);
+        double slope = std::sin(2 * M_PI * t / period);
+        if (slope > 0 && level > 0.25)
+            level_out = 0;
+        if (slope < 0 && level < 0.40)
+            level_out = 0.7;
+        time.push_back(t);
+        input.push_back(level);
+        output.push_back(level_out);
+    }
+    Wave wave = Wave::from_columns({"time", "v(ph0)", "v(b0)"}, {time, input, output});
+    double falling = stage_headroom(wave, {"v(ph0)"}, {"v(b0)"}, 0.35, 50e-12, 2.9e-9, StageEdges::falling);
+    CHECK(falling == Approx(0.45 - 0.25).margin(5e-3));
+    double both = stage_headroom(wave, {"v(ph0)"}, {"v(b0)"}, 0.35, 50e-12, 2.9e-9, StageEdges::both);
+    CHECK(both == Approx(0.45 - 0.40).margin(5e-3));
+}

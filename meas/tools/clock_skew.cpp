@@ -9,7 +9,8 @@ using namespace meas;
 int main(int argc, char** argv)
 {
     return run_tool("clock_skew", [&] {
-        Options options(argc, argv, {"wave", "clocks", "err", "threshold", "from", "to", "overlap", "stage-in", "stage-out"});
+        Options options(argc, argv, {"wave", "clocks", "err", "threshold", "from", "to", "overlap", "stage-in", "stage-out",
+                                     "stage-edge"});
 
         auto clocks = split_list(options.text("clocks"));
         Wave wave = Wave::load(options.text("wave"));
@@ -39,10 +40,16 @@ int main(int argc, char** argv)
         }
         if (options.has("stage-in") != options.has("stage-out"))
             throw Error("give both --stage-in and --stage-out, or neither");
+        if (options.has("stage-edge") && !options.has("stage-in"))
+            throw Error("--stage-edge needs --stage-in and --stage-out");
         if (options.has("stage-in")) {
+            std::string edge = options.text("stage-edge", "both");
+            if (edge != "both" && edge != "fall")
+                throw Error("--stage-edge must be both or fall, got '" + edge + "'");
             double headroom = stage_headroom(wave, split_list(options.text("stage-in")),
                                              split_list(options.text("stage-out")), threshold,
-                                             options.number("from"), options.number("to"));
+                                             options.number("from"), options.number("to"),
+                                             edge == "fall" ? StageEdges::falling : StageEdges::both);
             print_figure("headroom_mv", headroom * 1e3);
         }
     });
