@@ -154,6 +154,8 @@ With `--shape exponential` the tool fits v(t) = final + (start - final) exp(-(t 
 
 `clock_skew` measures the spacing of the four slicer clocks and the skew of the error-slicer clock. `--clocks` names the `ck0`, `ck90`, `ck180` and `ck270` columns in that order, and `--err` the `ck_err` column, with `--threshold` (default 0.35), `--from` and `--to`. The period is taken from the rising edges of `ck0` in the window, of which there must be at least three. For each later phase k, the first rising edge in each `ck0` period is found, and `ckK_error_ps` is the mean spacing minus k quarter periods, positive when the phase is late. A period with no edge of a phase is an error. `quad_error_ps` is the largest magnitude of the three. `err_skew_ps` is the mean delay of each rising edge of `ck_err` after the nearest `ck0` edge within a quarter period, negative when `ck_err` runs ahead, and a window with no such edge is an error.
 
+With `--overlap A,B`, `clock_skew` also prints `clock_ghz`, the duty of each clock over whole cycles (`duty_ck0_pct` to `duty_ck270_pct`, `duty_min_pct`, `duty_max_pct`) and `overlap_ps`, the time in each cycle of A that A and B are both high. With `--stage-in` and `--stage-out`, two lists of equal length that pair each stage input with its output, it prints `headroom_mv`: the lowest peak of any input over the cycles of its output, less the highest input level at which an output crosses the threshold. `--stage-edge fall` takes that level on falling output edges only, for a stage whose rising edge is made by another input (default `both`). An output with fewer than two crossings each way in the window is an error.
+
 ## Eye plot
 
 `tools/plot_eye.py` draws the plot data of `eye` as a 600 by 400 PNG, with ones and zeros in two colours.

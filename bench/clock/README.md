@@ -16,7 +16,9 @@ Each demux input comes from its own PRBS7 generator (x^7 + x^6 + 1) of seven sta
 | second edge | qy | ck270 | dout12 to dout15 |
 | error | qerr | ck_err | errq |
 
-The generator is a local subcircuit of the deck, not a block of the IP. Its flop is the demux's static flop, which holds q = 1 while en is low, but each generator makes its complement clock locally from two inverters on its own clock input. Four of the seven flops store the complement of their bit, so every generator starts from the state 1001100 and opens with the alternating run 1010101 of PRBS7. The error stream carries one bit a word, and this run gives it isolated zeros and ones within its first words.
+The generator is a local subcircuit of the deck, not a block of the IP. Its flop is the demux's static flop, which holds q = 1 while en is low, but each generator makes its complement clock locally from two inverters on its own clock input. Four of the seven flops store the complement of their bit, so every generator starts from the state 1001100 and opens with the alternating run 1010101 of PRBS7.
+
+The error stream carries one bit a word, so it sets the length of the run. Its first generator bit reaches the demux word read at about 1.6 ns, the second word, and the first checked word holds its second bit. Seven bits of history then end just before the run 1010101, which gives 2 isolated zeros and 2 isolated ones within 12 words. With one ck_err edge more or less before the first checked word, 12 words still hold 2 of each. A 3-bit generator (x^3 + x^2 + 1, period 1110010) has only 3 bits of history but one isolated zero and one isolated one in each period of 7, so it would need 13 to 15 words for the same count, and it is not used. The data and edge streams carry 4 bits a word and hold 3 isolated zeros and 4 isolated ones in the same 12 words at tt.
 
 A generator's output changes after one inverter, a transmission gate and the 2-fin output inverter, which is 29.8 ps after its clock edge at tt and 22.6 ps at ff_cold. A slicer with the stand-in's 100 mVppd input and its SR latch gives q 28.6 ps after the edge at tt and 21.1 ps at ff_cold (qe and sqe against ck0 in the runs below). The generator is about 1 ps slower on average but steadier, with a spread of 5 ps against the slicer's 9 ps. A slicer near the eye's edge is slower still, so the lane gives the demux's first flop more hold and less set-up than this bench does. The two inverters of each generator add 4 fins of gate to its clock, which is small against the slicers, demux and phase detector on that clock.
 
@@ -36,7 +38,7 @@ The clock figures come from the same transient, from 1.5 ns to the end, by `buil
 | `overlap_ps` | ps | Time in each period that ck0 and ck180 are both high |
 | `quad_error_ps` | ps | Largest error of ck90, ck180 and ck270 against quarter periods |
 | `err_skew_ps` | ps | ck_err rising edge minus the ck0 edge it copies |
-| `headroom_mv` | mV | Lowest ring high level at the clkbuf first stage less the highest ring input level at which a first-stage output (xbuf.a0 to a3) crosses VDD/2 |
+| `headroom_mv` | mV | Lowest high level of ph0, ph4, ph2 and ph6 less the highest level of each at which its own first-stage node (xbuf.b0, b4, b2, b6) falls through VDD/2 |
 | `demux_errors` | checks | Failed checks over the five streams |
 | `demux_bits_checked` | bits | Bits checked over the five streams |
 | `demux_STREAM_isolated_zeros`, `_ones` | bits | Isolated bits checked in each stream |
@@ -63,10 +65,12 @@ Record a run into `doc/runs/clock_CORNER.txt` with `bash tools/record.sh clock C
 
 | Setting | Default | Effect |
 |---|---|---|
-| `CLOCK_WORDS` | 14 | Words simulated after the start |
-| `CLOCK_MAX_STEP` | 2p | Largest time step of the transient |
+| `CLOCK_WORDS` | 12 | Words checked after the 2 start-up words; the transient runs to this count plus 2 ns |
+| `CLOCK_MAX_STEP` | 3p | Largest time step of the transient |
 | `CLOCK_CODES` | `bench/clock/codes.txt` | Codes file |
 
 ## Budget
 
-The bench is meant to cost at most 3 CPU minutes a corner, and it does not yet. Its cost is set by the word count, and the error stream sets that count, because it carries one bit a word and needs 7 bits of history before its first check. At 14 words (15.6 ns) and a 2 ps step the transient took 1060 CPU s at tt and 1124 CPU s at ff_cold beside five other workers on eight cores, about 70 CPU s a simulated ns. The same kind of load stretched `bench/blocks/clk_path.sp` from 14 to about 60 CPU s a ns, so an unloaded machine should take about a quarter of that. The time-out of the `[[bench]]` entry is 60 minutes of wall clock for this reason.
+The bench is meant to cost at most 3 CPU minutes a corner, and it does not yet on a loaded machine. It simulates 14 ns (2 start-up words and 12 checked words) with a 3 ps maximum step. At tt that took 672.6 CPU s (`doc/runs/clock_tt.txt`), about 48 CPU s a simulated ns, with a load average of 13 to 18 on eight cores from other lane, model and clock-path runs. The earlier bench, at 15.6 ns and a 2 ps step, took 1060 to 1124 CPU s under a similar load. The same kind of load stretched `bench/blocks/clk_path.sp` from 14 to about 60 CPU s a ns, so an unloaded machine should take about a quarter of the recorded figure.
+
+A 4 ps step stopped the transient at tt on a singular matrix in a generator flop. Halving the step from 3 ps to 1.5 ps at tt moved every duty by 0.15 to 0.18 points (50.13 to 50.39% against 49.98 to 50.22%) and left demux_errors at 0, at 1240 CPU s. The time-out of the `[[bench]]` entry is 60 minutes of wall clock.
