@@ -198,8 +198,9 @@ $(for n in vbn vbc ifine iprop p0 p1 p2 p3 p4 p5 p6 p7 en_err ck0 ck90 ck180 ck2
   echo "Cw_$n $n 0 {0.15f*cscale}"
 done)
 
-* Skip gmin stepping, as the lane does; 1 Gohm on every node keeps off stacks from floating.
-.options klu method=gear reltol=1e-3 gminsteps=0 rshunt=1e9
+* Keep gmin stepping: at ss_cold source stepping completes only after it has failed.
+* 1 Gohm on every node keeps off stacks from floating.
+.options klu method=gear reltol=1e-3 rshunt=1e9
 .control
 set num_threads=1
 set wr_singlescale
@@ -230,8 +231,8 @@ if grep -q -i -E "aborted|timestep too small|error|no such vector" ngspice.log; 
   echo "clock: ngspice reported a failure" >&2; grep -i -E "aborted|too small|error|no such vector" ngspice.log | head >&2
   exit 1
 fi
-# The operating point meets a singular matrix in bbpd on its first try, and source stepping
-# completes after it. A singular matrix counts only when no completed stepping follows it.
+# The operating point can meet singular matrices in the flops before source stepping
+# completes. A singular matrix counts only when no completed stepping follows it.
 awk '/singular matrix/ { open = 1 } /stepping completed/ { open = 0 } END { exit open }' ngspice.log \
   || { echo "clock: ngspice has a singular matrix without a completed stepping after it" >&2; exit 1; }
 grep -q "progress: transient done" ngspice.log || { echo "clock: the transient did not finish" >&2; exit 1; }
