@@ -9,9 +9,9 @@ run=${SIGNOFF_DIR:?}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 meas=$root/build/meas
-# A 4 ps step collapsed at 1.64 ns at tt, on a singular matrix in a generator flop
-max_step=${CLOCK_MAX_STEP:-3p}
-[[ $max_step =~ ^[0-9]+(\.[0-9]+)?[pf]$ ]] || { echo "clock: CLOCK_MAX_STEP '$max_step' is not a step such as 3p" >&2; exit 1; }
+# The time step collapsed at 4 ps (tt) and at 3 ps (ff_cold), with singular matrices in the flops
+max_step=${CLOCK_MAX_STEP:-2p}
+[[ $max_step =~ ^[0-9]+(\.[0-9]+)?[pf]$ ]] || { echo "clock: CLOCK_MAX_STEP '$max_step' is not a step such as 2p" >&2; exit 1; }
 codes_file=${CLOCK_CODES:-$root/bench/clock/codes.txt}
 
 # word plan
@@ -198,9 +198,8 @@ $(for n in vbn vbc ifine iprop p0 p1 p2 p3 p4 p5 p6 p7 en_err ck0 ck90 ck180 ck2
   echo "Cw_$n $n 0 {0.15f*cscale}"
 done)
 
-* Keep gmin stepping: at ss_cold source stepping completes only after it has failed.
-* 1 Gohm on every node keeps off stacks from floating.
-.options klu method=gear reltol=1e-3 rshunt=1e9
+* Skip gmin stepping, as the lane does; 1 Gohm on every node keeps off stacks from floating.
+.options klu method=gear reltol=1e-3 gminsteps=0 rshunt=1e9
 .control
 set num_threads=1
 set wr_singlescale
@@ -225,7 +224,26 @@ DECK
 printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
 echo "clock: simulating to $t_stop s" >&2
 times > times_before.txt
-ngspice -b clock.sp > ngspice.log 2>&1 || { echo "clock: ngspice failed" >&2; tail -30 ngspice.log >&2; exit 1; }
+ngspice_status=0
+ngspice -b clock.sp > ngspice.log 2>&1 || ngspice_status=$?
+
+# A transient that finds no operating point starts again from nodesets that an op alone, with
+# gmin stepping, has found. At ss_cold the transient's own solve fails where this converges.
+if grep -q "Transient op failed" ngspice.log; then
+  echo "clock: the transient found no operating point, solving it alone for nodesets" >&2
+  mv ngspice.log ngspice_first.log
+  awk '/^\.control$/ { skip = 1; print ".control\nset num_threads=1\nop\nwrnodev op_nodes.txt\n.endc" }
+       !skip { sub(/ gminsteps=0/, ""); print }
+       /^\.endc$/ { skip = 0 }' clock.sp > op.sp
+  ngspice -b op.sp > op.log 2>&1 || { echo "clock: the op alone failed" >&2; tail -30 op.log >&2; exit 1; }
+  [ -s op_nodes.txt ] && ! grep -q -i -E "aborted|timestep too small|source stepping failed|error" op.log \
+    || { echo "clock: the op alone found no operating point" >&2; tail -30 op.log >&2; exit 1; }
+  sed 's/^\.ic /.nodeset /' op_nodes.txt > op_nodes.sp
+  awk '/^\.control$/ { print ".include op_nodes.sp" } { print }' clock.sp > clock_nodeset.sp
+  ngspice_status=0
+  ngspice -b clock_nodeset.sp > ngspice.log 2>&1 || ngspice_status=$?
+fi
+[ "$ngspice_status" -eq 0 ] || { echo "clock: ngspice failed" >&2; tail -30 ngspice.log >&2; exit 1; }
 times > times_after.txt
 if grep -q -i -E "aborted|timestep too small|error|no such vector" ngspice.log; then
   echo "clock: ngspice reported a failure" >&2; grep -i -E "aborted|too small|error|no such vector" ngspice.log | head >&2
