@@ -4,7 +4,7 @@
 
 The clock bench at ss_cold (schematic, band 27, fine 119, commit a72935a) found no operating point. With gmin stepping skipped (`gminsteps=0`), source stepping failed, and the transient operating point then met singular matrices at the thermal node of a flop in the odd-stream generator (`n.xgo.x7.nmrn#t`) and at `xdmx.xab`, and stopped with "Timestep too small; initial timepoint: trouble with node iref". The bench failed after 24.7 CPU s (`doc/runs/clock_ss_cold_gminsteps0.txt`). The same options converged at tt, ss_hot and ff_cold.
 
-With gmin stepping allowed, the transient's own operating point still failed: dynamic and true gmin stepping and then source stepping all failed (commit c095449, not recorded). An `op` alone of the same deck, with gmin stepping allowed, failed both gmin steppings and then completed source stepping.
+With gmin stepping allowed, the transient's own operating point still failed: dynamic and true gmin stepping and then source stepping all failed (`doc/runs/clock_ss_cold_gminsteps.txt`, commit c095449). An `op` alone of the same deck, with gmin stepping allowed, failed both gmin steppings and then completed source stepping.
 
 ## Cause
 
