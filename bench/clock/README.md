@@ -75,6 +75,6 @@ The deck skips gmin stepping, as the lane does. If the transient finds no operat
 
 ## Budget
 
-The bench is meant to cost at most 3 CPU minutes a corner, and it does not on a loaded machine. It simulates 14 ns (2 start-up words and 12 checked words) with a 2 ps maximum step. A 3 ps step cost 672.6 CPU s at tt (`doc/runs/clock_tt.txt`, about 48 CPU s a simulated ns) but collapsed at ff_cold, and a 4 ps step collapsed at tt. The CPU seconds of each corner at 2 ps are in its record under `doc/runs`. Every run shared eight cores with other lane, model and clock-path runs at a load average of 9 to 18. The earlier bench, at 15.6 ns and 2 ps, took 1060 to 1124 CPU s under a similar load. The same kind of load stretched `bench/blocks/clk_path.sp` from 14 to about 60 CPU s a ns, so an unloaded machine should take about a quarter of the recorded figures.
+The bench is meant to cost at most 3 CPU minutes a corner, and it does not on a loaded machine. It simulates 14 ns (2 start-up words and 12 checked words) with a 2 ps maximum step. A 3 ps step cost 672.6 CPU s at tt (`doc/runs/clock_tt_step3p.txt`, about 48 CPU s a simulated ns) but collapsed at ff_cold, and a 4 ps step collapsed at tt. The CPU seconds of each corner at 2 ps are in its record under `doc/runs`. Every run shared eight cores with other lane, model and clock-path runs at a load average of 9 to 18. The earlier bench, at 15.6 ns and 2 ps, took 1060 to 1124 CPU s under a similar load. The same kind of load stretched `bench/blocks/clk_path.sp` from 14 to about 60 CPU s a ns, so an unloaded machine should take about a quarter of the recorded figures.
 
 Halving the step from 3 ps to 1.5 ps at tt moved every duty by 0.15 to 0.18 points (50.13 to 50.39% against 49.98 to 50.22%) and left demux_errors at 0, at 1240 CPU s. The time-out of the `[[bench]]` entry is 60 minutes of wall clock.
