@@ -8,6 +8,10 @@ vdd=${SIGNOFF_VDD:?}
 run=${SIGNOFF_DIR:?}
 meas=$root/build/meas
 channel=${LANE_CHANNEL:-18}
+case $channel in
+  18 | 6) ;;
+  *) echo "lane: LANE_CHANNEL '$channel' is not 18 or 6" >&2; exit 1 ;;
+esac
 max_step=${LANE_MAX_STEP:-3p}
 [[ $max_step =~ ^[0-9]+(\.[0-9]+)?[pf]$ ]] || { echo "lane: LANE_MAX_STEP '$max_step' is not a step such as 3p" >&2; exit 1; }
 LANE_SAVE=${LANE_SAVE:-}
@@ -15,23 +19,31 @@ seed=${LANE_SEED:-alder}
 source "$root/bench/wire.sh"
 
 # bit plan
+# On the 18 dB channel at tt the phase settled by bit 12, 15 bits before a 32-bit preamble
+# ends at the summer. On the 6 dB channel at tt it started 0.2 UI off and ended a 32-bit
+# preamble 0.12 UI off and a 64-bit one 0.051 UI off, so that channel keeps 64 bits.
 ui=125e-12
-preamble=64
+default_preamble=32
+[ "$channel" = 18 ] || default_preamble=64
+preamble=${LANE_PREAMBLE:-$default_preamble}
+[[ $preamble =~ ^[0-9]+$ ]] && [ "$preamble" -ge 16 ] || { echo "lane: LANE_PREAMBLE '$preamble' is not a bit count of 16 or more" >&2; exit 1; }
 compared=136
 total=$((preamble + compared + 16))
 start=0.5e-9
 
-for tool in lane_codes prbs_pwl bit_check eye energy wave_stats votes mismatch_params; do
+for tool in lane_codes prbs_pwl bit_check eye energy wave_stats votes mismatch_params phase_settle; do
   [ -x "$meas/$tool" ] || { echo "lane: $meas/$tool is missing, run make first" >&2; exit 1; }
 done
 model=$root/build/model/link_model
 [ -x "$model" ] || { echo "lane: $model is missing, run make first" >&2; exit 1; }
 
-# Train the codes on the model of this corner; a codes file given in LANE_CODES overrides them
-echo "lane: training the codes on the model at $corner" >&2
+# Train the codes on the model of this corner and channel; a codes file given in LANE_CODES overrides them
+# The model always reads the 18 dB front end, so the 6 dB one is characterised beside it.
+echo "lane: training the codes on the model at $corner, ${channel} dB channel" >&2
 channels=18
 [ "$channel" = 18 ] || channels="18 $channel"
-CHARACTERIZE_CHANNELS=$channels bash "$root/bench/model/model.sh" codes > "$run/model.txt" || { echo "lane: the closed loop found no codes" >&2; exit 1; }
+CHARACTERIZE_CHANNELS=$channels MODEL_CODES_CHANNEL=$channel bash "$root/bench/model/model.sh" codes > "$run/model.txt" \
+  || { echo "lane: the closed loop found no codes" >&2; exit 1; }
 cat "$run/model.txt"
 if [ -n "${LANE_CODES:-}" ]; then
   codes=$LANE_CODES
@@ -41,11 +53,12 @@ if [ -n "${LANE_CODES:-}" ]; then
 else
   codes=$run/codes_$corner.txt
   [ -f "$codes" ] || { echo "lane: the closed loop wrote no codes" >&2; exit 1; }
+  grep -q "^# Found by the logic on the link model, ${channel} dB channel" "$codes" \
+    || { echo "lane: the codes in $codes were not trained on the ${channel} dB channel" >&2; exit 1; }
   echo "lane_codes_from_model = 1"
 fi
-if [ "$channel" != 18 ] && [ -z "${LANE_CODES:-}" ]; then
-  echo "lane: note: the codes were trained on the 18 dB channel, not on the ${channel} dB one" >&2
-fi
+echo "lane_channel_db = $channel"
+echo "lane_preamble_bits = $preamble"
 cd "$run"
 echo "lane: corner $corner, channel ${channel} dB, codes $(basename "$codes"), mismatch seed $seed, maximum step $max_step, wire-load multiplier $wire_mult" >&2
 echo "wire_mult = $wire_mult"
@@ -129,8 +142,9 @@ Xlane pad_p pad_n iref refclk cal chg en gear
 
 * Skip gmin stepping, which never converges here and costs minutes before source stepping
 * does. Every node also carries 1 Gohm to ground, because floating nodes inside off stacks
-* collapsed the time step.
+* collapsed the time step. KLU solves the same time points as Sparse 1.3 in less CPU.
 .options method=gear reltol=1e-3 gminsteps=0 rshunt=1e9
+.options klu
 .control
 set num_threads=1
 save v(pad_p) v(pad_n) v(xlane.sum_p) v(xlane.sum_n) v(xlane.ck0) v(xlane.ck180)
@@ -157,7 +171,13 @@ echo "lane: simulating to $t_stop s" >&2
 times > times_before.txt
 ngspice -b lane.sp > ngspice.log 2>&1 || { echo "lane: ngspice failed" >&2; tail -30 ngspice.log >&2; exit 1; }
 times > times_after.txt
-if grep -q -i -E "aborted|timestep too small|singular matrix|error" ngspice.log; then
+# With KLU the operating point's first Newton step can report a singular matrix that the
+# source stepping after it resolves. Such a warning passes, and any other fails the run.
+unresolved_singular() {
+  ! awk '/singular matrix/ { open = 1 } tolower($0) ~ /(gmin|source) stepping completed/ { open = 0 }
+         /Initial Transient Solution/ && open { exit 1 } END { if (open) exit 1 }' ngspice.log
+}
+if grep -q -i -E "aborted|timestep too small|error" ngspice.log || unresolved_singular; then
   echo "lane: ngspice reported a failure" >&2; grep -i -E "aborted|too small|singular|error" ngspice.log | head >&2
   # name the stop on a line of its own, since the solver's line is long
   stop=$(grep -o -E "Timestep too small; time = [0-9.eE+-]+" ngspice.log | head -1 | awk '{ print $NF }')
@@ -165,6 +185,13 @@ if grep -q -i -E "aborted|timestep too small|singular matrix|error" ngspice.log;
   exit 1
 fi
 [ -s lane.txt ] || { echo "lane: no waveform written" >&2; exit 1; }
+# An ngspice built without KLU ignores the option and runs Sparse 1.3, slower than the budget
+if grep -q "Using KLU as Direct Linear Solver" ngspice.log; then
+  echo "lane_solver_klu = 1"
+else
+  echo "lane: note: ngspice ran without KLU, so lane_cpu_s is not that of the budget" >&2
+  echo "lane_solver_klu = 0"
+fi
 # ngspice's analysis time is elapsed time, so CPU time comes from the shell
 analysis=$(awk '/Total analysis time/ { value = $NF } END { print value }' ngspice.log)
 cpu=$(awk 'function seconds(text, parts) { split(text, parts, "m"); return parts[1] * 60 + parts[2] }
@@ -202,6 +229,14 @@ awk '$1 == "sum_p_mv_mean" { p = $3 } $1 == "sum_n_mv_mean" { n = $3 } END { if 
 "$meas/votes" --wave lane.txt --cols 'v(xlane.up0),v(xlane.dn0),v(xlane.up1),v(xlane.dn1)' --from "$t_cmp" --to "$t_stop" --pulse 250e-12 \
   --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')"
 
+# Phase of the edge clocks against the data over the preamble
+phase_status=0
+"$meas/phase_settle" --wave lane.txt --pos 'v(xlane.sum_p)' --neg 'v(xlane.sum_n)' --edge-clocks 'v(xlane.ck90),v(xlane.ck270)' \
+  --bits sent.txt --start $start --ui $ui --from "$(awk -v s=$start 'BEGIN { printf "%.4e", s + 0.5e-9 }')" --to "$t_stop" \
+  --gear "$t_gear" --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --average 4 --tolerance 0.05 \
+  --trace-out phase.txt > phase_figures.txt || phase_status=1
+cat phase_figures.txt
+
 # model on the same bits and codes, against the lane's eye
 lane_eye=$(awk '$1 == "eye_height_mv" { print $3 }' eye_figures.txt)
 [ -n "$lane_eye" ] || { echo "lane: no eye height to compare the model with" >&2; exit 1; }
@@ -210,3 +245,12 @@ lane_eye=$(awk '$1 == "eye_height_mv" { print $3 }' eye_figures.txt)
   || { echo "lane: the open-loop model failed" >&2; tail -3 open_loop.log >&2; exit 1; }
 awk '$1 ~ /^(errors|bits|eye_height_mv|eye_width_ui|model_bits_simulated)$/ { print "model_" $0 } $1 == "eye_model_error_pct" { print }' open_loop.txt
 grep -q '^eye_model_error_pct = ' open_loop.txt || { echo "lane: the model printed no eye_model_error_pct" >&2; exit 1; }
+# A phase that has not settled by the gear change is a finding, printed as a figure, and the
+# compared bits still judge the lane. A measurement that gave no phase at all fails.
+if [ "$phase_status" != 0 ]; then
+  grep -q '^phase_settled_ui = ' phase_figures.txt || { echo "lane: phase_settle measured no phase" >&2; exit 1; }
+  echo "lane: the sampling phase did not settle within 0.05 UI before the end of the $preamble-bit preamble (phase.txt)" >&2
+  echo "phase_settled_in_preamble = 0"
+else
+  echo "phase_settled_in_preamble = 1"
+fi
