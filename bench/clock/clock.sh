@@ -9,17 +9,18 @@ run=${SIGNOFF_DIR:?}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 meas=$root/build/meas
-# The time step collapsed at 4 ps (tt) and at 3 ps (ff_cold), with singular matrices in the flops
-max_step=${CLOCK_MAX_STEP:-2p}
-[[ $max_step =~ ^[0-9]+(\.[0-9]+)?[pf]$ ]] || { echo "clock: CLOCK_MAX_STEP '$max_step' is not a step such as 2p" >&2; exit 1; }
+# A transient whose step collapses is run again at the fallback step (see the README)
+max_step=${CLOCK_MAX_STEP:-4p}
+fallback_step=2p
+[[ $max_step =~ ^[0-9]+(\.[0-9]+)?p$ ]] || { echo "clock: CLOCK_MAX_STEP '$max_step' is not a step such as 4p" >&2; exit 1; }
 codes_file=${CLOCK_CODES:-$root/bench/clock/codes.txt}
 
 # word plan
-# The error stream carries one bit a word and needs 7 bits of history, and its generator
-# opens with 1010101 just after that history, so 12 checked words give it 2 isolated zeros
-# and ones with a bit to spare either way.
+# The error stream carries one bit a word and needs 7 bits of history. Its generator holds
+# 1001100 at en and then opens with 1010101, and the second word already holds the first of
+# those bits, so 12 checked words give it exactly 2 isolated zeros and 2 isolated ones.
 words=${CLOCK_WORDS:-12}
-startup_words=2
+startup_words=1
 min_isolated=2
 [[ $words =~ ^[0-9]+$ ]] && [ "$words" -ge 9 ] || { echo "clock: CLOCK_WORDS '$words' must be a count of 9 or more" >&2; exit 1; }
 
@@ -41,10 +42,10 @@ echo "clock_band = $band"
 echo "clock_fine = $fine"
 
 # times
-# clk1g rises once at about 0.14 ns, as en releases the divider, and then every 4 ck0
-# periods from about 1.07 ns. The last word is read 0.5 ns after its edge, which is
-# 13.83 ns for 12 checked words with the ring 2% slow.
-t_stop=$(awk -v w="$words" 'BEGIN { printf "%.4e", (w + 2) * 1e-9 }')
+# clk1g rises once at about 0.19 ns, as en releases the divider, and then every 4 ck0
+# periods from about 1.15 ns. The last word is read 0.5 ns after its edge, which is
+# 12.64 ns for 12 checked words at tt, and the 0.56 ns left cover a ring 4% slow.
+t_stop=$(awk -v w="$words" 'BEGIN { printf "%.4e", (w + 1.2) * 1e-9 }')
 t_clock=1.5e-9
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
@@ -222,26 +223,42 @@ DECK
 
 # simulate
 printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
-echo "clock: simulating to $t_stop s" >&2
 times > times_before.txt
-ngspice_status=0
-ngspice -b clock.sp > ngspice.log 2>&1 || ngspice_status=$?
 
 # A transient that finds no operating point starts again from nodesets that an op alone, with
 # gmin stepping, has found. At ss_cold the transient's own solve fails where this converges.
-if grep -q "Transient op failed" ngspice.log; then
+simulate() {
+  local deck=$1
+  echo "clock: simulating $deck to $t_stop s" >&2
+  ngspice_status=0
+  ngspice -b "$deck" > ngspice.log 2>&1 || ngspice_status=$?
+  grep -q "Transient op failed" ngspice.log || return 0
   echo "clock: the transient found no operating point, solving it alone for nodesets" >&2
-  mv ngspice.log ngspice_first.log
+  mv ngspice.log "ngspice_${deck%.sp}_op.log"
   awk '/^\.control$/ { skip = 1; print ".control\nset num_threads=1\nop\nwrnodev op_nodes.txt\n.endc" }
        !skip { sub(/ gminsteps=0/, ""); print }
-       /^\.endc$/ { skip = 0 }' clock.sp > op.sp
+       /^\.endc$/ { skip = 0 }' "$deck" > op.sp
   ngspice -b op.sp > op.log 2>&1 || { echo "clock: the op alone failed" >&2; tail -30 op.log >&2; exit 1; }
   [ -s op_nodes.txt ] && ! grep -q -i -E "aborted|timestep too small|source stepping failed|error" op.log \
     || { echo "clock: the op alone found no operating point" >&2; tail -30 op.log >&2; exit 1; }
   sed 's/^\.ic /.nodeset /' op_nodes.txt > op_nodes.sp
-  awk '/^\.control$/ { print ".include op_nodes.sp" } { print }' clock.sp > clock_nodeset.sp
+  awk '/^\.control$/ { print ".include op_nodes.sp" } { print }' "$deck" > "${deck%.sp}_nodeset.sp"
   ngspice_status=0
-  ngspice -b clock_nodeset.sp > ngspice.log 2>&1 || ngspice_status=$?
+  ngspice -b "${deck%.sp}_nodeset.sp" > ngspice.log 2>&1 || ngspice_status=$?
+}
+simulate clock.sp
+step_used=$max_step
+
+# Rerun a collapsed transient at the fallback step. The collapse starts with a Newton failure
+# in a flop, after which the cut steps leave the model's thermal nodes singular.
+if [ "$max_step" != "$fallback_step" ] && grep -q -i "timestep too small" ngspice.log; then
+  echo "clock: the step collapsed at a $max_step maximum step, running again at $fallback_step" >&2
+  grep -i "timestep too small" ngspice.log >&2
+  mv ngspice.log ngspice_collapsed.log
+  sed "s/^tran 1p \([^ ]*\) 0 $max_step\$/tran 1p \1 0 $fallback_step/" clock.sp > clock_fallback.sp
+  grep -q "^tran 1p .* 0 $fallback_step\$" clock_fallback.sp || { echo "clock: no tran line to change" >&2; exit 1; }
+  simulate clock_fallback.sp
+  step_used=$fallback_step
 fi
 [ "$ngspice_status" -eq 0 ] || { echo "clock: ngspice failed" >&2; tail -30 ngspice.log >&2; exit 1; }
 times > times_after.txt
@@ -258,6 +275,7 @@ grep -q "progress: transient done" ngspice.log || { echo "clock: the transient d
 cpu=$(awk 'function seconds(text, parts) { split(text, parts, "m"); return parts[1] * 60 + parts[2] }
            FNR == 2 { total = seconds($1) + seconds($2); if (FILENAME ~ /after/) after = total; else before = total }
            END { printf "%.1f", after - before }' times_before.txt times_after.txt)
+echo "clock_step_ps = ${step_used%p}"
 
 # measure, printing every figure before a failed check ends the bench
 status=0
