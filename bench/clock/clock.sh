@@ -9,9 +9,9 @@ run=${SIGNOFF_DIR:?}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 meas=$root/build/meas
-# A transient whose step collapses is run again at the fallback step (see the README)
+# A transient whose step collapses is run again at the next shorter step (see the README)
 max_step=${CLOCK_MAX_STEP:-4p}
-fallback_step=2p
+fallback_steps=(3p 2p)
 [[ $max_step =~ ^[0-9]+(\.[0-9]+)?p$ ]] || { echo "clock: CLOCK_MAX_STEP '$max_step' is not a step such as 4p" >&2; exit 1; }
 codes_file=${CLOCK_CODES:-$root/bench/clock/codes.txt}
 
@@ -249,17 +249,19 @@ simulate() {
 simulate clock.sp
 step_used=$max_step
 
-# Rerun a collapsed transient at the fallback step. The collapse starts with a Newton failure
-# in a flop, after which the cut steps leave the model's thermal nodes singular.
-if [ "$max_step" != "$fallback_step" ] && grep -q -i "timestep too small" ngspice.log; then
-  echo "clock: the step collapsed at a $max_step maximum step, running again at $fallback_step" >&2
+# Rerun a collapsed transient at each shorter step in turn. The collapse starts with a Newton
+# failure in a flop, after which the cut steps leave the model's thermal nodes singular.
+for step in "${fallback_steps[@]}"; do
+  grep -q -i "timestep too small" ngspice.log || break
+  awk -v a="${step%p}" -v b="${step_used%p}" 'BEGIN { exit !(a < b) }' || continue
+  echo "clock: the step collapsed at a $step_used maximum step, running again at $step" >&2
   grep -i "timestep too small" ngspice.log >&2
-  mv ngspice.log ngspice_collapsed.log
-  sed "s/^tran 1p \([^ ]*\) 0 $max_step\$/tran 1p \1 0 $fallback_step/" clock.sp > clock_fallback.sp
-  grep -q "^tran 1p .* 0 $fallback_step\$" clock_fallback.sp || { echo "clock: no tran line to change" >&2; exit 1; }
-  simulate clock_fallback.sp
-  step_used=$fallback_step
-fi
+  mv ngspice.log "ngspice_collapsed_${step_used}.log"
+  sed "s/^tran 1p \([^ ]*\) 0 $max_step\$/tran 1p \1 0 $step/" clock.sp > "clock_$step.sp"
+  grep -q "^tran 1p .* 0 $step\$" "clock_$step.sp" || { echo "clock: no tran line to change" >&2; exit 1; }
+  simulate "clock_$step.sp"
+  step_used=$step
+done
 [ "$ngspice_status" -eq 0 ] || { echo "clock: ngspice failed" >&2; tail -30 ngspice.log >&2; exit 1; }
 times > times_after.txt
 if grep -q -i -E "aborted|timestep too small|error|no such vector" ngspice.log; then
