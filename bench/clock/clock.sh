@@ -9,16 +9,15 @@ run=${SIGNOFF_DIR:?}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 meas=$root/build/meas
-# A transient whose step collapses is run again at the next shorter step (see the README)
-max_step=${CLOCK_MAX_STEP:-4p}
-fallback_steps=(3p 2p)
-[[ $max_step =~ ^[0-9]+(\.[0-9]+)?p$ ]] || { echo "clock: CLOCK_MAX_STEP '$max_step' is not a step such as 4p" >&2; exit 1; }
+# The step collapsed at 4 ps (tt) and at 3 ps (ff_cold), with singular matrices in the flops
+max_step=${CLOCK_MAX_STEP:-2p}
+[[ $max_step =~ ^[0-9]+(\.[0-9]+)?p$ ]] || { echo "clock: CLOCK_MAX_STEP '$max_step' is not a step such as 2p" >&2; exit 1; }
 codes_file=${CLOCK_CODES:-$root/bench/clock/codes.txt}
 
 # word plan
 # The error stream carries one bit a word and needs 7 bits of history. Its generator holds
-# 1001100 at en and then opens with 1010101, and the second word already holds the first of
-# those bits, so 12 checked words give it exactly 2 isolated zeros and 2 isolated ones.
+# 1001100 at en and then opens with 1010101, and the second word already holds the first bit of
+# that state, so 12 checked words give it exactly 2 isolated zeros and 2 isolated ones.
 words=${CLOCK_WORDS:-12}
 startup_words=1
 min_isolated=2
@@ -223,45 +222,27 @@ DECK
 
 # simulate
 printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
+echo "clock: simulating to $t_stop s" >&2
 times > times_before.txt
+ngspice_status=0
+ngspice -b clock.sp > ngspice.log 2>&1 || ngspice_status=$?
 
 # A transient that finds no operating point starts again from nodesets that an op alone, with
 # gmin stepping, has found. At ss_cold the transient's own solve fails where this converges.
-simulate() {
-  local deck=$1
-  echo "clock: simulating $deck to $t_stop s" >&2
-  ngspice_status=0
-  ngspice -b "$deck" > ngspice.log 2>&1 || ngspice_status=$?
-  grep -q "Transient op failed" ngspice.log || return 0
+if grep -q "Transient op failed" ngspice.log; then
   echo "clock: the transient found no operating point, solving it alone for nodesets" >&2
-  mv ngspice.log "ngspice_${deck%.sp}_op.log"
+  mv ngspice.log ngspice_first.log
   awk '/^\.control$/ { skip = 1; print ".control\nset num_threads=1\nop\nwrnodev op_nodes.txt\n.endc" }
        !skip { sub(/ gminsteps=0/, ""); print }
-       /^\.endc$/ { skip = 0 }' "$deck" > op.sp
+       /^\.endc$/ { skip = 0 }' clock.sp > op.sp
   ngspice -b op.sp > op.log 2>&1 || { echo "clock: the op alone failed" >&2; tail -30 op.log >&2; exit 1; }
   [ -s op_nodes.txt ] && ! grep -q -i -E "aborted|timestep too small|source stepping failed|error" op.log \
     || { echo "clock: the op alone found no operating point" >&2; tail -30 op.log >&2; exit 1; }
   sed 's/^\.ic /.nodeset /' op_nodes.txt > op_nodes.sp
-  awk '/^\.control$/ { print ".include op_nodes.sp" } { print }' "$deck" > "${deck%.sp}_nodeset.sp"
+  awk '/^\.control$/ { print ".include op_nodes.sp" } { print }' clock.sp > clock_nodeset.sp
   ngspice_status=0
-  ngspice -b "${deck%.sp}_nodeset.sp" > ngspice.log 2>&1 || ngspice_status=$?
-}
-simulate clock.sp
-step_used=$max_step
-
-# Rerun a collapsed transient at each shorter step in turn. The collapse starts with a Newton
-# failure in a flop, after which the cut steps leave the model's thermal nodes singular.
-for step in "${fallback_steps[@]}"; do
-  grep -q -i "timestep too small" ngspice.log || break
-  awk -v a="${step%p}" -v b="${step_used%p}" 'BEGIN { exit !(a < b) }' || continue
-  echo "clock: the step collapsed at a $step_used maximum step, running again at $step" >&2
-  grep -i "timestep too small" ngspice.log >&2
-  mv ngspice.log "ngspice_collapsed_${step_used}.log"
-  sed "s/^tran 1p \([^ ]*\) 0 $max_step\$/tran 1p \1 0 $step/" clock.sp > "clock_$step.sp"
-  grep -q "^tran 1p .* 0 $step\$" "clock_$step.sp" || { echo "clock: no tran line to change" >&2; exit 1; }
-  simulate "clock_$step.sp"
-  step_used=$step
-done
+  ngspice -b clock_nodeset.sp > ngspice.log 2>&1 || ngspice_status=$?
+fi
 [ "$ngspice_status" -eq 0 ] || { echo "clock: ngspice failed" >&2; tail -30 ngspice.log >&2; exit 1; }
 times > times_after.txt
 if grep -q -i -E "aborted|timestep too small|error|no such vector" ngspice.log; then
@@ -277,7 +258,7 @@ grep -q "progress: transient done" ngspice.log || { echo "clock: the transient d
 cpu=$(awk 'function seconds(text, parts) { split(text, parts, "m"); return parts[1] * 60 + parts[2] }
            FNR == 2 { total = seconds($1) + seconds($2); if (FILENAME ~ /after/) after = total; else before = total }
            END { printf "%.1f", after - before }' times_before.txt times_after.txt)
-echo "clock_step_ps = ${step_used%p}"
+echo "clock_step_ps = ${max_step%p}"
 
 # measure, printing every figure before a failed check ends the bench
 status=0
