@@ -18,13 +18,13 @@ Each demux input comes from its own PRBS7 generator (x^7 + x^6 + 1) of seven sta
 
 The generator is a local subcircuit of the deck, not a block of the IP. Its flop is the demux's static flop, which holds q = 1 while en is low, but each generator makes its complement clock locally from two inverters on its own clock input. Four of the seven flops store the complement of their bit, so every generator starts from the state 1001100 and opens with the alternating run 1010101 of PRBS7.
 
-The error stream carries one bit a word, so it sets the length of the run. Its first generator bit reaches the demux word read at about 1.6 ns, the second word, and the first checked word holds its second bit. Seven bits of history then end just before the run 1010101, which gives 2 isolated zeros and 2 isolated ones within 12 words. With one ck_err edge more or less before the first checked word, 12 words still hold 2 of each. A 3-bit generator (x^3 + x^2 + 1, period 1110010) has only 3 bits of history but one isolated zero and one isolated one in each period of 7, so it would need 13 to 15 words for the same count, and it is not used. The data and edge streams carry 4 bits a word and hold 3 isolated zeros and 4 isolated ones in the same 12 words at tt.
+The error stream carries one bit a word, so it sets the length of the run. Its generator holds 1001100 while en is low, and the first bit of that state reaches the demux word read at about 1.65 ns, the second word. The bench checks from that word on. The seven stored bits are the history of the first check, and the run 1010101 that follows gives exactly 2 isolated zeros and 2 isolated ones within 12 words. With one ck_err edge more before the second word, 12 words still hold 2 of each. With one edge fewer the stream would keep a single isolated zero, and the bench would fail on its minimum. A 3-bit generator (x^3 + x^2 + 1, period 1110010) has only 3 bits of history but one isolated zero and one isolated one in each period of 7, so it would need 13 to 15 words for the same count, and it is not used. The data and edge streams carry 4 bits a word and hold 4 isolated zeros and 6 isolated ones in the same 12 words (`doc/runs/clock_tt.txt`).
 
-A generator's output changes after one inverter, a transmission gate and the 2-fin output inverter, which is 29.8 ps after its clock edge at tt and 22.6 ps at ff_cold. A slicer with the stand-in's 100 mVppd input and its SR latch gives q 28.6 ps after the edge at tt and 21.1 ps at ff_cold (qe and sqe against ck0 in the runs below). The generator is about 1 ps slower on average but steadier, with a spread of 5 ps against the slicer's 9 ps. A slicer near the eye's edge is slower still, so the lane gives the demux's first flop more hold and less set-up than this bench does. The two inverters of each generator add 4 fins of gate to its clock, which is small against the slicers, demux and phase detector on that clock.
+A generator's output changes after one inverter, a transmission gate and the 2-fin output inverter, on average 33.3 ps after its clock edge at tt and 25.0 ps at ff_cold. A slicer with the stand-in's 100 mVppd input and its SR latch gives q 29.8 ps after the edge at tt and 21.6 ps at ff_cold. Both were measured as qe and sqe against ck0 in the waveforms of `doc/runs/clock_tt.txt` and `doc/runs/clock_ff_cold.txt`. The generator is 3 to 4 ps slower on average but steadier, with a spread of 4.9 ps against the slicer's 9.0 ps at tt. A slicer near the eye's edge is slower still, so the lane gives the demux's first flop more hold and less set-up than this bench does. The two inverters of each generator add 4 fins of gate to its clock, which is small against the slicers, demux and phase detector on that clock.
 
 ## Checks
 
-The demux words are read 0.5 ns after each rising edge of clk1g, one word an edge, with the oldest bit in the lowest index. Each stream is rebuilt from its four lines (errq gives one bit a word) after the first 2 start-up words. Each bit from the eighth on is checked against the XOR of the bits 6 and 7 before it in its own stream. A bit read wrong therefore fails up to three checks. The check is done by `build/meas/demux_check` (library `meas/lib/stream_check.cpp`).
+The demux words are read 0.5 ns after each rising edge of clk1g, one word an edge, with the oldest bit in the lowest index. Each stream is rebuilt from its four lines (errq gives one bit a word) after the first word, which clk1g makes as en releases the divider. Each bit from the eighth on is checked against the XOR of the bits 6 and 7 before it in its own stream. A bit read wrong therefore fails up to three checks. The check is done by `build/meas/demux_check` (library `meas/lib/stream_check.cpp`).
 
 A stream stuck at 0 passes the feedback check, so every stream must also carry at least 2 isolated zeros and 2 isolated ones among its checked bits, or the bench fails.
 
@@ -43,7 +43,8 @@ The clock figures come from the same transient, from 1.5 ns to the end, by `buil
 | `demux_bits_checked` | bits | Bits checked over the five streams |
 | `demux_STREAM_isolated_zeros`, `_ones` | bits | Isolated bits checked in each stream |
 | `demux_isolated_zeros_min`, `demux_isolated_ones_min` | bits | Least of the five streams |
-| `clock_cpu_s` | s | CPU time of the ngspice run |
+| `clock_step_ps` | ps | Largest time step of the transient |
+| `clock_cpu_s` | s | CPU time of the ngspice runs, the operating point's included |
 
 ## Rows
 
@@ -55,26 +56,64 @@ The clock figures come from the same transient, from 1.5 ns to the end, by `buil
 
 All three are held at every corner of `signoff/rx_lane.toml`.
 
+## Results
+
+Every figure below is from the schematic, at the lane's codes and a 2 ps maximum step, in the records `doc/runs/clock_CORNER.txt` of commit f826c83. ff_hot runs at estimated codes outside CI (see Running).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Band, fine | 19, 113 | 28, 161 | 27, 140 | 5, 133 | 5, 101 |
+| `clock_ghz` | 4.002 | 4.003 | 4.002 | 4.002 | 4.009 |
+| `duty_min_pct` | 50.03 | 49.31 | 49.56 | 50.54 | 50.56 |
+| `duty_max_pct` | 50.27 | 49.58 | 49.71 | 50.78 | 50.83 |
+| `overlap_ps` | 0.78 | 0.00 | 0.00 | 3.28 | 3.47 |
+| `quad_error_ps` | 0.44 | 0.69 | 0.33 | 0.35 | 0.43 |
+| `err_skew_ps` | -0.80 | -1.08 | -0.57 | -0.62 | -0.60 |
+| `headroom_mv` | 115.2 | 166.2 | 115.5 | 86.7 | 118.3 |
+| `demux_errors` | 0 | 0 | 0 | 0 | 0 |
+| `demux_bits_checked` | 169 | 169 | 169 | 169 | 169 |
+| `demux_isolated_zeros_min`, `_ones_min` | 2, 2 | 2, 2 | 2, 2 | 2, 2 | 2, 2 |
+| `clock_cpu_s` | 969.0 | 934.3 | 1008.6 | 1064.6 | 946.6 |
+| Record `cpu_s` | 973.0 | 938.1 | 1012.6 | 1068.6 | 950.5 |
+
+At ff_hot the estimated codes ran the ring at 4.009 GHz, within 0.3% of 4 GHz, and every row held there too.
+
 ## Running
 
 Run one corner while you work:
 
     signoff sim signoff/rx_lane.toml clock --corner tt --out build/try/clock_tt
 
-Record a run into `doc/runs/clock_CORNER.txt` with `bash tools/record.sh clock CORNER [LABEL]`. To run the bench once at ff, 0.735 V and 125 C, outside CI, use `make clock-hot`, which records `doc/runs/clock_ff_hot.txt` from `bench/clock/hot.toml`. The fine code of that corner is an estimate from the vco bench's drift figures, and the bench prints the frequency it reached.
+Record a run into `doc/runs/clock_CORNER.txt` with `bash tools/record.sh clock CORNER [LABEL]`. Commit first, because the record names the commit and marks a tree with uncommitted changes. To run the bench once at ff, 0.735 V and 125 C, outside CI, use `make clock-hot`, which records `doc/runs/clock_ff_hot.txt` from `bench/clock/hot.toml`. The lane has no codes of that corner, so its line in `bench/clock/codes.txt` is an estimate from the vco bench's drift (see the note on the fine code at ff_hot), and `clock_ghz` shows how close it came.
 
 | Setting | Default | Effect |
 |---|---|---|
-| `CLOCK_WORDS` | 12 | Words checked after the 2 start-up words; the transient runs to this count plus 2 ns |
-| `CLOCK_MAX_STEP` | 2p | Largest time step of the transient |
+| `CLOCK_WORDS` | 12 | Words checked after the first word; the transient runs to this count plus 1.2 ns |
+| `CLOCK_MAX_STEP` | 2p | Largest time step of the transient, in ps |
 | `CLOCK_CODES` | `bench/clock/codes.txt` | Codes file |
 
 ## Operating point
 
-The deck skips gmin stepping, as the lane does. If the transient finds no operating point of its own (at ss_cold it does not), the bench solves an `op` alone with gmin stepping, and runs the transient again with that solution as nodesets. The log of the first try is kept as `ngspice_first.log`.
+The deck skips gmin stepping, as the lane does. If the transient finds no operating point of its own, the bench solves an `op` alone with gmin stepping, and runs the transient again with that solution as nodesets. The log of the first try is kept as `ngspice_first.log`. This was needed at ss_cold at the earlier fine code of 119. At the present codes every corner found its own operating point, so none of the records above used the restart.
+
+## Time step
+
+The transient runs with a 2 ps maximum step at every corner. With 4 ps it stopped with a collapsed step at tt (9.46 ns) and at ff_cold (0.147 ns), and with 3 ps at ff_cold (1.58 ns). Only ss_cold ran through at 4 ps (`doc/runs/clock_ss_cold_step4p.txt`), where every duty came out 0.24 to 0.28 points higher than in the 2 ps record, the ring 0.4% slower (3.986 against 4.002 GHz), the overlap 0.11 ps against 0.005 ps and the headroom 1.5 mV higher. The note on the clock bench time step has the details.
 
 ## Budget
 
-The bench is meant to cost at most 3 CPU minutes a corner, and it does not on a loaded machine. It simulates 14 ns (2 start-up words and 12 checked words) with a 2 ps maximum step. A 3 ps step cost 672.6 CPU s at tt (`doc/runs/clock_tt_step3p.txt`, about 48 CPU s a simulated ns) but collapsed at ff_cold, and a 4 ps step collapsed at tt. The CPU seconds of each corner at 2 ps are in its record under `doc/runs`. Every run shared eight cores with other lane, model and clock-path runs at a load average of 9 to 18. The earlier bench, at 15.6 ns and 2 ps, took 1060 to 1124 CPU s under a similar load. The same kind of load stretched `bench/blocks/clk_path.sp` from 14 to about 60 CPU s a ns, so an unloaded machine should take about a quarter of the recorded figures.
+The bench is planned to cost at most 3 CPU minutes (180 CPU s) a corner, and it does not. The records took 938 to 1069 CPU s a corner at 2 ps (record `cpu_s`, which adds signoff's own work to `clock_cpu_s`). The deck holds 3,053 BSIM-CMG transistors (770 of them in the stream generators and 930 in the demux), and every one is evaluated at every Newton iteration. In ngspice's statistics of a 4 ns trial at tt, which was not recorded, the model load took 91% of the CPU time, every step was at the 2 ps maximum, and each took 4 iterations on average.
 
-Halving the step from 3 ps to 1.5 ps at tt moved every duty by 0.15 to 0.18 points (50.13 to 50.39% against 49.98 to 50.22%) and left demux_errors at 0, at 1240 CPU s. The time-out of the `[[bench]]` entry is 60 minutes of wall clock.
+The run was shortened from 14 ns to 13.2 ns, about 6% of its length, by checking from the second word on and ending the transient 0.56 ns after the last word is read. No solver option and no tolerance was changed. A 4 ps step cut the CPU time by 42% at ss_cold (585 against 1009 CPU s in `clock_cpu_s`), but it collapsed at two of the four corners (see Time step). Looser `abstol` and `vntol` (1e-9 A and 1e-4 V) kept the same 4 iterations a point and did not stop the collapse at tt, and a 10 Mohm `rshunt` lost the operating point, in trials that were not recorded.
+
+The records ran on a shared machine with 8 cores, beside lane, model and vco runs of other branches. The load average was between 2 and 11 during the records, with 1 to 12 ngspice runs at once, so the same bench on an idle machine should take less. The earlier 2 ps bench took 1060 to 1124 CPU s for 15.6 ns under a load of 9 to 18 (`doc/runs/clock_tt_before.txt`, `doc/runs/clock_ff_cold_before.txt`).
+
+## Kept records
+
+| Record | What it shows |
+|---|---|
+| `clock_tt_before`, `clock_ff_cold_before` | The clock path before the clkbuf first stage that decides on a complementary ring pair and the demux flop with local complements, at 60.7 to 65.4% duty (see the note on clock duty and demux zeros) |
+| `clock_tt_step3p` | tt at 3 ps on commit 887e802, at the earlier codes (band 18, fine 128) |
+| `clock_ff_cold_step3p` | The 3 ps step collapsing at ff_cold at 6.41 ns on commit a72935a |
+| `clock_ss_cold_gminsteps0`, `clock_ss_cold_gminsteps` | ss_cold finding no operating point, without and with gmin stepping in the transient (see the note on the clock bench operating point at ss_cold) |
+| `clock_ss_cold_step4p` | ss_cold running through at 4 ps on the present circuits |

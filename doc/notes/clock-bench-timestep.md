@@ -1,7 +1,32 @@
 # Time step collapse in the clock bench
 
-The clock bench with a 4 ps maximum step stopped at 1.643 ns at tt (schematic, band 18, fine 128, commit 1ed6e2d with the headroom probes moved to the b nodes). The log shows six singular-matrix warnings at node `n.xgx.x3.nmfp#t`, in a flop of the first-edge stream generator, and then "Timestep too small ... trouble with node iref". The same deck with a 2 ps step ran past that time with no warning.
+## What was seen
 
-With a 3 ps step the bench ran through at tt and ss_hot, but at ff_cold it stopped at 6.41 ns after 382.4 CPU s (`doc/runs/clock_ff_cold_step3p.txt`, commit a72935a), with singular matrices in generator, demux and bbpd flops (`n.xgx.x3.nmtn#di`, `n.xpd.xfx.nmfp#t`, `n.xdmx.xfx2.nsfp#di`, `xgy.x6.qbx`). The lane deck needs a 2 ps step at ff_cold for the same kind of collapse (see the note on the lane time step at ff_cold).
+The clock bench with a 4 ps maximum step stopped at 1.643 ns at tt (schematic, band 18, fine 128, commit 1ed6e2d with the headroom probes moved to the b nodes). The log shows six singular-matrix warnings at node `n.xgx.x3.nmfp#t`, in a flop of the first-edge stream generator, and then "Timestep too small ... trouble with node iref". With a 3 ps step the bench ran through at tt and ss_hot, but at ff_cold it stopped at 6.41 ns after 382.4 CPU s (`doc/runs/clock_ff_cold_step3p.txt`, commit a72935a), with singular matrices in generator, demux and bbpd flops.
 
-No cause in the circuits was looked for. The bench now uses a 2 ps maximum step at every corner. At tt, halving the step from 3 ps to 1.5 ps moved every duty by 0.15 to 0.18 points and left demux_errors at 0 (`doc/runs/clock_tt_step3p.txt` at 3 ps against a 1.5 ps run that was not recorded). The halving from 2 ps to 1 ps was not run.
+The larger steps were tried again on the present circuits and the lane's present codes, with the bench's own options, because a larger step would cut the CPU time of the bench, which is far over its 3 CPU minutes a corner:
+
+| Corner | Step | Commit | Result |
+|---|---|---|---|
+| tt | 4 ps | 4b854b6 | stops at 9.46 ns, "trouble with node vbc", with no singular matrix after the operating point |
+| ss_cold | 4 ps | 4b854b6 | runs through, every row met (`doc/runs/clock_ss_cold_step4p.txt`) |
+| ff_cold | 4 ps | bb42f8f | stops at 0.147 ns after a singular matrix at `n.xpd.xgu0.nna#t`, "trouble with node vbc" |
+| ff_cold | 3 ps | bb42f8f | stops at 1.58 ns, "trouble with node xvco.enb" |
+
+Only the ss_cold run was recorded. The three stops are from the bench logs of runs that were stopped once they had fallen back to 2 ps. Trials on parts of the tt and ff_cold decks, none of them recorded, found no larger step that holds:
+
+| Deck | Change | Result |
+|---|---|---|
+| tt, 2.5 ns | 10 ps and 20 ps steps | stop at 87 ps and 55 ps, just after en rises |
+| tt, 2.5 ns | 5 ps step, reltol 2e-3 | stops at 1.75 ns |
+| tt, 13.2 ns | 4 ps step, abstol 1e-9 A, vntol 1e-4 V | stops at 6.51 ns, "trouble with node xvco.enb" |
+| tt, 1.5 ns | 4 ps step, rshunt 10 Mohm | no operating point |
+| ff_cold, 0.6 ns | 4 ps step, 40 Newton iterations a point (`itl4`) | stops at 0.147 ns as before |
+
+## Cause
+
+No cause in the circuits was found. Each stop follows a Newton failure at a point where flops switch, and the steps then shrink below 1e-23 s without converging again. The singular matrices name the thermal nodes (`#t`) of the device model. The kit's model cards set `shmod = 0`, so those nodes are likely held by little more than the 1 Gohm of `rshunt`, which leaves the matrix close to singular once the step is that small.
+
+## Fix
+
+The bench keeps a 2 ps maximum step at every corner and prints it as `clock_step_ps`. It does not retry a collapsed run at a shorter step, because the collapses came late as well as early (9.46 ns at tt), and a retry would have cost more than it saved at tt and ff_cold. At ss_cold, the one corner where 4 ps ran through, it raised every duty by 0.24 to 0.28 points against the 2 ps record (`doc/runs/clock_ss_cold.txt`, commit f826c83) and cut the CPU time by 42%.
