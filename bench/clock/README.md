@@ -104,7 +104,7 @@ The transient runs with a 2 ps maximum step at every corner. With 4 ps it stoppe
 
 The bench is planned to cost at most 3 CPU minutes (180 CPU s) a corner, and it does not. The records took 938 to 1069 CPU s a corner at 2 ps (record `cpu_s`, which adds signoff's own work to `clock_cpu_s`). The deck holds 3,053 BSIM-CMG transistors (770 of them in the stream generators and 930 in the demux), and every one is evaluated at every Newton iteration. In ngspice's statistics of a 4 ns trial at tt, which was not recorded, the model load took 91% of the CPU time, every step was at the 2 ps maximum, and each took 4 iterations on average.
 
-The run was shortened from 14 ns to 13.2 ns, about 6% of its length, by checking from the second word on and ending the transient 0.56 ns after the last word is read. No solver option and no tolerance was changed. A 4 ps step cut the CPU time by 42% at ss_cold (585 against 1009 CPU s in `clock_cpu_s`), but it collapsed at two of the four corners (see Time step). Looser `abstol` and `vntol` (1e-9 A and 1e-4 V) kept the same 4 iterations a point and did not stop the collapse at tt, and a 10 Mohm `rshunt` lost the operating point, in trials that were not recorded.
+The run was shortened from 14 ns to 13.2 ns, about 6% of its length, by checking from the second word on and ending the transient 0.56 ns after the last word is read. No solver option and no tolerance was changed. A 4 ps step cut the CPU time by 42% at ss_cold (585 against 1009 CPU s in `clock_cpu_s`), but it collapsed at two of the four corners (see Time step). In trials that were not recorded, a looser `abstol` and `vntol` (1e-10 A and 1e-5 V) kept the same 4 iterations a point at 2 ps, 1e-9 A and 1e-4 V did not stop the collapse at tt at 4 ps, and a 10 Mohm `rshunt` lost the operating point.
 
 The records ran on a shared machine with 8 cores, beside lane, model and vco runs of other branches. The load average was between 2 and 11 during the records, with 1 to 12 ngspice runs at once, so the same bench on an idle machine should take less. The earlier 2 ps bench took 1060 to 1124 CPU s for 15.6 ns under a load of 9 to 18 (`doc/runs/clock_tt_before.txt`, `doc/runs/clock_ff_cold_before.txt`).
 
