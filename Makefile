@@ -135,6 +135,11 @@ clean:
 	rm -rf $(BUILD)
 
 # Clock bench once at ff, 0.735 V and 125 C, outside CI
+# clock bench load table, from the full deck at every corner, into bench/clock/loads.txt
+.PHONY: clock-loads
+clock-loads: meas
+	bash tools/clock_loads.sh
+
 .PHONY: clock-hot
 clock-hot: meas
 	bash tools/record.sh --config bench/clock/hot.toml clock ff_hot

@@ -13,6 +13,9 @@ meas=$root/build/meas
 max_step=${CLOCK_MAX_STEP:-2p}
 [[ $max_step =~ ^[0-9]+(\.[0-9]+)?p$ ]] || { echo "clock: CLOCK_MAX_STEP '$max_step' is not a step such as 2p" >&2; exit 1; }
 codes_file=${CLOCK_CODES:-$root/bench/clock/codes.txt}
+loads=${CLOCK_LOADS:-table}
+load_file=${CLOCK_LOAD_TABLE:-$root/bench/clock/loads.txt}
+[[ $loads =~ ^(table|full|measure)$ ]] || { echo "clock: CLOCK_LOADS '$loads' is not table, full or measure" >&2; exit 1; }
 
 # word plan
 # The error stream carries one bit a word and needs 7 bits of history. Its generator holds
@@ -35,8 +38,19 @@ read -r band fine < <(awk -v c="$corner" '$1 == c { print $2, $3; found++ } END 
   || { echo "clock: $codes_file has no single line for corner $corner" >&2; exit 1; }
 [[ $band =~ ^[0-9]+$ ]] && [ "$band" -le 31 ] && [[ $fine =~ ^[0-9]+$ ]] && [ "$fine" -le 255 ] \
   || { echo "clock: codes '$band $fine' for $corner are not a band of 0 to 31 and a fine code of 0 to 255" >&2; exit 1; }
+
+# measured loads and launch delay of this corner
+if [ "$loads" = table ]; then
+  [ -f "$load_file" ] || { echo "clock: load table $load_file is missing, run make clock-loads" >&2; exit 1; }
+  read -r q_delay load_ck0 load_ck90 load_ck180 load_ck270 load_ck_err < <(awk -v c="$corner" '
+      $1 == c { print $2, $3, $4, $5, $6, $7; found++ } END { if (found != 1) exit 1 }' "$load_file") \
+    || { echo "clock: $load_file has no single line for corner $corner" >&2; exit 1; }
+  for value in "$q_delay" "$load_ck0" "$load_ck90" "$load_ck180" "$load_ck270" "$load_ck_err"; do
+    [[ $value =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "clock: '$value' in $load_file for $corner is not a plain number" >&2; exit 1; }
+  done
+fi
 cd "$run"
-echo "clock: corner $corner, band $band, fine $fine, $words checked words, maximum step $max_step" >&2
+echo "clock: corner $corner, band $band, fine $fine, $words checked words, maximum step $max_step, $loads loads" >&2
 echo "clock_band = $band"
 echo "clock_fine = $fine"
 
@@ -45,6 +59,8 @@ echo "clock_fine = $fine"
 # periods from about 1.15 ns. The last word is read 0.5 ns after its edge, which is
 # 12.64 ns for 12 checked words at tt, and the 0.56 ns left cover a ring 4% slow.
 t_stop=$(awk -v w="$words" 'BEGIN { printf "%.4e", (w + 1.2) * 1e-9 }')
+# The load measurement needs only a few settled clock periods
+[ "$loads" = measure ] && t_stop=6.0000e-09
 t_clock=1.5e-9
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
@@ -57,11 +73,21 @@ code_sources() {
   done
 }
 
-cat > clock.sp <<DECK
-* Clock path into the demux at ${corner}, band ${band}, fine ${fine}
-.include $header
-.include $netlist
+# deck parts of the chosen loads
+ld=""
+[ "$loads" = measure ] && ld="_ld"
+clocks="ck0 ck90 ck180 ck270 ck_err"
+waves="v(ck0) v(ck90) v(ck180) v(ck270) v(ck_err) v(clk1g) v(errq)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ v(p0) v(p2) v(p4) v(p6) v(xbuf.b0) v(xbuf.b4) v(xbuf.b2) v(xbuf.b6)
++ v(qe) v(qx) v(qo) v(qy) v(qerr)"
+[ "$loads" = table ] || waves="$waves v(sqe) v(sqx) v(sqo) v(sqy)"
+probes=""
+[ "$loads" = measure ] && probes=$(for clock in $clocks; do printf ' i(vld_%s)' "$clock"; done)
 
+transistor_streams() {
+  cat <<GEN
 * PRBS7 generator, x^7 + x^6 + 1, on one clock
 * The flops are the demux's static flop, q = 1 while en is low, with the complement clock made
 * locally. Flops 1, 2, 5 and 6 store the complement of their bit, so the state at en is
@@ -136,6 +162,108 @@ Cw_xd xd vss {0.15f*cscale}
 $(for k in 1 2 3 4 5 6; do echo "Cw_q$k q$k vss {0.15f*cscale}"; done)
 $(for k in 1 2 3 4 5 6 7; do echo "Cw_qb$k qb$k vss {0.15f*cscale}"; done)
 .ends prbs_gen
+GEN
+  cat <<STREAMS
+* one generator a stream, on that stream's clock
+Xge ck0${ld} qe en vdd 0 prbs_gen
+Xgx ck90${ld} qx en vdd 0 prbs_gen
+Xgo ck180${ld} qo en vdd 0 prbs_gen
+Xgy ck270${ld} qy en vdd 0 prbs_gen
+Xgr ck_err${ld} qerr en vdd 0 prbs_gen
+STREAMS
+}
+
+# The streams launch the slicer's measured clock to q after their own clock crosses VDD/2. The
+# flop delay leaves out half the output ramp and the 1 ps that the clock bridge lags on average.
+digital_streams() {
+  local ramp=20
+  local flop_delay
+  flop_delay=$(awk -v q="$q_delay" -v r="$ramp" 'BEGIN { printf "%.2f", q - r / 2 - 1 }')
+  cat <<STREAMS
+* PRBS7 stream, x^7 + x^6 + 1, of XSPICE flops on one clock
+* The state at en is 1001100 (q7 to q1, oldest first), as in the transistor generator, so the
+* stream opens with 1010101.
+.model stream_clock adc_bridge(in_low=$half in_high=$half rise_delay=1e-15 fall_delay=1e-15)
+.model stream_out dac_bridge(out_low=0 out_high=1 t_rise=${ramp}p t_fall=${ramp}p)
+.model stream_xor d_xor(rise_delay=1e-15 fall_delay=1e-15)
+.model stream_flop0 d_dff(clk_delay=${flop_delay}p set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15 ic=0)
+.model stream_flop1 d_dff(clk_delay=${flop_delay}p set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15 ic=1)
+.subckt stream_gen ck out vdd
+Aclock [ck] [ckd] stream_clock
+A1 fb ckd null null q1 q1b stream_flop0
+A2 q1 ckd null null q2 q2b stream_flop0
+A3 q2 ckd null null q3 q3b stream_flop1
+A4 q3 ckd null null q4 q4b stream_flop1
+A5 q4 ckd null null q5 q5b stream_flop0
+A6 q5 ckd null null q6 q6b stream_flop0
+A7 q6 ckd null null q7 q7b stream_flop1
+Axor [q6 q7] fb stream_xor
+Aout [q7] [level] stream_out
+
+* scale the output by the supply
+* Source stepping ramps vdd but not a bridge's output level, and the operating point failed with
+* the bridge driving the demux at the full supply.
+Bout out 0 V=v(level)*v(vdd)
+.ends stream_gen
+
+* one stream on each clock
+Xge ck0 qe vdd stream_gen
+Xgx ck90 qx vdd stream_gen
+Xgo ck180 qo vdd stream_gen
+Xgy ck270 qy vdd stream_gen
+Xgr ck_err qerr vdd stream_gen
+STREAMS
+}
+
+full_loads() {
+  cat <<LOADS
+* summer stand-in, 100 mVppd toggling every 1 ns through the summer load impedance
+Vsp sps 0 PULSE(0.55 0.45 0.6n 25p 25p 975p 2n)
+Vsn sns 0 PULSE(0.45 0.55 0.6n 25p 25p 975p 2n)
+Rsp sps sum_p 135
+Rsn sns sum_n 135
+
+* every block that the lane hangs on the clocks, slicer outputs left on wire load
+Xse sum_p sum_n ck0${ld} rze_p rze_n sqe sqeb tz tz tz tz tz tz en vdd 0 slicer
+Xsx sum_p sum_n ck90${ld} rzx_p rzx_n sqx sqxb tz tz tz tz tz tz en vdd 0 slicer
+Xso sum_p sum_n ck180${ld} rzo_p rzo_n sqo sqob tz tz tz tz tz tz en vdd 0 slicer
+Xsy sum_p sum_n ck270${ld} rzy_p rzy_n sqy sqyb tz tz tz tz tz tz en vdd 0 slicer
+Xerr sum_p sum_n ck_err${ld} sqerr tz tz tz tz tz tz tz en vdd 0 err_slicer
+Xsel rze_p rze_n rzo_p rzo_n d db en vdd 0 dfe_sel
+Xpd qe qx qo qy ck0${ld} ck90${ld} ck180${ld} ck270${ld} up0 dn0 up1 dn1 en vdd 0 bbpd
+Xcp up0 dn0 up1 dn1 gear vbc iprop vdd 0 cp
+$(for n in sum_p sum_n d db rze_p rze_n rzo_p rzo_n rzx_p rzx_n rzy_p rzy_n \
+           sqe sqeb sqx sqxb sqo sqob sqy sqyb sqerr up0 dn0 up1 dn1; do
+  echo "Cw_$n $n 0 {0.15f*cscale}"
+done)
+LOADS
+  [ "$loads" = measure ] || return 0
+  echo
+  echo "* current probes into every load of each clock"
+  for clock in $clocks; do echo "Vld_$clock $clock ${clock}_ld 0"; done
+}
+
+table_loads() {
+  cat <<LOADS
+* clock loads of the slicers, err_slicer, bbpd and stream generators, measured at $corner
+Cld_ck0 ck0 0 ${load_ck0}f
+Cld_ck90 ck90 0 ${load_ck90}f
+Cld_ck180 ck180 0 ${load_ck180}f
+Cld_ck270 ck270 0 ${load_ck270}f
+Cld_ck_err ck_err 0 ${load_ck_err}f
+
+* The charge pump stays for its bias current into the VCO. Its votes are held idle, because the
+* phase detector is replaced by its clock load.
+Xcp 0 0 0 0 gear vbc iprop vdd 0 cp
+LOADS
+}
+
+cat > clock.sp <<DECK
+* Clock path into the demux at ${corner}, band ${band}, fine ${fine}, ${loads} loads
+.include $header
+.include $netlist
+
+$(if [ "$loads" = table ]; then digital_streams; else transistor_streams; fi)
 
 * supplies and bias, as in the lane
 Vdd_ip vdd 0 {vdd}
@@ -158,28 +286,7 @@ Xdac f0 f1 f2 f3 f4 f5 f6 f7 vbc ifine vdd 0 idac
 Xbuf p0 p1 p2 p3 p4 p5 p6 p7 en_err ck0 ck90 ck180 ck270 ck_err en vdd 0 clkbuf
 Xdiv ck0 clk1g clk500 en_err en vdd 0 clkdiv
 
-* summer stand-in, 100 mVppd toggling every 1 ns through the summer load impedance
-Vsp sps 0 PULSE(0.55 0.45 0.6n 25p 25p 975p 2n)
-Vsn sns 0 PULSE(0.45 0.55 0.6n 25p 25p 975p 2n)
-Rsp sps sum_p 135
-Rsn sns sum_n 135
-
-* every block that the lane hangs on the clocks, slicer outputs left on wire load
-Xse sum_p sum_n ck0 rze_p rze_n sqe sqeb tz tz tz tz tz tz en vdd 0 slicer
-Xsx sum_p sum_n ck90 rzx_p rzx_n sqx sqxb tz tz tz tz tz tz en vdd 0 slicer
-Xso sum_p sum_n ck180 rzo_p rzo_n sqo sqob tz tz tz tz tz tz en vdd 0 slicer
-Xsy sum_p sum_n ck270 rzy_p rzy_n sqy sqyb tz tz tz tz tz tz en vdd 0 slicer
-Xerr sum_p sum_n ck_err sqerr tz tz tz tz tz tz tz en vdd 0 err_slicer
-Xsel rze_p rze_n rzo_p rzo_n d db en vdd 0 dfe_sel
-Xpd qe qx qo qy ck0 ck90 ck180 ck270 up0 dn0 up1 dn1 en vdd 0 bbpd
-Xcp up0 dn0 up1 dn1 gear vbc iprop vdd 0 cp
-
-* one generator a stream, on that stream's clock
-Xge ck0 qe en vdd 0 prbs_gen
-Xgx ck90 qx en vdd 0 prbs_gen
-Xgo ck180 qo en vdd 0 prbs_gen
-Xgy ck270 qy en vdd 0 prbs_gen
-Xgr ck_err qerr en vdd 0 prbs_gen
+$(if [ "$loads" = table ]; then table_loads; else full_loads; fi)
 
 Xdmx qe qx qo qy qerr ck0 ck90 ck180 ck270 clk1g
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
@@ -193,8 +300,7 @@ Cldclk500 clk500 0 2f
 
 * wire load on every joining net
 $(for n in vbn vbc ifine iprop p0 p1 p2 p3 p4 p5 p6 p7 en_err ck0 ck90 ck180 ck270 ck_err clk1g \
-           sum_p sum_n d db rze_p rze_n rzo_p rzo_n rzx_p rzx_n rzy_p rzy_n \
-           qe qx qo qy qerr sqe sqeb sqx sqxb sqo sqob sqy sqyb sqerr up0 dn0 up1 dn1; do
+           qe qx qo qy qerr; do
   echo "Cw_$n $n 0 {0.15f*cscale}"
 done)
 
@@ -204,17 +310,9 @@ done)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ck0) v(ck90) v(ck180) v(ck270) v(ck_err) v(clk1g) v(errq)
-+ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-+ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-+ v(p0) v(p2) v(p4) v(p6) v(xbuf.b0) v(xbuf.b4) v(xbuf.b2) v(xbuf.b6)
-+ v(qe) v(qx) v(qo) v(qy) v(qerr) v(sqe) v(sqo)
+save $waves$probes
 tran 1p ${t_stop} 0 ${max_step}
-wrdata clock.txt v(ck0) v(ck90) v(ck180) v(ck270) v(ck_err) v(clk1g) v(errq)
-+ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-+ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-+ v(p0) v(p2) v(p4) v(p6) v(xbuf.b0) v(xbuf.b4) v(xbuf.b2) v(xbuf.b6)
-+ v(qe) v(qx) v(qo) v(qy) v(qerr) v(sqe) v(sqo)
+wrdata clock.txt $waves$probes
 echo "progress: transient done"
 .endc
 .end
@@ -260,6 +358,66 @@ cpu=$(awk 'function seconds(text, parts) { split(text, parts, "m"); return parts
            END { printf "%.1f", after - before }' times_before.txt times_after.txt)
 echo "clock_step_ps = ${max_step%p}"
 
+# Mean delay from each clock's rising VDD/2 crossing to the next crossing of its output, either way
+q_delay() {
+  awk -v half="$half" -v from=1.0e-9 -v pairs="$1" '
+    NR == 1 { for (i = 1; i <= NF; i++) column[$i] = i; count = split(pairs, list, " ")
+              for (k = 1; k <= count; k++) { split(list[k], pair, ":"); clock[k] = column["v(" pair[1] ")"]; out[k] = column["v(" pair[2] ")"]
+                                             if (!clock[k] || !out[k]) { print "no column for " list[k] > "/dev/stderr"; exit 1 } }
+              next }
+    NR > 2 { for (k = 1; k <= count; k++) {
+               c = clock[k]; o = out[k]
+               if (last_c[k] < half && $c >= half) edge[k] = last_t + (half - last_c[k]) / ($c - last_c[k]) * ($1 - last_t)
+               if ($1 > from && edge[k] > 0 && (last_o[k] - half) * ($o - half) < 0) {
+                 cross = last_t + (half - last_o[k]) / ($o - last_o[k]) * ($1 - last_t); sum += cross - edge[k]; n++ } } }
+    NR > 1 { last_t = $1; for (k = 1; k <= count; k++) { last_c[k] = $(clock[k]); last_o[k] = $(out[k]) } }
+    END { if (n == 0) exit 1; printf "%.2f %d\n", sum / n * 1e12, n }' clock.txt
+}
+
+# Charge drawn through each clock's load probe per rising and falling edge. Every edge owns the
+# time from halfway after the previous crossing to halfway before the next one.
+edge_charges() {
+  awk -v half="$half" -v vdd="$vdd" -v from="$t_clock" -v clocks="$clocks" '
+    FNR == 1 { for (i = 1; i <= NF; i++) column[$i] = i; count = split(clocks, name, " ")
+               for (k = 1; k <= count; k++) { v[k] = column["v(" name[k] ")"]; c[k] = column["i(vld_" name[k] ")"]
+                                              if (!v[k] || !c[k]) { print "no column for " name[k] > "/dev/stderr"; exit 1 } }
+               next }
+    NR == FNR { if (FNR > 2) for (k = 1; k <= count; k++) {
+                  x = v[k]; if ((last[k] - half) * ($x - half) < 0 && $1 > from) {
+                    n[k]++; at[k, n[k]] = last_t + (half - last[k]) / ($x - last[k]) * ($1 - last_t); rise[k, n[k]] = ($x > half) } }
+                last_t = $1; for (k = 1; k <= count; k++) last[k] = $(v[k]); next }
+    FNR == 2 { t0 = $1; for (k = 1; k <= count; k++) { i0[k] = $(c[k]); p[k] = 2 }; next }
+    FNR > 2 { for (k = 1; k <= count; k++) {
+                mid = (t0 + $1) / 2; q = (i0[k] + $(c[k])) / 2 * ($1 - t0)
+                while (p[k] < n[k] && mid > (at[k, p[k]] + at[k, p[k] + 1]) / 2) p[k]++
+                if (p[k] < n[k] && mid > (at[k, p[k] - 1] + at[k, p[k]]) / 2) {
+                  if (rise[k, p[k]]) up[k] += q; else down[k] += q; seen[k, p[k]] = 1 }
+                i0[k] = $(c[k]) }
+              t0 = $1 }
+    END { for (k = 1; k <= count; k++) {
+            rises = 0; falls = 0
+            for (j = 2; j < n[k]; j++) if (rise[k, j]) rises++; else falls++
+            if (rises < 2 || falls < 2) { print "too few edges of " name[k] > "/dev/stderr"; exit 1 }
+            printf "%s %.4f %.4f %.4f\n", name[k], up[k] / rises * 1e15, down[k] / falls * 1e15, (up[k] / rises - down[k] / falls) / 2 / vdd * 1e15 } }' clock.txt clock.txt
+}
+
+# loads and slicer delay for the load table
+if [ "$loads" = measure ]; then
+  echo "clock: measuring the clock loads and the slicer clock to q" >&2
+  read -r slicer_delay slicer_count < <(q_delay "ck0:sqe ck90:sqx ck180:sqo ck270:sqy") \
+    || { echo "clock: no slicer output crossed VDD/2" >&2; exit 1; }
+  echo "clock_slicer_q_ps = $slicer_delay"
+  echo "clock_slicer_q_count = $slicer_count"
+  edge_charges > charges.txt || { echo "clock: the edge charges could not be measured" >&2; exit 1; }
+  while read -r clock rise_fc fall_fc load_ff; do
+    echo "clock_load_${clock}_rise_fc = $rise_fc"
+    echo "clock_load_${clock}_fall_fc = $fall_fc"
+    echo "clock_load_${clock}_ff = $load_ff"
+  done < charges.txt
+  echo "clock_cpu_s = $cpu"
+  exit 0
+fi
+
 # measure, printing every figure before a failed check ends the bench
 status=0
 # The first stage is judged on the falling edge of each b node, which its own phase makes.
@@ -272,5 +430,7 @@ status=0
 "$meas/demux_check" --wave clock.txt --clock 'v(clk1g)' --bus 'v(dout' --err 'v(errq)' --threshold "$half" \
   --skip "$startup_words" --min-isolated "$min_isolated" > demux_figures.txt || status=1
 cat clock_figures.txt demux_figures.txt
+read -r stream_delay stream_count < <(q_delay "ck0:qe ck90:qx ck180:qo ck270:qy ck_err:qerr") || { echo "clock: no stream crossed VDD/2" >&2; status=1; }
+echo "stream_q_ps = ${stream_delay:-}"
 echo "clock_cpu_s = $cpu"
 exit $status
