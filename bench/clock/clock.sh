@@ -174,11 +174,12 @@ STREAMS
 }
 
 # The streams launch the slicer's measured clock to q after their own clock crosses VDD/2. The
-# flop delay leaves out half the output ramp and the 1 ps that the clock bridge lags on average.
+# flop delay leaves out half the output ramp and the 3 ps that the bridges were seen to add at a
+# 2 ps step. The bench prints the launch delay it got as stream_q_ps.
 digital_streams() {
   local ramp=20
   local flop_delay
-  flop_delay=$(awk -v q="$q_delay" -v r="$ramp" 'BEGIN { printf "%.2f", q - r / 2 - 1 }')
+  flop_delay=$(awk -v q="$q_delay" -v r="$ramp" 'BEGIN { printf "%.2f", q - r / 2 - 3 }')
   cat <<STREAMS
 * PRBS7 stream, x^7 + x^6 + 1, of XSPICE flops on one clock
 * The state at en is 1001100 (q7 to q1, oldest first), as in the transistor generator, so the
@@ -311,6 +312,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save $waves$probes
+$([ "$loads" = table ] && printf '%s\n' "* keep the analog deck's trtol of 7, which XSPICE devices would cut to 1" "set xtrtol=7")
 tran 1p ${t_stop} 0 ${max_step}
 wrdata clock.txt $waves$probes
 echo "progress: transient done"
