@@ -327,17 +327,26 @@ times > times_before.txt
 ngspice_status=0
 ngspice -b clock.sp > ngspice.log 2>&1 || ngspice_status=$?
 
-# A transient that finds no operating point starts again from nodesets that an op alone, with
-# gmin stepping, has found. At ss_cold the transient's own solve fails where this converges.
+# A transient that finds no operating point starts again from nodesets that an op alone has
+# found, first with the deck's own options and then with gmin stepping. At ss_cold the full
+# deck's transient fails where the op with gmin stepping converges, and the deck with XSPICE
+# streams fails in the transient where its op converges without gmin stepping.
+op_alone() {
+  rm -f op_nodes.txt
+  awk -v gmin="$1" '/^\.control$/ { skip = 1; print ".control\nset num_threads=1\nop\nwrnodev op_nodes.txt\n.endc" }
+       !skip { if (gmin) sub(/ gminsteps=0/, ""); print }
+       /^\.endc$/ { skip = 0 }' clock.sp > op.sp
+  ngspice -b op.sp > op.log 2>&1 && [ -s op_nodes.txt ] \
+    && ! grep -q -i -E "aborted|timestep too small|source stepping failed|error" op.log
+}
 if grep -q "Transient op failed" ngspice.log; then
   echo "clock: the transient found no operating point, solving it alone for nodesets" >&2
   mv ngspice.log ngspice_first.log
-  awk '/^\.control$/ { skip = 1; print ".control\nset num_threads=1\nop\nwrnodev op_nodes.txt\n.endc" }
-       !skip { sub(/ gminsteps=0/, ""); print }
-       /^\.endc$/ { skip = 0 }' clock.sp > op.sp
-  ngspice -b op.sp > op.log 2>&1 || { echo "clock: the op alone failed" >&2; tail -30 op.log >&2; exit 1; }
-  [ -s op_nodes.txt ] && ! grep -q -i -E "aborted|timestep too small|source stepping failed|error" op.log \
-    || { echo "clock: the op alone found no operating point" >&2; tail -30 op.log >&2; exit 1; }
+  if ! op_alone 0; then
+    echo "clock: the op alone failed without gmin stepping, trying again with it" >&2
+    mv op.log op_first.log
+    op_alone 1 || { echo "clock: the op alone found no operating point" >&2; tail -30 op.log >&2; exit 1; }
+  fi
   sed 's/^\.ic /.nodeset /' op_nodes.txt > op_nodes.sp
   awk '/^\.control$/ { print ".include op_nodes.sp" } { print }' clock.sp > clock_nodeset.sp
   ngspice_status=0
@@ -361,6 +370,7 @@ cpu=$(awk 'function seconds(text, parts) { split(text, parts, "m"); return parts
 echo "clock_step_ps = ${max_step%p}"
 
 # Mean delay from each clock's rising VDD/2 crossing to the next crossing of its output, either way
+# A bridge ramp can put a time point exactly on VDD/2, so a crossing ends at or beyond it.
 q_delay() {
   awk -v half="$half" -v from=1.0e-9 -v pairs="$1" '
     NR == 1 { for (i = 1; i <= NF; i++) column[$i] = i; count = split(pairs, list, " ")
@@ -370,7 +380,7 @@ q_delay() {
     NR > 2 { for (k = 1; k <= count; k++) {
                c = clock[k]; o = out[k]
                if (last_c[k] < half && $c >= half) edge[k] = last_t + (half - last_c[k]) / ($c - last_c[k]) * ($1 - last_t)
-               if ($1 > from && edge[k] > 0 && (last_o[k] - half) * ($o - half) < 0) {
+               if ($1 > from && edge[k] > 0 && (last_o[k] < half) != ($o < half)) {
                  cross = last_t + (half - last_o[k]) / ($o - last_o[k]) * ($1 - last_t); sum += cross - edge[k]; n++ } } }
     NR > 1 { last_t = $1; for (k = 1; k <= count; k++) { last_c[k] = $(clock[k]); last_o[k] = $(out[k]) } }
     END { if (n == 0) exit 1; printf "%.2f %d\n", sum / n * 1e12, n }' clock.txt
@@ -385,7 +395,7 @@ edge_charges() {
                                               if (!v[k] || !c[k]) { print "no column for " name[k] > "/dev/stderr"; exit 1 } }
                next }
     NR == FNR { if (FNR > 2) for (k = 1; k <= count; k++) {
-                  x = v[k]; if ((last[k] - half) * ($x - half) < 0 && $1 > from) {
+                  x = v[k]; if ((last[k] < half) != ($x < half) && $1 > from) {
                     n[k]++; at[k, n[k]] = last_t + (half - last[k]) / ($x - last[k]) * ($1 - last_t); rise[k, n[k]] = ($x > half) } }
                 last_t = $1; for (k = 1; k <= count; k++) last[k] = $(v[k]); next }
     FNR == 2 { t0 = $1; for (k = 1; k <= count; k++) { i0[k] = $(c[k]); p[k] = 2 }; next }

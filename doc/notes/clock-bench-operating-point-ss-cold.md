@@ -14,4 +14,4 @@ No cause in the circuits was found. Every flop and latch of the deck has one sta
 
 The bench keeps `gminsteps=0`, as the lane does. When the transient finds no operating point, it solves an `op` alone with gmin stepping, writes the node voltages with `wrnodev`, and runs the transient again with them as `.nodeset` lines. The transient then solves its own operating point from that guess (on the ss_cold deck the transient's solve took under 3 CPU s) and starts from it, so no node is forced. The corners whose transient converges on its own run as before.
 
-Later, at the lane's present ss_cold codes (band 27, fine 140), the transient found its own operating point (`doc/runs/clock_ss_cold.txt`, commit f826c83), so the restart did not run. It stays for decks that need it.
+Later, at the lane's present ss_cold codes (band 27, fine 140), the transient found its own operating point (`doc/runs/clock_ss_cold_full.txt`, commit f826c83), so the restart did not run. It stays for decks that need it.

@@ -29,4 +29,4 @@ No cause in the circuits was found. Each stop follows a Newton failure at a poin
 
 ## Fix
 
-The bench keeps a 2 ps maximum step at every corner and prints it as `clock_step_ps`. It does not retry a collapsed run at a shorter step, because the collapses came late as well as early (9.46 ns at tt), and a retry would have cost more than it saved at tt and ff_cold. At ss_cold, the one corner where 4 ps ran through, it raised every duty by 0.24 to 0.28 points against the 2 ps record (`doc/runs/clock_ss_cold.txt`, commit f826c83) and cut the CPU time by 42%.
+The bench keeps a 2 ps maximum step at every corner and prints it as `clock_step_ps`. It does not retry a collapsed run at a shorter step, because the collapses came late as well as early (9.46 ns at tt), and a retry would have cost more than it saved at tt and ff_cold. At ss_cold, the one corner where 4 ps ran through, it raised every duty by 0.24 to 0.28 points against the 2 ps record (`doc/runs/clock_ss_cold_full.txt`, commit f826c83) and cut the CPU time by 42%.
