@@ -9,11 +9,14 @@ run=${SIGNOFF_DIR:?}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 meas=$root/build/meas
-# The step collapsed at 4 ps (tt) and at 3 ps (ff_cold), with singular matrices in the flops
-max_step=${CLOCK_MAX_STEP:-2p}
-[[ $max_step =~ ^[0-9]+(\.[0-9]+)?p$ ]] || { echo "clock: CLOCK_MAX_STEP '$max_step' is not a step such as 2p" >&2; exit 1; }
 codes_file=${CLOCK_CODES:-$root/bench/clock/codes.txt}
 loads=${CLOCK_LOADS:-table}
+# The full deck collapsed at 4 ps (tt) and at 3 ps (ff_cold), with singular matrices in the
+# generator, demux and phase detector flops. The table deck holds at 3 ps.
+default_step=2p
+[ "$loads" = table ] && default_step=3p
+max_step=${CLOCK_MAX_STEP:-$default_step}
+[[ $max_step =~ ^[0-9]+(\.[0-9]+)?p$ ]] || { echo "clock: CLOCK_MAX_STEP '$max_step' is not a step such as 2p" >&2; exit 1; }
 load_file=${CLOCK_LOAD_TABLE:-$root/bench/clock/loads.txt}
 [[ $loads =~ ^(table|full|measure)$ ]] || { echo "clock: CLOCK_LOADS '$loads' is not table, full or measure" >&2; exit 1; }
 
@@ -175,7 +178,7 @@ STREAMS
 
 # The streams launch the slicer's measured clock to q after their own clock crosses VDD/2. The
 # flop delay leaves out half the output ramp and the 3 ps that the bridges were seen to add at a
-# 2 ps step. The bench prints the launch delay it got as stream_q_ps.
+# 2 ps step, 0.5 ps more at 3 ps. The bench prints the launch delay it got as stream_q_ps.
 digital_streams() {
   local ramp=20
   local flop_delay
