@@ -30,3 +30,7 @@ No cause in the circuits was found. Each stop follows a Newton failure at a poin
 ## Fix
 
 The bench keeps a 2 ps maximum step at every corner and prints it as `clock_step_ps`. It does not retry a collapsed run at a shorter step, because the collapses came late as well as early (9.46 ns at tt), and a retry would have cost more than it saved at tt and ff_cold. At ss_cold, the one corner where 4 ps ran through, it raised every duty by 0.24 to 0.28 points against the 2 ps record (`doc/runs/clock_ss_cold_full.txt`, commit f826c83) and cut the CPU time by 42%.
+
+## Table deck
+
+The bench's default deck now replaces the stream generators by XSPICE flops and the slicers, err_slicer and bbpd by their measured clock loads (see the bench README), which removes every generator and phase detector flop named above. On that deck a 3 ps step ran through at tt, ss_hot and ff_cold in trials on commit 69c6cab, and a 4 ps step at tt on commit c9547c2, none of them recorded. Against the full records of commit f826c83, 3 ps moved every duty by 0.12 points or less, the overlap by 0.46 ps or less and the quadrature error by 0.14 ps or less at tt and ff_cold. 4 ps at tt grew the overlap by 1.13 ps, so the table deck runs at 3 ps and the full deck stays at 2 ps.
