@@ -1,12 +1,40 @@
 # Clock-path bench
 
-The clock bench runs the lane's clock path on transistors and feeds the demux from the clocks that path makes. One ngspice transient holds the real `bias`, `vco`, `idac`, `clkbuf`, `clkdiv` and `demux`, with every block that the lane hangs on the clocks as load: the four data and edge slicers, `err_slicer`, `dfe_sel`, `bbpd` and `cp`. Every joining net carries 0.15 fF times cscale of wire load, and the demux outputs carry the logic's 1 fF, as in the lane bench. The slicers see the summer stand-in of `bench/blocks/clk_path.sp`, and their q outputs are left on wire load alone.
+The clock bench runs the lane's clock path on transistors and feeds the demux from the clocks that path makes. One ngspice transient holds the real `bias`, `vco`, `idac`, `clkbuf`, `clkdiv`, `demux` and `cp`, 1,466 BSIM-CMG transistors in all. Every other block that the lane hangs on the clocks (the four data and edge slicers, `err_slicer` and `bbpd`) is replaced by its load on each clock net, measured from the full deck at the same corner, and the five demux inputs come from XSPICE stream generators. Every joining net carries 0.15 fF times cscale of wire load, and the demux outputs carry the logic's 1 fF, as in the lane bench.
 
-The VCO runs at the band and fine codes that the lane trained at the same corner, read from `bench/clock/codes.txt` (one line a corner). A corner without a line fails the bench. The charge pump stays in the tracking gear and takes its votes from the phase detector, so the frequency the bench ran at is printed as `clock_ghz`.
+The VCO runs at the band and fine codes that the lane trained at the same corner, read from `bench/clock/codes.txt` (one line a corner). A corner without a line fails the bench. The charge pump stays in the tracking gear for its bias current into the VCO, and its votes are held idle because the phase detector is not in the deck. The frequency the bench ran at is printed as `clock_ghz`.
+
+## Decks
+
+`CLOCK_LOADS` selects the deck:
+
+| Setting | Streams | Clock loads | Use |
+|---|---|---|---|
+| `table` (default) | XSPICE generators | one capacitor per clock net from `bench/clock/loads.txt` | CI and every record of the rows |
+| `full` | transistor generators | the four slicers, `err_slicer`, `dfe_sel`, `bbpd` and `cp` as wired in the lane, on the summer stand-in | reference runs outside CI, the deck of commit f826c83 |
+| `measure` | transistor generators | as `full`, with a current probe in series with the loads of each clock | 6 ns runs that `make clock-loads` turns into the load table |
+
+In the full deck the slicers see the summer stand-in of `bench/blocks/clk_path.sp` (100 mVppd toggling every 1 ns), their q outputs are left on wire load alone, and `dfe_sel` hangs on their rz outputs. `dfe_sel` and `cp` have no clock input, so the table deck drops `dfe_sel` with the slicers and keeps `cp`.
+
+## Clock loads
+
+Each load in the table is the charge drawn through the probe of one clock net per edge, over VDD. Every edge owns the time from halfway after the crossing before it to halfway before the crossing after it, so the charge includes the kick-back of the load blocks' internal nodes. The runs use the full deck with transistor generators, whose two-inverter clock input is part of the load. The charges per rising and falling edge agree within 0.5% at every corner, so one linear capacitor per net carries them.
+
+`make clock-loads` runs `tools/clock_loads.sh`, which runs the measuring deck at tt, ss_hot, ss_cold, ff_cold and ff_hot (three at a time, ff_hot from `bench/clock/hot.toml`) into `build/clock_loads/` and writes the table. `bash tools/clock_loads.sh CORNER...` runs some corners only and rebuilds the table from every corner found in `build/clock_loads/`. Run it again after any change to the slicers, `err_slicer`, `bbpd`, the clkbuf drivers or the codes, and commit the table with the change. Each line names the commit it was measured on.
+
+| Corner | Slicer clock to q, ps | ck0, fF | ck90, fF | ck180, fF | ck270, fF | ck_err, fF |
+|---|---|---|---|---|---|---|
+| tt | 27.24 | 2.021 | 1.186 | 2.015 | 1.186 | 0.775 |
+| ss_hot | 38.24 | 1.800 | 1.054 | 1.801 | 1.054 | 0.693 |
+| ss_cold | 34.96 | 1.754 | 1.023 | 1.749 | 1.023 | 0.664 |
+| ff_cold | 20.06 | 2.349 | 1.387 | 2.345 | 1.385 | 0.910 |
+| ff_hot | 22.30 | 2.392 | 1.413 | 2.387 | 1.413 | 0.933 |
+
+The same runs give the slicers' clock to q (`clock_slicer_q_ps`), the mean delay from each slicer clock crossing VDD/2 to the next crossing of its q output (20 crossings of sqe, sqx, sqo and sqy from 1 ns to 6 ns, schematic). The stream generators launch with that delay. The earlier figures of 29.8 ps at tt and 21.6 ps at ff_cold came from sqe and sqo alone over the whole of the full records.
 
 ## Stream generators
 
-Each demux input comes from its own PRBS7 generator (x^7 + x^6 + 1) of seven static flops and one XOR gate, clocked by that stream's clock:
+Each demux input comes from its own PRBS7 generator (x^7 + x^6 + 1), clocked by that stream's clock:
 
 | Stream | Demux input | Clock | Demux outputs |
 |---|---|---|---|
@@ -16,11 +44,13 @@ Each demux input comes from its own PRBS7 generator (x^7 + x^6 + 1) of seven sta
 | second edge | qy | ck270 | dout12 to dout15 |
 | error | qerr | ck_err | errq |
 
-The generator is a local subcircuit of the deck, not a block of the IP. Its flop is the demux's static flop, which holds q = 1 while en is low, but each generator makes its complement clock locally from two inverters on its own clock input. Four of the seven flops store the complement of their bit, so every generator starts from the state 1001100 and opens with the alternating run 1010101 of PRBS7.
+The default generator is seven XSPICE `d_dff` flops and a `d_xor`. An `adc_bridge` at VDD/2 takes the stream's own clock, and a `dac_bridge` with a 20 ps linear ramp drives a B source that scales it by the supply, so the output follows vdd through source stepping. The flop delay is set from the corner's slicer clock to q in the load table, less half the ramp and 3 ps that the bridges were seen to add at a 2 ps step, and the bench prints the launch delay it got as `stream_q_ps`. At the 2 ps step that came within 0.1 ps of the slicer's delay at tt and ff_cold (27.19 ps against 27.24 ps, and 19.97 ps against 20.06 ps, runs on commit c9547c2 that were not recorded). At the bench's 3 ps step it is 0.4 to 0.5 ps longer (see Results). Note that ngspice cuts `trtol` to 1 whenever a deck holds XSPICE devices. The deck sets `xtrtol` to 7, so the analog time steps are chosen as in the full deck.
 
-The error stream carries one bit a word, so it sets the length of the run. Its generator holds 1001100 while en is low, and the first bit of that state reaches the demux word read at about 1.65 ns, the second word. The bench checks from that word on. The seven stored bits are the history of the first check, and the run 1010101 that follows gives exactly 2 isolated zeros and 2 isolated ones within 12 words. With one ck_err edge more before the second word, 12 words still hold 2 of each. With one edge fewer the stream would keep a single isolated zero, and the bench would fail on its minimum. A 3-bit generator (x^3 + x^2 + 1, period 1110010) has only 3 bits of history but one isolated zero and one isolated one in each period of 7, so it would need 13 to 15 words for the same count, and it is not used. The data and edge streams carry 4 bits a word and hold 4 isolated zeros and 6 isolated ones in the same 12 words (`doc/runs/clock_tt.txt`).
+The full deck keeps the transistor generator of commit f826c83. It is seven copies of the demux's static flop, which holds q = 1 while en is low, and one XOR gate, with the complement clock made locally from two inverters on its own clock input. Four of the seven flops store the complement of their bit. Both generators start from the state 1001100 (oldest first) and open with the alternating run 1010101 of PRBS7, so both give the demux the same bits.
 
-A generator's output changes after one inverter, a transmission gate and the 2-fin output inverter, on average 33.3 ps after its clock edge at tt and 25.0 ps at ff_cold. A slicer with the stand-in's 100 mVppd input and its SR latch gives q 29.8 ps after the edge at tt and 21.6 ps at ff_cold. Both were measured as qe and sqe against ck0 in the waveforms of `doc/runs/clock_tt.txt` and `doc/runs/clock_ff_cold.txt`. The generator is 3 to 4 ps slower on average but steadier, with a spread of 4.9 ps against the slicer's 9.0 ps at tt. A slicer near the eye's edge is slower still, so the lane gives the demux's first flop more hold and less set-up than this bench does. The two inverters of each generator add 4 fins of gate to its clock, which is small against the slicers, demux and phase detector on that clock.
+The error stream carries one bit a word, so it sets the length of the run. Its generator holds 1001100 while en is low, and the first bit of that state reaches the demux word read at about 1.65 ns, the second word. The bench checks from that word on. The seven stored bits are the history of the first check, and the run 1010101 that follows gives exactly 2 isolated zeros and 2 isolated ones within 12 words. With one ck_err edge more before the second word, 12 words still hold 2 of each. With one edge fewer the stream would keep a single isolated zero, and the bench would fail on its minimum. A 3-bit generator (x^3 + x^2 + 1, period 1110010) has only 3 bits of history but one isolated zero and one isolated one in each period of 7, so it would need 13 to 15 words for the same count, and it is not used. The data and edge streams carry 4 bits a word and hold 4 isolated zeros and 6 isolated ones in the same 12 words.
+
+The transistor generator's output changed on average 33.3 ps after its clock edge at tt and 25.0 ps at ff_cold, measured as qe against ck0 in the waveforms of the full records (`doc/runs/clock_tt_full.txt`, `doc/runs/clock_ff_cold_full.txt`). It was 6 ps slower than the slicer but steadier. The XSPICE generator launches every bit exactly at the slicer's mean delay, apart from the up to one time step by which the clock bridge lags, so the demux's first flop sees the lane's mean set-up and hold but none of the slicer's spread. A slicer near the eye's edge is slower still.
 
 ## Checks
 
@@ -43,9 +73,9 @@ The clock figures come from the same transient, from 1.5 ns to the end, by `buil
 | `demux_bits_checked` | bits | Bits checked over the five streams |
 | `demux_STREAM_isolated_zeros`, `_ones` | bits | Isolated bits checked in each stream |
 | `demux_isolated_zeros_min`, `demux_isolated_ones_min` | bits | Least of the five streams |
+| `stream_q_ps` | ps | Mean delay from each stream's clock crossing VDD/2 to its demux input crossing VDD/2 |
 | `clock_step_ps` | ps | Largest time step of the transient |
 | `clock_cpu_s` | s | CPU time of the ngspice runs, the operating point's included |
-
 ## Rows
 
 | Row | Figure | Limit |
@@ -58,25 +88,51 @@ All three are held at every corner of `signoff/rx_lane.toml`.
 
 ## Results
 
-Every figure below is from the schematic, at the lane's codes and a 2 ps maximum step, in the records `doc/runs/clock_CORNER.txt` of commit f826c83. ff_hot runs at estimated codes outside CI (see Running).
+Every figure below is from the schematic, at the lane's codes, on the table deck at a 3 ps maximum step, in the records `doc/runs/clock_CORNER.txt` of commit 73fe7c6 (ff_hot of commit d417e49, which adds its line to the load table). ff_hot runs at estimated codes outside CI (see Running).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Band, fine | 19, 113 | 28, 161 | 27, 140 | 5, 133 | 5, 101 |
-| `clock_ghz` | 4.002 | 4.003 | 4.002 | 4.002 | 4.009 |
-| `duty_min_pct` | 50.03 | 49.31 | 49.56 | 50.54 | 50.56 |
-| `duty_max_pct` | 50.27 | 49.58 | 49.71 | 50.78 | 50.83 |
-| `overlap_ps` | 0.78 | 0.00 | 0.00 | 3.28 | 3.47 |
-| `quad_error_ps` | 0.44 | 0.69 | 0.33 | 0.35 | 0.43 |
-| `err_skew_ps` | -0.80 | -1.08 | -0.57 | -0.62 | -0.60 |
-| `headroom_mv` | 115.2 | 166.2 | 115.5 | 86.7 | 118.3 |
+| `clock_ghz` | 4.002 | 3.999 | 3.998 | 3.999 | 4.008 |
+| `duty_min_pct` | 50.12 | 49.40 | 49.61 | 50.57 | 50.68 |
+| `duty_max_pct` | 50.38 | 49.65 | 49.78 | 50.84 | 50.93 |
+| `overlap_ps` | 1.24 | 0.00 | 0.00 | 3.53 | 4.00 |
+| `quad_error_ps` | 0.52 | 0.71 | 0.32 | 0.49 | 0.46 |
+| `err_skew_ps` | -0.56 | -0.68 | -0.32 | -0.49 | -0.41 |
+| `headroom_mv` | 116.5 | 168.6 | 118.2 | 88.7 | 120.0 |
+| `stream_q_ps` | 27.72 | 38.75 | 35.37 | 20.57 | 22.78 |
 | `demux_errors` | 0 | 0 | 0 | 0 | 0 |
 | `demux_bits_checked` | 169 | 169 | 169 | 169 | 169 |
 | `demux_isolated_zeros_min`, `_ones_min` | 2, 2 | 2, 2 | 2, 2 | 2, 2 | 2, 2 |
-| `clock_cpu_s` | 969.0 | 934.3 | 1008.6 | 1064.6 | 946.6 |
-| Record `cpu_s` | 973.0 | 938.1 | 1012.6 | 1068.6 | 950.5 |
+| `clock_cpu_s` | 253.5 | 292.7 | 296.1 | 321.3 | 325.2 |
+| Record `cpu_s` | 255.9 | 296.1 | 299.0 | 323.9 | 328.1 |
+| Record `exit_status` | 0 | 0 | 0 | 0 | 0 |
 
-At ff_hot the estimated codes ran the ring at 4.009 GHz, within 0.3% of 4 GHz, and every row held there too.
+## Table deck against the full deck
+
+The table deck was accepted against the full records of commit f826c83 at tt and ff_cold. Each duty had to stay within 0.3 points, the overlap within 1 ps and the quadrature error within 0.5 ps, with no demux error and the same bits checked and isolated bits in every stream.
+
+Full is `doc/runs/clock_CORNER_full.txt` (full deck, 2 ps, commit f826c83), and table is `doc/runs/clock_CORNER.txt` (table deck, 3 ps, commit 73fe7c6), both from the schematic.
+
+| Figure | tt full | tt table | Change | ff_cold full | ff_cold table | Change |
+|---|---|---|---|---|---|---|
+| `duty_ck0_pct` | 50.03 | 50.12 | +0.09 | 50.54 | 50.57 | +0.03 |
+| `duty_ck90_pct` | 50.25 | 50.35 | +0.11 | 50.77 | 50.84 | +0.07 |
+| `duty_ck180_pct` | 50.27 | 50.38 | +0.11 | 50.78 | 50.84 | +0.07 |
+| `duty_ck270_pct` | 50.24 | 50.35 | +0.12 | 50.74 | 50.82 | +0.07 |
+| `overlap_ps` | 0.78 | 1.24 | +0.46 | 3.28 | 3.53 | +0.25 |
+| `quad_error_ps` | 0.44 | 0.52 | +0.08 | 0.35 | 0.49 | +0.14 |
+| `demux_errors` | 0 | 0 | 0 | 0 | 0 | 0 |
+| `demux_bits_checked` | 169 | 169 | 0 | 169 | 169 | 0 |
+| `demux_isolated_zeros_min` | 2 | 2 | 0 | 2 | 2 | 0 |
+| `demux_isolated_ones_min` | 2 | 2 | 0 | 2 | 2 | 0 |
+| `clock_cpu_s` | 969.0 | 253.5 | -715.5 | 1064.6 | 321.3 | -743.3 |
+
+Every stream kept its own isolated zeros and ones (4 and 6 in each data and edge stream, 2 and 2 in the error stream).
+
+The table deck at 2 ps came closer still (runs at tt and ff_cold on commit c9547c2, not recorded): every duty within 0.03 points, the overlap within 0.10 ps and the quadrature error within 0.04 ps, at 463 and 477 CPU s. The 3 ps step moves the duties up by 0.03 to 0.12 points and the overlap up by 0.25 to 0.46 ps, as the 4 ps step did at ss_cold on the full deck. At 2 ps `clock_ghz` rose by 0.14%, because the idle charge pump no longer takes the phase detector's votes. `err_skew_ps` moved by up to 0.4 ps and is not a row.
+
+A 4 ps step on the table deck ran through at tt (commit c9547c2, not recorded) in 273 CPU s, but the overlap grew from 0.78 to 1.91 ps, beyond the acceptance, and the largest duty rose from 50.27 to 50.51%, so the bench stays at 3 ps.
 
 ## Running
 
@@ -86,34 +142,39 @@ Run one corner while you work:
 
 Record a run into `doc/runs/clock_CORNER.txt` with `bash tools/record.sh clock CORNER [LABEL]`. Commit first, because the record names the commit and marks a tree with uncommitted changes. To run the bench once at ff, 0.735 V and 125 C, outside CI, use `make clock-hot`, which records `doc/runs/clock_ff_hot.txt` from `bench/clock/hot.toml`. The lane has no codes of that corner, so its line in `bench/clock/codes.txt` is an estimate from the vco bench's drift (see the note on the fine code at ff_hot), and `clock_ghz` shows how close it came.
 
+For a reference run on the full deck, record it with a label, for example `CLOCK_LOADS=full bash tools/record.sh clock tt full`. The full deck costs about twice the table deck's CPU time at the same step and four times at its own 2 ps step.
+
 | Setting | Default | Effect |
 |---|---|---|
+| `CLOCK_LOADS` | `table` | Deck, `table`, `full` or `measure` (see Decks) |
+| `CLOCK_LOAD_TABLE` | `bench/clock/loads.txt` | Load table |
 | `CLOCK_WORDS` | 12 | Words checked after the first word; the transient runs to this count plus 1.2 ns |
-| `CLOCK_MAX_STEP` | 2p | Largest time step of the transient, in ps |
+| `CLOCK_MAX_STEP` | 3p on `table`, 2p otherwise | Largest time step of the transient, in ps |
 | `CLOCK_CODES` | `bench/clock/codes.txt` | Codes file |
 
 ## Operating point
 
-The deck skips gmin stepping, as the lane does. If the transient finds no operating point of its own, the bench solves an `op` alone with gmin stepping, and runs the transient again with that solution as nodesets. The log of the first try is kept as `ngspice_first.log`. This was needed at ss_cold at the earlier fine code of 119. At the present codes every corner found its own operating point, so none of the records above used the restart.
+The deck skips gmin stepping, as the lane does. If the transient finds no operating point of its own, the bench solves an `op` alone, first with the deck's own options and then with gmin stepping, and runs the transient again with that solution as nodesets. The logs of the first tries are kept as `ngspice_first.log` and `op_first.log`. On the full deck this was needed at ss_cold at the earlier fine code of 119, and none of the full records used it. The table deck's transient finds no operating point of its own at any corner, while its `op` converges in source stepping in a few CPU seconds, so every record of the table deck took the restart (see the note on the clock bench operating point with XSPICE streams).
 
 ## Time step
 
-The transient runs with a 2 ps maximum step at every corner. With 4 ps it stopped with a collapsed step at tt (9.46 ns) and at ff_cold (0.147 ns), and with 3 ps at ff_cold (1.58 ns). Only ss_cold ran through at 4 ps (`doc/runs/clock_ss_cold_step4p.txt`), where every duty came out 0.24 to 0.28 points higher than in the 2 ps record, the ring 0.4% slower (3.986 against 4.002 GHz), the overlap 0.11 ps against 0.005 ps and the headroom 1.5 mV higher. The note on the clock bench time step has the details.
+The table deck runs with a 3 ps maximum step and the full deck with 2 ps. On the full deck, 4 ps stopped with a collapsed step at tt (9.46 ns) and at ff_cold (0.147 ns), and 3 ps at ff_cold (1.58 ns), after singular matrices in flops of the stream generators, demux and phase detector. Only ss_cold ran through at 4 ps (`doc/runs/clock_ss_cold_step4p.txt`), where every duty came out 0.24 to 0.28 points higher than in the 2 ps record. The table deck, which holds none of those generator and phase detector flops, ran through at 3 ps at every corner and at 4 ps at tt. The note on the clock bench time step has the details.
 
 ## Budget
 
-The bench is planned to cost at most 3 CPU minutes (180 CPU s) a corner, and it does not. The records took 938 to 1069 CPU s a corner at 2 ps (record `cpu_s`, which adds signoff's own work to `clock_cpu_s`). The deck holds 3,053 BSIM-CMG transistors (770 of them in the stream generators and 930 in the demux), and every one is evaluated at every Newton iteration. In ngspice's statistics of a 4 ns trial at tt, which was not recorded, the model load took 91% of the CPU time, every step was at the 2 ps maximum, and each took 4 iterations on average.
+The bench is planned to cost at most 3 CPU minutes (180 CPU s) a corner. It still does not meet that. The records of the table deck took 256 to 324 CPU s a corner (record `cpu_s`, which adds signoff's own work to `clock_cpu_s`), 42 to 80% over the plan, against 938 to 1069 CPU s for the full deck in the records of commit f826c83.
 
-The run was shortened from 14 ns to 13.2 ns, about 6% of its length, by checking from the second word on and ending the transient 0.56 ns after the last word is read. No solver option and no tolerance was changed. A 4 ps step cut the CPU time by 42% at ss_cold (585 against 1009 CPU s in `clock_cpu_s`), but it collapsed at two of the four corners (see Time step). In trials that were not recorded, a looser `abstol` and `vntol` (1e-10 A and 1e-5 V) kept the same 4 iterations a point at 2 ps, 1e-9 A and 1e-4 V did not stop the collapse at tt at 4 ps, and a 10 Mohm `rshunt` lost the operating point.
+The table deck holds 1,466 of the full deck's 3,053 BSIM-CMG transistors, and the demux's 930 are the largest part of it. The model load took 91% of the CPU time of the full deck, so the cost follows the transistor count and the number of time points. Removing the stream generators and the clock loads halved the CPU time at 2 ps (463 against 969 CPU s at tt in `clock_cpu_s`), and the 3 ps step took off about 45% more (253.5 CPU s at tt). The run was already shortened from 14 ns to 13.2 ns by checking from the second word on, and the first word starts about 0.19 ns after en, so no start-up time is left to cut without fewer checked words. No solver option and no tolerance was changed. In earlier trials on the full deck that were not recorded, a looser `abstol` and `vntol` (1e-10 A and 1e-5 V) kept the same 4 iterations a point at 2 ps, and a 10 Mohm `rshunt` lost the operating point.
 
-The records ran on a shared machine with 8 cores, beside lane, model and vco runs of other branches. The load average was between 2 and 11 during the records, with 1 to 12 ngspice runs at once, so the same bench on an idle machine should take less. The earlier 2 ps bench took 1060 to 1124 CPU s for 15.6 ns under a load of 9 to 18 (`doc/runs/clock_tt_before.txt`, `doc/runs/clock_ff_cold_before.txt`).
+The records ran on a shared machine with 8 cores, beside runs of other branches, with a load average of 2 to 4 and up to three clock runs at once.
 
 ## Kept records
 
 | Record | What it shows |
 |---|---|
+| `clock_CORNER_full` | The full deck at tt, ss_hot, ss_cold, ff_cold and ff_hot at 2 ps on commit f826c83, the reference of the table deck (938 to 1069 CPU s a corner in record `cpu_s`) |
 | `clock_tt_before`, `clock_ff_cold_before` | The clock path before the clkbuf first stage that decides on a complementary ring pair and the demux flop with local complements, at 60.7 to 65.4% duty (see the note on clock duty and demux zeros) |
 | `clock_tt_step3p` | tt at 3 ps on commit 887e802, at the earlier codes (band 18, fine 128) |
-| `clock_ff_cold_step3p` | The 3 ps step collapsing at ff_cold at 6.41 ns on commit a72935a |
+| `clock_ff_cold_step3p` | The 3 ps step collapsing at ff_cold at 6.41 ns on commit a72935a, full deck |
 | `clock_ss_cold_gminsteps0`, `clock_ss_cold_gminsteps` | ss_cold finding no operating point, without and with gmin stepping in the transient (see the note on the clock bench operating point at ss_cold) |
-| `clock_ss_cold_step4p` | ss_cold running through at 4 ps on the present circuits |
+| `clock_ss_cold_step4p` | ss_cold running through at 4 ps on the full deck |
