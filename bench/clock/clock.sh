@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Clock-path bench: the real clocks into the demux and every clock load of the lane
+# Clock-path bench: the real clock path into the demux, with the lane's clock loads
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
