@@ -50,13 +50,15 @@ The full deck keeps the transistor generator of commit f826c83. It is seven copi
 
 The error stream carries one bit a word, so it sets the length of the run. Its generator holds 1001100 while en is low, and the first bit of that state reaches the demux word read at about 1.65 ns, the second word. The bench checks from that word on. The seven stored bits are the history of the first check, and the run 1010101 that follows gives exactly 2 isolated zeros and 2 isolated ones within 12 words. With one ck_err edge more before the second word, 12 words still hold 2 of each. With one edge fewer the stream would keep a single isolated zero, and the bench would fail on its minimum. A 3-bit generator (x^3 + x^2 + 1, period 1110010) has only 3 bits of history but one isolated zero and one isolated one in each period of 7, so it would need 13 to 15 words for the same count, and it is not used. The data and edge streams carry 4 bits a word and hold 4 isolated zeros and 6 isolated ones in the same 12 words.
 
-The transistor generator's output changed on average 33.3 ps after its clock edge at tt and 25.0 ps at ff_cold, measured as qe against ck0 in the waveforms of the full records (`doc/runs/clock_tt_full.txt`, `doc/runs/clock_ff_cold_full.txt`). It was 6 ps slower than the slicer but steadier. The XSPICE generator launches every bit exactly at the slicer's mean delay, apart from the up to one time step by which the clock bridge lags, so the demux's first flop sees the lane's mean set-up and hold but none of the slicer's spread. A slicer near the eye's edge is slower still.
+The transistor generator's output changed on average 33.3 ps after its clock edge at tt and 25.0 ps at ff_cold, measured as qe against ck0 in the waveforms of the full records (`doc/runs/clock_tt_full.txt`, `doc/runs/clock_ff_cold_full.txt`). It was 5 to 6 ps slower than the slicer but steadier. The XSPICE generator launches every bit at the slicer's mean delay, apart from up to one time step of lag in the clock bridge, so the demux's first flop sees the lane's mean set-up and hold but none of the slicer's spread. A slicer near the eye's edge is slower still.
 
 ## Checks
 
 The demux words are read 0.5 ns after each rising edge of clk1g, one word an edge, with the oldest bit in the lowest index. Each stream is rebuilt from its four lines (errq gives one bit a word) after the first word, which clk1g makes as en releases the divider. Each bit from the eighth on is checked against the XOR of the bits 6 and 7 before it in its own stream. A bit read wrong therefore fails up to three checks. The check is done by `build/meas/demux_check` (library `meas/lib/stream_check.cpp`).
 
 A stream stuck at 0 passes the feedback check, so every stream must also carry at least 2 isolated zeros and 2 isolated ones among its checked bits, or the bench fails.
+
+The minimum holds on the XSPICE streams too. With `CLOCK_WORDS=9` on the table deck at tt (commit f841213, a run that was not recorded), 118 bits were checked over the five streams, the error stream held 0 isolated zeros and 1 isolated one among them, and the bench failed with no value for any row.
 
 The clock figures come from the same transient, from 1.5 ns to the end, by `build/meas/clock_skew` with its duty, overlap and stage options. Every threshold is VDD/2.
 
