@@ -1,12 +1,40 @@
 # Clock-path bench
 
-The clock bench runs the lane's clock path on transistors and feeds the demux from the clocks that path makes. One ngspice transient holds the real `bias`, `vco`, `idac`, `clkbuf`, `clkdiv` and `demux`, with every block that the lane hangs on the clocks as load: the four data and edge slicers, `err_slicer`, `dfe_sel`, `bbpd` and `cp`. Every joining net carries 0.15 fF times cscale of wire load, and the demux outputs carry the logic's 1 fF, as in the lane bench. The slicers see the summer stand-in of `bench/blocks/clk_path.sp`, and their q outputs are left on wire load alone.
+The clock bench runs the lane's clock path on transistors and feeds the demux from the clocks that path makes. One ngspice transient holds the real `bias`, `vco`, `idac`, `clkbuf`, `clkdiv`, `demux` and `cp`, 1,466 BSIM-CMG transistors in all. Every other block that the lane hangs on the clocks (the four data and edge slicers, `err_slicer` and `bbpd`) is replaced by its load on each clock net, measured from the full deck at the same corner, and the five demux inputs come from XSPICE stream generators. Every joining net carries 0.15 fF times cscale of wire load, and the demux outputs carry the logic's 1 fF, as in the lane bench.
 
-The VCO runs at the band and fine codes that the lane trained at the same corner, read from `bench/clock/codes.txt` (one line a corner). A corner without a line fails the bench. The charge pump stays in the tracking gear and takes its votes from the phase detector, so the frequency the bench ran at is printed as `clock_ghz`.
+The VCO runs at the band and fine codes that the lane trained at the same corner, read from `bench/clock/codes.txt` (one line a corner). A corner without a line fails the bench. The charge pump stays in the tracking gear for its bias current into the VCO, and its votes are held idle because the phase detector is not in the deck. The frequency the bench ran at is printed as `clock_ghz`.
+
+## Decks
+
+`CLOCK_LOADS` selects the deck:
+
+| Setting | Streams | Clock loads | Use |
+|---|---|---|---|
+| `table` (default) | XSPICE generators | one capacitor per clock net from `bench/clock/loads.txt` | CI and every record of the rows |
+| `full` | transistor generators | the four slicers, `err_slicer`, `dfe_sel`, `bbpd` and `cp` as wired in the lane, on the summer stand-in | reference runs outside CI, the deck of commit f826c83 |
+| `measure` | transistor generators | as `full`, with a current probe in series with the loads of each clock | 6 ns runs that `make clock-loads` turns into the load table |
+
+In the full deck the slicers see the summer stand-in of `bench/blocks/clk_path.sp` (100 mVppd toggling every 1 ns), their q outputs are left on wire load alone, and `dfe_sel` hangs on their rz outputs. `dfe_sel` and `cp` have no clock input, so the table deck drops `dfe_sel` with the slicers and keeps `cp`.
+
+## Clock loads
+
+Each load in the table is the charge drawn through the probe of one clock net per edge, over VDD. Every edge owns the time from halfway after the crossing before it to halfway before the crossing after it, so the charge includes the kick-back of the load blocks' internal nodes. The runs use the full deck with transistor generators, whose two-inverter clock input is part of the load. The charges per rising and falling edge agree within 0.5% at every corner, so one linear capacitor per net carries them.
+
+`make clock-loads` runs `tools/clock_loads.sh`, which runs the measuring deck at tt, ss_hot, ss_cold, ff_cold and ff_hot (three at a time, ff_hot from `bench/clock/hot.toml`) into `build/clock_loads/` and writes the table. `bash tools/clock_loads.sh CORNER...` runs some corners only and rebuilds the table from every corner found in `build/clock_loads/`. Run it again after any change to the slicers, `err_slicer`, `bbpd`, the clkbuf drivers or the codes, and commit the table with the change. Each line names the commit it was measured on.
+
+| Corner | Slicer clock to q, ps | ck0, fF | ck90, fF | ck180, fF | ck270, fF | ck_err, fF |
+|---|---|---|---|---|---|---|
+| tt | 27.24 | 2.021 | 1.186 | 2.015 | 1.186 | 0.775 |
+| ss_hot | 38.24 | 1.800 | 1.054 | 1.801 | 1.054 | 0.693 |
+| ss_cold | 34.96 | 1.754 | 1.023 | 1.749 | 1.023 | 0.664 |
+| ff_cold | 20.06 | 2.349 | 1.387 | 2.345 | 1.385 | 0.910 |
+| ff_hot | 22.30 | 2.392 | 1.413 | 2.387 | 1.413 | 0.933 |
+
+The same runs give the slicers' clock to q (`clock_slicer_q_ps`), the mean delay from each slicer clock crossing VDD/2 to the next crossing of its q output (20 crossings of sqe, sqx, sqo and sqy from 1 ns to 6 ns, schematic). The stream generators launch with that delay. The earlier figures of 29.8 ps at tt and 21.6 ps at ff_cold came from sqe and sqo alone over the whole of the full records.
 
 ## Stream generators
 
-Each demux input comes from its own PRBS7 generator (x^7 + x^6 + 1) of seven static flops and one XOR gate, clocked by that stream's clock:
+Each demux input comes from its own PRBS7 generator (x^7 + x^6 + 1), clocked by that stream's clock:
 
 | Stream | Demux input | Clock | Demux outputs |
 |---|---|---|---|
@@ -16,15 +44,21 @@ Each demux input comes from its own PRBS7 generator (x^7 + x^6 + 1) of seven sta
 | second edge | qy | ck270 | dout12 to dout15 |
 | error | qerr | ck_err | errq |
 
-The generator is a local subcircuit of the deck, not a block of the IP. Its flop is the demux's static flop, which holds q = 1 while en is low, but each generator makes its complement clock locally from two inverters on its own clock input. Four of the seven flops store the complement of their bit, so every generator starts from the state 1001100 and opens with the alternating run 1010101 of PRBS7. The error stream carries one bit a word, and this run gives it isolated zeros and ones within its first words.
+The default generator is seven XSPICE `d_dff` flops and a `d_xor`. An `adc_bridge` at VDD/2 takes the stream's own clock, and a `dac_bridge` with a 20 ps linear ramp drives a B source that scales it by the supply, so the output follows vdd through source stepping. The flop delay is set from the corner's slicer clock to q in the load table, less half the ramp and 3 ps that the bridges were seen to add at a 2 ps step, and the bench prints the launch delay it got as `stream_q_ps`. At the 2 ps step that came within 0.1 ps of the slicer's delay at tt and ff_cold (27.19 ps against 27.24 ps, and 19.97 ps against 20.06 ps, runs on commit c9547c2 that were not recorded). At the bench's 3 ps step it is 0.4 to 0.5 ps longer (see Results). Note that ngspice cuts `trtol` to 1 whenever a deck holds XSPICE devices. The deck sets `xtrtol` to 7, so the analog time steps are chosen as in the full deck.
 
-A generator's output changes after one inverter, a transmission gate and the 2-fin output inverter, which is 29.8 ps after its clock edge at tt and 22.6 ps at ff_cold. A slicer with the stand-in's 100 mVppd input and its SR latch gives q 28.6 ps after the edge at tt and 21.1 ps at ff_cold (qe and sqe against ck0 in the runs below). The generator is about 1 ps slower on average but steadier, with a spread of 5 ps against the slicer's 9 ps. A slicer near the eye's edge is slower still, so the lane gives the demux's first flop more hold and less set-up than this bench does. The two inverters of each generator add 4 fins of gate to its clock, which is small against the slicers, demux and phase detector on that clock.
+The full deck keeps the transistor generator of commit f826c83. It is seven copies of the demux's static flop, which holds q = 1 while en is low, and one XOR gate, with the complement clock made locally from two inverters on its own clock input. Four of the seven flops store the complement of their bit. Both generators start from the state 1001100 (oldest first) and open with the alternating run 1010101 of PRBS7, so both give the demux the same bits.
+
+The error stream carries one bit a word, so it sets the length of the run. Its generator holds 1001100 while en is low, and the first bit of that state reaches the demux word read at about 1.65 ns, the second word. The bench checks from that word on. The seven stored bits are the history of the first check, and the run 1010101 that follows gives exactly 2 isolated zeros and 2 isolated ones within 12 words. With one ck_err edge more before the second word, 12 words still hold 2 of each. With one edge fewer the stream would keep a single isolated zero, and the bench would fail on its minimum. A 3-bit generator (x^3 + x^2 + 1, period 1110010) has only 3 bits of history but one isolated zero and one isolated one in each period of 7, so it would need 13 to 15 words for the same count, and it is not used. The data and edge streams carry 4 bits a word and hold 4 isolated zeros and 6 isolated ones in the same 12 words.
+
+The transistor generator's output changed on average 33.3 ps after its clock edge at tt and 25.0 ps at ff_cold, measured as qe against ck0 in the waveforms of the full records (`doc/runs/clock_tt_full.txt`, `doc/runs/clock_ff_cold_full.txt`). It was 5 to 6 ps slower than the slicer but steadier. The XSPICE generator launches every bit at the slicer's mean delay, apart from up to one time step of lag in the clock bridge, so the demux's first flop sees the lane's mean set-up and hold but none of the slicer's spread. A slicer near the eye's edge is slower still.
 
 ## Checks
 
-The demux words are read 0.5 ns after each rising edge of clk1g, one word an edge, with the oldest bit in the lowest index. Each stream is rebuilt from its four lines (errq gives one bit a word) after the first 2 start-up words. Each bit from the eighth on is checked against the XOR of the bits 6 and 7 before it in its own stream. A bit read wrong therefore fails up to three checks. The check is done by `build/meas/demux_check` (library `meas/lib/stream_check.cpp`).
+The demux words are read 0.5 ns after each rising edge of clk1g, one word an edge, with the oldest bit in the lowest index. Each stream is rebuilt from its four lines (errq gives one bit a word) after the first word, which clk1g makes as en releases the divider. Each bit from the eighth on is checked against the XOR of the bits 6 and 7 before it in its own stream. A bit read wrong therefore fails up to three checks. The check is done by `build/meas/demux_check` (library `meas/lib/stream_check.cpp`).
 
 A stream stuck at 0 passes the feedback check, so every stream must also carry at least 2 isolated zeros and 2 isolated ones among its checked bits, or the bench fails.
+
+The minimum holds on the XSPICE streams too. With `CLOCK_WORDS=9` on the table deck at tt (commit f841213, a run that was not recorded), 118 bits were checked over the five streams, the error stream held 0 isolated zeros and 1 isolated one among them, and the bench failed with no value for any row.
 
 The clock figures come from the same transient, from 1.5 ns to the end, by `build/meas/clock_skew` with its duty, overlap and stage options. Every threshold is VDD/2.
 
@@ -36,13 +70,14 @@ The clock figures come from the same transient, from 1.5 ns to the end, by `buil
 | `overlap_ps` | ps | Time in each period that ck0 and ck180 are both high |
 | `quad_error_ps` | ps | Largest error of ck90, ck180 and ck270 against quarter periods |
 | `err_skew_ps` | ps | ck_err rising edge minus the ck0 edge it copies |
-| `headroom_mv` | mV | Lowest ring high level at the clkbuf first stage less the highest ring input level at which a first-stage output (xbuf.a0 to a3) crosses VDD/2 |
+| `headroom_mv` | mV | Lowest high level of ph0, ph4, ph2 and ph6 less the highest level of each at which its own first-stage node (xbuf.b0, b4, b2, b6) falls through VDD/2 |
 | `demux_errors` | checks | Failed checks over the five streams |
 | `demux_bits_checked` | bits | Bits checked over the five streams |
 | `demux_STREAM_isolated_zeros`, `_ones` | bits | Isolated bits checked in each stream |
 | `demux_isolated_zeros_min`, `demux_isolated_ones_min` | bits | Least of the five streams |
-| `clock_cpu_s` | s | CPU time of the ngspice run |
-
+| `stream_q_ps` | ps | Mean delay from each stream's clock crossing VDD/2 to its demux input crossing VDD/2 |
+| `clock_step_ps` | ps | Largest time step of the transient |
+| `clock_cpu_s` | s | CPU time of the ngspice runs, the operating point's included |
 ## Rows
 
 | Row | Figure | Limit |
@@ -53,20 +88,95 @@ The clock figures come from the same transient, from 1.5 ns to the end, by `buil
 
 All three are held at every corner of `signoff/rx_lane.toml`.
 
+## Results
+
+Every figure below is from the schematic, at the lane's codes, on the table deck at a 3 ps maximum step, in the records `doc/runs/clock_CORNER.txt` of commit 73fe7c6 (ff_hot of commit d417e49, which adds its line to the load table). ff_hot runs at estimated codes outside CI (see Running).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Band, fine | 19, 113 | 28, 161 | 27, 140 | 5, 133 | 5, 101 |
+| `clock_ghz` | 4.002 | 3.999 | 3.998 | 3.999 | 4.008 |
+| `duty_min_pct` | 50.12 | 49.40 | 49.61 | 50.57 | 50.68 |
+| `duty_max_pct` | 50.38 | 49.65 | 49.78 | 50.84 | 50.93 |
+| `overlap_ps` | 1.24 | 0.00 | 0.00 | 3.53 | 4.00 |
+| `quad_error_ps` | 0.52 | 0.71 | 0.32 | 0.49 | 0.46 |
+| `err_skew_ps` | -0.56 | -0.68 | -0.32 | -0.49 | -0.41 |
+| `headroom_mv` | 116.5 | 168.6 | 118.2 | 88.7 | 120.0 |
+| `stream_q_ps` | 27.72 | 38.75 | 35.37 | 20.57 | 22.78 |
+| `demux_errors` | 0 | 0 | 0 | 0 | 0 |
+| `demux_bits_checked` | 169 | 169 | 169 | 169 | 169 |
+| `demux_isolated_zeros_min`, `_ones_min` | 2, 2 | 2, 2 | 2, 2 | 2, 2 | 2, 2 |
+| `clock_cpu_s` | 253.5 | 292.7 | 296.1 | 321.3 | 325.2 |
+| Record `cpu_s` | 255.9 | 296.1 | 299.0 | 323.9 | 328.1 |
+| Record `exit_status` | 0 | 0 | 0 | 0 | 0 |
+
+## Table deck against the full deck
+
+The table deck was accepted against the full records of commit f826c83 at tt and ff_cold. Each duty had to stay within 0.3 points, the overlap within 1 ps and the quadrature error within 0.5 ps, with no demux error and the same bits checked and isolated bits in every stream.
+
+Full is `doc/runs/clock_CORNER_full.txt` (full deck, 2 ps, commit f826c83), and table is `doc/runs/clock_CORNER.txt` (table deck, 3 ps, commit 73fe7c6), both from the schematic.
+
+| Figure | tt full | tt table | Change | ff_cold full | ff_cold table | Change |
+|---|---|---|---|---|---|---|
+| `duty_ck0_pct` | 50.03 | 50.12 | +0.09 | 50.54 | 50.57 | +0.03 |
+| `duty_ck90_pct` | 50.25 | 50.35 | +0.11 | 50.77 | 50.84 | +0.07 |
+| `duty_ck180_pct` | 50.27 | 50.38 | +0.11 | 50.78 | 50.84 | +0.07 |
+| `duty_ck270_pct` | 50.24 | 50.35 | +0.12 | 50.74 | 50.82 | +0.07 |
+| `overlap_ps` | 0.78 | 1.24 | +0.46 | 3.28 | 3.53 | +0.25 |
+| `quad_error_ps` | 0.44 | 0.52 | +0.08 | 0.35 | 0.49 | +0.14 |
+| `demux_errors` | 0 | 0 | 0 | 0 | 0 | 0 |
+| `demux_bits_checked` | 169 | 169 | 0 | 169 | 169 | 0 |
+| `demux_isolated_zeros_min` | 2 | 2 | 0 | 2 | 2 | 0 |
+| `demux_isolated_ones_min` | 2 | 2 | 0 | 2 | 2 | 0 |
+| `clock_cpu_s` | 969.0 | 253.5 | -715.5 | 1064.6 | 321.3 | -743.3 |
+
+Every stream kept its own isolated zeros and ones (4 and 6 in each data and edge stream, 2 and 2 in the error stream).
+
+The table deck at 2 ps came closer still (runs at tt and ff_cold on commit c9547c2, not recorded): every duty within 0.03 points, the overlap within 0.10 ps and the quadrature error within 0.04 ps, at 463 and 477 CPU s. The 3 ps step moves the duties up by 0.03 to 0.12 points and the overlap up by 0.25 to 0.46 ps, as the 4 ps step did at ss_cold on the full deck. At 2 ps `clock_ghz` rose by 0.14%, because the idle charge pump no longer takes the phase detector's votes. `err_skew_ps` moved by up to 0.4 ps and is not a row.
+
+A 4 ps step on the table deck ran through at tt (commit c9547c2, not recorded) in 273 CPU s, but the overlap grew from 0.78 to 1.91 ps, beyond the acceptance, and the largest duty rose from 50.27 to 50.51%, so the bench stays at 3 ps.
+
 ## Running
 
 Run one corner while you work:
 
     signoff sim signoff/rx_lane.toml clock --corner tt --out build/try/clock_tt
 
-Record a run into `doc/runs/clock_CORNER.txt` with `bash tools/record.sh clock CORNER [LABEL]`. To run the bench once at ff, 0.735 V and 125 C, outside CI, use `make clock-hot`, which records `doc/runs/clock_ff_hot.txt` from `bench/clock/hot.toml`. The fine code of that corner is an estimate from the vco bench's drift figures, and the bench prints the frequency it reached.
+Record a run into `doc/runs/clock_CORNER.txt` with `bash tools/record.sh clock CORNER [LABEL]`. Commit first, because the record names the commit and marks a tree with uncommitted changes. To run the bench once at ff, 0.735 V and 125 C, outside CI, use `make clock-hot`, which records `doc/runs/clock_ff_hot.txt` from `bench/clock/hot.toml`. The lane has no codes of that corner, so its line in `bench/clock/codes.txt` is an estimate from the vco bench's drift (see the note on the fine code at ff_hot), and `clock_ghz` shows how close it came.
+
+For a reference run on the full deck, record it with a label, for example `CLOCK_LOADS=full bash tools/record.sh clock tt full`. The full deck costs about twice the table deck's CPU time at the same step and four times at its own 2 ps step.
 
 | Setting | Default | Effect |
 |---|---|---|
-| `CLOCK_WORDS` | 14 | Words simulated after the start |
-| `CLOCK_MAX_STEP` | 2p | Largest time step of the transient |
+| `CLOCK_LOADS` | `table` | Deck, `table`, `full` or `measure` (see Decks) |
+| `CLOCK_LOAD_TABLE` | `bench/clock/loads.txt` | Load table |
+| `CLOCK_WORDS` | 12 | Words checked after the first word; the transient runs to this count plus 1.2 ns |
+| `CLOCK_MAX_STEP` | 3p on `table`, 2p otherwise | Largest time step of the transient, in ps |
 | `CLOCK_CODES` | `bench/clock/codes.txt` | Codes file |
+
+## Operating point
+
+The deck skips gmin stepping, as the lane does. If the transient finds no operating point of its own, the bench solves an `op` alone, first with the deck's own options and then with gmin stepping, and runs the transient again with that solution as nodesets. The logs of the first tries are kept as `ngspice_first.log` and `op_first.log`. On the full deck this was needed at ss_cold at the earlier fine code of 119, and none of the full records used it. The table deck's transient finds no operating point of its own at any corner, while its `op` converges in source stepping in a few CPU seconds, so every record of the table deck took the restart (see the note on the clock bench operating point with XSPICE streams).
+
+## Time step
+
+The table deck runs with a 3 ps maximum step and the full deck with 2 ps. On the full deck, 4 ps stopped with a collapsed step at tt (9.46 ns) and at ff_cold (0.147 ns), and 3 ps at ff_cold (1.58 ns), after singular matrices in flops of the stream generators, demux and phase detector. Only ss_cold ran through at 4 ps (`doc/runs/clock_ss_cold_step4p.txt`), where every duty came out 0.24 to 0.28 points higher than in the 2 ps record. The table deck, which holds none of those generator and phase detector flops, ran through at 3 ps at every corner and at 4 ps at tt. The note on the clock bench time step has the details.
 
 ## Budget
 
-The bench is meant to cost at most 3 CPU minutes a corner, and it does not yet. Its cost is set by the word count, and the error stream sets that count, because it carries one bit a word and needs 7 bits of history before its first check. At 14 words (15.6 ns) and a 2 ps step the transient took 1060 CPU s at tt and 1124 CPU s at ff_cold beside five other workers on eight cores, about 70 CPU s a simulated ns. The same kind of load stretched `bench/blocks/clk_path.sp` from 14 to about 60 CPU s a ns, so an unloaded machine should take about a quarter of that. The time-out of the `[[bench]]` entry is 60 minutes of wall clock for this reason.
+The bench is planned to cost at most 3 CPU minutes (180 CPU s) a corner. It still does not meet that. The records of the table deck took 256 to 324 CPU s a corner (record `cpu_s`, which adds signoff's own work to `clock_cpu_s`), 42 to 80% over the plan, against 938 to 1069 CPU s for the full deck in the records of commit f826c83.
+
+The table deck holds 1,466 of the full deck's 3,053 BSIM-CMG transistors, and the demux's 930 are the largest part of it. The model load took 91% of the CPU time of the full deck, so the cost follows the transistor count and the number of time points. Removing the stream generators and the clock loads halved the CPU time at 2 ps (463 against 969 CPU s at tt in `clock_cpu_s`), and the 3 ps step took off about 45% more (253.5 CPU s at tt). The run was already shortened from 14 ns to 13.2 ns by checking from the second word on, and the first word starts about 0.19 ns after en, so no start-up time is left to cut without fewer checked words. No solver option and no tolerance was changed. In earlier trials on the full deck that were not recorded, a looser `abstol` and `vntol` (1e-10 A and 1e-5 V) kept the same 4 iterations a point at 2 ps, and a 10 Mohm `rshunt` lost the operating point.
+
+The records ran on a shared machine with 8 cores, beside runs of other branches, with a load average of 2 to 4 and up to three clock runs at once.
+
+## Kept records
+
+| Record | What it shows |
+|---|---|
+| `clock_CORNER_full` | The full deck at tt, ss_hot, ss_cold, ff_cold and ff_hot at 2 ps on commit f826c83, the reference of the table deck (938 to 1069 CPU s a corner in record `cpu_s`) |
+| `clock_tt_before`, `clock_ff_cold_before` | The clock path before the clkbuf first stage that decides on a complementary ring pair and the demux flop with local complements, at 60.7 to 65.4% duty (see the note on clock duty and demux zeros) |
+| `clock_tt_step3p` | tt at 3 ps on commit 887e802, at the earlier codes (band 18, fine 128) |
+| `clock_ff_cold_step3p` | The 3 ps step collapsing at ff_cold at 6.41 ns on commit a72935a, full deck |
+| `clock_ss_cold_gminsteps0`, `clock_ss_cold_gminsteps` | ss_cold finding no operating point, without and with gmin stepping in the transient (see the note on the clock bench operating point at ss_cold) |
+| `clock_ss_cold_step4p` | ss_cold running through at 4 ps on the full deck |
