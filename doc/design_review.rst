@@ -342,7 +342,7 @@ The lane, its logic and its model were read and partly rerun once all four corne
      - The first inverter of each clock tripped near 0.35 V while the ring swings from 0 to 0.38 to 0.48 V, so ``ck0`` ran at about 60% duty at tt and 65.5% at ff_cold, with ``ck0`` and ``ck180`` overlapping. No bench drove the slicers or the DFE loop with the buffer's own clocks.
      - Degrades the DFE loop timing and slicer precharge at every corner
      - ``clkbuf`` decides each edge on a complementary ring pair with a tail-free stage (slvt NMOS pair on ``vss``, cross-coupled weak PMOS loads), then restores to full swing, so each edge is set by the rising edge of one phase and the ring's half-period symmetry gives 50% duty (``doc/notes/clkbuf-mid-swing.md``).
-     - The clock bench in CI at every corner (rows ``clock_duty_low`` and ``clock_duty_high``, 50 ± 3%), the clock path deck at five corners including ff, 0.735 V, 125 C (49.45 to 50.95%), and the dfe bench, which now runs on clocks from ``clkbuf`` (row ``dfe_tap_margin``).
+     - The clock bench in CI at every corner (rows ``clock_duty_low`` and ``clock_duty_high``, 50 ± 3%; 49.40 to 50.84% in ``doc/runs/clock_CORNER.txt``), the same bench at ff, 0.735 V, 125 C (50.68 to 50.93%, ``doc/runs/clock_ff_hot.txt``), the clock path deck at five corners (49.45 to 50.95%), and the dfe bench, which now runs on clocks from ``clkbuf`` (row ``dfe_tap_margin``).
    * - V10
      - CI took 13 814 CPU s, and a clean clone pinned to two cores took 6 650 s of the 120-minute limit before the clock bench, the error-slicer sweep and the flow were added.
      - Blocks landing on a two-core machine
