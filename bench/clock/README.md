@@ -90,7 +90,7 @@ All three are held at every corner of `signoff/rx_lane.toml`.
 
 ## Results
 
-Every figure below is from the schematic, at the lane's codes, on the table deck at a 3 ps maximum step, in the records `doc/runs/clock_CORNER.txt` of commit 73fe7c6 (ff_hot of commit d417e49, which adds its line to the load table). ff_hot runs at estimated codes outside CI (see Running).
+Every figure below is from the schematic, at the lane's codes, on the table deck at a 3 ps maximum step, in the records `doc/runs/clock_CORNER.txt`, tt and ff_cold of commit 73fe7c6, ss_hot, ss_cold and ff_hot of commit d417e49, which adds the ff_hot line to the load table and leaves the deck of the four corners as it was. ff_hot runs at estimated codes outside CI (see Running).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
