@@ -346,7 +346,7 @@ The lane, its logic and its model were read and partly rerun once all four corne
    * - V10
      - CI took 13 814 CPU s, and a clean clone pinned to two cores took 6 650 s of the 120-minute limit before the clock bench, the error-slicer sweep and the flow were added.
      - Blocks landing on a two-core machine
-     - KLU in the lane, vco, dfe and clock decks, a 32-bit lane preamble after a short probe deck that moves the source to the lane's own start phase, the model's characterisation decks run once a corner for the lane and model benches, one transient a fine code in the vco bench, a k-ary set-up search in the dfe bench, and each circuit fault aimed at one corner beside its locked row.
+     - KLU in the lane, vco, dfe and clock decks, a 32-bit lane preamble after a short probe deck that moves the source to the lane's own start phase, the model's characterisation decks run once a corner for the lane and model benches, one transient a fine code in the vco bench, a k-ary set-up search in the dfe bench, a clock bench whose stream generators are XSPICE flops and whose non-demux clock loads are the loads measured on the full deck (a quarter of its CPU time), and each circuit fault aimed at one corner beside its locked row.
      - ``.ci/run``'s CPU line and the pending row ``ci_cpu``.
    * - V11
      - With ``prbs7`` pending for ff_cold, a new error at another corner showed as open, not as a failure.
