@@ -15,7 +15,7 @@ iref ─ bias ─► every tail
 
 ## Results
 
-Every figure here is from the schematic (no layout exists yet) or from the link model, as each table says, and names its record in `doc/runs/`. A record holds the commit it ran on, the command, every figure that the bench printed and its CPU seconds. The block records of the bias ran on commit 61ae43f, those of the summer, slicer and dfe benches on commit 1cab9e2, with the doubled wire loads and the re-sized `dfe_sel` of the product.
+Every figure here is from the schematic (no layout exists yet) or from the link model, as each table says, and names its record in `doc/runs/`. A record holds the commit it ran on, the command, every figure that the bench printed and its CPU seconds. The block records of the bias ran on commit 61ae43f and those of the summer and slicer benches on commit 1cab9e2, whose blocks have not changed since. The lane, model, VCO, dfe, demux and clock records ran on the tail-free `clkbuf` and the demux with local complements, each on the commit that its table names.
 
 ### Lane at every corner
 
