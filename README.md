@@ -189,11 +189,11 @@ Every block of the data and clock path is a hand-written transistor subcircuit i
 | dfe_sel | `analog/dfe_sel.sp` | One SR latch on both data slicers' RZ outputs, giving d |
 | vco | `analog/vco.sp` | Four-stage differential ring at 4 GHz with 5-bit band capacitors |
 | idac | `analog/idac.sp` | 8-bit fine-tuning current DAC |
-| clkbuf | `analog/clkbuf.sp` | CMOS slicer clocks and the gated error-slicer clock |
+| clkbuf | `analog/clkbuf.sp` | Slicer clocks decided at the crossing of complementary ring phases by a tail-free stage and restored to full swing, and the gated error-slicer clock |
 | clkdiv | `analog/clkdiv.sp` | Divide by 4 and 8, and the error slicer's enable |
 | bbpd | `analog/bbpd.sp` | Alexander votes, cast only where d[n-1] = d[n] != d[n+1] |
 | cp | `analog/cp.sp` | Proportional current steering with acquisition and tracking gears |
-| demux | `analog/demux.sp` | 1:4 of every sample stream and retiming of the error bit |
+| demux | `analog/demux.sp` | 1:4 of every sample stream and retiming of the error bit, each flop with its own complement clock |
 
 The training logic is SystemVerilog in `rtl/`, with `rx_ctrl` as its top (`doc/logic.md`). The C++ link model in `model/` runs it through Verilator in closed loop, with parameters from transistor decks of the same corner (`doc/model.md`). The mismatch table in `bench/mismatch/` gives 16 fixed seeds of input-pair offsets by lane instance name. The slicer bench, the model and the lane read it, the last two at seed 1 (alder). The lane bench trains its codes on the model of its corner before it runs the transistor lane. `signoff/pending` lists every row and part that is not met or not built, with its reason.
 
