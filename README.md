@@ -119,7 +119,7 @@ The VCO records are `doc/runs/vco_CORNER.txt`, with the tail-free `clkbuf` and t
 
 Every demux flop makes its complement clock with its own inverter, so an overlap of `ck0` and `ck180` no longer opens two flops of a chain at once (`doc/notes/demux-opposite-phase-complement.md`). `make demux-duty` drives the demux testbench (`bench/blocks/demux_deck.py`) at 50% and at 67.5% clock duty with a pattern that holds isolated zeros and ones in every stream, outside CI. On commit 889e97b every run read every word right, 0 failed reads at both duties and all four corners (`doc/runs/demux_CORNER_duty50.txt` and `_duty67p5.txt`, 334 to 433 CPU s each). The demux before the change (commit dc30ce4) failed 48 reads at ff_cold and 67.5% and none at 50% (`doc/runs/demux_ff_cold_duty*_old.txt`). In CI the demux runs in the clock bench, on the clocks of the real ring and `clkbuf`.
 
-The clock bench (`bench/clock/README.md`) runs the real `bias`, `vco`, `idac`, `clkbuf`, `clkdiv` and `demux` at the band and fine codes that the lane trained at its corner, and checks five PRBS7 streams through the demux, each launched on its own real clock. The other clock loads of the lane (slicers, `err_slicer`, `dfe_sel`, `bbpd` and `cp`) stand as the loads measured on the full deck at each corner, and the streams come from XSPICE digital generators with a launch delay calibrated to the slicer's. At tt and ff_cold that deck is within 0.11 points of duty, 0.46 ps of overlap and 0.14 ps of quadrature error of the full deck with every load block on transistors (`doc/runs/clock_CORNER_full.txt`, commit f826c83), at a quarter of its CPU time.
+The clock bench (`bench/clock/README.md`) runs the real `bias`, `vco`, `idac`, `clkbuf`, `clkdiv` and `demux` at the band and fine codes that the lane trained at its corner, and checks five PRBS7 streams through the demux, each launched on its own real clock. The other clock loads of the lane (slicers, `err_slicer`, `dfe_sel` and `bbpd`) stand as the loads measured on the full deck at each corner (`bench/clock/loads.txt`, written by `make clock-loads`), `cp` stays on transistors with its votes idle for its current into the ring, and the streams come from XSPICE digital generators with a launch delay calibrated to the slicer's. At tt and ff_cold that deck is within 0.11 points of duty, 0.46 ps of overlap and 0.14 ps of quadrature error of the full deck with every load block on transistors (`doc/runs/clock_CORNER_full.txt`, commit f826c83), at a quarter of its CPU time.
 
 | Clock figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff, 0.735 V, 125 C |
 |---|---|---|---|---|---|---|
@@ -215,6 +215,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ with C++17, 
 | `make lane-short` | Recorded runs of the lane on the 6 dB channel at tt and ss_hot, each training its codes on that channel, then their eye pictures |
 | `make demux-duty` | The demux testbench at 50% and 67.5% clock duty at the four corners, with isolated zeros and ones in every stream, into `doc/runs/demux_CORNER_dutyD.txt` |
 | `make clock-hot` | The clock bench once at ff, 0.735 V and 125 C, into `doc/runs/clock_ff_hot.txt` |
+| `make clock-loads` | Measures the clock loads of the slicers, `err_slicer`, `dfe_sel` and `bbpd` on the full clock deck at every corner and writes `bench/clock/loads.txt`, which the clock bench reads |
 | `make channel-record` | Recorded run of the channel check |
 | `make logic` | Reset test, module testbenches and closed-loop bench of the logic |
 | `make rtl-lint` | Verilator lint of `rtl/` and a Yosys synthesis with its cell count |
@@ -258,6 +259,7 @@ ngspice's devices are silent in transient, so a short run proves no low error ra
 | `doc/logic.md`, `doc/model.md` | The training logic and the link model |
 | `doc/notes/` | Design failures met on the way, with cause and fix |
 | `bench/channel/README.md` | The channels and their check |
+| `bench/clock/README.md` | The clock bench, its load table and its records |
 | `meas/README.md` | The measurement tools |
 | `bench/mismatch/README.md` | The mismatch table and its reader |
 | `bench/crossed/README.md` | The crossed corners and what they showed |
