@@ -328,7 +328,7 @@ The old demux, whose flops took their complement clocks from the opposite phase,
 
 ### Clock path
 
-The clock bench runs the real `bias`, `vco`, `idac`, `clkbuf`, `clkdiv` and `demux` at the codes that the lane trained at its corner. The lane's other clock loads stand as the loads measured on the full deck at that corner (`bench/clock/loads.txt`), and five PRBS7 streams, each launched on its own real clock, pass through the demux and are checked bit by bit. Duty is taken at VDD/2. The last column ran at ff, 0.735 V and 125 C, outside CI, on an estimated fine code (`make clock-hot`).
+The clock bench runs the real `bias`, `vco`, `idac`, `clkbuf`, `clkdiv` and `demux` at the codes that the lane trained at its corner. The slicers, `err_slicer`, `dfe_sel` and `bbpd` stand as the clock loads measured on the full deck at that corner (`bench/clock/loads.txt`), `cp` stays on transistors with its votes idle, and five PRBS7 streams, each launched on its own real clock, pass through the demux and are checked bit by bit. Duty is taken at VDD/2. The last column ran at ff, 0.735 V and 125 C, outside CI, on an estimated fine code (`make clock-hot`).
 
 | Corner | Band, fine | Clock (GHz, schematic) | Duty, least and largest of the four clocks (%, schematic) | ck0 and ck180 both high, a period (ps, schematic) | Quadrature error (ps, schematic) | First-stage headroom (mV, schematic) | Demux errors (schematic) | Record |
 |---|---|---|---|---|---|---|---|---|
