@@ -92,8 +92,8 @@ Schematic figures from the block benches, one record a bench and corner (`doc/ru
 | DT tap at full scale (mVd) | 60 or more | 85.1 | 77.2 | 82.7 | 89.9 |
 | IIR tap at full scale (mVd) | 60 or more | 80.9 | 70.7 | 87.7 | 88.1 |
 | IIR fit error, worst (%) | 3 or less (project) | 1.77 | 2.62 | 2.52 | 1.03 |
-| DFE tap-timing margin to 98% (ps) | 59 or more (project) | 79.8 | 60.3 | 73.4 | 90.4 |
-| DFE tap-timing margin to 90% (ps) | none | 82.5 | 64.9 | 76.2 | 92.3 |
+| DFE tap-timing margin to 98% (ps) | 59 or more (project) | 78.9 | 59.2 | 72.5 | 89.8 |
+| DFE tap-timing margin to 90% (ps) | none | 81.6 | 63.8 | 75.3 | 91.6 |
 | Data slicer set-up (ps) | none | 1 | 1 | -1 | 2 |
 | ck0 duty at the dfe loop (%) | none | 50.3 | 49.6 | 49.8 | 50.7 |
 | Summer common mode, lowest (V) | 0.45 or more (project) | 0.499 | 0.474 | 0.476 | 0.526 |
@@ -102,7 +102,7 @@ Schematic figures from the block benches, one record a bench and corner (`doc/ru
 | Bias start-up (ns) | 1000 or less (project) | 200 | 346 | 254 | 140 |
 | Tail current a fin, times rscale (uA) | 9 to 11 (project) | 9.90 | 9.67 | 9.81 | 10.14 |
 
-The benches' CPU seconds a corner (tt, ss_hot, ss_cold, ff_cold) are slicer 194, 155, 185, 188; summer 88, 90, 91, 89; dfe 200, 196, 140, 139; bias 4, 4, 4, 4, all on a machine loaded with other records. The slicer, summer and bias records are those of commits 1cab9e2 and 61ae43f, whose blocks have not changed since. The dfe records (`doc/runs/dfe_CORNER.txt`, commit c41aa34) run on the real `vco`, `idac`, `cp` and `clkbuf`, with `clkdiv` as a measured load, at the codes that the lane trained before the clock repair (band and fine 18/128, 28/132, 27/119 and 4/137), with the clock loads measured on the lane (`doc/notes/dfe-clock-loads-demux.md`). The worst slicer seeds were numbers 16 (tt), 8 (ss_hot and ss_cold) and 15 (ff_cold) of the mismatch table, and 3 of the 186 decisions at ss_hot ended unsettled.
+The benches' CPU seconds a corner (tt, ss_hot, ss_cold, ff_cold) are slicer 194, 155, 185, 188; summer 88, 90, 91, 89; dfe 170, 165, 163, 170; bias 4, 4, 4, 4, all on a machine loaded with other records. The slicer, summer and bias records are those of commits 1cab9e2 and 61ae43f, whose blocks have not changed since. The dfe records (`doc/runs/dfe_CORNER.txt`, commit 26c6bad) run on the real `vco`, `idac`, `cp` and `clkbuf`, with `clkdiv` as a measured load, at the lane's trained band and the fine code at which the bench's ring runs at 4 GHz (half periods 124.97 to 125.40 ps), with the clock loads measured on the lane (`doc/notes/dfe-clock-loads-demux.md`). At the lane's own fine codes this ring runs 0.3 to 0.4% fast, and the margin at ss_hot was 58.78 ps (`doc/runs/dfe_CORNER_lane_codes.txt`, `doc/notes/dfe-bench-ring-frequency.md`). The worst slicer seeds were numbers 16 (tt), 8 (ss_hot and ss_cold) and 15 (ff_cold) of the mismatch table, and 3 of the 186 decisions at ss_hot ended unsettled.
 
 The dfe bench (`bench/dfe/README.md`) runs the summer, both taps, both data slicers and `dfe_sel` in a loop, clocked by `clkbuf` from the ring. From the even clock edge it times the DT tap's step at the summer, at its end code, to 90% and 98% of its value, and takes the data slicer's set-up time from a swept input step. The margin is the 125 ps to the odd slicer's edge less both. The project's row `dfe_tap_margin` holds the margin to 98% at the 59 ps that the re-sized design keeps at ss_hot.
 

@@ -195,7 +195,7 @@ To check the link, leave the PRBS checker on (CTRL bit 4) with the far end sendi
 
 ## Results
 
-Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The lane records ran on commit 420b939 and the model records on commit 9a8db08, on the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. The dfe records ran on commit c41aa34 and the VCO records on commits 609a2b6, f4c5676 and 358a7dd, with the same clock buffer and demux, and the demux records ran on commit 889e97b. The slicer and summer records ran on commit 1cab9e2 and the bias and logic records on commit 61ae43f, and the slicer, summer and bias have not changed since. The summer, dfe, lane and model records carry the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. The lane and model records also hold 0.15 fF on the vote gate outputs of `bbpd` and 0.3 fF on the latch outputs of `err_slicer`, which let the lane run through at ff_cold. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
+Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The lane records ran on commit 420b939 and the model records on commit 9a8db08, on the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. The dfe records ran on commit 26c6bad and the VCO records on commits 609a2b6, f4c5676 and 358a7dd, with the same clock buffer and demux, and the demux records ran on commit 889e97b. The slicer and summer records ran on commit 1cab9e2 and the bias and logic records on commit 61ae43f, and the slicer, summer and bias have not changed since. The summer, dfe, lane and model records carry the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. The lane and model records also hold 0.15 fF on the vote gate outputs of `bbpd` and 0.3 fF on the latch outputs of `err_slicer`, which let the lane run through at ff_cold. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
 
 ### Lane on the schematic
 
@@ -278,15 +278,17 @@ The summer bench drives the summer and both taps from the bias, termination and 
 
 ### DFE loop timing
 
-The dfe bench closes the loop through the summer, both taps, both data slicers and `dfe_sel`, with the wire loads of `rx_lane`, the DT tap at its end code 63 and the IIR tap at weight 0. Its clocks come from the real `vco`, `idac`, `cp` and `clkbuf` with the bias block, at the band and fine codes in the table, which the lane trained before the clock repair. The demux, `bbpd`, `clkdiv` and the slicers that the decks leave out load the clocks as capacitors, measured at tt on the schematic. The bench times the DT tap's step at the summer output from the even `ck0` edge to the last crossing of 90% and 98% of its value, taking the step as the difference from a run at DT weight 0, and finds the data slicer's set-up time, to 1 ps, from an input step swept against the clock edge. The margin is the time from the even `ck0` edge to the next `ck180` edge less the set-up time and the settling time. A negative set-up time means that the input can still change that long after the edge.
+The dfe bench closes the loop through the summer, both taps, both data slicers and `dfe_sel`, with the wire loads of `rx_lane`, the DT tap at its end code 63 and the IIR tap at weight 0. Its clocks come from the real `vco`, `idac`, `cp` and `clkbuf` with the bias block, at the band that the lane trained and the fine code at which this bench's ring runs at 4 GHz, as a locked lane's does. The demux, `bbpd`, `clkdiv` and the slicers that the decks leave out load the clocks as capacitors, measured at tt on the schematic. The bench times the DT tap's step at the summer output from the even `ck0` edge to the last crossing of 90% and 98% of its value, taking the step as the difference from a run at DT weight 0, and finds the data slicer's set-up time, to 1 ps, from an input step swept against the clock edge. The margin is the time from the even `ck0` edge to the next `ck180` edge less the set-up time and the settling time. A negative set-up time means that the input can still change that long after the edge.
 
 | Corner | Ring band, fine | Even `ck0` edge to next `ck180` edge (ps, schematic) | `ck0` duty (%, schematic) | DT step settled to 90% (ps, schematic) | DT step settled to 98% (ps, schematic) | Data slicer set-up (ps, schematic) | Margin to 90% (ps, schematic) | Margin to 98% (ps, schematic) | Clock edge to `d` (ps, schematic) | Record |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Limit | | | | | | | | 59 or more (project) | | |
-| tt | 18, 128 | 125.43 | 50.27 | 41.97 | 44.66 | 1 | 82.46 | 79.77 | 30.87 | `doc/runs/dfe_tt.txt`, c41aa34 |
-| ss_hot | 28, 132 | 124.93 | 49.56 | 59.05 | 63.66 | 1 | 64.88 | 60.28 | 44.80 | `doc/runs/dfe_ss_hot.txt`, c41aa34 |
-| ss_cold | 27, 119 | 124.81 | 49.81 | 49.60 | 52.43 | -1 | 76.21 | 73.38 | 37.89 | `doc/runs/dfe_ss_cold.txt`, c41aa34 |
-| ff_cold | 4, 137 | 125.92 | 50.74 | 31.67 | 33.49 | 2 | 92.25 | 90.43 | 22.28 | `doc/runs/dfe_ff_cold.txt`, c41aa34 |
+| tt | 19, 106 | 124.56 | 50.28 | 41.96 | 44.68 | 1 | 81.60 | 78.88 | 30.87 | `doc/runs/dfe_tt.txt`, 26c6bad |
+| ss_hot | 28, 153 | 123.84 | 49.55 | 59.04 | 63.65 | 1 | 63.79 | 59.18 | 44.80 | `doc/runs/dfe_ss_hot.txt`, 26c6bad |
+| ss_cold | 27, 133 | 123.85 | 49.81 | 49.59 | 52.40 | -1 | 75.26 | 72.45 | 37.89 | `doc/runs/dfe_ss_cold.txt`, 26c6bad |
+| ff_cold | 5, 125 | 125.25 | 50.75 | 31.67 | 33.45 | 2 | 91.58 | 89.81 | 22.26 | `doc/runs/dfe_ff_cold.txt`, 26c6bad |
+
+The bench's ring ran at half periods of 125.13, 124.97, 124.97 and 125.40 ps, within 0.32% of a locked lane's 125 ps. At the lane's own trained fine codes the ring of this bench runs 0.3 to 0.4% fast, because no loop locks it and its loads are not exactly the lane's, and the margin at ss_hot was 58.78 ps (`doc/runs/dfe_CORNER_lane_codes.txt`, 411eb9f, [Ring frequency of the dfe bench at the lane's codes](notes/dfe-bench-ring-frequency.md)).
 
 The project's row `dfe_tap_margin` holds the margin to 98% at 59 ps, about what the re-sized `dfe_sel` keeps at ss_hot, so a change that slows the loop there fails it.
 
