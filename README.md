@@ -227,7 +227,7 @@ Every figure in the documents names the record it comes from. A record holds the
 
 The project needs `signoff`, the sign-off command installed on the machine. `signoff run signoff/rx_lane.toml` runs the benches at every corner of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the lane is not signed off while any row stands there.
 
-`.ci/run` from a fresh clone on commit e10e12d, on 8 cores with an empty HOME and nothing else running, ended in SIGNOFF OPEN after 2088 s: 37 of 42 spec items met, the five flow rows missed and on the pending list, and 3 of 3 faults caught. Its processes took 12 479 CPU seconds, over the 11 000 of the plan, so a machine with 2 cores needs about 104 of its 120 minutes at the least (`signoff/pending`, `ci_cpu`). In that run the lane deck took 935 to 1094 CPU s a corner, its probe 141 to 166 s and the characterisation that it shares with the model bench 286 to 297 s, the vco bench 322 to 538 s, the clock bench 319 to 394 s, the slicer bench 149 to 201 s, the dfe bench 161 to 183 s and the summer bench 85 to 92 s. The limits are an equal copy of the locked file in `signoff/rx_lane.limits.toml`. The lane bench is `bench/lane/lane.sh`. It writes a PRBS7 source with the project's own generator, runs the whole transistor deck through the 18 dB channel, and reads the bits from the demux outputs, aligned to the sent sequence by search. Eye height and width are measured at the summer output at the data sampling instants, and energy from the IP's own supply source.
+`.ci/run` from a fresh clone on commit e10e12d, on 8 cores with an empty HOME and nothing else running, ended in SIGNOFF OPEN after 2088 s: 37 of 42 spec items met, the five flow rows missed and on the pending list, and 3 of 3 faults caught. Its processes took 12 479 CPU seconds, over the 11 000 of the plan, so a machine with 2 cores needs about 104 of its 120 minutes at the least (`signoff/pending`, `ci_cpu`). A run pinned to two cores (`taskset -c 0,1 bash .ci/run`) on a fresh clone of commit 6c325ee had finished the lane at the four corners after 69 minutes and was still in the clock bench, with the faults to follow, after 108 minutes, so on two cores CI is expected to pass its 120-minute limit until its CPU time comes down. In that run the lane deck took 935 to 1094 CPU s a corner, its probe 141 to 166 s and the characterisation that it shares with the model bench 286 to 297 s, the vco bench 322 to 538 s, the clock bench 319 to 394 s, the slicer bench 149 to 201 s, the dfe bench 161 to 183 s and the summer bench 85 to 92 s. The limits are an equal copy of the locked file in `signoff/rx_lane.limits.toml`. The lane bench is `bench/lane/lane.sh`. It writes a PRBS7 source with the project's own generator, runs the whole transistor deck through the 18 dB channel, and reads the bits from the demux outputs, aligned to the sent sequence by search. Eye height and width are measured at the summer output at the data sampling instants, and energy from the IP's own supply source.
 
 ### Planted faults
 
