@@ -1,7 +1,10 @@
 // Slicer offset calibration
-module offset_cal #(
-  parameter int unsigned SettleWords = 64,
-  parameter int unsigned DwellWords  = 64
+module offset_cal
+  import rx_pkg::*;
+#(
+  parameter int unsigned SettleWords    = 64,
+  parameter int unsigned DwellWords     = 64,
+  parameter int unsigned ThrSettleWords = 8
 ) (
   input  logic             clk_i,
   input  logic             rst_ni,
@@ -9,6 +12,7 @@ module offset_cal #(
   input  logic             req_i,
   input  logic [15:0]      data_i,
   input  logic [15:0]      edge_i,
+  input  logic [1:0]       err_i,
   input  logic [5:0]       iir_weight_i,
   input  logic             iir_sign_i,
 
@@ -18,14 +22,21 @@ module offset_cal #(
   output logic [3:0][5:0]  trim_o,
   output logic             done_o,
   output logic             fail_o,
-  output logic [11:0]      saturated_o
+  output logic [11:0]      saturated_o,
+  output logic             thr_active_o,
+  output logic [6:0]       thr_trial_o,
+  output logic signed [6:0] thr_zero_o,
+  output logic             thr_saturated_o
 );
 
   typedef enum logic [1:0] {StIdle, StSettle, StDwell, StDone} state_e;
 
-  localparam int unsigned TimerBits = $clog2(SettleWords + DwellWords + 1);
-  localparam int unsigned OnesBits  = $clog2(8 * DwellWords + 1);
-  localparam logic [OnesBits-1:0] Half = OnesBits'(4 * DwellWords);
+  localparam int unsigned TimerBits    = $clog2(SettleWords + ThrSettleWords + DwellWords + 1);
+  localparam int unsigned OnesBits     = $clog2(8 * DwellWords + 1);
+  localparam int unsigned ErrOnesBits  = $clog2(2 * DwellWords + 1);
+  localparam logic [OnesBits-1:0]    Half    = OnesBits'(4 * DwellWords);
+  localparam logic [ErrOnesBits-1:0] ErrHalf = ErrOnesBits'(DwellWords);
+  localparam logic [1:0]             ErrPass = 2'd3;
 
   state_e                       state_q, state_d;
   logic [TimerBits-1:0]         timer_q, timer_d;
@@ -42,6 +53,10 @@ module offset_cal #(
   logic [5:0]                   trim_d [4];
   logic [7:0]                   samples [4];
   logic [3:0]                   word_ones [4];
+  logic [6:0]                   thr_search_q, thr_search_d;
+  logic [ErrOnesBits-1:0]       err_ones_q, err_ones_d;
+  logic signed [6:0]            zero_q, zero_d;
+  logic                         zero_saturated_q, zero_saturated_d;
 
   // Split the word by slicer
   always_comb begin
@@ -60,6 +75,11 @@ module offset_cal #(
   // Signed trim from the search code
   function automatic logic signed [5:0] search_trim(logic [5:0] code);
     return (code == '0) ? -6'sd31 : $signed(code - 6'd32);
+  endfunction
+
+  // Signed threshold from the search code, -64 read as -63
+  function automatic logic signed [6:0] search_threshold(logic [6:0] code);
+    return (code == '0) ? -7'sd63 : $signed(code - 7'd64);
   endfunction
 
   // Sign and magnitude for the slicer port
@@ -87,6 +107,10 @@ module offset_cal #(
     pass_d      = pass_q;
     bit_d       = bit_q;
     saturated_d = saturated_q;
+    thr_search_d     = thr_search_q;
+    err_ones_d       = err_ones_q;
+    zero_d           = zero_q;
+    zero_saturated_d = zero_saturated_q;
     for (int s = 0; s < 4; s++) begin
       search_d[s] = search_q[s];
       ones_d[s]   = ones_q[s];
@@ -108,6 +132,7 @@ module offset_cal #(
       // Let the trims and IIR weight settle
       StSettle: begin
         for (int s = 0; s < 4; s++) ones_d[s] = '0;
+        err_ones_d = '0;
         if (timer_q == '0) begin
           state_d = StDwell;
           timer_d = TimerBits'(DwellWords - 1);
@@ -119,7 +144,21 @@ module offset_cal #(
       // Count ones, then keep or clear the trial bit
       StDwell: begin
         for (int s = 0; s < 4; s++) ones_d[s] = ones_q[s] + OnesBits'(word_ones[s]);
-        if (timer_q == '0) begin
+        err_ones_d = err_ones_q + ErrOnesBits'(err_i[0]) + ErrOnesBits'(err_i[1]);
+        if (timer_q == '0 && pass_q == ErrPass) begin
+          // Search the error slicer zero in 7 steps, each after the threshold settle alone
+          if (err_ones_d <= ErrHalf) thr_search_d[bit_q] = 1'b0;
+          state_d = StSettle;
+          timer_d = TimerBits'(ThrSettleWords - 1);
+          if (bit_q != '0) begin
+            bit_d = bit_q - 1'b1;
+            thr_search_d[bit_q - 1'b1] = 1'b1;
+          end else begin
+            zero_d           = search_threshold(thr_search_d);
+            zero_saturated_d = (thr_search_d == 7'd0) || (thr_search_d == 7'd127);
+            state_d          = StDone;
+          end
+        end else if (timer_q == '0) begin
           for (int s = 0; s < 4; s++) begin
             if (ones_d[s] <= Half) search_d[s][bit_q] = 1'b0;
           end
@@ -135,10 +174,10 @@ module offset_cal #(
             end
             bit_d = 3'd5;
             for (int s = 0; s < 4; s++) search_d[s] = 6'd32;
+            pass_d = pass_q + 1'b1;
             if (pass_q == 2'd2) begin
-              state_d = StDone;
-            end else begin
-              pass_d = pass_q + 1'b1;
+              bit_d        = 3'd6;
+              thr_search_d = 7'd64;
             end
           end
         end else begin
@@ -154,10 +193,10 @@ module offset_cal #(
     if (!req_i) state_d = StIdle;
   end
 
-  // Trial trims while searching, interpolated trims after
+  // Trial trims while searching, interpolated trims after and in the error pass
   always_comb begin
     for (int s = 0; s < 4; s++) begin
-      if (state_q == StSettle || state_q == StDwell) begin
+      if ((state_q == StSettle || state_q == StDwell) && pass_q != ErrPass) begin
         trim_d[s] = sign_magnitude(search_trim(search_q[s]));
       end else begin
         trim_d[s] = sign_magnitude(interpolate($signed(points_q[0][s]),
@@ -174,6 +213,10 @@ module offset_cal #(
       pass_q      <= '0;
       bit_q       <= '0;
       saturated_q <= '0;
+      thr_search_q     <= 7'd64;
+      err_ones_q       <= '0;
+      zero_q           <= '0;
+      zero_saturated_q <= 1'b0;
       for (int s = 0; s < 4; s++) begin
         search_q[s] <= 6'd32;
         ones_q[s]   <= '0;
@@ -186,6 +229,10 @@ module offset_cal #(
       pass_q      <= pass_d;
       bit_q       <= bit_d;
       saturated_q <= saturated_d;
+      thr_search_q     <= thr_search_d;
+      err_ones_q       <= err_ones_d;
+      zero_q           <= zero_d;
+      zero_saturated_q <= zero_saturated_d;
       for (int s = 0; s < 4; s++) begin
         search_q[s] <= search_d[s];
         ones_q[s]   <= ones_d[s];
@@ -195,13 +242,19 @@ module offset_cal #(
     end
   end
 
-  // Zero, then full IIR weight of each sign, with the IIR input held
+  // Zero, then full IIR weight of each sign, then zero for the error slicer, with the IIR input held
   assign active_o     = (state_q == StSettle) || (state_q == StDwell);
-  assign iir_weight_o = (pass_q == 2'd0) ? 6'd0 : 6'd63;
+  assign iir_weight_o = (pass_q == 2'd0 || pass_q == ErrPass) ? 6'd0 : 6'd63;
   assign iir_sign_o   = (pass_q == 2'd2);
   assign trim_o       = {trim_q[3], trim_q[2], trim_q[1], trim_q[0]};
   assign done_o       = (state_q == StDone) && req_i;
   assign fail_o       = done_o && (saturated_q != '0);
   assign saturated_o  = saturated_q;
+
+  // A zero at a rail is reported but does not fail calibration
+  assign thr_active_o    = active_o && (pass_q == ErrPass);
+  assign thr_trial_o     = threshold_port(search_threshold(thr_search_q));
+  assign thr_zero_o      = zero_q;
+  assign thr_saturated_o = zero_saturated_q;
 
 endmodule

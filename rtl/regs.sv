@@ -50,6 +50,8 @@ module regs (
   input  logic [6:0]  err_thr_i,
   input  logic [3:0][5:0] trim_i,
   input  logic [11:0] cal_saturated_i,
+  input  logic [6:0]  err_zero_i,
+  input  logic        err_zero_saturated_i,
   input  logic [15:0] prbs_errors_i,
   input  logic [6:0]  eye_margin_i,
   input  logic [3:0]  best_share_i,
@@ -71,6 +73,7 @@ module regs (
   localparam logic [5:0] AddrCalSat     = 6'h0b;
   localparam logic [5:0] AddrPrbsErrors = 6'h0c;
   localparam logic [5:0] AddrEyeMargin  = 6'h0d;
+  localparam logic [5:0] AddrErrZero    = 6'h0e;
   localparam logic [5:0] AddrOvrEnable  = 6'h10;
   localparam logic [5:0] AddrOvrBand    = 6'h11;
   localparam logic [5:0] AddrOvrDt      = 6'h12;
@@ -147,6 +150,7 @@ module regs (
       AddrCalSat:     rdata_o = {4'd0, cal_saturated_i};
       AddrPrbsErrors: rdata_o = prbs_errors_i;
       AddrEyeMargin:  rdata_o = {best_tau_i, best_share_i, 1'b0, eye_margin_i};
+      AddrErrZero:    rdata_o = {7'd0, err_zero_saturated_i, 1'b0, err_zero_i};
       AddrOvrEnable:  rdata_o = {9'd0, ovr_enable_q};
       AddrOvrBand:    rdata_o = {ovr_band_q[12:5], 3'd0, ovr_band_q[4:0]};
       AddrOvrDt:      rdata_o = {9'd0, ovr_dt_q};

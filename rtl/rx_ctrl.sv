@@ -61,7 +61,8 @@ module rx_ctrl
   localparam int unsigned FreqAcqCycles = freq_acq_cycles(FreqStartCycles, BandWindowCycles, FineWindowCycles,
                                                           FreqSettleCycles, MaxBandMoves);
   localparam int unsigned BiasTimeoutCycles  = 2 * ((FreqAcqCycles > CmWaitCycles) ? FreqAcqCycles : CmWaitCycles);
-  localparam int unsigned CalTimeoutCycles   = words_to_timeout(cal_words(CalSettleWords, CalDwellWords));
+  localparam int unsigned CalTimeoutCycles   = words_to_timeout(cal_words(CalSettleWords, CalDwellWords,
+                                                                           DwellSettleWords));
   localparam int unsigned LockTimeoutCycles  = words_to_timeout(lock_words(PullInWords, LockWindowWords));
   localparam int unsigned AdaptTimeoutCycles = words_to_timeout(search_words(FirstSettleWords, PointSettleWords,
                                                                              DwellSettleWords, DwellWords));
@@ -155,6 +156,8 @@ module rx_ctrl
     .err_thr_i           (ref_up.err_thr),
     .trim_i              ({trim_edge270_o, trim_edge90_o, trim_odd_o, trim_even_o}),
     .cal_saturated_i     (ref_up.cal_saturated),
+    .err_zero_i          (ref_up.err_zero),
+    .err_zero_saturated_i (ref_up.err_zero_saturated),
     .prbs_errors_i       (ref_up.prbs_errors),
     .eye_margin_i        (ref_up.eye_margin),
     .best_share_i        (ref_up.best_share),
@@ -330,6 +333,9 @@ module rx_ctrl
   logic            rec_cal_iir_sign;
   logic [3:0][5:0] rec_trim;
   logic [11:0]     rec_cal_saturated;
+  logic            rec_cal_thr_active, rec_err_zero_saturated;
+  logic [6:0]      rec_cal_thr_trial;
+  logic signed [6:0] rec_err_zero;
   logic [3:0]      rec_share, rec_tau;
   logic            rec_adapt, rec_thr_force, rec_adapt_done;
   logic signed [6:0] rec_thr_force_code, rec_eye_margin;
@@ -374,13 +380,15 @@ module rx_ctrl
 
   offset_cal #(
     .SettleWords (CalSettleWords),
-    .DwellWords  (CalDwellWords)
+    .DwellWords  (CalDwellWords),
+    .ThrSettleWords (DwellSettleWords)
   ) u_offset_cal (
     .clk_i        (clk_rec_i),
     .rst_ni       (rst_rec_n),
     .req_i        (rec_down.cal_req),
     .data_i       (rec_data),
     .edge_i       (rec_edge),
+    .err_i        (rec_err),
     .iir_weight_i (iir_weight_o),
     .iir_sign_i   (iir_sign_o),
     .active_o     (rec_cal_active),
@@ -389,7 +397,11 @@ module rx_ctrl
     .trim_o       (rec_trim),
     .done_o       (rec_cal_done),
     .fail_o       (rec_cal_fail),
-    .saturated_o  (rec_cal_saturated)
+    .saturated_o  (rec_cal_saturated),
+    .thr_active_o    (rec_cal_thr_active),
+    .thr_trial_o     (rec_cal_thr_trial),
+    .thr_zero_o      (rec_err_zero),
+    .thr_saturated_o (rec_err_zero_saturated)
   );
 
   eq_search #(
@@ -422,6 +434,7 @@ module rx_ctrl
     .share_i          (rec_share),
     .thr_force_i      (rec_thr_force),
     .thr_force_code_i (rec_thr_force_code),
+    .thr_zero_i       (rec_err_zero),
     .err_i            (rec_err),
     .err_data_i       (rec_err_data),
     .err_prev_i       (rec_err_prev),
@@ -483,7 +496,12 @@ module rx_ctrl
         iir_sign_o   <= rec_cal_active ? rec_cal_iir_sign : rec_lms_iir_sign;
         iir_tau_o    <= rec_tau;
       end
-      err_thr_o <= rec_down.ovr_enable[3] ? rec_down.ovr_err_thr : rec_lms_err_thr;
+      // An override stays raw, so the host places the threshold without the zero
+      if (rec_down.ovr_enable[3]) begin
+        err_thr_o <= rec_down.ovr_err_thr;
+      end else begin
+        err_thr_o <= rec_cal_thr_active ? rec_cal_thr_trial : rec_lms_err_thr;
+      end
     end
   end
 
@@ -494,6 +512,8 @@ module rx_ctrl
     rec_up.cal_done      = rec_cal_done;
     rec_up.cal_fail      = rec_cal_fail;
     rec_up.cal_saturated = rec_cal_saturated;
+    rec_up.err_zero      = threshold_port(rec_err_zero);
+    rec_up.err_zero_saturated = rec_err_zero_saturated;
     rec_up.trim          = rec_trim;
     rec_up.cdr_echo      = rec_down.cdr_req;
     rec_up.cdr_locked    = rec_cdr_locked;

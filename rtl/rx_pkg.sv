@@ -39,6 +39,8 @@ package rx_pkg;
     logic           cal_done;
     logic           cal_fail;
     logic [11:0]    cal_saturated;
+    logic [6:0]     err_zero;
+    logic           err_zero_saturated;
     logic [3:0][5:0] trim;
     logic           cdr_echo;
     logic           cdr_locked;
@@ -88,9 +90,24 @@ package rx_pkg;
            + (band_moves + 1) * 8 * (fine_window + settle_cycles + 1);
   endfunction
 
-  // Worst-case offset calibration, recovered-clock words
-  function automatic int unsigned cal_words(int unsigned settle_words, int unsigned dwell_words);
-    return 3 * 6 * (settle_words + dwell_words) + 2;
+  // Worst-case offset calibration in recovered-clock words, the error zero pass included
+  function automatic int unsigned cal_words(int unsigned settle_words, int unsigned dwell_words,
+                                            int unsigned thr_settle_words);
+    return 3 * 6 * (settle_words + dwell_words) + settle_words + 6 * thr_settle_words + 7 * dwell_words + 2;
+  endfunction
+
+  // Threshold code in sign and magnitude, as at err_thr_o
+  function automatic logic [6:0] threshold_port(logic signed [6:0] code);
+    return (code < 0) ? {1'b1, 6'(-code)} : {1'b0, code[5:0]};
+  endfunction
+
+  // Sum of two threshold codes, saturating at plus and minus 63
+  function automatic logic signed [6:0] threshold_sum(logic signed [6:0] code, logic signed [6:0] zero);
+    logic signed [7:0] sum;
+    sum = 8'(code) + 8'(zero);
+    if (sum > 8'sd63) return 7'sd63;
+    if (sum < -8'sd63) return -7'sd63;
+    return sum[6:0];
   endfunction
 
   // Worst-case CDR lock, recovered-clock words

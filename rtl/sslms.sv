@@ -1,5 +1,7 @@
 // Sign-sign LMS
-module sslms #(
+module sslms
+  import rx_pkg::*;
+#(
   parameter int unsigned FracBits      = 8,
   parameter int unsigned TapStepLog2   = 2,
   parameter int unsigned ThrStepLog2   = 2
@@ -11,6 +13,7 @@ module sslms #(
   input  logic [3:0]        share_i,
   input  logic              thr_force_i,
   input  logic signed [6:0] thr_force_code_i,
+  input  logic signed [6:0] thr_zero_i,
   input  logic [1:0]        err_i,
   input  logic [1:0]        err_data_i,
   input  logic [1:0]        err_prev_i,
@@ -30,6 +33,7 @@ module sslms #(
 
   logic signed [AccBits-1:0] tap_q, tap_d;
   logic signed [AccBits-1:0] thr_q, thr_d;
+  logic signed [AccBits-1:0] thr_max, thr_min;
   logic signed [6:0]         tap_code, thr_code;
   logic [5:0]                tap_magnitude, iir_magnitude;
   logic [8:0]                iir_product;
@@ -38,13 +42,15 @@ module sslms #(
   logic                      sign_d;
   logic [6:0]                err_thr_d;
 
-  // Saturating add at the named limits
+  // Saturating add at the given limits
   function automatic logic signed [AccBits-1:0] add_clamped(logic signed [AccBits-1:0] value,
-                                                            logic signed [AccBits-1:0] step);
+                                                            logic signed [AccBits-1:0] step,
+                                                            logic signed [AccBits-1:0] low,
+                                                            logic signed [AccBits-1:0] high);
     logic signed [AccBits:0] sum;
     sum = (AccBits+1)'(value) + (AccBits+1)'(step);
-    if (sum > (AccBits+1)'(AccMax)) return AccMax;
-    if (sum < (AccBits+1)'(AccMin)) return AccMin;
+    if (sum > (AccBits+1)'(high)) return high;
+    if (sum < (AccBits+1)'(low)) return low;
     return sum[AccBits-1:0];
   endfunction
 
@@ -53,6 +59,14 @@ module sslms #(
     return 7'((value + AccBits'(1 <<< (FracBits - 1))) >>> FracBits);
   endfunction
 
+  // Limit the threshold so that its sum with the zero stays inside the port's range.
+  // Clamping only the sum would let the accumulator wind up past the rail, where the
+  // threshold at the port stops moving and its error decisions carry no information.
+  always_comb begin
+    thr_max = (thr_zero_i > 0) ? AccBits'((63 - int'(thr_zero_i)) <<< FracBits) : AccMax;
+    thr_min = (thr_zero_i < 0) ? AccBits'((-63 - int'(thr_zero_i)) <<< FracBits) : AccMin;
+  end
+
   // Update on decisions of +1 only
   always_comb begin
     tap_d = tap_q;
@@ -60,8 +74,8 @@ module sslms #(
     if (adapt_i) begin
       for (int j = 0; j < 2; j++) begin
         if (err_data_i[j]) begin
-          thr_d = add_clamped(thr_d, err_i[j] ? ThrStep : -ThrStep);
-          tap_d = add_clamped(tap_d, (err_i[j] == err_prev_i[j]) ? TapStep : -TapStep);
+          thr_d = add_clamped(thr_d, err_i[j] ? ThrStep : -ThrStep, thr_min, thr_max);
+          tap_d = add_clamped(tap_d, (err_i[j] == err_prev_i[j]) ? TapStep : -TapStep, AccMin, AccMax);
         end
       end
     end
@@ -70,14 +84,14 @@ module sslms #(
   // Split the total between DT and IIR by the share in eighths
   always_comb begin
     tap_code      = to_code(tap_q);
-    thr_code      = thr_force_i ? thr_force_code_i : to_code(thr_q);
+    thr_code      = threshold_sum(thr_force_i ? thr_force_code_i : to_code(thr_q), thr_zero_i);
     tap_magnitude = (tap_code < 0) ? 6'(-tap_code) : tap_code[5:0];
     iir_product   = tap_magnitude * share_i + 9'd4;
     iir_magnitude = iir_product[8:3];
     iir_weight_d  = iir_magnitude;
     dt_weight_d   = tap_magnitude - iir_magnitude;
     sign_d        = (tap_code < 0);
-    err_thr_d     = (thr_code < 0) ? {1'b1, 6'(-thr_code)} : {1'b0, thr_code[5:0]};
+    err_thr_d     = threshold_port(thr_code);
   end
 
   assign unused_bits = ^iir_product[2:0];

@@ -27,7 +27,7 @@ commit=$(git rev-parse --short=12 HEAD 2> /dev/null || echo none)
 if [ -n "$(git status --porcelain --untracked-files=no -- . ':!doc/runs' 2> /dev/null)" ]; then
   commit="$commit with uncommitted changes"
 fi
-settings=$(env | grep -E '^(LANE_[A-Z_]+|CLOCK_[A-Z_]+|WIRE_MULT)=' | grep -v '^LANE_CODES=' | sort | tr '\n' ' ' || true)
+settings=$(env | grep -E '^(LANE_[A-Z_]+|CLOCK_[A-Z_]+|WIRE_MULT|MODEL_SEED)=' | grep -v '^LANE_CODES=' | sort | tr '\n' ' ' || true)
 codes=${LANE_CODES:+$(basename "$LANE_CODES")}
 
 mkdir -p "$out" doc/runs

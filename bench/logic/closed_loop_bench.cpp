@@ -5,6 +5,8 @@
 #include "../../model/loop/rx_ctrl_logic.hpp"
 #include "../../model/loop/watch.hpp"
 
+#include <cmath>
+#include <cstdint>
 #include <cstdio>
 #include <ctime>
 #include <string>
@@ -15,7 +17,7 @@ namespace {
 
 // Time-outs of the shipped parameters, from the logic's own counts
 constexpr double bias_timeout_seconds = 54914 * 4e-9;
-constexpr double calibration_timeout_seconds = 2306 * 4e-9;
+constexpr double calibration_timeout_seconds = 2866 * 4e-9;
 constexpr double lock_timeout_seconds = 1536 * 4e-9;
 constexpr double adapt_timeout_seconds = 43380 * 4e-9;
 constexpr double monitor_window_seconds = 1024 * 4e-9;
@@ -36,6 +38,29 @@ std::string format(const char* pattern, double value)
     char text[64];
     std::snprintf(text, sizeof text, pattern, value);
     return text;
+}
+
+// Signed code of a sign-magnitude threshold field
+int threshold_code(std::uint16_t field)
+{
+    int magnitude = field & 0x3f;
+    return (field & 0x40) ? -magnitude : magnitude;
+}
+
+// Error slicer zero and the adapted threshold at lock, for a planted error slicer offset
+void error_slicer_checks(RxCtrlLogic& logic, const std::string& name, double offset_volts, double step_volts)
+{
+    std::uint16_t zero_field = logic.read(Register::error_zero);
+    int zero = threshold_code(zero_field);
+    int applied = threshold_code(logic.read(Register::threshold));
+    int margin = static_cast<std::int8_t>(static_cast<std::uint8_t>(logic.read(Register::eye_margin) << 1)) / 2;
+    double residual = offset_volts + zero * step_volts;
+    check(!(zero_field & 0x100) && std::abs(residual) < 3e-3,
+          name + format(": error slicer at %+.1f mV", offset_volts * 1e3) + ", zero " + std::to_string(zero) +
+              format(", residual %+.1f mV", residual * 1e3));
+    check(applied - zero >= 40 && applied - zero <= 60 && margin > 0,
+          name + ": threshold " + std::to_string(applied) + " less the zero " + std::to_string(applied - zero) +
+              " codes on the +1 level, eye edge " + std::to_string(margin));
 }
 
 // Step the watch and print every change of state
@@ -154,6 +179,7 @@ void run_case()
     lane.settings.drift_from_seconds = 140e-6;
     lane.settings.drift_fraction = -0.03;
     lane.settings.drift_ramp_seconds = 300e-6;
+    lane.offsets.error_volts = -20e-3;
     Link link(lane.parameters, lane.codes, lane.offsets, lane.settings);
     link.connect_logic([&](RxCtrlPorts& ports) { logic.evaluate(ports); });
     double lock_time = -1, adapt_time = -1, rail_fail = -1, relock = -1;
@@ -163,6 +189,7 @@ void run_case()
         if (lock_time < 0 && watch.lock_rise() > 0) {
             lock_time = watch.lock_rise();
             adapt_time = watch.left(State::adapt) - watch.entered(State::adapt);
+            error_slicer_checks(logic, "bring-up", lane.offsets.error_volts, lane.offsets.threshold_step_volts);
         }
         if (rail_fail < 0 && !watch.failures().empty()) {
             rail_fail = watch.failures().back().seconds;
@@ -192,13 +219,19 @@ void quiet_case()
     synthetic.band_step = 0.030;
     Lane lane = make_lane(synthetic, 200, 31);
     lane.settings.quiet_from_seconds = 170e-6;
+    lane.offsets.error_volts = 31.3e-3;
     RxCtrlLogic logic;
     Watch watch(logic);
     Link link(lane.parameters, lane.codes, lane.offsets, lane.settings);
     link.connect_logic([&](RxCtrlPorts& ports) { logic.evaluate(ports); });
     double restart = -1;
+    bool read_at_lock = false;
     link.run_loop(260e-6, [&](Link&, const RxCtrlPorts& ports, double seconds) {
         watch_step(watch, ports, seconds);
+        if (!read_at_lock && watch.lock_rise() > 0) {
+            error_slicer_checks(logic, "quiet host", lane.offsets.error_volts, lane.offsets.threshold_step_volts);
+            read_at_lock = true;
+        }
         if (seconds > 170e-6 && restart < 0 && watch.state() == State::bias)
             restart = seconds;
         return restart < 0;

@@ -2,6 +2,7 @@
 module tb_bringup #(
   parameter bit Standalone = 1'b1
 );
+  import rx_pkg::*;
 
   localparam int unsigned Cursors = 6;
   localparam real         TapStepMv = 75.0 / 63.0;
@@ -33,6 +34,7 @@ module tb_bringup #(
   real  half_1g_ns;
   real  phase_ui;
   real  trip_mv [4];
+  real  err_trip_mv;
   real  main_mv;
   real  post_mv [1:Cursors];
   bit   host_quiet;
@@ -168,7 +170,7 @@ module tb_bringup #(
         edge_bits[i-1] = (history[1] != history[0]) ? (late ? history[0] : history[1]) : history[1];
         if (history[2] == history[1] && history[1] != history[0]) net += late ? 1 : -1;
       end
-      // Error slicer on the even bit of slot 2
+      // Error slicer on the even bit of slot 2, shorted like the others in calibration
       if (i == 4) begin
         real y;
         y = main_mv * (history[0] ? 1.0 : -1.0);
@@ -178,7 +180,8 @@ module tb_bringup #(
           y = y + post_mv[k] * d - (iir_sign ? -1.0 : 1.0) * real'(iir_weight) * TapStepMv * iir_cursor(k, iir_tau) * d;
           if (k == 1) y = y - (dt_sign ? -1.0 : 1.0) * real'(dt_weight) * TapStepMv * d;
         end
-        error_bit = y > 2.0 * (err_thr[6] ? -real'(err_thr[5:0]) : real'(err_thr[5:0]));
+        if (cal === 1'b1) y = 1.0 * (uniform() + uniform() + uniform() - 1.5) * 2.0;
+        error_bit = y > err_trip_mv + 2.0 * (err_thr[6] ? -real'(err_thr[5:0]) : real'(err_thr[5:0]));
       end
     end
     phase_ui = phase_ui - real'(net) * (gear ? 1.0 / 64.0 : 1.0 / 256.0);
@@ -227,18 +230,24 @@ module tb_bringup #(
   endtask
 
   task automatic healthy(real offset_ppm);
-    ppm        = offset_ppm;
-    host_quiet = 1'b0;
-    trip_mv[0] = 13.0;
-    trip_mv[1] = -21.0;
-    trip_mv[2] = 30.0;
-    trip_mv[3] = -8.0;
+    ppm         = offset_ppm;
+    host_quiet  = 1'b0;
+    trip_mv[0]  = 13.0;
+    trip_mv[1]  = -21.0;
+    trip_mv[2]  = 30.0;
+    trip_mv[3]  = -8.0;
+    err_trip_mv = (offset_ppm > 0.0) ? 25.0 : -17.0;
   endtask
+
+  function automatic int port_code(logic [6:0] code);
+    return code[6] ? -int'(code[5:0]) : int'(code[5:0]);
+  endfunction
 
   initial begin
     real         lock_us;
     logic [15:0] value;
     int          cycles;
+    int          zero;
     bench_done = 1'b0;
     checks     = 0;
     failures   = 0;
@@ -272,12 +281,29 @@ module tb_bringup #(
       $display("bringup: band %0d fine %0d dt %0d iir %0d tau %0d thr %0h trims %0h %0h %0h %0h",
                value[4:0], value[15:8], dt_weight, iir_weight, iir_tau, err_thr, trim_even, trim_odd,
                trim_edge90, trim_edge270);
+      read(6'h0e, value);
+      zero = port_code(value[6:0]);
+      check($sformatf("%.0f ppm error zero for %.0f mV", ppm, err_trip_mv),
+            !value[8] && err_trip_mv + 2.0 * real'(zero) > -3.0 && err_trip_mv + 2.0 * real'(zero) < 3.0,
+            $sformatf("ERRZERO %04h, zero %0d", value, zero));
+      read(6'h08, value);
+      check($sformatf("%.0f ppm threshold less zero on the +1 level", ppm),
+            port_code(value[6:0]) - zero >= 47 && port_code(value[6:0]) - zero <= 53,
+            $sformatf("ERRTHR %0d, zero %0d, expected 50 above it", port_code(value[6:0]), zero));
       write(6'h01, 16'h0004);
       repeat (5000) @(negedge clk_ref);
       read(6'h0c, value);
       check($sformatf("%.0f ppm lock held and PRBS7 clean for 20 us", ppm), lock && value == 16'd0,
             $sformatf("%0d errors", value));
     end
+
+    // An override reaches the port without the zero
+    write(6'h16, 16'h004a);
+    write(6'h10, 16'h0020);
+    repeat (40) @(negedge clk_ref);
+    check("threshold override is applied raw", err_thr == 7'h4a && zero != 0,
+          $sformatf("port %0d with zero %0d", port_code(err_thr), zero));
+    write(6'h10, 16'h0000);
 
     // The host stops sending in run
     host_quiet = 1'b1;
@@ -302,7 +328,8 @@ module tb_bringup #(
 
     // An offset beyond the trim range
     healthy(200.0);
-    trip_mv[2] = -80.0;
+    trip_mv[2]  = -80.0;
+    err_trip_mv = -140.0;
     rst_n = 1'b0;
     repeat (4) @(negedge clk_ref);
     rst_n  = 1'b1;
@@ -316,6 +343,8 @@ module tb_bringup #(
           $sformatf("failure register %04h after %.1f us", value, real'(cycles) * 4.0e-3));
     read(6'h0b, value);
     check("the flagged slicer is edge90 in every pass", value == 16'h0444, $sformatf("CALSAT %04h", value));
+    read(6'h0e, value);
+    check("error zero beyond the range flagged at +63", value == 16'h013f, $sformatf("ERRZERO %04h", value));
 
     $display("bringup: checks = %0d, failed = %0d", checks, failures);
     bench_done = 1'b1;

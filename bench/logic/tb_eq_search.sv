@@ -21,6 +21,9 @@ module tb_eq_search #(
   logic        search_req;
   logic        lms_alone;
   logic [3:0]  alone_share;
+  logic        alone_force;
+  logic signed [6:0] alone_force_code;
+  logic signed [6:0] thr_zero;
   logic [1:0]  err, err_data, err_prev;
   logic [3:0]  share, tau;
   logic        search_adapt, thr_force, done;
@@ -33,6 +36,7 @@ module tb_eq_search #(
   // Channel: main cursor and post-cursors in mV
   real main_mv;
   real post_mv [1:Cursors];
+  real err_trip_mv;
   logic [6:0] prbs_q;
   logic [Cursors:0] history;
   int  rng_state;
@@ -79,8 +83,9 @@ module tb_eq_search #(
     .rst_ni           (rst_n),
     .adapt_i          (lms_alone ? 1'b1 : search_adapt),
     .share_i          (lms_alone ? alone_share : share),
-    .thr_force_i      (lms_alone ? 1'b0 : thr_force),
-    .thr_force_code_i (thr_force_code),
+    .thr_force_i      (lms_alone ? alone_force : thr_force),
+    .thr_force_code_i (lms_alone ? alone_force_code : thr_force_code),
+    .thr_zero_i       (thr_zero),
     .err_i            (err),
     .err_data_i       (err_data),
     .err_prev_i       (err_prev),
@@ -152,7 +157,7 @@ module tb_eq_search #(
         j = (i < 8) ? 0 : 1;
         y = summer_mv(history, dt_pipe[LatencyWords-1], dt_sign_pipe[LatencyWords-1], iir_pipe[LatencyWords-1],
                       iir_sign_pipe[LatencyWords-1], tau_pipe[LatencyWords-1]) + (uniform() - 0.5);
-        err[j]      <= y > 2.0 * signed_code(thr_pipe[LatencyWords-1]);
+        err[j]      <= y > err_trip_mv + 2.0 * signed_code(thr_pipe[LatencyWords-1]);
         err_data[j] <= history[0];
         err_prev[j] <= history[1];
       end
@@ -196,6 +201,15 @@ module tb_eq_search #(
     $display("eq_search: %-44s %s  %s", name, ok ? "pass" : "FAIL", detail);
   endtask
 
+  // Integer code of the LMS threshold alone
+  function automatic int lms_code();
+    return int'((u_lms.thr_q + 15'sd128) >>> 8);
+  endfunction
+
+  function automatic string port_text(logic [6:0] code);
+    return $sformatf("%0d", code[6] ? -int'(code[5:0]) : int'(code[5:0]));
+  endfunction
+
   task automatic reset_all();
     @(negedge clk);
     rst_n = 1'b0;
@@ -208,6 +222,7 @@ module tb_eq_search #(
     real best_model, chosen_model;
     int  best_model_share, best_model_tau;
     bit  wrapped;
+    int  code;
     bench_done  = 1'b0;
     checks      = 0;
     failures    = 0;
@@ -217,6 +232,10 @@ module tb_eq_search #(
     search_req  = 1'b0;
     lms_alone   = 1'b1;
     alone_share = 4'd0;
+    alone_force = 1'b0;
+    alone_force_code = '0;
+    thr_zero    = '0;
+    err_trip_mv = 0.0;
     err         = '0;
     err_data    = '0;
     err_prev    = '0;
@@ -299,6 +318,48 @@ module tb_eq_search #(
           && 2.0 * real'(best_margin) <= chosen_model + 6.0,
           $sformatf("%0d mV against %.1f mV", 2 * best_margin, chosen_model));
     check("codes at the chosen point", share == best_share && tau == best_tau, "");
+
+    // LMS threshold plus the error slicer zero, from the codes the search left
+    search_req  = 1'b0;
+    lms_alone   = 1'b1;
+    err_trip_mv = -20.0;
+    thr_zero    = 7'sd10;
+    repeat (PointSettleWords) @(negedge clk);
+    // The port shows the code of one word before
+    code = lms_code();
+    @(negedge clk);
+    check("applied threshold is LMS plus the zero", err_thr == threshold_port(7'(code + 10)),
+          $sformatf("port %0s, LMS %0d, zero %0d", port_text(err_thr), code, thr_zero));
+    check("LMS on the +1 level with the zero added", lms_code() >= 48 && lms_code() <= 52,
+          $sformatf("LMS %0d, expected 50", lms_code()));
+
+    // The sum saturates at +63, and the LMS stops where the sum does
+    err_trip_mv = -40.0;
+    thr_zero    = 7'sd20;
+    wrapped     = 1'b0;
+    for (int w = 0; w < PointSettleWords; w++) begin
+      @(negedge clk);
+      if (w > 4 && lms_code() > 43) wrapped = 1'b1;
+    end
+    check("sum held at +63 without wind-up", err_thr == 7'd63 && lms_code() == 43 && !wrapped,
+          $sformatf("port %0s, LMS %0d", port_text(err_thr), lms_code()));
+
+    // Forced codes saturate at both ends
+    alone_force      = 1'b1;
+    alone_force_code = -7'sd60;
+    thr_zero         = -7'sd10;
+    repeat (2) @(negedge clk);
+    check("forced sum saturates at -63", err_thr == 7'h7f, $sformatf("port %0s", port_text(err_thr)));
+    alone_force_code = 7'sd60;
+    thr_zero         = 7'sd10;
+    repeat (2) @(negedge clk);
+    check("forced sum saturates at +63", err_thr == 7'h3f, $sformatf("port %0s", port_text(err_thr)));
+    alone_force_code = 7'sd5;
+    thr_zero         = -7'sd12;
+    repeat (2) @(negedge clk);
+    check("forced sum inside the range", err_thr == 7'h47, $sformatf("port %0s", port_text(err_thr)));
+    alone_force = 1'b0;
+    thr_zero    = '0;
 
     $display("eq_search: checks = %0d, failed = %0d", checks, failures);
     bench_done = 1'b1;

@@ -4,10 +4,12 @@ module tb_offset_cal #(
 );
   import rx_pkg::*;
 
-  localparam int unsigned SettleWords = 64;
-  localparam int unsigned DwellWords  = 64;
-  localparam int unsigned WorstWords  = cal_words(SettleWords, DwellWords);
-  localparam int unsigned LatencyWords = 20;
+  localparam int unsigned SettleWords    = 64;
+  localparam int unsigned DwellWords     = 64;
+  localparam int unsigned ThrSettleWords = 8;
+  localparam int unsigned WorstWords     = cal_words(SettleWords, DwellWords, ThrSettleWords);
+  localparam int unsigned LatencyWords   = 20;
+  localparam int unsigned ThrLatencyWords = 6;
 
   logic        clk = 1'b0;
   logic        rst_n;
@@ -21,10 +23,16 @@ module tb_offset_cal #(
   logic [3:0][5:0] trim;
   logic        done, fail;
   logic [11:0] saturated;
+  logic [1:0]  err;
+  logic        thr_active;
+  logic [6:0]  thr_trial;
+  logic signed [6:0] thr_zero;
+  logic        thr_saturated;
 
   // Slicer model: native trip points, IIR pair offset, noise
   real trip_mv [4];
   real iir_offset_mv;
+  real err_trip_mv;
   real noise_mv;
   int  rng_state;
 
@@ -32,6 +40,7 @@ module tb_offset_cal #(
   logic [5:0] trim_pipe   [LatencyWords][4];
   logic [5:0] weight_pipe [LatencyWords];
   logic       sign_pipe   [LatencyWords];
+  logic [6:0] thr_pipe    [ThrLatencyWords];
 
   int  checks;
   int  failures;
@@ -40,14 +49,16 @@ module tb_offset_cal #(
   always #1.0 clk = ~clk;
 
   offset_cal #(
-    .SettleWords (SettleWords),
-    .DwellWords  (DwellWords)
+    .SettleWords    (SettleWords),
+    .DwellWords     (DwellWords),
+    .ThrSettleWords (ThrSettleWords)
   ) dut (
     .clk_i        (clk),
     .rst_ni       (rst_n),
     .req_i        (req),
     .data_i       (data),
     .edge_i       (edge_bits),
+    .err_i        (err),
     .iir_weight_i (iir_weight),
     .iir_sign_i   (iir_sign),
     .active_o     (active),
@@ -56,11 +67,19 @@ module tb_offset_cal #(
     .trim_o       (trim),
     .done_o       (done),
     .fail_o       (fail),
-    .saturated_o  (saturated)
+    .saturated_o  (saturated),
+    .thr_active_o    (thr_active),
+    .thr_trial_o     (thr_trial),
+    .thr_zero_o      (thr_zero),
+    .thr_saturated_o (thr_saturated)
   );
 
   function automatic real signed_trim(logic [5:0] code);
     return code[5] ? -real'(code[4:0]) : real'(code[4:0]);
+  endfunction
+
+  function automatic real signed_threshold(logic [6:0] code);
+    return code[6] ? -real'(code[5:0]) : real'(code[5:0]);
   endfunction
 
   // Uniform draw from a fixed-seed generator
@@ -89,6 +108,8 @@ module tb_offset_cal #(
     for (int s = 0; s < 4; s++) trim_pipe[0][s] = trim[s];
     weight_pipe[0] = active ? cal_iir_weight : iir_weight;
     sign_pipe[0]   = active ? cal_iir_sign : iir_sign;
+    for (int k = ThrLatencyWords - 1; k > 0; k--) thr_pipe[k] = thr_pipe[k-1];
+    thr_pipe[0] = thr_active ? thr_trial : 7'd0;
     for (int s = 0; s < 4; s++) applied[s] = trim_pipe[LatencyWords-1][s];
     weight_now = weight_pipe[LatencyWords-1];
     sign_now   = sign_pipe[LatencyWords-1];
@@ -105,6 +126,13 @@ module tb_offset_cal #(
           default: edge_bits[2*i + 1] <= one;
         endcase
       end
+    end
+    // Decide two error samples a word, at the IIR weight in use like the data slicers
+    for (int j = 0; j < 2; j++) begin
+      real noise;
+      noise = noise_mv * (uniform() + uniform() + uniform() - 1.5) * 2.0;
+      err[j] <= noise > err_trip_mv - (sign_now ? -1.0 : 1.0) * iir_offset_mv * real'(weight_now) / 63.0
+                        + 2.0 * signed_threshold(thr_pipe[ThrLatencyWords-1]);
     end
   end
 
@@ -147,6 +175,14 @@ module tb_offset_cal #(
     end
   endtask
 
+  // Check the zero found for a planted error slicer trip point
+  task automatic check_zero(string name, real trip_mv);
+    real residual;
+    residual = trip_mv + 2.0 * real'(thr_zero);
+    check($sformatf("error zero at %.1f mV", trip_mv), residual > -3.0 && residual < 3.0 && !thr_saturated,
+          $sformatf("%s, zero %0d, residual %.1f mV", name, thr_zero, residual));
+  endtask
+
   initial begin
     int  words;
     bit  ended;
@@ -160,6 +196,8 @@ module tb_offset_cal #(
     iir_sign   = 1'b0;
     data       = '0;
     edge_bits  = '0;
+    err        = '0;
+    for (int k = 0; k < ThrLatencyWords; k++) thr_pipe[k] = '0;
     for (int k = 0; k < LatencyWords; k++) begin
       for (int s = 0; s < 4; s++) trim_pipe[k][s] = '0;
       weight_pipe[k] = '0;
@@ -173,10 +211,12 @@ module tb_offset_cal #(
     trip_mv[2]    = 41.0;
     trip_mv[3]    = -49.0;
     iir_offset_mv = 9.0;
+    err_trip_mv   = 31.3;
     calibrate(words, ended);
     check("in range ends without a flag", ended && !fail && saturated == '0,
           $sformatf("%0d words of %0d worst, saturated %03h", words, WorstWords, saturated));
     check("in range ends inside the worst count", words <= WorstWords, $sformatf("%0d words", words));
+    check_zero("in range", err_trip_mv);
     for (int s = 0; s < 4; s++) begin
       real zero_res;
       zero_res = trip_mv[s] + 2.0 * real'($signed(dut.points_q[0][s]));
@@ -197,13 +237,25 @@ module tb_offset_cal #(
       $display("offset_cal: with the zero-weight trim alone at weight +63, slicer 0 would keep %.1f mV", r);
     end
 
+    // Error slicer below zero, and beyond the threshold range, which is flagged but not a failure
+    err_trip_mv = -20.0;
+    calibrate(words, ended);
+    check_zero("trims in range", err_trip_mv);
+    err_trip_mv = 140.0;
+    calibrate(words, ended);
+    check("error zero beyond -63 saturates", ended && !fail && thr_saturated && thr_zero == -7'sd63,
+          $sformatf("zero %0d, flag %0d, fail %0d", thr_zero, thr_saturated, fail));
+
     // Offsets beyond the range in both directions
-    trip_mv[1] = -75.0;
-    trip_mv[2] = 80.0;
+    trip_mv[1]  = -75.0;
+    trip_mv[2]  = 80.0;
+    err_trip_mv = -140.0;
     calibrate(words, ended);
     check("beyond range flags a failure", ended && fail, $sformatf("%0d words, saturated %03h", words, saturated));
     check("beyond range ends inside the worst count", words <= WorstWords, $sformatf("%0d words", words));
     check("beyond range flags exactly slicers 1 and 2", saturated == 12'h666, $sformatf("saturated %03h", saturated));
+    check("error zero beyond +63 saturates", thr_saturated && thr_zero == 7'sd63,
+          $sformatf("zero %0d, flag %0d", thr_zero, thr_saturated));
 
     $display("offset_cal: checks = %0d, failed = %0d", checks, failures);
     bench_done = 1'b1;

@@ -133,6 +133,8 @@ module tb_rx_ctrl #(
     // Reset values
     read(6'h00, value);
     check("control resets to enable, monitor, adapt, check", value == 16'h0017, $sformatf("%04h", value));
+    read(6'h0e, value);
+    check("error zero resets to 0", value == 16'h0000, $sformatf("%04h", value));
     repeat (4) @(negedge clk_ref);
     check("bring-up starts from reset", en && chg && !cal && !lock, "");
 

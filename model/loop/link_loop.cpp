@@ -23,6 +23,7 @@ struct Bringup {
     double lock_seconds = -1;
     int restarts = 0;
     bool held = false;
+    int error_zero = 0;
     Codes codes;
     CompareResult compared;
     double jitter_uipp = 0;
@@ -62,12 +63,17 @@ Bringup bring_up(const LinkParameters& parameters, const SlicerOffsets& offsets,
                     return seconds < 200e-6;
                 result.lock_seconds = seconds;
                 result.codes = codes_from_ports(ports);
-                char line[160];
+                const unsigned zero_field = logic.read(Register::error_zero);
+                result.error_zero = (zero_field & 0x40u) ? -static_cast<int>(zero_field & 0x3fu)
+                                                         : static_cast<int>(zero_field & 0x3fu);
+                char line[200];
                 const Codes& found = result.codes;
                 std::snprintf(line, sizeof line,
-                              "codes at lock: dt %d, iir %d tau %d, trims %d %d %d %d, threshold %d, band %d, fine %d",
+                              "codes at lock: dt %d, iir %d tau %d, trims %d %d %d %d, threshold %d with error zero %d%s, "
+                              "band %d, fine %d",
                               found.dt_weight, found.iir_weight, found.iir_tau, found.trim_even, found.trim_odd,
-                              found.trim_edge90, found.trim_edge270, found.err_threshold, found.band, found.fine);
+                              found.trim_edge90, found.trim_edge270, found.err_threshold, result.error_zero,
+                              (zero_field & 0x100u) ? " (saturated)" : "", found.band, found.fine);
                 meas::progress("link_loop", line);
                 compare_from = seconds + 1e-6;
                 return true;
@@ -190,6 +196,7 @@ int main(int argc, char** argv)
                 std::string prefix = "lock_" + std::to_string(loss) + "db_band" + std::to_string(band) + "_";
                 meas::print_figure(prefix + "us", run.lock_seconds > 0 ? run.lock_seconds * 1e6 : -1);
                 meas::print_figure(prefix + "restarts", run.restarts);
+                meas::print_figure(prefix + "error_zero", run.error_zero);
                 meas::print_figure(prefix + "errors", static_cast<double>(run.compared.errors));
                 meas::print_figure(prefix + "bits", static_cast<double>(run.compared.bits));
                 if (run.lock_seconds < 0)

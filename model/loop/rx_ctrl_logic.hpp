@@ -24,6 +24,7 @@ enum class Register : std::uint8_t {
     threshold = 0x08,
     calibration_saturated = 0x0b,
     eye_margin = 0x0d,
+    error_zero = 0x0e,
 };
 
 // Sequencer states as STATUS reports them
