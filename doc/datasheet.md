@@ -125,7 +125,7 @@ The registers are 16 bits wide on the reference clock. Addresses not listed read
 | 0x07 | IIR | 5..0 | weight | ro | 0 | IIR weight at the port |
 | | | 6 | sign | ro | 0 | IIR sign at the port |
 | | | 11..8 | tau | ro | 8 | IIR time constant code at the port |
-| 0x08 | ERRTHR | 6..0 | threshold | ro | 0 | Error threshold at the port, bits 5..0 magnitude and bit 6 negative |
+| 0x08 | ERRTHR | 6..0 | threshold | ro | 0 | Error threshold at the port, bits 5..0 magnitude and bit 6 negative. Outside calibration and without an override it is the LMS or search threshold plus ERRZERO, held within -63 to +63 |
 | 0x09 | TRIMDATA | 5..0 | even | ro | 0 | Trim of the even data slicer at the port |
 | | | 13..8 | odd | ro | 0 | Trim of the odd data slicer at the port |
 | 0x0a | TRIMEDGE | 5..0 | edge90 | ro | 0 | Trim of the `ck90` edge slicer at the port |
@@ -135,6 +135,8 @@ The registers are 16 bits wide on the reference clock. Addresses not listed read
 | 0x0d | EYEMARGIN | 6..0 | edge | ro | 0 | Inner eye edge that the search found at the chosen point, a two's complement threshold code in steps of about 2 mV. It reads -63 (0x41) once the recovered clock runs and until the search has found an edge |
 | | | 11..8 | share | ro | 0 | Chosen share, in eighths of the total weight taken by the IIR tap |
 | | | 15..12 | tau | ro | 8 | Chosen IIR time constant code |
+| 0x0e | ERRZERO | 6..0 | zero | ro | 0 | Threshold code at which the error slicer trips half ones with the input shorted, found in calibration. Bits 5..0 are the magnitude and bit 6 makes it negative |
+| | | 8 | saturated | ro | 0 | The zero search ended at -63 or +63, so the error slicer's offset is beyond the threshold range. Calibration does not fail on it |
 | 0x10 | OVREN | 0 | band | rw | 0 | `band_o` from OVRBAND |
 | | | 1 | fine | rw | 0 | `fine_o` from OVRBAND |
 | | | 2 | dt | rw | 0 | DT weight and sign from OVRDT |
@@ -153,7 +155,7 @@ The registers are 16 bits wide on the reference clock. Addresses not listed read
 | | | 13..8 | odd | rw | 0 | Odd data trim override |
 | 0x15 | OVRTRIME | 5..0 | edge90 | rw | 0 | `ck90` edge trim override |
 | | | 13..8 | edge270 | rw | 0 | `ck270` edge trim override |
-| 0x16 | OVRTHR | 6..0 | threshold | rw | 0 | Error threshold override, bits 5..0 magnitude and bit 6 negative |
+| 0x16 | OVRTHR | 6..0 | threshold | rw | 0 | Error threshold override, bits 5..0 magnitude and bit 6 negative. It reaches the port as written, without ERRZERO, so add ERRZERO yourself to place a threshold from the slicer's own zero |
 | | | 8 | gear | rw | 0 | Gear override |
 
 The register reset values are therefore CTRL 0x0017, STATUS 0x0100, BANDFINE 0x8010, IIR 0x0800, EYEMARGIN 0x8000, OVRBAND 0x8010, OVRIIR 0x0800 and 0 for every other register. An override reaches its port within about 20 ns of setting its OVREN bit, because the recovered-clock codes cross from the reference domain through a handshake. Clearing the bit returns the port to its engine.
@@ -179,13 +181,13 @@ Each state drives the analog controls shown and leaves on its condition, or fail
 |---|---|---|---|---|---|
 | Off | none | CTRL enable is set | | none | |
 | Bias | `en`, `chg` | the common-mode wait of 40 us is over and frequency acquisition is done | 42 us | 220 us | 1, 2 |
-| Cal | `en`, `cal`, `iir_hold` | offset calibration is done | 4.6 us | 9.2 us | 3, 4 |
+| Cal | `en`, `cal`, `iir_hold` | offset calibration is done | 5.7 us | 11.5 us | 3, 4 |
 | Lock | `en` | the CDR declares lock | 1.5 us | 6.1 us | 5 |
 | Adapt | `en` | the share and time constant search is done | 84 us | 174 us | 6 |
 | Run | `en`, lock | never, unless the lock monitor trips | | | 7, 8 |
 | Fail | `en` | 1 us has passed, then back to bias with RESTARTS counted | 1 us | | |
 
-In the bias state `chg` charges the coupling capacitors, and frequency acquisition searches the band with the fine code at 128, then the fine code, in windows of the reference clock. In calibration the trims are searched at IIR weights 0, +63 and -63, and the trim in use then follows the IIR weight. The CDR starts in the acquisition gear for 1 us and then tracks. The search visits 22 points of share and time constant at most, with the LMS adapting the total first post-cursor weight and the error threshold at each. The whole sequence takes about 132 us on these counts. The lock flag then rises, and the data on `word_o` can be used.
+In the bias state `chg` charges the coupling capacitors, and frequency acquisition searches the band with the fine code at 128, then the fine code, in windows of the reference clock. In calibration the trims are searched at IIR weights 0, +63 and -63, and the trim in use then follows the IIR weight. A last pass at IIR weight 0 finds the error slicer's zero, which the logic then adds to every error threshold it sets. The CDR starts in the acquisition gear for 1 us and then tracks. The search visits 22 points of share and time constant at most, with the LMS adapting the total first post-cursor weight and the error threshold at each. The whole sequence takes about 133 us on these counts. The lock flag then rises, and the data on `word_o` can be used.
 
 In the closed loop of the link model, the lock flag rose between 123.468 and 133.152 us after supply-good at the four corners on both channels (model, `doc/runs/model_*.txt`, commit 9a8db08, detailed under Results). The bias state's time-out of 220 us is longer than the 200 us lock budget because it covers two band moves, and a healthy lane does not reach it.
 

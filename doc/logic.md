@@ -10,8 +10,8 @@ The register block, the sequencer, its time-outs and frequency acquisition run o
 | seq | ref | Bias and common-mode wait with frequency acquisition alongside, offset calibration, CDR lock, adaptation, run with the lock monitor, and a time-out for every state |
 | freq_acq | ref | Counts VCO/8 cycles in windows of reference cycles, searches band and fine |
 | cdr_int | rec | Digital BBPD on the demuxed bits, integral accumulator and sigma-delta on the fine code, gear switch, lock detect |
-| offset_cal | rec | Binary search of each slicer's trim at three IIR weights, and the trim in use interpolated from the IIR weight |
-| sslms | rec | Sign-sign LMS of the total first post-cursor and of the error threshold, and the split between DT and IIR taps |
+| offset_cal | rec | Binary search of each slicer's trim at three IIR weights, and the trim in use interpolated from the IIR weight, then a binary search of the error slicer's zero |
+| sslms | rec | Sign-sign LMS of the total first post-cursor and of the error threshold, the error slicer's zero added to the threshold, and the split between DT and IIR taps |
 | eq_search | rec | Share and tau search on a coarse grid with two refinements, threshold bisection for the inner eye edge |
 | prbs | rec | PRBS7 and PRBS31 generator and self-synchronising checker with an error counter |
 | regs | ref | Control, status, code read-back and overrides, PRBS error count, eye-margin result |
@@ -58,7 +58,7 @@ After reset the lane starts by itself, because the enable bit of CTRL resets to 
 |---|---|---|---|---|
 | Off | all low | the host sets enable | none, the host holds it | |
 | Bias | en, chg | the common-mode wait (10000 cycles, 40 us) is over and frequency acquisition is done | 54914 cycles (220 us) | 1 time-out, 2 frequency out of reach |
-| Cal | en, cal, iir_hold | offset calibration is done | 2306 cycles (9.2 us) | 3 time-out, 4 trim saturated |
+| Cal | en, cal, iir_hold | offset calibration is done | 2866 cycles (11.5 us) | 3 time-out, 4 trim saturated |
 | Lock | en | the CDR declares lock | 1536 cycles (6.1 us) | 5 time-out |
 | Adapt | en | the share and tau search is done | 43380 cycles (174 us) | 6 time-out |
 | Run | en, lock | never, unless the monitor trips | lock monitor | 7 no transitions, 8 fine code at a rail |
@@ -76,11 +76,17 @@ Note that the bias state's time-out is longer than the lock-time budget of 200 u
 
 **Offset calibration.** With the cal switches on and the DT weight at zero, each slicer's trim is searched in 6 steps. Each step settles for 64 words and counts ones over 64 words (512 samples a slicer), and the trial bit is kept while more than half are ones. This runs three times: at IIR weight 0, at +63 and at -63, with the IIR input held. A trim that ends at either end of its range sets its flag in CALSAT, and any flag ends calibration in failure code 4. After calibration the trim in use is interpolated between the zero-weight trim and the full-weight trim of the sign in use, in proportion to the IIR weight in use. The scale by 1/63 is done as 65/4096 with rounding, which is exact over the trim range.
 
-**LMS and search.** On every error sample whose data bit is 1, the threshold moves up when errq is 1 and down when it is 0, and the total first post-cursor weight moves by the sign of errq times the previous bit. Both accumulators step 1/64 of a code and saturate at plus and minus 63. The total weight is split between the taps by the share in eighths: the IIR tap takes share/8 of it, rounded, and the DT tap the rest, both with the sign of the total. The search sets each point, lets the LMS adapt (8192 words at the first point, 1024 after), freezes it, and bisects the threshold in 7 dwells of 64 words for the highest threshold that no +1 sample falls below. It visits a coarse grid of shares 1, 4 and 7 by tau codes 1, 5, 9 and 13, then the eight points around the best at share plus or minus 1 and tau plus or minus 2, then tau plus or minus 1 around the new best, skipping points off the grid. It ends at the best point with the LMS adapting for 1024 more words, and keeps adapting in run while bit 2 of CTRL is set. The whole search takes 41831 words (84 us).
+**Error slicer zero.** The error slicer has no trim, and its input pair's offset runs from about -12 to +31 mV over the mismatch table, which is several threshold codes. A fourth pass, at IIR weight 0 with the trims at their zero-weight values, therefore searches the threshold code at which the error slicer gives half ones with the input shorted. The code is searched in 7 steps from 0, in the offset-binary form of the eye search, counting the two error samples of each word over 64 words (128 samples). The trial bit is kept while more than half are ones. The first step settles for 64 words, because the IIR weight has just returned from -63, and every later step settles for `DwellSettleWords` (8 words), the same count that the eye search waits after a threshold change. The code found is the zero, read in ERRZERO. A zero that ends at -63 or +63 sets the saturated bit of ERRZERO but does not fail calibration, because the data path does not depend on it and a restart would find the same zero. The pass adds 560 words (1.1 us) to calibration.
+
+`sslms` adds the zero to every threshold it drives, the LMS threshold and the search's trial codes alike, and saturates the sum at plus and minus 63. The LMS accumulator is limited to the codes whose sum with the zero stays inside that range. Otherwise it would wind up past the rail, where the threshold at the port no longer moves and its decisions carry no information. With a zero of 0 both limits are those of the LMS alone. The LMS threshold, and the edge that the search reports in EYEMARGIN, are therefore measured from the error slicer's own zero. An override from OVRTHR reaches the port as written, so a host places the threshold absolutely and adds ERRZERO itself where it wants a code from the slicer's zero. During the zero pass the port carries the trial code unless OVREN bit 5 is set.
+
+The 8 words of settling after a threshold change must cover the logic and the analog path. The new code is at `err_thr_o` one word after the change, and the first error bit that is counted was captured by the 1 GHz stage one word before the dwell begins. That leaves 6 words (12 ns), less the demux's own delay, for the threshold ladder to settle to half a code after a step of up to 32 codes. The count is the parameter `DwellSettleWords` of `rx_ctrl`.
+
+**LMS and search.** On every error sample whose data bit is 1, the threshold moves up when errq is 1 and down when it is 0, and the total first post-cursor weight moves by the sign of errq times the previous bit. Both accumulators step 1/64 of a code and saturate at plus and minus 63, the threshold within the limits that its zero sets. The total weight is split between the taps by the share in eighths: the IIR tap takes share/8 of it, rounded, and the DT tap the rest, both with the sign of the total. The search sets each point, lets the LMS adapt (8192 words at the first point, 1024 after), freezes it, and bisects the threshold in 7 dwells of 64 words for the highest threshold that no +1 sample falls below. It visits a coarse grid of shares 1, 4 and 7 by tau codes 1, 5, 9 and 13, then the eight points around the best at share plus or minus 1 and tau plus or minus 2, then tau plus or minus 1 around the new best, skipping points off the grid. It ends at the best point with the LMS adapting for 1024 more words, and keeps adapting in run while bit 2 of CTRL is set. The whole search takes 41831 words (84 us).
 
 **PRBS.** The generator and checker use x^7 + x^6 + 1 or x^31 + x^28 + 1, 16 bits a word, first bit in bit 0. The checker predicts each bit from the received bits until 4 words in a row match, then runs its own register, so every bit error is counted once. A word with 4 or more errors drops it back to seeking.
 
-A normal bring-up at the default parameters takes about 132 us on these counts: 42 us of bias, 4.6 us of calibration, 1.5 us to lock and 84 us of adaptation. The bring-up testbench, with behavioural blocks around `rx_ctrl`, locks in 133 us.
+A normal bring-up at the default parameters takes about 133 us on these counts: 42 us of bias, 5.7 us of calibration, 1.5 us to lock and 84 us of adaptation. The bring-up testbench, with behavioural blocks around `rx_ctrl`, locks in 133 us.
 
 ## Crossings
 
@@ -102,19 +108,20 @@ Addresses not listed read 0. Writes to read-only addresses are ignored.
 | 0x05 | BANDFINE | ro | 4..0 band, 15..8 fine, as at the ports |
 | 0x06 | DT | ro | 5..0 weight, 6 sign |
 | 0x07 | IIR | ro | 5..0 weight, 6 sign, 11..8 tau |
-| 0x08 | ERRTHR | ro | 6..0 threshold as at `err_thr_o`, sign and magnitude (5..0 magnitude, 6 negative) |
+| 0x08 | ERRTHR | ro | 6..0 threshold as at `err_thr_o`, sign and magnitude (5..0 magnitude, 6 negative), the zero included |
 | 0x09 | TRIMDATA | ro | 5..0 even, 13..8 odd |
 | 0x0a | TRIMEDGE | ro | 5..0 edge90, 13..8 edge270 |
 | 0x0b | CALSAT | ro | Saturated trims: bit 4p+s for pass p (0 zero weight, 1 +63, 2 -63) and slicer s (even, odd, edge90, edge270) |
 | 0x0c | PRBSERR | ro | PRBS errors, saturating at 65535 |
 | 0x0d | EYEMARGIN | ro | 6..0 inner eye edge found by the search at the chosen point, a threshold code in two's complement (-63 to +63, 2 mV steps), 11..8 share, 15..12 tau |
+| 0x0e | ERRZERO | ro | 6..0 error slicer zero, sign and magnitude, 8 zero search ended at a rail |
 | 0x10 | OVREN | rw, 0 | Overrides: 0 band, 1 fine, 2 DT, 3 IIR, 4 trims, 5 threshold, 6 gear |
 | 0x11 | OVRBAND | rw, 0x8010 | 4..0 band, 15..8 fine |
 | 0x12 | OVRDT | rw, 0 | 5..0 weight, 6 sign |
 | 0x13 | OVRIIR | rw, 0x0800 | 5..0 weight, 6 sign, 11..8 tau |
 | 0x14 | OVRTRIMD | rw, 0 | 5..0 even, 13..8 odd |
 | 0x15 | OVRTRIME | rw, 0 | 5..0 edge90, 13..8 edge270 |
-| 0x16 | OVRTHR | rw, 0 | 6..0 threshold, 8 gear |
+| 0x16 | OVRTHR | rw, 0 | 6..0 threshold, applied without the zero, 8 gear |
 
 Note that the edge in EYEMARGIN is two's complement while ERRTHR and OVRTHR are sign and magnitude, so an edge at -5 codes reads 0x7b and the same threshold in ERRTHR reads 0x45. After reset the register reads 0 until the recovered clock runs and the first result crosses to the reference domain, and the edge then reads -63 (0x41). It keeps -63 until the first point of the search has been bisected, returns to -63 at the start of every later search and otherwise holds the last result. A bisection that ends at -64 is reported as -63, so -63 also means that no edge was found above the bottom of the range. EYEMARGIN holds only the search's own result. The eye-margin monitor that sweeps the threshold in run is later work and is not built.
 
