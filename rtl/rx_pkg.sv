@@ -101,12 +101,12 @@ package rx_pkg;
     return (code < 0) ? {1'b1, 6'(-code)} : {1'b0, code[5:0]};
   endfunction
 
-  // Sum of two threshold codes, saturating at plus and minus 63
-  function automatic logic signed [6:0] threshold_sum(logic signed [6:0] code, logic signed [6:0] zero);
-    logic signed [7:0] sum;
-    sum = 8'(code) + 8'(zero);
-    if (sum > 8'sd63) return 7'sd63;
-    if (sum < -8'sd63) return -7'sd63;
+  // Threshold plus the error slicer zero, saturating at plus and minus 63
+  function automatic logic signed [6:0] threshold_sum(logic signed [7:0] code, logic signed [6:0] zero);
+    logic signed [8:0] sum;
+    sum = 9'(code) + 9'(zero);
+    if (sum > 9'sd63) return 7'sd63;
+    if (sum < -9'sd63) return -7'sd63;
     return sum[6:0];
   endfunction
 

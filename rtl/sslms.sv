@@ -29,12 +29,14 @@ module sslms
   localparam logic signed [AccBits-1:0] AccMax = AccBits'(63 <<< FracBits);
   localparam logic signed [AccBits-1:0] AccMin = -AccMax;
   localparam logic signed [AccBits-1:0] TapStep = AccBits'(1 <<< TapStepLog2);
-  localparam logic signed [AccBits-1:0] ThrStep = AccBits'(1 <<< ThrStepLog2);
+  localparam int unsigned ThrBits = 8 + FracBits;
+  localparam logic signed [ThrBits-1:0] ThrStep = ThrBits'(1 <<< ThrStepLog2);
 
   logic signed [AccBits-1:0] tap_q, tap_d;
-  logic signed [AccBits-1:0] thr_q, thr_d;
-  logic signed [AccBits-1:0] thr_max, thr_min;
+  logic signed [ThrBits-1:0] thr_q, thr_d;
+  logic signed [ThrBits-1:0] thr_max, thr_min;
   logic signed [6:0]         tap_code, thr_code;
+  logic signed [7:0]         lms_code;
   logic [5:0]                tap_magnitude, iir_magnitude;
   logic [8:0]                iir_product;
   logic                      unused_bits;
@@ -42,15 +44,13 @@ module sslms
   logic                      sign_d;
   logic [6:0]                err_thr_d;
 
-  // Saturating add at the given limits
+  // Saturating add at the named limits
   function automatic logic signed [AccBits-1:0] add_clamped(logic signed [AccBits-1:0] value,
-                                                            logic signed [AccBits-1:0] step,
-                                                            logic signed [AccBits-1:0] low,
-                                                            logic signed [AccBits-1:0] high);
+                                                            logic signed [AccBits-1:0] step);
     logic signed [AccBits:0] sum;
     sum = (AccBits+1)'(value) + (AccBits+1)'(step);
-    if (sum > (AccBits+1)'(high)) return high;
-    if (sum < (AccBits+1)'(low)) return low;
+    if (sum > (AccBits+1)'(AccMax)) return AccMax;
+    if (sum < (AccBits+1)'(AccMin)) return AccMin;
     return sum[AccBits-1:0];
   endfunction
 
@@ -59,12 +59,23 @@ module sslms
     return 7'((value + AccBits'(1 <<< (FracBits - 1))) >>> FracBits);
   endfunction
 
-  // Limit the threshold so that its sum with the zero stays inside the port's range.
-  // Clamping only the sum would let the accumulator wind up past the rail, where the
-  // threshold at the port stops moving and its error decisions carry no information.
+  // Threshold step inside the codes whose sum with the zero the port can take
+  function automatic logic signed [ThrBits-1:0] add_window(logic signed [ThrBits-1:0] value,
+                                                           logic signed [ThrBits-1:0] step,
+                                                           logic signed [ThrBits-1:0] low,
+                                                           logic signed [ThrBits-1:0] high);
+    logic signed [ThrBits:0] sum;
+    sum = (ThrBits+1)'(value) + (ThrBits+1)'(step);
+    if (sum > (ThrBits+1)'(high)) return high;
+    if (sum < (ThrBits+1)'(low)) return low;
+    return sum[ThrBits-1:0];
+  endfunction
+
+  // Keep one more integer bit for the threshold, so that with a zero of either sign it reaches
+  // both rails of the port. Limiting it to plus and minus 63 would cut the reach by the zero.
   always_comb begin
-    thr_max = (thr_zero_i > 0) ? AccBits'((63 - int'(thr_zero_i)) <<< FracBits) : AccMax;
-    thr_min = (thr_zero_i < 0) ? AccBits'((-63 - int'(thr_zero_i)) <<< FracBits) : AccMin;
+    thr_max = ThrBits'((63 - int'(thr_zero_i)) <<< FracBits);
+    thr_min = ThrBits'((-63 - int'(thr_zero_i)) <<< FracBits);
   end
 
   // Update on decisions of +1 only
@@ -74,8 +85,8 @@ module sslms
     if (adapt_i) begin
       for (int j = 0; j < 2; j++) begin
         if (err_data_i[j]) begin
-          thr_d = add_clamped(thr_d, err_i[j] ? ThrStep : -ThrStep, thr_min, thr_max);
-          tap_d = add_clamped(tap_d, (err_i[j] == err_prev_i[j]) ? TapStep : -TapStep, AccMin, AccMax);
+          thr_d = add_window(thr_d, err_i[j] ? ThrStep : -ThrStep, thr_min, thr_max);
+          tap_d = add_clamped(tap_d, (err_i[j] == err_prev_i[j]) ? TapStep : -TapStep);
         end
       end
     end
@@ -84,7 +95,8 @@ module sslms
   // Split the total between DT and IIR by the share in eighths
   always_comb begin
     tap_code      = to_code(tap_q);
-    thr_code      = threshold_sum(thr_force_i ? thr_force_code_i : to_code(thr_q), thr_zero_i);
+    lms_code      = 8'((thr_q + ThrBits'(1 <<< (FracBits - 1))) >>> FracBits);
+    thr_code      = threshold_sum(thr_force_i ? 8'(thr_force_code_i) : lms_code, thr_zero_i);
     tap_magnitude = (tap_code < 0) ? 6'(-tap_code) : tap_code[5:0];
     iir_product   = tap_magnitude * share_i + 9'd4;
     iir_magnitude = iir_product[8:3];

@@ -203,7 +203,7 @@ module tb_eq_search #(
 
   // Integer code of the LMS threshold alone
   function automatic int lms_code();
-    return int'((u_lms.thr_q + 15'sd128) >>> 8);
+    return (int'(u_lms.thr_q) + 128) >>> 8;
   endfunction
 
   function automatic string port_text(logic [6:0] code);
@@ -343,6 +343,15 @@ module tb_eq_search #(
     end
     check("sum held at +63 without wind-up", err_thr == 7'd63 && lms_code() == 43 && !wrapped,
           $sformatf("port %0s, LMS %0d", port_text(err_thr), lms_code()));
+
+    // A negative zero lets the LMS pass 63, up to the same rail of the port as before
+    err_trip_mv = 40.0;
+    thr_zero    = -7'sd20;
+    main_mv     = 140.0;
+    repeat (4 * PointSettleWords) @(negedge clk);
+    check("LMS past 63 with a negative zero", lms_code() >= 68 && lms_code() <= 72
+          && err_thr >= 7'd48 && err_thr <= 7'd52, $sformatf("port %0s, LMS %0d, expected 70", port_text(err_thr), lms_code()));
+    main_mv = 100.0;
 
     // Forced codes saturate at both ends
     alone_force      = 1'b1;

@@ -197,7 +197,7 @@ To check the link, leave the PRBS checker on (CTRL bit 4) with the far end sendi
 
 ## Results
 
-Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The lane records ran on commit 420b939 and the model records on commit 9a8db08, on the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. The dfe records ran on commit 26c6bad and the VCO records on commits 609a2b6, f4c5676 and 358a7dd, with the same clock buffer and demux, and the demux records ran on commit 889e97b. The slicer and summer records ran on commit 1cab9e2 and the bias and logic records on commit 61ae43f, and the slicer, summer and bias have not changed since. The summer, dfe, lane and model records carry the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. The lane and model records also hold 0.15 fF on the vote gate outputs of `bbpd` and 0.3 fF on the latch outputs of `err_slicer`, which let the lane run through at ff_cold. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
+Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The lane records ran on commit 420b939 and the model records on commit 9a8db08, on the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. The dfe records ran on commit 26c6bad and the VCO records on commits 609a2b6, f4c5676 and 358a7dd, with the same clock buffer and demux, and the demux records ran on commit 889e97b. The slicer and summer records ran on commit 1cab9e2 and the bias records on commit 61ae43f, and the slicer, summer and bias have not changed since. The logic record and the model record on seed maple ran on commit d29e17d and 03cb826, with the error slicer zero in calibration. The summer, dfe, lane and model records carry the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. The lane and model records also hold 0.15 fF on the vote gate outputs of `bbpd` and 0.3 fF on the latch outputs of `err_slicer`, which let the lane run through at ff_cold. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
 
 ### Lane on the schematic
 
@@ -251,6 +251,8 @@ The model bench characterises the blocks on the schematic at its corner and then
 | ff_cold | 133.144 | 133.152 | 400 | 0.8 | 68.0 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ff_cold.txt`, 9a8db08 |
 
 No bring-up had a restart, and the lock time was the same from bands 0 and 31 at every corner, because `rx_ctrl` drives band 16 from reset.
+
+The records above ran before calibration searched the error slicer's zero, which adds 1.1 us to every bring-up. Mismatch seed maple puts the error slicer at +31.3 mV, the largest offset of the table. The model bench at ss_cold on that seed, with the zero search, locked at 135.308 us on the 18 dB channel and 126.136 us on the 6 dB channel with no restart, held 400 ppm and 0.8 UIpp and estimated a margin of 85.3 mV (model, `doc/runs/model_ss_cold_maple.txt`, 03cb826). The zero was -16 codes on the 18 dB channel and -17 on the 6 dB channel, and the thresholds at lock 39 and 45, so both channels adapted with the threshold 55 and 62 codes above the slicer's own zero. The search on the 18 dB channel visited every refinement point and took 83.7 us, against 74.6 us in a run of the same seed before the zero search, which ended on a different point. That run is not recorded. Its decks were then shared, so the record's 34.8 CPU s do not include the characterisation.
 
 ### Slicer
 
@@ -364,9 +366,9 @@ The logic bench runs the reset test in Icarus, the module testbenches in Verilat
 | Corner | Unknown outputs after reset | Module testbench failures | Closed-loop failures | Record |
 |---|---|---|---|---|
 | Limit | 0 | 0 | 0 | |
-| tt | 0 | 0 | 0 | `doc/runs/logic_tt.txt`, 61ae43f |
+| tt | 0 | 0 | 0 | `doc/runs/logic_tt.txt`, d29e17d |
 
-The record does not print the number of checks. The run on commit 4f94465 described in [Training logic, Verification](logic.md#verification) counted 293 module checks and 46 closed-loop checks.
+The record does not print the number of checks. Its log, described in [Training logic, Verification](logic.md#verification), counted 321 module checks and 50 closed-loop checks.
 
 ### Wire loads
 

@@ -78,11 +78,11 @@ Note that the bias state's time-out is longer than the lock-time budget of 200 u
 
 **Error slicer zero.** The error slicer has no trim, and its input pair's offset runs from about -12 to +31 mV over the mismatch table, which is several threshold codes. A fourth pass, at IIR weight 0 with the trims at their zero-weight values, therefore searches the threshold code at which the error slicer gives half ones with the input shorted. The code is searched in 7 steps from 0, in the offset-binary form of the eye search, counting the two error samples of each word over 64 words (128 samples). The trial bit is kept while more than half are ones. The first step settles for 64 words, because the IIR weight has just returned from -63, and every later step settles for `DwellSettleWords` (8 words), the same count that the eye search waits after a threshold change. The code found is the zero, read in ERRZERO. A zero that ends at -63 or +63 sets the saturated bit of ERRZERO but does not fail calibration, because the data path does not depend on it and a restart would find the same zero. The pass adds 560 words (1.1 us) to calibration.
 
-`sslms` adds the zero to every threshold it drives, the LMS threshold and the search's trial codes alike, and saturates the sum at plus and minus 63. The LMS accumulator is limited to the codes whose sum with the zero stays inside that range. Otherwise it would wind up past the rail, where the threshold at the port no longer moves and its decisions carry no information. With a zero of 0 both limits are those of the LMS alone. The LMS threshold, and the edge that the search reports in EYEMARGIN, are therefore measured from the error slicer's own zero. An override from OVRTHR reaches the port as written, so a host places the threshold absolutely and adds ERRZERO itself where it wants a code from the slicer's zero. During the zero pass the port carries the trial code unless OVREN bit 5 is set.
+`sslms` adds the zero to every threshold it drives, the LMS threshold and the search's trial codes alike, and saturates the sum at plus and minus 63. The LMS threshold accumulator has one more integer bit than the tap's and is limited to the codes from -63 minus the zero to 63 minus the zero. It therefore reaches both rails of the port for any zero, as it did before the zero, and never winds up past a rail, where the threshold at the port no longer moves and its decisions carry no information (`doc/notes/sslms-threshold-reach-with-zero.md`). The search's trial codes run from -63 to +63 from the zero, so with a zero z the edge search reaches |z| codes less at one rail of the port than the port allows. On seed maple at ss_cold (zero -16) the search reaches 126 mV above the slicer's zero, where the port would allow 157 mV, both at 2 mV a code. The LMS threshold, and the edge that the search reports in EYEMARGIN, are therefore measured from the error slicer's own zero. An override from OVRTHR reaches the port as written, so a host places the threshold absolutely and adds ERRZERO itself where it wants a code from the slicer's zero. During the zero pass the port carries the trial code unless OVREN bit 5 is set.
 
 The 8 words of settling after a threshold change must cover the logic and the analog path. The new code is at `err_thr_o` one word after the change, and the first error bit that is counted was captured by the 1 GHz stage one word before the dwell begins. That leaves 6 words (12 ns), less the demux's own delay, for the threshold ladder to settle to half a code after a step of up to 32 codes. The count is the parameter `DwellSettleWords` of `rx_ctrl`.
 
-**LMS and search.** On every error sample whose data bit is 1, the threshold moves up when errq is 1 and down when it is 0, and the total first post-cursor weight moves by the sign of errq times the previous bit. Both accumulators step 1/64 of a code and saturate at plus and minus 63, the threshold within the limits that its zero sets. The total weight is split between the taps by the share in eighths: the IIR tap takes share/8 of it, rounded, and the DT tap the rest, both with the sign of the total. The search sets each point, lets the LMS adapt (8192 words at the first point, 1024 after), freezes it, and bisects the threshold in 7 dwells of 64 words for the highest threshold that no +1 sample falls below. It visits a coarse grid of shares 1, 4 and 7 by tau codes 1, 5, 9 and 13, then the eight points around the best at share plus or minus 1 and tau plus or minus 2, then tau plus or minus 1 around the new best, skipping points off the grid. It ends at the best point with the LMS adapting for 1024 more words, and keeps adapting in run while bit 2 of CTRL is set. The whole search takes 41831 words (84 us).
+**LMS and search.** On every error sample whose data bit is 1, the threshold moves up when errq is 1 and down when it is 0, and the total first post-cursor weight moves by the sign of errq times the previous bit. Both accumulators step 1/64 of a code. The total weight saturates at plus and minus 63 and the threshold where its sum with the error slicer zero does. The total weight is split between the taps by the share in eighths: the IIR tap takes share/8 of it, rounded, and the DT tap the rest, both with the sign of the total. The search sets each point, lets the LMS adapt (8192 words at the first point, 1024 after), freezes it, and bisects the threshold in 7 dwells of 64 words for the highest threshold that no +1 sample falls below. It visits a coarse grid of shares 1, 4 and 7 by tau codes 1, 5, 9 and 13, then the eight points around the best at share plus or minus 1 and tau plus or minus 2, then tau plus or minus 1 around the new best, skipping points off the grid. It ends at the best point with the LMS adapting for 1024 more words, and keeps adapting in run while bit 2 of CTRL is set. The whole search takes 41831 words (84 us).
 
 **PRBS.** The generator and checker use x^7 + x^6 + 1 or x^31 + x^28 + 1, 16 bits a word, first bit in bit 0. The checker predicts each bit from the received bits until 4 words in a row match, then runs its own register, so every bit error is counted once. A word with 4 or more errors drops it back to seeking.
 
@@ -127,36 +127,36 @@ Note that the edge in EYEMARGIN is two's complement while ERRTHR and OVRTHR are 
 
 ## Verification
 
-`make rtl-lint` runs Verilator 5.046 lint with `-Wall` over `rtl/`, which is clean with no waiver, and Yosys 0.69 (`read_slang`, then `synth -top rx_ctrl`), which maps `rx_ctrl` to 7561 generic cells, 1348 of them flops. `make logic` runs `bench/logic/logic.sh`, which is also the `logic` bench of `signoff/rx_lane.toml`. It lints, runs the reset test in Icarus, builds every testbench into one Verilator binary, runs each again in Icarus except `tb_bringup` (600 us of `rx_ctrl` take minutes there), then runs the closed-loop bench, and prints `unknown_outputs`, `module_failures`, `closed_loop_failures` and `failures`, the sum of the last two. A tool or build that fails, or a testbench that prints no summary, makes it exit non-zero. The closed-loop bench is built by `make model`, and the script stops when it is missing.
+`make rtl-lint` runs Verilator 5.046 lint with `-Wall` over `rtl/`, which is clean with no waiver, and Yosys 0.69 (`read_slang`, then `synth -top rx_ctrl`), which maps `rx_ctrl` to 7991 generic cells, 1388 of them flops. `make logic` runs `bench/logic/logic.sh`, which is also the `logic` bench of `signoff/rx_lane.toml`. It lints, runs the reset test in Icarus, builds every testbench into one Verilator binary, runs each again in Icarus except `tb_bringup` (600 us of `rx_ctrl` take minutes there), then runs the closed-loop bench, and prints `unknown_outputs`, `module_failures`, `closed_loop_failures` and `failures`, the sum of the last two. A tool or build that fails, or a testbench that prints no summary, makes it exit non-zero. The closed-loop bench is built by `make model`, and the script stops when it is missing.
 
 | Testbench | Checks | Stimulus |
 |---|---|---|
 | `tb_reset` | Every output bit of `rx_ctrl`, `reg_rdata_o` at all 64 addresses, sampled on every recovered-clock edge from reset through 12 us of bias | Clocks running, demux words from an LFSR |
 | `tb_freq_acq` | 51: band steps of 3.0% and 3.6%, VCO starting in band 0 or 31, reference at plus and minus 200 ppm, 4 GHz 0.3% past the midpoint of bands 15 and 16 and near either end, each ending on the nearer band within 700 ppm inside the worst count. A band with half the fine range moves to the next band. A 7% band gap ends in a flagged failure inside the worst count | Counter model of the VCO |
-| `tb_offset_cal` | 17: trims within 3 mV at zero weight, residual within 3.5 mV at IIR weights 0, 21, 42 and 63 of each sign with a 9 mV IIR pair offset, offsets of -75 and +80 mV flagged as saturated on exactly those slicers, both inside the worst count | Slicer model with 1 mV noise and 20 words of code latency |
+| `tb_offset_cal` | 21: trims within 3 mV at zero weight, residual within 3.5 mV at IIR weights 0, 21, 42 and 63 of each sign with a 9 mV IIR pair offset, offsets of -75 and +80 mV flagged as saturated on exactly those slicers, both inside the worst count. Error slicer zero within 3 mV of trip points of +31.3 and -20 mV, and saturated at -63 and +63 for +140 and -140 mV, flagged without a calibration failure | Slicer model with 1 mV noise and 20 words of trim latency, error slicer model with the same noise and 6 words of threshold latency |
 | `tb_cdr_int` | 13: gear switch at 512 words, lock, mean fine code within 0.35 of the offset and phase held at plus and minus 200 ppm, clamp of code and accumulator at both rails, no vote on 1010, every transition voted on 0011 | Bang-bang phase model with the CP steps of each gear |
 | `tb_seq` | 27: bring-up to run, chg and cal only in their states, every time-out at its count with its code and a restart, lock cleared and acquisition restarted when votes stop in run and when fine is held at a rail, a short visit to a rail tolerated, relock, clear and disable | Engine model with set delays |
 | `tb_prbs` | 9: both generators against a serial model, PRBS7 period, checker sync, 37 and 53 injected errors counted exactly, clear, loss and regain of sync | Serial PRBS model |
-| `tb_eq_search` | 8: LMS on the DT tap alone, threshold on the +1 level, clamp at 63, search inside 60% of its time-out, chosen point within 4 mV of the best of the whole 9 by 16 grid, measured edge against the model | Channel of 100 mV with a 30 mV first post-cursor and a 12 mV tail of 2 UI |
-| `tb_rx_ctrl` | 15: register reset values, every override at the ports and in read-back, release, PRBS7 through the demux bit order, injected errors in PRBSERR, generator on `word_o` | Register writes, PRBS7 in demux order |
-| `tb_bringup` | 13: power-on to run at plus and minus 200 ppm inside 200 us with no failure, lock held and PRBS7 clean for 20 us, a quiet host clearing the lock flag and restarting acquisition, relock, and an edge slicer offset of -80 mV flagged in every pass | Behavioural VCO with 3.6% band steps driving both clocks, bang-bang phase model with bit slips, slicer trip points and trims, the channel of `tb_eq_search` at the error slicer |
+| `tb_eq_search` | 15: LMS on the DT tap alone, threshold on the +1 level, clamp at 63, search inside 60% of its time-out, chosen point within 4 mV of the best of the whole 9 by 16 grid, measured edge against the model. With an error slicer at -20 mV and a zero of +10, the port at the LMS code plus 10 and the LMS still on the level. With a zero of +20 and the level out of reach, the port held at +63 and the LMS at 43 with no wind-up. With a zero of -20, a slicer at +40 mV and a 140 mV level, the LMS at 70 and the port at 50. Forced codes plus the zero saturated at -63 and +63 | Channel of 100 mV with a 30 mV first post-cursor and a 12 mV tail of 2 UI |
+| `tb_rx_ctrl` | 16: register reset values, ERRZERO included, every override at the ports and in read-back, release, PRBS7 through the demux bit order, injected errors in PRBSERR, generator on `word_o` | Register writes, PRBS7 in demux order |
+| `tb_bringup` | 19: power-on to run at plus and minus 200 ppm inside 200 us with no failure, the error slicer zero within 3 mV of trip points of +25 and -17 mV and the threshold less the zero on the +1 level, lock held and PRBS7 clean for 20 us, a threshold override applied raw, a quiet host clearing the lock flag and restarting acquisition, relock, and an edge slicer offset of -80 mV flagged in every pass with an error slicer at -140 mV reading ERRZERO 0x013f | Behavioural VCO with 3.6% band steps driving both clocks, bang-bang phase model with bit slips, slicer trip points and trims, the channel of `tb_eq_search` at the error slicer |
 
-The run of `signoff sim signoff/rx_lane.toml logic --corner tt` on commit d90cd28 printed `unknown_outputs = 0` and `module_failures = 0` over 293 checks. In `tb_bringup` the lane locked in 133.2 us at +200 ppm and 134.2 us at -200 ppm, on band 14 with fine 193 and 191, and the quiet host cleared the lock flag after 4.6 us. These figures come from behavioural SystemVerilog blocks, not from the model or the schematic.
+The recorded run of `signoff sim signoff/rx_lane.toml logic --corner tt` (`doc/runs/logic_tt.txt`, commit d29e17d) printed `unknown_outputs = 0` and `module_failures = 0` over 321 checks. In `tb_bringup` the lane locked in 134.3 us at +200 ppm and 135.3 us at -200 ppm, on band 14 with fine 192 and 190, and the quiet host cleared the lock flag after 4.4 us. The error slicer zero was -13 for +25 mV and +8 for -17 mV. These figures come from behavioural SystemVerilog blocks, not from the model or the schematic.
 
 ## Closed-loop bench
 
-`bench/logic/closed_loop_bench.cpp` runs the Verilated `rx_ctrl` (built with `ErrSlot` = 2 and its assertions on) inside the link model, from supply-good with the pad common mode at 0 V, on the shipped parameters and time-outs. The lane is made from stated equations (`model/lib/synthetic.cpp`), because the bench runs at no corner: a one-pole front end with a 100 mV main cursor and a 32 mV first post-cursor, taps that settle in 20 ps, an IIR tail per tau code, 32 bands in geometric steps with a 6% fine range, the charge-pump steps of the design (about 1/64 and 1/256 UI a vote), 1 mV rms of slicer noise and slicer trip points of +4, -9, -12, +6 and +3 mV. Every case has a fixed seed, and its limits are counts or times.
+`bench/logic/closed_loop_bench.cpp` runs the Verilated `rx_ctrl` (built with `ErrSlot` = 2 and its assertions on) inside the link model, from supply-good with the pad common mode at 0 V, on the shipped parameters and time-outs. The lane is made from stated equations (`model/lib/synthetic.cpp`), because the bench runs at no corner: a one-pole front end with a 100 mV main cursor and a 32 mV first post-cursor, taps that settle in 20 ps, an IIR tail per tau code, 32 bands in geometric steps with a 6% fine range, the charge-pump steps of the design (about 1/64 and 1/256 UI a vote), 1 mV rms of slicer noise and slicer trip points of +4, -9, -12, +6 and +3 mV. The error slicer's trip point is moved to +31.3 mV (the largest of the mismatch table, seed maple) in the quiet-host case and to -20 mV in the whole bring-up. Every case has a fixed seed, and its limits are counts or times.
 
 | Case | Checks |
 |---|---|
 | Band steps of 3.0% and 3.6%, VCO starting in band 0 or 31 with 4 GHz 0.3% above band 29 or band 2, data at +200 and -200 ppm (8 runs) | Each reaches CDR lock (the adapt state) with no failure and inside the bias time-out, on the nearer band, with the fine code more than 8 codes from either rail. 32 checks |
 | Calibration that cannot succeed: edge90 trip point at -80 mV, beyond the trim range | Two failures flagged, both code 4 from calibration, the first within the calibration time-out of entering it, and lock never set |
-| Host that stops sending at 170 us, after lock with 3.0% band steps at +200 ppm | Lock flag cleared within two monitor windows, failure code 7, acquisition restarted in the bias state |
-| Whole bring-up at -200 ppm | Lock inside 200 us, and the search inside 60% of its 173.5 us time-out |
+| Host that stops sending at 170 us, after lock with 3.0% band steps at +200 ppm, error slicer at +31.3 mV | At lock, the zero within 3 mV of the trip point and not saturated, the threshold less the zero between 40 and 60 codes and a positive eye edge. Lock flag cleared within two monitor windows, failure code 7, acquisition restarted in the bias state |
+| Whole bring-up at -200 ppm, error slicer at -20 mV | Lock inside 200 us, and the search inside 60% of its 173.5 us time-out. At lock, the same error slicer checks as in the quiet-host case |
 | Fine code held at a rail: after lock the ring drifts 3% slow at 100 ppm/us | The lock monitor flags code 8 with fine within 8 codes of the rail, the lock flag clears at the failure, and the lane relocks within 200 us of it |
 
 Note that a step of the ring's frequency of 5% in one go does not drive the fine code to a rail. The bang-bang loop then slips cycles with its votes balanced, so the integral path does not move, the monitor still sees qualified transitions and the lock flag stays set. A drift as slow as the integral path can follow does reach the rail, which is what the case uses.
 
-The run of `bash bench/logic/logic.sh` on commit 4f94465 printed `unknown_outputs = 0`, `module_failures = 0` over 293 checks, `closed_loop_failures = 0` over 46 checks and `failures = 0`. It took 2 min 21 s of CPU, of which the closed loop took 37.8 s. An earlier run on commit 656a9a0, with the same result, took 3 min 46 s on a busier machine, so the 3 CPU minutes planned for the bench hold only on a lightly loaded machine. In the run on 4f94465 every band case reached CDR lock between 49.5 and 50.5 us with the fine code between 140 and 143, calibration beyond the trim range was flagged 4.66 us after entering it, the quiet host cleared the lock flag 6.20 us after the last bit, and the whole bring-up locked at 125.0 us with the search taking 74.6 us. The drift reached the rail and was flagged at 275.8 us with fine 250, and the lane relocked 124.0 us later. These are figures of the logic on a model lane made from equations, not of the schematic.
+The recorded run (`doc/runs/logic_tt.txt`, commit d29e17d) printed `unknown_outputs = 0`, `module_failures = 0` over 321 checks, `closed_loop_failures = 0` over 50 checks and `failures = 0`. It took 190.0 CPU s, of which the closed loop took 28.0 s, so the bench is over the 3 CPU minutes planned for it. The error slicer cases added about 13 CPU s of Icarus, measured one after the other on the same machine. `tb_offset_cal` went from 4.8 to 14.8 s, because it now calibrates four times, and `tb_eq_search` from 12.5 to 15.9 s. Every band case reached CDR lock between 50.6 and 52.1 us with the fine code between 140 and 143, and calibration beyond the trim range was flagged 5.76 us after entering it. With the error slicer at +31.3 mV the zero was -16 codes (0.7 mV left), the threshold 29 and the eye edge 43. At -20 mV the zero was +9 (2.0 mV left), the threshold 55 and the eye edge 43, so the search measured the same edge from the slicer's own zero at both offsets. The quiet host cleared the lock flag 7.32 us after the last bit, and the whole bring-up locked at 126.7 us with the search taking 74.6 us. The drift reached the rail and was flagged at 275.7 us with fine 250, and the lane relocked 125.1 us later. These are figures of the logic on a model lane made from equations, not of the schematic.
 
 The bench found one fault in the logic: at -200 ppm the frequency search ended about 16 codes off the ring's own code and every lock state timed out, because the charge pump stayed in the acquisition gear during the count. `doc/notes/cdr-gear-during-acquisition.md` gives the cause and the fix in `cdr_int`. The behavioural `tb_bringup` could not show it, because its phase model has no proportional pull on the VCO's count.
