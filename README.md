@@ -170,7 +170,7 @@ The link model is characterised by transistor decks at each corner and then runs
 
 The records are `doc/runs/model_CORNER.txt`, all on commit 9a8db08, the product with the tail-free `clkbuf` and the demux with local complements. They ran at the same time as the lane records, and the two benches share the four characterisation decks that both need (`doc/model.md`). At tt and ss_cold the lane bench ran those decks and the model bench copied them, so its CPU figure there holds only the 6 dB front end and the closed loop. At ss_hot and ff_cold it ran them itself, and its 370 and 378 CPU s are the bench's cost alone, on a machine loaded with 8 to 12 jobs. Every closed-loop run had no bit error in its compared bits and no restart. Starting bands 0 and 31 give the same lock time, because `rx_ctrl` starts its band search from band 16 after every reset. The codes that the lane runs on come from the lane bench's own closed loop, in the table above.
 
-The logic bench (`doc/runs/logic_tt.txt`) runs the Icarus reset test, the module testbenches in Verilator and Icarus, and the closed loop on a model made from stated equations. On commit 61ae43f it printed 0 unknown outputs after reset, 0 module failures and 0 closed-loop failures, in 222 CPU seconds. `make rtl-lint` maps the logic to about 7 600 generic cells, 1 348 of them flops, in Yosys.
+The logic bench (`doc/runs/logic_tt.txt`) runs the Icarus reset test, the module testbenches in Verilator and Icarus, and the closed loop on a model made from stated equations. On commit 7cf3f59 it printed 0 unknown outputs after reset, 0 module failures and 0 closed-loop failures, in 169 CPU seconds. `make rtl-lint` maps the logic to about 8 000 generic cells, 1 388 of them flops, in Yosys.
 
 ## What is built
 

@@ -197,7 +197,7 @@ To check the link, leave the PRBS checker on (CTRL bit 4) with the far end sendi
 
 ## Results
 
-Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The lane records ran on commit 420b939 and the model records on commit 9a8db08, on the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. The dfe records ran on commit 26c6bad and the VCO records on commits 609a2b6, f4c5676 and 358a7dd, with the same clock buffer and demux, and the demux records ran on commit 889e97b. The slicer and summer records ran on commit 1cab9e2 and the bias records on commit 61ae43f, and the slicer, summer and bias have not changed since. The logic record and the model record on seed maple ran on commit d29e17d and 03cb826, with the error slicer zero in calibration. The summer, dfe, lane and model records carry the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. The lane and model records also hold 0.15 fF on the vote gate outputs of `bbpd` and 0.3 fF on the latch outputs of `err_slicer`, which let the lane run through at ff_cold. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
+Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The lane records ran on commit 420b939 and the model records on commit 9a8db08, on the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. The dfe records ran on commit 26c6bad and the VCO records on commits 609a2b6, f4c5676 and 358a7dd, with the same clock buffer and demux, and the demux records ran on commit 889e97b. The slicer and summer records ran on commit 1cab9e2 and the bias records on commit 61ae43f, and the slicer, summer and bias have not changed since. The logic record and the model record on seed maple ran on commit 7cf3f59, with the error slicer zero in calibration. The summer, dfe, lane and model records carry the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. The lane and model records also hold 0.15 fF on the vote gate outputs of `bbpd` and 0.3 fF on the latch outputs of `err_slicer`, which let the lane run through at ff_cold. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
 
 ### Lane on the schematic
 
@@ -252,7 +252,7 @@ The model bench characterises the blocks on the schematic at its corner and then
 
 No bring-up had a restart, and the lock time was the same from bands 0 and 31 at every corner, because `rx_ctrl` drives band 16 from reset.
 
-The records above ran before calibration searched the error slicer's zero, which adds 1.1 us to every bring-up. Mismatch seed maple puts the error slicer at +31.3 mV, the largest offset of the table. The model bench at ss_cold on that seed, with the zero search, locked at 135.308 us on the 18 dB channel and 126.136 us on the 6 dB channel with no restart, held 400 ppm and 0.8 UIpp and estimated a margin of 85.3 mV (model, `doc/runs/model_ss_cold_maple.txt`, 03cb826). The zero was -16 codes on the 18 dB channel and -17 on the 6 dB channel, and the thresholds at lock 39 and 45, so both channels adapted with the threshold 55 and 62 codes above the slicer's own zero. The search on the 18 dB channel visited every refinement point and took 83.7 us, against 74.6 us in a run of the same seed before the zero search, which ended on a different point. That run is not recorded. Its decks were then shared, so the record's 34.8 CPU s do not include the characterisation.
+The records above ran before calibration searched the error slicer's zero, which adds 1.1 us to every bring-up. Mismatch seed maple puts the error slicer at +31.3 mV, the largest offset of the table. The model bench at ss_cold on that seed, with the zero search, locked at 135.308 us on the 18 dB channel and 126.136 us on the 6 dB channel with no restart, held 400 ppm and 0.8 UIpp and estimated a margin of 85.3 mV (model, `doc/runs/model_ss_cold_maple.txt`, 7cf3f59). The zero was -16 codes on the 18 dB channel and -17 on the 6 dB channel, and the thresholds at lock 39 and 45, so both channels adapted with the threshold 55 and 62 codes above the slicer's own zero. The search on the 18 dB channel visited every refinement point and took 83.7 us, against 74.6 us in a run of the same seed before the zero search, which ended on a different point. That run is not recorded. Its decks were then shared, so the record's 35.6 CPU s do not include the characterisation.
 
 ### Slicer
 
@@ -366,9 +366,9 @@ The logic bench runs the reset test in Icarus, the module testbenches in Verilat
 | Corner | Unknown outputs after reset | Module testbench failures | Closed-loop failures | Record |
 |---|---|---|---|---|
 | Limit | 0 | 0 | 0 | |
-| tt | 0 | 0 | 0 | `doc/runs/logic_tt.txt`, d29e17d |
+| tt | 0 | 0 | 0 | `doc/runs/logic_tt.txt`, 7cf3f59 |
 
-The record does not print the number of checks. Its log, described in [Training logic, Verification](logic.md#verification), counted 321 module checks and 50 closed-loop checks.
+The record does not print the number of checks. Its log, described in [Training logic, Verification](logic.md#verification), counted 323 module checks and 50 closed-loop checks.
 
 ### Wire loads
 
@@ -408,5 +408,5 @@ At ss_hot the re-sized design was also run at 1 and 3 times 0.15 fF. The margin 
 - No row compares the search's chosen share and time constant with the best setting on the model.
 - The VCO drift row covers only the position in the band where 4 GHz falls at each corner. At ss_cold that position leaves only 1.7 fine codes after heating (schematic, `doc/runs/vco_ss_cold.txt`, f4c5676), and no bench prints the room at the worst position in the band yet.
 - At the crossed corners of ff, 125 C and 0.665 V, the fast-charge target sags 15 to 25 mV, so the pads settle 10 to 20 mV off, and the IIR tail's fit error is 6.56% with the passives at 0.8 and 3.49% with them at 1.2, against the project's 3%. With the passives at 1.2 the ring runs, but the VCO bench's window is too short for the slowest bands and prints no band figure.
-- The lane, model, VCO and logic benches, the dfe bench at tt, the clock bench and the model fault rerun take more CPU time than planned for them. Their figures are on the sign-off pending list (`signoff/pending`).
+- The lane, model and VCO benches, the dfe bench at tt, the clock bench and the model fault rerun take more CPU time than planned for them. Their figures are on the sign-off pending list (`signoff/pending`).
 - The eye-margin monitor that sweeps the error threshold in run is not built. EYEMARGIN holds only the search's own result.

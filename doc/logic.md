@@ -78,9 +78,9 @@ Note that the bias state's time-out is longer than the lock-time budget of 200 u
 
 **Error slicer zero.** The error slicer has no trim, and its input pair's offset runs from about -12 to +31 mV over the mismatch table, which is several threshold codes. A fourth pass, at IIR weight 0 with the trims at their zero-weight values, therefore searches the threshold code at which the error slicer gives half ones with the input shorted. The code is searched in 7 steps from 0, in the offset-binary form of the eye search, counting the two error samples of each word over 64 words (128 samples). The trial bit is kept while more than half are ones. The first step settles for 64 words, because the IIR weight has just returned from -63, and every later step settles for `DwellSettleWords` (8 words), the same count that the eye search waits after a threshold change. The code found is the zero, read in ERRZERO. A zero that ends at -63 or +63 sets the saturated bit of ERRZERO but does not fail calibration, because the data path does not depend on it and a restart would find the same zero. The pass adds 560 words (1.1 us) to calibration.
 
-`sslms` adds the zero to every threshold it drives, the LMS threshold and the search's trial codes alike, and saturates the sum at plus and minus 63. The LMS threshold accumulator has one more integer bit than the tap's and is limited to the codes from -63 minus the zero to 63 minus the zero. It therefore reaches both rails of the port for any zero, as it did before the zero, and never winds up past a rail, where the threshold at the port no longer moves and its decisions carry no information (`doc/notes/sslms-threshold-reach-with-zero.md`). The search's trial codes run from -63 to +63 from the zero, so with a zero z the edge search reaches |z| codes less at one rail of the port than the port allows. On seed maple at ss_cold (zero -16) the search reaches 126 mV above the slicer's zero, where the port would allow 157 mV, both at 2 mV a code. The LMS threshold, and the edge that the search reports in EYEMARGIN, are therefore measured from the error slicer's own zero. An override from OVRTHR reaches the port as written, so a host places the threshold absolutely and adds ERRZERO itself where it wants a code from the slicer's zero. During the zero pass the port carries the trial code unless OVREN bit 5 is set.
+`sslms` adds the zero to every threshold it drives, the LMS threshold and the search's trial codes alike, and saturates the sum at plus and minus 63. The LMS threshold, and the edge that the search reports in EYEMARGIN, are therefore measured from the error slicer's own zero. The LMS threshold accumulator has one more integer bit than the tap's and is limited to the codes from -63 minus the zero to 63 minus the zero. It therefore reaches both rails of the port for any zero, as it did before the zero, and never winds up past a rail, where the threshold at the port no longer moves and its decisions carry no information (`doc/notes/sslms-threshold-reach-with-zero.md`). The search's trial codes run from -63 to +63 from the zero, so with a zero z the edge search reaches |z| codes less at one rail of the port than the port allows. On seed maple at ss_cold (zero -16) the search reaches 126 mV above the slicer's zero, where the port would allow 157 mV, both at 2 mV a code. An override from OVRTHR reaches the port as written, so a host places the threshold absolutely and adds ERRZERO itself where it wants a code from the slicer's zero. During the zero pass the port carries the trial code unless OVREN bit 5 is set.
 
-The 8 words of settling after a threshold change must cover the logic and the analog path. The new code is at `err_thr_o` one word after the change, and the first error bit that is counted was captured by the 1 GHz stage one word before the dwell begins. That leaves 6 words (12 ns), less the demux's own delay, for the threshold ladder to settle to half a code after a step of up to 32 codes. The count is the parameter `DwellSettleWords` of `rx_ctrl`.
+The 8 words of settling after a threshold change must cover the logic and the analog path. The new code is at `err_thr_o` one word after the change, and the first error bit that is counted was captured by the 1 GHz stage one word before the dwell begins. That leaves 6 words (12 ns), less the demux's own delay, for the threshold ladder to settle to half a code after a step of up to 32 codes. The first trial of each point of the eye search steps from the LMS threshold to 0, about 50 codes, in the same time. The count is the parameter `DwellSettleWords` of `rx_ctrl`.
 
 **LMS and search.** On every error sample whose data bit is 1, the threshold moves up when errq is 1 and down when it is 0, and the total first post-cursor weight moves by the sign of errq times the previous bit. Both accumulators step 1/64 of a code. The total weight saturates at plus and minus 63 and the threshold where its sum with the error slicer zero does. The total weight is split between the taps by the share in eighths: the IIR tap takes share/8 of it, rounded, and the DT tap the rest, both with the sign of the total. The search sets each point, lets the LMS adapt (8192 words at the first point, 1024 after), freezes it, and bisects the threshold in 7 dwells of 64 words for the highest threshold that no +1 sample falls below. It visits a coarse grid of shares 1, 4 and 7 by tau codes 1, 5, 9 and 13, then the eight points around the best at share plus or minus 1 and tau plus or minus 2, then tau plus or minus 1 around the new best, skipping points off the grid. It ends at the best point with the LMS adapting for 1024 more words, and keeps adapting in run while bit 2 of CTRL is set. The whole search takes 41831 words (84 us).
 
@@ -141,7 +141,7 @@ Note that the edge in EYEMARGIN is two's complement while ERRTHR and OVRTHR are 
 | `tb_rx_ctrl` | 16: register reset values, ERRZERO included, every override at the ports and in read-back, release, PRBS7 through the demux bit order, injected errors in PRBSERR, generator on `word_o` | Register writes, PRBS7 in demux order |
 | `tb_bringup` | 19: power-on to run at plus and minus 200 ppm inside 200 us with no failure, the error slicer zero within 3 mV of trip points of +25 and -17 mV and the threshold less the zero on the +1 level, lock held and PRBS7 clean for 20 us, a threshold override applied raw, a quiet host clearing the lock flag and restarting acquisition, relock, and an edge slicer offset of -80 mV flagged in every pass with an error slicer at -140 mV reading ERRZERO 0x013f | Behavioural VCO with 3.6% band steps driving both clocks, bang-bang phase model with bit slips, slicer trip points and trims, the channel of `tb_eq_search` at the error slicer |
 
-The recorded run of `signoff sim signoff/rx_lane.toml logic --corner tt` (`doc/runs/logic_tt.txt`, commit d29e17d) printed `unknown_outputs = 0` and `module_failures = 0` over 321 checks. In `tb_bringup` the lane locked in 134.3 us at +200 ppm and 135.3 us at -200 ppm, on band 14 with fine 192 and 190, and the quiet host cleared the lock flag after 4.4 us. The error slicer zero was -13 for +25 mV and +8 for -17 mV. These figures come from behavioural SystemVerilog blocks, not from the model or the schematic.
+The recorded run of `signoff sim signoff/rx_lane.toml logic --corner tt` (`doc/runs/logic_tt.txt`, commit 7cf3f59) printed `unknown_outputs = 0` and `module_failures = 0` over 323 checks. In `tb_bringup` the lane locked in 134.3 us at +200 ppm and 135.3 us at -200 ppm, on band 14 with fine 192 and 190, and the quiet host cleared the lock flag after 4.4 us. The error slicer zero was -13 for +25 mV and +8 for -17 mV. These figures come from behavioural SystemVerilog blocks, not from the model or the schematic.
 
 ## Closed-loop bench
 
@@ -157,6 +157,6 @@ The recorded run of `signoff sim signoff/rx_lane.toml logic --corner tt` (`doc/r
 
 Note that a step of the ring's frequency of 5% in one go does not drive the fine code to a rail. The bang-bang loop then slips cycles with its votes balanced, so the integral path does not move, the monitor still sees qualified transitions and the lock flag stays set. A drift as slow as the integral path can follow does reach the rail, which is what the case uses.
 
-The recorded run (`doc/runs/logic_tt.txt`, commit d29e17d) printed `unknown_outputs = 0`, `module_failures = 0` over 321 checks, `closed_loop_failures = 0` over 50 checks and `failures = 0`. It took 190.0 CPU s, of which the closed loop took 28.0 s, so the bench is over the 3 CPU minutes planned for it. The error slicer cases added about 13 CPU s of Icarus, measured one after the other on the same machine. `tb_offset_cal` went from 4.8 to 14.8 s, because it now calibrates four times, and `tb_eq_search` from 12.5 to 15.9 s. Every band case reached CDR lock between 50.6 and 52.1 us with the fine code between 140 and 143, and calibration beyond the trim range was flagged 5.76 us after entering it. With the error slicer at +31.3 mV the zero was -16 codes (0.7 mV left), the threshold 29 and the eye edge 43. At -20 mV the zero was +9 (2.0 mV left), the threshold 55 and the eye edge 43, so the search measured the same edge from the slicer's own zero at both offsets. The quiet host cleared the lock flag 7.32 us after the last bit, and the whole bring-up locked at 126.7 us with the search taking 74.6 us. The drift reached the rail and was flagged at 275.7 us with fine 250, and the lane relocked 125.1 us later. These are figures of the logic on a model lane made from equations, not of the schematic.
+The recorded run (`doc/runs/logic_tt.txt`, commit 7cf3f59) printed `unknown_outputs = 0`, `module_failures = 0` over 323 checks, `closed_loop_failures = 0` over 50 checks and `failures = 0`. It took 168.8 CPU s on 8 loaded cores, of which the closed loop took 23.2 s, inside the 3 CPU minutes planned for the bench. The record before it took 221.9 s on a loaded machine, so the bench is near its plan rather than safely inside it. The error slicer cases add about 11 CPU s of Icarus, measured one after the other on the same machine. `tb_offset_cal` went from 4.6 to 11.8 s, because it now calibrates four times, and `tb_eq_search` from 12.4 to 16.2 s. Every band case reached CDR lock between 50.6 and 52.1 us with the fine code between 140 and 143, and calibration beyond the trim range was flagged 5.76 us after entering it. With the error slicer at +31.3 mV the zero was -16 codes (0.7 mV left), the threshold 29 and the eye edge 43. At -20 mV the zero was +9 (2.0 mV left), the threshold 55 and the eye edge 43, so the search measured the same edge from the slicer's own zero at both offsets. The quiet host cleared the lock flag 7.32 us after the last bit, and the whole bring-up locked at 126.7 us with the search taking 74.6 us. The drift reached the rail and was flagged at 275.7 us with fine 250, and the lane relocked 125.1 us later. These are figures of the logic on a model lane made from equations, not of the schematic.
 
 The bench found one fault in the logic: at -200 ppm the frequency search ended about 16 codes off the ring's own code and every lock state timed out, because the charge pump stayed in the acquisition gear during the count. `doc/notes/cdr-gear-during-acquisition.md` gives the cause and the fix in `cdr_int`. The behavioural `tb_bringup` could not show it, because its phase model has no proportional pull on the VCO's count.

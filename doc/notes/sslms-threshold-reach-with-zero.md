@@ -1,6 +1,6 @@
 # LMS threshold reach cut by the error slicer zero
 
-The first version of the error slicer zero kept the LMS threshold accumulator at its old limits of plus and minus 63 and only saturated its sum with the zero. On mismatch seed maple at ss_cold (model, `doc/runs/model_ss_cold_maple.txt`, commit 03cb826) the zero was -17 on the 6 dB channel and the threshold at lock was 45, so the LMS sat at 62 of its 63. The port could then reach only 63 - 17 = 46, where the threshold without the zero could reach 63. A level 2 mV higher would have clamped the LMS with the port still 17 codes from its rail.
+The first version of the error slicer zero kept the LMS threshold accumulator at its old limits of plus and minus 63 and only saturated its sum with the zero. On mismatch seed maple at ss_cold (model, `doc/runs/model_ss_cold_maple.txt`, first recorded on commit 03cb826 and again on 7cf3f59 with the same codes) the zero was -17 on the 6 dB channel and the threshold at lock was 45, so the LMS sat at 62 of its 63. The port could then reach only 63 - 17 = 46, where the threshold without the zero could reach 63. A level 2 mV higher would have clamped the LMS with the port still 17 codes from its rail.
 
 ## Cause
 
