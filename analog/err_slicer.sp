@@ -12,8 +12,8 @@ Nin_p dip in_p tl vss nmos_lvt l=20n nfin=4 delvtrand={-dvt/2}
 Nin_n din in_n tl vss nmos_lvt l=20n nfin=4 delvtrand={dvt/2}
 
 * threshold pair
-* as wide as the input pair, so 2.44 mV of gate difference a code moves the threshold
-* 1.97 mV and code 63 lands within 2% of a straight line
+* as wide as the input pair, so 3.45 mV of gate difference a code moves the threshold
+* about 3.3 mV at tt and code 63 lands within 0.3 LSB of a straight line
 Nthr_p dip gtp tl vss nmos_lvt l=20n nfin=4
 Nthr_n din gtn tl vss nmos_lvt l=20n nfin=4
 
@@ -83,102 +83,146 @@ Npb51 b5 b5b vdd vdd pmos_lvt l=20n nfin=1
 Nb51 b5 b5b vss vss nmos_lvt l=20n nfin=1
 
 * steer each bit by sign
-* The n ladder takes the code and the p ladder its complement plus one LSB, so the
-* two gates sit at 64+k and 64-k and the threshold is zero at either sign of k = 0.
-Nmp0a lp0 sb b0b vss nmos_lvt l=20n nfin=1
-Npmp0a lp0 s b0b vdd pmos_lvt l=20n nfin=1
-Nmp0b lp0 s b0 vss nmos_lvt l=20n nfin=1
-Npmp0b lp0 sb b0 vdd pmos_lvt l=20n nfin=1
-Nmn0a ln0 sb b0 vss nmos_lvt l=20n nfin=1
-Npmn0a ln0 s b0 vdd pmos_lvt l=20n nfin=1
-Nmn0b ln0 s b0b vss nmos_lvt l=20n nfin=1
-Npmn0b ln0 sb b0b vdd pmos_lvt l=20n nfin=1
-Nmp1a lp1 sb b1b vss nmos_lvt l=20n nfin=1
-Npmp1a lp1 s b1b vdd pmos_lvt l=20n nfin=1
-Nmp1b lp1 s b1 vss nmos_lvt l=20n nfin=1
-Npmp1b lp1 sb b1 vdd pmos_lvt l=20n nfin=1
-Nmn1a ln1 sb b1 vss nmos_lvt l=20n nfin=1
-Npmn1a ln1 s b1 vdd pmos_lvt l=20n nfin=1
-Nmn1b ln1 s b1b vss nmos_lvt l=20n nfin=1
-Npmn1b ln1 sb b1b vdd pmos_lvt l=20n nfin=1
-Nmp2a lp2 sb b2b vss nmos_lvt l=20n nfin=1
-Npmp2a lp2 s b2b vdd pmos_lvt l=20n nfin=1
-Nmp2b lp2 s b2 vss nmos_lvt l=20n nfin=1
-Npmp2b lp2 sb b2 vdd pmos_lvt l=20n nfin=1
-Nmn2a ln2 sb b2 vss nmos_lvt l=20n nfin=1
-Npmn2a ln2 s b2 vdd pmos_lvt l=20n nfin=1
-Nmn2b ln2 s b2b vss nmos_lvt l=20n nfin=1
-Npmn2b ln2 sb b2b vdd pmos_lvt l=20n nfin=1
-Nmp3a lp3 sb b3b vss nmos_lvt l=20n nfin=1
-Npmp3a lp3 s b3b vdd pmos_lvt l=20n nfin=1
-Nmp3b lp3 s b3 vss nmos_lvt l=20n nfin=1
-Npmp3b lp3 sb b3 vdd pmos_lvt l=20n nfin=1
-Nmn3a ln3 sb b3 vss nmos_lvt l=20n nfin=1
-Npmn3a ln3 s b3 vdd pmos_lvt l=20n nfin=1
-Nmn3b ln3 s b3b vss nmos_lvt l=20n nfin=1
-Npmn3b ln3 sb b3b vdd pmos_lvt l=20n nfin=1
-Nmp4a lp4 sb b4b vss nmos_lvt l=20n nfin=1
-Npmp4a lp4 s b4b vdd pmos_lvt l=20n nfin=1
-Nmp4b lp4 s b4 vss nmos_lvt l=20n nfin=1
-Npmp4b lp4 sb b4 vdd pmos_lvt l=20n nfin=1
-Nmn4a ln4 sb b4 vss nmos_lvt l=20n nfin=1
-Npmn4a ln4 s b4 vdd pmos_lvt l=20n nfin=1
-Nmn4b ln4 s b4b vss nmos_lvt l=20n nfin=1
-Npmn4b ln4 sb b4b vdd pmos_lvt l=20n nfin=1
-Nmp5a lp5 sb b5b vss nmos_lvt l=20n nfin=1
-Npmp5a lp5 s b5b vdd pmos_lvt l=20n nfin=1
-Nmp5b lp5 s b5 vss nmos_lvt l=20n nfin=1
-Npmp5b lp5 sb b5 vdd pmos_lvt l=20n nfin=1
-Nmn5a ln5 sb b5 vss nmos_lvt l=20n nfin=1
-Npmn5a ln5 s b5 vdd pmos_lvt l=20n nfin=1
-Nmn5b ln5 s b5b vss nmos_lvt l=20n nfin=1
-Npmn5b ln5 sb b5b vdd pmos_lvt l=20n nfin=1
+* up_k and un_k feed the inverting leg drivers, so up_k is the code bit when the sign is
+* positive and its complement when negative, and un_k the opposite. The n ladder then takes
+* the code and the p ladder its complement plus one LSB, so the two gates sit at 64+k and
+* 64-k and the threshold is zero at either sign of k = 0.
+Nmp0a up0 sb b0 vss nmos_lvt l=20n nfin=1
+Npmp0a up0 s b0 vdd pmos_lvt l=20n nfin=1
+Nmp0b up0 s b0b vss nmos_lvt l=20n nfin=1
+Npmp0b up0 sb b0b vdd pmos_lvt l=20n nfin=1
+Nmn0a un0 sb b0b vss nmos_lvt l=20n nfin=1
+Npmn0a un0 s b0b vdd pmos_lvt l=20n nfin=1
+Nmn0b un0 s b0 vss nmos_lvt l=20n nfin=1
+Npmn0b un0 sb b0 vdd pmos_lvt l=20n nfin=1
+Nmp1a up1 sb b1 vss nmos_lvt l=20n nfin=1
+Npmp1a up1 s b1 vdd pmos_lvt l=20n nfin=1
+Nmp1b up1 s b1b vss nmos_lvt l=20n nfin=1
+Npmp1b up1 sb b1b vdd pmos_lvt l=20n nfin=1
+Nmn1a un1 sb b1b vss nmos_lvt l=20n nfin=1
+Npmn1a un1 s b1b vdd pmos_lvt l=20n nfin=1
+Nmn1b un1 s b1 vss nmos_lvt l=20n nfin=1
+Npmn1b un1 sb b1 vdd pmos_lvt l=20n nfin=1
+Nmp2a up2 sb b2 vss nmos_lvt l=20n nfin=1
+Npmp2a up2 s b2 vdd pmos_lvt l=20n nfin=1
+Nmp2b up2 s b2b vss nmos_lvt l=20n nfin=1
+Npmp2b up2 sb b2b vdd pmos_lvt l=20n nfin=1
+Nmn2a un2 sb b2b vss nmos_lvt l=20n nfin=1
+Npmn2a un2 s b2b vdd pmos_lvt l=20n nfin=1
+Nmn2b un2 s b2 vss nmos_lvt l=20n nfin=1
+Npmn2b un2 sb b2 vdd pmos_lvt l=20n nfin=1
+Nmp3a up3 sb b3 vss nmos_lvt l=20n nfin=1
+Npmp3a up3 s b3 vdd pmos_lvt l=20n nfin=1
+Nmp3b up3 s b3b vss nmos_lvt l=20n nfin=1
+Npmp3b up3 sb b3b vdd pmos_lvt l=20n nfin=1
+Nmn3a un3 sb b3b vss nmos_lvt l=20n nfin=1
+Npmn3a un3 s b3b vdd pmos_lvt l=20n nfin=1
+Nmn3b un3 s b3 vss nmos_lvt l=20n nfin=1
+Npmn3b un3 sb b3 vdd pmos_lvt l=20n nfin=1
+Nmp4a up4 sb b4 vss nmos_lvt l=20n nfin=1
+Npmp4a up4 s b4 vdd pmos_lvt l=20n nfin=1
+Nmp4b up4 s b4b vss nmos_lvt l=20n nfin=1
+Npmp4b up4 sb b4b vdd pmos_lvt l=20n nfin=1
+Nmn4a un4 sb b4b vss nmos_lvt l=20n nfin=1
+Npmn4a un4 s b4b vdd pmos_lvt l=20n nfin=1
+Nmn4b un4 s b4 vss nmos_lvt l=20n nfin=1
+Npmn4b un4 sb b4 vdd pmos_lvt l=20n nfin=1
+Nmp5a up5 sb b5 vss nmos_lvt l=20n nfin=1
+Npmp5a up5 s b5 vdd pmos_lvt l=20n nfin=1
+Nmp5b up5 s b5b vss nmos_lvt l=20n nfin=1
+Npmp5b up5 sb b5b vdd pmos_lvt l=20n nfin=1
+Nmn5a un5 sb b5b vss nmos_lvt l=20n nfin=1
+Npmn5a un5 s b5b vdd pmos_lvt l=20n nfin=1
+Nmn5b un5 s b5 vss nmos_lvt l=20n nfin=1
+Npmn5b un5 sb b5 vdd pmos_lvt l=20n nfin=1
+
+* drive every ladder leg from its own inverter
+* Every leg, the end legs included, sees one driver of the same size, so the ladder stays
+* binary. 3/4 fins give about 1.8 kOhm at tt, 1.5% of a series resistor, and half of that is
+* added to each series resistor. Drivers shared with the sign and end legs moved the LSB by a
+* quarter, because their drop changed with the code.
+Ndpt lpt s vss vss nmos_lvt l=20n nfin=3
+Npdpt lpt s vdd vdd pmos_lvt l=20n nfin=4
+Ndp0 lp0 up0 vss vss nmos_lvt l=20n nfin=3
+Npdp0 lp0 up0 vdd vdd pmos_lvt l=20n nfin=4
+Ndp1 lp1 up1 vss vss nmos_lvt l=20n nfin=3
+Npdp1 lp1 up1 vdd vdd pmos_lvt l=20n nfin=4
+Ndp2 lp2 up2 vss vss nmos_lvt l=20n nfin=3
+Npdp2 lp2 up2 vdd vdd pmos_lvt l=20n nfin=4
+Ndp3 lp3 up3 vss vss nmos_lvt l=20n nfin=3
+Npdp3 lp3 up3 vdd vdd pmos_lvt l=20n nfin=4
+Ndp4 lp4 up4 vss vss nmos_lvt l=20n nfin=3
+Npdp4 lp4 up4 vdd vdd pmos_lvt l=20n nfin=4
+Ndp5 lp5 up5 vss vss nmos_lvt l=20n nfin=3
+Npdp5 lp5 up5 vdd vdd pmos_lvt l=20n nfin=4
+Ndp6 lp6 sb vss vss nmos_lvt l=20n nfin=3
+Npdp6 lp6 sb vdd vdd pmos_lvt l=20n nfin=4
+Ndnt lnt sb vss vss nmos_lvt l=20n nfin=3
+Npdnt lnt sb vdd vdd pmos_lvt l=20n nfin=4
+Ndn0 ln0 un0 vss vss nmos_lvt l=20n nfin=3
+Npdn0 ln0 un0 vdd vdd pmos_lvt l=20n nfin=4
+Ndn1 ln1 un1 vss vss nmos_lvt l=20n nfin=3
+Npdn1 ln1 un1 vdd vdd pmos_lvt l=20n nfin=4
+Ndn2 ln2 un2 vss vss nmos_lvt l=20n nfin=3
+Npdn2 ln2 un2 vdd vdd pmos_lvt l=20n nfin=4
+Ndn3 ln3 un3 vss vss nmos_lvt l=20n nfin=3
+Npdn3 ln3 un3 vdd vdd pmos_lvt l=20n nfin=4
+Ndn4 ln4 un4 vss vss nmos_lvt l=20n nfin=3
+Npdn4 ln4 un4 vdd vdd pmos_lvt l=20n nfin=4
+Ndn5 ln5 un5 vss vss nmos_lvt l=20n nfin=3
+Npdn5 ln5 un5 vdd vdd pmos_lvt l=20n nfin=4
+Ndn6 ln6 s vss vss nmos_lvt l=20n nfin=3
+Npdn6 ln6 s vdd vdd pmos_lvt l=20n nfin=4
 
 * p ladder, R-2R
-* 200k and 400k keep the 1-fin switches near 1% of a branch
-Rpt sb rp0 {400k*rscale}
-Rp0 lp0 rp0 {400k*rscale}
-Rp01 rp0 rp1 {200k*rscale}
-Rp1 lp1 rp1 {400k*rscale}
-Rp12 rp1 rp2 {200k*rscale}
-Rp2 lp2 rp2 {400k*rscale}
-Rp23 rp2 rp3 {200k*rscale}
-Rp3 lp3 rp3 {400k*rscale}
-Rp34 rp3 rp4 {200k*rscale}
-Rp4 lp4 rp4 {400k*rscale}
-Rp45 rp4 rp5 {200k*rscale}
-Rp5 lp5 rp5 {400k*rscale}
-Rp56 rp5 rp6 {200k*rscale}
-Rp6 s rp6 {400k*rscale}
+* 115k and 230k give each gate 36 kOhm with the pull-up and the common-mode feed, so it
+* settles in about 0.8 ns at tt against 3.6 ns with a 400k ladder
+Rpt lpt rp0 {230k*rscale}
+Rp0 lp0 rp0 {230k*rscale}
+Rp01 rp0 rp1 {115.9k*rscale}
+Rp1 lp1 rp1 {230k*rscale}
+Rp12 rp1 rp2 {115.9k*rscale}
+Rp2 lp2 rp2 {230k*rscale}
+Rp23 rp2 rp3 {115.9k*rscale}
+Rp3 lp3 rp3 {230k*rscale}
+Rp34 rp3 rp4 {115.9k*rscale}
+Rp4 lp4 rp4 {230k*rscale}
+Rp45 rp4 rp5 {115.9k*rscale}
+Rp5 lp5 rp5 {230k*rscale}
+Rp56 rp5 gtp {115.9k*rscale}
+Rp6 lp6 gtp {230k*rscale}
 
 * n ladder, R-2R
-Rnt s rn0 {400k*rscale}
-Rn0 ln0 rn0 {400k*rscale}
-Rn01 rn0 rn1 {200k*rscale}
-Rn1 ln1 rn1 {400k*rscale}
-Rn12 rn1 rn2 {200k*rscale}
-Rn2 ln2 rn2 {400k*rscale}
-Rn23 rn2 rn3 {200k*rscale}
-Rn3 ln3 rn3 {400k*rscale}
-Rn34 rn3 rn4 {200k*rscale}
-Rn4 ln4 rn4 {400k*rscale}
-Rn45 rn4 rn5 {200k*rscale}
-Rn5 ln5 rn5 {400k*rscale}
-Rn56 rn5 rn6 {200k*rscale}
-Rn6 sb rn6 {400k*rscale}
+Rnt lnt rn0 {230k*rscale}
+Rn0 ln0 rn0 {230k*rscale}
+Rn01 rn0 rn1 {115.9k*rscale}
+Rn1 ln1 rn1 {230k*rscale}
+Rn12 rn1 rn2 {115.9k*rscale}
+Rn2 ln2 rn2 {230k*rscale}
+Rn23 rn2 rn3 {115.9k*rscale}
+Rn3 ln3 rn3 {230k*rscale}
+Rn34 rn3 rn4 {115.9k*rscale}
+Rn4 ln4 rn4 {230k*rscale}
+Rn45 rn4 rn5 {115.9k*rscale}
+Rn5 ln5 rn5 {230k*rscale}
+Rn56 rn5 gtn {115.9k*rscale}
+Rn6 ln6 gtn {230k*rscale}
 
-* scale the threshold and add the input common mode
+* add the input common mode
 * The threshold gates follow the input common mode, as in the data slicer, so the
-* threshold pair keeps its gm ratio to the input pair.
-* 600k against two 460k passes 0.223 of the ladder, 2.44 mV a code at the gates
+* threshold pair keeps its gm ratio to the input pair. The ladder centres on vdd/2, and the
+* 174k pull-up lifts each gate back near the summer's common mode (0.68 to 0.72 vdd over the
+* corners). With the gates 50 mV under the input pair, a code moved the threshold half as far.
+* The ladder's 116k against 174k and two 154k passes 0.315 of it, 3.45 mV a code at the gates.
+* in_p and in_n see 77k each, so the summer loses 0.2% of its swing.
 * 20 fF holds each gate against kickback through its pair
-Rap rp6 gtp {600k*rscale}
-Rbpp in_p gtp {460k*rscale}
-Rbpn in_n gtp {460k*rscale}
+Rup_p vdd gtp {174k*rscale}
+Rbpp in_p gtp {154k*rscale}
+Rbpn in_n gtp {154k*rscale}
 Cgp gtp vss {20f*cscale}
-Ran rn6 gtn {600k*rscale}
-Rbnp in_p gtn {460k*rscale}
-Rbnn in_n gtn {460k*rscale}
+Rup_n vdd gtn {174k*rscale}
+Rbnp in_p gtn {154k*rscale}
+Rbnn in_n gtn {154k*rscale}
 Cgn gtn vss {20f*cscale}
 
 * wire load
@@ -212,31 +256,45 @@ Cw_b4 b4 vss {0.15f*cscale}
 Cw_b4b b4b vss {0.15f*cscale}
 Cw_b5 b5 vss {0.15f*cscale}
 Cw_b5b b5b vss {0.15f*cscale}
+Cw_up0 up0 vss {0.15f*cscale}
+Cw_up1 up1 vss {0.15f*cscale}
+Cw_up2 up2 vss {0.15f*cscale}
+Cw_up3 up3 vss {0.15f*cscale}
+Cw_up4 up4 vss {0.15f*cscale}
+Cw_up5 up5 vss {0.15f*cscale}
+Cw_lpt lpt vss {0.15f*cscale}
 Cw_lp0 lp0 vss {0.15f*cscale}
 Cw_lp1 lp1 vss {0.15f*cscale}
 Cw_lp2 lp2 vss {0.15f*cscale}
 Cw_lp3 lp3 vss {0.15f*cscale}
 Cw_lp4 lp4 vss {0.15f*cscale}
 Cw_lp5 lp5 vss {0.15f*cscale}
-Cw_ln0 ln0 vss {0.15f*cscale}
-Cw_ln1 ln1 vss {0.15f*cscale}
-Cw_ln2 ln2 vss {0.15f*cscale}
-Cw_ln3 ln3 vss {0.15f*cscale}
-Cw_ln4 ln4 vss {0.15f*cscale}
-Cw_ln5 ln5 vss {0.15f*cscale}
+Cw_lp6 lp6 vss {0.15f*cscale}
 Cw_rp0 rp0 vss {0.15f*cscale}
 Cw_rp1 rp1 vss {0.15f*cscale}
 Cw_rp2 rp2 vss {0.15f*cscale}
 Cw_rp3 rp3 vss {0.15f*cscale}
 Cw_rp4 rp4 vss {0.15f*cscale}
 Cw_rp5 rp5 vss {0.15f*cscale}
-Cw_rp6 rp6 vss {0.15f*cscale}
+Cw_un0 un0 vss {0.15f*cscale}
+Cw_un1 un1 vss {0.15f*cscale}
+Cw_un2 un2 vss {0.15f*cscale}
+Cw_un3 un3 vss {0.15f*cscale}
+Cw_un4 un4 vss {0.15f*cscale}
+Cw_un5 un5 vss {0.15f*cscale}
+Cw_lnt lnt vss {0.15f*cscale}
+Cw_ln0 ln0 vss {0.15f*cscale}
+Cw_ln1 ln1 vss {0.15f*cscale}
+Cw_ln2 ln2 vss {0.15f*cscale}
+Cw_ln3 ln3 vss {0.15f*cscale}
+Cw_ln4 ln4 vss {0.15f*cscale}
+Cw_ln5 ln5 vss {0.15f*cscale}
+Cw_ln6 ln6 vss {0.15f*cscale}
 Cw_rn0 rn0 vss {0.15f*cscale}
 Cw_rn1 rn1 vss {0.15f*cscale}
 Cw_rn2 rn2 vss {0.15f*cscale}
 Cw_rn3 rn3 vss {0.15f*cscale}
 Cw_rn4 rn4 vss {0.15f*cscale}
 Cw_rn5 rn5 vss {0.15f*cscale}
-Cw_rn6 rn6 vss {0.15f*cscale}
 
 .ends err_slicer

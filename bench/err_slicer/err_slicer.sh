@@ -1,0 +1,230 @@
+#!/usr/bin/env bash
+# Error slicer bench: threshold range, step, non-linearity and settling
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+corner=${SIGNOFF_CORNER:?run through signoff sim or signoff run}
+vdd=${SIGNOFF_VDD:?}
+run=${SIGNOFF_DIR:?}
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
+meas=$root/build/meas
+
+command -v ngspice > /dev/null || { echo "err_slicer: ngspice is not on the path" >&2; exit 1; }
+[ -n "${PDK_ROOT:-}" ] || { echo "err_slicer: PDK_ROOT is not set" >&2; exit 1; }
+[ -x "$meas/err_threshold" ] || { echo "err_slicer: $meas/err_threshold is missing, run make first" >&2; exit 1; }
+cd "$run"
+echo "err_slicer: corner $corner" >&2
+printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
+
+# ck_err high time (s)
+# ck_err copies one ck0 high phase in four. The least ck0 duty in the clock bench's records
+# is 49.40% (ss_hot), so every corner gets 123.5 ps, the shortest evaluation the lane gives.
+high=123.5e-12
+
+# settling steps: code 0 until 1 ns, 32 until 10 ns, then 16 until 19 ns
+settle_steps="1e-9:32,10e-9:16"
+settle_end=19e-9
+
+# Instance line from the subcircuit's own port list, so a port added
+# before vdd vss fails loudly unless it is mapped here.
+instance_line() {
+  local name=$1 cell=$2 ports port net line=""
+  shift 2
+  ports=$(awk -v cell="$cell" '
+    tolower($1) == ".subckt" && $2 == cell { on = 1; for (i = 3; i <= NF; i++) { if ($i ~ /^params:/ || $i ~ /=/) { on = 0; break } printf "%s ", $i } next }
+    on && $1 == "+" { for (i = 2; i <= NF; i++) { if ($i ~ /^params:/ || $i ~ /=/) { on = 0; break } printf "%s ", $i } next }
+    { on = 0 }' "$netlist")
+  [ -n "$ports" ] || { echo "err_slicer: no subcircuit $cell in the netlist" >&2; exit 1; }
+  for port in $ports; do
+    net=""
+    for pair in "$@"; do
+      [ "${pair%%=*}" = "$port" ] && net=${pair#*=}
+    done
+    [ -n "$net" ] || { echo "err_slicer: port $port of $cell has no net in the bench" >&2; exit 1; }
+    line="$line $net"
+  done
+  echo "$name$line $cell"
+}
+
+# summer common mode in calibration and in run
+cat > cm.sp <<DECK
+* summer common mode, calibration and run
+.include $header
+.include $netlist
+
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+Iref vbench iref 20u
+Cref iref 0 100f
+
+* pads rest on the termination
+Cpad_p pad_p 0 200f
+Cpad_n pad_n 0 200f
+
+* calibration: switches on, taps at zero weight
+Vcal cal 0 {vdd}
+Vchg chg 0 0
+Vd d 0 {vdd}
+Vdb db 0 0
+$(for i in 0 1 2 3 4 5; do echo "Vdw$i dw$i 0 0"; echo "Viw$i iw$i 0 0"; done)
+Vdsgn dsgn 0 0
+Visgn isgn 0 0
+Vit0 it0 0 0
+Vit1 it1 0 {vdd}
+Vit2 it2 0 0
+Vit3 it3 0 0
+
+Xbias iref vbn vbc vdd 0 bias
+Xterm pad_p pad_n in_p in_n vcm cal chg vbn vdd 0 rx_term
+Xctle in_p in_n ctle_p ctle_n vbn vdd 0 ctle
+Xsum ctle_p ctle_n sum_p sum_n vbn vdd 0 summer
+Xdt d db dw0 dw1 dw2 dw3 dw4 dw5 dsgn sum_p sum_n vbn vdd 0 dt_tap
+Xiir d db iw0 iw1 iw2 iw3 iw4 iw5 isgn it0 it1 it2 it3 sum_p sum_n vbn vdd 0 iir_tap
+
+.options gminsteps=0 rshunt=1e9
+.control
+set num_threads=1
+op
+let cm_cal_mv = 500*(v(sum_p) + v(sum_n))
+print cm_cal_mv
+
+* run: switches off, both taps at full weight
+alter vcal dc=0
+$(for i in 0 1 2 3 4 5; do echo "alter vdw$i dc=$vdd"; echo "alter viw$i dc=$vdd"; done)
+op
+let cm_run_mv = 500*(v(sum_p) + v(sum_n))
+print cm_run_mv
+.endc
+.end
+DECK
+echo "err_slicer: summer common mode" >&2
+ngspice -b cm.sp > cm.log 2>&1 || { echo "err_slicer: ngspice failed on cm.sp" >&2; tail -20 cm.log >&2; exit 1; }
+if grep -q -i -E "aborted|timestep too small|^ *error" cm.log; then
+  echo "err_slicer: ngspice reported a failure in cm.sp" >&2; grep -i -E "aborted|too small|^ *error" cm.log | head >&2; exit 1
+fi
+cm_cal_mv=$(awk '$1 == "cm_cal_mv" && $2 == "=" { print $3 }' cm.log)
+cm_run_mv=$(awk '$1 == "cm_run_mv" && $2 == "=" { print $3 }' cm.log)
+[ -n "$cm_cal_mv" ] && [ -n "$cm_run_mv" ] || { echo "err_slicer: summer common mode not measured" >&2; exit 1; }
+awk -v c="$cm_cal_mv" -v r="$cm_run_mv" 'BEGIN { printf "summer_cm_cal_mv = %.1f\nsummer_cm_run_mv = %.1f\n", c, r }'
+cm=$(awk -v r="$cm_run_mv" 'BEGIN { printf "%.6f", r / 1000 }')
+
+# error slicer on the summer load, ck_err driver and demux input
+# $1 holds the code sources, $2 the clock's period, $3 the input in mV
+dut=$(instance_line Xdut err_slicer in_p=in_p in_n=in_n clk=ck_err q=q \
+  h0=h0 h1=h1 h2=h2 h3=h3 h4=h4 h5=h5 h6=h6 en=en vdd=vdd_err vss=0) || exit 1
+circuit() {
+  local codes=$1 period=$2 input_mv=$3
+  cat <<DECK
+.include $header
+.include $netlist
+
+Vdd vdd 0 {vdd}
+Vdd_err vdd_err 0 {vdd}
+
+* en rises before the first clock edge, so the operating point has one state
+Ven en 0 PWL(0 0 10p 0 20p {vdd})
+
+* ck_err as clkbuf drives it: NAND of the restored phase and en_err, then 2/3 fins
+* with the dummy inverter and its load, from a phase with 10 ps edges
+Va0 a0 0 PULSE(0 {vdd} 25p 10p 10p $high $period)
+Ven_err en_err 0 {vdd}
+Npnea ge a0 vdd vdd pmos_lvt l=20n nfin=2
+Npneb ge en_err vdd vdd pmos_lvt l=20n nfin=2
+Nnea ge a0 se 0 nmos_lvt l=20n nfin=3
+Nneb se en_err 0 0 nmos_lvt l=20n nfin=3
+No_e ck_err ge 0 0 nmos_lvt l=20n nfin=2
+Npo_e ck_err ge vdd vdd pmos_lvt l=20n nfin=3
+Nl_e dl ge 0 0 nmos_lvt l=20n nfin=4
+Npl_e dl ge vdd vdd pmos_lvt l=20n nfin=5
+Cl_dl dl 0 {2f*cscale}
+Ndmen dke ck_err 0 0 nmos_lvt l=20n nfin=22
+Ndmep dke ck_err vdd vdd pmos_lvt l=20n nfin=22
+Cl_dke dke 0 {4.4f*cscale}
+
+* summer output: its load resistor at its common mode in run
+Vip ip 0 $(awk -v c="$cm" -v d="$input_mv" 'BEGIN { printf "%.6f", c + d / 2000 }')
+Vin in 0 $(awk -v c="$cm" -v d="$input_mv" 'BEGIN { printf "%.6f", c - d / 2000 }')
+Rsp ip in_p {135*rscale}
+Rsn in in_n {135*rscale}
+
+* threshold code
+$codes
+
+$dut
+
+* demux error flop input on q, master transparent
+Ngd q vdd md 0 nmos_lvt l=20n nfin=1
+Npgd q 0 md vdd pmos_lvt l=20n nfin=1
+Nid mdi md 0 0 nmos_lvt l=20n nfin=1
+Npid mdi md vdd vdd pmos_lvt l=20n nfin=1
+
+* wire load
+$(for n in a0 ge se dl dke ck_err in_p in_n q md mdi; do echo "Cw_$n $n 0 {0.15f*cscale}"; done)
+DECK
+}
+
+# Settling deck
+# ck_err at 1 GHz as in the lane, input 20 mV below the threshold of code 0, so every
+# decision is a clear 0 and the gates see the kickback of every evaluation.
+steps_pwl() {
+  local bit=$1 level=0 points="0 0" item time code value
+  for item in ${settle_steps//,/ }; do
+    time=${item%%:*}
+    code=${item#*:}
+    value=$(( ${code#-} >> bit & 1 ))
+    [ "$bit" = 6 ] && value=$(( code < 0 ? 1 : 0 ))
+    if [ "$value" != "$level" ]; then
+      points="$points $time $(( level ))*{vdd} $(awk -v t="$time" 'BEGIN { printf "%.4e", t + 20e-12 }') $value*{vdd}"
+      level=$value
+    fi
+  done
+  echo "$points" | sed 's/\b0\*{vdd}/0/g; s/\b1\*{vdd}/{vdd}/g'
+}
+codes_pwl=$(for bit in 0 1 2 3 4 5 6; do echo "Vh$bit h$bit 0 PWL($(steps_pwl $bit))"; done)
+{
+  echo "* err_slicer threshold settling at ${corner}"
+  circuit "$codes_pwl" 1n -20
+  cat <<DECK
+
+* At a 10 ps step the lane's first ck_err edge stopped the run at tt. At 5 ps and 10 ps the
+* gate difference came within 0.003 mV of a 1 ps step.
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p $settle_end 0 5p
+let gate_mv = 1000*(v(xdut.gtp) - v(xdut.gtn))
+wrdata settle.txt gate_mv
+.endc
+.end
+DECK
+} > settle.sp
+echo "err_slicer: settling transient" >&2
+ngspice -b settle.sp > settle.log 2>&1 || { echo "err_slicer: ngspice failed on settle.sp" >&2; tail -20 settle.log >&2; exit 1; }
+if grep -q -i -E "aborted|timestep too small|^ *error" settle.log; then
+  echo "err_slicer: ngspice reported a failure in settle.sp" >&2; grep -i -E "aborted|too small|^ *error" settle.log | head >&2; exit 1
+fi
+
+# Decision deck, driven by err_threshold through a pipe
+{
+  echo "* err_slicer threshold at ${corner}"
+  circuit "$(for bit in 0 1 2 3 4 5 6; do echo "Vh$bit h$bit 0 0"; done)" 1n 0
+  cat <<DECK
+
+* rshunt and no gmin ramp cut each operating point to about 160 Newton steps
+.options method=gear reltol=1e-4 rshunt=1e9 gminsteps=0
+.end
+DECK
+} > threshold.sp
+
+# every code's operating point, trip points, settling
+echo "err_slicer: threshold of every code" >&2
+"$meas/err_threshold" --deck threshold.sp --vdd "$vdd" --cm "$cm" --supply vdd_err \
+  --settle-wave settle.txt --settle-steps "$settle_steps" --settle-end "$settle_end" \
+  --log ngspice.log --table-out codes.txt --step-out threshold_step.txt
+
+# CPU of every simulation in this bench
+times > times.txt
+awk 'NR == 2 { total = 0; for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] } printf "bench_cpu_s = %.1f\n", total }' times.txt
