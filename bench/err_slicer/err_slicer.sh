@@ -189,7 +189,8 @@ codes_pwl=$(for bit in 0 1 2 3 4 5 6; do echo "Vh$bit h$bit 0 PWL($(steps_pwl $b
 
 * At a 10 ps step the lane's first ck_err edge stopped the run at tt. At 5 ps and 10 ps the
 * gate difference came within 0.003 mV of a 1 ps step.
-.options method=gear reltol=1e-4
+* Without rshunt the operating point failed at ss_cold.
+.options method=gear reltol=1e-4 rshunt=1e9
 .control
 set num_threads=1
 set wr_singlescale
