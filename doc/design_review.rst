@@ -322,7 +322,7 @@ These findings came from doubling the wire load on the summer and DT feedback ne
 Review of the lane at every corner
 ----------------------------------
 
-The lane, its logic and its model were read and partly rerun once all four corners had run with the doubled wire loads. Each finding was shown with a short deck, a closed-loop run on the model or arithmetic on the committed records. Rows V1, V2 and V10 to V13 are fixed here. Rows V3 to V9 and V14 concern the error slicer, calibration, the lock flag, the lock time, the model's parameters and the flow, and stay open until those parts are built. Figures are from the schematic.
+The lane, its logic and its model were read and partly rerun once all four corners had run with the doubled wire loads. Each finding was shown with a short deck, a closed-loop run on the model or arithmetic on the committed records. Rows V1, V2, V4 and V10 to V13 are fixed here, and V3 in the error slicer's own range. The zero-trip calibration of V3 and rows V5 to V9 and V14 concern calibration, the lock flag, the lock time, the model's parameters and the flow, and stay open until those parts are built. Figures are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -343,6 +343,16 @@ The lane, its logic and its model were read and partly rerun once all four corne
      - Degrades the DFE loop timing and slicer precharge at every corner
      - ``clkbuf`` decides each edge on a complementary ring pair with a tail-free stage (slvt NMOS pair on ``vss``, cross-coupled weak PMOS loads), then restores to full swing, so each edge is set by the rising edge of one phase and the ring's half-period symmetry gives 50% duty (``doc/notes/clkbuf-mid-swing.md``).
      - The clock bench in CI at every corner (rows ``clock_duty_low`` and ``clock_duty_high``, 50 ± 3%; 49.40 to 50.84% in ``doc/runs/clock_CORNER.txt``), the same bench at ff, 0.735 V, 125 C (50.68 to 50.93%, ``doc/runs/clock_ff_hot.txt``), the clock path deck at five corners (49.45 to 50.95%), and the dfe bench, which now runs on clocks from ``clkbuf`` (row ``dfe_tap_margin``).
+   * - V3
+     - The threshold reached only ±117 mV at ss_cold, in 63 codes of about 1.86 mV. The error slicer's own offset (-11.8 to +31.3 mV over the mismatch table) is not trimmed, and with seed maple at ss_cold the lower inner edge needs -122 mV.
+     - Blocks the eye-margin monitor, and SS-LMS at ss_cold on some seeds
+     - The ladder passes 0.315 of its swing to the gates instead of 0.223, and a pull-up holds the gates near the summer's common mode so the threshold pair keeps its gm (``doc/notes/err_slicer-gate-common-mode.md``). Every leg has its own driver (``doc/notes/err_slicer-ladder-drivers.md``). The zero-trip step of offset calibration is not part of this fix.
+     - The err_slicer bench in CI at every corner, every code swept (row ``err_thr_full_scale``, at least 180 mV; 193.8 mV at ss_cold and 198.6 mV at ss_hot, 3.07 to 3.40 mV a code, DNL at most 0.047 LSB, ``doc/runs/err_slicer_CORNER.txt``). The model run on seed maple is not done.
+   * - V4
+     - Each threshold gate saw about 180 kOhm on 20 fF, 3.7 ns at tt and 5.3 ns at ss, while the logic decides 8 words (16 ns) after a code change.
+     - Degrades the monitor's and the search's edge by up to 1.5 codes
+     - Ladders of 115k and 230k with a pull-up and a common-mode feed give each gate about 36 kOhm.
+     - The err_slicer bench in CI at every corner, stepping the code 0, 32, 16 with ``ck_err`` at 1 GHz (row ``err_thr_settle``, at most 8 ns; 2.19 to 4.45 ns to half an LSB, ``doc/runs/err_slicer_CORNER.txt``).
    * - V10
      - CI took 13 814 CPU s, and a clean clone pinned to two cores took 6 650 s of the 120-minute limit before the clock bench, the error-slicer sweep and the flow were added.
      - Blocks landing on a two-core machine

@@ -264,6 +264,20 @@ The slicer bench measures the trim range of the data slicer without mismatch, an
 
 The worst seed is given by its number in the mismatch table (`bench/mismatch/offsets.txt`) and its name. The trim step is taken at the calibration common mode. At ss_hot the two common modes lie within 1 mV, so only the calibration common mode was measured there.
 
+### Error slicer threshold
+
+The error slicer bench sweeps every threshold code without mismatch, at the summer's common mode in run, with `ck_err` from a copy of its `clkbuf` driver at the shortest high time in the clock records. The full scale is the trip point at code 63 and at code -63, the smaller magnitude. The step is the slope of a line fitted to all 127 codes, and the settling time runs from a code step (0 to 32, then 32 to 16) until the gate difference stays within half an LSB, with `ck_err` at 1 GHz.
+
+| Corner | Full scale (mV, schematic) | Step (mV a code, schematic) | Worst DNL (LSB, schematic) | Settling (ns, schematic) | Record |
+|---|---|---|---|---|---|
+| Limit | 180 or more (project) | | | 8 or less (project) | |
+| tt | 207.3 | 3.285 | 0.014 | 3.21 | `doc/runs/err_slicer_tt.txt`, 2f1e086 |
+| ss_hot | 198.6 | 3.148 | 0.047 | 4.45 | `doc/runs/err_slicer_ss_hot.txt`, 2f1e086 |
+| ss_cold | 193.8 | 3.072 | 0.037 | 4.44 | `doc/runs/err_slicer_ss_cold.txt`, 2f1e086 |
+| ff_cold | 214.8 | 3.397 | 0.031 | 2.19 | `doc/runs/err_slicer_ff_cold.txt`, 2f1e086 |
+
+The error slicer's own offset is not trimmed, so the logic must find the code of its zero trip, which lies within about 10 codes of code 0 for the offsets of the mismatch table (up to 31.3 mV). The lane and model records above ran on the earlier threshold DAC, with about 1.9 mV a code at ss.
+
 ### Summer and taps
 
 The summer bench drives the summer and both taps from the bias, termination and CTLE of the lane. The IIR time constant at code 0 is the longest of weights 8, 31 and 63, and at code 15 the shortest. The IIR tap's full scale is taken at code 0. The fit error compares the IIR tail with one exponential from half a UI after d, at codes 0 and 15 and weights 8, 31 and 63.

@@ -38,6 +38,7 @@ A threshold crossing is placed by linear interpolation between the two rows arou
 | `summer_gain` | `NAME`, `NAME_offset_mv` |
 | `ladder_check` | `ladder_error_db`, `ladder_error_deg`, `ladder_holds_ghz` (described in `bench/channel/README.md`) |
 | `clock_skew` | `quad_error_ps`, `ck90_error_ps`, `ck180_error_ps`, `ck270_error_ps`, `err_skew_ps` |
+| `err_threshold` | `full_scale_mv`, `threshold_step_mv`, `threshold_dnl_lsb`, `threshold_settle_ns` and more (described in `bench/err_slicer/README.md`) |
 
 Every option is written `--name value`. An unknown or repeated option is an error.
 
@@ -194,3 +195,24 @@ The table and its reader are described in `bench/mismatch/README.md`.
 The trim range is the shift of the trip point from code 0 to each end code without mismatch, and the LSB is the span between the end codes over 62. `trip_per_dvt` is the shift of the trip point at code 0 for a `dvt` of +10 mV, divided by 10 mV, so it is +1 when the sign convention of the table holds. For each seed the trim is found as offset calibration finds it, by a binary search of the signed code at zero input towards 50% ones. A code whose decision is 1 at zero input has its trip point below zero, so the search moves up. The search ends on the lowest code whose decision is 0, so the trip point is left within about one step above zero. The trip point at that code is then bisected at the calibration common mode and, when the run common mode differs by more than 1 mV, at the run common mode as well. `residual_offset_mv` is the largest magnitude over the seeds and both common modes, and `worst_seed` is the number of its seed, whose name is printed on the line `worst seed: NAME`. A trim that ends on a rail is counted in `trim_saturated_seeds`, and a decision whose `q` ends between 10% and 90% of the supply is counted in `unsettled_decisions`.
 
 A bisection that ends on an edge of its window tests that edge, and moves the window by twice its width when the trip point lies outside, at most four times. Any line from ngspice that reports an error or an abort stops the tool.
+
+## Error slicer threshold
+
+`err_threshold` measures the threshold DAC of the error slicer through the same pipe. Its deck holds the circuit only, with the two input sources, seven code sources (magnitude bits 0 to 5 and the sign as bit 6) and the held decision `q`. It takes the gate difference `gtp - gtn` of the instance from an operating point at each code from -63 to 63, bisects the trip point at codes 0, 63, -63, 32 and -32, and maps every code's gate difference through those trip points, linearly between the two nearest. A gate difference outside the measured ones is an error, because the end codes are always measured. The step is the slope of a least-squares line over all codes, and DNL and INL are taken against it, DNL at the upper code of each step. With `--settle-wave`, it reads a waveform table of the gate difference and times each code step of `--settle-steps` (`time:code,...`) until the trace last leaves half an LSB of the gate difference of that code's operating point. A step still outside at the next step, or at `--settle-end`, has not settled, and its time is the whole window.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--deck` | required | ngspice deck with the circuit |
+| `--vdd` | required | Supply in V, for the code bits and the logic threshold of `q` |
+| `--cm` | required | Input common mode in V |
+| `--instance` | `xdut` | Instance path of the error slicer, whose nodes `gtp` and `gtn` are read |
+| `--inputs` | `vip,vin` | Positive and negative input sources |
+| `--code-prefix` | `vh` | Code sources are this prefix and the bit number |
+| `--supply` | none | Source of the error slicer's own supply, for `static_current_ua` |
+| `--resolution` | 0.1 | Width in mV below which a trip-point search stops |
+| `--tran` | `1p 200p 0 2p` | Arguments of each decision's transient |
+| `--log` | required | Everything that ngspice printed |
+| `--settle-wave`, `--settle-column` | none, `gate_mv` | Waveform table and its column of gate difference in mV |
+| `--settle-steps`, `--settle-end` | none, end of the table | Code steps and the end of the last window |
+| `--table-out` | none | Gate difference and threshold of every code |
+| `--step-out` | none | Step, code 0 and both full scales as `name = value` lines |
