@@ -104,8 +104,8 @@ while ci lt 6
   alter vh5 dc = $&vb
   let vb = bits[6]*vsup
   alter vh6 dc = $&vb
-  let lo = -0.2
-  let hi = 0.2
+  let lo = -0.3
+  let hi = 0.3
   let step = 0
   while step lt 14
     let mid = (lo + hi)/2
@@ -140,8 +140,8 @@ print thr_code0_mv thr_code16_mv thr_code32_mv thr_code63_mv thr_code_m32_mv thr
 * threshold at code 0 with a +10 mV pair offset, which must rise by about 10 mV
 alterparam dvt_err=0.01
 reset
-let lo = -0.2
-let hi = 0.2
+let lo = -0.3
+let hi = 0.3
 let step = 0
 while step lt 14
   let mid = (lo + hi)/2

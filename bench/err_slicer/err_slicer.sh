@@ -47,7 +47,7 @@ instance_line() {
   echo "$name$line $cell"
 }
 
-# summer common mode in calibration and in run
+# measure the summer common mode in calibration and in run
 cat > cm.sp <<DECK
 * summer common mode, calibration and run
 .include $header
@@ -109,8 +109,8 @@ cm_run_mv=$(awk '$1 == "cm_run_mv" && $2 == "=" { print $3 }' cm.log)
 awk -v c="$cm_cal_mv" -v r="$cm_run_mv" 'BEGIN { printf "summer_cm_cal_mv = %.1f\nsummer_cm_run_mv = %.1f\n", c, r }'
 cm=$(awk -v r="$cm_run_mv" 'BEGIN { printf "%.6f", r / 1000 }')
 
-# error slicer on the summer load, ck_err driver and demux input
-# $1 holds the code sources, $2 the clock's period, $3 the input in mV
+# place the error slicer on the summer load, the ck_err driver and a demux input
+# Arguments: the code sources, the clock's period and the input in mV.
 dut=$(instance_line Xdut err_slicer in_p=in_p in_n=in_n clk=ck_err q=q \
   h0=h0 h1=h1 h2=h2 h3=h3 h4=h4 h5=h5 h6=h6 en=en vdd=vdd_err vss=0) || exit 1
 circuit() {
@@ -164,8 +164,8 @@ $(for n in a0 ge se dl dke ck_err in_p in_n q md mdi; do echo "Cw_$n $n 0 {0.15f
 DECK
 }
 
-# Settling deck
-# ck_err at 1 GHz as in the lane, input 20 mV below the threshold of code 0, so every
+# write the settling deck
+# ck_err runs at 1 GHz as in the lane, input 20 mV below the threshold of code 0, so every
 # decision is a clear 0 and the gates see the kickback of every evaluation.
 steps_pwl() {
   local bit=$1 level=0 points="0 0" item time code value
@@ -208,7 +208,7 @@ if grep -q -i -E "aborted|timestep too small|^ *error" settle.log; then
   echo "err_slicer: ngspice reported a failure in settle.sp" >&2; grep -i -E "aborted|too small|^ *error" settle.log | head >&2; exit 1
 fi
 
-# Decision deck, driven by err_threshold through a pipe
+# write the decision deck, which err_threshold drives through a pipe
 {
   echo "* err_slicer threshold at ${corner}"
   circuit "$(for bit in 0 1 2 3 4 5 6; do echo "Vh$bit h$bit 0 0"; done)" 1n 0
@@ -220,12 +220,12 @@ fi
 DECK
 } > threshold.sp
 
-# every code's operating point, trip points, settling
+# measure every code, the trip points and the settling
 echo "err_slicer: threshold of every code" >&2
 "$meas/err_threshold" --deck threshold.sp --vdd "$vdd" --cm "$cm" --supply vdd_err \
   --settle-wave settle.txt --settle-steps "$settle_steps" --settle-end "$settle_end" \
   --log ngspice.log --table-out codes.txt --step-out threshold_step.txt
 
-# CPU of every simulation in this bench
+# sum the CPU of every simulation in this bench
 times > times.txt
 awk 'NR == 2 { total = 0; for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] } printf "bench_cpu_s = %.1f\n", total }' times.txt
