@@ -214,8 +214,9 @@ fi
   circuit "$(for bit in 0 1 2 3 4 5 6; do echo "Vh$bit h$bit 0 0"; done)" 1n 0
   cat <<DECK
 
-* rshunt and no gmin ramp cut each operating point to about 160 Newton steps
-.options method=gear reltol=1e-4 rshunt=1e9 gminsteps=0
+* Every operating point fails its first Newton run, so skip it and the gmin ramp and go
+* straight to source stepping, about 90 Newton steps with rshunt against 470 without.
+.options method=gear reltol=1e-4 rshunt=1e9 gminsteps=0 noopiter
 .end
 DECK
 } > threshold.sp
