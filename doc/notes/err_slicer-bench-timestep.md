@@ -14,4 +14,4 @@ With the clock low, the tail node `tl` is held only by the subthreshold currents
 
 ## Fix
 
-The gate difference of each code comes from its own operating point, with a 1 GOhm `rshunt` on every node and no gmin ramp, which converges in about 160 Newton steps. `en` is low at every operating point, so the output latch has one state. The settling transient runs at a 5 ps maximum step, which came within 0.003 mV of a 1 ps step on the gate difference, and also takes `rshunt`. The four records then ran through (`doc/runs/err_slicer_CORNER.txt`).
+The gate difference of each code comes from its own operating point, with a 1 GOhm `rshunt` on every node, no first Newton run and no gmin ramp, so source stepping converges in about 90 Newton steps. `en` is low at every operating point, so the output latch has one state. The settling transient runs at a 5 ps maximum step, which came within 0.003 mV of a 1 ps step on the gate difference, and also takes `rshunt`. The four records then ran through (`doc/runs/err_slicer_CORNER.txt`).
