@@ -138,11 +138,10 @@ Npmn5b un5 sb b5 vdd pmos_lvt l=20n nfin=1
 
 * drive every ladder leg from its own inverter
 * Every leg, the end legs included, sees one driver of the same size, so the ladder stays
-* binary. 3/4 fins give about 1.8 kOhm at tt, 1.5% of a series resistor, and half of that is
-* added to each series resistor. Drivers shared with the sign and end legs moved the LSB by a
-* quarter, because their drop changed with the code.
-Ndpt lpt s vss vss nmos_lvt l=20n nfin=3
-Npdpt lpt s vdd vdd pmos_lvt l=20n nfin=4
+* binary. Drivers shared with the sign and end legs moved the LSB by a quarter, because their
+* drop changed with the code.
+Ndpt lpt s vss vss nmos_lvt l=20n nfin=3                $ about 1.8 kOhm at tt, 1.5% of a series resistor
+Npdpt lpt s vdd vdd pmos_lvt l=20n nfin=4               $ 4 fins to match the NMOS
 Ndp0 lp0 up0 vss vss nmos_lvt l=20n nfin=3
 Npdp0 lp0 up0 vdd vdd pmos_lvt l=20n nfin=4
 Ndp1 lp1 up1 vss vss nmos_lvt l=20n nfin=3
@@ -175,11 +174,9 @@ Ndn6 ln6 s vss vss nmos_lvt l=20n nfin=3
 Npdn6 ln6 s vdd vdd pmos_lvt l=20n nfin=4
 
 * p ladder, R-2R
-* 115k and 230k give each gate 36 kOhm with the pull-up and the common-mode feed, so it
-* settles in about 0.8 ns at tt against 3.6 ns with a 400k ladder
-Rpt lpt rp0 {230k*rscale}
+Rpt lpt rp0 {230k*rscale}                               $ gate at 36 kOhm, 0.8 ns on 20 fF at tt
 Rp0 lp0 rp0 {230k*rscale}
-Rp01 rp0 rp1 {115.9k*rscale}
+Rp01 rp0 rp1 {115.9k*rscale}                            $ 115k and half a driver, so a leg is twice what it drives
 Rp1 lp1 rp1 {230k*rscale}
 Rp12 rp1 rp2 {115.9k*rscale}
 Rp2 lp2 rp2 {230k*rscale}
@@ -209,17 +206,14 @@ Rn56 rn5 gtn {115.9k*rscale}
 Rn6 ln6 gtn {230k*rscale}
 
 * add the input common mode
-* The threshold gates follow the input common mode, as in the data slicer, so the
-* threshold pair keeps its gm ratio to the input pair. The ladder centres on vdd/2, and the
-* 174k pull-up lifts each gate back near the summer's common mode (0.68 to 0.72 vdd over the
-* corners). With the gates 50 mV under the input pair, a code moved the threshold half as far.
-* The ladder's 116k against 174k and two 154k passes 0.315 of it, 3.45 mV a code at the gates.
-* in_p and in_n see 77k each, so the summer loses 0.2% of its swing.
-* 20 fF holds each gate against kickback through its pair
-Rup_p vdd gtp {174k*rscale}
-Rbpp in_p gtp {154k*rscale}
-Rbpn in_n gtp {154k*rscale}
-Cgp gtp vss {20f*cscale}
+* The threshold gates follow the input common mode, as in the data slicer, so the threshold
+* pair keeps its gm ratio to the input pair. The ladder centres on vdd/2 and the pull-up lifts
+* each gate back near the summer's common mode (0.68 to 0.72 vdd over the corners). With the
+* gates 50 mV under the input pair, a code moved the threshold half as far.
+Rup_p vdd gtp {174k*rscale}                             $ centres the gate on 0.70 vdd
+Rbpp in_p gtp {154k*rscale}                             $ passes 0.315 of the ladder, 3.45 mV a code at the gates
+Rbpn in_n gtp {154k*rscale}                             $ in_p and in_n see 77k, 0.2% of the summer's swing
+Cgp gtp vss {20f*cscale}                                $ holds the gate against kickback through its pair
 Rup_n vdd gtn {174k*rscale}
 Rbnp in_p gtn {154k*rscale}
 Rbnn in_n gtn {154k*rscale}
