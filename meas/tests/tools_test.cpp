@@ -311,3 +311,27 @@ TEST_CASE("vco_bands joins one wave a fine code into one table", "[tools][vco]")
     arguments[7] = steps.substr(0, steps.rfind(',')) + "," + folder.file("bad.steps", "0 2e-9 0 64\n2e-9 4e-9 1 64\n");
     CHECK(run_tool("vco_bands", arguments).status != 0);
 }
+
+TEST_CASE("err_threshold fails on garbled settling input before it simulates", "[tools][err_threshold]")
+{
+    ScratchFolder scratch;
+    std::string wave = scratch.file("settle.txt", "time gate_mv\n0 0\n1e-9 0\n2e-9 -100\n3e-9 -100\n");
+    std::string deck = scratch.file("deck.sp", "* empty\n.end\n");
+    auto arguments = [&](const std::string& steps, const std::string& wave_path) {
+        return std::vector<std::string>{"--deck", deck, "--vdd", "0.7", "--cm", "0.5", "--log", scratch.path("log"),
+                                        "--settle-wave", wave_path, "--settle-steps", steps, "--ngspice", "false"};
+    };
+    for (const char* steps : {"1e-9", "1e-9:32,0.5e-9:16", "1e-9:64", "1e-9:3.5", "x:32", ""}) {
+        Run run = run_tool("err_threshold", arguments(steps, wave));
+        CHECK(run.status != 0);
+        CHECK(run.figures.empty());
+    }
+    Run missing = run_tool("err_threshold", arguments("1e-9:32", scratch.path("none.txt")));
+    CHECK(missing.status != 0);
+    CHECK(missing.figures.empty());
+
+    // good input, but the simulator fails
+    Run broken = run_tool("err_threshold", arguments("1e-9:32", wave));
+    CHECK(broken.status != 0);
+    CHECK(broken.figures.empty());
+}
