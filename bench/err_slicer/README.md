@@ -64,3 +64,7 @@ Every figure below is from the schematic, in the records `doc/runs/err_slicer_CO
 The trip point at code 0 is within 0.1 mV of zero at every corner, and no decision ended unsettled. The worst DNL is always the step from code -1 to code 0, where the sign changes. At ss_cold the full scale leaves 13.8 mV above the row, which is 4.5 codes. Against the largest offset of the table (+31.3 mV, seed maple) the calibrated zero sits near code -10, and 53 codes (163 mV) remain towards the lower edge. With `ck_err` running, the gate difference at the end of each settling window is within 0.09 mV of its operating point at every corner, so the kickback of the evaluations leaves no offset that matters.
 
 The bench takes 51 to 65 CPU s a corner, so ff_cold is 5 s over the 60 s planned. The pipe's ngspice, with the 127 operating points and 35 decisions, took 36 to 44 CPU s of it (`ngspice_cpu_s`), and the settling transient and the common-mode deck the rest. Each operating point skips the first Newton run and the gmin ramp, which always failed, and goes straight to source stepping, which halved its cost.
+
+## Not covered
+
+The bench runs without mismatch, so it does not find the zero-trip code that offset calibration must set for the error slicer's own offset. `ck_err` comes from a copy of its `clkbuf` driver, not from `clkbuf` on the ring. The lane and model records in `doc/runs/` ran on the earlier threshold DAC of about 1.9 mV a code at ss, and neither bench has been run on this one. The model bench still gives the model 2 mV a code at every corner.
