@@ -21,6 +21,7 @@ namespace {
 
 const char* const tool = "err_threshold";
 const int max_code = 63;
+const int middle_code = 32;
 
 // The deck holds the circuit only. Two sources drive the inputs, seven carry
 // the code bits (magnitude h0 to h5, sign h6), and q is the held decision.
@@ -171,7 +172,7 @@ int main(int argc, char** argv)
         double top_gate = std::fabs(gate_of(max_code) - gate_of(0));
         measure(max_code, trips[0] + 0.7 * top_gate, trips[0] + 1.3 * top_gate);
         double ratio = (trips[max_code] - trips[0]) / (gate_of(max_code) - gate_of(0));
-        for (int code : {-max_code, max_code / 2 + 1, -(max_code / 2 + 1)}) {
+        for (int code : {-max_code, middle_code, -middle_code}) {
             double guess = trips[0] + ratio * (gate_of(code) - gate_of(0));
             measure(code, guess - 2, guess + 2);
         }
@@ -183,8 +184,8 @@ int main(int argc, char** argv)
         Line line = fit_line(codes, thresholds);
         Linearity shape = linearity(codes, thresholds, line);
 
-        double positive = trips[max_code] - 0;
-        double negative = 0 - trips[-max_code];
+        double positive = trips[max_code];
+        double negative = -trips[-max_code];
         print_figure("threshold_code0_mv", trips[0]);
         print_figure("full_scale_positive_mv", positive);
         print_figure("full_scale_negative_mv", negative);
@@ -196,7 +197,7 @@ int main(int argc, char** argv)
         print_figure("threshold_inl_code", shape.worst_inl_code);
         print_figure("gate_step_mv", gate_line.slope);
         print_figure("trip_per_gate", ratio);
-        for (int code : {max_code / 2 + 1, -(max_code / 2 + 1)})
+        for (int code : {middle_code, -middle_code})
             print_figure("trip_code" + std::string(code < 0 ? "_m" : "") + std::to_string(std::abs(code)) + "_mv",
                          trips[code]);
         if (options.has("supply"))
