@@ -104,7 +104,7 @@ Schematic figures from the block benches, one record a bench and corner (`doc/ru
 
 The benches' CPU seconds a corner (tt, ss_hot, ss_cold, ff_cold) are slicer 194, 155, 185, 188; summer 88, 90, 91, 89; dfe 170, 165, 163, 170; bias 4, 4, 4, 4, all on a machine loaded with other records. The slicer, summer and bias records are those of commits 1cab9e2 and 61ae43f, whose blocks have not changed since. The dfe records (`doc/runs/dfe_CORNER.txt`, commit 26c6bad) run on the real `vco`, `idac`, `cp` and `clkbuf`, with `clkdiv` as a measured load, at the lane's trained band and the fine code at which the bench's ring runs at 4 GHz (half periods 124.97 to 125.40 ps), with the clock loads measured on the lane (`doc/notes/dfe-clock-loads-demux.md`). At the lane's own fine codes this ring runs 0.3 to 0.4% fast, and the margin at ss_hot was 58.78 ps (`doc/runs/dfe_CORNER_lane_codes.txt`, `doc/notes/dfe-bench-ring-frequency.md`). The worst slicer seeds were numbers 16 (tt), 8 (ss_hot and ss_cold) and 15 (ff_cold) of the mismatch table, and 3 of the 186 decisions at ss_hot ended unsettled.
 
-The error slicer bench (`bench/err_slicer/README.md`) sweeps every threshold code from -63 to 63 and reports the full scale of each sign, the step and its non-linearity, and the settling of the threshold after a code step, with `ck_err` made as `clkbuf` makes it. The project rows `err_thr_full_scale` (at least 180 mV) and `err_thr_settle` (at most 8 ns) hold it. In the records `doc/runs/err_slicer_CORNER.txt` (commit e58d2dc, schematic) the full scale is 207.3, 198.6, 193.8 and 214.8 mV at tt, ss_hot, ss_cold and ff_cold, the step 3.29, 3.15, 3.07 and 3.40 mV a code, the settling 3.21, 4.45, 4.44 and 2.19 ns, and the bench took 56.9, 50.9, 55.3 and 65.0 CPU s.
+The error slicer bench (`bench/err_slicer/README.md`) sweeps every threshold code from -63 to 63 and reports the full scale of each sign, the step and its non-linearity, and the settling of the threshold after a code step, with `ck_err` made as `clkbuf` makes it. The project rows `err_thr_full_scale` (at least 180 mV) and `err_thr_settle` (at most 8 ns) hold it. In the records `doc/runs/err_slicer_CORNER.txt` (commit 433b8e2, schematic) the full scale is 207.3, 198.6, 193.8 and 214.8 mV at tt, ss_hot, ss_cold and ff_cold, the step 3.29, 3.15, 3.07 and 3.40 mV a code, the settling 3.21, 4.45, 4.44 and 2.19 ns, and the bench took 58.6, 58.2, 55.8 and 63.4 CPU s.
 
 The dfe bench (`bench/dfe/README.md`) runs the summer, both taps, both data slicers and `dfe_sel` in a loop, clocked by `clkbuf` from the ring. From the even clock edge it times the DT tap's step at the summer, at its end code, to 90% and 98% of its value, and takes the data slicer's set-up time from a swept input step. The margin is the 125 ps to the odd slicer's edge less both. The project's row `dfe_tap_margin` holds the margin to 98% at the 59 ps that the re-sized design keeps at ss_hot.
 
