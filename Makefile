@@ -4,7 +4,7 @@ BUILD ?= build
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all meas model model-test test unit channel-check plot-check signoff lane record channel-record lane-record lane-cpu lane-no-taps lane-step wireload wireload-scan wireload-table wire-check crossed rtl-lint logic clean lane-short
+.PHONY: all meas model model-test test log-check unit channel-check plot-check signoff lane record channel-record lane-record lane-cpu lane-no-taps lane-step wireload wireload-scan wireload-table wire-check crossed rtl-lint logic clean lane-short
 
 all: meas model
 
@@ -19,13 +19,17 @@ model-test: model
 	$(MAKE) -C model BUILD=$(abspath $(BUILD)) test
 
 # unit tests, channel check and plot tools, then the whole sign-off run
-test: unit model-test channel-check plot-check wire-check signoff
+test: unit model-test log-check channel-check plot-check wire-check signoff
 
 unit: meas
 	$(MAKE) -C meas BUILD=$(abspath $(BUILD)) test
 
 channel-check: meas
 	MEAS_DIR=$(abspath $(BUILD))/meas bash bench/channel/check.sh $(abspath $(BUILD))/channel
+
+# characterisation log check on logs of known shape
+log-check:
+	bash tests/log_check.sh
 
 plot-check:
 	bash tests/plot_check.sh $(PYTHON) $(BUILD)/plot-check

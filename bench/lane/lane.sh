@@ -42,7 +42,7 @@ model=$root/build/model/link_model
 echo "lane: training the codes on the model at $corner, ${channel} dB channel" >&2
 channels=18
 [ "$channel" = 18 ] || channels="18 $channel"
-CHARACTERIZE_CHANNELS=$channels MODEL_CODES_CHANNEL=$channel bash "$root/bench/model/model.sh" codes > "$run/model.txt" \
+CHARACTERIZE_CHANNELS=$channels MODEL_CODES_CHANNEL=$channel MODEL_SEED=$seed bash "$root/bench/model/model.sh" codes > "$run/model.txt" \
   || { echo "lane: the closed loop found no codes" >&2; exit 1; }
 cat "$run/model.txt"
 if [ -n "${LANE_CODES:-}" ]; then

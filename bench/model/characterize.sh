@@ -8,12 +8,16 @@ run=${SIGNOFF_DIR:?}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 out=${MODEL_PARAMS:-$run/model_params}
+seed=${MODEL_SEED:-alder}
 decks=$root/bench/model
 source "$root/bench/wire.sh"
+source "$root/bench/model/log_check.sh"
 
 command -v ngspice > /dev/null || { echo "characterize: ngspice is not on the path" >&2; exit 1; }
 command -v flock > /dev/null || { echo "characterize: flock is not on the path" >&2; exit 1; }
-[ -x "$root/build/meas/prbs_pwl" ] || { echo "characterize: build/meas/prbs_pwl is missing, run make first" >&2; exit 1; }
+for tool in prbs_pwl mismatch_params; do
+  [ -x "$root/build/meas/$tool" ] || { echo "characterize: build/meas/$tool is missing, run make first" >&2; exit 1; }
+done
 [ -n "${PDK_ROOT:-}" ] || { echo "characterize: PDK_ROOT is not set" >&2; exit 1; }
 for file in "$header" "$netlist"; do
   [ -f "$file" ] || { echo "characterize: $file is missing" >&2; exit 1; }
@@ -31,13 +35,6 @@ prepare() {
   echo ".include $netlist" > "$folder/cells.spice"
   printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > "$folder/.spiceinit"
   echo "$folder"
-}
-
-# simulate in the background, exit status and CPU seconds into files
-# A singular first Newton step counts only when gmin stepping does not complete after it
-unresolved_singular() {
-  ! awk '/singular matrix/ { open = 1 } /gmin stepping completed/ { open = 0 }
-         /No\. of Data Rows/ && open { exit 1 } END { if (open) exit 1 }' "$1"
 }
 
 # Key a deck by everything it reads, with the run folder's paths taken out
@@ -97,9 +94,7 @@ stop_on_failure() {
   local folder job
   for folder in "${started[@]}"; do
     [ -f "$folder/status.txt" ] || continue
-    if [ "$(cat "$folder/status.txt")" != 0 ] ||
-      grep -q -i -E "aborted|timestep too small" "$folder/ngspice.log" ||
-      unresolved_singular "$folder/ngspice.log"; then
+    if [ "$(cat "$folder/status.txt")" != 0 ] || [ -n "$(log_failure "$folder/ngspice.log")" ]; then
       for job in "${jobs_started[@]}"; do
         pkill -TERM -P "$job" 2> /dev/null || true
         kill "$job" 2> /dev/null || true
@@ -114,20 +109,18 @@ stop_on_failure() {
 
 # fail on an aborted run, an ngspice error or a failed measure
 check_deck() {
-  local folder=$1 name=$2
+  local folder=$1 name=$2 reason
   shift 2
   if [ "$(cat "$folder/status.txt" 2> /dev/null)" != 0 ]; then
     echo "characterize: ngspice stopped on $name (exit $(cat "$folder/status.txt" 2> /dev/null || echo unknown))" >&2
     tail -5 "$folder/ngspice.log" >&2
     exit 1
   fi
-  if grep -q -i -E "aborted|timestep too small|error|failed" "$folder/ngspice.log"; then
-    echo "characterize: $name failed" >&2
-    grep -i -E "aborted|too small|error|failed" "$folder/ngspice.log" | head -5 >&2
-    exit 1
-  fi
-  if unresolved_singular "$folder/ngspice.log"; then
-    echo "characterize: $name has a singular matrix without a completed gmin stepping" >&2
+  # A singular first Newton step or a failed gmin stepping passes once a gmin or source
+  # stepping completes the operating point after it (bench/model/log_check.sh)
+  reason=$(log_failure "$folder/ngspice.log")
+  if [ -n "$reason" ]; then
+    echo "characterize: $name failed, $reason" >&2
     exit 1
   fi
   for figure in "$@"; do
@@ -153,6 +146,29 @@ channel() {
     > "$2/prbs_pwl.log" 2>&1 || { cat "$2/prbs_pwl.log" >&2; exit 1; }
 }
 
+# Lane cells of the slicer deck, taken from analog/rx_lane.sp with the wire load of their
+# nets, and the lane's pair offsets of the mismatch seed
+trips_inputs() {
+  "$root/build/meas/mismatch_params" --table "$root/bench/mismatch/offsets.txt" --seed "$seed" \
+    --instances xctle,xsum,xdt,xiir,xse,xso,xsx,xsy,xerr > "$1/mismatch.spice" 2> "$1/mismatch.log" \
+    || { cat "$1/mismatch.log" >&2; exit 1; }
+  [ "$(grep -c '^\.param dvt_' "$1/mismatch.spice")" = 9 ] || { echo "characterize: expected 9 offsets of seed $seed" >&2; exit 1; }
+  awk -v keep="xbias xterm xctle xsum xdt xiir xse xsx xso xsy xerr xsel" '
+    BEGIN { n = split(keep, names, " "); for (i = 1; i <= n; i++) wanted[names[i]] = 1 }
+    tolower($1) == ".subckt" && $2 == "rx_lane" { inside = 1; next }
+    tolower($1) ~ /^\.ends/ { inside = 0 }
+    !inside { next }
+    $1 == "+" { if (taking) { print; for (i = 2; i <= NF; i++) if ($i !~ /=/) used[$i] = 1 } next }
+    { taking = 0 }
+    tolower($1) in wanted { taking = 1; found++; print; for (i = 2; i <= NF; i++) if ($i !~ /=/) used[$i] = 1; next }
+    $1 ~ /^Cw_/ { wires++; wire[wires] = $0; net[wires] = $2 }
+    END {
+      if (found != 12) { print "characterize: found " found " of the 12 lane cells in rx_lane.sp" > "/dev/stderr"; exit 1 }
+      print "* wire load"
+      for (i = 1; i <= wires; i++) if (net[i] in used) print wire[i]
+    }' "$root/analog/rx_lane.sp" > "$1/lane.spice"
+}
+
 # choose the front-end channels
 channels=${CHARACTERIZE_CHANNELS:-18 6}
 for loss in $channels; do
@@ -176,6 +192,9 @@ clock=$(prepare clock)
 decks_to_run+=("$clock clock.sp")
 taps=$(prepare taps)
 decks_to_run+=("$taps taps.sp")
+trips=$(prepare trips)
+trips_inputs "$trips"
+decks_to_run+=("$trips trips.sp")
 for loss in $channels; do
   folder=$(prepare "frontend_$loss")
   channel "$loss" "$folder"
@@ -184,7 +203,7 @@ done
 decision=$(prepare decision)
 decks_to_run+=("$decision decision.sp")
 
-# simulate, two decks at a time
+# simulate in the background, two decks at a time
 running=0
 for entry in "${decks_to_run[@]}"; do
   if [ "$running" -ge 2 ]; then
@@ -209,6 +228,11 @@ for loss in $channels; do
 done
 check_deck "$decision" "decision delay" clock_to_d_rise_odd_ps clock_to_d_rise_even_ps \
   clock_to_d_fall_even_ps clock_to_d_fall_odd_ps
+check_deck "$trips" "slicer trip points" trips_summer_offset_mv trip_even_mv trip_odd_mv trip_edge90_mv \
+  trip_edge270_mv trip_err_mv trim_step_mv threshold_step_mv trips_decisions trips_missed_searches
+# A search that left its window, or ran no decision, printed a trip point it did not find
+awk '$1 == "trips_missed_searches" && $3 != 0 { bad = 1 } $1 == "trips_decisions" && $3 < 7 { bad = 1 } END { exit bad }' \
+  "$trips/ngspice.log" || { echo "characterize: the slicer trip-point searches did not all end on a trip point" >&2; exit 1; }
 
 # gather responses and figures
 figures() { grep -E '^[a-z0-9_]+ = [-+0-9.eE]+$' "$1/ngspice.log"; }
@@ -225,6 +249,7 @@ cp "$taps/zero.txt" "$taps/dt.txt" "$taps"/iir_t*.txt "$out/"
   figures "$long" | grep -E '^(first_bit_s|ui_s)'
   figures "$taps" | sed 's/^rest_mv/taps_rest_mv/'
   figures "$decision"
+  figures "$trips"
   figures "$clock" | grep -v '^state_ghz_'
 } > "$out/figures.txt"
 
@@ -251,7 +276,8 @@ figures "$clock" | awk '
 # report
 cpu=$(cat "$run"/characterize/*/cpu.txt | awk '{ total += $1 + $2 } END { printf "%.1f", total }')
 echo "characterize: parameters written, $cpu CPU s in all" >&2
-grep -E '^(frontend_(18|6)_swing_mvpp|dt_full_mv|d_edge_s|ck_err_skew_ps|cp_[a-z_]+_hz|vco_band_[0-9]+_ghz) = ' \
+grep -E '^(frontend_(18|6)_swing_mvpp|dt_full_mv|d_edge_s|ck_err_skew_ps|cp_[a-z_]+_hz|vco_band_[0-9]+_ghz|trips_summer_(offset|cm)_mv|trip_[a-z0-9_]+_mv|(trim|threshold)_step_mv|trips_(decisions|unsettled)) = ' \
   "$out/figures.txt"
 echo "model_characterize_cpu_s = $cpu"
+echo "model_trips_cpu_s = $(awk '{ printf "%.1f", $1 + $2 }' "$trips/cpu.txt")"
 echo "model_characterize_shared_decks = $(find "$run/characterize" -mindepth 2 -maxdepth 2 -name shared.txt | wc -l)"

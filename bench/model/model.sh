@@ -6,7 +6,6 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 corner=${SIGNOFF_CORNER:?run through signoff sim or signoff run}
 run=${SIGNOFF_DIR:?}
 loop=$root/build/model/link_loop
-params=$root/build/meas/mismatch_params
 seed=${MODEL_SEED:-alder}
 
 # The lane bench asks for its codes only: one bring-up from band 0 on the channel in
@@ -30,29 +29,49 @@ if [ "$runs" = codes ]; then
 fi
 
 [ -x "$loop" ] || { echo "model: $loop is missing, run make first" >&2; exit 1; }
-[ -x "$params" ] || { echo "model: $params is missing, run make first" >&2; exit 1; }
 
 # characterize
-bash "$root/bench/model/characterize.sh"
+MODEL_SEED=$seed bash "$root/bench/model/characterize.sh"
 
-# read the slicer offsets of the seed
-# The trim and threshold steps are the 2 mV of the slicer bench at tt, at every corner.
-echo "model: slicer offsets of mismatch seed $seed" >&2
-"$params" --table "$root/bench/mismatch/offsets.txt" --seed "$seed" --instances xse,xso,xsx,xsy,xerr \
-  > "$run/mismatch.param"
+# slicer offsets at the summer output
+# Each trip point at zero code is taken less the summer's own offset with cal high, both from
+# the lane netlist of this corner and seed, so an offset is the summer signal at which that
+# slicer turns. The trim step is the even slicer's (code +31 against 0) and the threshold
+# step the error slicer's (code +63 against 0).
+echo "model: slicer offsets of the lane netlist at $corner, mismatch seed $seed" >&2
 awk -v out="$run/offsets.txt" '
-  BEGIN { key["xse"] = "even_mv"; key["xso"] = "odd_mv"; key["xsx"] = "edge90_mv"; key["xsy"] = "edge270_mv"; key["xerr"] = "error_mv" }
-  /^\.param dvt_/ {
-    split($2, pair, "="); name = substr(pair[1], 5)
-    if (!(name in key)) { print "model: unknown instance " name > "/dev/stderr"; exit 1 }
-    printf "%s %.4f\n", key[name], pair[2] * 1e3 > out; found++
+  BEGIN {
+    key["trip_even_mv"] = "even_mv"; key["trip_odd_mv"] = "odd_mv"; key["trip_edge90_mv"] = "edge90_mv"
+    key["trip_edge270_mv"] = "edge270_mv"; key["trip_err_mv"] = "error_mv"
+    step["trim_step_mv"] = 1; step["threshold_step_mv"] = 1
   }
+  $2 != "=" || $3 !~ /^[-+0-9.eE]+$/ { next }
+  $1 == "trips_summer_offset_mv" { offset = $3; have_offset = 1 }
+  $1 in key { trip[key[$1]] = $3; trips++ }
+  $1 in step { value[$1] = $3; steps++ }
   END {
-    if (found != 5) { print "model: expected 5 slicer offsets, read " found > "/dev/stderr"; exit 1 }
-    print "trim_step_mv 2" > out; print "threshold_step_mv 2" > out
+    if (!have_offset || trips != 5 || steps != 2) { print "model: the characterisation measured no slicer trip points" > "/dev/stderr"; exit 1 }
+    if (value["trim_step_mv"] <= 0 || value["threshold_step_mv"] <= 0) { print "model: a measured step is not positive" > "/dev/stderr"; exit 1 }
+    printf "# slicer trip points less the summer offset (%.4f mV), lane netlist with cal high\n", offset > out
+    n = split("even_mv odd_mv edge90_mv edge270_mv error_mv", order, " ")
+    for (i = 1; i <= n; i++) printf "%s %.4f\n", order[i], trip[order[i]] - offset > out
+    printf "trim_step_mv %.4f\nthreshold_step_mv %.4f\n", value["trim_step_mv"], value["threshold_step_mv"] > out
   }
-' "$run/mismatch.param"
+' "$run/model_params/figures.txt"
 cat "$run/offsets.txt" >&2
+awk '!/^#/ { printf "model_slicer_%s = %s\n", $1, $2 }' "$run/offsets.txt"
+
+# where each parameter comes from, as text lines that signoff reads as no figure
+{
+  echo "parameter source: front-end pulse, frontend.sp: rx_term, ctle and summer with both taps at zero, PRBS31 transient"
+  echo "parameter source: tap responses, taps.sp: summer and both taps, DT and IIR weight 63 transients"
+  echo "parameter source: clock to d delay, decision.sp: both data slicers and dfe_sel, 100 mVppd transient"
+  echo "parameter source: VCO table, charge-pump steps, ck_err skew, clock.sp: vco, idac, cp, clkbuf and bias, one transient"
+  echo "parameter source: summer offset, trips.sp: lane netlist, cal high, seed $seed, operating point"
+  echo "parameter source: slicer offsets, trips.sp: lane netlist, cal high, seed $seed, decision search at code 0 less the summer offset"
+  echo "parameter source: trim step, trips.sp: even slicer, decision search at trim codes 0 and +31"
+  echo "parameter source: threshold step, trips.sp: error slicer, decision search at threshold codes 0 and +63"
+} | tee "$run/param_sources.txt"
 
 # Measure a band's fine curve around a fine code and add it to the VCO table
 refine_band() {

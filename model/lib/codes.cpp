@@ -130,7 +130,9 @@ SlicerOffsets read_offsets(const std::string& path)
     for (const auto& [key, unused] : fields)
         if (!pairs.count(key))
             throw Error(path + ": offset " + key + " is missing");
-    offsets.measured = true;
+    if (offsets.trim_step_volts <= 0 || offsets.threshold_step_volts <= 0)
+        throw Error(path + ": trim_step_mv and threshold_step_mv must be positive");
+    offsets.given = true;
     return offsets;
 }
 

@@ -28,7 +28,7 @@ struct SlicerOffsets {
     double error_volts = 0;
     double trim_step_volts = 2e-3;
     double threshold_step_volts = 2e-3;
-    bool measured = false;
+    bool given = false;
 };
 
 Codes read_codes(const std::string& path);

@@ -159,7 +159,6 @@ int main(int argc, char** argv)
         SlicerOffsets offsets;
         if (options.has("offsets"))
             offsets = read_offsets(options.text("offsets"));
-        meas::print_figure("slicer_offsets_measured", offsets.measured ? 1 : 0);
         const double noise_volts = options.number("noise-mv", 1.0) * 1e-3;
         const double random_jitter_ui = options.number("rj-ui", 0.01);
         meas::print_figure("slicer_noise_mv_rms", noise_volts * 1e3);

@@ -41,15 +41,16 @@ TEST_CASE("a missing, garbled or out-of-range code fails")
 TEST_CASE("slicer offsets are read in mV")
 {
     SlicerOffsets offsets = read_offsets(cases("offsets.txt"));
-    CHECK(offsets.measured);
+    CHECK(offsets.given);
     CHECK(offsets.even_volts == Approx(3.5e-3));
     CHECK(offsets.odd_volts == Approx(-2.0e-3));
     CHECK(offsets.trim_step_volts == Approx(1.97e-3));
     CHECK(offsets.threshold_step_volts == Approx(2.02e-3));
     CHECK_THROWS_AS(read_offsets(cases("codes_lane.txt")), Error);
+    CHECK_THROWS_AS(read_offsets(cases("offsets_zero_step.txt")), Error);
 
     SlicerOffsets none;
-    CHECK_FALSE(none.measured);
+    CHECK_FALSE(none.given);
     CHECK(none.even_volts == 0.0);
 }
 

@@ -95,8 +95,7 @@ int main(int argc, char** argv)
         meas::print_figure("random_jitter_ui_rms", settings.random_jitter_ui_rms);
         meas::print_figure("sinusoidal_jitter_uipp", settings.sinusoidal_jitter_uipp);
         meas::print_figure("sinusoidal_jitter_mhz", settings.sinusoidal_jitter_hertz * 1e-6);
-        meas::print_figure("slicer_offsets_measured", offsets.measured ? 1 : 0);
-        if (!offsets.measured)
+        if (!offsets.given)
             meas::progress("link_model", "no slicer offsets given, so every trip point is zero before trim");
 
         // Run open loop

@@ -19,7 +19,7 @@ Each block is one class with one stepping call: `FrontEnd`, `DtTap`, `IirTap`, `
 
 ## Parameters
 
-`bench/model/characterize.sh` runs five decks from `bench/model/` through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, at most two ngspice runs at a time, and writes the model's parameter folder (`$SIGNOFF_DIR/model_params`). It fails on an aborted run, an ngspice error or a missing figure, and once a deck has failed it stops the decks still running.
+`bench/model/characterize.sh` runs six decks from `bench/model/` through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, at most two ngspice runs at a time, and writes the model's parameter folder (`$SIGNOFF_DIR/model_params`). It fails on an aborted run, an ngspice error or a missing figure, and once a deck has failed it stops the decks still running. A singular matrix or a failed gmin stepping in an operating point passes only when a gmin or source stepping completes after it, before the analysis writes its results (`bench/model/log_check.sh`, tested by `make log-check` on the logs in `tests/cases/characterize/`).
 
 | Parameter | Deck | How it is taken |
 |---|---|---|
@@ -30,7 +30,9 @@ Each block is one class with one stepping call: `FrontEnd`, `DtTap`, `IirTap`, `
 | Band and fine table | `clock.sp` | `vco`, `idac`, `cp`, `clkbuf` and `bias` in one transient: band 16 at fine 0, 64, 128, 192 and 255, bands 0, 8, 24 and 31 at fine 128. Between measured bands the period is interpolated linearly in the band code, and every band takes band 16's shape along the fine code |
 | Charge-pump step in each gear | `clock.sp` | Band 16, fine 128, with up0 and dn0 held in each gear. The model uses these steps at every band |
 | `ck_err` skew | `clock.sp` | `ck_err` against `ck0` at the same edge |
-| Slicer trip points | none | The slicers' own offsets of the mismatch table for seed alder (see below) |
+| Summer offset with cal high | `trips.sp` | Operating point of the lane's front end, summer, taps at zero weight and five slicers, with the pair offsets of the seed (see below) |
+| Slicer trip points at code 0 | `trips.sp` | The same cells, one decision search a slicer |
+| Trim step, threshold step | `trips.sp` | The even slicer at trim codes 0 and +31, the error slicer at threshold codes 0 and +63 |
 
 The summer drives four slicers and the error slicer, which the decks load with 7.5 fF a side. Held StrongARMs cost five times the CPU time for a DT response within 0.5% at tt. The clock deck keeps the lane's 3 ps maximum step, because the simulated ring frequency moves with the step size (0.14% between 1 ps and 2 ps at tt) and the model must run at the lane's frequency.
 
@@ -40,7 +42,7 @@ The IIR response is kept as a waveform, so the model evaluates it at data and ed
 
 The decks run two at a time from one queue, longest first. Set `CHARACTERIZE_CHANNELS=18` to characterise the front end on the 18 dB channel alone. The 6 dB deck is then skipped and its response and figures are left out of the folder, so `link_model` and `link_loop` stop with an error on a run on the 6 dB channel. The default, `18 6`, is what the model bench needs. Any other list stops the script.
 
-The lane bench and the model bench characterise each corner with the same four decks (clock, taps, 18 dB front end, decision). Each deck is keyed by the text of the deck, of its input files with the run folder's paths taken out, of the corner's header and of the netlist, and the first bench to start a deck runs it under a lock in `build/characterize_shared/KEY`. The other bench waits on that lock and copies the finished folder, and its own checks then read the copied log as they would their own. Only a run that ngspice ended with status 0 is shared. A deck taken this way counts 0 CPU s in `model_characterize_cpu_s`, and `model_characterize_shared_decks` gives how many were taken. `make clean` removes the folder, and a changed netlist or deck gives a new key.
+The lane bench and the model bench characterise each corner with the same five decks (clock, taps, 18 dB front end, decision, trip points). Each deck is keyed by the text of the deck, of its input files with the run folder's paths taken out, of the corner's header and of the netlist, and the first bench to start a deck runs it under a lock in `build/characterize_shared/KEY`. The other bench waits on that lock and copies the finished folder, and its own checks then read the copied log as they would their own. Only a run that ngspice ended with status 0 is shared. A deck taken this way counts 0 CPU s in `model_characterize_cpu_s`, and `model_characterize_shared_decks` gives how many were taken. `make clean` removes the folder, and a changed netlist or deck gives a new key.
 
 ### CPU time
 
@@ -71,7 +73,19 @@ Records of the model bench made later with these decks, on a machine loaded with
 
 ### Slicer trip points
 
-The trip points at zero trim are given with `--offsets`, one `key value` line each in mV: `even_mv`, `odd_mv`, `edge90_mv`, `edge270_mv`, `error_mv`, `trim_step_mv` and `threshold_step_mv`. A trim of +k raises a slicer's trip point by k trim steps. The model bench reads them from the mismatch table (`bench/mismatch/offsets.txt`) for seed 1 (alder), the lane's seed, with `build/meas/mismatch_params`, and takes the slicers' own columns (`xse`, `xso`, `xsx`, `xsy`, `xerr`). The trim and threshold steps are the 2 mV of the slicer bench at tt, at every corner. The CTLE and summer pair offsets of the table (-0.28 and -2.28 mV at alder) are not added, because the model has no measured gain from those pairs to the slicers, so the trims that the model finds cancel the slicers' own offsets only. Runs without `--offsets` have every trip point at zero and print `slicer_offsets_measured = 0`.
+`bench/model/trips.sp` holds the lane's own cells, taken from `analog/rx_lane.sp` by `characterize.sh` with the wire load of their nets: `bias`, `rx_term`, `ctle`, `summer`, both taps, the four data and edge slicers, the error slicer and `dfe_sel`. Every pair carries its offset from the mismatch table at the lane's seed (`MODEL_SEED`, alder by default, which the lane bench passes from `LANE_SEED`), as in the lane. `cal` is high, so the CTLE inputs rest on `vcm`, both taps are at zero weight, and `en` is low, so the q and d keepers have one DC state.
+
+The operating point gives the summer's own offset at its output, from the CTLE, summer and tap pairs. A current source between `sum_n` and `sum_p` then moves the summer output through its own loads, so every slicer sees the lane's source impedance and common mode. Each decision is one transient from its operating point, with only the slicer under test clocked, read on its `rz` outputs 50 ps after the rising edge. A search starts from a window centred on the slicer's own `dvt` and bisects it, and the window moves by its width when all its decisions fall on one side. The input of each decision is the summer's differential voltage in its operating point, so the trip point is in volts at the summer output.
+
+| Search | Window | Resolution | Decisions at tt |
+|---|---|---|---|
+| Each of the five slicers at code 0 | 2 mV | 0.25 mV | 3 each |
+| Even slicer at trim +31 | 8 mV around code 0 plus 31 times 2 mV | 1 mV | 3 |
+| Error slicer at threshold +63 | 128 mV around code 0 plus 63 times 2.6 mV | 2 mV | 6 |
+
+The model's offset of a slicer is its trip point less the summer offset, so it is the summer signal at which that slicer turns in the lane. The trim step is the even slicer's trip point at +31 less that at 0, over 31, and the threshold step the error slicer's at +63 less that at 0, over 63. The model's own resting summer offset (`frontend_18_rest_mv`, about 2 uV) is not subtracted.
+
+The model bench writes these to `offsets.txt` in `$SIGNOFF_DIR`, one `key value` line each in mV: `even_mv`, `odd_mv`, `edge90_mv`, `edge270_mv`, `error_mv`, `trim_step_mv` and `threshold_step_mv`. A trim of +k raises a slicer's trip point by k trim steps. `read_offsets` rejects a missing or repeated key and a step that is not positive. Runs without `--offsets` have every trip point at zero and a 2 mV step. The bench prints the file as `model_slicer_KEY` figures and, as lines that start with `parameter source:`, the deck and method of every parameter.
 
 ## Running it
 
@@ -82,7 +96,7 @@ bash bench/model/recorded.sh
 
 `make model` builds `build/model/link_model`, `build/model/link_loop` and the closed-loop logic bench, with `rx_ctrl` Verilated from `rtl/rtl.f` into `build/model/verilated`. `make model-test` runs the Catch2 tests, whose last line is `model: N passed, M failed`. `bench/model/recorded.sh` characterises tt from the schematic, runs the model open loop four times and writes `doc/runs/model_open_loop.txt`.
 
-To run the sign-off bench at one corner, use `signoff sim signoff/rx_lane.toml model --corner tt`. It runs `bench/model/model.sh`, which characterises the corner, reads the slicer offsets of seed alder, and runs `link_loop`. The bench prints these figures (model, not schematic):
+To run the sign-off bench at one corner, use `signoff sim signoff/rx_lane.toml model --corner tt`. It runs `bench/model/model.sh`, which characterises the corner, writes the slicer offsets measured there, and runs `link_loop`. The bench prints these figures (model, not schematic):
 
 | Figure | Meaning |
 |---|---|
@@ -201,7 +215,7 @@ The closed-loop logic bench (`bench/logic/closed_loop_bench.cpp`, run by `bench/
 
 ## What is not built
 
-- The CTLE and summer offsets of the mismatch table are not in the model's trip points (see above).
-- The trim and threshold steps are 2 mV at every corner, where the slicer bench has measured them at tt only.
+- The trim step is measured on the even slicer and for positive codes only, and the threshold step for positive codes only, and the model takes one straight line through code 0 for both signs.
+- A slicer's trip point in the model does not depend on its recent decisions, which in the lane move it through slow nodes such as the trim gates (`doc/notes/model-trips-stop-resume.md`).
 - Sinusoidal jitter is applied to the slicer clocks, not to the sent data, and the tolerance list ends at 0.8 UIpp.
 - The 6 dB channel is characterised, but no transistor lane run on it exists to compare with.
