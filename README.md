@@ -19,7 +19,7 @@ Every figure here is from the schematic (no layout exists yet) or from the link 
 
 ### Lane at every corner
 
-The lane bench first trains the codes of its corner: it characterises the blocks on transistors, runs the Verilated logic in closed loop on the model from supply-good to lock on the 18 dB channel, with the slicer offsets of mismatch seed alder, and measures the chosen band around its fine code so that the held code runs the ring at the data rate (`doc/model.md`). The transistor lane then runs on those codes, with the input-pair offsets of seed alder on the CTLE, summer, both taps and all five slicers. A short probe deck of the same lane and source measures the phase between the ring and the first transitions at the summer, and the source of the full run is moved by it, because that start phase is an accident of the bench and the lock from any phase is the closed loop's to show (`doc/notes/lane-start-phase.md`). The full run simulates 180 bits through the 18 dB channel and compares 136 of them after a 32-bit preamble in the acquisition gear, and the eye is measured at the same 136 bits. The open-loop model then runs the same bits on the same codes, and `eye_model_error_pct` compares its eye height with the lane's.
+The lane bench first trains the codes of its corner: it characterises the blocks on transistors, runs the Verilated logic in closed loop on the model from supply-good to lock on the 18 dB channel, with slicer offsets and trim and threshold steps measured in the lane netlist at mismatch seed alder, and measures the chosen band around its fine code so that the held code runs the ring at the data rate (`doc/model.md`). The transistor lane then runs on those codes, with the input-pair offsets of seed alder on the CTLE, summer, both taps and all five slicers. A short probe deck of the same lane and source measures the phase between the ring and the first transitions at the summer, and the source of the full run is moved by it, because that start phase is an accident of the bench and the lock from any phase is the closed loop's to show (`doc/notes/lane-start-phase.md`). The full run simulates 180 bits through the 18 dB channel and compares 136 of them after a 32-bit preamble in the acquisition gear, and the eye is measured at the same 136 bits. The open-loop model then runs the same bits on the same codes, and `eye_model_error_pct` compares its eye height with the lane's.
 
 | Figure | Limit of the specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
