@@ -72,9 +72,9 @@ Vh6 h6 0 0
 
 * slicer clocks
 * Every decision is one transient from an operating point with the clock low, rising
-* at 30 ps. Each slicer clock is gated from the same source by a VCVS whose gain is 1
+* at 15 ps. Each slicer clock is gated from the same source by a VCVS whose gain is 1
 * for the slicer under test only.
-Vck ckr 0 PULSE(0 {vdd} 20p 10p 10p 100p 250p)
+Vck ckr 0 PULSE(0 {vdd} 5p 10p 10p 100p 250p)
 Ege ge 0 ckr 0 0
 Egx gx 0 ckr 0 0
 Ego go 0 ckr 0 0
@@ -170,14 +170,13 @@ let predicted[4] = v(pr)
 destroy all
 
 * Searches 0 to 4 find each slicer's trip point at code 0 (even, odd, edge90, edge270,
-* err), 5 the even slicer's at trim +31 and 6 the error slicer's at threshold +63. A
-* window that holds no trip point moves by its width and is bisected again.
+* err), 5 the even slicer's at trim +31 and 6 the error slicer's at threshold +63.
 let s = 0
 while s lt 7
   let sel = s
   let code = 0
   let width = 2e-3
-  let resolution = 0.25e-3
+  let resolution = 0.5e-3
   if s lt 5
     let target = predicted[s]
   end
@@ -245,7 +244,7 @@ while s lt 7
     let current = (target - sum_offset) / rdiff
     alter idiff dc = $&current
     let tend = 0
-    tran 1p 80p 0 2p
+    tran 1p 65p 0 2p
     let tend = time[length(time)-1]
     * input from the operating point, decision late in the high phase
     let vsample = v(sum_p)[0] - v(sum_n)[0]
@@ -265,7 +264,7 @@ while s lt 7
       let dec = v(xerr.rzp)[length(time)-1] - v(xerr.rzn)[length(time)-1]
     end
     destroy all
-    if tend lt 79e-12
+    if tend lt 64e-12
       echo "progress: the transient of search $&s stopped"
       let failed = failed + 1
       let state = 1
@@ -289,23 +288,21 @@ while s lt 7
       let vlo = vsample
       let seen_low = 1
     end
+    * A side that never decided that way widens by the window's width, and the tested
+    * side stays where it is.
     if hi - lo lt 1.01 * resolution
       let state = 1
       if seen_low eq 0
-        let hi = lo
         let lo = lo - width
         let state = 0
       end
       if seen_high eq 0
-        let lo = hi
         let hi = hi + width
         let state = 0
       end
       if state eq 0
         let shifts = shifts + 1
-        let seen_low = 0
-        let seen_high = 0
-        echo "progress: search $&s moves its window"
+        echo "progress: search $&s widens its window"
       end
     end
     if shifts gt 3

@@ -75,11 +75,11 @@ Records of the model bench made later with these decks, on a machine loaded with
 
 `bench/model/trips.sp` holds the lane's own cells, taken from `analog/rx_lane.sp` by `characterize.sh` with the wire load of their nets: `bias`, `rx_term`, `ctle`, `summer`, both taps, the four data and edge slicers, the error slicer and `dfe_sel`. Every pair carries its offset from the mismatch table at the lane's seed (`MODEL_SEED`, alder by default, which the lane bench passes from `LANE_SEED`), as in the lane. `cal` is high, so the CTLE inputs rest on `vcm`, both taps are at zero weight, and `en` is low, so the q and d keepers have one DC state.
 
-The operating point gives the summer's own offset at its output, from the CTLE, summer and tap pairs. A current source between `sum_n` and `sum_p` then moves the summer output through its own loads, so every slicer sees the lane's source impedance and common mode. Each decision is one transient from its operating point, with only the slicer under test clocked, read on its `rz` outputs 50 ps after the rising edge. A search starts from a window centred on the slicer's own `dvt` and bisects it, and the window moves by its width when all its decisions fall on one side. The input of each decision is the summer's differential voltage in its operating point, so the trip point is in volts at the summer output.
+The operating point gives the summer's own offset at its output, from the CTLE, summer and tap pairs. A current source between `sum_n` and `sum_p` then moves the summer output through its own loads, so every slicer sees the lane's source impedance and common mode. Each decision is one transient from its operating point, with only the slicer under test clocked, read on its `rz` outputs 50 ps after the rising edge. A trip point is the middle of the last bracket, so it is known to half the resolution. A search starts from a window centred on the slicer's own `dvt` and bisects it. When every decision of the window falls on one side, the window widens by its width on the side that no decision reached, and the bisection goes on. The input of each decision is the summer's differential voltage in its operating point, so the trip point is in volts at the summer output.
 
 | Search | Window | Resolution | Decisions at tt |
 |---|---|---|---|
-| Each of the five slicers at code 0 | 2 mV | 0.25 mV | 3 each |
+| Each of the five slicers at code 0 | 2 mV | 0.5 mV | 2 each |
 | Even slicer at trim +31 | 8 mV around code 0 plus 31 times 2 mV | 1 mV | 3 |
 | Error slicer at threshold +63 | 128 mV around code 0 plus 63 times 2.6 mV | 2 mV | 6 |
 
