@@ -183,8 +183,8 @@ while s lt 7
   if s eq 5
     let sel = 0
     let code = 31
-    let target = found[0] + 31 * 2e-3
-    let width = 8e-3
+    let target = found[0] + 31 * 1.95e-3
+    let width = 12e-3
     let resolution = 1e-3
   end
   if s eq 6
@@ -244,7 +244,7 @@ while s lt 7
     let current = (target - sum_offset) / rdiff
     alter idiff dc = $&current
     let tend = 0
-    tran 1p 65p 0 2p
+    tran 1p 85p 0 2p
     let tend = time[length(time)-1]
     * input from the operating point, decision late in the high phase
     let vsample = v(sum_p)[0] - v(sum_n)[0]
@@ -264,7 +264,7 @@ while s lt 7
       let dec = v(xerr.rzp)[length(time)-1] - v(xerr.rzn)[length(time)-1]
     end
     destroy all
-    if tend lt 64e-12
+    if tend lt 84e-12
       echo "progress: the transient of search $&s stopped"
       let failed = failed + 1
       let state = 1

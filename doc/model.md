@@ -75,12 +75,12 @@ Records of the model bench made later with these decks, on a machine loaded with
 
 `bench/model/trips.sp` holds the lane's own cells, taken from `analog/rx_lane.sp` by `characterize.sh` with the wire load of their nets: `bias`, `rx_term`, `ctle`, `summer`, both taps, the four data and edge slicers, the error slicer and `dfe_sel`. Every pair carries its offset from the mismatch table at the lane's seed (`MODEL_SEED`, alder by default, which the lane bench passes from `LANE_SEED`), as in the lane. `cal` is high, so the CTLE inputs rest on `vcm`, both taps are at zero weight, and `en` is low, so the q and d keepers have one DC state.
 
-The operating point gives the summer's own offset at its output, from the CTLE, summer and tap pairs. A current source between `sum_n` and `sum_p` then moves the summer output through its own loads, so every slicer sees the lane's source impedance and common mode. Each decision is one transient from its operating point, with only the slicer under test clocked, read on its `rz` outputs 50 ps after the rising edge. A trip point is the middle of the last bracket, so it is known to half the resolution. A search starts from a window centred on the slicer's own `dvt` and bisects it. When every decision of the window falls on one side, the window widens by its width on the side that no decision reached, and the bisection goes on. The input of each decision is the summer's differential voltage in its operating point, so the trip point is in volts at the summer output.
+The operating point gives the summer's own offset at its output, from the CTLE, summer and tap pairs. A current source between `sum_n` and `sum_p` then moves the summer output through its own loads, so every slicer sees the lane's source impedance and common mode. Each decision is one transient from its operating point, with only the slicer under test clocked, read on its `rz` outputs 70 ps after the rising edge. A trip point is the middle of the last bracket, so it is known to half the resolution. A search starts from a window centred on the slicer's own `dvt` and bisects it. When every decision of the window falls on one side, the window widens by its width on the side that no decision reached, and the bisection goes on. The input of each decision is the summer's differential voltage in its operating point, so the trip point is in volts at the summer output.
 
 | Search | Window | Resolution | Decisions at tt |
 |---|---|---|---|
 | Each of the five slicers at code 0 | 2 mV | 0.5 mV | 2 each |
-| Even slicer at trim +31 | 8 mV around code 0 plus 31 times 2 mV | 1 mV | 3 |
+| Even slicer at trim +31 | 12 mV around code 0 plus 31 times 1.95 mV | 1 mV | 4 |
 | Error slicer at threshold +63 | 128 mV around code 0 plus 63 times 2.6 mV | 2 mV | 6 |
 
 The model's offset of a slicer is its trip point less the summer offset, so it is the summer signal at which that slicer turns in the lane. The trim step is the even slicer's trip point at +31 less that at 0, over 31, and the threshold step the error slicer's at +63 less that at 0, over 63. The model's own resting summer offset (`frontend_18_rest_mv`, about 2 uV) is not subtracted.
@@ -173,7 +173,7 @@ The lane bench runs the open-loop model on the same bits, codes and slicer offse
 | ss_cold | 183.8 mVppd | 196.6 mVppd | 7.0% | 0.81 UI | 0.88 UI | 0 of 136 and 0 of 137 |
 | ff_cold | 161.6 mVppd | 170.8 mVppd | 5.7% | 0.85 UI | 0.88 UI | 0 of 136 and 0 of 136 |
 
-The lane figures are schematic and the model figures model, both from the records `doc/runs/lane_CORNER.txt` (commit 420b939, with the start-phase probe of the lane bench). All four meet the 20% of the specification's `model_agreement` row. The model's eye is the taller at every corner. Its front-end pulse is fitted to PRBS31 and leaves the pattern-dependent part out (4.4 mV rms at tt), and the lane carries the CTLE, summer and tap pair offsets of seed alder, which the model leaves out. Before the probe, the lane at ss_hot started 0.4 UI from its lock phase and had not pulled it in by the end of the compared bits, and the agreement there was 117.8% with a 32-bit preamble and 37.4% with a 64-bit one (`doc/notes/lane-start-phase.md`).
+The lane figures are schematic and the model figures model, both from the records `doc/runs/lane_CORNER.txt` (commit 420b939, with the start-phase probe of the lane bench). All four meet the 20% of the specification's `model_agreement` row. The model's eye is the taller at every corner. Its front-end pulse is fitted to PRBS31 and leaves the pattern-dependent part out (4.4 mV rms at tt), and the lane carries the CTLE, summer and tap pair offsets of seed alder, which the model of those records left out. The model now takes them in through the slicer offsets measured in the lane netlist, and no lane record has been made since. Before the probe, the lane at ss_hot started 0.4 UI from its lock phase and had not pulled it in by the end of the compared bits, and the agreement there was 117.8% with a 32-bit preamble and 37.4% with a 64-bit one (`doc/notes/lane-start-phase.md`).
 
 Earlier comparisons at tt on codes set by hand, in `doc/runs/model_open_loop.txt`, gave 1.6% with `codes_tt.txt` and 15.1% with both taps at zero, on a lane whose summer has since changed.
 
