@@ -185,14 +185,14 @@ while s lt 7
     let code = 31
     let target = found[0] + 31 * 1.95e-3
     let width = 12e-3
-    let resolution = 1e-3
+    let resolution = 1.5e-3
   end
   if s eq 6
     let sel = 4
     let code = 63
-    let target = found[4] + 63 * 2.6e-3
-    let width = 128e-3
-    let resolution = 2e-3
+    let target = found[4] + 63 * 2.5e-3
+    let width = 96e-3
+    let resolution = 3e-3
   end
 
   * trim and threshold bits
