@@ -40,7 +40,7 @@ The lane bench first trains the codes of its corner: it characterises the blocks
 | Codes: trims (even, odd, edge90, edge270) and error threshold | | -3, +5, +6, -4; 46 | -3, +5, +6, -4; 42 | -3, +5, +6, -4; 53 | -3, +4, +5, -4; 46 |
 | CPU seconds of the bench (probe; lane deck) | 1500 planned | 1345 (141; 1111) | 1308 (134; 1020) | 1411 (172; 1081) | 1461 (165; 1192) |
 
-The records are `doc/runs/lane_CORNER.txt`, all on commit 420b939, the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. The four ran at once beside the model records and other runs on 8 cores. Each took its four characterisation decks from the model bench of the same corner, which ran them at the same time (`doc/model.md`), so the bench's own figure leaves out about 290 to 330 CPU s that a lane run alone spends on them (`model_characterize_cpu_s` in `doc/runs/model_ss_hot.txt` and `model_ff_cold.txt`). The closed loop took two passes at tt and ff_cold and three at ss_hot and ss_cold.
+The records are `doc/runs/lane_CORNER.txt`, all on commit 420b939, the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. The four ran at once beside the model records and other runs on 8 cores. Each took its four characterisation decks from the model bench of the same corner, which ran them at the same time (`doc/model.md`), so the bench's own figure leaves out about 290 to 330 CPU s that a lane run alone spends on them (`model_characterize_cpu_s` in the model records of commit 9a8db08 at ss_hot and ff_cold). The closed loop took two passes at tt and ff_cold and three at ss_hot and ss_cold.
 
 Before the probe, the lane at ss_hot started 0.4 UI from its lock phase and the acquisition gear pulled that in at about 0.003 UI a bit. With a 32-bit preamble it made no error in its 128 compared bits but opened only 68.3 mVppd, and `model_agreement` was missed at 117.8% (`doc/runs/lane_ss_hot_p32.txt`). With 64 bits it opened 107.7 mVppd and missed at 37.4% (`doc/runs/lane_ss_hot_p64.txt`). The 64-bit runs at the other corners are kept as `doc/runs/lane_CORNER_p64.txt`.
 
@@ -160,15 +160,15 @@ The link model is characterised by transistor decks at each corner and then runs
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Lock and adaptation, 18 dB channel (us) | 200 or less | 123.5 | 124.0 | 125.0 | 133.1 |
-| Lock and adaptation, 6 dB channel (us) | 200 or less | 132.6 | 124.0 | 125.0 | 133.2 |
+| Lock and adaptation, 18 dB channel (us) | 200 or less | 132.1 | 124.0 | 134.2 | 133.2 |
+| Lock and adaptation, 6 dB channel (us) | 200 or less | 132.6 | 133.2 | 125.0 | 133.7 |
 | Frequency offset held, either sign (ppm) | 200 or more | 400 | 400 | 400 | 400 |
 | Sinusoidal jitter tolerance at 4 MHz (UIpp) | 0.4 or more (stretch) | 0.8 | 0.8 | 0.8 | 0.8 |
-| Estimated margin at 1e-12, 18 dB channel (mV) | 0 or more (stretch) | 71.0 | 61.2 | 85.5 | 68.0 |
+| Estimated margin at 1e-12, 18 dB channel (mV) | 0 or more (stretch) | 70.4 | 60.9 | 85.6 | 68.6 |
 | Bits compared after lock, every run | none | 80000 | 80000 | 80000 | 80000 |
-| CPU seconds of the bench, and of its characterisation | 300 planned | 89 (42) | 370 (323) | 97 (43) | 378 (327) |
+| CPU seconds of the bench, and of its characterisation | 300 planned | 436 (392) | 417 (370) | 431 (379) | 383 (337) |
 
-The records are `doc/runs/model_CORNER.txt`, all on commit 9a8db08, the product with the tail-free `clkbuf` and the demux with local complements. They ran at the same time as the lane records, and the two benches share the four characterisation decks that both need (`doc/model.md`). At tt and ss_cold the lane bench ran those decks and the model bench copied them, so its CPU figure there holds only the 6 dB front end and the closed loop. At ss_hot and ff_cold it ran them itself, and its 370 and 378 CPU s are the bench's cost alone, on a machine loaded with 8 to 12 jobs. Every closed-loop run had no bit error in its compared bits and no restart. Starting bands 0 and 31 give the same lock time, because `rx_ctrl` starts its band search from band 16 after every reset. The codes that the lane runs on come from the lane bench's own closed loop, in the table above.
+The records are `doc/runs/model_CORNER.txt`, all on commit 66e0e13, with the slicer offsets and the trim and threshold steps measured in the lane netlist of each corner. Each ran all six of its characterisation decks itself, five of which the lane bench shares (`doc/model.md`), on eight cores at a load average of about 7. Every closed-loop run had no bit error in its compared bits and no restart. Starting bands 0 and 31 give the same lock time, because `rx_ctrl` starts its band search from band 16 after every reset. The codes that the lane runs on come from the lane bench's own closed loop, in the table above.
 
 The logic bench (`doc/runs/logic_tt.txt`) runs the Icarus reset test, the module testbenches in Verilator and Icarus, and the closed loop on a model made from stated equations. On commit 61ae43f it printed 0 unknown outputs after reset, 0 module failures and 0 closed-loop failures, in 222 CPU seconds. `make rtl-lint` maps the logic to about 7 600 generic cells, 1 348 of them flops, in Yosys.
 

@@ -187,7 +187,7 @@ Each state drives the analog controls shown and leaves on its condition, or fail
 
 In the bias state `chg` charges the coupling capacitors, and frequency acquisition searches the band with the fine code at 128, then the fine code, in windows of the reference clock. In calibration the trims are searched at IIR weights 0, +63 and -63, and the trim in use then follows the IIR weight. The CDR starts in the acquisition gear for 1 us and then tracks. The search visits 22 points of share and time constant at most, with the LMS adapting the total first post-cursor weight and the error threshold at each. The whole sequence takes about 132 us on these counts. The lock flag then rises, and the data on `word_o` can be used.
 
-In the closed loop of the link model, the lock flag rose between 123.468 and 133.152 us after supply-good at the four corners on both channels (model, `doc/runs/model_*.txt`, commit 9a8db08, detailed under Results). The bias state's time-out of 220 us is longer than the 200 us lock budget because it covers two band moves, and a healthy lane does not reach it.
+In the closed loop of the link model, the lock flag rose between 123.992 and 134.176 us after supply-good at the four corners on both channels (model, `doc/runs/model_*.txt`, commit 66e0e13, detailed under Results). The bias state's time-out of 220 us is longer than the 200 us lock budget because it covers two band moves, and a healthy lane does not reach it.
 
 In run the lock monitor counts the qualified transitions that the logic's own phase detector sees. When a window of 4.1 us holds fewer than 16 of them, or the fine code stays within 8 codes of a rail for a whole window, the lane fails with code 7 or 8, clears the lock flag and restarts from bias. You must clear CTRL bit 1 before you override the fine code to a rail on purpose.
 
@@ -195,7 +195,7 @@ To check the link, leave the PRBS checker on (CTRL bit 4) with the far end sendi
 
 ## Results
 
-Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The lane records ran on commit 420b939 and the model records on commit 9a8db08, on the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. The dfe records ran on commit 26c6bad and the VCO records on commits 609a2b6, f4c5676 and 358a7dd, with the same clock buffer and demux, and the demux records ran on commit 889e97b. The slicer and summer records ran on commit 1cab9e2 and the bias and logic records on commit 61ae43f, and the slicer, summer and bias have not changed since. The summer, dfe, lane and model records carry the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. The lane and model records also hold 0.15 fF on the vote gate outputs of `bbpd` and 0.3 fF on the latch outputs of `err_slicer`, which let the lane run through at ff_cold. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
+Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The lane records ran on commit 420b939 and the model records on commit 66e0e13, on the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. The dfe records ran on commit 26c6bad and the VCO records on commits 609a2b6, f4c5676 and 358a7dd, with the same clock buffer and demux, and the demux records ran on commit 889e97b. The slicer and summer records ran on commit 1cab9e2 and the bias and logic records on commit 61ae43f, and the slicer, summer and bias have not changed since. The summer, dfe, lane and model records carry the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. The lane and model records also hold 0.15 fF on the vote gate outputs of `bbpd` and 0.3 fF on the latch outputs of `err_slicer`, which let the lane run through at ff_cold. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
 
 ### Lane on the schematic
 
@@ -243,10 +243,10 @@ The model bench characterises the blocks on the schematic at its corner and then
 | Corner | Lock, 18 dB (us, model) | Lock, 6 dB (us, model) | Offset held, either sign (ppm, model) | Jitter tolerance at 4 MHz (UIpp, model) | Estimated margin at 1e-12, 18 dB (mV, model) | Errors after lock (model) | Slicer noise assumed (mV rms) | Random jitter assumed (UI rms) | Record |
 |---|---|---|---|---|---|---|---|---|---|
 | Limit | 200 or less | 200 or less | 200 or more | 0.4 or more (stretch) | 0 or more (stretch) | | | | |
-| tt | 123.468 | 132.648 | 400 | 0.8 | 71.0 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_tt.txt`, 9a8db08 |
-| ss_hot | 124.000 | 123.996 | 400 | 0.8 | 61.2 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_hot.txt`, 9a8db08 |
-| ss_cold | 125.012 | 125.012 | 400 | 0.8 | 85.5 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_cold.txt`, 9a8db08 |
-| ff_cold | 133.144 | 133.152 | 400 | 0.8 | 68.0 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ff_cold.txt`, 9a8db08 |
+| tt | 132.144 | 132.640 | 400 | 0.8 | 70.4 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_tt.txt`, 66e0e13 |
+| ss_hot | 123.992 | 133.160 | 400 | 0.8 | 60.9 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_hot.txt`, 66e0e13 |
+| ss_cold | 134.176 | 125.008 | 400 | 0.8 | 85.6 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_cold.txt`, 66e0e13 |
+| ff_cold | 133.156 | 133.656 | 400 | 0.8 | 68.6 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ff_cold.txt`, 66e0e13 |
 
 No bring-up had a restart, and the lock time was the same from bands 0 and 31 at every corner, because `rx_ctrl` drives band 16 from reset.
 

@@ -85,6 +85,15 @@ The operating point gives the summer's own offset at its output, from the CTLE, 
 
 The model's offset of a slicer is its trip point less the summer offset, so it is the summer signal at which that slicer turns in the lane. The trim step is the even slicer's trip point at +31 less that at 0, over 31, and the threshold step the error slicer's at +63 less that at 0, over 63. The model's own resting summer offset (`frontend_18_rest_mv`, about 2 uV) is not subtracted.
 
+| Corner | Summer offset, cal high | Summer common mode | Offsets even, odd, edge90, edge270, error | Trim step | Threshold step | Decisions | Deck CPU |
+|---|---|---|---|---|---|---|---|
+| tt | -2.45 mV | 498.6 mV | 6.50, -8.41, -10.12, 8.62, 5.94 mV | 1.972 mV | 2.000 mV | 18 | 66.3 s |
+| ss_hot | -1.96 mV | 474.2 mV | 5.98, -8.91, -10.62, 8.12, 5.44 mV | 1.877 mV | 1.906 mV | 18 | 37.9 s |
+| ss_cold | -2.76 mV | 476.0 mV | 6.88, -8.10, -9.82, 8.93, 6.25 mV | 1.829 mV | 1.857 mV | 18 | 70.0 s |
+| ff_cold | -2.89 mV | 525.6 mV | 6.93, -7.97, -9.68, 9.06, 6.38 mV | 2.109 mV | 2.098 mV | 22 | 60.9 s |
+
+These figures are from the schematic, in the records `doc/runs/model_CORNER.txt` of commit 66e0e13. Each trip point at code 0 lies within 0.5 mV below its slicer's `dvt` at every corner, so the offsets differ from the table's slicer columns mainly by the summer offset. At ff_cold the trim search widened its window once, which cost 4 more decisions. The CPU times were taken on eight cores shared with other records at a load average of about 7, where the unchanged clock deck took 135 to 160 CPU s.
+
 The model bench writes these to `offsets.txt` in `$SIGNOFF_DIR`, one `key value` line each in mV: `even_mv`, `odd_mv`, `edge90_mv`, `edge270_mv`, `error_mv`, `trim_step_mv` and `threshold_step_mv`. A trim of +k raises a slicer's trip point by k trim steps. `read_offsets` rejects a missing or repeated key and a step that is not positive. Runs without `--offsets` have every trip point at zero and a 2 mV step. The bench prints the file as `model_slicer_KEY` figures and, as lines that start with `parameter source:`, the deck and method of every parameter.
 
 ## Running it
@@ -106,6 +115,11 @@ To run the sign-off bench at one corner, use `signoff sim signoff/rx_lane.toml m
 | `margin_1e12_mv` | Half the inner opening at the data instants over 80 000 compared bits on the 18 dB channel after lock, read 7.03 sigma of random jitter before and after each instant, less 7.03 sigma of slicer noise |
 | `lock_<loss>db_band<b>_us`, `_restarts`, `_errors`, `_bits` | Each bring-up, with the restarts and the errors over 10 us after lock |
 | `held_plus_<p>ppm`, `held_minus_<p>ppm` | 1 where the lane locked and held at that offset |
+| `trips_summer_offset_mv`, `trips_summer_cm_mv` | Differential offset and common mode of the summer output in the trip-point deck's operating point, cal high |
+| `trip_even_mv`, `trip_odd_mv`, `trip_edge90_mv`, `trip_edge270_mv`, `trip_err_mv` | Trip point of each slicer at code 0, at the summer output |
+| `trip_even_p31_mv`, `trip_err_p63_mv`, `trim_step_mv`, `threshold_step_mv` | Trip points at the end codes searched, and the steps taken from them |
+| `trips_decisions`, `trips_unsettled`, `model_trips_cpu_s` | Decisions of the trip-point deck, those whose `rz` outputs were within 80% of the supply when read, and the deck's CPU time (0 when taken from the lane bench's run) |
+| `model_slicer_<key>` | Each line of the offsets file given to the model |
 
 Every closed-loop run assumes 1 mV rms of noise at every slicer and 0.01 UI rms of random jitter on every slicer clock, with fixed seeds, and prints both. Note that `rx_ctrl` drives band 16 from reset, before the VCO is enabled, so the starting band only sets the ring's state before the logic's first code and the two runs of each channel are the same. The bench writes the codes that the logic found on the 18 dB channel, as they stood when the lock flag rose, to `codes_CORNER.txt` in `$SIGNOFF_DIR` in the format of `bench/lane/codes_tt.txt`, and prints them. The charge-pump gear is not in that format. At lock it is the tracking gear.
 
@@ -115,20 +129,20 @@ The lane bench runs the same script as `bash bench/model/model.sh codes` before 
 
 ### Closed-loop results
 
-These are model figures, from parameters characterised on the schematic, with slicer offsets of seed alder, 1 mV rms of slicer noise and 0.01 UI rms of random jitter. The records are `doc/runs/model_CORNER.txt`, one run of `signoff sim signoff/rx_lane.toml model --corner CORNER` each on commit 9a8db08, with the tail-free `clkbuf` and the demux with local complements.
+These are model figures, from parameters characterised on the schematic, with slicer offsets and steps measured in the lane netlist at seed alder, 1 mV rms of slicer noise and 0.01 UI rms of random jitter. The records are `doc/runs/model_CORNER.txt`, one run of `signoff sim signoff/rx_lane.toml model --corner CORNER` each on commit 66e0e13.
 
 | Figure | Limit of the specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| `lock_time_long_us` | 200 us | 123.5 | 124.0 | 125.0 | 133.1 |
-| `lock_time_short_us` | 200 us | 132.6 | 124.0 | 125.0 | 133.2 |
+| `lock_time_long_us` | 200 us | 132.1 | 124.0 | 134.2 | 133.2 |
+| `lock_time_short_us` | 200 us | 132.6 | 133.2 | 125.0 | 133.7 |
 | `ppm_held` | 200 ppm | 400, the end of the list | 400 | 400 | 400 |
 | `jtol_4mhz_uipp` (stretch) | 0.4 UIpp | 0.8, the end of the list | 0.8 | 0.8 | 0.8 |
-| `margin_1e12_mv` (stretch), estimate | 0 mV | 71.0 | 61.2 | 85.5 | 68.0 |
+| `margin_1e12_mv` (stretch), estimate | 0 mV | 70.4 | 60.9 | 85.6 | 68.6 |
 | Errors over 80 000 bits after lock, every run | none | 0 | 0 | 0 | 0 |
 | Restarts in every run | none | 0 | 0 | 0 | 0 |
-| CPU time of the characterisation, and of the bench | | 42 s, 89 s | 323 s, 370 s | 43 s, 97 s | 327 s, 378 s |
+| CPU time of the characterisation, and of the bench | | 392 s, 436 s | 370 s, 417 s | 379 s, 431 s | 337 s, 383 s |
 
-The CPU figures come from a machine loaded with the lane records. At tt and ss_cold the four decks that the lane bench shares were taken from its run, so only the 6 dB front end was simulated there. The paragraphs below describe a bring-up on commit 4f94465, before the VCO and wire-load changes, whose phases have kept their order and about their lengths.
+Every record ran all six decks itself, with none taken from a lane run, on the loaded machine described above. Before the slicer parameters were measured (records of commit 9a8db08, with the table's slicer offsets and 2 mV steps), the lock times were 123.5 and 132.6 us at tt, 124.0 at ss_hot, 125.0 at ss_cold and 133.1 and 133.2 us at ff_cold, and the margins 71.0, 61.2, 85.5 and 68.0 mV. The paragraphs below describe a bring-up on commit 4f94465, before the VCO and wire-load changes, whose phases have kept their order and about their lengths.
 
 At tt the bring-up on the 18 dB channel spent 42.2 us in bias with frequency acquisition alongside, 4.6 us in calibration, 4.2 us in the lock state and 74.5 us in the share and tau search, and the lock flag rose at 125.5 us on band 15 with fine 114. On the 6 dB channel the search took 83.7 us, because its best point lay inside the grid and every refinement point was visited. The codes found on the 18 dB channel were DT weight +11, IIR weight +4 at tau code 1, trims -3, +5, +5 and -4 (even, odd, edge90, edge270), error threshold 47, band 15 and fine 114. The trims are within one step of the values that cancel the alder offsets (+4.3, -10.6, -12.3 and +6.4 mV). On the 6 dB channel the logic chose DT weight 0 and IIR weight -1 at tau code 9, with threshold 60.
 
