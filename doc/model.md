@@ -19,7 +19,7 @@ Each block is one class with one stepping call: `FrontEnd`, `DtTap`, `IirTap`, `
 
 ## Parameters
 
-`bench/model/characterize.sh` runs five decks from `bench/model/` through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, at most two ngspice runs at a time, and writes the model's parameter folder (`$SIGNOFF_DIR/model_params`). It fails on an aborted run, an ngspice error or a missing figure, and once a deck has failed it stops the decks still running.
+`bench/model/characterize.sh` runs six decks from `bench/model/` through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, at most two ngspice runs at a time, and writes the model's parameter folder (`$SIGNOFF_DIR/model_params`). It fails on an aborted run, an ngspice error or a missing figure, and once a deck has failed it stops the decks still running. A singular matrix or a failed gmin stepping in an operating point passes only when a gmin or source stepping completes after it, before the analysis writes its results (`bench/model/log_check.sh`, tested by `make log-check` on the logs in `tests/cases/characterize/`).
 
 | Parameter | Deck | How it is taken |
 |---|---|---|
@@ -30,7 +30,9 @@ Each block is one class with one stepping call: `FrontEnd`, `DtTap`, `IirTap`, `
 | Band and fine table | `clock.sp` | `vco`, `idac`, `cp`, `clkbuf` and `bias` in one transient: band 16 at fine 0, 64, 128, 192 and 255, bands 0, 8, 24 and 31 at fine 128. Between measured bands the period is interpolated linearly in the band code, and every band takes band 16's shape along the fine code |
 | Charge-pump step in each gear | `clock.sp` | Band 16, fine 128, with up0 and dn0 held in each gear. The model uses these steps at every band |
 | `ck_err` skew | `clock.sp` | `ck_err` against `ck0` at the same edge |
-| Slicer trip points | none | The slicers' own offsets of the mismatch table for seed alder (see below) |
+| Summer offset with cal high | `trips.sp` | Operating point of the lane's front end, summer, taps at zero weight and five slicers, with the pair offsets of the seed (see below) |
+| Slicer trip points at code 0 | `trips.sp` | The same cells, one decision search a slicer |
+| Trim step, threshold step | `trips.sp` | The even slicer at trim codes 0 and +31, the error slicer at threshold codes 0 and +63 |
 
 The summer drives four slicers and the error slicer, which the decks load with 7.5 fF a side. Held StrongARMs cost five times the CPU time for a DT response within 0.5% at tt. The clock deck keeps the lane's 3 ps maximum step, because the simulated ring frequency moves with the step size (0.14% between 1 ps and 2 ps at tt) and the model must run at the lane's frequency.
 
@@ -40,7 +42,7 @@ The IIR response is kept as a waveform, so the model evaluates it at data and ed
 
 The decks run two at a time from one queue, longest first. Set `CHARACTERIZE_CHANNELS=18` to characterise the front end on the 18 dB channel alone. The 6 dB deck is then skipped and its response and figures are left out of the folder, so `link_model` and `link_loop` stop with an error on a run on the 6 dB channel. The default, `18 6`, is what the model bench needs. Any other list stops the script.
 
-The lane bench and the model bench characterise each corner with the same four decks (clock, taps, 18 dB front end, decision). Each deck is keyed by the text of the deck, of its input files with the run folder's paths taken out, of the corner's header and of the netlist, and the first bench to start a deck runs it under a lock in `build/characterize_shared/KEY`. The other bench waits on that lock and copies the finished folder, and its own checks then read the copied log as they would their own. Only a run that ngspice ended with status 0 is shared. A deck taken this way counts 0 CPU s in `model_characterize_cpu_s`, and `model_characterize_shared_decks` gives how many were taken. `make clean` removes the folder, and a changed netlist or deck gives a new key.
+The lane bench and the model bench characterise each corner with the same five decks (clock, taps, 18 dB front end, decision, trip points). Each deck is keyed by the text of the deck, of its input files with the run folder's paths taken out, of the corner's header and of the netlist, and the first bench to start a deck runs it under a lock in `build/characterize_shared/KEY`. The other bench waits on that lock and copies the finished folder, and its own checks then read the copied log as they would their own. Only a run that ngspice ended with status 0 is shared. A deck taken this way counts 0 CPU s in `model_characterize_cpu_s`, and `model_characterize_shared_decks` gives how many were taken. `make clean` removes the folder, and a changed netlist or deck gives a new key.
 
 ### CPU time
 
@@ -71,7 +73,28 @@ Records of the model bench made later with these decks, on a machine loaded with
 
 ### Slicer trip points
 
-The trip points at zero trim are given with `--offsets`, one `key value` line each in mV: `even_mv`, `odd_mv`, `edge90_mv`, `edge270_mv`, `error_mv`, `trim_step_mv` and `threshold_step_mv`. A trim of +k raises a slicer's trip point by k trim steps. The model bench reads them from the mismatch table (`bench/mismatch/offsets.txt`) for seed 1 (alder), the lane's seed, with `build/meas/mismatch_params`, and takes the slicers' own columns (`xse`, `xso`, `xsx`, `xsy`, `xerr`). The trim and threshold steps are the 2 mV of the slicer bench at tt, at every corner. The CTLE and summer pair offsets of the table (-0.28 and -2.28 mV at alder) are not added, because the model has no measured gain from those pairs to the slicers, so the trims that the model finds cancel the slicers' own offsets only. Runs without `--offsets` have every trip point at zero and print `slicer_offsets_measured = 0`.
+`bench/model/trips.sp` holds the lane's own cells, taken from `analog/rx_lane.sp` by `characterize.sh` with the wire load of their nets: `bias`, `rx_term`, `ctle`, `summer`, both taps, the four data and edge slicers, the error slicer and `dfe_sel`. Every pair carries its offset from the mismatch table at the lane's seed (`MODEL_SEED`, alder by default, which the lane bench passes from `LANE_SEED`), as in the lane. `cal` is high, so the CTLE inputs rest on `vcm`, both taps are at zero weight, and `en` is low, so the q and d keepers have one DC state.
+
+The operating point gives the summer's own offset at its output, from the CTLE, summer and tap pairs. A current source between `sum_n` and `sum_p` then moves the summer output through its own loads, so every slicer sees the lane's source impedance and common mode. Each decision is one transient from its operating point, with only the slicer under test clocked, read on its `rz` outputs 70 ps after the rising edge. A trip point is the middle of the last bracket, so it is known to half the resolution. A search starts from a window centred on the slicer's own `dvt` and bisects it. When every decision of the window falls on one side, the window widens by its width on the side that no decision reached, and the bisection goes on. The input of each decision is the summer's differential voltage in its operating point, so the trip point is in volts at the summer output.
+
+| Search | Window | Resolution | Decisions at tt |
+|---|---|---|---|
+| Each of the five slicers at code 0 | 2 mV | 0.5 mV | 2 each |
+| Even slicer at trim +31 | 12 mV around code 0 plus 31 times 1.95 mV | 1.5 mV | 3 |
+| Error slicer at threshold +63 | 96 mV around code 0 plus 63 times 2.5 mV | 3 mV | 5 |
+
+The model's offset of a slicer is its trip point less the summer offset, so it is the summer signal at which that slicer turns in the lane. The trim step is the even slicer's trip point at +31 less that at 0, over 31, and the threshold step the error slicer's at +63 less that at 0, over 63. The model's own resting summer offset (`frontend_18_rest_mv`, about 2 uV) is not subtracted.
+
+| Corner | Summer offset, cal high | Summer common mode | Offsets even, odd, edge90, edge270, error | Trim step | Threshold step | Decisions | Deck CPU |
+|---|---|---|---|---|---|---|---|
+| tt | -2.45 mV | 498.6 mV | 6.50, -8.41, -10.12, 8.62, 5.94 mV | 1.972 mV | 2.000 mV | 18 | 66.3 s |
+| ss_hot | -1.96 mV | 474.2 mV | 5.98, -8.91, -10.62, 8.12, 5.44 mV | 1.877 mV | 1.906 mV | 18 | 37.9 s |
+| ss_cold | -2.76 mV | 476.0 mV | 6.88, -8.10, -9.82, 8.93, 6.25 mV | 1.829 mV | 1.857 mV | 18 | 70.0 s |
+| ff_cold | -2.89 mV | 525.6 mV | 6.93, -7.97, -9.68, 9.06, 6.38 mV | 2.109 mV | 2.098 mV | 22 | 60.9 s |
+
+These figures are from the schematic, in the records `doc/runs/model_CORNER.txt` of commit 66e0e13. Each trip point at code 0 lies within 0.5 mV below its slicer's `dvt` at every corner, so the offsets differ from the table's slicer columns mainly by the summer offset. At ff_cold the trim search widened its window once, which cost 4 more decisions. The CPU times were taken on eight cores shared with other records at a load average of about 7, where the unchanged clock deck took 135 to 160 CPU s.
+
+The model bench writes these to `offsets.txt` in `$SIGNOFF_DIR`, one `key value` line each in mV: `even_mv`, `odd_mv`, `edge90_mv`, `edge270_mv`, `error_mv`, `trim_step_mv` and `threshold_step_mv`. A trim of +k raises a slicer's trip point by k trim steps. `read_offsets` rejects a missing or repeated key and a step that is not positive. Runs without `--offsets` have every trip point at zero and a 2 mV step. The bench prints the file as `model_slicer_KEY` figures and, as lines that start with `parameter source:`, the deck and method of every parameter.
 
 ## Running it
 
@@ -82,7 +105,7 @@ bash bench/model/recorded.sh
 
 `make model` builds `build/model/link_model`, `build/model/link_loop` and the closed-loop logic bench, with `rx_ctrl` Verilated from `rtl/rtl.f` into `build/model/verilated`. `make model-test` runs the Catch2 tests, whose last line is `model: N passed, M failed`. `bench/model/recorded.sh` characterises tt from the schematic, runs the model open loop four times and writes `doc/runs/model_open_loop.txt`.
 
-To run the sign-off bench at one corner, use `signoff sim signoff/rx_lane.toml model --corner tt`. It runs `bench/model/model.sh`, which characterises the corner, reads the slicer offsets of seed alder, and runs `link_loop`. The bench prints these figures (model, not schematic):
+To run the sign-off bench at one corner, use `signoff sim signoff/rx_lane.toml model --corner tt`. It runs `bench/model/model.sh`, which characterises the corner, writes the slicer offsets measured there, and runs `link_loop`. The bench prints these figures (model, not schematic):
 
 | Figure | Meaning |
 |---|---|
@@ -92,6 +115,11 @@ To run the sign-off bench at one corner, use `signoff sim signoff/rx_lane.toml m
 | `margin_1e12_mv` | Half the inner opening at the data instants over 80 000 compared bits on the 18 dB channel after lock, read 7.03 sigma of random jitter before and after each instant, less 7.03 sigma of slicer noise |
 | `lock_<loss>db_band<b>_us`, `_restarts`, `_errors`, `_bits` | Each bring-up, with the restarts and the errors over 10 us after lock |
 | `held_plus_<p>ppm`, `held_minus_<p>ppm` | 1 where the lane locked and held at that offset |
+| `trips_summer_offset_mv`, `trips_summer_cm_mv` | Differential offset and common mode of the summer output in the trip-point deck's operating point, cal high |
+| `trip_even_mv`, `trip_odd_mv`, `trip_edge90_mv`, `trip_edge270_mv`, `trip_err_mv` | Trip point of each slicer at code 0, at the summer output |
+| `trip_even_p31_mv`, `trip_err_p63_mv`, `trim_step_mv`, `threshold_step_mv` | Trip points at the end codes searched, and the steps taken from them |
+| `trips_decisions`, `trips_unsettled`, `model_trips_cpu_s` | Decisions of the trip-point deck, those whose `rz` outputs were within 80% of the supply when read, and the deck's CPU time (0 when taken from the lane bench's run) |
+| `model_slicer_<key>` | Each line of the offsets file given to the model |
 
 Every closed-loop run assumes 1 mV rms of noise at every slicer and 0.01 UI rms of random jitter on every slicer clock, with fixed seeds, and prints both. Note that `rx_ctrl` drives band 16 from reset, before the VCO is enabled, so the starting band only sets the ring's state before the logic's first code and the two runs of each channel are the same. The bench writes the codes that the logic found on the 18 dB channel, as they stood when the lock flag rose, to `codes_CORNER.txt` in `$SIGNOFF_DIR` in the format of `bench/lane/codes_tt.txt`, and prints them. The charge-pump gear is not in that format. At lock it is the tracking gear.
 
@@ -101,20 +129,20 @@ The lane bench runs the same script as `bash bench/model/model.sh codes` before 
 
 ### Closed-loop results
 
-These are model figures, from parameters characterised on the schematic, with slicer offsets of seed alder, 1 mV rms of slicer noise and 0.01 UI rms of random jitter. The records are `doc/runs/model_CORNER.txt`, one run of `signoff sim signoff/rx_lane.toml model --corner CORNER` each on commit 9a8db08, with the tail-free `clkbuf` and the demux with local complements.
+These are model figures, from parameters characterised on the schematic, with slicer offsets and steps measured in the lane netlist at seed alder, 1 mV rms of slicer noise and 0.01 UI rms of random jitter. The records are `doc/runs/model_CORNER.txt`, one run of `signoff sim signoff/rx_lane.toml model --corner CORNER` each on commit 66e0e13.
 
 | Figure | Limit of the specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| `lock_time_long_us` | 200 us | 123.5 | 124.0 | 125.0 | 133.1 |
-| `lock_time_short_us` | 200 us | 132.6 | 124.0 | 125.0 | 133.2 |
+| `lock_time_long_us` | 200 us | 132.1 | 124.0 | 134.2 | 133.2 |
+| `lock_time_short_us` | 200 us | 132.6 | 133.2 | 125.0 | 133.7 |
 | `ppm_held` | 200 ppm | 400, the end of the list | 400 | 400 | 400 |
 | `jtol_4mhz_uipp` (stretch) | 0.4 UIpp | 0.8, the end of the list | 0.8 | 0.8 | 0.8 |
-| `margin_1e12_mv` (stretch), estimate | 0 mV | 71.0 | 61.2 | 85.5 | 68.0 |
+| `margin_1e12_mv` (stretch), estimate | 0 mV | 70.4 | 60.9 | 85.6 | 68.6 |
 | Errors over 80 000 bits after lock, every run | none | 0 | 0 | 0 | 0 |
 | Restarts in every run | none | 0 | 0 | 0 | 0 |
-| CPU time of the characterisation, and of the bench | | 42 s, 89 s | 323 s, 370 s | 43 s, 97 s | 327 s, 378 s |
+| CPU time of the characterisation, and of the bench | | 392 s, 436 s | 370 s, 417 s | 379 s, 431 s | 337 s, 383 s |
 
-The CPU figures come from a machine loaded with the lane records. At tt and ss_cold the four decks that the lane bench shares were taken from its run, so only the 6 dB front end was simulated there. The paragraphs below describe a bring-up on commit 4f94465, before the VCO and wire-load changes, whose phases have kept their order and about their lengths.
+Every record ran all six decks itself, with none taken from a lane run, on the loaded machine described above. Before the slicer parameters were measured (records of commit 9a8db08, with the table's slicer offsets and 2 mV steps), the lock times were 123.5 and 132.6 us at tt, 124.0 at ss_hot, 125.0 at ss_cold and 133.1 and 133.2 us at ff_cold, and the margins 71.0, 61.2, 85.5 and 68.0 mV. The paragraphs below describe a bring-up on commit 4f94465, before the VCO and wire-load changes, whose phases have kept their order and about their lengths.
 
 At tt the bring-up on the 18 dB channel spent 42.2 us in bias with frequency acquisition alongside, 4.6 us in calibration, 4.2 us in the lock state and 74.5 us in the share and tau search, and the lock flag rose at 125.5 us on band 15 with fine 114. On the 6 dB channel the search took 83.7 us, because its best point lay inside the grid and every refinement point was visited. The codes found on the 18 dB channel were DT weight +11, IIR weight +4 at tau code 1, trims -3, +5, +5 and -4 (even, odd, edge90, edge270), error threshold 47, band 15 and fine 114. The trims are within one step of the values that cancel the alder offsets (+4.3, -10.6, -12.3 and +6.4 mV). On the 6 dB channel the logic chose DT weight 0 and IIR weight -1 at tau code 9, with threshold 60.
 
@@ -159,7 +187,7 @@ The lane bench runs the open-loop model on the same bits, codes and slicer offse
 | ss_cold | 183.8 mVppd | 196.6 mVppd | 7.0% | 0.81 UI | 0.88 UI | 0 of 136 and 0 of 137 |
 | ff_cold | 161.6 mVppd | 170.8 mVppd | 5.7% | 0.85 UI | 0.88 UI | 0 of 136 and 0 of 136 |
 
-The lane figures are schematic and the model figures model, both from the records `doc/runs/lane_CORNER.txt` (commit 420b939, with the start-phase probe of the lane bench). All four meet the 20% of the specification's `model_agreement` row. The model's eye is the taller at every corner. Its front-end pulse is fitted to PRBS31 and leaves the pattern-dependent part out (4.4 mV rms at tt), and the lane carries the CTLE, summer and tap pair offsets of seed alder, which the model leaves out. Before the probe, the lane at ss_hot started 0.4 UI from its lock phase and had not pulled it in by the end of the compared bits, and the agreement there was 117.8% with a 32-bit preamble and 37.4% with a 64-bit one (`doc/notes/lane-start-phase.md`).
+The lane figures are schematic and the model figures model, both from the records `doc/runs/lane_CORNER.txt` (commit 420b939, with the start-phase probe of the lane bench). All four meet the 20% of the specification's `model_agreement` row. The model's eye is the taller at every corner. Its front-end pulse is fitted to PRBS31 and leaves the pattern-dependent part out (4.4 mV rms at tt), and the lane carries the CTLE, summer and tap pair offsets of seed alder, which the model of those records left out. The model now takes them in through the slicer offsets measured in the lane netlist, and no lane record has been made since. Before the probe, the lane at ss_hot started 0.4 UI from its lock phase and had not pulled it in by the end of the compared bits, and the agreement there was 117.8% with a 32-bit preamble and 37.4% with a 64-bit one (`doc/notes/lane-start-phase.md`).
 
 Earlier comparisons at tt on codes set by hand, in `doc/runs/model_open_loop.txt`, gave 1.6% with `codes_tt.txt` and 15.1% with both taps at zero, on a lane whose summer has since changed.
 
@@ -201,7 +229,7 @@ The closed-loop logic bench (`bench/logic/closed_loop_bench.cpp`, run by `bench/
 
 ## What is not built
 
-- The CTLE and summer offsets of the mismatch table are not in the model's trip points (see above).
-- The trim and threshold steps are 2 mV at every corner, where the slicer bench has measured them at tt only.
+- The trim step is measured on the even slicer and for positive codes only, and the threshold step for positive codes only, and the model takes one straight line through code 0 for both signs.
+- A slicer's trip point in the model does not depend on its recent decisions, which in the lane move it through slow nodes such as the trim gates (`doc/notes/model-trips-stop-resume.md`).
 - Sinusoidal jitter is applied to the slicer clocks, not to the sent data, and the tolerance list ends at 0.8 UIpp.
 - The 6 dB channel is characterised, but no transistor lane run on it exists to compare with.
