@@ -4,7 +4,7 @@ BUILD ?= build
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all meas model model-test test unit channel-check plot-check signoff lane record channel-record lane-record lane-cpu lane-no-taps lane-step wireload wireload-scan wireload-table wire-check crossed rtl-lint logic clean lane-short
+.PHONY: all meas model model-test test unit channel-check plot-check lane-check signoff lane record channel-record lane-record lane-cpu lane-no-taps lane-step wireload wireload-scan wireload-table wire-check crossed rtl-lint logic clean lane-short
 
 all: meas model
 
@@ -19,7 +19,7 @@ model-test: model
 	$(MAKE) -C model BUILD=$(abspath $(BUILD)) test
 
 # unit tests, channel check and plot tools, then the whole sign-off run
-test: unit model-test channel-check plot-check wire-check signoff
+test: unit model-test channel-check plot-check wire-check lane-check signoff
 
 unit: meas
 	$(MAKE) -C meas BUILD=$(abspath $(BUILD)) test
@@ -32,6 +32,9 @@ plot-check:
 
 wire-check:
 	bash tests/wire_check.sh $(PYTHON) $(BUILD)/wire-check
+
+lane-check:
+	bash tests/lane_check.sh $(BUILD)/lane-check
 
 signoff: meas model
 	$(SIGNOFF) run signoff/rx_lane.toml

@@ -17,13 +17,16 @@ max_step=${LANE_MAX_STEP:-3p}
 LANE_SAVE=${LANE_SAVE:-}
 seed=${LANE_SEED:-alder}
 source "$root/bench/wire.sh"
+source "$root/bench/lane/readers.sh"
 
 # bit plan
-# The lane starts at the phase that the probe below finds, so the phase settles early in a
-# 32-bit preamble on the 18 dB channel. The 6 dB channel keeps 64 bits, because there the
-# acquisition gear dithers by about the 0.05 UI tolerance.
+# The lane starts at the phase that the probe below finds, and the phase settled by bit 12 at
+# every corner, the first bit that a mean of four transitions can judge. That bit reaches the
+# summer 5 UI after it is sent, so 20 bits on the 18 dB channel end the acquisition gear three
+# bits after it. The 6 dB channel keeps 64 bits, because there the acquisition gear dithers by
+# about the 0.05 UI tolerance.
 ui=125e-12
-default_preamble=32
+default_preamble=20
 [ "$channel" = 18 ] || default_preamble=64
 preamble=${LANE_PREAMBLE:-$default_preamble}
 [[ $preamble =~ ^[0-9]+$ ]] && [ "$preamble" -ge 16 ] || { echo "lane: LANE_PREAMBLE '$preamble' is not a bit count of 16 or more" >&2; exit 1; }
@@ -73,7 +76,15 @@ cat codes.txt
 [ "$(grep -c '^\.param dvt_' mismatch.param)" = 9 ] || { echo "lane: expected 9 offsets in mismatch.param" >&2; exit 1; }
 echo "lane_mismatch_seed = $(awk -v s="$seed" '$2 == s { print $1 }' "$root/bench/mismatch/offsets.txt")"
 
-# Write a lane deck: file, source, stop time, waveform file, gear change time
+# waveforms of the full run, each read by a measurement below
+vectors="v(pad_p) v(pad_n) v(xlane.sum_p) v(xlane.sum_n) v(xlane.ck0) v(xlane.ck180)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk1g)
++ v(xlane.up0) v(xlane.dn0) v(xlane.up1) v(xlane.dn1) i(vdd_ip) v(xlane.xctle.sp) v(xlane.xctle.sn) v(xlane.xsum.tail)
++ v(xlane.ck90) v(xlane.ck270) v(xlane.ck_err)"
+probe_vectors="v(xlane.sum_p) v(xlane.sum_n) v(xlane.ck90) v(xlane.ck270)"
+
+# Write a lane deck: file, source, stop time, waveform file, gear change time, vectors
 write_deck() {
 cat > "$1" <<DECK
 * rx lane with PRBS7 through the ${channel} dB channel
@@ -133,20 +144,12 @@ Xlane pad_p pad_n iref refclk cal chg en gear
 .options klu
 .control
 set num_threads=1
-save v(pad_p) v(pad_n) v(xlane.sum_p) v(xlane.sum_n) v(xlane.ck0) v(xlane.ck180)
-+ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-+ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk1g)
-+ v(xlane.up0) v(xlane.dn0) v(xlane.up1) v(xlane.dn1) i(vdd_ip) v(xlane.xctle.sp) v(xlane.xctle.sn) v(xlane.xsum.tail)
-+ v(xlane.ck90) v(xlane.ck270) v(xlane.ck_err) $LANE_SAVE
+save $6 $LANE_SAVE
 tran 1p $3 0 ${max_step}
 rusage
 set wr_singlescale
 set wr_vecnames
-wrdata $4 v(pad_p) v(pad_n) v(xlane.sum_p) v(xlane.sum_n) v(xlane.ck0) v(xlane.ck180)
-+ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-+ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk1g)
-+ v(xlane.up0) v(xlane.dn0) v(xlane.up1) v(xlane.dn1) i(vdd_ip) v(xlane.xctle.sp) v(xlane.xctle.sn) v(xlane.xsum.tail)
-+ v(xlane.ck90) v(xlane.ck270) v(xlane.ck_err) $LANE_SAVE
+wrdata $4 $6 $LANE_SAVE
 .endc
 .end
 DECK
@@ -180,11 +183,12 @@ check_log() {
 # delay and the ring's start-up (0.4 UI at ss_hot, which the acquisition gear had not pulled in
 # after 200 bits). The lock itself is the closed loop's to show, so a short deck of the same
 # lane and source measures the phase of the first transitions, and the source is moved by it.
-probe_stop=$(awk -v s=$start -v u=$ui 'BEGIN { printf "%.4e", s + 0.5e-9 + 20 * u }')
+# Stop 17 bits after the window opens, which takes in the six transitions of PRBS7 bits 5 to 14.
+probe_stop=$(awk -v s=$start -v u=$ui 'BEGIN { printf "%.4e", s + 0.5e-9 + 17 * u }')
 "$meas/prbs_pwl" --pattern prbs7 --bits $total --rate 8e9 --edge 25e-12 --swing 0.8 \
   --delay $start --names vtx_p,vtx_n --nodes tx_p,tx_n --out probe_source.spice --bits-out probe_sent.txt > probe_pwl.log 2>&1 \
   || { cat probe_pwl.log >&2; exit 1; }
-write_deck probe.sp probe_source.spice "$probe_stop" probe.txt "$probe_stop"
+write_deck probe.sp probe_source.spice "$probe_stop" probe.txt "$probe_stop" "$probe_vectors"
 printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
 echo "lane: probing the start phase to $probe_stop s" >&2
 times > probe_times_before.txt
@@ -195,8 +199,7 @@ check_log probe.log probe.txt
   --bits probe_sent.txt --start $start --ui $ui --from "$(awk -v s=$start 'BEGIN { printf "%.4e", s + 0.5e-9 }')" --to "$probe_stop" \
   --gear "$(awk -v s=$start 'BEGIN { printf "%.4e", s + 0.501e-9 }')" --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" \
   --average 2 --tolerance 0.05 --trace-out probe_phase.txt > probe_figures.txt 2> probe_phase.log || true
-probe_phase=$(awk '$1 == "phase_settled_ui" { print $3 }' probe_figures.txt)
-[[ $probe_phase =~ ^-?[0-9.eE+-]+$ ]] || { echo "lane: the probe measured no start phase" >&2; cat probe_phase.log >&2; exit 1; }
+probe_phase=$(probe_phase probe_figures.txt) || { cat probe_phase.log >&2; exit 1; }
 echo "lane_probe_phase_ui = $probe_phase"
 echo "lane_probe_transitions = $(grep -c -v '^#' probe_phase.txt)"
 echo "lane_probe_cpu_s = $(cpu_between probe_times_before.txt probe_times_after.txt)"
@@ -221,7 +224,7 @@ simulated=$(awk -v s=$start -v t=$t_stop -v u=$ui 'BEGIN { printf "%d", (t - s) 
 t_eye_from=$(awk -v t=$t_gear 'BEGIN { printf "%.4e", t - 1e-9 }')
 t_eye_to=$(awk -v t=$t_stop -v u=$ui 'BEGIN { printf "%.4e", t - 2 * u }')
 
-write_deck lane.sp source.spice "$t_stop" lane.txt "$t_gear"
+write_deck lane.sp source.spice "$t_stop" lane.txt "$t_gear" "$vectors"
 
 # simulate
 echo "lane: simulating to $t_stop s" >&2
@@ -246,7 +249,7 @@ echo "lane_cpu_s = $cpu"
 
 # measure
 "$meas/bit_check" --wave lane.txt --clock 'v(clk1g)' --bus 'v(dout' --from "$t_cmp" --bits sent.txt --pattern prbs7 \
-  --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" > bits.txt
+  --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --decisions-out lane_decisions.txt > bits.txt
 cat bits.txt
 first_bit=$(awk '$1 == "align_offset" { print $3 }' bits.txt)
 compared_bits=$(awk '$1 == "bits" { print $3 }' bits.txt)
@@ -267,7 +270,10 @@ cat eye_figures.txt
 awk '$1 == "sum_p_mv_mean" { p = $3 } $1 == "sum_n_mv_mean" { n = $3 } END { if (p == "" || n == "") exit 1; printf "summer_cm_mv = %.1f\n", (p + n) / 2 }' sum_p.txt sum_n.txt \
   || { echo "lane: summer common mode not measured" >&2; exit 1; }
 "$meas/clock_skew" --wave lane.txt --clocks 'v(xlane.ck0),v(xlane.ck90),v(xlane.ck180),v(xlane.ck270)' --err 'v(xlane.ck_err)' \
-  --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --from "$t_cmp" --to "$t_stop"
+  --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --from "$t_cmp" --to "$t_stop" > clock_figures.txt
+cat clock_figures.txt
+# the model's ck_err skew comes from its clock deck with the lane's clock loads
+skew_difference "$run/model_params/figures.txt" clock_figures.txt
 "$meas/votes" --wave lane.txt --cols 'v(xlane.up0),v(xlane.dn0),v(xlane.up1),v(xlane.dn1)' --from "$t_cmp" --to "$t_stop" --pulse 250e-12 \
   --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')"
 
@@ -283,10 +289,15 @@ cat phase_figures.txt
 lane_eye=$(awk '$1 == "eye_height_mv" { print $3 }' eye_figures.txt)
 [ -n "$lane_eye" ] || { echo "lane: no eye height to compare the model with" >&2; exit 1; }
 "$model" --params "$run/model_params" --codes "$codes" --offsets "$run/offsets.txt" --channel "$channel" \
-  --preamble $preamble --compared $compared --reference-eye-mv "$lane_eye" > open_loop.txt 2> open_loop.log \
+  --preamble $preamble --compared $compared --reference-eye-mv "$lane_eye" --decisions-out model_decisions.txt > open_loop.txt 2> open_loop.log \
   || { echo "lane: the open-loop model failed" >&2; tail -3 open_loop.log >&2; exit 1; }
 awk '$1 ~ /^(errors|bits|eye_height_mv|eye_width_ui|model_bits_simulated)$/ { print "model_" $0 } $1 == "eye_model_error_pct" { print }' open_loop.txt
 grep -q '^eye_model_error_pct = ' open_loop.txt || { echo "lane: the model printed no eye_model_error_pct" >&2; exit 1; }
+
+# Compare the lane's recovered bits with the model's decisions on the same sent bits. Each side
+# aligns its own decisions with the PRBS7 it was sent, so a bit is matched by its sent index.
+echo "lane: comparing the lane's decisions with the model's, bit by bit" >&2
+compare_decisions lane_decisions.txt model_decisions.txt
 # A phase that has not settled by the gear change is a finding, printed as a figure, and the
 # compared bits still judge the lane. A measurement that gave no phase at all fails.
 if [ "$phase_status" != 0 ]; then

@@ -1,5 +1,5 @@
 VCO fine curve of the band that the logic chose, for the link model
-* bench/model/model.sh writes codes.spice and puts one run a fine code in place of the runs marker
+* bench/model/model.sh writes codes.spice and loads.spice and puts one run a fine code in place of the runs marker
 .include header.spice
 .include cells.spice
 .include codes.spice
@@ -25,13 +25,8 @@ Xdac c0 c1 c2 c3 c4 c5 c6 c7 vbc ifine vdd 0 idac
 Xcp up0 dn0 low low gear vbc iprop vdd 0 cp
 Xbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 en_err ck0 ck90 ck180 ck270 ck_err en vdd 0 clkbuf
 
-* slicer, phase detector, demux and divider loads
-Cl0 ck0 0 8f
-Cl1 ck90 0 8f
-Cl2 ck180 0 8f
-Cl3 ck270 0 8f
-Cle ck_err 0 3f
-Cldiv ck0 0 1f
+* lane clock loads at this corner, as in the clock deck
+.include loads.spice
 
 * wire load on joining nets
 Cw_vbn vbn 0 {0.15f*cscale}

@@ -173,6 +173,7 @@ echo "characterize: front end on $(echo $channels | sed 's/ / and /g') dB" >&2
 # prepare one folder a deck, longest first
 decks_to_run=()
 clock=$(prepare clock)
+bash "$decks/clock_loads.sh" "$corner" > "$clock/loads.spice"
 decks_to_run+=("$clock clock.sp")
 taps=$(prepare taps)
 decks_to_run+=("$taps taps.sp")

@@ -35,7 +35,7 @@ Vlow low 0 0
 
 * clock generation as in the lane
 * en_err is held high so that ck_err follows every ck0 edge. The divider is left out, because
-* it costs half the CPU time of this deck and moves no frequency.
+* it costs half the CPU time of this deck and moves no frequency, and its clock input is a load.
 Ven_err en_err 0 {vdd}
 Xbias iref vbn vbc vdd 0 bias
 Xvco en b0 b1 b2 b3 b4 ifine iprop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbc vdd 0 vco
@@ -43,13 +43,9 @@ Xdac c0 c1 c2 c3 c4 c5 c6 c7 vbc ifine vdd 0 idac
 Xcp up0 dn0 low low gear vbc iprop vdd 0 cp
 Xbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 en_err ck0 ck90 ck180 ck270 ck_err en vdd 0 clkbuf
 
-* slicer, phase detector, demux and divider loads
-Cl0 ck0 0 8f
-Cl1 ck90 0 8f
-Cl2 ck180 0 8f
-Cl3 ck270 0 8f
-Cle ck_err 0 3f
-Cldiv ck0 0 1f
+* slicer, error slicer, phase detector, demux and divider loads of the lane at this corner
+* bench/model/clock_loads.sh writes loads.spice from bench/clock/loads.txt
+.include loads.spice
 
 * wire load on joining nets
 Cw_vbn vbn 0 {0.15f*cscale}
@@ -93,11 +89,16 @@ foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   echo "state_ghz_$state = $&ghz"
 end
 
-* error clock against ck0
-meas tran terr when v(ck_err)=vmid rise=1 td=1.5n
-let td = terr - 125e-12
-meas tran tck when v(ck0)=vmid rise=1 td=$&td
-let skew_ps = (terr - tck)*1e12
+* error clock against the ck0 edge within a quarter period, as meas/clock_skew does in the lane
+* Three edges of state 2 (band 16, fine 128, tracking gear), in the window of its frequency.
+let skew_sum = 0
+foreach edge 1 2 3
+  meas tran terr when v(ck_err)=vmid rise=$edge td=4.6n
+  let td = terr - 62.5e-12
+  meas tran tck when v(ck0)=vmid rise=1 td=$&td
+  let skew_sum = skew_sum + terr - tck
+end
+let skew_ps = skew_sum/3*1e12
 echo "ck_err_skew_ps = $&skew_ps"
 .endc
 .end

@@ -64,6 +64,7 @@ refine_band() {
   mkdir -p "$folder"
   echo ".include $SIGNOFF_HEADER" > "$folder/header.spice"
   echo ".include $SIGNOFF_NETLIST" > "$folder/cells.spice"
+  bash "$root/bench/model/clock_loads.sh" "$corner" > "$folder/loads.spice"
   printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > "$folder/.spiceinit"
   awk -v band="$band" 'BEGIN {
     for (bit = 0; bit < 5; bit++) printf "Vb%d b%d 0 %s\n", bit, bit, (int(band / 2 ^ bit) % 2) ? "{vdd}" : "0"

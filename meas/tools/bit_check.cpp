@@ -4,13 +4,15 @@
 #include "../lib/options.hpp"
 #include "../lib/report.hpp"
 
+#include <fstream>
+
 using namespace meas;
 
 int main(int argc, char** argv)
 {
     return run_tool("bit_check", [&] {
         Options options(argc, argv, {"wave", "clock", "bus", "cols", "threshold", "sample-delay", "from",
-                                     "bits", "pattern"});
+                                     "bits", "pattern", "decisions-out"});
 
         // Pick bus columns
         if (options.has("bus") == options.has("cols"))
@@ -32,6 +34,19 @@ int main(int argc, char** argv)
         CheckResult result = check_words(words, sent, pattern);
         progress("bit_check", std::to_string(result.words) + " words from " + number_text(words.front().time) +
                                   " s, best offset " + std::to_string(result.offset));
+
+        // Write each received bit against the index of the sent bit it aligns with
+        if (options.has("decisions-out")) {
+            std::ofstream out(options.text("decisions-out"));
+            if (!out)
+                throw Error("cannot write " + options.text("decisions-out"));
+            out << "# sent_bit decision\n";
+            auto received = data_stream(words);
+            for (std::size_t i = 0; i < received.size(); ++i)
+                out << result.offset + i << ' ' << received[i] << '\n';
+            if (!out)
+                throw Error("cannot write " + options.text("decisions-out"));
+        }
 
         print_figure("errors", static_cast<double>(result.errors));
         print_figure("bits", static_cast<double>(result.bits));

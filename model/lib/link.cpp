@@ -268,6 +268,7 @@ LinkResult Link::run()
     result.align_offset = alignment.offset;
     result.bits_compared = decisions.size();
     result.errors = meas::count_errors(decisions, sent, alignment.offset);
+    result.decisions = decisions;
 
     // Measure the opening over every compared bit
     std::vector<int> expected(sent.begin() + static_cast<long>(alignment.offset),

@@ -61,6 +61,7 @@ struct LinkResult {
     std::size_t votes_down = 0;
     double cpu_seconds = 0;
     double vco_hertz = 0;
+    std::vector<int> decisions;  // data decisions in the compared window, from align_offset on
 };
 
 // Data decisions and their summer voltages over a compared stretch of a closed-loop run

@@ -8,6 +8,7 @@
 #include "../../meas/lib/report.hpp"
 
 #include <cmath>
+#include <fstream>
 #include <string>
 
 using namespace model;
@@ -68,7 +69,7 @@ int main(int argc, char** argv)
     return meas::run_tool("link_model", [&] {
         meas::Options options(argc, argv,
                               {"params", "codes", "offsets", "channel", "preamble", "compared", "tail", "eye-bits",
-                               "noise-mv", "rj-ui", "sj-uipp", "sj-mhz", "seed", "reference-eye-mv"});
+                               "noise-mv", "rj-ui", "sj-uipp", "sj-mhz", "seed", "reference-eye-mv", "decisions-out"});
 
         // Read inputs
         LinkParameters parameters = load_parameters(options.text("params"), 1000);
@@ -106,6 +107,18 @@ int main(int argc, char** argv)
                                          " dB channel");
         Link link(parameters, codes, offsets, settings);
         LinkResult result = link.run();
+
+        // Write each decision against the index of the sent bit it aligns with
+        if (options.has("decisions-out")) {
+            std::ofstream out(options.text("decisions-out"));
+            if (!out)
+                throw Error("cannot write " + options.text("decisions-out"));
+            out << "# sent_bit decision\n";
+            for (std::size_t i = 0; i < result.decisions.size(); ++i)
+                out << result.align_offset + i << ' ' << result.decisions[i] << '\n';
+            if (!out)
+                throw Error("cannot write " + options.text("decisions-out"));
+        }
 
         meas::print_figure("model_bits_simulated", static_cast<double>(result.bits_simulated));
         meas::print_figure("errors", static_cast<double>(result.errors));
