@@ -32,7 +32,9 @@ preamble=${LANE_PREAMBLE:-$default_preamble}
 [[ $preamble =~ ^[0-9]+$ ]] && [ "$preamble" -ge 16 ] || { echo "lane: LANE_PREAMBLE '$preamble' is not a bit count of 16 or more" >&2; exit 1; }
 compared=136
 total=$((preamble + compared + 16))
-start=0.5e-9
+# The ring is enabled at 0.05 ns and the source starts 0.18 ns later, so that little time is
+# simulated before the ring runs.
+start=0.23e-9
 
 for tool in lane_codes prbs_pwl bit_check eye energy wave_stats votes mismatch_params phase_settle; do
   [ -x "$meas/$tool" ] || { echo "lane: $meas/$tool is missing, run make first" >&2; exit 1; }
@@ -84,13 +86,13 @@ vectors="v(pad_p) v(pad_n) v(xlane.sum_p) v(xlane.sum_n) v(xlane.ck0) v(xlane.ck
 + v(xlane.ck90) v(xlane.ck270) v(xlane.ck_err)"
 probe_vectors="v(xlane.sum_p) v(xlane.sum_n) v(xlane.ck90) v(xlane.ck270)"
 
-# Write a lane deck: file, source, stop time, waveform file, gear change time, vectors
+# Write a lane deck: file, source, stop time, waveform file, gear change time, vectors, lane netlist
 write_deck() {
 cat > "$1" <<DECK
 * rx lane with PRBS7 through the ${channel} dB channel
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $root/analog/rx_lane.sp
+.include $7
 .include $root/bench/channel/link.sp
 .include $2
 .include codes.spice
@@ -121,7 +123,7 @@ Rref refsrc refclk 50
 * sequencing levels from the bench
 Vcal cal 0 0
 Vchg chg 0 0
-Ven en 0 PWL(0 0 0.3n 0 0.32n {vdd})
+Ven en 0 PWL(0 0 0.03n 0 0.05n {vdd})
 Vgear gear 0 PWL(0 {vdd} $5 {vdd} $(awk -v t=$5 'BEGIN { printf "%.4e", t + 20e-12 }') 0)
 
 Xlane pad_p pad_n iref refclk cal chg en gear
@@ -188,7 +190,25 @@ probe_stop=$(awk -v s=$start -v u=$ui 'BEGIN { printf "%.4e", s + 0.5e-9 + 17 * 
 "$meas/prbs_pwl" --pattern prbs7 --bits $total --rate 8e9 --edge 25e-12 --swing 0.8 \
   --delay $start --names vtx_p,vtx_n --nodes tx_p,tx_n --out probe_source.spice --bits-out probe_sent.txt > probe_pwl.log 2>&1 \
   || { cat probe_pwl.log >&2; exit 1; }
-write_deck probe.sp probe_source.spice "$probe_stop" probe.txt "$probe_stop" "$probe_vectors"
+
+# The probe holds the demux and the divider as their loads on the clocks (bench/blocks/clock_loads.sp
+# at tt, as in the model's clock deck), with the error clock off. They drive nothing that sets the
+# phase between the ring and the data, and they are 1,071 of the lane's 2,658 transistors.
+awk '/^X(dmx|div) / { skip = 1; removed++; next }
+     skip && /^\+/ { next }
+     { skip = 0 }
+     /^\.ends rx_lane/ {
+       print "* probe only: demux and divider clock loads, error clock held off"
+       print "Vprobe_en_err en_err vss 0"
+       print "Cprobe_ck0 ck0 vss 6.98f"
+       print "Cprobe_ck90 ck90 vss 0.58f"
+       print "Cprobe_ck180 ck180 vss 5.03f"
+       print "Cprobe_ck270 ck270 vss 0.47f"
+     }
+     { print }
+     END { if (removed != 2) exit 1 }' "$root/analog/rx_lane.sp" > probe_lane.sp \
+  || { echo "lane: analog/rx_lane.sp has no single Xdmx and Xdiv to take out of the probe" >&2; exit 1; }
+write_deck probe.sp probe_source.spice "$probe_stop" probe.txt "$probe_stop" "$probe_vectors" probe_lane.sp
 printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
 echo "lane: probing the start phase to $probe_stop s" >&2
 times > probe_times_before.txt
@@ -224,7 +244,7 @@ simulated=$(awk -v s=$start -v t=$t_stop -v u=$ui 'BEGIN { printf "%d", (t - s) 
 t_eye_from=$(awk -v t=$t_gear 'BEGIN { printf "%.4e", t - 1e-9 }')
 t_eye_to=$(awk -v t=$t_stop -v u=$ui 'BEGIN { printf "%.4e", t - 2 * u }')
 
-write_deck lane.sp source.spice "$t_stop" lane.txt "$t_gear" "$vectors"
+write_deck lane.sp source.spice "$t_stop" lane.txt "$t_gear" "$vectors" "$root/analog/rx_lane.sp"
 
 # simulate
 echo "lane: simulating to $t_stop s" >&2
