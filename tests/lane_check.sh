@@ -44,8 +44,12 @@ expect_fail probe_out_of_range "outside -0.5 to 0.5 UI" probe_phase "$cases/prob
 expect_output loads_good "$(printf '%s\n' '* clock loads of the lane at tt' 'Cld_ck0 ck0 0 9.0007f' 'Cld_ck90 ck90 0 1.7657f' \
   'Cld_ck180 ck180 0 7.0451f' 'Cld_ck270 ck270 0 1.6559f' 'Cld_ck_err ck_err 0 0.7754f')" \
   bash bench/model/clock_loads.sh tt "$cases/loads_good.txt"
+expect_output loads_scaled "$(printf '%s\n' '* clock loads of the lane at ss_hot' 'Cld_ck0 ck0 0 8.0194f' 'Cld_ck90 ck90 0 1.5700f' \
+  'Cld_ck180 ck180 0 6.2952f' 'Cld_ck270 ck270 0 1.4721f' 'Cld_ck_err ck_err 0 0.6928f')" \
+  bash bench/model/clock_loads.sh ss_hot "$cases/loads_good.txt"
 expect_fail loads_missing "load table $out/no_such_table.txt is missing" bash bench/model/clock_loads.sh tt "$out/no_such_table.txt"
-expect_fail loads_no_corner "has no single line for corner ss_hot" bash bench/model/clock_loads.sh ss_hot "$cases/loads_good.txt"
+expect_fail loads_no_corner "has no single line for corner ss_cold" bash bench/model/clock_loads.sh ss_cold "$cases/loads_good.txt"
+expect_fail loads_no_typical "has no single line for corner tt" bash bench/model/clock_loads.sh ss_hot "$cases/loads_no_typical.txt"
 expect_fail loads_not_number "'2.0l51' in the tt line" bash bench/model/clock_loads.sh tt "$cases/loads_not_number.txt"
 expect_fail loads_short "'' in the tt line" bash bench/model/clock_loads.sh tt "$cases/loads_short.txt"
 

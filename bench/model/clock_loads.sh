@@ -7,26 +7,32 @@ corner=${1:-}
 table=${2:-$root/bench/clock/loads.txt}
 [ -n "$corner" ] || { echo "clock_loads: usage: clock_loads.sh CORNER [TABLE]" >&2; exit 2; }
 
-# read the corner's line of the load table
+# Read one corner's line of the load table: slicer clock to q, then ck0, ck90, ck180, ck270, ck_err
+read_line() {
+  local line value rest
+  line=$(awk -v c="$1" '$1 == c { print; found++ } END { if (found != 1) exit 1 }' "$table") \
+    || { echo "clock_loads: $table has no single line for corner $1" >&2; return 1; }
+  read -r _ q_delay ck0 ck90 ck180 ck270 ck_err rest <<< "$line"
+  for value in "$q_delay" "$ck0" "$ck90" "$ck180" "$ck270" "$ck_err"; do
+    [[ $value =~ ^[0-9]+(\.[0-9]+)?$ ]] \
+      || { echo "clock_loads: '$value' in the $1 line of $table is not a plain number" >&2; return 1; }
+  done
+  [ -z "$rest" ] || [[ $rest == \#* ]] \
+    || { echo "clock_loads: the $1 line of $table has more than six values" >&2; return 1; }
+  echo "$ck0 $ck90 $ck180 $ck270 $ck_err"
+}
 [ -f "$table" ] || { echo "clock_loads: load table $table is missing, run make clock-loads" >&2; exit 1; }
-line=$(awk -v c="$corner" '$1 == c { print; found++ } END { if (found != 1) exit 1 }' "$table") \
-  || { echo "clock_loads: $table has no single line for corner $corner" >&2; exit 1; }
-read -r _ q_delay ck0 ck90 ck180 ck270 ck_err rest <<< "$line"
-for value in "$q_delay" "$ck0" "$ck90" "$ck180" "$ck270" "$ck_err"; do
-  [[ $value =~ ^[0-9]+(\.[0-9]+)?$ ]] \
-    || { echo "clock_loads: '$value' in the $corner line of $table is not a plain number" >&2; exit 1; }
-done
-[ -z "$rest" ] || [[ $rest == \#* ]] \
-  || { echo "clock_loads: the $corner line of $table has more than six values" >&2; exit 1; }
+typical=$(read_line tt)
+loads=$(read_line "$corner")
 
 # The table holds the slicers, err_slicer and bbpd (with the clock bench's stream generators).
-# The demux and clkdiv loads are those of bench/blocks/clock_loads.sp at tt, which the dfe
-# bench also holds at every corner, because they are gate charge.
-awk -v c="$corner" -v a="$ck0" -v b="$ck90" -v d="$ck180" -v e="$ck270" -v f="$ck_err" 'BEGIN {
+# The demux and clkdiv loads were measured at tt alone (bench/blocks/clock_loads.sp), so each
+# follows its clock's change in the table from tt. Both are gate charge of the same devices,
+# and held at the tt values they put the model's ck_err skew 1.6 ps from the lane's at ss_hot.
+awk -v c="$corner" -v typical="$typical" -v loads="$loads" 'BEGIN {
+  split(typical, t, " "); split(loads, l, " ")
+  split("ck0 ck90 ck180 ck270 ck_err", name, " ")
+  split("6.98 0.58 5.03 0.47 0", other, " ")
   printf "* clock loads of the lane at %s\n", c
-  printf "Cld_ck0 ck0 0 %.4ff\n", a + 6.80 + 0.18
-  printf "Cld_ck90 ck90 0 %.4ff\n", b + 0.58
-  printf "Cld_ck180 ck180 0 %.4ff\n", d + 5.03
-  printf "Cld_ck270 ck270 0 %.4ff\n", e + 0.47
-  printf "Cld_ck_err ck_err 0 %.4ff\n", f
+  for (k = 1; k <= 5; k++) printf "Cld_%s %s 0 %.4ff\n", name[k], name[k], l[k] + other[k] * l[k] / t[k]
 }'

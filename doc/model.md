@@ -32,7 +32,7 @@ Each block is one class with one stepping call: `FrontEnd`, `DtTap`, `IirTap`, `
 | `ck_err` skew | `clock.sp` | `ck_err` against the `ck0` edge within a quarter period, the mean of three edges at band 16, fine 128, as `meas/clock_skew` takes it in the lane |
 | Slicer trip points | none | The slicers' own offsets of the mismatch table for seed alder (see below) |
 
-The clock deck, and the band deck that the lane bench adds, carry the lane's clock loads at their corner, which `bench/model/clock_loads.sh` writes as `loads.spice` into the deck's folder. The slicers, `err_slicer` and `bbpd` come from the clock bench's load table (`bench/clock/loads.txt`, one line a corner, see `bench/clock/README.md`), and the demux and divider add the loads that `bench/blocks/clock_loads.sp` measured at tt (6.98 fF on `ck0`, 0.58 fF on `ck90`, 5.03 fF on `ck180` and 0.47 fF on `ck270`), as in the dfe bench. The script stops the characterisation when the table is missing, has no single line for the corner or holds a value that is not a plain number. The table was measured with the clock bench's stream generators on the clocks, whose two-inverter input is not in the lane, so each clock of the deck carries more than the lane's, by 0.2 to 0.3 fF at tt going by the difference between the table and the block measurement. The lane bench holds the model's skew within 1 ps of the one it measures on its own clocks (row `model_err_skew`, `doc/notes/model-clock-deck-loads.md`).
+The clock deck, and the band deck that the lane bench adds, carry the lane's clock loads at their corner, which `bench/model/clock_loads.sh` writes as `loads.spice` into the deck's folder. The slicers, `err_slicer` and `bbpd` come from the clock bench's load table (`bench/clock/loads.txt`, one line a corner, see `bench/clock/README.md`), and the demux and divider add the loads that `bench/blocks/clock_loads.sp` measured at tt (6.98 fF on `ck0`, 0.58 fF on `ck90`, 5.03 fF on `ck180` and 0.47 fF on `ck270`). Those are scaled at each corner by the table's own change from tt on the same clock, because both are gate charge of the same devices. Held at the tt values, they put the model's skew 1.6 ps from the lane's at ss_hot. The script stops the characterisation when the table is missing, has no single line for the corner or for tt, or holds a value that is not a plain number. The table was measured with the clock bench's stream generators on the clocks, whose two-inverter input is not in the lane, so each clock of the deck carries more than the lane's, by 0.2 to 0.3 fF at tt going by the difference between the table and the block measurement. The lane bench holds the model's skew within 1 ps of the one it measures on its own clocks (row `model_err_skew`, `doc/notes/model-clock-deck-loads.md`).
 
 The summer drives four slicers and the error slicer, which the decks load with 7.5 fF a side. Held StrongARMs cost five times the CPU time for a DT response within 0.5% at tt. The clock deck keeps the lane's 3 ps maximum step, because the simulated ring frequency moves with the step size (0.14% between 1 ps and 2 ps at tt) and the model must run at the lane's frequency.
 

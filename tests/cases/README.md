@@ -48,6 +48,24 @@ With the window from 0.77 to 7.65 ns (bits 4 to 59), the compared bits 8 to 47 g
 
 `plot_s21_short.txt` and `plot_s21_long.txt` hold S21 from 10 MHz to 12 GHz in 1 GHz steps, with a loss of 3 dB and 9 dB times the square root of the frequency in GHz (6 and 18 dB at 4 GHz) and 200 and 600 ps of delay.
 
+## Lane bench readers
+
+`tests/lane_check.sh` (`make lane-check`) sources `bench/lane/readers.sh` and runs `bench/model/clock_loads.sh` on the files in `lane/`, and expects each bad input to stop with a message that names the fault.
+
+| File | Content | Expected |
+|---|---|---|
+| `lane/probe_good.txt` | `phase_settle` figures of a probe, phase -0.1583202334 UI | The phase is printed |
+| `lane/probe_no_phase.txt` | No `phase_settled_ui` line | Fails, 0 lines of `phase_settled_ui` |
+| `lane/probe_garbled.txt` | `phase_settled_ui = -0.15.8` | Fails, not a number |
+| `lane/probe_repeated.txt` | Two `phase_settled_ui` lines | Fails, 2 lines |
+| `lane/probe_out_of_range.txt` | `phase_settled_ui = 0.73` | Fails, outside -0.5 to 0.5 UI |
+| `lane/loads_good.txt` | The tt and ss_hot lines of `bench/clock/loads.txt` | At ss_hot the demux and divider loads are scaled by the ss_hot line over the tt line |
+| `lane/loads_no_typical.txt` | The ss_hot line alone | Fails, no line for tt |
+| `lane/loads_not_number.txt` | `2.0l51` for `ck180` | Fails, not a plain number |
+| `lane/loads_short.txt` | No `ck_err` value | Fails, not a plain number |
+
+The decision files are written by the script itself: the lane decides bits 29 to 164 and the model bits 32 to 167, so they share 133 bits. One model bit flipped gives 1 disagreement, a model window from bit 60 shares only 105 bits and fails, and a garbled decision, a missing line and a missing file fail too.
+
 ## Other tests
 
 `mismatch_*.txt`, `tap_*.txt` and `vco_table.txt` are read by the mismatch, tap-fit and VCO tests of `meas/tests/`, which state what each must give. The folder `model/` holds the codes, offsets and figures that the model's tests in `model/tests/` read, good and garbled.
