@@ -19,7 +19,7 @@ Every figure here is from the schematic (no layout exists yet) or from the link 
 
 ### Lane at every corner
 
-The lane bench first trains the codes of its corner: it characterises the blocks on transistors, runs the Verilated logic in closed loop on the model from supply-good to lock on the 18 dB channel, with the slicer offsets of mismatch seed alder, and measures the chosen band around its fine code so that the held code runs the ring at the data rate (`doc/model.md`). The transistor lane then runs on those codes, with the input-pair offsets of seed alder on the CTLE, summer, both taps and all five slicers. A short probe deck of the same lane and source measures the phase between the ring and the first transitions at the summer, and the source of the full run is moved by it, because that start phase is an accident of the bench and the lock from any phase is the closed loop's to show (`doc/notes/lane-start-phase.md`). The full run simulates 180 bits through the 18 dB channel and compares 136 of them after a 32-bit preamble in the acquisition gear, and the eye is measured at the same 136 bits. The open-loop model then runs the same bits on the same codes, and `eye_model_error_pct` compares its eye height with the lane's.
+The lane bench first trains the codes of its corner: it characterises the blocks on transistors, runs the Verilated logic in closed loop on the model from supply-good to lock on the 18 dB channel, with the slicer offsets of mismatch seed alder, and measures the chosen band around its fine code so that the held code runs the ring at the data rate (`doc/model.md`). The transistor lane then runs on those codes, with the input-pair offsets of seed alder on the CTLE, summer, both taps and all five slicers. A short probe deck of the lane and source, with the demux and divider held as their clock loads, measures the phase between the ring and the first transitions at the summer, and the source of the full run is moved by it, because that start phase is an accident of the bench and the lock from any phase is the closed loop's to show (`doc/notes/lane-start-phase.md`). The full run simulates 168 bits through the 18 dB channel and compares 136 of them after a 20-bit preamble in the acquisition gear, and the eye is measured at the same 136 bits. The open-loop model then runs the same bits on the same codes. `eye_model_error_pct` compares its eye height with the lane's, `decision_disagreements` counts the sent bits that both decide and the model decides otherwise, and `ck_err_skew_diff_ps` is the model's error clock skew less the lane's, as a magnitude (project rows `model_decisions` and `model_err_skew`).
 
 | Figure | Limit of the specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -204,9 +204,10 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ with C++17, 
 | Command | What it does |
 |---|---|
 | `make` | Builds the measurement tools in `build/meas/` and the link model with the Verilated logic in `build/model/` |
-| `make test` | Runs the unit and tool tests of `meas/` and `model/`, the channel check, the plot check and the wire check, then `signoff run signoff/rx_lane.toml` whole. This is the test command that CI runs |
+| `make test` | Runs the unit and tool tests of `meas/` and `model/`, the channel check, the plot check, the wire check and the lane check, then `signoff run signoff/rx_lane.toml` whole. This is the test command that CI runs |
 | `make plot-check` | Runs both plot tools once on the small cases in `tests/cases/` |
 | `make wire-check` | Checks that the benches refuse a `WIRE_MULT` that is not a positive number, and that the wire-load table lists missing records and records at the wrong multiplier and exits 1 |
+| `make lane-check` | Checks the lane bench's readers of the probe phase, the clock load table and the decisions on the cases in `tests/cases/lane/` (`tests/cases/README.md`) |
 | `make lane` | Recorded runs of the lane at the four corners at once into `doc/runs/lane_CORNER.txt`, then draws `doc/eye_CORNER.png` from each |
 | `make record BENCH=lane CORNER=tt [LABEL=name]` | Recorded run of one bench at one corner into `doc/runs/BENCH_CORNER[_LABEL].txt` |
 | `make lane-record [CORNER=name]` | One recorded lane run (tt unless named) without the picture. `make lane-cpu` is this run at tt, whose record gives the CPU seconds |
@@ -221,7 +222,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ with C++17, 
 | `make rtl-lint` | Verilator lint of `rtl/` and a Yosys synthesis with its cell count |
 | `make crossed` | Every block testbench at the four crossed corners of `bench/crossed/crossed.toml`, outside CI, into `doc/runs/crossed/` |
 
-Every figure in the documents names the record it comes from. A record holds the commit it ran on, the command, every `name = number` line that the bench printed, the exit status and the CPU seconds of the run (user plus system time of all its processes), and it is written when the run fails too. Note that `signoff sim` exits with 1 while any row of the bench is unmeasured or missed. Read the row lines at the end of the record to see which rows were met. The lane bench trains its own codes, and takes a codes file from `LANE_CODES` in their place, the mismatch seed from `LANE_SEED` (default alder), its maximum time step from `LANE_MAX_STEP` (default `3p`), the channel from `LANE_CHANNEL` (18 or 6, default 18, with the codes trained on that channel) and the preamble from `LANE_PREAMBLE` (default 32 bits on the 18 dB channel and 64 on the 6 dB one) when they are set, and the record lists them.
+Every figure in the documents names the record it comes from. A record holds the commit it ran on, the command, every `name = number` line that the bench printed, the exit status and the CPU seconds of the run (user plus system time of all its processes), and it is written when the run fails too. Note that `signoff sim` exits with 1 while any row of the bench is unmeasured or missed. Read the row lines at the end of the record to see which rows were met. The lane bench trains its own codes, and takes a codes file from `LANE_CODES` in their place, the mismatch seed from `LANE_SEED` (default alder), its maximum time step from `LANE_MAX_STEP` (default `3p`), the channel from `LANE_CHANNEL` (18 or 6, default 18, with the codes trained on that channel) and the preamble from `LANE_PREAMBLE` (default 20 bits on the 18 dB channel and 64 on the 6 dB one) when they are set, and the record lists them.
 
 ## Sign-off
 
