@@ -1,6 +1,8 @@
 // Built tools on known cases
 #include "support.hpp"
 
+#include "../lib/prbs.hpp"
+
 #include <catch2/catch_all.hpp>
 
 #include <cstdio>
@@ -226,6 +228,36 @@ TEST_CASE("bit_check tool finds the known offset and error", "[tools][bit_check]
     // Fail on fewer than eight words
     arguments.back() = "5.6e-9";
     CHECK(run_tool("bit_check", arguments).status != 0);
+}
+
+TEST_CASE("bit_check tool writes each decision against its sent bit", "[tools][bit_check]")
+{
+    ScratchFolder scratch;
+    Run run = run_tool("bit_check", {"--wave", case_path("demux_wave.txt"), "--clock", "v(clk1g)", "--bus", "v(dout",
+                                     "--bits", case_path("demux_sent.txt"), "--decisions-out",
+                                     scratch.path("decisions.txt")});
+    REQUIRE(run.status == 0);
+
+    // Sent bits 5 to 100 in order, with sent bit 45 read wrong
+    std::vector<int> sent = meas::read_bits(case_path("demux_sent.txt"));
+    std::istringstream lines(read_text(scratch.path("decisions.txt")));
+    std::string line;
+    std::getline(lines, line);
+    CHECK(line == "# sent_bit decision");
+    std::size_t expected = 5, count = 0;
+    std::vector<std::size_t> wrong;
+    std::size_t bit = 0;
+    int decision = 0;
+    while (lines >> bit >> decision) {
+        CHECK(bit == expected);
+        if (decision != sent.at(bit))
+            wrong.push_back(bit);
+        ++expected;
+        ++count;
+    }
+    CHECK(count == 96);
+    REQUIRE(wrong.size() == 1);
+    CHECK(wrong[0] == 45);
 }
 
 TEST_CASE("wave_stats tool gives the known window figures", "[tools][wave_stats]")

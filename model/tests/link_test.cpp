@@ -2,6 +2,9 @@
 #include "../lib/error.hpp"
 #include "../lib/link.hpp"
 
+#include "../../meas/lib/align.hpp"
+#include "../../meas/lib/prbs.hpp"
+
 #include <catch2/catch_all.hpp>
 
 #include <cmath>
@@ -67,6 +70,11 @@ TEST_CASE("an open-loop run on a known channel has no bit error")
     CHECK(result.eye_height_volts == Approx(0.2868).margin(0.003));
     CHECK(result.eye_width_ui > 0.8);
     CHECK(result.eye_height_all_volts == Approx(result.eye_height_volts).margin(1e-3));
+
+    // Every compared decision is kept, in order from the aligned sent bit
+    REQUIRE(result.decisions.size() == result.bits_compared);
+    std::vector<int> sent = meas::prbs_bits(meas::pattern_by_name("prbs7"), 1, 128 + 136 + 16);
+    CHECK(meas::count_errors(result.decisions, sent, result.align_offset) == 0);
 }
 
 TEST_CASE("the DT tap opens the eye with the right sign and closes it with the wrong one")
