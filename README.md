@@ -24,23 +24,25 @@ The lane bench first trains the codes of its corner: it characterises the blocks
 | Figure | Limit of the specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | PRBS7 errors through the 18 dB channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits |
-| Eye height at the summer output (mVppd) | 40, at the slow corners | 153.9 | 138.1 | 183.8 | 161.6 |
-| Eye width at the summer output (UI) | 0.35, at the slow corners | 0.83 | 0.85 | 0.81 | 0.85 |
-| Model's eye height on the same bits and codes (mVppd) | | 168.1 | 148.9 | 196.6 | 170.8 |
-| Model against lane, eye height (%) | 20 or less | 9.3 | 7.8 | 7.0 | 5.7 |
-| Energy of the analog and clock path (pJ/bit) | 1.5, at tt | 0.41 (4.69 mA) | 0.33 | 0.32 | 0.54 |
-| Eye centre from the sampling instant (UI) | none | -0.033 | +0.011 | -0.009 | -0.018 |
-| Start phase found by the probe (UI) | none | -0.158 | +0.372 | -0.272 | -0.004 |
+| Eye height at the summer output (mVppd) | 40, at the slow corners | 159.9 | 140.5 | 183.8 | 161.6 |
+| Eye width at the summer output (UI) | 0.35, at the slow corners | 0.85 | 0.84 | 0.81 | 0.85 |
+| Model's eye height on the same bits and codes (mVppd) | | 167.5 | 145.9 | 196.6 | 170.8 |
+| Model against lane, eye height (%) | 20 or less | 4.7 | 3.9 | 7.0 | 5.7 |
+| Model's decisions that differ from the lane's, of the bits both decide | 0 (project) | 0 of 128 | 0 of 129 | not run | not run |
+| Model's `ck_err` skew, lane's, and their difference (ps) | 1 or less (project) | -1.21, -1.39, 0.18 | -1.84, -1.74, 0.10 | not run | not run |
+| Energy of the analog and clock path (pJ/bit) | 1.5, at tt | 0.41 (4.70 mA) | 0.33 | 0.32 | 0.54 |
+| Eye centre from the sampling instant (UI) | none | -0.002 | -0.003 | -0.009 | -0.018 |
+| Start phase found by the probe (UI) | none | -0.174 | +0.351 | -0.272 | -0.004 |
 | Bit by which the phase settled within 0.05 UI | none | 12 | 12 | 12 | 12 |
-| Votes up and down over the compared bits | none | 18, 16 | 18, 16 | 19, 15 | 16, 18 |
-| Quadrature error, and ck_err against ck0 (ps) | none | 0.73, -1.33 | 0.91, -1.75 | 0.59, -1.18 | 0.56, -1.07 |
-| Summer common mode at the codes (mV) | none | 498 | 471 | 474 | 525 |
+| Votes up and down over the compared bits | none | 16, 19 | 17, 17 | 19, 15 | 16, 18 |
+| Quadrature error, and ck_err against ck0 (ps) | none | 0.74, -1.39 | 0.86, -1.74 | 0.59, -1.18 | 0.56, -1.07 |
+| Summer common mode at the codes (mV) | none | 497 | 473 | 474 | 525 |
 | Codes: band and fine | | 19, 113 | 28, 161 | 27, 140 | 5, 133 |
-| Codes: DT weight, IIR weight and tau | | +11, +2 at 1 | +10, +11 at 1 | +6, +1 at 1 | +8, +9 at 5 |
-| Codes: trims (even, odd, edge90, edge270) and error threshold | | -3, +5, +6, -4; 46 | -3, +5, +6, -4; 42 | -3, +5, +6, -4; 53 | -3, +4, +5, -4; 46 |
-| CPU seconds of the bench (probe; lane deck) | 1500 planned | 1345 (141; 1111) | 1308 (134; 1020) | 1411 (172; 1081) | 1461 (165; 1192) |
+| Codes: DT weight, IIR weight and tau | | +9, +9 at 1 | +16, +2 at 13 | +6, +1 at 1 | +8, +9 at 5 |
+| Codes: trims (even, odd, edge90, edge270) and error threshold | | -3, +5, +6, -4; 46 | -3, +5, +6, -4; 41 | -3, +5, +6, -4; 53 | -3, +4, +5, -4; 46 |
+| CPU seconds of the bench (probe; lane deck) | 1500 planned | 840 (57; 729) | 838 (52; 685) | 1411 (172; 1081) | 1461 (165; 1192) |
 
-The records are `doc/runs/lane_CORNER.txt`, all on commit 420b939, the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. The four ran at once beside the model records and other runs on 8 cores. Each took its four characterisation decks from the model bench of the same corner, which ran them at the same time (`doc/model.md`), so the bench's own figure leaves out about 290 to 330 CPU s that a lane run alone spends on them (`model_characterize_cpu_s` in `doc/runs/model_ss_hot.txt` and `model_ff_cold.txt`). The closed loop took two passes at tt and ff_cold and three at ss_hot and ss_cold.
+The tt and ss_hot columns are the records `doc/runs/lane_tt.txt` and `lane_ss_hot.txt` of commit 395a56f, the bench with the 20-bit preamble, the probe without the demux and divider, and the model's clock decks on the lane's clock loads. They ran two at a time on 8 cores shared with other jobs, and each took its characterisation decks from the model record of its corner (`model_characterize_cpu_s` is 0). The ss_cold and ff_cold columns are the records of commit 420b939, the same lane on the earlier bench, with a 32-bit preamble, the probe of the whole lane and the model's clock deck on 8 fF slicer clocks and 3 fF on `ck_err`. That bench has not been run at those corners since, so the two project rows have no figure there. The records of commit 420b939 ran four at once beside the model records and other runs on 8 cores, and each took its four characterisation decks from the model bench of the same corner, which ran them at the same time (`doc/model.md`). A bench that runs them itself spends about 250 to 330 CPU s on them (`model_characterize_cpu_s` is 248.6 in `doc/runs/model_tt.txt` of commit 4ae3de9 and 326.7 in `model_ff_cold.txt` of commit 9a8db08). The closed loop took two passes at tt and ff_cold and three at ss_hot and ss_cold.
 
 Before the probe, the lane at ss_hot started 0.4 UI from its lock phase and the acquisition gear pulled that in at about 0.003 UI a bit. With a 32-bit preamble it made no error in its 128 compared bits but opened only 68.3 mVppd, and `model_agreement` was missed at 117.8% (`doc/runs/lane_ss_hot_p32.txt`). With 64 bits it opened 107.7 mVppd and missed at 37.4% (`doc/runs/lane_ss_hot_p64.txt`). The 64-bit runs at the other corners are kept as `doc/runs/lane_CORNER_p64.txt`.
 
