@@ -183,8 +183,8 @@ check_log() {
 # Probe the start phase
 # The lane starts from an arbitrary phase between the ring and the data, set by the channel's
 # delay and the ring's start-up (0.4 UI at ss_hot, which the acquisition gear had not pulled in
-# after 200 bits). The lock itself is the closed loop's to show, so a short deck of the same
-# lane and source measures the phase of the first transitions, and the source is moved by it.
+# after 200 bits). The lock itself is the closed loop's to show, so a short deck of the lane
+# and the same source measures the phase of the first transitions, and the source is moved by it.
 # Stop 17 bits after the window opens, which takes in the six transitions of PRBS7 bits 5 to 14.
 probe_stop=$(awk -v s=$start -v u=$ui 'BEGIN { printf "%.4e", s + 0.5e-9 + 17 * u }')
 "$meas/prbs_pwl" --pattern prbs7 --bits $total --rate 8e9 --edge 25e-12 --swing 0.8 \
@@ -292,7 +292,7 @@ awk '$1 == "sum_p_mv_mean" { p = $3 } $1 == "sum_n_mv_mean" { n = $3 } END { if 
 "$meas/clock_skew" --wave lane.txt --clocks 'v(xlane.ck0),v(xlane.ck90),v(xlane.ck180),v(xlane.ck270)' --err 'v(xlane.ck_err)' \
   --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --from "$t_cmp" --to "$t_stop" > clock_figures.txt
 cat clock_figures.txt
-# the model's ck_err skew comes from its clock deck with the lane's clock loads
+# compare the ck_err skew of the model's clock deck, on the lane's clock loads, with the lane's
 skew_difference "$run/model_params/figures.txt" clock_figures.txt
 "$meas/votes" --wave lane.txt --cols 'v(xlane.up0),v(xlane.dn0),v(xlane.up1),v(xlane.dn1)' --from "$t_cmp" --to "$t_stop" --pulse 250e-12 \
   --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')"

@@ -1,5 +1,4 @@
-# Lane bench readers, sourced by bench/lane/lane.sh and tests/lane_check.sh
-# Each prints what it read on stdout and fails with a message on stderr.
+# Lane bench readers
 
 number_pattern='^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$'
 
