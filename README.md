@@ -19,30 +19,30 @@ Every figure here is from the schematic (no layout exists yet) or from the link 
 
 ### Lane at every corner
 
-The lane bench first trains the codes of its corner: it characterises the blocks on transistors, runs the Verilated logic in closed loop on the model from supply-good to lock on the 18 dB channel, with the slicer offsets of mismatch seed alder, and measures the chosen band around its fine code so that the held code runs the ring at the data rate (`doc/model.md`). The transistor lane then runs on those codes, with the input-pair offsets of seed alder on the CTLE, summer, both taps and all five slicers. A short probe deck of the lane and source, with the demux and divider held as their clock loads, measures the phase between the ring and the first transitions at the summer, and the source of the full run is moved by it, because that start phase is an accident of the bench and the lock from any phase is the closed loop's to show (`doc/notes/lane-start-phase.md`). The full run simulates 168 bits through the 18 dB channel and compares 136 of them after a 20-bit preamble in the acquisition gear, and the eye is measured at the same 136 bits. The open-loop model then runs the same bits on the same codes. `eye_model_error_pct` compares its eye height with the lane's, `decision_disagreements` counts the sent bits that both decide and the model decides otherwise, and `ck_err_skew_diff_ps` is the model's error clock skew less the lane's, as a magnitude (project rows `model_decisions` and `model_err_skew`).
+The lane bench first trains the codes of its corner: it characterises the blocks on transistors, runs the Verilated logic in closed loop on the model from supply-good to lock on the 18 dB channel, with the slicer offsets of mismatch seed alder, and measures the chosen band around its fine code so that the held code runs the ring at the data rate (`doc/model.md`). The transistor lane then runs on those codes, with the input-pair offsets of seed alder on the CTLE, summer, both taps and all five slicers. A short probe deck of the lane and source, with the demux and divider held as their clock loads, measures the phase between the ring and the first transitions at the summer, and the source of the full run is moved by it, because that start phase is an accident of the bench and the lock from any phase is the closed loop's to show (`doc/notes/lane-start-phase.md`). The full run simulates 168 bits through the 18 dB channel and compares 136 of them after a 20-bit preamble in the acquisition gear, and the eye is measured at the same 136 bits. The open-loop model then runs the same bits on the same codes. `eye_model_error_pct` compares its eye height with the lane's, `decision_disagreements` counts the sent bits that both decide and the model decides otherwise, and `ck_err_skew_diff_ps` is the model's error clock skew less the lane's, as a magnitude (project rows `model_decisions` and `model_err_skew`). Each side aligns its own decisions with the PRBS7 that it was sent, so a bit is matched by its index in the sent sequence. The lane's 136 bits start on a demux word and the model's at the gear change, so the two share 128 or 129 bits, and fewer than 120 stop the bench.
 
 | Figure | Limit of the specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | PRBS7 errors through the 18 dB channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits |
-| Eye height at the summer output (mVppd) | 40, at the slow corners | 159.9 | 140.5 | 183.8 | 161.6 |
-| Eye width at the summer output (UI) | 0.35, at the slow corners | 0.85 | 0.84 | 0.81 | 0.85 |
-| Model's eye height on the same bits and codes (mVppd) | | 167.5 | 145.9 | 196.6 | 170.8 |
-| Model against lane, eye height (%) | 20 or less | 4.7 | 3.9 | 7.0 | 5.7 |
-| Model's decisions that differ from the lane's, of the bits both decide | 0 (project) | 0 of 128 | 0 of 129 | not run | not run |
-| Model's `ck_err` skew, lane's, and their difference (ps) | 1 or less (project) | -1.21, -1.39, 0.18 | -1.84, -1.74, 0.10 | not run | not run |
+| Eye height at the summer output (mVppd) | 40, at the slow corners | 159.9 | 140.5 | 182.4 | 160.4 |
+| Eye width at the summer output (UI) | 0.35, at the slow corners | 0.85 | 0.84 | 0.81 | 0.80 |
+| Model's eye height on the same bits and codes (mVppd) | | 167.5 | 145.9 | 196.7 | 160.2 |
+| Model against lane, eye height (%) | 20 or less | 4.7 | 3.9 | 7.9 | 0.1 |
+| Model's decisions that differ from the lane's, of the bits both decide | 0 (project) | 0 of 128 | 0 of 129 | 0 of 128 | 0 of 128 |
+| Model's `ck_err` skew, lane's, and their difference (ps) | 1 or less (project) | -1.21, -1.39, 0.18 | -1.84, -1.74, 0.10 | -1.68, -1.15, 0.52 | -0.58, -1.09, 0.51 |
 | Energy of the analog and clock path (pJ/bit) | 1.5, at tt | 0.41 (4.70 mA) | 0.33 | 0.32 | 0.54 |
-| Eye centre from the sampling instant (UI) | none | -0.002 | -0.003 | -0.009 | -0.018 |
-| Start phase found by the probe (UI) | none | -0.174 | +0.351 | -0.272 | -0.004 |
-| Bit by which the phase settled within 0.05 UI | none | 12 | 12 | 12 | 12 |
-| Votes up and down over the compared bits | none | 16, 19 | 17, 17 | 19, 15 | 16, 18 |
-| Quadrature error, and ck_err against ck0 (ps) | none | 0.74, -1.39 | 0.86, -1.74 | 0.59, -1.18 | 0.56, -1.07 |
+| Eye centre from the sampling instant (UI) | none | -0.002 | -0.003 | -0.013 | -0.056 |
+| Start phase found by the probe (UI) | none | -0.174 | +0.351 | -0.294 | -0.046 |
+| Bit by which the phase settled within 0.05 UI | none | 12 | 12 | 12 | 14 |
+| Votes up and down over the compared bits | none | 16, 19 | 17, 17 | 23, 11 | 24, 11 |
+| Quadrature error, and ck_err against ck0 (ps) | none | 0.74, -1.39 | 0.86, -1.74 | 0.48, -1.15 | 0.55, -1.09 |
 | Summer common mode at the codes (mV) | none | 497 | 473 | 474 | 525 |
-| Codes: band and fine | | 19, 113 | 28, 161 | 27, 140 | 5, 133 |
-| Codes: DT weight, IIR weight and tau | | +9, +9 at 1 | +16, +2 at 13 | +6, +1 at 1 | +8, +9 at 5 |
-| Codes: trims (even, odd, edge90, edge270) and error threshold | | -3, +5, +6, -4; 46 | -3, +5, +6, -4; 41 | -3, +5, +6, -4; 53 | -3, +4, +5, -4; 46 |
-| CPU seconds of the bench (probe; lane deck) | 1500 planned | 840 (57; 729) | 838 (52; 685) | 1411 (172; 1081) | 1461 (165; 1192) |
+| Codes: band and fine | | 19, 113 | 28, 161 | 27, 139 | 5, 132 |
+| Codes: DT weight, IIR weight and tau | | +9, +9 at 1 | +16, +2 at 13 | +6, +1 at 5 | +13, +2 at 13 |
+| Codes: trims (even, odd, edge90, edge270) and error threshold | | -3, +5, +6, -4; 46 | -3, +5, +6, -4; 41 | -3, +5, +6, -4; 53 | -3, +4, +5, -4; 47 |
+| CPU seconds of the bench (probe; lane deck) | 1500 planned | 840 (57; 729) | 838 (52; 685) | 1202 (86; 964) | 1260 (91; 1069) |
 
-The tt and ss_hot columns are the records `doc/runs/lane_tt.txt` and `lane_ss_hot.txt` of commit 395a56f, the bench with the 20-bit preamble, the probe without the demux and divider, and the model's clock decks on the lane's clock loads. They ran two at a time on 8 cores shared with other jobs, and each took its characterisation decks from the model record of its corner (`model_characterize_cpu_s` is 0). The ss_cold and ff_cold columns are the records of commit 420b939, the same lane on the earlier bench, with a 32-bit preamble, the probe of the whole lane and the model's clock deck on 8 fF slicer clocks and 3 fF on `ck_err`. That bench has not been run at those corners since, so the two project rows have no figure there. The records of commit 420b939 ran four at once beside the model records and other runs on 8 cores, and each took its four characterisation decks from the model bench of the same corner, which ran them at the same time (`doc/model.md`). A bench that runs them itself spends about 250 to 330 CPU s on them (`model_characterize_cpu_s` is 248.6 in `doc/runs/model_tt.txt` of commit 4ae3de9 and 326.7 in `model_ff_cold.txt` of commit 9a8db08). The closed loop took two passes at tt and ff_cold and three at ss_hot and ss_cold.
+The records are `doc/runs/lane_CORNER.txt`, tt and ss_hot of commit 395a56f and ss_cold and ff_cold of commit b5299ef, which changes only comments of the bench. They ran two at a time on 8 cores shared with other jobs, and each took its characterisation decks from the model record of its corner (`model_characterize_cpu_s` is 0), so the CPU seconds above leave them out. A bench that runs them itself spends 249 to 261 CPU s on them (`model_characterize_cpu_s` in `doc/runs/model_CORNER.txt`, commits 4ae3de9 to b5299ef), and at ss_hot only the clock deck ran. The closed loop took two passes at tt and ff_cold and three at ss_hot and ss_cold. At ff_cold the phase settled at bit 14, one bit before the acquisition gear ended, with the probe's phase 0.04 UI from that of the probe of the whole lane (`doc/notes/lane-bench-cpu.md`).
 
 Before the probe, the lane at ss_hot started 0.4 UI from its lock phase and the acquisition gear pulled that in at about 0.003 UI a bit. With a 32-bit preamble it made no error in its 128 compared bits but opened only 68.3 mVppd, and `model_agreement` was missed at 117.8% (`doc/runs/lane_ss_hot_p32.txt`). With 64 bits it opened 107.7 mVppd and missed at 37.4% (`doc/runs/lane_ss_hot_p64.txt`). The 64-bit runs at the other corners are kept as `doc/runs/lane_CORNER_p64.txt`.
 
@@ -162,15 +162,15 @@ The link model is characterised by transistor decks at each corner and then runs
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Lock and adaptation, 18 dB channel (us) | 200 or less | 123.5 | 124.0 | 125.0 | 133.1 |
-| Lock and adaptation, 6 dB channel (us) | 200 or less | 132.6 | 124.0 | 125.0 | 133.2 |
+| Lock and adaptation, 18 dB channel (us) | 200 or less | 123.0 | 124.0 | 134.2 | 133.7 |
+| Lock and adaptation, 6 dB channel (us) | 200 or less | 132.6 | 124.0 | 124.5 | 133.7 |
 | Frequency offset held, either sign (ppm) | 200 or more | 400 | 400 | 400 | 400 |
 | Sinusoidal jitter tolerance at 4 MHz (UIpp) | 0.4 or more (stretch) | 0.8 | 0.8 | 0.8 | 0.8 |
-| Estimated margin at 1e-12, 18 dB channel (mV) | 0 or more (stretch) | 71.0 | 61.2 | 85.5 | 68.0 |
+| Estimated margin at 1e-12, 18 dB channel (mV) | 0 or more (stretch) | 71.8 | 59.9 | 84.6 | 68.4 |
 | Bits compared after lock, every run | none | 80000 | 80000 | 80000 | 80000 |
-| CPU seconds of the bench, and of its characterisation | 300 planned | 89 (42) | 370 (323) | 97 (43) | 378 (327) |
+| CPU seconds of the bench, and of its characterisation | 300 planned | 291 (249) | 131 (95) | 304 (261) | 304 (258) |
 
-The records are `doc/runs/model_CORNER.txt`, all on commit 9a8db08, the product with the tail-free `clkbuf` and the demux with local complements. They ran at the same time as the lane records, and the two benches share the four characterisation decks that both need (`doc/model.md`). At tt and ss_cold the lane bench ran those decks and the model bench copied them, so its CPU figure there holds only the 6 dB front end and the closed loop. At ss_hot and ff_cold it ran them itself, and its 370 and 378 CPU s are the bench's cost alone, on a machine loaded with 8 to 12 jobs. Every closed-loop run had no bit error in its compared bits and no restart. Starting bands 0 and 31 give the same lock time, because `rx_ctrl` starts its band search from band 16 after every reset. The codes that the lane runs on come from the lane bench's own closed loop, in the table above.
+The records are `doc/runs/model_CORNER.txt` of commits 4ae3de9 (tt), 5d3eaac (ss_hot) and b5299ef (ss_cold and ff_cold), whose clock deck carries the lane's clock loads (`doc/notes/model-clock-deck-loads.md`). The demux and divider loads of commit 4ae3de9 differ from the later ones only away from tt. Each ran before the lane record of its corner and ran its own characterisation decks, apart from ss_hot, where an earlier run of the same decks left all but the clock deck shared, so 131 CPU s is not the bench's whole cost there. Every closed-loop run had no bit error in its compared bits and no restart. Starting bands 0 and 31 give the same lock time, because `rx_ctrl` starts its band search from band 16 after every reset. The codes that the lane runs on come from the lane bench's own closed loop, in the table above.
 
 The logic bench (`doc/runs/logic_tt.txt`) runs the Icarus reset test, the module testbenches in Verilator and Icarus, and the closed loop on a model made from stated equations. On commit 61ae43f it printed 0 unknown outputs after reset, 0 module failures and 0 closed-loop failures, in 222 CPU seconds. `make rtl-lint` maps the logic to about 7 600 generic cells, 1 348 of them flops, in Yosys.
 

@@ -187,7 +187,7 @@ Each state drives the analog controls shown and leaves on its condition, or fail
 
 In the bias state `chg` charges the coupling capacitors, and frequency acquisition searches the band with the fine code at 128, then the fine code, in windows of the reference clock. In calibration the trims are searched at IIR weights 0, +63 and -63, and the trim in use then follows the IIR weight. The CDR starts in the acquisition gear for 1 us and then tracks. The search visits 22 points of share and time constant at most, with the LMS adapting the total first post-cursor weight and the error threshold at each. The whole sequence takes about 132 us on these counts. The lock flag then rises, and the data on `word_o` can be used.
 
-In the closed loop of the link model, the lock flag rose between 123.468 and 133.152 us after supply-good at the four corners on both channels (model, `doc/runs/model_*.txt`, commit 9a8db08, detailed under Results). The bias state's time-out of 220 us is longer than the 200 us lock budget because it covers two band moves, and a healthy lane does not reach it.
+In the closed loop of the link model, the lock flag rose between 122.976 and 134.180 us after supply-good at the four corners on both channels (model, `doc/runs/model_*.txt`, commits 4ae3de9 to b5299ef, detailed under Results). The bias state's time-out of 220 us is longer than the 200 us lock budget because it covers two band moves, and a healthy lane does not reach it.
 
 In run the lock monitor counts the qualified transitions that the logic's own phase detector sees. When a window of 4.1 us holds fewer than 16 of them, or the fine code stays within 8 codes of a rail for a whole window, the lane fails with code 7 or 8, clears the lock flag and restarts from bias. You must clear CTRL bit 1 before you override the fine code to a rail on purpose.
 
@@ -195,23 +195,22 @@ To check the link, leave the PRBS checker on (CTRL bit 4) with the far end sendi
 
 ## Results
 
-Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The lane records ran on commit 395a56f at tt and ss_hot and on commit 420b939 at ss_cold and ff_cold, and the model records on commits 4ae3de9 (tt), 5d3eaac (ss_hot) and 9a8db08 (ss_cold and ff_cold), on the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. The dfe records ran on commit 26c6bad and the VCO records on commits 609a2b6, f4c5676 and 358a7dd, with the same clock buffer and demux, and the demux records ran on commit 889e97b. The slicer and summer records ran on commit 1cab9e2 and the bias and logic records on commit 61ae43f, and the slicer, summer and bias have not changed since. The summer, dfe, lane and model records carry the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. The lane and model records also hold 0.15 fF on the vote gate outputs of `bbpd` and 0.3 fF on the latch outputs of `err_slicer`, which let the lane run through at ff_cold. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
+Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The lane records ran on commit 395a56f at tt and ss_hot and on commit b5299ef at ss_cold and ff_cold, and the model records on commits 4ae3de9 (tt), 5d3eaac (ss_hot) and b5299ef (ss_cold and ff_cold), on the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. The dfe records ran on commit 26c6bad and the VCO records on commits 609a2b6, f4c5676 and 358a7dd, with the same clock buffer and demux, and the demux records ran on commit 889e97b. The slicer and summer records ran on commit 1cab9e2 and the bias and logic records on commit 61ae43f, and the slicer, summer and bias have not changed since. The summer, dfe, lane and model records carry the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. The lane and model records also hold 0.15 fF on the vote gate outputs of `bbpd` and 0.3 fF on the latch outputs of `err_slicer`, which let the lane run through at ff_cold. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
 
 ### Lane on the schematic
 
-The lane bench trains its codes on the model of its corner and runs the whole transistor lane on those codes, with the input-pair offsets of mismatch seed alder on the CTLE, summer, both taps and all five slicers. A short probe deck of the lane and source, with the demux and divider held as their clock loads, first measures the phase between the ring and the first transitions at the summer, and the source of the full run is moved by that phase, so the run starts close to the phase that the loop locks at. The full run sends 168 bits of PRBS7 through the 18 dB channel (167 at ss_hot), compares 136 of them after a 20-bit preamble in the acquisition gear, and measures the eye at the summer output at the data sampling instants over the same bits. The open-loop model then runs the same bits on the same codes with no noise and no jitter, and the bench counts the bits that the model decides otherwise than the lane. The ss_cold and ff_cold rows are from the earlier bench (commit 420b939), which simulated 180 bits (179 at ss_cold) with a 32-bit preamble and probed the whole lane.
+The lane bench trains its codes on the model of its corner and runs the whole transistor lane on those codes, with the input-pair offsets of mismatch seed alder on the CTLE, summer, both taps and all five slicers. A short probe deck of the lane and source, with the demux and divider held as their clock loads, first measures the phase between the ring and the first transitions at the summer, and the source of the full run is moved by that phase, so the run starts close to the phase that the loop locks at. The full run sends 168 bits of PRBS7 through the 18 dB channel (167 at ss_hot), compares 136 of them after a 20-bit preamble in the acquisition gear, and measures the eye at the summer output at the data sampling instants over the same bits. The open-loop model then runs the same bits on the same codes with no noise and no jitter, and the bench counts the bits that the model decides otherwise than the lane.
 
 | Corner | Errors (schematic) | Eye height (mVppd, schematic) | Eye width (UI, schematic) | Eye centre from the sampling instant (UI, schematic) | Start phase found by the probe (UI, schematic) | Votes up, down (schematic) | Energy (pJ/bit, schematic) | Supply current (mA, schematic) | Eye height (mVppd, model) | Errors (model) | Model against lane, eye height (%) | Record |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Limit | 0, over 127 bits or more | 40 or more at ss_hot and ss_cold | 0.35 or more at ss_hot and ss_cold | | | | 1.5 or less at tt | | | | 20 or less | |
 | tt | 0 of 136 bits | 159.9 | 0.853 | -0.002 | -0.174 | 16, 19 | 0.411 | 4.70 | 167.5 | 0 of 136 bits | 4.7 | `doc/runs/lane_tt.txt`, 395a56f |
 | ss_hot | 0 of 136 bits | 140.5 | 0.837 | -0.003 | +0.351 | 17, 17 | 0.330 | 3.97 | 145.9 | 0 of 136 bits | 3.9 | `doc/runs/lane_ss_hot.txt`, 395a56f |
-| ss_cold | 0 of 136 bits | 183.8 | 0.807 | -0.009 | -0.272 | 19, 15 | 0.315 | 3.79 | 196.6 | 0 of 137 bits | 7.0 | `doc/runs/lane_ss_cold.txt`, 420b939 |
-| ff_cold | 0 of 136 bits | 161.6 | 0.854 | -0.018 | -0.004 | 16, 18 | 0.536 | 5.84 | 170.8 | 0 of 136 bits | 5.7 | `doc/runs/lane_ff_cold.txt`, 420b939 |
+| ss_cold | 0 of 136 bits | 182.4 | 0.813 | -0.013 | -0.294 | 23, 11 | 0.315 | 3.79 | 196.7 | 0 of 136 bits | 7.9 | `doc/runs/lane_ss_cold.txt`, b5299ef |
+| ff_cold | 0 of 136 bits | 160.4 | 0.797 | -0.056 | -0.046 | 24, 11 | 0.536 | 5.84 | 160.2 | 0 of 136 bits | 0.1 | `doc/runs/lane_ff_cold.txt`, b5299ef |
 
-At ss_cold the model's record counts 137 compared bits against the lane's 136.
 
-The model decided every bit that it shares with the lane as the lane did, 0 of 128 at tt and 0 of 129 at ss_hot (project row `model_decisions`, the model against the schematic). Its `ck_err` skew, taken from its clock deck on the lane's clock loads, was -1.21 and -1.84 ps against -1.39 and -1.74 ps on the lane's own clocks, 0.18 and 0.10 ps apart (project row `model_err_skew`, 1 ps at most). The bench that prints both has not run at ss_cold and ff_cold.
+The model decided every bit that it shares with the lane as the lane did, 0 of 128 at tt, ss_cold and ff_cold and 0 of 129 at ss_hot (project row `model_decisions`, the model against the schematic). Its `ck_err` skew, taken from its clock deck on the lane's clock loads, was -1.21, -1.84, -1.68 and -0.58 ps at tt, ss_hot, ss_cold and ff_cold, against -1.39, -1.74, -1.15 and -1.09 ps on the lane's own clocks, at most 0.52 ps apart (project row `model_err_skew`, 1 ps at most).
 
 The 16 errors in 136 bits that the lane made at ff_cold on commit 02d42ef were fixed by demux flops that make their complement clocks from their own clocks, so that an overlap of `ck0` and `ck180` no longer turns on the master and slave of one flop at once, and by a `clkbuf` that restores the slicer clocks at mid-swing and brings their duty back to about 50% ([Demux flops clocked by overlapping phases](notes/demux-opposite-phase-complement.md), [Slicer clocks restored at mid-swing](notes/clkbuf-mid-swing.md)).
 
@@ -223,8 +222,8 @@ The codes that each lane ran on were found by `rx_ctrl` in closed loop on the mo
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 19 | 113 | +9 | +9, 1 | -3, +5, +6, -4 | 46 | 2 | 122.96 | 0 of 80 000 bits | `doc/runs/lane_tt.txt`, 395a56f |
 | ss_hot | 28 | 161 | +16 | +2, 13 | -3, +5, +6, -4 | 41 | 3 | 133.168 | 0 of 80 000 bits | `doc/runs/lane_ss_hot.txt`, 395a56f |
-| ss_cold | 27 | 140 | +6 | +1, 1 | -3, +5, +6, -4 | 53 | 3 | 124.508 | 0 of 80 000 bits | `doc/runs/lane_ss_cold.txt`, 420b939 |
-| ff_cold | 5 | 133 | +8 | +9, 5 | -3, +4, +5, -4 | 46 | 2 | 133.148 | 0 of 80 000 bits | `doc/runs/lane_ff_cold.txt`, 420b939 |
+| ss_cold | 27 | 139 | +6 | +1, 5 | -3, +5, +6, -4 | 53 | 3 | 133.172 | 0 of 80 000 bits | `doc/runs/lane_ss_cold.txt`, b5299ef |
+| ff_cold | 5 | 132 | +13 | +2, 13 | -3, +4, +5, -4 | 47 | 2 | 133.656 | 0 of 80 000 bits | `doc/runs/lane_ff_cold.txt`, b5299ef |
 
 ### Lane on the 6 dB channel
 
@@ -247,8 +246,8 @@ The model bench characterises the blocks on the schematic at its corner and then
 | Limit | 200 or less | 200 or less | 200 or more | 0.4 or more (stretch) | 0 or more (stretch) | | | | |
 | tt | 122.976 | 132.636 | 400 | 0.8 | 71.8 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_tt.txt`, 4ae3de9 |
 | ss_hot | 124.004 | 124.000 | 400 | 0.8 | 59.9 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_hot.txt`, 5d3eaac |
-| ss_cold | 125.012 | 125.012 | 400 | 0.8 | 85.5 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_cold.txt`, 9a8db08 |
-| ff_cold | 133.144 | 133.152 | 400 | 0.8 | 68.0 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ff_cold.txt`, 9a8db08 |
+| ss_cold | 134.180 | 124.500 | 400 | 0.8 | 84.6 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_cold.txt`, b5299ef |
+| ff_cold | 133.660 | 133.664 | 400 | 0.8 | 68.4 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ff_cold.txt`, b5299ef |
 
 No bring-up had a restart, and the lock time was the same from bands 0 and 31 at every corner, because `rx_ctrl` drives band 16 from reset.
 
@@ -391,8 +390,8 @@ At ss_hot the re-sized design was also run at 1 and 3 times 0.15 fF. The margin 
 - [Channel loss](channel_loss.png) shows the differential insertion loss of the 6 dB and 18 dB traces between 100 ohm source and load, pads excluded, drawn by `tools/plot_channel.py` from the S21 that `bench/channel/s21.sp` simulates on the channel schematic. No record names the run that drew it, and the channel check record `doc/runs/channel_check.txt` (commit 99b1a27) gives 6.000 and 17.998 dB at 4 GHz on the same traces, which have not changed since.
 - [Eye at tt](eye_tt.png) shows the summer-output eye at tt on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_tt.txt` (commit 395a56f).
 - [Eye at ss_hot](eye_ss_hot.png) shows the summer-output eye at ss_hot on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_hot.txt` (commit 395a56f).
-- [Eye at ss_cold](eye_ss_cold.png) shows the summer-output eye at ss_cold on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_cold.txt` (commit 420b939).
-- [Eye at ff_cold](eye_ff_cold.png) shows the summer-output eye at ff_cold on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ff_cold.txt` (commit 420b939).
+- [Eye at ss_cold](eye_ss_cold.png) shows the summer-output eye at ss_cold on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_cold.txt` (commit b5299ef).
+- [Eye at ff_cold](eye_ff_cold.png) shows the summer-output eye at ff_cold on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ff_cold.txt` (commit b5299ef).
 - [Eye at tt, 6 dB](eye_tt_short6db.png) shows the summer-output eye at tt on the 6 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_tt_short6db.txt` (commit 9861a51).
 - [Eye at ss_hot, 6 dB](eye_ss_hot_short6db.png) shows the summer-output eye at ss_hot on the 6 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_hot_short6db.txt` (commit 9861a51).
 - [Wire loads at ss_hot](wireload_ss_hot.png) shows the DFE margin to 98% and the eye height at ss_hot against the wire-load multiplier of the summer and DT feedback nets, re-sized and before re-sizing (schematic), drawn by `tools/wireload_table.py` (`make wireload-table`) from the dfe and lane records listed under Wire loads.
