@@ -42,7 +42,7 @@ The lane bench first trains the codes of its corner: it characterises the blocks
 | Codes: trims (even, odd, edge90, edge270) and error threshold | | -3, +5, +6, -4; 46 | -3, +5, +6, -4; 41 | -3, +5, +6, -4; 53 | -3, +4, +5, -4; 47 |
 | CPU seconds of the bench (probe; lane deck) | 1500 planned | 840 (57; 729) | 838 (52; 685) | 1202 (86; 964) | 1260 (91; 1069) |
 
-The records are `doc/runs/lane_CORNER.txt`, tt and ss_hot of commit 395a56f and ss_cold and ff_cold of commit b5299ef, which changes only comments of the bench. They ran two at a time on 8 cores shared with other jobs, and each took its characterisation decks from the model record of its corner (`model_characterize_cpu_s` is 0), so the CPU seconds above leave them out. A bench that runs them itself spends 249 to 261 CPU s on them (`model_characterize_cpu_s` in `doc/runs/model_CORNER.txt`, commits 4ae3de9 to b5299ef), and at ss_hot only the clock deck ran. The closed loop took two passes at tt and ff_cold and three at ss_hot and ss_cold. At ff_cold the phase settled at bit 14, one bit before the acquisition gear ended, with the probe's phase 0.04 UI from that of the probe of the whole lane (`doc/notes/lane-bench-cpu.md`).
+The records are `doc/runs/lane_CORNER.txt`, tt and ss_hot of commit 395a56f and ss_cold and ff_cold of commit b5299ef, which changes only comments of the bench. They ran two at a time on 8 cores shared with other jobs, and each took its characterisation decks from the model record of its corner (`model_characterize_cpu_s` is 0), so the CPU seconds above leave them out. A bench that runs them itself spends 249 to 261 CPU s on them (`model_characterize_cpu_s` in `doc/runs/model_CORNER.txt`, commits 4ae3de9 to b5299ef), and at ss_hot only the clock deck ran. The closed loop took two passes at tt and ff_cold and three at ss_hot and ss_cold. At ff_cold the phase settled at bit 14, one bit before the acquisition gear ended. Run side by side on the same machine with the bench of commit 1506155, the 20-bit preamble, the shorter probe without the demux and divider and the earlier start save about 140 to 155 CPU s a corner at tt and ss_hot (`doc/notes/lane-bench-cpu.md`).
 
 Before the probe, the lane at ss_hot started 0.4 UI from its lock phase and the acquisition gear pulled that in at about 0.003 UI a bit. With a 32-bit preamble it made no error in its 128 compared bits but opened only 68.3 mVppd, and `model_agreement` was missed at 117.8% (`doc/runs/lane_ss_hot_p32.txt`). With 64 bits it opened 107.7 mVppd and missed at 37.4% (`doc/runs/lane_ss_hot_p64.txt`). The 64-bit runs at the other corners are kept as `doc/runs/lane_CORNER_p64.txt`.
 

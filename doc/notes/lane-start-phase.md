@@ -14,4 +14,4 @@ The start phase between the ring and the data is an accident of the bench. It is
 
 The lane bench now runs a probe first: the same deck and source up to 20 bits past the summer's first data, 3.5 ns in all. `phase_settle` takes the mean phase of its transitions, and the source of the full run is moved by that phase, so the run starts close to the phase that the loop locks at. The bench prints `lane_probe_phase_ui`, `lane_probe_transitions`, `lane_probe_cpu_s` and `lane_source_start_s`. The probe costs about 140 CPU s, less than the 32 preamble bits that it saves against 64. The 18 dB channel keeps its 32-bit preamble.
 
-Later the probe was cut to 17 bits past the opening of its window, with the demux and the divider held as their clock loads, and the 18 dB preamble to 20 bits (`lane-bench-cpu.md`). The probe then found -0.174, +0.351, -0.294 and -0.046 UI at tt, ss_hot, ss_cold and ff_cold, 0.016 to 0.042 UI from the whole-lane probe above, and the phase settled by bit 12 at the first three corners and by bit 14 at ff_cold, one bit before the gear change (`doc/runs/lane_CORNER.txt`, commits 395a56f and b5299ef, schematic).
+Later the probe was cut to 17 bits past the opening of its window, with the demux and the divider held as their clock loads, and the 18 dB preamble to 20 bits (`lane-bench-cpu.md`). The probe then found -0.174, +0.351, -0.294 and -0.046 UI at tt, ss_hot, ss_cold and ff_cold, and the phase settled by bit 12 at the first three corners and by bit 14 at ff_cold, one bit before the gear change (`doc/runs/lane_CORNER.txt`, commits 395a56f and b5299ef, schematic). The shorter window moved the probe's phase by 0.016 UI at ff_cold, and the demux and divider by 0.0003 UI (`lane-bench-cpu.md`).
