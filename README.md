@@ -218,7 +218,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ with C++17, 
 | `make lane-short` | Recorded runs of the lane on the 6 dB channel at tt and ss_hot, each training its codes on that channel, then their eye pictures |
 | `make demux-duty` | The demux testbench at 50% and 67.5% clock duty at the four corners, with isolated zeros and ones in every stream, into `doc/runs/demux_CORNER_dutyD.txt` |
 | `make clock-hot` | The clock bench once at ff, 0.735 V and 125 C, into `doc/runs/clock_ff_hot.txt` |
-| `make clock-loads` | Measures the clock loads of the slicers, `err_slicer`, `dfe_sel` and `bbpd` on the full clock deck at every corner and writes `bench/clock/loads.txt`, which the clock bench reads |
+| `make clock-loads` | Measures the clock loads of the slicers, `err_slicer`, `dfe_sel` and `bbpd` on the full clock deck at every corner and writes `bench/clock/loads.txt`, which the clock bench and the model's clock decks read |
 | `make channel-record` | Recorded run of the channel check |
 | `make logic` | Reset test, module testbenches and closed-loop bench of the logic |
 | `make rtl-lint` | Verilator lint of `rtl/` and a Yosys synthesis with its cell count |

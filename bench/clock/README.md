@@ -20,7 +20,7 @@ In the full deck the slicers see the summer stand-in of `bench/blocks/clk_path.s
 
 Each load in the table is the charge drawn through the probe of one clock net per edge, over VDD. Every edge owns the time from halfway after the crossing before it to halfway before the crossing after it, so the charge includes the kick-back of the load blocks' internal nodes. The runs use the full deck with transistor generators, whose two-inverter clock input is part of the load. The charges per rising and falling edge agree within 0.5% at every corner, so one linear capacitor per net carries them.
 
-`make clock-loads` runs `tools/clock_loads.sh`, which runs the measuring deck at tt, ss_hot, ss_cold, ff_cold and ff_hot (three at a time, ff_hot from `bench/clock/hot.toml`) into `build/clock_loads/` and writes the table. `bash tools/clock_loads.sh CORNER...` runs some corners only and rebuilds the table from every corner found in `build/clock_loads/`. Run it again after any change to the slicers, `err_slicer`, `bbpd`, the clkbuf drivers or the codes, and commit the table with the change. Each line names the commit it was measured on.
+`make clock-loads` runs `tools/clock_loads.sh`, which runs the measuring deck at tt, ss_hot, ss_cold, ff_cold and ff_hot (three at a time, ff_hot from `bench/clock/hot.toml`) into `build/clock_loads/` and writes the table. `bash tools/clock_loads.sh CORNER...` runs some corners only and rebuilds the table from every corner found in `build/clock_loads/`. Run it again after any change to the slicers, `err_slicer`, `bbpd`, the clkbuf drivers or the codes, and commit the table with the change. Each line names the commit it was measured on. The model's clock decks read the same table through `bench/model/clock_loads.sh` (`doc/model.md`), so a new table also moves the model's `ck_err` skew.
 
 | Corner | Slicer clock to q, ps | ck0, fF | ck90, fF | ck180, fF | ck270, fF | ck_err, fF |
 |---|---|---|---|---|---|---|
