@@ -37,4 +37,4 @@ Without the characterisation the bench came down by 318 and 311 CPU s, but not a
 
 The ss_cold and ff_cold records of commit b5299ef took 1 201.6 and 1 259.6 CPU s, with probes of 85.8 and 90.6 CPU s and decks of 964.3 and 1 069.0 CPU s, against 1 411.2 and 1 460.9, 172.4 and 165.1, and 1 081.1 and 1 191.8 CPU s in the records of commit 420b939, which ran under another load. Their decks took 125 and 139 ms a time point against 95 and 89 ms at tt and ss_hot for about the same 7 700 time points, so those CPU seconds follow the machine's load more than the corner.
 
-Every lane row was met at the four corners. The phase settled by bit 12 at tt, ss_hot and ss_cold and by bit 14 at ff_cold, one bit before the acquisition gear ended, so ff_cold has the least room. One-off probe decks on the ff_cold run's source and codes (schematic, not recorded) separate the two cuts of the probe. The whole lane to 17 bits gave -0.0467 UI in 154.9 CPU s, and the probe without the demux and divider -0.0464 UI in 90.6 CPU s, so taking those blocks out moves the phase by 0.0003 UI. Run to 20 bits, the cut netlist gave -0.0303 UI, because the seventh transition (after a run of three) changes the mix of run lengths in the mean. The 17-bit probe therefore starts the lane 0.016 UI further from its lock phase at ff_cold, which the acquisition gear pulls in within the preamble. The record of commit 420b939 at ff_cold found -0.004 UI on other tap codes (DT 8, IIR 9 at tau 5, against DT 13, IIR 2 at tau 13 now), so it does not bound the probe's error.
+Every lane row was met at the four corners. The phase settled by bit 12 at tt, ss_hot and ss_cold and by bit 14 at ff_cold, one bit before the acquisition gear ended, so ff_cold has the least room. One-off probe decks on the ff_cold run's source and codes (schematic, not recorded) separate the two cuts of the probe. The whole lane to 17 bits gave -0.0467 UI in 154.9 CPU s, and the record's own probe without the demux and divider gave -0.0464 UI in 90.6 CPU s, so taking those blocks out moves the phase by 0.0003 UI. Run to 20 bits, the cut netlist gave -0.0303 UI, because the seventh transition (after a run of three) changes the mix of run lengths in the mean. The 17-bit probe therefore starts the lane 0.016 UI further from its lock phase at ff_cold, which the acquisition gear pulls in within the preamble. The record of commit 420b939 at ff_cold found -0.004 UI on other tap codes (DT 8, IIR 9 at tau 5, against DT 13, IIR 2 at tau 13 now), so it does not bound the probe's error.
