@@ -1,0 +1,38 @@
+#!/usr/bin/env bash
+# Lane clock loads for the model's clock decks
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+corner=${1:-}
+table=${2:-$root/bench/clock/loads.txt}
+[ -n "$corner" ] || { echo "clock_loads: usage: clock_loads.sh CORNER [TABLE]" >&2; exit 2; }
+
+# Read one corner's line of the load table: slicer clock to q, then ck0, ck90, ck180, ck270, ck_err
+read_line() {
+  local line value rest
+  line=$(awk -v c="$1" '$1 == c { print; found++ } END { if (found != 1) exit 1 }' "$table") \
+    || { echo "clock_loads: $table has no single line for corner $1" >&2; return 1; }
+  read -r _ q_delay ck0 ck90 ck180 ck270 ck_err rest <<< "$line"
+  for value in "$q_delay" "$ck0" "$ck90" "$ck180" "$ck270" "$ck_err"; do
+    [[ $value =~ ^[0-9]+(\.[0-9]+)?$ ]] \
+      || { echo "clock_loads: '$value' in the $1 line of $table is not a plain number" >&2; return 1; }
+  done
+  [ -z "$rest" ] || [[ $rest == \#* ]] \
+    || { echo "clock_loads: the $1 line of $table has more than six values" >&2; return 1; }
+  echo "$ck0 $ck90 $ck180 $ck270 $ck_err"
+}
+[ -f "$table" ] || { echo "clock_loads: load table $table is missing, run make clock-loads" >&2; exit 1; }
+typical=$(read_line tt)
+loads=$(read_line "$corner")
+
+# The table holds the slicers, err_slicer and bbpd (with the clock bench's stream generators).
+# The demux and clkdiv loads were measured at tt alone (bench/blocks/clock_loads.sp), so each
+# follows its clock's change in the table from tt. Both are gate charge of the same devices,
+# and held at the tt values they put the model's ck_err skew 1.6 ps from the lane's at ss_hot.
+awk -v c="$corner" -v typical="$typical" -v loads="$loads" 'BEGIN {
+  split(typical, t, " "); split(loads, l, " ")
+  split("ck0 ck90 ck180 ck270 ck_err", name, " ")
+  split("6.98 0.58 5.03 0.47 0", other, " ")
+  printf "* clock loads of the lane at %s\n", c
+  for (k = 1; k <= 5; k++) printf "Cld_%s %s 0 %.4ff\n", name[k], name[k], l[k] + other[k] * l[k] / t[k]
+}'

@@ -19,28 +19,30 @@ Every figure here is from the schematic (no layout exists yet) or from the link 
 
 ### Lane at every corner
 
-The lane bench first trains the codes of its corner: it characterises the blocks on transistors, runs the Verilated logic in closed loop on the model from supply-good to lock on the 18 dB channel, with slicer offsets and trim and threshold steps measured in the lane netlist at mismatch seed alder, and measures the chosen band around its fine code so that the held code runs the ring at the data rate (`doc/model.md`). The transistor lane then runs on those codes, with the input-pair offsets of seed alder on the CTLE, summer, both taps and all five slicers. A short probe deck of the same lane and source measures the phase between the ring and the first transitions at the summer, and the source of the full run is moved by it, because that start phase is an accident of the bench and the lock from any phase is the closed loop's to show (`doc/notes/lane-start-phase.md`). The full run simulates 180 bits through the 18 dB channel and compares 136 of them after a 32-bit preamble in the acquisition gear, and the eye is measured at the same 136 bits. The open-loop model then runs the same bits on the same codes, and `eye_model_error_pct` compares its eye height with the lane's.
+The lane bench first trains the codes of its corner: it characterises the blocks on transistors, runs the Verilated logic in closed loop on the model from supply-good to lock on the 18 dB channel, with slicer offsets and trim and threshold steps measured in the lane netlist at mismatch seed alder, and measures the chosen band around its fine code so that the held code runs the ring at the data rate (`doc/model.md`). The transistor lane then runs on those codes, with the input-pair offsets of seed alder on the CTLE, summer, both taps and all five slicers. A short probe deck of the lane and source, with the demux and divider held as their clock loads, measures the phase between the ring and the first transitions at the summer, and the source of the full run is moved by it, because that start phase is an accident of the bench and the lock from any phase is the closed loop's to show (`doc/notes/lane-start-phase.md`). The full run simulates 168 bits through the 18 dB channel and compares 136 of them after a 20-bit preamble in the acquisition gear, and the eye is measured at the same 136 bits. The open-loop model then runs the same bits on the same codes. `eye_model_error_pct` compares its eye height with the lane's, `decision_disagreements` counts the sent bits that both decide and the model decides otherwise, and `ck_err_skew_diff_ps` is the model's error clock skew less the lane's, as a magnitude (project rows `model_decisions` and `model_err_skew`). Each side aligns its own decisions with the PRBS7 that it was sent, so a bit is matched by its index in the sent sequence. The lane's 136 bits start on a demux word and the model's at the gear change, so the two share 128 or 129 bits, and fewer than 120 stop the bench.
 
 | Figure | Limit of the specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | PRBS7 errors through the 18 dB channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits |
-| Eye height at the summer output (mVppd) | 40, at the slow corners | 153.9 | 138.1 | 183.8 | 161.6 |
-| Eye width at the summer output (UI) | 0.35, at the slow corners | 0.83 | 0.85 | 0.81 | 0.85 |
-| Model's eye height on the same bits and codes (mVppd) | | 168.1 | 148.9 | 196.6 | 170.8 |
-| Model against lane, eye height (%) | 20 or less | 9.3 | 7.8 | 7.0 | 5.7 |
-| Energy of the analog and clock path (pJ/bit) | 1.5, at tt | 0.41 (4.69 mA) | 0.33 | 0.32 | 0.54 |
-| Eye centre from the sampling instant (UI) | none | -0.033 | +0.011 | -0.009 | -0.018 |
-| Start phase found by the probe (UI) | none | -0.158 | +0.372 | -0.272 | -0.004 |
-| Bit by which the phase settled within 0.05 UI | none | 12 | 12 | 12 | 12 |
-| Votes up and down over the compared bits | none | 18, 16 | 18, 16 | 19, 15 | 16, 18 |
-| Quadrature error, and ck_err against ck0 (ps) | none | 0.73, -1.33 | 0.91, -1.75 | 0.59, -1.18 | 0.56, -1.07 |
-| Summer common mode at the codes (mV) | none | 498 | 471 | 474 | 525 |
-| Codes: band and fine | | 19, 113 | 28, 161 | 27, 140 | 5, 133 |
-| Codes: DT weight, IIR weight and tau | | +11, +2 at 1 | +10, +11 at 1 | +6, +1 at 1 | +8, +9 at 5 |
-| Codes: trims (even, odd, edge90, edge270) and error threshold | | -3, +5, +6, -4; 46 | -3, +5, +6, -4; 42 | -3, +5, +6, -4; 53 | -3, +4, +5, -4; 46 |
-| CPU seconds of the bench (probe; lane deck) | 1500 planned | 1345 (141; 1111) | 1308 (134; 1020) | 1411 (172; 1081) | 1461 (165; 1192) |
+| Eye height at the summer output (mVppd) | 40, at the slow corners | 159.9 | 140.5 | 182.4 | 160.4 |
+| Eye width at the summer output (UI) | 0.35, at the slow corners | 0.85 | 0.84 | 0.81 | 0.80 |
+| Model's eye height on the same bits and codes (mVppd) | | 167.5 | 145.9 | 196.7 | 160.2 |
+| Model against lane, eye height (%) | 20 or less | 4.7 | 3.9 | 7.9 | 0.1 |
+| Model's decisions that differ from the lane's, of the bits both decide | 0 (project) | 0 of 128 | 0 of 129 | 0 of 128 | 0 of 128 |
+| Model's `ck_err` skew, lane's, and their difference (ps) | 1 or less (project) | -1.21, -1.39, 0.18 | -1.84, -1.74, 0.10 | -1.68, -1.15, 0.52 | -0.58, -1.09, 0.51 |
+| Energy of the analog and clock path (pJ/bit) | 1.5, at tt | 0.41 (4.70 mA) | 0.33 | 0.32 | 0.54 |
+| Eye centre from the sampling instant (UI) | none | -0.002 | -0.003 | -0.013 | -0.056 |
+| Start phase found by the probe (UI) | none | -0.174 | +0.351 | -0.294 | -0.046 |
+| Bit by which the phase settled within 0.05 UI | none | 12 | 12 | 12 | 14 |
+| Votes up and down over the compared bits | none | 16, 19 | 17, 17 | 23, 11 | 24, 11 |
+| Quadrature error, and ck_err against ck0 (ps) | none | 0.74, -1.39 | 0.86, -1.74 | 0.48, -1.15 | 0.55, -1.09 |
+| Summer common mode at the codes (mV) | none | 497 | 473 | 474 | 525 |
+| Codes: band and fine | | 19, 113 | 28, 161 | 27, 139 | 5, 132 |
+| Codes: DT weight, IIR weight and tau | | +9, +9 at 1 | +16, +2 at 13 | +6, +1 at 5 | +13, +2 at 13 |
+| Codes: trims (even, odd, edge90, edge270) and error threshold | | -3, +5, +6, -4; 46 | -3, +5, +6, -4; 41 | -3, +5, +6, -4; 53 | -3, +4, +5, -4; 47 |
+| CPU seconds of the bench (probe; lane deck) | 1500 planned | 840 (57; 729) | 838 (52; 685) | 1202 (86; 964) | 1260 (91; 1069) |
 
-The records are `doc/runs/lane_CORNER.txt`, all on commit 420b939, the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. The four ran at once beside the model records and other runs on 8 cores. Each took its four characterisation decks from the model bench of the same corner, which ran them at the same time (`doc/model.md`), so the bench's own figure leaves out about 290 to 330 CPU s that a lane run alone spends on them (`model_characterize_cpu_s` in the model records of commit 9a8db08 at ss_hot and ff_cold). The closed loop took two passes at tt and ff_cold and three at ss_hot and ss_cold.
+The records are `doc/runs/lane_CORNER.txt`, tt and ss_hot of commit 395a56f and ss_cold and ff_cold of commit b5299ef, which changes only comments of the bench. They ran two at a time on 8 cores shared with other jobs, and each took its characterisation decks from the model record of its corner (`model_characterize_cpu_s` is 0), so the CPU seconds above leave them out. A bench that runs them itself spends 249 to 261 CPU s on them (`model_characterize_cpu_s` in `doc/runs/model_CORNER.txt`, commits 4ae3de9 to b5299ef), and at ss_hot only the clock deck ran. The closed loop took two passes at tt and ff_cold and three at ss_hot and ss_cold. At ff_cold the phase settled at bit 14, one bit before the acquisition gear ended. Run side by side on the same machine with the bench of commit 1506155, the 20-bit preamble, the shorter probe without the demux and divider and the earlier start save about 140 to 155 CPU s a corner at tt and ss_hot (`doc/notes/lane-bench-cpu.md`).
 
 Before the probe, the lane at ss_hot started 0.4 UI from its lock phase and the acquisition gear pulled that in at about 0.003 UI a bit. With a 32-bit preamble it made no error in its 128 compared bits but opened only 68.3 mVppd, and `model_agreement` was missed at 117.8% (`doc/runs/lane_ss_hot_p32.txt`). With 64 bits it opened 107.7 mVppd and missed at 37.4% (`doc/runs/lane_ss_hot_p64.txt`). The 64-bit runs at the other corners are kept as `doc/runs/lane_CORNER_p64.txt`.
 
@@ -206,9 +208,10 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ with C++17, 
 | Command | What it does |
 |---|---|
 | `make` | Builds the measurement tools in `build/meas/` and the link model with the Verilated logic in `build/model/` |
-| `make test` | Runs the unit and tool tests of `meas/` and `model/`, the channel check, the plot check and the wire check, then `signoff run signoff/rx_lane.toml` whole. This is the test command that CI runs |
+| `make test` | Runs the unit and tool tests of `meas/` and `model/`, the channel check, the plot check, the wire check and the lane check, then `signoff run signoff/rx_lane.toml` whole. This is the test command that CI runs |
 | `make plot-check` | Runs both plot tools once on the small cases in `tests/cases/` |
 | `make wire-check` | Checks that the benches refuse a `WIRE_MULT` that is not a positive number, and that the wire-load table lists missing records and records at the wrong multiplier and exits 1 |
+| `make lane-check` | Checks the lane bench's readers of the probe phase, the clock load table and the decisions on the cases in `tests/cases/lane/` (`tests/cases/README.md`) |
 | `make lane` | Recorded runs of the lane at the four corners at once into `doc/runs/lane_CORNER.txt`, then draws `doc/eye_CORNER.png` from each |
 | `make record BENCH=lane CORNER=tt [LABEL=name]` | Recorded run of one bench at one corner into `doc/runs/BENCH_CORNER[_LABEL].txt` |
 | `make lane-record [CORNER=name]` | One recorded lane run (tt unless named) without the picture. `make lane-cpu` is this run at tt, whose record gives the CPU seconds |
@@ -217,13 +220,13 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ with C++17, 
 | `make lane-short` | Recorded runs of the lane on the 6 dB channel at tt and ss_hot, each training its codes on that channel, then their eye pictures |
 | `make demux-duty` | The demux testbench at 50% and 67.5% clock duty at the four corners, with isolated zeros and ones in every stream, into `doc/runs/demux_CORNER_dutyD.txt` |
 | `make clock-hot` | The clock bench once at ff, 0.735 V and 125 C, into `doc/runs/clock_ff_hot.txt` |
-| `make clock-loads` | Measures the clock loads of the slicers, `err_slicer`, `dfe_sel` and `bbpd` on the full clock deck at every corner and writes `bench/clock/loads.txt`, which the clock bench reads |
+| `make clock-loads` | Measures the clock loads of the slicers, `err_slicer`, `dfe_sel` and `bbpd` on the full clock deck at every corner and writes `bench/clock/loads.txt`, which the clock bench and the model's clock decks read |
 | `make channel-record` | Recorded run of the channel check |
 | `make logic` | Reset test, module testbenches and closed-loop bench of the logic |
 | `make rtl-lint` | Verilator lint of `rtl/` and a Yosys synthesis with its cell count |
 | `make crossed` | Every block testbench at the four crossed corners of `bench/crossed/crossed.toml`, outside CI, into `doc/runs/crossed/` |
 
-Every figure in the documents names the record it comes from. A record holds the commit it ran on, the command, every `name = number` line that the bench printed, the exit status and the CPU seconds of the run (user plus system time of all its processes), and it is written when the run fails too. Note that `signoff sim` exits with 1 while any row of the bench is unmeasured or missed. Read the row lines at the end of the record to see which rows were met. The lane bench trains its own codes, and takes a codes file from `LANE_CODES` in their place, the mismatch seed from `LANE_SEED` (default alder), its maximum time step from `LANE_MAX_STEP` (default `3p`), the channel from `LANE_CHANNEL` (18 or 6, default 18, with the codes trained on that channel) and the preamble from `LANE_PREAMBLE` (default 32 bits on the 18 dB channel and 64 on the 6 dB one) when they are set, and the record lists them.
+Every figure in the documents names the record it comes from. A record holds the commit it ran on, the command, every `name = number` line that the bench printed, the exit status and the CPU seconds of the run (user plus system time of all its processes), and it is written when the run fails too. Note that `signoff sim` exits with 1 while any row of the bench is unmeasured or missed. Read the row lines at the end of the record to see which rows were met. The lane bench trains its own codes, and takes a codes file from `LANE_CODES` in their place, the mismatch seed from `LANE_SEED` (default alder), its maximum time step from `LANE_MAX_STEP` (default `3p`), the channel from `LANE_CHANNEL` (18 or 6, default 18, with the codes trained on that channel) and the preamble from `LANE_PREAMBLE` (default 20 bits on the 18 dB channel and 64 on the 6 dB one) when they are set, and the record lists them.
 
 ## Sign-off
 
