@@ -19,7 +19,7 @@ model-test: model
 	$(MAKE) -C model BUILD=$(abspath $(BUILD)) test
 
 # unit tests, channel check and plot tools, then the whole sign-off run
-test: unit model-test channel-check plot-check wire-check signoff
+test: unit model-test channel-check plot-check wire-check loads-check signoff
 
 unit: meas
 	$(MAKE) -C meas BUILD=$(abspath $(BUILD)) test
@@ -32,6 +32,11 @@ plot-check:
 
 wire-check:
 	bash tests/wire_check.sh $(PYTHON) $(BUILD)/wire-check
+
+# The bench half of the check stops before ngspice but needs the meas tools built
+.PHONY: loads-check
+loads-check: meas
+	bash tests/loads_check.sh $(BUILD)/loads-check
 
 signoff: meas model
 	$(SIGNOFF) run signoff/rx_lane.toml

@@ -1,6 +1,6 @@
 # Test cases
 
-These small inputs are read by the tool tests in `meas/tests/tools_test.cpp` and by `tests/plot_check.sh`. Their answers follow from how they were built, so you can check them by hand.
+These small inputs are read by the tool tests in `meas/tests/tools_test.cpp`, by `tests/plot_check.sh` and by `tests/loads_check.sh`. Their answers follow from how they were built, so you can check them by hand.
 
 ## Eye
 
@@ -43,6 +43,21 @@ With the window from 0.77 to 7.65 ns (bits 4 to 59), the compared bits 8 to 47 g
 | `codes_signed_out_of_range.txt` | `trim_odd -32` |
 | `codes_flag_out_of_range.txt` | `dt_sign 2` |
 | `codes_empty.txt` | No lines at all |
+
+## Clock loads
+
+`loads_good.txt` is a clock load table in the form of `bench/clock/loads.txt`, with lines for tt, ss_hot, ss_cold and ff_cold. `tests/loads_check.sh` reads it through `clock_loads` in `bench/clock/loads.sh` and expects the tt line back. Each other `loads_NAME.txt` is the same table with one fault at tt. Both the reader and `bench/clock/clock.sh` must reject it with the message below, and the bench must stop before it writes anything into its run folder. A missing table is tested with the name `loads_absent.txt`, which does not exist.
+
+| File | Fault | Message contains |
+|---|---|---|
+| `loads_no_corner.txt` | No tt line | `no single line for corner tt` |
+| `loads_commented_corner.txt` | The tt line commented out | `no single line for corner tt` |
+| `loads_repeated_corner.txt` | A second tt line | `no single line for corner tt` |
+| `loads_short_line.txt` | 5 values | `has 5 values for tt, not 6` |
+| `loads_extra_value.txt` | 7 values | `has 7 values for tt, not 6` |
+| `loads_not_number.txt` | `1.18x57` | `which is not a plain number` |
+| `loads_negative.txt` | `-0.7754` | `which is not a plain number` |
+| `loads_exponent.txt` | `2.0207e-15` | `which is not a plain number` |
 
 ## Channel plot
 
