@@ -44,13 +44,9 @@ read -r band fine < <(awk -v c="$corner" '$1 == c { print $2, $3; found++ } END 
 
 # measured loads and launch delay of this corner
 if [ "$loads" = table ]; then
-  [ -f "$load_file" ] || { echo "clock: load table $load_file is missing, run make clock-loads" >&2; exit 1; }
-  read -r q_delay load_ck0 load_ck90 load_ck180 load_ck270 load_ck_err < <(awk -v c="$corner" '
-      $1 == c { print $2, $3, $4, $5, $6, $7; found++ } END { if (found != 1) exit 1 }' "$load_file") \
-    || { echo "clock: $load_file has no single line for corner $corner" >&2; exit 1; }
-  for value in "$q_delay" "$load_ck0" "$load_ck90" "$load_ck180" "$load_ck270" "$load_ck_err"; do
-    [[ $value =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "clock: '$value' in $load_file for $corner is not a plain number" >&2; exit 1; }
-  done
+  source "$root/bench/clock/loads.sh"
+  load_line=$(clock_loads "$load_file" "$corner") || { echo "clock: no loads for $corner" >&2; exit 1; }
+  read -r q_delay load_ck0 load_ck90 load_ck180 load_ck270 load_ck_err <<< "$load_line"
 fi
 cd "$run"
 echo "clock: corner $corner, band $band, fine $fine, $words checked words, maximum step $max_step, $loads loads" >&2
@@ -60,8 +56,9 @@ echo "clock_fine = $fine"
 # times
 # clk1g rises once at about 0.19 ns, as en releases the divider, and then every 4 ck0
 # periods from about 1.15 ns. The last word is read 0.5 ns after its edge, which is
-# 12.64 ns for 12 checked words at tt, and the 0.56 ns left cover a ring 4% slow.
-t_stop=$(awk -v w="$words" 'BEGIN { printf "%.4e", (w + 1.2) * 1e-9 }')
+# 12.64 ns for 12 checked words at tt, and the 0.26 ns left cover a ring 2% slow. The
+# trained codes put every corner within 0.3% of 4 GHz.
+t_stop=$(awk -v w="$words" 'BEGIN { printf "%.4e", (w + 0.9) * 1e-9 }')
 # The load measurement needs only a few settled clock periods
 [ "$loads" = measure ] && t_stop=6.0000e-09
 t_clock=1.5e-9
@@ -327,8 +324,6 @@ DECK
 printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
 echo "clock: simulating to $t_stop s" >&2
 times > times_before.txt
-ngspice_status=0
-ngspice -b clock.sp > ngspice.log 2>&1 || ngspice_status=$?
 
 # A transient that finds no operating point starts again from nodesets that an op alone has
 # found, first with the deck's own options and then with gmin stepping. At ss_cold the full
@@ -342,9 +337,23 @@ op_alone() {
   ngspice -b op.sp > op.log 2>&1 && [ -s op_nodes.txt ] \
     && ! grep -q -i -E "aborted|timestep too small|source stepping failed|error" op.log
 }
-if grep -q "Transient op failed" ngspice.log; then
-  echo "clock: the transient found no operating point, solving it alone for nodesets" >&2
-  mv ngspice.log ngspice_first.log
+# Solve the table deck's op alone at once
+# Its transient has found no operating point of its own at any corner, and the try cost about
+# 4 CPU s. The other decks try the transient first.
+ngspice_status=0
+nodesets=no
+if [ "$loads" = table ]; then
+  echo "clock: solving the operating point alone for nodesets" >&2
+  nodesets=yes
+else
+  ngspice -b clock.sp > ngspice.log 2>&1 || ngspice_status=$?
+  if grep -q "Transient op failed" ngspice.log; then
+    echo "clock: the transient found no operating point, solving it alone for nodesets" >&2
+    mv ngspice.log ngspice_first.log
+    nodesets=yes
+  fi
+fi
+if [ $nodesets = yes ]; then
   if ! op_alone 0; then
     echo "clock: the op alone failed without gmin stepping, trying again with it" >&2
     mv op.log op_first.log
