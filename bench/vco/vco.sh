@@ -12,9 +12,11 @@ meas=$root/build/meas
 
 # code plan
 fine_codes=(0 128 255)
-# The first step of each transient starts 1 ns in, because the ring runs 0.2 to 0.4% fast
-# for about a nanosecond after en rises (0.18% at band 28 and 0.27% at band 0 from 0.6 ns, at tt).
-lead=1e-9
+# Each transient starts from an operating point with en high, and a 20 ps current kick on ph0
+# sets the ring going with vring near its running level. Band 0 at fine 0 then runs within
+# 0.02% of its settled frequency from 0.7 ns, where the first measurement starts (tt). A ring
+# released by en starts with vring 0.18 V high and runs 0.2 to 0.4% fast for about 1 ns.
+lead=0.6e-9
 settle=0.1e-9
 # A step holds the settling time and 1.3 periods at the slowest temperature and supply of the
 # process, so each step has a whole period of one of the four clock phases.
@@ -43,14 +45,20 @@ header_at() {
 
 # steps over bands for one fine code
 # A change of band bit 3 or 4 dips vring for about 0.4 ns, so the measurement starts later
-# after one. Every fine code runs as its own transient from t = 0 with the same steps, because
-# a fine code step disturbs vlsb in the fine DAC, which recovers with a time constant of about
-# 1.6 ns. The band changes are written to NAME.changes.
+# after one. Every fine code runs as its own transient from t = 0, because a fine code step
+# disturbs vlsb in the fine DAC, which recovers with a time constant of about 1.6 ns. The
+# lowest code steps by the process plan. A higher code runs faster in every band, so its step
+# holds 1.3 of the periods that the code below it measured in the same band. The band changes
+# are written to NAME.changes.
 write_steps() {
-  local name=$1 first=$2 last=$3 code
+  local name=$1 first=$2 last=$3 code=$4 periods=${5:-}
   awk -v l=$lead -v settle=$settle -v p0=$slow_band0 -v p31=$slow_band31 -v first=$first -v last=$last \
-      -v changes="$name.changes" '
+      -v code="$code" -v changes="$name.changes" -v periods="$periods" '
     BEGIN {
+      if (periods != "") {
+        while ((getline line < periods) > 0) { split(line, field, " "); period[field[1]] = field[2] }
+        close(periods)
+      }
       t = l
       for (b = first; b <= last; b++) {
         extra = 0
@@ -58,21 +66,55 @@ write_steps() {
           extra = 0.35e-9
         else if (b > first && int(b / 4) != int((b - 1) / 4))
           extra = 0.1e-9
-        length_s = settle + 1.3 * (p0 + (p31 - p0) * b / 31)
+        if (periods == "")
+          slowest = p0 + (p31 - p0) * b / 31
+        else if (b in period)
+          slowest = period[b]
+        else {
+          print "vco: " periods " has no period of band " b > "/dev/stderr"; exit 1
+        }
+        length_s = settle + 1.3 * slowest
         printf "%.6e %d\n", t, b > changes
-        printf "%.6e %.6e %d\n", t + extra, t + extra + length_s, b
+        printf "%.6e %.6e %d %d\n", t + extra, t + extra + length_s, b, code
         t += extra + length_s
       }
-    }' > "$name.plan"
-  for code in "${fine_codes[@]}"; do
-    awk -v code="$code" '{ print $0, code }' "$name.plan" > "$name.f$code.steps"
-  done
+    }' > "$name.steps"
+}
+
+# period of every step of one run, from rising crossings of VDD/2 as vco_bands times them
+step_periods() {
+  local name=$1 deck_vdd=$2
+  awk -v half="$(awk -v v="$deck_vdd" 'BEGIN { print v / 2 }')" -v settle=$settle '
+    NR == FNR { from[FNR] = $1 + settle; to[FNR] = $2; band[FNR] = $3; steps = FNR; next }
+    FNR == 1 { for (i = 1; i <= NF; i++) if ($i ~ /^v\(ck/) { clocks++; column[clocks] = i; step[clocks] = 1 }; next }
+    {
+      for (c = 1; c <= clocks; c++) {
+        x = $(column[c])
+        if (FNR > 2 && last[c] < half && x >= half) {
+          at = last_t + (half - last[c]) / (x - last[c]) * ($1 - last_t)
+          while (step[c] <= steps && at > to[step[c]]) step[c]++
+          j = step[c]
+          if (j <= steps && at >= from[j]) {
+            if ((j, c) in previous) { span[j] += at - previous[j, c]; periods[j]++ }
+            previous[j, c] = at
+          }
+        }
+        last[c] = x
+      }
+      last_t = $1
+    }
+    END {
+      for (j = 1; j <= steps; j++) {
+        if (!periods[j]) { print "vco: no clock has two rising crossings in the step of band " band[j] > "/dev/stderr"; exit 1 }
+        printf "%d %.6e\n", band[j], span[j] / periods[j]
+      }
+    }' "$name.steps" "$name.txt"
 }
 
 # band bits as sources with real edges into 1 kohm, fine bits held
 write_codes() {
-  local changes=$1 out=$2
-  awk -v edge=$edge -v fine="${fine_codes[0]}" '
+  local changes=$1 out=$2 fine=$3
+  awk -v edge=$edge -v fine="$fine" '
     function level(code, bit) { return int(code / 2 ^ bit) % 2 }
     { start[NR] = $1; band[NR] = $2; n = NR }
     END {
@@ -96,24 +138,11 @@ write_codes() {
     }' "$changes" > "$out"
 }
 
-# one transient a fine code, each from its own operating point
-write_runs() {
-  local name=$1 deck_vdd=$2 stop=$3
-  awk -v name="$name" -v vdd="$deck_vdd" -v stop="$stop" -v codes="${fine_codes[*]}" 'BEGIN {
-    n = split(codes, code, " ")
-    for (k = 1; k <= n; k++) {
-      for (bit = 0; bit < 8; bit++) printf "alter vc%d dc = %s\n", bit, (int(code[k] / 2 ^ bit) % 2) ? vdd : 0
-      printf "tran 1p %s 0 3p\n", stop
-      printf "wrdata %s.f%d.txt v(ck0) v(ck90) v(ck180) v(ck270)\n", name, code[k]
-    }
-  }'
-}
-
-# deck of the vco as the lane drives and loads it
+# deck of the vco as the lane drives and loads it, at one fine code
 write_deck() {
-  local name=$1 header=$2 deck_vdd=$3 stop
-  stop=$(awk 'END { printf "%.4e", $2 }' "$name.plan")
-  write_codes "$name.changes" "$name.codes"
+  local name=$1 header=$2 code=$3 stop
+  stop=$(awk 'END { printf "%.4e", $2 }' "$name.steps")
+  write_codes "$name.changes" "$name.codes" "$code"
   cat > "$name.sp" <<DECK
 * vco band steps, $name
 .include $header
@@ -136,7 +165,8 @@ Vgear gear 0 0
 Xcp up0 dn0 up1 dn1 gear vbc iprop vvco 0 cp
 
 * ring, fine DAC and clock buffer with the slicer clock loads
-Ven en 0 PWL(0 0 50p 0 70p {vdd})
+Ven en 0 {vdd}
+Ikick ph0 0 PULSE(0 20u 0 5p 5p 20p 1)
 Venerr en_err 0 0
 Xdac c0 c1 c2 c3 c4 c5 c6 c7 vbc ifine vvco 0 idac
 Xvco en b0 b1 b2 b3 b4 ifine iprop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbc vvco 0 vco
@@ -155,7 +185,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ck0) v(ck90) v(ck180) v(ck270)
-$(write_runs "$name" "$deck_vdd" "$stop")
+tran 1p $stop 0 3p
+wrdata $name.txt v(ck0) v(ck90) v(ck180) v(ck270)
 rusage
 .endc
 .end
@@ -169,17 +200,29 @@ simulate() {
   { time ngspice -b "$name.sp" > "$name.log" 2>&1; } 2> "$name.time" \
     || { echo "vco: ngspice failed on $name" >&2; tail -20 "$name.log" >&2; exit 1; }
   if grep -q -i -E "aborted|timestep too small|error" "$name.log"; then
-    echo "vco: ngspice reported a failure in $name" >&2; grep -i -E "aborted|too small|error" "$name.log" | head >&2; exit 1
+    echo "vco: ngspice reported a failure in $name" >&2; grep -i -E "aborted|too small|error" "$name.log" | cut -c 1-200 | head >&2; exit 1
   fi
-  # A singular matrix met in gmin stepping is only a warning when the stepping completes.
-  if grep -q -i "singular matrix" "$name.log" && ! grep -q "gmin stepping completed" "$name.log"; then
-    echo "vco: singular matrix in $name" >&2; exit 1
-  fi
-  local code
-  for code in "${fine_codes[@]}"; do
-    [ -s "$name.f$code.txt" ] || { echo "vco: $name wrote no waveform at fine code $code" >&2; exit 1; }
-  done
+  # A singular matrix met in gmin or source stepping is only a warning when a later stepping
+  # completes. With en high the op at ff_cold fails both gmin steppings and converges in source
+  # stepping.
+  awk '/singular matrix/ { open = 1 } /stepping completed/ { open = 0 } END { exit open }' "$name.log" \
+    || { echo "vco: singular matrix in $name without a completed stepping after it" >&2; exit 1; }
+  [ -s "$name.txt" ] || { echo "vco: $name wrote no waveform" >&2; exit 1; }
   awk '{ print $1 + $2 }' "$name.time" > "$name.cpu"
+  echo "vco: $name took $(cat "$name.cpu") CPU s" >&2
+}
+
+# step one deck through its bands at every fine code, lowest code first
+run_deck() {
+  local name=$1 header=$2 deck_vdd=$3 first=$4 last=$5 code periods=
+  for code in "${fine_codes[@]}"; do
+    write_steps "$name.f$code" "$first" "$last" "$code" $periods
+    write_deck "$name.f$code" "$header" "$code"
+    simulate "$name.f$code"
+    step_periods "$name.f$code" "$deck_vdd" > "$name.f$code.periods" || exit 1
+    periods=$name.f$code.periods
+  done
+  printf "$name.f%s.cpu\n" "${fine_codes[@]}" | xargs cat | awk '{ s += $1 } END { print s }' > "$name.cpu"
   echo "vco: $name took $(cat "$name.cpu") CPU s" >&2
 }
 
@@ -197,10 +240,8 @@ table() {
 printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
 
 # band table at the corner
-write_steps bands 0 31
-write_deck bands "$SIGNOFF_HEADER" "$vdd"
 echo "vco: stepping 32 bands at fine codes ${fine_codes[*]}" >&2
-simulate bands
+run_deck bands "$SIGNOFF_HEADER" "$vdd" 0 31
 table bands "$vdd" yes
 cat bands.progress >&2
 cat bands.figures
@@ -222,17 +263,13 @@ if [ -n "$other_temp" ]; then
   other_vdd=$(awk -v v="$vdd" 'BEGIN { printf "%.3f", v < 0.7 ? 0.735 : 0.665 }')
   window=$([ "$process" = ff ] && echo 2 || echo 0)
   echo "vco: drift decks of this script at $other_temp C and at $other_vdd V" >&2
-  # Step the decks away from the corner as slowly as ss, whose period they may reach.
-  slow_band0=0.52e-9
-  slow_band31=0.28e-9
   header_at far.header "$other_temp" "$vdd"
   header_at supply.header "$temp" "$other_vdd"
   header_at supply_far.header "$other_temp" "$other_vdd"
 
   # band windows, five bands where the band is chosen there
   around() { local b=$1 w=$2; echo $((b - w < 0 ? 0 : b - w)) $((b + w > 31 ? 31 : b + w)); }
-  write_steps far $(around "$band" "$window")
-  write_deck far far.header "$vdd"
+  run_deck far far.header "$vdd" $(around "$band" "$window")
   # The supply deck's five bands lie on the side that the other supply moves the ring to,
   # because at ff_cold the band that lands on 4 GHz at 0.665 V is three bands above the corner's.
   if awk -v a="$other_vdd" -v b="$vdd" 'BEGIN { exit !(a < b) }'; then
@@ -242,10 +279,7 @@ if [ -n "$other_temp" ]; then
     supply_first=$((band - 4 < 0 ? 0 : band - 4))
     supply_last=$band
   fi
-  write_steps supply $supply_first $supply_last
-  write_deck supply supply.header "$other_vdd"
-  simulate far
-  simulate supply
+  run_deck supply supply.header "$other_vdd" $supply_first $supply_last
   table far "$vdd" $([ "$window" != 0 ] && echo yes || echo no)
   table supply "$other_vdd" yes
   supply_band=$(awk '$1 == "nearest_band" { print $3 }' supply.figures)
@@ -254,9 +288,7 @@ if [ -n "$other_temp" ]; then
   # moved by the supply's shift (at ff_cold, 125 C takes one band less and 0.665 V three more).
   far_band=$(awk '$1 == "nearest_band" { print $3 }' far.figures)
   [ -n "$far_band" ] || far_band=$band
-  write_steps supply_far $(around $((far_band + supply_band - band)) "$window")
-  write_deck supply_far supply_far.header "$other_vdd"
-  simulate supply_far
+  run_deck supply_far supply_far.header "$other_vdd" $(around $((far_band + supply_band - band)) "$window")
   table supply_far "$other_vdd" $([ "$window" != 0 ] && echo yes || echo no)
   cat far.progress supply.progress supply_far.progress >&2
 
