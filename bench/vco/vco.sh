@@ -12,11 +12,9 @@ meas=$root/build/meas
 
 # code plan
 fine_codes=(0 128 255)
-# Each transient starts from an operating point with en high, and a 20 ps current kick on ph0
-# sets the ring going with vring near its running level. Band 0 at fine 0 then runs within
-# 0.02% of its settled frequency from 0.7 ns, where the first measurement starts (tt). A ring
-# released by en starts with vring 0.18 V high and runs 0.2 to 0.4% fast for about 1 ns.
-lead=0.6e-9
+# The first step of each transient starts 1 ns in, because the ring runs 0.2 to 0.4% fast
+# for about a nanosecond after en rises (0.18% at band 28 and 0.27% at band 0 from 0.6 ns, at tt).
+lead=1e-9
 settle=0.1e-9
 # A step holds the settling time and 1.3 periods at the slowest temperature and supply of the
 # process, so each step has a whole period of one of the four clock phases.
@@ -165,8 +163,7 @@ Vgear gear 0 0
 Xcp up0 dn0 up1 dn1 gear vbc iprop vvco 0 cp
 
 * ring, fine DAC and clock buffer with the slicer clock loads
-Ven en 0 {vdd}
-Ikick ph0 0 PULSE(0 20u 0 5p 5p 20p 1)
+Ven en 0 PWL(0 0 50p 0 70p {vdd})
 Venerr en_err 0 0
 Xdac c0 c1 c2 c3 c4 c5 c6 c7 vbc ifine vvco 0 idac
 Xvco en b0 b1 b2 b3 b4 ifine iprop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbc vvco 0 vco
@@ -202,11 +199,10 @@ simulate() {
   if grep -q -i -E "aborted|timestep too small|error" "$name.log"; then
     echo "vco: ngspice reported a failure in $name" >&2; grep -i -E "aborted|too small|error" "$name.log" | cut -c 1-200 | head >&2; exit 1
   fi
-  # A singular matrix met in gmin or source stepping is only a warning when a later stepping
-  # completes. With en high the op at ff_cold fails both gmin steppings and converges in source
-  # stepping.
-  awk '/singular matrix/ { open = 1 } /stepping completed/ { open = 0 } END { exit open }' "$name.log" \
-    || { echo "vco: singular matrix in $name without a completed stepping after it" >&2; exit 1; }
+  # A singular matrix met in gmin stepping is only a warning when the stepping completes.
+  if grep -q -i "singular matrix" "$name.log" && ! grep -q "gmin stepping completed" "$name.log"; then
+    echo "vco: singular matrix in $name" >&2; exit 1
+  fi
   [ -s "$name.txt" ] || { echo "vco: $name wrote no waveform" >&2; exit 1; }
   awk '{ print $1 + $2 }' "$name.time" > "$name.cpu"
   echo "vco: $name took $(cat "$name.cpu") CPU s" >&2

@@ -14,10 +14,6 @@ The first step of a transient began 0.6 ns after the start, inside the ring's st
 
 The first step now starts 1 ns after the start (`lead` in `bench/vco/vco.sh`), where the ring is within about 0.03% of its settled frequency. The bench takes 1.5 ns more a deck for it. At tt band 0 moved by 0.42, 0.16 and 0.09% at fine 0, 128 and 255, and every other point by 0.05% or less, which is about the resolution of the stepped table.
 
-## Start with en high
-
-The lead was later cut to 0.6 ns by starting each transient with the ring already running. The deck holds `en` high from the operating point, where the ring sits at its metastable point and `vring` is close to its running level (0.4345 V against 0.4446 V running, band 28 at fine 128, tt), and a 20 ps pulse of 20 uA out of `ph0` sets it going. Band 0 at fine 0, the slowest state, then ran 2.5% fast over its first 0.5 ns and within 0.02% of its settled frequency (2.5804 GHz) in windows from 0.7 ns on (tt, 4 ns deck, 0.55 ns windows). The first measurement window of every deck starts at 0.7 ns, after the lead and the usual settling time. Against the earlier start, every point of the band table at tt moved by 0.064% or less.
-
 ## Stepping residue that remains
 
 The band steps keep a smaller error of their own. Band 28 at fine 128 gave 5.1283 GHz in the stepped deck and 5.1259 GHz in the earlier snaking deck, against 5.1315 GHz settled. The residue depends on how many band bits change into a step, so adjacent bands alternate by about 0.1%, and `band_step_max_pct`, which takes the largest step, carries it. At tt the step from band 27 to 28 at fine 128, the largest, is 3.07% in the stepped deck and 3.22% in the snaking deck, and 3.12% between decks that each started at one of the two bands. A longer settling time after every band change would remove most of it, at a cost of about 10 ns of simulated time in the band deck for every 0.1 ns added to a step.
