@@ -64,13 +64,7 @@ write_steps() {
           extra = 0.35e-9
         else if (b > first && int(b / 4) != int((b - 1) / 4))
           extra = 0.1e-9
-        if (periods == "")
-          slowest = p0 + (p31 - p0) * b / 31
-        else if (b in period)
-          slowest = period[b]
-        else {
-          print "vco: " periods " has no period of band " b > "/dev/stderr"; exit 1
-        }
+        slowest = (b in period) ? period[b] : p0 + (p31 - p0) * b / 31
         length_s = settle + 1.3 * slowest
         printf "%.6e %d\n", t, b > changes
         printf "%.6e %.6e %d %d\n", t + extra, t + extra + length_s, b, code
@@ -209,25 +203,36 @@ simulate() {
 }
 
 # step one deck through its bands at every fine code, lowest code first
+# The middle code steps from FIRST to LAST. The lowest and highest codes step only over the
+# bands whose fine range is read (OUTER_FIRST to OUTER_LAST, all by default, none if empty),
+# because a band that only serves to choose the band nearest 4 GHz needs its middle code alone.
+# A band without a period from the code below steps by the process plan.
 run_deck() {
-  local name=$1 header=$2 deck_vdd=$3 first=$4 last=$5 code periods=
+  local name=$1 header=$2 deck_vdd=$3 first=$4 last=$5 outer_first=${6-$4} outer_last=${7-$5}
+  local code from to periods= ran=()
   for code in "${fine_codes[@]}"; do
-    write_steps "$name.f$code" "$first" "$last" "$code" $periods
+    from=$first to=$last
+    [ "$code" = "${fine_codes[1]}" ] || { from=$outer_first to=$outer_last; }
+    [ -n "$from" ] || continue
+    write_steps "$name.f$code" "$from" "$to" "$code" $periods
     write_deck "$name.f$code" "$header" "$code"
     simulate "$name.f$code"
     step_periods "$name.f$code" "$deck_vdd" > "$name.f$code.periods" || exit 1
     periods=$name.f$code.periods
+    ran+=("$code")
   done
-  printf "$name.f%s.cpu\n" "${fine_codes[@]}" | xargs cat | awk '{ s += $1 } END { print s }' > "$name.cpu"
+  printf "$name.f%s.cpu\n" "${ran[@]}" | xargs cat | awk '{ s += $1 } END { print s }' > "$name.cpu"
+  printf '%s\n' "${ran[@]}" > "$name.codes_run"
   echo "vco: $name took $(cat "$name.cpu") CPU s" >&2
 }
 
 # measure one deck into a band table
 table() {
   local name=$1
-  local waves steps
-  waves=$(printf "$name.f%s.txt," "${fine_codes[@]}")
-  steps=$(printf "$name.f%s.steps," "${fine_codes[@]}")
+  local waves steps ran
+  mapfile -t ran < "$name.codes_run"
+  waves=$(printf "$name.f%s.txt," "${ran[@]}")
+  steps=$(printf "$name.f%s.steps," "${ran[@]}")
   "$meas/vco_bands" --wave "${waves%,}" --clocks 'v(ck0),v(ck90),v(ck180),v(ck270)' --threshold "$(awk -v v="$2" 'BEGIN { print v / 2 }')" \
     --steps "${steps%,}" --settle "$settle" --fine-codes "$(IFS=,; echo "${fine_codes[*]}")" --table-out "$name.table" --figures "$3" > "$name.figures" \
     2> "$name.progress" || { cat "$name.progress" >&2; exit 1; }
@@ -265,7 +270,14 @@ if [ -n "$other_temp" ]; then
 
   # band windows, five bands where the band is chosen there
   around() { local b=$1 w=$2; echo $((b - w < 0 ? 0 : b - w)) $((b + w > 31 ? 31 : b + w)); }
-  run_deck far far.header "$vdd" $(around "$band" "$window")
+  # Each deck reads the fine range of the band that another deck locks in, and chooses a band
+  # from its middle codes where it is itself the lock. At ss the far and supply_far decks hold
+  # one band and the supply deck only chooses one, while at ff every deck also locks.
+  if [ "$window" = 0 ]; then
+    run_deck far far.header "$vdd" $(around "$band" "$window")
+  else
+    run_deck far far.header "$vdd" $(around "$band" "$window") "$band" "$band"
+  fi
   # The supply deck's five bands lie on the side that the other supply moves the ring to,
   # because at ff_cold the band that lands on 4 GHz at 0.665 V is three bands above the corner's.
   if awk -v a="$other_vdd" -v b="$vdd" 'BEGIN { exit !(a < b) }'; then
@@ -275,17 +287,26 @@ if [ -n "$other_temp" ]; then
     supply_first=$((band - 4 < 0 ? 0 : band - 4))
     supply_last=$band
   fi
-  run_deck supply supply.header "$other_vdd" $supply_first $supply_last
-  table far "$vdd" $([ "$window" != 0 ] && echo yes || echo no)
-  table supply "$other_vdd" yes
+  if [ "$window" = 0 ]; then
+    run_deck supply supply.header "$other_vdd" $supply_first $supply_last "" ""
+  else
+    run_deck supply supply.header "$other_vdd" $supply_first $supply_last
+  fi
+  table far "$vdd" $([ "$window" != 0 ] && echo nearest || echo no)
+  table supply "$other_vdd" nearest
   supply_band=$(awk '$1 == "nearest_band" { print $3 }' supply.figures)
   [ -n "$supply_band" ] || { echo "vco: no nearest band at $other_vdd V" >&2; exit 1; }
   # The temperature and supply shifts add, so the last window is centred on the far band
   # moved by the supply's shift (at ff_cold, 125 C takes one band less and 0.665 V three more).
   far_band=$(awk '$1 == "nearest_band" { print $3 }' far.figures)
   [ -n "$far_band" ] || far_band=$band
-  run_deck supply_far supply_far.header "$other_vdd" $(around $((far_band + supply_band - band)) "$window")
-  table supply_far "$other_vdd" $([ "$window" != 0 ] && echo yes || echo no)
+  read -r supply_far_first supply_far_last < <(around $((far_band + supply_band - band)) "$window")
+  if [ "$window" = 0 ]; then
+    run_deck supply_far supply_far.header "$other_vdd" "$supply_far_first" "$supply_far_last"
+  else
+    run_deck supply_far supply_far.header "$other_vdd" "$supply_far_first" "$supply_far_last" "$supply_band" "$supply_band"
+  fi
+  table supply_far "$other_vdd" $([ "$window" != 0 ] && echo nearest || echo no)
   cat far.progress supply.progress supply_far.progress >&2
 
   cases="lock_${temp}C_${vdd}V=bands.table:far.table,lock_${temp}C_${other_vdd}V=supply.table:supply_far.table"

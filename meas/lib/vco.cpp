@@ -150,13 +150,14 @@ BandTable::BandTable(const std::vector<TablePoint>& points, int fine_low, int fi
     if (found.empty())
         throw Error("band table is empty");
     for (const auto& [band, codes] : found) {
-        if (codes.size() != 3)
+        bool middle_only = codes.size() == 1 && codes.count(fine_mid);
+        if (codes.size() != 3 && !middle_only)
             throw Error("band " + std::to_string(band) + " lacks one of fine codes " + std::to_string(fine_low) +
                         ", " + std::to_string(fine_mid) + " and " + std::to_string(fine_high));
         bands_.push_back(band);
-        low_.push_back(codes.at(fine_low));
+        low_.push_back(middle_only ? std::nan("") : codes.at(fine_low));
         mid_.push_back(codes.at(fine_mid));
-        high_.push_back(codes.at(fine_high));
+        high_.push_back(middle_only ? std::nan("") : codes.at(fine_high));
     }
 }
 
@@ -208,8 +209,11 @@ void BandTable::save(const std::string& path) const
     file << "fine_codes " << fine_low_ << ' ' << fine_mid_ << ' ' << fine_high_ << '\n';
     char line[96];
     for (std::size_t i = 0; i < bands_.size(); ++i) {
-        std::snprintf(line, sizeof line, "%d %d %.9e\n%d %d %.9e\n%d %d %.9e\n", bands_[i], fine_low_, low_[i],
-                      bands_[i], fine_mid_, mid_[i], bands_[i], fine_high_, high_[i]);
+        if (complete(bands_[i]))
+            std::snprintf(line, sizeof line, "%d %d %.9e\n%d %d %.9e\n%d %d %.9e\n", bands_[i], fine_low_, low_[i],
+                          bands_[i], fine_mid_, mid_[i], bands_[i], fine_high_, high_[i]);
+        else
+            std::snprintf(line, sizeof line, "%d %d %.9e\n", bands_[i], fine_mid_, mid_[i]);
         file << line;
     }
     if (!file)
@@ -219,6 +223,12 @@ void BandTable::save(const std::string& path) const
 bool BandTable::has(int band) const
 {
     return std::binary_search(bands_.begin(), bands_.end(), band);
+}
+
+bool BandTable::complete(int band) const
+{
+    std::size_t i = index(band);
+    return !std::isnan(low_[i]) && !std::isnan(high_[i]);
 }
 
 std::size_t BandTable::index(int band) const
@@ -232,6 +242,8 @@ std::size_t BandTable::index(int band) const
 double BandTable::frequency(int band, int fine) const
 {
     std::size_t i = index(band);
+    if (fine != fine_mid_ && !complete(band))
+        throw Error("band " + std::to_string(band) + " holds only the middle fine code");
     if (fine == fine_low_)
         return low_[i];
     if (fine == fine_mid_)
@@ -265,6 +277,8 @@ int BandTable::nearest_band(double target) const
 double BandTable::fine_code_at(int band, double target) const
 {
     std::size_t i = index(band);
+    if (!complete(band))
+        throw Error("band " + std::to_string(band) + " holds only the middle fine code");
     if (!(low_[i] < mid_[i] && mid_[i] < high_[i]))
         throw Error("band " + std::to_string(band) + " does not rise with the fine code");
 
@@ -286,6 +300,9 @@ BandFigures band_figures(const BandTable& table, double target)
     int low = table.fine_low();
     int mid = table.fine_mid();
     int high = table.fine_high();
+    for (int band : bands)
+        if (!table.complete(band))
+            throw Error("band " + std::to_string(band) + " holds only the middle fine code, and the band figures need all three");
 
     // Nearest band at the middle code
     figures.nearest_band = table.nearest_band(target);
@@ -329,7 +346,7 @@ DriftCase drift_case(const std::string& name, const BandTable& lock, const BandT
     result.band = lock.nearest_band(target);
     if (!hold.has(result.band))
         throw Error(name + ": band " + std::to_string(result.band) + " chosen at lock is missing where it is held");
-    result.lock_code = lock.fine_code_at(result.band, target);
+    result.lock_code = lock.complete(result.band) ? lock.fine_code_at(result.band, target) : std::nan("");
     result.hold_code = hold.fine_code_at(result.band, target);
     result.room_codes = std::min(result.hold_code - hold.fine_low(), hold.fine_high() - result.hold_code);
     result.room_pct = std::min(target - hold.frequency(result.band, hold.fine_low()),

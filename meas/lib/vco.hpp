@@ -35,7 +35,8 @@ double window_frequency(const std::vector<Trace>& clocks, double threshold, doub
 std::vector<TablePoint> measure_steps(const std::vector<Trace>& clocks, double threshold,
                                       const std::vector<CodeStep>& steps, double settle);
 
-// Frequency against band and fine code, with the lowest, middle and highest fine code in every band
+// Frequency against band and fine code. Every band holds the middle fine code, and a complete band
+// also holds the lowest and highest. A band with only the middle code serves to choose a band.
 class BandTable {
 public:
     BandTable(const std::vector<TablePoint>& points, int fine_low, int fine_mid, int fine_high);
@@ -46,6 +47,7 @@ public:
 
     const std::vector<int>& bands() const { return bands_; }
     bool has(int band) const;
+    bool complete(int band) const;
     double frequency(int band, int fine) const;
     int fine_low() const { return fine_low_; }
     int fine_mid() const { return fine_mid_; }
@@ -55,7 +57,8 @@ public:
     // or miss by less than 0.4 of the end step
     int nearest_band(double target) const;
 
-    // Fine code that gives the target in a band, linear between the three codes and beyond the ends
+    // Fine code that gives the target in a complete band, linear between the three codes and
+    // beyond the ends
     double fine_code_at(int band, double target) const;
 
 private:
@@ -81,18 +84,20 @@ struct BandFigures {
     double fine_over_step = 0;     // least fine range over the largest band step
 };
 
+// Every band of the table must be complete
 BandFigures band_figures(const BandTable& table, double target);
 
 // Band chosen where lock is taken, then held where the ring has drifted
 struct DriftCase {
     std::string name;
     int band = 0;
-    double lock_code = 0;
+    double lock_code = 0;          // NaN when the lock table holds only the middle code of the band
     double hold_code = 0;
     double room_codes = 0;         // distance of the hold code from the nearer rail
     double room_pct = 0;           // same, as a share of the target
 };
 
+// The band chosen must be complete in the hold table
 DriftCase drift_case(const std::string& name, const BandTable& lock, const BandTable& hold, double target);
 
 }  // namespace meas

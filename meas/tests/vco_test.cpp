@@ -189,6 +189,51 @@ TEST_CASE("vco drift room with the band held", "[vco]")
     CHECK(middle.room_codes == Approx(255 - middle.hold_code));
 }
 
+TEST_CASE("vco bands with only the middle code choose a band", "[vco]")
+{
+    test::ScratchFolder folder;
+    BandTable full = BandTable::load(case_file("vco_table.txt"));
+
+    // Middle codes of every band, all three codes of band 1 only
+    std::vector<TablePoint> points;
+    for (int band : full.bands()) {
+        points.push_back({band, 128, full.frequency(band, 128)});
+        if (band == 1) {
+            points.push_back({band, 0, full.frequency(band, 0)});
+            points.push_back({band, 255, full.frequency(band, 255)});
+        }
+    }
+    BandTable partial(points, 0, 128, 255);
+    CHECK(partial.complete(1));
+    CHECK_FALSE(partial.complete(0));
+    CHECK(partial.nearest_band(4.1e9) == full.nearest_band(4.1e9));
+    CHECK(partial.frequency(0, 128) == full.frequency(0, 128));
+    CHECK_THROWS_AS(partial.frequency(0, 0), Error);
+    CHECK_THROWS_AS(partial.fine_code_at(0, 3.9e9), Error);
+    CHECK(partial.fine_code_at(1, 4.1e9) == Approx(full.fine_code_at(1, 4.1e9)));
+
+    // The band figures need every code of every band
+    CHECK_THROWS_AS(band_figures(partial, 4.1e9), Error);
+
+    // Saved and loaded again
+    partial.save(folder.path("partial.txt"));
+    BandTable loaded = BandTable::load(folder.path("partial.txt"));
+    CHECK(loaded.bands() == partial.bands());
+    CHECK_FALSE(loaded.complete(0));
+    CHECK(loaded.frequency(1, 255) == Approx(full.frequency(1, 255)));
+
+    // A lock table of middle codes gives no lock code, and a hold band of middle code alone fails
+    DriftCase held = drift_case("middle only", partial, full, 4.1e9);
+    CHECK(held.band == 1);
+    CHECK(held.hold_code == Approx(full.fine_code_at(1, 4.1e9)));
+    DriftCase unmeasured = drift_case("lock middle only", partial, full, 3.9e9);
+    CHECK(std::isnan(unmeasured.lock_code));
+    CHECK_THROWS_AS(drift_case("hold middle only", full, partial, 3.9e9), Error);
+
+    // A band with two of the three codes is still an error
+    CHECK_THROWS_AS(BandTable(points_of({{0, 128, 3.8e9}, {0, 255, 4.0e9}}), 0, 128, 255), Error);
+}
+
 TEST_CASE("vco inputs that are missing or garbled fail", "[vco]")
 {
     test::ScratchFolder folder;

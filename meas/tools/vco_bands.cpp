@@ -49,12 +49,18 @@ int main(int argc, char** argv)
         if (options.has("table-out"))
             table.save(options.text("table-out"));
 
-        // Figures over the whole table
+        // Figures over the whole table, or the nearest band alone
         std::string wanted = options.text("figures", "yes");
-        if (wanted != "yes" && wanted != "no")
-            throw Error("--figures takes yes or no");
+        if (wanted != "yes" && wanted != "no" && wanted != "nearest")
+            throw Error("--figures takes yes, no or nearest");
         if (wanted == "no")
             return;
+        if (wanted == "nearest") {
+            int nearest = table.nearest_band(target);
+            print_figure("nearest_band", nearest);
+            print_figure("nearest_band_ghz", table.frequency(nearest, table.fine_mid()) / 1e9);
+            return;
+        }
         BandFigures figures = band_figures(table, target);
         progress("vco_bands", "least overlap between bands " + std::to_string(figures.overlap_band) + " and " +
                                   std::to_string(figures.overlap_band + 1));

@@ -4,6 +4,7 @@
 #include "../lib/report.hpp"
 #include "../lib/vco.hpp"
 
+#include <cmath>
 #include <cstdio>
 
 using namespace meas;
@@ -31,9 +32,12 @@ int main(int argc, char** argv)
             BandTable hold = BandTable::load(item.substr(colon + 1));
             DriftCase result = drift_case(name, lock, hold, target);
 
-            char line[160];
-            std::snprintf(line, sizeof line, "%s: band %d, fine %.1f at lock, %.1f held, room %.1f codes (%.2f%%)",
-                          name.c_str(), result.band, result.lock_code, result.hold_code, result.room_codes,
+            char lock_code[32] = "not measured";
+            if (!std::isnan(result.lock_code))
+                std::snprintf(lock_code, sizeof lock_code, "%.1f", result.lock_code);
+            char line[192];
+            std::snprintf(line, sizeof line, "%s: band %d, fine %s at lock, %.1f held, room %.1f codes (%.2f%%)",
+                          name.c_str(), result.band, lock_code, result.hold_code, result.room_codes,
                           result.room_pct);
             progress("vco_drift", line);
             if (first || result.room_codes < worst.room_codes)
