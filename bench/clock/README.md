@@ -22,6 +22,8 @@ Each load in the table is the charge drawn through the probe of one clock net pe
 
 `make clock-loads` runs `tools/clock_loads.sh`, which runs the measuring deck at tt, ss_hot, ss_cold, ff_cold and ff_hot (three at a time, ff_hot from `bench/clock/hot.toml`) into `build/clock_loads/` and writes the table. `bash tools/clock_loads.sh CORNER...` runs some corners only and rebuilds the table from every corner found in `build/clock_loads/`. Run it again after any change to the slicers, `err_slicer`, `bbpd`, the clkbuf drivers or the codes, and commit the table with the change. Each line names the commit it was measured on.
 
+The bench reads the table through `clock_loads` in `bench/clock/loads.sh`, which any other deck that needs the same loads can source. `clock_loads FILE CORNER` prints the corner's six values on one line (slicer clock to q, then the five loads). It fails with a message when the file is missing, when the corner has no line or more than one (text after `#` does not count), when the line does not hold exactly six values, or when a value is not a plain decimal number. `make loads-check` (part of `make test`) runs `tests/loads_check.sh`, which feeds the reader and the bench one faulty table for each of these cases (see `tests/cases/README.md`).
+
 | Corner | Slicer clock to q, ps | ck0, fF | ck90, fF | ck180, fF | ck270, fF | ck_err, fF |
 |---|---|---|---|---|---|---|
 | tt | 27.24 | 2.021 | 1.186 | 2.015 | 1.186 | 0.775 |
@@ -150,13 +152,13 @@ For a reference run on the full deck, record it with a label, for example `CLOCK
 |---|---|---|
 | `CLOCK_LOADS` | `table` | Deck, `table`, `full` or `measure` (see Decks) |
 | `CLOCK_LOAD_TABLE` | `bench/clock/loads.txt` | Load table |
-| `CLOCK_WORDS` | 12 | Words checked after the first word; the transient runs to this count plus 1.2 ns |
+| `CLOCK_WORDS` | 12 | Words checked after the first word; the transient runs to this count plus 0.9 ns |
 | `CLOCK_MAX_STEP` | 3p on `table`, 2p otherwise | Largest time step of the transient, in ps |
 | `CLOCK_CODES` | `bench/clock/codes.txt` | Codes file |
 
 ## Operating point
 
-The deck skips gmin stepping, as the lane does. If the transient finds no operating point of its own, the bench solves an `op` alone, first with the deck's own options and then with gmin stepping, and runs the transient again with that solution as nodesets. The logs of the first tries are kept as `ngspice_first.log` and `op_first.log`. On the full deck this was needed at ss_cold at the earlier fine code of 119, and none of the full records used it. The table deck's transient finds no operating point of its own at any corner, while its `op` converges in source stepping in a few CPU seconds, so every record of the table deck took the restart (see the note on the clock bench operating point with XSPICE streams).
+The deck skips gmin stepping, as the lane does. The table deck's transient finds no operating point of its own at any corner, while its `op` converges in source stepping in about 2 CPU s (see the note on the clock bench operating point with XSPICE streams). The bench therefore solves the table deck's `op` alone first, with the deck's own options and then, if that fails, with gmin stepping, and runs the transient with that solution as nodesets. The full and measuring decks try their transient first and take the same path only when it finds no operating point. The logs of the first tries are kept as `ngspice_first.log` and `op_first.log`. On the full deck this was needed at ss_cold at the earlier fine code of 119, and none of the full records used it.
 
 ## Time step
 
