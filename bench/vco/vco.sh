@@ -193,10 +193,10 @@ simulate() {
   if grep -q -i -E "aborted|timestep too small|error" "$name.log"; then
     echo "vco: ngspice reported a failure in $name" >&2; grep -i -E "aborted|too small|error" "$name.log" | cut -c 1-200 | head >&2; exit 1
   fi
-  # A singular matrix met in gmin stepping is only a warning when the stepping completes.
-  if grep -q -i "singular matrix" "$name.log" && ! grep -q "gmin stepping completed" "$name.log"; then
-    echo "vco: singular matrix in $name" >&2; exit 1
-  fi
+  # A singular matrix met in gmin or source stepping is only a warning when a later stepping
+  # completes. The supply deck at ff_cold converges only in source stepping.
+  awk '/singular matrix/ { open = 1 } /stepping completed/ { open = 0 } END { exit open }' "$name.log" \
+    || { echo "vco: singular matrix in $name without a completed stepping after it" >&2; exit 1; }
   [ -s "$name.txt" ] || { echo "vco: $name wrote no waveform" >&2; exit 1; }
   awk '{ print $1 + $2 }' "$name.time" > "$name.cpu"
   echo "vco: $name took $(cat "$name.cpu") CPU s" >&2
