@@ -2,7 +2,7 @@
 
 ## What was seen
 
-Once every fine code ran as its own ngspice run with its own log, the vco bench at ff_cold stopped in the supply deck (-40 C, 0.665 V, bands 5 to 9) at fine code 0 with "singular matrix". The log showed that dynamic and true gmin stepping had failed and that source stepping had completed, and the transient had run to its end (`doc/runs/vco_ff_cold.txt` of commit 6e79915 before it was recorded again).
+Once every fine code ran as its own ngspice run with its own log, the vco bench at ff_cold stopped in the supply deck (-40 C, 0.665 V, bands 5 to 9) at fine code 0 with "singular matrix". The log showed that dynamic and true gmin stepping had failed and that source stepping had completed, and the transient had run to its end (`doc/runs/vco_ff_cold_source_stepping.txt`, commit 6e79915).
 
 ## Cause
 
