@@ -299,14 +299,14 @@ The VCO bench runs the ring, fine DAC, charge pump and clock buffer at every ban
 | Corner | Nearest band to 4 GHz, fine at mid-scale | Its frequency (GHz, schematic) | Band error (%, schematic) | Least overlap of adjacent bands (%, schematic) | Least fine range (%, schematic) | Largest band step (%, schematic) | Fine range over band step (schematic) | Drift room (fine codes, schematic) | Record |
 |---|---|---|---|---|---|---|---|---|---|
 | Limit | | | 2 or less | 0 or more | | | 1.3 or more (project) | 0 or more (project) | |
-| tt | 19 | 4.039 | 0.972 | 11.9 | 15.3 | 3.05 | 5.03 | not run | `doc/runs/vco_tt.txt`, 609a2b6 |
-| ss_hot | 29 | 4.056 | 1.405 | 7.70 | 10.9 | 3.23 | 3.36 | 34.8 | `doc/runs/vco_ss_hot.txt`, f4c5676 |
-| ss_cold | 27 | 3.973 | 0.663 | 10.1 | 13.7 | 3.38 | 4.05 | 1.7 | `doc/runs/vco_ss_cold.txt`, f4c5676 |
-| ff_cold | 5 | 3.986 | 0.359 | 15.8 | 19.5 | 2.82 | 6.94 | 77.1 | `doc/runs/vco_ff_cold.txt`, 358a7dd |
+| tt | 19 | 4.039 | 0.971 | 11.9 | 15.3 | 3.03 | 5.06 | not run | `doc/runs/vco_tt.txt`, 9b7fe99 |
+| ss_hot | 29 | 4.057 | 1.419 | 7.67 | 10.9 | 3.16 | 3.44 | 34.8 | `doc/runs/vco_ss_hot.txt`, 387fd63 |
+| ss_cold | 27 | 3.973 | 0.666 | 10.1 | 13.7 | 3.30 | 4.16 | 1.6 | `doc/runs/vco_ss_cold.txt`, 9b7fe99 |
+| ff_cold | 5 | 3.985 | 0.365 | 15.8 | 19.6 | 2.80 | 6.98 | 77.1 | `doc/runs/vco_ff_cold.txt`, 387fd63 |
 
-The three commits carry the same circuits. The later ones changed only the windows of the drift decks, which at ff_cold had missed 4 GHz once the new clock buffer loaded the ring ([Supply deck of the vco bench misses 4 GHz at ff_cold](notes/vco-supply-window-ff-cold.md)). The record at tt ends with exit status 1, because it prints no drift room.
+The two commits carry the same circuits and the same bench, which sizes the windows of the higher fine codes from the periods measured at the code below and runs the outer fine codes of the drift decks only where a fine range is read (`bench/vco/README.md`). Against the records of the earlier bench every band table point moved by 0.082% or less. The record at tt ends with exit status 1, because it prints no drift room.
 
-The drift room at ss_cold is thin. A lock at -40 C and 0.665 V in band 27 at fine code 141 needs fine code 253.3 at 125 C, which leaves 1.7 codes to the top of the fine range ([VCO drift after lock](notes/vco-drift-after-lock.md)). The row is met, but it covers only the position in the band where 4 GHz falls at each corner. A lock elsewhere in the band can leave less room, and no bench prints the worst position yet (pending as `vco_drift_worst_position`).
+The drift room at ss_cold is thin. A lock at -40 C and 0.665 V in band 27 at fine code 141 needs fine code 253.4 at 125 C, which leaves 1.6 codes to the top of the fine range ([VCO drift after lock](notes/vco-drift-after-lock.md)). The row is met, but it covers only the position in the band where 4 GHz falls at each corner. A lock elsewhere in the band can leave less room, and no bench prints the worst position yet (pending as `vco_drift_worst_position`).
 
 ### Demux
 
@@ -402,7 +402,7 @@ At ss_hot the re-sized design was also run at 1 and 3 times 0.15 fF. The margin 
 - `iir_tap` has no analog hold input for `iir_hold_o`, and no slicer bench runs with an IIR tap, so calibration at full IIR weight has not been checked on the schematic.
 - The bench of both data slicers, `dfe_sel`, the taps and the summer at ss_cold on PRBS7, split by d[n-2], is not built.
 - No row compares the search's chosen share and time constant with the best setting on the model.
-- The VCO drift row covers only the position in the band where 4 GHz falls at each corner. At ss_cold that position leaves only 1.7 fine codes after heating (schematic, `doc/runs/vco_ss_cold.txt`, f4c5676), and no bench prints the room at the worst position in the band yet.
+- The VCO drift row covers only the position in the band where 4 GHz falls at each corner. At ss_cold that position leaves only 1.6 fine codes after heating (schematic, `doc/runs/vco_ss_cold.txt`, 9b7fe99), and no bench prints the room at the worst position in the band yet.
 - At the crossed corners of ff, 125 C and 0.665 V, the fast-charge target sags 15 to 25 mV, so the pads settle 10 to 20 mV off, and the IIR tail's fit error is 6.56% with the passives at 0.8 and 3.49% with them at 1.2, against the project's 3%. With the passives at 1.2 the ring runs, but the VCO bench's window is too short for the slowest bands and prints no band figure.
 - The lane, model, VCO and logic benches, the dfe bench at tt, the clock bench and the model fault rerun take more CPU time than planned for them. Their figures are on the sign-off pending list (`signoff/pending`).
 - The eye-margin monitor that sweeps the error threshold in run is not built. EYEMARGIN holds only the search's own result.
