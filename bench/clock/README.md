@@ -92,7 +92,7 @@ All three are held at every corner of `signoff/rx_lane.toml`.
 
 ## Results
 
-Every figure below is from the schematic, at the lane's codes, on the table deck at a 3 ps maximum step, in the records `doc/runs/clock_CORNER.txt`, tt and ff_cold of commit 73fe7c6, ss_hot, ss_cold and ff_hot of commit d417e49, which adds the ff_hot line to the load table and leaves the deck of the four corners as it was. ff_hot runs at estimated codes outside CI (see Running).
+Every figure below is from the schematic, at the lane's codes, on the table deck at a 3 ps maximum step, in the records `doc/runs/clock_CORNER.txt`, tt and ss_hot of commit 9b7fe99, ss_cold and ff_cold of commit 5a8e9ca, which carry the same bench. ff_hot runs at estimated codes outside CI (see Running), and its column is the record `doc/runs/clock_ff_hot.txt` of commit d417e49, on the deck before the operating point was solved first and the run was cut to 12.9 ns.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -101,22 +101,24 @@ Every figure below is from the schematic, at the lane's codes, on the table deck
 | `duty_min_pct` | 50.12 | 49.40 | 49.61 | 50.57 | 50.68 |
 | `duty_max_pct` | 50.38 | 49.65 | 49.78 | 50.84 | 50.93 |
 | `overlap_ps` | 1.24 | 0.00 | 0.00 | 3.53 | 4.00 |
-| `quad_error_ps` | 0.52 | 0.71 | 0.32 | 0.49 | 0.46 |
-| `err_skew_ps` | -0.56 | -0.68 | -0.32 | -0.49 | -0.41 |
+| `quad_error_ps` | 0.52 | 0.70 | 0.31 | 0.49 | 0.46 |
+| `err_skew_ps` | -0.58 | -0.68 | -0.32 | -0.51 | -0.41 |
 | `headroom_mv` | 116.5 | 168.6 | 118.2 | 88.7 | 120.0 |
-| `stream_q_ps` | 27.72 | 38.75 | 35.37 | 20.57 | 22.78 |
+| `stream_q_ps` | 27.73 | 38.73 | 35.37 | 20.56 | 22.78 |
 | `demux_errors` | 0 | 0 | 0 | 0 | 0 |
 | `demux_bits_checked` | 169 | 169 | 169 | 169 | 169 |
 | `demux_isolated_zeros_min`, `_ones_min` | 2, 2 | 2, 2 | 2, 2 | 2, 2 | 2, 2 |
-| `clock_cpu_s` | 253.5 | 292.7 | 296.1 | 321.3 | 325.2 |
-| Record `cpu_s` | 255.9 | 296.1 | 299.0 | 323.9 | 328.1 |
+| `clock_cpu_s` | 290.5 | 277.3 | 297.9 | 345.1 | 325.2 |
+| Record `cpu_s` | 293.2 | 279.7 | 301.1 | 348.0 | 328.1 |
 | Record `exit_status` | 0 | 0 | 0 | 0 | 0 |
+
+The records of the 13.2 ns run before it (tt and ff_cold of commit 73fe7c6, ss_hot and ss_cold of commit d417e49, in the history of the same files) differ from these by 0.004 points or less in every duty, 0.002 ps or less in the overlap, 0.006 ps or less in the quadrature error, 0.04 mV or less in the headroom and 0.02 ps or less in the stream delay, with the same demux counts. Only `err_skew_ps`, which is not a row, moved by up to 0.02 ps.
 
 ## Table deck against the full deck
 
 The table deck was accepted against the full records of commit f826c83 at tt and ff_cold. Each duty had to stay within 0.3 points, the overlap within 1 ps and the quadrature error within 0.5 ps, with no demux error and the same bits checked and isolated bits in every stream.
 
-Full is `doc/runs/clock_CORNER_full.txt` (full deck, 2 ps, commit f826c83), and table is `doc/runs/clock_CORNER.txt` (table deck, 3 ps, commit 73fe7c6), both from the schematic.
+Full is `doc/runs/clock_CORNER_full.txt` (full deck, 2 ps, commit f826c83), and table is the record `doc/runs/clock_CORNER.txt` of commit 73fe7c6 (table deck, 3 ps, 13.2 ns), both from the schematic.
 
 | Figure | tt full | tt table | Change | ff_cold full | ff_cold table | Change |
 |---|---|---|---|---|---|---|
@@ -166,11 +168,13 @@ The table deck runs with a 3 ps maximum step and the full deck with 2 ps. On the
 
 ## Budget
 
-The bench is planned to cost at most 3 CPU minutes (180 CPU s) a corner. It still does not meet that. The records of the table deck took 256 to 324 CPU s a corner (record `cpu_s`, which adds signoff's own work to `clock_cpu_s`), 42 to 80% over the plan, against 938 to 1069 CPU s for the full deck in the records of commit f826c83.
+The bench is planned to cost at most 3 CPU minutes (180 CPU s) a corner, and it does not meet that. Its records took 280 to 348 CPU s a corner (record `cpu_s`, which adds signoff's own work to `clock_cpu_s`), on 8 cores shared with runs of other branches at a load average of 3 to 7, against 256 to 324 CPU s for the 13.2 ns records of commits 73fe7c6 and d417e49 at a load average of 2 to 4, and 938 to 1069 CPU s for the full deck in the records of commit f826c83.
 
-The table deck holds 1,466 of the full deck's 3,053 BSIM-CMG transistors, and the demux's 930 are the largest part of it. The model load took 91% of the CPU time of the full deck, so the cost follows the transistor count and the number of time points. Removing the stream generators and the clock loads halved the CPU time at 2 ps (463 against 969 CPU s at tt in `clock_cpu_s`), and the 3 ps step took off about 45% more (253.5 CPU s at tt). The run was already shortened from 14 ns to 13.2 ns by checking from the second word on, and the first word starts about 0.19 ns after en, so no start-up time is left to cut without fewer checked words. No solver option and no tolerance was changed. In earlier trials on the full deck that were not recorded, a looser `abstol` and `vntol` (1e-10 A and 1e-5 V) kept the same 4 iterations a point at 2 ps, and a 10 Mohm `rshunt` lost the operating point.
+The table deck holds 1,466 of the full deck's 3,053 BSIM-CMG transistors, and the demux's 930 are the largest part of it. The transient of 13.2 ns at tt took 4,721 time points (4,205 of them at the 3 ps step) and 4.07 Newton iterations a point, and loading the devices took 92% of its CPU time (a run on commit 1506155 that was not recorded), so the cost follows the transistor count and the number of time points. Removing the stream generators and the clock loads halved the CPU time at 2 ps (463 against 969 CPU s at tt in `clock_cpu_s`), and the 3 ps step took off about 45% more (253.5 CPU s at tt). No solver option and no tolerance was changed. In earlier trials on the full deck that were not recorded, a looser `abstol` and `vntol` (1e-10 A and 1e-5 V) kept the same 4 iterations a point at 2 ps, and a 10 Mohm `rshunt` lost the operating point, and on the vco deck a looser `reltol` did not cut the iterations either (see the vco bench's README).
 
-The records ran on a shared machine with 8 cores, beside runs of other branches, with a load average of 2 to 4 and up to three clock runs at once.
+Two cuts came since, neither of which changes the transient. The table deck's `op` is solved alone at once, which saves the failed try of the transient's own operating point (about 4 CPU s at tt). The run ends 0.9 ns after the last word's clk1g edge instead of 1.2 ns, 12.9 ns instead of 13.2 ns for 12 checked words, 2.3% fewer time points. Together they take about 4% off the bench, which the machine's load hides in the records.
+
+The length of the run is set by the error stream, which carries one bit a word and needs 7 bits of history and 2 isolated zeros and 2 isolated ones among its checked bits, so 12 checked words are the fewest (see Stream generators). The first word starts about 0.19 ns after en, so no start-up time is left to cut. 180 CPU s a corner is out of reach of this deck at this step without fewer checked words or fewer transistors on the clocks.
 
 ## Kept records
 
