@@ -304,7 +304,7 @@ The VCO bench runs the ring, fine DAC, charge pump and clock buffer at every ban
 | ss_cold | 27 | 3.973 | 0.666 | 10.1 | 13.7 | 3.30 | 4.16 | 1.6 | `doc/runs/vco_ss_cold.txt`, 9b7fe99 |
 | ff_cold | 5 | 3.985 | 0.365 | 15.8 | 19.6 | 2.80 | 6.98 | 77.1 | `doc/runs/vco_ff_cold.txt`, 387fd63 |
 
-The two commits carry the same circuits and the same bench, which sizes the windows of the higher fine codes from the periods measured at the code below and runs the outer fine codes of the drift decks only where a fine range is read (`bench/vco/README.md`). Against the records of the earlier bench every band table point moved by 0.082% or less. The record at tt ends with exit status 1, because it prints no drift room.
+The two commits carry the same circuits and the same bench, which sizes the windows of the higher fine codes from the periods measured at the code below and runs the outer fine codes of the drift decks only where a fine range is read (`bench/vco/README.md`). Against the records of the earlier bench every band table point moved by 0.089% or less. The record at tt ends with exit status 1, because it prints no drift room.
 
 The drift room at ss_cold is thin. A lock at -40 C and 0.665 V in band 27 at fine code 141 needs fine code 253.4 at 125 C, which leaves 1.6 codes to the top of the fine range ([VCO drift after lock](notes/vco-drift-after-lock.md)). The row is met, but it covers only the position in the band where 4 GHz falls at each corner. A lock elsewhere in the band can leave less room, and no bench prints the worst position yet (pending as `vco_drift_worst_position`).
 
