@@ -37,6 +37,9 @@ plot-check:
 wire-check:
 	bash tests/wire_check.sh $(PYTHON) $(BUILD)/wire-check
 
+lane-check:
+	bash tests/lane_check.sh $(BUILD)/lane-check
+
 # The bench half of the check stops before ngspice but needs the meas tools built
 .PHONY: loads-check
 loads-check: meas

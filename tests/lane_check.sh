@@ -50,8 +50,8 @@ expect_output loads_scaled "$(printf '%s\n' '* clock loads of the lane at ss_hot
 expect_fail loads_missing "load table $out/no_such_table.txt is missing" bash bench/model/clock_loads.sh tt "$out/no_such_table.txt"
 expect_fail loads_no_corner "has no single line for corner ss_cold" bash bench/model/clock_loads.sh ss_cold "$cases/loads_good.txt"
 expect_fail loads_no_typical "has no single line for corner tt" bash bench/model/clock_loads.sh ss_hot "$cases/loads_no_typical.txt"
-expect_fail loads_not_number "'2.0l51' in the tt line" bash bench/model/clock_loads.sh tt "$cases/loads_not_number.txt"
-expect_fail loads_short "'' in the tt line" bash bench/model/clock_loads.sh tt "$cases/loads_short.txt"
+expect_fail loads_not_number "has '2.0l51' for tt, which is not a plain number" bash bench/model/clock_loads.sh tt "$cases/loads_not_number.txt"
+expect_fail loads_short "values for tt, not 6" bash bench/model/clock_loads.sh tt "$cases/loads_short.txt"
 
 # ck_err skew of the model against the lane's
 printf 'ck_err_skew_ps = 2.5\n' > "$out/model_figures.txt"

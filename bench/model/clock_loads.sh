@@ -7,21 +7,13 @@ corner=${1:-}
 table=${2:-$root/bench/clock/loads.txt}
 [ -n "$corner" ] || { echo "clock_loads: usage: clock_loads.sh CORNER [TABLE]" >&2; exit 2; }
 
-# Read one corner's line of the load table: slicer clock to q, then ck0, ck90, ck180, ck270, ck_err
+# Read one corner's loads of ck0, ck90, ck180, ck270 and ck_err with the clock bench's reader
+source "$root/bench/clock/loads.sh"
 read_line() {
-  local line value rest
-  line=$(awk -v c="$1" '$1 == c { print; found++ } END { if (found != 1) exit 1 }' "$table") \
-    || { echo "clock_loads: $table has no single line for corner $1" >&2; return 1; }
-  read -r _ q_delay ck0 ck90 ck180 ck270 ck_err rest <<< "$line"
-  for value in "$q_delay" "$ck0" "$ck90" "$ck180" "$ck270" "$ck_err"; do
-    [[ $value =~ ^[0-9]+(\.[0-9]+)?$ ]] \
-      || { echo "clock_loads: '$value' in the $1 line of $table is not a plain number" >&2; return 1; }
-  done
-  [ -z "$rest" ] || [[ $rest == \#* ]] \
-    || { echo "clock_loads: the $1 line of $table has more than six values" >&2; return 1; }
-  echo "$ck0 $ck90 $ck180 $ck270 $ck_err"
+  local values
+  values=$(clock_loads "$table" "$1") || return 1
+  echo "${values#* }"
 }
-[ -f "$table" ] || { echo "clock_loads: load table $table is missing, run make clock-loads" >&2; exit 1; }
 typical=$(read_line tt)
 loads=$(read_line "$corner")
 
