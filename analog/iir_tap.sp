@@ -1,20 +1,43 @@
 * IIR DFE tap
 
-.subckt iir_tap d db w0 w1 w2 w3 w4 w5 sgn t0 t1 t2 t3 sum_p sum_n vbn vdd vss params: dvt=0
+.subckt iir_tap d db w0 w1 w2 w3 w4 w5 sgn t0 t1 t2 t3 hold sum_p sum_n vbn vdd vss params: dvt=0
 
-* Invert sign
+* Invert sign and hold
 Nsgn_n sgnb sgn vss vss nmos_lvt l=20n nfin=1       $ static
 Nsgn_p sgnb sgn vdd vdd pmos_lvt l=20n nfin=1
+Nhold_n holdb hold vss vss nmos_lvt l=20n nfin=1    $ static
+Nhold_p holdb hold vdd vdd pmos_lvt l=20n nfin=1
+
+* Select d (seld) or db (selx) for the positive side, neither while held
+Nseld_na seld sgn vss vss nmos_lvt l=20n nfin=1     $ seld = not (sgn or hold)
+Nseld_nb seld hold vss vss nmos_lvt l=20n nfin=1
+Nseld_pa seld_m sgn vdd vdd pmos_lvt l=20n nfin=1
+Nseld_pb seld hold seld_m vdd pmos_lvt l=20n nfin=1
+Nselx_na selx sgnb vss vss nmos_lvt l=20n nfin=1    $ selx = not (sgnb or hold)
+Nselx_nb selx hold vss vss nmos_lvt l=20n nfin=1
+Nselx_pa selx_m sgnb vdd vdd pmos_lvt l=20n nfin=1
+Nselx_pb selx hold selx_m vdd pmos_lvt l=20n nfin=1
+Nseldb_n seldb seld vss vss nmos_lvt l=20n nfin=1
+Nseldb_p seldb seld vdd vdd pmos_lvt l=20n nfin=1
+Nselxb_n selxb selx vss vss nmos_lvt l=20n nfin=1
+Nselxb_p selxb selx vdd vdd pmos_lvt l=20n nfin=1
 
 * Swap d and db for negative weights
-Nmux_pn0 d sgnb gp vss nmos_lvt l=20n nfin=2        $ drives 4 fins, off the DFE loop
-Nmux_pp0 d sgn gp vdd pmos_lvt l=20n nfin=2
-Nmux_pn1 db sgn gp vss nmos_lvt l=20n nfin=2
-Nmux_pp1 db sgnb gp vdd pmos_lvt l=20n nfin=2
-Nmux_nn0 db sgnb gn vss nmos_lvt l=20n nfin=2
-Nmux_np0 db sgn gn vdd pmos_lvt l=20n nfin=2
-Nmux_nn1 d sgn gn vss nmos_lvt l=20n nfin=2
-Nmux_np1 d sgnb gn vdd pmos_lvt l=20n nfin=2
+Nmux_pn0 d seld gp vss nmos_lvt l=20n nfin=2        $ drives 4 fins, off the DFE loop
+Nmux_pp0 d seldb gp vdd pmos_lvt l=20n nfin=2
+Nmux_pn1 db selx gp vss nmos_lvt l=20n nfin=2
+Nmux_pp1 db selxb gp vdd pmos_lvt l=20n nfin=2
+Nmux_nn0 db seld gn vss nmos_lvt l=20n nfin=2
+Nmux_np0 db seldb gn vdd pmos_lvt l=20n nfin=2
+Nmux_nn1 d selx gn vss nmos_lvt l=20n nfin=2
+Nmux_np1 d selxb gn vdd pmos_lvt l=20n nfin=2
+
+* Hold both steering gates high
+* The tail then splits evenly and f_p and f_n sit at their mid level with the common mode
+* they have in operation, so the Gm pair keeps its operating point. Only static logic and
+* gp/gn are touched, so d and db carry the same load as before.
+Nhup gp holdb vdd vdd pmos_lvt l=20n nfin=1         $ gp is a gate load only
+Nhun gn holdb vdd vdd pmos_lvt l=20n nfin=1
 
 * Filter steering stage
 Nftail ft vbn vss vss nmos_lvt l=20n nfin=4         $ 40 uA
@@ -144,6 +167,13 @@ Ndumpn5 sum_n wb5 tn5 vss nmos_lvt l=20n nfin=18
 
 * Wire load
 Cw_sgnb sgnb vss {0.15f*cscale}
+Cw_holdb holdb vss {0.15f*cscale}
+Cw_seld seld vss {0.15f*cscale}
+Cw_seld_m seld_m vss {0.15f*cscale}
+Cw_selx selx vss {0.15f*cscale}
+Cw_selx_m selx_m vss {0.15f*cscale}
+Cw_seldb seldb vss {0.15f*cscale}
+Cw_selxb selxb vss {0.15f*cscale}
 Cw_gp gp vss {0.15f*cscale}
 Cw_gn gn vss {0.15f*cscale}
 Cw_ft ft vss {0.15f*cscale}

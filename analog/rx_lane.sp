@@ -1,7 +1,7 @@
 * RX lane top
 
 .subckt rx_lane pad_p pad_n iref refclk
-+ cal chg en gear
++ cal chg en gear iir_hold
 + dw0 dw1 dw2 dw3 dw4 dw5 dsgn
 + iw0 iw1 iw2 iw3 iw4 iw5 isgn it0 it1 it2 it3
 + et0 et1 et2 et3 et4 et5 ot0 ot1 ot2 ot3 ot4 ot5
@@ -23,7 +23,7 @@ Xctle in_p in_n ctle_p ctle_n vbn vdd vss ctle dvt={dvt_xctle}
 * summer and first post-cursor taps
 Xsum ctle_p ctle_n sum_p sum_n vbn vdd vss summer dvt={dvt_xsum} wfb={wfb}
 Xdt d db dw0 dw1 dw2 dw3 dw4 dw5 dsgn sum_p sum_n vbn vdd vss dt_tap dvt={dvt_xdt} wfb={wfb}
-Xiir d db iw0 iw1 iw2 iw3 iw4 iw5 isgn it0 it1 it2 it3 sum_p sum_n vbn vdd vss iir_tap dvt={dvt_xiir}
+Xiir d db iw0 iw1 iw2 iw3 iw4 iw5 isgn it0 it1 it2 it3 iir_hold sum_p sum_n vbn vdd vss iir_tap dvt={dvt_xiir}
 
 * data and edge slicers
 Xse sum_p sum_n ck0 rze_p rze_n qe qeb et0 et1 et2 et3 et4 et5 en vdd vss slicer dvt={dvt_xse}
@@ -112,6 +112,7 @@ Cw_cal cal vss {0.15f*cscale}
 Cw_chg chg vss {0.15f*cscale}
 Cw_en en vss {0.15f*cscale}
 Cw_gear gear vss {0.15f*cscale}
+Cw_iir_hold iir_hold vss {0.15f*cscale}
 Cw_dw0 dw0 vss {0.15f*cscale}
 Cw_dw1 dw1 vss {0.15f*cscale}
 Cw_dw2 dw2 vss {0.15f*cscale}
