@@ -49,7 +49,7 @@ Vt3 t3 0 0
 * Blocks under test
 Xsum in_p in_n sum_p sum_n vbn vdd 0 summer
 Xdt d db dw0 dw1 dw2 dw3 dw4 dw5 dsg sum_p sum_n vbn vdd 0 dt_tap
-Xiir d db iw0 iw1 iw2 iw3 iw4 iw5 isg t0 t1 t2 t3 sum_p sum_n vbn vdd 0 iir_tap
+Xiir d db iw0 iw1 iw2 iw3 iw4 iw5 isg t0 t1 t2 t3 0 sum_p sum_n vbn vdd 0 iir_tap
 
 * Slicer loads
 * Four data and edge slicers and the error slicer at 1.5 fF a side each

@@ -141,7 +141,7 @@ Rcn$x ctle_cn ctle_n$x 680
 Vdw$x dw$x 0 $weight
 Xsum$x ctle_p$x ctle_n$x sum_p$x sum_n$x vbn vdd 0 summer wfb={wfb}
 Xdt$x d$x db$x dw$x dw$x dw$x dw$x dw$x dw$x dsgn sum_p$x sum_n$x vbn vdd 0 dt_tap wfb={wfb}
-Xiir$x d$x db$x low low low low low low low low low low low sum_p$x sum_n$x vbn vdd 0 iir_tap
+Xiir$x d$x db$x low low low low low low low low low low low low sum_p$x sum_n$x vbn vdd 0 iir_tap
 Xse$x sum_p$x sum_n$x ck0 rze_p$x rze_n$x qe$x qeb$x low low low low low low en vdd 0 slicer
 Xso$x sum_p$x sum_n$x ck180 rzo_p$x rzo_n$x qo$x qob$x low low low low low low en vdd 0 slicer
 Xsel$x rze_p$x rze_n$x rzo_p$x rzo_n$x d$x db$x en vdd 0 dfe_sel

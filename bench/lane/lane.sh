@@ -113,7 +113,7 @@ Vchg chg 0 0
 Ven en 0 PWL(0 0 0.3n 0 0.32n {vdd})
 Vgear gear 0 PWL(0 {vdd} $5 {vdd} $(awk -v t=$5 'BEGIN { printf "%.4e", t + 20e-12 }') 0)
 
-Xlane pad_p pad_n iref refclk cal chg en gear
+Xlane pad_p pad_n iref refclk cal chg en gear 0
 + dw0 dw1 dw2 dw3 dw4 dw5 dsgn
 + iw0 iw1 iw2 iw3 iw4 iw5 isgn it0 it1 it2 it3
 + et0 et1 et2 et3 et4 et5 ot0 ot1 ot2 ot3 ot4 ot5

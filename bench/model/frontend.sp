@@ -27,7 +27,7 @@ Xsum ctle_p ctle_n sum_p sum_n vbn vdd 0 summer wfb={wfb}
 
 * both taps at zero weight with d held
 Xdt low high low low low low low low low sum_p sum_n vbn vdd 0 dt_tap wfb={wfb}
-Xiir low high low low low low low low low low low low low sum_p sum_n vbn vdd 0 iir_tap
+Xiir low high low low low low low low low low low low low low sum_p sum_n vbn vdd 0 iir_tap
 
 * slicer load
 * Four slicers and the error slicer at 1.5 fF a side each. Held StrongARMs in their place

@@ -39,7 +39,7 @@ Vrc rc 0 {rscale*cscale}
 Xbias iref vbn vbc vdd 0 bias
 Xsum ctle_p ctle_n sum_p sum_n vbn vdd 0 summer wfb={wfb}
 Xdt d db dw dw dw dw dw dw low sum_p sum_n vbn vdd 0 dt_tap wfb={wfb}
-Xiir d db iw iw iw iw iw iw low t0 t1 t2 t3 sum_p sum_n vbn vdd 0 iir_tap
+Xiir d db iw iw iw iw iw iw low t0 t1 t2 t3 low sum_p sum_n vbn vdd 0 iir_tap
 
 * slicer load
 * Four slicers and the error slicer at 1.5 fF a side each. Held StrongARMs in their place

@@ -89,7 +89,7 @@ Visg isg 0 0
 * on their own supply, so its current is theirs alone
 Xsum ctle_p ctle_n sum_p sum_n vbn vsum 0 summer wfb={wfb}
 Xdt d db dw0 dw1 dw2 dw3 dw4 dw5 dsg sum_p sum_n vbn vsum 0 dt_tap wfb={wfb}
-Xiir d db iw0 iw1 iw2 iw3 iw4 iw5 isg t0 t1 t2 t3 sum_p sum_n vbn vsum 0 iir_tap
+Xiir d db iw0 iw1 iw2 iw3 iw4 iw5 isg t0 t1 t2 t3 0 sum_p sum_n vbn vsum 0 iir_tap
 
 * slicer inputs in reset, four slicers and the error slicer
 $(for s in e x o y r; do
