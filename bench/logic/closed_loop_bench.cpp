@@ -1,13 +1,19 @@
 // Closed-loop logic bench on the link model
 #include "../../model/lib/error.hpp"
 #include "../../model/lib/link.hpp"
+#include "../../model/lib/netlist.hpp"
 #include "../../model/lib/synthetic.hpp"
 #include "../../model/loop/rx_ctrl_logic.hpp"
 #include "../../model/loop/watch.hpp"
 
+#include "../../meas/lib/options.hpp"
+
 #include <cstdio>
 #include <ctime>
+#include <fstream>
+#include <sstream>
 #include <string>
+#include <vector>
 
 using namespace model;
 
@@ -22,6 +28,7 @@ constexpr double monitor_window_seconds = 1024 * 4e-9;
 
 int checks = 0;
 int failures = 0;
+bool hold_port = false;
 
 void check(bool pass, const std::string& what)
 {
@@ -67,6 +74,7 @@ Lane make_lane(const SyntheticLink& synthetic, double ppm, int start_band)
     lane.settings.start_band = start_band;
     lane.settings.error_slot = MODEL_ERR_SLOT;
     lane.settings.slicer_noise_volts_rms = 1e-3;
+    lane.settings.iir_hold_port = hold_port;
     lane.offsets.even_volts = 4e-3;
     lane.offsets.odd_volts = -9e-3;
     lane.offsets.edge90_volts = -12e-3;
@@ -213,13 +221,86 @@ void quiet_case()
     check(restart > 0, "quiet host: acquisition restarted" + format(" at %.1f us", restart * 1e6));
 }
 
+// Copy the netlist into the scratch folder with the hold port dropped from iir_tap's .subckt card
+std::vector<std::string> without_hold(const std::vector<std::string>& netlist, const std::string& scratch)
+{
+    std::vector<std::string> copy;
+    int dropped = 0;
+    for (std::size_t index = 0; index < netlist.size(); ++index) {
+        std::ifstream in(netlist[index]);
+        if (!in)
+            throw Error("cannot read netlist " + netlist[index]);
+        std::ostringstream out;
+        bool card = false;
+        for (std::string line; std::getline(in, line);) {
+            std::istringstream words(line);
+            std::string first, second;
+            words >> first >> second;
+            if (first == ".subckt" || first == ".SUBCKT")
+                card = second == "iir_tap";
+            else if (first != "+")
+                card = false;
+            if (card) {
+                std::istringstream tokens(line);
+                std::string kept;
+                for (std::string token; tokens >> token;) {
+                    if (token == "hold") {
+                        ++dropped;
+                        continue;
+                    }
+                    kept += kept.empty() ? token : " " + token;
+                }
+                line = kept;
+            }
+            out << line << '\n';
+        }
+        std::string path = scratch + "/no_hold_" + std::to_string(index) + ".sp";
+        std::ofstream file(path);
+        file << out.str();
+        if (!file)
+            throw Error("cannot write " + path);
+        copy.push_back(path);
+    }
+    if (dropped != 1)
+        throw Error("expected one hold port on iir_tap's .subckt card, dropped " + std::to_string(dropped));
+    return copy;
+}
+
+// Without the hold the pass at IIR weight -63 is positive feedback beyond the trim range
+void hold_port_case(const std::vector<std::string>& netlist, const std::string& scratch)
+{
+    check(hold_port, "IIR hold: the ports of iir_tap and rx_lane carry it, so the model honours it");
+    bool copy_port = iir_hold_in_netlist(without_hold(netlist, scratch));
+    check(!copy_port, "IIR hold: off in a copy of the netlist without iir_tap's hold port");
+
+    SyntheticLink synthetic;
+    Lane lane = make_lane(synthetic, 200, 16);
+    lane.settings.iir_hold_port = copy_port;
+    RxCtrlLogic logic;
+    Watch watch(logic);
+    Link link(lane.parameters, lane.codes, lane.offsets, lane.settings);
+    link.connect_logic([&](RxCtrlPorts& ports) { logic.evaluate(ports); });
+    link.run_loop(bias_timeout_seconds + 20e-6, [&](Link&, const RxCtrlPorts& ports, double seconds) {
+        watch_step(watch, ports, seconds);
+        return watch.failures().empty() && watch.state() != State::lock;
+    });
+    const auto& seen = watch.failures();
+    check(!seen.empty() && seen.front().code == 4 && seen.front().state == static_cast<int>(State::calibration),
+          "IIR hold: calibration on that copy flags a saturated trim (code 4)");
+}
+
 }  // namespace
 
-int main()
+int main(int argc, char** argv)
 {
     std::fprintf(stderr, "closed_loop: rx_ctrl on the link model, states 1 bias, 2 cal, 3 lock, 4 adapt, 5 run, 6 fail\n");
     std::clock_t start = std::clock();
     try {
+        meas::Options options(argc, argv, {"netlist", "scratch"});
+        const std::vector<std::string> netlist = split_paths(options.text("netlist"));
+        hold_port = iir_hold_in_netlist(netlist);
+        std::fprintf(stderr, "closed_loop: IIR hold %s the netlist's port lists\n", hold_port ? "in" : "not in");
+        hold_port_case(netlist, options.text("scratch"));
         band_cases();
         calibration_case();
         quiet_case();

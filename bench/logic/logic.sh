@@ -110,7 +110,8 @@ done
 
 # closed loop of the Verilated rx_ctrl and the link model
 echo "logic: closed loop on the link model" >&2
-"$closed_loop" > "$run/closed_loop.log" 2> "$run/closed_loop.progress" \
+"$closed_loop" --netlist "$root/analog/iir_tap.sp,$root/analog/rx_lane.sp" --scratch "$run" \
+  > "$run/closed_loop.log" 2> "$run/closed_loop.progress" \
   || { cat "$run/closed_loop.progress" >&2; echo "logic: closed-loop bench crashed" >&2; exit 1; }
 cat "$run/closed_loop.progress" >&2
 read -r loop_checks loop_failures < <(awk '

@@ -106,9 +106,11 @@ refine_band() {
 }
 
 # run the closed loop
+# The model honours the logic's IIR hold only where these port lists carry it.
+netlist=$SIGNOFF_NETLIST,$root/analog/rx_lane.sp
 echo "model: closed loop at $corner" >&2
 if [ "$runs" = all ]; then
-  "$loop" --params "$run/model_params" --offsets "$run/offsets.txt" --corner "$corner" --runs all \
+  "$loop" --params "$run/model_params" --offsets "$run/offsets.txt" --corner "$corner" --runs all --netlist "$netlist" \
     --codes-out "$run/codes_$corner.txt"
   exit 0
 fi
@@ -119,7 +121,7 @@ fi
 refined=" "
 for pass in 1 2 3; do
   echo "model: pass $pass, bring-up on the $codes_channel dB channel" >&2
-  "$loop" --params "$run/model_params" --offsets "$run/offsets.txt" --corner "$corner" --runs codes \
+  "$loop" --params "$run/model_params" --offsets "$run/offsets.txt" --corner "$corner" --runs codes --netlist "$netlist" \
     --codes-channel "$codes_channel" --codes-out "$run/codes_pass$pass.txt" > "$run/loop_pass$pass.txt"
   band=$(awk '$1 == "band" { print $2 }' "$run/codes_pass$pass.txt")
   fine=$(awk '$1 == "fine" { print $2 }' "$run/codes_pass$pass.txt")

@@ -108,7 +108,7 @@ void Link::evaluate_logic()
     vco_enabled_ = controls.vco_enabled;
     calibrating_ = controls.calibrating;
     fast_charge_ = controls.fast_charge;
-    iir_hold_ = controls.iir_hold;
+    iir_hold_ = controls.iir_hold && settings_.iir_hold_port;
 }
 
 LinkResult Link::run()

@@ -45,6 +45,9 @@ struct LinkSettings {
     double common_mode_fast_tau_seconds = 4e-6;
     double common_mode_full_gain_volts = 0.02;
     double common_mode_no_gain_volts = 0.06;
+
+    // Honour the logic's IIR hold only when the netlist's iir_tap and rx_lane carry it
+    bool iir_hold_port = false;
 };
 
 struct LinkResult {

@@ -2,6 +2,7 @@
 #include "../lib/codes.hpp"
 #include "../lib/error.hpp"
 #include "../lib/link.hpp"
+#include "../lib/netlist.hpp"
 #include "../lib/params.hpp"
 #include "rx_ctrl_logic.hpp"
 #include "watch.hpp"
@@ -144,7 +145,7 @@ int main(int argc, char** argv)
 {
     return meas::run_tool("link_loop", [&] {
         meas::Options options(argc, argv, {"params", "offsets", "corner", "codes-out", "noise-mv", "rj-ui", "ppm-list", "runs",
-                                             "codes-channel"});
+                                             "codes-channel", "netlist"});
         // The lane bench needs only the codes of one bring-up, on the channel that it runs
         const std::string runs = options.text("runs", "all");
         if (runs != "all" && runs != "codes")
@@ -167,6 +168,9 @@ int main(int argc, char** argv)
 
         LinkSettings base;
         base.error_slot = MODEL_ERR_SLOT;
+        base.iir_hold_port = iir_hold_in_netlist(split_paths(options.text("netlist")));
+        meas::progress("link_loop", std::string("IIR hold ") + (base.iir_hold_port ? "in" : "not in") + " the netlist's port lists");
+        meas::print_figure("iir_hold_port", base.iir_hold_port ? 1 : 0);
         base.slicer_noise_volts_rms = noise_volts;
         base.random_jitter_ui_rms = random_jitter_ui;
 
