@@ -10,7 +10,7 @@ meas=$root/build/meas
 table=$root/bench/mismatch/offsets.txt
 instance=${SLICER_INSTANCE:-xse}
 
-for tool in slicer_trim mismatch_params; do
+for tool in slicer_trim mismatch_params hold_cal; do
   [ -x "$meas/$tool" ] || { echo "slicer: $meas/$tool is missing, run make first" >&2; exit 1; }
 done
 [ -f "$table" ] || { echo "slicer: mismatch table $table is missing" >&2; exit 1; }
@@ -167,6 +167,106 @@ echo "slicer: trim search over the seeds" >&2
   --cm-cal "$(awk -v c="$cm_cal_mv" 'BEGIN { print c / 1000 }')" --cm-run "$(awk -v r="$cm_run_mv" 'BEGIN { print r / 1000 }')" \
   --log ngspice.log --seeds-out seeds.txt
 echo "mismatch_sigma_mv = 10"
+
+# The four slicers on the summer in calibration, with the IIR tap held
+# Seed cedar has the largest IIR tap offset of the table.
+hold_seed=${SLICER_HOLD_SEED:-cedar}
+"$meas/mismatch_params" --table "$table" --seed "$hold_seed" --instances xctle,xsum,xdt,xiir,xse,xso,xsx,xsy \
+  > hold.param || { echo "slicer: no offsets for seed $hold_seed" >&2; exit 1; }
+iir=$(instance_line Xiir iir_tap d=d db=db w0=iw w1=iw w2=iw w3=iw w4=iw w5=iw sgn=isgn t0=0 t1=it1 t2=0 t3=0 \
+  hold=hold sum_p=sum_p sum_n=sum_n vbn=vbn vdd=vdd vss=0) || exit 1
+hold_sel=$(instance_line Xsel dfe_sel rz_ep=rz_p_xse rz_en=rz_n_xse rz_op=rz_p_xso rz_on=rz_n_xso d=dsel db=dselb \
+  en=en vdd=vdd vss=0) || exit 1
+{
+  cat <<DECK
+* slicers on the summer in calibration, IIR tap held
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include hold.param
+
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+Iref vbench iref 20u
+Cref iref 0 100f
+Xbias iref vbn vbc vdd 0 bias
+
+* cal switches on, pads resting on the termination
+Cpad_p pad_p 0 200f
+Cpad_n pad_n 0 200f
+Vcal cal 0 {vdd}
+Vchg chg 0 0
+Xterm pad_p pad_n in_p in_n vcm cal chg vbn vdd 0 rx_term
+Xctle in_p in_n ctle_p ctle_n vbn vdd 0 ctle dvt={dvt_xctle}
+Xsum ctle_p ctle_n sum_p sum_n vbn vdd 0 summer dvt={dvt_xsum}
+
+* DT tap at zero weight, IIR weight bits on one source
+Vdw dw 0 0
+Vdsgn dsgn 0 0
+Xdt d db dw dw dw dw dw dw dsgn sum_p sum_n vbn vdd 0 dt_tap dvt={dvt_xdt}
+Viw iw 0 0
+Visgn isgn 0 0
+Vhold hold 0 {vdd}
+Vit1 it1 0 {vdd}
+$iir dvt={dvt_xiir}
+
+* d from an inverter of the dfe_sel output's size
+Vdl dl 0 {vdd}
+Ndl_n dlb dl 0 0 nmos_lvt l=20n nfin=1
+Ndl_p dlb dl vdd vdd pmos_lvt l=20n nfin=1
+Nd_n d dlb 0 0 nmos_lvt l=20n nfin=5
+Nd_p d dlb vdd vdd pmos_lvt l=20n nfin=10
+Ndb_n db dl 0 0 nmos_lvt l=20n nfin=5
+Ndb_p db dl vdd vdd pmos_lvt l=20n nfin=10
+
+* q and d hold 1 while en is low, which gives the operating point one state
+* The previous decision moves a StrongARM's trip point a little through its latch load, so en
+* is also taken low once a period, after q is read at 115 ps, and every decision starts alike.
+Ven en 0 PULSE(0 {vdd} 0 4p 4p 115p 175p)
+
+* one clock for all four, each through its own inverter pair
+* 85 ps high, so that a decision near the trip point resolves, and 60 ps low to precharge
+Vck ckr 0 PULSE(0 {vdd} 5p 15p 15p 85p 175p)
+DECK
+  for slicer in xse xso xsx xsy; do
+    echo "Npck1_$slicer ckm_$slicer ckr vdd vdd pmos_lvt l=20n nfin=2"
+    echo "Nck1_$slicer ckm_$slicer ckr 0 0 nmos_lvt l=20n nfin=2"
+    echo "Npck2_$slicer clk_$slicer ckm_$slicer vdd vdd pmos_lvt l=20n nfin=6"
+    echo "Nck2_$slicer clk_$slicer ckm_$slicer 0 0 nmos_lvt l=20n nfin=4"
+    for i in 0 1 2 3 4 5; do echo "Vt_${slicer}_$i t_${slicer}_$i 0 0"; done
+    line=$(instance_line "$slicer" slicer in_p=sum_p in_n=sum_n clk=clk_$slicer rz_p=rz_p_$slicer rz_n=rz_n_$slicer \
+      q=q_$slicer qb=qb_$slicer t0=t_${slicer}_0 t1=t_${slicer}_1 t2=t_${slicer}_2 t3=t_${slicer}_3 t4=t_${slicer}_4 \
+      t5=t_${slicer}_5 en=en vdd=vdd vss=0) || exit 1
+    echo "$line dvt={dvt_$slicer}"
+    # bbpd and demux flop inputs on q, masters transparent
+    echo "Ngb_$slicer q_$slicer vdd mb_$slicer 0 nmos_lvt l=20n nfin=1"
+    echo "Npgb_$slicer q_$slicer 0 mb_$slicer vdd pmos_lvt l=20n nfin=1"
+    echo "Nib_$slicer mbi_$slicer mb_$slicer 0 0 nmos_lvt l=20n nfin=1"
+    echo "Npib_$slicer mbi_$slicer mb_$slicer vdd vdd pmos_lvt l=20n nfin=1"
+    echo "Ngd_$slicer q_$slicer vdd md_$slicer 0 nmos_lvt l=20n nfin=1"
+    echo "Npgd_$slicer q_$slicer 0 md_$slicer vdd pmos_lvt l=20n nfin=1"
+    echo "Nid_$slicer mdi_$slicer md_$slicer 0 0 nmos_lvt l=20n nfin=1"
+    echo "Npid_$slicer mdi_$slicer md_$slicer vdd vdd pmos_lvt l=20n nfin=1"
+    for n in ckm clk rz_p rz_n q qb mb mbi md mdi; do echo "Cw_${n}_$slicer ${n}_$slicer 0 {0.15f*cscale}"; done
+  done
+  cat <<DECK
+
+* dfe_sel on the data slicers, its outputs carrying the tap inputs
+$hold_sel
+Cdsel dsel 0 {4f*cscale}
+Cdselb dselb 0 {4f*cscale}
+
+* wire load, twice on the summer and feedback nets as in the lane
+$(for n in vbn vbc vcm in_p in_n ctle_p ctle_n dl dlb dsel dselb; do echo "Cw_$n $n 0 {0.15f*cscale}"; done)
+$(for n in sum_p sum_n d db; do echo "Cw_$n $n 0 {0.3f*cscale}"; done)
+
+.options method=gear reltol=1e-4 gminsteps=0 rshunt=1e9
+.options klu
+.end
+DECK
+} > hold.sp
+echo "slicer: calibration of four slicers with the IIR tap held, seed $hold_seed" >&2
+"$meas/hold_cal" --deck hold.sp --table "$table" --seed "$hold_seed" --vdd "$vdd" --period 175e-12 \
+  --read 115e-12 --log hold.log --hold "${SLICER_HOLD:-1}"
 
 # CPU of every simulation in this bench
 times > times.txt
