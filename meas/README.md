@@ -173,6 +173,7 @@ It runs on the system Python with Debian's `python3-matplotlib` and `python3-pil
 | `mismatch_table` | none; writes `bench/mismatch/offsets.txt` |
 | `mismatch_params` | none; prints the `.param` lines of one seed |
 | `slicer_trim` | `trim_positive_mv`, `trim_negative_mv`, `trim_lsb_mv`, `trip_code0_mv`, `trip_per_dvt`, `residual_offset_mv`, `worst_seed` and their parts |
+| `hold_cal` | `hold_trims_saturated`, `hold_tap_offset_plus_mv`, `hold_tap_offset_minus_mv`, `hold_trip_shift_error_mv`, `hold_residual_full_mv` and their parts |
 
 The table and its reader are described in `bench/mismatch/README.md`.
 
@@ -194,3 +195,18 @@ The table and its reader are described in `bench/mismatch/README.md`.
 The trim range is the shift of the trip point from code 0 to each end code without mismatch, and the LSB is the span between the end codes over 62. `trip_per_dvt` is the shift of the trip point at code 0 for a `dvt` of +10 mV, divided by 10 mV, so it is +1 when the sign convention of the table holds. For each seed the trim is found as offset calibration finds it, by a binary search of the signed code at zero input towards 50% ones. A code whose decision is 1 at zero input has its trip point below zero, so the search moves up. The search ends on the lowest code whose decision is 0, so the trip point is left within about one step above zero. The trip point at that code is then bisected at the calibration common mode and, when the run common mode differs by more than 1 mV, at the run common mode as well. `residual_offset_mv` is the largest magnitude over the seeds and both common modes, and `worst_seed` is the number of its seed, whose name is printed on the line `worst seed: NAME`. A trim that ends on a rail is counted in `trim_saturated_seeds`, and a decision whose `q` ends between 10% and 90% of the supply is counted in `unsettled_decisions`.
 
 A bisection that ends on an edge of its window tests that edge, and moves the window by twice its width when the trip point lies outside, at most four times. Any line from ngspice that reports an error or an abort stops the tool.
+
+`hold_cal` calibrates several slicers on one summer at once, as `offset_cal` does it, with the IIR tap held or not. The deck holds the circuit only. Its sources `vhold`, `viw` (every IIR weight bit), `visgn` and `vdl` (the level of d) set the tap, `vt_NAME_0` to `vt_NAME_5` carry the trim bits of slicer instance `NAME`, whose held decision is `q_NAME`, and `sum_p` and `sum_n` are the summer outputs. The clock must rise at 5 ps in every period, and each decision must be held on `q_NAME` at the read time.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--deck` | required | ngspice deck with the circuit |
+| `--table`, `--seed` | required | Mismatch table and the seed whose slicer offsets the tool applies |
+| `--slicers` | `xse,xso,xsx,xsy` | Slicer instances, which are also columns of the table; d follows the first |
+| `--vdd` | required | Supply in V |
+| `--hold` | 1 | 0 leaves the IIR tap unheld |
+| `--period`, `--read` | 175 ps, 115 ps | Clock period of the deck and the time in each period at which `q` is read |
+| `--resolution` | 0.5 | Width in mV below which a trip-point search stops |
+| `--log` | required | Everything that ngspice printed |
+
+There are three passes, at IIR weight 0, +63 and -63. Each tries every bit of a 6-bit search code from the top and keeps it while the slicer still decides a one at zero input, which leaves the largest trim whose trip point is below zero. Each of those decisions is one transient from its own operating point, because the trim ladders settle over nanoseconds. A search code of 0 or 63 counts in `hold_trims_saturated`. The summer output of each pass's operating point gives the tap's own offset at full weight (`hold_tap_offset_plus_mv`, `hold_tap_offset_minus_mv`) against weight 0. The trip points of all slicers are then bisected together in one running transient, one clock period a decision, with the extra input of each applied as the opposite offset (`delvtrand`) of its own input pair. They are measured at the weight-0 trims under all three weights, and at the trims that the logic interpolates for full weight of each sign. `hold_trip_shift_error_mv` is the largest difference between a trip point's shift from weight 0 to full weight at fixed trims and the tap's own offset, and `hold_residual_full_mv` the largest trip-point magnitude at the interpolated full-weight trims. A window is never moved, and a trip point outside its window of plus or minus 2 mV stops the tool, since decisions within a fraction of a millivolt of a trip point need not repeat. The table of every slicer's offset, trims and trip points goes to the standard output.

@@ -1,6 +1,6 @@
 # Slicer testbench
 
-`slicer.sh` is the `slicer` bench of `signoff/rx_lane.toml`. It measures the trim range of the data slicer without mismatch, and the offset that remains after calibration for each of the 16 seeds of the mismatch table. It feeds the rows offset_residual, trim_range_positive and trim_range_negative of the specification at tt, ss_hot, ss_cold and ff_cold.
+`slicer.sh` is the `slicer` bench of `signoff/rx_lane.toml`. It measures the trim range of the data slicer without mismatch, and the offset that remains after calibration for each of the 16 seeds of the mismatch table. It feeds the rows offset_residual, trim_range_positive and trim_range_negative of the specification at tt, ss_hot, ss_cold and ff_cold. It then calibrates the four data and edge slicers on the summer with the IIR tap held, which feeds the project's rows iir_hold_trims, iir_hold_residual and iir_hold_trip_shift.
 
 ```
 signoff sim signoff/rx_lane.toml slicer --corner tt
@@ -20,6 +20,22 @@ Each decision is one transient from an operating point, with one rising clock ed
 2. The trip point at code 0 with dvt = +10 mV gives `trip_per_dvt`, which must be close to +1 for the table's sign convention to hold.
 3. For each seed, `dvt` takes the `xse` value of the table (10 mV sigma). The trim is found by a binary search of the signed code at zero input towards 50% ones at the calibration common mode, as offset calibration does it, and the trip point at that code is then bisected to 0.25 mV at both common modes.
 4. `residual_offset_mv` is the largest trip-point magnitude over the seeds and both common modes, and `worst_seed` its seed.
+
+## Calibration with the IIR tap held
+
+The second deck holds `bias`, `rx_term` with the cal switches on, `ctle`, `summer`, `dt_tap` at weight 0, `iir_tap` with every weight bit on one source and `hold` high, and the four slicers `xse`, `xso`, `xsx` and `xsy` on `sum_p` and `sum_n`, each with its own trim sources and its own clock inverter pair. `dfe_sel` loads the data slicers' rz outputs, and every `q` drives the bbpd and demux flop inputs. The taps' `d` and `db` come from inverters of the `dfe_sel` output's size, and `d` follows the even data slicer's last decision, as in the lane. The CTLE, summer, taps and slicers take the offsets of seed cedar (`SLICER_HOLD_SEED` chooses another), whose IIR tap offset of 15.3 mV is the largest in the table. The clock rises every 175 ps, stays high for 85 ps and each decision is read from `q` at 115 ps, after which `en` goes low for the rest of the period, so every decision starts with `q` and `d` at 1.
+
+`build/meas/hold_cal` (`meas/README.md`) runs `offset_cal`'s three passes on all four slicers at once, at IIR weight 0, +63 and -63, trying each bit of the search code from the top and keeping it while the slicer decides a one. It then bisects every slicer's trip point, at the weight-0 trims under all three weights and at the trims that `offset_cal` interpolates for full weight of each sign.
+
+| Figure | Meaning |
+|---|---|
+| `hold_trims_saturated` | Trims on a rail over the 12 of the three passes |
+| `hold_tap_offset_plus_mv`, `hold_tap_offset_minus_mv` | Summer output at full weight of each sign less that at weight 0, from the passes' operating points |
+| `hold_trip_shift_error_mv` | Largest difference between a slicer's trip-point shift from weight 0 to full weight at fixed trims and the tap's own offset |
+| `hold_residual_zero_mv`, `hold_residual_plus_mv`, `hold_residual_minus_mv` | Largest trip-point magnitude at the trims for weight 0, +63 and -63 |
+| `hold_residual_full_mv` | The larger of the last two, held to the specification's 12 mV |
+
+`SLICER_HOLD=0` runs the same calibration with the tap unheld, outside CI.
 
 ## Results
 
