@@ -220,8 +220,8 @@ Ndb_p db dl vdd vdd pmos_lvt l=20n nfin=10
 
 * q and d hold 1 while en is low, which gives the operating point one state
 * The previous decision moves a StrongARM's trip point a little through its latch load, so en
-* is also taken low once a period, after q is read at 115 ps, and every decision starts alike.
-Ven en 0 PULSE(0 {vdd} 0 4p 4p 115p 175p)
+* is also taken low once a period, after q is read at 130 ps, and every decision starts alike.
+Ven en 0 PULSE(0 {vdd} 0 4p 4p 130p 175p)
 
 * one clock for all four, each through its own inverter pair
 * 85 ps high, so that a decision near the trip point resolves, and 60 ps low to precharge
@@ -266,7 +266,7 @@ DECK
 } > hold.sp
 echo "slicer: calibration of four slicers with the IIR tap held, seed $hold_seed" >&2
 "$meas/hold_cal" --deck hold.sp --table "$table" --seed "$hold_seed" --vdd "$vdd" --period 175e-12 \
-  --read 115e-12 --log hold.log --hold "${SLICER_HOLD:-1}"
+  --read 130e-12 --log hold.log --hold "${SLICER_HOLD:-1}"
 
 # CPU of every simulation in this bench
 times > times.txt

@@ -54,6 +54,7 @@ public:
     int decisions = 0;
     int unsettled = 0;
     int operating_points = 0;
+    int retries = 0;
 
 private:
     std::string levels(const Condition& condition, const std::vector<int>& trims) const;
@@ -101,7 +102,9 @@ std::string Bench::offsets(const std::vector<double>& inputs_mv) const
     return commands.str();
 }
 
-// Run a batch that ends at a stop after a decision and read every slicer's q
+// Run a batch that ends at a stop after a decision and read every slicer's q. An operating
+// point that source stepping cannot reach from the last transient's end is solved once more
+// from a reset circuit, with every source and offset set again.
 std::vector<bool> Bench::read(const std::string& commands, bool first_of_transient)
 {
     std::ostringstream batch;
@@ -111,8 +114,18 @@ std::vector<bool> Bench::read(const std::string& commands, bool first_of_transie
     if (first_of_transient)
         batch << "\nprint v(sum_p)[0]-v(sum_n)[0]";
 
+    std::vector<std::string> lines;
+    try {
+        lines = spice_.run(batch.str());
+    } catch (const Error& error) {
+        if (!first_of_transient)
+            throw;
+        ++retries;
+        progress(tool, std::string("operating point solved again from reset after: ") + error.what());
+        lines = spice_.run("reset\n" + batch.str());
+    }
     std::map<std::string, double> values;
-    for (const std::string& line : spice_.run(batch.str())) {
+    for (const std::string& line : lines) {
         std::size_t equals = line.find(" = ");
         if (line.compare(0, 2, "v(") == 0 && equals != std::string::npos)
             values[line.substr(0, equals)] = parse_number(line.substr(equals + 3), "decision " + line);
@@ -207,7 +220,7 @@ int main(int argc, char** argv)
         const std::size_t count = slicers.size();
 
         SpicePipe spice(options.text("ngspice", "ngspice"), options.text("log"));
-        Bench bench(spice, options.text("deck"), vdd, options.number("period", 175e-12), options.number("read", 115e-12),
+        Bench bench(spice, options.text("deck"), vdd, options.number("period", 175e-12), options.number("read", 130e-12),
                     slicers, offsets, hold);
         progress(tool, std::string("seed ") + seed.name + ", IIR hold " + (hold ? "high" : "low"));
 
@@ -302,6 +315,7 @@ int main(int argc, char** argv)
                            " at -63");
         print_figure("hold_decisions", bench.decisions);
         print_figure("hold_operating_points", bench.operating_points);
+        print_figure("hold_operating_points_from_reset", bench.retries);
         print_figure("hold_unsettled_decisions", bench.unsettled);
         print_figure("hold_ngspice_cpu_s", spice.close());
     });

@@ -23,7 +23,7 @@ Each decision is one transient from an operating point, with one rising clock ed
 
 ## Calibration with the IIR tap held
 
-The second deck holds `bias`, `rx_term` with the cal switches on, `ctle`, `summer`, `dt_tap` at weight 0, `iir_tap` with every weight bit on one source and `hold` high, and the four slicers `xse`, `xso`, `xsx` and `xsy` on `sum_p` and `sum_n`, each with its own trim sources and its own clock inverter pair. `dfe_sel` loads the data slicers' rz outputs, and every `q` drives the bbpd and demux flop inputs. The taps' `d` and `db` come from inverters of the `dfe_sel` output's size, and `d` follows the even data slicer's last decision, as in the lane. The CTLE, summer, taps and slicers take the offsets of seed cedar (`SLICER_HOLD_SEED` chooses another), whose IIR tap offset of 15.3 mV is the largest in the table. The clock rises every 175 ps, stays high for 85 ps and each decision is read from `q` at 115 ps, after which `en` goes low for the rest of the period, so every decision starts with `q` and `d` at 1.
+The second deck holds `bias`, `rx_term` with the cal switches on, `ctle`, `summer`, `dt_tap` at weight 0, `iir_tap` with every weight bit on one source and `hold` high, and the four slicers `xse`, `xso`, `xsx` and `xsy` on `sum_p` and `sum_n`, each with its own trim sources and its own clock inverter pair. `dfe_sel` loads the data slicers' rz outputs, and every `q` drives the bbpd and demux flop inputs. The taps' `d` and `db` come from inverters of the `dfe_sel` output's size, and `d` follows the even data slicer's last decision, as in the lane. The CTLE, summer, taps and slicers take the offsets of seed cedar (`SLICER_HOLD_SEED` chooses another), whose IIR tap offset of 15.3 mV is the largest in the table. The clock rises every 175 ps, stays high for 85 ps and each decision is read from `q` at 130 ps, after which `en` goes low for the rest of the period, so every decision starts with `q` and `d` at 1.
 
 `build/meas/hold_cal` (`meas/README.md`) runs `offset_cal`'s three passes on all four slicers at once, at IIR weight 0, +63 and -63, trying each bit of the search code from the top and keeping it while the slicer decides a one. It then bisects every slicer's trip point, at the weight-0 trims under all three weights and at the trims that `offset_cal` interpolates for full weight of each sign.
 
