@@ -102,7 +102,7 @@ Second review
      - Calibration runs with the IIR weight at zero, so the IIR Gm pair's offset appears only once adaptation raises the weight, about 18 mV at the slicers for a 30 mV pair offset.
      - Blocks offset residual in run
      - Trim each slicer at zero and at full IIR weight of each sign with the IIR filter input held, and interpolate the trim from the weight in use.
-     - ``offset_cal`` trims at IIR weights 0, +63 and -63 with ``iir_hold_o`` high and interpolates, and ``tb_offset_cal`` holds the residual within 3.5 mV. The analog hold port of the IIR filter and a slicer bench with an IIR tap are not built yet (pending ``review_s2_iir_offset``).
+     - ``offset_cal`` trims at IIR weights 0, +63 and -63 with ``iir_hold_o`` high and interpolates, and ``tb_offset_cal`` holds the residual within 3.5 mV. The IIR filter's hold is in ``iir_tap`` (V5), and the slicer bench calibrates the four slicers on the summer with the tap held (rows ``iir_hold_trims``, ``iir_hold_residual`` and ``iir_hold_trip_shift``).
    * - S3
      - Tau at a fixed share, then the share at that tau, can stop at a tau that over-compensates and leave about 30 mVppd of eye unused.
      - Degrades eye height
