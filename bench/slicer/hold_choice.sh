@@ -84,7 +84,8 @@ done)
 .end
 DECK
   ngspice -b "$variant.sp" > "$variant.log" 2>&1 || { echo "hold_choice: ngspice failed on $variant.sp" >&2; tail -20 "$variant.log" >&2; exit 1; }
-  if grep -v -i -E '(source) stepping (failed|completed)' "$variant.log" | grep -q -i -E "aborted|timestep too small|error|singular"; then
+  # A singular first step that source stepping then resolves is only a warning
+  if grep -v -i '^warning' "$variant.log" | grep -q -i -E "aborted|timestep too small|error|stepping failed"; then
     echo "hold_choice: ngspice reported a failure on $variant.sp" >&2; exit 1
   fi
   [ "$(grep -c '^point ' "$variant.log")" = 6 ] || { echo "hold_choice: $variant.sp printed $(grep -c '^point ' "$variant.log") of 6 points" >&2; exit 1; }
