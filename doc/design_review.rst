@@ -322,7 +322,7 @@ These findings came from doubling the wire load on the summer and DT feedback ne
 Review of the lane at every corner
 ----------------------------------
 
-The lane, its logic and its model were read and partly rerun once all four corners had run with the doubled wire loads. Each finding was shown with a short deck, a closed-loop run on the model or arithmetic on the committed records. Rows V1, V2 and V10 to V13 are fixed here. Rows V3 to V9 and V14 concern the error slicer, calibration, the lock flag, the lock time, the model's parameters and the flow, and stay open until those parts are built. Figures are from the schematic.
+The lane, its logic and its model were read and partly rerun once all four corners had run with the doubled wire loads. Each finding was shown with a short deck, a closed-loop run on the model or arithmetic on the committed records. Rows V1, V2, V5 and V10 to V13 are fixed here. Rows V3, V4, V6 to V9 and V14 concern the error slicer, the lock flag, the lock time, the model's parameters and the flow, and stay open until those parts are built. Figures are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -343,6 +343,11 @@ The lane, its logic and its model were read and partly rerun once all four corne
      - Degrades the DFE loop timing and slicer precharge at every corner
      - ``clkbuf`` decides each edge on a complementary ring pair with a tail-free stage (slvt NMOS pair on ``vss``, cross-coupled weak PMOS loads), then restores to full swing, so each edge is set by the rising edge of one phase and the ring's half-period symmetry gives 50% duty (``doc/notes/clkbuf-mid-swing.md``).
      - The clock bench in CI at every corner (rows ``clock_duty_low`` and ``clock_duty_high``, 50 ± 3%; 49.40 to 50.84% in ``doc/runs/clock_CORNER.txt``), the same bench at ff, 0.735 V, 125 C (50.68 to 50.93%, ``doc/runs/clock_ff_hot.txt``), the clock path deck at five corners (49.45 to 50.95%), and the dfe bench, which now runs on clocks from ``clkbuf`` (row ``dfe_tap_margin``).
+   * - V5
+     - ``offset_cal`` trims at IIR weight 63 of each sign with ``iir_hold_o`` high, but ``iir_tap`` had no hold port and only the model honoured the hold. On transistors the pass at -63 is positive feedback of about 75 mV, beyond the trim range of plus or minus 62 mV, and on the model with its hold switched off every trim saturated and the lane never locked.
+     - Blocks every transistor bring-up
+     - ``iir_tap`` has a port ``hold`` that turns both mux selects off and pulls both steering gates high, so the filter sits balanced at the common mode it has in operation, and ``rx_lane`` brings it out as ``iir_hold``. The model honours the hold only where the port lists of ``iir_tap`` and ``rx_lane`` carry it, read at run time (``doc/notes/iir-tap-hold.md``).
+     - The slicer bench calibrates the four slicers on the summer in calibration with the tap held, at every corner (rows ``iir_hold_trims``, ``iir_hold_residual`` and ``iir_hold_trip_shift``, ``doc/runs/slicer_CORNER.txt``). The closed-loop bench runs calibration on a copy of the netlist without the port, where the model's hold is off and a trim saturates (``doc/runs/logic_tt.txt``).
    * - V10
      - CI took 13 814 CPU s, and a clean clone pinned to two cores took 6 650 s of the 120-minute limit before the clock bench, the error-slicer sweep and the flow were added.
      - Blocks landing on a two-core machine

@@ -250,7 +250,7 @@ DECK
   done
   cat <<DECK
 
-* dfe_sel on the data slicers, its outputs carrying the tap inputs
+* dfe_sel on the data slicers' rz outputs, loaded as the taps load d
 $hold_sel
 Cdsel dsel 0 {4f*cscale}
 Cdselb dselb 0 {4f*cscale}
