@@ -15,7 +15,7 @@ iref ─ bias ─► every tail
 
 ## Results
 
-Every figure here is from the schematic (no layout exists yet) or from the link model, as each table says, and names its record in `doc/runs/`. A record holds the commit it ran on, the command, every figure that the bench printed and its CPU seconds. The block records of the bias ran on commit 61ae43f and those of the summer and slicer benches on commit 1cab9e2, whose blocks have not changed since. The lane, model, VCO, dfe, demux and clock records ran on the tail-free `clkbuf` and the demux with local complements, each on the commit that its table names.
+Every figure here is from the schematic (no layout exists yet) or from the link model, as each table says, and names its record in `doc/runs/`. A record holds the commit it ran on, the command, every figure that the bench printed and its CPU seconds. The block records of the bias ran on commit 61ae43f, and those of the summer, slicer and dfe benches on the IIR tap with its calibration hold, on the commits that the records name. The lane, model, VCO, demux and clock records ran on the tail-free `clkbuf` and the demux with local complements, each on the commit that its table names. The lane and model records predate the hold, which adds static logic and two 1-fin pull-ups to `iir_tap` (`doc/notes/iir-tap-hold.md`), and were not run again.
 
 ### Lane at every corner
 
@@ -87,13 +87,17 @@ Schematic figures from the block benches, one record a bench and corner (`doc/ru
 | Slicer trim range, positive (mV) | 40 or more | 62.5 | 58.4 | 58.4 | 64.6 |
 | Slicer trim range, negative (mV) | 40 or more | 62.3 | 58.2 | 58.2 | 64.3 |
 | Residual offset after trim, worst of 16 seeds (mV) | 12 or less | 2.12 | 2.12 | 2.22 | 2.38 |
+| Saturated trims, four slicers at IIR weight 0 and 63 of each sign, tap held, seed cedar | 0 (project) | 0 | 0 | 0 | 0 |
+| Residual offset after trim at full IIR weight, four slicers, tap held, seed cedar (mV) | 12 or less (project) | 2.25 | 1.25 | 1.25 | 1.75 |
+| IIR tap's own offset at full weight, held, seed cedar (mV) | none | 5.92 | 5.59 | 6.49 | 6.13 |
+| Trip-point shift at full weight and fixed trims less that offset (mV) | 1 or less (project) | 0.25 | 0.25 | 0.25 | 0.25 |
 | IIR tau, code 0 (UI) | 1.0 or less | 0.50 | 0.65 | 0.69 | 0.36 |
 | IIR tau, code 15 (UI) | 4.0 or more | 6.78 | 9.65 | 9.76 | 4.38 |
 | DT tap at full scale (mVd) | 60 or more | 85.1 | 77.2 | 82.7 | 89.9 |
 | IIR tap at full scale (mVd) | 60 or more | 80.9 | 70.7 | 87.7 | 88.1 |
-| IIR fit error, worst (%) | 3 or less (project) | 1.77 | 2.62 | 2.52 | 1.03 |
-| DFE tap-timing margin to 98% (ps) | 59 or more (project) | 78.9 | 59.2 | 72.5 | 89.8 |
-| DFE tap-timing margin to 90% (ps) | none | 81.6 | 63.8 | 75.3 | 91.6 |
+| IIR fit error, worst (%) | 3 or less (project) | 1.77 | 2.64 | 2.53 | 1.03 |
+| DFE tap-timing margin to 98% (ps) | 59 or more (project) | 78.86 | 59.15 | 72.42 | 89.79 |
+| DFE tap-timing margin to 90% (ps) | none | 81.6 | 63.8 | 75.2 | 91.6 |
 | Data slicer set-up (ps) | none | 1 | 1 | -1 | 2 |
 | ck0 duty at the dfe loop (%) | none | 50.3 | 49.6 | 49.8 | 50.7 |
 | Summer common mode, lowest (V) | 0.45 or more (project) | 0.499 | 0.474 | 0.476 | 0.526 |
@@ -102,7 +106,9 @@ Schematic figures from the block benches, one record a bench and corner (`doc/ru
 | Bias start-up (ns) | 1000 or less (project) | 200 | 346 | 254 | 140 |
 | Tail current a fin, times rscale (uA) | 9 to 11 (project) | 9.90 | 9.67 | 9.81 | 10.14 |
 
-The benches' CPU seconds a corner (tt, ss_hot, ss_cold, ff_cold) are slicer 194, 155, 185, 188; summer 88, 90, 91, 89; dfe 170, 165, 163, 170; bias 4, 4, 4, 4, all on a machine loaded with other records. The slicer, summer and bias records are those of commits 1cab9e2 and 61ae43f, whose blocks have not changed since. The dfe records (`doc/runs/dfe_CORNER.txt`, commit 26c6bad) run on the real `vco`, `idac`, `cp` and `clkbuf`, with `clkdiv` as a measured load, at the lane's trained band and the fine code at which the bench's ring runs at 4 GHz (half periods 124.97 to 125.40 ps), with the clock loads measured on the lane (`doc/notes/dfe-clock-loads-demux.md`). At the lane's own fine codes this ring runs 0.3 to 0.4% fast, and the margin at ss_hot was 58.78 ps (`doc/runs/dfe_CORNER_lane_codes.txt`, `doc/notes/dfe-bench-ring-frequency.md`). The worst slicer seeds were numbers 16 (tt), 8 (ss_hot and ss_cold) and 15 (ff_cold) of the mismatch table, and 3 of the 186 decisions at ss_hot ended unsettled.
+The benches' CPU seconds a corner (tt, ss_hot, ss_cold, ff_cold) are slicer 271, 270, 286, 313; summer 72, 75, 105, 85; dfe 163, 144, 157, 174; bias 4, 4, 4, 4, all on a machine loaded with other records. The slicer bench cost 194, 155, 185 and 188 CPU s before it calibrated the four slicers with the IIR tap held, so that part adds 77 to 125 s a corner on this machine (its own ngspice time is 106, 127, 136 and 131 s), over the 60 s aimed at (`signoff/pending`, `bench_slicer_cpu`). The summer, slicer and dfe records ran on the IIR tap with its hold, the summer on commits 8bbda62 (tt, ss_hot) and 3efaf79, the slicer on commit c6f6dba and commit c3238e9 (ss_hot, ff_cold), and the dfe on commits b07d4b0 (ss_hot), c8f351f and c3238e9 (ff_cold). The dfe record at ss_cold names uncommitted changes, which were comments and documents only. The dfe records run on the real `vco`, `idac`, `cp` and `clkbuf`, with `clkdiv` as a measured load, at the lane's trained band and the fine code at which the bench's ring runs at 4 GHz (half periods 124.97 to 125.40 ps), with the clock loads measured on the lane (`doc/notes/dfe-clock-loads-demux.md`). At the lane's own fine codes this ring runs 0.3 to 0.4% fast, and the margin at ss_hot was 58.78 ps before the hold (`doc/runs/dfe_CORNER_lane_codes.txt`, `doc/notes/dfe-bench-ring-frequency.md`). The hold cost the DT step 0.02 to 0.03 ps of margin at every corner, through the drain of its pull-up on the IIR mux output (`doc/notes/iir-tap-hold.md`). The worst slicer seeds were numbers 16 (tt), 8 (ss_hot and ss_cold) and 15 (ff_cold) of the mismatch table, and 3 of the 186 decisions at ss_hot ended unsettled.
+
+The slicer bench also calibrates the four data and edge slicers on the summer with the cal switches on and the IIR tap held, as `offset_cal` does it, at IIR weight 0 and 63 of each sign, with the offsets of seed cedar on the CTLE, summer, taps and slicers (`bench/slicer/README.md`). Seed cedar has the largest IIR tap offset of the table (15.3 mV at the Gm pair). No trim saturated at any corner, and at fixed trims the trip points moved from weight 0 to full weight of either sign by the tap's own offset at the summer output, within the 0.5 mV resolution of the search.
 
 The dfe bench (`bench/dfe/README.md`) runs the summer, both taps, both data slicers and `dfe_sel` in a loop, clocked by `clkbuf` from the ring. From the even clock edge it times the DT tap's step at the summer, at its end code, to 90% and 98% of its value, and takes the data slicer's set-up time from a swept input step. The margin is the 125 ps to the odd slicer's edge less both. The project's row `dfe_tap_margin` holds the margin to 98% at the 59 ps that the re-sized design keeps at ss_hot.
 
@@ -183,7 +189,7 @@ Every block of the data and clock path is a hand-written transistor subcircuit i
 | ctle | `analog/ctle.sp` | Passive low-frequency attenuation, then one source-degenerated CML stage |
 | summer | `analog/summer.sp` | Input pair into loads shared with both taps |
 | dt_tap | `analog/dt_tap.sp` | Signed 6-bit DT tap, unused current split equally into both loads |
-| iir_tap | `analog/iir_tap.sp` | d attenuated into an RC with a 4-bit switched C, then a signed 6-bit Gm tap |
+| iir_tap | `analog/iir_tap.sp` | d attenuated into an RC with a 4-bit switched C, then a signed 6-bit Gm tap, with a hold that balances the filter for offset calibration |
 | slicer | `analog/slicer.sp` | StrongARM with return-to-zero outputs, SR latch and 6-bit signed trim |
 | err_slicer | `analog/err_slicer.sp` | StrongARM with a 7-bit signed threshold |
 | dfe_sel | `analog/dfe_sel.sp` | One SR latch on both data slicers' RZ outputs, giving d |

@@ -31,22 +31,35 @@ Both holds leave the output within about 0.5 mV of the mean of the two d states 
 
 ## Model
 
-The model honours `iir_hold_o` only when the netlist's port lists carry the hold: `iir_tap` must have a port `hold` and `rx_lane` a port `iir_hold`. `link_loop` and the closed-loop bench read them at run time from the files given with `--netlist`, and stop if either subcircuit is missing or defined twice. The model bench passes the cells of its corner with `analog/rx_lane.sp`, and the logic bench passes `analog/iir_tap.sp` and `analog/rx_lane.sp`. The closed-loop bench also writes a copy of the netlist with the hold port dropped from `iir_tap`, checks that the model's hold is then off, and runs calibration on that copy, which fails with a saturated trim (code 4) after about 4.7 us, as the design review saw.
+The model honours `iir_hold_o` only when the netlist's port lists carry the hold: `iir_tap` must have a port `hold` and `rx_lane` a port `iir_hold`. `link_loop` and the closed-loop bench read them at run time from the files given with `--netlist`, and stop if either subcircuit is missing or defined twice. The model bench passes the cells of its corner with `analog/rx_lane.sp`, and the logic bench passes `analog/iir_tap.sp` and `analog/rx_lane.sp`. The closed-loop bench also writes a copy of the netlist with the hold port dropped from `iir_tap`, checks that the model's hold is then off, and runs calibration on that copy, which fails with a saturated trim (code 4), as the design review saw (`logic_tt.txt`, `closed_loop_failures` = 0).
 
 ## What was measured
 
-Every figure below is from the schematic.
+Every figure below is from the schematic. The records before the change are those of commits 1cab9e2 (summer) and 26c6bad (dfe) in the history of `doc/runs/`.
 
-| Run | Figure | Before | After |
-|---|---|---|---|
-| summer at tt | IIR fit error, tau 0.50 UI at code 0, reach | 1.77%, 0.4963 UI, 80.86 mV (`summer_tt.txt`, commit 1cab9e2) | 1.77%, 0.4964 UI, 80.86 mV (`summer_tt.txt`, commit 8bbda62) |
-| summer at ss_hot | IIR fit error, tau at code 0, reach | 2.62%, 0.6490 UI, 70.65 mV (`summer_ss_hot.txt`, commit 1cab9e2) | 2.64%, 0.6493 UI, 70.65 mV (`summer_ss_hot.txt`, commit 8bbda62) |
-| dfe at ss_hot | Margin to 98% | 59.18 ps (`dfe_ss_hot.txt`, commit 26c6bad) | 59.15 ps (`dfe_ss_hot.txt`, commit b07d4b0) |
+| Bench | Figure | Before | After | Record after |
+|---|---|---|---|---|
+| summer, tt | IIR fit error, tau at code 0, reach | 1.77%, 0.4963 UI, 80.86 mV | 1.77%, 0.4964 UI, 80.86 mV | `summer_tt.txt`, 8bbda62 |
+| summer, ss_hot | IIR fit error, tau at code 0, reach | 2.62%, 0.6490 UI, 70.65 mV | 2.64%, 0.6493 UI, 70.65 mV | `summer_ss_hot.txt`, 8bbda62 |
+| summer, ss_cold | IIR fit error, tau at code 0, reach | 2.52%, 0.694 UI, 87.72 mV | 2.53%, 0.694 UI, 87.73 mV | `summer_ss_cold.txt`, 3efaf79 |
+| summer, ff_cold | IIR fit error, tau at code 0, reach | 1.03%, 0.363 UI, 88.10 mV | 1.03%, 0.363 UI, 88.10 mV | `summer_ff_cold.txt`, 3efaf79 |
+| dfe, tt, ss_hot, ss_cold, ff_cold | Margin to 98% (ps) | 78.88, 59.18, 72.45, 89.81 | 78.86, 59.15, 72.42, 89.79 | `dfe_CORNER.txt`, b07d4b0 (ss_hot), c8f351f, c3238e9 (ff_cold) |
 
-The 0.03 ps of DFE margin is the pull-up drain on `gp` seen through the mux. The row `dfe_tap_margin` (59 ps) is still met at ss_hot, with 0.15 ps to spare.
+The 0.02 to 0.03 ps of DFE margin is the pull-up drain on `gp` and `gn`, which `d` sees through the mux switch that is on. The row `dfe_tap_margin` (59 ps) is still met at ss_hot, with 0.15 ps to spare.
 
-The slicer bench (`bench/slicer/README.md`) calibrates the four data and edge slicers on the summer with the cal switches on, as `offset_cal` does it, with the IIR tap held, and with the input-pair offsets of seed cedar, whose IIR tap offset (15.3 mV) is the largest of the mismatch table. Its results at every corner are in `bench/slicer/README.md` and `doc/runs/slicer_CORNER.txt`.
+The slicer bench (`bench/slicer/README.md`) calibrates the four data and edge slicers on the summer in calibration with the IIR tap held, as `offset_cal` does it, with the input-pair offsets of seed cedar, whose IIR tap offset (15.3 mV) is the largest of the mismatch table.
+
+| Corner | Saturated trims of 12 | Tap's own offset at +63 and -63 (mV) | Trip-point shift less that offset, worst (mV) | Residual at the full-weight trims, worst (mV) | Record |
+|---|---|---|---|---|---|
+| tt | 0 | 5.92, 5.92 | 0.25 | 2.25 | `slicer_tt.txt`, c6f6dba |
+| ss_hot | 0 | 5.59, 5.59 | 0.25 | 1.25 | `slicer_ss_hot.txt`, c3238e9 |
+| ss_cold | 0 | 6.49, 6.49 | 0.25 | 1.25 | `slicer_ss_cold.txt`, c6f6dba |
+| ff_cold | 0 | 6.13, 6.13 | 0.25 | 1.75 | `slicer_ff_cold.txt`, c3238e9 |
+
+The tap's offset is the same for both signs, as it must be with the filter input disconnected. Held output for zero pair offset is 1.5 uV (`hold_choice_tt.txt`), so the hold adds no offset of its own. The held offset follows the pair's offset at its gain at balance, which is 0.53 mV above the mean of the two d states for a 10 mV pair offset. For the table's largest tap offset (15.3 mV) that leaves the interpolated trim about 0.8 mV from the mean in operation, within the 12 mV of the specification.
+
+The calibration adds 77 to 125 CPU s a corner to the slicer bench (its own ngspice time 106 to 136 s), over the 60 s aimed at, because each of its 18 trim decisions needs an operating point of its own. That stands in `signoff/pending` as `bench_slicer_cpu`.
 
 ## Not done
 
-The lane and model benches were not run with this change. Their decks changed only by the tied-low hold on the instance lines and by the `--netlist` option of `link_loop`. The lane deck ties `iir_hold` low, since its codes come from the model and it does not calibrate.
+The lane bench was not run with this change. Its deck changed only by the tied-low hold on the instance line, since its codes come from the model and it does not calibrate. No transistor deck yet runs the logic's calibration sequence with `iir_hold` driven, and no run was made with the tap unheld on transistors (`SLICER_HOLD=0`).
