@@ -34,9 +34,9 @@ Nmux_np1 d selxb gn vdd pmos_lvt l=20n nfin=2
 
 * Hold both steering gates high
 * The tail then splits evenly and f_p and f_n sit at their mid level with the common mode
-* they have in operation, so the Gm pair keeps its operating point. Only static logic and
-* gp/gn are touched, so d and db carry the same load as before.
-Nhup gp holdb vdd vdd pmos_lvt l=20n nfin=1         $ gp is a gate load only
+* they have in operation, so the Gm pair keeps its operating point. The mux keeps its sizes,
+* so d and db see only the pull-up drains, through the switch that is on.
+Nhup gp holdb vdd vdd pmos_lvt l=20n nfin=1         $ settles well within calibration's 128 ns
 Nhun gn holdb vdd vdd pmos_lvt l=20n nfin=1
 
 * Filter steering stage
