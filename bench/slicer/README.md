@@ -35,7 +35,7 @@ The second deck holds `bias`, `rx_term` with the cal switches on, `ctle`, `summe
 | `hold_residual_zero_mv`, `hold_residual_plus_mv`, `hold_residual_minus_mv` | Largest trip-point magnitude at the trims for weight 0, +63 and -63 |
 | `hold_residual_full_mv` | The larger of the last two, held to the specification's 12 mV |
 
-All four slicers decide on the same clock edge, where the lane spreads them over four phases, so each sees the others' kickback at the same instant. `SLICER_HOLD=0` runs the same calibration with the tap unheld, outside CI.
+All four slicers decide on the same clock edge, where the lane spreads them over four phases, so each sees the others' kickback at the same instant. `SLICER_HOLD=0` runs the same calibration with the tap unheld, outside CI. The results at every corner are in the datasheet (`doc/datasheet.md`, Slicer), and this part adds 77 to 125 CPU s a corner to the bench (`signoff/pending`, `bench_slicer_cpu`).
 
 ## Results
 
