@@ -265,8 +265,12 @@ $(for n in sum_p sum_n d db; do echo "Cw_$n $n 0 {0.3f*cscale}"; done)
 DECK
 } > hold.sp
 echo "slicer: calibration of four slicers with the IIR tap held, seed $hold_seed" >&2
-"$meas/hold_cal" --deck hold.sp --table "$table" --seed "$hold_seed" --vdd "$vdd" --period 175e-12 \
-  --read 130e-12 --log hold.log --hold "${SLICER_HOLD:-1}"
+# A failed calibration leaves its own rows without figures, which fails them, and keeps the
+# trim and residual figures above, so that their rows are still judged.
+if ! "$meas/hold_cal" --deck hold.sp --table "$table" --seed "$hold_seed" --vdd "$vdd" --period 175e-12 \
+  --read 130e-12 --log hold.log --hold "${SLICER_HOLD:-1}"; then
+  echo "slicer: calibration with the IIR tap held stopped, so its rows have no figures" >&2
+fi
 
 # CPU of every simulation in this bench
 times > times.txt
