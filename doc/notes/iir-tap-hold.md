@@ -60,6 +60,8 @@ The tap's offset is the same for both signs, as it must be with the filter input
 
 The calibration adds 77 to 125 CPU s a corner to the slicer bench (its own ngspice time 106 to 136 s), over the 60 s aimed at, because each of its 18 trim decisions needs an operating point of its own. That stands in `signoff/pending` as `bench_slicer_cpu`.
 
+The same calibration with the tap unheld (`SLICER_HOLD=0`, `slicer_tt_no_hold.txt`, commit 2d0eb4e) shows the fault on transistors. With d following the even slicer, the summer output at full weight moved by -78.9 mV against weight 0, four trims saturated (`hold_trims_saturated` = 4), and the trip search then stopped, so that run exits 1.
+
 ## Not done
 
-The lane bench was not run with this change. Its deck changed only by the tied-low hold on the instance line, since its codes come from the model and it does not calibrate. No transistor deck yet runs the logic's calibration sequence with `iir_hold` driven, and no run was made with the tap unheld on transistors (`SLICER_HOLD=0`).
+The lane bench was not run with this change. Its deck changed only by the tied-low hold on the instance line, since its codes come from the model and it does not calibrate. No transistor deck yet runs the logic's calibration sequence with `iir_hold` driven by the logic.
