@@ -1,6 +1,6 @@
 * IIR DFE tap
 
-.subckt iir_tap d db w0 w1 w2 w3 w4 w5 sgn t0 t1 t2 t3 hold sum_p sum_n vbn vdd vss params: dvt=0
+.subckt iir_tap d db w0 w1 w2 w3 w4 w5 sgn t0 t1 t2 t3 hold sum_p sum_n vbn vdd vss params: dvt=0 dvs=0
 
 * Invert sign and hold
 Nsgn_n sgnb sgn vss vss nmos_lvt l=20n nfin=1       $ static
@@ -33,16 +33,23 @@ Nmux_nn1 d selx gn vss nmos_lvt l=20n nfin=2
 Nmux_np1 d selxb gn vdd pmos_lvt l=20n nfin=2
 
 * Hold both steering gates high
-* The tail then splits evenly and f_p and f_n sit at their mid level with the common mode
-* they have in operation, so the Gm pair keeps its operating point. The mux keeps its sizes,
-* so d and db see only the pull-up drains, through the switch that is on.
+* The tail then splits evenly and f_p and f_n sit at their mid level, 3 to 6 mV below the
+* static operating mid level and up to 10 mV below the mean under PRBS, so a Gm offset reads
+* up to 0.5 mV high in hold for 10 mV. The mux keeps its sizes, so d and db see only the
+* pull-up drains, through the switch that is on.
 Nhup gp holdb vdd vdd pmos_lvt l=20n nfin=1         $ settles well within calibration's 128 ns
 Nhun gn holdb vdd vdd pmos_lvt l=20n nfin=1
 
+* Short the filter while held
+* With both gates high the steering pair is balanced, and its own offset would split the tail
+* and set the held state at about -5 mV at the summer per 10 mV. The short keeps a 30 mV
+* steering offset to about -1 mV, and both gates stay high to hold the common mode.
+Nhsh f_p holdb f_n vdd pmos_lvt l=20n nfin=8        $ 4 fins left -2.3 mV at tt
+
 * Filter steering stage
 Nftail ft vbn vss vss nmos_lvt l=20n nfin=4         $ 40 uA
-Nfstp f_n gp ft vss nmos_lvt l=20n nfin=4           $ full switch from CMOS d
-Nfstn f_p gn ft vss nmos_lvt l=20n nfin=4
+Nfstp f_n gp ft vss nmos_lvt l=20n nfin=4 delvtrand={-dvs/2}    $ full switch from CMOS d
+Nfstn f_p gn ft vss nmos_lvt l=20n nfin=4 delvtrand={dvs/2}
 Rfp vdd f_p {5k*rscale}                             $ 0.2 V swing a side, Gm gates at 0.5 to 0.7 V
 Rfn vdd f_n {5k*rscale}
 
