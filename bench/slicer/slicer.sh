@@ -169,7 +169,8 @@ echo "slicer: trim search over the seeds" >&2
 echo "mismatch_sigma_mv = 10"
 
 # The four slicers on the summer in calibration, with the IIR tap held
-# Seed cedar has the largest IIR tap offset of the table.
+# Seed cedar has the largest IIR tap offset of the table. The table has no offset for the tap's
+# steering pair, so hold_cal sets a fixed 30 mV (3 sigma of 10 mV) on it and checks the other sign.
 hold_seed=${SLICER_HOLD_SEED:-cedar}
 "$meas/mismatch_params" --table "$table" --seed "$hold_seed" --instances xctle,xsum,xdt,xiir,xse,xso,xsx,xsy \
   > hold.param || { echo "slicer: no offsets for seed $hold_seed" >&2; exit 1; }
@@ -268,7 +269,7 @@ echo "slicer: calibration of four slicers with the IIR tap held, seed $hold_seed
 # A failed calibration leaves its own rows without figures, which fails them, and keeps the
 # trim and residual figures above, so that their rows are still judged.
 if ! "$meas/hold_cal" --deck hold.sp --table "$table" --seed "$hold_seed" --vdd "$vdd" --period 175e-12 \
-  --read 130e-12 --log hold.log --hold "${SLICER_HOLD:-1}"; then
+  --read 130e-12 --log hold.log --hold "${SLICER_HOLD:-1}" --steering "${SLICER_STEERING_MV:-30}"; then
   echo "slicer: calibration with the IIR tap held stopped, so its rows have no figures" >&2
 fi
 

@@ -26,16 +26,17 @@ struct Condition {
 };
 
 // The deck holds the circuit only. Its sources vhold, viw (every IIR weight bit), visgn and vdl
-// (the level of d) set the tap, vt_NAME_0 to vt_NAME_5 carry the trim bits of slicer NAME,
+// (the level of d) set the tap, whose steering pair xiir.nfstp and xiir.nfstn takes its offset
+// through delvtrand, vt_NAME_0 to vt_NAME_5 carry the trim bits of slicer NAME,
 // whose held decision is q_NAME, and each slicer's pair takes its offset through delvtrand.
 // The clock rises once a period from 5 ps on, and every decision is held on q at the read time
 // of its period.
 class Bench {
 public:
     Bench(SpicePipe& spice, std::string deck, double vdd, double period, double read, std::vector<std::string> slicers,
-          std::vector<double> offsets_mv, bool hold)
+          std::vector<double> offsets_mv, bool hold, double steering_mv)
         : spice_(spice), vdd_(vdd), period_(period), read_(read), slicers_(std::move(slicers)),
-          offsets_mv_(std::move(offsets_mv)), hold_(hold)
+          offsets_mv_(std::move(offsets_mv)), hold_(hold), steering_mv_(steering_mv)
     {
         spice_.run("source " + deck);
     }
@@ -51,6 +52,7 @@ public:
                                     const std::vector<double>& inputs_mv);
 
     double summer_mv() const { return summer_mv_; }
+    void set_steering_mv(double steering_mv) { steering_mv_ = steering_mv; }
     int decisions = 0;
     int unsettled = 0;
     int operating_points = 0;
@@ -68,6 +70,7 @@ private:
     std::vector<std::string> slicers_;
     std::vector<double> offsets_mv_;
     bool hold_;
+    double steering_mv_;
     bool d_ = true;
     double summer_mv_ = 0;
     std::string running_;
@@ -80,6 +83,8 @@ std::string Bench::levels(const Condition& condition, const std::vector<int>& tr
     commands << "alter vhold dc=" << (hold_ ? vdd_ : 0.0) << '\n';
     commands << "alter viw dc=" << (condition.weight == 63 ? vdd_ : 0.0) << '\n';
     commands << "alter visgn dc=" << (condition.negative ? vdd_ : 0.0) << '\n';
+    commands << "alter @n.xiir.nfstp[delvtrand]=" << number_text(-steering_mv_ * 1e-3 / 2) << '\n';
+    commands << "alter @n.xiir.nfstn[delvtrand]=" << number_text(steering_mv_ * 1e-3 / 2) << '\n';
     for (std::size_t s = 0; s < slicers_.size(); ++s) {
         int magnitude = std::abs(trims[s]);
         for (int bit = 0; bit < 5; ++bit)
@@ -205,10 +210,11 @@ int main(int argc, char** argv)
 {
     return run_tool(tool, [&] {
         Options options(argc, argv, {"deck", "table", "seed", "slicers", "vdd", "resolution", "period", "read", "hold",
-                                     "log", "ngspice"});
+                                     "steering", "log", "ngspice"});
         const double vdd = options.number("vdd");
         const double resolution = options.number("resolution", 0.5);
         const bool hold = options.integer("hold", 1) != 0;
+        const double steering_mv = options.number("steering", 0.0);
         const std::vector<std::string> slicers = split(options.text("slicers", "xse,xso,xsx,xsy"));
         if (std::set<std::string>(slicers.begin(), slicers.end()).size() != slicers.size())
             throw Error("a slicer is named twice in --slicers");
@@ -221,8 +227,9 @@ int main(int argc, char** argv)
 
         SpicePipe spice(options.text("ngspice", "ngspice"), options.text("log"));
         Bench bench(spice, options.text("deck"), vdd, options.number("period", 175e-12), options.number("read", 130e-12),
-                    slicers, offsets, hold);
-        progress(tool, std::string("seed ") + seed.name + ", IIR hold " + (hold ? "high" : "low"));
+                    slicers, offsets, hold, steering_mv);
+        progress(tool, std::string("seed ") + seed.name + ", IIR hold " + (hold ? "high" : "low") +
+                           ", steering offset " + number_text(steering_mv) + " mV");
 
         // Calibrate at weight 0, then at full weight of each sign, as the logic does
         const std::vector<Condition> conditions{{"0", 0, false}, {"+63", 63, false}, {"-63", 63, true}};
@@ -313,6 +320,32 @@ int main(int argc, char** argv)
                      std::max(std::fabs(at_full_trims[0][plus_worst]), std::fabs(at_full_trims[1][minus_worst])));
         progress(tool, "worst residual at full weight: " + slicers[plus_worst] + " at +63, " + slicers[minus_worst] +
                            " at -63");
+        // Tap's held offset at no and the opposite steering offset, from operating points only
+        // The trims follow the held output, so its change with the steering offset is the error
+        // that calibration would carry into operation.
+        double steering_error = 0;
+        if (steering_mv != 0) {
+            for (double other : {0.0, -steering_mv}) {
+                bench.set_steering_mv(other);
+                std::vector<double> held;
+                for (const Condition& condition : conditions) {
+                    bench.decide(condition, passes[0].trims);
+                    held.push_back(bench.summer_mv());
+                }
+                for (std::size_t c = 1; c < conditions.size(); ++c)
+                    steering_error = std::max(steering_error, std::fabs((summer_mv[c] - summer_mv[0]) - (held[c] - held[0])));
+                progress(tool, "steering offset " + number_text(other) + " mV: tap offset " + number_text(held[1] - held[0]) +
+                                   " and " + number_text(held[2] - held[0]) + " mV");
+                if (other == 0) {
+                    print_figure("hold_tap_offset_no_steering_mv", held[1] - held[0]);
+                } else {
+                    print_figure("hold_tap_offset_opposite_steering_plus_mv", held[1] - held[0]);
+                    print_figure("hold_tap_offset_opposite_steering_minus_mv", held[2] - held[0]);
+                }
+            }
+        }
+        print_figure("hold_steering_mv", steering_mv);
+        print_figure("hold_steering_error_mv", steering_error);
         print_figure("hold_decisions", bench.decisions);
         print_figure("hold_operating_points", bench.operating_points);
         print_figure("hold_operating_points_from_reset", bench.retries);

@@ -173,7 +173,7 @@ It runs on the system Python with Debian's `python3-matplotlib` and `python3-pil
 | `mismatch_table` | none; writes `bench/mismatch/offsets.txt` |
 | `mismatch_params` | none; prints the `.param` lines of one seed |
 | `slicer_trim` | `trim_positive_mv`, `trim_negative_mv`, `trim_lsb_mv`, `trip_code0_mv`, `trip_per_dvt`, `residual_offset_mv`, `worst_seed` and their parts |
-| `hold_cal` | `hold_trims_saturated`, `hold_tap_offset_plus_mv`, `hold_tap_offset_minus_mv`, `hold_trip_shift_error_mv`, `hold_residual_full_mv` and their parts |
+| `hold_cal` | `hold_trims_saturated`, `hold_tap_offset_plus_mv`, `hold_tap_offset_minus_mv`, `hold_trip_shift_error_mv`, `hold_residual_full_mv`, `hold_steering_error_mv` and their parts |
 
 The table and its reader are described in `bench/mismatch/README.md`.
 
@@ -205,6 +205,7 @@ A bisection that ends on an edge of its window tests that edge, and moves the wi
 | `--slicers` | `xse,xso,xsx,xsy` | Slicer instances, which are also columns of the table; d follows the first |
 | `--vdd` | required | Supply in V |
 | `--hold` | 1 | 0 leaves the IIR tap unheld |
+| `--steering` | 0 | Offset in mV of the IIR tap's steering pair (`xiir.nfstp`, `xiir.nfstn`) through the calibration. When it is not 0, the held operating points are solved again at 0 and at the opposite offset, and `hold_steering_error_mv` is the largest change of the tap's held offset |
 | `--period`, `--read` | 175 ps, 130 ps | Clock period of the deck and the time in each period at which `q` is read |
 | `--resolution` | 0.5 | Width in mV below which a trip-point search stops |
 | `--log` | required | Everything that ngspice printed |
