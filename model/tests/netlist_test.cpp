@@ -44,6 +44,43 @@ TEST_CASE("the hold is off when either port list lacks it")
     CHECK(iir_hold_in_netlist({cases("netlist_lane_no_hold.sp"), analog("iir_tap.sp")}) == false);
 }
 
+TEST_CASE("the hold is off when rx_lane's tap does not take iir_hold on its hold port")
+{
+    CHECK(iir_hold_in_netlist({cases("netlist_hold_tied.sp")}) == false);
+}
+
+TEST_CASE("inline comments are not ports")
+{
+    using Ports = std::vector<std::string>;
+    CHECK(subckt_ports({cases("netlist_comments.sp")}, "iir_tap") ==
+          Ports{"d", "db", "sgn", "sum_p", "sum_n", "vdd", "vss"});
+    CHECK(subckt_ports({cases("netlist_comments.sp")}, "rx_lane") == Ports{"pad_p", "pad_n", "vdd", "vss"});
+    CHECK(iir_hold_in_netlist({cases("netlist_comments.sp")}) == false);
+}
+
+TEST_CASE("a card goes on across comment and blank lines")
+{
+    using Ports = std::vector<std::string>;
+    CHECK(subckt_ports({cases("netlist_continued.sp")}, "iir_tap") ==
+          Ports{"d", "db", "sgn", "hold", "sum_p", "sum_n", "vdd", "vss"});
+    CHECK(subckt_ports({cases("netlist_continued.sp")}, "rx_lane") ==
+          Ports{"pad_p", "pad_n", "cal", "iir_hold", "vdd", "vss"});
+    CHECK(iir_hold_in_netlist({cases("netlist_continued.sp")}));
+}
+
+TEST_CASE("a cell defined in two files names both")
+{
+    try {
+        subckt_ports({cases("netlist_tap.sp"), analog("iir_tap.sp")}, "iir_tap");
+        FAIL("no error for a cell defined twice");
+    } catch (const Error& error) {
+        std::string message = error.what();
+        CHECK(message.find("netlist_tap.sp") != std::string::npos);
+        CHECK(message.find("netlist_tap.sp and again in") != std::string::npos);
+        CHECK(message.find(analog("iir_tap.sp")) != std::string::npos);
+    }
+}
+
 TEST_CASE("a missing file, cell or path and a cell defined twice fail")
 {
     CHECK_THROWS_AS(subckt_ports({cases("no_such_netlist.sp")}, "iir_tap"), Error);
