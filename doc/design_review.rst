@@ -102,7 +102,7 @@ Second review
      - Calibration runs with the IIR weight at zero, so the IIR Gm pair's offset appears only once adaptation raises the weight, about 18 mV at the slicers for a 30 mV pair offset.
      - Blocks offset residual in run
      - Trim each slicer at zero and at full IIR weight of each sign with the IIR filter input held, and interpolate the trim from the weight in use.
-     - ``offset_cal`` trims at IIR weights 0, +63 and -63 with ``iir_hold_o`` high and interpolates, and ``tb_offset_cal`` holds the residual within 3.5 mV. The IIR filter's hold is in ``iir_tap`` (V5), and the slicer bench calibrates the four slicers on the summer with the tap held (rows ``iir_hold_trims``, ``iir_hold_residual`` and ``iir_hold_trip_shift``).
+     - ``offset_cal`` trims at IIR weights 0, +63 and -63 with ``iir_hold_o`` high and interpolates, and ``tb_offset_cal`` holds the residual within 3.5 mV. The IIR filter's hold is in ``iir_tap`` (V5), and the slicer bench calibrates the four slicers on the summer with the tap held and a 30 mV steering-pair offset on it (rows ``iir_hold_trims``, ``iir_hold_residual``, ``iir_hold_trip_shift`` and ``iir_hold_steering``). No bench yet compares the held trims with running data at full weight.
    * - S3
      - Tau at a fixed share, then the share at that tau, can stop at a tau that over-compensates and leave about 30 mVppd of eye unused.
      - Degrades eye height
@@ -346,8 +346,8 @@ The lane, its logic and its model were read and partly rerun once all four corne
    * - V5
      - ``offset_cal`` trims at IIR weight 63 of each sign with ``iir_hold_o`` high, but ``iir_tap`` had no hold port and only the model honoured the hold. On transistors the pass at -63 is positive feedback of about 75 mV, beyond the trim range of plus or minus 62 mV, and on the model with its hold switched off every trim saturated and the lane never locked.
      - Blocks every transistor bring-up
-     - ``iir_tap`` has a port ``hold`` that turns both mux selects off and pulls both steering gates high, so the filter sits balanced at the common mode it has in operation, and ``rx_lane`` brings it out as ``iir_hold``. The model honours the hold only where the port lists of ``iir_tap`` and ``rx_lane`` carry it, read at run time (``doc/notes/iir-tap-hold.md``).
-     - The slicer bench calibrates the four slicers on the summer in calibration with the tap held, at every corner (rows ``iir_hold_trims``, ``iir_hold_residual`` and ``iir_hold_trip_shift``, ``doc/runs/slicer_CORNER.txt``). The closed-loop bench runs calibration on a copy of the netlist without the port, where the model's hold is off and a trim saturates (``doc/runs/logic_tt.txt``).
+     - ``iir_tap`` has a port ``hold`` that turns both mux selects off, pulls both steering gates high and shorts the filter with an 8-fin PMOS, so the filter sits balanced a few mV below its operating common mode whatever the steering pair's offset, and ``rx_lane`` brings it out as ``iir_hold``. The model honours the hold only where ``iir_tap`` has the port and ``rx_lane`` wires ``iir_hold`` to it, read at run time (``doc/notes/iir-tap-hold.md``, ``doc/notes/iir-hold-model-only.md``).
+     - The slicer bench calibrates the four slicers on the summer in calibration with the tap held and a 30 mV steering-pair offset, at every corner (rows ``iir_hold_trims``, ``iir_hold_residual``, ``iir_hold_trip_shift`` and ``iir_hold_steering``, ``doc/runs/slicer_CORNER.txt``). The model's unit cases check the wiring of the hold (``model/tests/netlist_test.cpp``). The closed-loop bench runs calibration on a copy of the netlist without the port, where the model's hold is off and a trim saturates (``doc/runs/logic_tt.txt``).
    * - V10
      - CI took 13 814 CPU s, and a clean clone pinned to two cores took 6 650 s of the 120-minute limit before the clock bench, the error-slicer sweep and the flow were added.
      - Blocks landing on a two-core machine

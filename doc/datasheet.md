@@ -79,7 +79,7 @@ The corners are tt (0.700 V, 25 C), ss_hot (0.665 V, 125 C), ss_cold (0.665 V, -
 | `en_o` | out | 1 | ref | 0 | VCO run and release of the state-holding cells |
 | `chg_o` | out | 1 | ref | 0 | Fast charge of the pads, high in the bias state |
 | `cal_o` | out | 1 | ref | 0 | Calibration short, high during offset calibration |
-| `iir_hold_o` | out | 1 | ref | 0 | Holds the IIR filter input during offset calibration. The analog lane has no port for it yet |
+| `iir_hold_o` | out | 1 | ref | 0 | Holds the IIR filter input during offset calibration. It drives the lane's `iir_hold` |
 | `gear_o` | out | 1 | rec | 1 | Charge-pump gear, 1 acquisition and 0 tracking |
 | `band_o` | out | 5 | ref | 16 | VCO band |
 | `fine_o` | out | 8 | rec | 128 | Fine DAC code |
@@ -409,7 +409,7 @@ At ss_hot the re-sized design was also run at 1 and 3 times 0.15 fF. The margin 
 
 - The logic has not been through the implementation flow, so its clock period, derate, setup and hold slack and routing violations are not measured, and the flow bench is not built.
 - No block is drawn, so the layout fault and every extracted figure wait for a layout.
-- `iir_tap` has no analog hold input for `iir_hold_o`, and no slicer bench runs with an IIR tap, so calibration at full IIR weight has not been checked on the schematic.
+- No transistor bench compares a slicer's trip point after the held calibration with the one under running data at full IIR weight, so the Gm offset that the hold reads (about 0.5 mV high for a 10 mV pair offset) is checked only against static operating points.
 - The bench of both data slicers, `dfe_sel`, the taps and the summer at ss_cold on PRBS7, split by d[n-2], is not built.
 - No row compares the search's chosen share and time constant with the best setting on the model.
 - The VCO drift row covers only the position in the band where 4 GHz falls at each corner. At ss_cold that position leaves only 1.7 fine codes after heating (schematic, `doc/runs/vco_ss_cold.txt`, f4c5676), and no bench prints the room at the worst position in the band yet.

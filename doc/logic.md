@@ -39,7 +39,7 @@ The ports are those agreed for `rx_ctrl` and are unchanged. Every code output is
 | en_o | out | 1 | ref | 0 | VCO run and release of the state-holding cells |
 | chg_o | out | 1 | ref | 0 | rx_term fast charge, high in the bias state |
 | cal_o | out | 1 | ref | 0 | Calibration short, high during offset calibration |
-| iir_hold_o | out | 1 | ref | 0 | Holds the IIR filter input during offset calibration (no analog port yet) |
+| iir_hold_o | out | 1 | ref | 0 | Holds the IIR filter input during offset calibration, through the lane's `iir_hold` and the `hold` port of `iir_tap` |
 | gear_o | out | 1 | rec | 1 | CP acquisition gear (1) or tracking gear (0). Tracking while the CDR is not enabled |
 | band_o | out | 5 | ref | 16 | VCO band |
 | fine_o | out | 8 | rec | 128 | Fine DAC code |

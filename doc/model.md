@@ -188,7 +188,7 @@ After every evaluation the codes are decoded from the ports (sign and magnitude 
 | `en_o` | Low stops the VCO, so only the reference clock runs |
 | `chg_o` | The pad common mode starts at 0 V at supply-good and settles towards `vcm` (0.5 V) with a time constant of 4 us while `chg_o` is high and 210 us while it is low. The front end's gain is 1 while the common mode is within 20 mV of `vcm`, 0 beyond 60 mV, and linear between. The 4 us follows from the fast-charge path settling within 5 mV in 18 us at tt (`doc/notes/rx_term-charge-through-termination.md`), and the 210 us is the coupling network's own |
 | `cal_o` | The front end is cut from the summer, because `rx_term` isolates the CTLE gates from the pads and ties them to `vcm`. The slicers then see the resting summer voltage, the taps and their own trip points |
-| `iir_hold_o` | `iir_hold_o` has no analog port yet. The model holds the IIR filter input at its mid level (zero differential) from the next `ck0` edge while it is high, so the IIR tap adds no signal at any weight, which is what calibration at IIR weights of +63 and -63 expects. The IIR pair's own offset is not modelled |
+| `iir_hold_o` | Honoured only when the netlist given with `--netlist` has the hold: `iir_tap` has a port `hold`, `rx_lane` a port `iir_hold`, and `rx_lane`'s instance of `iir_tap` takes `iir_hold` at the position of `hold`. The model then holds the IIR filter input at its mid level (zero differential) from the next `ck0` edge while it is high, so the IIR tap adds no signal at any weight, which is what calibration at IIR weights of +63 and -63 expects. Otherwise the tap keeps running in calibration, as the transistors would. The IIR pair's own offset is not modelled |
 | `gear_o` | Charge-pump gear |
 
 A run can also stop the far end (the host that stops sending, after which the source sends zero differential), offset the data rate in ppm, and ramp the ring's frequency away from its table (a drift), each from a set time.
