@@ -321,28 +321,30 @@ int main(int argc, char** argv)
         progress(tool, "worst residual at full weight: " + slicers[plus_worst] + " at +63, " + slicers[minus_worst] +
                            " at -63");
         // Tap's held offset at no and the opposite steering offset, from operating points only
-        // The trims follow the held output, so its change with the steering offset is the error
-        // that calibration would carry into operation.
+        // The trims follow the held output, so its change from that with no steering offset is
+        // the error that calibration would carry into operation.
         double steering_error = 0;
         if (steering_mv != 0) {
+            std::vector<std::vector<double>> held{summer_mv};
             for (double other : {0.0, -steering_mv}) {
                 bench.set_steering_mv(other);
-                std::vector<double> held;
+                std::vector<double> outputs;
                 for (const Condition& condition : conditions) {
                     bench.decide(condition, passes[0].trims);
-                    held.push_back(bench.summer_mv());
+                    outputs.push_back(bench.summer_mv());
                 }
-                for (std::size_t c = 1; c < conditions.size(); ++c)
-                    steering_error = std::max(steering_error, std::fabs((summer_mv[c] - summer_mv[0]) - (held[c] - held[0])));
-                progress(tool, "steering offset " + number_text(other) + " mV: tap offset " + number_text(held[1] - held[0]) +
-                                   " and " + number_text(held[2] - held[0]) + " mV");
-                if (other == 0) {
-                    print_figure("hold_tap_offset_no_steering_mv", held[1] - held[0]);
-                } else {
-                    print_figure("hold_tap_offset_opposite_steering_plus_mv", held[1] - held[0]);
-                    print_figure("hold_tap_offset_opposite_steering_minus_mv", held[2] - held[0]);
-                }
+                progress(tool, "steering offset " + number_text(other) + " mV: tap offset " +
+                                   number_text(outputs[1] - outputs[0]) + " and " + number_text(outputs[2] - outputs[0]) + " mV");
+                held.push_back(outputs);
             }
+            const std::vector<double>& none = held[1];
+            for (std::size_t signed_offset : {0, 2})
+                for (std::size_t c = 1; c < conditions.size(); ++c)
+                    steering_error = std::max(steering_error, std::fabs((held[signed_offset][c] - held[signed_offset][0]) -
+                                                                        (none[c] - none[0])));
+            print_figure("hold_tap_offset_no_steering_mv", none[1] - none[0]);
+            print_figure("hold_tap_offset_opposite_steering_plus_mv", held[2][1] - held[2][0]);
+            print_figure("hold_tap_offset_opposite_steering_minus_mv", held[2][2] - held[2][0]);
         }
         print_figure("hold_steering_mv", steering_mv);
         print_figure("hold_steering_error_mv", steering_error);

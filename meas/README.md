@@ -205,7 +205,7 @@ A bisection that ends on an edge of its window tests that edge, and moves the wi
 | `--slicers` | `xse,xso,xsx,xsy` | Slicer instances, which are also columns of the table; d follows the first |
 | `--vdd` | required | Supply in V |
 | `--hold` | 1 | 0 leaves the IIR tap unheld |
-| `--steering` | 0 | Offset in mV of the IIR tap's steering pair (`xiir.nfstp`, `xiir.nfstn`) through the calibration. When it is not 0, the held operating points are solved again at 0 and at the opposite offset, and `hold_steering_error_mv` is the largest change of the tap's held offset |
+| `--steering` | 0 | Offset in mV of the IIR tap's steering pair (`xiir.nfstp`, `xiir.nfstn`) through the calibration. When it is not 0, the held operating points are solved again at 0 and at the opposite offset, and `hold_steering_error_mv` is the largest change of the tap's held offset from that at 0 |
 | `--period`, `--read` | 175 ps, 130 ps | Clock period of the deck and the time in each period at which `q` is read |
 | `--resolution` | 0.5 | Width in mV below which a trip-point search stops |
 | `--log` | required | Everything that ngspice printed |

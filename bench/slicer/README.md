@@ -27,6 +27,8 @@ The second deck holds `bias`, `rx_term` with the cal switches on, `ctle`, `summe
 
 `build/meas/hold_cal` (`meas/README.md`) runs `offset_cal`'s three passes on all four slicers at once, at IIR weight 0, +63 and -63, trying each bit of the search code from the top and keeping it while the slicer decides a one. It then bisects every slicer's trip point, at the weight-0 trims under all three weights and at the trims that `offset_cal` interpolates for full weight of each sign.
 
+The tap's steering pair (`Nfstp`, `Nfstn`) switches fully in operation, but in hold it is balanced, so its offset could set the held state that the full-weight trims take. The mismatch table has no column for that pair, so the bench applies a fixed worst case instead: a steering offset of +30 mV, 3 sigma of the specification's 10 mV, through all three passes. After the trip points, the held operating points are solved again with no steering offset and with -30 mV. These six operating points add about 3% to the calibration's ngspice time. `SLICER_STEERING_MV` sets another offset.
+
 | Figure | Meaning |
 |---|---|
 | `hold_trims_saturated` | Trims on a rail over the 12 of the three passes |
@@ -34,6 +36,7 @@ The second deck holds `bias`, `rx_term` with the cal switches on, `ctle`, `summe
 | `hold_trip_shift_error_mv` | Largest difference between a slicer's trip-point shift from weight 0 to full weight at fixed trims and the tap's own offset |
 | `hold_residual_zero_mv`, `hold_residual_plus_mv`, `hold_residual_minus_mv` | Largest trip-point magnitude at the trims for weight 0, +63 and -63 |
 | `hold_residual_full_mv` | The larger of the last two, held to the specification's 12 mV |
+| `hold_steering_error_mv` | Largest change of the tap's held offset at either full weight, at +30 or -30 mV of steering offset against none |
 
 All four slicers decide on the same clock edge, where the lane spreads them over four phases, so each sees the others' kickback at the same instant. `SLICER_HOLD=0` runs the same calibration with the tap unheld, outside CI. The results at every corner are in the datasheet (`doc/datasheet.md`, Slicer), and this part adds 77 to 125 CPU s a corner to the bench (`signoff/pending`, `bench_slicer_cpu`).
 
