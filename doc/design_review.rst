@@ -102,7 +102,7 @@ Second review
      - Calibration runs with the IIR weight at zero, so the IIR Gm pair's offset appears only once adaptation raises the weight, about 18 mV at the slicers for a 30 mV pair offset.
      - Blocks offset residual in run
      - Trim each slicer at zero and at full IIR weight of each sign with the IIR filter input held, and interpolate the trim from the weight in use.
-     - ``offset_cal`` trims at IIR weights 0, +63 and -63 with ``iir_hold_o`` high and interpolates, and ``tb_offset_cal`` holds the residual within 3.5 mV. The analog hold port of the IIR filter and a slicer bench with an IIR tap are not built yet (pending ``review_s2_iir_offset``).
+     - ``offset_cal`` trims at IIR weights 0, +63 and -63 with ``iir_hold_o`` high and interpolates, and ``tb_offset_cal`` holds the residual within 3.5 mV. The IIR filter's hold is in ``iir_tap`` (V5), and the slicer bench calibrates the four slicers on the summer with the tap held and a 30 mV steering-pair offset on it (rows ``iir_hold_trims``, ``iir_hold_residual``, ``iir_hold_trip_shift`` and ``iir_hold_steering``). No bench yet compares the held trims with running data at full weight.
    * - S3
      - Tau at a fixed share, then the share at that tau, can stop at a tau that over-compensates and leave about 30 mVppd of eye unused.
      - Degrades eye height
@@ -322,7 +322,7 @@ These findings came from doubling the wire load on the summer and DT feedback ne
 Review of the lane at every corner
 ----------------------------------
 
-The lane, its logic and its model were read and partly rerun once all four corners had run with the doubled wire loads. Each finding was shown with a short deck, a closed-loop run on the model or arithmetic on the committed records. Rows V1, V2, V4 and V10 to V13 are fixed here, and V3 in the error slicer's own range. The zero-trip calibration of V3 and rows V5 to V9 and V14 concern calibration, the lock flag, the lock time, the model's parameters and the flow, and stay open until those parts are built. Figures are from the schematic.
+The lane, its logic and its model were read and partly rerun once all four corners had run with the doubled wire loads. Each finding was shown with a short deck, a closed-loop run on the model or arithmetic on the committed records. Rows V1 to V5, V9 to V14 are fixed here. Rows V6 to V8 concern the lock flag, the lock time and the flow, and stay open until those parts are built. Figures are from the schematic unless a row says model.
 
 .. list-table::
    :header-rows: 1
@@ -353,6 +353,11 @@ The lane, its logic and its model were read and partly rerun once all four corne
      - Degrades the monitor's and the search's edge by up to 1.5 codes
      - Ladders of 115k and 230k with a pull-up and a common-mode feed give each gate about 36 kOhm.
      - The err_slicer bench in CI at every corner, stepping the code 0, 32, 16 with ``ck_err`` at 1 GHz (row ``err_thr_settle``, at most 8 ns; 2.19 to 4.45 ns to half an LSB, ``doc/runs/err_slicer_CORNER.txt``).
+   * - V5
+     - ``offset_cal`` trims at IIR weight 63 of each sign with ``iir_hold_o`` high, but ``iir_tap`` had no hold port and only the model honoured the hold. On transistors the pass at -63 is positive feedback of about 75 mV, beyond the trim range of plus or minus 62 mV, and on the model with its hold switched off every trim saturated and the lane never locked.
+     - Blocks every transistor bring-up
+     - ``iir_tap`` has a port ``hold`` that turns both mux selects off, pulls both steering gates high and shorts the filter with an 8-fin PMOS, so the filter sits balanced a few mV below its operating common mode whatever the steering pair's offset, and ``rx_lane`` brings it out as ``iir_hold``. The model honours the hold only where ``iir_tap`` has the port and ``rx_lane`` wires ``iir_hold`` to it, read at run time (``doc/notes/iir-tap-hold.md``, ``doc/notes/iir-hold-model-only.md``).
+     - The slicer bench calibrates the four slicers on the summer in calibration with the tap held and a 30 mV steering-pair offset, at every corner (rows ``iir_hold_trims``, ``iir_hold_residual``, ``iir_hold_trip_shift`` and ``iir_hold_steering``, ``doc/runs/slicer_CORNER.txt``). The model's unit cases check the wiring of the hold (``model/tests/netlist_test.cpp``). The closed-loop bench runs calibration on a copy of the netlist without the port, where the model's hold is off and a trim saturates (``doc/runs/logic_tt.txt``).
    * - V10
      - CI took 13 814 CPU s, and a clean clone pinned to two cores took 6 650 s of the 120-minute limit before the clock bench, the error-slicer sweep and the flow were added.
      - Blocks landing on a two-core machine

@@ -174,6 +174,7 @@ It runs on the system Python with Debian's `python3-matplotlib` and `python3-pil
 | `mismatch_table` | none; writes `bench/mismatch/offsets.txt` |
 | `mismatch_params` | none; prints the `.param` lines of one seed |
 | `slicer_trim` | `trim_positive_mv`, `trim_negative_mv`, `trim_lsb_mv`, `trip_code0_mv`, `trip_per_dvt`, `residual_offset_mv`, `worst_seed` and their parts |
+| `hold_cal` | `hold_trims_saturated`, `hold_tap_offset_plus_mv`, `hold_tap_offset_minus_mv`, `hold_trip_shift_error_mv`, `hold_residual_full_mv`, `hold_steering_error_mv` and their parts |
 
 The table and its reader are described in `bench/mismatch/README.md`.
 
@@ -216,3 +217,21 @@ A bisection that ends on an edge of its window tests that edge, and moves the wi
 | `--settle-steps`, `--settle-end` | none, end of the table | Code steps and the end of the last window |
 | `--table-out` | none | Gate difference and threshold of every code |
 | `--step-out` | none | Step, code 0 and both full scales as `name = value` lines |
+
+## Held-tap calibration
+
+`hold_cal` calibrates several slicers on one summer at once, as `offset_cal` does it, with the IIR tap held or not. The deck holds the circuit only. Its sources `vhold`, `viw` (every IIR weight bit), `visgn` and `vdl` (the level of d) set the tap, `vt_NAME_0` to `vt_NAME_5` carry the trim bits of slicer instance `NAME`, whose held decision is `q_NAME`, and `sum_p` and `sum_n` are the summer outputs. The clock must rise at 5 ps in every period, and each decision must be held on `q_NAME` at the read time.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--deck` | required | ngspice deck with the circuit |
+| `--table`, `--seed` | required | Mismatch table and the seed whose slicer offsets the tool applies |
+| `--slicers` | `xse,xso,xsx,xsy` | Slicer instances, which are also columns of the table; d follows the first |
+| `--vdd` | required | Supply in V |
+| `--hold` | 1 | 0 leaves the IIR tap unheld |
+| `--steering` | 0 | Offset in mV of the IIR tap's steering pair (`xiir.nfstp`, `xiir.nfstn`) through the calibration. When it is not 0, the held operating points are solved again at 0 and at the opposite offset, and `hold_steering_error_mv` is the largest change of the tap's held offset from that at 0 |
+| `--period`, `--read` | 175 ps, 130 ps | Clock period of the deck and the time in each period at which `q` is read |
+| `--resolution` | 0.5 | Width in mV below which a trip-point search stops |
+| `--log` | required | Everything that ngspice printed |
+
+There are three passes, at IIR weight 0, +63 and -63. Each tries every bit of a 6-bit search code from the top and keeps it while the slicer still decides a one at zero input, which leaves the largest trim whose trip point is below zero. Each of those decisions is one transient from its own operating point, because the trim ladders settle over nanoseconds. A search code of 0 or 63 counts in `hold_trims_saturated`. The summer output of each pass's operating point gives the tap's own offset at full weight (`hold_tap_offset_plus_mv`, `hold_tap_offset_minus_mv`) against weight 0. The trip points of all slicers are then bisected together in one running transient, one clock period a decision, with the extra input of each applied as the opposite offset (`delvtrand`) of its own input pair. They are measured at the weight-0 trims under all three weights, and at the trims that the logic interpolates for full weight of each sign. `hold_trip_shift_error_mv` is the largest difference between a trip point's shift from weight 0 to full weight at fixed trims and the tap's own offset, and `hold_residual_full_mv` the largest trip-point magnitude at the interpolated full-weight trims. A window is never moved, and a trip point outside its window of plus or minus 2 mV stops the tool, since decisions within a fraction of a millivolt of a trip point need not repeat. The table of every slicer's offset, trims and trip points goes to the standard output.
