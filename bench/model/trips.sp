@@ -37,6 +37,9 @@ Vit1 it1 0 0
 Vit2 it2 0 0
 Vit3 it3 0 0
 
+* IIR tap running, as in the lane after calibration
+Viir_hold iir_hold 0 0
+
 * trims and threshold, set by the control block before each transient
 Vet0 et0 0 0
 Vet1 et1 0 0
