@@ -27,7 +27,7 @@ The second deck holds `bias`, `rx_term` with the cal switches on, `ctle`, `summe
 
 `build/meas/hold_cal` (`meas/README.md`) runs `offset_cal`'s three passes on all four slicers at once, at IIR weight 0, +63 and -63, trying each bit of the search code from the top and keeping it while the slicer decides a one. It then bisects every slicer's trip point, at the weight-0 trims under all three weights and at the trims that `offset_cal` interpolates for full weight of each sign.
 
-The tap's steering pair (`Nfstp`, `Nfstn`) switches fully in operation, but in hold it is balanced, so its offset could set the held state that the full-weight trims take. The mismatch table has no column for that pair, so the bench applies a fixed worst case instead: a steering offset of +30 mV, 3 sigma of the specification's 10 mV, through all three passes. After the trip points, the held operating points are solved again with no steering offset and with -30 mV. These six operating points add about 3% to the calibration's ngspice time. `SLICER_STEERING_MV` sets another offset.
+The tap's steering pair (`Nfstp`, `Nfstn`) switches fully in operation, but in hold it is balanced, so its offset could set the held state that the full-weight trims take. The mismatch table has no column for that pair, so the bench applies a fixed worst case instead: a steering offset of +30 mV, 3 sigma of the specification's 10 mV, through all three passes. After the trip points, the held operating points are solved again with no steering offset and with -30 mV. These six operating points raise the calibration's 23 operating points to 29, and its ngspice time rose from 106 to 138 s at tt and from 127 to 134 s at ss_hot on a loaded machine. `SLICER_STEERING_MV` sets another offset.
 
 | Figure | Meaning |
 |---|---|
@@ -38,7 +38,7 @@ The tap's steering pair (`Nfstp`, `Nfstn`) switches fully in operation, but in h
 | `hold_residual_full_mv` | The larger of the last two, held to the specification's 12 mV |
 | `hold_steering_error_mv` | Largest change of the tap's held offset at either full weight, at +30 or -30 mV of steering offset against none |
 
-All four slicers decide on the same clock edge, where the lane spreads them over four phases, so each sees the others' kickback at the same instant. `SLICER_HOLD=0` runs the same calibration with the tap unheld, outside CI. The results at every corner are in the datasheet (`doc/datasheet.md`, Slicer), and this part adds 77 to 125 CPU s a corner to the bench (`signoff/pending`, `bench_slicer_cpu`).
+All four slicers decide on the same clock edge, where the lane spreads them over four phases, so each sees the others' kickback at the same instant. `SLICER_HOLD=0` runs the same calibration with the tap unheld, outside CI. The results at every corner are in the datasheet (`doc/datasheet.md`, Slicer), and this part takes 134 to 148 s of ngspice time a corner (`signoff/pending`, `bench_slicer_cpu`).
 
 ## Results
 
