@@ -257,22 +257,22 @@ The slicer bench measures the trim range of the data slicer without mismatch, an
 | Corner | Trim range, positive (mV, schematic) | Trim range, negative (mV, schematic) | Trim step (mV, schematic) | Residual offset, worst of 16 seeds (mV, schematic) | Worst seed | Seeds with a saturated trim | Unsettled decisions | Record |
 |---|---|---|---|---|---|---|---|---|
 | Limit | 40 or more | 40 or more | | 12 or less | | | | |
-| tt | 62.53 | 62.28 | 2.013 | 2.125 | 16 (yew) | 0 | 0 of 255 | `doc/runs/slicer_tt.txt`, c6f6dba |
-| ss_hot | 58.41 | 58.16 | 1.880 | 2.125 | 8 (maple) | 0 | 3 of 186 | `doc/runs/slicer_ss_hot.txt`, c3238e9 |
-| ss_cold | 58.41 | 58.16 | 1.880 | 2.219 | 8 (maple) | 0 | 0 of 255 | `doc/runs/slicer_ss_cold.txt`, c6f6dba |
-| ff_cold | 64.59 | 64.34 | 2.086 | 2.375 | 15 (willow) | 0 | 0 of 255 | `doc/runs/slicer_ff_cold.txt`, c3238e9 |
+| tt | 62.53 | 62.28 | 2.013 | 2.125 | 16 (yew) | 0 | 0 of 255 | `doc/runs/slicer_tt.txt`, 76add02 |
+| ss_hot | 58.41 | 58.16 | 1.880 | 2.125 | 8 (maple) | 0 | 3 of 186 | `doc/runs/slicer_ss_hot.txt`, 76add02 |
+| ss_cold | 58.41 | 58.16 | 1.880 | 2.219 | 8 (maple) | 0 | 0 of 255 | `doc/runs/slicer_ss_cold.txt`, 76add02 |
+| ff_cold | 64.59 | 64.34 | 2.086 | 2.375 | 15 (willow) | 0 | 0 of 255 | `doc/runs/slicer_ff_cold.txt`, 76add02 |
 
 The worst seed is given by its number in the mismatch table (`bench/mismatch/offsets.txt`) and its name. The trim step is taken at the calibration common mode. At ss_hot the two common modes lie within 1 mV, so only the calibration common mode was measured there.
 
-The same bench calibrates the four data and edge slicers on the summer in calibration, with the IIR tap held, as offset calibration does it at IIR weight 0 and 63 of each sign, with the input-pair offsets of seed 3 (cedar) on the CTLE, summer, both taps and the slicers. The tap's own offset is the summer output at full weight less that at weight 0, from the operating points of the passes. The trip-point shift is that of each slicer from weight 0 to full weight at its weight-0 trim, less the tap's own offset, and the search resolves trip points to 0.5 mV.
+The same bench calibrates the four data and edge slicers on the summer in calibration, with the IIR tap held, as offset calibration does it at IIR weight 0 and 63 of each sign, with the input-pair offsets of seed 3 (cedar) on the CTLE, summer, both taps and the slicers, and a fixed 30 mV offset on the IIR tap's steering pair, for which the table has no column. The tap's own offset is the summer output at full weight less that at weight 0, from the operating points of the passes. The steering error is the largest change of that held offset when the steering offset goes from 0 to +30 or -30 mV. The trip-point shift is that of each slicer from weight 0 to full weight at its weight-0 trim, less the tap's own offset, and the search resolves trip points to 0.5 mV.
 
-| Corner | Saturated trims of 12 | IIR tap's own offset at +63 and -63 (mV, schematic) | Trip-point shift less the tap's offset, worst (mV, schematic) | Residual offset at the full-weight trims, worst of four slicers (mV, schematic) | Record |
-|---|---|---|---|---|---|
-| Limit | 0 (project) | | 1 or less (project) | 12 or less (project) | |
-| tt | 0 | 5.92, 5.92 | 0.25 | 2.25 | `doc/runs/slicer_tt.txt`, c6f6dba |
-| ss_hot | 0 | 5.59, 5.59 | 0.25 | 1.25 | `doc/runs/slicer_ss_hot.txt`, c3238e9 |
-| ss_cold | 0 | 6.49, 6.49 | 0.25 | 1.25 | `doc/runs/slicer_ss_cold.txt`, c6f6dba |
-| ff_cold | 0 | 6.13, 6.13 | 0.25 | 1.75 | `doc/runs/slicer_ff_cold.txt`, c3238e9 |
+| Corner | Saturated trims of 12 | IIR tap's own offset at +63 and -63 (mV, schematic) | Trip-point shift less the tap's offset, worst (mV, schematic) | Residual offset at the full-weight trims, worst of four slicers (mV, schematic) | Steering error (mV, schematic) | Record |
+|---|---|---|---|---|---|---|
+| Limit | 0 (project) | | 1 or less (project) | 12 or less (project) | 2 or less (project) | |
+| tt | 0 | 7.54, 7.54 | 0.25 | 1.25 | 1.62 | `doc/runs/slicer_tt.txt`, 76add02 |
+| ss_hot | 0 | 7.23, 7.23 | 0.25 | 1.75 | 1.64 | `doc/runs/slicer_ss_hot.txt`, 76add02 |
+| ss_cold | 0 | 8.37, 8.37 | 0.25 | 2.25 | 1.89 | `doc/runs/slicer_ss_cold.txt`, 76add02 |
+| ff_cold | 0 | 7.76, 7.76 | 0.25 | 1.25 | 1.63 | `doc/runs/slicer_ff_cold.txt`, 76add02 |
 
 ### Summer and taps
 
@@ -281,8 +281,8 @@ The summer bench drives the summer and both taps from the bias, termination and 
 | Corner | DT tap at full scale (mVd, schematic) | IIR tap at full scale (mVd, schematic) | IIR tau, code 0 (UI, schematic) | IIR tau, code 15 (UI, schematic) | IIR fit error, worst (%, schematic) | Summer common mode, lowest and highest (V, schematic) | Summer gain (schematic) | Record |
 |---|---|---|---|---|---|---|---|---|
 | Limit | 60 or more | 60 or more | 1.0 or less | 4.0 or more | 3 or less (project) | 0.45 to 0.55 (project) | | |
-| tt | 85.05 | 80.86 | 0.496 | 6.778 | 1.77 | 0.4987, 0.5010 | 1.067 | `doc/runs/summer_tt.txt`, 8bbda62 |
-| ss_hot | 77.21 | 70.65 | 0.649 | 9.655 | 2.64 | 0.4743, 0.4749 | 0.864 | `doc/runs/summer_ss_hot.txt`, 8bbda62 |
+| tt | 85.05 | 80.86 | 0.500 | 6.782 | 1.80 | 0.4987, 0.5010 | 1.067 | `doc/runs/summer_tt.txt`, 8979662 |
+| ss_hot | 77.21 | 70.56 | 0.652 | 9.643 | 2.67 | 0.4743, 0.4749 | 0.864 | `doc/runs/summer_ss_hot.txt`, 8867c08 |
 | ss_cold | 82.70 | 87.73 | 0.694 | 9.761 | 2.53 | 0.4761, 0.4795 | 1.193 | `doc/runs/summer_ss_cold.txt`, 3efaf79 |
 | ff_cold | 89.87 | 88.10 | 0.363 | 4.381 | 1.03 | 0.5257, 0.5282 | 1.241 | `doc/runs/summer_ff_cold.txt`, 3efaf79 |
 
@@ -294,7 +294,7 @@ The dfe bench closes the loop through the summer, both taps, both data slicers a
 |---|---|---|---|---|---|---|---|---|---|---|
 | Limit | | | | | | | | 59 or more (project) | | |
 | tt | 19, 106 | 124.56 | 50.28 | 41.98 | 44.70 | 1 | 81.58 | 78.86 | 30.87 | `doc/runs/dfe_tt.txt`, c8f351f |
-| ss_hot | 28, 153 | 123.84 | 49.55 | 59.07 | 63.69 | 1 | 63.76 | 59.15 | 44.80 | `doc/runs/dfe_ss_hot.txt`, b07d4b0 |
+| ss_hot | 28, 153 | 123.84 | 49.55 | 59.07 | 63.69 | 1 | 63.76 | 59.14 | 44.80 | `doc/runs/dfe_ss_hot.txt`, 8979662 |
 | ss_cold | 27, 133 | 123.85 | 49.81 | 49.61 | 52.43 | -1 | 75.24 | 72.42 | 37.89 | `doc/runs/dfe_ss_cold.txt`, c8f351f |
 | ff_cold | 5, 125 | 125.25 | 50.75 | 31.69 | 33.47 | 2 | 91.56 | 89.79 | 22.26 | `doc/runs/dfe_ff_cold.txt`, c3238e9 |
 
