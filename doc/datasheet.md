@@ -283,8 +283,8 @@ The summer bench drives the summer and both taps from the bias, termination and 
 | Limit | 60 or more | 60 or more | 1.0 or less | 4.0 or more | 3 or less (project) | 0.45 to 0.55 (project) | | |
 | tt | 85.05 | 80.86 | 0.500 | 6.782 | 1.80 | 0.4987, 0.5010 | 1.067 | `doc/runs/summer_tt.txt`, 8979662 |
 | ss_hot | 77.21 | 70.56 | 0.652 | 9.643 | 2.67 | 0.4743, 0.4749 | 0.864 | `doc/runs/summer_ss_hot.txt`, 8867c08 |
-| ss_cold | 82.70 | 87.73 | 0.694 | 9.761 | 2.53 | 0.4761, 0.4795 | 1.193 | `doc/runs/summer_ss_cold.txt`, 3efaf79 |
-| ff_cold | 89.87 | 88.10 | 0.363 | 4.381 | 1.03 | 0.5257, 0.5282 | 1.241 | `doc/runs/summer_ff_cold.txt`, 3efaf79 |
+| ss_cold | 82.70 | 87.73 | 0.698 | 9.765 | 2.54 | 0.4761, 0.4795 | 1.193 | `doc/runs/summer_ss_cold.txt`, 50dd526 |
+| ff_cold | 89.87 | 88.10 | 0.366 | 4.384 | 1.03 | 0.5257, 0.5282 | 1.241 | `doc/runs/summer_ff_cold.txt`, 50dd526 |
 
 ### DFE loop timing
 

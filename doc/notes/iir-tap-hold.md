@@ -57,6 +57,7 @@ The short adds its junctions to `f_p` and `f_n` and slows the filter a little at
 | summer, tt | IIR fit error, tau at code 0, reach | 1.77%, 0.4964 UI, 80.86 mV | 1.80%, 0.4997 UI, 80.86 mV | `summer_tt.txt`, 8979662 |
 | summer, ss_hot | IIR fit error, tau at code 0, reach | 2.64%, 0.6493 UI, 70.65 mV | 2.67%, 0.6517 UI, 70.56 mV | `summer_ss_hot.txt`, 8867c08 |
 | summer, ss_cold | IIR fit error, tau at code 0, reach | 2.53%, 0.694 UI, 87.73 mV | 2.54%, 0.698 UI, 87.73 mV | `summer_ss_cold.txt`, 50dd526 |
+| summer, ff_cold | IIR fit error, tau at code 0, reach | 1.03%, 0.363 UI, 88.10 mV | 1.03%, 0.366 UI, 88.10 mV | `summer_ff_cold.txt`, 50dd526 |
 | dfe, ss_hot | Margin to 98% (ps) | 59.15 | 59.14 | `dfe_ss_hot.txt`, 8979662 |
 
 The row `dfe_tap_margin` (59 ps) is still met at ss_hot, with 0.14 ps to spare. The dfe bench at tt, ss_cold and ff_cold and the lane bench were not run with `Nhsh`.
