@@ -346,8 +346,8 @@ The lane, its logic and its model were read and partly rerun once all four corne
    * - V3
      - The threshold reached only ±117 mV at ss_cold, in 63 codes of about 1.86 mV. The error slicer's own offset (-11.8 to +31.3 mV over the mismatch table) is not trimmed, and with seed maple at ss_cold the lower inner edge needs -122 mV.
      - Blocks the eye-margin monitor, and SS-LMS at ss_cold on some seeds
-     - The ladder passes 0.315 of its swing to the gates instead of 0.223, and a pull-up holds the gates near the summer's common mode so the threshold pair keeps its gm (``doc/notes/err_slicer-gate-common-mode.md``). Every leg has its own driver (``doc/notes/err_slicer-ladder-drivers.md``). The zero-trip step of offset calibration is not part of this fix.
-     - The err_slicer bench in CI at every corner, every code swept (row ``err_thr_full_scale``, at least 180 mV; 193.8 mV at ss_cold and 198.6 mV at ss_hot, 3.07 to 3.40 mV a code, DNL at most 0.047 LSB, ``doc/runs/err_slicer_CORNER.txt``). The model run on seed maple is not done.
+     - The ladder passes 0.315 of its swing to the gates instead of 0.223, and a pull-up holds the gates near the summer's common mode so the threshold pair keeps its gm (``doc/notes/err_slicer-gate-common-mode.md``). Every leg has its own driver (``doc/notes/err_slicer-ladder-drivers.md``). Offset calibration has a last pass at IIR weight 0 that searches the threshold code of the error slicer's zero trip, and the logic adds that zero to every threshold it sets, with the LMS threshold one bit wider so that it reaches both rails of the port for any zero (``doc/notes/sslms-threshold-reach-with-zero.md``).
+     - The err_slicer bench in CI at every corner, every code swept (row ``err_thr_full_scale``, at least 180 mV; 193.8 mV at ss_cold and 198.6 mV at ss_hot, 3.07 to 3.40 mV a code, DNL at most 0.047 LSB, ``doc/runs/err_slicer_CORNER.txt``). The module testbenches find a planted zero of each sign and saturate at both ends (``tb_offset_cal``, ``tb_eq_search``, ``tb_bringup``), and the closed loop brings the lane up with the error slicer at +31.3 and -20 mV (``doc/runs/logic_tt.txt``). The model on seed maple at ss_cold locks and adapts on both channels (``doc/runs/model_ss_cold_maple.txt``).
    * - V4
      - Each threshold gate saw about 180 kOhm on 20 fF, 3.7 ns at tt and 5.3 ns at ss, while the logic decides 8 words (16 ns) after a code change.
      - Degrades the monitor's and the search's edge by up to 1.5 codes
@@ -358,6 +358,16 @@ The lane, its logic and its model were read and partly rerun once all four corne
      - Blocks every transistor bring-up
      - ``iir_tap`` has a port ``hold`` that turns both mux selects off, pulls both steering gates high and shorts the filter with an 8-fin PMOS, so the filter sits balanced a few mV below its operating common mode whatever the steering pair's offset, and ``rx_lane`` brings it out as ``iir_hold``. The model honours the hold only where ``iir_tap`` has the port and ``rx_lane`` wires ``iir_hold`` to it, read at run time (``doc/notes/iir-tap-hold.md``, ``doc/notes/iir-hold-model-only.md``).
      - The slicer bench calibrates the four slicers on the summer in calibration with the tap held and a 30 mV steering-pair offset, at every corner (rows ``iir_hold_trims``, ``iir_hold_residual``, ``iir_hold_trip_shift`` and ``iir_hold_steering``, ``doc/runs/slicer_CORNER.txt``). The model's unit cases check the wiring of the hold (``model/tests/netlist_test.cpp``). The closed-loop bench runs calibration on a copy of the netlist without the port, where the model's hold is off and a trim saturates (``doc/runs/logic_tt.txt``).
+   * - V9
+     - The model's slicer trip points were the mismatch table's offsets, its trim and threshold steps were 2 mV at every corner, the CTLE and summer offsets were left out while ``slicer_offsets_measured = 1`` was printed, and its ``ck_err`` skew came from an unloaded clock deck (+2.3 to +3.3 ps) while the lane measured -0.7 to -1.6 ps.
+     - Degrades ``model_agreement``
+     - A characterisation deck of the lane's own cells (``bench/model/trips.sp``) measures with ``cal`` high, at each corner and seed, the summer offset by an operating point, each slicer's trip point at the summer by a decision search, the trim step and the threshold step. The model bench prints the source of every parameter, and ``slicer_offsets_measured`` is gone. The clock and band decks carry the lane's clock loads from the clock bench's load table (``doc/notes/model-clock-deck-loads.md``). The lane bench compares the model's decisions with its own, bit by bit.
+     - The model bench at every corner in CI, which prints ``trip_*_mv``, ``trim_step_mv`` and ``threshold_step_mv`` with their sources (``doc/runs/model_CORNER.txt``). The lane bench at every corner in CI, with rows ``model_err_skew`` (at most 1 ps) and ``model_decisions`` (0 bits) beside ``model_agreement`` (``doc/runs/lane_CORNER.txt``).
+   * - V14
+     - On a trace that the project does not ship, at ff_cold, the front-end deck's first Newton step was singular at ``vbc``, source stepping then completed, and the characterisation stopped the bench, because it accepted only gmin stepping.
+     - Blocks the model bench on other traces
+     - ``vbc`` has its only DC path through the diode-connected ``Nref``, which is off at the first step. A resistor that fixes the pivot would pull the bias current below the ``bias_vbc`` row, so the circuit is kept and the log check accepts an operating point that gmin or source stepping completes (``doc/notes/characterize-source-stepping.md``).
+     - ``make log-check`` in ``make test``: the characterisation's log check on ten logs of known shape in ``tests/cases/characterize/``, that of V14 among them, and a missing log.
    * - V10
      - CI took 13 814 CPU s, and a clean clone pinned to two cores took 6 650 s of the 120-minute limit before the clock bench, the error-slicer sweep and the flow were added.
      - Blocks landing on a two-core machine
@@ -378,3 +388,68 @@ The lane, its logic and its model were read and partly rerun once all four corne
      - Blocks the duty row at the slow corners
      - The first stage has no tail stack (V2).
      - The clock bench's ``headroom_mv`` at every corner, and the clock path deck (73 mV at ff_cold, 104 mV at ff, 0.735 V, 125 C, 113 mV at tt).
+
+Review of the IIR-tap hold
+--------------------------
+
+The hold of ``iir_tap`` (V5) was reviewed before it landed, against the specification, the plan, the lane's netlists, the logic that drives ``iir_hold_o`` and the model's hold, by a reviewer who had no part in the change. The reviewer ran operating points of its own at the four corners with fixed pair offsets of 10 and 30 mV, a 12.2 ns PRBS7 transient of old, new and held copies, and the model's netlist reader on probe netlists. Those decks are not committed. It did not run the lane, model, slicer, summer or dfe benches. Each finding below was fixed before landing or is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - In hold the steering pair ``Nfstp``/``Nfstn`` becomes a balanced pair, so its own offset sets the held state: -3.8 to -6.2 mV at the summer per 10 mV, about 15 to 19 mV at 3 sigma at full weight, which the calibration would take into the full-weight trims.
+     - Blocks
+     - An 8-fin PMOS ``Nhsh`` shorts ``f_p`` to ``f_n`` in hold, and a parameter ``dvs`` sets the steering pair's offset (``doc/notes/iir-hold-steering-offset.md``).
+     - The slicer bench at every corner with a fixed 30 mV steering offset, row ``iir_hold_steering`` (at most 2 mV; 1.62 to 1.89 mV, ``doc/runs/slicer_CORNER.txt``). A run without ``Nhsh`` gave 15.78 mV at tt; its netlist is not on the branch, so it has no record.
+   * - H2
+     - No transistor bench drove the hold high.
+     - Blocks closing V5
+     - The slicer bench calibrates four slicers on the summer with the tap held at weights 0, +63 and -63.
+     - Rows ``iir_hold_trims``, ``iir_hold_residual`` and ``iir_hold_trip_shift`` at every corner (``doc/runs/slicer_CORNER.txt``). A bench that compares the held trims with running data at full weight, and a planted fault aimed at the hold, are not built (pending ``review_h2_hold_running``).
+   * - H3
+     - The Gm pair's offset in hold reads 0.45 to 0.61 mV per 10 mV higher than in operation, and the filter common mode sits 3 to 10 mV lower.
+     - Note
+     - None, as both are within one trim step. The comment at the pull-ups gives the difference.
+     - Row ``iir_hold_trip_shift`` of the slicer bench.
+   * - H4
+     - With hold low, ``d`` crossings moved by 18 to 28 fs and the summer by at most 0.09 mV, and the ss_hot dfe margin by 0.03 ps.
+     - Note
+     - None.
+     - Row ``dfe_tap_margin`` at every corner in CI (59.14 ps at ss_hot, ``doc/runs/dfe_ss_hot.txt``).
+   * - H5
+     - After hold falls, a residual of up to 2.9 mV at the summer lasts more than 40 UI at tt and ss_hot, because the bottom plates of the switched-off filter capacitors float. This is older than the hold.
+     - Note
+     - None. The hold falls when calibration ends, and the CDR then acquires for 1 us, about 8 000 UI, before anything adapts on the error slicer.
+     - Not covered by a bench of its own.
+   * - H6
+     - The model's reader checked port names only, so a lane that lists ``iir_hold`` but ties the tap's hold to ``vss`` was accepted.
+     - Degrades
+     - The reader requires every ``iir_tap`` in ``rx_lane`` to carry ``iir_hold`` at the position of ``hold``.
+     - ``model/tests/netlist_test.cpp`` with ``tests/cases/model/``.
+   * - H7
+     - The reader took a ``$`` comment on a card as ports and ended a card at a ``*`` line that ngspice joins across.
+     - Note
+     - Inline comments are stripped, and a card stays open across comment and blank lines. A cell defined twice names both files.
+     - ``model/tests/netlist_test.cpp``.
+   * - H8
+     - Several documents still said the analog hold did not exist.
+     - Note
+     - ``doc/interfaces.md``, ``doc/logic.md``, ``doc/datasheet.md``, ``doc/model.md`` and rows S2 and V5 were updated, with notes ``iir-hold-model-only.md`` and ``iir-tap-hold.md``.
+     - Read at landing.
+   * - H9
+     - In hold the sign reaches no device that matters, so calibration's pass at -63 repeats the pass at +63.
+     - Note
+     - None. The pass costs about a third of the calibration time and is kept.
+     - Not covered.
+   * - H10
+     - The lane's operating point was unchecked after the change, and a multi-copy deck at ss_cold showed a singular first step that source stepping completed.
+     - Note
+     - None.
+     - The lane bench at every corner in CI (``doc/runs/lane_CORNER.txt``).
