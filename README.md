@@ -98,7 +98,7 @@ Schematic figures from the block benches, one record a bench and corner (`doc/ru
 | DT tap at full scale (mVd) | 60 or more | 85.1 | 77.2 | 82.7 | 89.9 |
 | IIR tap at full scale (mVd) | 60 or more | 80.9 | 70.7 | 87.7 | 88.1 |
 | IIR fit error, worst (%) | 3 or less (project) | 1.77 | 2.64 | 2.53 | 1.03 |
-| DFE tap-timing margin to 98% (ps) | 59 or more (project) | 78.86 | 59.15 | 72.42 | 89.79 |
+| DFE tap-timing margin to 98% (ps) | 59 or more (project) | 78.85 | 59.14 | 72.42 | 89.78 |
 | DFE tap-timing margin to 90% (ps) | none | 81.6 | 63.8 | 75.2 | 91.6 |
 | Data slicer set-up (ps) | none | 1 | 1 | -1 | 2 |
 | ck0 duty at the dfe loop (%) | none | 50.3 | 49.6 | 49.8 | 50.7 |
@@ -108,7 +108,7 @@ Schematic figures from the block benches, one record a bench and corner (`doc/ru
 | Bias start-up (ns) | 1000 or less (project) | 200 | 346 | 254 | 140 |
 | Tail current a fin, times rscale (uA) | 9 to 11 (project) | 9.90 | 9.67 | 9.81 | 10.14 |
 
-The benches' CPU seconds a corner (tt, ss_hot, ss_cold, ff_cold) are slicer 271, 270, 286, 313; summer 72, 75, 105, 85; dfe 163, 144, 157, 174; bias 4, 4, 4, 4, all on a machine loaded with other records. The slicer bench cost 194, 155, 185 and 188 CPU s before it calibrated the four slicers with the IIR tap held, so that part adds 77 to 125 s a corner on this machine (its own ngspice time is 106, 127, 136 and 131 s), over the 60 s aimed at (`signoff/pending`, `bench_slicer_cpu`). The summer, slicer and dfe records ran on the IIR tap with its hold, the summer on commits 8bbda62 (tt, ss_hot) and 3efaf79, the slicer on commit c6f6dba and commit c3238e9 (ss_hot, ff_cold), and the dfe on commits b07d4b0 (ss_hot), c8f351f and c3238e9 (ff_cold). The dfe record at ss_cold names uncommitted changes, which were comments and documents only. The dfe records run on the real `vco`, `idac`, `cp` and `clkbuf`, with `clkdiv` as a measured load, at the lane's trained band and the fine code at which the bench's ring runs at 4 GHz (half periods 124.97 to 125.40 ps), with the clock loads measured on the lane (`doc/notes/dfe-clock-loads-demux.md`). At the lane's own fine codes this ring runs 0.3 to 0.4% fast, and the margin at ss_hot was 58.78 ps before the hold (`doc/runs/dfe_CORNER_lane_codes.txt`, `doc/notes/dfe-bench-ring-frequency.md`). The hold cost the DT step 0.02 to 0.03 ps of margin at every corner, through the drain of its pull-up on the IIR mux output (`doc/notes/iir-tap-hold.md`). The worst slicer seeds were numbers 16 (tt), 8 (ss_hot and ss_cold) and 15 (ff_cold) of the mismatch table, and 3 of the 186 decisions at ss_hot ended unsettled.
+The benches' CPU seconds a corner (tt, ss_hot, ss_cold, ff_cold) are slicer 316, 269, 312, 317; summer 83, 83, 90, 84; dfe 185, 172, 167, 174; bias 4, 4, 4, 4, all on a machine loaded with other records. The slicer bench cost 194, 155, 185 and 188 CPU s before it calibrated the four slicers with the IIR tap held, so that part adds about 75 to 130 s a corner on this machine (its own ngspice time is 138, 134, 148 and 136 s), over the 60 s aimed at (`signoff/pending`, `bench_slicer_cpu`). The summer, slicer and dfe records ran on the IIR tap with its hold and the filter short, the slicer on commit 76add02 at every corner, the summer on commits 8979662 (tt), 8867c08 (ss_hot) and 50dd526 (ss_cold, ff_cold), and the dfe on commits 8979662 (ss_hot) and 2eb8f9e (tt, ss_cold, ff_cold). The dfe records run on the real `vco`, `idac`, `cp` and `clkbuf`, with `clkdiv` as a measured load, at the lane's trained band and the fine code at which the bench's ring runs at 4 GHz (half periods 124.97 to 125.40 ps), with the clock loads measured on the lane (`doc/notes/dfe-clock-loads-demux.md`). At the lane's own fine codes this ring runs 0.3 to 0.4% fast, and the margin at ss_hot was 58.78 ps before the hold (`doc/runs/dfe_CORNER_lane_codes.txt`, `doc/notes/dfe-bench-ring-frequency.md`). The hold cost the DT step 0.02 to 0.03 ps of margin at every corner, through the drain of its pull-up on the IIR mux output (`doc/notes/iir-tap-hold.md`). The worst slicer seeds were numbers 16 (tt), 8 (ss_hot and ss_cold) and 15 (ff_cold) of the mismatch table, and 3 of the 186 decisions at ss_hot ended unsettled.
 
 The slicer bench also calibrates the four data and edge slicers on the summer with the cal switches on and the IIR tap held, as `offset_cal` does it, at IIR weight 0 and 63 of each sign, with the offsets of seed cedar on the CTLE, summer, taps and slicers (`bench/slicer/README.md`). Seed cedar has the largest IIR tap offset of the table (15.3 mV at the Gm pair). No trim saturated at any corner, and at fixed trims the trip points moved from weight 0 to full weight of either sign by the tap's own offset at the summer output, within the 0.5 mV resolution of the search.
 
@@ -170,17 +170,17 @@ The link model is characterised by transistor decks at each corner and then runs
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Lock and adaptation, 18 dB channel (us) | 200 or less | 132.1 | 124.0 | 134.2 | 133.2 |
-| Lock and adaptation, 6 dB channel (us) | 200 or less | 132.6 | 133.2 | 125.0 | 133.7 |
+| Lock and adaptation, 18 dB channel (us) | 200 or less | 124.1 | 125.1 | 126.1 | 134.8 |
+| Lock and adaptation, 6 dB channel (us) | 200 or less | 124.6 | 125.1 | 125.6 | 125.6 |
 | Frequency offset held, either sign (ppm) | 200 or more | 400 | 400 | 400 | 400 |
 | Sinusoidal jitter tolerance at 4 MHz (UIpp) | 0.4 or more (stretch) | 0.8 | 0.8 | 0.8 | 0.8 |
-| Estimated margin at 1e-12, 18 dB channel (mV) | 0 or more (stretch) | 70.4 | 60.9 | 85.6 | 68.6 |
+| Estimated margin at 1e-12, 18 dB channel (mV) | 0 or more (stretch) | 70.3 | 59.7 | 84.7 | 68.3 |
 | Bits compared after lock, every run | none | 80000 | 80000 | 80000 | 80000 |
-| CPU seconds of the bench, and of its characterisation | 300 planned | 436 (392) | 417 (370) | 431 (379) | 383 (337) |
+| CPU seconds of the bench, and of its characterisation | 300 planned | 46 (0) | 375 (331) | 388 (346) | 316 (278) |
 
-The records are `doc/runs/model_CORNER.txt`, all on commit 66e0e13, with the slicer offsets and the trim and threshold steps measured in the lane netlist of each corner. Each ran all six of its characterisation decks itself, five of which the lane bench shares (`doc/model.md`), on eight cores at a load average of about 7. Every closed-loop run had no bit error in its compared bits and no restart. Starting bands 0 and 31 give the same lock time, because `rx_ctrl` starts its band search from band 16 after every reset. The codes that the lane runs on come from the lane bench's own closed loop, in the table above.
+The records are `doc/runs/model_CORNER.txt`, all on commit 7454ea7, with the slicer offsets and the trim and threshold steps measured in the lane netlist of each corner, the error slicer's wider threshold and its zero found by calibration, and the IIR tap held in calibration. They ran beside the lane records of the same commit, which share five of the six characterisation decks (`doc/model.md`), on eight cores at a load average of about 5. At tt the lane bench ran every shared deck first, so that record's 46 CPU s leave them out; at the other corners the model bench ran them. Every closed-loop run had no bit error in its compared bits and no restart. Starting bands 0 and 31 give the same lock time, because `rx_ctrl` starts its band search from band 16 after every reset. The codes that the lane runs on come from the lane bench's own closed loop, in the table above. On mismatch seed maple at ss_cold, whose error slicer trips 31.6 mV above the summer's offset of -27.5 mV, calibration finds the error slicer's zero at code -19 on the 18 dB channel and -20 on the 6 dB channel, and the lane locks in 125.6 us on both with 400 ppm held and an estimated margin of 84.6 mV (`doc/runs/model_ss_cold_maple.txt`, model).
 
-The logic bench (`doc/runs/logic_tt.txt`) runs the Icarus reset test, the module testbenches in Verilator and Icarus, and the closed loop on a model made from stated equations. On commit 7cf3f59 it printed 0 unknown outputs after reset, 0 module failures and 0 closed-loop failures, in 169 CPU seconds. `make rtl-lint` maps the logic to about 8 000 generic cells, 1 388 of them flops, in Yosys.
+The logic bench (`doc/runs/logic_tt.txt`) runs the Icarus reset test, the module testbenches in Verilator and Icarus, and the closed loop on a model made from stated equations. On commit 7454ea7 it printed 0 unknown outputs after reset, 0 module failures and 0 closed-loop failures, in 222 CPU seconds on a machine loaded with the lane records. `make rtl-lint` maps the logic to about 8 000 generic cells, 1 388 of them flops, in Yosys.
 
 ## What is built
 

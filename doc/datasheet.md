@@ -189,7 +189,7 @@ Each state drives the analog controls shown and leaves on its condition, or fail
 
 In the bias state `chg` charges the coupling capacitors, and frequency acquisition searches the band with the fine code at 128, then the fine code, in windows of the reference clock. In calibration the trims are searched at IIR weights 0, +63 and -63, and the trim in use then follows the IIR weight. A last pass at IIR weight 0 finds the error slicer's zero, which the logic then adds to every error threshold it sets. The CDR starts in the acquisition gear for 1 us and then tracks. The search visits 22 points of share and time constant at most, with the LMS adapting the total first post-cursor weight and the error threshold at each. The whole sequence takes about 133 us on these counts. The lock flag then rises, and the data on `word_o` can be used.
 
-In the closed loop of the link model, the lock flag rose between 123.992 and 134.176 us after supply-good at the four corners on both channels (model, `doc/runs/model_*.txt`, commit 66e0e13, detailed under Results). The bias state's time-out of 220 us is longer than the 200 us lock budget because it covers two band moves, and a healthy lane does not reach it.
+In the closed loop of the link model, the lock flag rose between 124.088 and 134.784 us after supply-good at the four corners on both channels (model, `doc/runs/model_*.txt`, commit 7454ea7, detailed under Results). The bias state's time-out of 220 us is longer than the 200 us lock budget because it covers two band moves, and a healthy lane does not reach it.
 
 In run the lock monitor counts the qualified transitions that the logic's own phase detector sees. When a window of 4.1 us holds fewer than 16 of them, or the fine code stays within 8 codes of a rail for a whole window, the lane fails with code 7 or 8, clears the lock flag and restarts from bias. You must clear CTRL bit 1 before you override the fine code to a rail on purpose.
 
@@ -246,10 +246,10 @@ The model bench characterises the blocks on the schematic at its corner and then
 | Corner | Lock, 18 dB (us, model) | Lock, 6 dB (us, model) | Offset held, either sign (ppm, model) | Jitter tolerance at 4 MHz (UIpp, model) | Estimated margin at 1e-12, 18 dB (mV, model) | Errors after lock (model) | Slicer noise assumed (mV rms) | Random jitter assumed (UI rms) | Record |
 |---|---|---|---|---|---|---|---|---|---|
 | Limit | 200 or less | 200 or less | 200 or more | 0.4 or more (stretch) | 0 or more (stretch) | | | | |
-| tt | 132.144 | 132.640 | 400 | 0.8 | 70.4 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_tt.txt`, 66e0e13 |
-| ss_hot | 123.992 | 133.160 | 400 | 0.8 | 60.9 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_hot.txt`, 66e0e13 |
-| ss_cold | 134.176 | 125.008 | 400 | 0.8 | 85.6 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_cold.txt`, 66e0e13 |
-| ff_cold | 133.156 | 133.656 | 400 | 0.8 | 68.6 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ff_cold.txt`, 66e0e13 |
+| tt | 124.088 | 124.592 | 400 | 0.8 | 70.3 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_tt.txt`, 7454ea7 |
+| ss_hot | 125.116 | 125.120 | 400 | 0.8 | 59.7 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_hot.txt`, 7454ea7 |
+| ss_cold | 126.120 | 125.632 | 400 | 0.8 | 84.7 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ss_cold.txt`, 7454ea7 |
+| ff_cold | 134.784 | 125.620 | 400 | 0.8 | 68.3 | 0 of 80 000 bits in each of 4 bring-ups | 1 | 0.01 | `doc/runs/model_ff_cold.txt`, 7454ea7 |
 
 No bring-up had a restart, and the lock time was the same from bands 0 and 31 at every corner, because `rx_ctrl` drives band 16 from reset.
 
@@ -312,10 +312,10 @@ The dfe bench closes the loop through the summer, both taps, both data slicers a
 | Corner | Ring band, fine | Even `ck0` edge to next `ck180` edge (ps, schematic) | `ck0` duty (%, schematic) | DT step settled to 90% (ps, schematic) | DT step settled to 98% (ps, schematic) | Data slicer set-up (ps, schematic) | Margin to 90% (ps, schematic) | Margin to 98% (ps, schematic) | Clock edge to `d` (ps, schematic) | Record |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Limit | | | | | | | | 59 or more (project) | | |
-| tt | 19, 106 | 124.56 | 50.28 | 41.98 | 44.70 | 1 | 81.58 | 78.86 | 30.87 | `doc/runs/dfe_tt.txt`, c8f351f |
+| tt | 19, 106 | 124.56 | 50.28 | 41.98 | 44.71 | 1 | 81.58 | 78.85 | 30.87 | `doc/runs/dfe_tt.txt`, 2eb8f9e |
 | ss_hot | 28, 153 | 123.84 | 49.55 | 59.07 | 63.69 | 1 | 63.76 | 59.14 | 44.80 | `doc/runs/dfe_ss_hot.txt`, 8979662 |
-| ss_cold | 27, 133 | 123.85 | 49.81 | 49.61 | 52.43 | -1 | 75.24 | 72.42 | 37.89 | `doc/runs/dfe_ss_cold.txt`, c8f351f |
-| ff_cold | 5, 125 | 125.25 | 50.75 | 31.69 | 33.47 | 2 | 91.56 | 89.79 | 22.26 | `doc/runs/dfe_ff_cold.txt`, c3238e9 |
+| ss_cold | 27, 133 | 123.85 | 49.81 | 49.61 | 52.44 | -1 | 75.24 | 72.42 | 37.89 | `doc/runs/dfe_ss_cold.txt`, 2eb8f9e |
+| ff_cold | 5, 125 | 125.25 | 50.75 | 31.69 | 33.47 | 2 | 91.56 | 89.78 | 22.26 | `doc/runs/dfe_ff_cold.txt`, 2eb8f9e |
 
 The bench's ring ran at half periods of 125.13, 124.97, 124.97 and 125.40 ps, within 0.32% of a locked lane's 125 ps. At the lane's own trained fine codes the ring of this bench runs 0.3 to 0.4% fast, because no loop locks it and its loads are not exactly the lane's, and the margin at ss_hot was 58.78 ps (`doc/runs/dfe_CORNER_lane_codes.txt`, 411eb9f, [Ring frequency of the dfe bench at the lane's codes](notes/dfe-bench-ring-frequency.md)).
 
