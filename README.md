@@ -24,25 +24,26 @@ The lane bench first trains the codes of its corner: it characterises the blocks
 | Figure | Limit of the specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | PRBS7 errors through the 18 dB channel | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits |
-| Eye height at the summer output (mVppd) | 40, at the slow corners | 159.9 | 140.5 | 182.4 | 160.4 |
-| Eye width at the summer output (UI) | 0.35, at the slow corners | 0.85 | 0.84 | 0.81 | 0.80 |
-| Model's eye height on the same bits and codes (mVppd) | | 167.5 | 145.9 | 196.7 | 160.2 |
-| Model against lane, eye height (%) | 20 or less | 4.7 | 3.9 | 7.9 | 0.1 |
-| Model's decisions that differ from the lane's, of the bits both decide | 0 (project) | 0 of 128 | 0 of 129 | 0 of 128 | 0 of 128 |
-| Model's `ck_err` skew, lane's, and their difference (ps) | 1 or less (project) | -1.21, -1.39, 0.18 | -1.84, -1.74, 0.10 | -1.68, -1.15, 0.52 | -0.58, -1.09, 0.51 |
-| Energy of the analog and clock path (pJ/bit) | 1.5, at tt | 0.41 (4.70 mA) | 0.33 | 0.32 | 0.54 |
-| Eye centre from the sampling instant (UI) | none | -0.002 | -0.003 | -0.013 | -0.056 |
-| Start phase found by the probe (UI) | none | -0.174 | +0.351 | -0.294 | -0.046 |
-| Bit by which the phase settled within 0.05 UI | none | 12 | 12 | 12 | 14 |
-| Votes up and down over the compared bits | none | 16, 19 | 17, 17 | 23, 11 | 24, 11 |
-| Quadrature error, and ck_err against ck0 (ps) | none | 0.74, -1.39 | 0.86, -1.74 | 0.48, -1.15 | 0.55, -1.09 |
-| Summer common mode at the codes (mV) | none | 497 | 473 | 474 | 525 |
-| Codes: band and fine | | 19, 113 | 28, 161 | 27, 139 | 5, 132 |
-| Codes: DT weight, IIR weight and tau | | +9, +9 at 1 | +16, +2 at 13 | +6, +1 at 5 | +13, +2 at 13 |
-| Codes: trims (even, odd, edge90, edge270) and error threshold | | -3, +5, +6, -4; 46 | -3, +5, +6, -4; 41 | -3, +5, +6, -4; 53 | -3, +4, +5, -4; 47 |
-| CPU seconds of the bench (probe; lane deck) | 1500 planned | 840 (57; 729) | 838 (52; 685) | 1202 (86; 964) | 1260 (91; 1069) |
+| Eye height at the summer output (mVppd) | 40, at the slow corners | 157.2 | 139.5 | 185.1 | 160.1 |
+| Eye width at the summer output (UI) | 0.35, at the slow corners | 0.82 | 0.85 | 0.81 | 0.80 |
+| Model's eye height on the same bits and codes (mVppd) |  | 168.1 | 146.6 | 193.3 | 162.1 |
+| Model against lane, eye height (%) | 20 or less | 6.9 | 5.1 | 4.4 | 1.3 |
+| Model's decisions that differ from the lane's, of the bits both decide | 0 (project) | 0 of 128 | 0 of 129 | 0 of 129 | 0 of 128 |
+| Model's `ck_err` skew, lane's, and their difference (ps) | 1 or less (project) | -1.21, -1.36, 0.15 | -1.84, -1.73, 0.11 | -1.68, -1.15, 0.53 | -0.58, -1.08, 0.50 |
+| Energy of the analog and clock path (pJ/bit) | 1.5, at tt | 0.41 (4.69 mA) | 0.33 | 0.32 | 0.54 |
+| Eye centre from the sampling instant (UI) | none | -0.020 | -0.006 | -0.010 | -0.037 |
+| Start phase found by the probe (UI) | none | -0.177 | +0.355 | -0.294 | -0.035 |
+| Bit by which the phase settled within 0.05 UI | none | 12 | 12 | 12 | 12 |
+| Votes up and down over the compared bits | none | 15, 19 | 17, 17 | 24, 10 | 16, 19 |
+| Quadrature error, and ck_err against ck0 (ps) | none | 0.72, -1.36 | 0.86, -1.73 | 0.48, -1.15 | 0.61, -1.08 |
+| Summer common mode at the codes (mV) | none | 498 | 473 | 474 | 525 |
+| Codes: band and fine |  | 19, 113 | 28, 161 | 27, 139 | 5, 133 |
+| Codes: DT weight, IIR weight and tau |  | +13, +2 at 1 | +15, +2 at 1 | +7, +1 at 5 | +13, +2 at 5 |
+| Codes: trims (even, odd, edge90, edge270) and error threshold |  | -4, +4, +4, -5; 27 | -4, +4, +5, -5; 26 | -4, +4, +5, -5; 33 | -4, +3, +4, -5; 26 |
+| Error slicer zero found by calibration in the model (code) |  | -2 | -2 | -3 | -3 |
+| CPU seconds of the bench (probe; lane deck) | 1500 planned | 1081 (81; 914) | 1084 (60; 851) | 1214 (85; 932) | 1381 (78; 1072) |
 
-The records are `doc/runs/lane_CORNER.txt`, tt and ss_hot of commit 395a56f and ss_cold and ff_cold of commit b5299ef, which changes only comments of the bench. They ran two at a time on 8 cores shared with other jobs, and each took its characterisation decks from the model record of its corner (`model_characterize_cpu_s` is 0), so the CPU seconds above leave them out. A bench that runs them itself spends 249 to 261 CPU s on them (`model_characterize_cpu_s` in `doc/runs/model_CORNER.txt`, commits 4ae3de9 to b5299ef), and at ss_hot only the clock deck ran. The closed loop took two passes at tt and ff_cold and three at ss_hot and ss_cold. At ff_cold the phase settled at bit 14, one bit before the acquisition gear ended. Run side by side on the same machine with the bench of commit 1506155, the 20-bit preamble, the shorter probe without the demux and divider and the earlier start save about 140 to 155 CPU s a corner at tt and ss_hot (`doc/notes/lane-bench-cpu.md`).
+The records are `doc/runs/lane_CORNER.txt`, all on commit 7454ea7, with the error slicer's wider threshold, its zero found by calibration in the model, and the IIR tap with its hold port. They ran four at a time beside the model records of the same commit on 8 cores. The lane and model benches share the characterisation decks of a corner, so each record's CPU seconds hold only the decks that it ran itself (`model_characterize_cpu_s`, 0 at tt, where an earlier model run of the same netlist had left every deck, 48 to 154 s at the other corners). A bench that runs them all itself spends about 280 to 350 CPU s on them (`model_characterize_cpu_s` in `doc/runs/model_CORNER.txt` at ss_hot, ss_cold and ff_cold). The closed loop took two passes at tt and ff_cold and three at ss_hot and ss_cold. The 20-bit preamble, the shorter probe without the demux and divider and the earlier start save about 140 to 155 CPU s a corner against the bench of commit 1506155 run side by side (`doc/notes/lane-bench-cpu.md`).
 
 Before the probe, the lane at ss_hot started 0.4 UI from its lock phase and the acquisition gear pulled that in at about 0.003 UI a bit. With a 32-bit preamble it made no error in its 128 compared bits but opened only 68.3 mVppd, and `model_agreement` was missed at 117.8% (`doc/runs/lane_ss_hot_p32.txt`). With 64 bits it opened 107.7 mVppd and missed at 37.4% (`doc/runs/lane_ss_hot_p64.txt`). The 64-bit runs at the other corners are kept as `doc/runs/lane_CORNER_p64.txt`.
 
