@@ -41,7 +41,7 @@ The error slicer's own supply is a separate source, and `static_current_ua` is i
 
 The bench writes `threshold_step.txt` (step, code 0 and both full scales as `name = value` lines) and `codes.txt` (gate difference and threshold of every code) into its run folder. To measure the same threshold in another netlist, write a deck with the same source names and pass its instance path, for example `err_threshold --deck lane.sp --vdd 0.7 --cm 0.5 --instance xlane.xerr --inputs vip,vin --code-prefix vh --log ngspice.log --step-out threshold_step.txt`. `--settle-wave` is optional.
 
-The model does not read this bench's step. Its characterisation measures the step again in the lane's own cells, with the mismatch offsets of the lane's seed, from the trip points at codes 0 and +63 (`bench/model/trips.sp`, `doc/model.md`). On commit 7454ea7 that gave 3.349, 3.188, 3.142 and 3.520 mV a code at tt, ss_hot, ss_cold and ff_cold (`doc/runs/model_CORNER.txt`), 1.3 to 3.6% above this bench's straight-line fit of 3.285, 3.148, 3.072 and 3.397 mV (`doc/runs/err_slicer_CORNER.txt`, commit 433b8e2). Both are from the schematic. The difference comes mostly from taking two end codes instead of a fit through all 127, and from the summer's common mode at the seed's offsets.
+The model does not read this bench's step. Its characterisation measures the step again in the lane's own cells, with the mismatch offsets of the lane's seed, from the trip points at codes 0 and +63 (`bench/model/trips.sp`, `doc/model.md`). On commit 7454ea7 that gave 3.349, 3.188, 3.142 and 3.520 mV a code at tt, ss_hot, ss_cold and ff_cold (`doc/runs/model_CORNER.txt`), 1.3 to 3.6% above this bench's straight-line fit of 3.285, 3.148, 3.072 and 3.397 mV (`doc/runs/err_slicer_CORNER.txt`, commit 433b8e2). Both are from the schematic. The two differ in method, two end codes against a fit through all 127, and in the input common mode, which the lane's seed offsets move. How much of the difference each accounts for was not measured.
 
 ## Rows
 
