@@ -80,7 +80,7 @@ Xterm pad_p pad_n in_p in_n vcm cal chg vbn vdd 0 rx_term
 Xctle in_p in_n ctle_p ctle_n vbn vdd 0 ctle
 Xsum ctle_p ctle_n sum_p sum_n vbn vdd 0 summer
 Xdt d db dw0 dw1 dw2 dw3 dw4 dw5 dsgn sum_p sum_n vbn vdd 0 dt_tap
-Xiir d db iw0 iw1 iw2 iw3 iw4 iw5 isgn it0 it1 it2 it3 sum_p sum_n vbn vdd 0 iir_tap
+Xiir d db iw0 iw1 iw2 iw3 iw4 iw5 isgn it0 it1 it2 it3 0 sum_p sum_n vbn vdd 0 iir_tap
 
 .options gminsteps=0 rshunt=1e9
 .control
