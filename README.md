@@ -113,7 +113,7 @@ The benches' CPU seconds a corner (tt, ss_hot, ss_cold, ff_cold) are slicer 316,
 
 The slicer bench also calibrates the four data and edge slicers on the summer with the cal switches on and the IIR tap held, as `offset_cal` does it, at IIR weight 0 and 63 of each sign, with the offsets of seed cedar on the CTLE, summer, taps and slicers (`bench/slicer/README.md`). Seed cedar has the largest IIR tap offset of the table (15.3 mV at the Gm pair). No trim saturated at any corner, and at fixed trims the trip points moved from weight 0 to full weight of either sign by the tap's own offset at the summer output, within the 0.5 mV resolution of the search.
 
-The error slicer bench (`bench/err_slicer/README.md`) sweeps every threshold code from -63 to 63 and reports the full scale of each sign, the step and its non-linearity, and the settling of the threshold after a code step, with `ck_err` made as `clkbuf` makes it. The project rows `err_thr_full_scale` (at least 180 mV) and `err_thr_settle` (at most 8 ns) hold it. In the records `doc/runs/err_slicer_CORNER.txt` (commit 433b8e2, schematic) the full scale is 207.3, 198.6, 193.8 and 214.8 mV at tt, ss_hot, ss_cold and ff_cold, the step 3.29, 3.15, 3.07 and 3.40 mV a code, the settling 3.21, 4.45, 4.44 and 2.19 ns, and the bench took 58.6, 58.2, 55.8 and 63.4 CPU s.
+The error slicer bench (`bench/err_slicer/README.md`) sweeps every threshold code from -63 to 63 and reports the full scale of each sign, the step and its non-linearity, and the settling of the threshold after a code step, with `ck_err` made as `clkbuf` makes it. The project rows `err_thr_full_scale` (at least 180 mV) and `err_thr_settle` (at most 8 ns) hold it. In the records `doc/runs/err_slicer_CORNER.txt` (commit af3bb2f, schematic) the full scale is 207.3, 198.6, 193.8 and 214.8 mV at tt, ss_hot, ss_cold and ff_cold, the step 3.29, 3.15, 3.07 and 3.40 mV a code, the settling 3.21, 4.45, 4.44 and 2.19 ns, and the bench took 58.6, 58.2, 55.8 and 63.4 CPU s.
 
 The dfe bench (`bench/dfe/README.md`) runs the summer, both taps, both data slicers and `dfe_sel` in a loop, clocked by `clkbuf` from the ring. From the even clock edge it times the DT tap's step at the summer, at its end code, to 90% and 98% of its value, and takes the data slicer's set-up time from a swept input step. The margin is the 125 ps to the odd slicer's edge less both. The project's row `dfe_tap_margin` holds the margin to 98% at the 59 ps that the re-sized design keeps at ss_hot.
 

@@ -286,10 +286,10 @@ The error slicer bench sweeps every threshold code without mismatch, at the summ
 | Corner | Full scale (mV, schematic) | Step (mV a code, schematic) | Worst DNL (LSB, schematic) | Settling (ns, schematic) | Record |
 |---|---|---|---|---|---|
 | Limit | 180 or more (project) | | | 8 or less (project) | |
-| tt | 207.3 | 3.285 | 0.014 | 3.21 | `doc/runs/err_slicer_tt.txt`, 433b8e2 |
-| ss_hot | 198.6 | 3.148 | 0.047 | 4.45 | `doc/runs/err_slicer_ss_hot.txt`, 433b8e2 |
-| ss_cold | 193.8 | 3.072 | 0.037 | 4.44 | `doc/runs/err_slicer_ss_cold.txt`, 433b8e2 |
-| ff_cold | 214.8 | 3.397 | 0.031 | 2.19 | `doc/runs/err_slicer_ff_cold.txt`, 433b8e2 |
+| tt | 207.3 | 3.285 | 0.014 | 3.21 | `doc/runs/err_slicer_tt.txt`, af3bb2f |
+| ss_hot | 198.6 | 3.148 | 0.047 | 4.45 | `doc/runs/err_slicer_ss_hot.txt`, af3bb2f |
+| ss_cold | 193.8 | 3.072 | 0.037 | 4.44 | `doc/runs/err_slicer_ss_cold.txt`, af3bb2f |
+| ff_cold | 214.8 | 3.397 | 0.031 | 2.19 | `doc/runs/err_slicer_ff_cold.txt`, af3bb2f |
 
 The error slicer's own offset is not trimmed, so the logic must find the code of its zero trip, which lies within about 10 codes of code 0 for the offsets of the mismatch table (up to 31.3 mV). The lane and model records above ran on the earlier threshold DAC, with about 1.9 mV a code at ss.
 

@@ -54,14 +54,14 @@ The full scale must reach past the error slicer's own offset, which no trim remo
 
 ## Results
 
-Every figure below is from the schematic, in the records `doc/runs/err_slicer_CORNER.txt` on commit 433b8e2. The CPU time is the record's `cpu_s`, on a machine shared with other runs.
+Every figure below is from the schematic, in the records `doc/runs/err_slicer_CORNER.txt` on commit af3bb2f. The CPU time is the record's `cpu_s`, on a machine shared with a CI run. The records of commit 433b8e2, before the IIR tap's hold port, gave the same figures.
 
 | Corner | Summer CM in run | Full scale + and - | Step | Worst DNL | Worst INL | Settling 0 to 32, 32 to 16 | Static current | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 501.0 mV | 207.3 and 207.3 mV | 3.285 mV | 0.014 LSB | 0.10 LSB | 3.21 and 2.64 ns | 12.2 uA | 58.6 s |
-| ss_hot | 474.8 mV | 198.6 and 198.6 mV | 3.148 mV | 0.047 LSB | 0.07 LSB | 4.45 and 3.77 ns | 10.1 uA | 58.2 s |
-| ss_cold | 479.5 mV | 193.8 and 193.9 mV | 3.072 mV | 0.037 LSB | 0.10 LSB | 4.44 and 3.77 ns | 9.7 uA | 55.8 s |
-| ff_cold | 528.2 mV | 214.8 and 214.8 mV | 3.397 mV | 0.031 LSB | 0.23 LSB | 2.19 and 1.70 ns | 16.0 uA | 63.4 s |
+| tt | 501.0 mV | 207.3 and 207.3 mV | 3.285 mV | 0.014 LSB | 0.10 LSB | 3.21 and 2.64 ns | 12.2 uA | 73.3 s |
+| ss_hot | 474.8 mV | 198.6 and 198.6 mV | 3.148 mV | 0.047 LSB | 0.07 LSB | 4.45 and 3.77 ns | 10.1 uA | 65.8 s |
+| ss_cold | 479.5 mV | 193.8 and 193.9 mV | 3.072 mV | 0.037 LSB | 0.10 LSB | 4.44 and 3.77 ns | 9.7 uA | 78.2 s |
+| ff_cold | 528.2 mV | 214.8 and 214.8 mV | 3.397 mV | 0.031 LSB | 0.23 LSB | 2.19 and 1.70 ns | 16.0 uA | 80.0 s |
 
 The trip point at code 0 is within 0.1 mV of zero at every corner, and no decision ended unsettled. The worst DNL is always the step from code -1 to code 0, where the sign changes. At ss_cold the full scale leaves 13.8 mV above the row, which is 4.5 codes. Against the largest offset of the table (+31.3 mV, seed maple) the calibrated zero sits near code -10, and 53 codes (163 mV) remain towards the lower edge. With `ck_err` running, the gate difference at the end of each settling window is within 0.09 mV of its operating point at every corner, so the kickback of the evaluations leaves no offset that matters.
 
