@@ -392,7 +392,7 @@ The lane, its logic and its model were read and partly rerun once all four corne
 Review of the IIR-tap hold
 --------------------------
 
-The hold of ``iir_tap`` (V5) was reviewed before it landed, against the specification, the plan, the lane's netlists, the logic that drives ``iir_hold_o`` and the model's hold, by a reviewer who had no part in the change. The reviewer ran operating points of its own at the four corners with fixed pair offsets of 10 and 30 mV, a 12.2 ns PRBS7 transient of old, new and held copies, and the model's netlist reader on probe netlists. Those decks are not committed. It did not run the lane, model, slicer, summer or dfe benches. Each finding below was fixed before landing or is listed in ``signoff/pending``.
+The hold of ``iir_tap`` (V5) was reviewed before it landed, apart from its design, against the specification, the plan, the lane's netlists, the logic that drives ``iir_hold_o`` and the model's hold. The review ran operating points of its own at the four corners with fixed pair offsets of 10 and 30 mV, a 12.2 ns PRBS7 transient of old, new and held copies, and the model's netlist reader on probe netlists. Those decks are not committed. The review did not run the lane, model, slicer, summer or dfe benches. Each finding below was fixed before landing or is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
