@@ -196,7 +196,7 @@ Every block of the data and clock path is a hand-written transistor subcircuit i
 | dt_tap | `analog/dt_tap.sp` | Signed 6-bit DT tap, unused current split equally into both loads |
 | iir_tap | `analog/iir_tap.sp` | d attenuated into an RC with a 4-bit switched C, then a signed 6-bit Gm tap, with a hold that balances the filter for offset calibration |
 | slicer | `analog/slicer.sp` | StrongARM with return-to-zero outputs, SR latch and 6-bit signed trim |
-| err_slicer | `analog/err_slicer.sp` | StrongARM with a 7-bit signed threshold |
+| err_slicer | `analog/err_slicer.sp` | StrongARM with a 7-bit signed threshold of about ±200 mV from a driven R-2R ladder, whose zero the offset calibration finds |
 | dfe_sel | `analog/dfe_sel.sp` | One SR latch on both data slicers' RZ outputs, giving d |
 | vco | `analog/vco.sp` | Four-stage differential ring at 4 GHz with 5-bit band capacitors |
 | idac | `analog/idac.sp` | 8-bit fine-tuning current DAC |
