@@ -24,7 +24,7 @@ First review
      - Offsets drawn separately in each deck differ between slicer bench, model and lane, and a cal short at the summer input never sees the CTLE pair.
      - Blocks PRBS
      - One per-seed ``delvtrand`` table for every deck, trip points measured in the lane netlist, and cal switches in ``rx_term`` that isolate the CTLE gates and tie them to ``vcm``.
-     - The cal switches are in ``rx_term`` and its front-end bench. The table is ``bench/mismatch/offsets.txt`` (16 seeds by instance name), which the slicer bench reads. The lane and the model do not read it yet (pending ``mismatch``).
+     - The cal switches are in ``rx_term`` and its front-end bench. The table is ``bench/mismatch/offsets.txt`` (16 seeds by instance name), which the slicer, lane and model benches read. The model's trip points are measured in the lane's own cells with ``cal`` high and the seed's offsets (``bench/model/trips.sp``, ``doc/runs/model_CORNER.txt``), and the lane runs with the same offsets (``doc/runs/lane_CORNER.txt``).
    * - R3
      - Tails mirrored from a fixed reference into loads scaled by rscale give 48 mV of tap reach at ff_cold.
      - Blocks tap reach
@@ -64,7 +64,7 @@ First review
      - 317 mVppd at the pad swings each CTLE source by about 0.1 V, so the low-side tail nearly cuts off at ss_cold.
      - Blocks PRBS and agreement
      - Passive low-frequency attenuation ahead of the CTLE pair, VCM from a replica of tail plus Vgs, constant I·R bias.
-     - ``bench/blocks/frontend.sp`` and the lane print the lowest tail voltages. The front end at every corner waits for the model's codes (pending ``rx_lane:spec:prbs7``).
+     - ``bench/blocks/frontend.sp`` and the lane print the lowest tail voltages. The lane runs at every corner on the model's codes (``ctle_tail_*`` and ``summer_tail_*`` figures of ``doc/runs/lane_CORNER.txt``, commit 7454ea7).
    * - R11
      - A 1.5 mV trim step reaches only 37 mV at ff_cold.
      - Blocks trim range
