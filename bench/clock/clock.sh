@@ -21,13 +21,22 @@ load_file=${CLOCK_LOAD_TABLE:-$root/bench/clock/loads.txt}
 [[ $loads =~ ^(table|full|measure)$ ]] || { echo "clock: CLOCK_LOADS '$loads' is not table, full or measure" >&2; exit 1; }
 
 # word plan
-# The error stream carries one bit a word and needs 7 bits of history. Its generator holds
-# 1001100 at en and then opens with 1010101, and the second word already holds the first bit of
-# that state, so 12 checked words give it exactly 2 isolated zeros and 2 isolated ones.
-words=${CLOCK_WORDS:-12}
+# The error stream carries one bit a word, and the second word holds the first bit of its
+# generator's state at en, so it is checked from that bit against the sequence of the state.
+# The XSPICE error generator starts at 1010101, which gives 2 isolated zeros and 2 isolated ones
+# in 6 words. The transistor generators all start at 1001100, whose first isolated bits follow
+# the state, so the full and measuring decks keep 12 words.
+if [ "$loads" = table ]; then
+  default_words=6
+  error_seed=1010101
+else
+  default_words=12
+  error_seed=1001100
+fi
+words=${CLOCK_WORDS:-$default_words}
 startup_words=1
 min_isolated=2
-[[ $words =~ ^[0-9]+$ ]] && [ "$words" -ge 9 ] || { echo "clock: CLOCK_WORDS '$words' must be a count of 9 or more" >&2; exit 1; }
+[[ $words =~ ^[0-9]+$ ]] && [ "$words" -ge 3 ] || { echo "clock: CLOCK_WORDS '$words' must be a count of 3 or more" >&2; exit 1; }
 
 command -v ngspice > /dev/null || { echo "clock: ngspice is not on the path" >&2; exit 1; }
 [ -n "${PDK_ROOT:-}" ] || { echo "clock: PDK_ROOT is not set" >&2; exit 1; }
@@ -56,7 +65,7 @@ echo "clock_fine = $fine"
 # times
 # clk1g rises once at about 0.19 ns, as en releases the divider, and then every 4 ck0
 # periods from about 1.15 ns. The last word is read 0.5 ns after its edge, which is
-# 12.64 ns for 12 checked words at tt, and the 0.26 ns left cover a ring 2% slow. The
+# 6.64 ns for 6 checked words at tt, and the 0.26 ns left cover a ring 2% slow. The
 # trained codes put every corner within 0.3% of 4 GHz.
 t_stop=$(awk -v w="$words" 'BEGIN { printf "%.4e", (w + 0.9) * 1e-9 }')
 # The load measurement needs only a few settled clock periods
@@ -182,22 +191,35 @@ digital_streams() {
   flop_delay=$(awk -v q="$q_delay" -v r="$ramp" 'BEGIN { printf "%.2f", q - r / 2 - 3 }')
   cat <<STREAMS
 * PRBS7 stream, x^7 + x^6 + 1, of XSPICE flops on one clock
-* The state at en is 1001100 (q7 to q1, oldest first), as in the transistor generator, so the
-* stream opens with 1010101.
+* The data and edge streams start at 1001100 (q7 to q1, oldest first), as the transistor
+* generator does, and open with 1010101. The error stream starts at ${error_seed}.
 .model stream_clock adc_bridge(in_low=$half in_high=$half rise_delay=1e-15 fall_delay=1e-15)
 .model stream_out dac_bridge(out_low=0 out_high=1 t_rise=${ramp}p t_fall=${ramp}p)
 .model stream_xor d_xor(rise_delay=1e-15 fall_delay=1e-15)
 .model stream_flop0 d_dff(clk_delay=${flop_delay}p set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15 ic=0)
 .model stream_flop1 d_dff(clk_delay=${flop_delay}p set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15 ic=1)
-.subckt stream_gen ck out vdd
-Aclock [ck] [ckd] stream_clock
-A1 fb ckd null null q1 q1b stream_flop0
-A2 q1 ckd null null q2 q2b stream_flop0
-A3 q2 ckd null null q3 q3b stream_flop1
-A4 q3 ckd null null q4 q4b stream_flop1
-A5 q4 ckd null null q5 q5b stream_flop0
-A6 q5 ckd null null q6 q6b stream_flop0
-A7 q6 ckd null null q7 q7b stream_flop1
+$(stream_subckt stream_gen 1001100)
+
+$(stream_subckt stream_gen_err "$error_seed")
+
+* one stream on each clock
+Xge ck0 qe vdd stream_gen
+Xgx ck90 qx vdd stream_gen
+Xgo ck180 qo vdd stream_gen
+Xgy ck270 qy vdd stream_gen
+Xgr ck_err qerr vdd stream_gen_err
+STREAMS
+}
+
+# one generator subcircuit, its state at en given as q7 to q1
+stream_subckt() {
+  local name=$1 state=$2 k
+  echo ".subckt $name ck out vdd"
+  echo "Aclock [ck] [ckd] stream_clock"
+  for k in 1 2 3 4 5 6 7; do
+    echo "A$k $([ "$k" = 1 ] && echo fb || echo "q$((k - 1))") ckd null null q$k q${k}b stream_flop${state:$((7 - k)):1}"
+  done
+  cat <<GEN
 Axor [q6 q7] fb stream_xor
 Aout [q7] [level] stream_out
 
@@ -205,15 +227,8 @@ Aout [q7] [level] stream_out
 * Source stepping ramps vdd but not a bridge's output level, and the operating point failed with
 * the bridge driving the demux at the full supply.
 Bout out 0 V=v(level)*v(vdd)
-.ends stream_gen
-
-* one stream on each clock
-Xge ck0 qe vdd stream_gen
-Xgx ck90 qx vdd stream_gen
-Xgo ck180 qo vdd stream_gen
-Xgy ck270 qy vdd stream_gen
-Xgr ck_err qerr vdd stream_gen
-STREAMS
+.ends $name
+GEN
 }
 
 full_loads() {
@@ -452,7 +467,7 @@ status=0
   --stage-edge fall > clock_figures.txt \
   || status=1
 "$meas/demux_check" --wave clock.txt --clock 'v(clk1g)' --bus 'v(dout' --err 'v(errq)' --threshold "$half" \
-  --skip "$startup_words" --min-isolated "$min_isolated" > demux_figures.txt || status=1
+  --skip "$startup_words" --min-isolated "$min_isolated" --error-seed "$error_seed" > demux_figures.txt || status=1
 cat clock_figures.txt demux_figures.txt
 read -r stream_delay stream_count < <(q_delay "ck0:qe ck90:qx ck180:qo ck270:qy ck_err:qerr") || { echo "clock: no stream crossed VDD/2" >&2; status=1; }
 echo "stream_q_ps = ${stream_delay:-}"

@@ -28,7 +28,15 @@ std::vector<int> sample_line(const Wave& wave, const std::string& column, const 
                              double threshold);
 DemuxStreams demux_streams(const std::vector<Word>& words, const std::vector<int>& error_bits, std::size_t skip);
 StreamCheck check_stream(const std::vector<int>& bits, const Pattern& pattern, const std::string& name);
-std::vector<StreamCheck> check_streams(const DemuxStreams& streams, const Pattern& pattern);
+
+// A stream whose generator starts from a known state is checked from its first bit against the
+// sequence of that state, which also catches a stream that arrives a word early or late.
+std::vector<int> parse_seed(const std::string& text, const Pattern& pattern);
+StreamCheck check_seeded_stream(const std::vector<int>& bits, const Pattern& pattern, const std::vector<int>& seed,
+                                const std::string& name);
+// With an error seed the error stream takes the seeded check, the others the self-synchronising one
+std::vector<StreamCheck> check_streams(const DemuxStreams& streams, const Pattern& pattern,
+                                       const std::vector<int>& error_seed = {});
 
 // Streams with fewer isolated zeros or ones than the minimum, which a stuck stream always has
 std::vector<std::string> short_streams(const std::vector<StreamCheck>& checks, std::size_t minimum);

@@ -180,3 +180,87 @@ TEST_CASE("stream check rejects missing or garbled input", "[stream_check]")
     std::string garbled = folder.file("garbled.txt", "time v(clk1g) v(dout0)\n0 0 0\n1e-12 0.7\n");
     CHECK_THROWS_AS(Wave::load(garbled), Error);
 }
+
+TEST_CASE("seeded check gives the known answer from the first bit", "[stream_check]")
+{
+    // 1010101 opens with four isolated bits and goes on 1111111
+    std::vector<int> bits{1, 0, 1, 0, 1, 0, 1, 1, 1, 1};
+    StreamCheck check = check_seeded_stream(bits, prbs7, parse_seed("1010101", prbs7), "error");
+    CHECK(check.bits == 10);
+    CHECK(check.errors == 0);
+    CHECK(check.isolated_zeros == 3);
+    CHECK(check.isolated_ones == 2);
+
+    // Six bits are enough for two of each
+    std::vector<int> six(bits.begin(), bits.begin() + 6);
+    StreamCheck short_check = check_seeded_stream(six, prbs7, parse_seed("1010101", prbs7), "error");
+    CHECK(short_check.errors == 0);
+    CHECK(short_check.isolated_zeros == 2);
+    CHECK(short_check.isolated_ones == 2);
+
+    // The stream of the known answer above, from its own first seven bits
+    StreamCheck known_check = check_seeded_stream(known, prbs7, parse_seed("1111111", prbs7), "known");
+    CHECK(known_check.bits == known.size());
+    CHECK(known_check.errors == 0);
+    CHECK(known_check.isolated_zeros == 1);
+    CHECK(known_check.isolated_ones == 4);
+}
+
+TEST_CASE("seeded check counts a flipped bit once and a late stream often", "[stream_check]")
+{
+    std::vector<int> seed = parse_seed("1001100", prbs7);
+    std::vector<int> bits(seed);
+    while (bits.size() < 20)
+        bits.push_back(bits[bits.size() - 6] ^ bits[bits.size() - 7]);
+
+    // A bit of the seed and a bit after it, each way
+    for (std::size_t at : {std::size_t{2}, std::size_t{11}}) {
+        std::vector<int> flipped(bits);
+        flipped[at] = 1 - flipped[at];
+        INFO("flipped bit " << at);
+        CHECK(check_seeded_stream(flipped, prbs7, seed, "error").errors == 1);
+    }
+
+    // One word late or early passes the self-synchronising check but not this one
+    std::vector<int> late{bits[6] ^ bits[0]};
+    late.insert(late.end(), bits.begin(), bits.end() - 1);
+    std::vector<int> early(bits.begin() + 1, bits.end());
+    CHECK(check_stream(late, prbs7, "late").errors == 0);
+    CHECK(check_seeded_stream(late, prbs7, seed, "late").errors >= 4);
+    CHECK(check_seeded_stream(early, prbs7, seed, "early").errors >= 4);
+}
+
+TEST_CASE("seeded check takes only the error stream in a demux check", "[stream_check]")
+{
+    StreamBench bench;
+    WordSampling sampling;
+    Wave wave = bench.wave();
+    auto words = sample_words(wave, "v(clk1g)", bus_columns("v(dout"), sampling);
+    auto error_bits = sample_line(wave, "v(errq)", words, sampling.threshold);
+    auto checks = check_streams(demux_streams(words, error_bits, 0), prbs7, parse_seed("1001100", prbs7));
+    REQUIRE(checks.size() == 5);
+    CHECK(checks[0].bits == 4 * bench.words - 7);
+    CHECK(checks[4].bits == bench.words);
+    CHECK(total_errors(checks) == 0);
+
+    // The self-synchronising error stream needs nine bits, the seeded one three
+    auto few = demux_streams(std::vector<Word>(words.begin(), words.begin() + 6),
+                             std::vector<int>(error_bits.begin(), error_bits.begin() + 6), 0);
+    CHECK_THROWS_AS(check_streams(few, prbs7), Error);
+    auto seeded = check_streams(few, prbs7, parse_seed("1001100", prbs7));
+    CHECK(seeded[4].bits == 6);
+    CHECK(seeded[4].errors == 0);
+}
+
+TEST_CASE("seeded check rejects a garbled seed or stream", "[stream_check]")
+{
+    CHECK_THROWS_AS(parse_seed("101010", prbs7), Error);
+    CHECK_THROWS_AS(parse_seed("10101010", prbs7), Error);
+    CHECK_THROWS_AS(parse_seed("1010x01", prbs7), Error);
+    CHECK_THROWS_AS(parse_seed("0000000", prbs7), Error);
+    CHECK_THROWS_AS(parse_seed("", prbs7), Error);
+    std::vector<int> seed = parse_seed("1010101", prbs7);
+    CHECK_THROWS_AS(check_seeded_stream({1, 0}, prbs7, seed, "short"), Error);
+    CHECK_THROWS_AS(check_seeded_stream({1, 0, 2, 0}, prbs7, seed, "garbled"), Error);
+    CHECK_THROWS_AS(check_seeded_stream({1, 0, 1, 0}, prbs7, {1, 0, 1}, "seed"), Error);
+}

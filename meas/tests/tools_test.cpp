@@ -288,6 +288,67 @@ TEST_CASE("demux_check tool fails on a missing line or file", "[tools][demux_che
 
 namespace {
 
+// Demux words of four PRBS7 streams and an error stream from 1010101, one word a nanosecond
+std::string seeded_demux_wave(std::size_t words)
+{
+    meas::Pattern prbs7{"prbs7", 7, 6};
+    std::vector<std::vector<int>> streams;
+    for (std::uint64_t seed : {0x7f, 0x4c, 0x01, 0x55})
+        streams.push_back(meas::prbs_bits(prbs7, seed, 4 * words));
+    std::vector<int> error{1, 0, 1, 0, 1, 0, 1};
+    while (error.size() < words)
+        error.push_back(error[error.size() - 6] ^ error[error.size() - 7]);
+
+    std::ostringstream text;
+    text << "time v(clk1g)";
+    for (int line = 0; line < 16; ++line)
+        text << " v(dout" << line << ")";
+    text << " v(errq)\n";
+    for (std::size_t w = 0; w < words; ++w)
+        for (auto [at, clock] : {std::pair{0.02, 0.0}, {0.1, 0.0}, {0.11, 0.7}, {0.9, 0.7}, {0.91, 0.0}, {0.98, 0.0}}) {
+            text << (w + at) * 1e-9 << ' ' << clock;
+            for (int line = 0; line < 16; ++line)
+                text << ' ' << 0.7 * streams[line / 4][4 * w + line % 4];
+            text << ' ' << 0.7 * error[w] << '\n';
+        }
+    return text.str();
+}
+
+}  // namespace
+
+TEST_CASE("demux_check tool checks the error stream from its seed", "[tools][demux_check]")
+{
+    ScratchFolder folder;
+    std::string wave = folder.file("seeded.txt", seeded_demux_wave(12));
+    std::vector<std::string> arguments = {"--wave", wave, "--clock", "v(clk1g)", "--bus", "v(dout", "--err", "v(errq)",
+                                          "--skip", "0", "--min-isolated", "1", "--error-seed", "1010101"};
+    Run run = run_tool("demux_check", arguments);
+    CHECK(run.status == 0);
+    CHECK(run.figures.at("demux_errors") == 0);
+    CHECK(run.figures.at("demux_error_isolated_zeros") == 3);
+    CHECK(run.figures.at("demux_error_isolated_ones") == 2);
+    CHECK(run.figures.at("demux_bits_checked") == 4 * (48 - 7) + 12);
+
+    // Another seed of the same sequence fails, and so does a garbled one
+    arguments.back() = "0101010";
+    Run wrong = run_tool("demux_check", arguments);
+    CHECK(wrong.figures.at("demux_error_errors") > 0);
+    for (const char* garbled : {"101010", "10101010", "1010-01", "0000000"}) {
+        arguments.back() = garbled;
+        Run failed = run_tool("demux_check", arguments);
+        INFO("seed " << garbled);
+        CHECK(failed.status != 0);
+        CHECK(failed.figures.count("demux_errors") == 0);
+    }
+
+    // Without a seed the error stream opens with seven bits of history
+    arguments.resize(arguments.size() - 2);
+    Run unseeded = run_tool("demux_check", arguments);
+    CHECK(unseeded.figures.at("demux_bits_checked") == 4 * (48 - 7) + 12 - 7);
+}
+
+namespace {
+
 // Clock of v(ck0) with 2 ps edges whose frequency follows the steps (start, frequency) from t = 0
 std::string clock_wave(const std::vector<std::pair<double, double>>& pieces, double end)
 {

@@ -12,7 +12,7 @@ int main(int argc, char** argv)
 {
     return run_tool("demux_check", [&] {
         Options options(argc, argv, {"wave", "clock", "bus", "err", "threshold", "sample-delay", "skip",
-                                     "min-isolated", "pattern"});
+                                     "min-isolated", "pattern", "error-seed"});
 
         WordSampling sampling;
         sampling.threshold = options.number("threshold", sampling.threshold);
@@ -22,6 +22,9 @@ int main(int argc, char** argv)
         if (skip < 0 || minimum < 1)
             throw Error("--skip must be 0 or more and --min-isolated 1 or more");
         Pattern pattern = pattern_by_name(options.text("pattern", "prbs7"));
+        std::vector<int> error_seed;
+        if (options.has("error-seed"))
+            error_seed = parse_seed(options.text("error-seed"), pattern);
         Wave wave = Wave::load(options.text("wave"));
 
         // Sample words and rebuild the streams
@@ -32,7 +35,9 @@ int main(int argc, char** argv)
                                     " s, the first " + std::to_string(skip) + " skipped");
 
         // Check each stream
-        auto checks = check_streams(streams, pattern);
+        auto checks = check_streams(streams, pattern, error_seed);
+        if (!error_seed.empty())
+            progress("demux_check", "error stream checked from its first bit against the seed");
         std::size_t errors = 0;
         std::size_t bits = 0;
         std::size_t least_zeros = checks.front().isolated_zeros;
