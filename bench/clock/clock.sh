@@ -65,9 +65,9 @@ echo "clock_fine = $fine"
 # times
 # clk1g rises once at about 0.19 ns, as en releases the divider, and then every 4 ck0
 # periods from about 1.15 ns. The last word is read 0.5 ns after its edge, which is
-# 6.64 ns for 6 checked words at tt, and the 0.26 ns left cover a ring 2% slow. The
+# 6.64 ns for 6 checked words at tt, and the 0.11 ns left cover a ring 1.5% slow. The
 # trained codes put every corner within 0.3% of 4 GHz.
-t_stop=$(awk -v w="$words" 'BEGIN { printf "%.4e", (w + 0.9) * 1e-9 }')
+t_stop=$(awk -v w="$words" 'BEGIN { printf "%.4e", (w + 0.75) * 1e-9 }')
 # The load measurement needs only a few settled clock periods
 [ "$loads" = measure ] && t_stop=6.0000e-09
 t_clock=1.5e-9
