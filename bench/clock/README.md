@@ -48,19 +48,19 @@ Each demux input comes from its own PRBS7 generator (x^7 + x^6 + 1), clocked by 
 
 The default generator is seven XSPICE `d_dff` flops and a `d_xor`. An `adc_bridge` at VDD/2 takes the stream's own clock, and a `dac_bridge` with a 20 ps linear ramp drives a B source that scales it by the supply, so the output follows vdd through source stepping. The flop delay is set from the corner's slicer clock to q in the load table, less half the ramp and 3 ps that the bridges were seen to add at a 2 ps step, and the bench prints the launch delay it got as `stream_q_ps`. At the 2 ps step that came within 0.1 ps of the slicer's delay at tt and ff_cold (27.19 ps against 27.24 ps, and 19.97 ps against 20.06 ps, runs on commit c9547c2 that were not recorded). At the bench's 3 ps step it is 0.4 to 0.5 ps longer (see Results). Note that ngspice cuts `trtol` to 1 whenever a deck holds XSPICE devices. The deck sets `xtrtol` to 7, so the analog time steps are chosen as in the full deck.
 
-The full deck keeps the transistor generator of commit f826c83. It is seven copies of the demux's static flop, which holds q = 1 while en is low, and one XOR gate, with the complement clock made locally from two inverters on its own clock input. Four of the seven flops store the complement of their bit. Both generators start from the state 1001100 (oldest first) and open with the alternating run 1010101 of PRBS7, so both give the demux the same bits.
+The full deck keeps the transistor generator of commit f826c83. It is seven copies of the demux's static flop, which holds q = 1 while en is low, and one XOR gate, with the complement clock made locally from two inverters on its own clock input. Four of the seven flops store the complement of their bit. Both generators of the data and edge streams start from the state 1001100 (oldest first) and open with the alternating run 1010101 of PRBS7, so both give those demux inputs the same bits.
 
-The error stream carries one bit a word, so it sets the length of the run. Its generator holds 1001100 while en is low, and the first bit of that state reaches the demux word read at about 1.65 ns, the second word. The bench checks from that word on. The seven stored bits are the history of the first check, and the run 1010101 that follows gives exactly 2 isolated zeros and 2 isolated ones within 12 words. With one ck_err edge more before the second word, 12 words still hold 2 of each. With one edge fewer the stream would keep a single isolated zero, and the bench would fail on its minimum. A 3-bit generator (x^3 + x^2 + 1, period 1110010) has only 3 bits of history but one isolated zero and one isolated one in each period of 7, so it would need 13 to 15 words for the same count, and it is not used. The data and edge streams carry 4 bits a word and hold 4 isolated zeros and 6 isolated ones in the same 12 words.
+The error stream carries one bit a word, so it sets the length of the run. Its generator holds its state while en is low, and the first bit of that state reaches the demux word read at about 1.65 ns, the second word. The state is known, so the error stream is checked from that first bit against the PRBS7 sequence that starts with it (see Checks). The XSPICE error generator starts at 1010101, whose second to fifth bits are 2 isolated zeros and 2 isolated ones, so 6 checked words hold the minimum. The transistor error generator starts at 1001100 like the others, which has no isolated bit, and reaches 2 of each only with the run 1010101 that follows, in 12 words, so the full and measuring decks keep 12 words. A self-synchronising check would spend the first 7 bits as history and need 12 words on either generator. The data and edge streams carry 4 bits a word and hold 3 isolated zeros and 3 isolated ones in 6 words (4 and 6 in 12).
 
 The transistor generator's output changed on average 33.3 ps after its clock edge at tt and 25.0 ps at ff_cold, measured as qe against ck0 in the waveforms of the full records (`doc/runs/clock_tt_full.txt`, `doc/runs/clock_ff_cold_full.txt`). It was 5 to 6 ps slower than the slicer but steadier. The XSPICE generator launches every bit at the slicer's mean delay, apart from up to one time step of lag in the clock bridge, so the demux's first flop sees the lane's mean set-up and hold but none of the slicer's spread. A slicer near the eye's edge is slower still.
 
 ## Checks
 
-The demux words are read 0.5 ns after each rising edge of clk1g, one word an edge, with the oldest bit in the lowest index. Each stream is rebuilt from its four lines (errq gives one bit a word) after the first word, which clk1g makes as en releases the divider. Each bit from the eighth on is checked against the XOR of the bits 6 and 7 before it in its own stream. A bit read wrong therefore fails up to three checks. The check is done by `build/meas/demux_check` (library `meas/lib/stream_check.cpp`).
+The demux words are read 0.5 ns after each rising edge of clk1g, one word an edge, with the oldest bit in the lowest index. Each stream is rebuilt from its four lines (errq gives one bit a word) after the first word, which clk1g makes as en releases the divider. In the data and edge streams each bit from the eighth on is checked against the XOR of the bits 6 and 7 before it in its own stream, so a bit read wrong fails up to three checks. The error stream is checked from its first bit against the sequence of its generator's state (`--error-seed`), so a bit read wrong fails one check, and a stream that arrives a word early or late fails most of them. The check is done by `build/meas/demux_check` (library `meas/lib/stream_check.cpp`).
 
 A stream stuck at 0 passes the feedback check, so every stream must also carry at least 2 isolated zeros and 2 isolated ones among its checked bits, or the bench fails.
 
-The minimum holds on the XSPICE streams too. With `CLOCK_WORDS=9` on the table deck at tt (commit f841213, a run that was not recorded), 118 bits were checked over the five streams, the error stream held 0 isolated zeros and 1 isolated one among them, and the bench failed with no value for any row.
+The minimum holds on the XSPICE streams too. With `CLOCK_WORDS=9` on the table deck at tt, before the error stream was seeded (commit f841213, a run that was not recorded), 118 bits were checked over the five streams, the error stream held 0 isolated zeros and 1 isolated one among them, and the bench failed with no value for any row.
 
 The clock figures come from the same transient, from 1.5 ns to the end, by `build/meas/clock_skew` with its duty, overlap and stage options. Every threshold is VDD/2.
 
@@ -154,7 +154,7 @@ For a reference run on the full deck, record it with a label, for example `CLOCK
 |---|---|---|
 | `CLOCK_LOADS` | `table` | Deck, `table`, `full` or `measure` (see Decks) |
 | `CLOCK_LOAD_TABLE` | `bench/clock/loads.txt` | Load table |
-| `CLOCK_WORDS` | 12 | Words checked after the first word; the transient runs to this count plus 0.9 ns |
+| `CLOCK_WORDS` | 6 on `table`, 12 otherwise | Words checked after the first word; the transient runs to this count plus 0.75 ns |
 | `CLOCK_MAX_STEP` | 3p on `table`, 2p otherwise | Largest time step of the transient, in ps |
 | `CLOCK_CODES` | `bench/clock/codes.txt` | Codes file |
 
