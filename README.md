@@ -136,15 +136,15 @@ The clock bench (`bench/clock/README.md`) runs the real `bias`, `vco`, `idac`, `
 |---|---|---|---|---|---|---|
 | Band, fine | | 19, 113 | 28, 161 | 27, 140 | 5, 133 | 5, 101 (estimate) |
 | Clock (GHz) | none | 4.002 | 3.999 | 3.998 | 3.999 | 4.008 |
-| Duty of ck0, ck90, ck180, ck270, least and largest (%) | 47 to 53 (project) | 50.12, 50.38 | 49.40, 49.65 | 49.61, 49.78 | 50.57, 50.84 | 50.68, 50.93 |
-| ck0 and ck180 both high, a period (ps) | none | 1.24 | 0 | 0.005 | 3.53 | 4.00 |
-| Quadrature error (ps) | none | 0.52 | 0.70 | 0.31 | 0.49 | 0.46 |
-| ck_err against ck0 (ps) | none | -0.58 | -0.68 | -0.32 | -0.51 | -0.41 |
-| First-stage headroom (mV) | none | 116.5 | 168.6 | 118.2 | 88.7 | 120.0 |
-| Demux errors over the five streams | 0 (project) | 0 of 169 bits | 0 of 169 bits | 0 of 169 bits | 0 of 169 bits | 0 of 169 bits |
-| CPU seconds of the bench | 180 planned | 293 | 280 | 301 | 348 | 328 |
+| Duty of ck0, ck90, ck180, ck270, least and largest (%) | 47 to 53 (project) | 50.12, 50.38 | 49.40, 49.66 | 49.60, 49.78 | 50.59, 50.85 | 50.68, 50.93 |
+| ck0 and ck180 both high, a period (ps) | none | 1.25 | 0 | 0.0005 | 3.61 | 4.00 |
+| Quadrature error (ps) | none | 0.53 | 0.72 | 0.34 | 0.45 | 0.46 |
+| ck_err against ck0 (ps) | none | -0.58 | -0.66 | -0.35 | -0.50 | -0.43 |
+| First-stage headroom (mV) | none | 116.5 | 168.6 | 118.3 | 88.8 | 120.1 |
+| Demux errors over the five streams | 0 (project) | 0 of 74 bits | 0 of 74 bits | 0 of 74 bits | 0 of 74 bits | 0 of 74 bits |
+| CPU seconds of the bench | 180 planned | 175 | 165 | 157 | 191 | 162 |
 
-The records are `doc/runs/clock_CORNER.txt` (tt and ss_hot on commit 9b7fe99, ss_cold and ff_cold on 5a8e9ca, with the same 12.9 ns deck, on a machine at a load average of 3 to 7), and `make clock-hot` wrote `doc/runs/clock_ff_hot.txt` at ff, 0.735 V and 125 C, outside CI, on a fine code estimated from the VCO bench (`doc/notes/clock-hot-fine-estimate.md`). Before the repair, `ck0` ran at 67.5% duty there, and the duty is now 50.7 to 50.9%. The DFE loop timing has not been run at that corner.
+The records are `doc/runs/clock_CORNER.txt` (tt and ff_cold on commit e8a0d42, ss_hot and ss_cold on 7d12e1d, ff_hot on 0403480, with the same 6.75 ns deck and 6 checked words, on a machine at a load average of 5 to 12), and `make clock-hot` wrote `doc/runs/clock_ff_hot.txt` at ff, 0.735 V and 125 C, outside CI, on a fine code estimated from the VCO bench (`doc/notes/clock-hot-fine-estimate.md`). Before the repair, `ck0` ran at 67.5% duty there, and the duty is now 50.7 to 50.9%. The DFE loop timing has not been run at that corner.
 
 The summer's gain spreads from 0.86 at ss_hot to 1.24 at ff_cold, because gm/ID moves with temperature. Degeneration narrowed it only to a ratio of 1.34 and cost gain at ss_hot, where the eye is smallest, so none was added, and the model takes the gain of each corner.
 

@@ -364,13 +364,13 @@ The clock bench runs the real `bias`, `vco`, `idac`, `clkbuf`, `clkdiv` and `dem
 | Corner | Band, fine | Clock (GHz, schematic) | Duty, least and largest of the four clocks (%, schematic) | ck0 and ck180 both high, a period (ps, schematic) | Quadrature error (ps, schematic) | First-stage headroom (mV, schematic) | Demux errors (schematic) | Record |
 |---|---|---|---|---|---|---|---|---|
 | Limit | | | 47 to 53 (project) | | | | 0 (project) | |
-| tt | 19, 113 | 4.002 | 50.12, 50.38 | 1.24 | 0.52 | 116.5 | 0 of 169 bits | `doc/runs/clock_tt.txt`, 9b7fe99 |
-| ss_hot | 28, 161 | 3.999 | 49.40, 49.65 | 0 | 0.70 | 168.6 | 0 of 169 bits | `doc/runs/clock_ss_hot.txt`, 9b7fe99 |
-| ss_cold | 27, 140 | 3.998 | 49.61, 49.78 | 0.005 | 0.31 | 118.2 | 0 of 169 bits | `doc/runs/clock_ss_cold.txt`, 5a8e9ca |
-| ff_cold | 5, 133 | 3.999 | 50.57, 50.84 | 3.53 | 0.49 | 88.7 | 0 of 169 bits | `doc/runs/clock_ff_cold.txt`, 5a8e9ca |
-| ff, 0.735 V, 125 C | 5, 101 | 4.008 | 50.68, 50.93 | 4.00 | 0.46 | 120.0 | 0 of 169 bits | `doc/runs/clock_ff_hot.txt`, d417e49 |
+| tt | 19, 113 | 4.002 | 50.12, 50.38 | 1.25 | 0.53 | 116.5 | 0 of 74 bits | `doc/runs/clock_tt.txt`, e8a0d42 |
+| ss_hot | 28, 161 | 3.999 | 49.40, 49.66 | 0 | 0.72 | 168.6 | 0 of 74 bits | `doc/runs/clock_ss_hot.txt`, 7d12e1d |
+| ss_cold | 27, 140 | 3.998 | 49.60, 49.78 | 0.0005 | 0.34 | 118.3 | 0 of 74 bits | `doc/runs/clock_ss_cold.txt`, 7d12e1d |
+| ff_cold | 5, 133 | 3.999 | 50.59, 50.85 | 3.61 | 0.45 | 88.8 | 0 of 74 bits | `doc/runs/clock_ff_cold.txt`, e8a0d42 |
+| ff, 0.735 V, 125 C | 5, 101 | 4.008 | 50.68, 50.93 | 4.00 | 0.46 | 120.1 | 0 of 74 bits | `doc/runs/clock_ff_hot.txt`, 0403480 |
 
-The four corners' records come from the 12.9 ns run, and the ff_hot record from the 13.2 ns run before it, whose figures at the four corners were within 0.004 points of duty and 0.006 ps of these. With every load block on transistors (`doc/runs/clock_CORNER_full.txt`, f826c83) the duty at tt and ff_cold was within 0.11 points of the 13.2 ns records, the overlap within 0.46 ps and the quadrature error within 0.14 ps. The DFE loop timing has not been run at ff, 0.735 V and 125 C.
+Every record comes from the 6.75 ns run with 6 checked words, whose error stream is checked from its generator's known state. The 12.9 ns run with 12 words before it checked 169 bits, and its figures at the four corners were within 0.018 points of duty, 0.074 ps of overlap and 0.038 ps of quadrature error of these. With every load block on transistors (`doc/runs/clock_CORNER_full.txt`, f826c83) the duty at tt and ff_cold was within 0.11 points of the 13.2 ns records, the overlap within 0.46 ps and the quadrature error within 0.14 ps. The DFE loop timing has not been run at ff, 0.735 V and 125 C.
 
 ### Bias
 

@@ -60,7 +60,7 @@ The demux words are read 0.5 ns after each rising edge of clk1g, one word an edg
 
 A stream stuck at 0 passes the feedback check, so every stream must also carry at least 2 isolated zeros and 2 isolated ones among its checked bits, or the bench fails.
 
-The minimum holds on the XSPICE streams too. With `CLOCK_WORDS=9` on the table deck at tt, before the error stream was seeded (commit f841213, a run that was not recorded), 118 bits were checked over the five streams, the error stream held 0 isolated zeros and 1 isolated one among them, and the bench failed with no value for any row.
+The minimum holds on the XSPICE streams too. With `CLOCK_WORDS=5` on the table deck at tt (`doc/runs/clock_tt_words5.txt`, commit 0403480), 57 bits were checked over the five streams, the error stream held 2 isolated zeros and 1 isolated one, and the bench failed with no value for any row. Before the error stream was seeded, `CLOCK_WORDS=9` failed the same way (commit f841213, a run that was not recorded).
 
 The clock figures come from the same transient, from 1.5 ns to the end, by `build/meas/clock_skew` with its duty, overlap and stage options. Every threshold is VDD/2.
 
@@ -92,27 +92,27 @@ All three are held at every corner of `signoff/rx_lane.toml`.
 
 ## Results
 
-Every figure below is from the schematic, at the lane's codes, on the table deck at a 3 ps maximum step, in the records `doc/runs/clock_CORNER.txt`, tt and ss_hot of commit 9b7fe99, ss_cold and ff_cold of commit 5a8e9ca, which carry the same bench. ff_hot runs at estimated codes outside CI (see Running), and its column is the record `doc/runs/clock_ff_hot.txt` of commit d417e49, on the deck before the operating point was solved first and the run was cut to 12.9 ns.
+Every figure below is from the schematic, at the lane's codes, on the table deck at a 3 ps maximum step with 6 checked words, in the records `doc/runs/clock_CORNER.txt`, tt and ff_cold of commit e8a0d42 and ss_hot and ss_cold of commit 7d12e1d, which carry the same bench. ff_hot runs at estimated codes outside CI (see Running), and its column is the record `doc/runs/clock_ff_hot.txt` of commit 0403480, the same bench.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Band, fine | 19, 113 | 28, 161 | 27, 140 | 5, 133 | 5, 101 |
 | `clock_ghz` | 4.002 | 3.999 | 3.998 | 3.999 | 4.008 |
-| `duty_min_pct` | 50.12 | 49.40 | 49.61 | 50.57 | 50.68 |
-| `duty_max_pct` | 50.38 | 49.65 | 49.78 | 50.84 | 50.93 |
-| `overlap_ps` | 1.24 | 0.00 | 0.00 | 3.53 | 4.00 |
-| `quad_error_ps` | 0.52 | 0.70 | 0.31 | 0.49 | 0.46 |
-| `err_skew_ps` | -0.58 | -0.68 | -0.32 | -0.51 | -0.41 |
-| `headroom_mv` | 116.5 | 168.6 | 118.2 | 88.7 | 120.0 |
-| `stream_q_ps` | 27.73 | 38.73 | 35.37 | 20.56 | 22.78 |
+| `duty_min_pct` | 50.12 | 49.40 | 49.60 | 50.59 | 50.68 |
+| `duty_max_pct` | 50.38 | 49.66 | 49.78 | 50.85 | 50.93 |
+| `overlap_ps` | 1.25 | 0.00 | 0.00 | 3.61 | 4.00 |
+| `quad_error_ps` | 0.53 | 0.72 | 0.34 | 0.45 | 0.46 |
+| `err_skew_ps` | -0.58 | -0.66 | -0.35 | -0.50 | -0.43 |
+| `headroom_mv` | 116.5 | 168.6 | 118.3 | 88.8 | 120.1 |
+| `stream_q_ps` | 27.74 | 38.79 | 35.34 | 20.44 | 22.82 |
 | `demux_errors` | 0 | 0 | 0 | 0 | 0 |
-| `demux_bits_checked` | 169 | 169 | 169 | 169 | 169 |
+| `demux_bits_checked` | 74 | 74 | 74 | 74 | 74 |
 | `demux_isolated_zeros_min`, `_ones_min` | 2, 2 | 2, 2 | 2, 2 | 2, 2 | 2, 2 |
-| `clock_cpu_s` | 290.5 | 277.3 | 297.9 | 345.1 | 325.2 |
-| Record `cpu_s` | 293.2 | 279.7 | 301.1 | 348.0 | 328.1 |
+| `clock_cpu_s` | 173.0 | 162.8 | 154.9 | 188.8 | 159.8 |
+| Record `cpu_s` | 175.1 | 165.2 | 157.2 | 190.8 | 162.1 |
 | Record `exit_status` | 0 | 0 | 0 | 0 | 0 |
 
-The records of the 13.2 ns run before it (tt and ff_cold of commit 73fe7c6, ss_hot and ss_cold of commit d417e49, in the history of the same files) differ from these by 0.004 points or less in every duty, 0.002 ps or less in the overlap, 0.006 ps or less in the quadrature error, 0.04 mV or less in the headroom and 0.02 ps or less in the stream delay, with the same demux counts. Only `err_skew_ps`, which is not a row, moved by up to 0.02 ps.
+The error stream had no failed check at any corner, so its first bit is in the second word at each of them. The records of the 12.9 ns run with 12 checked words before it (tt and ss_hot of commit 9b7fe99, ss_cold and ff_cold of commit 5a8e9ca, in the history of the same files) differ from these by 0.018 points or less in every duty, 0.074 ps or less in the overlap, 0.038 ps or less in the quadrature error, 0.16 mV or less in the headroom and 0.12 ps or less in the stream delay. They checked 169 bits, 12 words of every line, with the same least counts of isolated zeros and ones. The shorter run was accepted on a change of at most 0.05 points in each duty, 0.1 ps in the overlap and the quadrature error and 0.5 mV in the headroom.
 
 ## Table deck against the full deck
 
@@ -168,18 +168,18 @@ The table deck runs with a 3 ps maximum step and the full deck with 2 ps. On the
 
 ## Budget
 
-The bench is planned to cost at most 3 CPU minutes (180 CPU s) a corner, and it does not meet that. Its records took 280 to 348 CPU s a corner (record `cpu_s`, which adds signoff's own work to `clock_cpu_s`), on 8 cores shared with runs of other branches at a load average of 3 to 7, against 256 to 324 CPU s for the 13.2 ns records of commits 73fe7c6 and d417e49 at a load average of 2 to 4, and 938 to 1069 CPU s for the full deck in the records of commit f826c83.
+The bench is planned to cost at most 3 CPU minutes (180 CPU s) a corner. Its records took 157 to 191 CPU s a corner (record `cpu_s`, which adds signoff's own work to `clock_cpu_s`), on 8 cores shared with runs of other branches at a load average of 5 to 12, so it meets the plan at tt, ss_hot and ss_cold and not at ff_cold. The 12.9 ns run before it took 280 to 348 CPU s in its records at a load average of 3 to 7, and 357.3 CPU s at tt on commit c057409 beside the records above (`doc/runs/clock_tt_base.txt`), and the full deck 938 to 1069 CPU s in the records of commit f826c83.
 
 The table deck holds 1,466 of the full deck's 3,053 BSIM-CMG transistors, and the demux's 930 are the largest part of it. The transient of 13.2 ns at tt took 4,721 time points (4,205 of them at the 3 ps step) and 4.07 Newton iterations a point, and loading the devices took 92% of its CPU time (a run on commit 1506155 that was not recorded), so the cost follows the transistor count and the number of time points. Removing the stream generators and the clock loads halved the CPU time at 2 ps (463 against 969 CPU s at tt in `clock_cpu_s`), and the 3 ps step took off about 45% more (253.5 CPU s at tt). No solver option and no tolerance was changed. In earlier trials on the full deck that were not recorded, a looser `abstol` and `vntol` (1e-10 A and 1e-5 V) kept the same 4 iterations a point at 2 ps, and a 10 Mohm `rshunt` lost the operating point, and on the vco deck a looser `reltol` did not cut the iterations either (see the vco bench's README).
 
-Two cuts came since, neither of which changes the transient. The table deck's `op` is solved alone at once, which saves the failed try of the transient's own operating point (about 4 CPU s at tt). The run ends 0.9 ns after the last word's clk1g edge instead of 1.2 ns, 12.9 ns instead of 13.2 ns for 12 checked words, 2.3% fewer time points. Together they take about 4% off the bench, which the machine's load hides in the records.
-
-The length of the run is set by the error stream, which carries one bit a word and needs 7 bits of history and 2 isolated zeros and 2 isolated ones among its checked bits, so 12 checked words are the fewest (see Stream generators). The first word starts about 0.19 ns after en, so no start-up time is left to cut. 180 CPU s a corner is out of reach of this deck at this step without fewer checked words or fewer transistors on the clocks.
+The table deck's `op` is solved alone at once, which saves the failed try of the transient's own operating point (about 4 CPU s at tt). The length of the run is set by the error stream, which carries one bit a word. Checked from its generator's known state, it needs 6 words for 2 isolated zeros and 2 isolated ones, where the self-synchronising check needed 12 (see Stream generators), and the run ends 0.75 ns after the last word's count. The transient is 6.75 ns instead of 12.9 ns, and the bench takes about half the CPU time (see the note on the clock bench CPU). The first word starts about 0.19 ns after en, so no start-up time is left to cut. Of the 2,564 time points at ff_cold, 381 are shorter than the 3 ps step, most of them in the runs of 0.06 to 1.92 ps that follow each of the 43 output edges of the stream bridges.
 
 ## Kept records
 
 | Record | What it shows |
 |---|---|
+| `clock_tt_base` | The 12.9 ns run with 12 checked words at tt on commit c057409, beside the records of the 6.75 ns run (357.3 CPU s) |
+| `clock_tt_words5` | The table deck at tt with 5 checked words, failing on the error stream's isolated ones |
 | `clock_CORNER_full` | The full deck at tt, ss_hot, ss_cold, ff_cold and ff_hot at 2 ps on commit f826c83, the reference of the table deck (938 to 1069 CPU s a corner in record `cpu_s`) |
 | `clock_tt_before`, `clock_ff_cold_before` | The clock path before the clkbuf first stage that decides on a complementary ring pair and the demux flop with local complements, at 60.7 to 65.4% duty (see the note on clock duty and demux zeros) |
 | `clock_tt_step3p` | tt at 3 ps on commit 887e802, at the earlier codes (band 18, fine 128) |

@@ -87,3 +87,5 @@ The bench is planned to cost at most 3 CPU minutes (180 CPU s) a corner, and it 
 The deck holds 408 BSIM-CMG transistors. At its 3 ps maximum step it takes about 340 time points a simulated ns at 3.9 Newton iterations a point, and loading the device models takes about 80% of the CPU time, so the cost follows the simulated time, at 4 to 6 CPU s a ns with the machine's load. A looser `reltol` (2e-3 and 3e-3), a looser `abstol` and `vntol` (1e-10 A and 1e-5 V) and device bypass kept 3.78 to 3.90 iterations a point against 3.90, with no gain in CPU time, and the trapezoidal method moved band 16 at fine 128 by 0.19% (3 ns decks at tt, not recorded), so the solver options stay as they were. The step stays at 3 ps (see the note on time step collapse in the vco bench), and the simulated frequency follows the step (see the note on ring frequency and the time step).
 
 Most of the simulated time is measurement. At ss the 96 windows of the band deck take 56 of its 64 ns, and at tt 46 of 54 ns. A window cannot be much shorter than it is, because four phases need 1.25 periods to hold a whole period of one of them, and the ring needs its 0.1 ns after each band step. The band deck alone therefore cost 261 to 369 CPU s on this machine in the runs above, and 180 CPU s a corner is out of reach while every band state at every fine code has a window of its own at this step. A start from a running ring to cut the 1 ns lead of each deck found no operating point at ss_hot and was dropped (see the note on the operating point of the vco decks with en high).
+
+On commit c057409 the bench took 375.8 CPU s at tt beside other runs at a load average of 10 to 17 (`doc/runs/vco_tt_base.txt`). Of the band deck's 53.5 ns, 36.6 ns are windows, 14.0 ns settling after band steps and 3 ns the leads of its three runs. The windows hold 1.40 to 1.43 of their own periods, because the fine-0 windows follow the process plan and the higher codes the slower code below. Windows of exactly 1.25 periods, the least that four clocks a quarter period apart allow, would save about 8% of the deck before any margin, and no other part can go without moving the table (see the note on the vco bench CPU), so the deck was left as it is.

@@ -33,4 +33,4 @@ Before is the records of commits 9b7fe99 (tt, ss_hot) and 5a8e9ca (ss_cold, ff_c
 
 Each figure had to stay within 0.05 points of duty, 0.1 ps of overlap and quadrature error and 0.5 mV of headroom. The error stream had no failed check at any corner, so its first bit is in the second word at all four. The records before were made on a machine at a load average of 3 to 7 and those after at 5 to 12. At tt the bench of commit c057409 and this one took 357.3 and 175.1 CPU s on the same machine, 51% less.
 
-The bench checks 74 bits over the five streams instead of 169, 6 words of each line instead of 12, with the same minimum of isolated zeros and ones in every stream. It now meets 180 CPU s a corner at tt, ss_hot and ss_cold but not at ff_cold (190.8 s), on a loaded machine. About 10% of its time points follow the 43 breakpoints that the stream bridges set at their output edges.
+The bench checks 74 bits over the five streams instead of 169, 6 words of each line instead of 12, with the same minimum of isolated zeros and ones in every stream. With 5 words it fails on the error stream's single isolated one (`doc/runs/clock_tt_words5.txt`). It now meets 180 CPU s a corner at tt, ss_hot and ss_cold but not at ff_cold (190.8 s), on a loaded machine. About 10% of its time points follow the 43 breakpoints that the stream bridges set at their output edges.
