@@ -211,7 +211,7 @@ Xgr ck_err qerr vdd stream_gen_err
 STREAMS
 }
 
-# one generator subcircuit, its state at en given as q7 to q1
+# write one generator subcircuit, its state at en given as q7 to q1
 stream_subckt() {
   local name=$1 state=$2 k
   echo ".subckt $name ck out vdd"

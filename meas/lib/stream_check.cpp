@@ -90,12 +90,12 @@ StreamCheck check_seeded_stream(const std::vector<int>& bits, const Pattern& pat
     if (bits.size() < 3)
         throw Error(name + " stream has " + std::to_string(bits.size()) + " bits, the seeded check needs at least 3");
 
-    // Expected sequence, the seed first, oldest bit first
+    // Extend the seed into the expected sequence, oldest bit first
     std::vector<int> expected(seed);
     while (expected.size() < bits.size())
         expected.push_back(expected[expected.size() - tap] ^ expected[expected.size() - history]);
 
-    // Every bit against the sequence
+    // Check every bit against the sequence
     StreamCheck result;
     result.name = name;
     for (std::size_t n = 0; n < bits.size(); ++n) {
