@@ -172,7 +172,7 @@ The bench is planned to cost at most 3 CPU minutes (180 CPU s) a corner. Its rec
 
 The table deck holds 1,466 of the full deck's 3,053 BSIM-CMG transistors, and the demux's 930 are the largest part of it. The transient of 13.2 ns at tt took 4,721 time points (4,205 of them at the 3 ps step) and 4.07 Newton iterations a point, and loading the devices took 92% of its CPU time (a run on commit 1506155 that was not recorded), so the cost follows the transistor count and the number of time points. Removing the stream generators and the clock loads halved the CPU time at 2 ps (463 against 969 CPU s at tt in `clock_cpu_s`), and the 3 ps step took off about 45% more (253.5 CPU s at tt). No solver option and no tolerance was changed. In earlier trials on the full deck that were not recorded, a looser `abstol` and `vntol` (1e-10 A and 1e-5 V) kept the same 4 iterations a point at 2 ps, and a 10 Mohm `rshunt` lost the operating point, and on the vco deck a looser `reltol` did not cut the iterations either (see the vco bench's README).
 
-The table deck's `op` is solved alone at once, which saves the failed try of the transient's own operating point (about 4 CPU s at tt). The length of the run is set by the error stream, which carries one bit a word. Checked from its generator's known state, it needs 6 words for 2 isolated zeros and 2 isolated ones, where the self-synchronising check needed 12 (see Stream generators), and the run ends 0.75 ns after the last word's count. The transient is 6.75 ns instead of 12.9 ns, and the bench takes about half the CPU time (see the note on the clock bench CPU). The first word starts about 0.19 ns after en, so no start-up time is left to cut. Of the 2,564 time points at ff_cold, 381 are shorter than the 3 ps step, most of them in the runs of 0.06 to 1.92 ps that follow each of the 43 output edges of the stream bridges.
+The table deck's `op` is solved alone at once, which saves the failed try of the transient's own operating point (about 4 CPU s at tt). The length of the run is set by the error stream, which carries one bit a word. Checked from its generator's known state, it needs 6 words for 2 isolated zeros and 2 isolated ones, where the self-synchronising check needed 12 (see Stream generators), and the run ends 0.75 ns after the last word's count. The transient is 6.75 ns instead of 12.9 ns, and the bench takes about half the CPU time (see the note on the clock bench CPU). The first word starts about 0.19 ns after en, so no start-up time is left to cut. In a 6.9 ns run at ff_cold (commit 5eb8620, before the end was moved to 0.75 ns), 381 of 2,564 time points were shorter than the 3 ps step, most of them in the runs of 0.06 to 1.92 ps that follow each of the 43 output edges of the stream bridges.
 
 ## Kept records
 

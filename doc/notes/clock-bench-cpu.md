@@ -10,11 +10,11 @@ The run was as long as the error stream needed. That stream carries one bit a wo
 
 ## Fix
 
-- The error generator's state at en is known, and the demux word that holds its first bit is fixed by the divider, so `demux_check --error-seed` checks the error stream from that bit against the PRBS7 sequence of the state. A bit read wrong fails one check, and a stream a word early or late fails most of them. The data and edge streams keep the self-synchronising check.
+- The error generator's state at en is known, and the demux word that holds its first bit is fixed by the divider, so `demux_check --error-seed` checks the error stream from that bit against the PRBS7 sequence of the state. A bit read wrong fails one check, and a stream a word early or late fails about half of them. The data and edge streams keep the self-synchronising check.
 - The XSPICE error generator of the table deck starts at 1010101, whose second to fifth bits are isolated, so 6 checked words hold 2 isolated zeros and 2 isolated ones. The data and edge streams still start at 1001100 and hold 3 of each in 6 words.
 - The run ends 0.75 ns after the last word's count instead of 0.9 ns, which covers a ring 1.5% slow. The trained codes put every corner within 0.3% of 4 GHz.
 
-The transient is 6.75 ns instead of 12.9 ns. The full and measuring decks are unchanged (their transistor generators start at 1001100, so they keep 12 words and the seeded check with that state), and the clock-load table stands. The measuring deck written by the new script is the same text as before apart from its include paths.
+The transient is 6.75 ns instead of 12.9 ns. The full and measuring decks are unchanged (their transistor generators start at 1001100, so they keep 12 words and take the seeded check with that state), and the clock-load table stands. Both decks as the new script writes them at tt are the same text as before apart from their include paths. The full deck was not run with the seeded check.
 
 ## Result
 
@@ -31,6 +31,6 @@ Before is the records of commits 9b7fe99 (tt, ss_hot) and 5a8e9ca (ss_cold, ff_c
 | `demux_errors` | 0 | 0 | 0 | 0 |
 | `demux_bits_checked` | 74 | 74 | 74 | 74 |
 
-Each figure had to stay within 0.05 points of duty, 0.1 ps of overlap and quadrature error and 0.5 mV of headroom. The error stream had no failed check at any corner, so its first bit is in the second word at all four. The records before were made on a machine at a load average of 3 to 7 and those after at 5 to 12. At tt the bench of commit c057409 and this one took 357.3 and 175.1 CPU s on the same machine, 51% less.
+Each figure had to stay within 0.05 points of duty, 0.1 ps of overlap and quadrature error and 0.5 mV of headroom. The error stream had no failed check at any corner, nor at ff, 0.735 V and 125 C (`doc/runs/clock_ff_hot.txt`), so its first bit is in the second word at each of them. The records before were made on a machine at a load average of 3 to 7 and those after at 5 to 12. At tt the bench of commit c057409 and this one took 357.3 and 175.1 CPU s on the same machine, 51% less.
 
-The bench checks 74 bits over the five streams instead of 169, 6 words of each line instead of 12, with the same minimum of isolated zeros and ones in every stream. With 5 words it fails on the error stream's single isolated one (`doc/runs/clock_tt_words5.txt`). It now meets 180 CPU s a corner at tt, ss_hot and ss_cold but not at ff_cold (190.8 s), on a loaded machine. About 10% of its time points follow the 43 breakpoints that the stream bridges set at their output edges.
+The bench checks 74 bits over the five streams instead of 169, 6 words of each line instead of 12, with the same minimum of isolated zeros and ones in every stream. With 5 words it fails on the error stream's single isolated one (`doc/runs/clock_tt_words5.txt`). It now meets 180 CPU s a corner at tt, ss_hot and ss_cold but not at ff_cold (190.8 s), on a loaded machine. At ff_cold 381 of the 2,564 time points of a 6.9 ns run (commit 5eb8620) were shorter than the 3 ps step, most of them in the runs of 0.06 to 1.92 ps after the 43 breakpoints that the stream bridges set at their output edges.
