@@ -19,6 +19,7 @@ The fine-0 windows follow the process plan, and the higher codes follow the code
 ## Why it was not cut
 
 - Four clocks a quarter period apart need 1.25 periods for one whole period of one of them. Falling crossings add no phase, because each clock falls where its complement rises. Windows of exactly 1.25 own periods would save about 4.5 ns, 8% of the deck, before any margin for a window sized ahead of the run.
+- Cut after the run to 1.3 of their own periods, the windows of the record `doc/runs/vco_tt_base.txt` would take 33.6 ns instead of 36.6 ns (5.6% of the deck), and `vco_bands` on the same waveforms moved table points by up to 0.065% and `band_error_pct` from 0.971 to 0.943. A deck can size its windows that closely only from periods it has not yet measured.
 - The band figures read all three fine codes of every band (overlap, the fine range of every band and the largest step at the middle code), so none of the 96 windows can go.
 - The settling times and the lead hold the stepping residue and the ring's start-up within the table's resolution (see the note on ring start-up in the first step of a vco deck).
 - Three rings in one run, or the fine codes in one transient, save nothing. The cost follows transistors times simulated time, and a fine code step disturbs the fine DAC for several nanoseconds.
