@@ -21,7 +21,10 @@ module rx_ctrl
   parameter int unsigned DwellWords          = 64,
   parameter int unsigned FailHoldCycles      = 256,
   parameter int unsigned MonitorWindowCycles = 1024,
-  parameter int unsigned MonitorMinVotes     = 16
+  parameter int unsigned MonitorMinVotes     = 16,
+  parameter int unsigned FreqToleranceCounts = 8,
+  parameter int unsigned MonitorMinHits      = 64,
+  parameter int unsigned SignalFloorCodes    = 4
 ) (
   input  logic        clk_ref_i,
   input  logic        rst_ref_ni,
@@ -109,6 +112,8 @@ module rx_ctrl
   logic [2:0]  ref_fail_state;
   logic [15:0] ref_restarts;
   logic [15:0] ref_rec_count_gray;
+  logic [15:0] ref_rec_count;
+  logic signed [7:0] ref_signal_level;
   logic [4:0]  ref_acq_band;
   logic [7:0]  ref_acq_fine;
   logic        ref_freq_done, ref_freq_fail;
@@ -173,7 +178,10 @@ module rx_ctrl
     .FailHoldCycles      (FailHoldCycles),
     .MonitorWindowCycles (MonitorWindowCycles),
     .MonitorMinVotes     (MonitorMinVotes),
-    .FineGuardCodes      (FineGuardCodes)
+    .FineGuardCodes      (FineGuardCodes),
+    .FreqToleranceCounts (FreqToleranceCounts),
+    .MonitorMinHits      (MonitorMinHits),
+    .SignalFloorCodes    (SignalFloorCodes)
   ) u_seq (
     .clk_i            (clk_ref_i),
     .rst_ni           (rst_ref_ni),
@@ -192,6 +200,10 @@ module rx_ctrl
     .adapt_done_i     (ref_up.adapt_done),
     .vote_count_i     (ref_up.vote_count),
     .fine_i           (ref_up.fine),
+    .rec_count_i      (ref_rec_count),
+    .signal_hits_i    (ref_up.signal_hits),
+    .signal_pauses_i  (ref_up.signal_pauses),
+    .signal_level_i   (ref_signal_level),
     .freq_req_o       (ref_freq_req),
     .cal_req_o        (ref_cal_req),
     .cdr_req_o        (ref_cdr_req),
@@ -321,6 +333,10 @@ module rx_ctrl
     .q_o    (ref_rec_count_gray)
   );
 
+  // Decode the count for the run check, and the adapted level less the zero
+  assign ref_rec_count    = gray_to_binary(ref_rec_count_gray);
+  assign ref_signal_level = 8'(threshold_value(ref_up.err_thr)) - 8'(threshold_value(ref_up.err_zero));
+
   // Recovered domain
 
   logic [15:0]     rec_data, rec_edge;
@@ -346,6 +362,9 @@ module rx_ctrl
   logic [15:0]     rec_gen_word, rec_prbs_errors;
   logic            rec_prbs_synced;
   logic            rec_prbs_toggle_q;
+  logic [15:0]     rec_signal_hits_q;
+  logic [7:0]      rec_signal_pauses_q;
+  logic            rec_signal_pause;
 
   word_pack #(.ErrSlot(ErrSlot)) u_word_pack (
     .clk_1g_i       (clk_1g_i),
@@ -445,6 +464,22 @@ module rx_ctrl
     .err_thr_o        (rec_lms_err_thr)
   );
 
+  // Count error slicer hits on +1 decisions, and the words whose threshold is not the LMS's own.
+  // A sweep of the threshold in run must drive rec_signal_pause, or the signal check in seq
+  // would read a swept threshold as a lost signal.
+  assign rec_signal_pause = rec_thr_force || rec_down.ovr_enable[3];
+
+  always_ff @(posedge clk_rec_i or negedge rst_rec_n) begin
+    if (!rst_rec_n) begin
+      rec_signal_hits_q   <= '0;
+      rec_signal_pauses_q <= '0;
+    end else begin
+      rec_signal_hits_q   <= rec_signal_hits_q + 16'(rec_err[0] && rec_err_data[0])
+                                               + 16'(rec_err[1] && rec_err_data[1]);
+      rec_signal_pauses_q <= rec_signal_pauses_q + 8'(rec_signal_pause);
+    end
+  end
+
   // Clear the error count on each toggle from the host
   always_ff @(posedge clk_rec_i or negedge rst_rec_n) begin
     if (!rst_rec_n) begin
@@ -520,6 +555,8 @@ module rx_ctrl
     rec_up.gear          = gear_o;
     rec_up.fine          = fine_o;
     rec_up.vote_count    = rec_vote_count;
+    rec_up.signal_hits   = rec_signal_hits_q;
+    rec_up.signal_pauses = rec_signal_pauses_q;
     rec_up.adapt_echo    = rec_down.adapt_req;
     rec_up.adapt_done    = rec_adapt_done;
     rec_up.eye_margin    = rec_eye_margin;

@@ -11,7 +11,9 @@ package rx_pkg;
     FailLockTimeout   = 4'd5,
     FailAdaptTimeout  = 4'd6,
     FailNoTransitions = 4'd7,
-    FailFineRail      = 4'd8
+    FailFineRail      = 4'd8,
+    FailFrequency     = 4'd9,
+    FailNoSignal      = 4'd10
   } fail_e;
 
   // Commands and overrides into the recovered-clock domain
@@ -47,6 +49,8 @@ package rx_pkg;
     logic           gear;
     logic [7:0]     fine;
     logic [15:0]    vote_count;
+    logic [15:0]    signal_hits;
+    logic [7:0]     signal_pauses;
     logic           adapt_echo;
     logic           adapt_done;
     logic [6:0]     eye_margin;
@@ -99,6 +103,20 @@ package rx_pkg;
   // Threshold code in sign and magnitude, as at err_thr_o
   function automatic logic [6:0] threshold_port(logic signed [6:0] code);
     return (code < 0) ? {1'b1, 6'(-code)} : {1'b0, code[5:0]};
+  endfunction
+
+  // Signed value of a sign-and-magnitude threshold code
+  function automatic logic signed [6:0] threshold_value(logic [6:0] port);
+    return port[6] ? -$signed({1'b0, port[5:0]}) : $signed({1'b0, port[5:0]});
+  endfunction
+
+  // Binary value of a Gray count
+  function automatic logic [15:0] gray_to_binary(logic [15:0] gray);
+    logic [15:0] value;
+    for (int i = 0; i < 16; i++) begin
+      value[i] = ^(gray >> i);
+    end
+    return value;
   endfunction
 
   // Threshold plus the error slicer zero, saturating at plus and minus 63

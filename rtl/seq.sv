@@ -10,7 +10,10 @@ module seq
   parameter int unsigned FailHoldCycles      = 256,
   parameter int unsigned MonitorWindowCycles = 1024,
   parameter int unsigned MonitorMinVotes     = 16,
-  parameter int unsigned FineGuardCodes      = 8
+  parameter int unsigned FineGuardCodes      = 8,
+  parameter int unsigned FreqToleranceCounts = 8,
+  parameter int unsigned MonitorMinHits      = 64,
+  parameter int unsigned SignalFloorCodes    = 4
 ) (
   input  logic        clk_i,
   input  logic        rst_ni,
@@ -33,6 +36,12 @@ module seq
   input  logic        adapt_done_i,
   input  logic [15:0] vote_count_i,
   input  logic [7:0]  fine_i,
+
+  // Run checks: recovered-clock count, error slicer hits and level
+  input  logic [15:0] rec_count_i,
+  input  logic [15:0] signal_hits_i,
+  input  logic [7:0]  signal_pauses_i,
+  input  logic signed [7:0] signal_level_i,
 
   output logic        freq_req_o,
   output logic        cal_req_o,
@@ -61,21 +70,45 @@ module seq
   localparam logic [7:0]  FineLow    = 8'(FineGuardCodes);
   localparam logic [7:0]  FineHigh   = 8'(255 - FineGuardCodes);
 
+  // The recovered clock is VCO/8 at 500 MHz, two cycles a reference cycle. A CDR that tracks
+  // keeps the count within a cycle or two of this, while one that slips cycles misses it by
+  // the whole frequency error.
+  localparam logic [15:0] CountTarget   = 16'(2 * MonitorWindowCycles);
+  localparam logic signed [15:0] CountTolerance = 16'(FreqToleranceCounts);
+  localparam logic signed [7:0]  LevelFloor     = 8'(SignalFloorCodes);
+
   state_e                state_q, state_d;
   logic [TimerBits-1:0]  timer_q, timer_d;
   logic [WindowBits-1:0] window_q, window_d;
   logic [WindowBits-1:0] rail_q, rail_d;
   logic [15:0]           votes_begin_q, votes_begin_d;
+  logic [15:0]           count_begin_q, count_begin_d;
+  logic [15:0]           hits_begin_q, hits_begin_d;
+  logic [7:0]            pauses_seen_q;
+  logic                  paused_q, paused_d;
   logic [15:0]           restarts_q, restarts_d;
   fail_e                 fail_code_q, fail_code_d;
   logic [2:0]            fail_state_q, fail_state_d;
   logic [15:0]           votes;
+  logic signed [15:0]    count_error;
+  logic [15:0]           hits;
+  logic                  paused;
+  logic                  freq_off, no_signal;
   logic                  at_rail;
   fail_e                 fail;
   logic                  failed;
 
   assign votes   = vote_count_i - votes_begin_q;
   assign at_rail = (fine_i < FineLow) || (fine_i > FineHigh);
+
+  // Compare the window's count with the reference
+  assign count_error = $signed(rec_count_i - count_begin_q - CountTarget);
+  assign freq_off    = (count_error > CountTolerance) || (count_error < -CountTolerance);
+
+  // Judge the signal only in a window whose threshold was the LMS's own throughout
+  assign hits      = signal_hits_i - hits_begin_q;
+  assign paused    = paused_q || (signal_pauses_i != pauses_seen_q);
+  assign no_signal = !paused && ((hits < 16'(MonitorMinHits)) || (signal_level_i < LevelFloor));
 
   // Pick the failure of the state, if any
   always_comb begin
@@ -105,6 +138,10 @@ module seq
       StRun: begin
         if (monitor_enable_i && window_q == '0 && votes < 16'(MonitorMinVotes)) begin
           fail = FailNoTransitions;
+        end else if (monitor_enable_i && window_q == '0 && freq_off) begin
+          fail = FailFrequency;
+        end else if (monitor_enable_i && window_q == '0 && no_signal) begin
+          fail = FailNoSignal;
         end else if (monitor_enable_i && rail_q == WindowBits'(MonitorWindowCycles)) begin
           fail = FailFineRail;
         end
@@ -120,6 +157,9 @@ module seq
     window_d      = window_q;
     rail_d        = rail_q;
     votes_begin_d = votes_begin_q;
+    count_begin_d = count_begin_q;
+    hits_begin_d  = hits_begin_q;
+    paused_d      = paused_q;
     restarts_d    = restarts_q;
     fail_code_d   = fail_code_q;
     fail_state_d  = fail_state_q;
@@ -149,7 +189,13 @@ module seq
       // Monitor lock in run
       StRun: begin
         window_d = (window_q == '0) ? WindowBits'(MonitorWindowCycles - 1) : window_q - 1'b1;
-        if (window_q == '0) votes_begin_d = vote_count_i;
+        paused_d = paused;
+        if (window_q == '0) begin
+          votes_begin_d = vote_count_i;
+          count_begin_d = rec_count_i;
+          hits_begin_d  = signal_hits_i;
+          paused_d      = 1'b0;
+        end
         rail_d = !at_rail ? '0 : (rail_q == WindowBits'(MonitorWindowCycles)) ? rail_q : rail_q + 1'b1;
       end
 
@@ -181,6 +227,9 @@ module seq
       window_d      = WindowBits'(MonitorWindowCycles - 1);
       rail_d        = '0;
       votes_begin_d = vote_count_i;
+      count_begin_d = rec_count_i;
+      hits_begin_d  = signal_hits_i;
+      paused_d      = 1'b0;
     end
   end
 
@@ -191,6 +240,10 @@ module seq
       window_q      <= '0;
       rail_q        <= '0;
       votes_begin_q <= '0;
+      count_begin_q <= '0;
+      hits_begin_q  <= '0;
+      pauses_seen_q <= '0;
+      paused_q      <= 1'b0;
       restarts_q    <= '0;
       fail_code_q   <= FailNone;
       fail_state_q  <= '0;
@@ -200,6 +253,10 @@ module seq
       window_q      <= window_d;
       rail_q        <= rail_d;
       votes_begin_q <= votes_begin_d;
+      count_begin_q <= count_begin_d;
+      hits_begin_q  <= hits_begin_d;
+      pauses_seen_q <= signal_pauses_i;
+      paused_q      <= paused_d;
       restarts_q    <= restarts_d;
       fail_code_q   <= fail_code_d;
       fail_state_q  <= fail_state_d;
@@ -221,5 +278,16 @@ module seq
   assign fail_code_o  = fail_code_q;
   assign fail_state_o = fail_state_q;
   assign restarts_o   = restarts_q;
+
+`ifndef SYNTHESIS
+  initial begin
+    begin : CountRange
+      assert (2 * MonitorWindowCycles + FreqToleranceCounts < 32768) else $fatal(1, "window count must fit 15 bits");
+    end
+    begin : LevelRange
+      assert (SignalFloorCodes < 64) else $fatal(1, "SignalFloorCodes above the threshold range");
+    end
+  end
+`endif
 
 endmodule

@@ -13,6 +13,7 @@
 #include <cstdio>
 #include <ctime>
 #include <fstream>
+#include <functional>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -27,6 +28,11 @@ constexpr double calibration_timeout_seconds = 2866 * 4e-9;
 constexpr double lock_timeout_seconds = 1536 * 4e-9;
 constexpr double adapt_timeout_seconds = 43380 * 4e-9;
 constexpr double monitor_window_seconds = 1024 * 4e-9;
+constexpr double fail_hold_seconds = 256 * 4e-9;
+
+// A run check must clear the flag by the end of the window after the one it starts in
+constexpr double clear_limit_seconds = 2 * monitor_window_seconds + 1e-6;
+constexpr double restart_limit_seconds = clear_limit_seconds + fail_hold_seconds + 1e-6;
 
 int checks = 0;
 int failures = 0;
@@ -254,6 +260,117 @@ void quiet_case()
     check(restart > 0, "quiet host: acquisition restarted" + format(" at %.1f us", restart * 1e6));
 }
 
+// Lock flag, failure and restart seen after an event in run
+struct RunEvent {
+    double lock_rise = -1;
+    double cleared = -1;
+    double restarted = -1;
+    double relocked = -1;
+    int code = -1;
+    bool failed_before = false;
+};
+
+// Run until the lane restarts after the event, or relocks when asked, or the stop time
+RunEvent run_event(Link& link, RxCtrlLogic& logic, Watch& watch, double event_seconds, double stop_seconds,
+                   bool until_relock, const std::function<void(double)>& at_lock = {})
+{
+    RunEvent seen;
+    link.run_loop(stop_seconds, [&](Link&, const RxCtrlPorts& ports, double seconds) {
+        watch_step(watch, ports, seconds);
+        if (seen.lock_rise < 0 && watch.lock_rise() > 0) {
+            seen.lock_rise = watch.lock_rise();
+            if (at_lock)
+                at_lock(seconds);
+        }
+        if (seconds < event_seconds) {
+            seen.failed_before = seen.failed_before || !watch.failures().empty();
+            return true;
+        }
+        if (seen.cleared < 0 && !ports.lock_o) {
+            seen.cleared = seconds;
+            seen.code = logic.failure_code();
+        }
+        if (seen.cleared > 0 && seen.restarted < 0 && watch.state() == State::bias)
+            seen.restarted = seconds;
+        if (seen.restarted > 0 && ports.lock_o)
+            seen.relocked = seconds;
+        return until_relock ? seen.relocked < 0 : seen.restarted < 0;
+    });
+    return seen;
+}
+
+// Time after an event, or how long it was not seen
+std::string after(const std::string& what, double seconds, double event_seconds, double limit_seconds)
+{
+    if (seconds < 0)
+        return what + " not seen by the end of the run";
+    return what + format(" %.2f us after the event", (seconds - event_seconds) * 1e6) +
+           format(", limit %.2f us", limit_seconds * 1e6);
+}
+
+// The flag, its code and the restart after an event, against the stated limits
+void event_checks(const std::string& name, const RunEvent& seen, double event_seconds, int code)
+{
+    check(seen.lock_rise > 0 && seen.lock_rise < event_seconds && !seen.failed_before,
+          name + ": locked" + format(" at %.1f us", seen.lock_rise * 1e6) + " with no failure before the event");
+    check(seen.cleared > 0 && seen.cleared - event_seconds < clear_limit_seconds,
+          name + ": " + after("lock flag cleared", seen.cleared, event_seconds, clear_limit_seconds));
+    check(seen.code == code, name + ": " + (seen.code < 0 ? std::string("no failure") : "failure code " + std::to_string(seen.code)) +
+                                 ", expected code " + std::to_string(code));
+    check(seen.restarted > 0 && seen.restarted - event_seconds < restart_limit_seconds,
+          name + ": " + after("acquisition restarted", seen.restarted, event_seconds, restart_limit_seconds));
+}
+
+// A step of the ring's frequency of 1% in run, which the CDR cannot follow
+void vco_step_case(double fraction)
+{
+    SyntheticLink synthetic;
+    synthetic.band_step = 0.036;
+    synthetic.target_band = 14;
+    synthetic.above_band_fraction = 0.015;
+    Lane lane = make_lane(synthetic, 200, 0);
+    const double step_seconds = 150e-6;
+    lane.settings.drift_from_seconds = step_seconds;
+    lane.settings.drift_fraction = fraction;
+    lane.settings.drift_ramp_seconds = 0;
+    RxCtrlLogic logic;
+    Watch watch(logic);
+    Link link(lane.parameters, lane.codes, lane.offsets, lane.settings);
+    link.connect_logic([&](RxCtrlPorts& ports) { logic.evaluate(ports); });
+    RunEvent seen = run_event(link, logic, watch, step_seconds, step_seconds + 230e-6, true);
+    std::string name = format("VCO step %+.0f%%", fraction * 100);
+    event_checks(name, seen, step_seconds, 9);
+    check(seen.relocked > 0 && seen.relocked - seen.restarted < 200e-6,
+          name + ": " + (seen.relocked > 0 ? format("relock %.1f us after the restart", (seen.relocked - seen.restarted) * 1e6)
+                                           : std::string("no relock by the end of the run")));
+}
+
+// A host that stops sending with both taps overridden to zero, so the slicers see only noise
+void quiet_no_taps_case(int loss_db)
+{
+    SyntheticLink synthetic;
+    synthetic.band_step = 0.030;
+    Lane lane = make_lane(synthetic, 200, 31);
+    lane.settings.channel_loss_db = loss_db;
+    const double quiet_seconds = 150e-6;
+    lane.settings.quiet_from_seconds = quiet_seconds;
+    RxCtrlLogic logic;
+    Watch watch(logic);
+    Link link(lane.parameters, lane.codes, lane.offsets, lane.settings);
+    link.connect_logic([&](RxCtrlPorts& ports) { logic.evaluate(ports); });
+    std::uint16_t taps_at_lock = 0;
+    RunEvent seen = run_event(link, logic, watch, quiet_seconds, quiet_seconds + 20e-6, false, [&](double) {
+        taps_at_lock = static_cast<std::uint16_t>((logic.read(Register::dt) & 0x7f) | (logic.read(Register::iir) & 0x7f) << 8);
+        logic.write(Register::override_dt, 0x0000);
+        logic.write(Register::override_iir, 0x0800);
+        logic.write(Register::override_enable, 0x000c);
+    });
+    std::string name = "quiet host, " + std::to_string(loss_db) + " dB, taps at zero";
+    std::fprintf(stderr, "closed_loop:   %s: DT 0x%02x and IIR 0x%02x at lock, then overridden to zero\n", name.c_str(),
+                 taps_at_lock & 0xff, taps_at_lock >> 8);
+    event_checks(name, seen, quiet_seconds, 10);
+}
+
 // Copy the netlist into the scratch folder with the hold port dropped from iir_tap's .subckt card
 std::vector<std::string> without_hold(const std::vector<std::string>& netlist, const std::string& scratch)
 {
@@ -337,6 +454,10 @@ int main(int argc, char** argv)
         band_cases();
         calibration_case();
         quiet_case();
+        quiet_no_taps_case(18);
+        quiet_no_taps_case(6);
+        vco_step_case(0.01);
+        vco_step_case(-0.01);
         run_case();
     } catch (const std::exception& error) {
         std::fprintf(stderr, "closed_loop: %s\n", error.what());

@@ -12,6 +12,9 @@ module tb_seq #(
   localparam int unsigned FailHoldCycles      = 16;
   localparam int unsigned MonitorWindowCycles = 64;
   localparam int unsigned MonitorMinVotes     = 16;
+  localparam int unsigned FreqToleranceCounts = 4;
+  localparam int unsigned MonitorMinHits      = 16;
+  localparam int unsigned SignalFloorCodes    = 4;
 
   // State codes of seq
   localparam logic [2:0] Off = 3'd0, Bias = 3'd1, Cal = 3'd2, Lock = 3'd3, Adapt = 3'd4, Run = 3'd5,
@@ -24,6 +27,9 @@ module tb_seq #(
   logic        adapt_echo, adapt_done;
   logic [15:0] vote_count;
   logic [7:0]  fine;
+  logic [15:0] rec_count, signal_hits;
+  logic [7:0]  signal_pauses;
+  logic signed [7:0] signal_level;
   logic        freq_req, cal_req, cdr_req, adapt_req;
   logic        en, chg, cal, iir_hold, lock;
   logic [2:0]  state;
@@ -35,6 +41,11 @@ module tb_seq #(
   int  freq_cycles, cal_cycles, lock_cycles, adapt_cycles;
   bit  freq_bad, cal_bad;
   int  vote_rate;
+
+  // Run checks: counts a window above the target, hits a window, and pausing
+  int  count_error, hits_rate;
+  bit  pausing;
+  int  count_sum, hits_sum;
   int  freq_timer, cal_timer, lock_timer, adapt_timer;
 
   int checks;
@@ -51,7 +62,10 @@ module tb_seq #(
     .AdaptTimeoutCycles  (AdaptTimeoutCycles),
     .FailHoldCycles      (FailHoldCycles),
     .MonitorWindowCycles (MonitorWindowCycles),
-    .MonitorMinVotes     (MonitorMinVotes)
+    .MonitorMinVotes     (MonitorMinVotes),
+    .FreqToleranceCounts (FreqToleranceCounts),
+    .MonitorMinHits      (MonitorMinHits),
+    .SignalFloorCodes    (SignalFloorCodes)
   ) dut (
     .clk_i            (clk),
     .rst_ni           (rst_n),
@@ -70,6 +84,10 @@ module tb_seq #(
     .adapt_done_i     (adapt_done),
     .vote_count_i     (vote_count),
     .fine_i           (fine),
+    .rec_count_i      (rec_count),
+    .signal_hits_i    (signal_hits),
+    .signal_pauses_i  (signal_pauses),
+    .signal_level_i   (signal_level),
     .freq_req_o       (freq_req),
     .cal_req_o        (cal_req),
     .cdr_req_o        (cdr_req),
@@ -101,6 +119,13 @@ module tb_seq #(
     adapt_echo <= adapt_req && adapt_timer > 4;
     adapt_done <= adapt_req && adapt_cycles >= 0 && adapt_timer > adapt_cycles;
     vote_count <= vote_count + 16'(vote_rate);
+
+    // Sums in 1/window steps, so that every whole window holds exactly its count
+    count_sum   = count_sum + 2 * int'(MonitorWindowCycles) + count_error;
+    hits_sum    = hits_sum + hits_rate;
+    rec_count   <= 16'(count_sum / int'(MonitorWindowCycles));
+    signal_hits <= 16'(hits_sum / int'(MonitorWindowCycles));
+    if (pausing) signal_pauses <= signal_pauses + 8'd1;
   end
 
   task automatic check(string name, bit ok, string detail);
@@ -118,6 +143,10 @@ module tb_seq #(
     cal_bad      = 1'b0;
     vote_rate    = 3;
     fine         = 8'd128;
+    count_error  = 0;
+    hits_rate    = 40;
+    signal_level = 8'sd30;
+    pausing      = 1'b0;
   endtask
 
   task automatic restart_from_reset();
@@ -134,6 +163,32 @@ module tb_seq #(
       if (state == wanted) cycles = i;
       else @(negedge clk);
     end
+  endtask
+
+  // Lock must hold in run over several windows
+  task automatic hold_case(string name);
+    bit held;
+    held = 1'b1;
+    repeat (8 * MonitorWindowCycles) begin
+      @(negedge clk);
+      if (!lock || state != Run) held = 1'b0;
+    end
+    check(name, held, $sformatf("state %0d after 8 windows", state));
+  endtask
+
+  // A run check must clear lock within two windows with its code, restart, and relock once healthy
+  task automatic trip_case(string name, fail_e code);
+    int failed_after, back, again;
+    wait_state(Failed, 3 * MonitorWindowCycles, failed_after);
+    check({name, " clears lock with its code"}, failed_after >= 0 && !lock && fail_code == code
+          && fail_state == Run, $sformatf("code %0d after %0d cycles", fail_code, failed_after));
+    check({name, " within two windows"}, failed_after >= 0 && failed_after <= 2 * MonitorWindowCycles,
+          $sformatf("%0d cycles for a %0d-cycle window", failed_after, MonitorWindowCycles));
+    wait_state(Bias, FailHoldCycles + 4, back);
+    check({name, " restarts acquisition"}, back >= 0 && freq_req, $sformatf("%0d cycles after the failure", back));
+    healthy();
+    wait_state(Run, 3000, again);
+    if (again < 0) check({name, " relocks"}, 1'b0, "");
   endtask
 
   // A state that never finishes must fail with its code at its time-out, then restart
@@ -164,6 +219,11 @@ module tb_seq #(
     monitor_enable = 1'b1;
     clear_fail     = 1'b0;
     vote_count     = '0;
+    rec_count      = '0;
+    signal_hits    = '0;
+    signal_pauses  = '0;
+    count_sum      = 0;
+    hits_sum       = 0;
     freq_timer     = 0;
     cal_timer      = 0;
     lock_timer     = 0;
@@ -212,6 +272,61 @@ module tb_seq #(
     vote_rate = 3;
     wait_state(Run, 3000, cycles);
     check("lane relocks once the host sends again", cycles >= 0 && lock, $sformatf("%0d cycles", cycles));
+
+    // Decoders of the run checks
+    check("Gray count decodes both ways", gray_to_binary(16'h8765 ^ 16'h43b2) == 16'h8765
+          && gray_to_binary(16'h0001) == 16'h0001 && gray_to_binary(16'h8000) == 16'hffff, "");
+    check("threshold codes take their sign", threshold_value(7'h45) == -7'sd5 && threshold_value(7'h05) == 7'sd5
+          && threshold_value(7'h7f) == -7'sd63, "");
+
+    // Recovered count just inside and just outside the tolerance, both signs
+    count_error = int'(FreqToleranceCounts);
+    hold_case($sformatf("count %0d above the target keeps lock", count_error));
+    count_error = -int'(FreqToleranceCounts);
+    hold_case($sformatf("count %0d below the target keeps lock", FreqToleranceCounts));
+    count_error = int'(FreqToleranceCounts) + 1;
+    trip_case($sformatf("count %0d above the target", count_error), FailFrequency);
+    count_error = -int'(FreqToleranceCounts) - 1;
+    trip_case($sformatf("count %0d below the target", -count_error), FailFrequency);
+
+    // Error slicer hits at the minimum and one below
+    hits_rate = int'(MonitorMinHits);
+    hold_case($sformatf("%0d hits a window keep lock", hits_rate));
+    hits_rate = int'(MonitorMinHits) - 1;
+    trip_case($sformatf("%0d hits a window", hits_rate), FailNoSignal);
+
+    // Adapted level at the floor and one below, and a level that went negative
+    signal_level = 8'(SignalFloorCodes);
+    hold_case($sformatf("level of %0d codes keeps lock", signal_level));
+    signal_level = 8'(SignalFloorCodes - 1);
+    trip_case($sformatf("level of %0d codes", signal_level), FailNoSignal);
+    signal_level = -8'sd20;
+    trip_case("level of -20 codes", FailNoSignal);
+
+    // No hits and no level while the threshold is paused, then the pause ends
+    pausing      = 1'b1;
+    hits_rate    = 0;
+    signal_level = 8'sd0;
+    hold_case("paused threshold keeps lock with no hits");
+    pausing = 1'b0;
+    trip_case("pause ends with no hits", FailNoSignal);
+
+    // Votes are judged first, then frequency, then the signal
+    vote_rate   = 0;
+    count_error = 20;
+    hits_rate   = 0;
+    trip_case("no votes beside a frequency error", FailNoTransitions);
+    count_error = -20;
+    hits_rate   = 0;
+    trip_case("frequency error beside no hits", FailFrequency);
+
+    // The monitor bit turns every run check off
+    monitor_enable = 1'b0;
+    count_error    = 20;
+    hits_rate      = 0;
+    hold_case("monitor off ignores frequency and signal");
+    monitor_enable = 1'b1;
+    trip_case("monitor on again", FailFrequency);
 
     // The fine code held at a rail in run
     fine = 8'd3;

@@ -29,7 +29,23 @@ void RxCtrlLogic::evaluate(RxCtrlPorts& ports)
     top_->reg_addr_i = ports.reg_addr_i & 0x3f;
     top_->reg_wdata_i = ports.reg_wdata_i;
     top_->reg_we_i = ports.reg_we_i;
+
+    // Make one queued write on a rising reference edge, as the host port would
+    const bool rising = ports.clk_ref_i && !reference_level_;
+    reference_level_ = ports.clk_ref_i;
+    const bool writing = rising && !writes_.empty();
+    if (writing) {
+        top_->reg_addr_i = static_cast<std::uint8_t>(writes_.front().first);
+        top_->reg_wdata_i = writes_.front().second;
+        top_->reg_we_i = 1;
+        writes_.pop_front();
+    }
     top_->eval();
+    if (writing) {
+        top_->reg_addr_i = ports.reg_addr_i & 0x3f;
+        top_->reg_wdata_i = ports.reg_wdata_i;
+        top_->reg_we_i = ports.reg_we_i;
+    }
 
     // Copy the outputs
     ports.word_o = top_->word_o;

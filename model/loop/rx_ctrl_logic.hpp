@@ -4,7 +4,9 @@
 #include "../lib/logic_port.hpp"
 
 #include <cstdint>
+#include <deque>
 #include <memory>
+#include <utility>
 
 class Vrx_ctrl;
 class VerilatedContext;
@@ -25,6 +27,9 @@ enum class Register : std::uint8_t {
     calibration_saturated = 0x0b,
     eye_margin = 0x0d,
     error_zero = 0x0e,
+    override_enable = 0x10,
+    override_dt = 0x12,
+    override_iir = 0x13,
 };
 
 // Sequencer states as STATUS reports them
@@ -39,6 +44,9 @@ public:
     void evaluate(RxCtrlPorts& ports);
     std::uint16_t read(Register address);
 
+    // Queues a register write, made on the next rising edge of the reference clock
+    void write(Register address, std::uint16_t value) { writes_.emplace_back(address, value); }
+
     int failure_code() { return read(Register::failure) & 0xf; }
     int failure_state() { return (read(Register::failure) >> 4) & 0x7; }
     int restarts() { return read(Register::restarts); }
@@ -46,6 +54,8 @@ public:
 private:
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vrx_ctrl> top_;
+    std::deque<std::pair<Register, std::uint16_t>> writes_;
+    bool reference_level_ = false;
 };
 
 }  // namespace model
