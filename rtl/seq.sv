@@ -70,9 +70,17 @@ module seq
   localparam logic [7:0]  FineLow    = 8'(FineGuardCodes);
   localparam logic [7:0]  FineHigh   = 8'(255 - FineGuardCodes);
 
-  // The recovered clock is VCO/8 at 500 MHz, two cycles a reference cycle. A CDR that tracks
-  // keeps the count within a cycle or two of this, while one that slips cycles misses it by
-  // the whole frequency error.
+  // The recovered clock is VCO/8, two cycles a reference cycle, so a window of 1024 cycles
+  // counts 2048. A CDR that tracks stays within 2 counts of that from sampling the Gray count at
+  // both ends, plus 0.8 at the 400 ppm that the lane holds. One that slips cycles misses it by its
+  // whole frequency error, 20 counts for 1%. The tolerance of 8 counts (0.39%) leaves a factor of
+  // about 2.5 to either side.
+  //
+  // A live signal keeps about half the +1 decisions above the LMS threshold, some 1000 hits a
+  // window, with the threshold less the zero at the +1 level. That level is above the 20 mV inner
+  // edge of a 40 mV eye, 6 codes at 3.4 mV a code. When the signal stops the hits stop, and if the
+  // LMS adapts in run its threshold falls into the noise, within about a code of zero, no sooner
+  // than 2.9 us from 45 codes. A minimum of 64 hits and a floor of 4 codes catch either.
   localparam logic [15:0] CountTarget   = 16'(2 * MonitorWindowCycles);
   localparam logic signed [15:0] CountTolerance = 16'(FreqToleranceCounts);
   localparam logic signed [7:0]  LevelFloor     = 8'(SignalFloorCodes);
