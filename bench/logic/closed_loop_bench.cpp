@@ -268,24 +268,26 @@ struct RunEvent {
     double relocked = -1;
     int code = -1;
     bool failed_before = false;
+    int taps_at_event = -1;
 };
 
 // Run until the lane restarts after the event, or relocks when asked, or the stop time
 RunEvent run_event(Link& link, RxCtrlLogic& logic, Watch& watch, double event_seconds, double stop_seconds,
-                   bool until_relock, const std::function<void(double)>& at_lock = {})
+                   bool until_relock, const std::function<void(double)>& before_event = {})
 {
     RunEvent seen;
     link.run_loop(stop_seconds, [&](Link&, const RxCtrlPorts& ports, double seconds) {
         watch_step(watch, ports, seconds);
-        if (seen.lock_rise < 0 && watch.lock_rise() > 0) {
+        if (seen.lock_rise < 0 && watch.lock_rise() > 0)
             seen.lock_rise = watch.lock_rise();
-            if (at_lock)
-                at_lock(seconds);
-        }
         if (seconds < event_seconds) {
+            if (before_event)
+                before_event(seconds);
             seen.failed_before = seen.failed_before || !watch.failures().empty();
             return true;
         }
+        if (seen.taps_at_event < 0)
+            seen.taps_at_event = ports.dt_weight_o + ports.iir_weight_o;
         if (seen.cleared < 0 && !ports.lock_o) {
             seen.cleared = seconds;
             seen.code = logic.failure_code();
@@ -345,7 +347,8 @@ void vco_step_case(double fraction)
                                            : std::string("no relock by the end of the run")));
 }
 
-// A host that stops sending with both taps overridden to zero, so the slicers see only noise
+// A host that stops sending with both taps overridden to zero, so the slicers see only noise.
+// On the 6 dB channel the DT tap is first held at -8 codes on live data until 10 us before.
 void quiet_no_taps_case(int loss_db)
 {
     SyntheticLink synthetic;
@@ -358,17 +361,33 @@ void quiet_no_taps_case(int loss_db)
     Watch watch(logic);
     Link link(lane.parameters, lane.codes, lane.offsets, lane.settings);
     link.connect_logic([&](RxCtrlPorts& ports) { logic.evaluate(ports); });
+    const bool negative_first = loss_db == 6;
+    const double zero_seconds = quiet_seconds - 10e-6;
     std::uint16_t taps_at_lock = 0;
-    RunEvent seen = run_event(link, logic, watch, quiet_seconds, quiet_seconds + 20e-6, false, [&](double) {
-        taps_at_lock = static_cast<std::uint16_t>((logic.read(Register::dt) & 0x7f) | (logic.read(Register::iir) & 0x7f) << 8);
-        logic.write(Register::override_dt, 0x0000);
-        logic.write(Register::override_iir, 0x0800);
-        logic.write(Register::override_enable, 0x000c);
+    bool overridden = false, zeroed = false;
+    bool negative_held = false;
+    RunEvent seen = run_event(link, logic, watch, quiet_seconds, quiet_seconds + 20e-6, false, [&](double seconds) {
+        if (!overridden && watch.lock_rise() > 0) {
+            taps_at_lock = static_cast<std::uint16_t>((logic.read(Register::dt) & 0x7f) | (logic.read(Register::iir) & 0x7f) << 8);
+            logic.write(Register::override_dt, negative_first ? 0x0048 : 0x0000);
+            logic.write(Register::override_iir, 0x0800);
+            logic.write(Register::override_enable, 0x000c);
+            overridden = true;
+        }
+        if (negative_first && overridden && !zeroed && seconds >= zero_seconds) {
+            negative_held = (logic.read(Register::dt) & 0x7f) == 0x48 && watch.failures().empty();
+            logic.write(Register::override_dt, 0x0000);
+            zeroed = true;
+        }
     });
     std::string name = "quiet host, " + std::to_string(loss_db) + " dB, taps at zero";
-    std::fprintf(stderr, "closed_loop:   %s: DT 0x%02x and IIR 0x%02x at lock, then overridden to zero\n", name.c_str(),
+    std::fprintf(stderr, "closed_loop:   %s: DT 0x%02x and IIR 0x%02x at lock, then overridden\n", name.c_str(),
                  taps_at_lock & 0xff, taps_at_lock >> 8);
+    if (negative_first)
+        check(negative_held, name + ": DT tap at -8 codes on live data without a failure until" +
+                                 format(" %.0f us", zero_seconds * 1e6));
     event_checks(name, seen, quiet_seconds, 10);
+    check(seen.taps_at_event == 0, name + ": both tap weights at the ports zero when the host stops");
 }
 
 // Copy the netlist into the scratch folder with the hold port dropped from iir_tap's .subckt card
