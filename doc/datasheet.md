@@ -170,6 +170,8 @@ The register reset values are therefore CTRL 0x0017, STATUS 0x0100, BANDFINE 0x8
 | 6 | Adaptation time-out |
 | 7 | No qualified transitions in run |
 | 8 | Fine code held within 8 codes of a rail in run |
+| 9 | Recovered clock off frequency in run: more than 8 counts (0.39%) away from 2048 in a window of 4.1 us |
+| 10 | No signal in run: fewer than 64 error slicer hits on +1 decisions in a window, or the adapted threshold less ERRZERO below 4 codes |
 
 ## Bring-up
 
@@ -184,20 +186,20 @@ Each state drives the analog controls shown and leaves on its condition, or fail
 | Cal | `en`, `cal`, `iir_hold` | offset calibration is done | 5.7 us | 11.5 us | 3, 4 |
 | Lock | `en` | the CDR declares lock | 1.5 us | 6.1 us | 5 |
 | Adapt | `en` | the share and time constant search is done | 84 us | 174 us | 6 |
-| Run | `en`, lock | never, unless the lock monitor trips | | | 7, 8 |
+| Run | `en`, lock | never, unless the lock monitor trips | | | 7 to 10 |
 | Fail | `en` | 1 us has passed, then back to bias with RESTARTS counted | 1 us | | |
 
 In the bias state `chg` charges the coupling capacitors, and frequency acquisition searches the band with the fine code at 128, then the fine code, in windows of the reference clock. In calibration the trims are searched at IIR weights 0, +63 and -63, and the trim in use then follows the IIR weight. A last pass at IIR weight 0 finds the error slicer's zero, which the logic then adds to every error threshold it sets. The CDR starts in the acquisition gear for 1 us and then tracks. The search visits 22 points of share and time constant at most, with the LMS adapting the total first post-cursor weight and the error threshold at each. The whole sequence takes about 133 us on these counts. The lock flag then rises, and the data on `word_o` can be used.
 
 In the closed loop of the link model, the lock flag rose between 124.088 and 134.784 us after supply-good at the four corners on both channels (model, `doc/runs/model_*.txt`, commit 7454ea7, detailed under Results). The bias state's time-out of 220 us is longer than the 200 us lock budget because it covers two band moves, and a healthy lane does not reach it.
 
-In run the lock monitor counts the qualified transitions that the logic's own phase detector sees. When a window of 4.1 us holds fewer than 16 of them, or the fine code stays within 8 codes of a rail for a whole window, the lane fails with code 7 or 8, clears the lock flag and restarts from bias. You must clear CTRL bit 1 before you override the fine code to a rail on purpose.
+In run the lock monitor judges windows of 4.1 us. The lane fails with code 7 when a window holds fewer than 16 qualified transitions of the logic's own phase detector, with code 9 when the recovered clock is off the reference by more than 0.39% over the window, and with code 10 when the error slicer sees no signal above its adapted threshold. It fails with code 8 when the fine code stays within 8 codes of a rail for a whole window. Each clears the lock flag within two windows (8.2 us) and restarts from bias 1 us later. The signal check skips any window in which the error threshold was overridden through OVRTHR or set by the search. You must clear CTRL bit 1 before you override the band or the fine code on purpose.
 
 To check the link, leave the PRBS checker on (CTRL bit 4) with the far end sending PRBS7, and read PRBSERR after lock. Write CMD bit 2 to clear the count. To take the codes by hand, write the override registers first and then set their bits in OVREN.
 
 ## Results
 
-Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The lane records ran on commit 7454ea7 at tt, ss_hot, ss_cold and ff_cold, and the model records on the same commit, on the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. The dfe records ran on commit 26c6bad and the VCO records on commits 609a2b6, f4c5676 and 358a7dd, with the same clock buffer and demux, and the demux records ran on commit 889e97b. The slicer and summer records ran on commit 1cab9e2 and the bias and logic records on commit 61ae43f, and the slicer, summer and bias have not changed since. The summer, dfe, lane and model records carry the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. The lane and model records also hold 0.15 fF on the vote gate outputs of `bbpd` and 0.3 fF on the latch outputs of `err_slicer`, which let the lane run through at ff_cold. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
+Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The lane records ran on commit 7454ea7 at tt, ss_hot, ss_cold and ff_cold, and the model records on the same commit, on the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. The dfe records ran on commit 26c6bad and the VCO records on commits 609a2b6, f4c5676 and 358a7dd, with the same clock buffer and demux, and the demux records ran on commit 889e97b. The slicer and summer records ran on commit 1cab9e2, the bias records on commit 61ae43f and the logic record on commit a2a5dbb, and the slicer, summer and bias have not changed since. The summer, dfe, lane and model records carry the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. The lane and model records also hold 0.15 fF on the vote gate outputs of `bbpd` and 0.3 fF on the latch outputs of `err_slicer`, which let the lane run through at ff_cold. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
 
 ### Lane on the schematic
 
@@ -391,9 +393,9 @@ The logic bench runs the reset test in Icarus, the module testbenches in Verilat
 | Corner | Unknown outputs after reset | Module testbench failures | Closed-loop failures | Record |
 |---|---|---|---|---|
 | Limit | 0 | 0 | 0 | |
-| tt | 0 | 0 | 0 | `doc/runs/logic_tt.txt`, 7cf3f59 |
+| tt | 0 | 0 | 0 | `doc/runs/logic_tt.txt`, a2a5dbb |
 
-The record does not print the number of checks. Its log, described in [Training logic, Verification](logic.md#verification), counted 323 module checks and 50 closed-loop checks.
+The record does not print the number of checks. Its log, described in [Training logic, Verification](logic.md#verification), counted 393 module checks and 71 closed-loop checks.
 
 ### Wire loads
 

@@ -61,12 +61,31 @@ After reset the lane starts by itself, because the enable bit of CTRL resets to 
 | Cal | en, cal, iir_hold | offset calibration is done | 2866 cycles (11.5 us) | 3 time-out, 4 trim saturated |
 | Lock | en | the CDR declares lock | 1536 cycles (6.1 us) | 5 time-out |
 | Adapt | en | the share and tau search is done | 43380 cycles (174 us) | 6 time-out |
-| Run | en, lock | never, unless the monitor trips | lock monitor | 7 no transitions, 8 fine code at a rail |
+| Run | en, lock | never, unless the monitor trips | lock monitor | 7 no transitions, 8 fine code at a rail, 9 frequency, 10 no signal |
 | Fail | en | after 1 us | | |
 
-The lock monitor in run counts the qualified transitions that the digital BBPD sees. Lock is lost when a window of 1024 reference cycles (4.1 us) holds fewer than 16 of them, or when the fine code stays within 8 codes of either rail for a whole window. This catches a lane with no input, whose slicers can toggle 1010 by themselves, because such a pattern has no transition where d[n-1] = d[n]. Clearing bit 1 of CTRL turns the monitor off, which you need when you override the fine code to a rail on purpose.
-
 Note that the bias state's time-out is longer than the lock-time budget of 200 us, because it covers the worst case with two band moves. A healthy lane never reaches it.
+
+### Lock monitor
+
+The lock monitor judges each window of 1024 reference cycles (4.1 us) in run. When a check fails, the sequencer writes its code to FAIL, clears the lock flag and restarts from bias through the fail state, as for every other failure. Checks that end a window are taken in the order of the table, so the first that fails gives the code.
+
+| Code | Check | Lock is lost when |
+|---|---|---|
+| 7 | Transitions | the window holds fewer than 16 qualified transitions of the digital BBPD |
+| 9 | Frequency | the recovered-clock count over the window is more than 8 away from 2048 |
+| 10 | Signal | in a window with no pause, fewer than 64 error slicer samples of a +1 decision are above the threshold, or the threshold less the error slicer zero ends the window below 4 codes |
+| 8 | Fine code at a rail | the fine code stays within 8 codes of either rail for a whole window, counted from when it gets there |
+
+The transitions check catches a lane with no input whose taps are on, because the DFE feedback then makes the slicers toggle 1010, and such a pattern has no transition where d[n-1] = d[n].
+
+The frequency check reuses the recovered-clock count that frequency acquisition reads, the Gray count synchronised to the reference, decoded again in `rx_ctrl` so that `freq_acq` is not touched. The recovered clock is VCO/8 and makes two cycles a reference cycle, so a window counts 2048. A CDR that tracks holds its phase, and the count then differs by at most 2 from sampling the Gray count at both ends, plus 0.8 at the 400 ppm that the model holds. A CDR that cannot follow the ring slips cycles with its votes balanced, so the integral path does not move and the transitions check passes, while the count misses by the whole frequency error, 20 for a 1% step. The tolerance of 8 counts (0.39%) leaves a factor of about 2.5 to either side.
+
+The signal check counts, in the recovered domain, the error samples whose data bit is 1 and whose error bit is 1. A live signal keeps the LMS threshold at the +1 level, with about half of those samples above it, so a window holds some 1000 hits. A host that stops sending leaves the slicers deciding on noise. With both taps at zero that noise gives qualified transitions, so only the error slicer shows that the signal is gone. Its samples then stay below the threshold, and no hit is counted. While the LMS adapts in run (CTRL bit 2), its threshold falls into the noise, at most one step of 1/64 code a sample, so no sooner than 2.9 us from 45 codes. Hits come back there, but the threshold less the zero sits within about a code of zero, under the floor of 4 codes. A live eye of the specification's smallest height, 40 mV, has its inner edge at 20 mV, which is 6 codes at the largest step of 3.4 mV a code, and its +1 level is higher still. The minimum of 64 hits is a sixteenth of the live count.
+
+The signal check is paused, for the whole window, whenever the threshold at the port is not the LMS's own: while the search forces its trial codes, and while the host overrides it through OVRTHR. The recovered domain counts such words in an 8-bit counter, and the sequencer skips the window if the count changes. Any engine that moves the threshold in run, such as the eye-margin monitor, must drive the same pause (`rec_signal_pause` in `rx_ctrl`).
+
+A check that trips clears the lock flag within two windows of the event (8.2 us) plus the crossing, and acquisition restarts 1 us later. Clearing bit 1 of CTRL turns every check of the monitor off, which you need when you override the fine code to a rail or the band on purpose.
 
 ## Engines
 
@@ -90,7 +109,7 @@ A normal bring-up at the default parameters takes about 133 us on these counts: 
 
 ## Crossings
 
-Commands and overrides go to the recovered domain, and results and codes come back, each as one packed structure (`down_t`, `up_t` in `rx_pkg`) through a `cdc_bus`. The source holds a snapshot and toggles a request, and the destination takes the snapshot on the synchronised toggle and returns it as the acknowledge, so a new snapshot follows about every 20 ns. Every engine echoes its request in the returned structure, and the sequencer accepts a done flag only beside the echo of its own request. The trims are computed in the recovered domain and registered on the reference clock, so calibration waits 64 words after each trim change.
+Commands and overrides go to the recovered domain, and results and codes come back, each as one packed structure (`down_t`, `up_t` in `rx_pkg`) through a `cdc_bus`. Counts that the sequencer takes over a window, the votes, the error slicer hits and the paused words, cross as free-running counters, and the sequencer subtracts the value at the start of the window. The source holds a snapshot and toggles a request, and the destination takes the snapshot on the synchronised toggle and returns it as the acknowledge, so a new snapshot follows about every 20 ns. Every engine echoes its request in the returned structure, and the sequencer accepts a done flag only beside the echo of its own request. The trims are computed in the recovered domain and registered on the reference clock, so calibration waits 64 words after each trim change.
 
 `clk_1g_i` and `clk_rec_i` come from one divider and are aligned, so the pair register between them is a synchronous path, not a crossing.
 
@@ -127,7 +146,7 @@ Note that the edge in EYEMARGIN is two's complement while ERRTHR and OVRTHR are 
 
 ## Verification
 
-`make rtl-lint` runs Verilator 5.046 lint with `-Wall` over `rtl/`, which is clean with no waiver, and Yosys 0.69 (`read_slang`, then `synth -top rx_ctrl`), which maps `rx_ctrl` to 7991 generic cells, 1388 of them flops. `make logic` runs `bench/logic/logic.sh`, which is also the `logic` bench of `signoff/rx_lane.toml`. It lints, runs the reset test in Icarus, builds every testbench into one Verilator binary, runs each again in Icarus except `tb_bringup` (600 us of `rx_ctrl` take minutes there), then runs the closed-loop bench, and prints `unknown_outputs`, `module_failures`, `closed_loop_failures` and `failures`, the sum of the last two. A tool or build that fails, or a testbench that prints no summary, makes it exit non-zero. The closed-loop bench is built by `make model`, and the script stops when it is missing.
+`make rtl-lint` runs Verilator 5.046 lint with `-Wall` over `rtl/`, which is clean with no waiver, and Yosys 0.69 (`read_slang`, then `synth -top rx_ctrl`), which maps `rx_ctrl` to 8490 generic cells, 1501 of them flops, on commit a2a5dbb. `make logic` runs `bench/logic/logic.sh`, which is also the `logic` bench of `signoff/rx_lane.toml`. It lints, runs the reset test in Icarus, builds every testbench into one Verilator binary, runs each again in Icarus except `tb_bringup` (600 us of `rx_ctrl` take minutes there), then runs the closed-loop bench, and prints `unknown_outputs`, `module_failures`, `closed_loop_failures` and `failures`, the sum of the last two. A tool or build that fails, or a testbench that prints no summary, makes it exit non-zero. The closed-loop bench is built by `make model`, and the script stops when it is missing.
 
 | Testbench | Checks | Stimulus |
 |---|---|---|
@@ -135,13 +154,13 @@ Note that the edge in EYEMARGIN is two's complement while ERRTHR and OVRTHR are 
 | `tb_freq_acq` | 51: band steps of 3.0% and 3.6%, VCO starting in band 0 or 31, reference at plus and minus 200 ppm, 4 GHz 0.3% past the midpoint of bands 15 and 16 and near either end, each ending on the nearer band within 700 ppm inside the worst count. A band with half the fine range moves to the next band. A 7% band gap ends in a flagged failure inside the worst count | Counter model of the VCO |
 | `tb_offset_cal` | 21: trims within 3 mV at zero weight, residual within 3.5 mV at IIR weights 0, 21, 42 and 63 of each sign with a 9 mV IIR pair offset, offsets of -75 and +80 mV flagged as saturated on exactly those slicers, both inside the worst count. Error slicer zero within 3 mV of trip points of +31.3 and -20 mV, and saturated at -63 and +63 for +140 and -140 mV, flagged without a calibration failure | Slicer model with 1 mV noise and 20 words of trim latency, error slicer model with the same noise and 6 words of threshold latency |
 | `tb_cdr_int` | 13: gear switch at 512 words, lock, mean fine code within 0.35 of the offset and phase held at plus and minus 200 ppm, clamp of code and accumulator at both rails, no vote on 1010, every transition voted on 0011 | Bang-bang phase model with the CP steps of each gear |
-| `tb_seq` | 27: bring-up to run, chg and cal only in their states, every time-out at its count with its code and a restart, lock cleared and acquisition restarted when votes stop in run and when fine is held at a rail, a short visit to a rail tolerated, relock, clear and disable | Engine model with set delays |
+| `tb_seq` | 62: bring-up to run, chg and cal only in their states, every time-out at its count with its code and a restart, lock cleared and acquisition restarted when votes stop in run and when fine is held at a rail, a short visit to a rail tolerated, relock, clear and disable. With a window of 64 cycles, a tolerance of 4 counts, 16 hits and a floor of 4 codes: counts 4 above and below the target held and 5 above and below flagged as code 9, 16 hits held and 15 flagged, a level of 4 held and of 3 and -20 flagged, both as code 10, no hits held while paused and flagged once the pause ends, each within two windows and followed by a restart. Votes are judged before frequency and frequency before the signal, and the monitor bit turns them all off. The Gray decoder and the threshold sign have known answers | Engine model with set delays, recovered-clock count and hits in exact counts a window |
 | `tb_prbs` | 9: both generators against a serial model, PRBS7 period, checker sync, 37 and 53 injected errors counted exactly, clear, loss and regain of sync | Serial PRBS model |
 | `tb_eq_search` | 15: LMS on the DT tap alone, threshold on the +1 level, clamp at 63, search inside 60% of its time-out, chosen point within 4 mV of the best of the whole 9 by 16 grid, measured edge against the model. With an error slicer at -20 mV and a zero of +10, the port at the LMS code plus 10 and the LMS still on the level. With a zero of +20 and the level out of reach, the port held at +63 and the LMS at 43 with no wind-up. With a zero of -20, a slicer at +40 mV and a 140 mV level, the LMS at 70 and the port at 50. Forced codes plus the zero saturated at -63 and +63 | Channel of 100 mV with a 30 mV first post-cursor and a 12 mV tail of 2 UI |
 | `tb_rx_ctrl` | 16: register reset values, ERRZERO included, every override at the ports and in read-back, release, PRBS7 through the demux bit order, injected errors in PRBSERR, generator on `word_o` | Register writes, PRBS7 in demux order |
 | `tb_bringup` | 19: power-on to run at plus and minus 200 ppm inside 200 us with no failure, the error slicer zero within 3 mV of trip points of +25 and -17 mV and the threshold less the zero on the +1 level, lock held and PRBS7 clean for 20 us, a threshold override applied raw, a quiet host clearing the lock flag and restarting acquisition, relock, and an edge slicer offset of -80 mV flagged in every pass with an error slicer at -140 mV reading ERRZERO 0x013f | Behavioural VCO with 3.6% band steps driving both clocks, bang-bang phase model with bit slips, slicer trip points and trims, the channel of `tb_eq_search` at the error slicer |
 
-The recorded run of `signoff sim signoff/rx_lane.toml logic --corner tt` (`doc/runs/logic_tt.txt`, commit 7cf3f59) printed `unknown_outputs = 0` and `module_failures = 0` over 323 checks. In `tb_bringup` the lane locked in 134.3 us at +200 ppm and 135.3 us at -200 ppm, on band 14 with fine 192 and 190, and the quiet host cleared the lock flag after 4.4 us. The error slicer zero was -13 for +25 mV and +8 for -17 mV. These figures come from behavioural SystemVerilog blocks, not from the model or the schematic.
+The recorded run of `signoff sim signoff/rx_lane.toml logic --corner tt` (`doc/runs/logic_tt.txt`, commit a2a5dbb) printed `unknown_outputs = 0` and `module_failures = 0` over 393 checks. In `tb_bringup` the lane locked in 134.3 us at +200 ppm and 135.3 us at -200 ppm, on band 14 with fine 192 and 190, and the quiet host cleared the lock flag after 4.4 us. The error slicer zero was -13 for +25 mV and +8 for -17 mV. These figures come from behavioural SystemVerilog blocks, not from the model or the schematic.
 
 ## Closed-loop bench
 
@@ -154,9 +173,11 @@ The recorded run of `signoff sim signoff/rx_lane.toml logic --corner tt` (`doc/r
 | Host that stops sending at 170 us, after lock with 3.0% band steps at +200 ppm, error slicer at +31.3 mV | At lock, the zero within 3 mV of the trip point and not saturated, the threshold less the zero between 40 and 60 codes and a positive eye edge. Lock flag cleared within two monitor windows, failure code 7, acquisition restarted in the bias state |
 | Whole bring-up at -200 ppm, error slicer at -20 mV | Lock inside 200 us, and the search inside 60% of its 173.5 us time-out. At lock, the same error slicer checks as in the quiet-host case |
 | Fine code held at a rail: after lock the ring drifts 3% slow at 100 ppm/us | The lock monitor flags code 8 with fine within 8 codes of the rail, the lock flag clears at the failure, and the lane relocks within 200 us of it |
+| Quiet host with both taps at zero, on the 18 dB and the 6 dB channel: 3.0% band steps, +200 ppm, both taps overridden to zero through OVREN at lock, host stops at 150 us | No failure from power-on to 150 us. Lock flag cleared within 9.19 us of the last bit (two monitor windows and 1 us), failure code 10, acquisition restarted in the bias state within 11.22 us (one more 1 us hold and 1 us) |
+| VCO step of +1% and of -1% at 150 us: 3.6% band steps with 4 GHz 1.5% above band 14, +200 ppm, the model's ring frequency stepped in one go | No failure before the step. Lock flag cleared within 9.19 us of the step, failure code 9, acquisition restarted within 11.22 us, and lock back within 200 us of the restart |
 
-Note that a step of the ring's frequency of 5% in one go does not drive the fine code to a rail. The bang-bang loop then slips cycles with its votes balanced, so the integral path does not move, the monitor still sees qualified transitions and the lock flag stays set. A drift as slow as the integral path can follow does reach the rail, which is what the case uses.
+The taps are forced to zero in the quiet-host cases so that the slicers see only noise, as on a channel whose LMS ends with both taps at or near zero. With the taps on, the DFE feedback makes a 1010 pattern and the transitions check trips first, as in the older quiet-host case. The VCO step is a step of the model ring's own frequency, beyond what the bang-bang loop follows. Note that a step of 5% in one go also does not drive the fine code to a rail, so the fine code check needs a drift as slow as the integral path can follow, which is what the rail case uses.
 
-The recorded run (`doc/runs/logic_tt.txt`, commit 7cf3f59) printed `unknown_outputs = 0`, `module_failures = 0` over 323 checks, `closed_loop_failures = 0` over 50 checks and `failures = 0`. It took 168.8 CPU s on 8 loaded cores, of which the closed loop took 23.2 s, inside the 3 CPU minutes planned for the bench. The record before it took 221.9 s on a loaded machine, so the bench is near its plan rather than safely inside it. The error slicer cases add about 11 CPU s of Icarus, measured one after the other on the same machine. `tb_offset_cal` went from 4.6 to 11.8 s, because it now calibrates four times, and `tb_eq_search` from 12.4 to 16.2 s. Every band case reached CDR lock between 50.6 and 52.1 us with the fine code between 140 and 143, and calibration beyond the trim range was flagged 5.76 us after entering it. With the error slicer at +31.3 mV the zero was -16 codes (0.7 mV left), the threshold 29 and the eye edge 43. At -20 mV the zero was +9 (2.0 mV left), the threshold 55 and the eye edge 43, so the search measured the same edge from the slicer's own zero at both offsets. The quiet host cleared the lock flag 7.32 us after the last bit, and the whole bring-up locked at 126.7 us with the search taking 74.6 us. The drift reached the rail and was flagged at 275.7 us with fine 250, and the lane relocked 125.1 us later. These are figures of the logic on a model lane made from equations, not of the schematic.
+The recorded run (`doc/runs/logic_tt.txt`, commit a2a5dbb) printed `unknown_outputs = 0`, `module_failures = 0` over 393 checks, `closed_loop_failures = 0` over 71 checks and `failures = 0`. It took 271.1 CPU s on 8 cores at a load average of about 10, of which the closed loop took 54.5 s, over the 3 CPU minutes planned for the bench. The record before it, on commit 7cf3f59, took 168.8 CPU s with 23.2 s in the closed loop, on a lighter load. The four cases of the run checks add about 31 CPU s of closed loop, each a bring-up of about 125 us before its event, and the VCO steps run on to relock. Every band case reached CDR lock between 50.6 and 52.1 us with the fine code between 140 and 143, and calibration beyond the trim range was flagged 5.76 us after entering it. With the error slicer at +31.3 mV the zero was -16 codes (0.7 mV left), the threshold 29 and the eye edge 43. At -20 mV the zero was +9 (2.0 mV left), the threshold 55 and the eye edge 43, so the search measured the same edge from the slicer's own zero at both offsets. The quiet host cleared the lock flag 7.32 us after the last bit, and the whole bring-up locked at 126.7 us with the search taking 74.6 us. The drift reached the rail and was flagged at 275.7 us with fine 250, and the lane relocked 125.1 us later. With both taps at zero the quiet host cleared the lock flag 6.84 us after the last bit on the 18 dB channel and 4.27 us on the 6 dB channel, both with code 10, and acquisition restarted 7.87 and 5.30 us after it. Both VCO steps cleared the flag 3.24 us after the step with code 9, and acquisition restarted 4.26 us after it. Lock came back 125.6 us after the restart in both, on band 14 with fine 150 after the +1% step (193 before it) and on band 15 with fine 85 after the -1% step. These are figures of the logic on a model lane made from equations, not of the schematic.
 
 The bench found one fault in the logic: at -200 ppm the frequency search ended about 16 codes off the ring's own code and every lock state timed out, because the charge pump stayed in the acquisition gear during the count. `doc/notes/cdr-gear-during-acquisition.md` gives the cause and the fix in `cdr_int`. The behavioural `tb_bringup` could not show it, because its phase model has no proportional pull on the VCO's count.
