@@ -266,6 +266,7 @@ struct RunEvent {
     double cleared = -1;
     double restarted = -1;
     double relocked = -1;
+    double held_until = -1;
     int code = -1;
     bool failed_before = false;
     int taps_at_event = -1;
@@ -273,7 +274,7 @@ struct RunEvent {
 
 // Run until the lane restarts after the event, or relocks when asked, or the stop time
 RunEvent run_event(Link& link, RxCtrlLogic& logic, Watch& watch, double event_seconds, double stop_seconds,
-                   bool until_relock, const std::function<void(double)>& before_event = {})
+                   double hold_after_relock_seconds, const std::function<void(double)>& before_event = {})
 {
     RunEvent seen;
     link.run_loop(stop_seconds, [&](Link&, const RxCtrlPorts& ports, double seconds) {
@@ -294,9 +295,16 @@ RunEvent run_event(Link& link, RxCtrlLogic& logic, Watch& watch, double event_se
         }
         if (seen.cleared > 0 && seen.restarted < 0 && watch.state() == State::bias)
             seen.restarted = seconds;
-        if (seen.restarted > 0 && ports.lock_o)
+        if (seen.restarted > 0 && seen.relocked < 0 && ports.lock_o)
             seen.relocked = seconds;
-        return until_relock ? seen.relocked < 0 : seen.restarted < 0;
+        if (hold_after_relock_seconds < 0)
+            return seen.restarted < 0;
+        if (seen.relocked < 0)
+            return true;
+        if (!ports.lock_o || watch.failures().size() > 1)
+            return false;
+        seen.held_until = seconds;
+        return seconds < seen.relocked + hold_after_relock_seconds;
     });
     return seen;
 }
@@ -323,14 +331,17 @@ void event_checks(const std::string& name, const RunEvent& seen, double event_se
           name + ": " + after("acquisition restarted", seen.restarted, event_seconds, restart_limit_seconds));
 }
 
-// A step of the ring's frequency of 1% in run, which the CDR cannot follow
+// A step of the ring's frequency of 1% in run, which the CDR cannot follow, with the data
+// at 400 ppm of the same sign, which the frequency check must let pass before and after
 void vco_step_case(double fraction)
 {
     SyntheticLink synthetic;
     synthetic.band_step = 0.036;
     synthetic.target_band = 14;
     synthetic.above_band_fraction = 0.015;
-    Lane lane = make_lane(synthetic, 200, 0);
+    const double ppm = fraction > 0 ? 400 : -400;
+    const double hold_seconds = 20e-6;
+    Lane lane = make_lane(synthetic, ppm, 0);
     const double step_seconds = 150e-6;
     lane.settings.drift_from_seconds = step_seconds;
     lane.settings.drift_fraction = fraction;
@@ -339,12 +350,15 @@ void vco_step_case(double fraction)
     Watch watch(logic);
     Link link(lane.parameters, lane.codes, lane.offsets, lane.settings);
     link.connect_logic([&](RxCtrlPorts& ports) { logic.evaluate(ports); });
-    RunEvent seen = run_event(link, logic, watch, step_seconds, step_seconds + 230e-6, true);
-    std::string name = format("VCO step %+.0f%%", fraction * 100);
+    RunEvent seen = run_event(link, logic, watch, step_seconds, step_seconds + 250e-6, hold_seconds);
+    std::string name = format("VCO step %+.0f%%", fraction * 100) + format(" at %+.0f ppm", ppm);
     event_checks(name, seen, step_seconds, 9);
     check(seen.relocked > 0 && seen.relocked - seen.restarted < 200e-6,
           name + ": " + (seen.relocked > 0 ? format("relock %.1f us after the restart", (seen.relocked - seen.restarted) * 1e6)
                                            : std::string("no relock by the end of the run")));
+    check(seen.relocked > 0 && seen.held_until - seen.relocked >= hold_seconds - 1e-8,
+          name + format(": lock held %.1f us after the relock", (seen.held_until - seen.relocked) * 1e6) +
+              format(" with no failure, of %.0f us", hold_seconds * 1e6));
 }
 
 // A host that stops sending with both taps overridden to zero, so the slicers see only noise.
@@ -366,7 +380,7 @@ void quiet_no_taps_case(int loss_db)
     std::uint16_t taps_at_lock = 0;
     bool overridden = false, zeroed = false;
     bool negative_held = false;
-    RunEvent seen = run_event(link, logic, watch, quiet_seconds, quiet_seconds + 20e-6, false, [&](double seconds) {
+    RunEvent seen = run_event(link, logic, watch, quiet_seconds, quiet_seconds + 20e-6, -1, [&](double seconds) {
         if (!overridden && watch.lock_rise() > 0) {
             taps_at_lock = static_cast<std::uint16_t>((logic.read(Register::dt) & 0x7f) | (logic.read(Register::iir) & 0x7f) << 8);
             logic.write(Register::override_dt, negative_first ? 0x0048 : 0x0000);
