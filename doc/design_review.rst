@@ -362,7 +362,7 @@ The lane, its logic and its model were read and partly rerun once all four corne
      - After a 1% step of the VCO at 150 us on the model, ``lock_o`` stayed high for 100 us while 7.8% of bits were in error, and a host that stopped sending, with both taps at zero, kept it high for 80 us on both channels. The run monitor counted only the CDR's votes and the fine code's rail.
      - Blocks a trustworthy lock output
      - Two more checks on each 4.1 us window of the run monitor, both of which clear the flag and restart acquisition through the fail state. The recovered-clock count that frequency acquisition reads must stay within 8 of 2048, which is 0.39% (code 9). Where the threshold was the LMS's own for the whole window, at least 64 error slicer samples of a +1 decision must lie above it, and the threshold less the error slicer zero must end at 4 codes or more (code 10). A search or override of the threshold pauses the signal check (``doc/notes/lock-flag-in-run.md``).
-     - The closed-loop cases of a VCO step of +1% and of -1% at 150 us, which clear the flag with code 9 and relock, and of a quiet host with both taps at zero on the 18 dB and the 6 dB channel, which clear it with code 10, each within two windows and 1 us (row ``logic_bench``). ``tb_seq`` takes each limit one count inside and one outside (row ``logic_modules``), both in ``doc/runs/logic_tt.txt``. The model bench's rows ``ppm_hold`` and ``jitter_tolerance`` run with the checks on.
+     - The closed-loop cases of a VCO step of +1% and of -1% at 150 us with the data at 400 ppm, which clear the flag with code 9, relock and hold lock, and of a quiet host with both taps at zero on the 18 dB and the 6 dB channel, which clear it with code 10, each within two windows and 1 us (row ``logic_bench``). ``tb_seq`` takes each limit one count inside and one outside (row ``logic_modules``), both in ``doc/runs/logic_tt.txt``. The model bench's rows ``ppm_hold`` and ``jitter_tolerance`` run with the checks on.
    * - V9
      - The model's slicer trip points were the mismatch table's offsets, its trim and threshold steps were 2 mV at every corner, the CTLE and summer offsets were left out while ``slicer_offsets_measured = 1`` was printed, and its ``ck_err`` skew came from an unloaded clock deck (+2.3 to +3.3 ps) while the lane measured -0.7 to -1.6 ps.
      - Degrades ``model_agreement``
