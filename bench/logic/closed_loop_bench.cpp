@@ -272,7 +272,7 @@ struct RunEvent {
     int taps_at_event = -1;
 };
 
-// Run until the lane restarts after the event, or relocks when asked, or the stop time
+// Run until the lane restarts after the event, or given a hold, until it has held lock that long after relocking
 RunEvent run_event(Link& link, RxCtrlLogic& logic, Watch& watch, double event_seconds, double stop_seconds,
                    double hold_after_relock_seconds, const std::function<void(double)>& before_event = {})
 {
@@ -309,7 +309,7 @@ RunEvent run_event(Link& link, RxCtrlLogic& logic, Watch& watch, double event_se
     return seen;
 }
 
-// Time after an event, or how long it was not seen
+// Time after an event, or that it was not seen
 std::string after(const std::string& what, double seconds, double event_seconds, double limit_seconds)
 {
     if (seconds < 0)
