@@ -160,7 +160,7 @@ Note that the edge in EYEMARGIN is two's complement while ERRTHR and OVRTHR are 
 | `tb_rx_ctrl` | 16: register reset values, ERRZERO included, every override at the ports and in read-back, release, PRBS7 through the demux bit order, injected errors in PRBSERR, generator on `word_o` | Register writes, PRBS7 in demux order |
 | `tb_bringup` | 19: power-on to run at plus and minus 200 ppm inside 200 us with no failure, the error slicer zero within 3 mV of trip points of +25 and -17 mV and the threshold less the zero on the +1 level, lock held and PRBS7 clean for 20 us, a threshold override applied raw, a quiet host clearing the lock flag and restarting acquisition, relock, and an edge slicer offset of -80 mV flagged in every pass with an error slicer at -140 mV reading ERRZERO 0x013f | Behavioural VCO with 3.6% band steps driving both clocks, bang-bang phase model with bit slips, slicer trip points and trims, the channel of `tb_eq_search` at the error slicer |
 
-The recorded run of `signoff sim signoff/rx_lane.toml logic --corner tt` (`doc/runs/logic_tt.txt`, commit ac28016) printed `unknown_outputs = 0` and `module_failures = 0` over 393 checks. In `tb_bringup` the lane locked in 134.3 us at +200 ppm and 135.3 us at -200 ppm, on band 14 with fine 192 and 190, and the quiet host cleared the lock flag after 4.4 us. The error slicer zero was -13 for +25 mV and +8 for -17 mV. These figures come from behavioural SystemVerilog blocks, not from the model or the schematic.
+The recorded run of `signoff sim signoff/rx_lane.toml logic --corner tt` (`doc/runs/logic_tt.txt`, commit ef9d060) printed `unknown_outputs = 0` and `module_failures = 0` over 393 checks. In `tb_bringup` the lane locked in 134.3 us at +200 ppm and 135.3 us at -200 ppm, on band 14 with fine 192 and 190, and the quiet host cleared the lock flag after 4.4 us. The error slicer zero was -13 for +25 mV and +8 for -17 mV. These figures come from behavioural SystemVerilog blocks, not from the model or the schematic.
 
 ## Closed-loop bench
 
@@ -178,6 +178,6 @@ The recorded run of `signoff sim signoff/rx_lane.toml logic --corner tt` (`doc/r
 
 The taps are forced to zero in the quiet-host cases so that the slicers see only noise, as on a channel whose LMS ends with both taps at or near zero. With the taps on, the DFE feedback makes a 1010 pattern and the transitions check trips first, as in the older quiet-host case. The VCO step is a step of the model ring's own frequency, beyond what the bang-bang loop follows. Note that a step of 5% in one go also does not drive the fine code to a rail, so the fine code check needs a drift as slow as the integral path can follow, which is what the rail case uses.
 
-The recorded run (`doc/runs/logic_tt.txt`, commit ac28016) printed `unknown_outputs = 0`, `module_failures = 0` over 393 checks, `closed_loop_failures = 0` over 76 checks and `failures = 0`. It took 223.3 CPU s on 8 cores at a load average of about 10, of which the closed loop took 50.5 s, over the 3 CPU minutes planned for the bench. The record before it, on commit 7cf3f59, took 168.8 CPU s with 23.2 s in the closed loop, on a lighter load. The four cases of the run checks add about 27 CPU s of closed loop, because each is a bring-up of about 125 us before its event and the VCO steps run on to relock. Every band case reached CDR lock between 50.6 and 52.1 us with the fine code between 140 and 143, and calibration beyond the trim range was flagged 5.76 us after entering it. With the error slicer at +31.3 mV the zero was -16 codes (0.7 mV left), the threshold 29 and the eye edge 43. At -20 mV the zero was +9 (2.0 mV left), the threshold 55 and the eye edge 43, so the search measured the same edge from the slicer's own zero at both offsets. The quiet host cleared the lock flag 7.32 us after the last bit, and the whole bring-up locked at 126.7 us with the search taking 74.6 us. The drift reached the rail and was flagged at 275.7 us with fine 250, and the lane relocked 125.1 us later. With both taps at zero the quiet host cleared the lock flag 6.84 us after the last bit on the 18 dB channel and 4.27 us on the 6 dB channel, both with code 10, and acquisition restarted 7.87 and 5.30 us after it. The VCO steps cleared the flag 4.76 us (+1%) and 4.82 us (-1%) after the step with code 9, and acquisition restarted 1.02 us later. Lock came back 126.1 us after the restart in both and held for 20 us, on band 14 with fine 151 after the +1% step (193 before it) and on band 15 with fine 82 after the -1% step (190 before it). The lane ran 24 us before the step and 20 us after the relock at 400 ppm with no failure. These are figures of the logic on a model lane made from equations, not of the schematic.
+The recorded run (`doc/runs/logic_tt.txt`, commit ef9d060) printed `unknown_outputs = 0`, `module_failures = 0` over 393 checks, `closed_loop_failures = 0` over 76 checks and `failures = 0`. It took 275.1 CPU s on 8 cores at a load average of about 10, of which the closed loop took 58.9 s, over the 3 CPU minutes planned for the bench. The record before the run checks, on commit 7cf3f59, took 168.8 CPU s with 23.2 s in the closed loop, on a lighter load. The four cases of the run checks about double the closed loop's time, because each is a bring-up of about 125 us before its event and the VCO steps run on to relock. Every band case reached CDR lock between 50.6 and 52.1 us with the fine code between 140 and 143, and calibration beyond the trim range was flagged 5.76 us after entering it. With the error slicer at +31.3 mV the zero was -16 codes (0.7 mV left), the threshold 29 and the eye edge 43. At -20 mV the zero was +9 (2.0 mV left), the threshold 55 and the eye edge 43, so the search measured the same edge from the slicer's own zero at both offsets. The quiet host cleared the lock flag 7.32 us after the last bit, and the whole bring-up locked at 126.7 us with the search taking 74.6 us. The drift reached the rail and was flagged at 275.7 us with fine 250, and the lane relocked 125.1 us later. With both taps at zero the quiet host cleared the lock flag 6.84 us after the last bit on the 18 dB channel and 4.27 us on the 6 dB channel, both with code 10, and acquisition restarted 7.87 and 5.30 us after it. The VCO steps cleared the flag 4.76 us (+1%) and 4.82 us (-1%) after the step with code 9, and acquisition restarted 1.02 us later. Lock came back 126.1 us after the restart in both and held for 20 us, on band 14 with fine 151 after the +1% step (193 before it) and on band 15 with fine 82 after the -1% step (190 before it). The lane ran 24 us before the step and 20 us after the relock at 400 ppm with no failure. These are figures of the logic on a model lane made from equations, not of the schematic.
 
 The bench found one fault in the logic: at -200 ppm the frequency search ended about 16 codes off the ring's own code and every lock state timed out, because the charge pump stayed in the acquisition gear during the count. `doc/notes/cdr-gear-during-acquisition.md` gives the cause and the fix in `cdr_int`. The behavioural `tb_bringup` could not show it, because its phase model has no proportional pull on the VCO's count.
