@@ -2,8 +2,8 @@
 module freq_acq #(
   parameter int unsigned StartCycles      = 64,
   parameter int unsigned BandWindowCycles = 256,
-  parameter int unsigned FineWindowCycles = 1024,
-  parameter int unsigned SettleCycles     = 32,
+  parameter int unsigned FineWindowCycles = 384,
+  parameter int unsigned SettleCycles     = 16,
   parameter int unsigned FineGuardCodes   = 8,
   parameter int unsigned MaxBandMoves     = 2
 ) (

@@ -6,12 +6,19 @@ module tb_freq_acq #(
 
   localparam int unsigned StartCycles      = 64;
   localparam int unsigned BandWindowCycles = 256;
-  localparam int unsigned FineWindowCycles = 1024;
-  localparam int unsigned SettleCycles     = 32;
+  localparam int unsigned FineWindowCycles = 384;
+  localparam int unsigned SettleCycles     = 16;
   localparam int unsigned FineGuardCodes   = 8;
   localparam int unsigned MaxBandMoves     = 2;
   localparam int unsigned WorstCycles      = freq_acq_cycles(StartCycles, BandWindowCycles, FineWindowCycles,
                                                              SettleCycles, MaxBandMoves);
+  localparam int unsigned CodeDelayCycles  = 8;
+  localparam int unsigned StepCycle        = 1 + StartCycles + 7 * (BandWindowCycles + SettleCycles + 1)
+                                             + SettleCycles / 2;
+  localparam int unsigned MaxDelayCycles   = 16;
+
+  // One count of a fine window and one fine step of the model's 6% range
+  localparam real         AccuracyPpm      = 1.0e6 / (2.0 * FineWindowCycles) + 0.06e6 / 256.0;
 
   logic        clk_ref = 1'b0;
   logic        clk_rec = 1'b0;
@@ -32,6 +39,7 @@ module tb_freq_acq #(
   real ref_ppm;
   real ref_half_ns;
   real rec_half_ns;
+  real step_ratio;
   int  start_band;
   bit  holding;
 
@@ -53,11 +61,43 @@ module tb_freq_acq #(
   endfunction
 
   // Clocks, the recovered one from the model at VCO/8
-  always #(ref_half_ns) clk_ref = ~clk_ref;
-  always #(rec_half_ns) clk_rec = ~clk_rec;
+  // Each edge is placed from the exact time of the one before, because a half period rounded
+  // to the 1 ps precision would move the recovered clock by up to 0.1%.
+  real ref_edge_ns = 0.0;
+  real rec_edge_ns = 0.0;
 
-  always @(band or fine or holding) begin
-    rec_half_ns = 0.5e9 * 8.0 / vco_hz(holding ? start_band : int'(band), holding ? 128 : int'(fine));
+  always begin
+    ref_edge_ns = ref_edge_ns + ref_half_ns;
+    #(ref_edge_ns - $realtime) clk_ref = ~clk_ref;
+  end
+
+  always begin
+    rec_edge_ns = rec_edge_ns + rec_half_ns;
+    #(rec_edge_ns - $realtime) clk_rec = ~clk_rec;
+  end
+
+  // Delay the codes as rx_ctrl's crossing and output flops do
+  // The fine code crosses to the recovered clock by a toggle handshake, about 30 ns at worst.
+  logic [4:0] band_line [MaxDelayCycles];
+  logic [7:0] fine_line [MaxDelayCycles];
+  int         code_delay;
+  logic [4:0] vco_band;
+  logic [7:0] vco_fine;
+
+  always_ff @(posedge clk_ref) begin
+    band_line[0] <= band;
+    fine_line[0] <= fine;
+    for (int i = 1; i < MaxDelayCycles; i++) begin
+      band_line[i] <= band_line[i - 1];
+      fine_line[i] <= fine_line[i - 1];
+    end
+  end
+
+  assign vco_band = band_line[code_delay - 1];
+  assign vco_fine = fine_line[code_delay - 1];
+
+  always @(vco_band or vco_fine or holding or base_hz) begin
+    rec_half_ns = 0.5e9 * 8.0 / vco_hz(holding ? start_band : int'(vco_band), holding ? 128 : int'(vco_fine));
   end
 
   // Count recovered cycles in Gray code
@@ -119,6 +159,8 @@ module tb_freq_acq #(
       @(negedge clk_ref);
       cycles++;
       finished = done;
+      // Step the ring in the settling time before the first fine window
+      if (cycles == StepCycle) base_hz = base_hz * step_ratio;
     end
   endtask
 
@@ -157,8 +199,45 @@ module tb_freq_acq #(
     name = $sformatf("step %.1f%% start %0d %4.0f ppm band %0d", step_pct, start, ppm, target_band);
     check({name, " ends"}, finished && !fail && cycles <= WorstCycles, $sformatf("%0d ref cycles of %0d worst", cycles, WorstCycles));
     check({name, " nearer band"}, int'(band) == nearest, $sformatf("band %0d, nearest %0d", band, nearest));
-    check({name, " within 700 ppm"}, error_ppm < 700.0 && error_ppm > -700.0,
-          $sformatf("fine %0d, %.0f ppm", fine, error_ppm));
+    check({name, " within a count and a step"}, error_ppm < AccuracyPpm && error_ppm > -AccuracyPpm,
+          $sformatf("fine %0d, %.0f ppm of %.0f", fine, error_ppm, AccuracyPpm));
+  endtask
+
+  // Step the ring after the band search so that fine ends at a rail in each band before the last
+  // The target sits between the guarded fine ends of the last band passed and the band reached.
+  task automatic moved_case(int direction, int moves, int delay);
+    int    cycles;
+    bit    finished;
+    real   target, shifted, error_ppm;
+    int    reached;
+    string name;
+    band_step   = 0.036;
+    band_gap    = band_step;
+    gap_band    = -1;
+    weak_band   = -1;
+    weak_range  = 0.06;
+    ref_ppm     = 0.0;
+    ref_half_ns = 2.0;
+    start_band  = 0;
+    code_delay  = delay;
+    place(16, 0.3);
+    target  = 4.0e9;
+    reached = 16 + direction * moves;
+    if (direction > 0)
+      shifted = $sqrt(vco_hz(reached - 1, 255 - FineGuardCodes) * vco_hz(reached, 255 - FineGuardCodes));
+    else
+      shifted = $sqrt(vco_hz(reached + 1, FineGuardCodes) * vco_hz(reached, FineGuardCodes));
+    step_ratio = target / shifted;
+    acquire(cycles, finished);
+    error_ppm  = (vco_hz(band, fine) / target - 1.0) * 1e6;
+    step_ratio = 1.0;
+    code_delay = CodeDelayCycles;
+    name = $sformatf("%0d band%s %s, code delay %0d", moves, moves > 1 ? "s" : "", direction > 0 ? "up" : "down", delay);
+    check({name, " ends"}, finished && !fail && cycles <= WorstCycles,
+          $sformatf("%0d ref cycles of %0d worst", cycles, WorstCycles));
+    check({name, " reaches its band"}, int'(band) == reached, $sformatf("band %0d, fine %0d, expected band %0d", band, fine, reached));
+    check({name, " within a count and a step"}, error_ppm < AccuracyPpm && error_ppm > -AccuracyPpm,
+          $sformatf("%.0f ppm of %.0f", error_ppm, AccuracyPpm));
   endtask
 
   initial begin
@@ -176,6 +255,8 @@ module tb_freq_acq #(
     weak_range  = 0.06;
     ref_ppm     = 0.0;
     base_hz     = 4.0e9 / band_hz(16);
+    code_delay  = CodeDelayCycles;
+    step_ratio  = 1.0;
     rst_n       = 1'b0;
     req         = 1'b0;
     $display("freq_acq: worst case %0d reference cycles", WorstCycles);
@@ -212,8 +293,8 @@ module tb_freq_acq #(
       error_ppm = (vco_hz(band, fine) / 4.0e9 - 1.0) * 1e6;
       check("weak fine range moves the band", finished && !fail && band == 5'd17,
             $sformatf("band %0d fine %0d, %.0f ppm, %0d cycles", band, fine, error_ppm, cycles));
-      check("weak fine range within 700 ppm", error_ppm < 700.0 && error_ppm > -700.0,
-            $sformatf("%.0f ppm", error_ppm));
+      check("weak fine range within a count and a step", error_ppm < AccuracyPpm && error_ppm > -AccuracyPpm,
+            $sformatf("%.0f ppm of %.0f", error_ppm, AccuracyPpm));
     end
 
     // A 7% gap above band 16 with 4 GHz in its middle cannot be reached
@@ -232,6 +313,17 @@ module tb_freq_acq #(
       check("unreachable frequency flags a failure", finished && fail && cycles <= WorstCycles,
             $sformatf("band %0d fine %0d, %0d cycles of %0d worst", band, fine, cycles, WorstCycles));
     end
+
+    // One and two band moves each way, and a code path half as slow again as rx_ctrl's
+    for (int moves = 1; moves <= 2; moves++) begin
+      moved_case(1, moves, CodeDelayCycles);
+      moved_case(-1, moves, CodeDelayCycles);
+    end
+    moved_case(1, 2, CodeDelayCycles + CodeDelayCycles / 2);
+
+    // The worst count, two moves included, must leave the bring-up its 200 us
+    check("worst count within 50 us", WorstCycles * 4 <= 50000, $sformatf("%0d ref cycles, %.1f us", WorstCycles,
+          real'(WorstCycles) * 4e-3));
 
     $display("freq_acq: checks = %0d, failed = %0d", checks, failures);
     bench_done = 1'b1;

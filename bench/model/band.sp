@@ -54,7 +54,7 @@ Cw_en_err en_err 0 {0.15f*cscale}
 .options method=gear reltol=1e-3 rshunt=1e9
 .control
 set num_threads=1
-save v(ck0) v(vdd)
+save v(ck0) v(ck90) v(ck180) v(ck270) v(vdd)
 @RUNS@
 .endc
 .end

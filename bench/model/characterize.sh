@@ -15,7 +15,7 @@ source "$root/bench/model/log_check.sh"
 
 command -v ngspice > /dev/null || { echo "characterize: ngspice is not on the path" >&2; exit 1; }
 command -v flock > /dev/null || { echo "characterize: flock is not on the path" >&2; exit 1; }
-for tool in prbs_pwl mismatch_params; do
+for tool in prbs_pwl mismatch_params vco_bands; do
   [ -x "$root/build/meas/$tool" ] || { echo "characterize: build/meas/$tool is missing, run make first" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] || { echo "characterize: PDK_ROOT is not set" >&2; exit 1; }
@@ -196,6 +196,10 @@ decks_to_run+=("$taps taps.sp")
 trips=$(prepare trips)
 trips_inputs "$trips"
 decks_to_run+=("$trips trips.sp")
+band=$(prepare band)
+bash "$decks/clock_loads.sh" "$corner" > "$band/loads.spice"
+bash "$decks/band_table.sh" "$band" "${SIGNOFF_PROCESS:?}" "${SIGNOFF_VDD:?}"
+decks_to_run+=("$band $band/band_table.sp")
 for loss in $channels; do
   folder=$(prepare "frontend_$loss")
   channel "$loss" "$folder"
@@ -212,7 +216,9 @@ for entry in "${decks_to_run[@]}"; do
     running=$((running - 1))
     stop_on_failure
   fi
-  start_deck "${entry%% *}" "$decks/${entry##* }"
+  deck=${entry##* }
+  [[ $deck == /* ]] || deck=$decks/$deck
+  start_deck "${entry%% *}" "$deck"
   running=$((running + 1))
 done
 while [ "$running" -gt 0 ]; do
@@ -227,6 +233,7 @@ check_deck "$taps" "tap responses" tap_baseline_s d_edge_s dt_full_mv $(for code
 for loss in $channels; do
   check_deck "$run/characterize/frontend_$loss" "front end on the $loss dB channel" first_bit_s ui_s rest_mv swing_mvpp
 done
+check_deck "$band" "band table"
 check_deck "$decision" "decision delay" clock_to_d_rise_odd_ps clock_to_d_rise_even_ps \
   clock_to_d_fall_even_ps clock_to_d_fall_odd_ps
 check_deck "$trips" "slicer trip points" trips_summer_offset_mv trip_even_mv trip_odd_mv trip_edge90_mv \
@@ -254,15 +261,13 @@ cp "$taps/zero.txt" "$taps/dt.txt" "$taps"/iir_t*.txt "$out/"
   figures "$clock" | grep -v '^state_ghz_'
 } > "$out/figures.txt"
 
-# VCO table and charge-pump steps from the clock states
-figures "$clock" | awk '
-  $1 ~ /^state_ghz_/ { split($1, part, "_"); ghz[part[3]] = $3 }
-  END {
-    fine[0] = 0; fine[1] = 64; fine[2] = 128; fine[3] = 192; fine[4] = 255
-    for (s = 0; s <= 4; s++) printf "16 %d %.6e\n", fine[s], ghz[s] * 1e9
-    band[5] = 0; band[6] = 8; band[7] = 24; band[8] = 31
-    for (s = 5; s <= 8; s++) printf "%d 128 %.6e\n", band[s], ghz[s] * 1e9
-  }' > "$out/vco_table.txt"
+# Band table from the band deck, and charge-pump steps from the clock states
+"$root/build/meas/vco_bands" --wave "$band/band_f0.txt,$band/band_f128.txt,$band/band_f255.txt" \
+  --clocks 'v(ck0),v(ck90),v(ck180),v(ck270)' --threshold "$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" \
+  --steps "$band/steps_f0.txt,$band/steps_f128.txt,$band/steps_f255.txt" --settle 0.1e-9 --fine-codes 0,128,255 \
+  --table-out "$out/band_table.txt" --figures no 2> "$band/vco_bands.log" \
+  || { cat "$band/vco_bands.log" >&2; echo "characterize: the band table was not measured" >&2; exit 1; }
+awk '$1 ~ /^[0-9]+$/ { printf "band_table_%d_%d_ghz = %.6f\n", $1, $2, $3 / 1e9 }' "$out/band_table.txt" >> "$out/figures.txt"
 figures "$clock" | awk '
   $1 ~ /^state_ghz_/ { split($1, part, "_"); ghz[part[3]] = $3 }
   END {
@@ -277,8 +282,9 @@ figures "$clock" | awk '
 # report
 cpu=$(cat "$run"/characterize/*/cpu.txt | awk '{ total += $1 + $2 } END { printf "%.1f", total }')
 echo "characterize: parameters written, $cpu CPU s in all" >&2
-grep -E '^(frontend_(18|6)_swing_mvpp|dt_full_mv|d_edge_s|ck_err_skew_ps|cp_[a-z_]+_hz|vco_band_[0-9]+_ghz|trips_summer_(offset|cm)_mv|trip_[a-z0-9_]+_mv|(trim|threshold)_step_mv|trips_(decisions|unsettled)) = ' \
+grep -E '^(frontend_(18|6)_swing_mvpp|dt_full_mv|d_edge_s|ck_err_skew_ps|cp_[a-z_]+_hz|vco_band_[0-9]+_ghz|band_table_[0-9_]+_ghz|trips_summer_(offset|cm)_mv|trip_[a-z0-9_]+_mv|(trim|threshold)_step_mv|trips_(decisions|unsettled)) = ' \
   "$out/figures.txt"
 echo "model_characterize_cpu_s = $cpu"
 echo "model_trips_cpu_s = $(awk '{ printf "%.1f", $1 + $2 }' "$trips/cpu.txt")"
+echo "model_band_table_cpu_s = $(awk '{ printf "%.1f", $1 + $2 }' "$band/cpu.txt")"
 echo "model_characterize_shared_decks = $(find "$run/characterize" -mindepth 2 -maxdepth 2 -name shared.txt | wc -l)"

@@ -66,7 +66,8 @@ awk '!/^#/ { printf "model_slicer_%s = %s\n", $1, $2 }' "$run/offsets.txt"
   echo "parameter source: front-end pulse, frontend.sp: rx_term, ctle and summer with both taps at zero, PRBS31 transient"
   echo "parameter source: tap responses, taps.sp: summer and both taps, DT and IIR weight 63 transients"
   echo "parameter source: clock to d delay, decision.sp: both data slicers and dfe_sel, 100 mVppd transient"
-  echo "parameter source: VCO table, charge-pump steps, ck_err skew, clock.sp: vco, idac, cp, clkbuf and bias, one transient"
+  echo "parameter source: band table, band.sp: vco, idac, cp, clkbuf and bias, bands 0 and 31 at fine 0, 128 and 255, one transient a fine code"
+  echo "parameter source: charge-pump steps, ck_err skew, clock.sp: vco, idac, cp, clkbuf and bias, one transient"
   echo "parameter source: summer offset, trips.sp: lane netlist, cal high, seed $seed, operating point"
   echo "parameter source: slicer offsets, trips.sp: lane netlist, cal high, seed $seed, decision search at code 0 less the summer offset"
   echo "parameter source: trim step, trips.sp: even slicer, decision search at trim codes 0 and +31"
@@ -131,7 +132,7 @@ netlist=$SIGNOFF_NETLIST,$root/analog/rx_lane.sp
 echo "model: closed loop at $corner" >&2
 if [ "$runs" = all ]; then
   "$loop" --params "$run/model_params" --offsets "$run/offsets.txt" --corner "$corner" --runs all --netlist "$netlist" \
-    --codes-out "$run/codes_$corner.txt"
+    --codes-out "$run/codes_$corner.txt" --trace-out "$run/training_trace.txt"
   exit 0
 fi
 

@@ -187,6 +187,28 @@ double VcoTable::hertz(int band, int fine) const
     if (found != bands.end() && found->second.size() >= 2)
         return along_fine(found->second);
 
+    // Interpolate the period between the nearest bands with fine curves of their own
+    const std::map<int, double>* curve_below = nullptr;
+    const std::map<int, double>* curve_above = nullptr;
+    int band_below = 0, band_above = 0;
+    for (const auto& [other, curve] : bands) {
+        if (curve.size() < 2)
+            continue;
+        if (other < band) {
+            curve_below = &curve;
+            band_below = other;
+        } else if (other > band && !curve_above) {
+            curve_above = &curve;
+            band_above = other;
+        }
+    }
+    if (curve_below && curve_above) {
+        double fraction = static_cast<double>(band - band_below) / (band_above - band_below);
+        double low = 1 / along_fine(*curve_below);
+        double high = 1 / along_fine(*curve_above);
+        return 1 / (low + fraction * (high - low));
+    }
+
     // Take the band's own point at the profile's anchor, or interpolate the period between bands
     const int anchor = 128;
     if (!profile->second.count(anchor))

@@ -6,6 +6,7 @@
 #include "../../meas/lib/prbs.hpp"
 #include "../../meas/lib/wave.hpp"
 
+#include <algorithm>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -89,6 +90,75 @@ std::vector<VcoPoint> read_vco_table(const std::string& path)
     return points;
 }
 
+std::vector<VcoPoint> read_band_table(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw Error(path + ": cannot open");
+    std::vector<int> codes;
+    std::map<int, std::map<int, double>> bands;
+    std::string line;
+    int number = 0;
+    auto fail = [&](const std::string& why) { throw Error(path + ":" + std::to_string(number) + ": " + why); };
+    while (std::getline(file, line)) {
+        ++number;
+        std::istringstream fields(line.substr(0, line.find('#')));
+        std::string first;
+        if (!(fields >> first))
+            continue;
+        std::string extra;
+
+        // Read the three fine codes first
+        if (codes.empty()) {
+            int low = 0, middle = 0, high = 0;
+            if (first != "fine_codes" || !(fields >> low >> middle >> high) || (fields >> extra))
+                fail("expected fine_codes and three codes on the first line");
+            if (!(0 <= low && low < middle && middle < high && high <= 255))
+                fail("the fine codes must rise within 0 to 255");
+            codes = {low, middle, high};
+            continue;
+        }
+
+        // Then one band, fine code and frequency a line
+        std::istringstream point(line.substr(0, line.find('#')));
+        int band = 0, fine = 0;
+        double hertz = 0;
+        if (!(point >> band >> fine >> hertz) || (point >> extra))
+            fail("expected band, fine code and frequency in Hz");
+        if (band < 0 || band > 31)
+            fail("band " + std::to_string(band) + " is outside 0 to 31");
+        if (std::find(codes.begin(), codes.end(), fine) == codes.end())
+            fail("fine code " + std::to_string(fine) + " is not one of the table's three");
+        if (!(hertz > 0 && hertz < 1e12))
+            fail("the frequency is not a positive number of Hz");
+        if (bands[band].count(fine))
+            fail("band " + std::to_string(band) + " at fine " + std::to_string(fine) + " is given twice");
+        bands[band][fine] = hertz;
+    }
+    if (codes.empty())
+        throw Error(path + ": no fine_codes line");
+
+    // Check that the table spans the bands and rises with band and fine code
+    if (!bands.count(0) || !bands.count(31))
+        throw Error(path + ": bands 0 and 31 must both be measured");
+    std::vector<VcoPoint> points;
+    const std::map<int, double>* below = nullptr;
+    for (const auto& [band, curve] : bands) {
+        if (curve.size() != codes.size())
+            throw Error(path + ": band " + std::to_string(band) + " lacks one of the three fine codes");
+        if (!(curve.at(codes[0]) < curve.at(codes[1]) && curve.at(codes[1]) < curve.at(codes[2])))
+            throw Error(path + ": band " + std::to_string(band) + " does not rise with the fine code");
+        for (int code : codes) {
+            if (below && !(below->at(code) < curve.at(code)))
+                throw Error(path + ": band " + std::to_string(band) + " is not above the band below it at fine " +
+                            std::to_string(code));
+            points.push_back({band, code, curve.at(code)});
+        }
+        below = &curve;
+    }
+    return points;
+}
+
 LinkParameters load_parameters(const std::string& folder, Femtoseconds grid)
 {
     LinkParameters parameters;
@@ -130,7 +200,12 @@ LinkParameters load_parameters(const std::string& folder, Femtoseconds grid)
     taps.clock_to_d_fall = to_femtoseconds(fall * 1e-12);
 
     // Load the clock path
-    parameters.vco_points = read_vco_table(folder + "/vco_table.txt");
+    // The band table spans every band, and points measured around a chosen fine code, where the
+    // lane bench has added them, take over in their own band.
+    parameters.vco_points = read_band_table(folder + "/band_table.txt");
+    if (std::filesystem::exists(folder + "/vco_table.txt"))
+        for (const VcoPoint& point : read_vco_table(folder + "/vco_table.txt"))
+            parameters.vco_points.push_back(point);
     parameters.pump.acquisition_up_hertz = figure(figures, "cp_acquisition_up_hz");
     parameters.pump.acquisition_down_hertz = figure(figures, "cp_acquisition_down_hz");
     parameters.pump.tracking_up_hertz = figure(figures, "cp_tracking_up_hz");

@@ -22,6 +22,7 @@ struct LinkParameters {
 
 std::map<std::string, double> read_figures(const std::string& path);
 std::vector<VcoPoint> read_vco_table(const std::string& path);
+std::vector<VcoPoint> read_band_table(const std::string& path);
 constexpr int front_end_cursors = 32;
 
 LinkParameters load_parameters(const std::string& folder, Femtoseconds grid_femtoseconds);

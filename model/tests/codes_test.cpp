@@ -59,3 +59,38 @@ TEST_CASE("a garbled figure fails")
     CHECK_THROWS_AS(read_figures(cases("figures_garbled.txt")), Error);
     CHECK_THROWS_AS(load_parameters(cases("no_such_folder"), 1000), Error);
 }
+
+TEST_CASE("the band table spans every band between its measured ones")
+{
+    std::vector<VcoPoint> points = read_band_table(cases("band_table_good.txt"));
+    REQUIRE(points.size() == 9);
+    VcoTable table(points);
+    CHECK(table.hertz(16, 64) == Approx(3.8e9));
+    CHECK(table.hertz(31, 128) == Approx(5.5e9));
+
+    // Between measured bands the period is interpolated at the same fine code
+    CHECK(table.hertz(8, 128) == Approx(1 / (0.5 / 3.2e9 + 0.5 / 4.0e9)));
+    CHECK(table.hertz(8, 0) == Approx(1 / (0.5 / 3.0e9 + 0.5 / 3.6e9)));
+    CHECK(table.hertz(24, 255) == Approx(1 / (7.0 / 15 / 4.2e9 + 8.0 / 15 / 5.8e9)));
+    CHECK(table.hertz(24, 255) > table.hertz(23, 255));
+
+    // A band measured around a chosen fine code keeps its own points
+    points.push_back({19, 100, 4.05e9});
+    points.push_back({19, 124, 4.1e9});
+    VcoTable refined(points);
+    CHECK(refined.hertz(19, 112) == Approx(4.075e9));
+    CHECK(refined.hertz(17, 112) > refined.hertz(16, 112));
+    CHECK(refined.hertz(17, 112) < 4.075e9);
+}
+
+TEST_CASE("a missing or garbled band table fails")
+{
+    CHECK_THROWS_AS(read_band_table(cases("band_table_absent.txt")), Error);
+    CHECK_THROWS_AS(read_band_table(cases("band_table_garbled.txt")), Error);
+    CHECK_THROWS_AS(read_band_table(cases("band_table_missing_code.txt")), Error);
+    CHECK_THROWS_AS(read_band_table(cases("band_table_repeated.txt")), Error);
+    CHECK_THROWS_AS(read_band_table(cases("band_table_no_top.txt")), Error);
+    CHECK_THROWS_AS(read_band_table(cases("band_table_falling.txt")), Error);
+    CHECK_THROWS_AS(read_band_table(cases("band_table_no_codes.txt")), Error);
+    CHECK_THROWS_AS(read_band_table(cases("band_table_other_code.txt")), Error);
+}
