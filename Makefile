@@ -4,7 +4,7 @@ BUILD ?= build
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all meas model model-test test log-check unit channel-check plot-check lane-check loads-check signoff lane record channel-record lane-record lane-cpu lane-no-taps lane-step wireload wireload-scan wireload-table wire-check crossed rtl-lint logic clean lane-short
+.PHONY: all meas model model-test test log-check unit channel-check plot-check lane-check loads-check signoff lane record channel-record lane-record lane-cpu lane-no-taps lane-step wireload wireload-scan wireload-table wire-check crossed rtl-lint logic clean lane-short band-table-check training-trace band-table-full
 
 all: meas model
 
@@ -19,7 +19,7 @@ model-test: model
 	$(MAKE) -C model BUILD=$(abspath $(BUILD)) test
 
 # unit tests, channel check and plot tools, then the whole sign-off run
-test: unit model-test log-check channel-check plot-check wire-check lane-check loads-check signoff
+test: unit model-test log-check channel-check plot-check wire-check lane-check loads-check band-table-check signoff
 
 unit: meas
 	$(MAKE) -C meas BUILD=$(abspath $(BUILD)) test
@@ -33,6 +33,19 @@ log-check:
 
 plot-check:
 	bash tests/plot_check.sh $(PYTHON) $(BUILD)/plot-check
+
+# band table deck writer on good and bad inputs
+band-table-check:
+	bash tests/band_table_check.sh $(BUILD)/band-table-check
+
+# The band deck over all 32 bands at tt, against the model's table from bands 0 and 31
+band-table-full: meas model
+	bash tools/record.sh --config bench/model/band_full.toml band_full tt
+
+# Training trace from the recorded model run at tt, two band moves forced down, 18 dB channel
+training-trace:
+	$(PYTHON) tools/training_trace.py build/records/model_tt/spec/model/tt/training_trace.txt --out doc/training_trace.png \
+	  --title "Training trace at tt, 18 dB channel, two band moves down, model, model_tt.txt"
 
 wire-check:
 	bash tests/wire_check.sh $(PYTHON) $(BUILD)/wire-check

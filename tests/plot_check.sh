@@ -25,6 +25,18 @@ check() {
 check plot_eye "$out/eye.png" tools/plot_eye.py tests/cases/plot_eye.txt --out "$out/eye.png" --title "test case"
 check plot_channel "$out/channel.png" tools/plot_channel.py --short tests/cases/plot_s21_short.txt \
   --long tests/cases/plot_s21_long.txt --output "$out/channel.png"
+check training_trace "$out/trace.png" tools/training_trace.py tests/cases/plot_training_trace.txt --out "$out/trace.png" \
+  --title "test case"
+
+# A garbled or missing trace must stop the tool with a line number or a path
+for name in plot_training_trace_garbled plot_training_trace_absent; do
+  echo "plot-check: $name"
+  if "$python" tools/training_trace.py "tests/cases/$name.txt" --out "$out/$name.png" --title "test case" > "$out/$name.log" 2>&1; then
+    echo "plot-check: training_trace accepted $name" >&2; failed=$((failed + 1))
+  elif ! grep -q "training_trace: error: .*$name" "$out/$name.log"; then
+    echo "plot-check: training_trace did not name $name in its error" >&2; failed=$((failed + 1))
+  fi
+done
 
 if [ $failed -eq 0 ]; then echo "plot-check: pass"; else echo "plot-check: FAIL ($failed)"; fi
 exit $((failed > 0))

@@ -6,7 +6,8 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 folder=${1:-}
 process=${2:-}
 vdd=${3:-}
-[ -n "$folder" ] && [ -n "$process" ] && [ -n "$vdd" ] || { echo "band_table: usage: band_table.sh FOLDER PROCESS VDD" >&2; exit 2; }
+span=${4:-ends}
+[ -n "$folder" ] && [ -n "$process" ] && [ -n "$vdd" ] || { echo "band_table: usage: band_table.sh FOLDER PROCESS VDD [ends|all]" >&2; exit 2; }
 [ -d "$folder" ] || { echo "band_table: $folder is not a folder" >&2; exit 1; }
 [[ $vdd =~ ^[0-9]*\.?[0-9]+$ ]] || { echo "band_table: supply '$vdd' is not a number" >&2; exit 1; }
 
@@ -15,8 +16,13 @@ vdd=${3:-}
 # fine code step disturbs the DAC for nanoseconds while a band step settles in 0.45 ns. The
 # model interpolates the period between them along the band code, which a table of all 32
 # bands at tt put within 0.6% of every band (doc/model.md). The first step waits 1.3 ns for
-# the ring's start-up after en.
+# the ring's start-up after en. Span all runs every band, to check that interpolation.
 bands=(0 31)
+case $span in
+  ends) ;;
+  all) bands=($(seq 0 31)) ;;
+  *) echo "band_table: the span is ends or all, not $span" >&2; exit 1 ;;
+esac
 fine_codes=(0 128 255)
 lead=1.3e-9
 settle=0.1e-9

@@ -159,6 +159,30 @@ std::vector<VcoPoint> read_band_table(const std::string& path)
     return points;
 }
 
+InterpolationError band_interpolation_error(const std::vector<VcoPoint>& measured, const std::vector<int>& kept_bands)
+{
+    std::vector<VcoPoint> kept;
+    for (const VcoPoint& point : measured)
+        if (std::find(kept_bands.begin(), kept_bands.end(), point.band) != kept_bands.end())
+            kept.push_back(point);
+    if (kept.empty())
+        throw Error("none of the kept bands is in the table");
+    VcoTable table(kept);
+    InterpolationError error;
+    for (const VcoPoint& point : measured) {
+        double relative = table.hertz(point.band, point.fine) / point.hertz - 1;
+        if (relative > error.above) {
+            error.above = relative;
+            error.band_above = point.band;
+        }
+        if (relative < error.below) {
+            error.below = relative;
+            error.band_below = point.band;
+        }
+    }
+    return error;
+}
+
 LinkParameters load_parameters(const std::string& folder, Femtoseconds grid)
 {
     LinkParameters parameters;

@@ -94,3 +94,22 @@ TEST_CASE("a missing or garbled band table fails")
     CHECK_THROWS_AS(read_band_table(cases("band_table_no_codes.txt")), Error);
     CHECK_THROWS_AS(read_band_table(cases("band_table_other_code.txt")), Error);
 }
+
+TEST_CASE("the interpolation error of a kept band table has each sign")
+{
+    // Band 8 lies on the period line between bands 0 and 16 at fine 0 and runs 1% fast at 255,
+    // band 4 runs 2% slow at fine 128
+    std::vector<VcoPoint> points = read_band_table(cases("band_table_good.txt"));
+    double line_0 = 1 / (0.5 / 3.0e9 + 0.5 / 3.6e9);
+    double line_255 = 1 / (0.5 / 3.4e9 + 0.5 / 4.2e9);
+    double line_128 = 1 / (0.75 / 3.2e9 + 0.25 / 4.0e9);
+    points.push_back({8, 0, line_0});
+    points.push_back({8, 255, line_255 * 1.01});
+    points.push_back({4, 128, line_128 * 0.98});
+    InterpolationError error = band_interpolation_error(points, {0, 16, 31});
+    CHECK(error.above == Approx(1 / 0.98 - 1));
+    CHECK(error.band_above == 4);
+    CHECK(error.below == Approx(1 / 1.01 - 1));
+    CHECK(error.band_below == 8);
+    CHECK_THROWS_AS(band_interpolation_error(points, {5}), Error);
+}
