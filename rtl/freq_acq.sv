@@ -38,6 +38,7 @@ module freq_acq #(
   logic [15:0]          begin_q, begin_d;
   logic [15:0]          near_error_q, near_error_d;
   logic                 fail_q, fail_d;
+  logic                 held_q, held_d;
   logic [15:0]          count_now, count, target, error;
   logic                 fast;
 
@@ -67,6 +68,7 @@ module freq_acq #(
     begin_d      = begin_q;
     near_error_d = near_error_q;
     fail_d       = fail_q;
+    held_d       = held_q;
 
     case (state_q)
       StIdle: begin
@@ -79,6 +81,7 @@ module freq_acq #(
           bit_d   = 3'd4;
           moves_d = 2'd0;
           fail_d  = 1'b0;
+          held_d  = 1'b0;
         end
       end
 
@@ -162,7 +165,21 @@ module freq_acq #(
         endcase
       end
 
-      StDone: ;
+      // Search fine again while the sequencer waits, so that the code it takes is fresh.
+      // The result is held one more cycle first, because the sequencer leaves on done.
+      StDone: begin
+        if (!fail_q) begin
+          if (!held_q) begin
+            held_d = 1'b1;
+          end else if (req_i) begin
+            state_d = StSettle;
+            timer_d = TimerBits'(SettleCycles);
+            fine_d  = 8'd128;
+            bit_d   = 3'd7;
+            held_d  = 1'b0;
+          end
+        end
+      end
 
       default: state_d = StIdle;
     endcase
@@ -182,6 +199,7 @@ module freq_acq #(
       begin_q      <= '0;
       near_error_q <= '0;
       fail_q       <= 1'b0;
+      held_q       <= 1'b0;
     end else begin
       state_q      <= state_d;
       phase_q      <= phase_d;
@@ -193,12 +211,13 @@ module freq_acq #(
       begin_q      <= begin_d;
       near_error_q <= near_error_d;
       fail_q       <= fail_d;
+      held_q       <= held_d;
     end
   end
 
   assign band_o = band_q;
   assign fine_o = fine_q;
-  assign done_o = (state_q == StDone) && req_i;
+  assign done_o = (state_q == StDone) && req_i && (fail_q || !held_q);
   assign fail_o = fail_q && done_o;
 
 `ifndef SYNTHESIS

@@ -60,7 +60,11 @@ module rx_ctrl
   // Time-outs from the worst-case counts, with a margin of 2
   localparam int unsigned FreqAcqCycles = freq_acq_cycles(FreqStartCycles, BandWindowCycles, FineWindowCycles,
                                                           FreqSettleCycles, MaxBandMoves);
-  localparam int unsigned BiasTimeoutCycles  = 2 * ((FreqAcqCycles > CmWaitCycles) ? FreqAcqCycles : CmWaitCycles);
+  // Fine searches repeat until the common-mode wait is over, and the last may move the band
+  localparam int unsigned FreqRepeatCycles   = CmWaitCycles
+                                               + (MaxBandMoves + 1) * 8 * (FineWindowCycles + FreqSettleCycles + 1);
+  localparam int unsigned BiasTimeoutCycles  = 2 * ((FreqAcqCycles > FreqRepeatCycles) ? FreqAcqCycles
+                                                                                       : FreqRepeatCycles);
   localparam int unsigned CalTimeoutCycles   = words_to_timeout(cal_words(CalSettleWords, CalDwellWords,
                                                                            DwellSettleWords));
   localparam int unsigned LockTimeoutCycles  = words_to_timeout(lock_words(PullInWords, LockWindowWords));

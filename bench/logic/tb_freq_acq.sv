@@ -321,6 +321,50 @@ module tb_freq_acq #(
     end
     moved_case(1, 2, CodeDelayCycles + CodeDelayCycles / 2);
 
+    // Keep the request: the search repeats and follows a ring that steps 0.8% slow, then the
+    // code holds when the request drops the cycle after done, as the sequencer drops it
+    begin
+      int    cycles;
+      bit    finished;
+      int    repeat_cycles;
+      real   error_ppm;
+      logic [7:0] first_fine, held_fine;
+      logic [4:0] held_band;
+      band_step   = 0.036;
+      band_gap    = band_step;
+      gap_band    = -1;
+      weak_band   = -1;
+      ref_ppm     = 0.0;
+      ref_half_ns = 2.0;
+      start_band  = 0;
+      place(16, 0.3);
+      acquire(cycles, finished);
+      first_fine = fine;
+      @(negedge clk_ref);
+      base_hz = base_hz * (1.0 - 0.008);
+      repeat_cycles = 0;
+      finished = 1'b0;
+      for (int i = 0; i < 2 * WorstCycles && !finished; i++) begin
+        @(negedge clk_ref);
+        repeat_cycles++;
+        finished = done;
+      end
+      error_ppm = (vco_hz(band, fine) / 4.0e9 - 1.0) * 1e6;
+      check("repeated search ends within one fine search", finished && !fail
+            && repeat_cycles <= 8 * (FineWindowCycles + SettleCycles + 1) + 2,
+            $sformatf("%0d ref cycles", repeat_cycles));
+      check("repeated search follows the ring", band == 5'd16 && fine > first_fine
+            && error_ppm < AccuracyPpm && error_ppm > -AccuracyPpm,
+            $sformatf("fine %0d after %0d, %.0f ppm of %.0f", fine, first_fine, error_ppm, AccuracyPpm));
+      held_fine = fine;
+      held_band = band;
+      @(negedge clk_ref);
+      req = 1'b0;
+      repeat (3 * CodeDelayCycles) @(negedge clk_ref);
+      check("code held when the request drops after done", fine == held_fine && band == held_band && !done,
+            $sformatf("band %0d fine %0d, held %0d and %0d", band, fine, held_band, held_fine));
+    end
+
     // The worst count, two moves included, must leave the bring-up its 200 us
     check("worst count within 50 us", WorstCycles * 4 <= 50000, $sformatf("%0d ref cycles, %.1f us", WorstCycles,
           real'(WorstCycles) * 4e-3));
