@@ -22,6 +22,7 @@ using namespace model;
 namespace {
 
 // Frequency acquisition's schedule, as rx_ctrl's parameters set it
+// These copy rx_ctrl's defaults. A change there shows as a forced case whose moves differ, which stops the bench.
 constexpr int freq_start_cycles = 64;
 constexpr int band_window_cycles = 256;
 constexpr int freq_settle_cycles = 16;
