@@ -322,7 +322,7 @@ These findings came from doubling the wire load on the summer and DT feedback ne
 Review of the lane at every corner
 ----------------------------------
 
-The lane, its logic and its model were read and partly rerun once all four corners had run with the doubled wire loads. Each finding was shown with a short deck, a closed-loop run on the model or arithmetic on the committed records. Rows V1 to V5, V9 to V14 are fixed here. Rows V6 to V8 concern the lock flag, the lock time and the flow, and stay open until those parts are built. Figures are from the schematic unless a row says model.
+The lane, its logic and its model were read and partly rerun once all four corners had run with the doubled wire loads. Each finding was shown with a short deck, a closed-loop run on the model or arithmetic on the committed records. Rows V1 to V5 and V8 to V14 are fixed here. Rows V6 and V7 concern the lock flag and the flow, and stay open until those parts are built. Figures are from the schematic unless a row says model.
 
 .. list-table::
    :header-rows: 1
@@ -358,6 +358,11 @@ The lane, its logic and its model were read and partly rerun once all four corne
      - Blocks every transistor bring-up
      - ``iir_tap`` has a port ``hold`` that turns both mux selects off, pulls both steering gates high and shorts the filter with an 8-fin PMOS, so the filter sits balanced a few mV below its operating common mode whatever the steering pair's offset, and ``rx_lane`` brings it out as ``iir_hold``. The model honours the hold only where ``iir_tap`` has the port and ``rx_lane`` wires ``iir_hold`` to it, read at run time (``doc/notes/iir-tap-hold.md``, ``doc/notes/iir-hold-model-only.md``).
      - The slicer bench calibrates the four slicers on the summer in calibration with the tap held and a 30 mV steering-pair offset, at every corner (rows ``iir_hold_trims``, ``iir_hold_residual``, ``iir_hold_trip_shift`` and ``iir_hold_steering``, ``doc/runs/slicer_CORNER.txt``). The model's unit cases check the wiring of the hold (``model/tests/netlist_test.cpp``). The closed-loop bench runs calibration on a copy of the netlist without the port, where the model's hold is off and a trim saturates (``doc/runs/logic_tt.txt``).
+   * - V8
+     - The band search always starts at band 16, so the model's runs from bands 0 and 31 were the same run and no run moved the band. Each band move cost 8 fine windows of 1057 reference cycles (33.8 us), so two moves would have taken the recorded 123 to 135 us of lock time to about 191 to 202 us against 200 us. The model also gave every band the fine shape of band 16, from clock deck points taken while the fine DAC recovered (bands 0 and 8 7.4% and 5.5% fast at tt).
+     - Blocks ``lock_time_long`` and ``lock_time_short`` in the worst case
+     - Fine windows of 384 cycles and 16 cycles of settling, a count of 1302 ppm against the 0.39% that the acquisition gear follows. The fine search repeats while the sequencer waits for the common mode, so the bias state ends at 46.4 us with no move, one or two, on a code at most one search old (``doc/notes/freq-acq-band-move-time.md``). A band deck of its own measures bands 0 and 31 at fine 0, 128 and 255, and the model interpolates the period between them (``doc/notes/model-clock-deck-band-points.md``).
+     - ``tb_freq_acq`` in the logic bench: one and two moves each way by a ring step after the band search, with the codes 8 and 12 cycles late, a repeated search that follows a 0.8% step, the code held when the request drops, and the worst count within 50 us (``doc/runs/logic_tt.txt``). The model bench at every corner in CI: ``lock_time_long`` and ``lock_time_short`` are the worst of the free run and the cases ``up1``, ``down1``, ``up2`` and ``down2`` on each channel, which force one and two band moves each way and stop the bench when the moves differ (``doc/runs/model_CORNER.txt``). ``make band-table-full`` compares the two-band table with all 32 bands at tt (``doc/runs/band_full_tt.txt``).
    * - V9
      - The model's slicer trip points were the mismatch table's offsets, its trim and threshold steps were 2 mV at every corner, the CTLE and summer offsets were left out while ``slicer_offsets_measured = 1`` was printed, and its ``ck_err`` skew came from an unloaded clock deck (+2.3 to +3.3 ps) while the lane measured -0.7 to -1.6 ps.
      - Degrades ``model_agreement``

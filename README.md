@@ -215,8 +215,9 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ with C++17, 
 | Command | What it does |
 |---|---|
 | `make` | Builds the measurement tools in `build/meas/` and the link model with the Verilated logic in `build/model/` |
-| `make test` | Runs the unit and tool tests of `meas/` and `model/`, the channel check, the plot check, the wire check and the lane check, then `signoff run signoff/rx_lane.toml` whole. This is the test command that CI runs |
-| `make plot-check` | Runs both plot tools once on the small cases in `tests/cases/` |
+| `make test` | Runs the unit and tool tests of `meas/` and `model/`, the channel check, the plot check, the wire check, the lane check, the load table check and the band table check, then `signoff run signoff/rx_lane.toml` whole. This is the test command that CI runs |
+| `make plot-check` | Runs the plot tools once on the small cases in `tests/cases/`, and the training trace tool on a garbled and a missing trace, which it must refuse |
+| `make band-table-check` | Checks the band deck's writer on good inputs and refuses a missing folder, an unknown process and a garbled supply |
 | `make wire-check` | Checks that the benches refuse a `WIRE_MULT` that is not a positive number, and that the wire-load table lists missing records and records at the wrong multiplier and exits 1 |
 | `make lane-check` | Checks the lane bench's readers of the probe phase, the clock load table and the decisions on the cases in `tests/cases/lane/` (`tests/cases/README.md`) |
 | `make lane` | Recorded runs of the lane at the four corners at once into `doc/runs/lane_CORNER.txt`, then draws `doc/eye_CORNER.png` from each |
@@ -227,6 +228,8 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ with C++17, 
 | `make lane-short` | Recorded runs of the lane on the 6 dB channel at tt and ss_hot, each training its codes on that channel, then their eye pictures |
 | `make demux-duty` | The demux testbench at 50% and 67.5% clock duty at the four corners, with isolated zeros and ones in every stream, into `doc/runs/demux_CORNER_dutyD.txt` |
 | `make clock-hot` | The clock bench once at ff, 0.735 V and 125 C, into `doc/runs/clock_ff_hot.txt` |
+| `make band-table-full` | The model's band deck over all 32 bands at tt, compared with the table that the model takes from bands 0 and 31, into `doc/runs/band_full_tt.txt` |
+| `make training-trace` | Draws `doc/training_trace.png` from the recorded model run at tt (`make record BENCH=model CORNER=tt` first) |
 | `make clock-loads` | Measures the clock loads of the slicers, `err_slicer`, `dfe_sel` and `bbpd` on the full clock deck at every corner and writes `bench/clock/loads.txt`, which the clock bench and the model's clock decks read |
 | `make channel-record` | Recorded run of the channel check |
 | `make logic` | Reset test, module testbenches and closed-loop bench of the logic |

@@ -57,7 +57,7 @@ After reset the lane starts by itself, because the enable bit of CTRL resets to 
 | State | Controls | Leaves when | Time-out | Failure codes |
 |---|---|---|---|---|
 | Off | all low | the host sets enable | none, the host holds it | |
-| Bias | en, chg | the common-mode wait (10000 cycles, 40 us) is over and frequency acquisition is done | 54914 cycles (220 us) | 1 time-out, 2 frequency out of reach |
+| Bias | en, chg | the common-mode wait (10000 cycles, 40 us) is over and frequency acquisition is done | 39248 cycles (157 us) | 1 time-out, 2 frequency out of reach |
 | Cal | en, cal, iir_hold | offset calibration is done | 2866 cycles (11.5 us) | 3 time-out, 4 trim saturated |
 | Lock | en | the CDR declares lock | 1536 cycles (6.1 us) | 5 time-out |
 | Adapt | en | the share and tau search is done | 43380 cycles (174 us) | 6 time-out |
@@ -66,11 +66,13 @@ After reset the lane starts by itself, because the enable bit of CTRL resets to 
 
 The lock monitor in run counts the qualified transitions that the digital BBPD sees. Lock is lost when a window of 1024 reference cycles (4.1 us) holds fewer than 16 of them, or when the fine code stays within 8 codes of either rail for a whole window. This catches a lane with no input, whose slicers can toggle 1010 by themselves, because such a pattern has no transition where d[n-1] = d[n]. Clearing bit 1 of CTRL turns the monitor off, which you need when you override the fine code to a rail on purpose.
 
-Note that the bias state's time-out is longer than the lock-time budget of 200 us, because it covers the worst case with two band moves. A healthy lane never reaches it.
+The bias state's time-out is twice the longest that the state can last: the common-mode wait, then up to three fine searches if a repeated search moves the band.
 
 ## Engines
 
-**Frequency acquisition.** With fine at 128, a binary search of the band counts recovered-clock cycles over 256 reference cycles and clears each trial bit whose count is above the target (twice the window). The band found and the band above are then counted again and the nearer kept. A binary search of fine follows with 1024-cycle windows. A fine code that ends within 8 codes of a rail moves the band one step towards it and searches fine again, at most twice. A band at the end of its range, or a third move, ends in failure code 2. The recovered-clock count crosses to the reference in Gray code. A normal acquisition takes 10544 reference cycles (42 us).
+**Frequency acquisition.** With fine at 128, a binary search of the band counts recovered-clock cycles over 256 reference cycles and clears each trial bit whose count is above the target (twice the window). The band found and the band above are then counted again and the nearer kept. A binary search of fine follows with 384-cycle windows. Every window starts 16 cycles after its code changes, which covers the fine code's path through the crossing and the output flops (about 30 ns), the count's synchroniser and the fine DAC's settling. A fine code that ends within 8 codes of a rail moves the band one step towards it and searches fine again, at most twice. A band at the end of its range, or a third move, ends in failure code 2. The recovered-clock count crosses to the reference in Gray code.
+
+One count of a fine window is 1/768 of the frequency (1302 ppm), so the search ends within one count and one fine step of the ring's own code, under half of the 0.39% that the CDR's acquisition gear follows. A search takes 5185 reference cycles (20.7 us), 8392 (33.6 us) with one band move and 11601 (46.4 us) with two. While the sequencer still waits for the common mode, the fine search repeats in the band found, with the result held for one cycle after each done so that the sequencer takes a complete code. The code that calibration and the CDR start from is therefore at most one search (12.8 us) old, whatever the ring did during the wait, and the bias state ends with the first search done after the 40 us wait, at 46.4 us with no move, one move or two ([Lock time spent on band moves](notes/freq-acq-band-move-time.md)).
 
 **CDR integral path.** Each recovered-clock word gives 16 edges. An edge votes only where d[n-1] = d[n] != d[n+1], as in the analog `bbpd`, and votes up when the edge sample equals the new bit. The integral accumulator holds the fine code with 14 fractional bits and adds the net vote count times 2^-8 of a code in the acquisition gear and 2^-10 in the tracking gear. It is clamped at 0 and 255 with all fractional bits set, and a first-order sigma-delta on the top six fractional bits dithers the fine code, never past 255. The CP is in the acquisition gear for the first 512 words (1 us) after the CDR is enabled and in the tracking gear at every other time, including frequency acquisition, because the acquisition gear's pull on the ring would shift the fine code that the count finds (`doc/notes/cdr-gear-during-acquisition.md`). Lock is declared on the first 256-word window in the tracking gear with at least 32 votes and an up-down imbalance of at most a quarter of them. Before the CDR is enabled, the fine code is the one frequency acquisition found.
 
@@ -132,7 +134,7 @@ Note that the edge in EYEMARGIN is two's complement while ERRTHR and OVRTHR are 
 | Testbench | Checks | Stimulus |
 |---|---|---|
 | `tb_reset` | Every output bit of `rx_ctrl`, `reg_rdata_o` at all 64 addresses, sampled on every recovered-clock edge from reset through 12 us of bias | Clocks running, demux words from an LFSR |
-| `tb_freq_acq` | 51: band steps of 3.0% and 3.6%, VCO starting in band 0 or 31, reference at plus and minus 200 ppm, 4 GHz 0.3% past the midpoint of bands 15 and 16 and near either end, each ending on the nearer band within 700 ppm inside the worst count. A band with half the fine range moves to the next band. A 7% band gap ends in a flagged failure inside the worst count | Counter model of the VCO |
+| `tb_freq_acq` | 70: band steps of 3.0% and 3.6%, VCO starting in band 0 or 31, reference at plus and minus 200 ppm, 4 GHz 0.3% past the midpoint of bands 15 and 16 and near either end, each ending on the nearer band within one count and one fine step (1536 ppm) inside the worst count. A band with half the fine range moves to the next band. A 7% band gap ends in a flagged failure inside the worst count. One and two band moves each way, forced by a ring step after the band search, reach their band within the same bound inside the worst count, also with the codes 12 cycles late. A request held after done repeats the search, which follows a 0.8% step of the ring within one search, and the code holds when the request drops the cycle after done. The worst count is within 50 us | Counter model of the VCO, codes reaching it 8 reference cycles late as through `rx_ctrl`, clock edges placed from exact times ([Frequency testbench clocks rounded to 1 ps](notes/tb-freq-acq-clock-rounding.md)) |
 | `tb_offset_cal` | 21: trims within 3 mV at zero weight, residual within 3.5 mV at IIR weights 0, 21, 42 and 63 of each sign with a 9 mV IIR pair offset, offsets of -75 and +80 mV flagged as saturated on exactly those slicers, both inside the worst count. Error slicer zero within 3 mV of trip points of +31.3 and -20 mV, and saturated at -63 and +63 for +140 and -140 mV, flagged without a calibration failure | Slicer model with 1 mV noise and 20 words of trim latency, error slicer model with the same noise and 6 words of threshold latency |
 | `tb_cdr_int` | 13: gear switch at 512 words, lock, mean fine code within 0.35 of the offset and phase held at plus and minus 200 ppm, clamp of code and accumulator at both rails, no vote on 1010, every transition voted on 0011 | Bang-bang phase model with the CP steps of each gear |
 | `tb_seq` | 27: bring-up to run, chg and cal only in their states, every time-out at its count with its code and a restart, lock cleared and acquisition restarted when votes stop in run and when fine is held at a rail, a short visit to a rail tolerated, relock, clear and disable | Engine model with set delays |

@@ -19,7 +19,7 @@ Each block is one class with one stepping call: `FrontEnd`, `DtTap`, `IirTap`, `
 
 ## Parameters
 
-`bench/model/characterize.sh` runs six decks from `bench/model/` through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, at most two ngspice runs at a time, and writes the model's parameter folder (`$SIGNOFF_DIR/model_params`). It fails on an aborted run, an ngspice error or a missing figure, and once a deck has failed it stops the decks still running. A singular matrix or a failed gmin stepping in an operating point passes only when a gmin or source stepping completes after it, before the analysis writes its results (`bench/model/log_check.sh`, tested by `make log-check` on the logs in `tests/cases/characterize/`).
+`bench/model/characterize.sh` runs seven decks from `bench/model/` through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, at most two ngspice runs at a time, and writes the model's parameter folder (`$SIGNOFF_DIR/model_params`). It fails on an aborted run, an ngspice error or a missing figure, and once a deck has failed it stops the decks still running. A singular matrix or a failed gmin stepping in an operating point passes only when a gmin or source stepping completes after it, before the analysis writes its results (`bench/model/log_check.sh`, tested by `make log-check` on the logs in `tests/cases/characterize/`).
 
 | Parameter | Deck | How it is taken |
 |---|---|---|
@@ -27,14 +27,14 @@ Each block is one class with one stepping call: `FrontEnd`, `DtTap`, `IirTap`, `
 | DT tap response | `taps.sp` | `summer`, `dt_tap` and `iir_tap` on transistors, d stepped by the dfe_sel output devices, DT weight 0 and 63 |
 | IIR tap response | `taps.sp` | IIR weight 63 at every tau code, for six nominal time constants scaled by the corner's RC |
 | Clock to d delay | `decision.sp` | Both data slicers and `dfe_sel`, rising and falling d from each slicer at 100 mVppd |
-| Band and fine table | `clock.sp` | `vco`, `idac`, `cp`, `clkbuf` and `bias` in one transient: band 16 at fine 0, 64, 128, 192 and 255, bands 0, 8, 24 and 31 at fine 128. Between measured bands the period is interpolated linearly in the band code, and every band takes band 16's shape along the fine code |
+| Band table | `band.sp`, written by `band_table.sh` | `vco`, `idac`, `cp`, `clkbuf` and `bias`, bands 0 and 31 at fine 0, 128 and 255, one transient a fine code (see Band table below) |
 | Charge-pump step in each gear | `clock.sp` | Band 16, fine 128, with up0 and dn0 held in each gear. The model uses these steps at every band |
 | `ck_err` skew | `clock.sp` | `ck_err` against the `ck0` edge within a quarter period, the mean of three edges at band 16, fine 128, as `meas/clock_skew` takes it in the lane |
 | Summer offset with cal high | `trips.sp` | Operating point of the lane's front end, summer, taps at zero weight and five slicers, with the pair offsets of the seed (see below) |
 | Slicer trip points at code 0 | `trips.sp` | The same cells, one decision search a slicer |
 | Trim step, threshold step | `trips.sp` | The even slicer at trim codes 0 and +31, the error slicer at threshold codes 0 and +63 |
 
-The clock deck, and the band deck that the lane bench adds, carry the lane's clock loads at their corner, which `bench/model/clock_loads.sh` writes as `loads.spice` into the deck's folder. The slicers, `err_slicer` and `bbpd` come from the clock bench's load table (`bench/clock/loads.txt`, one line a corner, see `bench/clock/README.md`), and the demux and divider add the loads that `bench/blocks/clock_loads.sp` measured at tt (6.98 fF on `ck0`, 0.58 fF on `ck90`, 5.03 fF on `ck180` and 0.47 fF on `ck270`). Those are scaled at each corner by the table's own change from tt on the same clock, because both are gate charge of the same devices. Held at the tt values, they put the model's skew 1.6 ps from the lane's at ss_hot. The script stops the characterisation when the table is missing, has no single line for the corner or for tt, or holds a value that is not a plain number. The table was measured with the clock bench's stream generators on the clocks, whose two-inverter input is not in the lane, so each clock of the deck carries more than the lane's, by 0.2 to 0.3 fF at tt going by the difference between the table and the block measurement. The lane bench holds the model's skew within 1 ps of the one it measures on its own clocks (row `model_err_skew`, `doc/notes/model-clock-deck-loads.md`).
+The clock deck and the band deck carry the lane's clock loads at their corner, which `bench/model/clock_loads.sh` writes as `loads.spice` into the deck's folder. The slicers, `err_slicer` and `bbpd` come from the clock bench's load table (`bench/clock/loads.txt`, one line a corner, see `bench/clock/README.md`), and the demux and divider add the loads that `bench/blocks/clock_loads.sp` measured at tt (6.98 fF on `ck0`, 0.58 fF on `ck90`, 5.03 fF on `ck180` and 0.47 fF on `ck270`). Those are scaled at each corner by the table's own change from tt on the same clock, because both are gate charge of the same devices. Held at the tt values, they put the model's skew 1.6 ps from the lane's at ss_hot. The script stops the characterisation when the table is missing, has no single line for the corner or for tt, or holds a value that is not a plain number. The table was measured with the clock bench's stream generators on the clocks, whose two-inverter input is not in the lane, so each clock of the deck carries more than the lane's, by 0.2 to 0.3 fF at tt going by the difference between the table and the block measurement. The lane bench holds the model's skew within 1 ps of the one it measures on its own clocks (row `model_err_skew`, `doc/notes/model-clock-deck-loads.md`).
 
 The summer drives four slicers and the error slicer, which the decks load with 7.5 fF a side. Held StrongARMs cost five times the CPU time for a DT response within 0.5% at tt. The clock deck keeps the lane's 3 ps maximum step, because the simulated ring frequency moves with the step size (0.14% between 1 ps and 2 ps at tt) and the model must run at the lane's frequency.
 
@@ -72,6 +72,18 @@ The CPU columns are the runs `signoff sim signoff/rx_lane.toml model --corner tt
 At ss_cold the bench on commit dedbed1 (`build/try/cpu_ss_cold`) took 266.6 CPU s to characterise and 308.2 s in all, against 416.1 and 461.4 s in the record of commit 61ae43f. It gave the same lock times as that record (125.016 and 134.164 us), 400 ppm, 0.8 UIpp and 85.18 mV of margin (85.16 mV before).
 
 Records of the model bench made later with these decks, on a machine loaded with 10 to 13 jobs on 8 cores, took 301.5 and 348.3 CPU s at tt and ss_cold (commit 3a0d92c), and the clock deck alone took 124 CPU s at tt. Under such a load the bench is still over the 5 minutes planned for it, and the clock deck, which keeps the lane's 3 ps step, is its largest part.
+
+### Band table
+
+`bench/model/band_table.sh` writes the band deck from `band.sp`: one transient a fine code (0, 128 and 255), each from t = 0, in which only the band steps, from 0 to 31. A fine code step disturbs the fine DAC for nanoseconds, while a band step settles in 0.45 ns. Each band holds 0.1 ns of settling and 1.3 periods of the process's slowest plan, as in the vco bench, and `build/meas/vco_bands` takes each frequency from the whole periods of the four slicer clocks in its window. The result is `band_table.txt` in the parameter folder, a `fine_codes` line and one `band fine hertz` line a point, which the bench also prints as `band_table_B_F_ghz`.
+
+The model reads it with `read_band_table`, which stops on a missing file, a line that is not three numbers, a code that is not one of the three, a point given twice, a band without all three codes, a table without bands 0 and 31, and a table that does not rise with the band and the fine code (`model/tests/codes_test.cpp`, cases in `tests/cases/model/`). Between measured bands the period is interpolated linearly in the band code at each fine code, because the band capacitors are binary weighted, and within a band the frequency is linear between the three codes. A band that the lane bench measures around its chosen code (`vco_table.txt`, below) keeps its own points.
+
+A deck over all 32 bands costs about 400 CPU s a corner, so the model takes two. `make band-table-full` runs the same deck over every band at tt and compares it with the table from bands 0 and 31 (`bench/model/band_full.sh`, `build/model/band_check`).
+
+BAND_FULL_TABLE
+
+Before the band deck, the model took its band table from the clock deck, which measured bands 0 and 8 while the fine DAC recovered from a code step, 7.4% and 5.5% fast, and gave every band the fine shape of band 16 ([Clock deck band points taken while the fine DAC recovered](notes/model-clock-deck-band-points.md)). The clock deck's band points are no longer read.
 
 ### Slicer trip points
 
@@ -111,11 +123,13 @@ To run the sign-off bench at one corner, use `signoff sim signoff/rx_lane.toml m
 
 | Figure | Meaning |
 |---|---|
-| `lock_time_long_us`, `lock_time_short_us` | Time from supply-good to the lock flag, which the logic sets only after adaptation, on the 18 dB and 6 dB channels. The worse of two runs, with the VCO starting in band 0 and in band 31 |
+| `lock_time_long_us`, `lock_time_short_us` | Time from supply-good to the lock flag, which the logic sets only after adaptation, on the 18 dB and 6 dB channels. The worst of five runs, the free run and the four cases that force one and two band moves each way (see Lock time from any band) |
 | `ppm_held` | The smaller of the largest positive and the largest negative data-rate offset from the list 200, 400 ppm at which the lane locks and then holds lock with no error over 10 us |
 | `jtol_4mhz_uipp` | The largest sinusoidal jitter at 4 MHz from the list 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 UIpp with no error and no loss of lock, each step held for 10 us (40 periods) after the previous one, on the 18 dB channel after lock. It is applied to every slicer clock. The list ends at 0.8 UIpp, so that figure means at least 0.8 |
 | `margin_1e12_mv` | Half the inner opening at the data instants over 80 000 compared bits on the 18 dB channel after lock, read 7.03 sigma of random jitter before and after each instant, less 7.03 sigma of slicer noise |
-| `lock_<loss>db_band<b>_us`, `_restarts`, `_errors`, `_bits` | Each bring-up, with the restarts and the errors over 10 us after lock |
+| `lock_<loss>db_<case>_us`, `_restarts`, `_errors`, `_bits` | Each bring-up (case `free`, `up1`, `down1`, `up2` or `down2`), with the restarts and the errors over 10 us after lock |
+| `lock_<loss>db_<case>_band_found`, `_moves`, `_ring_step_pct` | The band that the band search found, the band moves after it, and the forced step of the ring |
+| `band_table_<b>_<f>_ghz`, `model_band_table_cpu_s` | The band table's points and the band deck's CPU time (0 when taken from the lane bench's run) |
 | `held_plus_<p>ppm`, `held_minus_<p>ppm` | 1 where the lane locked and held at that offset |
 | `trips_summer_offset_mv`, `trips_summer_cm_mv` | Differential offset and common mode of the summer output in the trip-point deck's operating point, cal high |
 | `trip_even_mv`, `trip_odd_mv`, `trip_edge90_mv`, `trip_edge270_mv`, `trip_err_mv` | Trip point of each slicer at code 0, at the summer output |
@@ -123,11 +137,21 @@ To run the sign-off bench at one corner, use `signoff sim signoff/rx_lane.toml m
 | `trips_decisions`, `trips_unsettled`, `model_trips_cpu_s` | Decisions of the trip-point deck, those whose `rz` outputs were within 80% of the supply when read, and the deck's CPU time (0 when taken from the lane bench's run) |
 | `model_slicer_<key>` | Each line of the offsets file given to the model |
 
-Every closed-loop run assumes 1 mV rms of noise at every slicer and 0.01 UI rms of random jitter on every slicer clock, with fixed seeds, and prints both. Note that `rx_ctrl` drives band 16 from reset, before the VCO is enabled, so the starting band only sets the ring's state before the logic's first code and the two runs of each channel are the same. The bench writes the codes that the logic found on the 18 dB channel, as they stood when the lock flag rose, to `codes_CORNER.txt` in `$SIGNOFF_DIR` in the format of `bench/lane/codes_tt.txt`, and prints them. The charge-pump gear is not in that format. At lock it is the tracking gear.
+Every closed-loop run assumes 1 mV rms of noise at every slicer and 0.01 UI rms of random jitter on every slicer clock, with fixed seeds, and prints both. The bench writes the codes that the logic found on the 18 dB channel, as they stood when the lock flag rose, to `codes_CORNER.txt` in `$SIGNOFF_DIR` in the format of `bench/lane/codes_tt.txt`, and prints them. The charge-pump gear is not in that format. At lock it is the tracking gear.
 
 ### Codes for the transistor lane
 
-The lane bench runs the same script as `bash bench/model/model.sh codes` before its transistor deck. In that mode the characterisation takes the 18 dB front end only (`CHARACTERIZE_CHANNELS=18`), and `link_loop --runs codes` makes one bring-up from band 0 on the 18 dB channel with no jitter sweep and no frequency-offset runs. The band that the logic chose is then measured at its fine code and 24 codes either side with `bench/model/band.sp`, the points are added to the VCO table, and the logic runs again from reset on the corrected table. The transistor lane holds its fine code, so it needs the ring's frequency at that code to within the tracking gear's reach of about 0.1%, and the interpolation between the clock deck's bands is off by up to about 0.4% (`doc/notes/model-band-interpolation.md`). The bench prints `model_passes` and each measured point as `vco_band_B_fine_F_ghz`, and the codes of the last pass go to the lane. The model bench itself keeps the interpolated table.
+The lane bench runs the same script as `bash bench/model/model.sh codes` before its transistor deck. In that mode the characterisation takes the 18 dB front end only (`CHARACTERIZE_CHANNELS=18`), and `link_loop --runs codes` makes one bring-up from band 0 on the 18 dB channel with no jitter sweep and no frequency-offset runs. The band that the logic chose is then measured at its fine code and 24 codes either side with `bench/model/band.sp`, the points are written to `vco_table.txt` in the parameter folder, where they take over from the band table in their band, and the logic runs again from reset on the corrected table. The transistor lane holds its fine code, so it needs the ring's frequency at that code to within the tracking gear's reach of about 0.1%, and the interpolation between bands 0 and 31 is off by up to about 0.6% (`doc/notes/model-band-interpolation.md`). The bench prints `model_passes` and each measured point as `vco_band_B_fine_F_ghz`, and the codes of the last pass go to the lane. The model bench itself keeps the interpolated table.
+
+### Lock time from any band
+
+`rx_ctrl` starts its band search from band 16 after every reset, whatever band the ring was in, so a run from another starting band is the same run. What lengthens a bring-up is a band move, which frequency acquisition makes when the fine search ends within 8 codes of a rail. The ring's fine range spans 3.4 to 7 band steps, so a ring that holds still never needs one, and the model forces them. Each forced case steps the ring's frequency by one ratio, at every band and fine code, in the settling time after the band search and before the first fine window, 64 + 7 x 273 + 8.5 reference cycles after `en_o` rises. The band port carries any band table, so a ring whose table is shifted so is one that the netlist allows. The ratio puts the target, in terms of the unstepped table, midway (geometrically) between the guarded fine end of the band before the one forced and that of the band forced, so that the fine search ends at a rail in the band found and in every band after it until the forced one. The cases are one and two moves up (`up1`, `up2`) and down (`down1`, `down2`), on both channels. The bench stops when a case finds another band than the free run or makes other moves than it forces, and when a forced band falls outside 0 to 31. `lock_time_long_us` and `lock_time_short_us` are the worst of the free run and the four cases on each channel, and each case's lock time, band found, moves and step are printed.
+
+Frequency acquisition repeats its fine search while the sequencer waits for the common mode (`doc/logic.md`), so the bias state ends at 46.4 us with no move, one or two, and the cases differ in lock time mostly by the points that the share and tau search visits.
+
+The model bench also writes the codes of the `down2` case on the 18 dB channel every 0.1 us to `training_trace.txt` in `$SIGNOFF_DIR`, and `make training-trace` draws them from the record at tt into `doc/training_trace.png`.
+
+TRAINING_TRACE
 
 ### Closed-loop results
 
