@@ -88,7 +88,7 @@ The 8 words of settling after a threshold change must cover the logic and the an
 
 **PRBS.** The generator and checker use x^7 + x^6 + 1 or x^31 + x^28 + 1, 16 bits a word, first bit in bit 0. The checker predicts each bit from the received bits until 4 words in a row match, then runs its own register, so every bit error is counted once. A word with 4 or more errors drops it back to seeking.
 
-A normal bring-up at the default parameters takes about 133 us on these counts: 42 us of bias, 5.7 us of calibration, 1.5 us to lock and 84 us of adaptation. The bring-up testbench, with behavioural blocks around `rx_ctrl`, locks in 133 us.
+A normal bring-up at the default parameters takes about 138 us on these counts: 46.4 us of bias, 5.7 us of calibration, 1.5 us to lock and 84 us of adaptation. One or two band moves leave it unchanged, because the bias state ends with the first fine search done after the common-mode wait in every case. The bring-up testbench, with behavioural blocks around `rx_ctrl`, locks in 138.5 us.
 
 ## Crossings
 
@@ -143,7 +143,7 @@ Note that the edge in EYEMARGIN is two's complement while ERRTHR and OVRTHR are 
 | `tb_rx_ctrl` | 16: register reset values, ERRZERO included, every override at the ports and in read-back, release, PRBS7 through the demux bit order, injected errors in PRBSERR, generator on `word_o` | Register writes, PRBS7 in demux order |
 | `tb_bringup` | 19: power-on to run at plus and minus 200 ppm inside 200 us with no failure, the error slicer zero within 3 mV of trip points of +25 and -17 mV and the threshold less the zero on the +1 level, lock held and PRBS7 clean for 20 us, a threshold override applied raw, a quiet host clearing the lock flag and restarting acquisition, relock, and an edge slicer offset of -80 mV flagged in every pass with an error slicer at -140 mV reading ERRZERO 0x013f | Behavioural VCO with 3.6% band steps driving both clocks, bang-bang phase model with bit slips, slicer trip points and trims, the channel of `tb_eq_search` at the error slicer |
 
-The recorded run of `signoff sim signoff/rx_lane.toml logic --corner tt` (`doc/runs/logic_tt.txt`, commit 7cf3f59) printed `unknown_outputs = 0` and `module_failures = 0` over 323 checks. In `tb_bringup` the lane locked in 134.3 us at +200 ppm and 135.3 us at -200 ppm, on band 14 with fine 192 and 190, and the quiet host cleared the lock flag after 4.4 us. The error slicer zero was -13 for +25 mV and +8 for -17 mV. These figures come from behavioural SystemVerilog blocks, not from the model or the schematic.
+The recorded run of `signoff sim signoff/rx_lane.toml logic --corner tt` (`doc/runs/logic_tt.txt`, commit ad7b355) printed `unknown_outputs = 0` and `module_failures = 0` over 361 checks. In `tb_bringup` the lane locked in 138.5 us at +200 ppm and 139.5 us at -200 ppm, on band 14 with fine 193 and 191, and the quiet host cleared the lock flag after 4.4 us. The error slicer zero was -13 for +25 mV and +8 for -17 mV. These figures come from behavioural SystemVerilog blocks, not from the model or the schematic.
 
 ## Closed-loop bench
 
@@ -159,6 +159,6 @@ The recorded run of `signoff sim signoff/rx_lane.toml logic --corner tt` (`doc/r
 
 Note that a step of the ring's frequency of 5% in one go does not drive the fine code to a rail. The bang-bang loop then slips cycles with its votes balanced, so the integral path does not move, the monitor still sees qualified transitions and the lock flag stays set. A drift as slow as the integral path can follow does reach the rail, which is what the case uses.
 
-The recorded run (`doc/runs/logic_tt.txt`, commit 7cf3f59) printed `unknown_outputs = 0`, `module_failures = 0` over 323 checks, `closed_loop_failures = 0` over 50 checks and `failures = 0`. It took 168.8 CPU s on 8 loaded cores, of which the closed loop took 23.2 s, inside the 3 CPU minutes planned for the bench. The record before it took 221.9 s on a loaded machine, so the bench is near its plan rather than safely inside it. The error slicer cases add about 11 CPU s of Icarus, measured one after the other on the same machine. `tb_offset_cal` went from 4.6 to 11.8 s, because it now calibrates four times, and `tb_eq_search` from 12.4 to 16.2 s. Every band case reached CDR lock between 50.6 and 52.1 us with the fine code between 140 and 143, and calibration beyond the trim range was flagged 5.76 us after entering it. With the error slicer at +31.3 mV the zero was -16 codes (0.7 mV left), the threshold 29 and the eye edge 43. At -20 mV the zero was +9 (2.0 mV left), the threshold 55 and the eye edge 43, so the search measured the same edge from the slicer's own zero at both offsets. The quiet host cleared the lock flag 7.32 us after the last bit, and the whole bring-up locked at 126.7 us with the search taking 74.6 us. The drift reached the rail and was flagged at 275.7 us with fine 250, and the lane relocked 125.1 us later. These are figures of the logic on a model lane made from equations, not of the schematic.
+The recorded run (`doc/runs/logic_tt.txt`, commit ad7b355) printed `unknown_outputs = 0`, `module_failures = 0` over 361 checks, `closed_loop_failures = 0` over 53 checks and `failures = 0`. It took 209.4 CPU s on 8 cores loaded with other records, of which the closed loop took 34.4 s, over the 3 CPU minutes planned for the bench (`signoff/pending`, `logic_cpu`). The 19 new checks of `tb_freq_acq` run in both simulators. Every band case reached CDR lock between 53.8 and 56.3 us with the fine code between 140 and 143, about 3.7 us later than with the 1024-cycle windows, because the bias state now ends with the first repeated fine search done after the common-mode wait, and calibration beyond the trim range was flagged 5.76 us after entering it. With the error slicer at +31.3 mV the zero was -16 codes (0.7 mV left), the threshold 28 and the eye edge 43. At -20 mV the zero was +10 (0.0 mV left), the threshold 55 and the eye edge 42. The quiet host cleared the lock flag 7.45 us after the last bit, and the whole bring-up locked at 130.9 us with the search taking 74.6 us. The drift reached the rail and was flagged at 275.7 us with fine 250, and the lane relocked 129.4 us later. With the fine search run once, at the start of the bias state, that relock failed: the code was 20 us old when the state ended, the ring had drifted 0.2% in that time, and every lock state timed out, which is why the search repeats while the sequencer waits. These are figures of the logic on a model lane made from equations, not of the schematic.
 
 The bench found one fault in the logic: at -200 ppm the frequency search ended about 16 codes off the ring's own code and every lock state timed out, because the charge pump stayed in the acquisition gear during the count. `doc/notes/cdr-gear-during-acquisition.md` gives the cause and the fix in `cdr_int`. The behavioural `tb_bringup` could not show it, because its phase model has no proportional pull on the VCO's count.
