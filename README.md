@@ -260,7 +260,7 @@ Each `[[fault]]` of `signoff/rx_lane.toml` is a patch in `tests/faults/` that th
 | `slicer_trim_bits_crossed.patch` | Trim bits t3 and t4 are crossed at the slicer's code buffers | offset_residual_tt |
 | `ctle_drains_crossed.patch` | The drains of the CTLE input pair are crossed, so the front end inverts the data | ppm_hold_tt |
 
-The logic slip fails the nearer-band checks of `tb_freq_acq`, and the case that forces two band moves down, which starting from the farther band needs a third move and ends on a rail. In a copy of commit ad7b355 with the patch applied, the logic bench printed 30 module failures (12 nearer-band checks and the 3 checks of that case, in Verilator and in Icarus) and 8 closed-loop failures, and row `logic_modules` was missed. That run is not recorded. The crossed trim bits leave the trim range unchanged, because the end codes set every bit, and move the residual offset of the seeds whose calibration ends on codes 8 to 23, to 17.72 mV at seed 15 at tt against the row's 12 mV. The crossed CTLE drains leave lock, calibration and adaptation working, because none of them depends on the data's polarity, but every decision after lock is the complement of the bit sent, so the model's frequency-offset runs end in errors and `ppm_held` falls from 400 to 0 ppm at tt. Both circuit faults were run at tt on commit 4e14737 in a copy of the project (`tests/faults/README.md`). The CTLE fault was run again at tt in a copy of commit 6968292, with the band deck and the forced band-move cases, and `ppm_held` fell from 400 to 0 ppm while both lock-time rows were met (505 CPU s of decks, not recorded). The CTLE fault reruns the model bench at tt, about 370 CPU s when it characterises the corner itself, the logic fault the logic bench (about 220 CPU s) and the trim fault the slicer bench at tt (about 200 CPU s).
+The logic slip fails the nearer-band checks of `tb_freq_acq`, and the case that forces two band moves down, which starting from the farther band needs a third move and ends on a rail. In a copy of commit ad7b355 with the patch applied, the logic bench printed 30 module failures (12 nearer-band checks and the 3 checks of that case, in Verilator and in Icarus) and 8 closed-loop failures, and row `logic_modules` was missed. That run is not recorded. The crossed trim bits leave the trim range unchanged, because the end codes set every bit, and move the residual offset of the seeds whose calibration ends on codes 8 to 23, to 17.72 mV at seed 15 at tt against the row's 12 mV. The crossed CTLE drains leave lock, calibration and adaptation working, because none of them depends on the data's polarity, but every decision after lock is the complement of the bit sent, so the model's frequency-offset runs end in errors and `ppm_held` falls from 400 to 0 ppm at tt. Both circuit faults were run at tt on commit 4e14737 in a copy of the project (`tests/faults/README.md`). The CTLE fault was run again at tt in a copy of commit 6968292, with the band deck and the forced band-move cases, and `ppm_held` fell from 400 to 0 ppm while both lock-time rows were met (507 CPU s of decks, not recorded). The CTLE fault reruns the model bench at tt, about 370 CPU s when it characterises the corner itself, the logic fault the logic bench (about 220 CPU s) and the trim fault the slicer bench at tt (about 200 CPU s).
 
 ## Testbench conditions
 
