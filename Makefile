@@ -19,7 +19,7 @@ model-test: model
 	$(MAKE) -C model BUILD=$(abspath $(BUILD)) test
 
 # unit tests, channel check and plot tools, then the whole sign-off run
-test: unit model-test log-check channel-check plot-check wire-check lane-check loads-check signoff
+test: unit model-test log-check channel-check plot-check wire-check lane-check loads-check monitor-lane-check signoff
 
 unit: meas
 	$(MAKE) -C meas BUILD=$(abspath $(BUILD)) test
@@ -39,6 +39,10 @@ wire-check:
 
 lane-check:
 	bash tests/lane_check.sh $(BUILD)/lane-check
+
+.PHONY: monitor-lane-check
+monitor-lane-check:
+	bash tests/monitor_lane_check.sh
 
 # The bench half of the check stops before ngspice but needs the meas tools built
 .PHONY: loads-check
@@ -155,3 +159,16 @@ clock-loads: meas
 .PHONY: clock-hot
 clock-hot: meas
 	bash tools/record.sh --config bench/clock/hot.toml clock ff_hot
+
+# Eye-margin sweep on the model at tt and its picture, outside CI. The picture is drawn even
+# when a row of the scan is missed, and that status is kept.
+.PHONY: margin-scan monitor-lane
+margin-scan: meas model
+	status=0; bash tools/record.sh --config bench/margin/margin.toml margin tt || status=1; \
+	$(PYTHON) tools/plot_margin_scan.py build/records/margin_tt/spec/margin/tt/scan.txt --out doc/margin_scan.png \
+	  --title "tt, 18 dB channel, model, margin_tt.txt" || status=1; exit $$status
+
+# The transistor lane at tt with the error threshold just inside and outside the edges of
+# doc/runs/margin_tt.txt, two decks at a time, outside CI
+monitor-lane: meas model
+	bash tools/monitor_lane.sh tt

@@ -28,8 +28,9 @@ VERILATED_LIBRARY := $(VERILATED)/Vrx_ctrl__ALL.a
 VERILATOR_ROOT := $(shell verilator --getenv VERILATOR_ROOT)
 LOOP_FLAGS := $(FLAGS) -DMODEL_ERR_SLOT=$(ERR_SLOT) -I$(VERILATED) -isystem $(VERILATOR_ROOT)/include \
   -isystem $(VERILATOR_ROOT)/include/vltstd -Wno-unused-parameter
-LOOP_OBJECTS := $(OUT)/obj/loop/rx_ctrl_logic.o $(OUT)/obj/loop/watch.o $(OUT)/obj/loop/link_loop.o $(OUT)/obj/bench/closed_loop_bench.o
-LOOP_TOOLS := $(OUT)/link_loop $(OUT)/closed_loop_bench
+LOOP_OBJECTS := $(OUT)/obj/loop/rx_ctrl_logic.o $(OUT)/obj/loop/watch.o $(OUT)/obj/loop/link_loop.o \
+  $(OUT)/obj/loop/margin_scan.o $(OUT)/obj/bench/closed_loop_bench.o
+LOOP_TOOLS := $(OUT)/link_loop $(OUT)/margin_scan $(OUT)/closed_loop_bench
 
 .PHONY: all test loop clean
 
@@ -52,6 +53,9 @@ $(OUT)/obj/bench/%.o: ../bench/logic/%.cpp $(VERILATED_LIBRARY)
 	$(CXX) $(LOOP_FLAGS) -MMD -MP -c $< -o $@
 
 $(OUT)/link_loop: $(OUT)/obj/loop/link_loop.o $(OUT)/obj/loop/rx_ctrl_logic.o $(OUT)/obj/loop/watch.o $(LIBRARY) $(MEAS_LIBRARY) $(VERILATED_LIBRARY)
+	$(CXX) $(FLAGS) $^ $(VERILATED)/libverilated.a -lfftw3 -lpthread -o $@
+
+$(OUT)/margin_scan: $(OUT)/obj/loop/margin_scan.o $(OUT)/obj/loop/rx_ctrl_logic.o $(OUT)/obj/loop/watch.o $(LIBRARY) $(MEAS_LIBRARY) $(VERILATED_LIBRARY)
 	$(CXX) $(FLAGS) $^ $(VERILATED)/libverilated.a -lfftw3 -lpthread -o $@
 
 $(OUT)/closed_loop_bench: $(OUT)/obj/bench/closed_loop_bench.o $(OUT)/obj/loop/rx_ctrl_logic.o $(OUT)/obj/loop/watch.o $(LIBRARY) $(MEAS_LIBRARY) $(VERILATED_LIBRARY)

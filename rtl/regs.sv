@@ -19,6 +19,7 @@ module regs (
   output logic        restart_o,
   output logic        clear_fail_o,
   output logic        prbs_clear_toggle_o,
+  output logic        margin_toggle_o,
 
   // Overrides
   output logic [6:0]  ovr_enable_o,
@@ -55,7 +56,20 @@ module regs (
   input  logic [15:0] prbs_errors_i,
   input  logic [6:0]  eye_margin_i,
   input  logic [3:0]  best_share_i,
-  input  logic [3:0]  best_tau_i
+  input  logic [3:0]  best_tau_i,
+
+  // Eye-margin monitor
+  input  logic        margin_echo_i,
+  input  logic        margin_busy_i,
+  input  logic        margin_done_i,
+  input  logic        margin_refused_i,
+  input  logic        margin_unlocked_i,
+  input  logic        margin_override_i,
+  input  logic        margin_aborted_i,
+  input  logic [7:0]  margin_upper_i,
+  input  logic        margin_upper_found_i,
+  input  logic [7:0]  margin_lower_i,
+  input  logic        margin_lower_found_i
 );
 
   // Addresses
@@ -81,6 +95,10 @@ module regs (
   localparam logic [5:0] AddrOvrTrimD   = 6'h14;
   localparam logic [5:0] AddrOvrTrimE   = 6'h15;
   localparam logic [5:0] AddrOvrThr     = 6'h16;
+  localparam logic [5:0] AddrMonCmd     = 6'h18;
+  localparam logic [5:0] AddrMonStatus  = 6'h19;
+  localparam logic [5:0] AddrMonUpper   = 6'h1a;
+  localparam logic [5:0] AddrMonLower   = 6'h1b;
 
   localparam logic [5:0]  CtrlReset    = 6'b010111;
   localparam logic [12:0] OvrBandReset = {8'd128, 5'd16};
@@ -96,6 +114,8 @@ module regs (
   logic [10:0] ovr_iir_q;
   logic [11:0] ovr_trim_data_q, ovr_trim_edge_q;
   logic [7:0]  ovr_thr_q;
+  logic        margin_toggle_q;
+  logic        margin_pending;
 
   // Write, with one-cycle command pulses
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -103,7 +123,8 @@ module regs (
       ctrl_q          <= CtrlReset;
       cmd_q           <= '0;
       prbs_toggle_q   <= 1'b0;
-      ovr_enable_q      <= '0;
+      margin_toggle_q <= 1'b0;
+      ovr_enable_q    <= '0;
       ovr_band_q      <= OvrBandReset;
       ovr_dt_q        <= '0;
       ovr_iir_q       <= OvrIirReset;
@@ -126,11 +147,15 @@ module regs (
           AddrOvrTrimD:  ovr_trim_data_q <= {wdata_i[13:8], wdata_i[5:0]};
           AddrOvrTrimE:  ovr_trim_edge_q <= {wdata_i[13:8], wdata_i[5:0]};
           AddrOvrThr:    ovr_thr_q       <= {wdata_i[8], wdata_i[6:0]};
+          AddrMonCmd:    margin_toggle_q <= margin_toggle_q ^ wdata_i[0];
           default: ;
         endcase
       end
     end
   end
+
+  // A command counts as busy until the monitor has echoed it, and the last outcome is hidden till then
+  assign margin_pending = (margin_toggle_q != margin_echo_i);
 
   // Read
   always_comb begin
@@ -158,6 +183,11 @@ module regs (
       AddrOvrTrimD:   rdata_o = {2'd0, ovr_trim_data_q[11:6], 2'd0, ovr_trim_data_q[5:0]};
       AddrOvrTrimE:   rdata_o = {2'd0, ovr_trim_edge_q[11:6], 2'd0, ovr_trim_edge_q[5:0]};
       AddrOvrThr:     rdata_o = {7'd0, ovr_thr_q[7], 1'b0, ovr_thr_q[6:0]};
+      AddrMonStatus:  rdata_o = {10'd0, {margin_override_i, margin_unlocked_i, margin_aborted_i,
+                                         margin_refused_i, margin_done_i} & {5{!margin_pending}},
+                                 margin_pending || margin_busy_i};
+      AddrMonUpper:   rdata_o = {7'd0, margin_upper_found_i, margin_upper_i};
+      AddrMonLower:   rdata_o = {7'd0, margin_lower_found_i, margin_lower_i};
       default:        rdata_o = '0;
     endcase
   end
@@ -173,6 +203,7 @@ module regs (
   assign restart_o           = cmd_q[0];
   assign clear_fail_o        = cmd_q[1];
   assign prbs_clear_toggle_o = prbs_toggle_q;
+  assign margin_toggle_o     = margin_toggle_q;
 
   assign ovr_enable_o  = ovr_enable_q;
   assign ovr_band_o    = ovr_band_q[4:0];

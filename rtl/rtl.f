@@ -8,6 +8,7 @@ rtl/cdr_int.sv
 rtl/offset_cal.sv
 rtl/sslms.sv
 rtl/eq_search.sv
+rtl/eye_mon.sv
 rtl/prbs.sv
 rtl/regs.sv
 rtl/rx_ctrl.sv

@@ -21,7 +21,9 @@ module rx_ctrl
   parameter int unsigned DwellWords          = 64,
   parameter int unsigned FailHoldCycles      = 256,
   parameter int unsigned MonitorWindowCycles = 1024,
-  parameter int unsigned MonitorMinVotes     = 16
+  parameter int unsigned MonitorMinVotes     = 16,
+  parameter int unsigned MarginSettleWords   = 64,
+  parameter int unsigned MarginDwellWords    = 128
 ) (
   input  logic        clk_ref_i,
   input  logic        rst_ref_ni,
@@ -94,6 +96,7 @@ module rx_ctrl
   logic        ref_enable, ref_monitor_enable, ref_adapt_in_run;
   logic        ref_prbs_mode, ref_prbs_check, ref_prbs_gen_out, ref_prbs_clear_toggle;
   logic        ref_restart, ref_clear_fail;
+  logic        ref_margin_toggle;
   logic [6:0]  ref_ovr_enable;
   logic [4:0]  ref_ovr_band;
   logic [7:0]  ref_ovr_fine;
@@ -129,6 +132,7 @@ module rx_ctrl
     .restart_o           (ref_restart),
     .clear_fail_o        (ref_clear_fail),
     .prbs_clear_toggle_o (ref_prbs_clear_toggle),
+    .margin_toggle_o     (ref_margin_toggle),
     .ovr_enable_o        (ref_ovr_enable),
     .ovr_band_o          (ref_ovr_band),
     .ovr_fine_o          (ref_ovr_fine),
@@ -161,7 +165,18 @@ module rx_ctrl
     .prbs_errors_i       (ref_up.prbs_errors),
     .eye_margin_i        (ref_up.eye_margin),
     .best_share_i        (ref_up.best_share),
-    .best_tau_i          (ref_up.best_tau)
+    .best_tau_i          (ref_up.best_tau),
+    .margin_echo_i        (ref_up.margin_echo),
+    .margin_busy_i        (ref_up.margin_busy),
+    .margin_done_i        (ref_up.margin_done),
+    .margin_refused_i     (ref_up.margin_refused),
+    .margin_unlocked_i    (ref_up.margin_unlocked),
+    .margin_override_i    (ref_up.margin_override),
+    .margin_aborted_i     (ref_up.margin_aborted),
+    .margin_upper_i       (ref_up.margin_upper),
+    .margin_upper_found_i (ref_up.margin_upper_found),
+    .margin_lower_i       (ref_up.margin_lower),
+    .margin_lower_found_i (ref_up.margin_lower_found)
   );
 
   seq #(
@@ -243,6 +258,8 @@ module rx_ctrl
     ref_down.ovr_iir           = ref_ovr_iir;
     ref_down.ovr_err_thr       = ref_ovr_err_thr;
     ref_down.ovr_gear          = ref_ovr_gear;
+    ref_down.run               = lock_o;
+    ref_down.margin_toggle     = ref_margin_toggle;
   end
 
   // Register the reference-domain outputs
@@ -339,6 +356,10 @@ module rx_ctrl
   logic [3:0]      rec_share, rec_tau;
   logic            rec_adapt, rec_thr_force, rec_adapt_done;
   logic signed [6:0] rec_thr_force_code, rec_eye_margin;
+  logic            rec_margin_toggle_q, rec_margin_hold, rec_margin_force, rec_margin_busy;
+  logic            rec_margin_done, rec_margin_refused, rec_margin_unlocked, rec_margin_override;
+  logic            rec_margin_aborted, rec_margin_upper_found, rec_margin_lower_found;
+  logic signed [7:0] rec_margin_code, rec_margin_upper, rec_margin_lower;
   logic [3:0]      rec_best_share, rec_best_tau;
   logic [5:0]      rec_lms_dt_weight, rec_lms_iir_weight;
   logic            rec_lms_dt_sign, rec_lms_iir_sign;
@@ -427,13 +448,51 @@ module rx_ctrl
     .best_tau_o       (rec_best_tau)
   );
 
+  // Take each monitor command on a toggle from the host
+  always_ff @(posedge clk_rec_i or negedge rst_rec_n) begin
+    if (!rst_rec_n) begin
+      rec_margin_toggle_q <= 1'b0;
+    end else begin
+      rec_margin_toggle_q <= rec_down.margin_toggle;
+    end
+  end
+
+  eye_mon #(
+    .EdgeSettleWords (MarginSettleWords),
+    .StepSettleWords (DwellSettleWords),
+    .StepDwellWords  (MarginDwellWords)
+  ) u_eye_mon (
+    .clk_i              (clk_rec_i),
+    .rst_ni             (rst_rec_n),
+    .start_i            (rec_margin_toggle_q != rec_down.margin_toggle),
+    .run_i              (rec_down.run),
+    .override_i         (rec_down.ovr_enable[3]),
+    .zero_i             (rec_err_zero),
+    .err_i              (rec_err),
+    .err_data_i         (rec_err_data),
+    .hold_o             (rec_margin_hold),
+    .force_o            (rec_margin_force),
+    .force_code_o       (rec_margin_code),
+    .busy_o             (rec_margin_busy),
+    .done_o             (rec_margin_done),
+    .refused_o          (rec_margin_refused),
+    .refused_unlocked_o (rec_margin_unlocked),
+    .refused_override_o (rec_margin_override),
+    .aborted_o          (rec_margin_aborted),
+    .upper_o            (rec_margin_upper),
+    .upper_found_o      (rec_margin_upper_found),
+    .lower_o            (rec_margin_lower),
+    .lower_found_o      (rec_margin_lower_found)
+  );
+
+  // The monitor holds the LMS while it owns the error slicer
   sslms u_sslms (
     .clk_i            (clk_rec_i),
     .rst_ni           (rst_rec_n),
-    .adapt_i          (rec_adapt),
+    .adapt_i          (rec_adapt && !rec_margin_hold),
     .share_i          (rec_share),
-    .thr_force_i      (rec_thr_force),
-    .thr_force_code_i (rec_thr_force_code),
+    .thr_force_i      (rec_thr_force || rec_margin_force),
+    .thr_force_code_i (rec_margin_force ? rec_margin_code : 8'(rec_thr_force_code)),
     .thr_zero_i       (rec_err_zero),
     .err_i            (rec_err),
     .err_data_i       (rec_err_data),
@@ -530,6 +589,17 @@ module rx_ctrl
     rec_up.err_thr       = err_thr_o;
     rec_up.prbs_synced   = rec_prbs_synced;
     rec_up.prbs_errors   = rec_prbs_errors;
+    rec_up.margin_echo   = rec_margin_toggle_q;
+    rec_up.margin_busy   = rec_margin_busy;
+    rec_up.margin_done   = rec_margin_done;
+    rec_up.margin_refused  = rec_margin_refused;
+    rec_up.margin_unlocked = rec_margin_unlocked;
+    rec_up.margin_override = rec_margin_override;
+    rec_up.margin_aborted  = rec_margin_aborted;
+    rec_up.margin_upper    = rec_margin_upper;
+    rec_up.margin_upper_found = rec_margin_upper_found;
+    rec_up.margin_lower    = rec_margin_lower;
+    rec_up.margin_lower_found = rec_margin_lower_found;
   end
 
 endmodule

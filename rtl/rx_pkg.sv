@@ -31,6 +31,8 @@ package rx_pkg;
     logic [10:0] ovr_iir;
     logic [6:0]  ovr_err_thr;
     logic        ovr_gear;
+    logic        run;
+    logic        margin_toggle;
   } down_t;
 
   // Results and codes back to the reference domain
@@ -57,6 +59,17 @@ package rx_pkg;
     logic [6:0]     err_thr;
     logic           prbs_synced;
     logic [15:0]    prbs_errors;
+    logic           margin_echo;
+    logic           margin_busy;
+    logic           margin_done;
+    logic           margin_refused;
+    logic           margin_unlocked;
+    logic           margin_override;
+    logic           margin_aborted;
+    logic [7:0]     margin_upper;
+    logic           margin_upper_found;
+    logic [7:0]     margin_lower;
+    logic           margin_lower_found;
   } up_t;
 
   // Reset values of both buses: mid fine code, mid tau, acquisition gear

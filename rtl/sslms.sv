@@ -12,7 +12,7 @@ module sslms
   input  logic              adapt_i,
   input  logic [3:0]        share_i,
   input  logic              thr_force_i,
-  input  logic signed [6:0] thr_force_code_i,
+  input  logic signed [7:0] thr_force_code_i,
   input  logic signed [6:0] thr_zero_i,
   input  logic [1:0]        err_i,
   input  logic [1:0]        err_data_i,
@@ -44,22 +44,12 @@ module sslms
   logic                      sign_d;
   logic [6:0]                err_thr_d;
 
-  // Saturating add at the named limits
-  function automatic logic signed [AccBits-1:0] add_clamped(logic signed [AccBits-1:0] value,
-                                                            logic signed [AccBits-1:0] step);
-    logic signed [AccBits:0] sum;
-    sum = (AccBits+1)'(value) + (AccBits+1)'(step);
-    if (sum > (AccBits+1)'(AccMax)) return AccMax;
-    if (sum < (AccBits+1)'(AccMin)) return AccMin;
-    return sum[AccBits-1:0];
-  endfunction
-
   // Rounded integer code of an accumulator
   function automatic logic signed [6:0] to_code(logic signed [AccBits-1:0] value);
     return 7'((value + AccBits'(1 <<< (FracBits - 1))) >>> FracBits);
   endfunction
 
-  // Threshold step inside the codes whose sum with the zero the port can take
+  // Step inside a window, in the threshold's width, which also holds every tap value
   function automatic logic signed [ThrBits-1:0] add_window(logic signed [ThrBits-1:0] value,
                                                            logic signed [ThrBits-1:0] step,
                                                            logic signed [ThrBits-1:0] low,
@@ -86,7 +76,8 @@ module sslms
       for (int j = 0; j < 2; j++) begin
         if (err_data_i[j]) begin
           thr_d = add_window(thr_d, err_i[j] ? ThrStep : -ThrStep, thr_min, thr_max);
-          tap_d = add_clamped(tap_d, (err_i[j] == err_prev_i[j]) ? TapStep : -TapStep);
+          tap_d = AccBits'(add_window(ThrBits'(tap_d), ThrBits'((err_i[j] == err_prev_i[j]) ? TapStep : -TapStep),
+                                      ThrBits'(AccMin), ThrBits'(AccMax)));
         end
       end
     end
@@ -96,7 +87,7 @@ module sslms
   always_comb begin
     tap_code      = to_code(tap_q);
     lms_code      = 8'((thr_q + ThrBits'(1 <<< (FracBits - 1))) >>> FracBits);
-    thr_code      = threshold_sum(thr_force_i ? 8'(thr_force_code_i) : lms_code, thr_zero_i);
+    thr_code      = threshold_sum(thr_force_i ? thr_force_code_i : lms_code, thr_zero_i);
     tap_magnitude = (tap_code < 0) ? 6'(-tap_code) : tap_code[5:0];
     iir_product   = tap_magnitude * share_i + 9'd4;
     iir_magnitude = iir_product[8:3];

@@ -32,6 +32,12 @@ expect_output() {
     || { echo "lane-check: $name printed '$(cat "$out/$name.log")', expected '$expected'" >&2; failed=$((failed + 1)); }
 }
 
+# error threshold of the eye-margin check, refused before any deck runs
+for value in 64 2.5 abc; do
+  expect_fail "err_threshold_$value" "LANE_ERR_THRESHOLD '$value' is not a code from -63 to 63" \
+    env LANE_ERR_THRESHOLD=$value SIGNOFF_CORNER=tt SIGNOFF_VDD=0.7 SIGNOFF_DIR="$out" bash bench/lane/lane.sh
+done
+
 # probe phase reader
 expect_output probe_good "-0.1583202334" probe_phase "$cases/probe_good.txt"
 expect_fail probe_missing "is missing" probe_phase "$out/no_such_probe.txt"

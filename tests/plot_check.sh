@@ -25,6 +25,17 @@ check() {
 check plot_eye "$out/eye.png" tools/plot_eye.py tests/cases/plot_eye.txt --out "$out/eye.png" --title "test case"
 check plot_channel "$out/channel.png" tools/plot_channel.py --short tests/cases/plot_s21_short.txt \
   --long tests/cases/plot_s21_long.txt --output "$out/channel.png"
+check plot_margin_scan "$out/margin_scan.png" tools/plot_margin_scan.py tests/cases/plot_margin_scan.txt \
+  --out "$out/margin_scan.png" --title "test case"
+
+# A scan table without its edge line must fail and write nothing
+echo "plot-check: plot_margin_scan on a garbled table"
+if "$python" tools/plot_margin_scan.py tests/cases/plot_margin_scan_garbled.txt --out "$out/garbled.png" --title "test case" \
+     > "$out/garbled.log" 2>&1 || [ -e "$out/garbled.png" ]; then
+  echo "plot-check: plot_margin_scan accepted a garbled table" >&2; failed=$((failed + 1))
+else
+  echo "plot-check: plot_margin_scan refused it: $(tail -1 "$out/garbled.log")"
+fi
 
 if [ $failed -eq 0 ]; then echo "plot-check: pass"; else echo "plot-check: FAIL ($failed)"; fi
 exit $((failed > 0))

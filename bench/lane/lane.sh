@@ -32,6 +32,11 @@ preamble=${LANE_PREAMBLE:-$default_preamble}
 [[ $preamble =~ ^[0-9]+$ ]] && [ "$preamble" -ge 16 ] || { echo "lane: LANE_PREAMBLE '$preamble' is not a bit count of 16 or more" >&2; exit 1; }
 compared=136
 total=$((preamble + compared + 16))
+if [ -n "${LANE_ERR_THRESHOLD:-}" ]; then
+  [[ $LANE_ERR_THRESHOLD =~ ^-?[0-9]+$ ]] && [ "$LANE_ERR_THRESHOLD" -ge -63 ] && [ "$LANE_ERR_THRESHOLD" -le 63 ] \
+    || { echo "lane: LANE_ERR_THRESHOLD '$LANE_ERR_THRESHOLD' is not a code from -63 to 63" >&2; exit 1; }
+  [ -x "$meas/err_hits" ] || { echo "lane: $meas/err_hits is missing, run make first" >&2; exit 1; }
+fi
 # The ring is enabled at 0.05 ns and the source starts 0.18 ns later, so that little time is
 # simulated before the ring runs.
 start=0.23e-9
@@ -61,6 +66,14 @@ else
   grep -q "^# Found by the logic on the link model, ${channel} dB channel" "$codes" \
     || { echo "lane: the codes in $codes were not trained on the ${channel} dB channel" >&2; exit 1; }
   echo "lane_codes_from_model = 1"
+fi
+# A code in LANE_ERR_THRESHOLD replaces the trained error threshold, for the eye-margin check
+if [ -n "${LANE_ERR_THRESHOLD:-}" ]; then
+  awk -v code="$LANE_ERR_THRESHOLD" '$1 == "err_threshold" { print $1, code; found = 1; next } { print }
+    END { if (!found) exit 1 }' "$codes" > "$run/codes_err_threshold.txt" \
+    || { echo "lane: no err_threshold in $codes" >&2; exit 1; }
+  codes=$run/codes_err_threshold.txt
+  echo "lane_err_threshold = $LANE_ERR_THRESHOLD"
 fi
 echo "lane_channel_db = $channel"
 echo "lane_preamble_bits = $preamble"
@@ -313,6 +326,15 @@ lane_eye=$(awk '$1 == "eye_height_mv" { print $3 }' eye_figures.txt)
   || { echo "lane: the open-loop model failed" >&2; tail -3 open_loop.log >&2; exit 1; }
 awk '$1 ~ /^(errors|bits|eye_height_mv|eye_width_ui|model_bits_simulated)$/ { print "model_" $0 } $1 == "eye_model_error_pct" { print }' open_loop.txt
 grep -q '^eye_model_error_pct = ' open_loop.txt || { echo "lane: the model printed no eye_model_error_pct" >&2; exit 1; }
+
+# Error-slicer hits of each level at the threshold in use, in the lane and in the model on the same bits
+if [ -n "${LANE_ERR_THRESHOLD:-}" ]; then
+  "$meas/err_hits" --wave lane.txt --clock 'v(clk1g)' --bus 'v(dout' --err 'v(errq)' --from "$t_cmp" \
+    --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" \
+    || { echo "lane: err_hits failed, and LANE_SAVE must carry v(errq)" >&2; exit 1; }
+  awk '$1 ~ /^err_/ { print "model_" $0; found++ } END { if (found < 9) exit 1 }' open_loop.txt \
+    || { echo "lane: the model printed no error-slicer eye" >&2; exit 1; }
+fi
 
 # Compare the lane's recovered bits with the model's decisions on the same sent bits. Each side
 # aligns its own decisions with the PRBS7 it was sent, so a bit is matched by its sent index.

@@ -1,6 +1,7 @@
 // Closed-loop logic bench on the link model
 #include "../../model/lib/error.hpp"
 #include "../../model/lib/link.hpp"
+#include "../../model/lib/margin.hpp"
 #include "../../model/lib/netlist.hpp"
 #include "../../model/lib/synthetic.hpp"
 #include "../../model/loop/rx_ctrl_logic.hpp"
@@ -28,6 +29,14 @@ constexpr double lock_timeout_seconds = 1536 * 4e-9;
 constexpr double adapt_timeout_seconds = 43380 * 4e-9;
 constexpr double monitor_window_seconds = 1024 * 4e-9;
 
+// Eye-margin sweep of the shipped counts: two settles of 64 words, 127 dwells of 128 words and
+// 126 steps of 8 words, at 2 ns a word
+constexpr double margin_sweep_seconds = (2 * 64 + 127 * 128 + 126 * 8) * 2e-9;
+
+// The monitor's edges may differ from the model's noise-free eye by 3 sigma of the 1 mV slicer
+// noise and half a code of rounding, 2 codes at 2 mV a code
+constexpr int margin_tolerance_codes = 2;
+
 int checks = 0;
 int failures = 0;
 bool hold_port = false;
@@ -52,6 +61,36 @@ int threshold_code(std::uint16_t field)
 {
     int magnitude = field & 0x3f;
     return (field & 0x40) ? -magnitude : magnitude;
+}
+
+// Monitor status bits
+struct MarginStatus {
+    bool busy = false;
+    bool done = false;
+    bool refused = false;
+    bool aborted = false;
+    bool unlocked = false;
+    bool overridden = false;
+};
+
+MarginStatus margin_status(RxCtrlLogic& logic)
+{
+    std::uint16_t field = logic.read(Register::margin_status);
+    return {(field & 0x1) != 0, (field & 0x2) != 0, (field & 0x4) != 0,
+            (field & 0x8) != 0, (field & 0x10) != 0, (field & 0x20) != 0};
+}
+
+std::string describe(const MarginStatus& status)
+{
+    return std::string("busy ") + (status.busy ? "1" : "0") + ", done " + (status.done ? "1" : "0") + ", refused " +
+           (status.refused ? "1" : "0") + ", aborted " + (status.aborted ? "1" : "0") + ", not locked " +
+           (status.unlocked ? "1" : "0") + ", overridden " + (status.overridden ? "1" : "0");
+}
+
+// Edge in two's complement codes, and whether the sweep found it
+int margin_edge(std::uint16_t field)
+{
+    return static_cast<std::int8_t>(static_cast<std::uint8_t>(field & 0xff));
 }
 
 // Error slicer zero and the adapted threshold at lock, for a planted error slicer offset
@@ -254,6 +293,157 @@ void quiet_case()
     check(restart > 0, "quiet host: acquisition restarted" + format(" at %.1f us", restart * 1e6));
 }
 
+// The eye-margin monitor in run: refused before lock and with the threshold overridden, a sweep
+// against the model's own eye at the error-slicer instants, and an abort when the lane leaves run
+void margin_case(int loss)
+{
+    SyntheticLink synthetic;
+    synthetic.band_step = 0.030;
+    Lane lane = make_lane(synthetic, 200, 16);
+    lane.settings.channel_loss_db = loss;
+    RxCtrlLogic logic;
+    Watch watch(logic);
+    Link link(lane.parameters, lane.codes, lane.offsets, lane.settings);
+    link.connect_logic([&](RxCtrlPorts& ports) { logic.evaluate(ports); });
+    const std::string name = "monitor, " + std::to_string(loss) + " dB";
+    const bool long_channel = loss == 18;
+
+    enum class Step { unlocked, wait_lock, sweep, override_refused, abort, finished };
+    Step step = long_channel ? Step::unlocked : Step::wait_lock;
+    double next = 20e-6;
+    double sweep_start = -1, sweep_end = -1;
+    std::uint16_t dt_before = 0, iir_before = 0, prbs_before = 0, prbs_after = 0;
+    int threshold_before = 0, threshold_after = 0;
+    bool taps_read = false, taps_held = true;
+    CompareResult compared;
+    MarginStatus unlocked_status, override_status, abort_status, sweep_status;
+    std::uint16_t upper_field = 0, lower_field = 0;
+    int zero = 0;
+    bool lock_kept = false;
+    link.run_loop(260e-6, [&](Link& running, const RxCtrlPorts& ports, double seconds) {
+        watch_step(watch, ports, seconds);
+        if (seconds < next || logic.writing())
+            return true;
+        switch (step) {
+        case Step::unlocked:
+            // A command in the bias state is refused for want of lock
+            if (sweep_start < 0) {
+                logic.write(Register::margin_command, 1);
+                sweep_start = seconds;
+                next = seconds + 1e-6;
+            } else {
+                unlocked_status = margin_status(logic);
+                sweep_start = -1;
+                step = Step::wait_lock;
+            }
+            break;
+        case Step::wait_lock:
+            if (watch.lock_rise() > 0 && seconds > watch.lock_rise() + 2e-6) {
+                threshold_before = threshold_code(logic.read(Register::threshold));
+                prbs_before = logic.read(Register::prbs_errors);
+                zero = threshold_code(logic.read(Register::error_zero));
+                logic.write(Register::margin_command, 1);
+                running.start_error_record();
+                running.start_compare();
+                sweep_start = seconds;
+                step = Step::sweep;
+                next = seconds + 0.1e-6;
+            }
+            break;
+        case Step::sweep: {
+            MarginStatus status = margin_status(logic);
+            if (status.busy) {
+                if (!taps_read) {
+                    dt_before = logic.read(Register::dt);
+                    iir_before = logic.read(Register::iir);
+                    taps_read = true;
+                }
+                taps_held = taps_held && logic.read(Register::dt) == dt_before && logic.read(Register::iir) == iir_before;
+                break;
+            }
+            sweep_end = seconds;
+            sweep_status = status;
+            running.stop_error_record();
+            compared = running.compare_result();
+            prbs_after = logic.read(Register::prbs_errors);
+            threshold_after = threshold_code(logic.read(Register::threshold));
+            upper_field = logic.read(Register::margin_upper);
+            lower_field = logic.read(Register::margin_lower);
+            lock_kept = ports.lock_o && watch.lock_fall() < 0;
+            step = long_channel ? Step::override_refused : Step::finished;
+            next = seconds + 1e-6;
+            break;
+        }
+        case Step::override_refused:
+            // With the threshold overridden a command is refused, and the override then released
+            if (logic.read(Register::override_enable) == 0) {
+                logic.write(Register::override_enable, 0x20);
+                logic.write(Register::margin_command, 1);
+                next = seconds + 1e-6;
+            } else {
+                override_status = margin_status(logic);
+                logic.write(Register::override_enable, 0);
+                logic.write(Register::margin_command, 1);
+                step = Step::abort;
+                next = seconds + 5e-6;
+            }
+            break;
+        case Step::abort: {
+            // A restart from bias in the middle of a sweep aborts it
+            MarginStatus status = margin_status(logic);
+            if (ports.lock_o && status.busy) {
+                logic.write(Register::command, 1);
+                next = seconds + 1e-6;
+            } else {
+                abort_status = status;
+                step = Step::finished;
+            }
+            break;
+        }
+        case Step::finished:
+            break;
+        }
+        return step != Step::finished;
+    });
+
+    if (long_channel)
+        check(unlocked_status.refused && unlocked_status.unlocked && !unlocked_status.busy && !unlocked_status.done,
+              name + ": command in the bias state refused, " + describe(unlocked_status));
+    check(sweep_end > 0 && sweep_status.done && !sweep_status.aborted && !sweep_status.refused,
+          name + ": sweep done, " + describe(sweep_status));
+    double length = sweep_end - sweep_start;
+    check(length > margin_sweep_seconds && length < margin_sweep_seconds + 0.5e-6,
+          name + format(": sweep took %.2f us", length * 1e6) + format(" for %.2f us of counts", margin_sweep_seconds * 1e6));
+    check(lock_kept, name + ": lock held through the sweep");
+    check(compared.bits > 200000 && compared.errors == 0 && prbs_after == prbs_before,
+          name + ": " + std::to_string(compared.errors) + " bit errors in " + std::to_string(compared.bits) +
+              " bits over the sweep, PRBS count " + std::to_string(prbs_before) + " to " + std::to_string(prbs_after));
+    check(taps_read && taps_held && std::abs(threshold_after - threshold_before) <= 1,
+          name + ": taps held through the sweep, threshold " + std::to_string(threshold_before) + " before and " +
+              std::to_string(threshold_after) + " after");
+
+    // The model's own eye at the error-slicer instants, in codes from the zero
+    MarginEdges model_edges = margin_edges(link.error_samples(), lane.offsets.error_volts,
+                                           lane.offsets.threshold_step_volts, zero);
+    int upper = margin_edge(upper_field), lower = margin_edge(lower_field);
+    check((upper_field & 0x100) && model_edges.upper_found &&
+              std::abs(upper - model_edges.upper) <= margin_tolerance_codes,
+          name + ": upper edge " + std::to_string(upper) + ", model " + std::to_string(model_edges.upper) +
+              format(" (%+.1f mV)", model_edges.lowest_one_volts * 1e3) + ", zero " + std::to_string(zero));
+    check((lower_field & 0x100) && model_edges.lower_found &&
+              std::abs(lower - model_edges.lower) <= margin_tolerance_codes,
+          name + ": lower edge " + std::to_string(lower) + ", model " + std::to_string(model_edges.lower) +
+              format(" (%+.1f mV)", model_edges.highest_zero_volts * 1e3) + ", over " +
+              std::to_string(link.error_samples().volts.size()) + " error samples");
+
+    if (long_channel) {
+        check(override_status.refused && override_status.overridden && !override_status.unlocked && !override_status.busy,
+              name + ": command with the threshold overridden refused, " + describe(override_status));
+        check(abort_status.aborted && !abort_status.done && !abort_status.busy,
+              name + ": restart in the middle of a sweep aborts it, " + describe(abort_status));
+    }
+}
+
 // Copy the netlist into the scratch folder with the hold port dropped from iir_tap's .subckt card
 std::vector<std::string> without_hold(const std::vector<std::string>& netlist, const std::string& scratch)
 {
@@ -338,6 +528,8 @@ int main(int argc, char** argv)
         calibration_case();
         quiet_case();
         run_case();
+        margin_case(18);
+        margin_case(6);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "closed_loop: %s\n", error.what());
         return 1;

@@ -60,13 +60,13 @@ summary() {
 
 module_failures=0
 module_checks=0
-benches=(freq_acq offset_cal cdr_int seq prbs eq_search rx_ctrl bringup)
+benches=(freq_acq offset_cal cdr_int seq prbs eq_search eye_mon rx_ctrl bringup)
 
 # module testbenches in Verilator, one build
 echo "logic: module testbenches in Verilator" >&2
 if ! verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -O1 --Mdir "$run/verilator" -o tb_all \
      $units "${rtl[@]}" bench/logic/tb_freq_acq.sv bench/logic/tb_offset_cal.sv bench/logic/tb_cdr_int.sv \
-     bench/logic/tb_seq.sv bench/logic/tb_prbs.sv bench/logic/tb_eq_search.sv bench/logic/tb_rx_ctrl.sv \
+     bench/logic/tb_seq.sv bench/logic/tb_prbs.sv bench/logic/tb_eq_search.sv bench/logic/tb_eye_mon.sv bench/logic/tb_rx_ctrl.sv \
      bench/logic/tb_bringup.sv bench/logic/tb_all.sv \
      --top-module tb_all > "$run/verilator.build.log" 2>&1; then
   tail -40 "$run/verilator.build.log" >&2
@@ -86,7 +86,7 @@ for name in "${benches[@]}"; do
 done
 
 # the same testbenches in Icarus, except bringup, whose 600 us of rx_ctrl take minutes there
-icarus_benches=(freq_acq offset_cal cdr_int seq prbs eq_search rx_ctrl)
+icarus_benches=(freq_acq offset_cal cdr_int seq prbs eq_search eye_mon rx_ctrl)
 declare -A modules=(
   [freq_acq]="rtl/sync_2ff.sv rtl/freq_acq.sv"
   [offset_cal]="rtl/offset_cal.sv"
@@ -94,6 +94,7 @@ declare -A modules=(
   [seq]="rtl/seq.sv"
   [prbs]="rtl/prbs.sv"
   [eq_search]="rtl/sslms.sv rtl/eq_search.sv"
+  [eye_mon]="rtl/eye_mon.sv"
   [rx_ctrl]="${rtl[*]:1}"
 )
 for name in "${icarus_benches[@]}"; do

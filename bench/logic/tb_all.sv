@@ -7,6 +7,7 @@ module tb_all;
   tb_seq        #(.Standalone(1'b0)) u_seq ();
   tb_prbs       #(.Standalone(1'b0)) u_prbs ();
   tb_eq_search  #(.Standalone(1'b0)) u_eq_search ();
+  tb_eye_mon    #(.Standalone(1'b0)) u_eye_mon ();
   tb_rx_ctrl    #(.Standalone(1'b0)) u_rx_ctrl ();
   tb_bringup    #(.Standalone(1'b0)) u_bringup ();
 
@@ -17,7 +18,7 @@ module tb_all;
     for (int i = 0; i < 2000 && !all_done; i++) begin
       #1000.0;
       all_done = u_freq_acq.bench_done && u_offset_cal.bench_done && u_cdr_int.bench_done
-                 && u_seq.bench_done && u_prbs.bench_done && u_eq_search.bench_done && u_rx_ctrl.bench_done
+                 && u_seq.bench_done && u_prbs.bench_done && u_eq_search.bench_done && u_eye_mon.bench_done && u_rx_ctrl.bench_done
                  && u_bringup.bench_done;
     end
     if (!all_done) $display("all: a testbench did not finish within 2 ms");

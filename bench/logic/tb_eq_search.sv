@@ -84,7 +84,7 @@ module tb_eq_search #(
     .adapt_i          (lms_alone ? 1'b1 : search_adapt),
     .share_i          (lms_alone ? alone_share : share),
     .thr_force_i      (lms_alone ? alone_force : thr_force),
-    .thr_force_code_i (lms_alone ? alone_force_code : thr_force_code),
+    .thr_force_code_i (8'(lms_alone ? alone_force_code : thr_force_code)),
     .thr_zero_i       (thr_zero),
     .err_i            (err),
     .err_data_i       (err_data),

@@ -135,6 +135,10 @@ module tb_rx_ctrl #(
     check("control resets to enable, monitor, adapt, check", value == 16'h0017, $sformatf("%04h", value));
     read(6'h0e, value);
     check("error zero resets to 0", value == 16'h0000, $sformatf("%04h", value));
+    for (int address = 6'h19; address <= 6'h1b; address++) begin
+      read(6'(address), value);
+      check($sformatf("monitor register %02h resets to 0", address), value == 16'h0000, $sformatf("%04h", value));
+    end
     repeat (4) @(negedge clk_ref);
     check("bring-up starts from reset", en && chg && !cal && !lock, "");
 
@@ -160,6 +164,14 @@ module tb_rx_ctrl #(
     check("band and fine read back", value == {8'd77, 3'd0, 5'd5}, $sformatf("%04h", value));
     read(6'h07, value);
     check("IIR code reads back", value == 16'h0321, $sformatf("%04h", value));
+
+    // A monitor command while the lane is off is refused for want of lock
+    write(6'h18, 16'h0001);
+    read(6'h19, value);
+    check("monitor command reads busy until taken", value == 16'h0001, $sformatf("%04h", value));
+    repeat (40) @(negedge clk_ref);
+    read(6'h19, value);
+    check("monitor command refused while not locked", value == 16'h0034, $sformatf("%04h", value));
 
     // Release the overrides
     write(6'h10, 16'h0000);

@@ -200,16 +200,25 @@ LinkResult Link::run()
 
         // Sample even data, and the error slicer on ck_err in its enabled cycles
         const Femtoseconds error_time = clock[0] + error_slicer_.skew();
-        if (levels.error_enable && error_time < clock[0])
-            last_error = error_slicer_.step(sample(error_time));
+        double error_volts = 0;
+        if (levels.error_enable && error_time < clock[0]) {
+            error_volts = sample(error_time);
+            last_error = error_slicer_.step(error_volts);
+        }
         SampleSet samples;
         double even_volts = sample(clock[0]);
         samples.even = even_slicer_.step(even_volts);
         keep_data(clock[0], even_volts, samples.even);
         dt_tap_.step(samples.even, clock[0], summer_);
         iir_tap_.step(samples.even, clock[0], summer_);
-        if (levels.error_enable && error_time >= clock[0])
-            last_error = error_slicer_.step(sample(error_time));
+        if (levels.error_enable && error_time >= clock[0]) {
+            error_volts = sample(error_time);
+            last_error = error_slicer_.step(error_volts);
+        }
+        if (levels.error_enable && clock[0] >= eye_from && clock[0] <= eye_to) {
+            result.error_samples.volts.push_back(error_volts);
+            result.error_samples.decisions.push_back(samples.even);
+        }
         int second_vote = have_previous ? bbpd_.step(previous.even, previous.odd, previous.edge_after_odd,
                                                      samples.even)
                                         : 0;
@@ -453,8 +462,13 @@ LoopResult Link::run_loop(double stop_seconds, const LoopProbe& probe)
                 volts[static_cast<std::size_t>(reads[k].second)] = sample(reads[k].first);
 
             int decision = slicer.step(volts[0]);
-            if (with_error)
+            if (with_error) {
                 last_error = error_slicer_.step(volts[3]);
+                if (recording_errors_) {
+                    error_samples_.volts.push_back(volts[3]);
+                    error_samples_.decisions.push_back(decision);
+                }
+            }
             if (comparing_) {
                 compared_decisions_.push_back(decision);
                 compared_volts_.push_back(volts[0]);

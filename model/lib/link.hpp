@@ -4,6 +4,7 @@
 #include "blocks.hpp"
 #include "codes.hpp"
 #include "logic_port.hpp"
+#include "margin.hpp"
 #include "params.hpp"
 
 #include <cstdint>
@@ -65,6 +66,7 @@ struct LinkResult {
     double cpu_seconds = 0;
     double vco_hertz = 0;
     std::vector<int> decisions;  // data decisions in the compared window, from align_offset on
+    ErrorSamples error_samples;  // summer at the error-slicer instants in the eye window, noise-free
 };
 
 // Data decisions and their summer voltages over a compared stretch of a closed-loop run
@@ -105,6 +107,11 @@ public:
     void start_compare(double instant_offset_seconds = 0);
     CompareResult compare_result() const;
     void set_sinusoidal_jitter(double uipp, double hertz);
+
+    // Record the summer at the error-slicer instants from now on, noise-free
+    void start_error_record() { recording_errors_ = true; error_samples_ = {}; }
+    void stop_error_record() { recording_errors_ = false; }
+    const ErrorSamples& error_samples() const { return error_samples_; }
 
 private:
     void apply(const Codes& codes, Femtoseconds time = -1);
@@ -150,6 +157,8 @@ private:
     std::vector<double> compared_volts_;
     std::vector<double> compared_early_volts_;
     std::vector<double> compared_late_volts_;
+    bool recording_errors_ = false;
+    ErrorSamples error_samples_;
 };
 
 }  // namespace model

@@ -29,6 +29,22 @@ void RxCtrlLogic::evaluate(RxCtrlPorts& ports)
     top_->reg_addr_i = ports.reg_addr_i & 0x3f;
     top_->reg_wdata_i = ports.reg_wdata_i;
     top_->reg_we_i = ports.reg_we_i;
+
+    // Drive a queued write over one rising edge of the reference clock
+    if (last_reference_ && !ports.clk_ref_i) {
+        write_active_ = false;
+        if (!writes_.empty()) {
+            current_ = writes_.front();
+            writes_.pop_front();
+            write_active_ = true;
+        }
+    }
+    last_reference_ = ports.clk_ref_i;
+    if (write_active_) {
+        top_->reg_addr_i = static_cast<std::uint8_t>(current_.first);
+        top_->reg_wdata_i = current_.second;
+        top_->reg_we_i = 1;
+    }
     top_->eval();
 
     // Copy the outputs

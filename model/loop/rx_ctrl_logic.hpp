@@ -4,7 +4,9 @@
 #include "../lib/logic_port.hpp"
 
 #include <cstdint>
+#include <deque>
 #include <memory>
+#include <utility>
 
 class Vrx_ctrl;
 class VerilatedContext;
@@ -23,8 +25,15 @@ enum class Register : std::uint8_t {
     iir = 0x07,
     threshold = 0x08,
     calibration_saturated = 0x0b,
+    prbs_errors = 0x0c,
     eye_margin = 0x0d,
     error_zero = 0x0e,
+    override_enable = 0x10,
+    override_threshold = 0x16,
+    margin_command = 0x18,
+    margin_status = 0x19,
+    margin_upper = 0x1a,
+    margin_lower = 0x1b,
 };
 
 // Sequencer states as STATUS reports them
@@ -39,6 +48,10 @@ public:
     void evaluate(RxCtrlPorts& ports);
     std::uint16_t read(Register address);
 
+    // Queues a register write, driven from one falling edge of the reference clock to the next
+    void write(Register address, std::uint16_t value) { writes_.emplace_back(address, value); }
+    bool writing() const { return !writes_.empty() || write_active_; }
+
     int failure_code() { return read(Register::failure) & 0xf; }
     int failure_state() { return (read(Register::failure) >> 4) & 0x7; }
     int restarts() { return read(Register::restarts); }
@@ -46,6 +59,10 @@ public:
 private:
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vrx_ctrl> top_;
+    std::deque<std::pair<Register, std::uint16_t>> writes_;
+    bool write_active_ = false;
+    bool last_reference_ = false;
+    std::pair<Register, std::uint16_t> current_{Register::control, 0};
 };
 
 }  // namespace model

@@ -2,6 +2,7 @@
 #include "../lib/codes.hpp"
 #include "../lib/error.hpp"
 #include "../lib/link.hpp"
+#include "../lib/margin.hpp"
 #include "../lib/params.hpp"
 
 #include "../../meas/lib/options.hpp"
@@ -130,6 +131,21 @@ int main(int argc, char** argv)
         meas::print_figure("eye_height_all_bits_mv", result.eye_height_all_volts * 1e3);
         meas::print_figure("votes_up", static_cast<double>(result.votes_up));
         meas::print_figure("votes_down", static_cast<double>(result.votes_down));
+        // Error-slicer eye on the same bits, in port codes, and the hits at the threshold in use
+        if (!result.error_samples.volts.empty()) {
+            MarginEdges edges = margin_edges(result.error_samples, offsets.error_volts, offsets.threshold_step_volts, 0);
+            HitRatio at_code = hit_ratios(result.error_samples, offsets.error_volts,
+                                          offsets.threshold_step_volts)[static_cast<std::size_t>(codes.err_threshold + 63)];
+            meas::print_figure("err_samples", static_cast<double>(result.error_samples.volts.size()));
+            meas::print_figure("err_ones", static_cast<double>(edges.ones));
+            meas::print_figure("err_zeros", static_cast<double>(edges.zeros));
+            meas::print_figure("err_lowest_one_mv", edges.lowest_one_volts * 1e3);
+            meas::print_figure("err_highest_zero_mv", edges.highest_zero_volts * 1e3);
+            meas::print_figure("err_upper_edge_port_code", edges.upper);
+            meas::print_figure("err_lower_edge_port_code", edges.lower);
+            meas::print_figure("err_upper_hits", static_cast<double>(at_code.upper_hits));
+            meas::print_figure("err_lower_hits", static_cast<double>(at_code.lower_hits));
+        }
         meas::print_figure("model_cpu_s", result.cpu_seconds);
         if (result.cpu_seconds > 0)
             meas::print_figure("bits_per_cpu_s", result.bits_simulated / result.cpu_seconds);
