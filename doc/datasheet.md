@@ -157,6 +157,17 @@ The registers are 16 bits wide on the reference clock. Addresses not listed read
 | | | 13..8 | edge270 | rw | 0 | `ck270` edge trim override |
 | 0x16 | OVRTHR | 6..0 | threshold | rw | 0 | Error threshold override, bits 5..0 magnitude and bit 6 negative. It reaches the port as written, without ERRZERO, so add ERRZERO yourself to place a threshold from the slicer's own zero |
 | | | 8 | gear | rw | 0 | Gear override |
+| 0x18 | MONCMD | 0 | sweep | write 1 | 0 | Starts an eye-margin sweep. It is refused while the lock flag is low or OVREN bit 5 is set, and ignored during a sweep |
+| 0x19 | MONSTAT | 0 | busy | ro | 0 | A command is on its way or a sweep runs |
+| | | 1 | done | ro | 0 | The last sweep ended and its edges are valid |
+| | | 2 | refused | ro | 0 | The last command was refused |
+| | | 3 | aborted | ro | 0 | The last sweep stopped because the lock flag fell or the threshold was overridden. Its edges are not valid |
+| | | 4 | not locked | ro | 0 | The last command was refused because the lock flag was low |
+| | | 5 | overridden | ro | 0 | The last command was refused because OVREN bit 5 was set |
+| 0x1a | MONUPPER | 7..0 | edge | ro | 0 | Upper inner edge of the last sweep, the highest threshold below which no +1 sample fell, in two's complement codes from ERRZERO |
+| | | 8 | found | ro | 0 | A +1 sample was reached inside the threshold range. When clear, the edge is the end of the range |
+| 0x1b | MONLOWER | 7..0 | edge | ro | 0 | Lower inner edge of the last sweep, the lowest threshold above which no -1 sample lay, in two's complement codes from ERRZERO |
+| | | 8 | found | ro | 0 | A -1 sample was reached inside the threshold range. When clear, the edge is the end of the range |
 
 The register reset values are therefore CTRL 0x0017, STATUS 0x0100, BANDFINE 0x8010, IIR 0x0800, EYEMARGIN 0x8000, OVRBAND 0x8010, OVRIIR 0x0800 and 0 for every other register. An override reaches its port within about 20 ns of setting its OVREN bit, because the recovered-clock codes cross from the reference domain through a handshake. Clearing the bit returns the port to its engine.
 
@@ -170,6 +181,32 @@ The register reset values are therefore CTRL 0x0017, STATUS 0x0100, BANDFINE 0x8
 | 6 | Adaptation time-out |
 | 7 | No qualified transitions in run |
 | 8 | Fine code held within 8 codes of a rail in run |
+
+## Eye-margin monitor
+
+The monitor measures the vertical eye at the error slicer while the lane carries traffic. Write 1 to MONCMD while the lane is in run, poll MONSTAT until busy clears, and read MONUPPER and MONLOWER if done is set. The logic holds the LMS weights and threshold, sweeps the error threshold through every code of the port from -63 to +63, and then hands the threshold back to the LMS. The data slicers, the taps and the CDR are not touched, so the sweep causes no bit error. Each code is observed for 128 words (256 error samples), and a sweep always takes 34.8 us, counted in recovered-clock words.
+
+The upper edge is the highest threshold below which no +1 sample fell, and the lower edge the lowest threshold above which no -1 sample lay. Both are codes from the error slicer's zero (ERRZERO), so their difference is the inner eye opening in codes whatever the slicer's own offset. The logic does not know the size of a code. To convert to millivolts, multiply by the threshold step of the corner that you run at, from the error slicer bench:
+
+| Corner | Threshold step (mV a code, schematic) | Record |
+|---|---|---|
+| tt | 3.285 | `doc/runs/err_slicer_tt.txt`, af3bb2f |
+| ss_hot | 3.148 | `doc/runs/err_slicer_ss_hot.txt`, af3bb2f |
+| ss_cold | 3.072 | `doc/runs/err_slicer_ss_cold.txt`, af3bb2f |
+| ff_cold | 3.397 | `doc/runs/err_slicer_ff_cold.txt`, af3bb2f |
+
+The step spreads by 10% over the corners, and within a corner the DNL is under 0.05 LSB. A register holding the step would only hold a constant that you wrote, so the logic has none. An edge whose found bit is clear lies beyond the threshold range and reads the end of it, which is 63 codes from the port's zero less ERRZERO.
+
+A command is refused, with the cause in MONSTAT, while the lock flag is low or the threshold is overridden. A sweep stops with the aborted bit set when the lane leaves run or when you set OVREN bit 5 during it. The monitor uses the error slicer alone, so you should not rely on error-slicer statistics of other engines during the 34.8 us.
+
+The monitor does not see everything that affects the bit error rate:
+
+- The error slicer samples only the even data phase, on every fourth `ck0` edge, so it sees one bit in eight. The odd slicer's eye and offset are not measured.
+- It samples at the `ck_err` instant, within 2 ps of `ck0` in the lane records, and only there, so the edges are the vertical eye at one phase. The eye width and the sampling phase margin are not measured.
+- The levels are taken at the summer through the error slicer's own input pair, so the data slicers' residual offsets after trim are not in the result, while the error slicer's is removed only to the resolution of its zero.
+- Each level is split by the decision of the even data slicer. A bit that the lane gets wrong is counted on the wrong side, so the edges describe a working lane only.
+- A dwell of 256 samples sees every bit of a PRBS7 period twice but only a small part of the patterns of PRBS31 or live traffic, so the edges are those of the patterns seen, not of a low error rate. Slicer noise moves a measured edge by about a code at 1 mV rms.
+- The result is the eye with the taps at their adapted codes. The monitor does not search the share or the time constant.
 
 ## Bring-up
 
@@ -422,6 +459,7 @@ At ss_hot the re-sized design was also run at 1 and 3 times 0.15 fF. The margin 
 - [Eye at ff_cold](eye_ff_cold.png) shows the summer-output eye at ff_cold on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ff_cold.txt` (commit b5299ef).
 - [Eye at tt, 6 dB](eye_tt_short6db.png) shows the summer-output eye at tt on the 6 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_tt_short6db.txt` (commit 9861a51).
 - [Eye at ss_hot, 6 dB](eye_ss_hot_short6db.png) shows the summer-output eye at ss_hot on the 6 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_hot_short6db.txt` (commit 9861a51).
+- [Eye-margin scan at tt](margin_scan.png) shows the ratio of +1 samples below the error threshold and of -1 samples above it against the threshold code at tt on the 18 dB channel (model), from the summer voltage at the error-slicer instants over one sweep, with the monitor's edges and the model's own, drawn by `tools/plot_margin_scan.py` (`make margin-scan`) from the run recorded in `doc/runs/margin_tt.txt`.
 - [Wire loads at ss_hot](wireload_ss_hot.png) shows the DFE margin to 98% and the eye height at ss_hot against the wire-load multiplier of the summer and DT feedback nets, re-sized and before re-sizing (schematic), drawn by `tools/wireload_table.py` (`make wireload-table`) from the dfe and lane records listed under Wire loads.
 
 ## Not yet met
@@ -434,4 +472,3 @@ At ss_hot the re-sized design was also run at 1 and 3 times 0.15 fF. The margin 
 - The VCO drift row covers only the position in the band where 4 GHz falls at each corner. At ss_cold that position leaves only 1.6 fine codes after heating (schematic, `doc/runs/vco_ss_cold.txt`, 9b7fe99), and no bench prints the room at the worst position in the band yet.
 - At the crossed corners of ff, 125 C and 0.665 V, the fast-charge target sags 15 to 25 mV, so the pads settle 10 to 20 mV off, and the IIR tail's fit error is 6.56% with the passives at 0.8 and 3.49% with them at 1.2, against the project's 3%. With the passives at 1.2 the ring runs, but the VCO bench's window is too short for the slowest bands and prints no band figure.
 - The lane, model and VCO benches, the dfe bench at tt, the clock bench and the model fault rerun take more CPU time than planned for them. Their figures are on the sign-off pending list (`signoff/pending`).
-- The eye-margin monitor that sweeps the error threshold in run is not built. EYEMARGIN holds only the search's own result.

@@ -13,8 +13,9 @@ The register block, the sequencer, its time-outs and frequency acquisition run o
 | offset_cal | rec | Binary search of each slicer's trim at three IIR weights, and the trim in use interpolated from the IIR weight, then a binary search of the error slicer's zero |
 | sslms | rec | Sign-sign LMS of the total first post-cursor and of the error threshold, the error slicer's zero added to the threshold, and the split between DT and IIR taps |
 | eq_search | rec | Share and tau search on a coarse grid with two refinements, threshold bisection for the inner eye edge |
+| eye_mon | rec | Eye-margin monitor: on a host command in run, sweeps the error threshold over every code with the LMS held and reports the upper and lower inner edges |
 | prbs | rec | PRBS7 and PRBS31 generator and self-synchronising checker with an error counter |
-| regs | ref | Control, status, code read-back and overrides, PRBS error count, eye-margin result |
+| regs | ref | Control, status, code read-back and overrides, PRBS error count, search result, monitor command, status and edges |
 | word_pack | 1g, rec | The 1 GHz stage and the time ordering of data, edge and error bits |
 | cdc_bus | two | Toggle-handshake crossing of a bus between two clocks |
 | sync_2ff | one | The two-flop synchroniser used by every crossing, and each domain's reset release |
@@ -84,6 +85,12 @@ The 8 words of settling after a threshold change must cover the logic and the an
 
 **LMS and search.** On every error sample whose data bit is 1, the threshold moves up when errq is 1 and down when it is 0, and the total first post-cursor weight moves by the sign of errq times the previous bit. Both accumulators step 1/64 of a code. The total weight saturates at plus and minus 63 and the threshold where its sum with the error slicer zero does. The total weight is split between the taps by the share in eighths: the IIR tap takes share/8 of it, rounded, and the DT tap the rest, both with the sign of the total. The search sets each point, lets the LMS adapt (8192 words at the first point, 1024 after), freezes it, and bisects the threshold in 7 dwells of 64 words for the highest threshold that no +1 sample falls below. It visits a coarse grid of shares 1, 4 and 7 by tau codes 1, 5, 9 and 13, then the eight points around the best at share plus or minus 1 and tau plus or minus 2, then tau plus or minus 1 around the new best, skipping points off the grid. It ends at the best point with the LMS adapting for 1024 more words, and keeps adapting in run while bit 2 of CTRL is set. The whole search takes 41831 words (84 us).
 
+**Eye-margin monitor.** `eye_mon` measures the vertical eye at the error slicer in run without touching the data path. A write of 1 to MONCMD toggles a bit that crosses to the recovered domain with the other host controls, and the monitor takes the command only while the lock flag is set and the threshold is not overridden (OVREN bit 5). Otherwise it refuses the command and sets the refused bit of MONSTAT, with a bit for each cause. A command that arrives during a sweep is ignored.
+
+An accepted command holds the LMS, so its weights and threshold stay where they were, and steps the error threshold at the port through every code from -63 to +63. The trial code that the monitor hands to `sslms` is the port code less ERRZERO, so the zero is added as it is for the LMS and the search, and the edges come out in codes from the error slicer's own zero. The first code settles for 64 words, because it is up to 126 codes from the LMS threshold, and every later code settles for `DwellSettleWords` (8 words), the count that the search waits after a one-code step. Each code then dwells for 128 words. The error slicer samples only the even data bit in slot `ErrSlot` of every 1 GHz demux word, one bit in eight, so a dwell holds 256 error samples, about 128 of each level. Because 8 and 127 have no common factor, 256 samples visit every bit of a PRBS7 period twice. In each dwell the monitor notes whether a +1 sample fell at or below the threshold (errq low) or a -1 sample lay above it (errq high). The upper edge is the code below the first code with a +1 hit, and the lower edge the code above the last code with a -1 hit. An edge that no sample reaches within the port's codes reads the end of the swept range with its found bit clear. After the last code the threshold returns to the LMS, which stays held for 64 more words while the slicer settles back, and then done is set. The sweep takes 17392 words (34.8 us) whatever the lane does, set by the parameters `MarginSettleWords` (64) and `MarginDwellWords` (128) of `rx_ctrl` and `DwellSettleWords`.
+
+If the lock flag falls or the threshold override is set during a sweep, the monitor stops at once, releases the threshold and the LMS, and sets the aborted bit instead of done. The edges then hold whatever the sweep had reached and must not be used. The logic reports codes only, because it does not know the threshold step. The datasheet gives the step at each corner from the error slicer bench, which the host multiplies in.
+
 **PRBS.** The generator and checker use x^7 + x^6 + 1 or x^31 + x^28 + 1, 16 bits a word, first bit in bit 0. The checker predicts each bit from the received bits until 4 words in a row match, then runs its own register, so every bit error is counted once. A word with 4 or more errors drops it back to seeking.
 
 A normal bring-up at the default parameters takes about 133 us on these counts: 42 us of bias, 5.7 us of calibration, 1.5 us to lock and 84 us of adaptation. The bring-up testbench, with behavioural blocks around `rx_ctrl`, locks in 133 us.
@@ -122,8 +129,12 @@ Addresses not listed read 0. Writes to read-only addresses are ignored.
 | 0x14 | OVRTRIMD | rw, 0 | 5..0 even, 13..8 odd |
 | 0x15 | OVRTRIME | rw, 0 | 5..0 edge90, 13..8 edge270 |
 | 0x16 | OVRTHR | rw, 0 | 6..0 threshold, applied without the zero, 8 gear |
+| 0x18 | MONCMD | write 1 to act | 0 start an eye-margin sweep |
+| 0x19 | MONSTAT | ro | 0 busy (from the write until the sweep ends or the command is refused), 1 done, 2 refused, 3 aborted, 4 refused because the lock flag was low, 5 refused because the threshold was overridden. Bits 5..1 describe the last command and read 0 while a new one is on its way |
+| 0x1a | MONUPPER | ro | 7..0 upper inner edge, two's complement codes from the zero, 8 found |
+| 0x1b | MONLOWER | ro | 7..0 lower inner edge, two's complement codes from the zero, 8 found |
 
-Note that the edge in EYEMARGIN is two's complement while ERRTHR and OVRTHR are sign and magnitude, so an edge at -5 codes reads 0x7b and the same threshold in ERRTHR reads 0x45. After reset the register reads 0 until the recovered clock runs and the first result crosses to the reference domain, and the edge then reads -63 (0x41). It keeps -63 until the first point of the search has been bisected, returns to -63 at the start of every later search and otherwise holds the last result. A bisection that ends at -64 is reported as -63, so -63 also means that no edge was found above the bottom of the range. EYEMARGIN holds only the search's own result. The eye-margin monitor that sweeps the threshold in run is later work and is not built.
+Note that the edge in EYEMARGIN is two's complement while ERRTHR and OVRTHR are sign and magnitude, so an edge at -5 codes reads 0x7b and the same threshold in ERRTHR reads 0x45. After reset the register reads 0 until the recovered clock runs and the first result crosses to the reference domain, and the edge then reads -63 (0x41). It keeps -63 until the first point of the search has been bisected, returns to -63 at the start of every later search and otherwise holds the last result. A bisection that ends at -64 is reported as -63, so -63 also means that no edge was found above the bottom of the range. EYEMARGIN holds only the search's own result, and the monitor reports in MONUPPER and MONLOWER. Their edges run from -127 to +127 codes, because the sweep covers every port code whatever the zero, so they are 8 bits wide.
 
 ## Verification
 
@@ -138,7 +149,8 @@ Note that the edge in EYEMARGIN is two's complement while ERRTHR and OVRTHR are 
 | `tb_seq` | 27: bring-up to run, chg and cal only in their states, every time-out at its count with its code and a restart, lock cleared and acquisition restarted when votes stop in run and when fine is held at a rail, a short visit to a rail tolerated, relock, clear and disable | Engine model with set delays |
 | `tb_prbs` | 9: both generators against a serial model, PRBS7 period, checker sync, 37 and 53 injected errors counted exactly, clear, loss and regain of sync | Serial PRBS model |
 | `tb_eq_search` | 15: LMS on the DT tap alone, threshold on the +1 level, clamp at 63, search inside 60% of its time-out, chosen point within 4 mV of the best of the whole 9 by 16 grid, measured edge against the model. With an error slicer at -20 mV and a zero of +10, the port at the LMS code plus 10 and the LMS still on the level. With a zero of +20 and the level out of reach, the port held at +63 and the LMS at 43 with no wind-up. With a zero of -20, a slicer at +40 mV and a 140 mV level, the LMS at 70 and the port at 50. Forced codes plus the zero saturated at -63 and +63 | Channel of 100 mV with a 30 mV first post-cursor and a 12 mV tail of 2 UI |
-| `tb_rx_ctrl` | 16: register reset values, ERRZERO included, every override at the ports and in read-back, release, PRBS7 through the demux bit order, injected errors in PRBSERR, generator on `word_o` | Register writes, PRBS7 in demux order |
+| `tb_eye_mon` | 29: edges planted at codes from the zero with zeros of +5, -7, 0 and -4, each edge further out in turn, a closed eye, a level beyond each end of the port marked not found, the sweep's length in words, the threshold forced and the LMS held for their counts, a command during a sweep ignored, refusal with the lock low and with the threshold overridden, and an abort on leaving run and on an override | Error slicer of two samples a word with 4 words of threshold latency, levels whose inner value turns up on one sample in four |
+| `tb_rx_ctrl` | 21: register reset values, ERRZERO and the monitor registers included, a monitor command busy until taken and then refused for both causes while the lane is off, every override at the ports and in read-back, release, PRBS7 through the demux bit order, injected errors in PRBSERR, generator on `word_o` | Register writes, PRBS7 in demux order |
 | `tb_bringup` | 19: power-on to run at plus and minus 200 ppm inside 200 us with no failure, the error slicer zero within 3 mV of trip points of +25 and -17 mV and the threshold less the zero on the +1 level, lock held and PRBS7 clean for 20 us, a threshold override applied raw, a quiet host clearing the lock flag and restarting acquisition, relock, and an edge slicer offset of -80 mV flagged in every pass with an error slicer at -140 mV reading ERRZERO 0x013f | Behavioural VCO with 3.6% band steps driving both clocks, bang-bang phase model with bit slips, slicer trip points and trims, the channel of `tb_eq_search` at the error slicer |
 
 The recorded run of `signoff sim signoff/rx_lane.toml logic --corner tt` (`doc/runs/logic_tt.txt`, commit 7cf3f59) printed `unknown_outputs = 0` and `module_failures = 0` over 323 checks. In `tb_bringup` the lane locked in 134.3 us at +200 ppm and 135.3 us at -200 ppm, on band 14 with fine 192 and 190, and the quiet host cleared the lock flag after 4.4 us. The error slicer zero was -13 for +25 mV and +8 for -17 mV. These figures come from behavioural SystemVerilog blocks, not from the model or the schematic.
@@ -154,6 +166,8 @@ The recorded run of `signoff sim signoff/rx_lane.toml logic --corner tt` (`doc/r
 | Host that stops sending at 170 us, after lock with 3.0% band steps at +200 ppm, error slicer at +31.3 mV | At lock, the zero within 3 mV of the trip point and not saturated, the threshold less the zero between 40 and 60 codes and a positive eye edge. Lock flag cleared within two monitor windows, failure code 7, acquisition restarted in the bias state |
 | Whole bring-up at -200 ppm, error slicer at -20 mV | Lock inside 200 us, and the search inside 60% of its 173.5 us time-out. At lock, the same error slicer checks as in the quiet-host case |
 | Fine code held at a rail: after lock the ring drifts 3% slow at 100 ppm/us | The lock monitor flags code 8 with fine within 8 codes of the rail, the lock flag clears at the failure, and the lane relocks within 200 us of it |
+| Eye-margin monitor on the 18 dB channel, 3.0% band steps at +200 ppm: a command at 20 us, a sweep 2 us after lock, then a command with OVREN bit 5 set, then a sweep cut by a restart | The command in the bias state refused for want of lock. The sweep done, its length within 0.5 us above its 34.8 us of counts, lock held, no bit error in the model's decisions or in PRBSERR, DT and IIR codes unchanged while busy, and the threshold back within a code. Each edge within 2 codes of the model's own eye at the error-slicer instants over the sweep, in codes from the zero. The command with the override refused for that cause, and the restart reported as an abort |
+| Eye-margin monitor on the 6 dB channel, otherwise the same | The sweep checks of the 18 dB case |
 
 Note that a step of the ring's frequency of 5% in one go does not drive the fine code to a rail. The bang-bang loop then slips cycles with its votes balanced, so the integral path does not move, the monitor still sees qualified transitions and the lock flag stays set. A drift as slow as the integral path can follow does reach the rail, which is what the case uses.
 
