@@ -347,7 +347,7 @@ The lane, its logic and its model were read and partly rerun once all four corne
      - The threshold reached only ±117 mV at ss_cold, in 63 codes of about 1.86 mV. The error slicer's own offset (-11.8 to +31.3 mV over the mismatch table) is not trimmed, and with seed maple at ss_cold the lower inner edge needs -122 mV.
      - Blocks the eye-margin monitor, and SS-LMS at ss_cold on some seeds
      - The ladder passes 0.315 of its swing to the gates instead of 0.223, and a pull-up holds the gates near the summer's common mode so the threshold pair keeps its gm (``doc/notes/err_slicer-gate-common-mode.md``). Every leg has its own driver (``doc/notes/err_slicer-ladder-drivers.md``). Offset calibration has a last pass at IIR weight 0 that searches the threshold code of the error slicer's zero trip, and the logic adds that zero to every threshold it sets, with the LMS threshold one bit wider so that it reaches both rails of the port for any zero (``doc/notes/sslms-threshold-reach-with-zero.md``).
-     - The err_slicer bench in CI at every corner, every code swept (row ``err_thr_full_scale``, at least 180 mV; 193.8 mV at ss_cold and 198.6 mV at ss_hot, 3.07 to 3.40 mV a code, DNL at most 0.047 LSB, ``doc/runs/err_slicer_CORNER.txt``). The module testbenches find a planted zero of each sign and saturate at both ends (``tb_offset_cal``, ``tb_eq_search``, ``tb_bringup``), and the closed loop brings the lane up with the error slicer at +31.3 and -20 mV (``doc/runs/logic_tt.txt``). The model on seed maple at ss_cold locks and adapts on both channels (``doc/runs/model_ss_cold_maple.txt``).
+     - The err_slicer bench in CI at every corner, every code swept (row ``err_thr_full_scale``, at least 180 mV; 193.8 mV at ss_cold and 198.6 mV at ss_hot, 3.07 to 3.40 mV a code, DNL at most 0.047 LSB, ``doc/runs/err_slicer_CORNER.txt``). The module testbenches find a planted zero of each sign and saturate at both ends (``tb_offset_cal``, ``tb_eq_search``, ``tb_bringup``), and the closed loop brings the lane up with the error slicer at +31.3 and -20 mV (``doc/runs/logic_tt.txt``). The model on seed maple at ss_cold locks and adapts on both channels (``doc/runs/model_ss_cold_maple.txt``). The eye-margin monitor sweeps every code of the port and reports both edges from the zero, within 2 codes of the model's eye on both channels in the closed loop and within 1 code at tt (``tb_eye_mon``, ``doc/runs/logic_tt.txt``, ``doc/runs/margin_tt.txt``).
    * - V4
      - Each threshold gate saw about 180 kOhm on 20 fF, 3.7 ns at tt and 5.3 ns at ss, while the logic decides 8 words (16 ns) after a code change.
      - Degrades the monitor's and the search's edge by up to 1.5 codes

@@ -428,9 +428,27 @@ The logic bench runs the reset test in Icarus, the module testbenches in Verilat
 | Corner | Unknown outputs after reset | Module testbench failures | Closed-loop failures | Record |
 |---|---|---|---|---|
 | Limit | 0 | 0 | 0 | |
-| tt | 0 | 0 | 0 | `doc/runs/logic_tt.txt`, 7cf3f59 |
+| tt | 0 | 0 | 0 | `doc/runs/logic_tt.txt`, 8b5f1f7 |
 
-The record does not print the number of checks. Its log, described in [Training logic, Verification](logic.md#verification), counted 323 module checks and 50 closed-loop checks.
+The record does not print the number of checks. Its log, described in [Training logic, Verification](logic.md#verification), counted 391 module checks and 70 closed-loop checks.
+
+### Eye-margin monitor
+
+`make margin-scan` trains the model of tt from the transistor decks of that corner as the lane bench does, brings the logic up on the 18 dB channel from band 0 with 1 mV rms of slicer noise and 0.01 UI rms of random jitter, and commands one sweep 2 us after lock. The model records the summer at every error-slicer instant of the sweep, noise-free, and its own eye at those instants is compared with the edges that the logic reports. The sweep took 34.8 us and made no bit error in 278 592 bits (model, `doc/runs/margin_tt.txt`, commit b98f6ee, 463 CPU s with the training).
+
+| Figure at tt, 18 dB channel | Monitor (model) | Model's own eye at the error-slicer instants (model) |
+|---|---|---|
+| Upper inner edge (codes from the zero) | 24 | 25 |
+| Lower inner edge (codes from the zero) | -24 | -24 |
+| Upper and lower edge at 3.349 mV a code (mV) | 80.4, -80.4 | 83.7, -80.4 |
+| Lowest +1 and highest -1 sample at the summer (mV) | | 83.4, -83.6 |
+| Error samples in the sweep | 34 824 | 34 824 |
+
+The threshold step here is the one that the model's trip-point deck measures in the lane netlist (3.349 mV a code), 2% above the error slicer bench's 3.285 mV at tt. The error slicer's offset was +5.94 mV and its zero -2 codes. The monitor's upper edge lies one code inside the model's, which the 1 mV rms of slicer noise on the worst +1 samples accounts for.
+
+![Eye-margin scan at tt on the 18 dB channel, model, margin_tt.txt](margin_scan.png)
+
+The closed-loop bench of the logic runs the same sweep on a model lane made from stated equations on both channels and holds each edge within 2 codes of the model's eye (see [Training logic, Closed-loop bench](logic.md#closed-loop-bench)).
 
 ### Wire loads
 
