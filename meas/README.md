@@ -39,6 +39,7 @@ A threshold crossing is placed by linear interpolation between the two rows arou
 | `ladder_check` | `ladder_error_db`, `ladder_error_deg`, `ladder_holds_ghz` (described in `bench/channel/README.md`) |
 | `clock_skew` | `quad_error_ps`, `ck90_error_ps`, `ck180_error_ps`, `ck270_error_ps`, `err_skew_ps` |
 | `err_threshold` | `full_scale_mv`, `threshold_step_mv`, `threshold_dnl_lsb`, `threshold_settle_ns` and more (described in `bench/err_slicer/README.md`) |
+| `err_hits` | `err_samples`, `err_ones`, `err_zeros`, `err_upper_hits`, `err_lower_hits` |
 
 Every option is written `--name value`. An unknown or repeated option is an error.
 
@@ -80,6 +81,10 @@ A signed code is written as its magnitude with the sign bit set for a negative v
 | `--bits-out` | none | Sent bits, one 0 or 1 a line, first sent first |
 
 The LFSR shifts its feedback bit in and sends it, so seed 1 of PRBS7 starts with `0000011000010100`. Bit i starts at `delay + i/rate`, and each change of level is a linear ramp of `edge/0.6` from that boundary. Each side moves by `swing/2` around the common mode, so the open-circuit differential swing is twice `--swing`, as the 50 ohm source resistors halve it. A 1 makes `tx_p` positive. Both sides sit at the common mode until the delay, so the first ramp goes from zero differential to half the swing. Continuation lines start with `+` and stay under 200 characters. `source_end_s` is the end of the last bit.
+
+### err_hits
+
+`err_hits` counts the error slicer's hits of each level in a lane waveform. It reads the 16 demux outputs (`--bus`) and the error bit (`--err`, `v(errq)`) a fixed delay after each rising crossing of `--clock`, from `--from` on, with the options and defaults of `bit_check`. The error bit pairs with the even data bit on `dout` of `--slot` (default 2) of the same word. A +1 bit whose error bit is low lies below the threshold and counts in `err_upper_hits`, and a -1 bit whose error bit is high lies above it and counts in `err_lower_hits`. A missing column, no word, or a slot outside 0 to 3 stops the tool.
 
 ### bit_check
 
