@@ -205,7 +205,7 @@ The monitor does not see everything that affects the bit error rate:
 - It samples at the `ck_err` instant, within 2 ps of `ck0` in the lane records, and only there, so the edges are the vertical eye at one phase. The eye width and the sampling phase margin are not measured.
 - The levels are taken at the summer through the error slicer's own input pair, so the data slicers' residual offsets after trim are not in the result, while the error slicer's is removed only to the resolution of its zero.
 - Each level is split by the decision of the even data slicer. A bit that the lane gets wrong is counted on the wrong side, so the edges describe a working lane only.
-- A dwell of 256 samples sees every bit of a PRBS7 period twice but only a small part of the patterns of PRBS31 or live traffic, so the edges are those of the patterns seen, not of a low error rate. Slicer noise moves a measured edge by about a code at 1 mV rms.
+- A dwell of 256 samples sees every bit of a PRBS7 period twice but only a small part of the patterns of PRBS31 or live traffic, so the edges are those of the patterns seen, not of a low error rate. Noise at the error slicer moves the edges inward, by up to one code for 1 mV rms in the model.
 - The result is the eye with the taps at their adapted codes. The monitor does not search the share or the time constant.
 
 ## Bring-up
