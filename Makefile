@@ -168,7 +168,7 @@ margin-scan: meas model
 	$(PYTHON) tools/plot_margin_scan.py build/records/margin_tt/spec/margin/tt/scan.txt --out doc/margin_scan.png \
 	  --title "tt, 18 dB channel, model, margin_tt.txt" || status=1; exit $$status
 
-# The transistor lane at tt with the error threshold just inside and outside the edges of
-# doc/runs/margin_tt.txt, two decks at a time, outside CI
+# The transistor lane at tt with the error threshold at each edge of doc/runs/margin_tt.txt,
+# one code outside it and one code inside it, two decks at a time, outside CI
 monitor-lane: meas model
 	bash tools/monitor_lane.sh tt

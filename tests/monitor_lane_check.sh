@@ -22,6 +22,7 @@ mkdir -p build
 expect "a scan record is read" 0 tests/cases/margin_record.txt
 expect "a missing scan record fails" 1 tests/cases/margin_record_missing.txt
 expect "a record without the lower edge fails" 1 tests/cases/margin_record_garbled.txt
+MONITOR_LANE_RUNS="upper_in outside" expect "an unknown run name fails" 1 tests/cases/margin_record.txt
 
 if [ $failed -eq 0 ]; then echo "monitor-lane-check: pass"; else echo "monitor-lane-check: FAIL ($failed)"; fi
 exit $((failed > 0))

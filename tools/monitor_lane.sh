@@ -16,14 +16,22 @@ upper=$(figure monitor_upper_code) || exit 1
 lower=$(figure monitor_lower_code) || exit 1
 zero=$(figure error_zero) || exit 1
 
-# Port codes: the edge itself is the last code without a hit in the model's sweep, one further the first with
+# Port codes: the edge itself is the last code without a hit in the model's sweep, one further
+# out the first with one, and one further in a second point inside
 declare -A codes=(
   [upper_in]=$((upper + zero))
   [upper_out]=$((upper + zero + 1))
   [lower_in]=$((lower + zero))
   [lower_out]=$((lower + zero - 1))
+  [upper_in2]=$((upper + zero - 1))
+  [lower_in2]=$((lower + zero + 1))
 )
-echo "monitor_lane: edges $upper and $lower from the zero $zero, port codes ${codes[upper_in]}, ${codes[upper_out]}, ${codes[lower_in]}, ${codes[lower_out]}" >&2
+order=(upper_in upper_out lower_in lower_out upper_in2 lower_in2)
+read -r -a runs <<< "${MONITOR_LANE_RUNS:-${order[*]}}"
+for label in "${runs[@]}"; do
+  [ -n "${codes[$label]:-}" ] || { echo "monitor_lane: no run called '$label' (${order[*]})" >&2; exit 1; }
+done
+echo "monitor_lane: edges $upper and $lower from the zero $zero, port codes $(for label in "${order[@]}"; do printf '%s %s, ' "$label" "${codes[$label]}"; done)" >&2
 for label in "${!codes[@]}"; do
   [ "${codes[$label]}" -ge -63 ] && [ "${codes[$label]}" -le 63 ] \
     || { echo "monitor_lane: port code ${codes[$label]} of $label is outside -63 to 63" >&2; exit 1; }
@@ -32,25 +40,25 @@ done
 
 # two lane decks at a time
 status=0
-for pair in "upper_in upper_out" "lower_in lower_out"; do
+for ((index = 0; index < ${#runs[@]}; index += 2)); do
   pids=
-  for label in $pair; do
+  for label in "${runs[@]:index:2}"; do
     LANE_ERR_THRESHOLD=${codes[$label]} LANE_SAVE='v(errq)' bash tools/record.sh lane "$corner" "margin_$label" &
     pids="$pids $!"
   done
   for pid in $pids; do wait "$pid" || status=1; done
 done
 
-# summary of the hits, lane against model on the same bits
-printf '%-10s %5s %12s %12s %12s %12s\n' run code lane_upper model_upper lane_lower model_lower
-for label in upper_in upper_out lower_in lower_out; do
+# summary of the hits of each level in the lane
+printf '%-10s %5s %6s %12s %12s\n' run code status upper_hits lower_hits
+for label in "${order[@]}"; do
   record=doc/runs/lane_${corner}_margin_$label.txt
+  [ -f "$record" ] || continue
   awk -v label="$label" -v code="${codes[$label]}" '
     $2 == "=" { value[$1] = $3 }
     END {
-      printf "%-10s %5d %12s %12s %12s %12s\n", label, code, value["err_upper_hits"] "/" value["err_ones"],
-        value["model_err_upper_hits"] "/" value["model_err_ones"], value["err_lower_hits"] "/" value["err_zeros"],
-        value["model_err_lower_hits"] "/" value["model_err_zeros"]
+      printf "%-10s %5d %6s %12s %12s\n", label, code, value["exit_status"], value["err_upper_hits"] "/" value["err_ones"],
+        value["err_lower_hits"] "/" value["err_zeros"]
     }' "$record" || status=1
 done
 exit $status

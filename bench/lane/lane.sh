@@ -327,13 +327,12 @@ lane_eye=$(awk '$1 == "eye_height_mv" { print $3 }' eye_figures.txt)
 awk '$1 ~ /^(errors|bits|eye_height_mv|eye_width_ui|model_bits_simulated)$/ { print "model_" $0 } $1 == "eye_model_error_pct" { print }' open_loop.txt
 grep -q '^eye_model_error_pct = ' open_loop.txt || { echo "lane: the model printed no eye_model_error_pct" >&2; exit 1; }
 
-# Error-slicer hits of each level at the threshold in use, in the lane and in the model on the same bits
+# Error-slicer hits of each level at the threshold in use. The model's error samples fall on
+# other bits of the pattern, so they are not compared here.
 if [ -n "${LANE_ERR_THRESHOLD:-}" ]; then
   "$meas/err_hits" --wave lane.txt --clock 'v(clk1g)' --bus 'v(dout' --err 'v(errq)' --from "$t_cmp" \
     --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" \
     || { echo "lane: err_hits failed, and LANE_SAVE must carry v(errq)" >&2; exit 1; }
-  awk '$1 ~ /^err_/ { print "model_" $0; found++ } END { if (found < 9) exit 1 }' open_loop.txt \
-    || { echo "lane: the model printed no error-slicer eye" >&2; exit 1; }
 fi
 
 # Compare the lane's recovered bits with the model's decisions on the same sent bits. Each side

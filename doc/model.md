@@ -176,7 +176,7 @@ build/model/link_loop --params build/recorded/model/model_params --offsets offse
 
 `link_loop` takes `--params`, `--offsets`, `--corner` (the name in the codes file), `--codes-out`, `--noise-mv` (default 1), `--rj-ui` (default 0.01) and `--runs` (`all`, the default, or `codes` for the lane's single bring-up).
 
-`link_model` also keeps the summer voltage at every error-slicer instant of the eye window, noise-free, with the even decision it pairs with. It prints the error-slicer eye on those samples in port codes (`err_upper_edge_port_code`, `err_lower_edge_port_code`, with `err_lowest_one_mv` and `err_highest_zero_mv`) and the hits of each level at the threshold of the codes file (`err_upper_hits`, `err_lower_hits`), which the lane bench compares with its own when `LANE_ERR_THRESHOLD` is set.
+`link_model` also keeps the summer voltage at every error-slicer instant of the eye window, noise-free, with the even decision it pairs with. It prints the error-slicer eye on those samples in port codes (`err_upper_edge_port_code`, `err_lower_edge_port_code`, with `err_lowest_one_mv` and `err_highest_zero_mv`) and the hits of each level at the threshold of the codes file (`err_upper_hits`, `err_lower_hits`). Note that these samples fall on other bits of the pattern than the lane's error samples, because the model's demux words do not start on the lane's bit, so they are the model's own error-slicer eye and not a bit-by-bit comparison with the lane.
 
 `margin_scan` runs the eye-margin monitor on the model of a corner. It takes `--params`, `--offsets`, `--netlist`, `--channel` (18 or 6), `--noise-mv` (default 1), `--rj-ui` (default 0.01) and `--out`. It brings the logic up from band 0, writes 1 to MONCMD 2 us after lock, records the summer at the error-slicer instants until the sweep ends, and prints the monitor's edges, the model's own edges on the same samples (`model/lib/margin.cpp`) and the bit errors over the sweep. The table at `--out` gives the hit ratio of each level at every port code. `bench/margin/scan.sh` runs it after training the corner as the lane bench does (`make margin-scan`).
 
