@@ -450,6 +450,18 @@ The threshold step here is the one that the model's trip-point deck measures in 
 
 The closed-loop bench of the logic runs the same sweep on a model lane made from stated equations on both channels and holds each edge within 2 codes of the model's eye (see [Training logic, Closed-loop bench](logic.md#closed-loop-bench)).
 
+`make monitor-lane` then runs the lane bench at tt with the error threshold at the port codes of those edges (22 and -26, the edges plus the zero), one code outside them (23 and -27) and one code further in (21 and -25), and counts the error slicer's hits of each level at the demux output over the 136 compared bits. The codes are otherwise the ones that the lane bench trains at tt. The error slicer sees one bit in eight, so each run holds 17 error samples, 8 of +1 and 9 of -1, always at the same positions of the PRBS7.
+
+| Port code | Against the monitor's edge | +1 samples below the threshold (schematic) | -1 samples above it (schematic) | Record |
+|---|---|---|---|---|
+| 23 | one code outside the upper edge | 0 of 8 | 0 of 9 | `doc/runs/lane_tt_margin_upper_out.txt`, 8b5f1f7 |
+| 22 | at the upper edge | no figure, the probe found no operating point | | `doc/runs/lane_tt_margin_upper_in.txt`, 8b5f1f7 |
+| -26 | at the lower edge | 0 of 8 | 0 of 9 | `doc/runs/lane_tt_margin_lower_in.txt`, 8b5f1f7 |
+| -27 | one code outside the lower edge | 0 of 8 | 0 of 9 | `doc/runs/lane_tt_margin_lower_out.txt`, 8b5f1f7 |
+| 21 | one code inside the upper edge | 0 of 8 | 0 of 9 | `doc/runs/lane_tt_margin_upper_in2.txt`, 401525b |
+| -25 | one code inside the lower edge | 0 of 8 | 0 of 9 | `doc/runs/lane_tt_margin_lower_in2.txt`, 401525b |
+Every run that reached the lane deck made 0 errors in 136 bits with an eye of 157.2 mVppd, as the plain lane record at tt does. No run showed a hit, outside the edges either. The 17 positions that the lane samples do not hold the patterns that set the model's edges, so a run of 136 bits can show only that no sample crosses inside the edges, not where the edges are. To meet the edge from outside, the lane would have to sample every PRBS7 position at the error slicer, about 1 000 bits, and that run has not been made. At code 22 the start-phase probe stopped at its first time point, while code 23 ran ([Lane probe without an operating point at one error threshold code](notes/lane-probe-operating-point-threshold-code.md)). The records on commit 8b5f1f7 that reached the deck also print the open-loop model's error-slicer eye (`model_err_*`), whose samples fall on other bits of the pattern than the lane's, so those figures are not a comparison with the lane.
+
 ### Wire loads
 
 No block is drawn yet, so every net carries a pre-layout wire load of 0.15 fF, scaled with the other capacitors of its corner. The summer and DT feedback nets run the length of the slicer row and back to the taps, so they carry twice that (parameter `wfb`, 2 in the product). They are every local net of `summer` and `dt_tap`, and `sum_p`, `sum_n`, the data slicers' rz outputs, `d` and `db` in `rx_lane`. The design was recorded in three steps: 0.15 fF on these nets, 0.30 fF before re-sizing, and 0.30 fF with the pull-ups of `dfe_sel` at 10 fins and its pull-downs at 5. In the table each cell gives the DFE margin to 98% in ps and the lane's eye height in mVppd, both schematic, with the lane on the codes that its own closed loop trained. The full set is in [Wire loads of the summer and DT feedback nets](wireload.md).
@@ -489,4 +501,5 @@ At ss_hot the re-sized design was also run at 1 and 3 times 0.15 fF. The margin 
 - No row compares the search's chosen share and time constant with the best setting on the model.
 - The VCO drift row covers only the position in the band where 4 GHz falls at each corner. At ss_cold that position leaves only 1.6 fine codes after heating (schematic, `doc/runs/vco_ss_cold.txt`, 9b7fe99), and no bench prints the room at the worst position in the band yet.
 - At the crossed corners of ff, 125 C and 0.665 V, the fast-charge target sags 15 to 25 mV, so the pads settle 10 to 20 mV off, and the IIR tail's fit error is 6.56% with the passives at 0.8 and 3.49% with them at 1.2, against the project's 3%. With the passives at 1.2 the ring runs, but the VCO bench's window is too short for the slowest bands and prints no band figure.
+- The eye-margin monitor has been checked against the transistor lane only at tt and only from inside its edges, with 17 error samples a run (see Eye-margin monitor under Results). At error threshold code 22 the lane's probe deck found no operating point, for a cause not yet found.
 - The lane, model and VCO benches, the dfe bench at tt, the clock bench and the model fault rerun take more CPU time than planned for them. Their figures are on the sign-off pending list (`signoff/pending`).

@@ -10,4 +10,4 @@ Not found. A code bit only switches a leg of the error slicer's threshold ladder
 
 ## Fix
 
-None yet. The run is kept as a failed record, and the inside point of the upper edge was run again one code further in. A lane deck whose operating point depends on a DAC code can fail the same way at any corner on a code that the logic trains, so the operating point of the probe and lane decks should be checked over the error threshold codes before this deck is trusted at other codes.
+None yet. The run is kept as a failed record, and the inside point of the upper edge was run again one code further in, at code 21, where the probe and the lane deck ran and the lane made 0 errors in 136 bits (schematic, `doc/runs/lane_tt_margin_upper_in2.txt`, commit 401525b). A lane deck whose operating point depends on a DAC code can fail the same way at any corner on a code that the logic trains, so the operating point of the probe and lane decks should be checked over the error threshold codes before this deck is trusted at other codes.
