@@ -428,7 +428,7 @@ The logic bench runs the reset test in Icarus, the module testbenches in Verilat
 | Corner | Unknown outputs after reset | Module testbench failures | Closed-loop failures | Record |
 |---|---|---|---|---|
 | Limit | 0 | 0 | 0 | |
-| tt | 0 | 0 | 0 | `doc/runs/logic_tt.txt`, 8b5f1f7 |
+| tt | 0 | 0 | 0 | `doc/runs/logic_tt.txt`, 832dd44 |
 
 The record does not print the number of checks. Its log, described in [Training logic, Verification](logic.md#verification), counted 391 module checks and 70 closed-loop checks.
 

@@ -153,7 +153,7 @@ Note that the edge in EYEMARGIN is two's complement while ERRTHR and OVRTHR are 
 | `tb_rx_ctrl` | 21: register reset values, ERRZERO and the monitor registers included, a monitor command busy until taken and then refused for both causes while the lane is off, every override at the ports and in read-back, release, PRBS7 through the demux bit order, injected errors in PRBSERR, generator on `word_o` | Register writes, PRBS7 in demux order |
 | `tb_bringup` | 19: power-on to run at plus and minus 200 ppm inside 200 us with no failure, the error slicer zero within 3 mV of trip points of +25 and -17 mV and the threshold less the zero on the +1 level, lock held and PRBS7 clean for 20 us, a threshold override applied raw, a quiet host clearing the lock flag and restarting acquisition, relock, and an edge slicer offset of -80 mV flagged in every pass with an error slicer at -140 mV reading ERRZERO 0x013f | Behavioural VCO with 3.6% band steps driving both clocks, bang-bang phase model with bit slips, slicer trip points and trims, the channel of `tb_eq_search` at the error slicer |
 
-The recorded run of `signoff sim signoff/rx_lane.toml logic --corner tt` (`doc/runs/logic_tt.txt`, commit 8b5f1f7) printed `unknown_outputs = 0` and `module_failures = 0` over 391 checks. In `tb_bringup` the lane locked in 134.3 us at +200 ppm and 135.3 us at -200 ppm, on band 14 with fine 192 and 190, and the quiet host cleared the lock flag after 4.4 us. The error slicer zero was -13 for +25 mV and +8 for -17 mV. These figures come from behavioural SystemVerilog blocks, not from the model or the schematic.
+The recorded run of `signoff sim signoff/rx_lane.toml logic --corner tt` (`doc/runs/logic_tt.txt`, commit 832dd44) printed `unknown_outputs = 0` and `module_failures = 0` over 391 checks. In `tb_bringup` the lane locked in 134.3 us at +200 ppm and 135.3 us at -200 ppm, on band 14 with fine 192 and 190, and the quiet host cleared the lock flag after 4.4 us. The error slicer zero was -13 for +25 mV and +8 for -17 mV. These figures come from behavioural SystemVerilog blocks, not from the model or the schematic.
 
 ## Closed-loop bench
 
@@ -173,6 +173,6 @@ The tolerance of 2 codes on the edges is 3 sigma of the bench's 1 mV rms slicer 
 
 Note that a step of the ring's frequency of 5% in one go does not drive the fine code to a rail. The bang-bang loop then slips cycles with its votes balanced, so the integral path does not move, the monitor still sees qualified transitions and the lock flag stays set. A drift as slow as the integral path can follow does reach the rail, which is what the case uses.
 
-The recorded run (`doc/runs/logic_tt.txt`, commit 8b5f1f7) printed `unknown_outputs = 0`, `module_failures = 0` over 391 checks, `closed_loop_failures = 0` over 70 checks and `failures = 0`. It took 266.4 CPU s on 8 cores that also ran two lane decks and the benches of other work, of which the closed loop took 46.1 s. The record before it, on commit 7cf3f59 and a lighter load, took 168.8 CPU s with 23.2 s in the closed loop, so the bench is over the 3 CPU minutes planned for it on a loaded machine. Measured alone on the same loaded machine, the monitor's closed-loop cases take 10.5 CPU s and `tb_eye_mon` 2.4 s in Icarus. Every band case reached CDR lock between 50.6 and 52.1 us with the fine code between 140 and 143, and calibration beyond the trim range was flagged 5.76 us after entering it. With the error slicer at +31.3 mV the zero was -16 codes (0.7 mV left), the threshold 29 and the eye edge 43. At -20 mV the zero was +9 (2.0 mV left), the threshold 55 and the eye edge 43, so the search measured the same edge from the slicer's own zero at both offsets. The quiet host cleared the lock flag 7.32 us after the last bit, and the whole bring-up locked at 126.7 us with the search taking 74.6 us. The drift reached the rail and was flagged at 275.7 us with fine 250, and the lane relocked 125.1 us later. On the 18 dB channel the monitor reported edges of +43 and -42 codes from a zero of -2, exactly the model's eye at the error-slicer instants (85.7 and -86.3 mV at 2 mV a code with the slicer at +3 mV), over 34 839 error samples and 278 712 bits with no error. On the 6 dB channel it reported +44 and -43 against the model's +45 and -44, one code inside on each side, which the 1 mV rms of slicer noise accounts for. Each sweep took 34.83 us from the command to the host's reading of done, and the threshold came back within one code of where the LMS had left it. On the model of tt, trained from the transistor decks, the monitor's edges came within one code of the model's eye, and the transistor lane at tt was run with the threshold at and around them (datasheet, Eye-margin monitor under Results). These are figures of the logic on a model lane made from equations, not of the schematic.
+The recorded run (`doc/runs/logic_tt.txt`, commit 832dd44) printed `unknown_outputs = 0`, `module_failures = 0` over 391 checks, `closed_loop_failures = 0` over 70 checks and `failures = 0`. It took 292.7 CPU s on 8 cores at a load average of about 7 from the benches of other work, of which the closed loop took 45.9 s. The same bench on commit 8b5f1f7, beside two lane decks, took 266.4 CPU s. The record before it, on commit 7cf3f59 and a lighter load, took 168.8 CPU s with 23.2 s in the closed loop, so the bench is over the 3 CPU minutes planned for it on a loaded machine. Measured alone on the same loaded machine, the monitor's closed-loop cases take 10.5 CPU s and `tb_eye_mon` 2.4 s in Icarus. Every band case reached CDR lock between 50.6 and 52.1 us with the fine code between 140 and 143, and calibration beyond the trim range was flagged 5.76 us after entering it. With the error slicer at +31.3 mV the zero was -16 codes (0.7 mV left), the threshold 29 and the eye edge 43. At -20 mV the zero was +9 (2.0 mV left), the threshold 55 and the eye edge 43, so the search measured the same edge from the slicer's own zero at both offsets. The quiet host cleared the lock flag 7.32 us after the last bit, and the whole bring-up locked at 126.7 us with the search taking 74.6 us. The drift reached the rail and was flagged at 275.7 us with fine 250, and the lane relocked 125.1 us later. On the 18 dB channel the monitor reported edges of +43 and -42 codes from a zero of -2, exactly the model's eye at the error-slicer instants (85.7 and -86.3 mV at 2 mV a code with the slicer at +3 mV), over 34 839 error samples and 278 712 bits with no error. On the 6 dB channel it reported +44 and -43 against the model's +45 and -44, one code inside on each side, which the 1 mV rms of slicer noise accounts for. Each sweep took 34.83 us from the command to the host's reading of done, and the threshold came back within one code of where the LMS had left it. On the model of tt, trained from the transistor decks, the monitor's edges came within one code of the model's eye, and the transistor lane at tt was run with the threshold at and around them (datasheet, Eye-margin monitor under Results). These are figures of the logic on a model lane made from equations, not of the schematic.
 
 The bench found one fault in the logic: at -200 ppm the frequency search ended about 16 codes off the ring's own code and every lock state timed out, because the charge pump stayed in the acquisition gear during the count. `doc/notes/cdr-gear-during-acquisition.md` gives the cause and the fix in `cdr_int`. The behavioural `tb_bringup` could not show it, because its phase model has no proportional pull on the VCO's count.
