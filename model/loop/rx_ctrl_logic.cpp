@@ -30,22 +30,22 @@ void RxCtrlLogic::evaluate(RxCtrlPorts& ports)
     top_->reg_wdata_i = ports.reg_wdata_i;
     top_->reg_we_i = ports.reg_we_i;
 
-    // Make one queued write on a rising reference edge, as the host port would
-    const bool rising = ports.clk_ref_i && !reference_level_;
-    reference_level_ = ports.clk_ref_i;
-    const bool writing = rising && !writes_.empty();
-    if (writing) {
-        top_->reg_addr_i = static_cast<std::uint8_t>(writes_.front().first);
-        top_->reg_wdata_i = writes_.front().second;
+    // Drive a queued write over one rising edge of the reference clock
+    if (last_reference_ && !ports.clk_ref_i) {
+        write_active_ = false;
+        if (!writes_.empty()) {
+            current_ = writes_.front();
+            writes_.pop_front();
+            write_active_ = true;
+        }
+    }
+    last_reference_ = ports.clk_ref_i;
+    if (write_active_) {
+        top_->reg_addr_i = static_cast<std::uint8_t>(current_.first);
+        top_->reg_wdata_i = current_.second;
         top_->reg_we_i = 1;
-        writes_.pop_front();
     }
     top_->eval();
-    if (writing) {
-        top_->reg_addr_i = ports.reg_addr_i & 0x3f;
-        top_->reg_wdata_i = ports.reg_wdata_i;
-        top_->reg_we_i = ports.reg_we_i;
-    }
 
     // Copy the outputs
     ports.word_o = top_->word_o;

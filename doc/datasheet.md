@@ -157,6 +157,17 @@ The registers are 16 bits wide on the reference clock. Addresses not listed read
 | | | 13..8 | edge270 | rw | 0 | `ck270` edge trim override |
 | 0x16 | OVRTHR | 6..0 | threshold | rw | 0 | Error threshold override, bits 5..0 magnitude and bit 6 negative. It reaches the port as written, without ERRZERO, so add ERRZERO yourself to place a threshold from the slicer's own zero |
 | | | 8 | gear | rw | 0 | Gear override |
+| 0x18 | MONCMD | 0 | sweep | write 1 | 0 | Starts an eye-margin sweep. It is refused while the lock flag is low or OVREN bit 5 is set, and ignored during a sweep |
+| 0x19 | MONSTAT | 0 | busy | ro | 0 | A command is on its way or a sweep runs |
+| | | 1 | done | ro | 0 | The last sweep ended and its edges are valid |
+| | | 2 | refused | ro | 0 | The last command was refused |
+| | | 3 | aborted | ro | 0 | The last sweep stopped because the lock flag fell or the threshold was overridden. Its edges are not valid |
+| | | 4 | not locked | ro | 0 | The last command was refused because the lock flag was low |
+| | | 5 | overridden | ro | 0 | The last command was refused because OVREN bit 5 was set |
+| 0x1a | MONUPPER | 7..0 | edge | ro | 0 | Upper inner edge of the last sweep, the highest threshold below which no +1 sample fell, in two's complement codes from ERRZERO |
+| | | 8 | found | ro | 0 | A +1 sample was reached inside the threshold range. When clear, the edge is the end of the range |
+| 0x1b | MONLOWER | 7..0 | edge | ro | 0 | Lower inner edge of the last sweep, the lowest threshold above which no -1 sample lay, in two's complement codes from ERRZERO |
+| | | 8 | found | ro | 0 | A -1 sample was reached inside the threshold range. When clear, the edge is the end of the range |
 
 The register reset values are therefore CTRL 0x0017, STATUS 0x0100, BANDFINE 0x8010, IIR 0x0800, EYEMARGIN 0x8000, OVRBAND 0x8010, OVRIIR 0x0800 and 0 for every other register. An override reaches its port within about 20 ns of setting its OVREN bit, because the recovered-clock codes cross from the reference domain through a handshake. Clearing the bit returns the port to its engine.
 
@@ -172,6 +183,32 @@ The register reset values are therefore CTRL 0x0017, STATUS 0x0100, BANDFINE 0x8
 | 8 | Fine code held within 8 codes of a rail in run |
 | 9 | Recovered clock off frequency in run: more than 8 counts (0.39%) away from 2048 in a window of 4.1 us |
 | 10 | No signal in run: fewer than 64 error slicer hits on +1 decisions in a window, or the adapted threshold less ERRZERO below 4 codes |
+
+## Eye-margin monitor
+
+The monitor measures the vertical eye at the error slicer while the lane carries traffic. Write 1 to MONCMD while the lane is in run, poll MONSTAT until busy clears, and read MONUPPER and MONLOWER if done is set. The logic holds the LMS weights and threshold, sweeps the error threshold through every code of the port from -63 to +63, and then hands the threshold back to the LMS. The data slicers, the taps and the CDR are not touched, so the sweep causes no bit error. Each code is observed for 128 words (256 error samples), and a sweep always takes 34.8 us, counted in recovered-clock words.
+
+The upper edge is the highest threshold below which no +1 sample fell, and the lower edge the lowest threshold above which no -1 sample lay. Both are codes from the error slicer's zero (ERRZERO), so their difference is the inner eye opening in codes whatever the slicer's own offset. The logic does not know the size of a code. To convert to millivolts, multiply by the threshold step of the corner that you run at, from the error slicer bench:
+
+| Corner | Threshold step (mV a code, schematic) | Record |
+|---|---|---|
+| tt | 3.285 | `doc/runs/err_slicer_tt.txt`, af3bb2f |
+| ss_hot | 3.148 | `doc/runs/err_slicer_ss_hot.txt`, af3bb2f |
+| ss_cold | 3.072 | `doc/runs/err_slicer_ss_cold.txt`, af3bb2f |
+| ff_cold | 3.397 | `doc/runs/err_slicer_ff_cold.txt`, af3bb2f |
+
+The step spreads by 10% over the corners, and within a corner the DNL is under 0.05 LSB. A register holding the step would only hold a constant that you wrote, so the logic has none. An edge whose found bit is clear lies beyond the threshold range and reads the end of it, which is 63 codes from the port's zero less ERRZERO.
+
+A command is refused, with the cause in MONSTAT, while the lock flag is low or the threshold is overridden. A sweep stops with the aborted bit set when the lane leaves run or when you set OVREN bit 5 during it. The monitor uses the error slicer alone, so you should not rely on error-slicer statistics of other engines during the 34.8 us.
+
+The monitor does not see everything that affects the bit error rate:
+
+- The error slicer samples only the even data phase, on every fourth `ck0` edge, so it sees one bit in eight. The odd slicer's eye and offset are not measured.
+- It samples at the `ck_err` instant, within 2 ps of `ck0` in the lane records, and only there, so the edges are the vertical eye at one phase. The eye width and the sampling phase margin are not measured.
+- The levels are taken at the summer through the error slicer's own input pair, so the data slicers' residual offsets after trim are not in the result, while the error slicer's is removed only to the resolution of its zero.
+- Each level is split by the decision of the even data slicer. A bit that the lane gets wrong is counted on the wrong side, so the edges describe a working lane only.
+- A dwell of 256 samples sees every bit of a PRBS7 period twice but only a small part of the patterns of PRBS31 or live traffic, so the edges are those of the patterns seen, not of a low error rate. Noise at the error slicer moves the edges inward, by up to one code for 1 mV rms in the model.
+- The result is the eye with the taps at their adapted codes. The monitor does not search the share or the time constant.
 
 ## Bring-up
 
@@ -397,6 +434,36 @@ The logic bench runs the reset test in Icarus, the module testbenches in Verilat
 
 The record does not print the number of checks. Its log, described in [Training logic, Verification](logic.md#verification), counted 393 module checks and 76 closed-loop checks.
 
+### Eye-margin monitor
+
+`make margin-scan` trains the model of tt from the transistor decks of that corner as the lane bench does, brings the logic up on the 18 dB channel from band 0 with 1 mV rms of slicer noise and 0.01 UI rms of random jitter, and commands one sweep 2 us after lock. The model records the summer at every error-slicer instant of the sweep, noise-free, and its own eye at those instants is compared with the edges that the logic reports. The sweep took 34.8 us and made no bit error in 278 592 bits (model, `doc/runs/margin_tt.txt`, commit b98f6ee, 463 CPU s with the training).
+
+| Figure at tt, 18 dB channel | Monitor (model) | Model's own eye at the error-slicer instants (model) |
+|---|---|---|
+| Upper inner edge (codes from the zero) | 24 | 25 |
+| Lower inner edge (codes from the zero) | -24 | -24 |
+| Upper and lower edge at 3.349 mV a code (mV) | 80.4, -80.4 | 83.7, -80.4 |
+| Lowest +1 and highest -1 sample at the summer (mV) | | 83.4, -83.6 |
+| Error samples in the sweep | 34 824 | 34 824 |
+
+The threshold step here is the one that the model's trip-point deck measures in the lane netlist (3.349 mV a code), 2% above the error slicer bench's 3.285 mV at tt. The error slicer's offset was +5.94 mV and its zero -2 codes. The monitor's upper edge lies one code inside the model's, which the 1 mV rms of slicer noise on the worst +1 samples accounts for.
+
+![Eye-margin scan at tt on the 18 dB channel, model, margin_tt.txt](margin_scan.png)
+
+The closed-loop bench of the logic runs the same sweep on a model lane made from stated equations on both channels and holds each edge within 2 codes of the model's eye (see [Training logic, Closed-loop bench](logic.md#closed-loop-bench)).
+
+`make monitor-lane` then runs the lane bench at tt with the error threshold at the port codes of those edges (22 and -26, the edges plus the zero), one code outside them (23 and -27) and one code further in (21 and -25), and counts the error slicer's hits of each level at the demux output over the 136 compared bits. The codes are otherwise the ones that the lane bench trains at tt. The error slicer sees one bit in eight, so each run holds 17 error samples, 8 of +1 and 9 of -1, always at the same positions of the PRBS7.
+
+| Port code | Against the monitor's edge | +1 samples below the threshold (schematic) | -1 samples above it (schematic) | Record |
+|---|---|---|---|---|
+| 23 | one code outside the upper edge | 0 of 8 | 0 of 9 | `doc/runs/lane_tt_margin_upper_out.txt`, 8b5f1f7 |
+| 22 | at the upper edge | no figure, the probe found no operating point | | `doc/runs/lane_tt_margin_upper_in.txt`, 8b5f1f7 |
+| -26 | at the lower edge | 0 of 8 | 0 of 9 | `doc/runs/lane_tt_margin_lower_in.txt`, 8b5f1f7 |
+| -27 | one code outside the lower edge | 0 of 8 | 0 of 9 | `doc/runs/lane_tt_margin_lower_out.txt`, 8b5f1f7 |
+| 21 | one code inside the upper edge | 0 of 8 | 0 of 9 | `doc/runs/lane_tt_margin_upper_in2.txt`, 401525b |
+| -25 | one code inside the lower edge | 0 of 8 | 0 of 9 | `doc/runs/lane_tt_margin_lower_in2.txt`, 401525b |
+Every run that reached the lane deck made 0 errors in 136 bits with an eye of 157.2 mVppd, as the plain lane record at tt does. No run showed a hit, outside the edges either. The 17 positions that the lane samples do not hold the patterns that set the model's edges, so a run of 136 bits can show only that no sample crosses inside the edges, not where the edges are. To meet the edge from outside, the lane would have to sample every PRBS7 position at the error slicer, about 1 000 bits, and that run has not been made. At code 22 the start-phase probe stopped at its first time point, while code 23 ran ([Lane probe without an operating point at one error threshold code](notes/lane-probe-operating-point-threshold-code.md)). The records on commit 8b5f1f7 that reached the deck also print the open-loop model's error-slicer eye (`model_err_*`), whose samples fall on other bits of the pattern than the lane's, so those figures are not a comparison with the lane.
+
 ### Wire loads
 
 No block is drawn yet, so every net carries a pre-layout wire load of 0.15 fF, scaled with the other capacitors of its corner. The summer and DT feedback nets run the length of the slicer row and back to the taps, so they carry twice that (parameter `wfb`, 2 in the product). They are every local net of `summer` and `dt_tap`, and `sum_p`, `sum_n`, the data slicers' rz outputs, `d` and `db` in `rx_lane`. The design was recorded in three steps: 0.15 fF on these nets, 0.30 fF before re-sizing, and 0.30 fF with the pull-ups of `dfe_sel` at 10 fins and its pull-downs at 5. In the table each cell gives the DFE margin to 98% in ps and the lane's eye height in mVppd, both schematic, with the lane on the codes that its own closed loop trained. The full set is in [Wire loads of the summer and DT feedback nets](wireload.md).
@@ -424,6 +491,7 @@ At ss_hot the re-sized design was also run at 1 and 3 times 0.15 fF. The margin 
 - [Eye at ff_cold](eye_ff_cold.png) shows the summer-output eye at ff_cold on the 18 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ff_cold.txt` (commit b5299ef).
 - [Eye at tt, 6 dB](eye_tt_short6db.png) shows the summer-output eye at tt on the 6 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_tt_short6db.txt` (commit 9861a51).
 - [Eye at ss_hot, 6 dB](eye_ss_hot_short6db.png) shows the summer-output eye at ss_hot on the 6 dB channel (schematic), drawn from the eye data of the run recorded in `doc/runs/lane_ss_hot_short6db.txt` (commit 9861a51).
+- [Eye-margin scan at tt](margin_scan.png) shows the ratio of +1 samples below the error threshold and of -1 samples above it against the threshold code at tt on the 18 dB channel (model), from the summer voltage at the error-slicer instants over one sweep, with the monitor's edges and the model's own, drawn by `tools/plot_margin_scan.py` (`make margin-scan`) from the run recorded in `doc/runs/margin_tt.txt`.
 - [Wire loads at ss_hot](wireload_ss_hot.png) shows the DFE margin to 98% and the eye height at ss_hot against the wire-load multiplier of the summer and DT feedback nets, re-sized and before re-sizing (schematic), drawn by `tools/wireload_table.py` (`make wireload-table`) from the dfe and lane records listed under Wire loads.
 
 ## Not yet met
@@ -435,5 +503,5 @@ At ss_hot the re-sized design was also run at 1 and 3 times 0.15 fF. The margin 
 - No row compares the search's chosen share and time constant with the best setting on the model.
 - The VCO drift row covers only the position in the band where 4 GHz falls at each corner. At ss_cold that position leaves only 1.6 fine codes after heating (schematic, `doc/runs/vco_ss_cold.txt`, 9b7fe99), and no bench prints the room at the worst position in the band yet.
 - At the crossed corners of ff, 125 C and 0.665 V, the fast-charge target sags 15 to 25 mV, so the pads settle 10 to 20 mV off, and the IIR tail's fit error is 6.56% with the passives at 0.8 and 3.49% with them at 1.2, against the project's 3%. With the passives at 1.2 the ring runs, but the VCO bench's window is too short for the slowest bands and prints no band figure.
+- The eye-margin monitor has been checked against the transistor lane only at tt and only from inside its edges, with 17 error samples a run (see Eye-margin monitor under Results). At error threshold code 22 the lane's probe deck found no operating point, for a cause not yet found.
 - The lane, model and VCO benches, the dfe bench at tt, the clock bench and the model fault rerun take more CPU time than planned for them. Their figures are on the sign-off pending list (`signoff/pending`).
-- The eye-margin monitor that sweeps the error threshold in run is not built. EYEMARGIN holds only the search's own result.
