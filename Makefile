@@ -19,7 +19,7 @@ model-test: model
 	$(MAKE) -C model BUILD=$(abspath $(BUILD)) test
 
 # unit tests, channel check and plot tools, then the whole sign-off run
-test: unit model-test log-check channel-check plot-check wire-check lane-check loads-check signoff
+test: unit model-test log-check channel-check plot-check wire-check lane-check loads-check front-end-check signoff
 
 unit: meas
 	$(MAKE) -C meas BUILD=$(abspath $(BUILD)) test
@@ -39,6 +39,10 @@ wire-check:
 
 lane-check:
 	bash tests/lane_check.sh $(BUILD)/lane-check
+
+.PHONY: front-end-check
+front-end-check:
+	bash tests/front_end_check.sh $(BUILD)/front-end-check
 
 # The bench half of the check stops before ngspice but needs the meas tools built
 .PHONY: loads-check

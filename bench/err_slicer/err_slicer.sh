@@ -9,6 +9,8 @@ run=${SIGNOFF_DIR:?}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 meas=$root/build/meas
+bench_name=err_slicer
+source "$root/bench/front_end.sh"
 
 command -v ngspice > /dev/null || { echo "err_slicer: ngspice is not on the path" >&2; exit 1; }
 [ -n "${PDK_ROOT:-}" ] || { echo "err_slicer: PDK_ROOT is not set" >&2; exit 1; }
@@ -26,87 +28,8 @@ high=123.5e-12
 settle_steps="1e-9:32,10e-9:16"
 settle_end=19e-9
 
-# Instance line from the subcircuit's own port list, so a port added
-# before vdd vss fails loudly unless it is mapped here.
-instance_line() {
-  local name=$1 cell=$2 ports port net line=""
-  shift 2
-  ports=$(awk -v cell="$cell" '
-    tolower($1) == ".subckt" && $2 == cell { on = 1; for (i = 3; i <= NF; i++) { if ($i ~ /^params:/ || $i ~ /=/) { on = 0; break } printf "%s ", $i } next }
-    on && $1 == "+" { for (i = 2; i <= NF; i++) { if ($i ~ /^params:/ || $i ~ /=/) { on = 0; break } printf "%s ", $i } next }
-    { on = 0 }' "$netlist")
-  [ -n "$ports" ] || { echo "err_slicer: no subcircuit $cell in the netlist" >&2; exit 1; }
-  for port in $ports; do
-    net=""
-    for pair in "$@"; do
-      [ "${pair%%=*}" = "$port" ] && net=${pair#*=}
-    done
-    [ -n "$net" ] || { echo "err_slicer: port $port of $cell has no net in the bench" >&2; exit 1; }
-    line="$line $net"
-  done
-  echo "$name$line $cell"
-}
-
 # measure the summer common mode in calibration and in run
-cat > cm.sp <<DECK
-* summer common mode, calibration and run
-.include $header
-.include $netlist
-
-Vdd vdd 0 {vdd}
-Vbench vbench 0 {vdd}
-Iref vbench iref 20u
-Cref iref 0 100f
-
-* pads rest on the termination
-Cpad_p pad_p 0 200f
-Cpad_n pad_n 0 200f
-
-* calibration: switches on, taps at zero weight
-Vcal cal 0 {vdd}
-Vchg chg 0 0
-Vd d 0 {vdd}
-Vdb db 0 0
-$(for i in 0 1 2 3 4 5; do echo "Vdw$i dw$i 0 0"; echo "Viw$i iw$i 0 0"; done)
-Vdsgn dsgn 0 0
-Visgn isgn 0 0
-Vit0 it0 0 0
-Vit1 it1 0 {vdd}
-Vit2 it2 0 0
-Vit3 it3 0 0
-
-Xbias iref vbn vbc vdd 0 bias
-Xterm pad_p pad_n in_p in_n vcm cal chg vbn vdd 0 rx_term
-Xctle in_p in_n ctle_p ctle_n vbn vdd 0 ctle
-Xsum ctle_p ctle_n sum_p sum_n vbn vdd 0 summer
-Xdt d db dw0 dw1 dw2 dw3 dw4 dw5 dsgn sum_p sum_n vbn vdd 0 dt_tap
-Xiir d db iw0 iw1 iw2 iw3 iw4 iw5 isgn it0 it1 it2 it3 0 sum_p sum_n vbn vdd 0 iir_tap
-
-.options gminsteps=0 rshunt=1e9
-.control
-set num_threads=1
-op
-let cm_cal_mv = 500*(v(sum_p) + v(sum_n))
-print cm_cal_mv
-
-* run: switches off, both taps at full weight
-alter vcal dc=0
-$(for i in 0 1 2 3 4 5; do echo "alter vdw$i dc=$vdd"; echo "alter viw$i dc=$vdd"; done)
-op
-let cm_run_mv = 500*(v(sum_p) + v(sum_n))
-print cm_run_mv
-.endc
-.end
-DECK
-echo "err_slicer: summer common mode" >&2
-ngspice -b cm.sp > cm.log 2>&1 || { echo "err_slicer: ngspice failed on cm.sp" >&2; tail -20 cm.log >&2; exit 1; }
-if grep -q -i -E "aborted|timestep too small|^ *error" cm.log; then
-  echo "err_slicer: ngspice reported a failure in cm.sp" >&2; grep -i -E "aborted|too small|^ *error" cm.log | head >&2; exit 1
-fi
-cm_cal_mv=$(awk '$1 == "cm_cal_mv" && $2 == "=" { print $3 }' cm.log)
-cm_run_mv=$(awk '$1 == "cm_run_mv" && $2 == "=" { print $3 }' cm.log)
-[ -n "$cm_cal_mv" ] && [ -n "$cm_run_mv" ] || { echo "err_slicer: summer common mode not measured" >&2; exit 1; }
-awk -v c="$cm_cal_mv" -v r="$cm_run_mv" 'BEGIN { printf "summer_cm_cal_mv = %.1f\nsummer_cm_run_mv = %.1f\n", c, r }'
+summer_cm
 cm=$(awk -v r="$cm_run_mv" 'BEGIN { printf "%.6f", r / 1000 }')
 
 # place the error slicer on the summer load, the ck_err driver and a demux input

@@ -5,6 +5,8 @@ set -euo pipefail
 corner=${SIGNOFF_CORNER:?run through signoff sim}
 : "${SIGNOFF_VDD:?}"
 run=${SIGNOFF_DIR:?}
+bench_name=hold_choice
+source "$(cd "$(dirname "$0")/../.." && pwd)/bench/front_end.sh"
 cd "$run"
 echo "hold_choice: corner $corner" >&2
 printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
@@ -23,6 +25,7 @@ awk '
 ' "$SIGNOFF_NETLIST" > tail_variant.sp
 
 # One operating-point deck for each variant
+front=$(front_end) || exit 1
 for variant in product tail; do
   cell=iir_tap
   [ "$variant" = tail ] && cell=iir_tap_tail
@@ -33,20 +36,7 @@ for variant in product tail; do
 .include tail_variant.sp
 .param dvti=0
 
-Vdd vdd 0 {vdd}
-Vbench vbench 0 {vdd}
-Iref vbench iref 20u
-Cref iref 0 100f
-Xbias iref vbn vbc vdd 0 bias
-
-* cal switches on, pads resting on the termination
-Cpad_p pad_p 0 200f
-Cpad_n pad_n 0 200f
-Vcal cal 0 {vdd}
-Vchg chg 0 0
-Xterm pad_p pad_n in_p in_n vcm cal chg vbn vdd 0 rx_term
-Xctle in_p in_n ctle_p ctle_n vbn vdd 0 ctle
-Xsum ctle_p ctle_n sum_p sum_n vbn vdd 0 summer
+$front
 
 * DT tap at zero weight, IIR tap at full weight
 Vd d 0 {vdd}

@@ -1,6 +1,7 @@
 // Slicer calibration with the IIR tap held
 #include "../lib/error.hpp"
 #include "../lib/mismatch.hpp"
+#include "../lib/nodeset.hpp"
 #include "../lib/offset_cal.hpp"
 #include "../lib/options.hpp"
 #include "../lib/report.hpp"
@@ -8,6 +9,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <map>
 #include <set>
 #include <sstream>
@@ -35,15 +37,24 @@ class Bench {
 public:
     Bench(SpicePipe& spice, std::string deck, double vdd, double period, double read, std::vector<std::string> slicers,
           std::vector<double> offsets_mv, bool hold, double steering_mv)
-        : spice_(spice), vdd_(vdd), period_(period), read_(read), slicers_(std::move(slicers)),
+        : spice_(spice), deck_(std::move(deck)), vdd_(vdd), period_(period), read_(read), slicers_(std::move(slicers)),
           offsets_mv_(std::move(offsets_mv)), hold_(hold), steering_mv_(steering_mv)
     {
-        spice_.run("source " + deck);
+        std::ifstream in(deck_);
+        std::ostringstream text;
+        text << in.rdbuf();
+        if (!in || text.str().empty())
+            throw Error("cannot read the deck " + deck_);
+        deck_text_ = text.str();
+        spice_.run("source " + deck_);
     }
 
     // One decision of every slicer at zero input, a transient from its own operating point,
     // because the trim ladders settle over nanoseconds
     std::vector<bool> decide(const Condition& condition, const std::vector<int>& trims);
+
+    // Summer output at the operating point alone
+    void operating_point(const Condition& condition, const std::vector<int>& trims);
 
     // One decision of every slicer a clock period in one running transient, the extra input of
     // each applied as the opposite offset of its own pair, which moves its trip point one for
@@ -56,14 +67,20 @@ public:
     int decisions = 0;
     int unsettled = 0;
     int operating_points = 0;
+    int stepped = 0;
     int retries = 0;
 
 private:
+    void guess(const Condition& condition, const std::vector<int>& trims);
+    std::vector<std::string> counted(const std::string& commands);
     std::string levels(const Condition& condition, const std::vector<int>& trims) const;
     std::string offsets(const std::vector<double>& inputs_mv) const;
     std::vector<bool> read(const std::string& commands, bool first_of_transient);
 
     SpicePipe& spice_;
+    std::string deck_;
+    std::string deck_text_;
+    std::map<std::string, NodeVoltages> solved_;
     double vdd_;
     double period_;
     double read_;
@@ -76,6 +93,74 @@ private:
     std::string running_;
     int cycle_ = 0;
 };
+
+// Run a batch and count an operating point that needed source or gmin stepping
+std::vector<std::string> Bench::counted(const std::string& commands)
+{
+    std::vector<std::string> lines = spice_.run(commands);
+    for (const std::string& line : lines)
+        if (line.find("stepping completed") != std::string::npos) {
+            ++stepped;
+            break;
+        }
+    return lines;
+}
+
+// Load the deck with a .nodeset of the operating point that this condition and level of d
+// first solved, its trim networks moved to these trims. Direct Newton then converges in a few
+// steps where source stepping takes some 200 on this deck, since the slicers' trim networks
+// are the only nodes that a new trim moves.
+void Bench::guess(const Condition& condition, const std::vector<int>& trims)
+{
+    const std::string key = condition.name + (d_ ? " d1" : " d0");
+    auto found = solved_.find(key);
+    if (found == solved_.end()) {
+        std::vector<std::string> lines =
+            counted("remcirc\nsource " + deck_ + "\n" + levels(condition, trims) +
+                    offsets(std::vector<double>(slicers_.size(), 0.0)) + "op\nprint all");
+        ++operating_points;
+        NodeVoltages nodes = parse_node_voltages(lines);
+        for (std::size_t s = 0; s < slicers_.size(); ++s) {
+            double difference = largest_difference(
+                slicer_trim_nodes(slicers_[s], trims[s], vdd_, nodes.at("sum_p"), nodes.at("sum_n")), nodes);
+            if (difference > 0.05)
+                throw Error("the trim network of " + slicers_[s] + " is " + number_text(difference * 1e3) +
+                            " mV from its ladder model, so the model in meas/lib/nodeset.cpp no longer "
+                            "follows the slicer");
+        }
+        found = solved_.emplace(key, nodes).first;
+    }
+
+    NodeVoltages nodes = found->second;
+    for (std::size_t s = 0; s < slicers_.size(); ++s)
+        for (const auto& [node, value] :
+             slicer_trim_nodes(slicers_[s], trims[s], vdd_, nodes.at("sum_p"), nodes.at("sum_n")))
+            nodes[node] = value;
+    std::string path = deck_ + ".guess";
+    std::ofstream file(path);
+    file << deck_with_nodeset(deck_text_, nodes, "operating-point guess at IIR weight " + key);
+    file.close();
+    if (!file)
+        throw Error("cannot write " + path);
+    spice_.run("remcirc\nsource " + path);
+}
+
+void Bench::operating_point(const Condition& condition, const std::vector<int>& trims)
+{
+    running_.clear();
+    guess(condition, trims);
+    std::vector<std::string> lines = counted(levels(condition, trims) +
+                                             offsets(std::vector<double>(slicers_.size(), 0.0)) +
+                                             "op\nprint v(sum_p)-v(sum_n)");
+    ++operating_points;
+    const std::string prefix = "v(sum_p)-v(sum_n) = ";
+    for (const std::string& line : lines)
+        if (line.compare(0, prefix.size(), prefix) == 0) {
+            summer_mv_ = parse_number(line.substr(prefix.size()), "summer output") * 1e3;
+            return;
+        }
+    throw Error("ngspice printed no summer output at the operating point");
+}
 
 std::string Bench::levels(const Condition& condition, const std::vector<int>& trims) const
 {
@@ -121,13 +206,13 @@ std::vector<bool> Bench::read(const std::string& commands, bool first_of_transie
 
     std::vector<std::string> lines;
     try {
-        lines = spice_.run(batch.str());
+        lines = counted(batch.str());
     } catch (const Error& error) {
         if (!first_of_transient)
             throw;
         ++retries;
         progress(tool, std::string("operating point solved again from reset after: ") + error.what());
-        lines = spice_.run("reset\n" + batch.str());
+        lines = counted("reset\n" + batch.str());
     }
     std::map<std::string, double> values;
     for (const std::string& line : lines) {
@@ -162,6 +247,7 @@ std::vector<bool> Bench::read(const std::string& commands, bool first_of_transie
 std::vector<bool> Bench::decide(const Condition& condition, const std::vector<int>& trims)
 {
     running_.clear();
+    guess(condition, trims);
     std::string commands = levels(condition, trims) + offsets(std::vector<double>(slicers_.size(), 0.0)) +
                            "delete all\ntran 2p " + number_text(read_) + " 0 2p";
     return read(commands, true);
@@ -173,6 +259,7 @@ std::vector<bool> Bench::decide_inputs(const Condition& condition, const std::ve
     std::string key = levels(condition, trims);
     bool first = key != running_;
     if (first) {
+        guess(condition, trims);
         running_ = key;
         cycle_ = 0;
     } else {
@@ -330,7 +417,7 @@ int main(int argc, char** argv)
                 bench.set_steering_mv(other);
                 std::vector<double> outputs;
                 for (const Condition& condition : conditions) {
-                    bench.decide(condition, passes[0].trims);
+                    bench.operating_point(condition, passes[0].trims);
                     outputs.push_back(bench.summer_mv());
                 }
                 progress(tool, "steering offset " + number_text(other) + " mV: tap offset " +
@@ -350,6 +437,7 @@ int main(int argc, char** argv)
         print_figure("hold_steering_error_mv", steering_error);
         print_figure("hold_decisions", bench.decisions);
         print_figure("hold_operating_points", bench.operating_points);
+        print_figure("hold_operating_points_stepped", bench.stepped);
         print_figure("hold_operating_points_from_reset", bench.retries);
         print_figure("hold_unsettled_decisions", bench.unsettled);
         print_figure("hold_ngspice_cpu_s", spice.close());

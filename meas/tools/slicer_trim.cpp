@@ -1,6 +1,7 @@
 // Slicer trim range and residual offset
 #include "../lib/error.hpp"
 #include "../lib/mismatch.hpp"
+#include "../lib/nodeset.hpp"
 #include "../lib/options.hpp"
 #include "../lib/report.hpp"
 #include "../lib/spice_pipe.hpp"
@@ -26,6 +27,12 @@ public:
     Bench(SpicePipe& spice, std::string deck, double vdd, std::string tran)
         : spice_(spice), deck_(std::move(deck)), vdd_(vdd), tran_(std::move(tran))
     {
+        std::ifstream in(deck_);
+        std::ostringstream text;
+        text << in.rdbuf();
+        if (!in || text.str().empty())
+            throw Error("cannot read the deck " + deck_);
+        deck_text_ = text.str();
         spice_.run("source " + deck_);
     }
 
@@ -37,6 +44,7 @@ public:
 
     bool decide(double cm, double input_mv, int code)
     {
+        use(code);
         std::string commands = levels(cm, input_mv, code) + "tran " + tran_ + "\nlet qend = v(q)[length(v(q))-1]";
         double q = spice_.value(commands, "qend");
         ++decisions;
@@ -45,12 +53,14 @@ public:
         return q > 0.5 * vdd_;
     }
 
-    void guess(int code, double cm);
+    void settle(double cm);
 
     int decisions = 0;
     int unsettled = 0;
 
 private:
+    void use(int code);
+
     std::string levels(double cm, double input_mv, int code) const
     {
         std::ostringstream commands;
@@ -65,29 +75,26 @@ private:
 
     SpicePipe& spice_;
     std::string deck_;
+    std::string deck_text_;
     double vdd_;
     std::string tran_;
     double dvt_mv_ = 0;
+    NodeVoltages settled_;
     std::map<int, std::string> guesses_;
+    int loaded_ = 0;
+    bool guessing_ = false;
 };
 
-// Load the deck again with a .nodeset of every node from the end of one
-// settled cycle at this trim code, clock low and both latches holding a 1.
-// An operating point at that code then converges in about 10 Newton steps
-// instead of a gmin ramp of about 380, and the latches start every decision
-// from a defined state instead of their metastable balance.
-void Bench::guess(int code, double cm)
+// Solve the end of one settled cycle at trim code 0, clock low and both latches holding
+// a 1, as the operating-point guess of every decision. With its trim network moved to a
+// decision's code, an operating point converges in about 10 Newton steps instead of a gmin
+// ramp of about 500, and the latches start every decision from a defined state instead of
+// their metastable balance.
+void Bench::settle(double cm)
 {
-    auto found = guesses_.find(code);
-    if (found != guesses_.end()) {
-        spice_.run("source " + found->second);
-        offset(dvt_mv_);
-        return;
-    }
-
     // names of every node
     std::vector<std::string> nodes;
-    for (const std::string& line : spice_.run(levels(cm, 100, code) + "op\nprint all")) {
+    for (const std::string& line : spice_.run(levels(cm, 100, 0) + "op\nprint all")) {
         std::size_t equals = line.find(" = ");
         if (equals == std::string::npos || line.find(' ') < equals)
             continue;
@@ -103,44 +110,49 @@ void Bench::guess(int code, double cm)
     commands << "tran 2p 260p 0 2p";
     for (const std::string& node : nodes)
         commands << "\nprint v(" << node << ")[length(time)-1]";
-    std::map<std::string, double> last;
+    settled_.clear();
     for (const std::string& line : spice_.run(commands.str())) {
         std::size_t equals = line.find(")[length(time)-1] = ");
         if (line.compare(0, 2, "v(") == 0 && equals != std::string::npos)
-            last[line.substr(2, equals - 2)] = parse_number(line.substr(equals + 20), "settled " + line);
+            settled_[line.substr(2, equals - 2)] = parse_number(line.substr(equals + 20), "settled " + line);
     }
-    if (last.size() != nodes.size())
-        throw Error("the settled cycle gave " + std::to_string(last.size()) + " of " + std::to_string(nodes.size())
+    if (settled_.size() != nodes.size())
+        throw Error("the settled cycle gave " + std::to_string(settled_.size()) + " of " + std::to_string(nodes.size())
                     + " nodes");
 
-    // skip nodes that a source drives, since the search moves those
-    std::ifstream in(deck_);
-    std::vector<std::string> lines;
-    for (std::string line; std::getline(in, line);) {
-        lines.push_back(line);
-        std::istringstream words(line);
-        std::string card, node;
-        if (words >> card >> node && (card[0] == 'V' || card[0] == 'v'))
-            last.erase(node);
-    }
-    std::ostringstream out;
-    for (const std::string& line : lines) {
-        if (line == ".end") {
-            out << "* operating-point guess at trim code " << code << '\n';
-            for (const auto& [node, value] : last)
-                out << ".nodeset v(" << node << ")=" << number_text(value) << '\n';
-        }
-        out << line << '\n';
-    }
-    std::string path = deck_ + ".code" + std::to_string(code);
-    std::ofstream file(path);
-    file << out.str();
-    if (!file)
-        throw Error("cannot write " + path);
-    file.close();
+    // The trim network must still follow the ladder model that moves it to other codes
+    double difference =
+        largest_difference(slicer_trim_nodes("xdut", 0, vdd_, settled_.at("in_p"), settled_.at("in_n")), settled_);
+    if (difference > 0.05)
+        throw Error("the trim network is " + number_text(difference * 1e3) +
+                    " mV from its ladder model, so the model in meas/lib/nodeset.cpp no longer follows the slicer");
+    guesses_.clear();
+    guessing_ = true;
+    loaded_ = 1;  // any code other than 0 loads the guess
+    use(0);
+}
 
-    guesses_[code] = path;
-    spice_.run("source " + path);
+// Load the deck with the settled guess at this trim code, and set the offset again
+void Bench::use(int code)
+{
+    if (!guessing_ || code == loaded_)
+        return;
+    auto found = guesses_.find(code);
+    if (found == guesses_.end()) {
+        NodeVoltages nodes = settled_;
+        for (const auto& [node, value] :
+             slicer_trim_nodes("xdut", code, vdd_, settled_.at("in_p"), settled_.at("in_n")))
+            nodes[node] = value;
+        std::string path = deck_ + ".code" + std::to_string(code);
+        std::ofstream file(path);
+        file << deck_with_nodeset(deck_text_, nodes, "operating-point guess at trim code " + std::to_string(code));
+        file.close();
+        if (!file)
+            throw Error("cannot write " + path);
+        found = guesses_.emplace(code, path).first;
+    }
+    spice_.run("remcirc\nsource " + found->second);
+    loaded_ = code;
     offset(dvt_mv_);
 }
 
@@ -151,10 +163,7 @@ struct TrimEnds {
 // trip points at codes 0 and both ends
 TrimEnds trim_ends(Bench& bench, double cm, int max_code, double resolution)
 {
-    auto at_code = [&](int code) {
-        bench.guess(code, cm);
-        return [&bench, cm, code](double mv) { return bench.decide(cm, mv, code); };
-    };
+    auto at_code = [&](int code) { return [&bench, cm, code](double mv) { return bench.decide(cm, mv, code); }; };
     double zero = find_trip(at_code(0), -4, 4, resolution).trip_mv;
     double top = find_trip(at_code(max_code), 40, 88, resolution).trip_mv;
     double bottom = find_trip(at_code(-max_code), -88, -40, resolution).trip_mv;
@@ -187,6 +196,7 @@ int main(int argc, char** argv)
         // trim range without mismatch
         progress(tool, "trim ends at the calibration common mode " + number_text(cm_cal) + " V");
         bench.offset(0);
+        bench.settle(cm_cal);
         TrimEnds cal = trim_ends(bench, cm_cal, max_code, resolution);
         TrimEnds run = cal;
         if (two_modes) {
@@ -196,7 +206,6 @@ int main(int argc, char** argv)
 
         // sign and scale of dvt, +10 mV at code 0
         bench.offset(10);
-        bench.guess(0, cm_cal);
         double shifted = find_trip([&](double mv) { return bench.decide(cm_cal, mv, 0); }, 6, 14, resolution).trip_mv;
         bench.offset(0);
 
@@ -226,7 +235,6 @@ int main(int argc, char** argv)
             TrimResult trim = search_trim([&](int code) { return bench.decide(cm_cal, 0, code); }, max_code);
             if (trim.saturated)
                 ++saturated;
-            bench.guess(trim.code, cm_cal);
             auto at = [&](double cm) { return [&bench, cm, &trim](double mv) { return bench.decide(cm, mv, trim.code); }; };
             // The search leaves the trip point within a step above zero, and the
             // run common mode moves it little, so both windows start narrow.

@@ -81,6 +81,20 @@ With the window from 0.77 to 7.65 ns (bits 4 to 59), the compared bits 8 to 47 g
 
 The decision files are written by the script itself: the lane decides bits 29 to 164 and the model bits 32 to 167, so they share 133 bits. One model bit flipped gives 1 disagreement, a model window from bit 60 shares only 105 bits and fails, and a garbled decision, a missing line and a missing file fail too.
 
+## Front-end decks
+
+`tests/front_end_check.sh` (`make front-end-check`) sources `bench/front_end.sh`, which the slicer, err_slicer and hold benches share, and runs its readers on the files in `front_end/`. A missing netlist and a missing log are tested with the names `absent.sp` and `absent.log`, which do not exist.
+
+| File | Content | Expected |
+|---|---|---|
+| `front_end/netlist.sp` | Cell `pair` with a continuation line and a parameter, and cell `lone` | The instance lines take the nets in port order, and an unmapped port or an unknown cell fails |
+| `front_end/cm_good.log` | `cm_cal_mv` and `cm_run_mv` as `print` writes them | 498.678 and 501.008 mV |
+| `front_end/cm_garbled.log` | `cm_run_mv = 5.0100x0e+02` | Fails, garbled line |
+| `front_end/cm_no_run.log` | No `cm_run_mv` line | Fails, not measured |
+| `front_end/cm_repeated.log` | A second `cm_cal_mv` line | Fails, printed twice |
+| `front_end/cm_error.log` | An ngspice error line | Fails, ngspice reported a failure |
+| `front_end/cm_out_of_range.log` | `cm_run_mv` of 5.0 mV | Fails, outside 100 to 1000 mV |
+
 ## Other tests
 
 `mismatch_*.txt`, `tap_*.txt` and `vco_table.txt` are read by the mismatch, tap-fit and VCO tests of `meas/tests/`, which state what each must give. The folder `model/` holds the codes, offsets and figures that the model's tests in `model/tests/` read, good and garbled.
