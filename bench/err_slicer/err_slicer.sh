@@ -137,9 +137,10 @@ fi
   circuit "$(for bit in 0 1 2 3 4 5 6; do echo "Vh$bit h$bit 0 0"; done)" 1n 0
   cat <<DECK
 
-* Every operating point fails its first Newton run, so skip it and the gmin ramp and go
-* straight to source stepping, about 90 Newton steps with rshunt against 470 without.
-.options method=gear reltol=1e-4 rshunt=1e9 gminsteps=0 noopiter
+* The first operating point fails its direct Newton run, and source stepping then takes about
+* 90 Newton steps with rshunt, against 470 without. err_threshold starts every later one from
+* a .nodeset of the first, moved to its code, which converges directly.
+.options method=gear reltol=1e-4 rshunt=1e9 gminsteps=0
 .end
 DECK
 } > threshold.sp

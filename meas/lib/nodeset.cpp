@@ -7,6 +7,7 @@
 
 #include <algorithm>
 #include <array>
+#include <utility>
 #include <cctype>
 #include <cmath>
 #include <cstdlib>
@@ -31,16 +32,23 @@ std::string trimmed(const std::string& text)
     return text.substr(first, text.find_last_not_of(" \t\r") - first + 1);
 }
 
-// Ladder of one side: rails at its terminating leg, its five code legs and its end leg,
-// and the trim gate pulled to both inputs. Unknowns are the six ladder nodes and the gate.
-std::array<double, 7> solve_ladder(double terminating, const std::array<double, 5>& legs, double end, double in_p,
-                                   double in_n)
+// One side's R-2R ladder, each node with a leg to a rail and a series resistor to the next,
+// the first with a terminating leg, and the last through its output resistor to a gate that
+// has resistors to further rails. Returns the ladder nodes and then the gate.
+struct Ladder {
+    double leg, series, output;  // kOhm, all scaled alike
+    double terminating_rail;
+    std::vector<double> leg_rails;
+    std::vector<std::pair<double, double>> gate_links;  // rail and resistance
+};
+
+std::vector<double> solve_ladder(const Ladder& ladder)
 {
-    const double leg = 400, series = 200, gate = 600, input = 250;  // kOhm, all scaled alike
-    double matrix[7][8] = {};
+    const int count = static_cast<int>(ladder.leg_rails.size()) + 1;
+    std::vector<std::vector<double>> matrix(count, std::vector<double>(count + 1, 0.0));
     auto to_rail = [&](int node, double rail, double resistance) {
         matrix[node][node] += 1 / resistance;
-        matrix[node][7] += rail / resistance;
+        matrix[node][count] += rail / resistance;
     };
     auto between = [&](int a, int b, double resistance) {
         matrix[a][a] += 1 / resistance;
@@ -48,27 +56,26 @@ std::array<double, 7> solve_ladder(double terminating, const std::array<double, 
         matrix[a][b] -= 1 / resistance;
         matrix[b][a] -= 1 / resistance;
     };
-    to_rail(0, terminating, leg);
-    for (int k = 0; k < 5; ++k) {
-        to_rail(k, legs[k], leg);
-        between(k, k + 1, series);
+    const int gate = count - 1;
+    to_rail(0, ladder.terminating_rail, ladder.leg);
+    for (int k = 0; k < gate; ++k) {
+        to_rail(k, ladder.leg_rails[k], ladder.leg);
+        between(k, k + 1, k + 1 < gate ? ladder.series : ladder.output);
     }
-    to_rail(5, end, leg);
-    between(5, 6, gate);
-    to_rail(6, in_p, input);
-    to_rail(6, in_n, input);
+    for (const auto& [rail, resistance] : ladder.gate_links)
+        to_rail(gate, rail, resistance);
 
     // Gauss elimination; the matrix is diagonally dominant, so no pivoting
-    for (int row = 0; row < 7; ++row)
-        for (int below = row + 1; below < 7; ++below) {
+    for (int row = 0; row < count; ++row)
+        for (int below = row + 1; below < count; ++below) {
             double factor = matrix[below][row] / matrix[row][row];
-            for (int column = row; column < 8; ++column)
+            for (int column = row; column <= count; ++column)
                 matrix[below][column] -= factor * matrix[row][column];
         }
-    std::array<double, 7> result{};
-    for (int row = 6; row >= 0; --row) {
-        double sum = matrix[row][7];
-        for (int column = row + 1; column < 7; ++column)
+    std::vector<double> result(count);
+    for (int row = count - 1; row >= 0; --row) {
+        double sum = matrix[row][count];
+        for (int column = row + 1; column < count; ++column)
             sum -= matrix[row][column] * result[column];
         result[row] = sum / matrix[row][row];
     }
@@ -155,15 +162,82 @@ NodeVoltages slicer_trim_nodes(const std::string& instance, int code, double vdd
         set("ln" + index, n_legs[k]);
     }
 
-    // both ladders and their gates
-    std::array<double, 7> p = solve_ladder(sb, p_legs, s, in_p, in_n);
-    std::array<double, 7> n = solve_ladder(s, n_legs, sb, in_p, in_n);
+    // both ladders and their gates, the end leg on the last ladder node
+    auto side = [&](double terminating, const std::array<double, 5>& legs, double end) {
+        Ladder ladder{400, 200, 600, terminating, {legs.begin(), legs.end()}, {{in_p, 250}, {in_n, 250}}};
+        ladder.leg_rails.push_back(end);
+        return solve_ladder(ladder);
+    };
+    std::vector<double> p = side(sb, p_legs, s), n = side(s, n_legs, sb);
     for (int k = 0; k < 6; ++k) {
         set("rp" + std::to_string(k), p[k]);
         set("rn" + std::to_string(k), n[k]);
     }
     set("gtp", p[6]);
     set("gtn", n[6]);
+    return nodes;
+}
+
+NodeVoltages err_threshold_nodes(const std::string& instance, int code, double vdd, double in_p, double in_n)
+{
+    if (code < -63 || code > 63)
+        throw Error("threshold code " + std::to_string(code) + " is outside -63 to 63");
+    if (instance.empty())
+        throw Error("the threshold network needs an instance name");
+    const bool negative = code < 0;
+    const int magnitude = std::abs(code);
+    NodeVoltages nodes;
+    auto set = [&](const std::string& node, double value) { nodes[instance + "." + node] = value; };
+
+    // buffers, sign steering and the inverting leg drivers
+    const double s = negative ? vdd : 0, sb = vdd - s;
+    set("s", s);
+    set("sb", sb);
+    std::vector<double> p_legs, n_legs;
+    for (int k = 0; k < 6; ++k) {
+        double bit = ((magnitude >> k) & 1) ? vdd : 0;
+        std::string index = std::to_string(k);
+        double up = negative ? vdd - bit : bit, un = vdd - up;
+        set("b" + index, bit);
+        set("b" + index + "b", vdd - bit);
+        set("up" + index, up);
+        set("un" + index, un);
+        p_legs.push_back(vdd - up);
+        n_legs.push_back(vdd - un);
+        set("lp" + index, p_legs.back());
+        set("ln" + index, n_legs.back());
+    }
+    set("lpt", vdd - s);
+    set("lp6", vdd - sb);
+    set("lnt", vdd - sb);
+    set("ln6", vdd - s);
+
+    // both ladders and their gates, each gate with its own leg, pull-up and input resistors
+    // Every leg holds 230k and its driver of about 1.8k, twice the 115.9k series resistors.
+    const double leg = 231.8;
+    auto side = [&](double terminating, const std::vector<double>& legs, double gate_leg) {
+        return solve_ladder({leg, 115.9, 115.9, terminating, legs, {{gate_leg, leg}, {vdd, 174}, {in_p, 154}, {in_n, 154}}});
+    };
+    std::vector<double> p = side(vdd - s, p_legs, vdd - sb), n = side(vdd - sb, n_legs, vdd - s);
+    for (int k = 0; k < 6; ++k) {
+        set("rp" + std::to_string(k), p[k]);
+        set("rn" + std::to_string(k), n[k]);
+    }
+    set("gtp", p[6]);
+    set("gtn", n[6]);
+    return nodes;
+}
+
+NodeVoltages moved_nodes(const NodeVoltages& solved, const NodeVoltages& model_from, const NodeVoltages& model_to)
+{
+    NodeVoltages nodes = solved;
+    for (const auto& [node, value] : model_to) {
+        auto found = solved.find(node);
+        auto from = model_from.find(node);
+        if (found == solved.end() || from == model_from.end())
+            throw Error("the operating point has no node " + node);
+        nodes[node] = found->second + value - from->second;
+    }
     return nodes;
 }
 

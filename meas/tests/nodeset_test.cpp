@@ -91,3 +91,41 @@ TEST_CASE("the largest difference is a magnitude and needs every model node", "[
     CHECK_THROWS_AS(largest_difference({{"d", 0.1}}, solved), Error);
     CHECK_THROWS_AS(largest_difference({}, solved), Error);
 }
+
+TEST_CASE("the threshold gates step by a 64th of the rail through the gate divider", "[nodeset]")
+{
+    auto difference_mv = [](int code) {
+        NodeVoltages nodes = err_threshold_nodes("xdut", code, 0.7, 0.5, 0.5);
+        return 1000 * (nodes.at("xdut.gtp") - nodes.at("xdut.gtn"));
+    };
+    // a leg of 231.8k against the ladder's 231.8k, the 174k pull-up and two 154k inputs
+    double leg = 1 / 231.8;
+    double step = -2 * 700.0 / 64 * leg / (2 * leg + 1 / 174.0 + 2 / 154.0);
+    CHECK(difference_mv(0) == Approx(0.0).margin(1e-9));
+    CHECK(difference_mv(1) == Approx(step).epsilon(1e-9));
+    CHECK(difference_mv(63) == Approx(63 * step).epsilon(1e-9));
+    CHECK(difference_mv(-63) == Approx(-63 * step).epsilon(1e-9));
+    CHECK(difference_mv(-20) == Approx(-20 * step).epsilon(1e-9));
+
+    NodeVoltages positive = err_threshold_nodes("xdut", 5, 0.7, 0.5, 0.5);
+    CHECK(positive.at("xdut.up0") == Approx(0.7));
+    CHECK(positive.at("xdut.lp0") == Approx(0.0).margin(1e-12));
+    CHECK(positive.at("xdut.ln0") == Approx(0.7));
+    CHECK(positive.at("xdut.lpt") == Approx(0.7));
+    NodeVoltages negative = err_threshold_nodes("xdut", -5, 0.7, 0.5, 0.5);
+    CHECK(negative.at("xdut.up0") == Approx(0.0).margin(1e-12));
+    CHECK(negative.at("xdut.lp0") == Approx(0.7));
+    CHECK(negative.at("xdut.lpt") == Approx(0.0).margin(1e-12));
+    CHECK_THROWS_AS(err_threshold_nodes("xdut", 64, 0.7, 0.5, 0.5), Error);
+    CHECK_THROWS_AS(err_threshold_nodes("", 0, 0.7, 0.5, 0.5), Error);
+}
+
+TEST_CASE("moved nodes follow the model's change and keep every other node", "[nodeset]")
+{
+    NodeVoltages solved{{"a", 0.30}, {"b", 0.50}};
+    NodeVoltages moved = moved_nodes(solved, {{"a", 0.25}}, {{"a", 0.45}});
+    CHECK(moved.at("a") == Approx(0.50));
+    CHECK(moved.at("b") == Approx(0.50));
+    CHECK_THROWS_AS(moved_nodes(solved, {{"c", 0.1}}, {{"c", 0.2}}), Error);
+    CHECK_THROWS_AS(moved_nodes(solved, {}, {{"a", 0.2}}), Error);
+}

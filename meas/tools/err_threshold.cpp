@@ -1,5 +1,6 @@
 // Error slicer threshold range, step, non-linearity and settling
 #include "../lib/error.hpp"
+#include "../lib/nodeset.hpp"
 #include "../lib/options.hpp"
 #include "../lib/report.hpp"
 #include "../lib/spice_pipe.hpp"
@@ -8,6 +9,7 @@
 #include "../lib/wave.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -40,31 +42,40 @@ public:
             throw Error("--inputs takes the two input sources, positive first");
         plus_ = inputs[0];
         minus_ = inputs[1];
-        std::string instance = options.text("instance", "xdut");
-        gates_ = "1000*(v(" + instance + ".gtp)-v(" + instance + ".gtn))";
-        spice_.run("source " + options.text("deck"));
+        instance_ = lower(options.text("instance", "xdut"));
+        gates_ = "1000*(v(" + instance_ + ".gtp)-v(" + instance_ + ".gtn))";
+        deck_ = options.text("deck");
+        std::ifstream in(deck_);
+        std::ostringstream text;
+        text << in.rdbuf();
+        if (!in || text.str().empty())
+            throw Error("cannot read the deck " + deck_);
+        deck_text_ = text.str();
+        spice_.run("source " + deck_);
     }
 
     // gate difference of a code at its operating point, and the supply current
     double gate_mv(int code, double* supply_ua)
     {
+        use(code);
         std::string commands = bits(code) + "op\nlet gate_mv = " + gates_;
         if (!supply_.empty() && supply_ua) {
             commands += "\nlet supply_ua = -1e6*i(" + supply_ + ")";
-            *supply_ua = spice_.value(commands, "supply_ua");
+            *supply_ua = read(commands, "supply_ua");
             return spice_.value("", "gate_mv");
         }
-        return spice_.value(commands, "gate_mv");
+        return read(commands, "gate_mv");
     }
 
     bool decide(int code, double input_mv)
     {
+        use(code);
         std::ostringstream commands;
         commands << bits(code);
         commands << "alter " << plus_ << " dc=" << number_text(cm_ + 0.5e-3 * input_mv) << '\n';
         commands << "alter " << minus_ << " dc=" << number_text(cm_ - 0.5e-3 * input_mv) << '\n';
         commands << "tran " << tran_ << "\nlet qend = v(q)[length(v(q))-1]";
-        double q = spice_.value(commands.str(), "qend");
+        double q = read(commands.str(), "qend");
         ++decisions;
         if (q > 0.1 * vdd_ && q < 0.9 * vdd_)
             ++unsettled;
@@ -73,8 +84,32 @@ public:
 
     int decisions = 0;
     int unsettled = 0;
+    int stepped = 0;
 
 private:
+    void use(int code);
+
+    // Run a batch, count an operating point that needed stepping, and read one value
+    double read(const std::string& commands, const std::string& name)
+    {
+        std::vector<std::string> lines = spice_.run(commands + "\nprint " + name);
+        std::string prefix = name + " = ";
+        for (const std::string& line : lines)
+            if (line.find("stepping completed") != std::string::npos)
+                ++stepped;
+        for (const std::string& line : lines)
+            if (line.compare(0, prefix.size(), prefix) == 0)
+                return parse_number(line.substr(prefix.size()), "ngspice " + name);
+        throw Error("ngspice printed no value of " + name);
+    }
+
+    static std::string lower(std::string text)
+    {
+        for (char& c : text)
+            c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+        return text;
+    }
+
     std::string bits(int code) const
     {
         std::ostringstream commands;
@@ -86,6 +121,12 @@ private:
     }
 
     SpicePipe& spice_;
+    std::string deck_;
+    std::string deck_text_;
+    std::string instance_;
+    NodeVoltages solved_;
+    std::map<int, std::string> guesses_;
+    int loaded_ = 0;
     double vdd_;
     double cm_;
     std::string tran_;
@@ -95,6 +136,39 @@ private:
     std::string minus_;
     std::string gates_;
 };
+
+// Load the deck with a .nodeset of the operating point at code 0, its threshold network moved
+// to this code by the ladder model. Direct Newton then converges in a few steps where source
+// stepping takes about 90, since the threshold network holds the only nodes that a code moves.
+void Bench::use(int code)
+{
+    if (solved_.empty()) {
+        std::vector<std::string> lines = spice_.run(bits(0) + "op\nprint all");
+        for (const std::string& line : lines)
+            if (line.find("stepping completed") != std::string::npos)
+                ++stepped;
+        solved_ = parse_node_voltages(lines);
+        loaded_ = -1000;
+    }
+    if (code == loaded_)
+        return;
+    auto found = guesses_.find(code);
+    if (found == guesses_.end()) {
+        NodeVoltages nodes = moved_nodes(solved_, err_threshold_nodes(instance_, 0, vdd_, cm_, cm_),
+                                         err_threshold_nodes(instance_, code, vdd_, cm_, cm_));
+        std::string path = deck_ + ".code" + std::to_string(code);
+        std::ofstream file(path);
+        file << deck_with_nodeset(deck_text_, nodes, "operating-point guess at code " + std::to_string(code));
+        file.close();
+        if (!file)
+            throw Error("cannot write " + path);
+        found = guesses_.emplace(code, path).first;
+    }
+    for (const std::string& line : spice_.run("remcirc\nsource " + found->second))
+        if (line.find("stepping completed") != std::string::npos)
+            ++stepped;
+    loaded_ = code;
+}
 
 // code steps of the settling waveform, written time:code
 struct CodeStep {
@@ -252,6 +326,7 @@ int main(int argc, char** argv)
 
         print_figure("decisions", bench.decisions);
         print_figure("unsettled_decisions", bench.unsettled);
+        print_figure("operating_points_stepped", bench.stepped);
         print_figure("ngspice_cpu_s", spice.close());
     });
 }
