@@ -39,7 +39,8 @@ Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 
 * clock through an inverter pair, 15 ps edges
-Vck ckr 0 PULSE(0 {vdd} 20p 15p 15p 110p 250p)
+* It rises at 5 ps, so that a decision's transient spends little time before its edge.
+Vck ckr 0 PULSE(0 {vdd} 5p 15p 15p 110p 250p)
 Npck1 ckm ckr vdd vdd pmos_lvt l=20n nfin=2
 Nck1 ckm ckr 0 0 nmos_lvt l=20n nfin=2
 Npck2 clk ckm vdd vdd pmos_lvt l=20n nfin=6

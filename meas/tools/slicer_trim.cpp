@@ -105,9 +105,9 @@ void Bench::settle(double cm)
     if (nodes.empty())
         throw Error("the operating point of " + deck_ + " printed no node");
 
-    // settle one cycle and read the end
+    // settle one cycle and read the end, before the clock rises again at 255 ps
     std::ostringstream commands;
-    commands << "tran 2p 260p 0 2p";
+    commands << "tran 2p 245p 0 2p";
     for (const std::string& node : nodes)
         commands << "\nprint v(" << node << ")[length(time)-1]";
     settled_.clear();
@@ -191,7 +191,7 @@ int main(int argc, char** argv)
         // Measure at the run common mode too, unless it is within a millivolt of calibration
         const bool two_modes = std::fabs(cm_run - cm_cal) > 1e-3;
         SpicePipe spice(options.text("ngspice", "ngspice"), options.text("log"));
-        Bench bench(spice, options.text("deck"), vdd, options.text("tran", "2p 140p 0 2p"));
+        Bench bench(spice, options.text("deck"), vdd, options.text("tran", "2p 125p 0 2p"));
 
         // trim range without mismatch
         progress(tool, "trim ends at the calibration common mode " + number_text(cm_cal) + " V");

@@ -189,7 +189,7 @@ The table and its reader are described in `bench/mismatch/README.md`.
 | `--cm-cal`, `--cm-run` | required | Summer common mode in calibration and in run, in V |
 | `--max-code` | 31 | Largest trim magnitude |
 | `--resolution` | 0.25 | Width in mV below which a trip-point search stops |
-| `--tran` | `2p 140p 0 2p` | Arguments of each decision's transient |
+| `--tran` | `2p 125p 0 2p` | Arguments of each decision's transient |
 | `--log` | required | Everything that ngspice printed |
 | `--seeds-out` | none | One row a seed: number, name, dvt, code and both trip points |
 
