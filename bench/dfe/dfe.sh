@@ -106,32 +106,6 @@ osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
 INIT
 
-# Clock deck
-# It finds the edges that the other decks place their input steps by. Both of them measure
-# their own edges again, which move by well under a picosecond with the slicers as transistors.
-cat > clock.sp <<DECK
-* Slicer clocks from the ring at ${corner}
-.include $header
-.include $netlist
-
-$(supplies)
-
-$(clocks ck0=0 ck180=0)
-
-.options klu method=gear reltol=1e-4 rshunt=1e9
-.control
-set num_threads=1
-tran 1p 0.91n 0 1p
-let vmid = v(vdd)[0]/2
-meas tran tedge when v(ck0)=vmid rise=$even_rise
-let t_look = tedge - 200e-12
-meas tran todd_before when v(ck180)=vmid rise=1 td=t_look
-echo "clock_edge_s = \$&tedge"
-echo "clock_odd_before_s = \$&todd_before"
-.endc
-.end
-DECK
-
 # one DFE loop: summer, both taps, both data slicers and dfe_sel, nets named with a suffix
 loop_copy() {
   local x=$1 weight=$2
@@ -163,7 +137,8 @@ COPY
 # transient of the ring gives both responses. The second loop's slicer clock inputs take the
 # place of that much capacitance on ck0 and ck180.
 loop_deck() {
-  local t_edge=$1 t_step=$2 t_stop=$3
+  local vmid
+  vmid=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.6f", v / 2 }')
   cat <<DECK
 * DFE loop: summer, both taps, both data slicers and dfe_sel at ${corner}
 .include $header
@@ -175,9 +150,9 @@ $(supplies)
 $(clocks ck0=2 ck180=2)
 
 * CTLE output stand-in, 0.53 V behind its 680 ohm load, at -70 and +70 mV a side
-* The step starts 10 ps after the odd edge before the even edge that the bench times.
-Vcp ctle_cp 0 PULSE(0.46 0.60 $t_step 20p 20p 10n 20n)
-Vcn ctle_cn 0 PULSE(0.60 0.46 $t_step 20p 20p 10n 20n)
+* The run moves the step to 10 ps after the odd edge before the even edge that the bench times.
+Vcp ctle_cp 0 PULSE(0.46 0.60 10n 20p 20p 10n 20n)
+Vcn ctle_cn 0 PULSE(0.60 0.46 10n 20p 20p 10n 20n)
 
 * weight codes: DT every bit on one source, positive sign, so that the first 1 is decided
 * on the summer's input less the tap, near the eye's inner edge; IIR at weight 0
@@ -197,14 +172,67 @@ $(loop_copy 0 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p $t_stop 0 1p
-let vmid_v = v(vdd)[0]/2
-set vmid_s = "\$&vmid_v"
-linearize v(sum_p) v(sum_n) v(sum_p0) v(sum_n0) v(ck0) v(ck180) v(d) v(d0) v(rze_p)
-let vmid = \$vmid_s
-let t_look = $t_edge - 40e-12
-let t_input = $t_step
-meas tran tedge when v(ck0)=vmid rise=1 td=t_look
+let vmid = $vmid
+
+* Place the input step in the run: pause every 20 ps from 300 ps on until ck0 has risen three
+* times, then every 5 ps until ck180 has risen after that, and start the step 10 ps after that
+* rise. Each pause costs a restart of the time step, and a clock deck that found the edges
+* first cost another start of the ring.
+stop when time > 300e-12
+tran 1p 3n 0 1p
+let found = 0
+let third = 0
+let pauses = 0
+while found = 0
+  let pauses = pauses + 1
+  if pauses gt 1000
+    echo "placement: no ck180 rise after the third ck0 rise by 3 ns"
+    quit 1
+  end
+  let n = length(time)
+  let up = v(ck0) gt vmid
+  let rise_steps = up[1,n-1] gt up[0,n-2]
+  let rises = mean(rise_steps)*length(rise_steps)
+  if third = 0
+    if rises ge $((even_rise - 1))
+      meas tran tthird when v(ck0)=vmid rise=$((even_rise - 1))
+      let third = 1
+    end
+  end
+  if third = 1
+    let up_odd = (v(ck180) gt vmid) * (time gt tthird)
+    let odd_steps = up_odd[1,n-1] gt up_odd[0,n-2]
+    if mean(odd_steps)*length(odd_steps) ge 1
+      meas tran todd_before when v(ck180)=vmid rise=1 td=tthird
+      let found = 1
+    end
+  end
+  if found = 0
+    let t_pause = time[n-1] + 20e-12 - 15e-12*third
+    delete all
+    stop when time > \$&t_pause
+    resume
+  end
+end
+let t_input = todd_before + 10e-12
+if time[length(time)-1] ge t_input
+  echo "placement: the run paused too late to start the input step"
+  quit 1
+end
+alter @vcp[pulse] = [ 0.46 0.60 \$&t_input 20p 20p 10n 20n ]
+alter @vcn[pulse] = [ 0.60 0.46 \$&t_input 20p 20p 10n 20n ]
+
+* run 520 ps past the timed edge, a half period after the odd edge
+* The second ck0 rise after it, which the ring check needs, comes about 500 ps after it.
+let t_end = 2*todd_before - tthird + 520e-12
+delete all
+stop when time > \$&t_end
+resume
+* The measures read the simulated points, since linearize would fill its grid up to the
+* 3 ns of the tran command.
+let t_last = time[length(time)-1]
+meas tran tedge when v(ck0)=vmid rise=1 td=todd_before
+meas tran tstep when v(ctle_cp)=0.53 rise=1 td=todd_before
 meas tran tfall when v(ck0)=vmid fall=1 td=tedge
 meas tran tnext when v(ck0)=vmid rise=1 td=tfall
 meas tran todd when v(ck180)=vmid rise=1 td=tedge
@@ -219,8 +247,8 @@ let resp_zero = v(sum_p0) - v(sum_n0)
 let dstep = resp_full - resp_zero
 meas tran first_input find resp_full at=tedge
 meas tran v0 find dstep at=tedge
-let t_from = tedge + 430e-12
-let t_to = tedge + 630e-12
+let t_from = tedge + 330e-12
+let t_to = tedge + 500e-12
 meas tran vfinal avg dstep from=t_from to=t_to
 let l90 = v0 + 0.9*(vfinal - v0)
 let l98 = v0 + 0.98*(vfinal - v0)
@@ -236,7 +264,8 @@ let half_period_ps = (tnext - tedge)/2*1e12
 let duty_pct = (tfall - tedge)/(tnext - tedge)*100
 let overlap_ps = (tfall - todd)*1e12
 let first_input_mv = first_input*1e3
-let edge_offset_ps = (tedge - $t_edge)*1e12
+let input_after_odd_ps = (tstep - todd_before)*1e12
+let end_after_edge_ps = (t_last - tedge)*1e12
 let period_change_pct = ((tnext2 - tnext)/(tnext - tedge) - 1)*100
 let half_rate_change_ps = (todd2 - tnext)*1e12 - half_rate_ps
 let t90_ps = (t90abs - tedge)*1e12
@@ -246,7 +275,9 @@ echo "dfe_half_rate_ps = \$&half_rate_ps"
 echo "dfe_half_period_ps = \$&half_period_ps"
 echo "dfe_ck0_duty_pct = \$&duty_pct"
 echo "dfe_ck_overlap_ps = \$&overlap_ps"
-echo "dfe_edge_offset_ps = \$&edge_offset_ps"
+echo "dfe_edge_s = \$&tedge"
+echo "dfe_input_after_odd_ps = \$&input_after_odd_ps"
+echo "dfe_end_after_edge_ps = \$&end_after_edge_ps"
 echo "dfe_period_change_pct = \$&period_change_pct"
 echo "dfe_half_rate_change_ps = \$&half_rate_change_ps"
 echo "dfe_clock_to_rz_ps = \$&rz_ps"
@@ -334,7 +365,7 @@ DECK
 # Set-up search
 # Each round tests setup_tests leads at once and cuts the candidates lo to hi into
 # setup_tests + 1 parts. hi = 31 stands for no pass up to 30 ps. Leads count from the first round's own edge. That round is placed by the
-# clock deck's edge, so its leads are a fraction of a picosecond off the whole picosecond: a
+# loop deck's edge, so its leads are a fraction of a picosecond off the whole picosecond: a
 # pass at lead a puts the set-up time at or below ceil(a), a miss above floor(a).
 setup_search() {
   local lo=-20 hi=31 round=0 t_base=$1 t_stop=$2 n j lead t_in reference line slot
@@ -433,33 +464,24 @@ cpu_seconds() {
        END { printf "%.1f", after - before }' "$@"
 }
 
-# run the clock deck
-echo "dfe: finding the clock edges" >&2
-status_clock=0
-(ngspice -b clock.sp > clock.log 2>&1; status=$?; times > clock.times; exit $status) || status_clock=$?
-check clock.log "$status_clock" clock_edge_s clock_odd_before_s
-t_edge=$(value clock_edge_s clock.log)
-t_odd=$(value clock_odd_before_s clock.log)
+# time the loop, which places its own input step and finds the edge
+loop_deck > loop.sp
+echo "dfe: timing the loop" >&2
+status_loop=0
+(ngspice -b loop.sp > loop.log 2>&1; status=$?; times > loop.times; exit $status) || status_loop=$?
+check loop.log "$status_loop" dfe_edge_s dfe_input_after_odd_ps dfe_end_after_edge_ps dfe_t90_ps dfe_t98_ps \
+  dfe_clock_to_rz_ps dfe_clock_to_d_ps dfe_clock_to_d_zero_ps dfe_half_rate_ps dfe_half_period_ps dfe_ck0_duty_pct \
+  dfe_ck_overlap_ps dfe_period_change_pct dfe_half_rate_change_ps dfe_step_mv dfe_first_input_mv
+t_edge=$(value dfe_edge_s loop.log)
 setup_edge_guess=$t_edge
 
-# run the loop deck beside the set-up search, one thread each
-t_step=$(awk -v t="$t_odd" 'BEGIN { printf "%.4e", t + 10e-12 }')
-loop_deck "$t_edge" "$t_step" "$(awk -v t="$t_edge" 'BEGIN { printf "%.4e", t + 630e-12 }')" > loop.sp
-echo "dfe: timing the loop and searching the set-up time" >&2
-status_loop=0
+# search the set-up time, the first round placed by the loop's edge
+echo "dfe: searching the set-up time" >&2
 status_setup=0
-{ (ngspice -b loop.sp > loop.log 2>&1; status=$?; times > loop.times; exit $status) || status_loop=$?
-  echo "$status_loop" > loop.status; } &
-loop_job=$!
 (setup_search "$t_edge" "$(awk -v t="$t_edge" 'BEGIN { printf "%.6e", t + 90e-12 }')" > setup.txt
  status=$?; times > setup.times; exit $status) || status_setup=$?
-wait $loop_job || true
-status_loop=$(cat loop.status 2> /dev/null || echo "no status")
 times > times_after.txt
 
-check loop.log "$status_loop" dfe_t90_ps dfe_t98_ps dfe_clock_to_rz_ps dfe_clock_to_d_ps dfe_clock_to_d_zero_ps \
-  dfe_half_rate_ps dfe_half_period_ps dfe_ck0_duty_pct dfe_ck_overlap_ps dfe_edge_offset_ps dfe_period_change_pct \
-  dfe_half_rate_change_ps dfe_step_mv dfe_first_input_mv
 [ "$status_setup" = 0 ] || { echo "dfe: the set-up search stopped (exit $status_setup)" >&2; exit 1; }
 for figure in setup_reference_clock_to_rz_ps setup_transients setup_ps; do
   grep -q -E "^$figure = -?[0-9]" setup.txt || { echo "dfe: the set-up search gave no $figure" >&2; exit 1; }
@@ -478,9 +500,11 @@ t98=$(value dfe_t98_ps loop.log)
 d_ps=$(value dfe_clock_to_d_ps loop.log)
 d_zero=$(value dfe_clock_to_d_zero_ps loop.log)
 half_rate=$(value dfe_half_rate_ps loop.log)
-offset=$(value dfe_edge_offset_ps loop.log)
-awk -v o="$offset" 'BEGIN { exit !(o > -2 && o < 2) }' \
-  || { echo "dfe: the loop deck's even edge is $offset ps from the clock deck's" >&2; exit 1; }
+# the input must step where the run placed it, and the run must reach past the ring check
+input_after=$(value dfe_input_after_odd_ps loop.log)
+end_after=$(value dfe_end_after_edge_ps loop.log)
+awk -v i="$input_after" -v e="$end_after" 'BEGIN { exit !(i > 19 && i < 21 && e > 505) }' \
+  || { echo "dfe: the input crossed its middle $input_after ps after the odd edge, not 20, or the run ended $end_after ps after the timed edge" >&2; exit 1; }
 # the ring must have settled by the timed edge
 period_change=$(value dfe_period_change_pct loop.log)
 half_rate_change=$(value dfe_half_rate_change_ps loop.log)
@@ -497,7 +521,6 @@ awk -v t90="$t90" -v t98="$t98" -v s="$setup" -v h="$half_rate" 'BEGIN {
   printf "margin90_ps = %.2f\nmargin98_ps = %.2f\nmargin98_at_125_ps = %.2f\n", h - s - t90, h - s - t98, 125 - s - t98 }'
 
 # CPU of every ngspice run, from the shell
-echo "dfe_cpu_clock_s = $(cpu_seconds /dev/null clock.times)"
 echo "dfe_cpu_loop_s = $(cpu_seconds /dev/null loop.times)"
 echo "dfe_cpu_setup_s = $(cpu_seconds /dev/null setup.times)"
 echo "dfe_cpu_s = $(cpu_seconds times_before.txt times_after.txt)"

@@ -178,7 +178,9 @@ It runs on the system Python with Debian's `python3-matplotlib` and `python3-pil
 
 The table and its reader are described in `bench/mismatch/README.md`.
 
-`slicer_trim` drives one interactive ngspice process through a pipe (`ngspice -p`) and decides every step of its searches itself. The deck that it gets holds the circuit only. Its sources `vip` and `vin` drive the slicer inputs, `vt0` to `vt5` carry the trim bits, the parameter `dvt` sets the offset, and `q` is the held decision. Each decision is one transient from a fresh operating point, read from `q` at its end.
+`slicer_trim` drives one interactive ngspice process through a pipe (`ngspice -p`) and decides every step of its searches itself. The deck that it gets holds the circuit only. Its sources `vip` and `vin` drive the slicer inputs, `vt0` to `vt5` carry the trim bits, the parameter `dvt` sets the offset, and `q` is the held decision. Each decision is one transient from a fresh operating point, read from `q` at its end. The instance must be `xdut`, and the deck's clock must be low from 245 ps to the end of its first period.
+
+An operating point of this deck at a new trim code takes a gmin ramp of about 500 Newton steps, because direct Newton does not converge from a guess whose trim network sits at another code. The tool therefore solves one cycle at code 0 with a 100 mV input once, settled to 245 ps with the clock low and both latches holding a 1, and loads every decision's deck with a `.nodeset` of that state. The trim network in it (code buffers, sign steering, both R-2R ladders and the trim gates, `meas/lib/nodeset.cpp`) is moved to the decision's code by a model with ideal switches, and the operating point then converges in about 10 steps. The solved state at code 0 must lie within 50 mV of that model at every node of the trim network, or the tool stops, since a changed network would otherwise only cost time. The latches start every decision from the guess's state, which at code 0 moved no trip point by 0.01 mV against a start from the gmin ramp.
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -199,7 +201,7 @@ A bisection that ends on an edge of its window tests that edge, and moves the wi
 
 ## Error slicer threshold
 
-`err_threshold` measures the threshold DAC of the error slicer through the same pipe. Its deck holds the circuit only, with the two input sources, seven code sources (magnitude bits 0 to 5 and the sign as bit 6) and the held decision `q`. It takes the gate difference `gtp - gtn` of the instance from an operating point at each code from -63 to 63, bisects the trip point at codes 0, 63, -63, 32 and -32, and maps every code's gate difference through those trip points, linearly between the two nearest. A gate difference outside the measured ones is an error, because the end codes are always measured. The step is the slope of a least-squares line over all codes, and DNL and INL are taken against it, DNL at the upper code of each step. With `--settle-wave`, it reads a waveform table of the gate difference and times each code step of `--settle-steps` (`time:code,...`) until the trace last leaves half an LSB of the gate difference of that code's operating point. A step still outside at the next step, or at `--settle-end`, has not settled, and its time is the whole window.
+`err_threshold` measures the threshold DAC of the error slicer through the same pipe. Its deck holds the circuit only, with the two input sources, seven code sources (magnitude bits 0 to 5 and the sign as bit 6) and the held decision `q`. It takes the gate difference `gtp - gtn` of the instance from an operating point at each code from -63 to 63, bisects the trip point at codes 0, 63, -63, 32 and -32, and maps every code's gate difference through those trip points, linearly between the two nearest. A gate difference outside the measured ones is an error, because the end codes are always measured. The step is the slope of a least-squares line over all codes, and DNL and INL are taken against it, DNL at the upper code of each step. With `--settle-wave`, it reads a waveform table of the gate difference and times each code step of `--settle-steps` (`time:code,...`) until the trace last leaves half an LSB of the gate difference of that code's operating point. A step still outside at the next step, or at `--settle-end`, has not settled, and its time is the whole window. Every operating point after the first at code 0 starts from a `.nodeset` of that one, with the threshold network moved to its code by the ladder model of `meas/lib/nodeset.cpp`, so the deck must not skip direct Newton (`noopiter`). `operating_points_stepped` counts the operating points that still needed source or gmin stepping.
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -229,9 +231,9 @@ A bisection that ends on an edge of its window tests that edge, and moves the wi
 | `--slicers` | `xse,xso,xsx,xsy` | Slicer instances, which are also columns of the table; d follows the first |
 | `--vdd` | required | Supply in V |
 | `--hold` | 1 | 0 leaves the IIR tap unheld |
-| `--steering` | 0 | Offset in mV of the IIR tap's steering pair (`xiir.nfstp`, `xiir.nfstn`) through the calibration. When it is not 0, the held operating points are solved again at 0 and at the opposite offset, and `hold_steering_error_mv` is the largest change of the tap's held offset from that at 0 |
+| `--steering` | 0 | Offset in mV of the IIR tap's steering pair (`xiir.nfstp`, `xiir.nfstn`) through the calibration. When it is not 0, the held operating points are solved again at 0 and at the opposite offset, as operating points alone, and `hold_steering_error_mv` is the largest change of the tap's held offset from that at 0 |
 | `--period`, `--read` | 175 ps, 130 ps | Clock period of the deck and the time in each period at which `q` is read |
 | `--resolution` | 0.5 | Width in mV below which a trip-point search stops |
 | `--log` | required | Everything that ngspice printed |
 
-There are three passes, at IIR weight 0, +63 and -63. Each tries every bit of a 6-bit search code from the top and keeps it while the slicer still decides a one at zero input, which leaves the largest trim whose trip point is below zero. Each of those decisions is one transient from its own operating point, because the trim ladders settle over nanoseconds. A search code of 0 or 63 counts in `hold_trims_saturated`. The summer output of each pass's operating point gives the tap's own offset at full weight (`hold_tap_offset_plus_mv`, `hold_tap_offset_minus_mv`) against weight 0. The trip points of all slicers are then bisected together in one running transient, one clock period a decision, with the extra input of each applied as the opposite offset (`delvtrand`) of its own input pair. They are measured at the weight-0 trims under all three weights, and at the trims that the logic interpolates for full weight of each sign. `hold_trip_shift_error_mv` is the largest difference between a trip point's shift from weight 0 to full weight at fixed trims and the tap's own offset, and `hold_residual_full_mv` the largest trip-point magnitude at the interpolated full-weight trims. A window is never moved, and a trip point outside its window of plus or minus 2 mV stops the tool, since decisions within a fraction of a millivolt of a trip point need not repeat. The table of every slicer's offset, trims and trip points goes to the standard output.
+There are three passes, at IIR weight 0, +63 and -63. Each tries every bit of a 6-bit search code from the top and keeps it while the slicer still decides a one at zero input, which leaves the largest trim whose trip point is below zero. Each of those decisions is one transient from its own operating point, because the trim ladders settle over nanoseconds. The first operating point of each weight and level of d is solved by source stepping, and every later one starts from a `.nodeset` of it with the slicers' trim networks moved to their new trims by the ladder model of `meas/lib/nodeset.cpp`, which converges in a few Newton steps. `hold_operating_points_stepped` counts those that still needed stepping. A search code of 0 or 63 counts in `hold_trims_saturated`. The summer output of each pass's operating point gives the tap's own offset at full weight (`hold_tap_offset_plus_mv`, `hold_tap_offset_minus_mv`) against weight 0. The trip points of all slicers are then bisected together in one running transient, one clock period a decision, with the extra input of each applied as the opposite offset (`delvtrand`) of its own input pair. They are measured at the weight-0 trims under all three weights, and at the trims that the logic interpolates for full weight of each sign. `hold_trip_shift_error_mv` is the largest difference between a trip point's shift from weight 0 to full weight at fixed trims and the tap's own offset, and `hold_residual_full_mv` the largest trip-point magnitude at the interpolated full-weight trims. A window is never moved, and a trip point outside its window of plus or minus 2 mV stops the tool, since decisions within a fraction of a millivolt of a trip point need not repeat. The table of every slicer's offset, trims and trip points goes to the standard output.

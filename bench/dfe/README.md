@@ -23,15 +23,15 @@ The blocks that the decks leave out load the clocks as capacitors. Each value is
 | `ck_err` | err_slicer | 0.54 |
 | `ck0`, `ck180` | a data slicer that a deck leaves out | 0.54 |
 
-The bench times the fourth ck0 rise after `en`, about 0.8 ns into each deck. The third rise is not settled enough, because at tt the period that follows it is 0.25% shorter than the next one. A short deck of the clock path alone finds that edge and the ck180 rise before it, and the other decks place their input steps by them. The loop deck measures the edges again and stops the bench when its edge is more than 2 ps from the clock deck's, or when the ring has not settled (the next period differs by 0.2% or more, or the next ck0 to ck180 spacing by 0.5 ps or more).
+The bench times the fourth ck0 rise after `en`, about 0.8 ns into each deck. The third rise is not settled enough, because at tt the period that follows it is 0.25% shorter than the next one. The loop deck finds that edge in its own run. It pauses every 2 ps from 300 ps on until ck180 has risen after the third ck0 rise, moves its input step to start 10 ps after that rise, and runs on to 520 ps past the timed edge. The bench stops when the input's middle does not cross 19 to 21 ps after that ck180 rise, or when the ring has not settled (the next period differs by 0.2% or more, or the next ck0 to ck180 spacing by 0.5 ps or more). The set-up search then places its first round by the loop deck's edge.
 
 ## Loop and set-up
 
-The loop deck holds two copies of the loop on the same clocks, each with `summer`, `dt_tap`, `iir_tap`, both data slicers and `dfe_sel`. In the first the DT tap is at its end code 63 with the sign that adds to the decision, and in the second at weight 0. The IIR tap is at weight 0 in both. The second copy's two slicers take the place of 0.54 fF each on ck0 and ck180, so that the clocks carry the lane's load. The summer input comes from the CTLE output stand-in of the model's tap deck, 0.53 V behind 680 ohm. It steps from -70 to +70 mV a side 10 ps after the odd edge, so the even edge decides the first 1 on the summer's input less the tap, near the inner edge of the lane's eye. `d` then rises through the merged set pulse and the `dfe_sel` pull-up, the slower of its two paths, and the tap steps. The two edge slicers and the error slicer load each summer with their input pairs held in reset, and `q` of each data slicer carries 2 fF of demux and phase-detector gates. The tap's step is the difference of the two copies' summer outputs.
+The loop deck holds two copies of the loop on the same clocks, each with `summer`, `dt_tap`, `iir_tap`, both data slicers and `dfe_sel`. In the first the DT tap is at its end code 63 with the sign that adds to the decision, and in the second at weight 0. The IIR tap is at weight 0 in both. The second copy's two slicers take the place of 0.54 fF each on ck0 and ck180, so that the clocks carry the lane's load. The summer input comes from the CTLE output stand-in of the model's tap deck, 0.53 V behind 680 ohm. It steps from -70 to +70 mV a side 10 ps after the odd edge, so the even edge decides the first 1 on the summer's input less the tap, near the inner edge of the lane's eye. `d` then rises through the merged set pulse and the `dfe_sel` pull-up, the slower of its two paths, and the tap steps. The two edge slicers and the error slicer load each summer with their input pairs held in reset, and `q` of each data slicer carries 2 fF of demux and phase-detector gates. The tap's step is the difference of the two copies' summer outputs, and its final value is their average from 330 to 500 ps after the timed edge.
 
 The set-up deck holds four data slicers on `ck0`, each into its own `dfe_sel` and with its input behind the summer's 135 ohm load. Each input steps by 5 ps from -50 to +50 mVd at its own time before the timed edge. The first slicer's step comes 60 ps ahead, and its clock-to-rz delay is the settled reference. The set-up time is the latest start at which a slicer still decides the new value with its clock-to-rz delay within 10% of that reference.
 
-A k-ary search finds the set-up time to the picosecond between 30 and -20 ps ahead of the edge. Each round is one transient of the same deck with three leads under test. The first round tests 4, 1 and -2 ps, around the set-up times found so far (-1 to 2 ps over the corners), and every later round cuts the remaining leads into four equal parts. A set-up time near those leads (from -1 to 3 ps at any corner so far) then takes two rounds, and any other in the range takes up to four. The first round is placed by the clock deck's edge, so its leads come out a fraction of a picosecond off the whole picosecond of its own edge. A pass at such a lead counts for the next whole picosecond, and a miss for the one below it. The later rounds are placed on the first round's edge. Like the bisection that it replaced, the search takes a pass at one lead to mean a pass at every longer lead. At tt it gives the same set-up time as that bisection (1 ps), with clock-to-rz delays within 0.1 ps of the bisection's at the same leads.
+A k-ary search finds the set-up time to the picosecond between 30 and -20 ps ahead of the edge. Each round is one transient of the same deck with three leads under test. The first round tests 4, 1 and -2 ps, around the set-up times found so far (-1 to 2 ps over the corners), and every later round cuts the remaining leads into four equal parts. A set-up time near those leads (from -1 to 3 ps at any corner so far) then takes two rounds, and any other in the range takes up to four. The first round is placed by the loop deck's edge, so its leads come out a fraction of a picosecond off the whole picosecond of its own edge. A pass at such a lead counts for the next whole picosecond, and a miss for the one below it. The later rounds are placed on the first round's edge. Like the bisection that it replaced, the search takes a pass at one lead to mean a pass at every longer lead. At tt it gives the same set-up time as that bisection (1 ps), with clock-to-rz delays within 0.1 ps of the bisection's at the same leads.
 
 ## Figures
 
@@ -50,7 +50,9 @@ A k-ary search finds the set-up time to the picosecond between 30 and -20 ps ahe
 | `setup_transients` | Rounds, one transient each, that the search ran |
 | `margin90_ps`, `margin98_ps` | `dfe_half_rate_ps` less the set-up time and `dfe_t90_ps` or `dfe_t98_ps` |
 | `margin98_at_125_ps` | The same to 98%, on a fixed 125 ps budget |
-| `dfe_cpu_clock_s`, `dfe_cpu_loop_s`, `dfe_cpu_setup_s` | CPU seconds of the clock deck, the loop deck and the set-up search |
+| `dfe_edge_s` | Time of the timed ck0 edge in the loop deck |
+| `dfe_input_after_odd_ps`, `dfe_end_after_edge_ps` | Middle of the input step after the odd edge before it, and the end of the loop deck's run after the timed edge |
+| `dfe_cpu_loop_s`, `dfe_cpu_setup_s` | CPU seconds of the loop deck and the set-up search |
 | `dfe_cpu_s` | CPU seconds of every ngspice run of the bench |
 
-The bench stops with a non-zero exit when ngspice fails or reports an error, when a singular matrix or a failed gmin stepping is left without a completed gmin or source stepping, when a figure is missing, when `d` does not rise at the even edge, when ck180 follows ck0 by less than 100 ps or more than 150 ps, when the search finds no set-up time between -20 and 30 ps, or when a round passes at a shorter lead than it misses.
+The bench stops with a non-zero exit when ngspice fails or reports an error, when a singular matrix or a failed gmin stepping is left without a completed gmin or source stepping, when a figure is missing, when `d` does not rise at the even edge, when ck180 follows ck0 by less than 100 ps or more than 150 ps, when the input step or the end of the loop deck's run is out of place, when the search finds no set-up time between -20 and 30 ps, or when a round passes at a shorter lead than it misses.

@@ -14,7 +14,7 @@ The input common mode is the summer's own, taken from an operating point of bias
 
 ## Method
 
-Each decision is one transient from an operating point, with one rising clock edge, read from `q` after 140 ps. `build/meas/slicer_trim` drives ngspice through a pipe and decides every step (`meas/README.md`).
+Each decision is one transient from an operating point, with one clock edge that starts to rise at 5 ps, read from `q` at 125 ps. `build/meas/slicer_trim` drives ngspice through a pipe and decides every step (`meas/README.md`). Every operating point starts from a `.nodeset` of one settled cycle at code 0, with the trim network moved to the decision's code by a ladder model, so it converges directly instead of by a gmin ramp, and the latches start every decision holding a 1.
 
 1. The trip points at trim codes 0, +31 and -31 without mismatch give the trim range and the LSB at each common mode. `trim_positive_mv` and `trim_negative_mv` are the smaller of the two common modes.
 2. The trip point at code 0 with dvt = +10 mV gives `trip_per_dvt`, which must be close to +1 for the table's sign convention to hold.
@@ -27,7 +27,9 @@ The second deck holds `bias`, `rx_term` with the cal switches on, `ctle`, `summe
 
 `build/meas/hold_cal` (`meas/README.md`) runs `offset_cal`'s three passes on all four slicers at once, at IIR weight 0, +63 and -63, trying each bit of the search code from the top and keeping it while the slicer decides a one. It then bisects every slicer's trip point, at the weight-0 trims under all three weights and at the trims that `offset_cal` interpolates for full weight of each sign.
 
-The tap's steering pair (`Nfstp`, `Nfstn`) switches fully in operation, but in hold it is balanced, so its offset could set the held state that the full-weight trims take. The mismatch table has no column for that pair, so the bench applies a fixed worst case instead: a steering offset of +30 mV, 3 sigma of the specification's 10 mV, through all three passes. After the trip points, the held operating points are solved again with no steering offset and with -30 mV. These six operating points raise the calibration's 23 operating points to 29, and its ngspice time rose from 106 to 138 s at tt and from 127 to 134 s at ss_hot on a loaded machine. `SLICER_STEERING_MV` sets another offset.
+The tap's steering pair (`Nfstp`, `Nfstn`) switches fully in operation, but in hold it is balanced, so its offset could set the held state that the full-weight trims take. The mismatch table has no column for that pair, so the bench applies a fixed worst case instead: a steering offset of +30 mV, 3 sigma of the specification's 10 mV, through all three passes. After the trip points, the held operating points are solved again with no steering offset and with -30 mV, as six operating points without a transient. `SLICER_STEERING_MV` sets another offset.
+
+The first operating point at each weight and level of `d` is solved by source stepping, and every later one starts from a `.nodeset` of it with the slicers' trim networks moved to their trims, which converges in a few Newton steps (`hold_operating_points_stepped` counts those that did not).
 
 | Figure | Meaning |
 |---|---|
