@@ -177,7 +177,8 @@ let vmid = $vmid
 * Place the input step in the run: pause every 20 ps from 300 ps on until ck0 has risen three
 * times, then every 5 ps until ck180 has risen after that, and start the step 10 ps after that
 * rise. Each pause costs a restart of the time step, and a clock deck that found the edges
-* first cost another start of the ring.
+* first cost another start of the ring. A ck180 rise counts only from a point after the third
+* ck0 rise, since ck180 can still be high then (ff_cold).
 stop when time > 300e-12
 tran 1p 3n 0 1p
 let found = 0
@@ -200,8 +201,9 @@ while found = 0
     end
   end
   if third = 1
-    let up_odd = (v(ck180) gt vmid) * (time gt tthird)
-    let odd_steps = up_odd[1,n-1] gt up_odd[0,n-2]
+    let up_odd = v(ck180) gt vmid
+    let after_third = time[0,n-2] gt tthird
+    let odd_steps = (up_odd[1,n-1] gt up_odd[0,n-2]) * after_third
     if mean(odd_steps)*length(odd_steps) ge 1
       meas tran todd_before when v(ck180)=vmid rise=1 td=tthird
       let found = 1

@@ -18,8 +18,9 @@ echo "summer: corner $corner, wire-load multiplier $wire_mult" >&2
 echo "wire_mult = $wire_mult"
 
 # IIR cases: tau code, weight and length of the transient
-# The tau-15 cases stop 6 ns after d, 7 time constants, where 8 ns moved no fitted figure by
-# 0.05%. The tau-0 cases keep 1.4 ns, because a slow part of their tail still moves the fit.
+# The tau-15 cases stop 6 ns after d, 5 to 7 time constants, which moved no fitted figure by
+# 0.25% against 8 ns. The tau-0 cases keep 1.4 ns, because a slow part of their tail still
+# moves the fit.
 iir_cases="0:8:1.6n 0:31:1.6n 0:63:1.6n 15:8:6.2n 15:31:6.2n 15:63:6.2n"
 
 # code bits for the control block
