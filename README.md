@@ -109,11 +109,11 @@ Schematic figures from the block benches, one record a bench and corner (`doc/ru
 | Bias start-up (ns) | 1000 or less (project) | 200 | 346 | 254 | 140 |
 | Tail current a fin, times rscale (uA) | 9 to 11 (project) | 9.90 | 9.67 | 9.81 | 10.14 |
 
-The benches' CPU seconds a corner (tt, ss_hot, ss_cold, ff_cold) are slicer 316, 269, 312, 317; summer 83, 83, 90, 84; dfe 185, 172, 167, 174; bias 4, 4, 4, 4, all on a machine loaded with other records. The slicer bench cost 194, 155, 185 and 188 CPU s before it calibrated the four slicers with the IIR tap held, so that part adds about 75 to 130 s a corner on this machine (its own ngspice time is 138, 134, 148 and 136 s), over the 60 s aimed at (`signoff/pending`, `bench_slicer_cpu`). The summer, slicer and dfe records ran on the IIR tap with its hold and the filter short, the slicer on commit 76add02 at every corner, the summer on commits 8979662 (tt), 8867c08 (ss_hot) and 50dd526 (ss_cold, ff_cold), and the dfe on commits 8979662 (ss_hot) and 2eb8f9e (tt, ss_cold, ff_cold). The dfe records run on the real `vco`, `idac`, `cp` and `clkbuf`, with `clkdiv` as a measured load, at the lane's trained band and the fine code at which the bench's ring runs at 4 GHz (half periods 124.97 to 125.40 ps), with the clock loads measured on the lane (`doc/notes/dfe-clock-loads-demux.md`). At the lane's own fine codes this ring runs 0.3 to 0.4% fast, and the margin at ss_hot was 58.78 ps before the hold (`doc/runs/dfe_CORNER_lane_codes.txt`, `doc/notes/dfe-bench-ring-frequency.md`). The hold cost the DT step 0.02 to 0.03 ps of margin at every corner, through the drain of its pull-up on the IIR mux output (`doc/notes/iir-tap-hold.md`). The worst slicer seeds were numbers 16 (tt), 8 (ss_hot and ss_cold) and 15 (ff_cold) of the mismatch table, and 3 of the 186 decisions at ss_hot ended unsettled.
+The benches' CPU seconds a corner (tt, ss_hot, ss_cold, ff_cold) are slicer 272, 228, 281, 246; summer 88, 95, 92, 90; dfe 195, 169, 173, 179; bias 4, 4, 4, 4, all on a machine loaded with other records. Side by side at tt the slicer bench took 245 CPU s against 372 s for the bench before its operating points started from a ladder-model guess, which is still over the 180 s planned (`signoff/pending`, `bench_slicer_cpu`, `doc/notes/block-benches-cpu.md`). The summer, slicer and dfe records ran on the IIR tap with its hold and the filter short, the slicer and summer on commit df613bf and the dfe on commit e9a4224 at every corner. The dfe records run on the real `vco`, `idac`, `cp` and `clkbuf`, with `clkdiv` as a measured load, at the lane's trained band and the fine code at which the bench's ring runs at 4 GHz (half periods 124.97 to 125.40 ps), with the clock loads measured on the lane (`doc/notes/dfe-clock-loads-demux.md`). At the lane's own fine codes this ring runs 0.3 to 0.4% fast, and the margin at ss_hot was 58.78 ps before the hold (`doc/runs/dfe_CORNER_lane_codes.txt`, `doc/notes/dfe-bench-ring-frequency.md`). The hold cost the DT step 0.02 to 0.03 ps of margin at every corner, through the drain of its pull-up on the IIR mux output (`doc/notes/iir-tap-hold.md`). The worst slicer seeds were numbers 4 (tt), 8 (ss_hot and ss_cold) and 15 (ff_cold) of the mismatch table, and 3 of the 186 decisions at ss_hot ended unsettled.
 
 The slicer bench also calibrates the four data and edge slicers on the summer with the cal switches on and the IIR tap held, as `offset_cal` does it, at IIR weight 0 and 63 of each sign, with the offsets of seed cedar on the CTLE, summer, taps and slicers (`bench/slicer/README.md`). Seed cedar has the largest IIR tap offset of the table (15.3 mV at the Gm pair). No trim saturated at any corner, and at fixed trims the trip points moved from weight 0 to full weight of either sign by the tap's own offset at the summer output, within the 0.5 mV resolution of the search.
 
-The error slicer bench (`bench/err_slicer/README.md`) sweeps every threshold code from -63 to 63 and reports the full scale of each sign, the step and its non-linearity, and the settling of the threshold after a code step, with `ck_err` made as `clkbuf` makes it. The project rows `err_thr_full_scale` (at least 180 mV) and `err_thr_settle` (at most 8 ns) hold it. In the records `doc/runs/err_slicer_CORNER.txt` (commit af3bb2f, schematic) the full scale is 207.3, 198.6, 193.8 and 214.8 mV at tt, ss_hot, ss_cold and ff_cold, the step 3.29, 3.15, 3.07 and 3.40 mV a code, the settling 3.21, 4.45, 4.44 and 2.19 ns, and the bench took 58.6, 58.2, 55.8 and 63.4 CPU s.
+The error slicer bench (`bench/err_slicer/README.md`) sweeps every threshold code from -63 to 63 and reports the full scale of each sign, the step and its non-linearity, and the settling of the threshold after a code step, with `ck_err` made as `clkbuf` makes it. The project rows `err_thr_full_scale` (at least 180 mV) and `err_thr_settle` (at most 8 ns) hold it. In the records `doc/runs/err_slicer_CORNER.txt` (commit df613bf, schematic) the full scale is 207.3, 198.6, 193.8 and 214.8 mV at tt, ss_hot, ss_cold and ff_cold, the step 3.29, 3.15, 3.07 and 3.40 mV a code, the settling 3.21, 4.45, 4.44 and 2.19 ns, and the bench took 61.1, 59.0, 62.9 and 68.7 CPU s on a loaded machine.
 
 The dfe bench (`bench/dfe/README.md`) runs the summer, both taps, both data slicers and `dfe_sel` in a loop, clocked by `clkbuf` from the ring. From the even clock edge it times the DT tap's step at the summer, at its end code, to 90% and 98% of its value, and takes the data slicer's set-up time from a swept input step. The margin is the 125 ps to the odd slicer's edge less both. The project's row `dfe_tap_margin` holds the margin to 98% at the 59 ps that the re-sized design keeps at ss_hot.
 
@@ -251,7 +251,7 @@ Each `[[fault]]` of `signoff/rx_lane.toml` is a patch in `tests/faults/` that th
 | `slicer_trim_bits_crossed.patch` | Trim bits t3 and t4 are crossed at the slicer's code buffers | offset_residual_tt |
 | `ctle_drains_crossed.patch` | The drains of the CTLE input pair are crossed, so the front end inverts the data | ppm_hold_tt |
 
-The logic slip fails the nearer-band checks of `tb_freq_acq`, while every check of the final frequency error still passes, because the fine search makes up the band error. The crossed trim bits leave the trim range unchanged, because the end codes set every bit, and move the residual offset of the seeds whose calibration ends on codes 8 to 23, to 17.72 mV at seed 15 at tt against the row's 12 mV. The crossed CTLE drains leave lock, calibration and adaptation working, because none of them depends on the data's polarity, but every decision after lock is the complement of the bit sent, so the model's frequency-offset runs end in errors and `ppm_held` falls from 400 to 0 ppm at tt. Both circuit faults were run at tt on commit 4e14737 in a copy of the project (`tests/faults/README.md`). The CTLE fault reruns the model bench at tt, about 370 CPU s when it characterises the corner itself, the logic fault the logic bench (about 220 CPU s) and the trim fault the slicer bench at tt (about 200 CPU s).
+The logic slip fails the nearer-band checks of `tb_freq_acq`, while every check of the final frequency error still passes, because the fine search makes up the band error. The crossed trim bits leave the trim range unchanged, because the end codes set every bit, and move the residual offset of the seeds whose calibration ends on codes 8 to 23, to 17.72 mV at seed 15 at tt against the row's 12 mV. The crossed CTLE drains leave lock, calibration and adaptation working, because none of them depends on the data's polarity, but every decision after lock is the complement of the bit sent, so the model's frequency-offset runs end in errors and `ppm_held` falls from 400 to 0 ppm at tt. Both circuit faults were run at tt on commit 4e14737 in a copy of the project (`tests/faults/README.md`). The CTLE fault reruns the model bench at tt, about 370 CPU s when it characterises the corner itself, the logic fault the logic bench (about 220 CPU s) and the trim fault the slicer bench at tt (about 175 CPU s).
 
 ## Testbench conditions
 

@@ -197,7 +197,7 @@ To check the link, leave the PRBS checker on (CTRL bit 4) with the far end sendi
 
 ## Results
 
-Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The lane records ran on commit 7454ea7 at tt, ss_hot, ss_cold and ff_cold, and the model records on the same commit, on the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. The dfe records ran on commit 26c6bad and the VCO records on commits 609a2b6, f4c5676 and 358a7dd, with the same clock buffer and demux, and the demux records ran on commit 889e97b. The slicer and summer records ran on commit 1cab9e2 and the bias and logic records on commit 61ae43f, and the slicer, summer and bias have not changed since. The summer, dfe, lane and model records carry the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. The lane and model records also hold 0.15 fF on the vote gate outputs of `bbpd` and 0.3 fF on the latch outputs of `err_slicer`, which let the lane run through at ff_cold. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
+Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The lane records ran on commit 7454ea7 at tt, ss_hot, ss_cold and ff_cold, and the model records on the same commit, on the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. The dfe records ran on commit e9a4224 and the VCO records on commits 609a2b6, f4c5676 and 358a7dd, with the same clock buffer and demux, and the demux records ran on commit 889e97b. The slicer, err_slicer and summer records ran on commit df613bf and the bias and logic records on commit 61ae43f. The summer, dfe, lane and model records carry the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. The lane and model records also hold 0.15 fF on the vote gate outputs of `bbpd` and 0.3 fF on the latch outputs of `err_slicer`, which let the lane run through at ff_cold. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
 
 ### Lane on the schematic
 
@@ -257,15 +257,15 @@ The records above ran before calibration searched the error slicer's zero, which
 
 ### Slicer
 
-The slicer bench measures the trim range of the data slicer without mismatch, and the offset left after calibration for each of the 16 seeds of the mismatch table (10 mV sigma), at the calibration and run common modes of the summer. A decision counts as unsettled when `q` lies between 10% and 90% of the supply 140 ps after the clock edge.
+The slicer bench measures the trim range of the data slicer without mismatch, and the offset left after calibration for each of the 16 seeds of the mismatch table (10 mV sigma), at the calibration and run common modes of the summer. A decision counts as unsettled when `q` lies between 10% and 90% of the supply 120 ps after the clock starts to rise.
 
 | Corner | Trim range, positive (mV, schematic) | Trim range, negative (mV, schematic) | Trim step (mV, schematic) | Residual offset, worst of 16 seeds (mV, schematic) | Worst seed | Seeds with a saturated trim | Unsettled decisions | Record |
 |---|---|---|---|---|---|---|---|---|
 | Limit | 40 or more | 40 or more | | 12 or less | | | | |
-| tt | 62.53 | 62.28 | 2.013 | 2.125 | 16 (yew) | 0 | 0 of 255 | `doc/runs/slicer_tt.txt`, 76add02 |
-| ss_hot | 58.41 | 58.16 | 1.880 | 2.125 | 8 (maple) | 0 | 3 of 186 | `doc/runs/slicer_ss_hot.txt`, 76add02 |
-| ss_cold | 58.41 | 58.16 | 1.880 | 2.219 | 8 (maple) | 0 | 0 of 255 | `doc/runs/slicer_ss_cold.txt`, 76add02 |
-| ff_cold | 64.59 | 64.34 | 2.086 | 2.375 | 15 (willow) | 0 | 0 of 255 | `doc/runs/slicer_ff_cold.txt`, 76add02 |
+| tt | 62.53 | 62.28 | 2.013 | 2.219 | 4 (elm) | 0 | 0 of 255 | `doc/runs/slicer_tt.txt`, df613bf |
+| ss_hot | 58.41 | 58.16 | 1.880 | 2.125 | 8 (maple) | 0 | 3 of 186 | `doc/runs/slicer_ss_hot.txt`, df613bf |
+| ss_cold | 58.41 | 58.16 | 1.880 | 2.219 | 8 (maple) | 0 | 0 of 255 | `doc/runs/slicer_ss_cold.txt`, df613bf |
+| ff_cold | 64.59 | 64.34 | 2.086 | 2.375 | 15 (willow) | 0 | 0 of 255 | `doc/runs/slicer_ff_cold.txt`, df613bf |
 
 The worst seed is given by its number in the mismatch table (`bench/mismatch/offsets.txt`) and its name. The trim step is taken at the calibration common mode. At ss_hot the two common modes lie within 1 mV, so only the calibration common mode was measured there.
 
@@ -274,10 +274,10 @@ The same bench calibrates the four data and edge slicers on the summer in calibr
 | Corner | Saturated trims of 12 | IIR tap's own offset at +63 and -63 (mV, schematic) | Trip-point shift less the tap's offset, worst (mV, schematic) | Residual offset at the full-weight trims, worst of four slicers (mV, schematic) | Steering error (mV, schematic) | Record |
 |---|---|---|---|---|---|---|
 | Limit | 0 (project) | | 1 or less (project) | 12 or less (project) | 2 or less (project) | |
-| tt | 0 | 7.54, 7.54 | 0.25 | 1.25 | 1.62 | `doc/runs/slicer_tt.txt`, 76add02 |
-| ss_hot | 0 | 7.23, 7.23 | 0.25 | 1.75 | 1.64 | `doc/runs/slicer_ss_hot.txt`, 76add02 |
-| ss_cold | 0 | 8.37, 8.37 | 0.25 | 2.25 | 1.89 | `doc/runs/slicer_ss_cold.txt`, 76add02 |
-| ff_cold | 0 | 7.76, 7.76 | 0.25 | 1.25 | 1.63 | `doc/runs/slicer_ff_cold.txt`, 76add02 |
+| tt | 0 | 7.54, 7.54 | 0.25 | 1.25 | 1.62 | `doc/runs/slicer_tt.txt`, df613bf |
+| ss_hot | 0 | 7.23, 7.23 | 0.25 | 1.75 | 1.64 | `doc/runs/slicer_ss_hot.txt`, df613bf |
+| ss_cold | 0 | 8.37, 8.37 | 0.25 | 2.25 | 1.89 | `doc/runs/slicer_ss_cold.txt`, df613bf |
+| ff_cold | 0 | 7.76, 7.76 | 0.25 | 1.25 | 1.63 | `doc/runs/slicer_ff_cold.txt`, df613bf |
 
 ### Error slicer threshold
 
@@ -286,10 +286,10 @@ The error slicer bench sweeps every threshold code without mismatch, at the summ
 | Corner | Full scale (mV, schematic) | Step (mV a code, schematic) | Worst DNL (LSB, schematic) | Settling (ns, schematic) | Record |
 |---|---|---|---|---|---|
 | Limit | 180 or more (project) | | | 8 or less (project) | |
-| tt | 207.3 | 3.285 | 0.014 | 3.21 | `doc/runs/err_slicer_tt.txt`, af3bb2f |
-| ss_hot | 198.6 | 3.148 | 0.047 | 4.45 | `doc/runs/err_slicer_ss_hot.txt`, af3bb2f |
-| ss_cold | 193.8 | 3.072 | 0.037 | 4.44 | `doc/runs/err_slicer_ss_cold.txt`, af3bb2f |
-| ff_cold | 214.8 | 3.397 | 0.031 | 2.19 | `doc/runs/err_slicer_ff_cold.txt`, af3bb2f |
+| tt | 207.3 | 3.285 | 0.014 | 3.21 | `doc/runs/err_slicer_tt.txt`, df613bf |
+| ss_hot | 198.6 | 3.148 | 0.047 | 4.45 | `doc/runs/err_slicer_ss_hot.txt`, df613bf |
+| ss_cold | 193.8 | 3.072 | 0.037 | 4.44 | `doc/runs/err_slicer_ss_cold.txt`, df613bf |
+| ff_cold | 214.8 | 3.397 | 0.031 | 2.19 | `doc/runs/err_slicer_ff_cold.txt`, df613bf |
 
 The error slicer's own offset is not trimmed, so the logic must find the code of its zero trip, which lies within about 10 codes of code 0 for the offsets of the mismatch table (up to 31.3 mV). The lane and model records above ran on the earlier threshold DAC, with about 1.9 mV a code at ss.
 
@@ -300,10 +300,10 @@ The summer bench drives the summer and both taps from the bias, termination and 
 | Corner | DT tap at full scale (mVd, schematic) | IIR tap at full scale (mVd, schematic) | IIR tau, code 0 (UI, schematic) | IIR tau, code 15 (UI, schematic) | IIR fit error, worst (%, schematic) | Summer common mode, lowest and highest (V, schematic) | Summer gain (schematic) | Record |
 |---|---|---|---|---|---|---|---|---|
 | Limit | 60 or more | 60 or more | 1.0 or less | 4.0 or more | 3 or less (project) | 0.45 to 0.55 (project) | | |
-| tt | 85.05 | 80.86 | 0.500 | 6.782 | 1.80 | 0.4987, 0.5010 | 1.067 | `doc/runs/summer_tt.txt`, 8979662 |
-| ss_hot | 77.21 | 70.56 | 0.652 | 9.643 | 2.67 | 0.4743, 0.4749 | 0.864 | `doc/runs/summer_ss_hot.txt`, 8867c08 |
-| ss_cold | 82.70 | 87.73 | 0.698 | 9.765 | 2.54 | 0.4761, 0.4795 | 1.193 | `doc/runs/summer_ss_cold.txt`, 50dd526 |
-| ff_cold | 89.87 | 88.10 | 0.366 | 4.384 | 1.03 | 0.5257, 0.5282 | 1.241 | `doc/runs/summer_ff_cold.txt`, 50dd526 |
+| tt | 85.05 | 80.86 | 0.500 | 6.779 | 1.80 | 0.4987, 0.5010 | 1.067 | `doc/runs/summer_tt.txt`, df613bf |
+| ss_hot | 77.21 | 70.56 | 0.652 | 9.641 | 2.67 | 0.4743, 0.4749 | 0.864 | `doc/runs/summer_ss_hot.txt`, df613bf |
+| ss_cold | 82.70 | 87.73 | 0.698 | 9.748 | 2.54 | 0.4761, 0.4795 | 1.193 | `doc/runs/summer_ss_cold.txt`, df613bf |
+| ff_cold | 89.87 | 88.10 | 0.366 | 4.383 | 1.03 | 0.5257, 0.5282 | 1.241 | `doc/runs/summer_ff_cold.txt`, df613bf |
 
 ### DFE loop timing
 
@@ -312,12 +312,12 @@ The dfe bench closes the loop through the summer, both taps, both data slicers a
 | Corner | Ring band, fine | Even `ck0` edge to next `ck180` edge (ps, schematic) | `ck0` duty (%, schematic) | DT step settled to 90% (ps, schematic) | DT step settled to 98% (ps, schematic) | Data slicer set-up (ps, schematic) | Margin to 90% (ps, schematic) | Margin to 98% (ps, schematic) | Clock edge to `d` (ps, schematic) | Record |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Limit | | | | | | | | 59 or more (project) | | |
-| tt | 19, 106 | 124.56 | 50.28 | 41.98 | 44.71 | 1 | 81.58 | 78.85 | 30.87 | `doc/runs/dfe_tt.txt`, 2eb8f9e |
-| ss_hot | 28, 153 | 123.84 | 49.55 | 59.07 | 63.69 | 1 | 63.76 | 59.14 | 44.80 | `doc/runs/dfe_ss_hot.txt`, 8979662 |
-| ss_cold | 27, 133 | 123.85 | 49.81 | 49.61 | 52.44 | -1 | 75.24 | 72.42 | 37.89 | `doc/runs/dfe_ss_cold.txt`, 2eb8f9e |
-| ff_cold | 5, 125 | 125.25 | 50.75 | 31.69 | 33.47 | 2 | 91.56 | 89.78 | 22.26 | `doc/runs/dfe_ff_cold.txt`, 2eb8f9e |
+| tt | 19, 106 | 124.56 | 50.28 | 41.96 | 44.67 | 1 | 81.60 | 78.89 | 30.86 | `doc/runs/dfe_tt.txt`, e9a4224 |
+| ss_hot | 28, 153 | 123.83 | 49.55 | 59.05 | 63.66 | 1 | 63.79 | 59.17 | 44.79 | `doc/runs/dfe_ss_hot.txt`, e9a4224 |
+| ss_cold | 27, 133 | 123.85 | 49.81 | 49.59 | 52.39 | -1 | 75.27 | 72.46 | 37.89 | `doc/runs/dfe_ss_cold.txt`, e9a4224 |
+| ff_cold | 5, 125 | 125.26 | 50.75 | 31.67 | 33.46 | 2 | 91.59 | 89.80 | 22.26 | `doc/runs/dfe_ff_cold.txt`, e9a4224 |
 
-The bench's ring ran at half periods of 125.13, 124.97, 124.97 and 125.40 ps, within 0.32% of a locked lane's 125 ps. At the lane's own trained fine codes the ring of this bench runs 0.3 to 0.4% fast, because no loop locks it and its loads are not exactly the lane's, and the margin at ss_hot was 58.78 ps (`doc/runs/dfe_CORNER_lane_codes.txt`, 411eb9f, [Ring frequency of the dfe bench at the lane's codes](notes/dfe-bench-ring-frequency.md)).
+The bench's ring ran at half periods of 125.14, 124.97, 124.97 and 125.39 ps, within 0.32% of a locked lane's 125 ps. At the lane's own trained fine codes the ring of this bench runs 0.3 to 0.4% fast, because no loop locks it and its loads are not exactly the lane's, and the margin at ss_hot was 58.78 ps (`doc/runs/dfe_CORNER_lane_codes.txt`, 411eb9f, [Ring frequency of the dfe bench at the lane's codes](notes/dfe-bench-ring-frequency.md)).
 
 The project's row `dfe_tap_margin` holds the margin to 98% at 59 ps, about what the re-sized `dfe_sel` keeps at ss_hot, so a change that slows the loop there fails it.
 

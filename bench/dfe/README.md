@@ -56,3 +56,9 @@ A k-ary search finds the set-up time to the picosecond between 30 and -20 ps ahe
 | `dfe_cpu_s` | CPU seconds of every ngspice run of the bench |
 
 The bench stops with a non-zero exit when ngspice fails or reports an error, when a singular matrix or a failed gmin stepping is left without a completed gmin or source stepping, when a figure is missing, when `d` does not rise at the even edge, when ck180 follows ck0 by less than 100 ps or more than 150 ps, when the input step or the end of the loop deck's run is out of place, when the search finds no set-up time between -20 and 30 ps, or when a round passes at a shorter lead than it misses.
+
+## Budget
+
+The bench took 195, 169, 173 and 179 CPU s at tt, ss_hot, ss_cold and ff_cold on commit e9a4224 (`doc/runs/dfe_CORNER.txt`), against 205, 198, 194 and 213 s for the bench of commit c057409 (`doc/runs/dfe_CORNER_before.txt`), on 8 cores shared with other branches whose speed moves such figures by up to 40% from one hour to the next. An earlier run of the same loop deck at tt took 79 CPU s against 96 s for the old loop deck and 19 s for its clock deck. The loop deck now finds its own edges, so no clock deck starts the ring once more, and it stops 110 ps earlier. The set-up search is unchanged, two rounds at every corner, and takes about half of the bench. The 150 s aimed at is not met (`signoff/pending`, `bench_dfe_cpu`).
+
+Every timing figure stayed within 0.1% of the bench before: the margin to 98% moved by +0.02 to +0.04 ps and the settling to 98% by -0.02 to -0.05 ps, because the input step now starts exactly 10 ps after the loop deck's own odd edge instead of the clock deck's, which lay 0.03 to 0.56 ps from it, and because the measures read the simulated points instead of a 1 ps grid (`doc/notes/block-benches-cpu.md`).

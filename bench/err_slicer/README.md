@@ -16,7 +16,7 @@ The error slicer sits on the summer's load resistor (135 ohm times `rscale`) at 
 
 `build/meas/err_threshold` drives ngspice through a pipe (`meas/README.md`).
 
-1. The gate difference `gtp - gtn` is taken from an operating point at each of the 127 codes. `en` is low at the operating point, so the output latch has one state.
+1. The gate difference `gtp - gtn` is taken from an operating point at each of the 127 codes. `en` is low at the operating point, so the output latch has one state. Code 0 is solved by source stepping, and every other operating point, the decisions' included, starts from a `.nodeset` of it with the threshold network moved to its code by a ladder model (`meas/README.md`).
 2. Trip points are found by bisection of single decisions to 0.1 mV, at codes 0, 63, -63, 32 and -32. Each decision is a transient from the operating point with one `ck_err` edge, read from `q` at 200 ps. The window of code 63 starts from its gate difference, and the others from the ratio found at code 63. A positive code must raise the threshold, or the search of code 63 fails.
 3. The threshold of every code is its gate difference mapped through the measured trip points, linear between the two nearest. `threshold_step_mv` is the slope of a straight line fitted to all 127 codes, and the non-linearity is taken against that line.
 4. The settling transient steps the code from 0 to 32 at 1 ns and to 16 at 10 ns, with `ck_err` at 1 GHz as the lane clocks it and the input 20 mV below the threshold of code 0. Each settling time runs from the code edge until the gate difference last leaves half an LSB (half of `gate_step_mv`) of that code's operating point, within a 9 ns window. A step that has not settled prints the window and `threshold_settled = 0`.
@@ -54,18 +54,20 @@ The full scale must reach past the error slicer's own offset, which no trim remo
 
 ## Results
 
-Every figure below is from the schematic, in the records `doc/runs/err_slicer_CORNER.txt` on commit af3bb2f. The CPU time is the record's `cpu_s`, on a machine shared with a CI run. The records of commit 433b8e2, before the IIR tap's hold port, gave the same figures.
+Every figure below is from the schematic, in the records `doc/runs/err_slicer_CORNER.txt` on commit df613bf. The CPU time is the record's `cpu_s`, on 8 cores shared with other branches. The records of commits af3bb2f and 433b8e2 gave the same figures.
 
 | Corner | Summer CM in run | Full scale + and - | Step | Worst DNL | Worst INL | Settling 0 to 32, 32 to 16 | Static current | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 501.0 mV | 207.3 and 207.3 mV | 3.285 mV | 0.014 LSB | 0.10 LSB | 3.21 and 2.64 ns | 12.2 uA | 73.3 s |
-| ss_hot | 474.8 mV | 198.6 and 198.6 mV | 3.148 mV | 0.047 LSB | 0.07 LSB | 4.45 and 3.77 ns | 10.1 uA | 65.8 s |
-| ss_cold | 479.5 mV | 193.8 and 193.9 mV | 3.072 mV | 0.037 LSB | 0.10 LSB | 4.44 and 3.77 ns | 9.7 uA | 78.2 s |
-| ff_cold | 528.2 mV | 214.8 and 214.8 mV | 3.397 mV | 0.031 LSB | 0.23 LSB | 2.19 and 1.70 ns | 16.0 uA | 80.0 s |
+| tt | 501.0 mV | 207.3 and 207.3 mV | 3.285 mV | 0.014 LSB | 0.10 LSB | 3.21 and 2.64 ns | 12.2 uA | 61.1 s |
+| ss_hot | 474.8 mV | 198.6 and 198.6 mV | 3.148 mV | 0.047 LSB | 0.07 LSB | 4.45 and 3.77 ns | 10.1 uA | 59.0 s |
+| ss_cold | 479.5 mV | 193.8 and 193.9 mV | 3.072 mV | 0.037 LSB | 0.10 LSB | 4.44 and 3.77 ns | 9.7 uA | 62.9 s |
+| ff_cold | 528.2 mV | 214.8 and 214.8 mV | 3.397 mV | 0.031 LSB | 0.23 LSB | 2.19 and 1.70 ns | 16.0 uA | 68.7 s |
 
 The trip point at code 0 is within 0.1 mV of zero at every corner, and no decision ended unsettled. The worst DNL is always the step from code -1 to code 0, where the sign changes. At ss_cold the full scale leaves 13.8 mV above the row, which is 4.5 codes. Against the largest offset of the table (+31.3 mV, seed maple) the calibrated zero sits near code -10, and 53 codes (163 mV) remain towards the lower edge. With `ck_err` running, the gate difference at the end of each settling window is within 0.09 mV of its operating point at every corner, so the kickback of the evaluations leaves no offset that matters.
 
-The bench takes 56 to 64 CPU s a corner, so ff_cold is 3.4 s over the 60 s planned. The pipe's ngspice, with the 127 operating points and 35 decisions, took 40 to 43 CPU s of it (`ngspice_cpu_s`), and the settling transient and the common-mode deck the rest. Each operating point skips the first Newton run and the gmin ramp, which always failed, and goes straight to source stepping, which halved its cost.
+## Budget
+
+The bench took 61.1, 59.0, 62.9 and 68.7 CPU s at tt, ss_hot, ss_cold and ff_cold on commit df613bf, against 83.0, 61.2, 76.3 and 76.8 s for the bench of commit c057409 (`doc/runs/err_slicer_CORNER_before.txt`), both on 8 cores shared with other branches, where 60 s are aimed at. The pipe's ngspice took 39 to 44 CPU s of it (`ngspice_cpu_s`), against 39 to 56 s, and the settling transient and the common-mode deck about 20 s. Side by side at tt, at the same time on the same cores, the old bench took 83.0 CPU s and this one 66.1 s (`signoff sim`, not recorded). The 127 operating points and the 35 decisions no longer go through source stepping one by one, and the figures stayed within 0.07% (`doc/notes/block-benches-cpu.md`). Each decision's transient of 200 ps is now most of the pipe's time.
 
 ## Not covered
 

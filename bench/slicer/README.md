@@ -40,19 +40,31 @@ The first operating point at each weight and level of `d` is solved by source st
 | `hold_residual_full_mv` | The larger of the last two, held to the specification's 12 mV |
 | `hold_steering_error_mv` | Largest change of the tap's held offset at either full weight, at +30 or -30 mV of steering offset against none |
 
-All four slicers decide on the same clock edge, where the lane spreads them over four phases, so each sees the others' kickback at the same instant. `SLICER_HOLD=0` runs the same calibration with the tap unheld, outside CI. The results at every corner are in the datasheet (`doc/datasheet.md`, Slicer), and this part takes 134 to 148 s of ngspice time a corner (`signoff/pending`, `bench_slicer_cpu`).
+All four slicers decide on the same clock edge, where the lane spreads them over four phases, so each sees the others' kickback at the same instant. `SLICER_HOLD=0` runs the same calibration with the tap unheld, outside CI. The results at every corner are in the datasheet (`doc/datasheet.md`, Slicer).
 
 ## Results
 
-These figures are from the schematic, in the run `signoff sim signoff/rx_lane.toml slicer -j 2` on commit 7e32420. The CPU time is that of every simulation in the bench (`bench_cpu_s`), measured while every core of the machine was busy.
+These figures are from the schematic, in the records `doc/runs/slicer_CORNER.txt` on commit df613bf. The CPU time is the record's `cpu_s`, on 8 cores shared with other branches.
 
 | Corner | Summer CM, cal and run | Trim range, + and - | LSB | Trip per dvt | Residual offset, worst seed | CPU |
 |---|---|---|---|---|---|---|
-| tt | 475.5 and 477.7 mV | 62.5 and 62.3 mV | 2.02 mV | 1.0 | 2.13 mV, yew | 109 s |
-| ss_hot | 452.9 and 453.3 mV | 58.8 and 58.5 mV | 1.89 mV | 1.0 | 2.38 mV, maple | 88 s |
-| ss_cold | 454.8 and 457.9 mV | 58.4 and 58.2 mV | 1.88 mV | 1.0 | 2.22 mV, maple | 116 s |
-| ff_cold | 501.2 and 503.6 mV | 65.3 and 65.1 mV | 2.10 mV | 1.0 | 2.38 mV, fir | 108 s |
+| tt | 498.7 and 501.0 mV | 62.53 and 62.28 mV | 2.013 mV | 1.0 | 2.22 mV, elm | 272 s |
+| ss_hot | 474.3 and 474.8 mV | 58.41 and 58.16 mV | 1.880 mV | 1.0 | 2.13 mV, maple | 228 s |
+| ss_cold | 476.1 and 479.5 mV | 58.41 and 58.16 mV | 1.880 mV | 1.0 | 2.22 mV, maple | 281 s |
+| ff_cold | 525.7 and 528.2 mV | 64.59 and 64.34 mV | 2.086 mV | 1.0 | 2.38 mV, willow | 246 s |
 
-No seed saturated the trim and no decision ended unsettled. At ss_hot the two common modes are within 1 mV, so only the calibration common mode was measured there. The 16 `xse` offsets have an RMS of 11.7 mV. The search always ends on the lowest code whose decision is 0, so every residual is positive, and none exceeds 1.3 LSB.
+No seed saturated the trim. At ss_hot 3 of the 186 decisions ended unsettled, and none at the other corners. At ss_hot the two common modes are within 1 mV, so only the calibration common mode was measured there. The 16 `xse` offsets have an RMS of 11.7 mV. The search always ends on the lowest code whose decision is 0, so every residual is positive, and none exceeds 1.2 LSB.
 
 Only `xse` is measured. The other slicers share its circuit, and their offsets in the table are equally within the trim range (the largest magnitude among `xse`, `xso`, `xsx` and `xsy` is 29.1 mV, pine on `xsx`).
+
+## Budget
+
+The bench took 272, 228, 281 and 246 CPU s at tt, ss_hot, ss_cold and ff_cold on commit df613bf (`doc/runs/slicer_CORNER.txt`), against 385, 287, 374 and 329 s for the bench of commit c057409 (`doc/runs/slicer_CORNER_before.txt`), on 8 cores shared with other branches. The same machine gives the same deck up to 40% more or less CPU time from one hour to the next, so the two benches were also run side by side at tt (`signoff sim`, not recorded): 372 s before and 245 s after, the trim search 212 and 125 s of ngspice time and the held-tap calibration 157 and 117 s. The 180 s planned for a block bench is not met (`signoff/pending`, `bench_slicer_cpu`).
+
+Three cuts made it, with every figure unchanged except the worst seed at tt and the steering figures, which moved by under 0.2% (`doc/notes/block-benches-cpu.md`):
+
+- Every operating point at a new trim code starts from a `.nodeset` whose trim network a ladder model moves to that code, where it took a gmin ramp of about 500 Newton steps or source stepping of about 200 before.
+- The trim deck's clock rises at 5 ps instead of 20 ps, and `q` is read 120 ps after the edge as before.
+- The six operating points of the steering check run without a transient.
+
+Both parts now spend their time in the transients of the decisions, about 120 ps each, 255 in the trim search and 33 in the held-tap calibration. A larger maximum step moved the trim range by 0.6%, so it was not taken.

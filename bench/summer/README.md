@@ -19,4 +19,8 @@ The deck instantiates `bias`, `rx_term`, `ctle`, `summer`, `dt_tap` and `iir_tap
 | `summer_supply_zero_ma`, `summer_supply_full_ma` | Supply current of the summer and both taps, at zero and full scale |
 | `summer_cpu_s` | CPU seconds of the ngspice run |
 
-The script stops with a non-zero exit when ngspice fails, reports an error or an abort, leaves a singular matrix that gmin stepping does not resolve, or when a figure or a waveform file is missing. One corner takes about 81 to 87 CPU seconds (schematic, `signoff sim signoff/rx_lane.toml summer -j 1`).
+The script stops with a non-zero exit when ngspice fails, reports an error or an abort, leaves a singular matrix that gmin stepping does not resolve, or when a figure or a waveform file is missing.
+
+## Budget
+
+The IIR transients are about nine tenths of the bench's CPU time, and the three at tau code 15 three quarters. They stop 6 ns after `d`, 5 to 7 time constants, where they ran 8 ns until commit c057409. Against those records (`doc/runs/summer_CORNER_before.txt`) no figure moved by more than 0.25% (tau at code 15 at ss_cold, 9.765 to 9.748 UI), and the fit error moved by at most 0.22% of its value, down at all but one case, because the longer tail held a little more misfit. The tau-0 cases keep their 1.6 ns, since a slow part of their tail moved the fit by several percent at 1 ns. The bench took 88.1, 94.5, 91.5 and 90.4 CPU s at tt, ss_hot, ss_cold and ff_cold on commit df613bf (`doc/runs/summer_CORNER.txt`), against 104.8, 82.3, 109.0 and 101.8 s before, on 8 shared cores whose speed moves such figures by up to 40% from one hour to the next. Side by side at tt, at the same time on the same cores, the old bench took 104.5 CPU s of ngspice time and this one 89.4 s (`signoff sim`, not recorded). A 5 ps maximum step for the tau-15 cases took 60% off them, but lowered the fit error by 4% against a 1 ps run, so it was not taken (`doc/notes/block-benches-cpu.md`).

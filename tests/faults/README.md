@@ -8,9 +8,9 @@ Each patch in this folder is a deliberate test bug and must never be applied to 
 | `slicer_trim_bits_crossed.patch` | `slicer` | Trim bits t3 and t4 crossed at their code buffers | `offset_residual_tt` | slicer |
 | `ctle_drains_crossed.patch` | `ctle` | Drains of the input pair crossed, so the CTLE inverts the data | `ppm_hold_tt` | model |
 
-The faults run in the order of `signoff/rx_lane.toml`, longest first: the CTLE fault (the model bench at tt, about 300 to 365 CPU s), the logic fault (the logic bench, about 220 CPU s) and the trim fault (the slicer bench at tt, about 200 CPU s).
+The faults run in the order of `signoff/rx_lane.toml`, longest first: the CTLE fault (the model bench at tt, about 300 to 365 CPU s), the logic fault (the logic bench, about 220 CPU s) and the trim fault (the slicer bench at tt, about 175 CPU s).
 
-Both circuit faults were run at tt on commit 4e14737 with `signoff sim signoff/rx_lane.toml BENCH --corner tt` in a copy of the project with the patch applied, outside the repository. The trim fault gave `residual_offset_mv` = 17.72 mV at seed 15 (row `offset_residual_tt`, at most 12, missed; 209 CPU s). The CTLE fault gave `ppm_held` = 0 with 39 688 errors in 80 000 bits after lock on the 18 dB channel (row `ppm_hold_tt`, at least 200, missed), while both lock-time rows were met.
+Both circuit faults were run at tt on commit 4e14737 with `signoff sim signoff/rx_lane.toml BENCH --corner tt` in a copy of the project with the patch applied, outside the repository. The trim fault gave `residual_offset_mv` = 17.72 mV at seed 15 (row `offset_residual_tt`, at most 12, missed; 209 CPU s). On commit df613bf, where the trim decisions start from a ladder-model guess, the patch still applied (`git apply --check`) and the same run gave 17.72 mV at seed 15 again, against 2.22 mV without the patch, in 173 CPU s of simulation (`bench_cpu_s`). The held-tap calibration of that run stopped at its second solved operating point, because the crossed bits put the trim network 696 mV from the ladder model, so its rows had no figures. The CTLE fault gave `ppm_held` = 0 with 39 688 errors in 80 000 bits after lock on the 18 dB channel (row `ppm_hold_tt`, at least 200, missed), while both lock-time rows were met.
 
 ## CTLE drains crossed
 
