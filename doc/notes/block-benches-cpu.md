@@ -17,7 +17,7 @@ The front-end deck that the slicer and err_slicer benches copied, and the lines 
 - A 3 ps maximum step in the slicer deck cut its ngspice time by 23% but moved the trim range by 0.6% and seed trip points by up to 0.375 mV, and reltol 1e-3 saved nothing, because the steps sit at the maximum.
 - A 5 ps step for the tau-15 IIR cases took 60% off them, but the fit error fell by 4%, and at 3 ps by 0.9%, against a 1 ps run, so the coarse steps only hide misfit.
 - Fresh transients instead of one running transient for the held-tap trip points gave the same figures at the same CPU time.
-- A 10 or 20 ps step in the error slicer's settling transient stops at the first `ck_err` edge.
+- A 10 or 20 ps step in the error slicer's settling transient stops at a `ck_err` edge, and so does 8 ps at 2 ns. A 7 ps step ran through at tt with 24% fewer time points, too close to those failures for about 4 CPU s.
 
 ## Results
 

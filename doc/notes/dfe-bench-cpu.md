@@ -33,3 +33,5 @@ The set-up time comes from a k-ary search with three slicers under test in each 
 - The set-up slicers could ride in the loop deck and save one run of the ring. They would then run through the loop's 630 ps of settling, which costs about as much as the ring they save, and their edge would no longer be the one the later rounds are placed on.
 
 The loop deck is now the largest part, and its length is set by the 0.8 ns ring start and the 430 to 630 ps window in which the tap's final step is averaged. The plan's 102 s a corner cannot be met while every deck starts its own ring.
+
+The clock deck has since been dropped, since the loop deck now finds its own edges in its run ([CPU of the slicer, error slicer, summer and dfe benches](block-benches-cpu.md)).
