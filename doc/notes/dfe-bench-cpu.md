@@ -34,4 +34,4 @@ The set-up time comes from a k-ary search with three slicers under test in each 
 
 The loop deck is now the largest part, and its length is set by the 0.8 ns ring start and the 430 to 630 ps window in which the tap's final step is averaged. The plan's 102 s a corner cannot be met while every deck starts its own ring.
 
-The clock deck has since been dropped, since the loop deck now finds its own edges in its run ([CPU of the slicer, error slicer, summer and dfe benches](block-benches-cpu.md)).
+The clock deck was later dropped, because the loop deck now finds its own edges in its run ([CPU of the slicer, error slicer, summer and dfe benches](block-benches-cpu.md)).
