@@ -19,7 +19,7 @@ model-test: model
 	$(MAKE) -C model BUILD=$(abspath $(BUILD)) test
 
 # unit tests, channel check and plot tools, then the whole sign-off run
-test: unit model-test log-check channel-check plot-check wire-check lane-check loads-check band-table-check monitor-lane-check signoff
+test: unit model-test log-check channel-check plot-check wire-check lane-check loads-check band-table-check monitor-lane-check front-end-check signoff
 
 unit: meas
 	$(MAKE) -C meas BUILD=$(abspath $(BUILD)) test
@@ -56,6 +56,10 @@ lane-check:
 .PHONY: monitor-lane-check
 monitor-lane-check:
 	bash tests/monitor_lane_check.sh
+
+.PHONY: front-end-check
+front-end-check:
+	bash tests/front_end_check.sh $(BUILD)/front-end-check
 
 # The bench half of the check stops before ngspice but needs the meas tools built
 .PHONY: loads-check
