@@ -27,9 +27,10 @@ unit: meas
 channel-check: meas
 	MEAS_DIR=$(abspath $(BUILD))/meas bash bench/channel/check.sh $(abspath $(BUILD))/channel
 
-# characterisation log check on logs of known shape
+# characterisation log and deck-cell checks on inputs of known shape
 log-check:
 	bash tests/log_check.sh
+	bash tests/deck_cells_check.sh $(BUILD)/deck-cells-check
 
 plot-check:
 	bash tests/plot_check.sh $(PYTHON) $(BUILD)/plot-check

@@ -12,6 +12,7 @@ seed=${MODEL_SEED:-alder}
 decks=$root/bench/model
 source "$root/bench/wire.sh"
 source "$root/bench/model/log_check.sh"
+source "$root/bench/model/deck_cells.sh"
 
 command -v ngspice > /dev/null || { echo "characterize: ngspice is not on the path" >&2; exit 1; }
 command -v flock > /dev/null || { echo "characterize: flock is not on the path" >&2; exit 1; }
@@ -38,8 +39,11 @@ prepare() {
 }
 
 # Key a deck by everything it reads, with the run folder's paths taken out
+# The netlist enters by the cells that the deck reaches, so a change to a cell that a deck
+# never instantiates (a planted fault in one block, say) keeps that deck's key.
 deck_key() {
-  local folder=$1 deck=$2 file
+  local folder=$1 deck=$2 file cells
+  cells=$(deck_cells "$netlist" "$deck" "$folder"/*.spice) || return 1
   {
     cat "$deck"
     for file in "$folder"/*.spice "$folder/.spiceinit"; do
@@ -47,7 +51,7 @@ deck_key() {
       sed -e "s|$header|HEADER|g" -e "s|$netlist|NETLIST|g" "$file"
     done
     echo "== header"; cat "$header"
-    echo "== netlist"; sed 1d "$netlist"
+    echo "== netlist cells"; printf '%s\n' "$cells"
     echo "== channel"; cat "$root/bench/channel/link.sp"
   } | sha256sum | cut -c1-24
 }
@@ -61,7 +65,7 @@ started=()
 jobs_started=()
 start_deck() {
   local folder=$1 deck=$2 key
-  key=$(deck_key "$folder" "$deck")
+  key=$(deck_key "$folder" "$deck") || { echo "characterize: no key for $(basename "$folder")" >&2; exit 1; }
   (
     cd "$folder"
     exec 9> "$shared/$key.lock"

@@ -1,0 +1,2 @@
+* no subcircuit at all
+R1 a 0 1k

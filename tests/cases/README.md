@@ -81,6 +81,20 @@ With the window from 0.77 to 7.65 ns (bits 4 to 59), the compared bits 8 to 47 g
 
 The decision files are written by the script itself: the lane decides bits 29 to 164 and the model bits 32 to 167, so they share 133 bits. One model bit flipped gives 1 disagreement, a model window from bit 60 shares only 105 bits and fails, and a garbled decision, a missing line and a missing file fail too.
 
+## Deck cells
+
+`tests/deck_cells_check.sh` (part of `make log-check`) runs `deck_cells` from `bench/model/deck_cells.sh` on the netlists `characterize/cells_*.sp`. In `cells_good.sp` the cell `buf` holds two of `inv`, and `amp` is named by no deck. `cells_deck.sp` instantiates `BUF` in capitals and names `amp` only in comments, so it must reach `inv` and `buf` and not `amp`. `cells_deck_none.sp` instantiates nothing and must reach no cell.
+
+| File | Content | Expected |
+|---|---|---|
+| `cells_amp_changed.sp` | `amp` with another fin count | The same text as `cells_good.sp` |
+| `cells_inv_changed.sp` | `inv` with another fin count | Another text |
+| `cells_nested.sp` | A subcircuit opened inside another | Fails, `opens inside outer` |
+| `cells_unclosed.sp` | A subcircuit with no `.ends` | Fails, `has no .ends` |
+| `cells_none.sp` | No subcircuit | Fails, `holds no subcircuit` |
+
+A missing netlist, a missing deck file and no deck file at all fail too.
+
 ## Other tests
 
 `mismatch_*.txt`, `tap_*.txt` and `vco_table.txt` are read by the mismatch, tap-fit and VCO tests of `meas/tests/`, which state what each must give. The folder `model/` holds the codes, offsets and figures that the model's tests in `model/tests/` read, good and garbled.
