@@ -3,6 +3,7 @@ Slicer trip points, trim step and threshold step in the lane netlist with cal hi
 .include cells.spice
 .include mismatch.spice
 .include lane.spice
+.include nodeset.spice
 
 * supplies
 Vdd_ip vdd 0 {vdd}
@@ -118,9 +119,10 @@ Vpr pr 0 {dvt_xerr}
 Vrs rs 0 {rscale}
 
 * The lane's options, with the default solver, because under KLU one operating point in
-* about thirty failed its source stepping at tt. Every operating point here needs source
-* stepping, so noopiter skips the direct Newton attempt that always fails first.
-.options method=gear reltol=1e-3 gminsteps=0 rshunt=1e9 noopiter
+* about thirty failed its source stepping at tt. From zero every operating point here needs
+* source stepping, so characterize.sh solves the first one that way and writes it to
+* nodeset.spice, and each decision's Newton starts from there instead.
+.options method=gear reltol=1e-3 gminsteps=0 rshunt=1e9
 .control
 set num_threads=1
 
@@ -190,10 +192,13 @@ while s lt 7
     let width = 12e-3
     let resolution = 1.5e-3
   end
+  * The error slicer's threshold step is 3.07 to 3.40 mV at the four corners in the
+  * err_slicer bench. Centred on 2.5 mV the window missed the trip point at tt and ff_cold
+  * and widened once, which cost six decisions.
   if s eq 6
     let sel = 4
     let code = 63
-    let target = found[4] + 63 * 2.5e-3
+    let target = found[4] + 63 * 3.25e-3
     let width = 96e-3
     let resolution = 3e-3
   end
