@@ -192,13 +192,10 @@ while s lt 7
     let width = 12e-3
     let resolution = 1.5e-3
   end
-  * The error slicer's threshold step is 3.07 to 3.40 mV at the four corners in the
-  * err_slicer bench. Centred on 2.5 mV the window missed the trip point at tt and ff_cold
-  * and widened once, which cost six decisions.
   if s eq 6
     let sel = 4
     let code = 63
-    let target = found[4] + 63 * 3.25e-3
+    let target = found[4] + 63 * 2.5e-3
     let width = 96e-3
     let resolution = 3e-3
   end

@@ -85,7 +85,7 @@ The operating point gives the summer's own offset at its output, from the CTLE, 
 |---|---|---|---|
 | Each of the five slicers at code 0 | 2 mV | 0.5 mV | 2 each |
 | Even slicer at trim +31 | 12 mV around code 0 plus 31 times 1.95 mV | 1.5 mV | 3 |
-| Error slicer at threshold +63 | 96 mV around code 0 plus 63 times 3.25 mV | 3 mV | 5 |
+| Error slicer at threshold +63 | 96 mV around code 0 plus 63 times 2.5 mV | 3 mV | 5 |
 
 The model's offset of a slicer is its trip point less the summer offset, so it is the summer signal at which that slicer turns in the lane. The trim step is the even slicer's trip point at +31 less that at 0, over 31, and the threshold step the error slicer's at +63 less that at 0, over 63. The model's own resting summer offset (`frontend_18_rest_mv`, about 2 uV) is not subtracted.
 
