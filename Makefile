@@ -31,7 +31,6 @@ channel-check: meas
 log-check:
 	bash tests/log_check.sh
 	bash tests/deck_cells_check.sh $(BUILD)/deck-cells-check
-	bash tests/nodesets_check.sh $(BUILD)/nodesets-check
 
 plot-check:
 	bash tests/plot_check.sh $(PYTHON) $(BUILD)/plot-check

@@ -13,7 +13,6 @@ decks=$root/bench/model
 source "$root/bench/wire.sh"
 source "$root/bench/model/log_check.sh"
 source "$root/bench/model/deck_cells.sh"
-source "$root/bench/model/nodesets.sh"
 
 command -v ngspice > /dev/null || { echo "characterize: ngspice is not on the path" >&2; exit 1; }
 command -v flock > /dev/null || { echo "characterize: flock is not on the path" >&2; exit 1; }
@@ -172,17 +171,6 @@ trips_inputs() {
       print "* wire load"
       for (i = 1; i <= wires; i++) if (net[i] in used) print wire[i]
     }' "$root/analog/rx_lane.sp" > "$1/lane.spice"
-
-  # Solve the cal-high operating point by source stepping, as the deck did for each decision,
-  # and give it to the deck as nodesets, which halves the deck's CPU time
-  local reason
-  awk '/^\.control/ { exit } $0 != ".include nodeset.spice" { print }' "$decks/trips.sp" > "$1/op.sp"
-  printf '.options noopiter\n.control\nset num_threads=1\nop\nprint all > op.txt\n.endc\n.end\n' >> "$1/op.sp"
-  (cd "$1" && TIMEFORMAT='%U %S' && { time ngspice -b op.sp > op.log 2>&1; } 2> cpu_op.txt) \
-    || { echo "characterize: ngspice stopped on the trip-point operating point" >&2; tail -5 "$1/op.log" >&2; exit 1; }
-  reason=$(log_failure "$1/op.log")
-  [ -z "$reason" ] || { echo "characterize: the trip-point operating point failed, $reason" >&2; exit 1; }
-  op_nodesets "$1/op.txt" > "$1/nodeset.spice" || { echo "characterize: no nodesets for the trip-point deck" >&2; exit 1; }
 }
 
 # choose the front-end channels
@@ -291,10 +279,10 @@ figures "$clock" | awk '
   }' >> "$out/figures.txt"
 
 # report
-cpu=$(cat "$run"/characterize/*/cpu*.txt | awk '{ total += $1 + $2 } END { printf "%.1f", total }')
+cpu=$(cat "$run"/characterize/*/cpu.txt | awk '{ total += $1 + $2 } END { printf "%.1f", total }')
 echo "characterize: parameters written, $cpu CPU s in all" >&2
 grep -E '^(frontend_(18|6)_swing_mvpp|dt_full_mv|d_edge_s|ck_err_skew_ps|cp_[a-z_]+_hz|vco_band_[0-9]+_ghz|trips_summer_(offset|cm)_mv|trip_[a-z0-9_]+_mv|(trim|threshold)_step_mv|trips_(decisions|unsettled)) = ' \
   "$out/figures.txt"
 echo "model_characterize_cpu_s = $cpu"
-echo "model_trips_cpu_s = $(cat "$trips/cpu.txt" "$trips/cpu_op.txt" | awk '{ total += $1 + $2 } END { printf "%.1f", total }')"
+echo "model_trips_cpu_s = $(awk '{ printf "%.1f", $1 + $2 }' "$trips/cpu.txt")"
 echo "model_characterize_shared_decks = $(find "$run/characterize" -mindepth 2 -maxdepth 2 -name shared.txt | wc -l)"

@@ -3,7 +3,6 @@ Slicer trip points, trim step and threshold step in the lane netlist with cal hi
 .include cells.spice
 .include mismatch.spice
 .include lane.spice
-.include nodeset.spice
 
 * supplies
 Vdd_ip vdd 0 {vdd}
@@ -119,10 +118,9 @@ Vpr pr 0 {dvt_xerr}
 Vrs rs 0 {rscale}
 
 * The lane's options, with the default solver, because under KLU one operating point in
-* about thirty failed its source stepping at tt. From zero every operating point here needs
-* source stepping, so characterize.sh solves the first one that way and writes it to
-* nodeset.spice, and each decision's Newton starts from there instead.
-.options method=gear reltol=1e-3 gminsteps=0 rshunt=1e9
+* about thirty failed its source stepping at tt. Every operating point here needs source
+* stepping, so noopiter skips the direct Newton attempt that always fails first.
+.options method=gear reltol=1e-3 gminsteps=0 rshunt=1e9 noopiter
 .control
 set num_threads=1
 

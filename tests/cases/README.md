@@ -95,19 +95,6 @@ The decision files are written by the script itself: the lane decides bits 29 to
 
 A missing netlist, a missing deck file and no deck file at all fail too.
 
-## Nodesets
-
-`tests/nodesets_check.sh` (part of `make log-check`) runs `op_nodesets` from `bench/model/nodesets.sh` on the printed operating points `characterize/op_*.txt`. `op_good.txt` holds four node voltages, one of them written `.4986`, a branch current, a device node with `#` in its name and a blank line, and must give exactly the four `.nodeset` lines.
-
-| File | Fault | Message contains |
-|---|---|---|
-| `op_no_equals.txt` | A line without `=` | `is not name = value` |
-| `op_not_number.txt` | `5.03.1e-01` | `not a number` |
-| `op_repeated.txt` | A node printed twice | `printed twice` |
-| `op_no_node.txt` | A branch current alone | `holds no node voltage` |
-
-A missing file fails too, tested with the name `op_absent.txt`.
-
 ## Other tests
 
 `mismatch_*.txt`, `tap_*.txt` and `vco_table.txt` are read by the mismatch, tap-fit and VCO tests of `meas/tests/`, which state what each must give. The folder `model/` holds the codes, offsets and figures that the model's tests in `model/tests/` read, good and garbled.
