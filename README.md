@@ -41,9 +41,9 @@ The lane bench first trains the codes of its corner: it characterises the blocks
 | Codes: DT weight, IIR weight and tau |  | +13, +2 at 1 | +15, +2 at 1 | +7, +1 at 5 | +13, +2 at 5 |
 | Codes: trims (even, odd, edge90, edge270) and error threshold |  | -4, +4, +4, -5; 27 | -4, +4, +5, -5; 26 | -4, +4, +5, -5; 33 | -4, +3, +4, -5; 26 |
 | Error slicer zero found by calibration in the model (code) |  | -2 | -2 | -3 | -3 |
-| CPU seconds of the bench (probe; lane deck) | 1500 planned | 1081 (81; 914) | 1084 (60; 851) | 1214 (85; 932) | 1381 (78; 1072) |
+| CPU seconds of the bench (probe; lane deck) | 1500 planned | 1333 (97; 1133) | 1358 (88; 1032) | 1465 (87; 1095) | 1466 (108; 1256) |
 
-The records are `doc/runs/lane_CORNER.txt`, all on commit 7454ea7, with the error slicer's wider threshold, its zero found by calibration in the model, and the IIR tap with its hold port. They ran four at a time beside the model records of the same commit on 8 cores. The lane and model benches share the characterisation decks of a corner, so each record's CPU seconds hold only the decks that it ran itself (`model_characterize_cpu_s`, 0 at tt, where an earlier model run of the same netlist had left every deck, 48 to 154 s at the other corners). A bench that runs them all itself spends about 280 to 350 CPU s on them (`model_characterize_cpu_s` in `doc/runs/model_CORNER.txt` at ss_hot, ss_cold and ff_cold). The closed loop took two passes at tt and ff_cold and three at ss_hot and ss_cold. The 20-bit preamble, the shorter probe without the demux and divider and the earlier start save about 140 to 155 CPU s a corner against the bench of commit 1506155 run side by side (`doc/notes/lane-bench-cpu.md`).
+The records are `doc/runs/lane_CORNER.txt`, all on commit d97c8f1, with the error slicer's wider threshold, its zero found by calibration in the model, and the IIR tap with its hold port. They printed the same figures as the records of commit 7454ea7 before them, and ran two at a time on 8 cores at a load average of about 7, after model runs of the same decks, so their CPU seconds are higher than those of commit 7454ea7 (1081 to 1381) through the load alone. The lane and model benches share the characterisation decks of a corner, so each record's CPU seconds hold only the decks that it ran itself (`model_characterize_cpu_s`, the trip-point deck at ss_hot and ss_cold, 53 and 98 s, and none at tt and ff_cold). A bench that runs them all itself spends about 280 to 350 CPU s on them (`model_characterize_cpu_s` in `doc/runs/model_CORNER.txt` at ss_hot, ss_cold and ff_cold). The closed loop took two passes at tt and ff_cold and three at ss_hot and ss_cold. The 20-bit preamble, the shorter probe without the demux and divider and the earlier start save about 140 to 155 CPU s a corner against the bench of commit 1506155 run side by side (`doc/notes/lane-bench-cpu.md`).
 
 Before the probe, the lane at ss_hot started 0.4 UI from its lock phase and the acquisition gear pulled that in at about 0.003 UI a bit. With a 32-bit preamble it made no error in its 128 compared bits but opened only 68.3 mVppd, and `model_agreement` was missed at 117.8% (`doc/runs/lane_ss_hot_p32.txt`). With 64 bits it opened 107.7 mVppd and missed at 37.4% (`doc/runs/lane_ss_hot_p64.txt`). The 64-bit runs at the other corners are kept as `doc/runs/lane_CORNER_p64.txt`.
 
@@ -177,9 +177,9 @@ The link model is characterised by transistor decks at each corner and then runs
 | Sinusoidal jitter tolerance at 4 MHz (UIpp) | 0.4 or more (stretch) | 0.8 | 0.8 | 0.8 | 0.8 |
 | Estimated margin at 1e-12, 18 dB channel (mV) | 0 or more (stretch) | 70.3 | 59.7 | 84.7 | 68.3 |
 | Bits compared after lock, every run | none | 80000 | 80000 | 80000 | 80000 |
-| CPU seconds of the bench, and of its characterisation | 300 planned | 46 (0) | 375 (331) | 388 (346) | 316 (278) |
+| CPU seconds of the bench, and of its characterisation | 300 planned | 154 (105) | 375 (331) | 388 (346) | 316 (278) |
 
-The records are `doc/runs/model_CORNER.txt`, all on commit 7454ea7, with the slicer offsets and the trim and threshold steps measured in the lane netlist of each corner, the error slicer's wider threshold and its zero found by calibration, and the IIR tap held in calibration. They ran beside the lane records of the same commit, which share five of the six characterisation decks (`doc/model.md`), on eight cores at a load average of about 5. At tt the lane bench ran every shared deck first, so that record's 46 CPU s leave them out; at the other corners the model bench ran them. Every closed-loop run had no bit error in its compared bits and no restart. Starting bands 0 and 31 give the same lock time, because `rx_ctrl` starts its band search from band 16 after every reset. The codes that the lane runs on come from the lane bench's own closed loop, in the table above. On mismatch seed maple at ss_cold, whose error slicer trips 31.6 mV above the summer's offset of -27.5 mV, calibration finds the error slicer's zero at code -19 on the 18 dB channel and -20 on the 6 dB channel, and the lane locks in 125.6 us on both with 400 ppm held and an estimated margin of 84.6 mV (`doc/runs/model_ss_cold_maple.txt`, model).
+The records are `doc/runs/model_CORNER.txt`, on commit 7454ea7 at ss_hot, ss_cold and ff_cold, with the slicer offsets and the trim and threshold steps measured in the lane netlist of each corner, the error slicer's wider threshold and its zero found by calibration, and the IIR tap held in calibration. They ran beside the lane records of the same commit, which share five of the six characterisation decks (`doc/model.md`), on eight cores at a load average of about 5, and the model bench ran them. The tt record ran again on commit d97c8f1, with the decks keyed by the cells that they reach, and gave the same figures. It took five decks from earlier runs of the same decks and ran the trip-point deck itself (105 CPU s), on a machine at a load average of about 7. Every closed-loop run had no bit error in its compared bits and no restart. Starting bands 0 and 31 give the same lock time, because `rx_ctrl` starts its band search from band 16 after every reset. The codes that the lane runs on come from the lane bench's own closed loop, in the table above. On mismatch seed maple at ss_cold, whose error slicer trips 31.6 mV above the summer's offset of -27.5 mV, calibration finds the error slicer's zero at code -19 on the 18 dB channel and -20 on the 6 dB channel, and the lane locks in 125.6 us on both with 400 ppm held and an estimated margin of 84.6 mV (`doc/runs/model_ss_cold_maple.txt`, model).
 
 The logic bench (`doc/runs/logic_tt.txt`) runs the Icarus reset test, the module testbenches in Verilator and Icarus, and the closed loop on a model made from stated equations. On commit 7454ea7 it printed 0 unknown outputs after reset, 0 module failures and 0 closed-loop failures, in 222 CPU seconds on a machine loaded with the lane records. `make rtl-lint` maps the logic to about 8 000 generic cells, 1 388 of them flops, in Yosys.
 
@@ -251,7 +251,7 @@ Each `[[fault]]` of `signoff/rx_lane.toml` is a patch in `tests/faults/` that th
 | `slicer_trim_bits_crossed.patch` | Trim bits t3 and t4 are crossed at the slicer's code buffers | offset_residual_tt |
 | `ctle_drains_crossed.patch` | The drains of the CTLE input pair are crossed, so the front end inverts the data | ppm_hold_tt |
 
-The logic slip fails the nearer-band checks of `tb_freq_acq`, while every check of the final frequency error still passes, because the fine search makes up the band error. The crossed trim bits leave the trim range unchanged, because the end codes set every bit, and move the residual offset of the seeds whose calibration ends on codes 8 to 23, to 17.72 mV at seed 15 at tt against the row's 12 mV. The crossed CTLE drains leave lock, calibration and adaptation working, because none of them depends on the data's polarity, but every decision after lock is the complement of the bit sent, so the model's frequency-offset runs end in errors and `ppm_held` falls from 400 to 0 ppm at tt. Both circuit faults were run at tt on commit 4e14737 in a copy of the project (`tests/faults/README.md`). The CTLE fault reruns the model bench at tt, about 370 CPU s when it characterises the corner itself, the logic fault the logic bench (about 220 CPU s) and the trim fault the slicer bench at tt (about 200 CPU s).
+The logic slip fails the nearer-band checks of `tb_freq_acq`, while every check of the final frequency error still passes, because the fine search makes up the band error. The crossed trim bits leave the trim range unchanged, because the end codes set every bit, and move the residual offset of the seeds whose calibration ends on codes 8 to 23, to 17.72 mV at seed 15 at tt against the row's 12 mV. The crossed CTLE drains leave lock, calibration and adaptation working, because none of them depends on the data's polarity, but every decision after lock is the complement of the bit sent, so the model's frequency-offset runs end in errors and `ppm_held` falls from 400 to 0 ppm at tt. Both circuit faults were run at tt on commit 4e14737 in a copy of the project (`tests/faults/README.md`). The CTLE fault reruns the model bench at tt, which reruns the two front-end decks and the trip-point deck, whose netlists the fault changes, and takes the other three from the spec run (230 CPU s in `doc/runs/model_tt_ctle_drains_crossed.txt`, `doc/notes/characterisation-cpu.md`), the logic fault the logic bench (about 220 CPU s) and the trim fault the slicer bench at tt (about 200 CPU s).
 
 ## Testbench conditions
 

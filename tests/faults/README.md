@@ -8,7 +8,7 @@ Each patch in this folder is a deliberate test bug and must never be applied to 
 | `slicer_trim_bits_crossed.patch` | `slicer` | Trim bits t3 and t4 crossed at their code buffers | `offset_residual_tt` | slicer |
 | `ctle_drains_crossed.patch` | `ctle` | Drains of the input pair crossed, so the CTLE inverts the data | `ppm_hold_tt` | model |
 
-The faults run in the order of `signoff/rx_lane.toml`, longest first: the CTLE fault (the model bench at tt, about 300 to 365 CPU s), the logic fault (the logic bench, about 220 CPU s) and the trim fault (the slicer bench at tt, about 200 CPU s).
+The faults run in the order of `signoff/rx_lane.toml`, longest first: the CTLE fault (the model bench at tt, about 230 CPU s), the logic fault (the logic bench, about 220 CPU s) and the trim fault (the slicer bench at tt, about 200 CPU s).
 
 Both circuit faults were run at tt on commit 4e14737 with `signoff sim signoff/rx_lane.toml BENCH --corner tt` in a copy of the project with the patch applied, outside the repository. The trim fault gave `residual_offset_mv` = 17.72 mV at seed 15 (row `offset_residual_tt`, at most 12, missed; 209 CPU s). The CTLE fault gave `ppm_held` = 0 with 39 688 errors in 80 000 bits after lock on the 18 dB channel (row `ppm_hold_tt`, at least 200, missed), while both lock-time rows were met.
 
@@ -30,6 +30,8 @@ These are model figures at tt from parameters characterised on the schematic, ea
 The error count is close to half the bits rather than all of them, because the model aligns the decisions to the sent pattern before counting, and no alignment fits the complement of the pattern.
 
 Until commit 4e14737 this fault named the locked row `ppm_hold`, so the faults check reran the model bench at all four corners. In a copy of commit d8cf84e that took 966 CPU s, and `ppm_held` was 0 at tt, ss_hot and ss_cold. It now names `ppm_hold_tt` and reruns the model bench at tt alone.
+
+The characterisation decks are keyed by the netlist cells that they reach (`doc/model.md`), and the faults check copies the build folder with the project, so the copy takes the clock, taps and decision decks from the spec run of tt and reruns only the two front-end decks and the trip-point deck, which reach `ctle`. `tools/record.sh model tt ctle_drains_crossed` in a clone of commit d97c8f1 with the patch applied and the build folder of a clean run copied in gave `ppm_held` = 0 with 39 683 errors in 80 000 bits after lock (row `ppm_hold_tt` missed), in 229.8 CPU s, 192.5 s of them in the three decks, on 8 cores at a load average of about 7 (`doc/runs/model_tt_ctle_drains_crossed.txt`). The whole faults check was not run.
 
 Its entry for `signoff/rx_lane.toml`:
 
