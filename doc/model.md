@@ -46,7 +46,7 @@ The decks run two at a time from one queue, longest first. Set `CHARACTERIZE_CHA
 
 The lane bench and the model bench characterise each corner with the same five decks (clock, taps, 18 dB front end, decision, trip points). Each deck is keyed by the text of the deck, of its input files with the run folder's paths taken out, of the corner's header and of the netlist's cells that the deck reaches, and the first bench to start a deck runs it under a lock in `build/characterize_shared/KEY`. The other bench waits on that lock and copies the finished folder, and its own checks then read the copied log as they would their own. Only a run that ngspice ended with status 0 is shared. A deck taken this way counts 0 CPU s in `model_characterize_cpu_s`, and `model_characterize_shared_decks` gives how many were taken. `make clean` removes the folder, and a changed deck, or a change to a cell that it reaches, gives a new key.
 
-The cells that a deck reaches are those that its files name, and the cells that those name in turn (`bench/model/deck_cells.sh`), with every netlist line outside a subcircuit. The clock deck reaches `bias`, `vco`, `idac`, `cp` and `clkbuf`, the taps deck `bias`, `summer` and both taps, the decision deck `slicer` and `dfe_sel`, the front-end decks the front end, summer and taps, and the trip-point deck all of those but the clock path. A planted fault is run in a copy of the project and its build folder, so a fault in one cell reruns only the decks that reach it and takes the others from the spec run of the same corner. The CTLE fault therefore reruns both front-end decks and the trip-point deck.
+The cells that a deck reaches are those that its files name, and the cells that those name in turn (`bench/model/deck_cells.sh`), with every netlist line outside a subcircuit. The clock deck reaches `bias`, `vco`, `idac`, `cp` and `clkbuf`, the taps deck `bias`, `summer` and both taps, the decision deck `slicer` and `dfe_sel`, the front-end decks `bias`, `rx_term`, `ctle`, `summer` and both taps, and the trip-point deck those of the front-end decks with `slicer`, `err_slicer` and `dfe_sel`. A planted fault is run in a copy of the project and its build folder, so a fault in one cell reruns only the decks that reach it and takes the others from the spec run of the same corner. The CTLE fault therefore reruns both front-end decks and the trip-point deck.
 
 ### CPU time
 
