@@ -41,9 +41,9 @@ The lane bench first trains the codes of its corner: it characterises the blocks
 | Codes: DT weight, IIR weight and tau |  | +13, +2 at 1 | +15, +2 at 1 | +7, +1 at 5 | +13, +2 at 5 |
 | Codes: trims (even, odd, edge90, edge270) and error threshold |  | -4, +4, +4, -5; 27 | -4, +4, +5, -5; 26 | -4, +4, +5, -5; 33 | -4, +3, +4, -5; 26 |
 | Error slicer zero found by calibration in the model (code) |  | -2 | -2 | -3 | -3 |
-| CPU seconds of the bench (probe; lane deck) | 1500 planned | 1081 (81; 914) | 1084 (60; 851) | 1214 (85; 932) | 1381 (78; 1072) |
+| CPU seconds of the bench (probe; lane deck) | 1500 planned | 1333 (97; 1133) | 1358 (88; 1032) | 1465 (87; 1095) | 1466 (108; 1256) |
 
-The records are `doc/runs/lane_CORNER.txt`, all on commit 7454ea7, with the error slicer's wider threshold, its zero found by calibration in the model, and the IIR tap with its hold port. They ran four at a time beside the model records of the same commit on 8 cores. The lane and model benches share the characterisation decks of a corner, so each record's CPU seconds hold only the decks that it ran itself (`model_characterize_cpu_s`, 0 at tt, where an earlier model run of the same netlist had left every deck, 48 to 154 s at the other corners). A bench that runs them all itself spends about 280 to 350 CPU s on them (`model_characterize_cpu_s` in `doc/runs/model_CORNER.txt` at ss_hot, ss_cold and ff_cold). The closed loop took two passes at tt and ff_cold and three at ss_hot and ss_cold. The 20-bit preamble, the shorter probe without the demux and divider and the earlier start save about 140 to 155 CPU s a corner against the bench of commit 1506155 run side by side (`doc/notes/lane-bench-cpu.md`).
+The records are `doc/runs/lane_CORNER.txt`, all on commit d97c8f1, with the error slicer's wider threshold, its zero found by calibration in the model, and the IIR tap with its hold port. They printed the same figures as the records of commit 7454ea7 before them, and ran two at a time on 8 cores at a load average of about 7, after model runs of the same decks, so their CPU seconds are higher than those of commit 7454ea7 (1081 to 1381) through the load alone. The lane and model benches share the characterisation decks of a corner, so each record's CPU seconds hold only the decks that it ran itself (`model_characterize_cpu_s`, the trip-point deck at ss_hot and ss_cold, 53 and 98 s, and none at tt and ff_cold). A bench that runs them all itself spends about 280 to 350 CPU s on them (`model_characterize_cpu_s` in `doc/runs/model_CORNER.txt` at ss_hot, ss_cold and ff_cold). The closed loop took two passes at tt and ff_cold and three at ss_hot and ss_cold. The 20-bit preamble, the shorter probe without the demux and divider and the earlier start save about 140 to 155 CPU s a corner against the bench of commit 1506155 run side by side (`doc/notes/lane-bench-cpu.md`).
 
 Before the probe, the lane at ss_hot started 0.4 UI from its lock phase and the acquisition gear pulled that in at about 0.003 UI a bit. With a 32-bit preamble it made no error in its 128 compared bits but opened only 68.3 mVppd, and `model_agreement` was missed at 117.8% (`doc/runs/lane_ss_hot_p32.txt`). With 64 bits it opened 107.7 mVppd and missed at 37.4% (`doc/runs/lane_ss_hot_p64.txt`). The 64-bit runs at the other corners are kept as `doc/runs/lane_CORNER_p64.txt`.
 

@@ -95,6 +95,20 @@ The decision files are written by the script itself: the lane decides bits 29 to
 | `front_end/cm_error.log` | An ngspice error line | Fails, ngspice reported a failure |
 | `front_end/cm_out_of_range.log` | `cm_run_mv` of 5.0 mV | Fails, outside 100 to 1000 mV |
 
+## Deck cells
+
+`tests/deck_cells_check.sh` (part of `make log-check`) runs `deck_cells` from `bench/model/deck_cells.sh` on the netlists `characterize/cells_*.sp`. In `cells_good.sp` the cell `buf` holds two of `inv`, and `amp` is named by no deck. `cells_deck.sp` instantiates `BUF` in capitals and names `amp` only in comments, so it must reach `inv` and `buf` and not `amp`. `cells_deck_none.sp` instantiates nothing and must reach no cell.
+
+| File | Content | Expected |
+|---|---|---|
+| `cells_amp_changed.sp` | `amp` with another fin count | The same text as `cells_good.sp` |
+| `cells_inv_changed.sp` | `inv` with another fin count | Another text |
+| `cells_nested.sp` | A subcircuit opened inside another | Fails, `opens inside outer` |
+| `cells_unclosed.sp` | A subcircuit with no `.ends` | Fails, `has no .ends` |
+| `cells_none.sp` | No subcircuit | Fails, `holds no subcircuit` |
+
+A missing netlist, a missing deck file and no deck file at all fail too.
+
 ## Other tests
 
 `mismatch_*.txt`, `tap_*.txt` and `vco_table.txt` are read by the mismatch, tap-fit and VCO tests of `meas/tests/`, which state what each must give. The folder `model/` holds the codes, offsets and figures that the model's tests in `model/tests/` read, good and garbled.
