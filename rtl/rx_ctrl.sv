@@ -7,6 +7,7 @@ module rx_ctrl
   parameter int unsigned FreqStartCycles     = 64,
   parameter int unsigned BandWindowCycles    = 256,
   parameter int unsigned FineWindowCycles    = 384,
+  parameter int unsigned RefineWindowCycles  = 1024,
   parameter int unsigned FreqSettleCycles    = 16,
   parameter int unsigned FineGuardCodes      = 8,
   parameter int unsigned MaxBandMoves        = 2,
@@ -62,10 +63,11 @@ module rx_ctrl
 
   // Time-outs from the worst-case counts, with a margin of 2
   localparam int unsigned FreqAcqCycles = freq_acq_cycles(FreqStartCycles, BandWindowCycles, FineWindowCycles,
-                                                          FreqSettleCycles, MaxBandMoves);
-  // Fine searches repeat until the common-mode wait is over, and the last may move the band
-  localparam int unsigned FreqRepeatCycles   = CmWaitCycles
-                                               + (MaxBandMoves + 1) * 8 * (FineWindowCycles + FreqSettleCycles + 1);
+                                                          RefineWindowCycles, FreqSettleCycles, MaxBandMoves);
+  // Tracking goes on until the common-mode wait is over, and its last window may start a new search
+  localparam int unsigned FreqRepeatCycles   = CmWaitCycles + RefineWindowCycles + FreqSettleCycles + 3
+                                               + fine_search_cycles(FineWindowCycles, RefineWindowCycles,
+                                                                    FreqSettleCycles, MaxBandMoves);
   localparam int unsigned BiasTimeoutCycles  = 2 * ((FreqAcqCycles > FreqRepeatCycles) ? FreqAcqCycles
                                                                                        : FreqRepeatCycles);
   localparam int unsigned CalTimeoutCycles   = words_to_timeout(cal_words(CalSettleWords, CalDwellWords,
@@ -224,21 +226,22 @@ module rx_ctrl
   );
 
   freq_acq #(
-    .StartCycles      (FreqStartCycles),
-    .BandWindowCycles (BandWindowCycles),
-    .FineWindowCycles (FineWindowCycles),
-    .SettleCycles     (FreqSettleCycles),
-    .FineGuardCodes   (FineGuardCodes),
-    .MaxBandMoves     (MaxBandMoves)
+    .StartCycles        (FreqStartCycles),
+    .BandWindowCycles   (BandWindowCycles),
+    .FineWindowCycles   (FineWindowCycles),
+    .RefineWindowCycles (RefineWindowCycles),
+    .SettleCycles       (FreqSettleCycles),
+    .FineGuardCodes     (FineGuardCodes),
+    .MaxBandMoves       (MaxBandMoves)
   ) u_freq_acq (
-    .clk_i            (clk_ref_i),
-    .rst_ni           (rst_ref_ni),
-    .req_i            (ref_freq_req),
-    .rec_count_gray_i (ref_rec_count_gray),
-    .band_o           (ref_acq_band),
-    .fine_o           (ref_acq_fine),
-    .done_o           (ref_freq_done),
-    .fail_o           (ref_freq_fail)
+    .clk_i              (clk_ref_i),
+    .rst_ni             (rst_ref_ni),
+    .req_i              (ref_freq_req),
+    .rec_count_gray_i   (ref_rec_count_gray),
+    .band_o             (ref_acq_band),
+    .fine_o             (ref_acq_fine),
+    .done_o             (ref_freq_done),
+    .fail_o             (ref_freq_fail)
   );
 
   // Pass commands and overrides down

@@ -86,12 +86,23 @@ package rx_pkg;
   // Points of the share and tau search: 12 coarse, 8 around the best, 2 on tau
   localparam int unsigned SearchPoints = 22;
 
+  // Fine search: upper bits in short windows, then 16 codes in long windows
+  localparam int unsigned FineCoarseWindows = 5;
+  localparam int unsigned FineRefineWindows = 4;
+
+  // Worst-case fine search with its band moves, reference cycles
+  function automatic int unsigned fine_search_cycles(int unsigned fine_window, int unsigned refine_window,
+                                                     int unsigned settle_cycles, int unsigned band_moves);
+    return (band_moves + 1) * FineCoarseWindows * (fine_window + settle_cycles + 1)
+           + FineRefineWindows * (refine_window + settle_cycles + 1);
+  endfunction
+
   // Worst-case frequency acquisition, reference cycles
   function automatic int unsigned freq_acq_cycles(int unsigned start_cycles, int unsigned band_window,
-                                                  int unsigned fine_window, int unsigned settle_cycles,
-                                                  int unsigned band_moves);
+                                                  int unsigned fine_window, int unsigned refine_window,
+                                                  int unsigned settle_cycles, int unsigned band_moves);
     return start_cycles + 2 + 7 * (band_window + settle_cycles + 1)
-           + (band_moves + 1) * 8 * (fine_window + settle_cycles + 1);
+           + fine_search_cycles(fine_window, refine_window, settle_cycles, band_moves);
   endfunction
 
   // Worst-case offset calibration in recovered-clock words, the error zero pass included

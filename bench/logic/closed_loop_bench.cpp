@@ -23,7 +23,7 @@ using namespace model;
 namespace {
 
 // Time-outs of the shipped parameters, from the logic's own counts
-constexpr double bias_timeout_seconds = 39248 * 4e-9;
+constexpr double bias_timeout_seconds = 42444 * 4e-9;
 constexpr double calibration_timeout_seconds = 2866 * 4e-9;
 constexpr double lock_timeout_seconds = 1536 * 4e-9;
 constexpr double adapt_timeout_seconds = 43380 * 4e-9;

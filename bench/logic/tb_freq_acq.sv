@@ -4,21 +4,23 @@ module tb_freq_acq #(
 );
   import rx_pkg::*;
 
-  localparam int unsigned StartCycles      = 64;
-  localparam int unsigned BandWindowCycles = 256;
-  localparam int unsigned FineWindowCycles = 384;
-  localparam int unsigned SettleCycles     = 16;
-  localparam int unsigned FineGuardCodes   = 8;
-  localparam int unsigned MaxBandMoves     = 2;
-  localparam int unsigned WorstCycles      = freq_acq_cycles(StartCycles, BandWindowCycles, FineWindowCycles,
-                                                             SettleCycles, MaxBandMoves);
-  localparam int unsigned CodeDelayCycles  = 8;
-  localparam int unsigned StepCycle        = 1 + StartCycles + 7 * (BandWindowCycles + SettleCycles + 1)
-                                             + SettleCycles / 2;
-  localparam int unsigned MaxDelayCycles   = 16;
-
-  // One count of a fine window and one fine step of the model's 6% range
-  localparam real         AccuracyPpm      = 1.0e6 / (2.0 * FineWindowCycles) + 0.06e6 / 256.0;
+  localparam int unsigned StartCycles        = 64;
+  localparam int unsigned BandWindowCycles   = 256;
+  localparam int unsigned FineWindowCycles   = 384;
+  localparam int unsigned RefineWindowCycles = 1024;
+  localparam int unsigned SettleCycles       = 16;
+  localparam int unsigned FineGuardCodes     = 8;
+  localparam int unsigned MaxBandMoves       = 2;
+  localparam int unsigned WorstCycles        = freq_acq_cycles(StartCycles, BandWindowCycles, FineWindowCycles,
+                                                               RefineWindowCycles, SettleCycles, MaxBandMoves);
+  localparam int unsigned TrackCycles        = RefineWindowCycles + SettleCycles + 2;
+  localparam int unsigned RepeatCycles       = FineRefineWindows * (RefineWindowCycles + SettleCycles + 1) + 1;
+  localparam int unsigned SearchCycles       = fine_search_cycles(FineWindowCycles, RefineWindowCycles,
+                                                                  SettleCycles, 0);
+  localparam int unsigned CodeDelayCycles    = 8;
+  localparam int unsigned StepCycle          = 1 + StartCycles + 7 * (BandWindowCycles + SettleCycles + 1)
+                                               + SettleCycles / 2;
+  localparam int unsigned MaxDelayCycles     = 16;
 
   logic        clk_ref = 1'b0;
   logic        clk_rec = 1'b0;
@@ -119,21 +121,22 @@ module tb_freq_acq #(
   );
 
   freq_acq #(
-    .StartCycles      (StartCycles),
-    .BandWindowCycles (BandWindowCycles),
-    .FineWindowCycles (FineWindowCycles),
-    .SettleCycles     (SettleCycles),
-    .FineGuardCodes   (FineGuardCodes),
-    .MaxBandMoves     (MaxBandMoves)
+    .StartCycles        (StartCycles),
+    .BandWindowCycles   (BandWindowCycles),
+    .FineWindowCycles   (FineWindowCycles),
+    .RefineWindowCycles (RefineWindowCycles),
+    .SettleCycles       (SettleCycles),
+    .FineGuardCodes     (FineGuardCodes),
+    .MaxBandMoves       (MaxBandMoves)
   ) dut (
-    .clk_i            (clk_ref),
-    .rst_ni           (rst_n),
-    .req_i            (req),
-    .rec_count_gray_i (ref_gray),
-    .band_o           (band),
-    .fine_o           (fine),
-    .done_o           (done),
-    .fail_o           (fail)
+    .clk_i              (clk_ref),
+    .rst_ni             (rst_n),
+    .req_i              (req),
+    .rec_count_gray_i   (ref_gray),
+    .band_o             (band),
+    .fine_o             (fine),
+    .done_o             (done),
+    .fail_o             (fail)
   );
 
   task automatic check(string name, bit ok, string detail);
@@ -199,8 +202,8 @@ module tb_freq_acq #(
     name = $sformatf("step %.1f%% start %0d %4.0f ppm band %0d", step_pct, start, ppm, target_band);
     check({name, " ends"}, finished && !fail && cycles <= WorstCycles, $sformatf("%0d ref cycles of %0d worst", cycles, WorstCycles));
     check({name, " nearer band"}, int'(band) == nearest, $sformatf("band %0d, nearest %0d", band, nearest));
-    check({name, " within a count and a step"}, error_ppm < AccuracyPpm && error_ppm > -AccuracyPpm,
-          $sformatf("fine %0d, %.0f ppm of %.0f", fine, error_ppm, AccuracyPpm));
+    check({name, " within 700 ppm"}, error_ppm < 700.0 && error_ppm > -700.0,
+          $sformatf("fine %0d, %.0f ppm", fine, error_ppm));
   endtask
 
   // Step the ring after the band search so that fine ends at a rail in each band before the last
@@ -236,8 +239,8 @@ module tb_freq_acq #(
     check({name, " ends"}, finished && !fail && cycles <= WorstCycles,
           $sformatf("%0d ref cycles of %0d worst", cycles, WorstCycles));
     check({name, " reaches its band"}, int'(band) == reached, $sformatf("band %0d, fine %0d, expected band %0d", band, fine, reached));
-    check({name, " within a count and a step"}, error_ppm < AccuracyPpm && error_ppm > -AccuracyPpm,
-          $sformatf("%.0f ppm of %.0f", error_ppm, AccuracyPpm));
+    check({name, " within 700 ppm"}, error_ppm < 700.0 && error_ppm > -700.0,
+          $sformatf("fine %0d, %.0f ppm", fine, error_ppm));
   endtask
 
   initial begin
@@ -293,8 +296,8 @@ module tb_freq_acq #(
       error_ppm = (vco_hz(band, fine) / 4.0e9 - 1.0) * 1e6;
       check("weak fine range moves the band", finished && !fail && band == 5'd17,
             $sformatf("band %0d fine %0d, %.0f ppm, %0d cycles", band, fine, error_ppm, cycles));
-      check("weak fine range within a count and a step", error_ppm < AccuracyPpm && error_ppm > -AccuracyPpm,
-            $sformatf("%.0f ppm of %.0f", error_ppm, AccuracyPpm));
+      check("weak fine range within 700 ppm", error_ppm < 700.0 && error_ppm > -700.0,
+            $sformatf("%.0f ppm", error_ppm));
     end
 
     // A 7% gap above band 16 with 4 GHz in its middle cannot be reached
@@ -321,7 +324,7 @@ module tb_freq_acq #(
     end
     moved_case(1, 2, CodeDelayCycles + CodeDelayCycles / 2);
 
-    // Keep the request: the search repeats and follows a ring that steps 0.8% slow, then the
+    // Keep the request: tracking sees a ring that steps 0.8% slow and searches again, then the
     // code holds when the request drops the cycle after done, as the sequencer drops it
     begin
       int    cycles;
@@ -350,12 +353,12 @@ module tb_freq_acq #(
         finished = done;
       end
       error_ppm = (vco_hz(band, fine) / 4.0e9 - 1.0) * 1e6;
-      check("repeated search ends within one fine search", finished && !fail
-            && repeat_cycles <= 8 * (FineWindowCycles + SettleCycles + 1) + 2,
-            $sformatf("%0d ref cycles", repeat_cycles));
-      check("repeated search follows the ring", band == 5'd16 && fine > first_fine
-            && error_ppm < AccuracyPpm && error_ppm > -AccuracyPpm,
-            $sformatf("fine %0d after %0d, %.0f ppm of %.0f", fine, first_fine, error_ppm, AccuracyPpm));
+      check("repeated search ends within a window and a search", finished && !fail
+            && repeat_cycles <= TrackCycles + SearchCycles + 2,
+            $sformatf("%0d ref cycles of %0d", repeat_cycles, TrackCycles + SearchCycles + 2));
+      check("repeated search follows the ring within 700 ppm", band == 5'd16 && fine > first_fine
+            && error_ppm < 700.0 && error_ppm > -700.0,
+            $sformatf("fine %0d after %0d, %.0f ppm", fine, first_fine, error_ppm));
       held_fine = fine;
       held_band = band;
       @(negedge clk_ref);
@@ -363,6 +366,48 @@ module tb_freq_acq #(
       repeat (3 * CodeDelayCycles) @(negedge clk_ref);
       check("code held when the request drops after done", fine == held_fine && band == held_band && !done,
             $sformatf("band %0d fine %0d, held %0d and %0d", band, fine, held_band, held_fine));
+    end
+
+    // Keep the request on a still ring, then on one that steps 0.1% slow
+    begin
+      int    cycles;
+      bit    finished;
+      real   error_ppm, worst_ppm;
+      int    late;
+      logic [7:0] first_fine;
+      band_step   = 0.036;
+      band_gap    = band_step;
+      gap_band    = -1;
+      weak_band   = -1;
+      ref_ppm     = -200.0;
+      ref_half_ns = 2.0 / (1.0 - 200e-6);
+      start_band  = 0;
+      place(16, 0.3);
+      acquire(cycles, finished);
+      first_fine = fine;
+      worst_ppm  = 0.0;
+      late       = 0;
+      for (int search = 0; search < 5; search++) begin
+        // Step the ring after four repeated searches
+        if (search == 4) base_hz = base_hz * (1.0 - 0.001);
+        cycles   = 0;
+        finished = 1'b0;
+        for (int i = 0; i < 2 * RepeatCycles && !finished; i++) begin
+          @(negedge clk_ref);
+          cycles++;
+          finished = done;
+        end
+        if (!finished || fail || cycles > RepeatCycles + 1) late++;
+        error_ppm = (vco_hz(band, fine) / (4.0e9 * (1.0 - 200e-6)) - 1.0) * 1e6;
+        if (search < 4 && (error_ppm > worst_ppm || -error_ppm > worst_ppm)) worst_ppm = error_ppm < 0 ? -error_ppm : error_ppm;
+      end
+      check("repeats hold a still ring within 700 ppm", late == 0 && worst_ppm < 700.0,
+            $sformatf("worst %.0f ppm over 4 repeats, %0d repeats late", worst_ppm, late));
+      check("one repeat follows a 0.1% step within 700 ppm", late == 0 && band == 5'd16 && fine > first_fine
+            && error_ppm < 700.0 && error_ppm > -700.0,
+            $sformatf("fine %0d after %0d, %.0f ppm", fine, first_fine, error_ppm));
+      @(negedge clk_ref);
+      req = 1'b0;
     end
 
     // The worst count, two moves included, must leave the bring-up its 200 us
