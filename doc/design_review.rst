@@ -366,8 +366,8 @@ The lane, its logic and its model were read and partly rerun once all four corne
    * - V8
      - The band search always starts at band 16, so the model's runs from bands 0 and 31 were the same run and no run moved the band. Each band move cost 8 fine windows of 1057 reference cycles (33.8 us), so two moves would have taken the recorded 123 to 135 us of lock time to about 191 to 202 us against 200 us. The model also gave every band the fine shape of band 16, from clock deck points taken while the fine DAC recovered (bands 0 and 8 7.4% and 5.5% fast at tt).
      - Blocks ``lock_time_long`` and ``lock_time_short`` in the worst case
-     - Fine windows of 384 cycles and 16 cycles of settling, a count of 1302 ppm against the 0.39% that the acquisition gear follows. The fine search repeats while the sequencer waits for the common mode, so the bias state ends at 46.4 us with no move, one or two, on a code at most one search old (``doc/notes/freq-acq-band-move-time.md``). A band deck of its own measures bands 0 and 31 at fine 0, 128 and 255, and the model interpolates the period between them (``doc/notes/model-clock-deck-band-points.md``).
-     - ``tb_freq_acq`` in the logic bench: one and two moves each way by a ring step after the band search, with the codes 8 and 12 cycles late, a repeated search that follows a 0.8% step, the code held when the request drops, and the worst count within 50 us (``doc/runs/logic_tt.txt``). The model bench at every corner in CI: ``lock_time_long`` and ``lock_time_short`` are the worst of the free run and the cases ``up1``, ``down1``, ``up2`` and ``down2`` on each channel, which force one and two band moves each way and stop the bench when the moves differ (``doc/runs/model_CORNER.txt``). ``make band-table-full`` compares the two-band table with all 32 bands at tt (``doc/runs/band_full_tt.txt``).
+     - Fine bits 7 to 3 in windows of 384 cycles with 16 cycles of settling, and band moves decided on that prefix, so a move costs 5 short windows. The 16 codes around the prefix are then searched in windows of 1024 cycles (488 ppm a count), so the code ends within 700 ppm for fine steps up to 700 ppm. An acquisition takes 48.6 us with two moves. The 16 codes around the code in use are searched again while the sequencer waits for the common mode, and a repeat that finds the ring more than 4 counts off starts again from bit 7, so the bias state ends at 49.2 us with no move, 40.6 us with one and 48.6 us with two, on a code at most one repeat (16.7 us) old (``doc/notes/freq-acq-band-move-time.md``, ``doc/notes/freq-acq-fine-resolution.md``). A band deck of its own measures bands 0 and 31 at fine 0, 128 and 255, and the model interpolates the period between them (``doc/notes/model-clock-deck-band-points.md``).
+     - ``tb_freq_acq`` in the logic bench: every case within 700 ppm, one and two moves each way by a ring step after the band search, with the codes 8 and 12 cycles late, a repeated search that follows a 0.8% step and a 0.1% step, a still ring held over four repeats, the code held when the request drops, and the worst count of 48.6 us within 50 us (``doc/runs/logic_tt.txt``, commit 7b3eeb8). The model bench at every corner in CI: ``lock_time_long`` and ``lock_time_short`` are the worst of the free run and the cases ``up1``, ``down1``, ``up2`` and ``down2`` on each channel, which force one and two band moves each way and stop the bench when the moves differ (``doc/runs/model_CORNER.txt``). ``make band-table-full`` compares the two-band table with all 32 bands at tt (``doc/runs/band_full_tt.txt``).
    * - V9
      - The model's slicer trip points were the mismatch table's offsets, its trim and threshold steps were 2 mV at every corner, the CTLE and summer offsets were left out while ``slicer_offsets_measured = 1`` was printed, and its ``ck_err`` skew came from an unloaded clock deck (+2.3 to +3.3 ps) while the lane measured -0.7 to -1.6 ps.
      - Degrades ``model_agreement``

@@ -171,23 +171,23 @@ The link model is characterised by transistor decks at each corner and then runs
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Lock and adaptation, 18 dB channel, worst of five runs (us) | 200 or less | 137.5 | 129.3 | 139.0 | 139.0 |
-| Lock and adaptation, 6 dB channel, worst of five runs (us) | 200 or less | 129.3 | 138.5 | 130.4 | 129.8 |
-| Free run and one and two band moves up and down, 18 dB channel (us) | none | 128.3, 128.8, 137.5, 128.8, 128.3 | 128.8, 129.3, 128.8, 129.3, 128.8 | 139.0, 139.0, 129.3, 130.3, 129.3 | 129.3, 139.0, 138.5, 139.0, 138.5 |
+| Lock and adaptation, 18 dB channel, worst of five runs (us) | 200 or less | 131.1 | 131.7 | 140.7 | 141.4 |
+| Lock and adaptation, 6 dB channel, worst of five runs (us) | 200 or less | 139.7 | 140.7 | 132.7 | 140.2 |
+| Free run and one and two band moves up and down, 18 dB channel (us) | none | 131.1, 123.0, 122.5, 131.0, 130.5 | 131.7, 123.5, 123.0, 131.6, 131.1 | 132.7, 123.5, 123.5, 131.6, 140.7 | 141.4, 133.2, 123.5, 141.2, 140.7 |
 | Band found by the band search | none | 19 | 29 | 27 | 5 |
 | Frequency offset held, either sign (ppm) | 200 or more | 400 | 400 | 400 | 400 |
 | Sinusoidal jitter tolerance at 4 MHz (UIpp) | 0.4 or more (stretch) | 0.8 | 0.8 | 0.8 | 0.8 |
-| Estimated margin at 1e-12, 18 dB channel (mV) | 0 or more (stretch) | 71.2 | 59.7 | 84.8 | 69.0 |
+| Estimated margin at 1e-12, 18 dB channel (mV) | 0 or more (stretch) | 72.0 | 59.9 | 85.3 | 68.2 |
 | Bits compared after lock, every lock-time run | none | 80000 | 80000 | 80000 | 80000 |
-| CPU seconds of the bench, of its characterisation and of the band deck | 300 planned | 594 (515, 67) | 593 (506, 65) | 695 (604, 74) | 700 (611, 75) |
+| CPU seconds of the bench, of its characterisation and of the band deck | 300 planned | 586 (501, 58) | 545 (453, 58) | 557 (485, 53) | 531 (446, 56) |
 
-The records are `doc/runs/model_CORNER.txt`, on commits c598558 (tt, ss_hot), 199b24d (ss_cold) and 17a51a2 (ff_cold), which carry the same code as 6b14a54 and differ only in documents and records. They hold the band table from its own deck, the fine windows of 384 cycles with the repeated fine search, and the forced band moves. Each ran every characterisation deck itself, one after the other, on eight cores at a load average of about 10, so their CPU seconds are those of a loaded machine. Every closed-loop run had no bit error in its compared bits and no restart, and each forced case found the same band as the free run and made exactly the moves it forces. The ring steps that force them are -6.4 to -10.2% for moves up and +6.6 to +15.2% for moves down. `rx_ctrl` starts its band search from band 16 after every reset, so the starting band does not matter, and each lock time is the worst of a free bring-up and four cases that force one and two band moves each way by stepping the ring after the band search (`doc/model.md`, Lock time from any band). The codes that the lane runs on come from the lane bench's own closed loop, in the table above. On mismatch seed maple at ss_cold, whose error slicer trips 31.6 mV above the summer's offset of -27.5 mV, calibration finds the error slicer's zero at code -19 on the 18 dB channel and -20 on the 6 dB channel, and the lane locks in 125.6 us on both with 400 ppm held and an estimated margin of 84.6 mV (`doc/runs/model_ss_cold_maple.txt`, model).
+The records are `doc/runs/model_CORNER.txt`, all on commit 7b3eeb8. They hold the band table from its own deck, frequency acquisition that ends in 1024-cycle fine windows and repeats them around its code, and the forced band moves. Each ran every characterisation deck itself, two corners at a time, on eight cores shared with other work, so their CPU seconds are those of a loaded machine. Every closed-loop run had no bit error in its compared bits and no restart, and each forced case found the same band as the free run and made exactly the moves it forces. The ring steps that force them are -6.4 to -10.2% for moves up and +6.6 to +15.2% for moves down. `rx_ctrl` starts its band search from band 16 after every reset, so the starting band does not matter, and each lock time is the worst of a free bring-up and four cases that force one and two band moves each way by stepping the ring after the band search (`doc/model.md`, Lock time from any band). The codes that the lane runs on come from the lane bench's own closed loop, in the table above. On mismatch seed maple at ss_cold, whose error slicer trips 31.6 mV above the summer's offset of -27.5 mV, calibration finds the error slicer's zero at code -19 on the 18 dB channel and -20 on the 6 dB channel, and the lane locks in 125.6 us on both with 400 ppm held and an estimated margin of 84.6 mV (`doc/runs/model_ss_cold_maple.txt`, model).
 
 ![Band, fine, DT, IIR, tau and threshold codes against time at tt on the 18 dB channel with two band moves down forced, model, doc/runs/model_tt.txt](doc/training_trace.png)
 
-The training trace above is the case `down2` of the record `doc/runs/model_tt.txt` (commit c598558, model), drawn by `make training-trace`: two fine searches end at the bottom rail after the ring steps, the third ends in band 17, and calibration, CDR lock and the share and tau search follow until the lock flag rises at 128.3 us.
+The training trace above is the case `down2` of the record `doc/runs/model_tt.txt` (commit 7b3eeb8, model), drawn by `make training-trace`: two short fine searches end at the bottom rail after the ring steps, the third ends in band 17 and the long windows refine it, and calibration, CDR lock and the share and tau search follow until the lock flag rises at 130.5 us.
 
-The logic bench (`doc/runs/logic_tt.txt`) runs the Icarus reset test, the module testbenches in Verilator and Icarus, and the closed loop on a model made from stated equations. On commit ad7b355 it printed 0 unknown outputs after reset, 0 module failures over 361 checks and 0 closed-loop failures over 53, in 209.4 CPU seconds on a machine loaded with other records. `make rtl-lint` maps the logic to about 8 000 generic cells, 1 388 of them flops, in Yosys.
+The logic bench (`doc/runs/logic_tt.txt`) runs the Icarus reset test, the module testbenches in Verilator and Icarus, and the closed loop on a model made from stated equations. On commit 7b3eeb8 it printed 0 unknown outputs after reset, 0 module failures over 435 checks and 0 closed-loop failures over 76, in 281.1 CPU seconds on a machine loaded with other records. Frequency acquisition ends within 700 ppm in every case of `tb_freq_acq`, band moves included. `make rtl-lint` maps the logic to about 8 000 generic cells, 1 388 of them flops, in Yosys.
 
 ## What is built
 
@@ -260,7 +260,7 @@ Each `[[fault]]` of `signoff/rx_lane.toml` is a patch in `tests/faults/` that th
 | `slicer_trim_bits_crossed.patch` | Trim bits t3 and t4 are crossed at the slicer's code buffers | offset_residual_tt |
 | `ctle_drains_crossed.patch` | The drains of the CTLE input pair are crossed, so the front end inverts the data | ppm_hold_tt |
 
-The logic slip fails the nearer-band checks of `tb_freq_acq`, and the case that forces two band moves down, which starting from the farther band needs a third move and ends on a rail. In a copy of commit ad7b355 with the patch applied, the logic bench printed 30 module failures (12 nearer-band checks and the 3 checks of that case, in Verilator and in Icarus) and 8 closed-loop failures, and row `logic_modules` was missed. That run is not recorded. The crossed trim bits leave the trim range unchanged, because the end codes set every bit, and move the residual offset of the seeds whose calibration ends on codes 8 to 23, to 17.72 mV at seed 15 at tt against the row's 12 mV. The crossed CTLE drains leave lock, calibration and adaptation working, because none of them depends on the data's polarity, but every decision after lock is the complement of the bit sent, so the model's frequency-offset runs end in errors and `ppm_held` falls from 400 to 0 ppm at tt. Both circuit faults were run at tt on commit 4e14737 in a copy of the project (`tests/faults/README.md`). The CTLE fault was run again at tt in a copy of commit 6968292, with the band deck and the forced band-move cases, and `ppm_held` fell from 400 to 0 ppm while both lock-time rows were met (507 CPU s of decks, not recorded). The CTLE fault reruns the model bench at tt, about 370 CPU s when it characterises the corner itself, the logic fault the logic bench (about 220 CPU s) and the trim fault the slicer bench at tt (about 200 CPU s).
+The logic slip fails the nearer-band checks of `tb_freq_acq`, and the case that forces two band moves down, which starting from the farther band needs a third move and ends on a rail. In a copy of commit 7b3eeb8 with the patch applied, the logic bench printed 30 module failures (12 nearer-band checks and the 3 checks of that case, in Verilator and in Icarus) and 8 closed-loop failures, and rows `logic_modules` and `logic_bench` were missed. That run is not recorded. The crossed trim bits leave the trim range unchanged, because the end codes set every bit, and move the residual offset of the seeds whose calibration ends on codes 8 to 23, to 17.72 mV at seed 15 at tt against the row's 12 mV. The crossed CTLE drains leave lock, calibration and adaptation working, because none of them depends on the data's polarity, but every decision after lock is the complement of the bit sent, so the model's frequency-offset runs end in errors and `ppm_held` falls from 400 to 0 ppm at tt. Both circuit faults were run at tt on commit 4e14737 in a copy of the project (`tests/faults/README.md`). The CTLE fault was run again at tt in a copy of commit 6968292, with the band deck and the forced band-move cases, and `ppm_held` fell from 400 to 0 ppm while both lock-time rows were met (507 CPU s of decks, not recorded). The CTLE fault reruns the model bench at tt, about 370 CPU s when it characterises the corner itself, the logic fault the logic bench (about 220 CPU s) and the trim fault the slicer bench at tt (about 200 CPU s).
 
 ## Testbench conditions
 

@@ -182,16 +182,16 @@ Each state drives the analog controls shown and leaves on its condition, or fail
 | State | Controls high | Leaves when | Normal duration | Time-out | Failure codes |
 |---|---|---|---|---|---|
 | Off | none | CTRL enable is set | | none | |
-| Bias | `en`, `chg` | the common-mode wait of 40 us is over and frequency acquisition is done | 46.4 us | 157 us | 1, 2 |
+| Bias | `en`, `chg` | the common-mode wait of 40 us is over and frequency acquisition is done | 49.2 us | 170 us | 1, 2 |
 | Cal | `en`, `cal`, `iir_hold` | offset calibration is done | 5.7 us | 11.5 us | 3, 4 |
 | Lock | `en` | the CDR declares lock | 1.5 us | 6.1 us | 5 |
 | Adapt | `en` | the share and time constant search is done | 84 us | 174 us | 6 |
 | Run | `en`, lock | never, unless the lock monitor trips | | | 7 to 10 |
 | Fail | `en` | 1 us has passed, then back to bias with RESTARTS counted | 1 us | | |
 
-In the bias state `chg` charges the coupling capacitors, and frequency acquisition searches the band with the fine code at 128, then the fine code, in windows of the reference clock. A fine code that ends within 8 codes of a rail moves the band, at most twice, and the fine search repeats until the common-mode wait is over, so the state lasts 46.4 us with or without band moves. In calibration the trims are searched at IIR weights 0, +63 and -63, and the trim in use then follows the IIR weight. A last pass at IIR weight 0 finds the error slicer's zero, which the logic then adds to every error threshold it sets. The CDR starts in the acquisition gear for 1 us and then tracks. The search visits 22 points of share and time constant at most, with the LMS adapting the total first post-cursor weight and the error threshold at each. The whole sequence takes about 138 us on these counts. The lock flag then rises, and the data on `word_o` can be used.
+In the bias state `chg` charges the coupling capacitors, and frequency acquisition searches the band with the fine code at 128, then the fine code, in windows of the reference clock. The upper fine bits are searched in short windows, and a fine code bound for within 8 codes of a rail moves the band, at most twice. The last 16 codes are searched in windows of 4.1 us, which put the fine code within 700 ppm of the ring's own code for fine steps up to 700 ppm. Those codes are searched again until the common-mode wait is over, so the state lasts 49.2 us without a band move, 40.6 us with one and 48.6 us with two. In calibration the trims are searched at IIR weights 0, +63 and -63, and the trim in use then follows the IIR weight. A last pass at IIR weight 0 finds the error slicer's zero, which the logic then adds to every error threshold it sets. The CDR starts in the acquisition gear for 1 us and then tracks. The search visits 22 points of share and time constant at most, with the LMS adapting the total first post-cursor weight and the error threshold at each. The whole sequence takes about 141 us on these counts. The lock flag then rises, and the data on `word_o` can be used.
 
-In the closed loop of the link model, the lock flag rose between 128.308 and 139.020 us after supply-good at the four corners on both channels, free and with one or two band moves forced each way (model, `doc/runs/model_*.txt`, commits c598558 to 17a51a2, detailed under Results). The bias state's time-out of 157 us covers the common-mode wait and three fine searches, and a healthy lane does not reach it.
+In the closed loop of the link model, the lock flag rose between 122.492 and 141.356 us after supply-good at the four corners on both channels, free and with one or two band moves forced each way (model, `doc/runs/model_*.txt`, commit 7b3eeb8, detailed under Results). The bias state's time-out of 170 us covers the common-mode wait, one long window of a repeat and a whole fine search with two band moves, and a healthy lane does not reach it.
 
 In run the lock monitor judges windows of 4.1 us. The lane fails with code 7 when a window holds fewer than 16 qualified transitions of the logic's own phase detector, with code 9 when the recovered clock is off the reference by more than 0.39% over the window, and with code 10 when the error slicer sees no signal above its adapted threshold. It fails with code 8 when the fine code stays within 8 codes of a rail for a whole window. Each clears the lock flag within two windows (8.2 us) and restarts from bias 1 us later. The signal check skips any window in which the error threshold was overridden through OVRTHR or set by the search. You must clear CTRL bit 1 before you override the band or the fine code on purpose.
 
@@ -199,7 +199,7 @@ To check the link, leave the PRBS checker on (CTRL bit 4) with the far end sendi
 
 ## Results
 
-Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The lane records ran on commit 7454ea7 at tt, ss_hot, ss_cold and ff_cold, on the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. The model records ran on commits c598558 to 17a51a2, with the same circuits, the band table from its own deck and frequency acquisition with 384-cycle fine windows. The dfe records ran on commit 26c6bad and the VCO records on commits 609a2b6, f4c5676 and 358a7dd, with the same clock buffer and demux, and the demux records ran on commit 889e97b. The slicer and summer records ran on commit 1cab9e2, the bias records on commit 61ae43f and the logic record on commit ad7b355, and the slicer, summer and bias have not changed since. The summer, dfe, lane and model records carry the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. The lane and model records also hold 0.15 fF on the vote gate outputs of `bbpd` and 0.3 fF on the latch outputs of `err_slicer`, which let the lane run through at ff_cold. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
+Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The lane records ran on commit 7454ea7 at tt, ss_hot, ss_cold and ff_cold, on the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. The model records ran on commit 7b3eeb8, with the same circuits, the band table from its own deck and frequency acquisition that ends in 1024-cycle fine windows. The dfe records ran on commit 26c6bad and the VCO records on commits 609a2b6, f4c5676 and 358a7dd, with the same clock buffer and demux, and the demux records ran on commit 889e97b. The slicer and summer records ran on commit 1cab9e2, the bias records on commit 61ae43f and the logic record on commit ad7b355, and the slicer, summer and bias have not changed since. The summer, dfe, lane and model records carry the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. The lane and model records also hold 0.15 fF on the vote gate outputs of `bbpd` and 0.3 fF on the latch outputs of `err_slicer`, which let the lane run through at ff_cold. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
 
 ### Lane on the schematic
 
@@ -248,12 +248,12 @@ The model bench characterises the blocks on the schematic at its corner and then
 | Corner | Lock, 18 dB (us, model) | Lock, 6 dB (us, model) | Offset held, either sign (ppm, model) | Jitter tolerance at 4 MHz (UIpp, model) | Estimated margin at 1e-12, 18 dB (mV, model) | Errors after lock (model) | Slicer noise assumed (mV rms) | Random jitter assumed (UI rms) | Record |
 |---|---|---|---|---|---|---|---|---|---|
 | Limit | 200 or less | 200 or less | 200 or more | 0.4 or more (stretch) | 0 or more (stretch) | | | | |
-| tt | 137.484 | 129.328 | 400 | 0.8 | 71.2 | 0 of 80 000 bits in each of 10 bring-ups | 1 | 0.01 | `doc/runs/model_tt.txt`, c598558 |
-| ss_hot | 129.348 | 138.516 | 400 | 0.8 | 59.7 | 0 of 80 000 bits in each of 10 bring-ups | 1 | 0.01 | `doc/runs/model_ss_hot.txt`, c598558 |
-| ss_cold | 139.020 | 130.368 | 400 | 0.8 | 84.8 | 0 of 80 000 bits in each of 10 bring-ups | 1 | 0.01 | `doc/runs/model_ss_cold.txt`, 199b24d |
-| ff_cold | 139.020 | 129.848 | 400 | 0.8 | 69.0 | 0 of 80 000 bits in each of 10 bring-ups | 1 | 0.01 | `doc/runs/model_ff_cold.txt`, 17a51a2 |
+| tt | 131.148 | 139.688 | 400 | 0.8 | 72.0 | 0 of 80 000 bits in each of 10 bring-ups | 1 | 0.01 | `doc/runs/model_tt.txt`, 7b3eeb8 |
+| ss_hot | 131.680 | 140.728 | 400 | 0.8 | 59.9 | 0 of 80 000 bits in each of 10 bring-ups | 1 | 0.01 | `doc/runs/model_ss_hot.txt`, 7b3eeb8 |
+| ss_cold | 140.716 | 132.684 | 400 | 0.8 | 85.3 | 0 of 80 000 bits in each of 10 bring-ups | 1 | 0.01 | `doc/runs/model_ss_cold.txt`, 7b3eeb8 |
+| ff_cold | 141.356 | 140.208 | 400 | 0.8 | 68.2 | 0 of 80 000 bits in each of 10 bring-ups | 1 | 0.01 | `doc/runs/model_ff_cold.txt`, 7b3eeb8 |
 
-No bring-up had a restart, and every forced case made exactly the band moves that it forces. The lock times of a corner differ by up to 10 us from the points that the share and time constant search visits, not from the moves, because the bias state ends at 46.4 us in every case.
+No bring-up had a restart, and every forced case made exactly the band moves that it forces. The lock times of a corner differ by up to 18 us. About 8.6 us of that comes from the end of the bias state, at 49.2 us in a free run, 40.6 us with one band move and 48.6 us with two, and the rest from the points that the share and time constant search visits.
 
 Mismatch seed maple puts the error slicer at +31.3 mV, the largest offset of the table. The model bench at ss_cold on that seed, with the zero search, locked at 135.308 us on the 18 dB channel and 126.136 us on the 6 dB channel with no restart, held 400 ppm and 0.8 UIpp and estimated a margin of 85.3 mV (model, `doc/runs/model_ss_cold_maple.txt`, 7cf3f59). The zero was -16 codes on the 18 dB channel and -17 on the 6 dB channel, and the thresholds at lock 39 and 45, so both channels adapted with the threshold 55 and 62 codes above the slicer's own zero. The search on the 18 dB channel visited every refinement point and took 83.7 us, against 74.6 us in a run of the same seed before the zero search, which ended on a different point. That run is not recorded. Its decks were then shared, so the record's 35.6 CPU s do not include the characterisation.
 
@@ -393,9 +393,9 @@ The logic bench runs the reset test in Icarus, the module testbenches in Verilat
 | Corner | Unknown outputs after reset | Module testbench failures | Closed-loop failures | Record |
 |---|---|---|---|---|
 | Limit | 0 | 0 | 0 | |
-| tt | 0 | 0 | 0 | `doc/runs/logic_tt.txt`, ef9d060 |
+| tt | 0 | 0 | 0 | `doc/runs/logic_tt.txt`, 7b3eeb8 |
 
-The record does not print the number of checks. Its log, described in [Training logic, Verification](logic.md#verification), counted 393 module checks and 76 closed-loop checks.
+The record does not print the number of checks. Its log, described in [Training logic, Verification](logic.md#verification), counted 435 module checks and 76 closed-loop checks.
 
 ### Wire loads
 

@@ -57,14 +57,14 @@ After reset the lane starts by itself, because the enable bit of CTRL resets to 
 | State | Controls | Leaves when | Time-out | Failure codes |
 |---|---|---|---|---|
 | Off | all low | the host sets enable | none, the host holds it | |
-| Bias | en, chg | the common-mode wait (10000 cycles, 40 us) is over and frequency acquisition is done | 39248 cycles (157 us) | 1 time-out, 2 frequency out of reach |
+| Bias | en, chg | the common-mode wait (10000 cycles, 40 us) is over and frequency acquisition is done | 42444 cycles (170 us) | 1 time-out, 2 frequency out of reach |
 | Cal | en, cal, iir_hold | offset calibration is done | 2866 cycles (11.5 us) | 3 time-out, 4 trim saturated |
 | Lock | en | the CDR declares lock | 1536 cycles (6.1 us) | 5 time-out |
 | Adapt | en | the share and tau search is done | 43380 cycles (174 us) | 6 time-out |
 | Run | en, lock | never, unless the monitor trips | lock monitor | 7 no transitions, 8 fine code at a rail, 9 frequency, 10 no signal |
 | Fail | en | after 1 us | | |
 
-Note that the bias state's time-out is longer than the lock-time budget of 200 us. It is twice the longest that the state can last: the common-mode wait, then up to three fine searches if a repeated search moves the band. A healthy lane never reaches it.
+The bias state's time-out is twice the longest that the state can last: the common-mode wait, then one long window of a repeated search that finds the ring moved, and a whole fine search with two band moves after it. A healthy lane never reaches it.
 
 ### Lock monitor
 
@@ -89,9 +89,11 @@ A check that trips clears the lock flag within two windows of the event (8.2 us)
 
 ## Engines
 
-**Frequency acquisition.** With fine at 128, a binary search of the band counts recovered-clock cycles over 256 reference cycles and clears each trial bit whose count is above the target (twice the window). The band found and the band above are then counted again and the nearer kept. A binary search of fine follows with 384-cycle windows. Every window starts 16 cycles after its code changes, which covers the fine code's path through the crossing and the output flops (about 30 ns), the count's synchroniser and the fine DAC's settling. A fine code that ends within 8 codes of a rail moves the band one step towards it and searches fine again, at most twice. A band at the end of its range, or a third move, ends in failure code 2. The recovered-clock count crosses to the reference in Gray code.
+**Frequency acquisition.** With fine at 128, a binary search of the band counts recovered-clock cycles over 256 reference cycles and clears each trial bit whose count is above the target (twice the window). The band found and the band above are then counted again and the nearer kept. A binary search of fine bits 7 to 3 follows with 384-cycle windows. When every code that the prefix leaves open is within 8 codes of a rail (prefix 0 or 248), the band moves one step towards it and the search starts again at bit 7, at most twice. A band at the end of its range, or a third move, ends in failure code 2. Otherwise the 16 codes from 8 below the prefix, kept clear of the 8 guarded codes at each rail, are searched in 4 windows of 1024 cycles (`RefineWindowCycles`). Every window starts 16 cycles after its code changes, which covers the fine code's path through the crossing and the output flops (about 30 ns), the count's synchroniser and the fine DAC's settling. The recovered-clock count crosses to the reference in Gray code, and the lock monitor in run reads the same count.
 
-One count of a fine window is 1/768 of the frequency (1302 ppm), so the search ends within one count and one fine step of the ring's own code, under half of the 0.39% that the CDR's acquisition gear follows. A search takes 5185 reference cycles (20.7 us), 8392 (33.6 us) with one band move and 11601 (46.4 us) with two. While the sequencer still waits for the common mode, the fine search repeats in the band found, with the result held for one cycle after each done so that the sequencer takes a complete code. The code that calibration and the CDR start from is therefore at most one search (12.8 us) old, whatever the ring did during the wait, and the bias state ends with the first search done after the 40 us wait, at 46.4 us with no move, one move or two ([Lock time spent on band moves](notes/freq-acq-band-move-time.md)).
+A window of W cycles counts 2W recovered cycles, so one count is 1/(2W) of the frequency. A trial judged fast runs above the target, and one judged not fast runs less than one count above it, so a binary search ends less than one count fast or one fine step slow of the ring's own code. The 384-cycle windows (1302 ppm a count) leave the ring's own code between 1302 ppm below the prefix and 8 codes above it, which is inside the 16 codes searched next whenever a fine step is 163 ppm or more. The 1024-cycle windows (488 ppm a count) then end the code less than 488 ppm fast or one fine step slow, within 700 ppm for fine steps up to 700 ppm. The band moves are decided on the prefix, which for the guard of 8 codes is the same rule as on the whole code, so a move costs 5 short windows rather than a whole search.
+
+An acquisition takes 8146 reference cycles (32.6 us), 10151 (40.6 us) with one band move and 12156 (48.6 us) with two. While the sequencer still waits for the common mode, the 16 codes around the code in use are searched again in long windows, with each result held for one cycle after done so that the sequencer takes a complete code. A repeat whose first window, at the middle of its 16 codes (the code in use unless that lies within 16 codes of a rail), is more than 4 counts (1953 ppm) off starts again from bit 7 of the fine search, because the ring has then moved past the codes that the repeat would search. The code that calibration and the CDR start from is therefore at most one repeat (16.7 us) old, and the bias state ends with the first result after the 40 us wait, at 49.2 us with no move, 40.6 us with one and 48.6 us with two ([Lock time spent on band moves](notes/freq-acq-band-move-time.md), [Fine resolution of frequency acquisition](notes/freq-acq-fine-resolution.md)).
 
 **CDR integral path.** Each recovered-clock word gives 16 edges. An edge votes only where d[n-1] = d[n] != d[n+1], as in the analog `bbpd`, and votes up when the edge sample equals the new bit. The integral accumulator holds the fine code with 14 fractional bits and adds the net vote count times 2^-8 of a code in the acquisition gear and 2^-10 in the tracking gear. It is clamped at 0 and 255 with all fractional bits set, and a first-order sigma-delta on the top six fractional bits dithers the fine code, never past 255. The CP is in the acquisition gear for the first 512 words (1 us) after the CDR is enabled and in the tracking gear at every other time, including frequency acquisition, because the acquisition gear's pull on the ring would shift the fine code that the count finds (`doc/notes/cdr-gear-during-acquisition.md`). Lock is declared on the first 256-word window in the tracking gear with at least 32 votes and an up-down imbalance of at most a quarter of them. Before the CDR is enabled, the fine code is the one frequency acquisition found.
 
@@ -107,7 +109,7 @@ The 8 words of settling after a threshold change must cover the logic and the an
 
 **PRBS.** The generator and checker use x^7 + x^6 + 1 or x^31 + x^28 + 1, 16 bits a word, first bit in bit 0. The checker predicts each bit from the received bits until 4 words in a row match, then runs its own register, so every bit error is counted once. A word with 4 or more errors drops it back to seeking.
 
-A normal bring-up at the default parameters takes about 138 us on these counts: 46.4 us of bias, 5.7 us of calibration, 1.5 us to lock and 84 us of adaptation. One or two band moves leave it unchanged, because the bias state ends with the first fine search done after the common-mode wait in every case. The bring-up testbench, with behavioural blocks around `rx_ctrl`, locks in 138.5 us.
+A normal bring-up at the default parameters takes about 141 us on these counts: 49.2 us of bias, 5.7 us of calibration, 1.5 us to lock and 84 us of adaptation. One band move shortens the bias state to 40.6 us and two to 48.6 us, because the first result after the common-mode wait then comes from the acquisition itself rather than from a repeat.
 
 ## Crossings
 
@@ -153,7 +155,7 @@ Note that the edge in EYEMARGIN is two's complement while ERRTHR and OVRTHR are 
 | Testbench | Checks | Stimulus |
 |---|---|---|
 | `tb_reset` | Every output bit of `rx_ctrl`, `reg_rdata_o` at all 64 addresses, sampled on every recovered-clock edge from reset through 12 us of bias | Clocks running, demux words from an LFSR |
-| `tb_freq_acq` | 70: band steps of 3.0% and 3.6%, VCO starting in band 0 or 31, reference at plus and minus 200 ppm, 4 GHz 0.3% past the midpoint of bands 15 and 16 and near either end, each ending on the nearer band within one count and one fine step (1536 ppm) inside the worst count. A band with half the fine range moves to the next band. A 7% band gap ends in a flagged failure inside the worst count. One and two band moves each way, forced by a ring step after the band search, reach their band within the same bound inside the worst count, also with the codes 12 cycles late. A request held after done repeats the search, which follows a 0.8% step of the ring within one search, and the code holds when the request drops the cycle after done. The worst count is within 50 us | Counter model of the VCO, codes reaching it 8 reference cycles late as through `rx_ctrl`, clock edges placed from exact times ([Frequency testbench clocks rounded to 1 ps](notes/tb-freq-acq-clock-rounding.md)) |
+| `tb_freq_acq` | 72: band steps of 3.0% and 3.6%, VCO starting in band 0 or 31, reference at plus and minus 200 ppm, 4 GHz 0.3% past the midpoint of bands 15 and 16 and near either end, each ending on the nearer band within 700 ppm inside the worst count. A band with half the fine range moves to the next band and ends within 700 ppm. A 7% band gap ends in a flagged failure inside the worst count. One and two band moves each way, forced by a ring step after the band search, reach their band within 700 ppm inside the worst count, also with the codes 12 cycles late. A request held after done repeats the search, which after a 0.8% step of the ring starts again from the upper bits and ends within 700 ppm inside one long window and one search, and the code holds when the request drops the cycle after done. Four repeats on a still ring at -200 ppm stay within 700 ppm, and one repeat follows a 0.1% step to within 700 ppm. The worst count is within 50 us | Counter model of the VCO with a 6% fine range (234 ppm a code), codes reaching it 8 reference cycles late as through `rx_ctrl`, clock edges placed from exact times ([Frequency testbench clocks rounded to 1 ps](notes/tb-freq-acq-clock-rounding.md)) |
 | `tb_offset_cal` | 21: trims within 3 mV at zero weight, residual within 3.5 mV at IIR weights 0, 21, 42 and 63 of each sign with a 9 mV IIR pair offset, offsets of -75 and +80 mV flagged as saturated on exactly those slicers, both inside the worst count. Error slicer zero within 3 mV of trip points of +31.3 and -20 mV, and saturated at -63 and +63 for +140 and -140 mV, flagged without a calibration failure | Slicer model with 1 mV noise and 20 words of trim latency, error slicer model with the same noise and 6 words of threshold latency |
 | `tb_cdr_int` | 13: gear switch at 512 words, lock, mean fine code within 0.35 of the offset and phase held at plus and minus 200 ppm, clamp of code and accumulator at both rails, no vote on 1010, every transition voted on 0011 | Bang-bang phase model with the CP steps of each gear |
 | `tb_seq` | 62: bring-up to run, chg and cal only in their states, every time-out at its count with its code and a restart, lock cleared and acquisition restarted when votes stop in run and when fine is held at a rail, a short visit to a rail tolerated, relock, clear and disable. With a window of 64 cycles, a tolerance of 4 counts, 16 hits and a floor of 4 codes: counts 4 above and below the target held and 5 above and below flagged as code 9, 16 hits held and 15 flagged, a level of 4 held and of 3 and -20 flagged, both as code 10, no hits held while paused and flagged once the pause ends, each within two windows and followed by a restart. Votes are judged before frequency and frequency before the signal, and the monitor bit turns them all off. The Gray decoder and the threshold sign have known answers | Engine model with set delays, recovered-clock count and hits in exact counts a window |
@@ -162,7 +164,7 @@ Note that the edge in EYEMARGIN is two's complement while ERRTHR and OVRTHR are 
 | `tb_rx_ctrl` | 16: register reset values, ERRZERO included, every override at the ports and in read-back, release, PRBS7 through the demux bit order, injected errors in PRBSERR, generator on `word_o` | Register writes, PRBS7 in demux order |
 | `tb_bringup` | 19: power-on to run at plus and minus 200 ppm inside 200 us with no failure, the error slicer zero within 3 mV of trip points of +25 and -17 mV and the threshold less the zero on the +1 level, lock held and PRBS7 clean for 20 us, a threshold override applied raw, a quiet host clearing the lock flag and restarting acquisition, relock, and an edge slicer offset of -80 mV flagged in every pass with an error slicer at -140 mV reading ERRZERO 0x013f | Behavioural VCO with 3.6% band steps driving both clocks, bang-bang phase model with bit slips, slicer trip points and trims, the channel of `tb_eq_search` at the error slicer |
 
-The recorded run of `signoff sim signoff/rx_lane.toml logic --corner tt` (`doc/runs/logic_tt.txt`, commit ef9d060) printed `unknown_outputs = 0` and `module_failures = 0` over 393 checks. In `tb_bringup` the lane locked in 134.3 us at +200 ppm and 135.3 us at -200 ppm, on band 14 with fine 192 and 190, and the quiet host cleared the lock flag after 4.4 us. The error slicer zero was -13 for +25 mV and +8 for -17 mV. These figures come from behavioural SystemVerilog blocks, not from the model or the schematic.
+The recorded run of `signoff sim signoff/rx_lane.toml logic --corner tt` (`doc/runs/logic_tt.txt`, commit 7b3eeb8) printed `unknown_outputs = 0` and `module_failures = 0` over 435 checks. In `tb_bringup` the lane locked in 141.3 us at +200 ppm and 142.4 us at -200 ppm, on band 14 with fine 192 and 190, and the quiet host cleared the lock flag after 4.4 us. The error slicer zero was -13 for +25 mV and +8 for -17 mV. These figures come from behavioural SystemVerilog blocks, not from the model or the schematic.
 
 ## Closed-loop bench
 
@@ -180,6 +182,6 @@ The recorded run of `signoff sim signoff/rx_lane.toml logic --corner tt` (`doc/r
 
 The taps are forced to zero in the quiet-host cases so that the slicers see only noise, as on a channel whose LMS ends with both taps at or near zero. With the taps on, the DFE feedback makes a 1010 pattern and the transitions check trips first, as in the older quiet-host case. The VCO step is a step of the model ring's own frequency, beyond what the bang-bang loop follows. Note that a step of 5% in one go also does not drive the fine code to a rail, so the fine code check needs a drift as slow as the integral path can follow, which is what the rail case uses.
 
-The recorded run (`doc/runs/logic_tt.txt`, commit ef9d060) printed `unknown_outputs = 0`, `module_failures = 0` over 393 checks, `closed_loop_failures = 0` over 76 checks and `failures = 0`. It took 275.1 CPU s on 8 cores at a load average of about 10, of which the closed loop took 58.9 s, over the 3 CPU minutes planned for the bench. The record before the run checks, on commit 7cf3f59, took 168.8 CPU s with 23.2 s in the closed loop, on a lighter load. The four cases of the run checks about double the closed loop's time, because each is a bring-up of about 125 us before its event and the VCO steps run on to relock. Every band case reached CDR lock between 50.6 and 52.1 us with the fine code between 140 and 143, and calibration beyond the trim range was flagged 5.76 us after entering it. With the error slicer at +31.3 mV the zero was -16 codes (0.7 mV left), the threshold 29 and the eye edge 43. At -20 mV the zero was +9 (2.0 mV left), the threshold 55 and the eye edge 43, so the search measured the same edge from the slicer's own zero at both offsets. The quiet host cleared the lock flag 7.32 us after the last bit, and the whole bring-up locked at 126.7 us with the search taking 74.6 us. The drift reached the rail and was flagged at 275.7 us with fine 250, and the lane relocked 125.1 us later. With both taps at zero the quiet host cleared the lock flag 6.84 us after the last bit on the 18 dB channel and 4.27 us on the 6 dB channel, both with code 10, and acquisition restarted 7.87 and 5.30 us after it. The VCO steps cleared the flag 4.76 us (+1%) and 4.82 us (-1%) after the step with code 9, and acquisition restarted 1.02 us later. Lock came back 126.1 us after the restart in both and held for 20 us, on band 14 with fine 151 after the +1% step (193 before it) and on band 15 with fine 82 after the -1% step (190 before it). The lane ran 24 us before the step and 20 us after the relock at 400 ppm with no failure. These are figures of the logic on a model lane made from equations, not of the schematic.
+The recorded run (`doc/runs/logic_tt.txt`, commit 7b3eeb8) printed `unknown_outputs = 0`, `module_failures = 0` over 435 checks, `closed_loop_failures = 0` over 76 checks and `failures = 0`. It took 281.1 CPU s on 8 cores loaded with two model records and other work, of which the closed loop took 64.8 s. Every band case reached CDR lock between 56.6 and 58.7 us with the fine code between 141 and 143, about 6 us later than with the 384-cycle search alone, because the bias state now ends with the repeat done at 49.2 us. With the error slicer at +31.3 mV the zero was -16 codes (0.7 mV left), the threshold 29 and the eye edge 42. At -20 mV the zero was +9 (2.0 mV left), the threshold 55 and the eye edge 44. The quiet host cleared the lock flag 7.22 us after the last bit, and the whole bring-up locked at 133.7 us with the search taking 74.6 us. The drift reached the rail and was flagged at 275.8 us with fine 250, and the lane relocked 197.0 us later, close to the limit of 200 us, because the first attempt timed out in the lock state ([Fine resolution of frequency acquisition](notes/freq-acq-fine-resolution.md)). With both taps at zero the quiet host cleared the lock flag 6.74 us after the last bit on the 18 dB channel and 5.72 us on the 6 dB channel, both with code 10. The VCO steps cleared the flag 5.70 us (+1%) and 4.22 us (-1%) after the step with code 9, lock came back 133.1 and 133.2 us after the restart and held for 20 us with no failure. These are figures of the logic on a model lane made from equations, not of the schematic.
 
 The bench found one fault in the logic: at -200 ppm the frequency search ended about 16 codes off the ring's own code and every lock state timed out, because the charge pump stayed in the acquisition gear during the count. `doc/notes/cdr-gear-during-acquisition.md` gives the cause and the fix in `cdr_int`. The behavioural `tb_bringup` could not show it, because its phase model has no proportional pull on the VCO's count.

@@ -155,35 +155,35 @@ The lane bench runs the same script as `bash bench/model/model.sh codes` before 
 
 `rx_ctrl` starts its band search from band 16 after every reset, whatever band the ring was in, so a run from another starting band is the same run. What lengthens a bring-up is a band move, which frequency acquisition makes when the fine search ends within 8 codes of a rail. The ring's fine range spans 3.4 to 7 band steps (vco bench, `doc/runs/vco_CORNER.txt`), so a ring that holds still never needs one, and the model forces them. Each forced case steps the ring's frequency by one ratio, at every band and fine code, in the settling time after the band search and before the first fine window, 64 + 7 x 273 + 8.5 reference cycles after `en_o` rises. The band port carries any band table, so a ring whose table is shifted so is one that the netlist allows. The ratio puts the target, in terms of the unstepped table, midway (geometrically) between the guarded fine end of the band before the one forced and that of the band forced, so that the fine search ends at a rail in the band found and in every band after it until the forced one. The cases are one and two moves up (`up1`, `up2`) and down (`down1`, `down2`), on both channels. The bench stops when a case finds another band than the free run or makes other moves than it forces, and when a forced band falls outside 0 to 31. `lock_time_long_us` and `lock_time_short_us` are the worst of the free run and the four cases on each channel, and each case's lock time, band found, moves and step are printed.
 
-Frequency acquisition repeats its fine search while the sequencer waits for the common mode (`doc/logic.md`), so the bias state ends at 46.4 us with no move, one or two, and the cases differ in lock time mostly by the points that the share and tau search visits.
+Frequency acquisition decides band moves after 5 short fine windows and ends with 4 long windows, and it searches the codes around its result again while the sequencer waits for the common mode (`doc/logic.md`). The bias state therefore ends at 49.2 us in the free run, when a repeat finishes, at 40.6 us with one move and at 48.6 us with two, when the acquisition itself finishes. The cases differ in lock time by those ends and by the points that the share and tau search visits.
 
 The model bench also writes the codes of the `down2` case on the 18 dB channel every 0.1 us to `training_trace.txt` in `$SIGNOFF_DIR`, and `make training-trace` draws them from the record at tt into `doc/training_trace.png`.
 
 ![Band, fine, DT, IIR, tau and threshold codes against time at tt on the 18 dB channel, two band moves down forced, model, doc/runs/model_tt.txt](training_trace.png)
 
-The picture is drawn from the run of the record `doc/runs/model_tt.txt` (commit c598558, model). The band search ends on band 19 by 8 us, the ring then steps 11.6% fast, and the fine search ends at the bottom rail in bands 19 and 18 and at fine 25 in band 17 at 46.4 us. Calibration takes the trims at IIR weights 0, +63 and -63, the CDR locks, and the share and tau search visits its grid and refinements with the threshold bisected at every point. The lock flag rises at 128.3 us.
+The picture is drawn from the run of the record `doc/runs/model_tt.txt` (commit 7b3eeb8, model). The band search ends on band 19 by 8 us, and the ring then steps 11.6% fast. The short windows put the fine prefix at the bottom rail in bands 19 and 18, which moves the band at 16.0 and 24.0 us, and at fine 24 in band 17 at 32.0 us. The long windows then try fine 24, 28, 26 and 25 and end on fine 24 at 48.7 us, when the bias state ends. Calibration takes the trims at IIR weights 0, +63 and -63, the CDR locks, and the share and tau search visits its grid and refinements with the threshold bisected at every point. The lock flag rises at 130.5 us.
 
 ### Closed-loop results
 
-These are model figures, from parameters characterised on the schematic, with slicer offsets and steps measured in the lane netlist at seed alder, 1 mV rms of slicer noise and 0.01 UI rms of random jitter. The records are `doc/runs/model_CORNER.txt`, one run of `signoff sim signoff/rx_lane.toml model --corner CORNER` each, on commits c598558 (tt, ss_hot), 199b24d (ss_cold) and 17a51a2 (ff_cold), which carry the same code and differ only in documents and records.
+These are model figures, from parameters characterised on the schematic, with slicer offsets and steps measured in the lane netlist at seed alder, 1 mV rms of slicer noise and 0.01 UI rms of random jitter. The records are `doc/runs/model_CORNER.txt`, one run of `signoff sim signoff/rx_lane.toml model --corner CORNER` each, all on commit 7b3eeb8, with frequency acquisition ending in 1024-cycle windows.
 
 | Figure | Limit of the specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| `lock_time_long_us`, worst of five runs | 200 us | 137.5 | 129.3 | 139.0 | 139.0 |
-| `lock_time_short_us`, worst of five runs | 200 us | 129.3 | 138.5 | 130.4 | 129.8 |
-| 18 dB channel: free, `up1`, `down1`, `up2`, `down2` (us) | | 128.3, 128.8, 137.5, 128.8, 128.3 | 128.8, 129.3, 128.8, 129.3, 128.8 | 139.0, 139.0, 129.3, 130.3, 129.3 | 129.3, 139.0, 138.5, 139.0, 138.5 |
-| 6 dB channel: free, `up1`, `down1`, `up2`, `down2` (us) | | 128.3, 129.3, 128.3, 128.8, 128.3 | 138.0, 138.5, 138.0, 138.5, 138.0 | 129.9, 130.4, 129.4, 129.8, 129.3 | 129.4, 129.8, 129.3, 129.8, 129.3 |
+| `lock_time_long_us`, worst of five runs | 200 us | 131.1 | 131.7 | 140.7 | 141.4 |
+| `lock_time_short_us`, worst of five runs | 200 us | 139.7 | 140.7 | 132.7 | 140.2 |
+| 18 dB channel: free, `up1`, `down1`, `up2`, `down2` (us) | | 131.1, 123.0, 122.5, 131.0, 130.5 | 131.7, 123.5, 123.0, 131.6, 131.1 | 132.7, 123.5, 123.5, 131.6, 140.7 | 141.4, 133.2, 123.5, 141.2, 140.7 |
+| 6 dB channel: free, `up1`, `down1`, `up2`, `down2` (us) | | 131.2, 131.7, 122.5, 130.5, 139.7 | 131.7, 132.7, 132.2, 140.7, 140.2 | 132.7, 124.0, 123.5, 131.6, 131.6 | 132.2, 133.2, 123.5, 132.1, 140.2 |
 | Band found, and ring steps of `up1`, `down1`, `up2`, `down2` (%) | | 19; -8.19, +9.14, -10.24, +11.56 | 29; -6.73, +6.62, -9.62, +9.89 | 27; -6.41, +9.93, -9.24, +13.20 | 5; -8.37, +13.38, -9.82, +15.18 |
 | `ppm_held` | 200 ppm | 400, the end of the list | 400 | 400 | 400 |
 | `jtol_4mhz_uipp` (stretch) | 0.4 UIpp | 0.8, the end of the list | 0.8 | 0.8 | 0.8 |
-| `margin_1e12_mv` (stretch), estimate | 0 mV | 71.2 | 59.7 | 84.8 | 69.0 |
+| `margin_1e12_mv` (stretch), estimate | 0 mV | 72.0 | 59.9 | 85.3 | 68.2 |
 | Errors over 80 000 bits after lock, each of the 10 lock-time runs | none | 0 | 0 | 0 | 0 |
 | Restarts in every run | none | 0 | 0 | 0 | 0 |
-| CPU time of the characterisation, the band deck, and the bench | | 515 s, 67 s, 594 s | 506 s, 65 s, 593 s | 604 s, 74 s, 695 s | 611 s, 75 s, 700 s |
+| CPU time of the characterisation, the band deck, and the bench | | 501 s, 58 s, 586 s | 453 s, 58 s, 545 s | 485 s, 53 s, 557 s | 446 s, 56 s, 531 s |
 
-Every record ran all seven decks itself, one corner after the other, on eight cores at a load average of about 10, so the CPU times are those of a loaded machine. The band deck took 65 to 75 CPU s a corner, about the 60 s aimed at for it, and the closed loop, with its ten lock-time runs, took 79 to 91 s, against about 40 s for the four runs before. The records before the band deck and the forced cases (commit 7454ea7, with the clock deck's band points and 1024-cycle fine windows) gave 124.1 to 134.8 us on the 18 dB channel and 124.6 to 125.6 us on the 6 dB channel, from the free run alone.
+Every record ran all seven decks itself, two corners at a time, on eight cores shared with other work, so the CPU times are those of a loaded machine. The band deck took 53 to 58 CPU s a corner. The free runs end the bias state at 49.2 us, when a repeat of the long-window search finishes, and the runs with one band move at 40.6 us, so one move locks about 8 us sooner than none. The records with 384-cycle fine windows alone (commits c598558 to 17a51a2) gave 128.3 to 139.0 us, with the bias state ending at 46.4 us in every case. The records before the band deck and the forced cases (commit 7454ea7, with the clock deck's band points and 1024-cycle fine windows) gave 124.1 to 134.8 us on the 18 dB channel and 124.6 to 125.6 us on the 6 dB channel, from the free run alone.
 
-Before the slicer parameters were measured (records of commit 9a8db08, with the table's slicer offsets and 2 mV steps), the lock times were 123.5 and 132.6 us at tt, 124.0 at ss_hot, 125.0 at ss_cold and 133.1 and 133.2 us at ff_cold, and the margins 71.0, 61.2, 85.5 and 68.0 mV. The paragraphs below describe a bring-up on commit 4f94465, before the VCO and wire-load changes and the new acquisition timing, whose later phases have kept their order and about their lengths. In the record at tt the free run on the 18 dB channel now spends 46.4 us in bias, 5.8 us in calibration, 1.6 us in the lock state and 74.5 us in the share and tau search, and the lock flag rises at 128.3 us on band 19 with fine 115.
+Before the slicer parameters were measured (records of commit 9a8db08, with the table's slicer offsets and 2 mV steps), the lock times were 123.5 and 132.6 us at tt, 124.0 at ss_hot, 125.0 at ss_cold and 133.1 and 133.2 us at ff_cold, and the margins 71.0, 61.2, 85.5 and 68.0 mV. The paragraphs below describe a bring-up on commit 4f94465, before the VCO and wire-load changes and the new acquisition timing, whose later phases have kept their order and about their lengths. In the record at tt the free run on the 18 dB channel now spends 49.3 us in bias, 5.8 us in calibration, 1.6 us in the lock state and 74.5 us in the share and tau search, and the lock flag rises at 131.1 us on band 19 with fine 115.
 
 At tt the bring-up on the 18 dB channel spent 42.2 us in bias with frequency acquisition alongside, 4.6 us in calibration, 4.2 us in the lock state and 74.5 us in the share and tau search, and the lock flag rose at 125.5 us on band 15 with fine 114. On the 6 dB channel the search took 83.7 us, because its best point lay inside the grid and every refinement point was visited. The codes found on the 18 dB channel were DT weight +11, IIR weight +4 at tau code 1, trims -3, +5, +5 and -4 (even, odd, edge90, edge270), error threshold 47, band 15 and fine 114. The trims are within one step of the values that cancel the alder offsets (+4.3, -10.6, -12.3 and +6.4 mV). On the 6 dB channel the logic chose DT weight 0 and IIR weight -1 at tau code 9, with threshold 60.
 
