@@ -63,8 +63,10 @@ module_checks=0
 benches=(freq_acq offset_cal cdr_int seq prbs eq_search eye_mon rx_ctrl bringup)
 
 # module testbenches in Verilator, one build
+# Loops stay rolled, because unrolled loops inline the testbenches' model functions at every
+# pass and made 11 MB of C++ instead of 3 MB. The results are the same, and the build is faster.
 echo "logic: module testbenches in Verilator" >&2
-if ! verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -O1 --Mdir "$run/verilator" -o tb_all \
+if ! verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -O1 --unroll-count 1 --Mdir "$run/verilator" -o tb_all \
      $units "${rtl[@]}" bench/logic/tb_freq_acq.sv bench/logic/tb_offset_cal.sv bench/logic/tb_cdr_int.sv \
      bench/logic/tb_seq.sv bench/logic/tb_prbs.sv bench/logic/tb_eq_search.sv bench/logic/tb_eye_mon.sv bench/logic/tb_rx_ctrl.sv \
      bench/logic/tb_bringup.sv bench/logic/tb_all.sv \
