@@ -35,3 +35,5 @@ The C++ level hardly changes the build, since most of it is parsing, and `-O0` s
 The bench took 265.0 CPU s in `doc/runs/logic_tt.txt` (commit 92badcd, load average about 10), so it still misses 180 s. Most of what is left is the Icarus runs and the closed loop, which were not changed.
 
 The fresh serial build that CI runs (`make all`) took 303.6 CPU s on commit b497bf4, not recorded: 199.8 s for the measurement tools, of which 93.6 s were their unit tests, 63.0 s the 22 tools and 48.7 s the library, then 24.5 s for the Verilated `rx_ctrl`, 24.5 s for the model library, 20.3 s for the loop tools and 34.5 s for the model tools and unit tests. The optimisation level of the unit tests was not changed.
+
+With `freq_acq_farther_band.patch` applied in a copy of commit 92badcd and the model built there, the bench still missed `logic_modules`, with 30 module failures and 8 closed-loop failures (a `signoff sim` run at tt, not recorded).
