@@ -202,28 +202,40 @@ simulate() {
   echo "vco: $name took $(cat "$name.cpu") CPU s" >&2
 }
 
+# one fine code of a deck over bands FIRST to LAST
+# Its windows follow the periods of PERIODS where it has the band, and the process plan elsewhere.
+run_code() {
+  local name=$1 header=$2 deck_vdd=$3 code=$4 first=$5 last=$6 periods=${7:-}
+  write_steps "$name.f$code" "$first" "$last" "$code" $periods
+  write_deck "$name.f$code" "$header" "$code"
+  simulate "$name.f$code"
+  step_periods "$name.f$code" "$deck_vdd" > "$name.f$code.periods" || exit 1
+  echo "$code" >> "$name.codes_run"
+}
+
+# CPU time of every run of one deck
+deck_cpu() {
+  local name=$1
+  sed "s/.*/$name.f&.cpu/" "$name.codes_run" | xargs cat | awk '{ s += $1 } END { print s }' > "$name.cpu"
+  echo "vco: $name took $(cat "$name.cpu") CPU s" >&2
+}
+
 # step one deck through its bands at every fine code, lowest code first
 # The middle code steps from FIRST to LAST. The lowest and highest codes step only over the
 # bands whose fine range is read (OUTER_FIRST to OUTER_LAST, all by default, none if empty),
 # because a band that only serves to choose the band nearest 4 GHz needs its middle code alone.
-# A band without a period from the code below steps by the process plan.
 run_deck() {
   local name=$1 header=$2 deck_vdd=$3 first=$4 last=$5 outer_first=${6-$4} outer_last=${7-$5}
-  local code from to periods= ran=()
+  local code from to periods=
+  rm -f "$name.codes_run"
   for code in "${fine_codes[@]}"; do
     from=$first to=$last
     [ "$code" = "${fine_codes[1]}" ] || { from=$outer_first to=$outer_last; }
     [ -n "$from" ] || continue
-    write_steps "$name.f$code" "$from" "$to" "$code" $periods
-    write_deck "$name.f$code" "$header" "$code"
-    simulate "$name.f$code"
-    step_periods "$name.f$code" "$deck_vdd" > "$name.f$code.periods" || exit 1
+    run_code "$name" "$header" "$deck_vdd" "$code" "$from" "$to" $periods
     periods=$name.f$code.periods
-    ran+=("$code")
   done
-  printf "$name.f%s.cpu\n" "${ran[@]}" | xargs cat | awk '{ s += $1 } END { print s }' > "$name.cpu"
-  printf '%s\n' "${ran[@]}" > "$name.codes_run"
-  echo "vco: $name took $(cat "$name.cpu") CPU s" >&2
+  deck_cpu "$name"
 }
 
 # measure one deck into a band table
@@ -241,8 +253,35 @@ table() {
 printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
 
 # band table at the corner
-echo "vco: stepping 32 bands at fine codes ${fine_codes[*]}" >&2
-run_deck bands "$SIGNOFF_HEADER" "$vdd" 0 31
+# The lowest and highest codes run over every band, and the highest code's windows follow the
+# periods of the lowest. The middle code runs only in the band whose end codes centre nearest
+# 4 GHz and the bands beside it, one either side, or two at ff where the far deck can lock two
+# bands away and its band is held in this table. vco_bands fails if those middle codes do not
+# bracket 4 GHz.
+low=${fine_codes[0]} middle=${fine_codes[1]} high=${fine_codes[2]}
+middle_reach=1
+[ "$process" = ff ] && [ "$temp" = -40 -o "$temp" = 125 ] && middle_reach=2
+echo "vco: stepping 32 bands at fine codes $low and $high" >&2
+rm -f bands.codes_run
+run_code bands "$SIGNOFF_HEADER" "$vdd" "$low" 0 31
+run_code bands "$SIGNOFF_HEADER" "$vdd" "$high" 0 31 "bands.f$low.periods"
+table bands "$vdd" no
+read -r middle_first middle_last < <(awk -v low="$low" -v high="$high" -v reach="$middle_reach" '
+  NR > 1 && $2 == low { bottom[$1] = $3 }
+  NR > 1 && $2 == high { top[$1] = $3 }
+  END {
+    for (b in bottom) {
+      if (!(b in top)) continue
+      gap = (bottom[b] + top[b]) / 2 - 4e9
+      if (gap < 0) gap = -gap
+      if (best == "" || gap < best_gap) { best = b; best_gap = gap }
+    }
+    if (best == "") exit 1
+    print (best - reach < 0 ? 0 : best - reach), (best + reach > 31 ? 31 : best + reach)
+  }' bands.table) || { echo "vco: no band centre from fine codes $low and $high" >&2; exit 1; }
+echo "vco: stepping bands $middle_first to $middle_last at fine code $middle" >&2
+run_code bands "$SIGNOFF_HEADER" "$vdd" "$middle" "$middle_first" "$middle_last" "bands.f$low.periods"
+deck_cpu bands
 table bands "$vdd" yes
 cat bands.progress >&2
 cat bands.figures
@@ -312,6 +351,10 @@ if [ -n "$other_temp" ]; then
   cases="lock_${temp}C_${vdd}V=bands.table:far.table,lock_${temp}C_${other_vdd}V=supply.table:supply_far.table"
   if [ "$window" != 0 ]; then
     cases="$cases,lock_${other_temp}C_${vdd}V=far.table:bands.table,lock_${other_temp}C_${other_vdd}V=supply_far.table:supply.table"
+  fi
+  if [ "$window" != 0 ] && ! awk -v b="$far_band" -v c="$middle" 'NR > 1 && $1 == b && $2 == c { found = 1 } END { exit !found }' bands.table; then
+    echo "vco: band $far_band chosen at $other_temp C is held at $temp C, but the band deck ran its middle code only in bands $middle_first to $middle_last" >&2
+    exit 1
   fi
   "$meas/vco_drift" --target 4e9 --cases "$cases"
   cpu_total=$(cat bands.cpu far.cpu supply.cpu supply_far.cpu | awk '{ s += $1 } END { print s }')

@@ -151,12 +151,14 @@ BandTable::BandTable(const std::vector<TablePoint>& points, int fine_low, int fi
         throw Error("band table is empty");
     for (const auto& [band, codes] : found) {
         bool middle_only = codes.size() == 1 && codes.count(fine_mid);
-        if (codes.size() != 3 && !middle_only)
+        bool ends_only = codes.size() == 2 && codes.count(fine_low) && codes.count(fine_high);
+        if (codes.size() != 3 && !middle_only && !ends_only)
             throw Error("band " + std::to_string(band) + " lacks one of fine codes " + std::to_string(fine_low) +
-                        ", " + std::to_string(fine_mid) + " and " + std::to_string(fine_high));
+                        ", " + std::to_string(fine_mid) + " and " + std::to_string(fine_high) +
+                        ", and holds neither the middle code alone nor the lowest and highest alone");
         bands_.push_back(band);
         low_.push_back(middle_only ? std::nan("") : codes.at(fine_low));
-        mid_.push_back(codes.at(fine_mid));
+        mid_.push_back(ends_only ? std::nan("") : codes.at(fine_mid));
         high_.push_back(middle_only ? std::nan("") : codes.at(fine_high));
     }
 }
@@ -209,12 +211,13 @@ void BandTable::save(const std::string& path) const
     file << "fine_codes " << fine_low_ << ' ' << fine_mid_ << ' ' << fine_high_ << '\n';
     char line[96];
     for (std::size_t i = 0; i < bands_.size(); ++i) {
-        if (complete(bands_[i]))
-            std::snprintf(line, sizeof line, "%d %d %.9e\n%d %d %.9e\n%d %d %.9e\n", bands_[i], fine_low_, low_[i],
-                          bands_[i], fine_mid_, mid_[i], bands_[i], fine_high_, high_[i]);
-        else
-            std::snprintf(line, sizeof line, "%d %d %.9e\n", bands_[i], fine_mid_, mid_[i]);
-        file << line;
+        for (auto [fine, frequency] : {std::pair{fine_low_, low_[i]}, std::pair{fine_mid_, mid_[i]},
+                                       std::pair{fine_high_, high_[i]}}) {
+            if (std::isnan(frequency))
+                continue;
+            std::snprintf(line, sizeof line, "%d %d %.9e\n", bands_[i], fine, frequency);
+            file << line;
+        }
     }
     if (!file)
         throw Error("cannot write " + path);
@@ -225,10 +228,20 @@ bool BandTable::has(int band) const
     return std::binary_search(bands_.begin(), bands_.end(), band);
 }
 
-bool BandTable::complete(int band) const
+bool BandTable::has_middle(int band) const
+{
+    return !std::isnan(mid_[index(band)]);
+}
+
+bool BandTable::has_ends(int band) const
 {
     std::size_t i = index(band);
     return !std::isnan(low_[i]) && !std::isnan(high_[i]);
+}
+
+bool BandTable::complete(int band) const
+{
+    return has_middle(band) && has_ends(band);
 }
 
 std::size_t BandTable::index(int band) const
@@ -242,7 +255,9 @@ std::size_t BandTable::index(int band) const
 double BandTable::frequency(int band, int fine) const
 {
     std::size_t i = index(band);
-    if (fine != fine_mid_ && !complete(band))
+    if (fine == fine_mid_ && !has_middle(band))
+        throw Error("band " + std::to_string(band) + " holds only the lowest and highest fine codes");
+    if ((fine == fine_low_ || fine == fine_high_) && !has_ends(band))
         throw Error("band " + std::to_string(band) + " holds only the middle fine code");
     if (fine == fine_low_)
         return low_[i];
@@ -255,20 +270,34 @@ double BandTable::frequency(int band, int fine) const
 
 int BandTable::nearest_band(double target) const
 {
-    // Beyond the end bands, the nearer end counts only within 0.4 of its step, because the
-    // next band outside the table could be nearer.
-    double low_reach = mid_.front();
-    double high_reach = mid_.back();
-    if (mid_.size() > 1) {
-        low_reach -= 0.4 * (mid_[1] - mid_[0]);
-        high_reach += 0.4 * (mid_.back() - mid_[mid_.size() - 2]);
-    }
+    // Bands that hold the middle code
+    std::vector<std::size_t> kept;
+    for (std::size_t i = 0; i < bands_.size(); ++i)
+        if (!std::isnan(mid_[i]))
+            kept.push_back(i);
+    if (kept.empty())
+        throw Error("no band holds the middle fine code " + std::to_string(fine_mid_));
+    for (std::size_t k = 0; k + 1 < kept.size(); ++k)
+        if (kept[k + 1] != kept[k] + 1 || bands_[kept[k + 1]] != bands_[kept[k]] + 1)
+            throw Error("bands " + std::to_string(bands_[kept[k]]) + " and " + std::to_string(bands_[kept[k + 1]]) +
+                        " hold the middle fine code but a band between them does not");
+
+    // Beyond an end band of the table, the nearer end counts only within 0.4 of its step, because
+    // the next band outside the table could be nearer. Beyond a band that has a neighbour without
+    // the middle code, that neighbour could be nearer, so the target must lie inside.
+    double low_reach = mid_[kept.front()];
+    double high_reach = mid_[kept.back()];
+    if (kept.front() == 0 && kept.size() > 1)
+        low_reach -= 0.4 * (mid_[kept[1]] - mid_[kept[0]]);
+    if (kept.back() == bands_.size() - 1 && kept.size() > 1)
+        high_reach += 0.4 * (mid_[kept.back()] - mid_[kept[kept.size() - 2]]);
     if (target < low_reach || target > high_reach)
-        throw Error("the middle fine codes span " + number_text(mid_.front() / 1e9) + " to " +
-                    number_text(mid_.back() / 1e9) + " GHz, which misses the target " +
+        throw Error("the middle fine codes of bands " + std::to_string(bands_[kept.front()]) + " to " +
+                    std::to_string(bands_[kept.back()]) + " span " + number_text(mid_[kept.front()] / 1e9) + " to " +
+                    number_text(mid_[kept.back()] / 1e9) + " GHz, which misses the target " +
                     number_text(target / 1e9) + " GHz");
-    std::size_t best = 0;
-    for (std::size_t i = 1; i < bands_.size(); ++i)
+    std::size_t best = kept.front();
+    for (std::size_t i : kept)
         if (std::fabs(mid_[i] - target) < std::fabs(mid_[best] - target))
             best = i;
     return bands_[best];
@@ -301,19 +330,45 @@ BandFigures band_figures(const BandTable& table, double target)
     int mid = table.fine_mid();
     int high = table.fine_high();
     for (int band : bands)
-        if (!table.complete(band))
-            throw Error("band " + std::to_string(band) + " holds only the middle fine code, and the band figures need all three");
+        if (!table.has_ends(band))
+            throw Error("band " + std::to_string(band) +
+                        " holds only the middle fine code, and the band figures need the lowest and highest in every band");
 
     // Nearest band at the middle code
     figures.nearest_band = table.nearest_band(target);
+    if (!table.complete(figures.nearest_band))
+        throw Error("the nearest band " + std::to_string(figures.nearest_band) + " lacks the lowest or highest fine code");
     figures.nearest_frequency = table.frequency(figures.nearest_band, mid);
     figures.band_error_pct = std::fabs(figures.nearest_frequency - target) / target * 100;
+
+    // Place of the middle code in the fine range of the complete bands
+    double fraction_sum = 0;
+    int complete_bands = 0;
+    figures.middle_fraction_min = 1e300;
+    figures.middle_fraction_max = -1e300;
+    for (int band : bands) {
+        if (!table.complete(band))
+            continue;
+        double fraction = (table.frequency(band, mid) - table.frequency(band, low)) /
+                          (table.frequency(band, high) - table.frequency(band, low));
+        if (!(fraction > 0 && fraction < 1))
+            throw Error("band " + std::to_string(band) + " does not rise with the fine code");
+        fraction_sum += fraction;
+        ++complete_bands;
+        figures.middle_fraction_min = std::min(figures.middle_fraction_min, fraction);
+        figures.middle_fraction_max = std::max(figures.middle_fraction_max, fraction);
+    }
+    double fraction = fraction_sum / complete_bands;
 
     // Fine range of every band
     figures.fine_range_min_pct = 1e300;
     for (int band : bands) {
-        double range = (table.frequency(band, high) - table.frequency(band, low)) / table.frequency(band, mid) * 100;
-        figures.fine_range_min_pct = std::min(figures.fine_range_min_pct, range);
+        double bottom = table.frequency(band, low);
+        double top = table.frequency(band, high);
+        double middle = table.has_middle(band) ? table.frequency(band, mid) : bottom + fraction * (top - bottom);
+        if (!(top > bottom))
+            throw Error("band " + std::to_string(band) + " does not rise with the fine code");
+        figures.fine_range_min_pct = std::min(figures.fine_range_min_pct, (top - bottom) / middle * 100);
     }
 
     // Overlap and step of adjacent bands
@@ -329,12 +384,26 @@ BandFigures band_figures(const BandTable& table, double target)
             figures.overlap_pct = overlap;
             figures.overlap_band = bands[i];
         }
-        double step = (table.frequency(bands[i + 1], mid) - table.frequency(bands[i], mid)) /
-                      table.frequency(bands[i], mid) * 100;
-        figures.band_step_max_pct = std::max(figures.band_step_max_pct, step);
+
+        // The larger step of the two ends, because the step at the lowest code is the larger where
+        // the band current adds to a smaller fine current
+        for (int fine : {low, high}) {
+            double below = table.frequency(bands[i], fine);
+            double above = table.frequency(bands[i + 1], fine);
+            if (!(above > below))
+                throw Error("the frequency does not rise from band " + std::to_string(bands[i]) + " to band " +
+                            std::to_string(bands[i + 1]) + " at fine code " + std::to_string(fine));
+            double step = (above - below) / below * 100;
+            if (fine == low && table.has_middle(bands[i]) && table.has_middle(bands[i + 1]) &&
+                !(table.frequency(bands[i + 1], mid) > table.frequency(bands[i], mid)))
+                throw Error("the frequency does not rise from band " + std::to_string(bands[i]) + " to band " +
+                            std::to_string(bands[i + 1]) + " at fine code " + std::to_string(mid));
+            if (step > figures.band_step_max_pct) {
+                figures.band_step_max_pct = step;
+                figures.step_band = bands[i];
+            }
+        }
     }
-    if (!(figures.band_step_max_pct > 0))
-        throw Error("the frequency does not rise with the band code");
     figures.fine_over_step = figures.fine_range_min_pct / figures.band_step_max_pct;
     return figures;
 }

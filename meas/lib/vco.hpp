@@ -35,8 +35,9 @@ double window_frequency(const std::vector<Trace>& clocks, double threshold, doub
 std::vector<TablePoint> measure_steps(const std::vector<Trace>& clocks, double threshold,
                                       const std::vector<CodeStep>& steps, double settle);
 
-// Frequency against band and fine code. Every band holds the middle fine code, and a complete band
-// also holds the lowest and highest. A band with only the middle code serves to choose a band.
+// Frequency against band and fine code. A complete band holds the lowest, middle and highest fine
+// codes. A band with only the middle code serves to choose a band, and a band with only the lowest
+// and highest codes gives its fine range and its steps to the bands beside it.
 class BandTable {
 public:
     BandTable(const std::vector<TablePoint>& points, int fine_low, int fine_mid, int fine_high);
@@ -47,14 +48,17 @@ public:
 
     const std::vector<int>& bands() const { return bands_; }
     bool has(int band) const;
+    bool has_middle(int band) const;
+    bool has_ends(int band) const;
     bool complete(int band) const;
     double frequency(int band, int fine) const;
     int fine_low() const { return fine_low_; }
     int fine_mid() const { return fine_mid_; }
     int fine_high() const { return fine_high_; }
 
-    // Band whose middle code lands nearest the target, which the middle codes must bracket
-    // or miss by less than 0.4 of the end step
+    // Band whose middle code lands nearest the target, among the bands that hold it. The middle
+    // codes must bracket the target, or miss it by less than 0.4 of the end step at an end band
+    // of the table. Bands that hold the middle code must be adjacent when others lack it.
     int nearest_band(double target) const;
 
     // Fine code that gives the target in a complete band, linear between the three codes and
@@ -80,11 +84,16 @@ struct BandFigures {
     double overlap_pct = 0;
     int overlap_band = 0;          // lower band of the pair with the least overlap
     double fine_range_min_pct = 0;
-    double band_step_max_pct = 0;
+    double middle_fraction_min = 0;  // middle code's place in the fine range, over complete bands
+    double middle_fraction_max = 0;
+    double band_step_max_pct = 0;  // larger of the steps at the lowest and highest codes
+    int step_band = 0;             // lower band of the pair with the largest step
     double fine_over_step = 0;     // least fine range over the largest band step
 };
 
-// Every band of the table must be complete
+// Every band must hold the lowest and highest codes, and the nearest band all three. A band
+// without the middle code takes it, for its fine range, at the mean place that the complete bands
+// measured between their lowest and highest codes.
 BandFigures band_figures(const BandTable& table, double target);
 
 // Band chosen where lock is taken, then held where the ring has drifted

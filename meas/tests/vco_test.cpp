@@ -111,9 +111,11 @@ TEST_CASE("vco band figures of a known table", "[vco]")
     // Overlaps 2.5, 0.47 and 2.2 percent: the middle pair is the least
     CHECK(figures.overlap_pct == Approx((4.30 - 4.28) / 4.30 * 100));
     CHECK(figures.overlap_band == 1);
-    CHECK(figures.band_step_max_pct == Approx((4.10 - 3.80) / 3.80 * 100));
+    // Steps at the ends: 8.3 and 7.0% from band 0, 9.7 and 4.7% from band 1, 2.8 and 6.7% from band 2
+    CHECK(figures.band_step_max_pct == Approx((4.28 - 3.90) / 3.90 * 100));
+    CHECK(figures.step_band == 1);
     CHECK(figures.fine_range_min_pct == Approx(0.22 / 4.40 * 100));
-    CHECK(figures.fine_over_step == Approx((0.22 / 4.40) / (0.30 / 3.80)));
+    CHECK(figures.fine_over_step == Approx((0.22 / 4.40) / (0.38 / 3.90)));
 
     // Just beyond the end bands, and too far beyond
     CHECK(band_figures(table, 3.75e9).nearest_band == 0);
@@ -124,6 +126,93 @@ TEST_CASE("vco band figures of a known table", "[vco]")
     // Target at band 1 and 2
     CHECK(band_figures(table, 4.12e9).nearest_band == 1);
     CHECK(band_figures(table, 4.30e9).nearest_band == 2);
+}
+
+TEST_CASE("vco largest band step at either end", "[vco]")
+{
+    // The larger step at the lowest code, then at the highest
+    std::vector<std::vector<double>> at_low = {
+        {0, 0, 3.0e9}, {0, 1, 3.2e9}, {0, 2, 3.4e9},
+        {1, 0, 3.3e9}, {1, 1, 3.45e9}, {1, 2, 3.6e9}};
+    std::vector<std::vector<double>> at_high = {
+        {0, 0, 3.0e9}, {0, 1, 3.2e9}, {0, 2, 3.4e9},
+        {1, 0, 3.1e9}, {1, 1, 3.45e9}, {1, 2, 3.8e9}};
+    for (bool reversed : {false, true}) {
+        auto a = at_low;
+        auto b = at_high;
+        if (reversed) {
+            std::reverse(a.begin(), a.end());
+            std::reverse(b.begin(), b.end());
+        }
+        CHECK(band_figures(BandTable(points_of(a), 0, 1, 2), 3.3e9).band_step_max_pct == Approx(0.3 / 3.0 * 100));
+        CHECK(band_figures(BandTable(points_of(b), 0, 1, 2), 3.3e9).band_step_max_pct == Approx(0.4 / 3.4 * 100));
+    }
+
+    // A band below the one before at either end
+    CHECK_THROWS_AS(band_figures(BandTable(points_of({{0, 0, 3.0e9}, {0, 1, 3.2e9}, {0, 2, 3.4e9},
+                                                      {1, 0, 2.9e9}, {1, 1, 3.45e9}, {1, 2, 3.8e9}}),
+                                           0, 1, 2),
+                                 3.3e9),
+                    Error);
+    CHECK_THROWS_AS(band_figures(BandTable(points_of({{0, 0, 3.0e9}, {0, 1, 3.2e9}, {0, 2, 3.4e9},
+                                                      {1, 0, 3.1e9}, {1, 1, 3.45e9}, {1, 2, 3.35e9}}),
+                                           0, 1, 2),
+                                 3.3e9),
+                    Error);
+}
+
+TEST_CASE("vco bands with only the end codes", "[vco]")
+{
+    test::ScratchFolder folder;
+
+    // Band 0 without its middle code, which sits at 0.25 and 0.5 of the fine range in bands 1 and 2
+    auto points = points_of({{0, 0, 3.0e9}, {0, 2, 3.2e9},
+                             {1, 0, 3.1e9}, {1, 1, 3.2e9}, {1, 2, 3.5e9},
+                             {2, 0, 3.4e9}, {2, 1, 3.6e9}, {2, 2, 3.8e9}});
+    BandTable table(points, 0, 1, 2);
+    CHECK(table.has_ends(0));
+    CHECK_FALSE(table.has_middle(0));
+    CHECK_FALSE(table.complete(0));
+    CHECK(table.complete(1));
+    CHECK_THROWS_AS(table.frequency(0, 1), Error);
+    CHECK(table.frequency(0, 2) == Approx(3.2e9));
+
+    BandFigures figures = band_figures(table, 3.5e9);
+    CHECK(figures.nearest_band == 2);
+    CHECK(figures.middle_fraction_min == Approx(0.25));
+    CHECK(figures.middle_fraction_max == Approx(0.5));
+    CHECK(figures.fine_range_min_pct == Approx(0.2 / (3.0 + 0.375 * 0.2) * 100));
+    CHECK(figures.band_step_max_pct == Approx(0.3 / 3.1 * 100));
+    CHECK(figures.overlap_pct == Approx((3.5 - 3.4) / 3.5 * 100));
+
+    // The middle codes must bracket the target where a band beside them lacks one
+    CHECK(table.nearest_band(3.25e9) == 1);
+    CHECK_THROWS_AS(table.nearest_band(3.15e9), Error);
+    CHECK(table.nearest_band(3.65e9) == 2);
+
+    // Saved and loaded again
+    table.save(folder.path("ends.txt"));
+    BandTable loaded = BandTable::load(folder.path("ends.txt"));
+    CHECK(loaded.bands() == table.bands());
+    CHECK_FALSE(loaded.has_middle(0));
+    CHECK(loaded.frequency(0, 0) == Approx(3.0e9));
+
+    // Middle codes with a band between them that lacks one
+    BandTable hole(points_of({{0, 0, 3.0e9}, {0, 1, 3.1e9}, {0, 2, 3.2e9},
+                              {1, 0, 3.1e9}, {1, 2, 3.5e9},
+                              {2, 0, 3.4e9}, {2, 1, 3.6e9}, {2, 2, 3.8e9}}),
+                   0, 1, 2);
+    CHECK_THROWS_AS(hole.nearest_band(3.3e9), Error);
+
+    // No band with the middle code, and a nearest band without its end codes
+    BandTable bare(points_of({{0, 0, 3.0e9}, {0, 2, 3.2e9}, {1, 0, 3.1e9}, {1, 2, 3.5e9}}), 0, 1, 2);
+    CHECK_THROWS_AS(bare.nearest_band(3.2e9), Error);
+    CHECK_THROWS_AS(band_figures(bare, 3.2e9), Error);
+    BandTable middle_alone(points_of({{0, 0, 3.0e9}, {0, 1, 3.1e9}, {0, 2, 3.2e9}, {1, 1, 3.3e9}}), 0, 1, 2);
+    CHECK_THROWS_AS(band_figures(middle_alone, 3.3e9), Error);
+
+    // The lowest and middle codes alone are an error
+    CHECK_THROWS_AS(BandTable(points_of({{0, 0, 3.0e9}, {0, 1, 3.1e9}}), 0, 1, 2), Error);
 }
 
 TEST_CASE("vco least overlap in either order", "[vco]")

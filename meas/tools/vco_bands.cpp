@@ -64,6 +64,12 @@ int main(int argc, char** argv)
         BandFigures figures = band_figures(table, target);
         progress("vco_bands", "least overlap between bands " + std::to_string(figures.overlap_band) + " and " +
                                   std::to_string(figures.overlap_band + 1));
+        progress("vco_bands", "largest step between bands " + std::to_string(figures.step_band) + " and " +
+                                  std::to_string(figures.step_band + 1));
+        char place[120];
+        std::snprintf(place, sizeof place, "middle code at %.4f to %.4f of the fine range in the complete bands",
+                      figures.middle_fraction_min, figures.middle_fraction_max);
+        progress("vco_bands", place);
         print_figure("band_error_pct", figures.band_error_pct);
         print_figure("nearest_band", figures.nearest_band);
         print_figure("nearest_band_ghz", figures.nearest_frequency / 1e9);
