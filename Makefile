@@ -4,7 +4,7 @@ BUILD ?= build
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all meas model model-test test log-check unit channel-check plot-check lane-check loads-check signoff lane record channel-record lane-record lane-cpu lane-no-taps lane-step wireload wireload-scan wireload-table wire-check crossed rtl-lint logic clean lane-short band-table-check training-trace band-table-full
+.PHONY: all meas model model-test test log-check unit channel-check plot-check lane-check loads-check signoff lane record channel-record lane-record lane-cpu lane-no-taps lane-step wireload wireload-scan wireload-table wire-check crossed rtl-lint logic clean lane-short band-table-check vco-middle-check training-trace band-table-full
 
 all: meas model
 
@@ -19,7 +19,7 @@ model-test: model
 	$(MAKE) -C model BUILD=$(abspath $(BUILD)) test
 
 # unit tests, channel check and plot tools, then the whole sign-off run
-test: unit model-test log-check channel-check plot-check wire-check lane-check loads-check band-table-check monitor-lane-check front-end-check signoff
+test: unit model-test log-check channel-check plot-check wire-check lane-check loads-check band-table-check vco-middle-check monitor-lane-check front-end-check signoff
 
 unit: meas
 	$(MAKE) -C meas BUILD=$(abspath $(BUILD)) test
@@ -38,6 +38,9 @@ plot-check:
 # band table deck writer on good and bad inputs
 band-table-check:
 	bash tests/band_table_check.sh $(BUILD)/band-table-check
+
+vco-middle-check:
+	bash tests/vco_middle_bands_check.sh $(BUILD)/vco-middle-bands-check
 
 # The band deck over all 32 bands at tt, against the model's table from bands 0 and 31
 band-table-full: meas model

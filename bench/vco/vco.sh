@@ -258,7 +258,7 @@ printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
 # 4 GHz and the bands beside it, one either side, or two at ff where the far deck can lock two
 # bands away and its band is held in this table. vco_bands fails if those middle codes do not
 # bracket 4 GHz.
-low=${fine_codes[0]} middle=${fine_codes[1]} high=${fine_codes[2]}
+low=${fine_codes[0]} mid=${fine_codes[1]} high=${fine_codes[2]}
 middle_reach=1
 [ "$process" = ff ] && [ "$temp" = -40 -o "$temp" = 125 ] && middle_reach=2
 echo "vco: stepping 32 bands at fine codes $low and $high" >&2
@@ -266,21 +266,10 @@ rm -f bands.codes_run
 run_code bands "$SIGNOFF_HEADER" "$vdd" "$low" 0 31
 run_code bands "$SIGNOFF_HEADER" "$vdd" "$high" 0 31 "bands.f$low.periods"
 table bands "$vdd" no
-read -r middle_first middle_last < <(awk -v low="$low" -v high="$high" -v reach="$middle_reach" '
-  NR > 1 && $2 == low { bottom[$1] = $3 }
-  NR > 1 && $2 == high { top[$1] = $3 }
-  END {
-    for (b in bottom) {
-      if (!(b in top)) continue
-      gap = (bottom[b] + top[b]) / 2 - 4e9
-      if (gap < 0) gap = -gap
-      if (best == "" || gap < best_gap) { best = b; best_gap = gap }
-    }
-    if (best == "") exit 1
-    print (best - reach < 0 ? 0 : best - reach), (best + reach > 31 ? 31 : best + reach)
-  }' bands.table) || { echo "vco: no band centre from fine codes $low and $high" >&2; exit 1; }
-echo "vco: stepping bands $middle_first to $middle_last at fine code $middle" >&2
-run_code bands "$SIGNOFF_HEADER" "$vdd" "$middle" "$middle_first" "$middle_last" "bands.f$low.periods"
+middle=$(bash "$root/bench/vco/middle_bands.sh" bands.table "$middle_reach") || exit 1
+read -r middle_first middle_last <<< "$middle"
+echo "vco: stepping bands $middle_first to $middle_last at fine code $mid" >&2
+run_code bands "$SIGNOFF_HEADER" "$vdd" "$mid" "$middle_first" "$middle_last" "bands.f$low.periods"
 deck_cpu bands
 table bands "$vdd" yes
 cat bands.progress >&2
@@ -352,7 +341,7 @@ if [ -n "$other_temp" ]; then
   if [ "$window" != 0 ]; then
     cases="$cases,lock_${other_temp}C_${vdd}V=far.table:bands.table,lock_${other_temp}C_${other_vdd}V=supply_far.table:supply.table"
   fi
-  if [ "$window" != 0 ] && ! awk -v b="$far_band" -v c="$middle" 'NR > 1 && $1 == b && $2 == c { found = 1 } END { exit !found }' bands.table; then
+  if [ "$window" != 0 ] && ! awk -v b="$far_band" -v c="$mid" 'NR > 1 && $1 == b && $2 == c { found = 1 } END { exit !found }' bands.table; then
     echo "vco: band $far_band chosen at $other_temp C is held at $temp C, but the band deck ran its middle code only in bands $middle_first to $middle_last" >&2
     exit 1
   fi
