@@ -268,8 +268,14 @@ run_code bands "$SIGNOFF_HEADER" "$vdd" "$high" 0 31 "bands.f$low.periods"
 table bands "$vdd" no
 middle=$(bash "$root/bench/vco/middle_bands.sh" bands.table "$middle_reach") || exit 1
 read -r middle_first middle_last <<< "$middle"
-echo "vco: stepping bands $middle_first to $middle_last at fine code $mid" >&2
-run_code bands "$SIGNOFF_HEADER" "$vdd" "$mid" "$middle_first" "$middle_last" "bands.f$low.periods"
+# The run starts one band lower and drops that step, because the first step of a run still holds
+# up to 0.15% of the ring's start-up, enough to change which of two bands lies nearer 4 GHz.
+lead_band=$((middle_first > 0 ? middle_first - 1 : 0))
+echo "vco: stepping bands $lead_band to $middle_last at fine code $mid, measuring from band $middle_first" >&2
+run_code bands "$SIGNOFF_HEADER" "$vdd" "$mid" "$lead_band" "$middle_last" "bands.f$low.periods"
+if [ "$lead_band" != "$middle_first" ]; then
+  awk -v b="$lead_band" '$3 != b' "bands.f$mid.steps" > "bands.f$mid.kept" && mv "bands.f$mid.kept" "bands.f$mid.steps"
+fi
 deck_cpu bands
 table bands "$vdd" yes
 cat bands.progress >&2
