@@ -126,7 +126,7 @@ The dfe bench (`bench/dfe/README.md`) runs the summer, both taps, both data slic
 | Fine codes left after the opposite temperature extreme | 0 or more (project) | not run | 34.8 | 1.6 | 77.1 |
 | CPU seconds of the bench | 180 planned | 336 | 450 | 435 | 479 |
 
-The VCO records are `doc/runs/vco_CORNER.txt`, with the tail-free `clkbuf` and the demux with local complements: ss_hot and ff_cold on commit 387fd63, tt and ss_cold on commit 9b7fe99, which carry the same circuits and bench. Each fine code runs as its own transient from t = 0, the windows of the higher fine codes follow the periods measured at the code below, and the drift decks run the outer fine codes only where a fine range is read (`bench/vco/README.md`). The bench simulates 6 to 25% less than before, and every band table point stayed within 0.089% of the earlier bench's. The runs shared 8 cores with records of other branches at a load average of 6 to 7, so their CPU figures are those of a loaded machine. The bench at tt exits 1 because it runs no drift deck there, so `vco_drift_room` has no value at tt, where the row does not apply. The drift room is the least number of fine codes left when lock taken at one temperature extreme, with the band held, is carried to the other, at 0.665 and 0.735 V. The new clock buffer loads the ring more, and ss_cold keeps only 1.6 codes, for a lock at -40 C and 0.665 V in band 27 that needs fine code 253.4 at 125 C (`doc/notes/vco-drift-after-lock.md`). The row is met, but a lock lower in its band would not hold, which stays on the pending list as `vco_drift_worst_position`.
+The VCO records are `doc/runs/vco_CORNER.txt`, with the tail-free `clkbuf` and the demux with local complements, on commit 34f7145. Each fine code runs as its own transient from t = 0, fine codes 0 and 255 run in every band and fine code 128 only in the bands around 4 GHz, and the drift decks run the outer fine codes only where a fine range is read (`bench/vco/README.md`). The largest band step is the larger of the steps at fine codes 0 and 255, which rose by 0.02 to 0.11 points against the step at fine code 128, and the band deck simulates 22 to 27% less than before (`doc/notes/vco-bench-cpu.md`). The runs shared 8 cores with records of other branches at a load average of 6 to 10, so their CPU figures are those of a loaded machine. The bench at tt exits 1 because it runs no drift deck there, so `vco_drift_room` has no value at tt, where the row does not apply. The drift room is the least number of fine codes left when lock taken at one temperature extreme, with the band held, is carried to the other, at 0.665 and 0.735 V. The new clock buffer loads the ring more, and ss_cold keeps only 1.6 codes, for a lock at -40 C and 0.665 V in band 27 that needs fine code 253.4 at 125 C (`doc/notes/vco-drift-after-lock.md`). The row is met, but a lock lower in its band would not hold, which stays on the pending list as `vco_drift_worst_position`.
 
 Every demux flop makes its complement clock with its own inverter, so an overlap of `ck0` and `ck180` no longer opens two flops of a chain at once (`doc/notes/demux-opposite-phase-complement.md`). `make demux-duty` drives the demux testbench (`bench/blocks/demux_deck.py`) at 50% and at 67.5% clock duty with a pattern that holds isolated zeros and ones in every stream, outside CI. On commit 889e97b every run read every word right, 0 failed reads at both duties and all four corners (`doc/runs/demux_CORNER_duty50.txt` and `_duty67p5.txt`, 334 to 433 CPU s each). The demux before the change (commit dc30ce4) failed 48 reads at ff_cold and 67.5% and none at 50% (`doc/runs/demux_ff_cold_duty*_old.txt`). In CI the demux runs in the clock bench, on the clocks of the real ring and `clkbuf`.
 

@@ -367,12 +367,12 @@ The VCO bench runs the ring, fine DAC, charge pump and clock buffer at every ban
 | Corner | Nearest band to 4 GHz, fine at mid-scale | Its frequency (GHz, schematic) | Band error (%, schematic) | Least overlap of adjacent bands (%, schematic) | Least fine range (%, schematic) | Largest band step (%, schematic) | Fine range over band step (schematic) | Drift room (fine codes, schematic) | Record |
 |---|---|---|---|---|---|---|---|---|---|
 | Limit | | | 2 or less | 0 or more | | | 1.3 or more (project) | 0 or more (project) | |
-| tt | 19 | 4.039 | 0.971 | 11.9 | 15.3 | 3.03 | 5.06 | not run | `doc/runs/vco_tt.txt`, 9b7fe99 |
-| ss_hot | 29 | 4.057 | 1.419 | 7.67 | 10.9 | 3.16 | 3.44 | 34.8 | `doc/runs/vco_ss_hot.txt`, 387fd63 |
-| ss_cold | 27 | 3.973 | 0.666 | 10.1 | 13.7 | 3.30 | 4.16 | 1.6 | `doc/runs/vco_ss_cold.txt`, 9b7fe99 |
-| ff_cold | 5 | 3.985 | 0.365 | 15.8 | 19.6 | 2.80 | 6.98 | 77.1 | `doc/runs/vco_ff_cold.txt`, 387fd63 |
+| tt | 19 | 4.038 | 0.958 | 11.9 | 15.3 | 3.10 | 4.95 | not run | `doc/runs/vco_tt.txt`, 34f7145 |
+| ss_hot | 29 | 4.058 | 1.439 | 7.69 | 10.9 | 3.18 | 3.41 | 34.8 | `doc/runs/vco_ss_hot.txt`, 34f7145 |
+| ss_cold | 27 | 3.974 | 0.652 | 10.1 | 13.7 | 3.40 | 4.03 | 1.6 | `doc/runs/vco_ss_cold.txt`, 34f7145 |
+| ff_cold | 5 | 3.984 | 0.398 | 15.8 | 19.6 | 2.87 | 6.81 | 77.1 | `doc/runs/vco_ff_cold.txt`, 34f7145 |
 
-The two commits carry the same circuits and the same bench, which sizes the windows of the higher fine codes from the periods measured at the code below and runs the outer fine codes of the drift decks only where a fine range is read (`bench/vco/README.md`). Against the records of the earlier bench every band table point moved by 0.089% or less. The record at tt ends with exit status 1, because it prints no drift room.
+The bench runs fine codes 0 and 255 in every band and fine code 128 in the bands around 4 GHz, and the largest band step is the larger of the steps at fine codes 0 and 255 (`bench/vco/README.md`). Against the earlier bench, which took the step at fine code 128, the band step rose by 0.02 to 0.11 points and every other figure stayed within its resolution ([VCO bench CPU](notes/vco-bench-cpu.md)). The record at tt ends with exit status 1, because it prints no drift room.
 
 The drift room at ss_cold is thin. A lock at -40 C and 0.665 V in band 27 at fine code 141 needs fine code 253.4 at 125 C, which leaves 1.6 codes to the top of the fine range ([VCO drift after lock](notes/vco-drift-after-lock.md)). The row is met, but it covers only the position in the band where 4 GHz falls at each corner. A lock elsewhere in the band can leave less room, and no bench prints the worst position yet (pending as `vco_drift_worst_position`).
 
@@ -501,7 +501,7 @@ At ss_hot the re-sized design was also run at 1 and 3 times 0.15 fF. The margin 
 - No transistor bench compares a slicer's trip point after the held calibration with the one under running data at full IIR weight, so the Gm offset that the hold reads (about 0.5 mV high for a 10 mV pair offset) is checked only against static operating points.
 - The bench of both data slicers, `dfe_sel`, the taps and the summer at ss_cold on PRBS7, split by d[n-2], is not built.
 - No row compares the search's chosen share and time constant with the best setting on the model.
-- The VCO drift row covers only the position in the band where 4 GHz falls at each corner. At ss_cold that position leaves only 1.6 fine codes after heating (schematic, `doc/runs/vco_ss_cold.txt`, 9b7fe99), and no bench prints the room at the worst position in the band yet.
+- The VCO drift row covers only the position in the band where 4 GHz falls at each corner. At ss_cold that position leaves only 1.6 fine codes after heating (schematic, `doc/runs/vco_ss_cold.txt`, 34f7145), and no bench prints the room at the worst position in the band yet.
 - At the crossed corners of ff, 125 C and 0.665 V, the fast-charge target sags 15 to 25 mV, so the pads settle 10 to 20 mV off, and the IIR tail's fit error is 6.56% with the passives at 0.8 and 3.49% with them at 1.2, against the project's 3%. With the passives at 1.2 the ring runs, but the VCO bench's window is too short for the slowest bands and prints no band figure.
 - The eye-margin monitor has been checked against the transistor lane only at tt and only from inside its edges, with 17 error samples a run (see Eye-margin monitor under Results). At error threshold code 22 the lane's probe deck found no operating point, for a cause not yet found.
 - The lane, model and VCO benches, the dfe bench at tt, the clock bench and the model fault rerun take more CPU time than planned for them. Their figures are on the sign-off pending list (`signoff/pending`).
