@@ -31,7 +31,7 @@ The middle of a band's frequencies at codes 0 and 255 lies 0.53 to 1.00% below i
 | `overlap_pct` | 255 of each band against 0 of the band above |
 | `fine_range_min_pct` | 255 less 0 of every band, over its frequency at code 128 |
 | `band_step_max_pct` | 0 and 255 of adjacent bands, the larger of the two steps |
-| `fine_over_step` | the two figures above |
+| `fine_over_step` | `fine_range_min_pct` over `band_step_max_pct` |
 
 Where a band did not run code 128, its frequency there is taken at the mean place that code 128 holds between codes 0 and 255 in the bands that ran it. That place was 0.537 to 0.551 of the fine range over all 32 bands at tt, ss_cold and ff_cold and 0.573 to 0.581 at ss_hot in the full tables of the earlier bench, and the estimate moved `fine_range_min_pct` by 0.08% of its value or less on the waveforms at tt, ss_cold and ff_cold. The band step was the step at code 128 before. A band step adds a smaller share of the frequency at a higher fine code, so the step at code 0 was the larger of the two ends in 21 to 27 of the 31 band pairs, and the larger end step is the stricter figure (see the note on the vco bench CPU).
 
