@@ -11,6 +11,7 @@ out=${MODEL_PARAMS:-$run/model_params}
 seed=${MODEL_SEED:-alder}
 decks=$root/bench/model
 source "$root/bench/wire.sh"
+source "$root/bench/ring_step.sh"
 source "$root/bench/model/log_check.sh"
 source "$root/bench/model/deck_cells.sh"
 
@@ -194,6 +195,7 @@ echo "characterize: front end on $(echo $channels | sed 's/ / and /g') dB" >&2
 decks_to_run=()
 clock=$(prepare clock)
 bash "$decks/clock_loads.sh" "$corner" > "$clock/loads.spice"
+echo ".csparam ring_max_step=$ring_max_step_s" > "$clock/step.spice"
 decks_to_run+=("$clock clock.sp")
 taps=$(prepare taps)
 decks_to_run+=("$taps taps.sp")
@@ -232,7 +234,9 @@ while [ "$running" -gt 0 ]; do
 done
 
 # check every deck
-check_deck "$clock" "clock path" $(for state in $(seq 0 14); do echo "state_ghz_$state"; done) ck_err_skew_ps
+check_deck "$clock" "clock path" ck_err_skew_ps
+reason=$(clock_window_failure "$clock/ngspice.log" 6)
+[ -z "$reason" ] || { echo "characterize: clock path failed, $reason" >&2; exit 1; }
 check_deck "$taps" "tap responses" tap_baseline_s d_edge_s dt_full_mv $(for code in $(seq 0 15); do echo "iir_full_mv_t$code"; done)
 for loss in $channels; do
   check_deck "$run/characterize/frontend_$loss" "front end on the $loss dB channel" first_bit_s ui_s rest_mv swing_mvpp
@@ -262,7 +266,7 @@ cp "$taps/zero.txt" "$taps/dt.txt" "$taps"/iir_t*.txt "$out/"
   figures "$taps" | sed 's/^rest_mv/taps_rest_mv/'
   figures "$decision"
   figures "$trips"
-  figures "$clock" | grep -v '^state_ghz_'
+  figures "$clock" | grep -v -E '^state_(ghz|spare_ps)_'
 } > "$out/figures.txt"
 
 # Band table from the band deck, and charge-pump steps from the clock states
@@ -275,18 +279,17 @@ awk '$1 ~ /^[0-9]+$/ { printf "band_table_%d_%d_ghz = %.6f\n", $1, $2, $3 / 1e9 
 figures "$clock" | awk '
   $1 ~ /^state_ghz_/ { split($1, part, "_"); ghz[part[3]] = $3 }
   END {
-    printf "cp_acquisition_up_hz = %.6e\n", (ghz[10] - ghz[9]) * 1e9
-    printf "cp_acquisition_down_hz = %.6e\n", (ghz[11] - ghz[9]) * 1e9
-    printf "cp_tracking_up_hz = %.6e\n", (ghz[12] - ghz[14]) * 1e9
-    printf "cp_tracking_down_hz = %.6e\n", (ghz[13] - ghz[14]) * 1e9
-    printf "vco_gear_base_shift_hz = %.6e\n", (ghz[9] - ghz[14]) * 1e9
-    printf "vco_band_0_ghz = %.6f\nvco_band_31_ghz = %.6f\n", ghz[5], ghz[8]
+    printf "cp_acquisition_up_hz = %.6e\n", (ghz[1] - ghz[0]) * 1e9
+    printf "cp_acquisition_down_hz = %.6e\n", (ghz[2] - ghz[0]) * 1e9
+    printf "cp_tracking_up_hz = %.6e\n", (ghz[3] - ghz[5]) * 1e9
+    printf "cp_tracking_down_hz = %.6e\n", (ghz[4] - ghz[5]) * 1e9
+    printf "vco_gear_base_shift_hz = %.6e\n", (ghz[0] - ghz[5]) * 1e9
   }' >> "$out/figures.txt"
 
 # report
 cpu=$(cat "$run"/characterize/*/cpu.txt | awk '{ total += $1 + $2 } END { printf "%.1f", total }')
 echo "characterize: parameters written, $cpu CPU s in all" >&2
-grep -E '^(frontend_(18|6)_swing_mvpp|dt_full_mv|d_edge_s|ck_err_skew_ps|cp_[a-z_]+_hz|vco_band_[0-9]+_ghz|band_table_[0-9_]+_ghz|trips_summer_(offset|cm)_mv|trip_[a-z0-9_]+_mv|(trim|threshold)_step_mv|trips_(decisions|unsettled)) = ' \
+grep -E '^(frontend_(18|6)_swing_mvpp|dt_full_mv|d_edge_s|ck_err_skew_ps|cp_[a-z_]+_hz|band_table_[0-9_]+_ghz|trips_summer_(offset|cm)_mv|trip_[a-z0-9_]+_mv|(trim|threshold)_step_mv|trips_(decisions|unsettled)) = ' \
   "$out/figures.txt"
 echo "model_characterize_cpu_s = $cpu"
 echo "model_trips_cpu_s = $(awk '{ printf "%.1f", $1 + $2 }' "$trips/cpu.txt")"

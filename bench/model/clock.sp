@@ -1,4 +1,4 @@
-VCO band and fine table and charge-pump steps for the link model
+Charge-pump steps and ck_err skew for the link model
 .include header.spice
 .include cells.spice
 
@@ -9,28 +9,26 @@ Iref vbench iref 20u
 Cref iref 0 100f
 Ven en 0 PWL(0 0 0.3n 0 0.32n {vdd})
 
-* code plan, bits change 10 ps before each state
-* state 0 from 0.4 ns for 2 ns, every later state 1.5 ns
-* states 0-4: band 16 at fine 0, 64, 128, 192, 255, tracking gear, no vote
-* states 5-8: bands 0, 8, 24 and 31 at fine 128
-* states 9-11: band 16 fine 128, acquisition gear, no vote, up0, dn0
-* states 12-14: band 16 fine 128, tracking gear, up0, dn0, no vote
-Vb0 b0 0 PWL(0 0 12.89n 0 12.90n {vdd} 14.39n {vdd} 14.40n 0)
-Vb1 b1 0 PWL(0 0 12.89n 0 12.90n {vdd} 14.39n {vdd} 14.40n 0)
-Vb2 b2 0 PWL(0 0 12.89n 0 12.90n {vdd} 14.39n {vdd} 14.40n 0)
-Vb3 b3 0 PWL(0 0 9.89n 0 9.90n {vdd} 14.39n {vdd} 14.40n 0)
-Vb4 b4 0 PWL(0 {vdd} 8.39n {vdd} 8.40n 0 11.39n 0 11.40n {vdd})
-Vc0 c0 0 PWL(0 0 6.89n 0 6.90n {vdd} 8.39n {vdd} 8.40n 0)
-Vc1 c1 0 PWL(0 0 6.89n 0 6.90n {vdd} 8.39n {vdd} 8.40n 0)
-Vc2 c2 0 PWL(0 0 6.89n 0 6.90n {vdd} 8.39n {vdd} 8.40n 0)
-Vc3 c3 0 PWL(0 0 6.89n 0 6.90n {vdd} 8.39n {vdd} 8.40n 0)
-Vc4 c4 0 PWL(0 0 6.89n 0 6.90n {vdd} 8.39n {vdd} 8.40n 0)
-Vc5 c5 0 PWL(0 0 6.89n 0 6.90n {vdd} 8.39n {vdd} 8.40n 0)
-Vc6 c6 0 PWL(0 0 2.39n 0 2.40n {vdd} 3.89n {vdd} 3.90n 0 5.39n 0 5.40n {vdd} 8.39n {vdd} 8.40n 0)
-Vc7 c7 0 PWL(0 0 3.89n 0 3.90n {vdd})
-Vgear gear 0 PWL(0 0 14.39n 0 14.40n {vdd} 18.89n {vdd} 18.90n 0)
-Vup0 up0 0 PWL(0 0 15.89n 0 15.90n {vdd} 17.39n {vdd} 17.40n 0 18.89n 0 18.90n {vdd} 20.39n {vdd} 20.40n 0)
-Vdn0 dn0 0 PWL(0 0 17.39n 0 17.40n {vdd} 18.89n {vdd} 18.90n 0 20.39n 0 20.40n {vdd} 21.89n {vdd} 21.90n 0)
+* code plan, band 16 at fine 128 throughout, bits change 10 ps before each state
+* state 0 from 0.4 ns for 2.8 ns, every later state 2 ns
+* states 0-2: acquisition gear, no vote, up0, dn0
+* states 3-5: tracking gear, up0, dn0, no vote
+Vb0 b0 0 0
+Vb1 b1 0 0
+Vb2 b2 0 0
+Vb3 b3 0 0
+Vb4 b4 0 {vdd}
+Vc0 c0 0 0
+Vc1 c1 0 0
+Vc2 c2 0 0
+Vc3 c3 0 0
+Vc4 c4 0 0
+Vc5 c5 0 0
+Vc6 c6 0 0
+Vc7 c7 0 {vdd}
+Vgear gear 0 PWL(0 {vdd} 7.19n {vdd} 7.20n 0)
+Vup0 up0 0 PWL(0 0 3.19n 0 3.20n {vdd} 5.19n {vdd} 5.20n 0 7.19n 0 7.20n {vdd} 9.19n {vdd} 9.20n 0)
+Vdn0 dn0 0 PWL(0 0 5.19n 0 5.20n {vdd} 7.19n {vdd} 7.20n 0 9.19n 0 9.20n {vdd} 11.19n {vdd} 11.20n 0)
 Vlow low 0 0
 
 * clock generation as in the lane
@@ -67,33 +65,39 @@ Cw_ck270 ck270 0 {0.15f*cscale}
 Cw_ck_err ck_err 0 {0.15f*cscale}
 Cw_en_err en_err 0 {0.15f*cscale}
 
-* Keep the lane's 3 ps maximum step, because the ring's simulated frequency moves with the
-* step (0.14% lower at 2 ps than at 1 ps, at tt) and the model must run at the lane's
-* frequency. Gmin stepping stays on: without it the operating point fails at ss_cold.
-* The default solver stays too, because KLU moved band 16 at fine 192 by 10 kHz at tt,
-* which moved the model's BER margin by 0.33 mV, and saved no CPU time.
+* Run at the lane's maximum step (step.spice, from bench/ring_step.sh), because the ring's
+* simulated frequency moves with the step (0.14% lower at 2 ps than at 1 ps, at tt) and the
+* model must run at the lane's frequency. Gmin stepping stays on: without it the operating
+* point fails at ss_cold. The default solver stays too, because KLU moved band 16 at fine 192
+* by 10 kHz at tt, which moved the model's BER margin by 0.33 mV, and saved no CPU time.
+.include step.spice
 .options method=gear reltol=1e-3 rshunt=1e9
 .control
 set num_threads=1
 save v(ck0) v(ck_err) v(vdd)
-tran 1p 24.6n 0 3p
+tran 1p 13.2n 0 $&ring_max_step
 echo "progress: clock transient done"
 let vmid = v(vdd)/2
 
-* three ck0 periods at the end of every state, after the ring supply has settled
-foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  let td = 1.6e-9 + $state*1.5e-9
+* two ck0 periods from 0.7 ns into every state, after the ring has settled from the change
+* The ring settles about 0.55 ns after a change at tt. The spare time to the end of the state
+* is printed, because a window that runs into the next state mixes two frequencies.
+foreach state 0 1 2 3 4 5
+  let td = 1.9e-9 + $state*2e-9
+  let tend = 3.19e-9 + $state*2e-9
   meas tran ta when v(ck0)=vmid rise=1 td=$&td
-  meas tran tb when v(ck0)=vmid rise=4 td=$&td
-  let ghz = 3/(tb - ta)/1e9
+  meas tran tb when v(ck0)=vmid rise=3 td=$&td
+  let ghz = 2/(tb - ta)/1e9
+  let spare_ps = (tend - tb)*1e12
   echo "state_ghz_$state = $&ghz"
+  echo "state_spare_ps_$state = $&spare_ps"
 end
 
 * error clock against the ck0 edge within a quarter period, as meas/clock_skew does in the lane
-* Three edges of state 2 (band 16, fine 128, tracking gear), in the window of its frequency.
+* Three edges of state 5 (tracking gear, no vote), from the start of its frequency window.
 let skew_sum = 0
 foreach edge 1 2 3
-  meas tran terr when v(ck_err)=vmid rise=$edge td=4.6n
+  meas tran terr when v(ck_err)=vmid rise=$edge td=11.9n
   let td = terr - 62.5e-12
   meas tran tck when v(ck0)=vmid rise=1 td=$&td
   let skew_sum = skew_sum + terr - tck

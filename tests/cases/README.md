@@ -109,6 +109,19 @@ The decision files are written by the script itself: the lane decides bits 29 to
 
 A missing netlist, a missing deck file and no deck file at all fail too.
 
+## Clock deck windows
+
+`tests/log_check.sh` runs `clock_window_failure` from `bench/model/log_check.sh` on the logs `characterize/clock_windows_*.log`, each with two states of the clock deck. A state must print its frequency and the time that its window leaves before the next state begins.
+
+| File | Content | Expected |
+|---|---|---|
+| `clock_windows_good.log` | Both states, with 141.2 and 152.0 ps to spare | Accepted |
+| `clock_windows_overrun.log` | State 1 with -21.5 ps to spare | Fails, `state 1 ran 21.5 ps into the next state` |
+| `clock_windows_missing.log` | No state 1 | Fails, `state 1 printed no frequency` |
+| `clock_windows_garbled.log` | State 1 at `nan` GHz | Fails, `state 1 printed a garbled frequency` |
+
+A missing log fails too.
+
 ## Other tests
 
 `mismatch_*.txt`, `tap_*.txt` and `vco_table.txt` are read by the mismatch, tap-fit and VCO tests of `meas/tests/`, which state what each must give. The folder `model/` holds the codes, offsets and figures that the model's tests in `model/tests/` read, good and garbled.
