@@ -25,6 +25,8 @@ if bash bench/model/band_table.sh "$out/good" tt 0.7 > "$out/good.log" 2>&1; the
     || { echo "band-table-check: the deck does not hold one transient a fine code" >&2; failed=$((failed + 1)); }
   grep -q '^alter vc7 dc = 0.7$' "$out/good/band_table.sp" && grep -q '^alter vc0 dc = 0.7$' "$out/good/band_table.sp" \
     || { echo "band-table-check: the deck never sets fine bits 0 and 7" >&2; failed=$((failed + 1)); }
+  grep -q '^tran 1p 2.6820e-09 0 3e-12$' "$out/good/band_table.sp" \
+    || { echo "band-table-check: the deck does not run at the 3 ps ring step" >&2; failed=$((failed + 1)); }
 else
   echo "band-table-check: the writer refused good inputs" >&2; sed 's/^/  /' "$out/good.log" >&2; failed=$((failed + 1))
 fi
@@ -45,6 +47,19 @@ expect_fail no_arguments "usage"
 expect_fail missing_folder "is not a folder" "$out/absent" tt 0.7
 expect_fail unknown_process "no period plan for process nokit" "$out/good" nokit 0.7
 expect_fail garbled_supply "supply '0.7V' is not a number" "$out/good" tt 0.7V
+
+# Take the ring step from LANE_MAX_STEP, and refuse one that is not a step in ps
+echo "band-table-check: ring step 3.5p"
+mkdir -p "$out/step"
+if LANE_MAX_STEP=3.5p bash bench/model/band_table.sh "$out/step" tt 0.7 > "$out/step.log" 2>&1; then
+  [ "$(grep -c '^tran 1p 2.6820e-09 0 3.5e-12$' "$out/step/band_table.sp")" = 3 ] \
+    || { echo "band-table-check: LANE_MAX_STEP=3.5p did not reach every transient" >&2; failed=$((failed + 1)); }
+else
+  echo "band-table-check: the writer refused LANE_MAX_STEP=3.5p" >&2; failed=$((failed + 1))
+fi
+for step in 3 3ps 0p -1p abc; do
+  LANE_MAX_STEP=$step expect_fail "ring_step_$step" "LANE_MAX_STEP '$step' is not a step in ps" "$out/good" tt 0.7
+done
 
 if [ $failed -eq 0 ]; then echo "band-table-check: pass"; else echo "band-table-check: FAIL ($failed)"; fi
 exit $((failed > 0))

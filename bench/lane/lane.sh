@@ -12,11 +12,10 @@ case $channel in
   18 | 6) ;;
   *) echo "lane: LANE_CHANNEL '$channel' is not 18 or 6" >&2; exit 1 ;;
 esac
-max_step=${LANE_MAX_STEP:-3p}
-[[ $max_step =~ ^[0-9]+(\.[0-9]+)?[pf]$ ]] || { echo "lane: LANE_MAX_STEP '$max_step' is not a step such as 3p" >&2; exit 1; }
 LANE_SAVE=${LANE_SAVE:-}
 seed=${LANE_SEED:-alder}
 source "$root/bench/wire.sh"
+source "$root/bench/ring_step.sh"
 source "$root/bench/lane/readers.sh"
 
 # bit plan
@@ -78,7 +77,7 @@ fi
 echo "lane_channel_db = $channel"
 echo "lane_preamble_bits = $preamble"
 cd "$run"
-echo "lane: corner $corner, channel ${channel} dB, codes $(basename "$codes"), mismatch seed $seed, maximum step $max_step, wire-load multiplier $wire_mult" >&2
+echo "lane: corner $corner, channel ${channel} dB, codes $(basename "$codes"), mismatch seed $seed, maximum step $ring_max_step, wire-load multiplier $wire_mult" >&2
 echo "wire_mult = $wire_mult"
 
 # code sources, read strictly
@@ -160,7 +159,7 @@ Xlane pad_p pad_n iref refclk cal chg en gear 0
 .control
 set num_threads=1
 save $6 $LANE_SAVE
-tran 1p $3 0 ${max_step}
+tran 1p $3 0 ${ring_max_step_s}
 rusage
 set wr_singlescale
 set wr_vecnames

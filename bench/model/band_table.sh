@@ -10,6 +10,7 @@ span=${4:-ends}
 [ -n "$folder" ] && [ -n "$process" ] && [ -n "$vdd" ] || { echo "band_table: usage: band_table.sh FOLDER PROCESS VDD [ends|all]" >&2; exit 2; }
 [ -d "$folder" ] || { echo "band_table: $folder is not a folder" >&2; exit 1; }
 [[ $vdd =~ ^[0-9]*\.?[0-9]+$ ]] || { echo "band_table: supply '$vdd' is not a number" >&2; exit 1; }
+source "$root/bench/ring_step.sh"
 
 # code plan
 # Bands 0 and 31 run at the fine DAC's ends and middle, one transient a fine code, because a
@@ -81,16 +82,16 @@ awk -v edge=$edge '
 stop=$(awk 'END { printf "%.4e", $2 }' "$folder/steps.txt")
 
 # one transient a fine code, each from t = 0
-awk -v fines="${fine_codes[*]}" -v vdd="$vdd" -v stop="$stop" 'BEGIN {
+awk -v fines="${fine_codes[*]}" -v vdd="$vdd" -v stop="$stop" -v step="$ring_max_step_s" 'BEGIN {
   print "set wr_singlescale"
   print "set wr_vecnames"
   n = split(fines, code, " ")
   for (s = 1; s <= n; s++) {
     for (bit = 0; bit < 8; bit++) printf "alter vc%d dc = %s\n", bit, (int(code[s] / 2 ^ bit) % 2) ? vdd : 0
-    printf "tran 1p %s 0 3p\n", stop
+    printf "tran 1p %s 0 %s\n", stop, step
     printf "wrdata band_f%d.txt v(ck0) v(ck90) v(ck180) v(ck270)\n", code[s]
     printf "echo \"progress: band table at fine %d done\"\n", code[s]
   }
 }' > "$folder/runs.txt"
 sed -e "/^@RUNS@$/r $folder/runs.txt" -e "/^@RUNS@$/d" "$root/bench/model/band.sp" > "$folder/band_table.sp"
-echo "band_table: bands ${bands[*]} at fine ${fine_codes[*]}, $stop s a transient" >&2
+echo "band_table: bands ${bands[*]} at fine ${fine_codes[*]}, $stop s a transient at a $ring_max_step maximum step" >&2

@@ -7,6 +7,7 @@ corner=${SIGNOFF_CORNER:?run through signoff sim or signoff run}
 run=${SIGNOFF_DIR:?}
 loop=$root/build/model/link_loop
 seed=${MODEL_SEED:-alder}
+source "$root/bench/ring_step.sh"
 
 # The lane bench asks for its codes only: one bring-up from band 0 on the channel in
 # MODEL_CODES_CHANNEL, which CHARACTERIZE_CHANNELS must hold
@@ -91,11 +92,11 @@ refine_band() {
     for (bit = 0; bit < 8; bit++) printf "Vc%d c%d 0 0\n", bit, bit
   }' > "$folder/codes.spice"
   # one transient a fine code, each measured over four ck0 periods from 1.8 ns
-  awk -v fines="$fines" -v vdd="$SIGNOFF_VDD" 'BEGIN {
+  awk -v fines="$fines" -v vdd="$SIGNOFF_VDD" -v step="$ring_max_step_s" 'BEGIN {
     n = split(fines, code, " ")
     for (s = 1; s <= n; s++) {
       for (bit = 0; bit < 8; bit++) printf "alter vc%d dc = %s\n", bit, (int(code[s] / 2 ^ bit) % 2) ? vdd : 0
-      print "tran 1p 3.2n 0 3p"
+      printf "tran 1p 3.2n 0 %s\n", step
       print "let vmid = v(vdd)/2"
       print "meas tran ta when v(ck0)=vmid rise=1 td=1.8n"
       print "meas tran tb when v(ck0)=vmid rise=5 td=1.8n"
