@@ -28,15 +28,17 @@ Each block is one class with one stepping call: `FrontEnd`, `DtTap`, `IirTap`, `
 | IIR tap response | `taps.sp` | IIR weight 63 at every tau code, for six nominal time constants scaled by the corner's RC |
 | Clock to d delay | `decision.sp` | Both data slicers and `dfe_sel`, rising and falling d from each slicer at 100 mVppd |
 | Band table | `band.sp`, written by `band_table.sh` | `vco`, `idac`, `cp`, `clkbuf` and `bias`, bands 0 and 31 at fine 0, 128 and 255, one transient a fine code (see Band table below) |
-| Charge-pump step in each gear | `clock.sp` | Band 16, fine 128, with up0 and dn0 held in each gear. The model uses these steps at every band |
-| `ck_err` skew | `clock.sp` | `ck_err` against the `ck0` edge within a quarter period, the mean of three edges at band 16, fine 128, as `meas/clock_skew` takes it in the lane |
+| Charge-pump step in each gear | `clock.sp` | Band 16, fine 128, with up0 and dn0 held for 2 ns in each gear, two periods from 0.7 ns into each state. The model uses these steps at every band |
+| `ck_err` skew | `clock.sp` | `ck_err` against the `ck0` edge within a quarter period, the mean of three edges at band 16, fine 128 in the tracking gear, as `meas/clock_skew` takes it in the lane |
 | Summer offset with cal high | `trips.sp` | Operating point of the lane's front end, summer, taps at zero weight and five slicers, with the pair offsets of the seed (see below) |
 | Slicer trip points at code 0 | `trips.sp` | The same cells, one decision search a slicer |
 | Trim step, threshold step | `trips.sp` | The even slicer at trim codes 0 and +31, the error slicer at threshold codes 0 and +63 |
 
 The clock deck and the band deck carry the lane's clock loads at their corner, which `bench/model/clock_loads.sh` writes as `loads.spice` into the deck's folder. The slicers, `err_slicer` and `bbpd` come from the clock bench's load table (`bench/clock/loads.txt`, one line a corner, see `bench/clock/README.md`), and the demux and divider add the loads that `bench/blocks/clock_loads.sp` measured at tt (6.98 fF on `ck0`, 0.58 fF on `ck90`, 5.03 fF on `ck180` and 0.47 fF on `ck270`). Those are scaled at each corner by the table's own change from tt on the same clock, because both are gate charge of the same devices. Held at the tt values, they put the model's skew 1.6 ps from the lane's at ss_hot. The script stops the characterisation when the table is missing, has no single line for the corner or for tt, or holds a value that is not a plain number. The table was measured with the clock bench's stream generators on the clocks, whose two-inverter input is not in the lane, so each clock of the deck carries more than the lane's, by 0.2 to 0.3 fF at tt going by the difference between the table and the block measurement. The lane bench holds the model's skew within 1 ps of the one it measures on its own clocks (row `model_err_skew`, `doc/notes/model-clock-deck-loads.md`).
 
-The summer drives four slicers and the error slicer, which the decks load with 7.5 fF a side. Held StrongARMs cost five times the CPU time for a DT response within 0.5% at tt. The clock deck keeps the lane's 3 ps maximum step, because the simulated ring frequency moves with the step size (0.14% between 1 ps and 2 ps at tt) and the model must run at the lane's frequency.
+The summer drives four slicers and the error slicer, which the decks load with 7.5 fF a side. Held StrongARMs cost five times the CPU time for a DT response within 0.5% at tt. The clock deck and the band decks run at the lane's maximum step, because the simulated ring frequency moves with the step size (0.14% between 1 ps and 2 ps at tt) and the model must run at the lane's frequency. The lane deck, its probe and these decks all take that step from `bench/ring_step.sh` (default 3 ps, `LANE_MAX_STEP` to override it).
+
+The clock deck's frequency windows must end inside their state. Each state prints the time left to its end (`state_spare_ps_N`), and the characterisation stops on a window that ran into the next state. The windows of the earlier 24.6 ns deck did, which put its charge-pump steps up to 20 MHz from the settled ones at ss_cold ([Clock deck windows ran into the next state](notes/model-clock-deck-windows.md)).
 
 A front-end response taken from a small step overstates the eye, because the CTLE and summer slow down on full PRBS transitions. Superposed steps gave 177 mVppd with both taps at zero, against 137 mVppd from the lane. The fitted pulse holds the average large-signal response. The pulse is fitted to PRBS31, so the PRBS7 run that it is compared with is not part of the fit. Its residual (4.4 mV rms on the 18 dB channel at tt) is the pattern-dependent part that no linear model holds.
 
@@ -50,7 +52,7 @@ The cells that a deck reaches are those that its files name, and the cells that 
 
 ### CPU time
 
-The maximum time step of three decks was raised where a run against 1 ps showed that the responses hardly move. The clock deck keeps 3 ps (see above), and the 6 dB front end keeps 2 ps, because its sharp edges hold the step down, so 3 ps saved nothing and moved its response 2.5 mV rms from the 1 ps run, against 1.0 mV at 2 ps. The comparisons are one-off deck runs at tt in the deck folders of the run before (schematic).
+The maximum time step of three decks was raised where a run against 1 ps showed that the responses hardly move. The clock deck keeps the lane's step (see above), and the 6 dB front end keeps 2 ps, because its sharp edges hold the step down, so 3 ps saved nothing and moved its response 2.5 mV rms from the 1 ps run, against 1.0 mV at 2 ps. The comparisons are one-off deck runs at tt in the deck folders of the run before (schematic).
 
 | Deck | Change | Against a 1 ps run, before and after | CPU s before | CPU s after |
 |---|---|---|---|---|
@@ -73,7 +75,7 @@ The CPU columns are the runs `signoff sim signoff/rx_lane.toml model --corner tt
 
 At ss_cold the bench on commit dedbed1 (`build/try/cpu_ss_cold`) took 266.6 CPU s to characterise and 308.2 s in all, against 416.1 and 461.4 s in the record of commit 61ae43f. It gave the same lock times as that record (125.016 and 134.164 us), 400 ppm, 0.8 UIpp and 85.18 mV of margin (85.16 mV before).
 
-Records of the model bench made later with these decks, on a machine loaded with 10 to 13 jobs on 8 cores, took 301.5 and 348.3 CPU s at tt and ss_cold (commit 3a0d92c), and the clock deck alone took 124 CPU s at tt. Under such a load the bench is still over the 5 minutes planned for it, and the clock deck, which keeps the lane's 3 ps step, is its largest part.
+Records of the model bench made later with these decks, on a machine loaded with 10 to 13 jobs on 8 cores, took 301.5 and 348.3 CPU s at tt and ss_cold (commit 3a0d92c), and the clock deck alone took 124 CPU s at tt. Under such a load the bench is still over the 5 minutes planned for it. The clock deck, then its largest part, was later cut from 24.6 ns to 13.2 ns, and took 81.8 CPU s at tt against 134.8 CPU s for the deck before, in one-off runs side by side (`doc/notes/model-clock-deck-windows.md`).
 
 ### Band table
 
