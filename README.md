@@ -242,7 +242,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ with C++17, 
 | `make rtl-lint` | Verilator lint of `rtl/` and a Yosys synthesis with its cell count |
 | `make crossed` | Every block testbench at the four crossed corners of `bench/crossed/crossed.toml`, outside CI, into `doc/runs/crossed/` |
 
-Every figure in the documents names the record it comes from. A record holds the commit it ran on, the command, every `name = number` line that the bench printed, the exit status and the CPU seconds of the run (user plus system time of all its processes), and it is written when the run fails too. Note that `signoff sim` exits with 1 while any row of the bench is unmeasured or missed. Read the row lines at the end of the record to see which rows were met. The lane bench trains its own codes, and takes a codes file from `LANE_CODES` in their place, the mismatch seed from `LANE_SEED` (default alder), its maximum time step from `LANE_MAX_STEP` (default `3p`), the channel from `LANE_CHANNEL` (18 or 6, default 18, with the codes trained on that channel) and the preamble from `LANE_PREAMBLE` (default 20 bits on the 18 dB channel and 64 on the 6 dB one) when they are set, and the record lists them.
+Every figure in the documents names the record it comes from. A record holds the commit it ran on, the command, every `name = number` line that the bench printed, the exit status and the CPU seconds of the run (user plus system time of all its processes), and it is written when the run fails too. Note that `signoff sim` exits with 1 while any row of the bench is unmeasured or missed. Read the row lines at the end of the record to see which rows were met. The lane bench trains its own codes, and takes a codes file from `LANE_CODES` in their place, the mismatch seed from `LANE_SEED` (default alder), its maximum time step from `LANE_MAX_STEP` (default `3p` in `bench/ring_step.sh`, which the model's clock and band decks read too), the channel from `LANE_CHANNEL` (18 or 6, default 18, with the codes trained on that channel) and the preamble from `LANE_PREAMBLE` (default 20 bits on the 18 dB channel and 64 on the 6 dB one) when they are set, and the record lists them.
 
 ## Sign-off
 
