@@ -33,3 +33,5 @@ One-off deck runs at 3 ps on the schematic (not recorded), the old deck's settle
 | `ck_err_skew_ps` | -1.210 | | -1.243 | -1.678 | | -1.667 |
 
 Every state of the new deck is within 0.5 MHz of the old deck's settled frequency, and the skew within 0.04 ps of the old deck's. The charge-pump steps that the model reads are therefore not the same as before. The old figures were wrong by up to 20 MHz at ss_cold, and the new ones are the settled steps. The deck took 81.8 and 71.4 CPU s at tt and ss_cold against 134.8 and 169.6 CPU s for the old deck, run two at a time on the same loaded machine.
+
+The lane bench with the cut deck at 3 ps met every lane row at the four corners: `doc/runs/lane_tt_clockdeck.txt` (commit 7f9cf48) and `doc/runs/lane_CORNER_step3p.txt` at ss_hot, ss_cold and ff_cold (commit 2920701), schematic. Their eye heights were 155.7, 140.8, 182.0 and 161.6 mVppd against 157.2, 139.5, 185.1 and 160.1 mVppd in the records of commit d97c8f1, with 0 errors in 136 bits, model agreement within 0.4 to 8.0% and the `ck_err` skew of the model within 0.08 to 0.49 ps of the lane's. The trained tap codes moved (DT 13, 16, 6, 7 and IIR 2, 2, 1, 8 against 13, 15, 7, 13 and 2, 2, 1, 2), because the model's charge-pump steps changed and the logic merged since commit d97c8f1 changed too, and these runs do not separate the two.
