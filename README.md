@@ -221,7 +221,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ with C++17, 
 | Command | What it does |
 |---|---|
 | `make` | Builds the measurement tools in `build/meas/` and the link model with the Verilated logic in `build/model/` |
-| `make test` | Runs the unit and tool tests of `meas/` and `model/`, the channel check, the plot check, the wire check, the lane check, the load table check and the band table check, then `signoff run signoff/rx_lane.toml` whole. This is the test command that CI runs |
+| `make test` | Runs the unit and tool tests of `meas/` and `model/`, the channel check, the plot check, the wire check, the lane check, the load table check, the band table check, the vco middle-band check, the monitor lane check and the front-end deck check, then `signoff run signoff/rx_lane.toml` whole. This is the test command that CI runs |
 | `make plot-check` | Runs the plot tools once on the small cases in `tests/cases/`, and the training trace tool on a garbled and a missing trace, which it must refuse |
 | `make band-table-check` | Checks the band deck's writer on good inputs and refuses a missing folder, an unknown process and a garbled supply |
 | `make wire-check` | Checks that the benches refuse a `WIRE_MULT` that is not a positive number, and that the wire-load table lists missing records and records at the wrong multiplier and exits 1 |
@@ -248,7 +248,7 @@ Every figure in the documents names the record it comes from. A record holds the
 
 The project needs `signoff`, the sign-off command installed on the machine. `signoff run signoff/rx_lane.toml` runs the benches at every corner of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the lane is not signed off while any row stands there.
 
-`.ci/run` from a fresh clone on commit 8e24a2d, on 8 cores with an empty HOME and nothing else running, ended in SIGNOFF OPEN after 2197 s: 45 of 50 spec items met, the five flow rows missed and on the pending list, and 3 of 3 faults caught. Its processes took 13 685 CPU seconds, far over the 11 000 of the plan, so a machine with 2 cores would need about 114 minutes for the CPU alone and CI is expected to pass its 120-minute limit there (`signoff/pending`, `ci_cpu`). No two-core run was made on this commit. In that run each corner's lane bench took 936 to 1088 CPU s for its deck, 80 to 90 s for its probe and 334 to 396 s for the characterisation that it shares with the model bench, the trip-point deck included. The vco bench took 303 to 439 s, the clock bench 327 to 349 s, the slicer bench 277 to 345 s (of which 138 to 177 s are the calibration with the IIR tap held), the dfe bench 177 to 194 s, the summer bench 95 to 104 s and the err_slicer bench 56 to 78 s a corner. The faults reran the model bench at tt with its own characterisation (369 s of decks), the slicer bench at tt (292 s) and the logic bench. An earlier run of the same tree on commit 2b06566 ended in SIGNOFF FAIL because the err_slicer bench's common-mode deck had the old `iir_tap` instance line (`doc/notes/err-slicer-bench-hold-port.md`). The limits are an equal copy of the locked file in `signoff/rx_lane.limits.toml`. The lane bench is `bench/lane/lane.sh`. It writes a PRBS7 source with the project's own generator, runs the whole transistor deck through the 18 dB channel, and reads the bits from the demux outputs, aligned to the sent sequence by search. Eye height and width are measured at the summer output at the data sampling instants, and energy from the IP's own supply source.
+`.ci/run` from a fresh clone on commit 164deb9, on 8 cores with an empty HOME and nothing else running, ended in SIGNOFF OPEN after 2689 s: 45 of 50 spec items met, the five flow rows missed and on the pending list, and 3 of 3 faults caught. Its processes took 14 227 CPU seconds, far over the 11 000 of the plan and more than the 13 685 of the run of commit 8e24a2d, so a machine with 2 cores would need about 119 minutes for the CPU alone and CI is expected to pass its 120-minute limit there (`signoff/pending`, `ci_cpu`). No two-core run was made. In that run each corner's lane bench took 1074 to 1280 CPU s for its deck, 89 to 107 s for its probe and 405 to 469 s for the characterisation that it shares with the model bench, with the trip-point deck (50 to 130 s) and the band-table deck (65 to 72 s). The vco bench took 295 to 490 s, the clock bench 192 to 222 s, the slicer bench 223 to 283 s, the dfe bench 169 to 193 s, the summer bench 92 to 95 s and the err_slicer bench 63 to 66 s a corner. The clock, slicer, err_slicer, summer and vco benches cost less than in the run of commit 8e24a2d, the CTLE fault now reruns only the three decks that reach `ctle`, and the faults check took 276 s of wall time. The band-table deck and the forced band-move runs are new, and the lane deck and its probe took about 15 to 18% more CPU time than in that run for the same deck, which the records made on a lighter load do not show (`doc/runs/lane_*_step3p.txt`). An earlier run of commit 2b06566 ended in SIGNOFF FAIL because the err_slicer bench's common-mode deck had the old `iir_tap` instance line (`doc/notes/err-slicer-bench-hold-port.md`). The limits are an equal copy of the locked file in `signoff/rx_lane.limits.toml`. The lane bench is `bench/lane/lane.sh`. It writes a PRBS7 source with the project's own generator, runs the whole transistor deck through the 18 dB channel, and reads the bits from the demux outputs, aligned to the sent sequence by search. Eye height and width are measured at the summer output at the data sampling instants, and energy from the IP's own supply source.
 
 ### Planted faults
 
