@@ -236,7 +236,7 @@ To check the link, leave the PRBS checker on (CTRL bit 4) with the far end sendi
 
 ## Results
 
-Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The lane records `doc/runs/lane_CORNER.txt` ran on commit d97c8f1 at tt, ss_hot, ss_cold and ff_cold, with the same figures as on commit 7454ea7, on the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks. They come before the lock flag's run checks, the band table, the new acquisition timing, the eye-margin monitor and the cut model clock deck. The lane on those changes ran at 3 ps on commits 7f9cf48, d894ccf and 2920701 (`doc/runs/lane_tt_clockdeck.txt` and `lane_CORNER_step3p.txt`) with 0 errors in 136 bits and eye heights of 155.7, 140.8, 182.0 and 161.6 mVppd at tt, ss_hot, ss_cold and ff_cold, and in the CI run of commit 164deb9 every lane row was met. Of these runs only the CI run holds the acquisition that ends in 1024-cycle windows. The model records ran on commit 7b3eeb8, with the same circuits, the band table from its own deck and frequency acquisition that ends in 1024-cycle fine windows. The dfe records ran on commit e9a4224 and the VCO records on commits 609a2b6, f4c5676 and 358a7dd, with the same clock buffer and demux, and the demux records ran on commit 889e97b. The slicer, err_slicer and summer records ran on commit df613bf, the bias records on commit 61ae43f and the logic record on commit ad7b355. The summer, dfe, lane and model records carry the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. The lane and model records also hold 0.15 fF on the vote gate outputs of `bbpd` and 0.3 fF on the latch outputs of `err_slicer`, which let the lane run through at ff_cold. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
+Every figure below comes from a record in `doc/runs/`, which holds the commit that it ran on, the command, every figure the bench printed and the CPU seconds. Each table names the record of every row and says whether its figures are schematic or model. No layout exists yet, so no figure is from an extracted layout. The lane records `doc/runs/lane_CORNER_merged.txt` ran on commit 394c3fa (recorded as `lane_CORNER.txt` and kept under this name beside the earlier records of commit d97c8f1, which `README.md` cites) at tt, ss_hot, ss_cold and ff_cold, all four at once on 8 cores, each running its characterisation itself (1 819 to 2 014 CPU s a bench), on the product with the tail-free first stage of `clkbuf` and the demux whose flops make their own complement clocks, the lock flag's run checks, the band table, the acquisition that ends in 1024-cycle windows and the eye-margin monitor. The model records ran on commit 7b3eeb8, with the same circuits, the band table from its own deck and frequency acquisition that ends in 1024-cycle fine windows. The dfe records ran on commit e9a4224 and the VCO records on commits 609a2b6, f4c5676 and 358a7dd, with the same clock buffer and demux, and the demux records ran on commit 889e97b. The slicer, err_slicer and summer records ran on commit df613bf, the bias records on commit 61ae43f and the logic record on commit ad7b355. The summer, dfe, lane and model records carry the doubled wire loads of the summer and DT feedback nets and the re-sized `dfe_sel` described under Wire loads. The lane and model records also hold 0.15 fF on the vote gate outputs of `bbpd` and 0.3 fF on the latch outputs of `err_slicer`, which let the lane run through at ff_cold. ngspice's devices are silent in transient, so an error count on the schematic proves no low error rate, and each count gives the bits compared.
 
 ### Lane on the schematic
 
@@ -245,10 +245,10 @@ The lane bench trains its codes on the model of its corner and runs the whole tr
 | Corner | Errors (schematic) | Eye height (mVppd, schematic) | Eye width (UI, schematic) | Eye centre from the sampling instant (UI, schematic) | Start phase found by the probe (UI, schematic) | Votes up, down (schematic) | Energy (pJ/bit, schematic) | Supply current (mA, schematic) | Eye height (mVppd, model) | Errors (model) | Model against lane, eye height (%) | Record |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Limit | 0, over 127 bits or more | 40 or more at ss_hot and ss_cold | 0.35 or more at ss_hot and ss_cold | | | | 1.5 or less at tt | | | | 20 or less | |
-| tt | 0 of 136 bits | 157.2 | 0.822 | -0.020 | -0.177 | 15, 19 | 0.411 | 4.69 | 168.1 | 0 of 136 bits | 6.9 | `doc/runs/lane_tt.txt`, d97c8f1 |
-| ss_hot | 0 of 136 bits | 139.5 | 0.846 | -0.006 | +0.355 | 17, 17 | 0.330 | 3.97 | 146.6 | 0 of 136 bits | 5.1 | `doc/runs/lane_ss_hot.txt`, d97c8f1 |
-| ss_cold | 0 of 136 bits | 185.1 | 0.815 | -0.010 | -0.294 | 24, 10 | 0.315 | 3.80 | 193.3 | 0 of 137 bits | 4.4 | `doc/runs/lane_ss_cold.txt`, d97c8f1 |
-| ff_cold | 0 of 136 bits | 160.1 | 0.803 | -0.037 | -0.035 | 16, 19 | 0.537 | 5.84 | 162.1 | 0 of 136 bits | 1.3 | `doc/runs/lane_ff_cold.txt`, d97c8f1 |
+| tt | 0 of 136 bits | 155.2 | 0.824 | -0.022 | -0.175 | 16, 18 | 0.411 | 4.69 | 169.1 | 0 of 136 bits | 9.0 | `doc/runs/lane_tt_merged.txt`, 394c3fa |
+| ss_hot | 0 of 136 bits | 139.5 | 0.846 | -0.006 | +0.355 | 17, 17 | 0.330 | 3.97 | 146.1 | 0 of 136 bits | 4.8 | `doc/runs/lane_ss_hot_merged.txt`, 394c3fa |
+| ss_cold | 0 of 136 bits | 183.3 | 0.804 | -0.004 | -0.286 | 16, 18 | 0.315 | 3.79 | 197.2 | 0 of 136 bits | 7.6 | `doc/runs/lane_ss_cold_merged.txt`, 394c3fa |
+| ff_cold | 0 of 136 bits | 159.6 | 0.801 | -0.037 | -0.035 | 16, 19 | 0.537 | 5.84 | 162.6 | 0 of 136 bits | 1.9 | `doc/runs/lane_ff_cold_merged.txt`, 394c3fa |
 
 
 The model decided every bit that it shares with the lane as the lane did, 0 of 128, 129, 129, 128 at tt, ss_hot, ss_cold and ff_cold (project row `model_decisions`, the model against the schematic). Its `ck_err` skew, taken from its clock deck on the lane's clock loads, was -1.21, -1.84, -1.68, -0.58 ps at tt, ss_hot, ss_cold and ff_cold, against -1.36, -1.73, -1.15, -1.08 ps on the lane's own clocks, so the two differ by 0.15, 0.11, 0.53, 0.50 ps (project row `model_err_skew`, at most 1 ps).
@@ -261,10 +261,10 @@ The codes that each lane ran on were found by `rx_ctrl` in closed loop on the mo
 
 | Corner | Band | Fine | DT weight | IIR weight, tau code | Trims (even, odd, edge90, edge270) | Error threshold | Passes | Lock (us, model) | Errors after lock (model) | Record |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 19 | 113 | +13 | +2, 1 | -4, +4, +4, -5 | 27 | 2 | 124.080 | 0 of 80 000 bits | `doc/runs/lane_tt.txt`, d97c8f1 |
-| ss_hot | 28 | 161 | +15 | +2, 1 | -4, +4, +5, -5 | 26 | 3 | 125.112 | 0 of 80 000 bits | `doc/runs/lane_ss_hot.txt`, d97c8f1 |
-| ss_cold | 27 | 139 | +7 | +1, 5 | -4, +4, +5, -5 | 33 | 3 | 134.280 | 0 of 80 000 bits | `doc/runs/lane_ss_cold.txt`, d97c8f1 |
-| ff_cold | 5 | 133 | +13 | +2, 5 | -4, +3, +4, -5 | 26 | 2 | 134.784 | 0 of 80 000 bits | `doc/runs/lane_ff_cold.txt`, d97c8f1 |
+| tt | 19 | 113 | +12 | +2, 1 | -4, +4, +4, -5 | 27 | 2 | 131.144 | 0 of 80 000 bits | `doc/runs/lane_tt_merged.txt`, 394c3fa |
+| ss_hot | 28 | 161 | +15 | +2, 1 | -4, +4, +5, -5 | 26 | 3 | 131.156 | 0 of 80 000 bits | `doc/runs/lane_ss_hot_merged.txt`, 394c3fa |
+| ss_cold | 27 | 140 | +6 | +1, 1 | -4, +4, +5, -5 | 32 | 2 | 131.668 | 0 of 80 000 bits | `doc/runs/lane_ss_cold_merged.txt`, 394c3fa |
+| ff_cold | 5 | 133 | +13 | +2, 9 | -4, +3, +4, -5 | 25 | 2 | 140.816 | 0 of 80 000 bits | `doc/runs/lane_ff_cold_merged.txt`, 394c3fa |
 
 ### Lane on the 6 dB channel
 
