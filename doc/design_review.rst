@@ -363,6 +363,11 @@ The lane, its logic and its model were read and partly rerun once all four corne
      - Blocks a trustworthy lock output
      - Two more checks on each 4.1 us window of the run monitor, both of which clear the flag and restart acquisition through the fail state. The recovered-clock count that frequency acquisition reads must stay within 8 of 2048, which is 0.39% (code 9). Where the threshold was the LMS's own for the whole window, at least 64 error slicer samples of a +1 decision must lie above it, and the threshold less the error slicer zero must end at 4 codes or more (code 10). A search or override of the threshold pauses the signal check (``doc/notes/lock-flag-in-run.md``).
      - The closed-loop cases of a VCO step of +1% and of -1% at 150 us with the data at 400 ppm, which clear the flag with code 9, relock and hold lock, and of a quiet host with both taps at zero on the 18 dB and the 6 dB channel, which clear it with code 10, each within two windows and 1 us (row ``logic_bench``). ``tb_seq`` takes each limit one count inside and one outside (row ``logic_modules``), both in ``doc/runs/logic_tt.txt``. The model bench's rows ``ppm_hold`` and ``jitter_tolerance`` run with the checks on.
+   * - V7
+     - At ff_cold bands 0 and 31 run at 3.83 and 6.88 GHz and acquisition starts at band 16, so ``clk_rec_i`` runs at up to about 860 MHz and ``clk_1g_i`` at about 1.7 GHz, while a flow would time them at 500 MHz and 1 GHz.
+     - Blocks the flow rows
+     - Open. The flow script is not built yet, so neither a constraint at the fastest band's rate nor engines held in reset until frequency lock is in place.
+     - Not covered yet. The flow bench's periods and slacks will cover it (pending rows ``bench_flow`` and ``rx_lane:spec:flow_*``).
    * - V8
      - The band search always starts at band 16, so the model's runs from bands 0 and 31 were the same run and no run moved the band. Each band move cost 8 fine windows of 1057 reference cycles (33.8 us), so two moves would have taken the recorded 123 to 135 us of lock time to about 191 to 202 us against 200 us. The model also gave every band the fine shape of band 16, from clock deck points taken while the fine DAC recovered (bands 0 and 8 7.4% and 5.5% fast at tt).
      - Blocks ``lock_time_long`` and ``lock_time_short`` in the worst case
